@@ -1,0 +1,28 @@
+# Leytra receive lane
+
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := $(basename $(notdir $(wildcard cells/*.dev)))
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: all netlists schematics clean
+
+all: netlists
+
+# schematics from device lists
+schematics: $(CELLS:%=cells/%.sch)
+
+cells/%.sch cells/%.sym: cells/%.dev tools/mksch.py
+	$(PYTHON) tools/mksch.py $<
+
+# xschem netlists, one subcircuit a cell
+netlists: $(NETLISTS)
+
+build/netlist/%.spice: cells/%.sch $(CELLS:%=cells/%.sym)
+	@mkdir -p build/netlist build/xschem $(HOME)/.xschem
+	cd cells && xschem --rcfile $(XSCHEMRC) --tcl 'set top_subckt 1; set undo_type memory' -n -s -q -x \
+	  -o $(CURDIR)/build/xschem -N $*.spice $*.sch
+	$(PYTHON) tools/fixnet.py build/xschem/$*.spice cells/$*.sym $@
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""Leytra 16 GBd NRZ receive lane: channel, benches, measurements and model."""

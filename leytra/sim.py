@@ -1,0 +1,128 @@
+"""Runs ngspice decks at a corner, with the kit's models and the lane's cell netlists."""
+
+import argparse
+import os
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
+
+# The corners of the specification, as the sign-off configuration gives them.
+CORNERS = {
+    "typ": dict(process="tt", res="typ", cap="typ", hbt="typ", vdd=2.5, vdd_lv=1.2, temp=27),
+    "slow_hot": dict(process="ss", res="wcs", cap="wcs", hbt="wcs", vdd=2.375, vdd_lv=1.14, temp=100),
+    "slow_cold": dict(process="ss", res="wcs", cap="wcs", hbt="wcs", vdd=2.375, vdd_lv=1.14, temp=-20),
+    "fast_cold": dict(process="ff", res="bcs", cap="bcs", hbt="bcs", vdd=2.625, vdd_lv=1.26, temp=-20),
+}
+
+
+def corner_name():
+    return os.environ.get("SIGNOFF_CORNER") or os.environ.get("LEYTRA_CORNER", "typ")
+
+
+def corner():
+    """The corner's figures. Under sign-off they come from its environment."""
+    name = corner_name()
+    if "SIGNOFF_CORNER" in os.environ:
+        return dict(process=os.environ["SIGNOFF_PROCESS"], res=os.environ["SIGNOFF_RES"], cap=os.environ["SIGNOFF_CAP"],
+                    hbt=os.environ["SIGNOFF_HBT"], vdd=float(os.environ["SIGNOFF_VDD"]),
+                    vdd_lv=float(os.environ["SIGNOFF_VDD_LV"]), temp=float(os.environ["SIGNOFF_TEMP"]))
+    if name not in CORNERS:
+        raise SystemExit(f"unknown corner {name}")
+    return CORNERS[name]
+
+
+def _own_header(folder):
+    """The header that sign-off writes, for runs outside it."""
+    figures = corner()
+    process = figures["process"]
+    folder_models = MODELS / "models"
+    lines = [f".lib {folder_models}/cornerMOSlv.lib mos_{process}", f".lib {folder_models}/cornerMOShv.lib mos_{process}",
+             f".lib {folder_models}/cornerRES.lib res_{figures['res']}", f".lib {folder_models}/cornerCAP.lib cap_{figures['cap']}",
+             f".lib {folder_models}/cornerHBT.lib hbt_{figures['hbt']}",
+             f".lib {folder_models}/cornerDIO.lib dio_{process if process in ('ss', 'ff') else 'tt'}",
+             f".include {folder_models}/sg13g2_bondpad.lib", ".option seed=1", f".temp {figures['temp']}",
+             f".param vdd={figures['vdd']}", f".param vdd_lv={figures['vdd_lv']}"]
+    path = folder / "header.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def _own_cells(folder):
+    parts = sorted((ROOT / "build/netlist").glob("*.spice"))
+    if not parts:
+        raise SystemExit("no cell netlists in build/netlist: run 'make netlists' first")
+    path = folder / "cells.spice"
+    path.write_text("\n".join(part.read_text() for part in parts))
+    return path
+
+
+def _init(folder):
+    """ngspice's start-up file: one thread and the kit's compiled models."""
+    if "SPICE_USERINIT_DIR" in os.environ:
+        return os.environ["SPICE_USERINIT_DIR"]
+    osdi = sorted((MODELS / "osdi").glob("*.osdi"))
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", *(f"osdi {path}" for path in osdi)]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    return str(folder)
+
+
+def header_and_cells(folder):
+    """Paths of the model header and the cells' netlist: sign-off's where it gives them."""
+    folder.mkdir(parents=True, exist_ok=True)
+    header = Path(os.environ["SIGNOFF_HEADER"]) if "SIGNOFF_HEADER" in os.environ else _own_header(folder)
+    cells = Path(os.environ["SIGNOFF_NETLIST"]) if "SIGNOFF_NETLIST" in os.environ else _own_cells(folder)
+    return header, cells
+
+
+def run_folder(name):
+    """A run folder of its own for each bench and corner."""
+    base = Path(os.environ["SIGNOFF_DIR"]) if "SIGNOFF_DIR" in os.environ else ROOT / "build/run" / corner_name()
+    folder = base / name
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def run(deck_text, folder, name="deck", minutes=30):
+    """Runs a deck body (after its title) with header and cells included. Returns the log; fails on any error."""
+    folder = Path(folder)
+    header, cells = header_and_cells(folder)
+    deck = folder / f"{name}.sp"
+    deck.write_text(f"* {name}\n.include {header}\n.include {cells}\n{deck_text}\n.end\n")
+    log = folder / f"{name}.log"
+    environment = dict(os.environ, SPICE_USERINIT_DIR=_init(folder), PDK="ihp-sg13g2")
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
+                              env=environment, timeout=minutes * 60)
+    text = log.read_text(errors="replace")
+    bad = [line for line in text.split("\n") if is_failure(line)]
+    if done.returncode != 0 or bad:
+        raise RuntimeError(f"ngspice failed on {deck}: {(bad or ['exit code %d' % done.returncode])[0]}")
+    return text
+
+
+def is_failure(line):
+    lowered = line.strip().lower()
+    return (lowered.startswith("error") or "timestep too small" in lowered or "simulation(s) aborted" in lowered
+            or "failed!" in lowered or "no such vector" in lowered or "unable to open" in lowered
+            or "could not find" in lowered)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="run an ngspice deck with the kit's models and the cells")
+    parser.add_argument("deck")
+    parser.add_argument("--corner", default=None)
+    arguments = parser.parse_args()
+    if arguments.corner:
+        os.environ["LEYTRA_CORNER"] = arguments.corner
+    path = Path(arguments.deck)
+    lines = path.read_text().split("\n")
+    folder = run_folder(path.stem)
+    text = "\n".join(lines[1:]).replace("$ROOT", str(ROOT))
+    log = run(text, folder, path.stem)
+    print(log)
+
+
+if __name__ == "__main__":
+    main()
