@@ -54,7 +54,8 @@ def _own_cells(folder):
     if not parts:
         raise SystemExit("no cell netlists in build/netlist: run 'make netlists' first")
     path = folder / "cells.spice"
-    path.write_text("\n".join(part.read_text() for part in parts))
+    stdcells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    path.write_text("\n".join([f".include {stdcells}", *(part.read_text() for part in parts)]))
     return path
 
 

@@ -6,7 +6,9 @@ import re
 import sys
 from pathlib import Path
 
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/xschem/sg13g2_pr"
+XSCHEM_KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/xschem"
+KIT = XSCHEM_KIT / "sg13g2_pr"
+STDCELLS = XSCHEM_KIT / "sg13g2_stdcells"
 GRID_X, GRID_Y, COLUMNS = 260, 160, 6
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 MOS_FORMAT = '"@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"'
@@ -29,14 +31,17 @@ def junctions(attributes):
     return {"as": f"{area:.4g}", "ad": f"{area:.4g}", "ps": f"{perimeter:.4g}", "pd": f"{perimeter:.4g}"}
 
 
-def kit_symbol(model):
+def kit_symbol(model, folder=KIT):
     """Pin names and centres, and the template's keys, of a kit symbol."""
-    text = (KIT / f"{model}.sym").read_text()
+    text = (folder / f"{model}.sym").read_text()
     pins = {}
     for x1, y1, x2, y2, name in re.findall(r"^B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\w+)", text, re.M):
         pins[name] = ((float(x1) + float(x2)) / 2, (float(y1) + float(y2)) / 2)
     template = re.search(r'template="(.*?)"\s*\n', text, re.S)[1]
-    keys = dict(re.findall(r'^(\w+)=(\S.*)$', template, re.M))
+    if "\n" in template.strip():
+        keys = dict(re.findall(r'^(\w+)=(\S.*)$', template, re.M))
+    else:
+        keys = dict(re.findall(r'(\w+)=(\S+)', template))
     return pins, keys
 
 
@@ -112,6 +117,9 @@ def main():
         if (KIT / f"{model}.sym").exists():
             pins, template = kit_symbol(model)
             symbol = f"sg13g2_pr/{model}.sym"
+        elif (STDCELLS / f"{model}.sym").exists():
+            pins, template = kit_symbol(model, STDCELLS)
+            symbol = f"sg13g2_stdcells/{model}.sym"
         elif (folder / f"{model}.sym").exists():
             pins, template = cell_symbol(model, folder), {}
             symbol = f"{model}.sym"
