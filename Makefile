@@ -26,3 +26,20 @@ build/netlist/%.spice: cells/%.sch $(CELLS:%=cells/%.sym)
 
 clean:
 	rm -rf build
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: test lane unit
+
+# the typical lane, with its figures
+lane: netlists
+	LEYTRA_CORNER=typ $(PYTHON) benches/lane.py
+
+unit: netlists
+	$(PYTHON) -m pytest -q tests
+
+# what CI runs
+test: unit
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@echo "== open items (signoff/pending)"
+	@grep -v '^#' signoff/pending | grep -v '^$$'

@@ -1,0 +1,136 @@
+Design review
+=============
+
+The plan was reviewed before design by readers who had no part in it and got only the requirement and the
+plan. Each row is a failing case they showed, with its fix and the run that covers it. Status says what the
+committed benches cover today. A case found by reading the plan a second time is marked "second read".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20 12
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 1
+     - CTLE stack does not fit at slow_cold with input followers (tails saturate), and puts 1.86 V across the
+       pair at fast_cold.
+     - high
+     - No input followers. The pair takes the pads directly with Vbc up to +0.3 V, and each stack is written
+       as a voltage sum at slow_cold.
+     - blocks headroom figures; eye and prbs7 rows at slow_cold
+     - typical corner only
+   * - 2
+     - Lane codes taken from the PI output miss the transistor eye (buffers and aperture left out, unequal
+       I and Q loads).
+     - high
+     - The code comes from the measured D0 capture instant through the real clock path. PI I and Q see equal
+       loads.
+     - lane vote_balance at the applied code; prbs7
+     - typical corner only
+   * - 3
+     - Lock declared while the loop slips cycles at 1000 ppm.
+     - high
+     - Slip triplets counted in each lock window and required near zero. The clamp test is held over each
+       whole window.
+     - logic bench time-out cases at 1000, 2000 and 10000 ppm
+     - not yet covered: the logic is not built
+   * - 4
+     - A binary PI code glitches at carries (15 to 16 can show 31 for a moment).
+     - high
+     - Thermometer word per slice counting up and down by quadrant, Gray quadrant, registered once in the
+       slice. A mixer flips polarity only with no units.
+     - pi bench step runs 15 to 16, 63 to 0 and four codes
+     - typical corner only
+   * - 5
+     - Damped decap passes more of the supply tone than budgeted.
+     - high
+     - Resonance below the tone only, sized on the damped response at cap bcs.
+     - supply_jitter row
+     - not yet covered: the supply bench is not built
+   * - 6
+     - Edge words arrive one 8 GHz period late and nothing checked the map.
+     - medium
+     - One bit map, read by the lane bench. A test checks that its readers agree.
+     - lane edge_map_errors
+     - typical corner only; the map lives in Python until the RTL package exists
+   * - 7
+     - Retimer clock missed the quad's local buffer delay.
+     - medium
+     - The retimer is clocked from a tap of the quad's local I buffer.
+     - blocks timing margins; prbs7
+     - typical corner only
+   * - 8
+     - Converter-to-tree hand-off was edge-aligned and unjudged.
+     - medium
+     - The tree captures on the opposite edge and the clock converter drives a buffer of one data
+       converter's load. The lane compares at the tree's first latches.
+     - prbs7; tree bench driven through the converters
+     - typical corner only
+   * - 9
+     - Hold mode lost the data at +200 ppm.
+     - medium
+     - Hold freezes votes and integrator but keeps adding the integrator to the phase.
+     - logic bench hold case at +200 ppm
+     - not yet covered: the logic is not built
+   * - 10
+     - Loop delay did not fit four word clocks.
+     - medium
+     - Latency listed register by register, at most five word clocks.
+     - logic bench latency figure; flow setup slack
+     - not yet covered: the logic is not built
+   * - 11
+     - Power budget left out the clock followers.
+     - medium
+     - Followers counted in the budget table.
+     - energy row and power by block
+     - typical corner only
+   * - 12
+     - Dividers may never start in ngspice.
+     - medium
+     - Benches start each divider from a set state by initial condition.
+     - every lane run
+     - typical corner only
+   * - 13
+     - An off sg13_lv switch in the PI or converters sees about 1.6 V.
+     - medium
+     - HBT steering in the PI, and no sg13_lv device above 1.32 V in any state.
+     - blocks largest sg13_lv voltage
+     - typical corner only
+   * - 14
+     - Model and transistor eyes were not alike.
+     - medium
+     - The model_eye comparison uses the same pattern, code and timing without noise.
+     - model_eye row
+     - not yet covered: the model is not built
+   * - 15
+     - Faults on the lane bench would overrun CI.
+     - medium
+     - Faults aim at pi, supply, tree, blocks and logic.
+     - the faults check
+     - not yet covered: no fault is planted yet
+   * - S1
+     - Second read: CTLE output followers would leave the sampler latches 0.475 V at most for clock pair and
+       tail at slow_cold.
+     - high
+     - The CTLE collectors drive the quad's data pairs directly, with no followers.
+     - blocks headroom figures; prbs7 at slow_cold
+     - typical corner only
+   * - S2
+     - Second read: the worst device stress is at 2.625 V and 100 degC, which no corner of the table covers.
+     - medium
+     - blocks adds an operating point at 2.625 V, 100 degC with bcs devices and fails when a Vce, Vbc or
+       sg13_lv limit is exceeded.
+     - blocks stress figures
+     - see the blocks bench
+   * - S3
+     - Second read: launch and capture edges from the tree to the RTL, and from the RTL to the PI registers,
+       were undefined.
+     - medium
+     - Tree outputs and PI controls launch on the edge opposite to capture, and the flow's constraints carry
+       the tree's simulated output delays and the slice registers' timing.
+     - flow setup and hold slack rows; tree bench output timing
+     - not yet covered: the logic and its flow are not built
