@@ -43,3 +43,11 @@ test: unit
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "== open items (signoff/pending)"
 	@grep -v '^#' signoff/pending | grep -v '^$$'
+
+# channel ladder from the model's RLGC values, and its check against scikit-rf
+.PHONY: channel channel-check
+channel:
+	$(PYTHON) tools/mkchannel.py
+
+channel-check:
+	$(PYTHON) benches/channel_pulse.py --plot --cpu

@@ -131,3 +131,25 @@ def read_op(log):
     if not volts:
         raise ValueError("the log holds no node voltages")
     return volts
+
+
+def to_cells(subcircuits, top, cells):
+    """The top-level lines with every level above the given cells expanded, so that each cell instance stands at
+    the top and its pins can be probed. Nodes inside expanded levels become PATH_NODE."""
+    lines = []
+
+    def expand(elements, prefix, mapping):
+        for words in elements:
+            name, nodes, model = _instance(words)
+            full = [mapping.get(node, node if node in ("0", "gnd") or not prefix else prefix + node) for node in nodes]
+            params = [word for word in words if "=" in word]
+            if model in subcircuits and model not in cells:
+                inner = subcircuits[model]
+                if len(inner.ports) != len(full):
+                    raise ValueError(f"{prefix}{name}: {model} has {len(inner.ports)} ports, given {len(full)}")
+                expand(inner.elements, f"{prefix}{name}_", dict(zip(inner.ports, full)))
+            else:
+                lines.append(" ".join([prefix + name, *full, model, *params]))
+
+    expand(top, "", {})
+    return lines

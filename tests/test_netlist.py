@@ -64,3 +64,10 @@ def test_read_op():
     assert netlist.read_op(log) == {"xtop.x1.tail": 0.95, "in1": 1.9}
     with pytest.raises(ValueError):
         netlist.read_op("nothing here")
+
+
+def test_to_cells_brings_cells_to_the_top():
+    lines = netlist.to_cells(*netlist.parse(DECK), cells={"pair"})
+    assert lines == ["xtop_x1 in1 in2 o1 o2 vdd 0 pair"]
+    deeper = netlist.to_cells(*netlist.parse(DECK), cells=set())
+    assert deeper[0].startswith("xtop_x1_xq1 o2 in1 xtop_x1_tail 0 npn13g2")
