@@ -51,3 +51,8 @@ channel:
 
 channel-check:
 	$(PYTHON) benches/channel_pulse.py --plot --cpu
+
+# front end alone: operating point, headroom and the PRBS7 eye at the CTLE output
+.PHONY: frontend
+frontend: netlists
+	LEYTRA_CORNER=typ $(PYTHON) benches/frontend.py

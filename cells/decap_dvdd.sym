@@ -1,0 +1,18 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -80 -10 80 50 {}
+T {@symname} -60 55 0 0 0.3 0.3 {}
+T {@name} -60 -30 0 0 0.3 0.3 {}
+B 5 -102.5 7.5 -97.5 12.5 {name=dvdd dir=inout}
+L 4 -100 10 -80 10 {}
+T {dvdd} -75 4 0 0 0.2 0.2 {}
+B 5 -102.5 27.5 -97.5 32.5 {name=dvss dir=inout}
+L 4 -100 30 -80 30 {}
+T {dvss} -75 24 0 0 0.2 0.2 {}
