@@ -56,3 +56,8 @@ channel-check:
 .PHONY: frontend
 frontend: netlists
 	LEYTRA_CORNER=typ $(PYTHON) benches/frontend.py
+
+# sampler quad and retimer: capture instants, retimed bits and margins
+.PHONY: quad
+quad: netlists
+	LEYTRA_CORNER=typ $(PYTHON) benches/quad.py

@@ -9,7 +9,7 @@ from pathlib import Path
 XSCHEM_KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/xschem"
 KIT = XSCHEM_KIT / "sg13g2_pr"
 STDCELLS = XSCHEM_KIT / "sg13g2_stdcells"
-GRID_X, GRID_Y, COLUMNS = 260, 160, 6
+GRID_X, ROW_GAP, COLUMNS = 320, 100, 6
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 MOS_FORMAT = '"@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"'
 
@@ -112,8 +112,10 @@ def main():
         out.append(f"T {{{note}}} 0 {-90 + 20 * index} 0 0 0.3 0.3 {{}}")
     for index, port in enumerate(ports):
         out.append(f"C {{iopin.sym}} -200 {40 * index} 0 0 {{name=p{index} lab={port}}}")
+    row_top, row_bottom, pin_places = 100, 100, {}
     for index, (instance, model, values, reason) in enumerate(devices):
-        x, y = GRID_X * (index % COLUMNS), 100 + GRID_Y * (index // COLUMNS) + 60
+        if index % COLUMNS == 0:
+            row_top = row_bottom + ROW_GAP
         if (KIT / f"{model}.sym").exists():
             pins, template = kit_symbol(model)
             symbol = f"sg13g2_pr/{model}.sym"
@@ -125,6 +127,15 @@ def main():
             symbol = f"{model}.sym"
         else:
             sys.exit(f"{source}: {instance}: no symbol {model} in the kit or in {folder}")
+        # Rows are as tall as their tallest symbol, so no two pins of different devices can meet.
+        x = GRID_X * (index % COLUMNS)
+        y = row_top - min(py for _, py in pins.values())
+        row_bottom = max(row_bottom, y + max(py for _, py in pins.values()) + 60)
+        for pin, (px, py) in pins.items():
+            place = (x + px, y + py)
+            if place in pin_places:
+                sys.exit(f"{source}: {instance}.{pin} would sit on {pin_places[place]}")
+            pin_places[place] = f"{instance}.{pin}"
         nets = {key: value for key, value in values.items() if key in pins}
         params = {key: value for key, value in values.items() if key not in pins}
         if missing := [pin for pin in pins if pin not in nets]:
