@@ -18,7 +18,7 @@ cells/%.sch cells/%.sym: cells/%.dev tools/mksch.py
 # xschem netlists, one subcircuit a cell
 netlists: $(NETLISTS)
 
-build/netlist/%.spice: cells/%.sch $(CELLS:%=cells/%.sym)
+build/netlist/%.spice: cells/%.sch $(CELLS:%=cells/%.sym) tools/fixnet.py
 	@mkdir -p build/netlist build/xschem $(HOME)/.xschem
 	cd cells && xschem --rcfile $(XSCHEMRC) --tcl 'set top_subckt 1; set undo_type memory' -n -s -q -x \
 	  -o $(CURDIR)/build/xschem -N $*.spice $*.sch

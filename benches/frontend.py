@@ -99,7 +99,7 @@ def sampler_loads():
         lines += [f"xload{index}p load{index}p outp load{index}e 0 npn13G2 Nx=1",
                   f"xload{index}n load{index}n outn load{index}e 0 npn13G2 Nx=1",
                   f"xload{index}t load{index}e vbias load{index}r 0 npn13G2 Nx=4",
-                  f"xload{index}r load{index}r 0 0 rppd w=1u l=3u m=4 b=0",
+                  f"xload{index}r load{index}r 0 0 rppd w=1u l=1u m=4 b=0",
                   f"xload{index}lp avdd load{index}p 0 rppd w=2u l=2u m=1 b=0",
                   f"xload{index}ln avdd load{index}n 0 rppd w=2u l=2u m=1 b=0"]
     return "\n".join(lines)
@@ -137,7 +137,7 @@ rdrvn drvn_source drvn 50
 * probe unit of the tail mirror
 vprobe probe 0 dc 1.2
 xprobe probe vbias probe_e 0 npn13G2 Nx=1
-xprobe_r probe_e 0 0 rppd w=1u l=3u m=1 b=0
+xprobe_r probe_e 0 0 rppd w=1u l=1u m=1 b=0
 .control
 op
 print all

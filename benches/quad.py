@@ -37,7 +37,7 @@ RETIMER = ("xrt d0p d0n e0p e0n d1p d1n e1p e1n ckrt_p ckrt_n r0p r0n s0p s0n r1
 def supplies():
     """Supply and a bench bias: 0.25 mA into one diode-connected tail unit."""
     return "\n".join(["vavdd avdd 0 {vdd}", "vavss avss 0 0", "ibias avdd vbias 0.25m",
-                      "xbias_q vbias vbias bias_e avss npn13G2 Nx=1", "xbias_r bias_e avss avss rppd w=1u l=3u m=1 b=0"])
+                      "xbias_q vbias vbias bias_e avss npn13G2 Nx=1", "xbias_r bias_e avss avss rppd w=1u l=1u m=1 b=0"])
 
 
 def clock_source(name, first_rise):

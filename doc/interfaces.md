@@ -36,9 +36,10 @@ each cell that clocks latches carries its own clock followers.
 ## Bias
 
 Every CML tail mirrors the bench reference through `vbias`, the base voltage of the tail unit. A tail unit is an
-npn13G2 with Nx=1 and an emitter resistor rppd w=1u l=3u b=0 (about 850 ohm) to avss, and carries 0.25 mA. A
+npn13G2 with Nx=1 and an emitter resistor rppd w=1u l=1u b=0 (about 330 ohm, 80 mV) to avss, and carries 0.25 mA. A
 tail of k units is an npn13G2 with Nx=k (k at most 10; more units take parallel devices) over the same resistor
-with m=k. No tail is referred to AVDD25 through a resistor.
+with m=k. No tail is referred to AVDD25 through a resistor. The emitter resistor is kept small because a latch
+tail sits two Vbe below AVDD25, and at slow_cold a larger drop would put its Vbc above +0.35 V.
 
 ## Ports
 
