@@ -10,11 +10,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from leytra import measure, netlist, sim  # noqa: E402
+from leytra import lane, measure, netlist, sim  # noqa: E402
 
 UI = 62.5e-12
-EDGE = 20e-12
-DRIVE = 0.4
 TONE = 0.025
 TONE_FREQUENCY = 250e6
 BOND_WIRE = 1e-9
@@ -22,47 +20,6 @@ PATTERN_REPEATS = 2
 STOP = 12e-9
 SETTLE = 3.5e-9
 STEP = 1e-12
-
-
-# pattern and driver
-
-def prbs7(count=127, seed=0x7F):
-    """x^7 + x^6 + 1, one bit a step, the register's oldest bit first."""
-    if not 0 < seed < 128:
-        raise ValueError(f"seed {seed} is not a nonzero 7-bit state")
-    state, bits = seed, []
-    for _ in range(count):
-        bits.append((state >> 6) & 1)
-        state = ((state << 1) | (((state >> 6) ^ (state >> 5)) & 1)) & 0x7F
-    return np.array(bits, dtype=np.int8)
-
-
-def driver_knots(bits, first_change, ui=UI, edge=EDGE):
-    """PWL knots of one side of an NRZ stream. Bit k holds from first_change + (k - 1) * ui, with linear edges."""
-    bits = np.asarray(bits)
-    if bits.ndim != 1 or bits.size < 2 or not np.all((bits == 0) | (bits == 1)):
-        raise ValueError("bits must be a 1-D stream of 0 and 1, two or more long")
-    if not 0 < edge < ui:
-        raise ValueError(f"edge {edge} must lie between 0 and one UI")
-    times, levels = [0.0], [float(bits[0])]
-    for index in range(1, bits.size):
-        if bits[index] == bits[index - 1]:
-            continue
-        centre = first_change + (index - 1) * ui
-        times += [centre - edge / 2, centre + edge / 2]
-        levels += [float(bits[index - 1]), float(bits[index])]
-    return np.array(times), np.array(levels)
-
-
-def driver(bits, first_change):
-    """Far-end CML driver as two 50 ohm sides. A side that carries the driver's current sits DRIVE below the rail."""
-    times, levels = driver_knots(bits, first_change)
-    lines = []
-    for side, on in (("p", 1.0), ("n", 0.0)):
-        points = " ".join(f"{time:.6g} {{vdd-{DRIVE:g}*{abs(level - on):g}}}" for time, level in zip(times, levels))
-        lines.append(f"vdrv{side} drv{side}_source 0 pwl({points})")
-        lines.append(f"rdrv{side} drv{side}_source drv{side} 50")
-    return "\n".join(lines)
 
 
 def peak_to_peak(time, values, after):
@@ -80,18 +37,6 @@ def peak_to_peak(time, values, after):
 
 # bench circuit
 
-def channel_netlist(folder):
-    """The board channel: the project's deck where it is built, otherwise its ladder from the channel model."""
-    deck = ROOT / "spice/channel.spice"
-    if deck.exists():
-        return f".include {deck}"
-    from leytra import channel
-
-    path = folder / "channel_ladder.spice"
-    path.write_text(channel.ladder_netlist())
-    return f".include {path}"
-
-
 def sampler_loads():
     """Four data pairs of the sampler quad's master latches, each over 1 mA, with their 300 ohm loads."""
     lines = []
@@ -105,12 +50,11 @@ def sampler_loads():
     return "\n".join(lines)
 
 
-def circuit(tone, line=True):
-    """Supplies, bias, front end and its loads. Without the line, the driver must reach padp and padn itself."""
+def circuit(tone):
+    """Supplies, bias, front end and its loads. The driver and channel reach padp and padn."""
     amplitude = TONE if tone else 0.0
-    channel = "xlinep drvp padp 0 channel\nxlinen drvn padn 0 channel" if line else ""
     return f"""
-.include {ROOT / 'spice/frontend.spice'}
+{lane.bench_files()}
 
 * supplies through the bond wire
 vbench bench 0 dc {{vdd}} sin({{vdd}} {amplitude:g} {TONE_FREQUENCY:g})
@@ -119,8 +63,7 @@ xdecap avdd 0 decap_avdd
 iref avdd iref dc 100u
 xbias iref vbias avdd 0 bias
 
-* channel, pads, termination and CTLE
-{channel}
+* pads, termination and CTLE
 xfront padp padn outp outn avdd 0 vbias frontend
 {sampler_loads()}
 """
@@ -128,11 +71,7 @@ xfront padp padn outp outn avdd 0 vbias frontend
 
 def operating_point(folder, cells):
     """Driver held in a long run of ones, the worst static state for the CTLE pair's Vbc."""
-    body = f"""{channel_netlist(folder)}
-vdrvp drvp_source 0 dc {{vdd}}
-vdrvn drvn_source 0 dc {{vdd-{DRIVE:g}}}
-rdrvp drvp_source drvp 50
-rdrvn drvn_source drvn 50
+    body = f"""{lane.driver([1, 1])}
 {circuit(tone=False)}
 * probe unit of the tail mirror
 vprobe probe 0 dc 1.2
@@ -162,10 +101,8 @@ print -i(vprobe)
 
 
 def transient(folder):
-    bits = prbs7()
-    stream = np.tile(bits, PATTERN_REPEATS + 1)
-    body = f"""{channel_netlist(folder)}
-{driver(stream, first_change=UI)}
+    stream, bits = lane.pattern(PATTERN_REPEATS + 1)
+    body = f"""{lane.driver(stream)}
 {circuit(tone=True)}
 .options method=gear
 .control

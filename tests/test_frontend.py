@@ -13,37 +13,6 @@ import frontend  # noqa: E402
 CASES = Path(__file__).resolve().parent / "cases"
 
 
-def test_prbs7_matches_the_stored_period():
-    lines = [line for line in (CASES / "measure_prbs7.txt").read_text().split("\n") if line and line[0] != "#"]
-    assert "".join(map(str, frontend.prbs7())) == lines[0]
-
-
-def test_prbs7_refuses_an_empty_register():
-    with pytest.raises(ValueError):
-        frontend.prbs7(seed=0)
-
-
-def test_driver_knots_place_each_edge_on_its_bit_boundary():
-    times, levels = frontend.driver_knots([0, 1, 1, 0], first_change=100e-12, ui=50e-12, edge=10e-12)
-    # rise at the boundary of bit 1 (100 ps), fall at the boundary of bit 3 (200 ps)
-    assert times == pytest.approx([0, 95e-12, 105e-12, 195e-12, 205e-12])
-    assert list(levels) == [0, 0, 1, 1, 0]
-
-
-@pytest.mark.parametrize("bits", [[1], [0, 2, 1], [[0, 1], [1, 0]]])
-def test_driver_knots_refuse_garbled_bits(bits):
-    with pytest.raises(ValueError):
-        frontend.driver_knots(bits, first_change=0.0)
-
-
-def test_driver_pulls_the_negative_side_down_on_a_one():
-    deck = frontend.driver([1, 1, 0], first_change=62.5e-12)
-    positive = next(line for line in deck.split("\n") if line.startswith("vdrvp"))
-    negative = next(line for line in deck.split("\n") if line.startswith("vdrvn"))
-    assert positive.split("pwl(")[1].startswith("0 {vdd-0.4*0}")
-    assert negative.split("pwl(")[1].startswith("0 {vdd-0.4*1}")
-
-
 def test_peak_to_peak_of_a_known_sine():
     time = np.linspace(0, 20e-9, 4001)
     values = 2.5 + 0.008 * np.sin(2 * np.pi * 250e6 * time) + 0.5 * (time < 5e-9)

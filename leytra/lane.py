@@ -1,0 +1,229 @@
+"""Bench circuits of the whole lane, the code choice from measured timing, and the reading of a lane run."""
+
+import dataclasses
+
+import numpy as np
+
+from leytra import bitmap, measure, pi, prbs, sim
+
+UI = 62.5e-12
+PERIOD = 2 * UI
+EDGE = 20e-12
+BOND_WIRE = 1e-9
+TONE_VPP = 0.05
+TONE_FREQUENCY = 250e6
+CLOCK_LOW_DROP = 0.8
+WORD_CLOCK_EDGE = 100e-12
+DATA_START = 200e-12
+LANE_PORTS = "padp padn cki_p cki_n ckq_p ckq_n"
+
+
+# bench sources
+
+def supplies(tone=True):
+    """AVDD25 and DVDD12 through 1 nH of bond wire, the tone on AVDD25 ahead of it, and the bench reference."""
+    amplitude = TONE_VPP / 2 if tone else 0.0
+    return f"""
+vbench_a bench_a 0 dc {{vdd}} sin({{vdd}} {amplitude:g} {TONE_FREQUENCY:g})
+lbond_a bench_a avdd {BOND_WIRE:g}
+vbench_d bench_d 0 dc {{vdd_lv}}
+lbond_d bench_d dvdd {BOND_WIRE:g}
+iref avdd iref dc 100u
+"""
+
+
+def clocks(first_rise=0.0):
+    """Bench I and Q at 8 GHz through 50 ohm, Q a quarter period after I. I's rising crossing is at first_rise."""
+    lines = []
+    for name, delay in (("ci", first_rise), ("cq", first_rise + PERIOD / 4)):
+        start = delay - EDGE / 2 + PERIOD
+        for side, levels in (("p", (f"{{vdd-{CLOCK_LOW_DROP}}}", "{vdd}")), ("n", ("{vdd}", f"{{vdd-{CLOCK_LOW_DROP}}}"))):
+            lines.append(f"v{name}{side} s{name}{side} 0 pulse({levels[0]} {levels[1]} {start:.6g} {EDGE:.3g} {EDGE:.3g} "
+                         f"{PERIOD / 2 - EDGE:.6g} {PERIOD:.6g})")
+        lines.append(f"r{name}p s{name}p ck{name[1]}_p 50")
+        lines.append(f"r{name}n s{name}n ck{name[1]}_n 50")
+    return "\n".join(lines)
+
+
+def controls(code):
+    """Static interpolator controls for code on the I slice and code + 16 on Q, loaded by one word-clock edge."""
+    (therm_i, gray_i), (therm_q, gray_q) = pi.slice_controls(code)
+    bits = dict(zip([f"thi{k}" for k in range(16)] + ["gi0", "gi1"], therm_i + gray_i))
+    bits |= dict(zip([f"thq{k}" for k in range(16)] + ["gq0", "gq1"], therm_q + gray_q))
+    lines = [f"v{name} s{name} 0 dc {{vdd_lv*{bit}}}\nr{name} s{name} {name} 50" for name, bit in bits.items()]
+    rise = WORD_CLOCK_EDGE
+    lines.append(f"vwclk swclk 0 pwl(0 0 {rise - EDGE / 2:.6g} 0 {rise + EDGE / 2:.6g} {{vdd_lv}})")
+    lines.append("rwclk swclk wclk 50")
+    return "\n".join(lines)
+
+
+def control_ports():
+    thi = " ".join(f"thi{k}" for k in range(16))
+    thq = " ".join(f"thq{k}" for k in range(16))
+    return f"{thi} gi0 gi1 {thq} gq0 gq1 wclk"
+
+
+def pattern(repeats):
+    """PRBS7 repeated, with its one period as the reference the received bits are aligned to."""
+    period = prbs.prbs7(127)
+    return np.tile(period, repeats), period
+
+
+def driver(bits, start=DATA_START):
+    """The far-end driver and both sides of the channel up to the pads. Bit 0 starts at start."""
+    points = prbs.pwl(bits, ui=UI, edge=EDGE, high=1.0, low=0.0, delay=start)
+    return "\n".join([prbs.pwl_source("vdata", "data", "0", points),
+                      "xdriver data drvp drvn avdd_far 0 far_driver",
+                      "vfar avdd_far 0 dc {vdd}",
+                      "xlinep drvp padp 0 channel",
+                      "xlinen drvn padn 0 channel"])
+
+
+def bench_files():
+    return "\n".join(f".include {sim.ROOT / 'spice' / name}.spice" for name in
+                     ("channel", "driver", "frontend", "clock_path", "deserializer", "tree", "lane"))
+
+
+def divider_start(path):
+    """Both toggles of the divider start from a set state: c4 and c2 high, each master holding the opposite."""
+    high, low = "{vdd}", "{vdd-0.3}"
+    states = {f"{path}.c4p": high, f"{path}.c4n": low, f"{path}.xdiv.m4p": low, f"{path}.xdiv.m4n": high,
+              f"{path}.c2p": high, f"{path}.c2n": low, f"{path}.xdiv.m2p": low, f"{path}.xdiv.m2n": high}
+    return ".ic " + " ".join(f"v({net})={value}" for net, value in states.items())
+
+
+def lane_deck(code, bits, stop, folder, tone=True):
+    first = " ".join(f"f{k}" for k in range(16))
+    saved = " ".join([f"v(f{k})" for k in range(16)] + ["v(k2)", "v(xlane.ctp,xlane.ctn)", "i(vbench_a)", "i(vbench_d)"])
+    return f"""{bench_files()}
+{supplies(tone)}
+{clocks()}
+{controls(code)}
+{driver(bits)}
+xlane {LANE_PORTS} {control_ports()} iref {first} k2 k2b avdd 0 dvdd 0 lane
+{divider_start("xlane.xdes")}
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1p {stop:.6g} 0 2p
+wrdata {folder}/lane.txt {saved}
+.endc
+"""
+
+
+# code from measured timing
+
+def capture_deck(code, step_time, stop, folder, name):
+    """Clock path, quad and retimer with a data step at the quad's inputs. The quad's D0 output is saved."""
+    swing = 0.1
+    lines = [bench_files().replace(f".include {sim.ROOT / 'spice'}/lane.spice", ""),
+             supplies(tone=False), clocks(), controls(code),
+             "xbias iref vbias avdd 0 bias",
+             f"xclk cki_p cki_n ckq_p ckq_n {control_ports()} pi_i_p pi_i_n pi_q_p pi_q_n ckd_p ckd_n avdd 0 dvdd 0 vbias "
+             "clock_path",
+             "xquad inp inn pi_i_p pi_i_n pi_q_p pi_q_n d0p d0n e0p e0n d1p d1n e1p e1n ckrt_p ckrt_n avdd 0 vbias sampler_quad",
+             "xret d0p d0n e0p e0n d1p d1n e1p e1n ckrt_p ckrt_n r0p r0n s0p s0n r1p r1n s1p s1n avdd 0 vbias retimer"]
+    for side, sign in (("p", 1), ("n", -1)):
+        low, high = f"{{vdd-0.2-{sign * swing}}}", f"{{vdd-0.2+{sign * swing}}}"
+        lines.append(f"vstep{side} sstep{side} 0 pwl(0 {low} {step_time - EDGE / 2:.6g} {low} {step_time + EDGE / 2:.6g} {high})")
+        lines.append(f"rstep{side} sstep{side} in{side} 60")
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {stop:.6g} 0 2p",
+              f"wrdata {folder}/{name}.txt v(inp,inn) v(d0p,d0n) v(pi_i_p,pi_i_n)", ".endc"]
+    return "\n".join(lines)
+
+
+def read_table(path, count):
+    data = np.loadtxt(path, skiprows=1)
+    if data.ndim != 2 or data.shape[1] != 2 * count:
+        raise RuntimeError(f"{path} does not hold {count} waveforms")
+    return data[:, 0], data[:, 1::2].T
+
+
+@dataclasses.dataclass
+class Capture:
+    instant: float
+    pi_crossing: float
+
+
+def d0_capture(code, folder, steps=7):
+    """The instant at the quad's inputs at which a data step is taken by D0 half the time, and the I slice's
+    rising crossing just before it. A step that misses a sampling edge shows up at D0's output one period later,
+    so bisection on the step time over one period finds the boundary."""
+    settle = 5 * PERIOD
+    stop = settle + 3.5 * PERIOD
+
+    def outcome(step_time, label):
+        name = f"capture_{code}_{label}"
+        sim.run(capture_deck(code, step_time, stop, folder, name), folder, name)
+        time, (data, d0, clock) = read_table(folder / f"{name}.txt", 3)
+        change = measure.crossings(time[time > step_time], d0[time > step_time], edge="rise")[0]
+        crossing = measure.crossings(time, data, edge="rise")[0]
+        return change, crossing, measure.crossings(time, clock, edge="rise")
+
+    low, high = settle, settle + PERIOD
+    early, _, _ = outcome(low, "low")
+    late, _, _ = outcome(high, "high")
+    if not 0.5 * PERIOD < late - early < 1.5 * PERIOD:
+        raise RuntimeError(f"D0 answered steps one period apart {1e12 * (late - early):.1f} ps apart")
+    for index in range(steps):
+        middle = (low + high) / 2
+        change, crossing, rising = outcome(middle, index)
+        if change < early + PERIOD / 2:
+            low = middle
+        else:
+            high = middle
+    instant = crossing + (low + high) / 2 - middle
+    before = rising[rising < instant]
+    if before.size == 0:
+        raise RuntimeError("no interpolator edge before the capture instant")
+    return Capture(float(instant), float(before[-1]))
+
+
+def choose_code(capture_at, code_at, eye_centre):
+    """The code whose D0 capture instant lands on an eye centre, modulo one UI. capture_at is the instant at
+    code_at, and the interpolator moves the instant by PERIOD / 64 a code."""
+    best, best_error = None, None
+    for code in range(pi.CODES):
+        instant = capture_at + (code - code_at) * PERIOD / pi.CODES
+        error = (instant - eye_centre + UI / 2) % UI - UI / 2
+        if best is None or abs(error) < abs(best_error) - 1e-15:
+            best, best_error = code, error
+    return best, best_error
+
+
+# reading a lane run
+
+@dataclasses.dataclass
+class LaneResult:
+    errors: int
+    compared: int
+    lag: int
+    edge_slips: int
+    vote_balance: float
+    early: int
+    late: int
+    eye: object
+
+
+def sample_lines(time, lines, clock, settle):
+    """First-latch outputs in the middle of each hold phase (the latches close on the falling edge of k2)."""
+    falling = measure.crossings(time, clock - np.mean(clock), edge="fall")
+    moments = falling[falling > settle] + PERIOD
+    moments = moments[moments < time[-1]]
+    if moments.size < 4:
+        raise RuntimeError("fewer than four first-latch words after settling")
+    levels = np.array([np.interp(moments, time, line) for line in lines])
+    threshold = 0.5 * (np.max(lines) + np.min(lines))
+    return (levels > threshold).astype(np.int8)
+
+
+def read_lane(path, period_bits, settle, eye_settle):
+    time, waves = read_table(path, 21)
+    lines, clock, eye_wave = waves[:16], waves[16], waves[17]
+    words = sample_lines(time, lines, clock, settle)
+    data = bitmap.data_stream(words, measure)
+    edges = bitmap.edge_stream(words, measure)
+    lag, errors, compared = measure.align(data, period_bits)
+    votes = measure.votes(data[: edges.size], edges[: data.size - 1])
+    eye = measure.eye(time, eye_wave, UI, settle=eye_settle, sent=period_bits)
+    return LaneResult(errors, compared, lag, votes.slips, votes.balance, votes.early, votes.late, eye), time, waves
