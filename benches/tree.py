@@ -190,6 +190,12 @@ def report(name, value):
     print(f"{name} = {value:.4g}")
 
 
+def dvdd_power(folder):
+    """DVDD12 power of the seventeen converters and the tree at 2 Gb/s PRBS7, in watts."""
+    log = sim.run(deck(folder, np.array(prbs.prbs7(127), dtype=np.int8)), folder, "tree", minutes=20)
+    return (measured(log, "conv_dvdd_a") + measured(log, "tree_dvdd_a")) * sim.corner()["vdd_lv"]
+
+
 def main():
     parser = argparse.ArgumentParser(description="converters and the 1:8 tree with PRBS7 at one corner")
     parser.add_argument("--corner", default=None)

@@ -84,11 +84,13 @@ def bench_files():
                      ("channel", "driver", "frontend", "clock_path", "deserializer", "tree", "lane"))
 
 
-def divider_start(path):
-    """Both toggles of the divider start from a set state: c4 and c2 high, each master holding the opposite."""
+def divider_start(lane_path):
+    """Both toggles of the divider start from a set state: c4 and c2 high, each master holding the opposite.
+    c4 lies inside the deserializer and c2 is the lane's own net."""
     high, low = "{vdd}", "{vdd-0.3}"
-    states = {f"{path}.c4p": high, f"{path}.c4n": low, f"{path}.xdiv.m4p": low, f"{path}.xdiv.m4n": high,
-              f"{path}.c2p": high, f"{path}.c2n": low, f"{path}.xdiv.m2p": low, f"{path}.xdiv.m2n": high}
+    divider = f"{lane_path}.xdes.xdiv"
+    states = {f"{lane_path}.xdes.c4p": high, f"{lane_path}.xdes.c4n": low, f"{divider}.m4p": low, f"{divider}.m4n": high,
+              f"{lane_path}.c2p": high, f"{lane_path}.c2n": low, f"{divider}.m2p": low, f"{divider}.m2n": high}
     return ".ic " + " ".join(f"v({net})={value}" for net, value in states.items())
 
 
@@ -101,7 +103,7 @@ def lane_deck(code, bits, stop, folder, tone=True):
 {controls(code)}
 {driver(bits)}
 xlane {LANE_PORTS} {control_ports()} iref {first} k2 k2b avdd 0 dvdd 0 lane
-{divider_start("xlane.xdes")}
+{divider_start("xlane")}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -133,10 +135,11 @@ def capture_deck(code, step_time, stop, folder, name):
 
 
 def read_table(path, count):
+    """Time and count waveforms from wrdata with a single time scale and a line of names."""
     data = np.loadtxt(path, skiprows=1)
-    if data.ndim != 2 or data.shape[1] != 2 * count:
+    if data.ndim != 2 or data.shape[1] != 1 + count or not np.all(np.isfinite(data)):
         raise RuntimeError(f"{path} does not hold {count} waveforms")
-    return data[:, 0], data[:, 1::2].T
+    return data[:, 0], data[:, 1:].T
 
 
 @dataclasses.dataclass

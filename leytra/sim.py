@@ -85,10 +85,12 @@ def run_folder(name):
     return folder
 
 
-def run(deck_text, folder, name="deck", minutes=30):
-    """Runs a deck body (after its title) with header and cells included. Returns the log; fails on any error."""
+def run(deck_text, folder, name="deck", minutes=30, header=None):
+    """Runs a deck body (after its title) with header and cells included. Returns the log; fails on any error.
+    A header given here stands in for the corner's, for a point off the corner table."""
     folder = Path(folder)
-    header, cells = header_and_cells(folder)
+    corner_header, cells = header_and_cells(folder)
+    header = header or corner_header
     deck = folder / f"{name}.sp"
     deck.write_text(f"* {name}\n.include {header}\n.include {cells}\n{deck_text}\n.end\n")
     log = folder / f"{name}.log"

@@ -62,7 +62,7 @@ def test_sample_lines_needs_words():
 
 def test_read_table_refuses_a_wrong_count(tmp_path):
     path = tmp_path / "waves.txt"
-    path.write_text("time v(a) time v(b)\n0 1 0 2\n1e-12 1 1e-12 2\n")
+    path.write_text("time v(a) v(b)\n0 1 2\n1e-12 1 2\n")
     with pytest.raises(RuntimeError):
         lane.read_table(path, 3)
     time, waves = lane.read_table(path, 2)

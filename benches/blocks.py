@@ -1,0 +1,154 @@
+#!/usr/bin/env python3
+"""Blocks bench: power by block and energy per bit, and device voltages of every block at its operating point."""
+
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import tree as tree_bench  # noqa: E402
+from leytra import lane, netlist, prbs, sim  # noqa: E402
+
+BIT_RATE = 16e9
+CELLS = ("bias", "decap_avdd", "decap_dvdd", "pad_esd", "rx_term", "ctle", "clock_input", "pi_slice", "clock_buffer",
+         "clock_follower", "sampler_quad", "retimer", "divider", "demux_4g", "demux_2g", "cml_to_cmos", "tree_first")
+# The termination carries the far-end driver's current, which is not the lane's.
+NOT_COUNTED = ("rx_term",)
+STRESS_POINTS = (("stress_hot", "ff", "bcs", 2.625, 1.26, 100.0), ("stress_hot_lv_low", "ff", "bcs", 2.625, 1.14, 100.0))
+LIMITS = {"vce_max": 1.6, "vbc_max": 0.35, "lv_max": 1.32}
+
+
+def lane_text():
+    """Everything the lane is made of, for flattening."""
+    _, cells = sim.header_and_cells(sim.run_folder("blocks"))
+    parts = [cells.read_text()] + [(ROOT / "spice" / f"{name}.spice").read_text()
+                                   for name in ("frontend", "clock_path", "deserializer", "tree", "lane")]
+    return "\n".join(parts)
+
+
+def operating_deck(folder, code=0):
+    """The lane with every cell at the top, so that each cell's supply pins can be probed."""
+    subcircuits, _ = netlist.parse(lane_text())
+    first = " ".join(f"f{k}" for k in range(16))
+    top = [f"xlane {lane.LANE_PORTS} {lane.control_ports()} iref {first} k2 k2b avdd 0 dvdd 0 lane".split()]
+    lines = netlist.to_cells(subcircuits, top, set(CELLS))
+    probes = []
+    for line in lines:
+        name, model = line.split()[0], [word for word in line.split() if "=" not in word][-1]
+        ports = subcircuits[model].ports if model in subcircuits else []
+        probes += [f".probe i({name}:{port})" for port in ("avdd", "dvdd") if port in ports]
+    stream, _ = lane.pattern(1)
+    body = "\n".join([lane.bench_files(), lane.supplies(tone=False), lane.clocks(), lane.controls(code),
+                      lane.driver(stream[:2]), *lines, *probes,
+                      ".control", "op", "print all", ".endc"])
+    return body, lines
+
+
+def cell_of(instance_line):
+    return [word for word in instance_line.split() if "=" not in word][-1]
+
+
+def supply_currents(log, lines):
+    """{cell: (AVDD25 amps, DVDD12 amps)} summed over the cell's instances."""
+    found = {}
+    for line in lines:
+        name, cell = line.split()[0].lower(), cell_of(line)
+        for index, port in enumerate(("avdd", "dvdd")):
+            match = re.search(rf"(?m)^{re.escape(name)}:{port}#branch = (\S+)", log)
+            if match:
+                current = found.setdefault(cell, [0.0, 0.0])
+                current[index] += float(match[1])
+    if not found:
+        raise RuntimeError("the operating point gave no supply currents")
+    return found
+
+
+def stress_figures(log, lines):
+    volts = netlist.read_op(log)
+    subcircuits, _ = netlist.parse(lane_text())
+    devices = netlist.flatten(subcircuits, [line.lower().split() for line in lines])
+    by_instance = netlist.stress(devices, volts)
+    by_cell = {}
+    for line in lines:
+        name, cell = line.split()[0].lower(), cell_of(line)
+        for figure, value in by_instance.get(name, {}).items():
+            worst = max if figure != "vce_min" else min
+            by_cell.setdefault(cell, {})[figure] = worst(by_cell.get(cell, {}).get(figure, value), value)
+    tails = [device for device in devices if device.model == "npn13g2" and device.nodes["b"].endswith("vbias")]
+    tail_vce = min(volts[device.nodes["c"]] - (0.0 if device.nodes["e"] == "0" else volts[device.nodes["e"]])
+                   for device in tails)
+    return by_cell, tail_vce
+
+
+def stress_header(header, process, devices, vdd, vdd_lv, temp):
+    """The corner's header moved to another supply, temperature and set of model sections."""
+    text = header.read_text()
+    text = re.sub(r"(cornerMOS[lh]v\.lib) mos_\w+", rf"\1 mos_{process}", text)
+    text = re.sub(r"(corner(RES|CAP|HBT)\.lib) (res|cap|hbt)_\w+", rf"\1 \3_{devices}", text)
+    text = re.sub(r"(cornerDIO\.lib) dio_\w+", rf"\1 dio_{process}", text)
+    text = re.sub(r"(?m)^\.temp .*$", f".temp {temp}", text)
+    text = re.sub(r"(?m)^\.param vdd=.*$", f".param vdd={vdd}", text)
+    text = re.sub(r"(?m)^\.param vdd_lv=.*$", f".param vdd_lv={vdd_lv}", text)
+    return text
+
+
+def main():
+    parser = argparse.ArgumentParser(description="blocks bench at one corner")
+    parser.add_argument("--corner", default=None)
+    arguments = parser.parse_args()
+    if arguments.corner:
+        os.environ["LEYTRA_CORNER"] = arguments.corner
+    folder = sim.run_folder("blocks")
+    figures = sim.corner()
+
+    # operating point at the corner
+    body, lines = operating_deck(folder)
+    log = sim.run(body, folder, "operating_point")
+    currents = supply_currents(log, lines)
+    by_cell, tail_vce = stress_figures(log, lines)
+
+    # power by block
+    avdd_total = 0.0
+    for cell, (avdd, dvdd) in sorted(currents.items()):
+        if cell in NOT_COUNTED:
+            continue
+        avdd_total += avdd
+        print(f"power_{cell}_mw = {1e3 * (avdd * figures['vdd'] + dvdd * figures['vdd_lv']):.2f}")
+    dvdd_power = tree_bench.dvdd_power(sim.run_folder("blocks_tree"))
+    static_dvdd = sum(dvdd for cell, (_, dvdd) in currents.items() if cell not in ("cml_to_cmos", "tree_first"))
+    power = avdd_total * figures["vdd"] + dvdd_power + static_dvdd * figures["vdd_lv"]
+    print(f"avdd_ma = {1e3 * avdd_total:.2f}")
+    print(f"dvdd_switching_mw = {1e3 * dvdd_power:.2f}")
+    print(f"power_mw = {1e3 * power:.1f}")
+    print(f"energy_pj_per_bit = {1e12 * power / BIT_RATE:.2f}")
+
+    # device voltages
+    for cell, values in sorted(by_cell.items()):
+        for figure, value in sorted(values.items()):
+            print(f"{figure}_{cell}_v = {value:.3f}")
+    for figure in ("vce_min", "vce_max", "vbc_max", "lv_max"):
+        pick = min if figure == "vce_min" else max
+        values = [values[figure] for values in by_cell.values() if figure in values]
+        print(f"{figure}_v = {pick(values):.3f}")
+    print(f"tail_vce_min_v = {tail_vce:.3f}")
+
+    # hot supply stress, beyond the table's corners
+    header, cells = sim.header_and_cells(folder)
+    for name, process, devices, vdd, vdd_lv, temp in STRESS_POINTS:
+        stress_folder = sim.run_folder(f"blocks_{name}")
+        moved = stress_folder / "stress_header.spice"
+        moved.write_text(stress_header(header, process, devices, vdd, vdd_lv, temp))
+        log = sim.run(body, stress_folder, name, header=moved)
+        hot, _ = stress_figures(log, lines)
+        for figure in ("vce_max", "vbc_max", "lv_max"):
+            values = [values[figure] for values in hot.values() if figure in values]
+            print(f"{name}_{figure}_v = {max(values):.3f}")
+
+
+if __name__ == "__main__":
+    main()
