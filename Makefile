@@ -61,3 +61,8 @@ frontend: netlists
 .PHONY: quad
 quad: netlists
 	LEYTRA_CORNER=typ $(PYTHON) benches/quad.py
+
+# divider and deserializer alone
+.PHONY: demux
+demux: netlists
+	$(PYTHON) benches/demux.py --corner typ
