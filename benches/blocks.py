@@ -31,22 +31,29 @@ def lane_text():
     return "\n".join(parts)
 
 
-def operating_deck(folder, code=0):
-    """The lane with every cell at the top, so that each cell's supply pins can be probed."""
+def operating_deck(code=0):
+    """The lane with every cell at the top, so that each cell's supply pins can be probed. No analysis yet."""
     subcircuits, _ = netlist.parse(lane_text())
     first = " ".join(f"f{k}" for k in range(16))
     top = [f"xlane {lane.LANE_PORTS} {lane.control_ports()} iref {first} k2 k2b avdd 0 dvdd 0 lane".split()]
     lines = netlist.to_cells(subcircuits, top, set(CELLS))
     probes = []
     for line in lines:
-        name, model = line.split()[0], [word for word in line.split() if "=" not in word][-1]
+        name, model = line.split()[0], cell_of(line)
         ports = subcircuits[model].ports if model in subcircuits else []
         probes += [f".probe i({name}:{port})" for port in ("avdd", "dvdd") if port in ports]
     stream, _ = lane.pattern(1)
     body = "\n".join([lane.bench_files(), lane.supplies(tone=False), lane.clocks(), lane.controls(code),
-                      lane.driver(stream[:2]), *lines, *probes,
-                      ".control", "op", "print all", ".endc"])
+                      lane.driver(stream[:2]), *lines, *probes])
     return body, lines
+
+
+def operating_point(body, folder, name, vdd, header=None):
+    """The operating point, reached by raising AVDD25 from zero, then solved once more with the probes on."""
+    ramp = f"{body}\n.control\nset filetype=ascii\ndc vbench_a 0 {vdd:.4g} 0.05\nwrite {folder}/{name}_ramp.raw\n.endc"
+    sim.run(ramp, folder, f"{name}_ramp", header=header)
+    start = lane.guesses(lane.last_point(folder / f"{name}_ramp.raw"))
+    return sim.run(f"{body}\n{start}\n.control\nop\nprint all\n.endc", folder, name, header=header)
 
 
 def cell_of(instance_line):
@@ -107,8 +114,8 @@ def main():
     figures = sim.corner()
 
     # operating point at the corner
-    body, lines = operating_deck(folder)
-    log = sim.run(body, folder, "operating_point")
+    body, lines = operating_deck()
+    log = operating_point(body, folder, "operating_point", figures["vdd"])
     currents = supply_currents(log, lines)
     by_cell, tail_vce = stress_figures(log, lines)
 
@@ -143,7 +150,7 @@ def main():
         stress_folder = sim.run_folder(f"blocks_{name}")
         moved = stress_folder / "stress_header.spice"
         moved.write_text(stress_header(header, process, devices, vdd, vdd_lv, temp))
-        log = sim.run(body, stress_folder, name, header=moved)
+        log = operating_point(body, stress_folder, name, vdd, header=moved)
         hot, _ = stress_figures(log, lines)
         for figure in ("vce_max", "vbc_max", "lv_max"):
             values = [values[figure] for values in hot.values() if figure in values]

@@ -4,33 +4,63 @@
 import argparse
 import resource
 import sys
+from pathlib import Path
 
 import numpy as np
 
-from leytra import measure, pi, sim
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from leytra import measure, pi, sim  # noqa: E402
 
 PERIOD = 125e-12
 EDGE = 20e-12
-HOLD_CYCLES = 8
+HOLD_CYCLES = 7
 MEASURED_CYCLES = 2
-STEP_CYCLES = 10
+STEP_CYCLES = 6
+WCLK_HIGH_CYCLES = 3
+SETTLED_PS = 0.1
 STEPS = ((15, 16), (63, 0), (30, 34))
+WARMUP = 6
 REGISTER_DELAY = 50e-12
 MAX_STEP = 2e-12
 
 
-def schedule(codes):
-    """Codes in the order applied, each with the number of clock cycles it is held."""
-    plan = [(code, HOLD_CYCLES) for code in codes]
-    for start, end in STEPS:
-        if plan[-1][0] != start:
-            plan.append((start, HOLD_CYCLES))
-        plan.append((end, STEP_CYCLES))
-    return plan
+def schedule(codes, hold=HOLD_CYCLES, steps=True):
+    """Codes in the order applied, each with the clock periods it is held, and the steps as pairs of plan indices.
+
+    The slices' self-heating lags the code by a few nanoseconds, which shifts every code of a rising sweep by
+    about the same amount. The run therefore starts with the last WARMUP codes, so that code 0 is reached from 63
+    in the same state as every other code from its neighbour. The sweep itself holds the steps 15 to 16 and 63 to
+    0. The four-code step comes last, after a long hold of its start code.
+    """
+    plan = [(code, hold) for code in range(pi.CODES - WARMUP, pi.CODES)] + [(code, hold) for code in codes]
+    pairs = [(WARMUP + end - 1, WARMUP + end) for start, end in STEPS[:2] if end in codes]
+    if steps:
+        start, end = STEPS[2]
+        plan += [(start, 3 * hold), (end, STEP_CYCLES)]
+        pairs.append((len(plan) - 2, len(plan) - 1))
+    return plan, pairs
+
+
+def initial_state(code):
+    """Initial conditions that start every control latch of both slices at code."""
+    (therm_i, gray_i), (therm_q, gray_q) = pi.slice_controls(code)
+    lines = []
+    for slice_name, therm, gray in (("xpi_i", therm_i, gray_i), ("xpi_q", therm_q, gray_q)):
+        bits = {f"t{k}": bit for k, bit in enumerate(therm)} | {"p0": gray[0], "p1": gray[1]}
+        for name, bit in bits.items():
+            complement = "tb" + name[1:] if name.startswith("t") else name + "b"
+            lines.append(f".ic v(xpath.{slice_name}.{name})={{vdd_lv*{bit}}} "
+                         f"v(xpath.{slice_name}.{complement})={{vdd_lv*{1 - bit}}}")
+    return "\n".join(lines)
 
 
 def control_sources(plan, start):
-    """PWL sources for every control bit of both slices. Bits change half a hold before each wclk edge."""
+    """PWL sources for every control bit of both slices. Bits change one clock period before each wclk edge.
+
+    The slice's latches are written by a pulse that ends up to about 0.5 ns after the rising edge of wclk, so the
+    controls must stay put that long and may change only late in a hold.
+    """
     levels = {}
     times = []
     edge = start
@@ -47,7 +77,7 @@ def control_sources(plan, start):
         points = [f"0 {{vdd_lv*{bits[0]}}}"]
         for index in range(1, len(bits)):
             if bits[index] != bits[index - 1]:
-                change = times[index] - HOLD_CYCLES / 2 * PERIOD
+                change = times[index] - PERIOD
                 points += [f"{change * 1e12:.3f}p {{vdd_lv*{bits[index - 1]}}}",
                            f"{(change + 50e-12) * 1e12:.3f}p {{vdd_lv*{bits[index]}}}"]
         lines.append(f"v{name} s{name} 0 pwl({' '.join(points)})\nr{name} s{name} {name} 50")
@@ -58,8 +88,9 @@ def deck(plan, start):
     controls, edges, stop = control_sources(plan, start)
     thi = " ".join(f"thi{k}" for k in range(16))
     thq = " ".join(f"thq{k}" for k in range(16))
-    clock_edges = " ".join(f"{edge * 1e12:.3f}p 0 {(edge + 30e-12) * 1e12:.3f}p {{vdd_lv}} "
-                           f"{(edge + 200e-12) * 1e12:.3f}p {{vdd_lv}} {(edge + 230e-12) * 1e12:.3f}p 0"
+    high = WCLK_HIGH_CYCLES * PERIOD
+    clock_edges = " ".join(f"{edge * 1e12:.3f}p 0 {(edge + EDGE) * 1e12:.3f}p {{vdd_lv}} "
+                           f"{(edge + high) * 1e12:.3f}p {{vdd_lv}} {(edge + high + EDGE) * 1e12:.3f}p 0"
                            for edge in edges)
     text = f"""
 .include {sim.ROOT}/spice/clock_path.spice
@@ -86,6 +117,7 @@ rcq_n scq_n ckq_n 50
 vwclk swclk 0 pwl(0 0 {clock_edges})
 rwclk swclk wclk 50
 {controls}
+{initial_state(plan[0][0])}
 
 * clock path with the quad's local buffers as loads
 xpath cki_p cki_n ckq_p ckq_n {thi} gi0 gi1 {thq} gq0 gq1 wclk pi_i_p pi_i_n pi_q_p pi_q_n ckd_p ckd_n
@@ -93,6 +125,9 @@ xpath cki_p cki_n ckq_p ckq_n {thi} gi0 gi1 {thq} gq0 gq1 wclk pi_i_p pi_i_n pi_
 xlocal_i pi_i_p pi_i_n local_i_p local_i_n avdd 0 vbias clock_buffer
 xlocal_q pi_q_p pi_q_n local_q_p local_q_n avdd 0 vbias clock_buffer
 xdivider ckd_p ckd_n divider_kp divider_kn avdd 0 vbias clock_follower units=2
+
+* KLU factors this matrix about five times faster than the default solver.
+.options klu
 
 .control
 tran {MAX_STEP * 1e12}p {(stop + PERIOD) * 1e12:.3f}p
@@ -110,27 +145,43 @@ def phases_after(time, output, reference_period, first_edge):
     return kept, phases
 
 
-def static_phase(edges, phases, code_edge, cycles):
-    """Mean phase of the last output edges of a code, before the next register update can reach the output."""
+def last_phases(edges, phases, code_edge, cycles):
+    """Phases of the last output edges of a code, before the next latch update can reach the output."""
     end = code_edge + cycles * PERIOD + REGISTER_DELAY
     chosen = np.flatnonzero((edges >= code_edge + (cycles - MEASURED_CYCLES - 1) * PERIOD) & (edges < end))
     if chosen.size < MEASURED_CYCLES:
         raise RuntimeError(f"only {chosen.size} output edges of the code held from {code_edge:.4g} s")
-    mean = np.mean(np.exp(2j * np.pi * phases[chosen[-MEASURED_CYCLES:]] / PERIOD))
+    return phases[chosen[-MEASURED_CYCLES:]]
+
+
+def static_phase(edges, phases, code_edge, cycles):
+    """Mean phase of the last output edges of a code."""
+    mean = np.mean(np.exp(2j * np.pi * last_phases(edges, phases, code_edge, cycles) / PERIOD))
     return float(np.mod(np.angle(mean) / (2 * np.pi) * PERIOD, PERIOD))
+
+
+def drift(edges, phases, code_edge, cycles):
+    """How far the phase still moved between the last two output edges of a code."""
+    last = last_phases(edges, phases, code_edge, cycles)
+    steps = np.mod(np.diff(last) + PERIOD / 2, PERIOD) - PERIOD / 2
+    return float(np.max(np.abs(steps)))
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--codes", type=int, default=pi.CODES, help="sweep codes 0 to N-1 only (development runs)")
     parser.add_argument("--skip-steps", action="store_true", help="static curve only (development runs)")
+    parser.add_argument("--hold", type=int, default=HOLD_CYCLES, help="clock periods a static code is held")
     arguments = parser.parse_args()
+    if arguments.hold < MEASURED_CYCLES + 2:
+        raise SystemExit(f"--hold must be at least {MEASURED_CYCLES + 2}")
     codes = list(range(arguments.codes))
     if not 2 <= len(codes) <= pi.CODES:
         raise SystemExit("--codes must be 2 to 64")
 
-    plan = schedule(codes) if not arguments.skip_steps else [(code, HOLD_CYCLES) for code in codes]
-    start = HOLD_CYCLES / 2 * PERIOD + PERIOD
+    hold = arguments.hold
+    plan, pairs = schedule(codes, hold, not arguments.skip_steps)
+    start = 4 * PERIOD
     text, edges, stop = deck(plan, start)
     folder = sim.run_folder("pi")
     try:
@@ -149,7 +200,8 @@ def main():
     edges_i, phases_i = phases_after(time_axis, output_i, PERIOD, start)
     windows = [(edges[index], cycles) for index, (code, cycles) in enumerate(plan)]
     try:
-        curve = np.array([static_phase(edges_i, phases_i, *windows[index]) for index in range(len(codes))])
+        curve = np.array([static_phase(edges_i, phases_i, *windows[WARMUP + index]) for index in range(len(codes))])
+        settling = [drift(edges_i, phases_i, *windows[WARMUP + index]) for index in range(len(codes))]
     except RuntimeError as failure:
         print(f"pi bench: {failure}", file=sys.stderr)
         return 1
@@ -165,26 +217,25 @@ def main():
         print(f"codes_swept = {len(codes)}")
         print(f"max_step_ps = {np.max(differences):.3f}")
         print(f"min_step_ps = {np.min(differences):.3f}")
+    worst = int(np.argmax(settling))
+    print(f"hold_cycles = {hold}")
+    print(f"settle_drift_ps = {settling[worst] * 1e12:.3f}")
+    print(f"settle_drift_code = {codes[worst]}")
+    print(f"settled = {int(settling[worst] * 1e12 <= SETTLED_PS)}")
     for code, value in zip(codes, curve):
         print(f"phase_ps_{code} = {value * 1e12:.3f}")
 
-    # steps through the registers
+    # steps through the latches
     worst = 0.0
-    position = len(codes)
-    for start_code, end_code in STEPS if not arguments.skip_steps else ():
-        if plan[position][0] == start_code and plan[position][1] == HOLD_CYCLES:
-            start_phase = static_phase(edges_i, phases_i, *windows[position])
-            position += 1
-        else:
-            start_phase = static_phase(edges_i, phases_i, *windows[position - 1])
-        step_edge = edges[position]
-        end_phase = static_phase(edges_i, phases_i, *windows[position])
+    for first, second in pairs:
+        start_phase = static_phase(edges_i, phases_i, *windows[first])
+        end_phase = static_phase(edges_i, phases_i, *windows[second])
+        step_edge = edges[second]
         chosen = (edges_i >= step_edge) & (edges_i < step_edge + STEP_CYCLES * PERIOD)
         excursion = measure.step_excursion(edges_i[chosen] * 1e12, phases_i[chosen] * 1e12, start_phase * 1e12,
                                            end_phase * 1e12)
-        print(f"step_{start_code}_{end_code}_excursion_ps = {excursion.excursion_ps:.3f}")
+        print(f"step_{plan[first][0]}_{plan[second][0]}_excursion_ps = {excursion.excursion_ps:.3f}")
         worst = max(worst, excursion.excursion_ps)
-        position += 1
     if not arguments.skip_steps:
         print(f"step_excursion_ps = {worst:.3f}")
 
@@ -192,6 +243,7 @@ def main():
     settled = time_axis > start
     print(f"swing_i_mvppd = {1e3 * np.ptp(output_i[settled]):.1f}")
     print(f"swing_q_mvppd = {1e3 * np.ptp(output_q[settled]):.1f}")
+    print(f"avdd_current_ma = {-1e3 * np.mean(data[settled, 5]):.2f}")
     print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.0f}")
     return 0
 

@@ -1,10 +1,11 @@
 """Bench circuits of the whole lane, the code choice from measured timing, and the reading of a lane run."""
 
 import dataclasses
+import re
 
 import numpy as np
 
-from leytra import bitmap, measure, pi, prbs, sim
+from leytra import bitmap, measure, netlist, pi, prbs, sim
 
 UI = 62.5e-12
 PERIOD = 2 * UI
@@ -94,7 +95,68 @@ def divider_start(lane_path):
     return ".ic " + " ".join(f"v({net})={value}" for net, value in states.items())
 
 
-def lane_deck(code, bits, stop, folder, tone=True):
+def guesses(volts):
+    """.nodeset lines from node voltages, less the divider's, which its start state sets."""
+    lines = [f"v({node})={value:.6g}" for node, value in volts.items()
+             if node not in ("v-sweep", "sweep") and ".xdiv." not in node and not node.startswith(("xlane.c2", "xlane.xdes.c4"))]
+    return "\n".join(".nodeset " + " ".join(lines[start:start + 16]) for start in range(0, len(lines), 16))
+
+
+def latch_guesses(cells_text):
+    """An initial guess that puts every CML latch of the lane in a set state. The lane is symmetric, so from a
+    symmetric guess ngspice finds latches balanced, and a chain of balanced latches defeats its search for the
+    operating point."""
+    text = cells_text + "\n".join((sim.ROOT / "spice" / f"{name}.spice").read_text()
+                                  for name in ("frontend", "clock_path", "deserializer", "tree", "lane"))
+    subcircuits, _ = netlist.parse(text)
+    first = " ".join(f"f{k}" for k in range(16))
+    top = [f"xlane {LANE_PORTS} {control_ports()} iref {first} k2 k2b avdd 0 dvdd 0 lane".split()]
+    latches = netlist.instances(subcircuits, top, "cml_latch")
+    if not latches:
+        raise RuntimeError("the lane holds no cml_latch")
+    guesses = []
+    for _, ports in latches:
+        guesses += [f"v({ports['qp']})={{vdd}}", f"v({ports['qn']})={{vdd-0.3}}"]
+    unique = list(dict.fromkeys(guesses))
+    return "\n".join(".nodeset " + " ".join(unique[start:start + 16]) for start in range(0, len(unique), 16))
+
+
+def ramp_deck(code, bits, folder):
+    """The lane's operating point reached by raising AVDD25 from zero in small steps, each from the last. A plain
+    operating point of the whole lane fails in ngspice, while every part of it alone converges."""
+    return f"""{bench_files()}
+{supplies(tone=False)}
+{clocks()}
+{controls(code)}
+{driver(bits)}
+xlane {LANE_PORTS} {control_ports()} iref {" ".join(f"f{k}" for k in range(16))} k2 k2b avdd 0 dvdd 0 lane
+.control
+set filetype=ascii
+dc vbench_a 0 {sim.corner()["vdd"]:.4g} 0.05
+write {folder}/ramp.raw
+.endc
+"""
+
+
+def last_point(path):
+    """{node: volts} at the last point of an ascii raw file, node voltages only."""
+    text = path.read_text()
+    head, _, values = text.partition("Values:")
+    names = re.findall(r"(?m)^\s*\d+\s+(\S+)\s+(\S+)", head.partition("\nVariables:")[2])
+    points = values.split()
+    width = len(names) + 1
+    if not names or len(points) % width:
+        raise RuntimeError(f"{path} is not a whole ascii raw file")
+    last = points[-width + 1:]
+    volts = {}
+    for (name, kind), value in zip(names, last):
+        node = re.fullmatch(r"v\((.*)\)", name)
+        if kind == "voltage" and node and "#" not in name and node[1] != "v-sweep":
+            volts[node[1]] = float(value)
+    return volts
+
+
+def lane_deck(code, bits, stop, folder, tone=True, start=None):
     first = " ".join(f"f{k}" for k in range(16))
     saved = " ".join([f"v(f{k})" for k in range(16)] + ["v(k2)", "v(xlane.ctp,xlane.ctn)", "i(vbench_a)", "i(vbench_d)"])
     return f"""{bench_files()}
@@ -104,6 +166,7 @@ def lane_deck(code, bits, stop, folder, tone=True):
 {driver(bits)}
 xlane {LANE_PORTS} {control_ports()} iref {first} k2 k2b avdd 0 dvdd 0 lane
 {divider_start("xlane")}
+{"" if start is None else guesses(start)}
 .control
 set wr_singlescale
 set wr_vecnames

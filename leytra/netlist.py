@@ -153,3 +153,20 @@ def to_cells(subcircuits, top, cells):
 
     expand(top, "", {})
     return lines
+
+
+def instances(subcircuits, top, cell):
+    """Every instance of a cell under top: its path and {port: node}, nodes named as ngspice names them."""
+    found = []
+
+    def expand(elements, prefix, mapping):
+        for words in elements:
+            name, nodes, model = _instance(words)
+            full = [mapping.get(node, node if node in ("0", "gnd") else prefix + node) for node in nodes]
+            if model == cell:
+                found.append((prefix + name, dict(zip(subcircuits[model].ports, full))))
+            elif model in subcircuits:
+                expand(subcircuits[model].elements, f"{prefix}{name}.", dict(zip(subcircuits[model].ports, full)))
+
+    expand(top, "", {})
+    return found

@@ -71,3 +71,9 @@ def test_to_cells_brings_cells_to_the_top():
     assert lines == ["xtop_x1 in1 in2 o1 o2 vdd 0 pair"]
     deeper = netlist.to_cells(*netlist.parse(DECK), cells=set())
     assert deeper[0].startswith("xtop_x1_xq1 o2 in1 xtop_x1_tail 0 npn13g2")
+
+
+def test_instances_names_ports_as_ngspice_does():
+    found = netlist.instances(*netlist.parse(DECK), cell="pair")
+    assert found == [("xtop.x1", {"inp": "in1", "inn": "in2", "outp": "o1", "outn": "o2", "avdd": "vdd", "avss": "0"})]
+    assert netlist.instances(*netlist.parse(DECK), cell="nothing") == []

@@ -1,3 +1,7 @@
+import importlib.util
+from pathlib import Path
+
+import numpy as np
 import pytest
 
 from leytra.pi import code_controls, slice_controls
@@ -37,3 +41,51 @@ def test_q_slice_runs_sixteen_codes_later():
 def test_rejects_non_integer_codes(bad):
     with pytest.raises(TypeError):
         code_controls(bad)
+
+
+# static-phase measurement of the pi bench
+
+def bench():
+    path = Path(__file__).resolve().parent.parent / "benches/pi.py"
+    spec = importlib.util.spec_from_file_location("pi_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+PERIOD = 125e-12
+
+
+def held_code(phases, start=1e-9):
+    """Output edges of a code held len(phases) periods from start, with their phases."""
+    phases = np.asarray(phases) * 1e-12
+    edges = start + np.arange(len(phases)) * PERIOD + phases
+    return edges, phases, start, len(phases)
+
+
+def test_static_phase_is_the_mean_of_the_last_edges():
+    edges, phases, start, cycles = held_code([80.0, 50.0, 30.0, 31.0, 29.0])
+    assert bench().static_phase(edges, phases, start, cycles) * 1e12 == pytest.approx(30.0, abs=1e-6)
+
+
+def test_static_phase_wraps_across_the_period():
+    edges, phases, start, cycles = held_code([10.0, 124.9, 124.8, 0.4])
+    value = bench().static_phase(edges, phases, start, cycles) * 1e12
+    assert min(value, 125.0 - value) == pytest.approx(0.1, abs=1e-6)
+
+
+@pytest.mark.parametrize("last", [[30.0, 30.3], [30.3, 30.0]])
+def test_drift_is_the_last_move_in_either_direction(last):
+    edges, phases, start, cycles = held_code([60.0, 45.0] + last)
+    assert bench().drift(edges, phases, start, cycles) * 1e12 == pytest.approx(0.3, abs=1e-6)
+
+
+def test_drift_across_the_wrap_is_small():
+    edges, phases, start, cycles = held_code([60.0, 10.0, 124.95, 0.05])
+    assert bench().drift(edges, phases, start, cycles) * 1e12 == pytest.approx(0.1, abs=1e-6)
+
+
+def test_a_code_without_its_edges_fails():
+    edges, phases, start, cycles = held_code([80.0, 50.0, 30.0, 31.0, 29.0])
+    with pytest.raises(RuntimeError):
+        bench().static_phase(edges[:2], phases[:2], start, cycles)
