@@ -32,51 +32,57 @@ def lane_text():
 
 
 def operating_deck(code=0):
-    """The lane with every cell at the top, so that each cell's supply pins can be probed. No analysis yet."""
+    """The lane with every cell at the top, each fed through its own bench ammeters. No analysis yet."""
     subcircuits, _ = netlist.parse(lane_text())
     first = " ".join(f"f{k}" for k in range(16))
     top = [f"xlane {lane.LANE_PORTS} {lane.control_ports()} iref {first} k2 k2b avdd 0 dvdd 0 lane".split()]
-    lines = netlist.to_cells(subcircuits, top, set(CELLS))
-    probes = []
-    for line in lines:
-        name, model = line.split()[0], cell_of(line)
+    lines, meters = [], []
+    for line in netlist.to_cells(subcircuits, top, set(CELLS)):
+        words = line.split()
+        name, model = words[0], cell_of(line)
         ports = subcircuits[model].ports if model in subcircuits else []
-        probes += [f".probe i({name}:{port})" for port in ("avdd", "dvdd") if port in ports]
+        for index, port in enumerate(ports):
+            if port in ("avdd", "dvdd") and words[1 + index] in ("avdd", "dvdd"):
+                supply = words[1 + index]
+                words[1 + index] = f"{supply}_{name}"
+                meters.append(f"vmeter_{port}_{name} {supply} {supply}_{name} 0")
+        lines.append(" ".join(words))
     stream, _ = lane.pattern(1)
     body = "\n".join([lane.bench_files(), lane.supplies(tone=False), lane.clocks(), lane.controls(code),
-                      lane.driver(stream[:2]), *lines, *probes])
+                      lane.driver(stream[:2]), *lines, *meters])
     return body, lines
 
 
 def operating_point(body, folder, name, vdd, header=None):
-    """The operating point, reached by raising AVDD25 from zero, then solved once more with the probes on."""
-    ramp = f"{body}\n.control\nset filetype=ascii\ndc vbench_a 0 {vdd:.4g} 0.05\nwrite {folder}/{name}_ramp.raw\n.endc"
-    sim.run(ramp, folder, f"{name}_ramp", header=header)
-    start = lane.guesses(lane.last_point(folder / f"{name}_ramp.raw"))
-    return sim.run(f"{body}\n{start}\n.control\nop\nprint all\n.endc", folder, name, header=header)
+    """Node voltages and ammeter currents at the operating point, reached by raising AVDD25 from zero in small
+    steps, each from the last, because a plain operating point of the whole lane fails in ngspice."""
+    ramp = f"{body}\n.control\nset filetype=ascii\ndc vbench_a 0 {vdd:.4g} 0.05\nwrite {folder}/{name}.raw\n.endc"
+    sim.run(ramp, folder, name, header=header)
+    values = lane.last_values(folder / f"{name}.raw")
+    currents = {found[1]: value for (label, kind), value in values.items()
+                if kind == "current" and (found := re.fullmatch(r"i\((v\w+)\)", label))}
+    return lane.last_point(folder / f"{name}.raw"), currents
 
 
 def cell_of(instance_line):
     return [word for word in instance_line.split() if "=" not in word][-1]
 
 
-def supply_currents(log, lines):
-    """{cell: (AVDD25 amps, DVDD12 amps)} summed over the cell's instances."""
+def supply_currents(currents, lines):
+    """{cell: [AVDD25 amps, DVDD12 amps]} summed over the cell's instances."""
     found = {}
     for line in lines:
         name, cell = line.split()[0].lower(), cell_of(line)
         for index, port in enumerate(("avdd", "dvdd")):
-            match = re.search(rf"(?m)^{re.escape(name)}:{port}#branch = (\S+)", log)
-            if match:
-                current = found.setdefault(cell, [0.0, 0.0])
-                current[index] += float(match[1])
+            meter = f"vmeter_{port}_{name}"
+            if meter in currents:
+                found.setdefault(cell, [0.0, 0.0])[index] += currents[meter]
     if not found:
         raise RuntimeError("the operating point gave no supply currents")
     return found
 
 
-def stress_figures(log, lines):
-    volts = netlist.read_op(log)
+def stress_figures(volts, lines):
     subcircuits, _ = netlist.parse(lane_text())
     devices = netlist.flatten(subcircuits, [line.lower().split() for line in lines])
     by_instance = netlist.stress(devices, volts)
@@ -115,9 +121,11 @@ def main():
 
     # operating point at the corner
     body, lines = operating_deck()
-    log = operating_point(body, folder, "operating_point", figures["vdd"])
-    currents = supply_currents(log, lines)
-    by_cell, tail_vce = stress_figures(log, lines)
+    volts, meters = operating_point(body, folder, "operating_point", figures["vdd"])
+    currents = supply_currents(meters, lines)
+    # The bench clocks' DC current flows from AVDD25 through the clock inputs' terminations into the bench.
+    currents["clock_input"][0] -= sum(meters[source] for source in ("vcip", "vcin", "vcqp", "vcqn"))
+    by_cell, tail_vce = stress_figures(volts, lines)
 
     # power by block
     avdd_total = 0.0
@@ -150,8 +158,8 @@ def main():
         stress_folder = sim.run_folder(f"blocks_{name}")
         moved = stress_folder / "stress_header.spice"
         moved.write_text(stress_header(header, process, devices, vdd, vdd_lv, temp))
-        log = operating_point(body, stress_folder, name, vdd, header=moved)
-        hot, _ = stress_figures(log, lines)
+        volts, _ = operating_point(body, stress_folder, name, vdd, header=moved)
+        hot, _ = stress_figures(volts, lines)
         for figure in ("vce_max", "vbc_max", "lv_max"):
             values = [values[figure] for values in hot.values() if figure in values]
             print(f"{name}_{figure}_v = {max(values):.3f}")

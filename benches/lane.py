@@ -49,7 +49,9 @@ def main():
 
     # the transistor lane
     stream, period = lane.pattern(REPEATS)
-    sim.run(lane.lane_deck(code, stream, STOP, folder), folder, "lane")
+    body = lane.lane_body(code, stream)
+    start = lane.start_state(*lane.ramp(body, folder, "ramp"))
+    sim.run(lane.lane_deck(body, start, STOP, folder), folder, "lane", minutes=120)
     result, _, _ = lane.read_lane(folder / "lane.txt", period, WORD_SETTLE, EYE_SETTLE)
     print(f"prbs7_errors = {result.errors}")
     print(f"prbs7_bits = {result.compared}")

@@ -26,21 +26,24 @@ def supplies(tone=True):
     amplitude = TONE_VPP / 2 if tone else 0.0
     return f"""
 vbench_a bench_a 0 dc {{vdd}} sin({{vdd}} {amplitude:g} {TONE_FREQUENCY:g})
-lbond_a bench_a avdd {BOND_WIRE:g}
+lbond_a bench_a avdd {BOND_WIRE:g} ic={{lbond_a_start}}
 vbench_d bench_d 0 dc {{vdd_lv}}
-lbond_d bench_d dvdd {BOND_WIRE:g}
+lbond_d bench_d dvdd {BOND_WIRE:g} ic={{lbond_d_start}}
 iref avdd iref dc 100u
+.param lbond_a_start=0 lbond_d_start=0
 """
 
 
 def clocks(first_rise=0.0):
-    """Bench I and Q at 8 GHz through 50 ohm, Q a quarter period after I. I's rising crossing is at first_rise."""
+    """Bench I and Q at 8 GHz through 50 ohm, sine waves of 0.8 V on each side, Q a quarter period after I. I's
+    rising crossing is at first_rise. At time zero both sit at their mid level, which gives ngspice an operating
+    point with no latch forced to one side."""
     lines = []
     for name, delay in (("ci", first_rise), ("cq", first_rise + PERIOD / 4)):
-        start = delay - EDGE / 2 + PERIOD
-        for side, levels in (("p", (f"{{vdd-{CLOCK_LOW_DROP}}}", "{vdd}")), ("n", ("{vdd}", f"{{vdd-{CLOCK_LOW_DROP}}}"))):
-            lines.append(f"v{name}{side} s{name}{side} 0 pulse({levels[0]} {levels[1]} {start:.6g} {EDGE:.3g} {EDGE:.3g} "
-                         f"{PERIOD / 2 - EDGE:.6g} {PERIOD:.6g})")
+        start = delay % PERIOD
+        for side, sign in (("p", 1), ("n", -1)):
+            lines.append(f"v{name}{side} s{name}{side} 0 dc {{vdd-{CLOCK_LOW_DROP / 2}}} "
+                         f"sin({{vdd-{CLOCK_LOW_DROP / 2}}} {sign * CLOCK_LOW_DROP / 2} {1 / PERIOD:.6g} {start:.6g})")
         lines.append(f"r{name}p s{name}p ck{name[1]}_p 50")
         lines.append(f"r{name}n s{name}n ck{name[1]}_n 50")
     return "\n".join(lines)
@@ -95,82 +98,77 @@ def divider_start(lane_path):
     return ".ic " + " ".join(f"v({net})={value}" for net, value in states.items())
 
 
-def guesses(volts):
-    """.nodeset lines from node voltages, less the divider's, which its start state sets."""
-    lines = [f"v({node})={value:.6g}" for node, value in volts.items()
-             if node not in ("v-sweep", "sweep") and ".xdiv." not in node and not node.startswith(("xlane.c2", "xlane.xdes.c4"))]
-    return "\n".join(".nodeset " + " ".join(lines[start:start + 16]) for start in range(0, len(lines), 16))
+def ramp(body, folder, name):
+    """Node voltages and supply currents at the operating point, reached by raising AVDD25 from zero in steps of
+    50 mV, each from the last. ngspice can't find the whole lane's operating point directly (every start it
+    tries ends in NaN), while this continuation converges."""
+    vdd = sim.corner()["vdd"]
+    sim.run(f"{body}\n.control\nset filetype=ascii\ndc vbench_a 0 {vdd:.4g} 0.05\nwrite {folder}/{name}.raw\n.endc",
+            folder, name)
+    values = last_values(folder / f"{name}.raw")
+    currents = {label[2:-1]: value for (label, kind), value in values.items() if kind == "current"}
+    return last_point(folder / f"{name}.raw"), currents
 
 
-def latch_guesses(cells_text):
-    """An initial guess that puts every CML latch of the lane in a set state. The lane is symmetric, so from a
-    symmetric guess ngspice finds latches balanced, and a chain of balanced latches defeats its search for the
-    operating point."""
-    text = cells_text + "\n".join((sim.ROOT / "spice" / f"{name}.spice").read_text()
-                                  for name in ("frontend", "clock_path", "deserializer", "tree", "lane"))
-    subcircuits, _ = netlist.parse(text)
-    first = " ".join(f"f{k}" for k in range(16))
-    top = [f"xlane {LANE_PORTS} {control_ports()} iref {first} k2 k2b avdd 0 dvdd 0 lane".split()]
-    latches = netlist.instances(subcircuits, top, "cml_latch")
-    if not latches:
-        raise RuntimeError("the lane holds no cml_latch")
-    guesses = []
-    for _, ports in latches:
-        guesses += [f"v({ports['qp']})={{vdd}}", f"v({ports['qn']})={{vdd-0.3}}"]
-    unique = list(dict.fromkeys(guesses))
-    return "\n".join(".nodeset " + " ".join(unique[start:start + 16]) for start in range(0, len(unique), 16))
+# The channel's lossless lines can't start from a charged state, so the line, the driver and the pads start
+# from zero and charge within the first few nanoseconds. The divider takes its own set state.
+UNSET = ("xline", "xdriver", "padp", "padn", "drvp", "drvn", "data", "xlane.xfe.core", "xlane.xdes.xdiv.m",
+         "xlane.xdes.c4", "xlane.c2")
 
 
-def ramp_deck(code, bits, folder):
-    """The lane's operating point reached by raising AVDD25 from zero in small steps, each from the last. A plain
-    operating point of the whole lane fails in ngspice, while every part of it alone converges."""
-    return f"""{bench_files()}
-{supplies(tone=False)}
-{clocks()}
-{controls(code)}
-{driver(bits)}
-xlane {LANE_PORTS} {control_ports()} iref {" ".join(f"f{k}" for k in range(16))} k2 k2b avdd 0 dvdd 0 lane
-.control
-set filetype=ascii
-dc vbench_a 0 {sim.corner()["vdd"]:.4g} 0.05
-write {folder}/ramp.raw
-.endc
-"""
+def start_state(volts, currents):
+    """Initial conditions from an operating point, with the bond wires carrying their supply currents."""
+    settings = [f"v({node})={value:.6g}" for node, value in volts.items() if not node.startswith(UNSET)]
+    lines = [".ic " + " ".join(settings[index:index + 16]) for index in range(0, len(settings), 16)]
+    for wire, source in (("lbond_a", "vbench_a"), ("lbond_d", "vbench_d")):
+        if source in currents:
+            lines.append(f".param {wire}_start={-currents[source]:.6g}")
+    return "\n".join(lines)
 
 
-def last_point(path):
-    """{node: volts} at the last point of an ascii raw file, node voltages only."""
+def last_values(path):
+    """{(name, kind): value} at the last point of an ascii raw file."""
     text = path.read_text()
     head, _, values = text.partition("Values:")
     names = re.findall(r"(?m)^\s*\d+\s+(\S+)\s+(\S+)", head.partition("\nVariables:")[2])
     points = values.split()
     width = len(names) + 1
-    if not names or len(points) % width:
+    if not names or not points or len(points) % width:
         raise RuntimeError(f"{path} is not a whole ascii raw file")
-    last = points[-width + 1:]
+    return {name: float(value) for name, value in zip(names, points[-width + 1:])}
+
+
+def last_point(path):
+    """{node: volts} at the last point of an ascii raw file, circuit nodes only."""
     volts = {}
-    for (name, kind), value in zip(names, last):
+    for (name, kind), value in last_values(path).items():
         node = re.fullmatch(r"v\((.*)\)", name)
         if kind == "voltage" and node and "#" not in name and node[1] != "v-sweep":
-            volts[node[1]] = float(value)
+            volts[node[1]] = value
     return volts
 
 
-def lane_deck(code, bits, stop, folder, tone=True, start=None):
+def lane_body(code, bits, tone=True):
+    """The whole lane on its bench, with no analysis."""
     first = " ".join(f"f{k}" for k in range(16))
-    saved = " ".join([f"v(f{k})" for k in range(16)] + ["v(k2)", "v(xlane.ctp,xlane.ctn)", "i(vbench_a)", "i(vbench_d)"])
     return f"""{bench_files()}
 {supplies(tone)}
 {clocks()}
 {controls(code)}
 {driver(bits)}
-xlane {LANE_PORTS} {control_ports()} iref {first} k2 k2b avdd 0 dvdd 0 lane
+xlane {LANE_PORTS} {control_ports()} iref {first} k2 k2b avdd 0 dvdd 0 lane"""
+
+
+def lane_deck(body, start, stop, folder):
+    """The lane's transient from a start state, with its divider set."""
+    saved = " ".join([f"v(f{k})" for k in range(16)] + ["v(k2)", "v(xlane.ctp,xlane.ctn)", "i(vbench_a)", "i(vbench_d)"])
+    return f"""{body}
+{start}
 {divider_start("xlane")}
-{"" if start is None else guesses(start)}
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1p {stop:.6g} 0 2p
+tran 1p {stop:.6g} 0 2p uic
 wrdata {folder}/lane.txt {saved}
 .endc
 """
@@ -178,8 +176,8 @@ wrdata {folder}/lane.txt {saved}
 
 # code from measured timing
 
-def capture_deck(code, step_time, stop, folder, name):
-    """Clock path, quad and retimer with a data step at the quad's inputs. The quad's D0 output is saved."""
+def capture_body(code, step_time):
+    """Clock path, quad and retimer with a data step at the quad's inputs, with no analysis."""
     swing = 0.1
     lines = [bench_files().replace(f".include {sim.ROOT / 'spice'}/lane.spice", ""),
              supplies(tone=False), clocks(), controls(code),
@@ -192,9 +190,13 @@ def capture_deck(code, step_time, stop, folder, name):
         low, high = f"{{vdd-0.2-{sign * swing}}}", f"{{vdd-0.2+{sign * swing}}}"
         lines.append(f"vstep{side} sstep{side} 0 pwl(0 {low} {step_time - EDGE / 2:.6g} {low} {step_time + EDGE / 2:.6g} {high})")
         lines.append(f"rstep{side} sstep{side} in{side} 60")
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {stop:.6g} 0 2p",
-              f"wrdata {folder}/{name}.txt v(inp,inn) v(d0p,d0n) v(pi_i_p,pi_i_n)", ".endc"]
     return "\n".join(lines)
+
+
+def capture_deck(code, step_time, start, stop, folder, name):
+    return "\n".join([capture_body(code, step_time), start, ".control", "set wr_singlescale", "set wr_vecnames",
+                      f"tran 1p {stop:.6g} 0 2p uic", f"wrdata {folder}/{name}.txt v(inp,inn) v(d0p,d0n) v(pi_i_p,pi_i_n)",
+                      ".endc"])
 
 
 def read_table(path, count):
@@ -215,12 +217,14 @@ def d0_capture(code, folder, steps=7):
     """The instant at the quad's inputs at which a data step is taken by D0 half the time, and the I slice's
     rising crossing just before it. A step that misses a sampling edge shows up at D0's output one period later,
     so bisection on the step time over one period finds the boundary."""
-    settle = 5 * PERIOD
+    settle = 10 * PERIOD
     stop = settle + 3.5 * PERIOD
+
+    start = start_state(*ramp(capture_body(code, settle), folder, f"capture_{code}_ramp"))
 
     def outcome(step_time, label):
         name = f"capture_{code}_{label}"
-        sim.run(capture_deck(code, step_time, stop, folder, name), folder, name)
+        sim.run(capture_deck(code, step_time, start, stop, folder, name), folder, name)
         time, (data, d0, clock) = read_table(folder / f"{name}.txt", 3)
         change = measure.crossings(time[time > step_time], d0[time > step_time], edge="rise")[0]
         crossing = measure.crossings(time, data, edge="rise")[0]

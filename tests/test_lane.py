@@ -85,3 +85,37 @@ def test_driver_polarity_in_ngspice(tmp_path):
     one, zero = values["one"], values["zero"]
     assert one == pytest.approx(0.2, abs=0.02)
     assert zero == pytest.approx(-0.2, abs=0.02)
+
+
+CASES = lane.sim.ROOT / "tests/cases"
+
+
+def test_last_point_reads_the_last_sweep_point():
+    # a 1 kohm resistor swept to 1 V: the node at 1 V and 1 mA out of the source
+    assert lane.last_point(CASES / "lane_ramp.raw") == {"in": 1.0}
+    values = lane.last_values(CASES / "lane_ramp.raw")
+    assert values[("i(v1)", "current")] == pytest.approx(-1e-3)
+
+
+def test_last_point_refuses_a_cut_file(tmp_path):
+    text = (CASES / "lane_ramp.raw").read_text()
+    cut = tmp_path / "cut.raw"
+    cut.write_text(text[: text.rindex("5.000000000000000e-01")])
+    with pytest.raises(RuntimeError):
+        lane.last_point(cut)
+    empty = tmp_path / "empty.raw"
+    empty.write_text("Title: nothing\n")
+    with pytest.raises(RuntimeError):
+        lane.last_point(empty)
+
+
+def test_start_state_leaves_the_line_and_divider_free():
+    volts = {"padp": 2.4, "xlinep.p3": 2.4, "xlane.vbias": 0.9, "xlane.xdes.xdiv.m4p": 2.5, "xlane.c2p": 2.5,
+             "xlane.d0p": 2.2}
+    text = lane.start_state(volts, {"vbench_a": -0.08, "vbench_d": -0.004})
+    assert "v(xlane.vbias)=0.9" in text and "v(xlane.d0p)=2.2" in text
+    for node in ("padp", "xlinep.p3", "xlane.xdes.xdiv.m4p", "xlane.c2p"):
+        assert f"v({node})=" not in text
+    # the bench source's current is negative when it feeds the die, and the wire carries it the other way
+    assert ".param lbond_a_start=0.08" in text
+    assert ".param lbond_d_start=0.004" in text

@@ -61,9 +61,30 @@ runs at the corner named.
   over 200 um. The slice steers with four-way HBT switches instead.
 - With 36 kit flip-flops and 256 sg13_lv pull switches, the clock path cost about 93 CPU seconds a simulated
   nanosecond at typ, 60% of it in the flip-flops.
+- The slice's first control latch had a keeper (0.15/0.4 um) strong enough to hold `q` against a 0.3 um
+  transmission gate. The keeper is now 1.5 um long.
+- With `q` driving the select HBTs' bases, the latch's small inverter could not flip them within the write
+  pulse and the keeper won back. The select pair now takes `qb` against a reference, with a larger inverter
+  (1/2 um), a 0.6 um gate and a longer pulse.
+- The first write-pulse generator was slow, and `write` and `write_b` barely overlapped. Its NAND and driver
+  were sized up.
+- A CMOS-driven HBT pulling a line near AVDD25 would see about 2.2 V of Vce. The polarity rails are pulled by
+  an sg13_hv_nmos and followed by HBTs.
+- The HBTs' thermal time constant is about 5 ns, so a code read right after a large jump is off by up to
+  0.4 ps. The pi bench starts its latches at code 58 and walks to 63 before the sweep.
 - The pi bench's windows on whole periods lost an edge for codes whose phase sits near 0 or 125 ps. It now takes
   the last edges before the next register update. A hold of five periods was too short after a quadrant change
   (0.3 ps still moving), so the hold is longer.
+
+## Divider and demultiplexers
+
+- Loads sized for 280 mV gave a data-pair Vbc of 0.337 V at typ, about 0.37 V at wcs. The loads now give
+  255 mV (rl 1.05u, 3.7u and 7.8u), and typ Vbc is 0.30 V.
+- The demux_4g hold margin was 18.7 ps at slow_hot, because the capture comes one divider clock-to-output and
+  one follower delay after the I edge. The 8 to 4 GHz toggle now runs at 1.5 mA with a 3-unit follower, which
+  gives 22.4 ps.
+- Without its start state the divider picked one of its own and gave runt edges in the first 0.3 ns. Every
+  bench sets the state.
 
 ## Converters and tree
 
@@ -79,6 +100,16 @@ runs at the corner named.
 - A tree of kit flip-flops took 16 s for ten flip-flops over 10 ns. The tree uses its own 8-transistor latch.
 
 ## Lane
+
+- ngspice could not find the operating point of the whole lane. Every part converged alone, but any clocked
+  retimer or divider together with the clock path failed: the first iteration ends in NaN, and gmin stepping,
+  source stepping, KLU, shunt resistors, initial guesses for every latch and ngspice's transient operating
+  point all failed too. Raising AVDD25 from zero in 50 mV steps (a DC sweep, each point from the last)
+  converges in about 3 CPU minutes. The lane and capture transients start from that point with `uic`.
+- With `uic` from a charged state the channel's lossless lines stopped the first time point. The lines, the
+  driver and the pads now start from zero and charge in the first few nanoseconds, before any bit is compared.
+- The bench clocks' DC current through the clock inputs' 50 ohm terminations first counted as clock_input
+  power. The blocks bench now takes it out, as it leaves out the termination current of the far-end driver.
 
 - The lane's divider start state named the 2 GHz clock inside the deserializer, where ngspice has no such node
   because it is the deserializer's port. The start state now names the lane's own c2 net.

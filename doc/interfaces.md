@@ -57,8 +57,21 @@ tail sits two Vbe below AVDD25, and at slow_cold a larger drop would put its Vbc
 | retimer | d0p d0n e0p e0n d1p d1n e1p e1n ckp ckn r0p r0n s0p s0n r1p r1n s1p s1n avdd avss vbias | ck from ckrt (shifted); r0, s0, r1, s1 are D0, E0, D1, E1 on Ib |
 | clock_input | inp inn outp outn avdd avss vbias | terminates the bench's 50 ohm line; limited slew |
 | pi_slice | iap ian qap qan th0 ... th15 g0 g1 wclk outp outn avdd avss dvdd dvss vbias | th, g, wclk CMOS |
+| pi_latch | d write write_b q qb dvdd dvss | control latch of the slice, written by one pulse |
+| pi_pulse | wclk write write_b dvdd dvss | write pulse on the rising edge of wclk |
 | clock_buffer | inp inn outp outn avdd avss vbias | one per destination |
 | divider | ckp ckn c4p c4n c2p c2n avdd avss vbias | 8 to 4 to 2 GHz |
 | demux_4g | dp dn ckp ckn ap an bp bn avdd avss vbias | MS branch a, MSS branch b |
 | demux_2g | dp dn ckp ckn ap an bp bn avdd avss vbias | as demux_4g |
-| cml_to_cmos | inp inn out avdd avss dvdd dvss vbias | out CMOS |
+| cml_to_cmos | inp inn out avdd avss dvdd dvss vbias | out CMOS; vbias is not used inside |
+| tree_latch | d ck ckb q qb dvdd dvss | static latch of the tree, open while ck is high |
+
+## Hand-offs to the logic
+
+The logic is not written yet, and these rules are what its constraints must carry. The tree's outputs change
+2.28 to 3.37 ns after a rising edge of ck250 at typ (tree bench), so the logic captures them on the rising edge
+of its 250 MHz clock with the measured minimum and maximum delays as input delays, never on an edge near the
+change. The interpolator controls are launched by the logic on the falling edge of the word clock, so that the
+slices' write pulse on the rising edge of wclk (75 to 145 ps after it, 183 to 367 ps wide) sees settled bits.
+The flow's constraints take the slices' pulse timing and the tree's output delays from the benches at each
+corner.
