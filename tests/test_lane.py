@@ -92,13 +92,13 @@ CASES = lane.sim.ROOT / "tests/cases"
 
 def test_last_point_reads_the_last_sweep_point():
     # a 1 kohm resistor swept to 1 V: the node at 1 V and 1 mA out of the source
-    assert lane.last_point(CASES / "lane_ramp.raw") == {"in": 1.0}
-    values = lane.last_values(CASES / "lane_ramp.raw")
+    assert lane.last_point(CASES / "lane_ramp_sweep.txt") == {"in": 1.0}
+    values = lane.last_values(CASES / "lane_ramp_sweep.txt")
     assert values[("i(v1)", "current")] == pytest.approx(-1e-3)
 
 
 def test_last_point_refuses_a_cut_file(tmp_path):
-    text = (CASES / "lane_ramp.raw").read_text()
+    text = (CASES / "lane_ramp_sweep.txt").read_text()
     cut = tmp_path / "cut.raw"
     cut.write_text(text[: text.rindex("5.000000000000000e-01")])
     with pytest.raises(RuntimeError):
