@@ -124,8 +124,8 @@ committed benches cover today. A case found by reading the plan a second time is
      - medium
      - blocks adds an operating point at 2.625 V, 100 degC with bcs devices and fails when a Vce, Vbc or
        sg13_lv limit is exceeded.
-     - blocks stress figures
-     - see the blocks bench
+     - blocks stress rows (stress_vce_max, stress_vbc_max, stress_lv_max, stress_lv_max_low_lv) at every corner
+     - covered; its first run found the quad's buffer tails at 1.66 V, since fixed
    * - S3
      - Second read: launch and capture edges from the tree to the RTL, and from the RTL to the PI registers,
        were undefined.

@@ -31,6 +31,12 @@ runs at the corner named.
 
 ## Latches, quad and retimer
 
+- At 2.625 V, 100 degC with ff and bcs devices (blocks bench, first run) the tails of the quad's local clock
+  buffers reached Vce 1.658 V and those of the clock buffers 1.619 V, over the card's 1.6 V. Their pairs take
+  CML-level inputs, so the tail collector sits one Vbe below AVDD25, and the smaller tail-unit resistor had
+  raised it by 0.15 V. A 150 ohm (quad buffers, 1 mA) and a 30 ohm (clock buffers, 5 mA) rppd between the pair's
+  emitters and the tail take the 0.15 V back.
+
 - Every latch tail had Vbc +0.435 V at slow_cold with an emitter resistor of 850 ohm, because the tail collector
   sits two Vbe below AVDD25 and its base one Vbe plus the resistor's drop above ground. The tail unit's resistor
   is now rppd w=1u l=1u (about 330 ohm, 80 mV at 0.25 mA) across the lane, and the bias reference was re-sized to
