@@ -288,7 +288,7 @@ def sample_lines(time, lines, clock, settle):
 
 
 def read_lane(path, period_bits, settle, eye_settle):
-    time, waves = read_table(path, 21)
+    time, waves = read_table(path, 20)
     lines, clock, eye_wave = waves[:16], waves[16], waves[17]
     words = sample_lines(time, lines, clock, settle)
     data = bitmap.data_stream(words, measure)

@@ -19,7 +19,7 @@ SETTLE = 4e-9
 
 def main():
     source, target, title = Path(sys.argv[1]), Path(sys.argv[2]), sys.argv[3]
-    time, waves = lane.read_table(source, 21)
+    time, waves = lane.read_table(source, 20)
     volts = waves[17]
     _, period = lane.pattern(1)
     eye = measure.eye(time, volts, lane.UI, settle=SETTLE, sent=period)
