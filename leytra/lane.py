@@ -17,6 +17,9 @@ CLOCK_LOW_DROP = 0.8
 WORD_CLOCK_EDGE = 100e-12
 DATA_START = 200e-12
 LANE_PORTS = "padp padn cki_p cki_n ckq_p ckq_n"
+# The ramp takes about 3 CPU minutes where it converges. At fast_cold its first point (AVDD25 at zero) falls
+# back to ngspice's slow transient operating point, so the ramp is cut off rather than left to run for an hour.
+RAMP_MINUTES = 12
 
 
 # bench sources
@@ -104,7 +107,7 @@ def ramp(body, folder, name):
     tries ends in NaN), while this continuation converges."""
     vdd = sim.corner()["vdd"]
     sim.run(f"{body}\n.control\nset filetype=ascii\ndc vbench_a 0 {vdd:.4g} 0.05\nwrite {folder}/{name}.raw\n.endc",
-            folder, name)
+            folder, name, minutes=RAMP_MINUTES)
     values = last_values(folder / f"{name}.raw")
     currents = {label[2:-1]: value for (label, kind), value in values.items() if kind == "current"}
     return last_point(folder / f"{name}.raw"), currents

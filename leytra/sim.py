@@ -96,8 +96,11 @@ def run(deck_text, folder, name="deck", minutes=30, header=None):
     log = folder / f"{name}.log"
     environment = dict(os.environ, SPICE_USERINIT_DIR=_init(folder), PDK="ihp-sg13g2")
     with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
-                              env=environment, timeout=minutes * 60)
+        try:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
+                                  env=environment, timeout=minutes * 60)
+        except subprocess.TimeoutExpired:
+            raise RuntimeError(f"ngspice ran past {minutes} minutes on {deck}") from None
     text = log.read_text(errors="replace")
     bad = [line for line in text.split("\n") if is_failure(line)]
     if done.returncode != 0 or bad:

@@ -18,21 +18,26 @@ phases of an 8 GHz clock from a CML phase interpolator with 64 codes. The lane r
 
 ## Results
 
-Every figure below comes from a schematic simulation (no layout is drawn yet) at the typical corner (tt, 2.5 V,
-1.2 V, 27 degC), from the sign-off run named in each row.
+Every figure below comes from a schematic simulation: no layout is drawn yet. Transistor figures are at the
+typical corner (tt, 2.5 V, 1.2 V, 27 degC) unless the row says otherwise, and each names the bench that made it.
 
 | Figure | Value | Source |
 |---|---|---|
-| PRBS7 errors through the channel, transistor lane | see below | lane bench, `make lane` |
-| Eye at the data sampler input | see below | lane bench |
-| Interpolator monotonic, largest step | 1, 2.63 ps | pi bench at typ |
-| Tree PRBS errors / bits | 0 / 256 | tree bench at typ |
+| PRBS7 errors through the channel, whole transistor lane | 0 of 160 bits compared | lane bench, code 22 (schematic) |
+| Eye at the data sampler input | 155 mVppd, 0.92 UI | lane bench, same run (schematic) |
+| Slips of the edge samples under the bit map | 0 | lane bench, same run (schematic) |
+| D0 capture instant after the I interpolator's crossing | 10.9 ps | lane bench, capture search (schematic) |
+| Interpolator monotonic, largest step | 1, 2.63 ps | pi bench (schematic) |
+| Tree PRBS errors | 0 of 256 bits | tree bench (schematic) |
+| AVDD25 current of the lane, less bench termination currents | 86 mA | blocks bench (schematic) |
 | Channel loss at 8 GHz | 14.0 dB (scikit-rf), 14.02 dB (ladder AC) | `make channel-check` (model) |
 
-The short lane run compares a few hundred bits, which proves nothing about a low error rate. Rows that are
-not met yet, and parts not built yet, are listed in `signoff/pending`.
+The lane run compares 160 bits, which says nothing about a low error rate. The vote balance at the applied
+code is +1 (every edge sample votes early), as a noiseless run at a fixed code must show unless it sits on the
+crossing. Rows that are not met yet, and parts not built yet, are listed in `signoff/pending`.
 
 ![Channel loss](doc/channel_loss.png)
+![Eye at the data sampler input](doc/eye_typ.png)
 
 ## Use
 
