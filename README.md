@@ -23,13 +23,14 @@ typical corner (tt, 2.5 V, 1.2 V, 27 degC) unless the row says otherwise, and ea
 
 | Figure | Value | Source |
 |---|---|---|
-| PRBS7 errors through the channel, whole transistor lane | 0 of 160 bits compared | lane bench, code 22 (schematic) |
-| Eye at the data sampler input | 155 mVppd, 0.92 UI | lane bench, same run (schematic) |
-| Slips of the edge samples under the bit map | 0 | lane bench, same run (schematic) |
-| D0 capture instant after the I interpolator's crossing | 10.9 ps | lane bench, capture search (schematic) |
-| Interpolator monotonic, largest step | 1, 2.63 ps | pi bench (schematic) |
-| Tree PRBS errors | 0 of 256 bits | tree bench (schematic) |
-| AVDD25 current of the lane, less bench termination currents | 86 mA | blocks bench (schematic) |
+| PRBS7 errors through the channel, whole transistor lane | 0 of 160 bits compared | sign-off run, lane bench at typ, code 22 (schematic) |
+| Eye at the data sampler input | 155 mVppd, 0.92 UI | same run (schematic) |
+| Same at slow_hot (corner not closed) | 77 of 224 bits wrong, eye 139 mVppd, 0.93 UI | sign-off run, lane bench at slow_hot (schematic) |
+| Slips of the edge samples under the bit map | 0 | same run at typ (schematic) |
+| D0 capture instant after the I interpolator's crossing | 11.9 ps | same run, capture search (schematic) |
+| Interpolator monotonic, largest step | 1 at every corner; 2.64 ps typ, 3.56 ps worst (slow_hot) | sign-off run, pi bench (schematic) |
+| Tree PRBS errors | 0 of 256 bits at typ and fast_cold, 45 at slow_cold | sign-off run, tree bench (schematic) |
+| Energy, analog blocks, clock buffers and CMOS tree | 13.86 pJ/bit (AVDD25 86.4 mA, DVDD12 switching 5.7 mW) | sign-off run, blocks bench at typ (schematic) |
 | Channel loss at 8 GHz | 14.0 dB (scikit-rf), 14.02 dB (ladder AC) | `make channel-check` (model) |
 
 The lane run compares 160 bits, which says nothing about a low error rate. The vote balance at the applied
