@@ -44,7 +44,7 @@ committed benches cover today. A case found by reading the plan a second time is
      - Thermometer word per slice counting up and down by quadrant, Gray quadrant, registered once in the
        slice. A mixer flips polarity only with no units.
      - pi bench step runs 15 to 16, 63 to 0 and four codes
-     - typical corner only
+     - covered at every corner (largest excursion 0.91 ps, slow_hot)
    * - 5
      - Damped decap passes more of the supply tone than budgeted.
      - high
@@ -61,8 +61,8 @@ committed benches cover today. A case found by reading the plan a second time is
      - Retimer clock missed the quad's local buffer delay.
      - medium
      - The retimer is clocked from a tap of the quad's local I buffer.
-     - blocks timing margins; prbs7
-     - typical corner only
+     - quad bench margins (make quad); prbs7
+     - typical corner only; the blocks bench does not print the margins yet
    * - 8
      - Converter-to-tree hand-off was edge-aligned and unjudged.
      - medium
