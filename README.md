@@ -25,7 +25,7 @@ typical corner (tt, 2.5 V, 1.2 V, 27 degC) unless the row says otherwise, and ea
 |---|---|---|
 | PRBS7 errors through the channel, whole transistor lane | 0 of 160 bits compared | sign-off run, lane bench at typ, code 22 (schematic) |
 | Eye at the data sampler input | 155 mVppd, 0.92 UI | same run (schematic) |
-| Same at slow_hot (corner not closed) | 77 of 224 bits wrong, eye 139 mVppd, 0.93 UI | sign-off run, lane bench at slow_hot (schematic) |
+| Same at slow_hot and slow_cold (corners not closed) | 77 of 224 and 144 of 336 bits wrong; eye 139 mVppd, 0.93 UI and 160 mVppd, 0.90 UI | sign-off run, lane bench (schematic) |
 | Slips of the edge samples under the bit map | 0 | same run at typ (schematic) |
 | D0 capture instant after the I interpolator's crossing | 11.9 ps | same run, capture search (schematic) |
 | Interpolator monotonic, largest step | 1 at every corner; 2.64 ps typ, 3.56 ps worst (slow_hot) | sign-off run, pi bench (schematic) |
