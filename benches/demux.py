@@ -93,19 +93,7 @@ def prbs7(count, seed=0x7F):
 
 # waveforms
 
-def read_table(path, names):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, checked against the expected names."""
-    path = Path(path)
-    if not path.exists():
-        raise RuntimeError(f"no waveform file {path}")
-    lines = path.read_text().split("\n")
-    header = lines[0].split()
-    if header[1:] != [name.lower() for name in names]:
-        raise RuntimeError(f"{path} holds {header[1:]}, not {names}")
-    data = np.loadtxt(lines[1:], ndmin=2)
-    if data.shape[1] != len(names) + 1 or data.shape[0] < 10:
-        raise RuntimeError(f"{path} has a table of shape {data.shape}")
-    return data[:, 0], {name: data[:, index + 1] for index, name in enumerate(names)}
+read_table = sim.read_waves
 
 
 def figures(log, names):

@@ -123,18 +123,9 @@ def deck(folder, sent):
 # measurements
 
 def read_table(path, names):
-    """Columns of a wrdata file with wr_singlescale and wr_vecnames, checked against the expected names."""
-    path = Path(path)
-    if not path.exists():
-        raise RuntimeError(f"no waveform file {path}")
-    lines = path.read_text().split("\n")
-    header = lines[0].split()
-    if header[1:] != [name.lower() for name in names]:
-        raise RuntimeError(f"{path} holds {header[1:5]}..., not {names[:4]}...")
-    data = np.loadtxt(lines[1:], ndmin=2)
-    if data.shape[1] != len(names) + 1 or data.shape[0] < 10:
-        raise RuntimeError(f"{path} has a table of shape {data.shape}")
-    return data[:, 0], data[:, 1:].T
+    """Time and the named columns, one row a name."""
+    time, waves = sim.read_waves(path, names)
+    return time, np.array([waves[name] for name in names])
 
 
 def measured(log, name):

@@ -108,6 +108,24 @@ def run(deck_text, folder, name="deck", minutes=30, header=None):
     return text
 
 
+def read_waves(path, names):
+    """Time and named columns of a wrdata file written with wr_singlescale and wr_vecnames, checked against
+    the expected names."""
+    import numpy as np
+
+    path = Path(path)
+    if not path.exists():
+        raise RuntimeError(f"no waveform file {path}")
+    lines = path.read_text().split("\n")
+    header = lines[0].split()
+    if header[1:] != [name.lower() for name in names]:
+        raise RuntimeError(f"{path} holds {header[1:5]}..., not {names[:4]}...")
+    data = np.loadtxt(lines[1:], ndmin=2)
+    if data.shape[1] != len(names) + 1 or data.shape[0] < 10:
+        raise RuntimeError(f"{path} has a table of shape {data.shape}")
+    return data[:, 0], {name: data[:, index + 1] for index, name in enumerate(names)}
+
+
 def is_failure(line):
     lowered = line.strip().lower()
     return (lowered.startswith("error") or "timestep too small" in lowered or "simulation(s) aborted" in lowered
