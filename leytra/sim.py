@@ -16,6 +16,14 @@ CORNERS = {
     "fast_cold": dict(process="ff", res="bcs", cap="bcs", hbt="bcs", vdd=2.625, vdd_lv=1.26, temp=-20),
 }
 
+# Crossings that the supply and temperature ranges allow, run once for each block outside sign-off.
+CROSSED = {
+    "slow_cold_high": dict(process="ss", res="wcs", cap="wcs", hbt="wcs", vdd=2.625, vdd_lv=1.26, temp=-20),
+    "fast_hot_low": dict(process="ff", res="bcs", cap="bcs", hbt="bcs", vdd=2.375, vdd_lv=1.14, temp=100),
+    "slow_fast_passives": dict(process="ss", res="bcs", cap="bcs", hbt="wcs", vdd=2.375, vdd_lv=1.14, temp=-20),
+    "fast_slow_passives": dict(process="ff", res="wcs", cap="wcs", hbt="bcs", vdd=2.625, vdd_lv=1.26, temp=100),
+}
+
 
 def corner_name():
     return os.environ.get("SIGNOFF_CORNER") or os.environ.get("LEYTRA_CORNER", "typ")
@@ -28,9 +36,10 @@ def corner():
         return dict(process=os.environ["SIGNOFF_PROCESS"], res=os.environ["SIGNOFF_RES"], cap=os.environ["SIGNOFF_CAP"],
                     hbt=os.environ["SIGNOFF_HBT"], vdd=float(os.environ["SIGNOFF_VDD"]),
                     vdd_lv=float(os.environ["SIGNOFF_VDD_LV"]), temp=float(os.environ["SIGNOFF_TEMP"]))
-    if name not in CORNERS:
+    known = CORNERS | CROSSED
+    if name not in known:
         raise SystemExit(f"unknown corner {name}")
-    return CORNERS[name]
+    return known[name]
 
 
 def _own_header(folder):
