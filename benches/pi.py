@@ -137,6 +137,84 @@ wrdata pi_waves.txt v(pi_i_p,pi_i_n) v(pi_q_p,pi_q_n) i(vavdd)
     return text, edges, stop
 
 
+def static_deck(code, cycles):
+    """Both clock paths side by side at one code, each on its own bench sources: the latched one holding the code
+    from its initial state with wclk low, and clock_path_static with the code on its control inputs."""
+    (therm_i, gray_i), (therm_q, gray_q) = pi.slice_controls(code)
+    bits = dict(zip([f"thi{k}" for k in range(16)] + ["gi0", "gi1"], therm_i + gray_i))
+    bits |= dict(zip([f"thq{k}" for k in range(16)] + ["gq0", "gq1"], therm_q + gray_q))
+    controls = "\n".join(f"v{name} {name} 0 {{vdd_lv*{bit}}}" for name, bit in bits.items())
+    thi = " ".join(f"thi{k}" for k in range(16))
+    thq = " ".join(f"thq{k}" for k in range(16))
+    pulse = f"{EDGE * 1e12}p {EDGE * 1e12}p {(PERIOD / 2 - EDGE) * 1e12}p {PERIOD * 1e12}p"
+    paths = []
+    for tag, cell, wclk in (("l", "clock_path", "wclk "), ("s", "clock_path_static", "")):
+        paths.append(f"""
+vci_p{tag} sci_p{tag} 0 pulse({{low}} {{high}} 0 {pulse})
+vci_n{tag} sci_n{tag} 0 pulse({{high}} {{low}} 0 {pulse})
+vcq_p{tag} scq_p{tag} 0 pulse({{low}} {{high}} {PERIOD / 4 * 1e12}p {pulse})
+vcq_n{tag} scq_n{tag} 0 pulse({{high}} {{low}} {PERIOD / 4 * 1e12}p {pulse})
+rci_p{tag} sci_p{tag} cki_p{tag} 50
+rci_n{tag} sci_n{tag} cki_n{tag} 50
+rcq_p{tag} scq_p{tag} ckq_p{tag} 50
+rcq_n{tag} scq_n{tag} ckq_n{tag} 50
+ibias{tag} avdd vbias{tag} dc 0.25m
+xref{tag} vbias{tag} vbias{tag} eref{tag} 0 npn13G2 Nx=1
+xrref{tag} eref{tag} 0 0 rppd w=1u l=1u m=1 b=0
+x{'path' if tag == 'l' else 'static'} cki_p{tag} cki_n{tag} ckq_p{tag} ckq_n{tag} {thi} gi0 gi1 {thq} gq0 gq1 {wclk}pi_i_p{tag} pi_i_n{tag}
++ pi_q_p{tag} pi_q_n{tag} ckd_p{tag} ckd_n{tag} avdd 0 dvdd 0 vbias{tag} {cell}
+xlocal_i{tag} pi_i_p{tag} pi_i_n{tag} local_i_p{tag} local_i_n{tag} avdd 0 vbias{tag} clock_buffer
+xlocal_q{tag} pi_q_p{tag} pi_q_n{tag} local_q_p{tag} local_q_n{tag} avdd 0 vbias{tag} clock_buffer
+xdivider{tag} ckd_p{tag} ckd_n{tag} divider_kp{tag} divider_kn{tag} avdd 0 vbias{tag} clock_follower units=2""")
+    text = f"""
+.include {sim.ROOT}/spice/clock_path.spice
+
+* supplies, word clock held low, controls held
+vavdd avdd 0 {{vdd}}
+vdvdd dvdd 0 {{vdd_lv}}
+.param high={{vdd}} low={{vdd-0.8}}
+rwclk wclk 0 50
+{controls}
+{initial_state(code)}
+{"".join(paths)}
+
+.options klu
+
+.control
+tran {MAX_STEP * 1e12}p {cycles * PERIOD * 1e12:.3f}p
+wrdata static_waves.txt v(pi_i_pl,pi_i_nl) v(pi_i_ps,pi_i_ns) v(pi_q_pl,pi_q_nl) v(pi_q_ps,pi_q_ns)
+.endc
+"""
+    return text
+
+
+def static_check(code, cycles=16):
+    """Output phases of both clock paths at one code, and their difference, printed."""
+    folder = sim.run_folder("pi_static")
+    try:
+        sim.run(static_deck(code, cycles), folder, "pi_static", minutes=60)
+    except (RuntimeError, OSError) as failure:
+        print(f"pi bench: simulation failed: {failure}", file=sys.stderr)
+        return 1
+    data = np.loadtxt(folder / "static_waves.txt")
+    if data.ndim != 2 or data.shape[1] != 8 or data[-1, 0] < 0.99 * cycles * PERIOD:
+        print("pi bench: the waveform file is incomplete", file=sys.stderr)
+        return 1
+    time_axis = data[:, 0]
+    first = (cycles - 4) * PERIOD
+    results = {}
+    for name, column in (("i_latched", 1), ("i_static", 3), ("q_latched", 5), ("q_static", 7)):
+        edges, phases = phases_after(time_axis, data[:, column], PERIOD, first)
+        mean = np.mean(np.exp(2j * np.pi * phases / PERIOD))
+        results[name] = float(np.mod(np.angle(mean) / (2 * np.pi) * PERIOD, PERIOD))
+        print(f"static_code_{code}_{name}_ps = {results[name] * 1e12:.3f}")
+    for side in ("i", "q"):
+        difference = np.mod(results[f"{side}_static"] - results[f"{side}_latched"] + PERIOD / 2, PERIOD) - PERIOD / 2
+        print(f"static_{side}_difference_ps = {difference * 1e12:.3f}")
+    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.0f}")
+    return 0
+
+
 def phases_after(time, output, reference_period, first_edge):
     """Rising crossings of the output and their phases after the bench I clock's rising edges."""
     rising = measure.crossings(time, output, edge="rise")
@@ -172,7 +250,11 @@ def main():
     parser.add_argument("--codes", type=int, default=pi.CODES, help="sweep codes 0 to N-1 only (development runs)")
     parser.add_argument("--skip-steps", action="store_true", help="static curve only (development runs)")
     parser.add_argument("--hold", type=int, default=HOLD_CYCLES, help="clock periods a static code is held")
+    parser.add_argument("--static-check", type=int, metavar="CODE",
+                        help="compare clock_path and clock_path_static at one code instead")
     arguments = parser.parse_args()
+    if arguments.static_check is not None:
+        return static_check(arguments.static_check)
     if arguments.hold < MEASURED_CYCLES + 2:
         raise SystemExit(f"--hold must be at least {MEASURED_CYCLES + 2}")
     codes = list(range(arguments.codes))

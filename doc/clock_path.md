@@ -2,7 +2,13 @@
 
 The clock path takes the bench's I and Q clocks at 8 GHz and delivers two interpolated clocks, PI I at code c and
 PI Q at code c + 16, to the sampler quad and the divider. It is `spice/clock_path.spice`, built from three leaf cells:
-two clock_input cells, two pi_slice cells and two clock_buffer cells.
+two clock_input cells, two pi_slice cells and two clock_buffer cells. Each pi_slice is its 18 control latches and a
+write pulse around one pi_core, which holds the mixers, the steering, the polarity rails and the loads.
+
+A second subcircuit in the same file, `clock_path_static`, has the same ports without `wclk`. Its control inputs are
+held at CMOS levels by the bench, and kit standard cells (sg13g2_inv_2 for every complement, sg13g2_buf_1 for the true
+Gray bits) stand in for the latches in front of each pi_core. Benches that keep one code for the whole run use it,
+because the latches and pulse generators only add cost there.
 
 ## Clock input
 
@@ -125,6 +131,7 @@ The figures below come from schematic simulations. Runs that were not made are l
 | pi bench, whole | typ | step excursions 0.004 ps (15 to 16), 0.012 ps (63 to 0), 0.46 ps (30 to 34) |
 | pi bench, whole | typ | settle drift 0.02 ps, 0.41 Vppd out, 1250 CPU s |
 | pi bench, whole | slow_cold, fast_cold, slow_hot | not run |
+| `benches/pi.py --static-check 21`, then 40 | typ | clock_path_static against clock_path, 16 periods: PI I and PI Q phases differ by at most 0.001 ps, 70 and 63 CPU s |
 
 The closing step from 63 to 0 (2.44 ps) is about 0.3 ps larger than the other quadrant edges, because code 0 is
 measured 5 ns after the run starts and code 63 after 60 ns of sweep, with different self-heating. The bench costs
