@@ -14,37 +14,60 @@ from leytra import measure, pi, sim  # noqa: E402
 
 PERIOD = 125e-12
 EDGE = 20e-12
-HOLD_CYCLES = 7
+HOLD_CYCLES = 6
 MEASURED_CYCLES = 2
-STEP_CYCLES = 6
-WCLK_HIGH_CYCLES = 3
 SETTLED_PS = 0.1
-STEPS = ((15, 16), (63, 0), (30, 34))
-WARMUP = 6
+WARMUP = (62, 63)
+WALKS = ((8, 40), (13, 17))
+FLIP_EXTRA = 3
+REPORTED = ("63_0", "15_16", "31_32", "47_48", "12_16", "13_17", "8_40", "20_24")
 REGISTER_DELAY = 50e-12
+LAUNCH_DELAY = 30e-12
+FALL_BEFORE = 1.5 * 125e-12
 MAX_STEP = 2e-12
 
 
-def schedule(codes, hold=HOLD_CYCLES, steps=True):
-    """Codes in the order applied, each with the clock periods it is held, and the steps as pairs of plan indices.
+class Plan:
+    """Register loads in the order applied, each a (code, quadrant) state of the I slice held some clock periods.
 
-    The slices' self-heating lags the code by a few nanoseconds, which shifts every code of a rising sweep by
-    about the same amount. The run therefore starts with the last WARMUP codes, so that code 0 is reached from 63
-    in the same state as every other code from its neighbour. The sweep itself holds the steps 15 to 16 and 63 to
-    0. The four-code step comes last, after a long hold of its start code.
+    The slices' self-heating lags the code by a few nanoseconds, so the run starts on the warm-up codes and walks
+    into code 0 the way it walks into every other code. The sweep then moves one code a load and crosses each
+    quadrant in two loads. The walks come last, each after a double hold of its start code, and move as the logic
+    does (at most four codes a load, a quadrant crossing in two loads). The walk from 8 to 40 also holds the
+    four-code steps and the step from 12 to 16.
+
+    A load that flips a Gray bit alone is held FLIP_EXTRA periods longer. The flip leaves the phase about 0.2 ps
+    off for most of a nanosecond at slow_cold while the released polarity rail recovers, although the mixer is empty.
     """
-    plan = [(code, hold) for code in range(pi.CODES - WARMUP, pi.CODES)] + [(code, hold) for code in codes]
-    pairs = [(WARMUP + end - 1, WARMUP + end) for start, end in STEPS[:2] if end in codes]
-    if steps:
-        start, end = STEPS[2]
-        plan += [(start, 3 * hold), (end, STEP_CYCLES)]
-        pairs.append((len(plan) - 2, len(plan) - 1))
-    return plan, pairs
+
+    def __init__(self, codes, hold=HOLD_CYCLES, walks=WALKS):
+        self.loads, self.curve, self.steps = [], {}, []
+        for code in WARMUP:
+            self.loads.append((pi.natural(code), hold))
+        for code in codes:
+            self._walk(code, hold, "sweep")
+            self.curve[code] = len(self.loads) - 1
+        for start, end in walks:
+            self.loads.append((pi.natural(start), 2 * hold))
+            first = len(self.loads) - 1
+            self._walk(end, hold, "walk")
+            self.steps.append((f"{start}_{end}", first, len(self.loads) - 1))
+
+    def _walk(self, end, hold, kind):
+        """Loads to end, with a step from every load on a code in its own quadrant to the next such load."""
+        state = self.loads[-1][0]
+        first = len(self.loads) - 1
+        for load in pi.walk(state, end):
+            flip = load[0] == self.loads[-1][0][0]
+            self.loads.append((load, hold + FLIP_EXTRA * flip))
+            if pi.natural(load[0]) == load:
+                self.steps.append((f"{self.loads[first][0][0]}_{load[0]}", first, len(self.loads) - 1))
+                first = len(self.loads) - 1
 
 
-def initial_state(code):
-    """Initial conditions that start every control latch of both slices at code."""
-    (therm_i, gray_i), (therm_q, gray_q) = pi.slice_controls(code)
+def initial_state(state):
+    """Initial conditions that start every control latch of both slices at a state."""
+    (therm_i, gray_i), (therm_q, gray_q) = pi.state_slice_controls(*state)
     lines = []
     for slice_name, therm, gray in (("xpi_i", therm_i, gray_i), ("xpi_q", therm_q, gray_q)):
         bits = {f"t{k}": bit for k, bit in enumerate(therm)} | {"p0": gray[0], "p1": gray[1]}
@@ -55,43 +78,44 @@ def initial_state(code):
     return "\n".join(lines)
 
 
-def control_sources(plan, start):
-    """PWL sources for every control bit of both slices. Bits change one clock period before each wclk edge.
+def control_sources(loads, start):
+    """PWL sources for every control bit of both slices, and the word clock's rising edges.
 
-    The slice's latches are written by a pulse that ends up to about 0.5 ns after the rising edge of wclk, so the
-    controls must stay put that long and may change only late in a hold.
+    As in the logic, the controls are launched on the word clock's falling edge and registered by its rising
+    edge. The bench's word clock is much faster than the logic's 125 MHz, so its low time is cut to FALL_BEFORE,
+    which still lets the pulse generator reset and leaves the falling edge after the write pulse has closed.
     """
     levels = {}
-    times = []
+    rises = []
     edge = start
-    for code, cycles in plan:
-        (therm_i, gray_i), (therm_q, gray_q) = pi.slice_controls(code)
+    for state, cycles in loads:
+        (therm_i, gray_i), (therm_q, gray_q) = pi.state_slice_controls(*state)
         bits = dict(zip([f"thi{k}" for k in range(16)] + ["gi0", "gi1"], therm_i + gray_i))
         bits |= dict(zip([f"thq{k}" for k in range(16)] + ["gq0", "gq1"], therm_q + gray_q))
         for name, bit in bits.items():
             levels.setdefault(name, []).append(bit)
-        times.append(edge)
+        rises.append(edge)
         edge += cycles * PERIOD
     lines = []
     for name, bits in levels.items():
         points = [f"0 {{vdd_lv*{bits[0]}}}"]
         for index in range(1, len(bits)):
             if bits[index] != bits[index - 1]:
-                change = times[index] - PERIOD
+                change = rises[index] - FALL_BEFORE + LAUNCH_DELAY
                 points += [f"{change * 1e12:.3f}p {{vdd_lv*{bits[index - 1]}}}",
                            f"{(change + 50e-12) * 1e12:.3f}p {{vdd_lv*{bits[index]}}}"]
         lines.append(f"v{name} s{name} 0 pwl({' '.join(points)})\nr{name} s{name} {name} 50")
-    return "\n".join(lines), times, edge
+    return "\n".join(lines), rises, edge
 
 
 def deck(plan, start):
-    controls, edges, stop = control_sources(plan, start)
+    controls, rises, stop = control_sources(plan.loads, start)
     thi = " ".join(f"thi{k}" for k in range(16))
     thq = " ".join(f"thq{k}" for k in range(16))
-    high = WCLK_HIGH_CYCLES * PERIOD
-    clock_edges = " ".join(f"{edge * 1e12:.3f}p 0 {(edge + EDGE) * 1e12:.3f}p {{vdd_lv}} "
-                           f"{(edge + high) * 1e12:.3f}p {{vdd_lv}} {(edge + high + EDGE) * 1e12:.3f}p 0"
-                           for edge in edges)
+    falls = [following - FALL_BEFORE for following in rises[1:] + [stop]]
+    clock_edges = " ".join(f"{rise * 1e12:.3f}p 0 {(rise + EDGE) * 1e12:.3f}p {{vdd_lv}} "
+                           f"{fall * 1e12:.3f}p {{vdd_lv}} {(fall + EDGE) * 1e12:.3f}p 0"
+                           for rise, fall in zip(rises, falls))
     text = f"""
 .include {sim.ROOT}/spice/clock_path.spice
 
@@ -117,7 +141,7 @@ rcq_n scq_n ckq_n 50
 vwclk swclk 0 pwl(0 0 {clock_edges})
 rwclk swclk wclk 50
 {controls}
-{initial_state(plan[0][0])}
+{initial_state(plan.loads[0][0])}
 
 * clock path with the quad's local buffers as loads
 xpath cki_p cki_n ckq_p ckq_n {thi} gi0 gi1 {thq} gq0 gq1 wclk pi_i_p pi_i_n pi_q_p pi_q_n ckd_p ckd_n
@@ -131,10 +155,10 @@ xdivider ckd_p ckd_n divider_kp divider_kn avdd 0 vbias clock_follower units=2
 
 .control
 tran {MAX_STEP * 1e12}p {(stop + PERIOD) * 1e12:.3f}p
-wrdata pi_waves.txt v(pi_i_p,pi_i_n) v(pi_q_p,pi_q_n) i(vavdd)
+wrdata pi_waves.txt v(pi_i_p,pi_i_n) v(pi_q_p,pi_q_n) i(vavdd) v(wclk) v(xpath.xpi_i.write) v(xpath.xpi_q.write)
 .endc
 """
-    return text, edges, stop
+    return text, rises, falls, stop
 
 
 def static_deck(code, cycles):
@@ -175,7 +199,7 @@ vdvdd dvdd 0 {{vdd_lv}}
 .param high={{vdd}} low={{vdd-0.8}}
 rwclk wclk 0 50
 {controls}
-{initial_state(code)}
+{initial_state(pi.natural(code))}
 {"".join(paths)}
 
 .options klu
@@ -248,45 +272,64 @@ def drift(edges, phases, code_edge, cycles):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--codes", type=int, default=pi.CODES, help="sweep codes 0 to N-1 only (development runs)")
-    parser.add_argument("--skip-steps", action="store_true", help="static curve only (development runs)")
-    parser.add_argument("--hold", type=int, default=HOLD_CYCLES, help="clock periods a static code is held")
+    parser.add_argument("--skip-steps", action="store_true", help="no walks after the sweep (development runs)")
+    parser.add_argument("--hold", type=int, default=HOLD_CYCLES, help="clock periods a load is held")
     parser.add_argument("--static-check", type=int, metavar="CODE",
                         help="compare clock_path and clock_path_static at one code instead")
     arguments = parser.parse_args()
     if arguments.static_check is not None:
         return static_check(arguments.static_check)
-    if arguments.hold < MEASURED_CYCLES + 2:
-        raise SystemExit(f"--hold must be at least {MEASURED_CYCLES + 2}")
+    if arguments.hold < MEASURED_CYCLES + 3:
+        raise SystemExit(f"--hold must be at least {MEASURED_CYCLES + 3}")
     codes = list(range(arguments.codes))
     if not 2 <= len(codes) <= pi.CODES:
         raise SystemExit("--codes must be 2 to 64")
 
     hold = arguments.hold
-    plan, pairs = schedule(codes, hold, not arguments.skip_steps)
+    plan = Plan(codes, hold, () if arguments.skip_steps else WALKS)
     start = 4 * PERIOD
-    text, edges, stop = deck(plan, start)
+    text, rises, falls, stop = deck(plan, start)
     folder = sim.run_folder("pi")
     try:
-        sim.run(text, folder, "pi", minutes=240)
+        sim.run(text, folder, "pi", minutes=60)
     except (RuntimeError, OSError) as failure:
         print(f"pi bench: simulation failed: {failure}", file=sys.stderr)
         return 1
     data = np.loadtxt(folder / "pi_waves.txt")
-    if data.ndim != 2 or data.shape[1] != 6 or data[-1, 0] < 0.99 * stop:
+    if data.ndim != 2 or data.shape[1] != 12 or data[-1, 0] < 0.99 * stop:
         print("pi bench: the waveform file is incomplete", file=sys.stderr)
         return 1
-    time_axis, output_i = data[:, 0], data[:, 1]
-    output_q = data[:, 3]
+    time_axis, output_i, output_q = data[:, 0], data[:, 1], data[:, 3]
+    wclk, write_i, write_q = data[:, 7], data[:, 9], data[:, 11]
+    supply_lv = sim.corner()["vdd_lv"]
+
+    # write window
+    try:
+        windows = [pi.write_window(time_axis, wclk, write, supply_lv / 2) for write in (write_i, write_q)]
+    except ValueError as failure:
+        print(f"pi bench: write pulse: {failure}", file=sys.stderr)
+        return 1
+    write_open = min(window[0] for window in windows)
+    write_close = max(window[1] for window in windows)
+    launch = min(fall - rise for rise, fall in zip(rises, falls)) + LAUNCH_DELAY
+    if write_close >= launch:
+        print(f"pi bench: the write pulse closes {write_close * 1e12:.0f} ps after the word clock edge, after the "
+              f"bench launches the next controls", file=sys.stderr)
+        return 1
+    print(f"write_open_ps = {write_open * 1e12:.1f}")
+    print(f"write_close_ps = {write_close * 1e12:.1f}")
 
     # static curve
     edges_i, phases_i = phases_after(time_axis, output_i, PERIOD, start)
-    windows = [(edges[index], cycles) for index, (code, cycles) in enumerate(plan)]
+    windows = [(rises[index], cycles) for index, (state, cycles) in enumerate(plan.loads)]
+    measured = sorted(set(plan.curve.values()) | {index for step in plan.steps for index in step[1:]})
     try:
-        curve = np.array([static_phase(edges_i, phases_i, *windows[WARMUP + index]) for index in range(len(codes))])
-        settling = [drift(edges_i, phases_i, *windows[WARMUP + index]) for index in range(len(codes))]
+        phase = {index: static_phase(edges_i, phases_i, *windows[index]) for index in measured}
+        settling = {index: drift(edges_i, phases_i, *windows[index]) for index in measured}
     except RuntimeError as failure:
         print(f"pi bench: {failure}", file=sys.stderr)
         return 1
+    curve = np.array([phase[plan.curve[code]] for code in codes])
     if len(codes) == pi.CODES:
         steps = measure.pi_steps(curve * 1e12)
         print(f"monotonic = {steps.monotonic}")
@@ -299,32 +342,45 @@ def main():
         print(f"codes_swept = {len(codes)}")
         print(f"max_step_ps = {np.max(differences):.3f}")
         print(f"min_step_ps = {np.min(differences):.3f}")
-    worst = int(np.argmax(settling))
+    worst = max(settling, key=settling.get)
     print(f"hold_cycles = {hold}")
     print(f"settle_drift_ps = {settling[worst] * 1e12:.3f}")
-    print(f"settle_drift_code = {codes[worst]}")
+    print(f"settle_drift_code = {plan.loads[worst][0][0]}")
     print(f"settled = {int(settling[worst] * 1e12 <= SETTLED_PS)}")
     for code, value in zip(codes, curve):
         print(f"phase_ps_{code} = {value * 1e12:.3f}")
 
     # steps through the latches
-    worst = 0.0
-    for first, second in pairs:
-        start_phase = static_phase(edges_i, phases_i, *windows[first])
-        end_phase = static_phase(edges_i, phases_i, *windows[second])
-        step_edge = edges[second]
-        chosen = (edges_i >= step_edge) & (edges_i < step_edge + STEP_CYCLES * PERIOD)
-        excursion = measure.step_excursion(edges_i[chosen] * 1e12, phases_i[chosen] * 1e12, start_phase * 1e12,
-                                           end_phase * 1e12)
-        print(f"step_{plan[first][0]}_{plan[second][0]}_excursion_ps = {excursion.excursion_ps:.3f}")
-        worst = max(worst, excursion.excursion_ps)
-    if not arguments.skip_steps:
-        print(f"step_excursion_ps = {worst:.3f}")
+    excursions = {}
+    for name, first, last in plan.steps:
+        end = rises[last] + plan.loads[last][1] * PERIOD + REGISTER_DELAY
+        chosen = (edges_i >= rises[first + 1]) & (edges_i < end)
+        excursion = measure.step_excursion(edges_i[chosen] * 1e12, phases_i[chosen] * 1e12, phase[first] * 1e12,
+                                           phase[last] * 1e12, direction=1)
+        if excursion.excursion_ps >= excursions.get(name, (-1.0,))[0]:
+            excursions[name] = (excursion.excursion_ps, excursion.within)
+    for name in REPORTED:
+        if name in excursions:
+            print(f"step_{name}_excursion_ps = {excursions[name][0]:.3f}")
+    worst = max(excursions, key=lambda name: excursions[name][0])
+    print(f"step_excursion_ps = {excursions[worst][0]:.3f}")
+    print(f"step_excursion_step = {worst}")
+    print(f"steps_checked = {len(plan.steps)}")
+    print(f"steps_within = {int(all(within for _, within in excursions.values()))}")
 
-    # swing over the sweep
+    # swing over the static codes
+    last_periods = [(rises[index] + (cycles - MEASURED_CYCLES) * PERIOD, rises[index] + cycles * PERIOD)
+                    for index, (rise, cycles) in ((index, windows[index]) for index in plan.curve.values())]
+    try:
+        swing_i = pi.smallest_swing(time_axis, output_i, last_periods)
+        swing_q = pi.smallest_swing(time_axis, output_q, last_periods)
+    except ValueError as failure:
+        print(f"pi bench: output swing: {failure}", file=sys.stderr)
+        return 1
+    print(f"swing_mvppd = {1e3 * min(swing_i, swing_q):.1f}")
+    print(f"swing_i_mvppd = {1e3 * swing_i:.1f}")
+    print(f"swing_q_mvppd = {1e3 * swing_q:.1f}")
     settled = time_axis > start
-    print(f"swing_i_mvppd = {1e3 * np.ptp(output_i[settled]):.1f}")
-    print(f"swing_q_mvppd = {1e3 * np.ptp(output_q[settled]):.1f}")
     print(f"avdd_current_ma = {-1e3 * np.mean(data[settled, 5]):.2f}")
     print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.0f}")
     return 0

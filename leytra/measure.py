@@ -344,13 +344,14 @@ def pi_steps(phases, period=PI_PERIOD_PS):
     return PiSteps(monotonic, float(steps[largest]), largest, float(np.min(steps)), inl, steps)
 
 
-def step_excursion(times, phase_trace, start_phase, end_phase, tolerance=0.5, period=PI_PERIOD_PS):
+def step_excursion(times, phase_trace, start_phase, end_phase, tolerance=0.5, period=PI_PERIOD_PS, direction=0):
     """How far the output phase left the interval between the two end phases during a code step.
 
     phase_trace holds the output phase in ps at each entry of times, modulo period, and must move by less than
     half a period between entries. end_phase is taken as the equivalent nearest start_phase, so a step from 63
-    to 0 spans the closing step and not the whole circle. excursion_ps is the largest distance of the trace
-    outside the interval, and within is 1 when that is at most tolerance. time is when it occurs.
+    to 0 spans the closing step and not the whole circle. A direction of +1 or -1 takes it later or earlier than
+    start_phase instead, for moves near half a period. excursion_ps is the largest distance of the trace outside
+    the interval, and within is 1 when that is at most tolerance. time is when it occurs.
     """
     times = _samples(times, "times")
     trace = _samples(phase_trace, "phase trace")
@@ -362,7 +363,14 @@ def step_excursion(times, phase_trace, start_phase, end_phase, tolerance=0.5, pe
     end_phase = _number(end_phase, "end phase")
     tolerance = _number(tolerance, "tolerance")
 
-    end_phase = start_phase + _wrap(end_phase - start_phase, period)
+    if direction not in (-1, 0, 1):
+        raise ValueError(f"direction must be -1, 0 or 1, not {direction!r}")
+    if direction == 0:
+        end_phase = start_phase + _wrap(end_phase - start_phase, period)
+    elif direction > 0:
+        end_phase = start_phase + np.mod(end_phase - start_phase, period)
+    else:
+        end_phase = start_phase - np.mod(start_phase - end_phase, period)
     unwrapped = np.unwrap(trace, period=period)
     unwrapped = unwrapped + period * np.round((start_phase - unwrapped[0]) / period)
     low, high = min(start_phase, end_phase), max(start_phase, end_phase)
