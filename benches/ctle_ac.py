@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -12,9 +13,11 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import frontend  # noqa: E402
-from leytra import sim  # noqa: E402
+from leytra import lane, sim  # noqa: E402
 
 NYQUIST = 8e9
+START, STOP = 10e6, 40e9
+POINTS_PER_DECADE = 40
 
 
 def ac_figures(frequency, response, at=NYQUIST):
@@ -56,25 +59,58 @@ print pad_capacitance
 
 
 def ctle_response(folder):
-    """Differential gain from the CTLE's input pins to its outputs, driven from 50 ohm at the pads."""
+    """Differential voltage at the quad's data inputs over the differential pad voltage, from 10 MHz to 40 GHz.
+
+    The pads are driven from 50 ohm at the driver's level with no channel, and the quad loads the CTLE with its
+    clocks parked (I and Q high), so two of its four first latches track and two hold, as on average in operation.
+    Returns frequencies, the complex response and the quad's input level.
+    """
     body = f"""
-vdrvp drvp_source 0 dc {{vdd-{frontend.DRIVE / 2:g}}} ac 0.5
-vdrvn drvn_source 0 dc {{vdd-{frontend.DRIVE / 2:g}}} ac -0.5
-rdrvp drvp_source padp 50
-rdrvn drvn_source padn 50
-{frontend.circuit(tone=False, line=False)}
+{lane.bench_files()}
+vavdd avdd 0 dc {{vdd}}
+iref avdd iref dc 100u
+xbias iref vbias avdd 0 bias
+
+* pads from 50 ohm
+vdrvp sdrvp 0 dc {{vdd-0.2}} ac 0.5
+vdrvn sdrvn 0 dc {{vdd-0.2}} ac -0.5
+rdrvp sdrvp padp 50
+rdrvn sdrvn padn 50
+xfront padp padn inp inn avdd 0 vbias frontend
+
+* quad with parked clocks
+vclk_h sclk_h 0 dc {{vdd}}
+vclk_l sclk_l 0 dc {{vdd-0.3}}
+rclk_ip sclk_h ck_ip 50
+rclk_in sclk_l ck_in 50
+rclk_qp sclk_h ck_qp 50
+rclk_qn sclk_l ck_qn 50
+xquad inp inn ck_ip ck_in ck_qp ck_qn d0p d0n e0p e0n d1p d1n e1p e1n ckrt_p ckrt_n avdd 0 vbias sampler_quad
+
 .control
-ac dec 40 10meg 40g
-wrdata {folder}/ctle_ac.txt v(outp)-v(outn) v(xfront.corep)-v(xfront.coren)
+op
+print v(inp) v(inn)
+ac dec {POINTS_PER_DECADE} {START:g} {STOP:g}
+set wr_singlescale
+wrdata {folder}/ctle_ac.txt v(inp)-v(inn) v(padp)-v(padn)
 .endc
 """
-    sim.run(body, folder, "ctle_ac")
+    log = sim.run(body, folder, "ctle_ac")
+    levels = {}
+    for line in log.split("\n"):
+        found = re.match(r"\s*v\((inp|inn)\)\s*=\s*(\S+)", line)
+        if found:
+            levels[found[1]] = float(found[2])
+    if set(levels) != {"inp", "inn"}:
+        raise RuntimeError("the quad's input levels are missing from the log")
     data = np.loadtxt(folder / "ctle_ac.txt")
-    if data.ndim != 2 or data.shape[1] < 6:
-        raise RuntimeError("the AC run wrote no response")
+    if data.ndim != 2 or data.shape[1] != 5 or data.shape[0] < 20 * np.log10(STOP / START):
+        raise RuntimeError("the AC run wrote no whole response")
     output = data[:, 1] + 1j * data[:, 2]
-    pins = data[:, 4] + 1j * data[:, 5]
-    return data[:, 0], output / pins
+    pads = data[:, 3] + 1j * data[:, 4]
+    if np.any(np.abs(pads) < 1e-3):
+        raise RuntimeError("the pads carry no signal at some frequency")
+    return data[:, 0], output / pads, 0.5 * (levels["inp"] + levels["inn"])
 
 
 def main():
@@ -93,7 +129,7 @@ def main():
         for figure in ("vce_min", "vce_max", "vbc_max"):
             print(f"{name}_{figure}_v = {stress[block][figure]:.3f}")
 
-    frequency, response = ctle_response(folder)
+    frequency, response, _ = ctle_response(folder)
     figures = ac_figures(frequency, response)
     print(f"ctle_dc_gain_db = {figures['dc_gain_db']:.2f}")
     print(f"ctle_peak_gain_db = {figures['peak_gain_db']:.2f}")

@@ -1,0 +1,614 @@
+#!/usr/bin/env python3
+"""Transistor inputs of the lane model at one corner: timing curves, aperture, CTLE response and sampler offset."""
+
+import argparse
+import json
+import os
+import re
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import ctle_ac  # noqa: E402
+from leytra import lane, measure, pi, sim  # noqa: E402
+
+PERIOD = 125e-12
+EDGE = 20e-12
+FIRST_RISE = 0.0
+MAX_STEP = 2e-12
+PERIOD_TOLERANCE = 0.05
+MIN_SWING = 0.2
+SETTLED_PS = 0.2
+CONTROL_EDGE = 50e-12
+
+# code sweep
+WARMUP_CODES = (60, 61, 62, 63)
+STATIC_HOLD = 3
+LATCH_HOLD = 5
+LATCH_REGISTER_DELAY = 50e-12
+START_CYCLES = 6
+DELAY_TOGGLE_CYCLES = 2
+
+# aperture search
+APERTURE_CODES = (0, 21, 42)
+APERTURE_HALF_WIDTH = 16e-12
+APERTURE_POINTS = 3
+APERTURE_ROUNDS = 4
+APERTURE_START_CYCLES = 2
+PAD_HIGH, PAD_LOW = "{vdd}", "{vdd-0.4}"
+
+# sampler offset
+OFFSET_SEEDS = tuple(range(1, 21))
+OFFSET_SPAN = 0.1
+OFFSET_STEP = 0.25e-3
+
+WAVES = ("v(scip,scin)", "v(xquad.si_p,xquad.si_n)", "v(xquad.sq_p,xquad.sq_n)", "v(inp,inn)", "v(d0p,d0n)",
+         "v(e0p,e0n)")
+
+
+# reading clock crossings
+
+def pin_crossings(time, clock, period=PERIOD, tolerance=PERIOD_TOLERANCE, min_swing=MIN_SWING, after=0.0):
+    """Rising crossings of a differential clock after `after`, checked for period and swing.
+
+    Every interval between neighbouring crossings must lie within the tolerance of the period, and the clock must
+    swing by at least min_swing peak to peak in every period. Anything else raises, because a clock that stops, runs
+    at the wrong rate or loses its swing would otherwise still give an instant.
+    """
+    time = np.asarray(time, dtype=float)
+    clock = np.asarray(clock, dtype=float)
+    kept = time >= after
+    rising = measure.crossings(time[kept], clock[kept], edge="rise")
+    if rising.size < 3:
+        raise ValueError(f"only {rising.size} rising crossings after {after:.4g} s")
+    intervals = np.diff(rising)
+    worst = int(np.argmax(np.abs(intervals - period)))
+    if abs(intervals[worst] - period) > tolerance * period:
+        raise ValueError(f"clock interval of {intervals[worst] * 1e12:.2f} ps at {rising[worst]:.4g} s "
+                         f"against {period * 1e12:.1f} ps")
+    if time[-1] - rising[-1] > (1 + tolerance) * period:
+        raise ValueError(f"the clock stops after {rising[-1]:.4g} s of {time[-1]:.4g} s")
+    for start, stop in zip(rising[:-1], rising[1:]):
+        inside = clock[(time >= start) & (time <= stop)]
+        if np.ptp(inside) < min_swing:
+            raise ValueError(f"clock swings {np.ptp(inside):.3f} V from {start:.4g} s, under {min_swing} V")
+    return rising
+
+
+def code_instants(crossings, windows, reference, period=PERIOD, settled_ps=SETTLED_PS):
+    """Instant of each code's last crossing after the reference's rising crossing, modulo one period.
+
+    windows holds (start, end) of each code in the run. The last two crossings inside a window must be one period
+    apart within settled_ps, or the code had not settled and this raises. Returns instants and drifts in seconds.
+    """
+    crossings = np.asarray(crossings, dtype=float)
+    instants, drifts = [], []
+    for index, (start, end) in enumerate(windows):
+        inside = crossings[(crossings >= start) & (crossings < end)]
+        if inside.size < 2:
+            raise ValueError(f"code window {index} holds {inside.size} crossings, not two or more")
+        drift = inside[-1] - inside[-2] - period
+        if abs(drift) * 1e12 > settled_ps:
+            raise ValueError(f"code window {index} still moves {drift * 1e12:.3f} ps a period")
+        _, phase = measure.edge_phases(inside[-1:], reference, period)
+        instants.append(float(phase[0]))
+        drifts.append(float(drift))
+    return np.array(instants), np.array(drifts)
+
+
+# boundary search
+
+def search(outcome, brackets, points=1, rounds=7):
+    """Narrows several brackets at once on the step time where a latch's answer changes.
+
+    outcome takes one array of times for each bracket and returns, for each, the answers at those times (True or
+    False). The first call also asks both ends, which must differ. Each round asks `points` times spread evenly
+    inside every bracket and keeps the pair of neighbours whose answers differ, so one call can serve every
+    bracket from one transient. With points=1 this is a bisection. Returns [(low, high)] after the last round.
+    """
+    brackets = [(float(low), float(high)) for low, high in brackets]
+    if not brackets or any(not high > low for low, high in brackets):
+        raise ValueError(f"brackets must have high above low: {brackets}")
+    if points < 1 or rounds < 1:
+        raise ValueError(f"points {points} and rounds {rounds} must be at least 1")
+    ends = None
+    for round_index in range(rounds):
+        asked = []
+        for low, high in brackets:
+            inner = low + (high - low) * np.arange(1, points + 1) / (points + 1)
+            asked.append(np.concatenate(([low], inner, [high])) if ends is None else inner)
+        answers = outcome(asked)
+        if answers is None or len(answers) != len(brackets):
+            raise RuntimeError("the outcome gave no answer for every bracket")
+        updated, kept_ends = [], []
+        for index, ((low, high), times, given) in enumerate(zip(brackets, asked, answers)):
+            given = [None if answer is None else bool(answer) for answer in given]
+            if len(given) != len(times) or None in given:
+                raise RuntimeError(f"bracket {index}: no answer at some of {times}")
+            if ends is None:
+                at_low, at_high = given[0], given[-1]
+                given = given[1:-1]
+            else:
+                at_low, at_high = ends[index]
+            if at_low == at_high:
+                raise RuntimeError(f"bracket {index}: the answer is {at_low} at both {low:.6g} and {high:.6g}")
+            times = np.concatenate(([low], times if ends is not None else times[1:-1], [high]))
+            sequence = [at_low, *given, at_high]
+            changes = [k for k in range(len(sequence) - 1) if sequence[k] != sequence[k + 1]]
+            if len(changes) != 1:
+                raise RuntimeError(f"bracket {index}: the answer changes {len(changes)} times in {sequence}")
+            k = changes[0]
+            updated.append((float(times[k]), float(times[k + 1])))
+            kept_ends.append((sequence[k], sequence[k + 1]))
+        brackets, ends = updated, kept_ends
+    return brackets
+
+
+def bisect(outcome, low, high, steps=7):
+    """Boundary of a single answer by bisection: outcome(time) gives True or False."""
+    def batch(asked):
+        return [[outcome(float(time)) for time in asked[0]]]
+    return search(batch, [(low, high)], points=1, rounds=steps)[0]
+
+
+# circuit
+
+def use_static_path():
+    return ".subckt clock_path_static" in (ROOT / "spice/clock_path.spice").read_text()
+
+
+def control_bits(code):
+    (therm_i, gray_i), (therm_q, gray_q) = pi.slice_controls(code)
+    bits = dict(zip([f"thi{k}" for k in range(16)] + ["gi0", "gi1"], therm_i + gray_i))
+    bits |= dict(zip([f"thq{k}" for k in range(16)] + ["gq0", "gq1"], therm_q + gray_q))
+    return bits
+
+
+def control_sources(plan, static):
+    """Control sources for a plan of (time, code), each code taking effect at its time.
+
+    The static path takes each change at CMOS level directly. Through the slice latches the bits change one period
+    ahead of a word-clock edge at the code's time, which keeps them clear of the write pulse of the edge before.
+    """
+    levels = [control_bits(code) for _, code in plan]
+    lead = 0.0 if static else PERIOD
+    lines = []
+    for name in levels[0]:
+        points = [f"0 {{vdd_lv*{levels[0][name]}}}"]
+        for index in range(1, len(plan)):
+            before, after = levels[index - 1][name], levels[index][name]
+            if before != after:
+                change = plan[index][0] - lead
+                points += [f"{change * 1e12:.3f}p {{vdd_lv*{before}}}",
+                           f"{(change + CONTROL_EDGE) * 1e12:.3f}p {{vdd_lv*{after}}}"]
+        lines.append(f"v{name} s{name} 0 pwl({' '.join(points)})\nr{name} s{name} {name} 50")
+    if not static:
+        high = 3 * PERIOD
+        edges = " ".join(f"{time * 1e12:.3f}p 0 {(time + EDGE) * 1e12:.3f}p {{vdd_lv}} "
+                         f"{(time + high) * 1e12:.3f}p {{vdd_lv}} {(time + high + EDGE) * 1e12:.3f}p 0"
+                         for time, _ in plan[1:])
+        lines.append(f"vwclk swclk 0 pwl(0 0 {edges})\nrwclk swclk wclk 50")
+    return "\n".join(lines)
+
+
+def data_sources(toggles):
+    """Bench data at both pads through 50 ohm, 400 mVppd with 20 ps edges, changing at each toggle time."""
+    toggles = sorted(toggles)
+    if np.any(np.diff(toggles) < 2 * EDGE):
+        raise ValueError("data toggles closer than two edges")
+    lines = []
+    for side, first in (("p", (PAD_HIGH, PAD_LOW)), ("n", (PAD_LOW, PAD_HIGH))):
+        level, other = first
+        points = [f"0 {level}"]
+        for time in toggles:
+            points += [f"{(time - EDGE / 2) * 1e12:.3f}p {level}", f"{(time + EDGE / 2) * 1e12:.3f}p {other}"]
+            level, other = other, level
+        lines.append(f"vpad{side} spad{side} 0 pwl({' '.join(points)})\nrpad{side} spad{side} pad{side} 50")
+    return "\n".join(lines)
+
+
+def body(plan, toggles, static):
+    """Clock path, front end, quad and retimer on their bench, with no analysis."""
+    thi = " ".join(f"thi{k}" for k in range(16))
+    thq = " ".join(f"thq{k}" for k in range(16))
+    path = "clock_path_static" if static else "clock_path"
+    wclk = "" if static else " wclk"
+    return "\n".join([
+        lane.bench_files(), lane.supplies(tone=False), lane.clocks(FIRST_RISE),
+        control_sources(plan, static), data_sources(toggles),
+        "xbias iref vbias avdd 0 bias",
+        "xdecap_a avdd 0 decap_avdd",
+        "xdecap_d dvdd 0 decap_dvdd",
+        f"xclk cki_p cki_n ckq_p ckq_n {thi} gi0 gi1 {thq} gq0 gq1{wclk} pi_i_p pi_i_n pi_q_p pi_q_n ckd_p ckd_n "
+        f"avdd 0 dvdd 0 vbias {path}",
+        "xdivider ckd_p ckd_n divider_kp divider_kn avdd 0 vbias clock_follower units=2",
+        "xfront padp padn inp inn avdd 0 vbias frontend",
+        "xquad inp inn pi_i_p pi_i_n pi_q_p pi_q_n d0p d0n e0p e0n d1p d1n e1p e1n ckrt_p ckrt_n avdd 0 vbias "
+        "sampler_quad",
+        "xret d0p d0n e0p e0n d1p d1n e1p e1n ckrt_p ckrt_n r0p r0n s0p s0n r1p r1n s1p s1n avdd 0 vbias retimer"])
+
+
+def transient(text, start, stop, folder, name):
+    """A transient from the ramp's start state, with the waves the readers take."""
+    deck = "\n".join([text, start, ".options klu", ".control", "set wr_singlescale", "set wr_vecnames",
+                      f"tran 1p {stop * 1e12:.3f}p 0 {MAX_STEP * 1e12:g}p uic",
+                      f"wrdata {folder}/{name}.txt {' '.join(WAVES)}", ".endc"])
+    sim.run(deck, folder, name)
+    time, waves = sim.read_waves(folder / f"{name}.txt", list(WAVES))
+    if time[-1] < 0.99 * stop:
+        raise RuntimeError(f"{name} stopped at {time[-1]:.4g} s of {stop:.4g} s")
+    return time, waves
+
+
+def start_state(static, code, folder, name):
+    """Initial conditions at the operating point of the bench at one code, from the AVDD25 ramp.
+
+    The bench supply nodes between a source and a bond wire are left out, because KLU has no matrix entry for
+    an initial condition there and runs out of memory.
+    """
+    volts, currents = lane.ramp(body([(0.0, code)], [], static), folder, name)
+    volts = {node: value for node, value in volts.items() if node not in ("bench_a", "bench_d")}
+    return lane.start_state(volts, currents)
+
+
+# code sweep
+
+def sweep_plan(static, hold=None):
+    """(time, code) of the sweep: the warm-up codes, then 0 to 63, so that code 0 is reached from 63."""
+    hold = hold or (STATIC_HOLD if static else LATCH_HOLD)
+    codes = [*WARMUP_CODES, *range(pi.CODES)]
+    first = START_CYCLES * PERIOD
+    return [(0.0, codes[0])] + [(first + index * hold * PERIOD, code) for index, code in enumerate(codes[1:])], hold
+
+
+def sweep_windows(plan, stop, static):
+    """(start, end) of each code's window: a latched code can still reach the pins just after the next edge."""
+    lag = 0.0 if static else LATCH_REGISTER_DELAY
+    times = [time for time, _ in plan] + [stop]
+    return [(times[index], times[index + 1] + lag) for index in range(len(plan))]
+
+
+def read_sweep(time, waves, plan, stop, static):
+    """D0 and E0 clock-pin instants of codes 0 to 63, with each code's drift over its last period."""
+    reference = pin_crossings(time, waves["v(scip,scin)"], min_swing=1.0)
+    windows = sweep_windows(plan, stop, static)
+    sweep = [index for index, (_, code) in enumerate(plan) if index >= len(WARMUP_CODES)]
+    if [plan[index][1] for index in sweep] != list(range(pi.CODES)):
+        raise ValueError("the sweep does not hold codes 0 to 63 in order")
+    found = {}
+    for latch, wave in (("d0", "v(xquad.si_p,xquad.si_n)"), ("e0", "v(xquad.sq_p,xquad.sq_n)")):
+        rising = pin_crossings(time, waves[wave], after=START_CYCLES * PERIOD)
+        found[latch] = code_instants(rising, [windows[index] for index in sweep], reference)
+    return found
+
+
+def source_delay(time, data, toggle):
+    """Delay from a pad source's mid-edge to the data crossing at the quad's inputs, for a lone toggle."""
+    crossing = measure.crossings(time, data, edge="both")
+    crossing = crossing[(crossing > toggle - EDGE) & (crossing < toggle + PERIOD)]
+    if crossing.size != 1:
+        raise RuntimeError(f"{crossing.size} data crossings at the quad within a period of the toggle at {toggle:.4g} s")
+    return float(crossing[0] - toggle)
+
+
+def code_sweep(folder, static, start, hold=None):
+    """Clock-pin instants of every code, and the pad-to-quad delay from one data toggle in the warm-up."""
+    plan, hold = sweep_plan(static, hold)
+    stop = plan[-1][0] + hold * PERIOD
+    toggle = DELAY_TOGGLE_CYCLES * PERIOD
+    time, waves = transient(body(plan, [toggle], static), start, stop, folder, "sweep")
+    return read_sweep(time, waves, plan, stop, static), source_delay(time, waves["v(inp,inn)"], toggle), hold
+
+
+# aperture
+
+def aperture_layout(codes, settle_cycles, tests):
+    """Plan and test cycles of an aperture run. The run starts at the ramp's code, and each code settles before
+    D0 and E0 are tested in alternate periods. Returns the plan, per code the periods (counted from the I
+    source's first rising crossing) of the D0 and the E0 tests, and the periods of the whole run."""
+    plan, cycles, cycle = [(0.0, WARMUP_CODES[0])], [], APERTURE_START_CYCLES
+    for code in codes:
+        plan.append((cycle * PERIOD, code))
+        cycle += settle_cycles
+        cycles.append(([cycle + 2 * k for k in range(tests)], [cycle + 2 * k + 1 for k in range(tests)]))
+        cycle += 2 * tests + 2
+    return plan, cycles, cycle
+
+
+def latch_value(time, output, moment, swing):
+    """A latch output taken as a bit, refused when it sits near mid-rail."""
+    value = float(np.interp(moment, time, output))
+    if abs(value) < 0.25 * swing:
+        raise RuntimeError(f"latch output {value * 1e3:.1f} mV at {moment:.4g} s is near mid-rail")
+    return value > 0
+
+
+def aperture(folder, static, start, curves, delay, codes=APERTURE_CODES, points=APERTURE_POINTS,
+             rounds=APERTURE_ROUNDS):
+    """Aperture of D0 and E0 at a few codes: the data crossing at the quad's inputs that the latch takes half the
+    time, after its clock-pin crossing in the same period. All searches share one transient a round."""
+    settle = STATIC_HOLD + 1 if static else LATCH_HOLD
+    latches = ("d0", "e0")
+    pins = {"d0": "v(xquad.si_p,xquad.si_n)", "e0": "v(xquad.sq_p,xquad.sq_n)"}
+    outputs = {"d0": "v(d0p,d0n)", "e0": "v(e0p,e0n)"}
+
+    # brackets on the pad toggle time, around the expected clock-pin crossing
+    searches, brackets = [], []
+    for code_index, code in enumerate(codes):
+        for latch_index, latch in enumerate(latches):
+            instant = curves[latch][code]
+            if latch == "e0" and instant < curves["d0"][code]:
+                instant += PERIOD
+            expected = instant - delay
+            searches.append((code_index, latch_index, latch))
+            brackets.append((expected - APERTURE_HALF_WIDTH, expected + APERTURE_HALF_WIDTH))
+    records = {index: {} for index in range(len(searches))}
+    runs = [0]
+
+    def outcome(asked):
+        plan, cycles, total = aperture_layout(codes, settle, len(asked[0]))
+        stop = (total + 1) * PERIOD
+        toggles, slots = [], []
+        for index, times in enumerate(asked):
+            code_index, latch_index, latch = searches[index]
+            for slot, offset in enumerate(times):
+                cycle = cycles[code_index][latch_index][slot]
+                toggles.append(FIRST_RISE + cycle * PERIOD + offset)
+                slots.append((index, slot, cycle, offset))
+        name = f"aperture_{runs[0]}"
+        runs[0] += 1
+        time, waves = transient(body(plan, toggles, static), start, stop, folder, name)
+        data = waves["v(inp,inn)"]
+        data_crossings = measure.crossings(time, data, edge="both")
+        settled = time > START_CYCLES * PERIOD
+        clock_edges = {latch: pin_crossings(time, waves[pins[latch]], after=START_CYCLES * PERIOD) for latch in latches}
+        swings = {latch: np.ptp(waves[outputs[latch]][settled]) for latch in latches}
+        answers = [[None] * len(times) for times in asked]
+        for index, slot, cycle, offset in slots:
+            latch = searches[index][2]
+            if swings[latch] < 0.1:
+                raise RuntimeError(f"{latch} output swings {swings[latch]:.3f} V over the run")
+            toggle = FIRST_RISE + cycle * PERIOD + offset
+            near = data_crossings[np.abs(data_crossings - toggle - delay) < PERIOD / 4]
+            if near.size != 1:
+                raise RuntimeError(f"{near.size} data crossings at the quad near the toggle at {toggle:.4g} s")
+            pin = clock_edges[latch][np.argmin(np.abs(clock_edges[latch] - near[0]))]
+            if abs(pin - near[0]) > PERIOD / 3:
+                raise RuntimeError(f"no {latch} clock-pin crossing near the data crossing at {near[0]:.4g} s")
+            captured = latch_value(time, waves[outputs[latch]], pin + 0.75 * PERIOD, swings[latch])
+            new_level = float(np.interp(near[0] + PERIOD / 4, time, data)) > 0
+            answers[index][slot] = captured == new_level
+            records[index][round(offset * 1e15)] = (near[0], pin)
+        return answers
+
+    found = search(outcome, brackets, points=points, rounds=rounds)
+    result = {latch: {} for latch in latches}
+    for index, (low, high) in enumerate(found):
+        code_index, _, latch = searches[index]
+        (data_low, pin_low), (data_high, pin_high) = records[index][round(low * 1e15)], records[index][round(high * 1e15)]
+        result[latch][codes[code_index]] = 0.5 * ((data_low - pin_low) + (data_high - pin_high))
+    return result, runs[0]
+
+
+def effective_instants(pin_instants, apertures, period=PERIOD):
+    """Clock-pin instants plus the aperture, taken between the codes searched (around the code circle)."""
+    codes = sorted(apertures)
+    values = np.array([apertures[code] for code in codes])
+    between = np.interp(np.arange(pi.CODES), codes, values, period=pi.CODES)
+    return np.mod(np.asarray(pin_instants) + between, period)
+
+
+# sampler offset
+
+def mismatch_header(text, seed):
+    """The corner's header with the kit's HBT and resistor mismatch sections and the given seed."""
+    text, hbt = re.subn(r"(?m)^(\.lib\s+\S*cornerHBT\.lib\s+hbt_(?:typ|wcs|bcs))\s*$", r"\1_mismatch", text)
+    text, res = re.subn(r"(?m)^(\.lib\s+\S*cornerRES\.lib\s+res_(?:typ|wcs|bcs))\s*$", r"\1_mismatch", text)
+    if hbt != 1 or res != 1:
+        raise ValueError(f"the header holds {hbt} HBT and {res} resistor sections, not one of each")
+    text, seeds = re.subn(r"(?mi)^\.options?\s+seed\s*=\s*\d+\s*$", f".option seed={int(seed)}", text)
+    if seeds > 1:
+        raise ValueError(f"the header sets the seed {seeds} times")
+    if seeds == 0:
+        text = text.rstrip("\n") + f"\n.option seed={int(seed)}\n"
+    return text
+
+
+def offset_from_sweep(differential_input, output, min_output=0.05):
+    """Input voltage at which the latch output crosses zero, from a DC sweep of the differential input.
+
+    The output must cross zero exactly once and reach min_output of either sign at the ends of the sweep.
+    """
+    differential_input = measure._samples(differential_input, "input")
+    output = measure._samples(output, "output")
+    if differential_input.size != output.size or differential_input.size < 3:
+        raise ValueError(f"{differential_input.size} inputs against {output.size} outputs")
+    if np.any(np.diff(differential_input) <= 0):
+        raise ValueError("the input does not rise through the sweep")
+    if min(abs(output[0]), abs(output[-1])) < min_output or np.sign(output[0]) == np.sign(output[-1]):
+        raise ValueError(f"the output runs from {output[0]:.3f} V to {output[-1]:.3f} V, not across zero")
+    signs = np.sign(output)
+    changes = np.flatnonzero(signs[:-1] != signs[1:])
+    if changes.size != 1:
+        raise ValueError(f"the output changes sign {changes.size} times")
+    k = changes[0]
+    fraction = output[k] / (output[k] - output[k + 1])
+    return float(differential_input[k] + fraction * (differential_input[k + 1] - differential_input[k]))
+
+
+def offset_deck(common_mode):
+    """D0's master latch held transparent by its own clock follower, the slave behind it, input swept."""
+    low, high = common_mode - OFFSET_SPAN / 2, common_mode + OFFSET_SPAN / 2
+    return f"""
+vavdd avdd 0 dc {{vdd}}
+iref avdd iref dc 100u
+xbias iref vbias avdd 0 bias
+
+* clock parked in track through the follower
+vclk_p sclk_p 0 dc {{vdd-0.3}}
+vclk_n sclk_n 0 dc {{vdd}}
+rclk_p sclk_p bi_p 150
+rclk_n sclk_n bi_n 150
+xfollower bi_p bi_n si_p si_n avdd 0 vbias clock_follower units=3
+
+* data swept on one side
+vin_p sin_p 0 dc {common_mode:.6g}
+vin_n sin_n 0 dc {common_mode:.6g}
+rin_p sin_p inp 60
+rin_n sin_n inn 60
+xmaster inp inn si_n si_p mp mn avdd 0 vbias cml_latch units=4 rl=1.9u
+xslave mp mn si_p si_n qp qn avdd 0 vbias cml_latch units=4 rl=1.9u
+
+.control
+set wr_singlescale
+set wr_vecnames
+dc vin_p {low:.6g} {high:.6g} {OFFSET_STEP:.6g}
+wrdata offset.txt v(inp,inn) v(mp,mn)
+.endc
+"""
+
+
+def sampler_offsets(folder, common_mode, seeds=OFFSET_SEEDS):
+    """Untrimmed D0 input offset in volts for each seed of the kit's mismatch sections."""
+    header, _ = sim.header_and_cells(folder)
+    offsets = []
+    for seed in seeds:
+        run_folder = folder / f"seed_{seed}"
+        run_folder.mkdir(parents=True, exist_ok=True)
+        moved = run_folder / "mismatch_header.spice"
+        moved.write_text(mismatch_header(header.read_text(), seed))
+        sim.run(offset_deck(common_mode), run_folder, "offset", header=moved)
+        _, waves = sim.read_waves(run_folder / "offset.txt", ["v(inp,inn)", "v(mp,mn)"])
+        offsets.append(offset_from_sweep(waves["v(inp,inn)"], waves["v(mp,mn)"]))
+    return np.array(offsets)
+
+
+# corner file
+
+KEYS = ("corner", "source", "ctle", "d0_instant_ps", "e0_instant_ps", "aperture_ps", "offset_mv", "offset_seeds",
+        "supply_jitter_pp_ps")
+
+
+def corner_inputs(corner, frequency, response, d0_instant, e0_instant, apertures, offsets, seeds,
+                  supply_jitter_pp_ps=None):
+    """The corner's model inputs in the shared layout, checked. Times in seconds and volts in, ps and mV out."""
+    frequency = measure._samples(frequency, "frequency")
+    response = np.asarray(response, dtype=complex)
+    if response.shape != frequency.shape or not np.all(np.isfinite(response)):
+        raise ValueError("the CTLE response does not match its frequencies")
+    if frequency[0] > 10e6 * 1.001 or frequency[-1] < 40e9 * 0.999:
+        raise ValueError(f"the CTLE sweep runs from {frequency[0]:.3g} to {frequency[-1]:.3g} Hz")
+    if frequency.size < 20 * np.log10(frequency[-1] / frequency[0]):
+        raise ValueError(f"{frequency.size} CTLE points are fewer than 20 a decade")
+    curves = {}
+    for name, values in (("d0", d0_instant), ("e0", e0_instant)):
+        values = measure._samples(values, name)
+        if values.size != pi.CODES or np.any(values < 0) or np.any(values >= PERIOD):
+            raise ValueError(f"{name} needs {pi.CODES} instants in [0, 125 ps)")
+        curves[name] = [round(float(value) * 1e12, 4) for value in values]
+    offsets = measure._samples(offsets, "offsets")
+    if len(seeds) != offsets.size:
+        raise ValueError(f"{offsets.size} offsets against {len(seeds)} seeds")
+    if supply_jitter_pp_ps is not None:
+        supply_jitter_pp_ps = float(measure._number(supply_jitter_pp_ps, "supply jitter"))
+    return {"corner": corner, "source": "schematic",
+            "ctle": {"frequency_hz": [float(value) for value in frequency],
+                     "gain_real": [float(value) for value in response.real],
+                     "gain_imag": [float(value) for value in response.imag]},
+            "d0_instant_ps": curves["d0"], "e0_instant_ps": curves["e0"],
+            "aperture_ps": {str(code): round(float(value) * 1e12, 4) for code, value in sorted(apertures.items())},
+            "offset_mv": [round(float(value) * 1e3, 4) for value in offsets],
+            "offset_seeds": [int(seed) for seed in seeds],
+            "supply_jitter_pp_ps": supply_jitter_pp_ps}
+
+
+# whole run
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def measure_corner(folder, supply_jitter_pp_ps=None, report=print):
+    """Every part at the corner in the environment, each printing its figures and CPU seconds."""
+    static = use_static_path()
+    report(f"clock_path_static = {int(static)}")
+
+    # CTLE response and the quad's input level
+    used = cpu_seconds()
+    frequency, response, common_mode = ctle_ac.ctle_response(sim.run_folder("model_inputs_ctle"))
+    figures = ctle_ac.ac_figures(frequency, response)
+    report(f"ctle_dc_gain_db = {figures['dc_gain_db']:.2f}")
+    report(f"ctle_boost_8ghz_db = {figures['boost_db']:.2f}")
+    report(f"quad_input_level_v = {common_mode:.3f}")
+    report(f"ctle_cpu_s = {cpu_seconds() - used:.0f}")
+
+    # code sweep at the latch clock pins
+    used = cpu_seconds()
+    start = start_state(static, WARMUP_CODES[0], folder, "ramp")
+    report(f"ramp_cpu_s = {cpu_seconds() - used:.0f}")
+    used = cpu_seconds()
+    found, delay, hold = code_sweep(folder, static, start)
+    pins = {latch: found[latch][0] for latch in found}
+    for latch in ("d0", "e0"):
+        steps = measure.pi_steps(pins[latch] * 1e12)
+        report(f"{latch}_pin_monotonic = {steps.monotonic}")
+        report(f"{latch}_pin_max_step_ps = {steps.max_step_ps:.3f}")
+        report(f"{latch}_pin_inl_ps = {steps.inl_ps:.3f}")
+        report(f"{latch}_pin_drift_ps = {1e12 * np.max(np.abs(found[latch][1])):.3f}")
+    report(f"sweep_hold_cycles = {hold}")
+    report(f"sweep_cpu_s = {cpu_seconds() - used:.0f}")
+
+    # aperture at a few codes
+    used = cpu_seconds()
+    report(f"pad_to_quad_delay_ps = {delay * 1e12:.2f}")
+    apertures, runs = aperture(folder, static, start, pins, delay)
+    for latch in ("d0", "e0"):
+        for code, value in sorted(apertures[latch].items()):
+            report(f"{latch}_aperture_ps_{code} = {value * 1e12:.3f}")
+    report(f"aperture_runs = {runs}")
+    report(f"aperture_cpu_s = {cpu_seconds() - used:.0f}")
+    d0_instant = effective_instants(pins["d0"], apertures["d0"])
+    e0_instant = effective_instants(pins["e0"], apertures["e0"])
+
+    # sampler offset
+    used = cpu_seconds()
+    offsets = sampler_offsets(sim.run_folder("model_inputs_offset"), common_mode)
+    report(f"offset_samples = {offsets.size}")
+    report(f"offset_mean_mv = {1e3 * np.mean(offsets):.3f}")
+    report(f"offset_sigma_mv = {1e3 * np.std(offsets, ddof=1):.3f}")
+    report(f"offset_cpu_s = {cpu_seconds() - used:.0f}")
+
+    return corner_inputs(sim.corner_name(), frequency, response, d0_instant, e0_instant, apertures["d0"],
+                         offsets, OFFSET_SEEDS, supply_jitter_pp_ps), apertures
+
+
+def write(inputs, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(inputs, indent=1) + "\n")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="transistor inputs of the lane model at one corner")
+    parser.add_argument("--corner", default=None)
+    parser.add_argument("--out", required=True)
+    parser.add_argument("--supply-jitter-pp-ps", type=float, default=None)
+    arguments = parser.parse_args()
+    if arguments.corner:
+        os.environ["LEYTRA_CORNER"] = arguments.corner
+    folder = sim.run_folder("model_inputs")
+    inputs, _ = measure_corner(folder, arguments.supply_jitter_pp_ps)
+    write(inputs, arguments.out)
+    print(f"model_inputs_cpu_s = {cpu_seconds():.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

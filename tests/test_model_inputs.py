@@ -1,0 +1,259 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import model_inputs  # noqa: E402
+
+PERIOD = 125e-12
+STEP = 0.5e-12
+
+
+def sine_clock(delays, windows, stop, amplitude=0.3):
+    """A differential clock whose rising crossings sit at delays[k] after each multiple of the period over
+    windows[k]. The delay moves to each new value over the first half period of its window, as a real phase does."""
+    time = np.arange(0.0, stop, STEP)
+    corners_time, corners_delay = [0.0], [delays[0]]
+    for value, (start, _) in zip(delays, windows):
+        corners_time += [start, start + PERIOD / 2]
+        corners_delay += [corners_delay[-1], value]
+    delay = np.interp(time, corners_time, corners_delay)
+    return time, amplitude * np.sin(2 * np.pi * (time - delay) / PERIOD)
+
+
+# crossing reader
+
+def test_pin_crossings_finds_known_edges():
+    time, clock = sine_clock([17e-12], [(0.0, 3e-9)], 3e-9)
+    rising = model_inputs.pin_crossings(time, clock)
+    expected = 17e-12 + PERIOD * np.arange(rising.size)
+    assert rising.size == 24
+    assert np.max(np.abs(rising - expected)) < 0.02e-12
+
+
+def test_swapped_clock_moves_by_half_a_period():
+    time, clock = sine_clock([17e-12], [(0.0, 3e-9)], 3e-9)
+    swapped = model_inputs.pin_crossings(time, -clock)
+    assert abs(swapped[0] - (17e-12 + PERIOD / 2)) < 0.02e-12
+
+
+def test_pin_crossings_refuses_twice_the_period():
+    time = np.arange(0.0, 3e-9, STEP)
+    with pytest.raises(ValueError, match="interval"):
+        model_inputs.pin_crossings(time, 0.3 * np.sin(2 * np.pi * time / (2 * PERIOD)))
+
+
+def test_pin_crossings_refuses_half_the_period():
+    time = np.arange(0.0, 3e-9, STEP)
+    with pytest.raises(ValueError, match="interval"):
+        model_inputs.pin_crossings(time, 0.3 * np.sin(2 * np.pi * time / (PERIOD / 2)))
+
+
+def test_pin_crossings_refuses_a_small_swing():
+    time, clock = sine_clock([0.0], [(0.0, 3e-9)], 3e-9, amplitude=0.05)
+    with pytest.raises(ValueError, match="swings"):
+        model_inputs.pin_crossings(time, clock)
+
+
+def test_pin_crossings_refuses_a_stopped_clock():
+    time, clock = sine_clock([0.0], [(0.0, 3e-9)], 3e-9)
+    clock[time > 1.5e-9] = 0.3
+    with pytest.raises(ValueError):
+        model_inputs.pin_crossings(time, clock)
+
+
+# code-sweep reader
+
+def test_code_instants_give_each_window_its_delay():
+    windows = [(k * 3 * PERIOD, (k + 1) * 3 * PERIOD) for k in range(6)]
+    delays = [112e-12, 114e-12, 117.5e-12, 121e-12, 124.2e-12, 127.9e-12]
+    time, clock = sine_clock(delays, windows, windows[-1][1])
+    reference = PERIOD * np.arange(0, 30)
+    rising = model_inputs.pin_crossings(time, clock)
+    instants, drifts = model_inputs.code_instants(rising, windows, reference)
+    assert np.max(np.abs(instants - np.mod(delays, PERIOD))) < 0.02e-12
+    assert np.max(np.abs(drifts)) < 0.02e-12
+
+
+def test_code_instants_refuse_an_unsettled_code():
+    crossings = np.array([0.0, PERIOD, 2 * PERIOD + 0.5e-12])
+    with pytest.raises(ValueError, match="still moves"):
+        model_inputs.code_instants(crossings, [(0.0, 3 * PERIOD)], np.array([0.0]))
+
+
+def test_code_instants_refuse_an_empty_window():
+    with pytest.raises(ValueError, match="holds 1"):
+        model_inputs.code_instants(np.array([0.0, 4 * PERIOD]), [(0.0, 3 * PERIOD)], np.array([0.0]))
+
+
+def test_read_sweep_on_a_synthetic_table():
+    static = True
+    plan, hold = model_inputs.sweep_plan(static)
+    stop = plan[-1][0] + hold * PERIOD
+    windows = model_inputs.sweep_windows(plan, stop, static)
+    codes = [code for _, code in plan]
+    d0 = {code: (3e-12 + code * PERIOD / 64 + 0.3e-12 * np.sin(code)) % PERIOD for code in range(64)}
+    e0 = {code: (d0[code] + 31.25e-12) % PERIOD for code in range(64)}
+    time, d0_clock = sine_clock(np.unwrap([d0[code] for code in codes], period=PERIOD), windows, stop)
+    _, e0_clock = sine_clock(np.unwrap([e0[code] for code in codes], period=PERIOD), windows, stop)
+    waves = {name: np.zeros_like(time) for name in model_inputs.WAVES}
+    waves["v(scip,scin)"] = 0.8 * np.sin(2 * np.pi * time / PERIOD)
+    waves["v(xquad.si_p,xquad.si_n)"] = d0_clock
+    waves["v(xquad.sq_p,xquad.sq_n)"] = e0_clock
+    found = model_inputs.read_sweep(time, waves, plan, stop, static)
+    assert np.max(np.abs(found["d0"][0] - np.array([d0[code] for code in range(64)]))) < 0.03e-12
+    assert np.max(np.abs(found["e0"][0] - np.array([e0[code] for code in range(64)]))) < 0.03e-12
+
+    # a swapped E0 pair lands half a period away
+    waves["v(xquad.sq_p,xquad.sq_n)"] = -e0_clock
+    swapped = model_inputs.read_sweep(time, waves, plan, stop, static)["e0"][0]
+    assert np.min(np.abs(np.mod(swapped - np.array([e0[code] for code in range(64)]), PERIOD) - PERIOD / 2)) < 0.1e-12
+
+
+def test_effective_instants_add_the_aperture_between_codes():
+    pins = np.full(64, 100e-12)
+    instants = model_inputs.effective_instants(pins, {0: 10e-12, 32: 20e-12})
+    assert instants[0] == pytest.approx(110e-12)
+    assert instants[16] == pytest.approx(115e-12)
+    assert instants[32] == pytest.approx(120e-12)
+    assert instants[48] == pytest.approx(115e-12)
+    wrapped = model_inputs.effective_instants(np.full(64, 120e-12), {0: 10e-12})
+    assert wrapped[5] == pytest.approx(5e-12)
+
+
+# boundary search
+
+@pytest.mark.parametrize("points", [1, 3])
+@pytest.mark.parametrize("rising", [True, False])
+def test_search_finds_a_known_boundary(points, rising):
+    boundary = 3.217
+
+    def outcome(asked):
+        return [[(time > boundary) == rising for time in times] for times in asked]
+
+    (low, high), = model_inputs.search(outcome, [(0.0, 10.0)], points=points, rounds=8)
+    assert low < boundary < high
+    assert high - low == pytest.approx(10.0 / (points + 1) ** 8)
+
+
+def test_bisect_finds_a_boundary_in_both_directions():
+    low, high = model_inputs.bisect(lambda time: time > 7.3e-12, 0.0, 20e-12, steps=10)
+    assert low < 7.3e-12 < high and high - low < 0.02e-12
+    low, high = model_inputs.bisect(lambda time: time < 7.3e-12, 0.0, 20e-12, steps=10)
+    assert low < 7.3e-12 < high and high - low < 0.02e-12
+
+
+def test_search_keeps_several_brackets_apart():
+    boundaries = (1.3, 8.7)
+
+    def outcome(asked):
+        return [[time > boundary for time in times] for times, boundary in zip(asked, boundaries)]
+
+    found = model_inputs.search(outcome, [(0.0, 10.0), (0.0, 10.0)], points=3, rounds=5)
+    for (low, high), boundary in zip(found, boundaries):
+        assert low < boundary < high
+
+
+def test_search_refuses_an_answer_that_never_changes():
+    with pytest.raises(RuntimeError, match="at both"):
+        model_inputs.bisect(lambda time: True, 0.0, 1.0)
+
+
+def test_search_refuses_a_missing_answer():
+    with pytest.raises(RuntimeError, match="no answer"):
+        model_inputs.bisect(lambda time: None, 0.0, 1.0)
+
+
+def test_search_refuses_a_boundary_that_changes_twice():
+    def outcome(asked):
+        return [[0.3 < time < 0.6 for time in times] for times in asked]
+
+    with pytest.raises(RuntimeError):
+        model_inputs.search(outcome, [(0.0, 1.0)], points=3, rounds=2)
+
+
+# sampler offset
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_offset_from_a_known_line(sign):
+    differential = np.linspace(-0.05, 0.05, 401)
+    output = sign * np.tanh(4 * (differential - 3.1e-3) / 0.1) * 0.25
+    assert model_inputs.offset_from_sweep(differential, output) == pytest.approx(3.1e-3, abs=2e-6)
+    assert model_inputs.offset_from_sweep(differential, -output) == pytest.approx(3.1e-3, abs=2e-6)
+
+
+def test_offset_refuses_an_output_that_never_crosses():
+    differential = np.linspace(-0.05, 0.05, 101)
+    with pytest.raises(ValueError, match="not across zero"):
+        model_inputs.offset_from_sweep(differential, 0.1 + differential)
+
+
+def test_offset_refuses_a_garbled_sweep():
+    differential = np.linspace(-0.05, 0.05, 101)
+    with pytest.raises(ValueError):
+        model_inputs.offset_from_sweep(differential[::-1], differential)
+    with pytest.raises(ValueError):
+        model_inputs.offset_from_sweep(differential, np.sin(200 * differential) + 2 * differential)
+
+
+HEADER = """.lib /kit/cornerMOSlv.lib mos_ss
+.lib /kit/cornerRES.lib res_wcs
+.lib /kit/cornerCAP.lib cap_wcs
+.lib /kit/cornerHBT.lib hbt_wcs
+.option seed=1
+.temp -20
+"""
+
+
+def test_mismatch_header_switches_sections_and_seed():
+    text = model_inputs.mismatch_header(HEADER, 7)
+    assert "hbt_wcs_mismatch" in text and "res_wcs_mismatch" in text and "cap_wcs\n" in text
+    assert ".option seed=7" in text and "seed=1" not in text
+
+
+def test_mismatch_header_refuses_a_missing_section():
+    with pytest.raises(ValueError, match="HBT"):
+        model_inputs.mismatch_header(HEADER.replace("hbt_wcs", "hbt_nokit"), 7)
+    with pytest.raises(ValueError, match="seed"):
+        model_inputs.mismatch_header(HEADER + ".option seed=2\n", 7)
+
+
+# corner file
+
+def inputs(**changes):
+    frequency = np.logspace(7, np.log10(40e9), 145)
+    arguments = dict(corner="typ", frequency=frequency, response=np.ones(145) * (0.5 + 0.1j),
+                     d0_instant=np.arange(64) * PERIOD / 64, e0_instant=np.mod(np.arange(64) * PERIOD / 64 + 31.25e-12,
+                                                                               PERIOD),
+                     apertures={0: 1.5e-12, 21: 1.2e-12}, offsets=np.array([1e-3, -2e-3]), seeds=[1, 2])
+    arguments.update(changes)
+    return model_inputs.corner_inputs(**arguments)
+
+
+def test_corner_inputs_have_the_shared_keys_and_units():
+    table = inputs()
+    assert set(table) == set(model_inputs.KEYS)
+    assert set(table["ctle"]) == {"frequency_hz", "gain_real", "gain_imag"}
+    assert table["source"] == "schematic" and table["supply_jitter_pp_ps"] is None
+    assert table["d0_instant_ps"][32] == pytest.approx(62.5)
+    assert table["e0_instant_ps"][0] == pytest.approx(31.25)
+    assert table["aperture_ps"] == {"0": 1.5, "21": 1.2}
+    assert table["offset_mv"] == [1.0, -2.0] and table["offset_seeds"] == [1, 2]
+    assert inputs(supply_jitter_pp_ps=1.25)["supply_jitter_pp_ps"] == 1.25
+
+
+def test_corner_inputs_refuse_bad_parts():
+    with pytest.raises(ValueError):
+        inputs(d0_instant=np.arange(63) * 1e-12)
+    with pytest.raises(ValueError):
+        inputs(e0_instant=np.full(64, PERIOD))
+    with pytest.raises(ValueError):
+        inputs(frequency=np.logspace(7, np.log10(40e9), 40), response=np.ones(40))
+    with pytest.raises(ValueError):
+        inputs(seeds=[1])
+    with pytest.raises(ValueError):
+        inputs(offsets=np.array([np.nan, 1e-3]))
