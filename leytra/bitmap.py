@@ -9,13 +9,18 @@ edge streams over one 8 GHz period after their data, so each edge line holds the
 
 import numpy as np
 
+from leytra import rtl
+
 STREAMS = ("d0", "e0", "d1", "e1")
 SLOTS = 4
 
-# line -> position in a group of eight, for the data lines and the edge lines
-DATA_LINES = {0: 0, 1: 2, 2: 4, 3: 6, 8: 1, 9: 3, 10: 5, 11: 7}
-EDGE_LINES = {4: 0, 5: 2, 6: 4, 7: 6, 12: 1, 13: 3, 14: 5, 15: 7}
-EDGE_LAG_BITS = 2
+# line -> position in a group of eight, for the data lines and the edge lines, from the RTL package
+_PACKAGE = rtl.package()
+_POSITIONS = [(_PACKAGE.LinePosition >> (4 * line)) & 0xF for line in range(_PACKAGE.Lines)]
+_EDGES = [(_PACKAGE.LineIsEdge >> line) & 1 for line in range(_PACKAGE.Lines)]
+DATA_LINES = {line: _POSITIONS[line] for line in range(_PACKAGE.Lines) if not _EDGES[line]}
+EDGE_LINES = {line: _POSITIONS[line] for line in range(_PACKAGE.Lines) if _EDGES[line]}
+EDGE_LAG_BITS = _PACKAGE.EdgeLagBits
 
 
 def data_stream(lines, measure):

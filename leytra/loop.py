@@ -1,0 +1,466 @@
+"""Time-step model of the clock recovery loop: the RTL's word step and the phase model around it."""
+
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from leytra import rtl
+
+UI_PS = 62.5
+PERIOD_PS = 125.0
+WORD_NS = 8.0
+
+
+@dataclass(frozen=True)
+class LoopParams:
+    word_bits: int
+    fraction_bits: int
+    phase_bits: int
+    codes: int
+    quadrant_codes: int
+    move_step_codes: int
+    kp: int
+    ki: int
+    move_clamp: int
+    integrator_clamp: int
+    activity_words: int
+    activity_min_transitions: int
+    no_transition_timeout_words: int
+    lock_window_words: int
+    lock_windows: int
+    lock_code_pp: int
+    lock_integrator_drift: int
+    lock_slips_max: int
+    lock_timeout_words: int
+    latency_words: int
+    average_words: int
+    average_shift: int
+
+    @classmethod
+    def from_package(cls, path=rtl.PACKAGE):
+        package = rtl.package(path)
+        return cls(word_bits=package.WordBits, fraction_bits=package.FractionBits, phase_bits=package.PhaseBits,
+                   codes=package.Codes, quadrant_codes=package.QuadrantCodes,
+                   move_step_codes=package.MoveStepCodes, kp=package.Kp, ki=package.Ki,
+                   move_clamp=package.MoveClamp, integrator_clamp=package.IntegratorClamp,
+                   activity_words=package.ActivityWords,
+                   activity_min_transitions=package.ActivityMinTransitions,
+                   no_transition_timeout_words=package.NoTransitionTimeoutWords,
+                   lock_window_words=package.LockWindowWords, lock_windows=package.LockWindows,
+                   lock_code_pp=package.LockCodePeakToPeak,
+                   lock_integrator_drift=package.LockIntegratorDrift, lock_slips_max=package.LockSlipsMax,
+                   lock_timeout_words=package.LockTimeoutWords, latency_words=package.LatencyWords,
+                   average_words=package.AverageWords, average_shift=package.AverageShift)
+
+
+# interpolator control encoding
+
+def gray(quadrant):
+    return quadrant ^ (quadrant >> 1)
+
+
+def quadrant_of_gray(bits):
+    return {0: 0, 1: 1, 3: 2, 2: 3}[bits]
+
+
+def thermometer(quadrant, step):
+    """Units on mixer B: the step in even quadrants, 16 minus the step in odd ones."""
+    count = step if quadrant % 2 == 0 else 16 - step
+    return (1 << count) - 1
+
+
+def encoder_step(quadrant, step, target, move_step=4):
+    """One register load towards target. The state is (quadrant, step) with step in 0..16.
+
+    A move stops at the quadrant boundary, and the Gray quadrant flips on the next load with the thermometer
+    unchanged, so a mixer's polarity never changes while it carries units.
+    """
+    code = (16 * quadrant + step) % 64
+    distance = (target - code + 31) % 64 - 31
+    if distance > 0 or (distance == 0 and step == 16):
+        if step == 16:
+            return (quadrant + 1) % 4, 0
+        return quadrant, min(step + min(distance, move_step), 16)
+    if distance < 0:
+        if step == 0:
+            return (quadrant - 1) % 4, 16
+        return quadrant, max(step + max(distance, -move_step), 0)
+    return quadrant, step
+
+
+def controls(quadrant, step):
+    """Thermometer and Gray words of the I slice and of the Q slice, which sits 16 codes later."""
+    return (thermometer(quadrant, step), gray(quadrant),
+            thermometer(quadrant + 1, step), gray((quadrant + 1) % 4))
+
+
+def decode(therm, gray_bits):
+    """Code from one slice's controls; fails on a thermometer word with a gap."""
+    count = bin(therm).count("1")
+    if therm != (1 << count) - 1:
+        raise ValueError(f"thermometer word {therm:#06x} is not contiguous from bit 0")
+    quadrant = quadrant_of_gray(gray_bits)
+    step = count if quadrant % 2 == 0 else 16 - count
+    return (16 * quadrant + step) % 64
+
+
+# votes
+
+def votes(data, edges, previous_data, previous_edge):
+    """Early, late, slip and transition counts over the 128 crossings that end in this word.
+
+    The first crossing is the previous word's last edge, between its last bit and this word's bit 0.
+    """
+    current = np.concatenate(([previous_data], data[:-1]))
+    following = data
+    edge = np.concatenate(([previous_edge], edges[:-1]))
+    transition = current != following
+    early = int(np.count_nonzero(transition & (edge == current)))
+    late = int(np.count_nonzero(transition & (edge == following)))
+    slips = int(np.count_nonzero(~transition & (edge != current)))
+    return early, late, slips, int(np.count_nonzero(transition))
+
+
+# word step of the RTL
+
+MODE_TRACK, MODE_HOLD, MODE_FIXED = 0, 1, 2
+SEQ_ACTIVITY, SEQ_ACQUIRE, SEQ_LOCKED, SEQ_TIMED_OUT = 0, 1, 2, 3
+
+
+def clamp(value, limit):
+    return max(-limit, min(limit, value))
+
+
+@dataclass
+class WordLoop:
+    """Registers of the loop, votes, sequencer and encoder, updated as the RTL updates them each word clock."""
+
+    params: LoopParams
+    start_code: int = 0
+    mode: int = MODE_TRACK
+    fixed_code: int = 0
+    kp: int = None
+    ki: int = None
+    lock_timeout_words: int = None
+    data: np.ndarray = None
+    edge: np.ndarray = None
+    last_data: int = 0
+    last_edge: int = 0
+    early: int = 0
+    late: int = 0
+    slips: int = 0
+    transitions: int = 0
+    integrator: int = 0
+    average_sum: int = 0
+    average_count: int = 0
+    average: int = 0
+    previous_mode: int = MODE_TRACK
+    restart: bool = False
+    phase: int = 0
+    quadrant: int = 0
+    step: int = 0
+    state: int = SEQ_ACTIVITY
+    activity_count: int = 0
+    activity_sum: int = 0
+    activity_words: int = 0
+    acquire_words: int = 0
+    window_count: int = 0
+    windows_good: int = 0
+    proportional: int = 0
+    proportional_min: int = 0
+    proportional_max: int = 0
+    integrator_start: int = 0
+    clamp_hit: bool = False
+    slips_sum: int = 0
+    flags: dict = field(default_factory=lambda: {"no_transition_timeout": False, "lock_timeout": False,
+                                                 "lock_lost": False})
+
+    def __post_init__(self):
+        p = self.params
+        self.kp = p.kp if self.kp is None else self.kp
+        self.ki = p.ki if self.ki is None else self.ki
+        self.lock_timeout_words = p.lock_timeout_words if self.lock_timeout_words is None else self.lock_timeout_words
+        self.data = np.zeros(p.word_bits, dtype=np.int8)
+        self.edge = np.zeros(p.word_bits, dtype=np.int8)
+        self.phase = (self.start_code % p.codes) << p.fraction_bits
+        self.quadrant, self.step = divmod(self.start_code % p.codes, p.quadrant_codes)
+
+    @property
+    def code(self):
+        """Code launched to the slices, which they take at the next rising edge."""
+        return (self.quadrant * self.params.quadrant_codes + self.step) % self.params.codes
+
+    @property
+    def locked(self):
+        return self.state == SEQ_LOCKED
+
+    def step_word(self, data, edge):
+        """One rising edge with this word entering the word register, then the encoder's falling edge."""
+        p = self.params
+
+        # votes of the word in the register
+        early, late, slips, transitions = votes(self.data, self.edge, self.last_data, self.last_edge)
+
+        # loop filter
+        vote = int(np.sign(self.early - self.late)) if self.mode == MODE_TRACK else 0
+        if self.mode == MODE_FIXED:
+            integrator = self.integrator
+            phase = (self.fixed_code % p.codes) << p.fraction_bits
+        elif self.mode == MODE_HOLD:
+            integrator = self.integrator if self.previous_mode == MODE_HOLD else self.average
+            phase = (self.phase + clamp(integrator, p.move_clamp)) % (1 << p.phase_bits)
+        else:
+            integrator = clamp(self.integrator + self.ki * vote, p.integrator_clamp)
+            move = clamp(self.kp * vote + integrator, p.move_clamp)
+            phase = (self.phase + move) % (1 << p.phase_bits)
+
+        # integrator average over the last average window
+        average_end = self.average_count == p.average_words - 1
+        average_sum = self.average_sum + self.integrator
+        self.average = average_sum >> p.average_shift if average_end else self.average
+        self.average_sum = 0 if average_end else average_sum
+        self.average_count = 0 if average_end else self.average_count + 1
+        self.previous_mode = self.mode
+
+        # sequencer and lock detector
+        if self.restart:
+            self.restart = False
+            self.state = SEQ_ACTIVITY
+            self.activity_count = self.activity_sum = self.activity_words = 0
+            self.acquire_words = self.windows_good = 0
+            self._start_windows(integrator)
+        elif self.mode == MODE_TRACK:
+            self._sequence(vote, integrator)
+
+        # registers
+        self.last_data, self.last_edge = int(self.data[-1]), int(self.edge[-1])
+        self.data, self.edge = np.asarray(data, dtype=np.int8), np.asarray(edge, dtype=np.int8)
+        self.early, self.late, self.slips, self.transitions = early, late, slips, transitions
+        self.integrator, self.phase = integrator, phase
+
+        # encoder, on the falling edge
+        target = self.phase >> p.fraction_bits
+        self.quadrant, self.step = encoder_step(self.quadrant, self.step, target, p.move_step_codes)
+        return self.code
+
+    def _start_windows(self, integrator):
+        self.window_count = 0
+        self.proportional = self.proportional_min = self.proportional_max = 0
+        self.integrator_start = integrator
+        self.clamp_hit = False
+        self.slips_sum = 0
+
+    def _sequence(self, vote, integrator):
+        p = self.params
+        if self.state == SEQ_ACTIVITY:
+            total = self.activity_sum + self.transitions
+            window_end = self.activity_count == p.activity_words - 1
+            timed_out = self.activity_words == p.no_transition_timeout_words - 1
+            if not timed_out:
+                self.activity_words += 1
+            self.activity_count = 0 if window_end else self.activity_count + 1
+            self.activity_sum = 0 if window_end else total
+            if window_end and total >= p.activity_min_transitions:
+                self.state = SEQ_ACQUIRE
+                self.acquire_words = 0
+                self.windows_good = 0
+                self._start_windows(integrator)
+            elif timed_out:
+                self.flags["no_transition_timeout"] = True
+            return
+        if self.state not in (SEQ_ACQUIRE, SEQ_LOCKED):
+            return
+
+        # window figures
+        proportional = self.proportional + self.kp * vote
+        low = min(self.proportional_min, proportional)
+        high = max(self.proportional_max, proportional)
+        clamp_hit = self.clamp_hit or abs(integrator) == p.integrator_clamp
+        slips_sum = self.slips_sum + self.slips
+        window_end = self.window_count == p.lock_window_words - 1
+        timed_out = self.state == SEQ_ACQUIRE and self.acquire_words == self.lock_timeout_words - 1
+        self.acquire_words = min(self.acquire_words + 1, (1 << 16) - 1)
+        if not window_end:
+            self.window_count += 1
+            self.proportional, self.proportional_min, self.proportional_max = proportional, low, high
+            self.clamp_hit, self.slips_sum = clamp_hit, slips_sum
+            if timed_out:
+                self.state = SEQ_TIMED_OUT
+                self.flags["lock_timeout"] = True
+            return
+
+        # window end
+        good = (high - low <= p.lock_code_pp and not clamp_hit
+                and abs(integrator - self.integrator_start) <= p.lock_integrator_drift
+                and slips_sum <= p.lock_slips_max)
+        self._start_windows(integrator)
+        if self.state == SEQ_ACQUIRE:
+            self.windows_good = self.windows_good + 1 if good else 0
+            if self.windows_good == p.lock_windows:
+                self.state = SEQ_LOCKED
+            elif timed_out:
+                self.state = SEQ_TIMED_OUT
+                self.flags["lock_timeout"] = True
+        elif not good:
+            self.state = SEQ_ACQUIRE
+            self.flags["lock_lost"] = True
+            self.acquire_words = 0
+            self.windows_good = 0
+
+
+# phase model
+
+def prbs_bits(order, count):
+    """PRBS7 (x^7 + x^6 + 1) or PRBS31 (x^31 + x^28 + 1) from the all-ones state, as leytra.prbs makes them."""
+    taps = {7: 6, 31: 28}[order]
+    bits = np.ones(count + order, dtype=np.int8)
+    for start in range(order, count + order, taps):
+        stop = min(start + taps, count + order)
+        bits[start:stop] = bits[start - order:stop - order] ^ bits[start - taps:stop - taps]
+    return bits[order:]
+
+
+def pattern_bits(pattern, count):
+    if pattern == "prbs31":
+        return prbs_bits(31, count)
+    if pattern == "prbs7":
+        return prbs_bits(7, count)
+    if pattern == "zeros":
+        return np.zeros(count, dtype=np.int8)
+    raise ValueError(f"unknown pattern '{pattern}'")
+
+
+def timing_curves(timing=None):
+    """D0 instant by code unwrapped to rise over the codes, and the E0 lead over D0 folded into one period."""
+    if timing is None:
+        d0 = np.arange(64) * PERIOD_PS / 64
+        return d0, np.full(64, PERIOD_PS / 4)
+    d0 = np.asarray(timing.d0_instant_ps, dtype=float)
+    e0 = np.asarray(timing.e0_instant_ps, dtype=float)
+    if d0.shape != (64,) or e0.shape != (64,) or not (np.all(np.isfinite(d0)) and np.all(np.isfinite(e0))):
+        raise ValueError("timing needs 64 finite d0_instant_ps and e0_instant_ps values")
+    d0 = d0.copy()
+    for code in range(1, 64):
+        while d0[code] < d0[code - 1] - PERIOD_PS / 2:
+            d0[code] += PERIOD_PS
+    edge_offset = (e0 - d0 + PERIOD_PS / 2) % PERIOD_PS - PERIOD_PS / 2
+    return d0, edge_offset
+
+
+class PhaseModel:
+    """Samples a transmitted pattern at the data and edge instants of each word.
+
+    The transmitted bit n spans [n, n + 1) in units of its own UI, shifted by sinusoidal jitter, and the
+    transmitter runs ppm faster than the receiver's reference. A sample takes the bit whose interval holds its
+    instant (random jitter added), which for an edge sample is the bit before or after the crossing by the sign
+    of its instant against it.
+    """
+
+    def __init__(self, words, ppm=0.0, sj_uipp=0.0, sj_hz=0.0, rj_ui_rms=0.0, seed=1, timing=None,
+                 pattern="prbs31", offset_ui=0.0, word_bits=128):
+        self.word_bits = word_bits
+        self.ppm, self.sj_uipp, self.sj_hz, self.rj_ui_rms = ppm, sj_uipp, sj_hz, rj_ui_rms
+        self.offset_ui = offset_ui
+        self.rng = np.random.default_rng(seed)
+        self.d0, self.edge_offset = timing_curves(timing)
+        self.margin = 64 + int(abs(offset_ui)) + int(sj_uipp)
+        span = words * word_bits * (1 + abs(ppm) * 1e-6) + 4 * word_bits + 2 * self.margin
+        self.bits = pattern_bits(pattern, int(span))
+        self.unwrapped = None
+
+    def instants_ps(self, word, code):
+        """Data and edge instants of the word's 128 slots with the interpolator at the (unwrapped) code."""
+        wraps, index = divmod(code, 64)
+        slots = word * self.word_bits + np.arange(self.word_bits)
+        base = (slots // 2) * PERIOD_PS + (slots % 2) * UI_PS + wraps * PERIOD_PS
+        data = base + self.d0[index]
+        return data, data + self.edge_offset[index]
+
+    def position_ui(self, instant_ps):
+        """Instant in units of the transmitted UI, counted from bit 0 and moved by the transmitter's jitter."""
+        jitter_ui = 0.5 * self.sj_uipp * np.sin(2 * np.pi * self.sj_hz * instant_ps * 1e-12)
+        position = instant_ps / UI_PS * (1 + self.ppm * 1e-6) - jitter_ui - self.offset_ui
+        if self.rj_ui_rms > 0:
+            position = position + self.rng.normal(0.0, self.rj_ui_rms, position.shape)
+        return position
+
+    def sample(self, word, code):
+        """Data bits, edge bits and phase error (UI) of one word sampled at the applied code (0..63)."""
+        if self.unwrapped is None:
+            self.unwrapped = code
+        else:
+            self.unwrapped += (code - self.unwrapped + 32) % 64 - 32
+        data_instant, edge_instant = self.instants_ps(word, self.unwrapped)
+        data_position = self.position_ui(data_instant)
+        edge_position = self.position_ui(edge_instant)
+        data_index = np.floor(data_position).astype(int) + self.margin
+        edge_index = np.floor(edge_position).astype(int) + self.margin
+        if data_index.min() < 0 or max(data_index.max(), edge_index.max()) >= self.bits.size:
+            raise ValueError("the phase model ran off its pattern")
+        error = data_position - np.floor(data_position) - 0.5
+        return self.bits[data_index], self.bits[edge_index], error
+
+
+# closed loop
+
+@dataclass
+class Trace:
+    code: np.ndarray
+    code_unwrapped: np.ndarray
+    integrator: np.ndarray
+    state: np.ndarray
+    locked_word: int
+    lock_time_us: float
+    phase_error_ui: np.ndarray
+    flags: dict
+
+
+class Deserializer:
+    """Words as the RTL's word register holds them: data slot 128k - 2 onwards, each with the crossing after it."""
+
+    def __init__(self, word_bits=128):
+        self.word_bits = word_bits
+        self.data = [np.zeros(2, dtype=np.int8)]
+        self.edge = [np.zeros(2, dtype=np.int8)]
+
+    def push(self, data, edge):
+        self.data.append(np.asarray(data, dtype=np.int8))
+        self.edge.append(np.asarray(edge, dtype=np.int8))
+
+    def word(self, index):
+        """The aligned word of sampling period index, or zeros before the first one."""
+        if index < 0:
+            return np.zeros(self.word_bits, dtype=np.int8), np.zeros(self.word_bits, dtype=np.int8)
+        data = np.concatenate((self.data[index][-2:], self.data[index + 1][:-2]))
+        edge = np.concatenate((self.edge[index][-2:], self.edge[index + 1][:-2]))
+        return data, edge
+
+
+def run(params, words, ppm=0.0, sj_uipp=0.0, sj_hz=0.0, rj_ui_rms=0.0, seed=1, timing=None,
+        pattern="prbs31", start_code=0, offset_ui=0.0):
+    """Closed loop from reset: the word sampled with the code applied at edge n reaches the word register at n + 2."""
+    if words < 1:
+        raise ValueError(f"words must be positive, not {words}")
+    loop = WordLoop(params, start_code=start_code)
+    phase = PhaseModel(words, ppm, sj_uipp, sj_hz, rj_ui_rms, seed, timing, pattern, offset_ui, params.word_bits)
+    stream = Deserializer(params.word_bits)
+    code = np.zeros(words, dtype=int)
+    unwrapped = np.zeros(words, dtype=int)
+    integrator = np.zeros(words, dtype=int)
+    state = np.zeros(words, dtype=int)
+    errors = []
+    locked_word = None
+    applied = loop.code
+    for word in range(words):
+        code[word] = applied
+        data, edge, error = phase.sample(word, applied)
+        unwrapped[word] = phase.unwrapped
+        stream.push(data, edge)
+        errors.append(error)
+        applied = loop.step_word(*stream.word(word - 2))
+        integrator[word], state[word] = loop.integrator, loop.state
+        if locked_word is None and loop.locked:
+            locked_word = word
+    flags = dict(loop.flags, locked=locked_word is not None)
+    lock_time = None if locked_word is None else locked_word * WORD_NS * 1e-3
+    return Trace(code, unwrapped, integrator, state, locked_word, lock_time, np.concatenate(errors), flags)
