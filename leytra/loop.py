@@ -256,8 +256,7 @@ class WordLoop:
             total = self.activity_sum + self.transitions
             window_end = self.activity_count == p.activity_words - 1
             timed_out = self.activity_words == p.no_transition_timeout_words - 1
-            if not timed_out:
-                self.activity_words += 1
+            self.activity_words = min(self.activity_words + 1, p.no_transition_timeout_words)
             self.activity_count = 0 if window_end else self.activity_count + 1
             self.activity_sum = 0 if window_end else total
             if window_end and total >= p.activity_min_transitions:

@@ -99,7 +99,7 @@ module leytra_sequencer
         SeqActivity: begin
           activity_count_d = activity_end ? '0 : activity_count_q + 1'b1;
           activity_sum_d   = activity_end ? '0 : activity_total;
-          if (!activity_timed_out) begin
+          if (activity_words_q != ActivityWordBits'(NoTransitionTimeoutWords)) begin
             activity_words_d = activity_words_q + 1'b1;
           end
           if (activity_end && activity_total >= 14'(ActivityMinTransitions)) begin

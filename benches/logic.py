@@ -1,0 +1,134 @@
+#!/usr/bin/env python3
+"""Logic bench: the cocotb cases on Verilator around the phase model, then the Icarus reset test."""
+
+import json
+import resource
+import shutil
+import subprocess
+import sys
+import time
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from leytra import logic_harness  # noqa: E402
+
+TOOLS = ("make", "verilator", "iverilog", "vvp", "cocotb-config")
+TIMEOUT_CASES = ("no_transitions", "out_of_range")
+
+
+class BenchFailure(RuntimeError):
+    """The bench could not produce its figures."""
+
+
+def rtl_sources():
+    package = ROOT / "rtl" / "leytra_pkg.sv"
+    others = sorted(path for path in (ROOT / "rtl").glob("*.sv") if path != package)
+    if not package.exists() or not others:
+        raise BenchFailure("RTL sources are missing")
+    return [package, *others]
+
+
+def missing_tools():
+    return [tool for tool in TOOLS if shutil.which(tool) is None]
+
+
+def read_results(path):
+    """Names of the cocotb cases that ran and of those that failed; skipped cases are left out."""
+    try:
+        tree = ElementTree.parse(path)
+    except (OSError, ElementTree.ParseError) as failure:
+        raise BenchFailure(f"cannot read {path}: {failure}") from failure
+    ran, failed = [], []
+    for case in tree.iter("testcase"):
+        name = case.get("name")
+        if case.find("skipped") is not None:
+            continue
+        ran.append(name)
+        if case.find("failure") is not None or case.find("error") is not None:
+            failed.append(name)
+    if not ran:
+        raise BenchFailure(f"{path} lists no case that ran")
+    return ran, failed
+
+
+def read_record(path):
+    if not Path(path).exists():
+        raise BenchFailure(f"no record at {path}")
+    entries = [json.loads(line) for line in Path(path).read_text().splitlines() if line.strip()]
+    if not entries:
+        raise BenchFailure(f"the record at {path} is empty")
+    return entries
+
+
+def reset_unknown_outputs(folder, sources):
+    """Output bits of leytra_logic that Icarus shows unknown at any check from reset on."""
+    image = Path(folder) / "reset.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "reset_tb",
+                               *map(str, sources), str(ROOT / "benches/logic/reset_tb.sv")],
+                              capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise BenchFailure(f"iverilog failed: {compiled.stderr.strip()[:400]}")
+    ran = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=300)
+    (Path(folder) / "reset.log").write_text(ran.stdout + ran.stderr)
+    figures = dict(line.split(" = ") for line in ran.stdout.splitlines() if " = " in line)
+    if ran.returncode != 0 or "reset_unknown_outputs" not in figures or int(figures.get("reset_checks", 0)) < 10:
+        raise BenchFailure("the Icarus reset run gave no count")
+    return int(figures["reset_unknown_outputs"])
+
+
+def figures(record, ran, failed):
+    locks = {}
+    for entry in record:
+        if entry["case"] == "lock_from_reset":
+            locks.setdefault(entry["ppm"], []).append(entry["lock_time_us"])
+    flagged = sum(1 for entry in record if entry["case"] in TIMEOUT_CASES and entry.get("timeout_flagged"))
+    latency = [entry["latency_words"] for entry in record if entry["case"] == "latency"]
+    if not latency or latency[0] is None:
+        raise BenchFailure("the latency case gave no figure")
+
+    def worst(times):
+        if not times or any(value is None for value in times):
+            return float("nan")
+        return max(times)
+
+    return {"failures": len(failed), "cases": len(ran), "timeouts_flagged": flagged,
+            "latency_words": latency[0], "lock_time_plus200_us": worst(locks.get(200)),
+            "lock_time_minus200_us": worst(locks.get(-200))}
+
+
+def main():
+    start = time.process_time()
+    missing = missing_tools()
+    if missing:
+        print(f"logic bench cannot run, missing tools: {' '.join(missing)}")
+        return 2
+    try:
+        sources = rtl_sources()
+        folder = logic_harness._run_folder()
+        record_path = folder / "record.jsonl"
+        record_path.unlink(missing_ok=True)
+        results = logic_harness.run_cocotb(folder, extra_env={"LEYTRA_LOGIC_RECORD": str(record_path)})
+        ran, failed = read_results(results)
+        values = figures(read_record(record_path), ran, failed)
+        values["reset_unknown_outputs"] = reset_unknown_outputs(folder, sources)
+    except (BenchFailure, RuntimeError, subprocess.SubprocessError, OSError) as failure:
+        print(f"logic bench did not complete: {failure}")
+        return 1
+
+    for name in failed:
+        print(f"missed case: {name}")
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = time.process_time() - start + children.ru_utime + children.ru_stime
+    for name in ("failures", "timeouts_flagged", "reset_unknown_outputs", "latency_words"):
+        print(f"{name} = {values[name]}")
+    print(f"lock_time_plus200_us = {values['lock_time_plus200_us']:.3f}")
+    print(f"lock_time_minus200_us = {values['lock_time_minus200_us']:.3f}")
+    print(f"logic_cpu_s = {cpu:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,266 @@
+"""Self-checking cases of the logic, with the RTL's loop closed around the phase model."""
+
+import json
+import os
+from types import SimpleNamespace
+
+import cocotb
+import numpy as np
+
+from leytra import loop, rtl
+from leytra.logic_harness import ClosedLoop
+
+PACKAGE = rtl.package()
+PARAMS = loop.LoopParams.from_package()
+RJ_UI_RMS = 0.01
+LOCK_LIMIT_US = 10.0
+CONTROL_TRACK_CHECKED = 0b1100
+CONTROL_HOLD_CHECKED = 0b1101
+
+
+def record(case, **figures):
+    """Appends the case's figures to the bench's record, which benches/logic.py reads."""
+    path = os.environ.get("LEYTRA_LOGIC_RECORD")
+    if path:
+        with open(path, "a") as handle:
+            handle.write(json.dumps({"case": case, **figures}) + "\n")
+
+
+def phase_model(words, ppm=0.0, seed=1, pattern="prbs31", rj=RJ_UI_RMS, timing=None, offset_ui=0.0):
+    return loop.PhaseModel(words, ppm=ppm, rj_ui_rms=rj, seed=seed, pattern=pattern, timing=timing,
+                           offset_ui=offset_ui)
+
+
+async def locked_loop(dut, ppm, seed, words=1300):
+    bench = ClosedLoop(dut, phase_model(words + 400, ppm=ppm, seed=seed))
+    await bench.start()
+    await bench.run(words, stop_at_lock=True)
+    return bench
+
+
+def encoder_loads(start, target):
+    """Controls of each load from start to target, as the shared crossing sequence gives them."""
+    quadrant, step = divmod(start, 16)
+    loads = []
+    while True:
+        quadrant, step = loop.encoder_step(quadrant, step, target)
+        loads.append(loop.controls(quadrant, step))
+        if (16 * quadrant + step) % 64 == target and step != 16:
+            return loads
+
+
+# lock
+
+@cocotb.test()
+@cocotb.parametrize(ppm=[200, -200], seed=[1, 2, 3])
+async def lock_from_reset(dut, ppm, seed):
+    bench = await locked_loop(dut, ppm, seed)
+    word = bench.lock_word()
+    lock_time = None if word is None else word * 8e-3
+    record("lock_from_reset", ppm=ppm, seed=seed, lock_time_us=lock_time)
+    dut._log.info("lock at %+d ppm, seed %d: %s us", ppm, seed, lock_time)
+    assert lock_time is not None and lock_time <= LOCK_LIMIT_US
+
+
+@cocotb.test()
+async def codes_match_model(dut):
+    bench = ClosedLoop(dut, phase_model(1600, ppm=200, seed=4))
+    await bench.start()
+    await bench.run(1200)
+    codes, locked = bench.model_codes(PARAMS)
+    mismatches = [word for word, (ours, theirs) in enumerate(zip(bench.codes, codes)) if ours != theirs]
+    model_lock = next((word for word, state in enumerate(locked) if state), None)
+    record("codes_match_model", words=len(bench.codes), mismatches=len(mismatches))
+    assert not mismatches, f"first mismatch at word {mismatches[0]}"
+    assert model_lock is not None and bench.lock_word() == model_lock
+
+
+# modes and checker
+
+@cocotb.test()
+async def hold_keeps_data(dut):
+    bench = await locked_loop(dut, 200, 1)
+    assert bench.lock_word() is not None
+    await bench.write(PACKAGE.RegControl, CONTROL_TRACK_CHECKED)
+    await bench.run(4)
+    await bench.write(PACKAGE.RegErrors, 0)
+    await bench.run(4)
+    start = bench.unwrapped[-1]
+    await bench.write(PACKAGE.RegControl, CONTROL_HOLD_CHECKED)
+    await bench.run(250)
+    errors = await bench.read(PACKAGE.RegErrors)
+    moved = bench.unwrapped[-1] - start
+    worst = float(np.max(np.abs(np.concatenate(bench.errors[-250:]))))
+    record("hold_keeps_data", errors=errors, codes_moved=moved, worst_phase_error_ui=worst)
+    assert errors == 0
+    # 200 ppm is 0.82 codes a word, downwards
+    assert -230 < moved < -180
+
+
+@cocotb.test()
+async def prbs_checker(dut):
+    bench = await locked_loop(dut, 0, 2)
+    await bench.write(PACKAGE.RegControl, CONTROL_TRACK_CHECKED)
+    await bench.run(4)
+    await bench.write(PACKAGE.RegErrors, 0)
+    await bench.run(100)
+    clean = await bench.read(PACKAGE.RegErrors)
+
+    # one wrong bit counts once for itself and once for each tap it feeds
+    bench.flips[bench.word + 1] = [60]
+    await bench.run(8)
+    single = await bench.read(PACKAGE.RegErrors)
+
+    # PRBS31 data against the PRBS7 checker
+    await bench.write(PACKAGE.RegControl, 0b1000)
+    await bench.run(4)
+    await bench.write(PACKAGE.RegErrors, 0)
+    await bench.run(4)
+    wrong_pattern = await bench.read(PACKAGE.RegErrors)
+    record("prbs_checker", clean=clean, single=single, wrong_pattern=wrong_pattern)
+    assert clean == 0
+    assert single - clean == 3
+    assert wrong_pattern > 100
+
+
+@cocotb.test()
+async def prbs7_checked(dut):
+    bench = ClosedLoop(dut, phase_model(1400, ppm=-100, seed=5, pattern="prbs7"))
+    await bench.start()
+    await bench.run(1300, stop_at_lock=True)
+    await bench.write(PACKAGE.RegControl, 0b1000)
+    await bench.run(4)
+    await bench.write(PACKAGE.RegErrors, 0)
+    await bench.run(50)
+    errors = await bench.read(PACKAGE.RegErrors)
+    record("prbs7_checked", errors=errors)
+    assert bench.lock_word() is not None and errors == 0
+
+
+@cocotb.test()
+@cocotb.parametrize(move=[(8, 40), (40, 8), (15, 16), (16, 15), (13, 17), (17, 13), (63, 0), (0, 63)])
+async def fixed_phase_sequence(dut, move):
+    start, target = move
+    bench = ClosedLoop(dut, phase_model(300, pattern="zeros", rj=0.0))
+    await bench.start()
+    await bench.write(PACKAGE.RegFixedCode, start)
+    await bench.write(PACKAGE.RegControl, loop.MODE_FIXED)
+    await bench.run(20)
+    assert bench.codes[-1] == start
+    await bench.write(PACKAGE.RegFixedCode, target)
+    first = len(bench.codes)
+    await bench.run(16)
+    loads = []
+    for controls in bench.loads[first - 1:]:
+        if not loads or controls != loads[-1]:
+            loads.append(controls)
+    expected = [loop.controls(*divmod(start, 16))] + encoder_loads(start, target)
+    record("fixed_phase_sequence", start=start, target=target, loads=len(loads) - 1)
+    assert loads == expected, f"{start}->{target}: {loads} against {expected}"
+
+
+# registers
+
+@cocotb.test()
+async def register_access(dut):
+    bench = ClosedLoop(dut, phase_model(800, pattern="zeros", rj=0.0))
+    await bench.start()
+    resets = {address: await bench.read(address) for address in range(8)}
+    assert resets[PACKAGE.RegControl] == 0b0100
+    assert resets[PACKAGE.RegGains] == (PACKAGE.Ki << 16) | PACKAGE.Kp
+    assert resets[PACKAGE.RegLockTimeout] == PACKAGE.LockTimeoutWords
+    assert resets[PACKAGE.RegFlags] == 0 and resets[PACKAGE.RegErrors] == 0
+
+    # read back what was written
+    values = {PACKAGE.RegControl: 0b1101, PACKAGE.RegFixedCode: 0x2A, PACKAGE.RegGains: (7 << 16) | 300,
+              PACKAGE.RegLockTimeout: 0x1234}
+    for address, value in values.items():
+        await bench.write(address, value)
+        assert await bench.read(address) == value, f"register {address}"
+    await bench.write(PACKAGE.RegControl, 0b0100)
+    await bench.write(PACKAGE.RegGains, (PACKAGE.Ki << 16) | PACKAGE.Kp)
+
+    # sticky flag, cleared by a one
+    await bench.run(PACKAGE.NoTransitionTimeoutWords + 8)
+    assert await bench.read(PACKAGE.RegFlags) == 0b001
+    await bench.write(PACKAGE.RegFlags, 0b110)
+    assert await bench.read(PACKAGE.RegFlags) == 0b001
+    await bench.write(PACKAGE.RegFlags, 0b001)
+    cleared = await bench.read(PACKAGE.RegFlags)
+
+    # status and restart
+    status = await bench.read(PACKAGE.RegStatus)
+    await bench.write(PACKAGE.RegCommand, 1)
+    await bench.run(2)
+    after_restart = await bench.read(PACKAGE.RegFlags)
+    record("register_access", status=status, cleared=cleared)
+    assert cleared == 0 and after_restart == 0
+    assert status & 0x7 == loop.SEQ_ACTIVITY
+    assert (status >> 4) & 0x3F == bench.codes[-1]
+
+
+# time-outs
+
+@cocotb.test()
+async def no_transitions(dut):
+    bench = ClosedLoop(dut, phase_model(700, pattern="zeros", rj=0.0))
+    await bench.start()
+    await bench.run(600)
+    flags = await bench.read(PACKAGE.RegFlags)
+    status = await bench.read(PACKAGE.RegStatus)
+    flagged = flags == 0b001 and status & 0x7 == loop.SEQ_ACTIVITY and not any(bench.locked)
+    record("no_transitions", flags=flags, timeout_flagged=flagged)
+    assert flagged
+
+
+@cocotb.test()
+@cocotb.parametrize(ppm=[1000, 2000, 10000])
+async def out_of_range(dut, ppm):
+    words = PACKAGE.ActivityWords + PACKAGE.LockTimeoutWords + 40
+    bench = ClosedLoop(dut, phase_model(words + 10, ppm=ppm, seed=1))
+    await bench.start()
+    await bench.run(words)
+    flags = await bench.read(PACKAGE.RegFlags)
+    status = await bench.read(PACKAGE.RegStatus)
+    flagged = flags & 0b010 != 0 and status & 0x7 == loop.SEQ_TIMED_OUT and not any(bench.locked)
+    record("out_of_range", ppm=ppm, flags=flags, timeout_flagged=flagged)
+    assert flagged
+
+
+# latency
+
+@cocotb.test()
+async def latency(dut):
+    bench = ClosedLoop(dut, phase_model(60, pattern="zeros", rj=0.0))
+    await bench.start()
+    await bench.write(PACKAGE.RegGains, 256)
+    await bench.run(8)
+
+    # one word of early votes, then no transitions
+    word = bench.word + 1
+    data = np.arange(PACKAGE.WordBits, dtype=np.int8) % 2
+    bench.override[word] = (data, data.copy())
+    await bench.run(12)
+    moved = [index for index, code in enumerate(bench.codes) if code != 0]
+    latency_words = moved[0] - word if moved else None
+    record("latency", latency_words=latency_words)
+    assert latency_words is not None and latency_words <= PACKAGE.LatencyWordsMax
+    assert latency_words == PACKAGE.LatencyWords
+
+
+# the lane's request, skipped in the bench run
+
+@cocotb.test(skip="LEYTRA_CODE_AT_LOCK" not in os.environ)
+async def code_at_lock_case(dut):
+    request = json.loads(open(os.environ["LEYTRA_CODE_AT_LOCK"]).read())
+    timing = None
+    if "d0_instant_ps" in request:
+        timing = SimpleNamespace(d0_instant_ps=request["d0_instant_ps"], e0_instant_ps=request["e0_instant_ps"])
+    bench = ClosedLoop(dut, phase_model(1500, ppm=request["ppm"], seed=request["seed"], timing=timing,
+                                        offset_ui=request["offset_ui"]))
+    await bench.start()
+    await bench.run(1400, stop_at_lock=True)
+    code = bench.codes[-1] if bench.lock_word() is not None else None
+    with open(os.environ["LEYTRA_ANSWER"], "w") as handle:
+        json.dump({"code": code, "lock_word": bench.lock_word()}, handle)
+    assert code is not None
