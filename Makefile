@@ -66,3 +66,8 @@ quad: netlists
 .PHONY: demux
 demux: netlists
 	$(PYTHON) benches/demux.py --corner typ
+
+# logic bench: cocotb on Verilator around the phase model, and the Icarus reset test
+.PHONY: logic
+logic:
+	$(PYTHON) benches/logic.py
