@@ -1,0 +1,84 @@
+"""The logic bench's readers and its Icarus reset count."""
+
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import logic  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+def lock(ppm, value):
+    return {"case": "lock_from_reset", "ppm": ppm, "seed": 1, "lock_time_us": value}
+
+
+def test_results_count_failures_and_leave_out_skips():
+    ran, failed = logic.read_results(CASES / "logic_results.xml")
+    assert len(ran) == 2 and failed == ["out_of_range/ppm=1000"]
+
+
+def test_garbled_or_empty_results_fail(tmp_path):
+    garbled = tmp_path / "results.xml"
+    garbled.write_text("<testsuites><testsuite>")
+    with pytest.raises(logic.BenchFailure):
+        logic.read_results(garbled)
+    garbled.write_text("<testsuites><testsuite/></testsuites>")
+    with pytest.raises(logic.BenchFailure):
+        logic.read_results(garbled)
+    with pytest.raises(logic.BenchFailure):
+        logic.read_results(tmp_path / "absent.xml")
+
+
+def test_figures_take_the_worst_lock_in_either_order():
+    base = [{"case": "latency", "latency_words": 5},
+            {"case": "no_transitions", "timeout_flagged": True},
+            {"case": "out_of_range", "ppm": 1000, "timeout_flagged": False}]
+    for order in ([lock(200, 6.1), lock(200, 7.7)], [lock(200, 7.7), lock(200, 6.1)]):
+        values = logic.figures(base + order + [lock(-200, 5.0)], ["a"], [])
+        assert values["lock_time_plus200_us"] == 7.7 and values["lock_time_minus200_us"] == 5.0
+        assert values["timeouts_flagged"] == 1 and values["latency_words"] == 5
+
+
+def test_unlocked_case_gives_no_lock_time_and_missing_latency_fails():
+    values = logic.figures([{"case": "latency", "latency_words": 5}, lock(200, None)], ["a"], ["a"])
+    assert values["failures"] == 1 and values["lock_time_plus200_us"] != values["lock_time_plus200_us"]
+    with pytest.raises(logic.BenchFailure):
+        logic.figures([lock(200, 6.0)], ["a"], [])
+
+
+def test_empty_record_fails(tmp_path):
+    empty = tmp_path / "record.jsonl"
+    empty.write_text("")
+    with pytest.raises(logic.BenchFailure):
+        logic.read_record(empty)
+
+
+def test_reset_count_is_zero_and_catches_an_unreset_register(tmp_path):
+    assert shutil.which("iverilog"), "iverilog is needed for the reset test"
+    sources = logic.rtl_sources()
+    assert logic.reset_unknown_outputs(tmp_path, sources) == 0
+
+    # a copy of the encoder whose Gray output of the I slice has lost its reset value
+    copy = tmp_path / "rtl"
+    copy.mkdir()
+    for source in sources:
+        (copy / source.name).write_text(source.read_text())
+    encoder = copy / "leytra_encoder.sv"
+    text = encoder.read_text()
+    assert "      gray_i_o   <= 2'b00;\n" in text
+    encoder.write_text(text.replace("      gray_i_o   <= 2'b00;\n", "", 1))
+    planted = [copy / source.name for source in sources]
+    assert logic.reset_unknown_outputs(tmp_path, planted) == 2
+
+
+def test_bench_reports_a_missing_tool(monkeypatch, capsys):
+    monkeypatch.setattr(logic, "TOOLS", ("nokit-simulator",))
+    assert logic.main() != 0
+    assert "nokit-simulator" in capsys.readouterr().out
