@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Logic bench: the cocotb cases on Verilator around the phase model, then the Icarus reset test."""
 
+import importlib.util
 import json
 import resource
 import shutil
@@ -15,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 from leytra import logic_harness  # noqa: E402
 
-TOOLS = ("make", "verilator", "iverilog", "vvp", "cocotb-config")
+TOOLS = ("make", "verilator", "iverilog", "vvp")
 TIMEOUT_CASES = ("no_transitions", "out_of_range")
 
 
@@ -32,7 +33,10 @@ def rtl_sources():
 
 
 def missing_tools():
-    return [tool for tool in TOOLS if shutil.which(tool) is None]
+    missing = [tool for tool in TOOLS if shutil.which(tool) is None]
+    if importlib.util.find_spec("cocotb") is None:
+        missing.append("cocotb (Python package)")
+    return missing
 
 
 def read_results(path):

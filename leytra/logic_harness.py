@@ -192,9 +192,14 @@ def _run_folder():
 def run_cocotb(folder, test_filter=None, extra_env=None, seed=1):
     """Builds the RTL with Verilator and runs the bench's cocotb tests in folder. Returns the results file."""
     folder = Path(folder)
-    env = dict(os.environ, SIM_BUILD=str(folder / "sim_build"), COCOTB_RESULTS_FILE=str(folder / "results.xml"),
+    makefiles = subprocess.run([sys.executable, "-m", "cocotb_tools.config", "--makefiles"], capture_output=True,
+                               text=True)
+    if makefiles.returncode != 0:
+        raise RuntimeError("cocotb is not installed for this Python")
+    env = dict(os.environ, COCOTB_MAKEFILES=makefiles.stdout.strip(), SIM_BUILD=str(folder / "sim_build"), COCOTB_RESULTS_FILE=str(folder / "results.xml"),
                COCOTB_RANDOM_SEED=str(seed), BUILD_ARGS="-j2", PYTHON_BIN=sys.executable,
-               PYTHONPATH=os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")])))
+               PYTHONPATH=os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")])),
+               PATH=os.pathsep.join([str(Path(sys.executable).parent), os.environ.get("PATH", "")]))
     env.pop("COCOTB_TEST_FILTER", None)
     if test_filter:
         env["COCOTB_TEST_FILTER"] = test_filter

@@ -12,4 +12,5 @@ export COCOTB_RANDOM_SEED
 COMPILE_ARGS += -Wno-fatal -Wno-UNUSEDPARAM -Wno-UNUSEDSIGNAL
 export PYTHONPATH := $(ROOT):$(abspath $(dir $(lastword $(MAKEFILE_LIST)))):$(PYTHONPATH)
 
-include $(shell cocotb-config --makefiles)/Makefile.sim
+COCOTB_MAKEFILES ?= $(shell cocotb-config --makefiles)
+include $(COCOTB_MAKEFILES)/Makefile.sim

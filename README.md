@@ -48,10 +48,12 @@ Two commands cover the usual work:
 - `make test` is the check that CI runs: unit tests, then `signoff run` on each configuration in `signoff/`,
   then the open items.
 
-Other targets run one block's bench at typ: `frontend`, `quad`, `demux`, `channel-check`.
+Other targets run one block's bench at typ: `frontend`, `quad`, `demux`, `channel-check`. `make logic` runs the
+logic bench (cocotb on Verilator around the phase model, then the Icarus reset test), described in doc/logic.md.
 
-The project needs the `signoff` tool, ngspice, xschem and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run`
-installs the Python packages (NumPy, SciPy, scikit-rf, matplotlib, pytest) in a virtual environment. Only
+The project needs the `signoff` tool, ngspice, xschem, Verilator, Icarus Verilog and the IHP SG13G2 kit under
+`$PDK_ROOT`. `.ci/run` installs the Python packages (NumPy, SciPy, scikit-rf, matplotlib, pytest, cocotb) in a
+virtual environment. Only
 `SIGNOFF PASS`, the last line of a sign-off run, means signed off. `SIGNOFF OPEN` means that everything that
 failed is on the pending list.
 
@@ -60,6 +62,7 @@ failed is on the pending list.
 | Folder | Contents |
 |---|---|
 | `cells/` | leaf cells: device lists (`.dev`), and the xschem schematics and symbols generated from them |
+| `rtl/` | the SystemVerilog logic and its package of parameters |
 | `spice/` | hand-written levels above the cells (front end, clock path, deserializer, tree, lane), the channel ladder and the bench driver |
 | `benches/` | the benches, as Python scripts that run ngspice decks |
 | `leytra/` | the Python package: channel model, PRBS sources, measurements, bit map, lane bench circuits |

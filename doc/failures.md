@@ -119,3 +119,15 @@ runs at the corner named.
 
 - The lane's divider start state named the 2 GHz clock inside the deserializer, where ngspice has no such node
   because it is the deserializer's port. The start state now names the lane's own c2 net.
+
+## Logic
+
+- Hold froze the integrator at its value of the moment. That value carries the bang-bang limit cycle's swing,
+  and in the loop model at -200 ppm the phase error reached 0.44 UI within 2 us of hold. Hold now starts from
+  the integrator's mean over the last 128 words, and stays within 0.13 UI in the same runs.
+- The no-transition time-out fired again every word once its counter had reached the limit, so clearing its
+  flag had no effect while the line stayed idle. The counter now stops one past the limit, and the flag is set
+  once until the sequencer restarts.
+- Icarus takes no array parameters, so the bit map first written as unpacked arrays in the package would not
+  compile for the reset test. The map is now two vectors (one nibble a line for the positions, one bit a line
+  for the edge lines).

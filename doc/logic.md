@@ -1,0 +1,207 @@
+# Logic
+
+The logic takes the tree's 128 outputs at 250 Mb/s, forms 128-bit data and edge words on the 125 MHz word
+clock, counts early and late votes, and runs a second-order bang-bang loop whose code goes to the two
+interpolator slices. Around the loop sit a bring-up sequencer with a lock detector and two time-outs, a
+PRBS7/PRBS31 checker and a small register block. Everything is SystemVerilog in `rtl/`, one module a file, and
+every number the loop uses is a localparam of `rtl/leytra_pkg.sv`. The Python loop model (`leytra/loop.py`)
+and the bit map (`leytra/bitmap.py`) read that package through `leytra/rtl.py`, so there is one copy of each
+number.
+
+| Module | Function |
+|---|---|
+| leytra_logic | top level |
+| leytra_demux | last 1:2 and bit map |
+| leytra_votes | early, late, slip and transition counts of a word |
+| leytra_loop_filter | gains, integrator, clamps, phase accumulator, modes |
+| leytra_encoder | thermometer and Gray words of both slices, launched on the falling edge |
+| leytra_sequencer | activity detection, acquisition, lock detector, time-outs |
+| leytra_prbs_checker | self-synchronising PRBS7/PRBS31 checker |
+| leytra_registers | register block |
+| leytra_popcount | balanced adder tree used by the votes and the checker |
+
+## Ports
+
+| Port | Width | Direction | Notes |
+|---|---|---|---|
+| clk_half_i | 1 | in | tree's 250 MHz clock (ck250) |
+| clk_i | 1 | in | 125 MHz word clock, rising with every other rising edge of clk_half_i |
+| rst_ni | 1 | in | asynchronous, active low |
+| tree_i | 128 | in | tree outputs, output 8j + p is 2 GHz cycle p of line j |
+| reg_addr_i, reg_wdata_i, reg_write_i | 3, 32, 1 | in | register writes are taken on the rising edge of clk_i |
+| reg_rdata_o | 32 | out | register read, combinational from reg_addr_i |
+| data_o | 128 | out | recovered data word, bit 0 first in time |
+| therm_i_o, gray_i_o | 16, 2 | out | I slice controls |
+| therm_q_o, gray_q_o | 16, 2 | out | Q slice controls (code + 16) |
+| locked_o | 1 | out | lock declared |
+| flags_o | 3 | out | sticky flags, as in RegFlags |
+
+Note that the interpolator controls change on the falling edge of clk_i, so the slices, which register them on
+the rising edge, see bits that have been settled for half a word clock.
+
+## Words and votes
+
+The tree hands over half a word (64 data bits and 64 edge samples) on each edge of clk_half_i. leytra_demux
+keeps the last two halves and lays them out in time order with the bit map of the package (`LinePosition`,
+`LineIsEdge`, `EdgeLagBits`). The edge lines carry the crossing two bits before their own position, because the
+retimer passes the edge streams on one 8 GHz period late. Rather than wait for two more edge samples, we delay
+the data word by two bits, so edge_o[k] is always the crossing between data_o[k] and the next bit. For example,
+data bit 2 of a word comes from line 1 (D0 slot 1), and the edge after it from line 6 (E0 slot 3 of the same
+2 GHz cycle). Word alignment against the transmitted pattern is arbitrary.
+
+leytra_votes counts the 128 crossings that end in the current word. The first one is the previous word's last
+edge sample, between its last bit and bit 0 of this word. Across a transition, an edge sample equal to the bit
+before it is an early vote (the code goes up) and one equal to the bit after it is a late vote (the code goes
+down). An edge sample that differs from two equal neighbours is a slip.
+
+## Loop
+
+Phase, gains and integrator are integers in 1/256 code (`FractionBits`). With v = sign(early − late) for each
+word, the filter computes
+
+```
+I[n+1]   = clamp(I[n] + Ki v[n], ±IntegratorClamp)
+move[n]  = clamp(Kp v[n] + I[n+1], ±MoveClamp)
+phi[n+1] = phi[n] + move[n]   (mod 64 codes)
+code     = floor(phi / 256)
+```
+
+Kp is 64 (a quarter code a word) and Ki is 2. IntegratorClamp is 891, which is 850 ppm (3.48 codes a word, since
+a word is 128 UI and a UI is 32 codes). MoveClamp is four codes. Note that at +200 ppm the integrator settles
+near −210 and the code ramps down by 0.82 codes every word, wrapping through 0 about every 78 words.
+
+The encoder then moves the launched code towards floor(phi) by at most four codes a load. A move that would
+cross a multiple of 16 stops on the boundary code with the old Gray quadrant, and the next load flips the Gray
+quadrant alone. So 13 to 17 takes three loads (16 in quadrant 0, 16 in quadrant 1, 17) and the fixed-phase write
+from 8 to 40 takes ten. We chose Ki with the model (loop.run, 0.01 UI rms jitter, seeds 1 to 5 at ±200 ppm).
+Ki = 1 locked after 8.7 to 9.7 us, too close to the 10 us limit, while Ki = 2 locks at 7.7 us.
+
+The delay from a sampled bit to the code it causes is listed in the package and adds up to five word clocks
+(40 ns), counted from the first bit of a word.
+
+| Step | Word clocks | Register |
+|---|---|---|
+| the word's own span | 1 | bits sampled over 128 UI |
+| tree and 1:2 | 1 | leytra_demux data_q, edge_q |
+| votes | 1 | leytra_votes early_q, late_q |
+| filter | 1 | leytra_loop_filter phase_q |
+| launch and slice | 1 | encoder outputs on the falling edge, slice register on the next rising edge |
+
+## Modes
+
+| Mode | RegControl[1:0] | Behaviour |
+|---|---|---|
+| track | 0 | the loop above |
+| hold | 1 | votes ignored, the integrator is frozen and added to the phase every word |
+| fixed phase | 2 | the phase takes RegFixedCode, and the encoder walks there as in track |
+
+On entering hold, the integrator takes its mean over the last 128 words (`AverageWords`) instead of its value
+at that word. The value at one word carries the limit cycle's swing of about ±12 units, which over 2 us is up to
+±12 codes of drift. In the same model runs, a hold that kept the last value reached 0.44 UI of phase error
+within 2 us, and one that starts from the mean stayed within 0.13 UI.
+Mode 3 is not used and behaves as hold without the mean.
+
+## Sequencer and lock detector
+
+After reset the sequencer looks for activity: a window of 64 words must hold at least 1024 transitions. If no
+such window comes within 256 words (2 us), the no-transition flag is set once and the search goes on. After
+activity it acquires. The lock detector judges windows of 128 words, and lock is declared after four good
+windows in a row. A window is good when
+
+- the proportional path's moves, summed from the window's start, stay within 8 codes peak to peak,
+- the integrator never sits on its clamp,
+- the integrator ends the window within 64 units (a quarter code a word) of where it began, and
+- at most 4 slips were counted.
+
+We judge the proportional path rather than the code itself because at ±200 ppm the code ramps by about 105
+codes a window while the loop is perfectly locked. With five words of delay the limit cycle lasts about 26
+words, so vote balance over a window says nothing about lock, and a slipping loop balances its votes too. An
+offset beyond the integrator clamp keeps the integrator on the clamp, and far beyond it the sampling walks
+through the bits and counts slips, so neither can pass a window.
+
+If lock is not declared within RegLockTimeout words of acquisition (2000 words, 16 us, by default), the
+lock time-out flag is set and the sequencer stops in its timed-out state until a restart. A window that fails
+after lock sets the lock-lost flag and returns to acquisition. The sequencer advances in track mode only. Lock
+is declared at the end of a window, so lock times come in steps of 128 words (1.024 us).
+
+## PRBS checker
+
+The checker predicts each bit of the data word from the 31 received bits before it (x^31 + x^28 + 1, or
+x^7 + x^6 + 1 for PRBS7), so it needs no seed. One wrong bit counts three times, once for itself and once for
+each later bit that uses it as a tap. Counting starts one word after the checker is enabled, cleared or
+switched to the other pattern.
+
+## Registers
+
+| Address | Name | Access | Fields | Reset |
+|---|---|---|---|---|
+| 0 | RegControl | read, write | [1:0] mode, [2] PRBS31, [3] checker enable | 0x4 |
+| 1 | RegFixedCode | read, write | [5:0] code for fixed phase | 0 |
+| 2 | RegGains | read, write | [10:0] Kp, [26:16] Ki | Kp, Ki of the package |
+| 3 | RegStatus | read | [2:0] sequencer state, [9:4] launched code, [31:16] integrator | |
+| 4 | RegFlags | read, write ones to clear | [0] no-transition time-out, [1] lock time-out, [2] lock lost | 0 |
+| 5 | RegErrors | read, write clears | PRBS error count, saturating | 0 |
+| 6 | RegCommand | write | [0] restart the sequencer | |
+| 7 | RegLockTimeout | read, write | [15:0] lock time-out in words | 2000 |
+
+The sequencer states are activity (0), acquire (1), locked (2) and timed out (3). A flag that is set in the same
+word as a clear stays set.
+
+## Python model
+
+`leytra.loop.WordLoop` updates the same registers as the RTL each word clock with the same integer arithmetic
+(votes, filter, clamps, hold mean, sequencer, encoder). `leytra.loop.PhaseModel` samples the transmitted pattern:
+bit n spans [n, n + 1) in its own UI, the transmitter runs `ppm` faster than the receiver's reference, and
+sinusoidal jitter moves its edges. Every data and edge instant is placed from the code's sampling-instant
+curves (ideal by default, D0 at code × 125/64 ps and E0 31.25 ps later, D1 and E1 one UI after them), with
+seeded Gaussian jitter added to each instant. A sample takes the bit whose interval holds its instant.
+Because the word clock comes from the recovered clock, a wrap of the code from 63 to 0 is a continuous step
+in time, and no bits are dropped.
+
+`leytra.loop.run()` closes the loop with the same timing as the RTL, so the word sampled with the code taken
+at word edge n reaches the word register at edge n + 2. The logic bench runs the RTL in that same loop and checks
+that its codes equal the model's word by word.
+
+## Logic bench
+
+`make logic` (or `python3 benches/logic.py`) builds the RTL with Verilator, runs the cocotb cases of
+`benches/logic/test_logic.py` with seed 1, then runs the Icarus reset testbench. Every case checks each load
+of the controls on its own: the Q slice must sit 16 codes after the I slice, no load may change a
+thermometer word and its Gray quadrant together, and no load may move more than four codes.
+
+| Case | Check |
+|---|---|
+| lock_from_reset, ±200 ppm, seeds 1 to 3 | lock within 10 us with 0.01 UI rms random jitter |
+| codes_match_model | RTL codes equal loop.WordLoop's for 1200 words at +200 ppm, and lock on the same word |
+| hold_keeps_data | 250 words (2 us) of hold at +200 ppm after lock, no PRBS31 errors, code still ramping |
+| prbs_checker | 0 errors when locked, 3 for one flipped bit, many for PRBS31 data on the PRBS7 checker |
+| prbs7_checked | PRBS7 data locked at −100 ppm and checked with no errors |
+| fixed_phase_sequence | 8→40, 40→8, 15→16, 16→15, 13→17, 17→13, 63→0 and 0→63 load by load |
+| register_access | reset values, read-back, sticky flags, write-one-to-clear, restart |
+| no_transitions | a constant stream ends with the no-transition flag and no lock |
+| out_of_range, 1000, 2000, 10000 ppm | each ends with the lock time-out flag and never locks |
+| latency | one word of early votes moves the code five word clocks after the word began |
+
+The Icarus testbench (`benches/logic/reset_tb.sv`) asserts reset from time zero, releases it, drives random
+tree words and reads every register address, and counts the output bits that are ever unknown.
+
+Results of `python3 benches/logic.py` on the RTL (simulation, no corner applies):
+
+| Figure | Value |
+|---|---|
+| failures | 0 of 24 cases |
+| timeouts_flagged | 4 |
+| reset_unknown_outputs | 0 |
+| latency_words | 5 |
+| lock_time_plus200_us | 7.672 |
+| lock_time_minus200_us | 7.672 |
+| logic_cpu_s | 61 (Verilator build included) |
+
+The harness assumes that the tree presents a half-word one 250 MHz period after its last bit was sampled, which
+the tree bench's output delays (2.3 to 3.4 ns at typ) allow. The lane bench calls
+`leytra.logic_harness.code_at_lock()`, which runs the same harness from reset and returns the code held at lock.
+
+## Open points
+
+The flow's constraints for the interface to the tree and the slices are not written yet. Lock lost after lock
+is implemented but no bench case drives it.
