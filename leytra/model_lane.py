@@ -1,0 +1,72 @@
+"""The model's noiseless lane run, measured as the transistor lane is measured."""
+
+from typing import NamedTuple
+
+import numpy as np
+
+from leytra import measure, pulse
+
+UI = 62.5e-12
+PERIOD = 2 * UI
+DATA_START = 200e-12
+# the lane bench's own settings
+STOP = 15e-9
+EYE_SETTLE = 4e-9
+WORD_SETTLE = 5e-9
+TIME_STEP = 0.5e-12
+
+
+class LaneEye(NamedTuple):
+    height_mv: float
+    width_ui: float
+    centre_time: float
+    d0_offset_ps: float      # D0's instant at the code after the eye centre, wrapped into +-UI/2
+
+
+def sampler_waveform(inputs, bits, data_start=DATA_START, stop=STOP, step=TIME_STEP, sampler_pulse=None):
+    sampler_pulse = sampler_pulse or pulse.sampler_pulse(inputs, start=data_start)
+    time = np.arange(0.0, stop + step / 2, step)
+    return time, pulse.waveform(sampler_pulse, bits, time)
+
+
+def d0_instants(inputs, code, first_rise, stop):
+    """D0 and D1 sampling instants up to stop. D1 samples half a period after D0, on the inverted I clock."""
+    if not 0 <= code < len(inputs.d0_instant_ps):
+        raise ValueError(f"code {code} is out of range")
+    first = first_rise + 1e-12 * inputs.d0_instant_ps[code]
+    return np.arange(first, stop, UI)
+
+
+def model_lane_eye(inputs, bits, code, first_rise=0.0, data_start=DATA_START, stop=STOP, settle=EYE_SETTLE,
+                   sent=None, sampler_pulse=None):
+    """Eye of the model's noiseless waveform at the sampler input for the lane's bits, by measure.eye with the
+    lane's settings. sent is the one period the lane aligns to (bits itself by default)."""
+    time, volts = sampler_waveform(inputs, bits, data_start, stop, sampler_pulse=sampler_pulse)
+    eye = measure.eye(time, volts, UI, settle=settle, sent=bits if sent is None else sent)
+    instant = d0_instants(inputs, code, first_rise, stop)[0]
+    offset = (instant - eye.centre_time + UI / 2) % UI - UI / 2
+    return LaneEye(eye.height_mv, eye.width_ui, eye.centre_time, 1e12 * offset)
+
+
+def model_vote_balance(inputs, bits, code, first_rise=0.0, data_start=DATA_START, stop=STOP, settle=WORD_SETTLE,
+                       sampler_pulse=None):
+    """Early and late votes of the model's own edge samples at the code, counted by measure.votes.
+
+    Data samples are taken at the D0 and D1 instants and edge samples at the E0 and E1 instants after them,
+    each the sign of the noiseless waveform (no sampler offset), from settle to stop.
+    """
+    spacing = 1e-12 * ((inputs.e0_instant_ps[code] - inputs.d0_instant_ps[code]) % (1e12 * PERIOD))
+    if not 0 < spacing < UI:
+        raise ValueError(f"E0 lies {1e12 * spacing:.2f} ps after D0 at code {code}, outside one UI")
+    data_times = d0_instants(inputs, code, first_rise, stop - UI)
+    data_times = data_times[data_times >= settle]
+    time, volts = sampler_waveform(inputs, bits, data_start, stop, sampler_pulse=sampler_pulse)
+    data = (np.interp(data_times, time, volts) > 0).astype(np.int8)
+    edges = (np.interp(data_times + spacing, time, volts) > 0).astype(np.int8)
+    return measure.votes(data, edges)
+
+
+def eye_error_pct(model_mv, transistor_mv):
+    if not transistor_mv > 0:
+        raise ValueError(f"the transistor eye is {transistor_mv} mV, so no error can be taken against it")
+    return 100 * abs(model_mv - transistor_mv) / transistor_mv
