@@ -18,9 +18,9 @@ CODES = 64
 # run lengths and search steps, by count
 LOCK_WORDS = 2500
 SETTLE_MARGIN_WORDS = 128
-MEASURE_WORDS = 2000
-SEARCH_STEPS = 7
-SEARCH_RANGE_UIPP = {1e6: (0.0, 4.0), 20e6: (0.0, 1.0)}
+MEASURE_WORDS = 4000
+SEARCH_STEPS = 8
+SEARCH_RANGE_UIPP = {1e6: (0.0, 2.0), 20e6: (0.0, 1.0)}
 
 # The loop's phase error carries one draw of the random jitter per bit, which no finite run takes out to
 # 1e-12. A centred mean over this many bits keeps the loop's own movement and leaves a quarter of that draw,
@@ -54,11 +54,15 @@ def bisect(passes, low, high, steps):
 
 
 def deterministic_phase(phase_error_ui, bits=SMOOTHING_BITS):
-    """Centred moving mean of the loop's phase error over bits, the ends left out."""
+    """Centred moving mean of the loop's phase error over bits, the ends left out.
+
+    The loop wraps its error into [-0.5, 0.5) UI, so it is unwrapped first. Otherwise a sampler sitting on the
+    crossing would average to the eye centre, and a slip would vanish.
+    """
     phase_error_ui = np.asarray(phase_error_ui, dtype=float)
     if phase_error_ui.size < 2 * bits:
         raise ValueError(f"{phase_error_ui.size} bits of phase error are too few to smooth over {bits}")
-    return np.convolve(phase_error_ui, np.ones(bits) / bits, mode="valid")
+    return np.convolve(np.unwrap(phase_error_ui, period=1.0), np.ones(bits) / bits, mode="valid")
 
 
 def estimated_ber(eye, jitter_terms, phase_error_ui, threshold):

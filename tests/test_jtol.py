@@ -46,6 +46,12 @@ class TestPhaseAndDither:
         assert np.mean(smooth) == pytest.approx(0.1, abs=1e-3)
         assert np.std(smooth) == pytest.approx(0.01 / 4, rel=0.1)
 
+    def test_sampler_on_the_crossing_stays_there(self):
+        generator = np.random.default_rng(4)
+        phase = (0.5 + 0.01 * generator.standard_normal(10_000) + 0.5) % 1 - 0.5
+        smooth = jtol.deterministic_phase(phase)
+        assert np.all(np.abs(np.abs(smooth) - 0.5) < 0.02)
+
     def test_smoothing_refuses_a_short_run(self):
         with pytest.raises(ValueError):
             jtol.deterministic_phase(np.zeros(20))

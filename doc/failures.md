@@ -119,3 +119,14 @@ runs at the corner named.
 
 - The lane's divider start state named the 2 GHz clock inside the deserializer, where ngspice has no such node
   because it is the deserializer's port. The start state now names the lane's own c2 net.
+
+## Model
+
+- The CTLE gain was first set to zero above its 40 GHz sweep. The brick wall rang by 2.5 to 4% of the pulse's
+  peak on both sides of the front end's response, which the causality check refused even for a flat gain. The
+  gain now falls as 1/f above the sweep with the top group delay, and the check leaves out 10 ps around the
+  start.
+- The loop model wraps its phase error into half a UI. A moving mean over a sampler sitting on the crossing
+  gave values near zero, so such a run looked centred. The error is now unwrapped before the mean.
+- The ISI distribution took 7 CPU seconds a corner with about 300 cursors on every level. Cursors now go in
+  order of size on a window that grows with them, which takes 1.8 seconds for the same result.

@@ -1,0 +1,131 @@
+# Statistical eye and jitter tolerance model
+
+The model takes one corner's block measurements and turns them into the lane's system figures: lock time,
+jitter tolerance, dither and the eye at the data sampler input. It has one module a concern. `model_inputs`
+reads the corner's measurements, `pulse` builds the pulse response at the sampler input, `stateye` turns it
+into error rates, `jtol` closes the loop model around the eye, and `model_lane` repeats the transistor lane's
+run without noise so that the two can be compared.
+
+Every rate the model gives is an estimate. It assumes 0.01 UI rms random jitter, the corner's supply-induced
+jitter, the worst sampler offset of the corner's mismatch samples and no voltage noise, and it holds for random
+data (the loop runs PRBS31).
+
+## Corner inputs
+
+`model_inputs.load(path)` reads the JSON file that the model-inputs bench writes for a corner and returns a
+`CornerInputs`. It refuses a file with a missing or unknown key, a curve that is not 64 entries long, a NaN, an
+instant outside [0, 125) ps, a CTLE sweep that does not cover 10 MHz to 40 GHz at 20 points a decade or more,
+a CTLE gain that is not positive and real at the bottom of the sweep, an offset beyond 100 mV, or offsets
+without one distinct seed each. `CornerInputs.ideal()` is a flat unit-gain front end with the interpolator on
+its ideal steps, E0 a quarter period after D0, and no offset or supply jitter.
+
+| Field | Unit | Meaning |
+|---|---|---|
+| `frequency_hz`, `ctle_gain` | Hz, V/V | sampler-input over pad voltage, differential, from pad_esd, rx_term and ctle loaded by the quad |
+| `d0_instant_ps`, `e0_instant_ps` | ps | sampling instant of D0 and E0 at each code, after the bench I clock's rising crossing, modulo 125 ps |
+| `aperture_ps` | ps | latch aperture at the codes searched (already inside the instants) |
+| `offset_mv`, `offset_seeds` | mV | untrimmed D0 offset of each mismatch sample and its seed |
+| `supply_jitter_pp_ps` | ps | sampling-clock jitter from the supply tone, or null where the supply bench has not run |
+
+## Pulse response
+
+`pulse.sampler_pulse(inputs)` gives the differential sampler-input voltage for one bit of the far-end driver.
+The bit is a trapezoid of 400 mV (into a matched load) whose edges take 20 ps, as `leytra.prbs.pwl` makes
+it, and its spectrum is multiplied by the channel's S21 (scikit-rf, 200 fF and 50 ohm at each end) and the
+corner's CTLE gain:
+
+    p(t) = IFFT[ 0.4 V * T sinc(f T) sinc(f t_edge) exp(-j pi f (T + t_edge)) * S21(f) * G(f) ]
+
+The FFT runs on a 20 ns window with 256 points a UI. The CTLE gain is interpolated in log magnitude and
+unwrapped phase, so its delay is kept. Below 10 MHz it holds its lowest magnitude, and above 40 GHz it falls as
+1/f with the top group delay, because cutting it off there rings by a few percent of the pulse on both sides.
+The pulse keeps absolute time, with bit 0 starting at `leytra.lane.DATA_START` (200 ps), so it lies where the
+lane's own waveform has it.
+
+A gain whose phase has the wrong sign puts the CTLE's response ahead of its input. The function checks the
+front end alone and the whole pulse for anything above 1% of the peak before its start or in the last
+nanosecond of the window (where the FFT puts negative times and a tail that is too long), and fails.
+
+`pulse.waveform(pulse, bits, time)` adds up shifted pulses, `sum_n (b_n - 1/2) p(t - n T)`, with the bits
+before the first held at the first bit and those after the last at the last, as the lane's PWL driver holds
+them.
+
+## Statistical eye
+
+At a sampling instant `s` for bit 0 the sampler sees the main cursor `h0 = p(s)` and the ISI
+`sum_k a_k p(s + k T)`, with `a_k = +-1/2` equally likely. `stateye.build` computes the distribution of the
+ISI on a 0.25 mV grid at every instant over two UI, by splitting the probability mass at `+-h_k / 2` for one
+cursor after the other. Cursors at both ends are left out for as long as the worst-case ISI of the
+left-out ones stays below 0.125 mV at each end.
+
+The bit error rate at an instant and threshold `v` is
+
+    BER(s, v) = (P(h0/2 + ISI < v) + P(-h0/2 + ISI > v)) / 2
+
+The ISI is symmetric, so the sign of `v` does not matter. The threshold is the worst (largest magnitude)
+offset of the corner's mismatch samples. We take the worst rather than a sigma because a handful of fixed
+seeds gives a poor sigma.
+
+Timing jitter is convolved into the instant axis. Random jitter is a Gaussian of 0.01 UI rms (0.625 ps),
+integrated over each 0.244 ps bin. Supply-induced jitter is a dual-Dirac of the corner's peak-to-peak. Where
+the supply bench has no figure for the corner, the model assumes the specification's ceiling of 3 ps and
+says so in its notes. Outside the two UI the BER is taken as 0.5.
+
+The data sampler's place comes from the loop. A bang-bang loop on random data settles where its edge votes
+balance, which is where `p(s) = p(s - T)` on the pulse's falling side (`stateye.edge_lock`). The data sampler's
+reference place is half a UI before that, and the loop model's phase error is counted from there.
+
+The eye height at a target BER is the opening between the level below which a one falls with that probability
+and its mirror for a zero. It is the opening at the sampler input, so the offset is not taken off it.
+
+The interpolator curves enter in two ways. In the loop model they set every sampling instant, so their
+nonlinearity is inside the loop's phase error. Where no loop runs (`stateye.jitter(..., include_curves=True)`),
+the largest step of the D0 curve away from 125/64 ps is added as a dual-Dirac, because a loop that dithers
+across that step moves the data sampler by that much.
+
+## Lock, dither and jitter tolerance
+
+`jtol.model_figures(inputs)` runs `leytra.loop.run` with the package's gains and the corner's curves, with
+0.01 UI rms random jitter and seed 1 throughout. It returns the figures below and its own CPU seconds.
+
+| Figure | How it is made |
+|---|---|
+| `lock_time_us` | the lock detector's declaration, the later of +200 and -200 ppm, in a run of 2500 words |
+| `dither_codes_pp` | peak-to-peak code after lock at +200 ppm, with the frequency offset's ramp fitted and taken out |
+| `model_eye_height_mv` | eye height at 1e-12 over the data sampler's places after lock at +200 ppm |
+| `jtol_1mhz_uipp`, `jtol_20mhz_uipp` | largest sinusoidal amplitude at +200 ppm whose estimated BER stays at or below 1e-12 |
+| `supply_jitter_pp_ps`, `offset_mv` | the supply jitter and offset that the rates assume |
+
+For the tolerance, each amplitude is a fresh run from reset. The bits from the word at which the run without
+sinusoidal jitter declared lock, plus 128 words, are measured over 4000 words (512000 bits). The loop's phase
+error carries one random-jitter draw per bit, which no run of that length takes out to 1e-12. We take a
+centred mean over 16 bits, which keeps the loop's own movement and leaves a quarter of the random part, and
+the eye then adds the random jitter back as a Gaussian. The error is unwrapped before that mean, because the
+loop wraps it into half a UI and a sampler on the crossing would otherwise average to the centre. A place more
+than half a UI from the centre is a slip and counts as 0.5.
+
+    BER(A) = mean over bits of BER_jittered(s_ref + x_i T, v_offset)
+
+The amplitude is found by bisection: 8 steps over 0 to 2 UIpp at 1 MHz and 0 to 1 UIpp at 20 MHz. The result
+is the last amplitude that passed. If the top of the range passes, the figure is a lower bound and a note says
+so. If the loop does not lock without jitter, the lock, dither, eye and tolerance figures are None with a note,
+and they print as `none`, which sign-off cannot read as a pass.
+
+## Comparison with the transistor lane
+
+For the `model_eye` row the model repeats the lane run without noise. `model_lane.model_lane_eye` builds the
+waveform for the lane's repeated PRBS7 with bit 0 at `DATA_START`, and measures it with `leytra.measure.eye`
+with the lane's settings (4 ns settle, 15 ns stop, aligned to the sent period). It returns the height (mVppd),
+width (UI), centre time and the D0 instant's offset from that centre at the given code and first rise of the
+bench I clock.
+
+`model_lane.model_vote_balance` samples the same waveform at the D0 instants of the code (D1 half a period
+later) and at the E0 instants after them (E1 likewise), from 5 ns on, with no sampler offset, and counts votes
+with `leytra.measure.votes`, as the lane does. A balance of +1 means every edge sample voted early. The two
+balances must agree within 0.5.
+
+The eye error is `100 * |model - transistor| / transistor` (`model_lane.eye_error_pct`), held to 20% at every
+corner.
+
+Note that the lane carries the 50 mVpp supply tone and starts its line from zero, while the model has neither.
+The 4 ns settle covers the start, and the tone's effect on the eye is part of what the comparison shows.
