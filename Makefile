@@ -66,3 +66,9 @@ quad: netlists
 .PHONY: demux
 demux: netlists
 	$(PYTHON) benches/demux.py --corner typ
+
+# jitter tolerance over frequency and the bathtub from one corner's model inputs (INPUTS=file.json)
+.PHONY: jtol-curve
+jtol-curve:
+	@test -n "$(INPUTS)" || { echo "jtol-curve needs INPUTS=<corner model inputs JSON>"; exit 1; }
+	$(PYTHON) tools/jtol_curve.py $(INPUTS) --plots build/model

@@ -99,8 +99,9 @@ class Model:
         return estimated_ber(self.eye, self.jitter, trace.phase_error_ui[settle_words * BITS_PER_WORD:],
                              self.threshold)
 
-    def tolerance(self, frequency, settle_words):
-        low, high = SEARCH_RANGE_UIPP[frequency]
+    def tolerance(self, frequency, settle_words, low=None, high=None):
+        if low is None or high is None:
+            low, high = SEARCH_RANGE_UIPP[frequency]
 
         def passes(amplitude):
             trace = self.run(settle_words + MEASURE_WORDS, sj_uipp=amplitude, sj_hz=frequency)

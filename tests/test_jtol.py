@@ -82,6 +82,13 @@ class TestModelFigures:
         assert figures["offset_mv"] == pytest.approx(3.1)
         assert figures["model_cpu_s"] > 0
 
+    def test_figures_on_the_loop_model(self, monkeypatch):
+        monkeypatch.setattr(jtol, "LOCK_WORDS", 1500)
+        figures = jtol.model_figures(model_inputs.load(CASE))
+        assert 0 < figures["lock_time_us"] < 1500 * 8e-3
+        assert figures["jtol_1mhz_uipp"] > 0 and figures["jtol_20mhz_uipp"] > 0
+        assert 0 < figures["dither_codes_pp"] < 16
+
     def test_no_lock(self, monkeypatch):
         monkeypatch.setattr(loop_double.LoopParams, "from_package", classmethod(lambda cls: cls(kp=0.0, ki=0.0)))
         inputs = replace(model_inputs.load(CASE), supply_jitter_pp_ps=None)
