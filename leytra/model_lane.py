@@ -5,10 +5,8 @@ from typing import NamedTuple
 import numpy as np
 
 from leytra import measure, pulse
+from leytra.lane import DATA_START, PERIOD, UI
 
-UI = 62.5e-12
-PERIOD = 2 * UI
-DATA_START = 200e-12
 # the lane bench's own settings
 STOP = 15e-9
 EYE_SETTLE = 4e-9
@@ -37,12 +35,12 @@ def d0_instants(inputs, code, first_rise, stop):
     return np.arange(first, stop, UI)
 
 
-def model_lane_eye(inputs, bits, code, first_rise=0.0, data_start=DATA_START, stop=STOP, settle=EYE_SETTLE,
-                   sent=None, sampler_pulse=None):
+def model_lane_eye(inputs, bits, code, first_rise=0.0, data_start=DATA_START, *, sent, stop=STOP, settle=EYE_SETTLE,
+                   sampler_pulse=None):
     """Eye of the model's noiseless waveform at the sampler input for the lane's bits, by measure.eye with the
-    lane's settings. sent is the one period the lane aligns to (bits itself by default)."""
+    lane's settings. sent is the one period of the pattern that the lane aligns to."""
     time, volts = sampler_waveform(inputs, bits, data_start, stop, sampler_pulse=sampler_pulse)
-    eye = measure.eye(time, volts, UI, settle=settle, sent=bits if sent is None else sent)
+    eye = measure.eye(time, volts, UI, settle=settle, sent=sent)
     instant = d0_instants(inputs, code, first_rise, stop)[0]
     offset = (instant - eye.centre_time + UI / 2) % UI - UI / 2
     return LaneEye(eye.height_mv, eye.width_ui, eye.centre_time, 1e12 * offset)

@@ -5,13 +5,12 @@ from typing import NamedTuple
 import numpy as np
 
 from leytra import channel
+from leytra.lane import DATA_START, EDGE, UI
 
-UI = 62.5e-12
-EDGE = 20e-12
+# the far-end driver's swing into a matched load, as spice/driver.spice sets it
 SWING = 0.4
 STEP = UI / 256
 SPAN = 20e-9
-DATA_START = 200e-12
 
 # A pulse that carries more than this share of its peak ahead of the channel's delay is not causal.
 PRECURSOR_LIMIT = 0.01

@@ -213,9 +213,8 @@ def eye_height(eye, jitter_terms, target=1e-12, offsets_ui=(0.0,), ui=UI):
     index = np.rint((eye.centre + offsets_ui * ui - eye.phase[0]) / eye.step).astype(int)
     if np.any(index - reach < 0) or np.any(index + reach >= eye.phase.size):
         raise ValueError("the sampling places and their jitter leave the eye's two UI")
-    share = np.zeros(eye.phase.size)
-    for place in index:
-        share[place - reach:place + reach + 1] += weights / index.size
+    counts = np.bincount(index, minlength=eye.phase.size) / index.size
+    share = np.convolve(counts, weights, mode="same")
     rows = np.flatnonzero(share > 0)
 
     low, high = eye.level[0] - eye.main.max(), eye.level[-1] + eye.main.max()
