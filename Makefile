@@ -71,3 +71,9 @@ demux: netlists
 .PHONY: logic
 logic:
 	$(PYTHON) benches/logic.py
+
+# jitter tolerance over frequency and the bathtub from one corner's model inputs (INPUTS=file.json)
+.PHONY: jtol-curve
+jtol-curve:
+	@test -n "$(INPUTS)" || { echo "jtol-curve needs INPUTS=<corner model inputs JSON>"; exit 1; }
+	$(PYTHON) tools/jtol_curve.py $(INPUTS) --plots build/model
