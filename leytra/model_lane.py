@@ -68,3 +68,18 @@ def eye_error_pct(model_mv, transistor_mv):
     if not transistor_mv > 0:
         raise ValueError(f"the transistor eye is {transistor_mv} mV, so no error can be taken against it")
     return 100 * abs(model_mv - transistor_mv) / transistor_mv
+
+
+def lane_figures(inputs, transistor, bits, period, code, first_rise=0.0):
+    """The model's side of the lane comparison, as figures for the lane bench to print.
+
+    transistor is the lane run's result (leytra.lane.LaneResult), whose eye and vote balance the model's are
+    held against.
+    """
+    sampler_pulse = pulse.sampler_pulse(inputs, start=DATA_START)
+    eye = model_lane_eye(inputs, bits, code, first_rise, sent=period, sampler_pulse=sampler_pulse)
+    votes = model_vote_balance(inputs, bits, code, first_rise, sampler_pulse=sampler_pulse)
+    return dict(model_eye_height_mv=eye.height_mv, model_eye_width_ui=eye.width_ui,
+                model_eye_error_pct=eye_error_pct(eye.height_mv, transistor.eye.height_mv),
+                model_d0_offset_ps=eye.d0_offset_ps, model_vote_balance=votes.balance,
+                vote_balance_difference=abs(votes.balance - transistor.vote_balance))

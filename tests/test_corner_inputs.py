@@ -41,6 +41,11 @@ class TestLoad:
         assert np.array_equal(again.ctle_gain, inputs.ctle_gain)
         assert np.array_equal(again.e0_instant_ps, inputs.e0_instant_ps)
 
+    @pytest.mark.parametrize("offsets", [[1.2, -3.1, 0.4, 2.2], [-3.1, 1.2, 2.2, 0.4], [3.1, -1.2, 0.4, -2.2]])
+    def test_worst_offset_in_any_order(self, tmp_path, offsets):
+        path = garbled(tmp_path, lambda table: table.update(offset_mv=offsets))
+        assert model_inputs.load(path).worst_offset_mv == pytest.approx(3.1)
+
     def test_supply_jitter_may_be_null(self, tmp_path):
         path = garbled(tmp_path, lambda table: table.update(supply_jitter_pp_ps=None))
         assert model_inputs.load(path).supply_jitter_pp_ps is None

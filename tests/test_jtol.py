@@ -89,6 +89,20 @@ class TestModelFigures:
         assert figures["jtol_1mhz_uipp"] > 0 and figures["jtol_20mhz_uipp"] > 0
         assert 0 < figures["dither_codes_pp"] < 16
 
+    @pytest.mark.parametrize("later", [200.0, -200.0])
+    def test_lock_time_is_the_longer(self, monkeypatch, later):
+        plain = loop_double.run
+
+        def run(params, words, **settings):
+            trace = plain(params, words, **settings)
+            if settings.get("sj_uipp", 0.0) == 0.0:
+                trace.lock_time_us = 6.0 if settings["ppm"] == later else 3.0
+            return trace
+
+        monkeypatch.setattr(loop_double, "run", run)
+        figures = jtol.model_figures(model_inputs.load(CASE), loop=loop_double)
+        assert figures["lock_time_us"] == 6.0
+
     def test_no_lock(self, monkeypatch):
         monkeypatch.setattr(loop_double.LoopParams, "from_package", classmethod(lambda cls: cls(kp=0.0, ki=0.0)))
         inputs = replace(model_inputs.load(CASE), supply_jitter_pp_ps=None)

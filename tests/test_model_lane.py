@@ -2,6 +2,7 @@
 
 import sys
 from dataclasses import replace
+from types import SimpleNamespace
 from pathlib import Path
 
 import numpy as np
@@ -47,6 +48,21 @@ class TestLaneEye:
         assert model_lane.eye_error_pct(180.0, 150.0) == pytest.approx(20.0)
         with pytest.raises(ValueError):
             model_lane.eye_error_pct(120.0, 0.0)
+
+
+class TestLaneFigures:
+    @pytest.mark.parametrize("transistor_mv", [120.0, 200.0])
+    def test_against_a_lane_result(self, transistor_mv):
+        stream, period = lane.pattern(2)
+        result = lane.LaneResult(0, 160, 0, 0, -0.5, 0, 0, SimpleNamespace(height_mv=transistor_mv))
+        case = model_inputs.load(ROOT / "tests/cases/model_inputs_typ.json")
+        figures = model_lane.lane_figures(case, result, stream, period, 10)
+        model_mv = figures["model_eye_height_mv"]
+        assert 120 < model_mv < 200
+        assert figures["model_eye_error_pct"] == pytest.approx(100 * abs(model_mv - transistor_mv) / transistor_mv)
+        balance = model_lane.model_vote_balance(case, stream, 10).balance
+        assert figures["model_vote_balance"] == balance
+        assert figures["vote_balance_difference"] == pytest.approx(abs(balance + 0.5))
 
 
 class TestVoteBalance:
