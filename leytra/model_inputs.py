@@ -104,8 +104,8 @@ def _ctle(table):
     gain = real + 1j * imag
     if np.any(np.abs(gain) > GAIN_LIMIT) or np.any(np.abs(gain) == 0):
         raise ValueError(f"ctle gain magnitude {np.abs(gain).max():.4g} to {np.abs(gain).min():.4g} is out of range")
-    if real[0] <= 0 or abs(imag[0]) > 0.1 * real[0]:
-        raise ValueError(f"ctle gain at {frequency[0]:.4g} Hz is {gain[0]:.4g}, not a positive real gain")
+    if real[0] <= 0:
+        raise ValueError(f"ctle gain at {frequency[0]:.4g} Hz is {gain[0]:.4g}, inverted")
     return frequency, gain
 
 

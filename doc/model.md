@@ -15,7 +15,7 @@ data (the loop runs PRBS31).
 `model_inputs.load(path)` reads the JSON file that the model-inputs bench writes for a corner and returns a
 `CornerInputs`. It refuses a file with a missing or unknown key, a curve that is not 64 entries long, a NaN, an
 instant outside [0, 125) ps, a CTLE sweep that does not cover 10 MHz to 40 GHz at 20 points a decade or more,
-a CTLE gain that is not positive and real at the bottom of the sweep, an offset beyond 100 mV, or offsets
+a CTLE gain whose real part is not positive at the bottom of the sweep (an inverted front end), an offset beyond 100 mV, or offsets
 without one distinct seed each. `CornerInputs.ideal()` is a flat unit-gain front end with the interpolator on
 its ideal steps, E0 a quarter period after D0, and no offset or supply jitter.
 
@@ -39,6 +39,8 @@ corner's CTLE gain:
 The FFT runs on a 20 ns window with 256 points a UI. The CTLE gain is interpolated in log magnitude and
 unwrapped phase, so its delay is kept. Below 10 MHz it holds its lowest magnitude, and above 40 GHz it falls as
 1/f with the top group delay, because cutting it off there rings by a few percent of the pulse on both sides.
+Note that a front end whose gain still moves at 10 MHz (a degeneration cap far too large, for example) is
+taken as flat below the sweep.
 The pulse keeps absolute time, with bit 0 starting at `leytra.lane.DATA_START` (200 ps), so it lies where the
 lane's own waveform has it.
 
@@ -111,6 +113,12 @@ is the last amplitude that passed. If the top of the range passes, the figure is
 so. If the loop does not lock without jitter, the lock, dither, eye and tolerance figures are None with a note,
 and they print as `none`, which sign-off cannot read as a pass.
 
+## Tolerance curve and bathtub
+
+`make jtol-curve INPUTS=<corner file>` runs the same search at 0.1 to 50 MHz, with a range of 4 UIpp at 1 MHz
+scaled by 1/f (1 to 16 UIpp), and writes the curve and the bathtub at lock as PNG files under `build/model`.
+It takes about 90 CPU seconds.
+
 ## Comparison with the transistor lane
 
 For the `model_eye` row the model repeats the lane run without noise. `model_lane.model_lane_eye` builds the
@@ -125,7 +133,8 @@ with `leytra.measure.votes`, as the lane does. A balance of +1 means every edge 
 balances must agree within 0.5.
 
 The eye error is `100 * |model - transistor| / transistor` (`model_lane.eye_error_pct`), held to 20% at every
-corner.
+corner. `model_lane.lane_figures(inputs, result, stream, period, code)` takes the lane's own `LaneResult` and
+returns the model's eye, the error, the model's vote balance and its distance from the lane's, ready to print.
 
 Note that the lane carries the 50 mVpp supply tone and starts its line from zero, while the model has neither.
 The 4 ns settle covers the start, and the tone's effect on the eye is part of what the comparison shows.
