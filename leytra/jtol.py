@@ -18,6 +18,7 @@ CODES = 64
 # run lengths and search steps, by count
 LOCK_WORDS = 2500
 SETTLE_MARGIN_WORDS = 128
+MINIMUM_WORDS = 256
 MEASURE_WORDS = 4000
 SEARCH_STEPS = 8
 SEARCH_RANGE_UIPP = {1e6: (0.0, 2.0), 20e6: (0.0, 1.0)}
@@ -41,7 +42,7 @@ def bisect(passes, low, high, steps):
     search could not bracket the boundary.
     """
     if not passes(low):
-        return Search(low, low, "fails at the bottom of the search")
+        return Search(low, low, "not even the bottom of the search passes")
     if passes(high):
         return Search(high, None, "passes at the top of the search, so the tolerance is at least this")
     for _ in range(steps):
@@ -131,10 +132,11 @@ def model_figures(inputs, loop=None):
     figures = dict(lock_time_us=lock_time_us, jtol_1mhz_uipp=None, jtol_20mhz_uipp=None, dither_codes_pp=None,
                    model_eye_height_mv=None)
     locked = lock[PPM].locked_word
+    if locked is not None and locked + SETTLE_MARGIN_WORDS + MINIMUM_WORDS > LOCK_WORDS:
+        notes.append(f"lock at word {locked} leaves less than {MINIMUM_WORDS} words of the run to measure")
+        locked = None
     if locked is not None:
         settle = locked + SETTLE_MARGIN_WORDS
-        if settle + 2 >= LOCK_WORDS:
-            raise ValueError(f"lock at word {locked} leaves too little of the {LOCK_WORDS}-word run")
         figures["dither_codes_pp"] = dither_codes_pp(lock[PPM].code[settle:])
         places = deterministic_phase(lock[PPM].phase_error_ui[settle * BITS_PER_WORD:])
         figures["model_eye_height_mv"] = 1e3 * stateye.eye_height(model.eye, model.jitter, TARGET_BER, places)

@@ -31,7 +31,7 @@ class TestBisect:
 
     def test_fails_at_bottom(self):
         search = jtol.bisect(lambda amplitude: False, 0.1, 1.0, 5)
-        assert search.amplitude == 0.1 and "bottom" in search.note
+        assert search.amplitude == 0.1 and search.failing == 0.1 and "bottom" in search.note
 
     def test_passes_at_top(self):
         search = jtol.bisect(lambda amplitude: True, 0.0, 1.0, 5)
@@ -102,6 +102,13 @@ class TestModelFigures:
         monkeypatch.setattr(loop_double, "run", run)
         figures = jtol.model_figures(model_inputs.load(CASE), loop=loop_double)
         assert figures["lock_time_us"] == 6.0
+
+    def test_lock_too_late_to_measure(self, monkeypatch):
+        monkeypatch.setattr(jtol, "LOCK_WORDS", 500)
+        figures = jtol.model_figures(model_inputs.load(CASE), loop=loop_double)
+        assert figures["lock_time_us"] is not None and figures["dither_codes_pp"] is None
+        assert figures["jtol_1mhz_uipp"] is None
+        assert any("less than" in note for note in figures["notes"])
 
     def test_no_lock(self, monkeypatch):
         monkeypatch.setattr(loop_double.LoopParams, "from_package", classmethod(lambda cls: cls(kp=0.0, ki=0.0)))

@@ -110,8 +110,9 @@ than half a UI from the centre is a slip and counts as 0.5.
 
 The amplitude is found by bisection: 8 steps over 0 to 2 UIpp at 1 MHz and 0 to 1 UIpp at 20 MHz. The result
 is the last amplitude that passed. If the top of the range passes, the figure is a lower bound and a note says
-so. If the loop does not lock without jitter, the lock, dither, eye and tolerance figures are None with a note,
-and they print as `none`, which sign-off cannot read as a pass.
+so. If the loop does not lock without jitter, or locks too late to leave 256 words after the settling margin,
+the figures that need lock are None with a note, and they print as `none`, which sign-off cannot read as a
+pass.
 
 ## Tolerance curve and bathtub
 
