@@ -207,9 +207,10 @@ def run_cocotb(folder, test_filter=None, extra_env=None, seed=1):
     results = folder / "results.xml"
     if results.exists():
         results.unlink()
+    # make exits non-zero when a case fails, so only a missing results file means the run broke
     with open(folder / "cocotb.log", "w") as log:
-        completed = subprocess.run(["make", "-C", str(BENCH)], env=env, stdout=log, stderr=subprocess.STDOUT)
-    if completed.returncode != 0 or not results.exists():
+        subprocess.run(["make", "-C", str(BENCH)], env=env, stdout=log, stderr=subprocess.STDOUT)
+    if not results.exists():
         raise RuntimeError(f"the cocotb run in {folder} did not complete (see cocotb.log)")
     return results
 
