@@ -111,7 +111,7 @@ def main():
         return 2
     try:
         sources = rtl_sources()
-        folder = logic_harness._run_folder()
+        folder = logic_harness.run_folder()
         record_path = folder / "record.jsonl"
         record_path.unlink(missing_ok=True)
         results = logic_harness.run_cocotb(folder, extra_env={"LEYTRA_LOGIC_RECORD": str(record_path)})

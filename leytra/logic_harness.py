@@ -182,7 +182,7 @@ class ClosedLoop:
 
 # the lane's entry
 
-def _run_folder():
+def run_folder():
     base = Path(os.environ["SIGNOFF_DIR"]) if "SIGNOFF_DIR" in os.environ else ROOT / "build" / "run"
     folder = base / "logic"
     folder.mkdir(parents=True, exist_ok=True)
@@ -217,7 +217,7 @@ def run_cocotb(folder, test_filter=None, extra_env=None, seed=1):
 
 def code_at_lock(timing=None, offset_ui=0.0, ppm=0.0, seed=1):
     """Code that the RTL holds when it declares lock from reset, closed around the phase model."""
-    folder = _run_folder()
+    folder = run_folder()
     request = {"offset_ui": offset_ui, "ppm": ppm, "seed": seed}
     if timing is not None:
         request["d0_instant_ps"] = [float(value) for value in timing.d0_instant_ps]
