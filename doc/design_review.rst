@@ -37,7 +37,7 @@ committed benches cover today. A case found by reading the plan a second time is
      - Slip triplets counted in each lock window and required near zero. The clamp test is held over each
        whole window.
      - logic bench time-out cases at 1000, 2000 and 10000 ppm
-     - not yet covered: the logic is not built
+     - covered on the RTL: each case ends in the lock time-out flag and never locks
    * - 4
      - A binary PI code glitches at carries (15 to 16 can show 31 for a moment).
      - high
@@ -56,7 +56,8 @@ committed benches cover today. A case found by reading the plan a second time is
      - medium
      - One bit map, read by the lane bench. A test checks that its readers agree.
      - lane edge_map_errors
-     - typical corner only; the map lives in Python until the RTL package exists
+     - typical corner only; the map is now in the RTL package, and a unit test checks that the bench's and
+       bitmap.py's readings of it agree
    * - 7
      - Retimer clock missed the quad's local buffer delay.
      - medium
@@ -75,13 +76,13 @@ committed benches cover today. A case found by reading the plan a second time is
      - medium
      - Hold freezes votes and integrator but keeps adding the integrator to the phase.
      - logic bench hold case at +200 ppm
-     - not yet covered: the logic is not built
+     - covered on the RTL: no PRBS31 errors over 2 us of hold; hold starts from the integrator's mean
    * - 10
      - Loop delay did not fit four word clocks.
      - medium
      - Latency listed register by register, at most five word clocks.
      - logic bench latency figure; flow setup slack
-     - not yet covered: the logic is not built
+     - latency_words = 5 on the RTL; the flow is not built
    * - 11
      - Power budget left out the clock followers.
      - medium
