@@ -72,3 +72,8 @@ demux: netlists
 jtol-curve:
 	@test -n "$(INPUTS)" || { echo "jtol-curve needs INPUTS=<corner model inputs JSON>"; exit 1; }
 	$(PYTHON) tools/jtol_curve.py $(INPUTS) --plots build/model
+
+# logic bench: cocotb on Verilator around the phase model, and the Icarus reset test
+.PHONY: logic
+logic:
+	$(PYTHON) benches/logic.py
