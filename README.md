@@ -50,6 +50,8 @@ Two commands cover the usual work:
 
 Other targets run one block's bench at typ: `frontend`, `quad`, `demux`, `channel-check`. `make logic` runs the
 logic bench (cocotb on Verilator around the phase model, then the Icarus reset test), described in doc/logic.md.
+`make jtol-curve INPUTS=<corner file>` runs the model's jitter tolerance from 0.1 to 50 MHz and draws the
+bathtub at lock from one corner's model inputs, as doc/model.md describes.
 
 The project needs the `signoff` tool, ngspice, xschem, Verilator, Icarus Verilog and the IHP SG13G2 kit under
 `$PDK_ROOT`. `.ci/run` installs the Python packages (NumPy, SciPy, scikit-rf, matplotlib, pytest, cocotb) in a
