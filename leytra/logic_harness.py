@@ -182,7 +182,7 @@ class ClosedLoop:
 
 # the lane's entry
 
-def _run_folder():
+def run_folder():
     base = Path(os.environ["SIGNOFF_DIR"]) if "SIGNOFF_DIR" in os.environ else ROOT / "build" / "run"
     folder = base / "logic"
     folder.mkdir(parents=True, exist_ok=True)
@@ -207,16 +207,17 @@ def run_cocotb(folder, test_filter=None, extra_env=None, seed=1):
     results = folder / "results.xml"
     if results.exists():
         results.unlink()
+    # make exits non-zero when a case fails, so only a missing results file means the run broke
     with open(folder / "cocotb.log", "w") as log:
-        completed = subprocess.run(["make", "-C", str(BENCH)], env=env, stdout=log, stderr=subprocess.STDOUT)
-    if completed.returncode != 0 or not results.exists():
+        subprocess.run(["make", "-C", str(BENCH)], env=env, stdout=log, stderr=subprocess.STDOUT)
+    if not results.exists():
         raise RuntimeError(f"the cocotb run in {folder} did not complete (see cocotb.log)")
     return results
 
 
 def code_at_lock(timing=None, offset_ui=0.0, ppm=0.0, seed=1):
     """Code that the RTL holds when it declares lock from reset, closed around the phase model."""
-    folder = _run_folder()
+    folder = run_folder()
     request = {"offset_ui": offset_ui, "ppm": ppm, "seed": seed}
     if timing is not None:
         request["d0_instant_ps"] = [float(value) for value in timing.d0_instant_ps]
