@@ -227,6 +227,21 @@ async def out_of_range(dut, ppm):
     assert flagged
 
 
+@cocotb.test()
+async def lock_lost(dut):
+    bench = await locked_loop(dut, 0, 3, words=1300)
+    assert bench.lock_word() is not None
+
+    # a frequency step far beyond the integrator clamp
+    bench.phase.ppm = 3000
+    await bench.run(300)
+    flags = await bench.read(PACKAGE.RegFlags)
+    status = await bench.read(PACKAGE.RegStatus)
+    record("lock_lost", flags=flags, state=status & 0x7)
+    assert flags & 0b100 and not bench.locked[-1]
+    assert status & 0x7 == loop.SEQ_ACQUIRE
+
+
 # latency
 
 @cocotb.test()

@@ -180,6 +180,7 @@ thermometer word and its Gray quadrant together, and no load may move more than 
 | register_access | reset values, read-back, sticky flags, write-one-to-clear, restart |
 | no_transitions | a constant stream ends with the no-transition flag and no lock |
 | out_of_range, 1000, 2000, 10000 ppm | each ends with the lock time-out flag and never locks |
+| lock_lost | a step from 0 to 3000 ppm after lock sets the lock-lost flag and returns to acquisition |
 | latency | one word of early votes moves the code five word clocks after the word began |
 
 The Icarus testbench (`benches/logic/reset_tb.sv`) asserts reset from time zero, releases it, drives random
@@ -189,13 +190,13 @@ Results of `python3 benches/logic.py` on the RTL (simulation, no corner applies)
 
 | Figure | Value |
 |---|---|
-| failures | 0 of 24 cases |
+| failures | 0 of 25 cases |
 | timeouts_flagged | 4 |
 | reset_unknown_outputs | 0 |
 | latency_words | 5 |
 | lock_time_plus200_us | 7.672 |
 | lock_time_minus200_us | 7.672 |
-| logic_cpu_s | 61 to 67 (Verilator build included) |
+| logic_cpu_s | 57 to 67 (Verilator build included) |
 
 The planted fault `tests/faults/inverted_vote.patch` inverts one edge lane (E0 slot 1) in the last 1:2. On a
 patched copy the same command counted 9 failures: no lock at ±200 ppm, the codes no longer match the model,
@@ -207,5 +208,4 @@ the tree bench's output delays (2.3 to 3.4 ns at typ) allow. The lane bench call
 
 ## Open points
 
-The flow's constraints for the interface to the tree and the slices are not written yet. Lock lost after lock
-is implemented but no bench case drives it.
+The flow's constraints for the interface to the tree and the slices are not written yet.
