@@ -199,8 +199,8 @@ Results of `python3 benches/logic.py` on the RTL (simulation, no corner applies)
 | logic_cpu_s | 57 to 67 (Verilator build included) |
 
 The planted fault `tests/faults/inverted_vote.patch` inverts one edge lane (E0 slot 1) in the last 1:2. On a
-patched copy the same command counted 9 failures: no lock at ±200 ppm, the codes no longer match the model,
-and the hold and PRBS7 cases, which need lock first.
+patched copy the same command counted 10 failures: no lock at ±200 ppm, the codes no longer match the model,
+and the hold, PRBS7 and lock-lost cases, which need lock first.
 
 The harness assumes that the tree presents a half-word one 250 MHz period after its last bit was sampled, which
 the tree bench's output delays (2.3 to 3.4 ns at typ) allow. The lane bench calls
