@@ -68,7 +68,7 @@ tail sits two Vbe below AVDD25, and at slow_cold a larger drop would put its Vbc
 
 ## Hand-offs to the logic
 
-The logic is not written yet, and these rules are what its constraints must carry. The tree's outputs change
+These rules are what the logic's flow constraints must carry (doc/logic.md describes the logic). The tree's outputs change
 2.28 to 3.37 ns after a rising edge of ck250 at typ (tree bench), so the logic captures them on the rising edge
 of its 250 MHz clock with the measured minimum and maximum delays as input delays, never on an edge near the
 change. The interpolator controls are launched by the logic on the falling edge of the word clock, so that the

@@ -25,7 +25,7 @@ number.
 | Port | Width | Direction | Notes |
 |---|---|---|---|
 | clk_half_i | 1 | in | tree's 250 MHz clock (ck250) |
-| clk_i | 1 | in | 125 MHz word clock, rising with every other rising edge of clk_half_i |
+| clk_i | 1 | in | 125 MHz word clock, rising with every other rising edge of clk_half_i, divided from ck250 outside the logic |
 | rst_ni | 1 | in | asynchronous, active low |
 | tree_i | 128 | in | tree outputs, output 8j + p is 2 GHz cycle p of line j |
 | reg_addr_i, reg_wdata_i, reg_write_i | 3, 32, 1 | in | register writes are taken on the rising edge of clk_i |
@@ -208,4 +208,5 @@ the tree bench's output delays (2.3 to 3.4 ns at typ) allow. The lane bench call
 
 ## Open points
 
-The flow's constraints for the interface to the tree and the slices are not written yet.
+The flow's constraints for the interface to the tree and the slices are not written yet, and the divide-by-two
+that makes clk_i from ck250 (and drives the slices' wclk) is not part of any block yet.
