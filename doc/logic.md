@@ -41,13 +41,14 @@ the rising edge, see bits that have been settled for half a word clock.
 
 ## Words and votes
 
-The tree hands over half a word (64 data bits and 64 edge samples) on each edge of clk_half_i. leytra_demux
+The tree hands over half a word (64 data bits and 64 edge samples) on each rising edge of clk_half_i. leytra_demux
 keeps the last two halves and lays them out in time order with the bit map of the package (`LinePosition`,
 `LineIsEdge`, `EdgeLagBits`). The edge lines carry the crossing two bits before their own position, because the
 retimer passes the edge streams on one 8 GHz period late. Rather than wait for two more edge samples, we delay
 the data word by two bits, so edge_o[k] is always the crossing between data_o[k] and the next bit. For example,
-data bit 2 of a word comes from line 1 (D0 slot 1), and the edge after it from line 6 (E0 slot 3 of the same
-2 GHz cycle). Word alignment against the transmitted pattern is arbitrary.
+bit 2 of a 2 GHz cycle's group of eight comes from line 1 (D0 slot 1), and the crossing after it is read two
+positions later, at position 4, from line 6 (E0 slot 2). Word alignment against the transmitted pattern is
+arbitrary.
 
 leytra_votes counts the 128 crossings that end in the current word. The first one is the previous word's last
 edge sample, between its last bit and bit 0 of this word. Across a transition, an edge sample equal to the bit
@@ -117,7 +118,7 @@ We judge the proportional path rather than the code itself because at ±200 ppm 
 codes a window while the loop is perfectly locked. With five words of delay the limit cycle lasts about 26
 words, so vote balance over a window says nothing about lock, and a slipping loop balances its votes too. An
 offset beyond the integrator clamp keeps the integrator on the clamp, and far beyond it the sampling walks
-through the bits and counts slips, so neither can pass a window.
+through the bits and counts slips, so such windows fail.
 
 If lock is not declared within RegLockTimeout words of acquisition (2000 words, 16 us, by default), the
 lock time-out flag is set and the sequencer stops in its timed-out state until a restart. A window that fails
