@@ -25,7 +25,7 @@ number.
 | Port | Width | Direction | Notes |
 |---|---|---|---|
 | clk_half_i | 1 | in | tree's 250 MHz clock (ck250) |
-| clk_i | 1 | in | 125 MHz word clock, rising with every other rising edge of clk_half_i |
+| clk_i | 1 | in | 125 MHz word clock, rising with every other rising edge of clk_half_i, divided from ck250 outside the logic |
 | rst_ni | 1 | in | asynchronous, active low |
 | tree_i | 128 | in | tree outputs, output 8j + p is 2 GHz cycle p of line j |
 | reg_addr_i, reg_wdata_i, reg_write_i | 3, 32, 1 | in | register writes are taken on the rising edge of clk_i |
@@ -41,13 +41,14 @@ the rising edge, see bits that have been settled for half a word clock.
 
 ## Words and votes
 
-The tree hands over half a word (64 data bits and 64 edge samples) on each edge of clk_half_i. leytra_demux
+The tree hands over half a word (64 data bits and 64 edge samples) on each rising edge of clk_half_i. leytra_demux
 keeps the last two halves and lays them out in time order with the bit map of the package (`LinePosition`,
 `LineIsEdge`, `EdgeLagBits`). The edge lines carry the crossing two bits before their own position, because the
 retimer passes the edge streams on one 8 GHz period late. Rather than wait for two more edge samples, we delay
 the data word by two bits, so edge_o[k] is always the crossing between data_o[k] and the next bit. For example,
-data bit 2 of a word comes from line 1 (D0 slot 1), and the edge after it from line 6 (E0 slot 3 of the same
-2 GHz cycle). Word alignment against the transmitted pattern is arbitrary.
+bit 2 of a 2 GHz cycle's group of eight comes from line 1 (D0 slot 1), and the crossing after it is read two
+positions later, at position 4, from line 6 (E0 slot 2). Word alignment against the transmitted pattern is
+arbitrary.
 
 leytra_votes counts the 128 crossings that end in the current word. The first one is the previous word's last
 edge sample, between its last bit and bit 0 of this word. Across a transition, an edge sample equal to the bit
@@ -117,7 +118,7 @@ We judge the proportional path rather than the code itself because at ±200 ppm 
 codes a window while the loop is perfectly locked. With five words of delay the limit cycle lasts about 26
 words, so vote balance over a window says nothing about lock, and a slipping loop balances its votes too. An
 offset beyond the integrator clamp keeps the integrator on the clamp, and far beyond it the sampling walks
-through the bits and counts slips, so neither can pass a window.
+through the bits and counts slips, so such windows fail.
 
 If lock is not declared within RegLockTimeout words of acquisition (2000 words, 16 us, by default), the
 lock time-out flag is set and the sequencer stops in its timed-out state until a restart. A window that fails
@@ -180,6 +181,7 @@ thermometer word and its Gray quadrant together, and no load may move more than 
 | register_access | reset values, read-back, sticky flags, write-one-to-clear, restart |
 | no_transitions | a constant stream ends with the no-transition flag and no lock |
 | out_of_range, 1000, 2000, 10000 ppm | each ends with the lock time-out flag and never locks |
+| lock_lost | a step from 0 to 3000 ppm after lock sets the lock-lost flag and returns to acquisition |
 | latency | one word of early votes moves the code five word clocks after the word began |
 
 The Icarus testbench (`benches/logic/reset_tb.sv`) asserts reset from time zero, releases it, drives random
@@ -189,17 +191,17 @@ Results of `python3 benches/logic.py` on the RTL (simulation, no corner applies)
 
 | Figure | Value |
 |---|---|
-| failures | 0 of 24 cases |
+| failures | 0 of 25 cases |
 | timeouts_flagged | 4 |
 | reset_unknown_outputs | 0 |
 | latency_words | 5 |
 | lock_time_plus200_us | 7.672 |
 | lock_time_minus200_us | 7.672 |
-| logic_cpu_s | 61 to 67 (Verilator build included) |
+| logic_cpu_s | 57 to 67 (Verilator build included) |
 
 The planted fault `tests/faults/inverted_vote.patch` inverts one edge lane (E0 slot 1) in the last 1:2. On a
-patched copy the same command counted 9 failures: no lock at ±200 ppm, the codes no longer match the model,
-and the hold and PRBS7 cases, which need lock first.
+patched copy the same command counted 10 failures: no lock at ±200 ppm, the codes no longer match the model,
+and the hold, PRBS7 and lock-lost cases, which need lock first.
 
 The harness assumes that the tree presents a half-word one 250 MHz period after its last bit was sampled, which
 the tree bench's output delays (2.3 to 3.4 ns at typ) allow. The lane bench calls
@@ -207,5 +209,5 @@ the tree bench's output delays (2.3 to 3.4 ns at typ) allow. The lane bench call
 
 ## Open points
 
-The flow's constraints for the interface to the tree and the slices are not written yet. Lock lost after lock
-is implemented but no bench case drives it.
+The flow's constraints for the interface to the tree and the slices are not written yet, and the divide-by-two
+that makes clk_i from ck250 (and drives the slices' wclk) is not part of any block yet.
