@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Transistor inputs of the lane model at one corner: timing curves, aperture, CTLE response and sampler offset."""
+"""Transistor inputs of the lane model at one corner."""
 
 import argparse
 import json
@@ -29,7 +29,7 @@ CONTROL_EDGE = 50e-12
 
 # code sweep
 WARMUP_CODES = (60, 61, 62, 63)
-STATIC_HOLD = 3
+STATIC_HOLD = 4
 LATCH_HOLD = 5
 LATCH_REGISTER_DELAY = 50e-12
 START_CYCLES = 6
@@ -37,16 +37,18 @@ DELAY_TOGGLE_CYCLES = 2
 
 # aperture search
 APERTURE_CODES = (0, 21, 42)
-APERTURE_HALF_WIDTH = 16e-12
+APERTURE_HALF_WIDTH = 12e-12
 APERTURE_POINTS = 3
-APERTURE_ROUNDS = 4
+APERTURE_ROUNDS = 3
 APERTURE_START_CYCLES = 2
+APERTURE_SETTLE = 3
 PAD_HIGH, PAD_LOW = "{vdd}", "{vdd-0.4}"
 
 # sampler offset
 OFFSET_SEEDS = tuple(range(1, 21))
 OFFSET_SPAN = 0.1
 OFFSET_STEP = 0.25e-3
+NOMINAL_OFFSET = 0.1e-3
 
 WAVES = ("v(scip,scin)", "v(xquad.si_p,xquad.si_n)", "v(xquad.sq_p,xquad.sq_n)", "v(inp,inn)", "v(d0p,d0n)",
          "v(e0p,e0n)")
@@ -333,7 +335,7 @@ def aperture(folder, static, start, curves, delay, codes=APERTURE_CODES, points=
              rounds=APERTURE_ROUNDS):
     """Aperture of D0 and E0 at a few codes: the data crossing at the quad's inputs that the latch takes half the
     time, after its clock-pin crossing in the same period. All searches share one transient a round."""
-    settle = STATIC_HOLD + 1 if static else LATCH_HOLD
+    settle = APERTURE_SETTLE if static else LATCH_HOLD
     latches = ("d0", "e0")
     pins = {"d0": "v(xquad.si_p,xquad.si_n)", "e0": "v(xquad.sq_p,xquad.sq_n)"}
     outputs = {"d0": "v(d0p,d0n)", "e0": "v(e0p,e0n)"}
@@ -367,7 +369,13 @@ def aperture(folder, static, start, curves, delay, codes=APERTURE_CODES, points=
         data = waves["v(inp,inn)"]
         data_crossings = measure.crossings(time, data, edge="both")
         settled = time > START_CYCLES * PERIOD
-        clock_edges = {latch: pin_crossings(time, waves[pins[latch]], after=START_CYCLES * PERIOD) for latch in latches}
+        # Clocks are checked over each code's tests only, because the jumps between codes move an edge by up to
+        # 40 ps, beyond the period tolerance.
+        clock_edges = {}
+        for code_index, (d0_cycles, e0_cycles) in enumerate(cycles):
+            span = (time >= (d0_cycles[0] - 0.5) * PERIOD) & (time <= (e0_cycles[-1] + 2) * PERIOD)
+            for latch in latches:
+                clock_edges[code_index, latch] = pin_crossings(time[span], waves[pins[latch]][span])
         swings = {latch: np.ptp(waves[outputs[latch]][settled]) for latch in latches}
         answers = [[None] * len(times) for times in asked]
         for index, slot, cycle, offset in slots:
@@ -378,7 +386,8 @@ def aperture(folder, static, start, curves, delay, codes=APERTURE_CODES, points=
             near = data_crossings[np.abs(data_crossings - toggle - delay) < PERIOD / 4]
             if near.size != 1:
                 raise RuntimeError(f"{near.size} data crossings at the quad near the toggle at {toggle:.4g} s")
-            pin = clock_edges[latch][np.argmin(np.abs(clock_edges[latch] - near[0]))]
+            edges = clock_edges[searches[index][0], latch]
+            pin = edges[np.argmin(np.abs(edges - near[0]))]
             if abs(pin - near[0]) > PERIOD / 3:
                 raise RuntimeError(f"no {latch} clock-pin crossing near the data crossing at {near[0]:.4g} s")
             captured = latch_value(time, waves[outputs[latch]], pin + 0.75 * PERIOD, swings[latch])
@@ -408,8 +417,8 @@ def effective_instants(pin_instants, apertures, period=PERIOD):
 
 def mismatch_header(text, seed):
     """The corner's header with the kit's HBT and resistor mismatch sections and the given seed."""
-    text, hbt = re.subn(r"(?m)^(\.lib\s+\S*cornerHBT\.lib\s+hbt_(?:typ|wcs|bcs))\s*$", r"\1_mismatch", text)
-    text, res = re.subn(r"(?m)^(\.lib\s+\S*cornerRES\.lib\s+res_(?:typ|wcs|bcs))\s*$", r"\1_mismatch", text)
+    text, hbt = re.subn(r"(cornerHBT\.lib\S*\s+hbt_(?:typ|wcs|bcs))\b(?!_)", r"\1_mismatch", text)
+    text, res = re.subn(r"(cornerRES\.lib\S*\s+res_(?:typ|wcs|bcs))\b(?!_)", r"\1_mismatch", text)
     if hbt != 1 or res != 1:
         raise ValueError(f"the header holds {hbt} HBT and {res} resistor sections, not one of each")
     text, seeds = re.subn(r"(?mi)^\.options?\s+seed\s*=\s*\d+\s*$", f".option seed={int(seed)}", text)
@@ -475,8 +484,19 @@ wrdata offset.txt v(inp,inn) v(mp,mn)
 
 
 def sampler_offsets(folder, common_mode, seeds=OFFSET_SEEDS):
-    """Untrimmed D0 input offset in volts for each seed of the kit's mismatch sections."""
+    """Untrimmed D0 input offset in volts for each seed of the kit's mismatch sections.
+
+    The same deck without mismatch must balance within NOMINAL_OFFSET, and the samples must differ, or the
+    mismatch sections were not switched on.
+    """
     header, _ = sim.header_and_cells(folder)
+    nominal_folder = folder / "nominal"
+    nominal_folder.mkdir(parents=True, exist_ok=True)
+    sim.run(offset_deck(common_mode), nominal_folder, "offset")
+    _, waves = sim.read_waves(nominal_folder / "offset.txt", ["v(inp,inn)", "v(mp,mn)"])
+    nominal = offset_from_sweep(waves["v(inp,inn)"], waves["v(mp,mn)"])
+    if abs(nominal) > NOMINAL_OFFSET:
+        raise RuntimeError(f"the latch without mismatch is off balance by {nominal * 1e3:.3f} mV")
     offsets = []
     for seed in seeds:
         run_folder = folder / f"seed_{seed}"
@@ -486,6 +506,8 @@ def sampler_offsets(folder, common_mode, seeds=OFFSET_SEEDS):
         sim.run(offset_deck(common_mode), run_folder, "offset", header=moved)
         _, waves = sim.read_waves(run_folder / "offset.txt", ["v(inp,inn)", "v(mp,mn)"])
         offsets.append(offset_from_sweep(waves["v(inp,inn)"], waves["v(mp,mn)"]))
+    if len(offsets) > 1 and np.ptp(offsets) < NOMINAL_OFFSET:
+        raise RuntimeError("every mismatch sample gives the same offset")
     return np.array(offsets)
 
 

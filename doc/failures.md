@@ -119,3 +119,10 @@ runs at the corner named.
 
 - The lane's divider start state named the 2 GHz clock inside the deserializer, where ngspice has no such node
   because it is the deserializer's port. The start state now names the lane's own c2 net.
+
+- The model-inputs sweep first set initial conditions on every ramp node, the bench supply nodes between each
+  source and its bond wire included. Under KLU those nodes have no matrix entry, ngspice warned that it could not
+  create one and the transient ran out of memory. Those two nodes are now left out of the start state.
+- The aperture runs first checked the clock-pin period over the whole run. The jumps between the searched codes
+  (0, 21 and 42) move an edge by up to 40 ps, so the check failed on a healthy clock. The period is now checked
+  over each code's tests, after it has settled.
