@@ -66,3 +66,9 @@ quad: netlists
 .PHONY: demux
 demux: netlists
 	$(PYTHON) benches/demux.py --corner typ
+
+# timing curves, aperture, CTLE response and offsets for the model, one corner (CORNER=typ by default)
+.PHONY: model-inputs
+CORNER ?= typ
+model-inputs: netlists
+	$(PYTHON) benches/model_inputs.py --corner $(CORNER) --out build/model_inputs/$(CORNER).json

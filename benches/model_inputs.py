@@ -29,9 +29,7 @@ CONTROL_EDGE = 50e-12
 
 # code sweep
 WARMUP_CODES = (60, 61, 62, 63)
-STATIC_HOLD = 4
-LATCH_HOLD = 5
-LATCH_REGISTER_DELAY = 50e-12
+SWEEP_HOLD = 6
 START_CYCLES = 6
 DELAY_TOGGLE_CYCLES = 2
 
@@ -41,7 +39,7 @@ APERTURE_HALF_WIDTH = 12e-12
 APERTURE_POINTS = 3
 APERTURE_ROUNDS = 3
 APERTURE_START_CYCLES = 2
-APERTURE_SETTLE = 3
+APERTURE_SETTLE = 5
 PAD_HIGH, PAD_LOW = "{vdd}", "{vdd-0.4}"
 
 # sampler offset
@@ -120,7 +118,7 @@ def search(outcome, brackets, points=1, rounds=7):
     if points < 1 or rounds < 1:
         raise ValueError(f"points {points} and rounds {rounds} must be at least 1")
     ends = None
-    for round_index in range(rounds):
+    for _ in range(rounds):
         asked = []
         for low, high in brackets:
             inner = low + (high - low) * np.arange(1, points + 1) / (points + 1)
@@ -161,10 +159,6 @@ def bisect(outcome, low, high, steps=7):
 
 # circuit
 
-def use_static_path():
-    return ".subckt clock_path_static" in (ROOT / "spice/clock_path.spice").read_text()
-
-
 def control_bits(code):
     (therm_i, gray_i), (therm_q, gray_q) = pi.slice_controls(code)
     bits = dict(zip([f"thi{k}" for k in range(16)] + ["gi0", "gi1"], therm_i + gray_i))
@@ -172,30 +166,19 @@ def control_bits(code):
     return bits
 
 
-def control_sources(plan, static):
-    """Control sources for a plan of (time, code), each code taking effect at its time.
-
-    The static path takes each change at CMOS level directly. Through the slice latches the bits change one period
-    ahead of a word-clock edge at the code's time, which keeps them clear of the write pulse of the edge before.
-    """
+def control_sources(plan):
+    """CMOS-level control sources for a plan of (time, code), each code applied at its time."""
     levels = [control_bits(code) for _, code in plan]
-    lead = 0.0 if static else PERIOD
     lines = []
     for name in levels[0]:
         points = [f"0 {{vdd_lv*{levels[0][name]}}}"]
         for index in range(1, len(plan)):
             before, after = levels[index - 1][name], levels[index][name]
             if before != after:
-                change = plan[index][0] - lead
+                change = plan[index][0]
                 points += [f"{change * 1e12:.3f}p {{vdd_lv*{before}}}",
                            f"{(change + CONTROL_EDGE) * 1e12:.3f}p {{vdd_lv*{after}}}"]
         lines.append(f"v{name} s{name} 0 pwl({' '.join(points)})\nr{name} s{name} {name} 50")
-    if not static:
-        high = 3 * PERIOD
-        edges = " ".join(f"{time * 1e12:.3f}p 0 {(time + EDGE) * 1e12:.3f}p {{vdd_lv}} "
-                         f"{(time + high) * 1e12:.3f}p {{vdd_lv}} {(time + high + EDGE) * 1e12:.3f}p 0"
-                         for time, _ in plan[1:])
-        lines.append(f"vwclk swclk 0 pwl(0 0 {edges})\nrwclk swclk wclk 50")
     return "\n".join(lines)
 
 
@@ -215,20 +198,18 @@ def data_sources(toggles):
     return "\n".join(lines)
 
 
-def body(plan, toggles, static):
+def body(plan, toggles):
     """Clock path, front end, quad and retimer on their bench, with no analysis."""
     thi = " ".join(f"thi{k}" for k in range(16))
     thq = " ".join(f"thq{k}" for k in range(16))
-    path = "clock_path_static" if static else "clock_path"
-    wclk = "" if static else " wclk"
     return "\n".join([
         lane.bench_files(), lane.supplies(tone=False), lane.clocks(FIRST_RISE),
-        control_sources(plan, static), data_sources(toggles),
+        control_sources(plan), data_sources(toggles),
         "xbias iref vbias avdd 0 bias",
         "xdecap_a avdd 0 decap_avdd",
         "xdecap_d dvdd 0 decap_dvdd",
-        f"xclk cki_p cki_n ckq_p ckq_n {thi} gi0 gi1 {thq} gq0 gq1{wclk} pi_i_p pi_i_n pi_q_p pi_q_n ckd_p ckd_n "
-        f"avdd 0 dvdd 0 vbias {path}",
+        f"xclk cki_p cki_n ckq_p ckq_n {thi} gi0 gi1 {thq} gq0 gq1 pi_i_p pi_i_n pi_q_p pi_q_n ckd_p ckd_n "
+        "avdd 0 dvdd 0 vbias clock_path_static",
         "xdivider ckd_p ckd_n divider_kp divider_kn avdd 0 vbias clock_follower units=2",
         "xfront padp padn inp inn avdd 0 vbias frontend",
         "xquad inp inn pi_i_p pi_i_n pi_q_p pi_q_n d0p d0n e0p e0n d1p d1n e1p e1n ckrt_p ckrt_n avdd 0 vbias "
@@ -248,38 +229,36 @@ def transient(text, start, stop, folder, name):
     return time, waves
 
 
-def start_state(static, code, folder, name):
+def start_state(code, folder, name):
     """Initial conditions at the operating point of the bench at one code, from the AVDD25 ramp.
 
     The bench supply nodes between a source and a bond wire are left out, because KLU has no matrix entry for
     an initial condition there and runs out of memory.
     """
-    volts, currents = lane.ramp(body([(0.0, code)], [], static), folder, name)
+    volts, currents = lane.ramp(body([(0.0, code)], []), folder, name)
     volts = {node: value for node, value in volts.items() if node not in ("bench_a", "bench_d")}
     return lane.start_state(volts, currents)
 
 
 # code sweep
 
-def sweep_plan(static, hold=None):
+def sweep_plan(hold=SWEEP_HOLD):
     """(time, code) of the sweep: the warm-up codes, then 0 to 63, so that code 0 is reached from 63."""
-    hold = hold or (STATIC_HOLD if static else LATCH_HOLD)
     codes = [*WARMUP_CODES, *range(pi.CODES)]
     first = START_CYCLES * PERIOD
     return [(0.0, codes[0])] + [(first + index * hold * PERIOD, code) for index, code in enumerate(codes[1:])], hold
 
 
-def sweep_windows(plan, stop, static):
-    """(start, end) of each code's window: a latched code can still reach the pins just after the next edge."""
-    lag = 0.0 if static else LATCH_REGISTER_DELAY
+def sweep_windows(plan, stop):
+    """(start, end) of each code in the run."""
     times = [time for time, _ in plan] + [stop]
-    return [(times[index], times[index + 1] + lag) for index in range(len(plan))]
+    return [(times[index], times[index + 1]) for index in range(len(plan))]
 
 
-def read_sweep(time, waves, plan, stop, static):
+def read_sweep(time, waves, plan, stop):
     """D0 and E0 clock-pin instants of codes 0 to 63, with each code's drift over its last period."""
     reference = pin_crossings(time, waves["v(scip,scin)"], min_swing=1.0)
-    windows = sweep_windows(plan, stop, static)
+    windows = sweep_windows(plan, stop)
     sweep = [index for index, (_, code) in enumerate(plan) if index >= len(WARMUP_CODES)]
     if [plan[index][1] for index in sweep] != list(range(pi.CODES)):
         raise ValueError("the sweep does not hold codes 0 to 63 in order")
@@ -299,13 +278,13 @@ def source_delay(time, data, toggle):
     return float(crossing[0] - toggle)
 
 
-def code_sweep(folder, static, start, hold=None):
+def code_sweep(folder, start, hold=SWEEP_HOLD):
     """Clock-pin instants of every code, and the pad-to-quad delay from one data toggle in the warm-up."""
-    plan, hold = sweep_plan(static, hold)
+    plan, hold = sweep_plan(hold)
     stop = plan[-1][0] + hold * PERIOD
     toggle = DELAY_TOGGLE_CYCLES * PERIOD
-    time, waves = transient(body(plan, [toggle], static), start, stop, folder, "sweep")
-    return read_sweep(time, waves, plan, stop, static), source_delay(time, waves["v(inp,inn)"], toggle), hold
+    time, waves = transient(body(plan, [toggle]), start, stop, folder, "sweep")
+    return read_sweep(time, waves, plan, stop), source_delay(time, waves["v(inp,inn)"], toggle), hold
 
 
 # aperture
@@ -331,11 +310,10 @@ def latch_value(time, output, moment, swing):
     return value > 0
 
 
-def aperture(folder, static, start, curves, delay, codes=APERTURE_CODES, points=APERTURE_POINTS,
+def aperture(folder, start, curves, delay, codes=APERTURE_CODES, points=APERTURE_POINTS,
              rounds=APERTURE_ROUNDS):
     """Aperture of D0 and E0 at a few codes: the data crossing at the quad's inputs that the latch takes half the
     time, after its clock-pin crossing in the same period. All searches share one transient a round."""
-    settle = APERTURE_SETTLE if static else LATCH_HOLD
     latches = ("d0", "e0")
     pins = {"d0": "v(xquad.si_p,xquad.si_n)", "e0": "v(xquad.sq_p,xquad.sq_n)"}
     outputs = {"d0": "v(d0p,d0n)", "e0": "v(e0p,e0n)"}
@@ -354,7 +332,7 @@ def aperture(folder, static, start, curves, delay, codes=APERTURE_CODES, points=
     runs = [0]
 
     def outcome(asked):
-        plan, cycles, total = aperture_layout(codes, settle, len(asked[0]))
+        plan, cycles, total = aperture_layout(codes, APERTURE_SETTLE, len(asked[0]))
         stop = (total + 1) * PERIOD
         toggles, slots = [], []
         for index, times in enumerate(asked):
@@ -365,7 +343,7 @@ def aperture(folder, static, start, curves, delay, codes=APERTURE_CODES, points=
                 slots.append((index, slot, cycle, offset))
         name = f"aperture_{runs[0]}"
         runs[0] += 1
-        time, waves = transient(body(plan, toggles, static), start, stop, folder, name)
+        time, waves = transient(body(plan, toggles), start, stop, folder, name)
         data = waves["v(inp,inn)"]
         data_crossings = measure.crossings(time, data, edge="both")
         settled = time > START_CYCLES * PERIOD
@@ -559,9 +537,6 @@ def cpu_seconds():
 
 def measure_corner(folder, supply_jitter_pp_ps=None, report=print):
     """Every part at the corner in the environment, each printing its figures and CPU seconds."""
-    static = use_static_path()
-    report(f"clock_path_static = {int(static)}")
-
     # CTLE response and the quad's input level
     used = cpu_seconds()
     frequency, response, common_mode = ctle_ac.ctle_response(sim.run_folder("model_inputs_ctle"))
@@ -573,10 +548,10 @@ def measure_corner(folder, supply_jitter_pp_ps=None, report=print):
 
     # code sweep at the latch clock pins
     used = cpu_seconds()
-    start = start_state(static, WARMUP_CODES[0], folder, "ramp")
+    start = start_state(WARMUP_CODES[0], folder, "ramp")
     report(f"ramp_cpu_s = {cpu_seconds() - used:.0f}")
     used = cpu_seconds()
-    found, delay, hold = code_sweep(folder, static, start)
+    found, delay, hold = code_sweep(folder, start)
     pins = {latch: found[latch][0] for latch in found}
     for latch in ("d0", "e0"):
         steps = measure.pi_steps(pins[latch] * 1e12)
@@ -590,7 +565,7 @@ def measure_corner(folder, supply_jitter_pp_ps=None, report=print):
     # aperture at a few codes
     used = cpu_seconds()
     report(f"pad_to_quad_delay_ps = {delay * 1e12:.2f}")
-    apertures, runs = aperture(folder, static, start, pins, delay)
+    apertures, runs = aperture(folder, start, pins, delay)
     for latch in ("d0", "e0"):
         for code, value in sorted(apertures[latch].items()):
             report(f"{latch}_aperture_ps_{code} = {value * 1e12:.3f}")
@@ -612,6 +587,8 @@ def measure_corner(folder, supply_jitter_pp_ps=None, report=print):
 
 
 def write(inputs, path):
+    if set(inputs) != set(KEYS):
+        raise ValueError(f"model inputs hold {sorted(inputs)}, not {sorted(KEYS)}")
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(inputs, indent=1) + "\n")

@@ -91,10 +91,9 @@ def test_code_instants_refuse_an_empty_window():
 
 
 def test_read_sweep_on_a_synthetic_table():
-    static = True
-    plan, hold = model_inputs.sweep_plan(static)
+    plan, hold = model_inputs.sweep_plan()
     stop = plan[-1][0] + hold * PERIOD
-    windows = model_inputs.sweep_windows(plan, stop, static)
+    windows = model_inputs.sweep_windows(plan, stop)
     codes = [code for _, code in plan]
     d0 = {code: (3e-12 + code * PERIOD / 64 + 0.3e-12 * np.sin(code)) % PERIOD for code in range(64)}
     e0 = {code: (d0[code] + 31.25e-12) % PERIOD for code in range(64)}
@@ -104,13 +103,13 @@ def test_read_sweep_on_a_synthetic_table():
     waves["v(scip,scin)"] = 0.8 * np.sin(2 * np.pi * time / PERIOD)
     waves["v(xquad.si_p,xquad.si_n)"] = d0_clock
     waves["v(xquad.sq_p,xquad.sq_n)"] = e0_clock
-    found = model_inputs.read_sweep(time, waves, plan, stop, static)
+    found = model_inputs.read_sweep(time, waves, plan, stop)
     assert np.max(np.abs(found["d0"][0] - np.array([d0[code] for code in range(64)]))) < 0.03e-12
     assert np.max(np.abs(found["e0"][0] - np.array([e0[code] for code in range(64)]))) < 0.03e-12
 
     # a swapped E0 pair lands half a period away
     waves["v(xquad.sq_p,xquad.sq_n)"] = -e0_clock
-    swapped = model_inputs.read_sweep(time, waves, plan, stop, static)["e0"][0]
+    swapped = model_inputs.read_sweep(time, waves, plan, stop)["e0"][0]
     assert np.min(np.abs(np.mod(swapped - np.array([e0[code] for code in range(64)]), PERIOD) - PERIOD / 2)) < 0.1e-12
 
 
