@@ -77,3 +77,9 @@ logic:
 jtol-curve:
 	@test -n "$(INPUTS)" || { echo "jtol-curve needs INPUTS=<corner model inputs JSON>"; exit 1; }
 	$(PYTHON) tools/jtol_curve.py $(INPUTS) --plots build/model
+
+# timing curves, aperture, CTLE response and offsets for the model, one corner (CORNER=typ by default)
+.PHONY: model-inputs
+CORNER ?= typ
+model-inputs: netlists
+	$(PYTHON) benches/model_inputs.py --corner $(CORNER) --out build/model_inputs/$(CORNER).json

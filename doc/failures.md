@@ -141,3 +141,9 @@ runs at the corner named.
   gave values near zero, so such a run looked centred. The error is now unwrapped before the mean.
 - The ISI distribution took 7 CPU seconds a corner with about 300 cursors on every level. Cursors now go in
   order of size on a window that grows with them, which takes 1.8 seconds for the same result.
+- The model-inputs sweep first set initial conditions on every ramp node, the bench supply nodes between each
+  source and its bond wire included. Under KLU those nodes have no matrix entry, ngspice warned that it could not
+  create one and the transient ran out of memory. Those two nodes are now left out of the start state.
+- The aperture runs first checked the clock-pin period over the whole run. The jumps between the searched codes
+  (0, 21 and 42) move an edge by up to 40 ps, so the check failed on a healthy clock. The period is now checked
+  over each code's tests, after it has settled.
