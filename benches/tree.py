@@ -26,6 +26,14 @@ FIRST_RISE = 200e-12
 SETTLE = 4.5e-9
 WORDS = 2
 STOP = SETTLE + (WORDS + 0.6) * WORD
+CONVERTER_START = 1e-9
+
+# The comparator devices that carry bias or signal current. M5 and M8 pull the output node to a rail and sit in
+# triode once it gets there, as an inverter's devices do, so they are left out.
+SATURATED = [("m1", "sg13_lv_nmos"), ("m2", "sg13_lv_nmos"), ("m3", "sg13_lv_pmos"), ("m4", "sg13_lv_pmos"),
+             ("m6", "sg13_lv_pmos"), ("m7", "sg13_lv_nmos"), ("m9", "sg13_lv_nmos"), ("m10", "sg13_lv_nmos"),
+             ("m15", "sg13_lv_pmos"), ("m16", "sg13_lv_pmos")]
+STATES = {"high": ("high", "low"), "low": ("low", "high")}
 
 
 def output_position(output):
@@ -115,9 +123,41 @@ def deck(folder, sent):
               f"meas tran conv_dvdd_a avg i(vconv_dvdd) from={SETTLE:.4g} to={STOP:.4g}",
               f"meas tran tree_dvdd_a avg i(vtree_dvdd) from={SETTLE:.4g} to={STOP:.4g}",
               f"meas tran dvdd_min min v(dvdd) from={SETTLE:.4g} to={STOP:.4g}",
-              f"wrdata {folder}/tree.txt v(ck250) v(ck2g) " + " ".join(f"v(out{output})" for output in range(OUTPUTS)),
+              f"wrdata {folder}/tree.txt " + " ".join(saved_names()),
               ".endc"]
     return "\n".join(lines)
+
+
+def saved_names():
+    """Columns of the deck's table: the 250 MHz clock, the tree outputs, both converter ends of every line and the
+    clock, the first flip-flop outputs and the 1 GHz clock at the lines."""
+    names = ["v(ck250)", "v(ck2g)"] + [f"v(out{output})" for output in range(OUTPUTS)]
+    names += ["v(ckp)", "v(ckn)"]
+    for line in range(LINES):
+        names += [f"v(d{line}p)", f"v(d{line}n)", f"v(in{line})"]
+    names += ["v(xtree.k2)", "v(xtree.k1)"] + [f"v(xtree.f{line})" for line in range(LINES)]
+    return names
+
+
+def operating_deck(folder):
+    """One converter held in each input state, for the saturation check of its comparator."""
+    vdd = sim.corner()["vdd"]
+    lines = ["vavdd avdd 0 {vdd}", "vdvdd dvdd 0 {vdd_lv}", "iref avdd iref 100u", "xbias iref vbias avdd 0 bias",
+             f"vhigh high 0 {vdd:.4f}", f"vlow low 0 {vdd - SWING:.4f}"]
+    for state, (positive, negative) in STATES.items():
+        lines.append(f"x{state} {positive} {negative} out_{state} avdd 0 dvdd 0 vbias cml_to_cmos")
+        lines.append(f"xload_{state} load_{state} out_{state} dvdd 0 sg13g2_buf_1")
+    lines += [".control", "op"]
+    for state in STATES:
+        for device, model in SATURATED:
+            for quantity in ("vds", "vdss"):
+                lines.append(f"print {operating_name(state, device, model, quantity)}")
+    lines.append(".endc")
+    return "\n".join(lines)
+
+
+def operating_name(state, device, model, quantity):
+    return f"@n.x{state}.x{device}.n{model}[{quantity}]"
 
 
 # measurements
@@ -177,6 +217,115 @@ def duty_cycle(time, volts, level, start):
     return float(np.sum(falls - rises[:-1]) / (rises[-1] - rises[0]))
 
 
+def signed_crossings(time, volts, level):
+    """Crossings of level in time order, with +1 for a rise and -1 for a fall."""
+    found = []
+    for sense, edge in ((1, "rise"), (-1, "fall")):
+        try:
+            found += [(instant, sense) for instant in measure.crossings(time, volts, edge=edge, level=level)]
+        except ValueError:
+            pass
+    found.sort()
+    return np.array([instant for instant, _ in found]), np.array([sense for _, sense in found], dtype=int)
+
+
+def edge_delays(time, differential, output, level, start):
+    """Delays of a converter: each crossing of its differential input through zero against the output's crossing of
+    level in the same sense, paired in order from the beginning. Returns (rise delays, fall delays) of the pairs
+    whose input crossing comes after start, in seconds.
+
+    Every output edge must follow its own input edge in the same sense, before the next input edge in that sense.
+    A missing, extra or inverted edge breaks the pairing and fails; so does an output that never leaves mid-rail.
+    """
+    time = np.asarray(time, dtype=float)
+    output = np.asarray(output, dtype=float)
+    late = time >= start
+    if not np.any(late):
+        raise ValueError("no samples after the start")
+    low, high = np.percentile(output[late], [2, 98])
+    if low > 0.2 * 2 * level or high < 0.8 * 2 * level:
+        raise ValueError(f"output spans {low:.3f} to {high:.3f} V, not rail to rail")
+    inputs, input_senses = signed_crossings(time, differential, 0.0)
+    outputs, output_senses = signed_crossings(time, output, level)
+    if inputs.size == 0:
+        raise ValueError("the input never crosses")
+    outputs, output_senses = outputs[outputs > inputs[0]], output_senses[outputs > inputs[0]]
+    if outputs.size == 0:
+        raise ValueError("the output never follows the input")
+    if not inputs.size - 2 <= outputs.size <= inputs.size:
+        raise ValueError(f"{inputs.size} input edges against {outputs.size} output edges")
+    count = outputs.size
+    if np.any(input_senses[:count] != output_senses):
+        raise ValueError("an output edge has the wrong sense")
+    delays = outputs - inputs[:count]
+    following = np.concatenate([inputs[2:], [np.inf, np.inf]])[:count]
+    if np.any(delays <= 0) or np.any(outputs >= following):
+        raise ValueError("an output edge falls outside its own input edge's interval")
+    keep = inputs[:count] >= start
+    senses = input_senses[:count][keep]
+    if not (np.any(senses > 0) and np.any(senses < 0)):
+        raise ValueError("no rising and falling edges after the start")
+    return delays[keep][senses > 0], delays[keep][senses < 0]
+
+
+def pulse_duty(rises, falls, period):
+    """The duty cycle that a converter with these rise and fall delays gives a clock of the period, worst both ways.
+    Returns (lowest, highest)."""
+    rises, falls = np.asarray(rises, dtype=float), np.asarray(falls, dtype=float)
+    if rises.size == 0 or falls.size == 0:
+        raise ValueError("rise and fall delays are both needed")
+    return 0.5 + (falls.min() - rises.max()) / period, 0.5 + (falls.max() - rises.min()) / period
+
+
+def window_margins(time, lines, clock, level, start):
+    """Where the clock's edges sit inside the steady windows of the lines. For every clock crossing after start, the
+    time since the latest line change (setup) and until the next (hold). Returns (setup min, hold min) in seconds."""
+    edges = measure.crossings(time, clock, edge="both", level=level)
+    edges = edges[edges > start]
+    if edges.size < 2:
+        raise ValueError("fewer than two clock edges after the start")
+    changes = []
+    for row in np.atleast_2d(lines):
+        try:
+            changes.append(measure.crossings(time, row, edge="both", level=level))
+        except ValueError:
+            continue
+    if not changes:
+        raise ValueError("the lines never change")
+    changes = np.sort(np.concatenate(changes))
+    index = np.searchsorted(changes, edges)
+    inside = (index > 0) & (index < changes.size)
+    if not np.any(inside):
+        raise ValueError("no clock edge between two line changes")
+    setup = edges[inside] - changes[index[inside] - 1]
+    hold = changes[index[inside]] - edges[inside]
+    return float(setup.min()), float(hold.min())
+
+
+def printed_values(log, names):
+    """Values that ngspice printed as name = value, one for each name; any missing or unreadable one fails."""
+    found = {}
+    for line in log.split("\n"):
+        name, equals, value = line.partition("=")
+        if equals and name.strip().lower() in names:
+            found[name.strip().lower()] = float(value.split()[0])
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise RuntimeError(f"ngspice printed no value for {missing[0]}")
+    return found
+
+
+def saturation_margin(values):
+    """Smallest |vds| - |vdss| over the listed devices in both states, in volts, from operating-point values."""
+    margins = []
+    for state in STATES:
+        for device, model in SATURATED:
+            vds = values[operating_name(state, device, model, "vds").lower()]
+            vdss = values[operating_name(state, device, model, "vdss").lower()]
+            margins.append((abs(vds) - abs(vdss), f"{device} with the input {state}"))
+    return min(margins)
+
+
 def report(name, value):
     print(f"{name} = {value:.4g}")
 
@@ -198,11 +347,32 @@ def main():
     vdd_lv = figures["vdd_lv"]
     sent = np.array(prbs.prbs7(127), dtype=np.int8)
 
+    # comparator operating point, then converters and tree with PRBS7
+    operating_log = sim.run(operating_deck(folder), folder, "converter_op", 5)
     log = sim.run(deck(folder, sent), folder, "tree", minutes=20)
-    names = ["v(ck250)", "v(ck2g)"] + [f"v(out{output})" for output in range(OUTPUTS)]
-    times, waves = read_table(folder / "tree.txt", names)
-    ck250, ck2g, outputs = waves[0], waves[1], waves[2:]
+    for name, value in analyse(folder, operating_log, log, vdd_lv, sent).items():
+        if isinstance(value, str):
+            print(f"worst comparator device for saturation: {value}")
+        else:
+            report(name, value)
+    report("tree_cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + time.process_time())
+
+
+def analyse(folder, operating_log, log, vdd_lv, sent):
+    """The bench's figures from the two decks' logs and the transient's table, in print order."""
     level = vdd_lv / 2
+
+    # comparator operating point in both input states
+    names = [operating_name(state, device, model, quantity).lower()
+             for state in STATES for device, model in SATURATED for quantity in ("vds", "vdss")]
+    margin, device = saturation_margin(printed_values(operating_log, names))
+
+    # converters and tree with PRBS7
+    names = saved_names()
+    times, table = read_table(folder / "tree.txt", names)
+    waves = dict(zip(names, table))
+    ck250, ck2g = waves["v(ck250)"], waves["v(ck2g)"]
+    outputs = np.array([waves[f"v(out{output})"] for output in range(OUTPUTS)])
 
     # words at the rising edges of ck250, where the logic takes them
     rises = measure.crossings(times, ck250, edge="rise", level=level)
@@ -217,17 +387,46 @@ def main():
     late = times > SETTLE - WORD
     earliest, latest = change_delays(times[late], outputs[:, late], rises, level)
 
-    report("prbs_errors", errors)
-    report("prbs_bits", bits)
-    report("output_delay_min_ps", earliest * 1e12)
-    report("output_delay_max_ps", latest * 1e12)
-    report("ck2g_duty", duty_cycle(times, ck2g, level, SETTLE))
+    # converter delays and duty cycle, the clock converter and every data converter
+    clock_rises, clock_falls = edge_delays(times, waves["v(ckp)"] - waves["v(ckn)"], ck2g, level, CONVERTER_START)
+    delays = [clock_rises, clock_falls]
+    duties = [duty_cycle(times, ck2g, level, CONVERTER_START)]
+    for line in range(LINES):
+        line_rises, line_falls = edge_delays(times, waves[f"v(d{line}p)"] - waves[f"v(d{line}n)"],
+                                             waves[f"v(in{line})"], level, CONVERTER_START)
+        delays += [line_rises, line_falls]
+        duties += list(pulse_duty(line_rises, line_falls, PERIOD))
+    delays = np.concatenate(delays)
+
+    # first flip-flops against the 1 GHz clock
+    flops = np.array([waves[f"v(xtree.f{line})"] for line in range(LINES)])
+    setup, hold = window_margins(times, flops, waves["v(xtree.k1)"], level, CONVERTER_START)
+    k2_falls = measure.crossings(times, waves["v(xtree.k2)"], edge="fall", level=level)
+    flop_earliest, flop_latest = change_delays(times, flops, k2_falls[k2_falls > CONVERTER_START], level)
+
     power = {name: measured(log, name) for name in ("conv_avdd_a", "conv_dvdd_a", "tree_dvdd_a")}
-    report("converter_avdd_ma", power["conv_avdd_a"] * 1e3)
-    report("converter_dvdd_mw", power["conv_dvdd_a"] * vdd_lv * 1e3)
-    report("tree_dvdd_mw", power["tree_dvdd_a"] * vdd_lv * 1e3)
-    report("dvdd_min_v", measured(log, "dvdd_min"))
-    report("cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + time.process_time())
+    return {
+        "prbs_errors": errors,
+        "prbs_bits": bits,
+        "output_delay_min_ps": earliest * 1e12,
+        "output_delay_max_ps": latest * 1e12,
+        "converter_delay_min_ps": delays.min() * 1e12,
+        "converter_delay_max_ps": delays.max() * 1e12,
+        "converter_duty_min": min(duties),
+        "converter_duty_max": max(duties),
+        "ck2g_duty": duties[0],
+        "converter_saturation_margin_mv": margin * 1e3,
+        "converter_saturation_worst": device,
+        "first_stage_delay_min_ps": flop_earliest * 1e12,
+        "first_stage_delay_max_ps": flop_latest * 1e12,
+        "divider_edge_setup_ps": setup * 1e12,
+        "divider_edge_hold_ps": hold * 1e12,
+        "divider_edge_margin_ps": min(setup, hold) * 1e12,
+        "converter_avdd_ma": power["conv_avdd_a"] * 1e3,
+        "converter_dvdd_mw": power["conv_dvdd_a"] * vdd_lv * 1e3,
+        "tree_dvdd_mw": power["tree_dvdd_a"] * vdd_lv * 1e3,
+        "dvdd_min_v": measured(log, "dvdd_min"),
+    }
 
 
 if __name__ == "__main__":

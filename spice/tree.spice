@@ -8,6 +8,12 @@ xhold d ckb ck held held_b dvdd dvss tree_latch
 xearly held ck ckb early early_b dvdd dvss tree_latch
 .ends
 
+* flip-flop: the master is open while ck is high, so q changes just after the falling edge of ck
+.subckt tree_flop d ck ckb q dvdd dvss
+xmaster d ck ckb master master_b dvdd dvss tree_latch
+xslave master ckb ck q q_b dvdd dvss tree_latch
+.ends
+
 * divide by two on the rising edge of ck, no reset
 .subckt tree_divider ck ckb q qb dvdd dvss
 xmaster qb ckb ck master master_b dvdd dvss tree_latch
@@ -25,7 +31,7 @@ x31 q1 k025 k025b o1 o5 dvdd dvss tree_demux
 x33 q3 k025 k025b o3 o7 dvdd dvss tree_demux
 .ends
 
-* input buffers, 2 GHz clock drivers and the first latches, which capture on the falling edge of ck2g
+* input buffers, 2 GHz clock drivers and the first flip-flops, which capture on the falling edge of ck2g
 * The clock input takes the same buf_1 as each data input, so the seventeen converters carry equal loads.
 .subckt tree_first in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 ck2g f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 k2 k2b dvdd dvss
 
@@ -35,7 +41,7 @@ xckb k2b c2 dvdd dvss sg13g2_inv_4
 xckt c2b c2 dvdd dvss sg13g2_inv_2
 xck k2 c2b dvdd dvss sg13g2_inv_4
 
-* data buffers and first latches
+* data buffers and first flip-flops
 xin0 d0 in0 dvdd dvss sg13g2_buf_1
 xin1 d1 in1 dvdd dvss sg13g2_buf_1
 xin2 d2 in2 dvdd dvss sg13g2_buf_1
@@ -52,22 +58,22 @@ xin12 d12 in12 dvdd dvss sg13g2_buf_1
 xin13 d13 in13 dvdd dvss sg13g2_buf_1
 xin14 d14 in14 dvdd dvss sg13g2_buf_1
 xin15 d15 in15 dvdd dvss sg13g2_buf_1
-xf0 d0 k2 k2b f0 f0_b dvdd dvss tree_latch
-xf1 d1 k2 k2b f1 f1_b dvdd dvss tree_latch
-xf2 d2 k2 k2b f2 f2_b dvdd dvss tree_latch
-xf3 d3 k2 k2b f3 f3_b dvdd dvss tree_latch
-xf4 d4 k2 k2b f4 f4_b dvdd dvss tree_latch
-xf5 d5 k2 k2b f5 f5_b dvdd dvss tree_latch
-xf6 d6 k2 k2b f6 f6_b dvdd dvss tree_latch
-xf7 d7 k2 k2b f7 f7_b dvdd dvss tree_latch
-xf8 d8 k2 k2b f8 f8_b dvdd dvss tree_latch
-xf9 d9 k2 k2b f9 f9_b dvdd dvss tree_latch
-xf10 d10 k2 k2b f10 f10_b dvdd dvss tree_latch
-xf11 d11 k2 k2b f11 f11_b dvdd dvss tree_latch
-xf12 d12 k2 k2b f12 f12_b dvdd dvss tree_latch
-xf13 d13 k2 k2b f13 f13_b dvdd dvss tree_latch
-xf14 d14 k2 k2b f14 f14_b dvdd dvss tree_latch
-xf15 d15 k2 k2b f15 f15_b dvdd dvss tree_latch
+xf0 d0 k2 k2b f0 dvdd dvss tree_flop
+xf1 d1 k2 k2b f1 dvdd dvss tree_flop
+xf2 d2 k2 k2b f2 dvdd dvss tree_flop
+xf3 d3 k2 k2b f3 dvdd dvss tree_flop
+xf4 d4 k2 k2b f4 dvdd dvss tree_flop
+xf5 d5 k2 k2b f5 dvdd dvss tree_flop
+xf6 d6 k2 k2b f6 dvdd dvss tree_flop
+xf7 d7 k2 k2b f7 dvdd dvss tree_flop
+xf8 d8 k2 k2b f8 dvdd dvss tree_flop
+xf9 d9 k2 k2b f9 dvdd dvss tree_flop
+xf10 d10 k2 k2b f10 dvdd dvss tree_flop
+xf11 d11 k2 k2b f11 dvdd dvss tree_flop
+xf12 d12 k2 k2b f12 dvdd dvss tree_flop
+xf13 d13 k2 k2b f13 dvdd dvss tree_flop
+xf14 d14 k2 k2b f14 dvdd dvss tree_flop
+xf15 d15 k2 k2b f15 dvdd dvss tree_flop
 
 * wire loads
 xck_wire k2 dvss cap_cmim w=3.6u l=3.6u
@@ -78,6 +84,8 @@ xckb_wire k2b dvss cap_cmim w=3.6u l=3.6u
 xfirst in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 ck2g f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 k2 k2b dvdd dvss tree_first
 
 * dividers, each toggling on the falling edge of the clock above it
+* The first flip-flops change on the same edge as the first divider, and the divider's own delay (about 300 ps at
+* typ with its clock buffers) puts the 1 GHz edges in the middle of their 500 ps hold.
 xdiv1 k2b k2 c1 c1b dvdd dvss tree_divider
 xdiv05 k1b k1 c05 c05b dvdd dvss tree_divider
 xdiv025 k05b k05 c025 c025b dvdd dvss tree_divider

@@ -104,3 +104,159 @@ def test_measured_takes_the_value_and_fails_on_a_missing_measure():
     assert tree.measured(log, "conv_dvdd_a") == pytest.approx(2.5e-3)
     with pytest.raises(RuntimeError):
         tree.measured(log, "tree_dvdd_a")
+
+
+# converter delays and duty cycle
+
+PS = 1e-12
+
+
+def square(time, edges, first_high, high=1.2, low=0.0, edge=20 * PS):
+    """A waveform that toggles at the given crossing instants, with linear edges."""
+    volts = np.full(time.size, high if first_high else low)
+    level = first_high
+    for instant in edges:
+        level = not level
+        start, stop = (low, high) if level else (high, low)
+        ramp = np.clip((time - instant) / edge + 0.5, 0, 1)
+        volts = np.where(time >= instant - edge / 2, start + (stop - start) * ramp, volts)
+    return volts
+
+
+def clock_case(rise_delay, fall_delay, invert=False, drop=None):
+    time = np.arange(0, 6000) * PS
+    inputs = np.arange(200, 5800, 250) * PS
+    differential = square(time, inputs, False, high=0.3, low=-0.3)
+    outputs = [instant + (rise_delay if index % 2 == 0 else fall_delay) for index, instant in enumerate(inputs)]
+    if drop is not None:
+        outputs = outputs[:drop] + outputs[drop + 2:]
+    outputs = [instant for instant in outputs if instant < time[-1] - 30 * PS]
+    return time, differential, square(time, outputs, invert)
+
+
+def test_edge_delays_of_a_clock_give_rise_and_fall_apart():
+    time, differential, output = clock_case(80 * PS, 110 * PS)
+    rises, falls = tree.edge_delays(time, differential, output, 0.6, 1000 * PS)
+    assert rises == pytest.approx(80 * PS, abs=1 * PS)
+    assert falls == pytest.approx(110 * PS, abs=1 * PS)
+
+
+def test_edge_delays_pair_in_order_beyond_half_a_period():
+    time, differential, output = clock_case(300 * PS, 320 * PS)
+    rises, falls = tree.edge_delays(time, differential, output, 0.6, 1000 * PS)
+    assert rises == pytest.approx(300 * PS, abs=1 * PS)
+    assert falls == pytest.approx(320 * PS, abs=1 * PS)
+
+
+def test_edge_delays_fail_on_an_inverted_output():
+    time, differential, output = clock_case(80 * PS, 80 * PS, invert=True)
+    with pytest.raises(ValueError):
+        tree.edge_delays(time, differential, output, 0.6, 1000 * PS)
+
+
+def test_edge_delays_fail_on_a_lost_pulse():
+    time, differential, output = clock_case(80 * PS, 80 * PS, drop=9)
+    with pytest.raises(ValueError):
+        tree.edge_delays(time, differential, output, 0.6, 1000 * PS)
+
+
+def test_edge_delays_fail_on_an_output_stuck_near_mid_rail():
+    time, differential, output = clock_case(80 * PS, 80 * PS)
+    with pytest.raises(ValueError):
+        tree.edge_delays(time, differential, 0.5 + 0.1 * output, 0.6, 1000 * PS)
+
+
+def test_edge_delays_fail_on_an_input_that_never_crosses():
+    time, _, output = clock_case(80 * PS, 80 * PS)
+    with pytest.raises(ValueError):
+        tree.edge_delays(time, np.full(time.size, 0.2), output, 0.6, 1000 * PS)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pulse_duty_takes_the_worst_both_ways(order):
+    rises = np.array([100, 110])[::order] * PS
+    falls = np.array([120, 125])[::order] * PS
+    lowest, highest = tree.pulse_duty(rises, falls, 500 * PS)
+    assert lowest == pytest.approx(0.52)
+    assert highest == pytest.approx(0.55)
+
+
+def test_pulse_duty_of_a_slow_rise_is_below_half():
+    lowest, highest = tree.pulse_duty([150 * PS], [100 * PS], 500 * PS)
+    assert (lowest, highest) == (pytest.approx(0.4), pytest.approx(0.4))
+
+
+def test_pulse_duty_needs_both_edges():
+    with pytest.raises(ValueError):
+        tree.pulse_duty([], [100 * PS], 500 * PS)
+
+
+# first stage against the 1 GHz clock
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_window_margins_find_the_nearest_changes_on_either_side(order):
+    time = np.arange(0, 4000) * PS
+    early = square(time, [500 * PS, 1500 * PS, 2500 * PS, 3500 * PS], False)
+    late = square(time, [560 * PS, 1560 * PS, 2560 * PS, 3560 * PS], False)
+    clock = square(time, [1300 * PS, 2300 * PS, 3300 * PS], False)
+    setup, hold = tree.window_margins(time, np.array([early, late][::order]), clock, 0.6, 1000 * PS)
+    assert setup == pytest.approx(740 * PS, abs=1 * PS)
+    assert hold == pytest.approx(200 * PS, abs=1 * PS)
+
+
+def test_window_margins_fail_without_line_changes():
+    time = np.arange(0, 4000) * PS
+    clock = square(time, [1300 * PS, 2300 * PS, 3300 * PS], False)
+    with pytest.raises(ValueError):
+        tree.window_margins(time, np.zeros((2, time.size)), clock, 0.6, 1000 * PS)
+
+
+# converter saturation check
+
+def operating_log(values):
+    return "\n".join(f"{name} = {value:.6e}" for name, value in values.items())
+
+
+def operating_values(worst_state="low", worst_device="m9", worst=0.01):
+    values = {}
+    for state in tree.STATES:
+        for device, model in tree.SATURATED:
+            sign = -1 if "pmos" in model else 1
+            values[tree.operating_name(state, device, model, "vds")] = sign * 0.40
+            vdss = 0.40 - (worst if (state, device) == (worst_state, worst_device) else 0.1)
+            values[tree.operating_name(state, device, model, "vdss")] = sign * vdss
+    return values
+
+
+@pytest.mark.parametrize("state, device", [("high", "m1"), ("low", "m15")])
+def test_saturation_margin_finds_the_worst_device_of_either_state(state, device):
+    values = operating_values(state, device, -0.02)
+    names = [name.lower() for name in values]
+    margin, where = tree.saturation_margin(tree.printed_values(operating_log(values), names))
+    assert margin == pytest.approx(-0.02)
+    assert where == f"{device} with the input {state}"
+
+
+def test_printed_values_fail_on_a_missing_or_garbled_value():
+    values = operating_values()
+    names = [name.lower() for name in values]
+    log = operating_log(values)
+    first = log.split("\n")[0]
+    with pytest.raises(RuntimeError):
+        tree.printed_values(log.replace(first + "\n", ""), names)
+    with pytest.raises(ValueError):
+        tree.printed_values(log.replace(first, first.split("=")[0] + "= nan(ind)x"), names)
+
+
+def test_operating_deck_prints_every_checked_quantity():
+    text = tree.operating_deck(Path("."))
+    for state in tree.STATES:
+        for device, model in tree.SATURATED:
+            assert f"print {tree.operating_name(state, device, model, 'vdss')}" in text
+
+
+def test_saved_names_hold_both_converter_ends_of_every_line():
+    names = tree.saved_names()
+    assert len(names) == len(set(names))
+    for line in range(16):
+        assert {f"v(d{line}p)", f"v(d{line}n)", f"v(in{line})", f"v(xtree.f{line})"} <= set(names)
