@@ -30,16 +30,30 @@ def supplies():
     return "\n".join(lines)
 
 
-def clock_source(name, first_rise):
-    """Differential CML clock at 8 GHz through 50 ohm. The rising crossing of p - n falls at first_rise."""
-    start = first_rise - EDGE / 2
-    high = PERIOD / 2 - EDGE
+def clock_source(name, first_rise, stop):
+    """Differential CML clock at 8 GHz through 50 ohm. The rising crossing of p - n falls at first_rise. Both sides
+    start at their mid level, so the clock coupling caps charge to the running clock's mean at the operating point."""
+    return "\n".join(clock_lines(name, first_rise - EDGE / 2, PERIOD, stop, f"{name}{{side}}"))
+
+
+def clock_lines(name, start, period, stop, node):
+    """PWL sources through 50 ohm: mid level at time zero, low before start, then a rise at start every period."""
+    while start < EDGE:
+        start += period
     lines = []
-    for side, (low_level, high_level) in (("p", ("{vdd-%g}" % SWING, "{vdd}")), ("n", ("{vdd}", "{vdd-%g}" % SWING))):
-        lines.append(f"v{name}{side} {name}{side}_source 0 pulse({low_level} {high_level} {start:.4g} {EDGE:.3g} "
-                     f"{EDGE:.3g} {high:.4g} {PERIOD:.4g})")
-        lines.append(f"r{name}{side} {name}{side}_source {name}{side} 50")
-    return "\n".join(lines)
+    for side, sign in (("p", 1), ("n", -1)):
+        def level(high):
+            return f"{{vdd-{SWING / 2:g}{'+' if (sign > 0) == high else '-'}{SWING / 2:g}}}"
+        points = [(0.0, f"{{vdd-{SWING / 2:g}}}"), (max(start - period / 2, EDGE / 2), level(False))]
+        edge = start
+        while edge < stop:
+            points += [(edge, level(False)), (edge + EDGE, level(True)),
+                       (edge + period / 2, level(True)), (edge + period / 2 + EDGE, level(False))]
+            edge += period
+        text = " ".join(f"{time:.6g} {value}" for time, value in points)
+        lines.append(f"v{name}{side} {name}{side}_source 0 pwl({text})")
+        lines.append(f"r{name}{side} {name}{side}_source {node.format(side=side)} 50")
+    return lines
 
 
 def stream_knots(bits, first_change, bit_time=PERIOD):
@@ -234,7 +248,7 @@ def divider_deck(folder, stop=3e-9):
     converter, _ = converter_loads([("c2p", "c2n")])
     names = ["ckp", "ckn", "c4p", "c4n", "c2p", "c2n"]
     return "\n".join([
-        supplies(), clock_source("ck", 100e-12),
+        supplies(), clock_source("ck", 100e-12, stop),
         "vdivider avdd_divider 0 {vdd}",
         "xdiv ckp ckn c4p c4n c2p c2n avdd_divider avss vbias divider",
         *follower_loads, converter,
@@ -247,10 +261,12 @@ def divider_deck(folder, stop=3e-9):
 
 
 def start_state(path, c4="c4", c2="c2"):
-    """Both toggles start from a set state: c4 and c2 high, each master holding the opposite."""
+    """Both toggles start from a set state: c4 and c2 high, each master holding the opposite. The 4 GHz coupled
+    clock starts with the same difference as c4, so its coupling caps hold equal charge on both sides."""
     high, low = "{vdd}", "{vdd-0.3}"
     states = {f"{c4}p": high, f"{c4}n": low, f"{path}.m4p": low, f"{path}.m4n": high,
-              f"{c2}p": high, f"{c2}n": low, f"{path}.m2p": low, f"{path}.m2n": high}
+              f"{c2}p": high, f"{c2}n": low, f"{path}.m2p": low, f"{path}.m2n": high,
+              f"{path}.k4p": "{vdd-0.65}", f"{path}.k4n": "{vdd-0.95}"}
     return ".ic " + " ".join(f"v({net})={value}" for net, value in states.items())
 
 
@@ -330,7 +346,7 @@ def deserializer_deck(folder, launch_delay, stop):
                           + outputs.split() + ["c2p", "c2n", "avdd_des", "avss", "vbias"])
     deck = "\n".join([
         f".include {ROOT}/spice/deserializer.spice",
-        supplies(), clock_source("ck", first_rise),
+        supplies(), clock_source("ck", first_rise, stop),
         *(stream_source(name, bits[name], first_change) for name in STREAMS),
         "vdes avdd_des 0 {vdd}",
         "xdes " + " ".join(f"{name}p {name}n" for name in STREAMS) + f" ckp ckn {outputs} c2p c2n avdd_des avss vbias"
@@ -386,10 +402,8 @@ def capture_deck(folder, cell, period, offsets):
     """Copies of one demux, each with a rising data step at its own offset before a rising clock edge."""
     clock_rise = 300e-12
     lines = [supplies()]
-    high = period / 2 - EDGE
-    for side, levels in (("p", "{vdd-%g} {vdd}" % SWING), ("n", "{vdd} {vdd-%g}" % SWING)):
-        lines.append(f"vck{side} ck{side}_source 0 pulse({levels} {clock_rise - period - EDGE / 2:.4g} {EDGE:.3g} "
-                     f"{EDGE:.3g} {high:.4g} {period:.4g})")
+    lines += [line for line in clock_lines("ck", clock_rise - period - EDGE / 2, period, clock_rise + 200e-12,
+                                           "ck{side}_source_node") if line.startswith("v")]
     names = []
     for index, offset in enumerate(offsets):
         step = clock_rise - offset

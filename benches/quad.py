@@ -16,7 +16,8 @@ PERIOD = 125e-12
 UI = PERIOD / 2
 EDGE = 20e-12
 CLOCK_SWING = 0.3
-DATA_DROP = 0.25
+# The CTLE's output common mode: 60 ohm loads at 2.5 mA a side, 0.13 to 0.17 V below AVDD25 over the corners.
+DATA_DROP = 0.16
 DATA_SWING = 0.2
 FIRST_RISE = 100e-12
 SETTLE_PERIODS = 5
@@ -40,14 +41,25 @@ def supplies():
                       "xbias_q vbias vbias bias_e avss npn13G2 Nx=1", "xbias_r bias_e avss avss rppd w=1u l=1u m=1 b=0"])
 
 
-def clock_source(name, first_rise):
-    """8 GHz clock at CML level through 50 ohm, 0.6 Vppd. The rising crossing of p - n at the source is first_rise."""
+def clock_source(name, first_rise, stop):
+    """8 GHz clock at CML level through 50 ohm, 0.6 Vppd. The rising crossing of p - n at the source is first_rise.
+    Both sides start at their mid level, so the clock coupling caps charge to the running clock's mean at the
+    operating point. A start from one side would leave them offset for several nanoseconds."""
     start = first_rise - EDGE / 2
-    high = PERIOD / 2 - EDGE
     lines = []
-    for side, levels in (("p", (f"{{vdd-{CLOCK_SWING}}}", "{vdd}")), ("n", ("{vdd}", f"{{vdd-{CLOCK_SWING}}}"))):
-        lines.append(f"v{name}{side} {name}{side}_source 0 pulse({levels[0]} {levels[1]} {start:.6g} {EDGE:.3g} "
-                     f"{EDGE:.3g} {high:.6g} {PERIOD:.6g})")
+    for side, sign in (("p", 1), ("n", -1)):
+        def level(high):
+            return f"{{vdd-{CLOCK_SWING / 2}{'+' if (sign > 0) == high else '-'}{CLOCK_SWING / 2}}}"
+        points = [(0.0, f"{{vdd-{CLOCK_SWING / 2}}}")]
+        first = max(start - PERIOD / 2, EDGE / 2)
+        points.append((first, level(False)))
+        edge = start
+        while edge < stop:
+            points += [(edge, level(False)), (edge + EDGE, level(True)),
+                       (edge + PERIOD / 2, level(True)), (edge + PERIOD / 2 + EDGE, level(False))]
+            edge += PERIOD
+        text = " ".join(f"{time:.6g} {value}" for time, value in points)
+        lines.append(f"v{name}{side} {name}{side}_source 0 pwl({text})")
         lines.append(f"r{name}{side} {name}{side}_source {name}_{side} 50")
     return "\n".join(lines)
 
@@ -81,7 +93,7 @@ def demultiplexer_loads():
 
 
 def deck(data, stop, probes, folder, name):
-    lines = [supplies(), clock_source("cki", FIRST_RISE), clock_source("ckq", FIRST_RISE + PERIOD / 4), data,
+    lines = [supplies(), clock_source("cki", FIRST_RISE, stop), clock_source("ckq", FIRST_RISE + PERIOD / 4, stop), data,
              QUAD, RETIMER, demultiplexer_loads(), ".control", f"tran {STEP} {stop:.6g}",
              f"wrdata {folder}/{name}.txt " + " ".join(f"v({probe})" for probe in probes), ".endc"]
     return "\n".join(lines)
