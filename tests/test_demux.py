@@ -163,3 +163,43 @@ def test_headroom_picks_the_worst_device(worst):
     assert result["vbc_max"] == (0.33, devices[worst][0])
     with pytest.raises(RuntimeError):
         demux.headroom(log.replace("vbc2", "vbcx"), devices)
+
+
+# bench clock
+
+def pwl_waves(lines, vdd=2.5):
+    """{side: (times, volts)} of the PWL sources in a bench's clock lines."""
+    import re
+
+    waves = {}
+    for line in lines:
+        if not line.startswith("v"):
+            continue
+        words = re.search(r"pwl\((.*)\)", line)[1].split()
+        times = np.array([float(word) for word in words[0::2]])
+        volts = np.array([eval(word.strip("{}"), {"vdd": vdd}) for word in words[1::2]])
+        waves[line.split()[0][-1]] = (times, volts)
+    return waves
+
+
+def test_clock_starts_at_mid_level_and_rises_on_time():
+    first_rise, stop = 100 * PS, 1200 * PS
+    waves = pwl_waves(demux.clock_source("ck", first_rise, stop).split("\n"))
+    time = np.arange(0, stop, 0.5 * PS)
+    difference = np.interp(time, *waves["p"]) - np.interp(time, *waves["n"])
+    assert difference[0] == pytest.approx(0.0)
+    rises = time[1:][(difference[:-1] < 0) & (difference[1:] >= 0)]
+    assert rises[:8] == pytest.approx(first_rise + demux.PERIOD * np.arange(8), abs=1 * PS)
+    assert np.ptp(difference[time > first_rise]) == pytest.approx(2 * demux.SWING)
+
+
+def test_clock_lines_move_a_start_before_zero_by_whole_periods():
+    period = 500 * PS
+    waves = pwl_waves(demux.clock_lines("ck", -210 * PS, period, 1200 * PS, "ck{side}"))
+    times, _ = waves["p"]
+    assert np.all(np.diff(times) >= 0)
+    time = np.arange(0, 1200 * PS, 0.5 * PS)
+    difference = np.interp(time, *waves["p"]) - np.interp(time, *waves["n"])
+    rises = time[1:][(difference[:-1] < 0) & (difference[1:] >= 0)]
+    assert rises[0] == pytest.approx(300 * PS, abs=1 * PS)
+    assert rises[1] - rises[0] == pytest.approx(period, abs=1 * PS)

@@ -3,15 +3,16 @@
 The deserializer takes the retimer's four 8 Gb/s streams (r0, s0, r1, s1, all launched on Ib) and the PI I clock
 from its clock_buffer, and gives sixteen 2 Gb/s lines and the 2 GHz clock to the CML-to-CMOS converters. It is the
 SPICE level `spice/deserializer.spice` over three leaf cells: divider, demux_4g (four) and demux_2g (eight). Every
-latch is the project's cml_latch, and every cell carries its own clock_follower, because a latch clock pair takes the
-shifted level.
+latch is the project's cml_latch, and every cell carries its own clock_follower. The follower drives the latch clock
+pairs through coupling caps onto the cell's own clock bias, one diode below AVDD25, which keeps the tails out of
+forward Vbc at slow_cold (see the headroom note).
 
 ## Cells
 
 | Cell | Contents | Latch tail | Load rl | Current at typ |
 |---|---|---|---|---|
-| divider | follower (3 units), 8 to 4 GHz toggle, follower (1 unit), 4 to 2 GHz toggle | 6 units, then 2 | 1.05u, then 3.7u | 5.99 mA |
-| demux_4g | follower (1 unit), MS branch a, MSS branch b | 2 units | 3.7u | 2.99 mA |
+| divider | follower (3 units), 8 to 4 GHz toggle, follower (1 unit), 4 to 2 GHz toggle, clock bias | 6 units, then 2 | 1.05u, then 3.7u | 5.99 mA |
+| demux_4g | follower (1 unit), MS branch a, MSS branch b, clock bias | 2 units | 3.7u | 2.99 mA |
 | demux_2g | as demux_4g | 1 unit | 7.8u | 1.74 mA |
 
 The load resistors give about 255 mV of single-ended swing at typ. We stayed below the 280 mV of the first cut
@@ -34,7 +35,9 @@ its input half a 4 GHz period after it changes. The demux_2g lines change on the
 captures them on its falling edge.
 
 The dividers have no reset. Benches start both toggles from a set state with `.ic` on c4, c2 and the two master
-outputs (c4 and c2 high, each master holding the opposite). The first c4 edge then follows the first clock edge by
+outputs (c4 and c2 high, each master holding the opposite). The demux bench also starts the divider's coupled 4 GHz
+clock (k4) with the same difference as c4, so that its coupling caps hold equal charge, and it starts the 8 GHz
+clock at its mid level for the same reason. The first c4 edge then follows the first clock edge by
 one clock-to-output delay. Without the `.ic` the divider at typ still started in our run, but from a state of its
 own choosing and with runt edges in the first 0.3 ns (two c4 crossings 22 ps apart, three c2 crossings within
 90 ps), so a lane run must keep the `.ic`.

@@ -119,3 +119,12 @@ runs at the corner named.
 
 - The lane's divider start state named the 2 GHz clock inside the deserializer, where ngspice has no such node
   because it is the deserializer's port. The start state now names the lane's own c2 net.
+
+- The latch tails sat at 0.39 V of Vce and +0.48 V of Vbc at slow_cold, because each latch clock came through an
+  emitter follower, two Vbe and half a clock swing below AVDD25. Halving the swing and doubling the emitters would
+  have gained about 0.1 V. The latch clocks are now AC coupled onto a bias one diode below the rail, which leaves
+  0.56 V of Vce and +0.31 V of Vbc.
+- The first quad run with coupled clocks read a retimer clock-to-q of 36 ps, a spread of 20 ps between the retimed
+  outputs and 10.7 ps of E0 hold on I at typ. The bench clock started from one side, so the operating point charged
+  the coupling caps off centre, and the two sides of each coupled clock still differed by 0.1 V in their means
+  4 ns later. The quad and demux bench clocks now start at their mid level.
