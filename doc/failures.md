@@ -147,3 +147,11 @@ runs at the corner named.
 - The aperture runs first checked the clock-pin period over the whole run. The jumps between the searched codes
   (0, 21 and 42) move an edge by up to 40 ps, so the check failed on a healthy clock. The period is now checked
   over each code's tests, after it has settled.
+- The latch tails sat at 0.39 V of Vce and +0.48 V of Vbc at slow_cold, because each latch clock came through an
+  emitter follower, two Vbe and half a clock swing below AVDD25. Halving the swing and doubling the emitters would
+  have gained about 0.1 V. The latch clocks are now AC coupled onto a bias one diode below the rail, which leaves
+  0.56 V of Vce and +0.31 V of Vbc.
+- The first quad run with coupled clocks read a retimer clock-to-q of 36 ps, a spread of 20 ps between the retimed
+  outputs and 10.7 ps of E0 hold on I at typ. The bench clock started from one side, so the operating point charged
+  the coupling caps off centre, and the two sides of each coupled clock still differed by 0.1 V in their means
+  4 ns later. The quad and demux bench clocks now start at their mid level.
