@@ -4,6 +4,7 @@
 import argparse
 import os
 import re
+import resource
 import sys
 from pathlib import Path
 
@@ -15,7 +16,7 @@ import tree as tree_bench  # noqa: E402
 from leytra import lane, netlist, prbs, sim  # noqa: E402
 
 BIT_RATE = 16e9
-CELLS = ("bias", "decap_avdd", "decap_dvdd", "pad_esd", "rx_term", "ctle", "clock_input", "pi_slice", "clock_buffer",
+CELLS = ("bias", "decap_avdd", "decap_dvdd", "pad_esd", "rx_term", "ctle", "clock_input", "pi_core", "clock_buffer",
          "clock_follower", "sampler_quad", "retimer", "divider", "demux_4g", "demux_2g", "cml_to_cmos", "tree_first")
 # The termination carries the far-end driver's current, which is not the lane's.
 NOT_COUNTED = ("rx_term",)
@@ -56,7 +57,7 @@ def operating_deck(code=0):
 def operating_point(body, folder, name, vdd, header=None):
     """Node voltages and ammeter currents at the operating point, reached by raising AVDD25 from zero in small
     steps, each from the last, because a plain operating point of the whole lane fails in ngspice."""
-    ramp = f"{body}\n.control\nset filetype=ascii\ndc vbench_a 0 {vdd:.4g} 0.05\nwrite {folder}/{name}.raw\n.endc"
+    ramp = f"{body}\n.control\nset filetype=ascii\ndc {lane.RAMP_SOURCE} 0 {vdd:.4g} 0.05\nwrite {folder}/{name}.raw\n.endc"
     sim.run(ramp, folder, name, header=header, minutes=lane.RAMP_MINUTES)
     values = lane.last_values(folder / f"{name}.raw")
     currents = {found[1]: value for (label, kind), value in values.items()
@@ -99,23 +100,27 @@ def stress_figures(volts, lines):
 
 
 def stress_header(header, process, devices, vdd, vdd_lv, temp):
-    """The corner's header moved to another supply, temperature and set of model sections."""
+    """The corner's header moved to another supply, temperature and set of model sections. Every line that
+    is moved must be found exactly once, so that no figure falls back to the corner's own."""
     text = header.read_text()
-    text = re.sub(r"(cornerMOS[lh]v\.lib) mos_\w+", rf"\1 mos_{process}", text)
-    text = re.sub(r"(corner(RES|CAP|HBT)\.lib) (res|cap|hbt)_\w+", rf"\1 \3_{devices}", text)
-    text = re.sub(r"(cornerDIO\.lib) dio_\w+", rf"\1 dio_{process}", text)
-    text = re.sub(r"(?m)^\.temp .*$", f".temp {temp}", text)
-    text = re.sub(r"(?m)^\.param vdd=.*$", f".param vdd={vdd}", text)
-    text = re.sub(r"(?m)^\.param vdd_lv=.*$", f".param vdd_lv={vdd_lv}", text)
+    moves = [(r"(cornerMOSlv\.lib) mos_\w+", rf"\1 mos_{process}"),
+             (r"(cornerMOShv\.lib) mos_\w+", rf"\1 mos_{process}"),
+             (r"(cornerRES\.lib) res_\w+", rf"\1 res_{devices}"),
+             (r"(cornerCAP\.lib) cap_\w+", rf"\1 cap_{devices}"),
+             (r"(cornerHBT\.lib) hbt_\w+", rf"\1 hbt_{devices}"),
+             (r"(cornerDIO\.lib) dio_\w+", rf"\1 dio_{process}"),
+             (r"(?m)^\.temp .*$", f".temp {temp}"),
+             (r"(?m)^\.param vdd=.*$", f".param vdd={vdd}"),
+             (r"(?m)^\.param vdd_lv=.*$", f".param vdd_lv={vdd_lv}")]
+    for pattern, replacement in moves:
+        text, count = re.subn(pattern, replacement, text)
+        if count != 1:
+            raise RuntimeError(f"{header}: {count} lines match {pattern!r}, not one")
     return text
 
 
-def main():
-    parser = argparse.ArgumentParser(description="blocks bench at one corner")
-    parser.add_argument("--corner", default=None)
-    arguments = parser.parse_args()
-    if arguments.corner:
-        os.environ["LEYTRA_CORNER"] = arguments.corner
+def measure():
+    """Prints every figure of the blocks at the corner."""
     folder = sim.run_folder("blocks")
     figures = sim.corner()
 
@@ -141,6 +146,8 @@ def main():
     print(f"dvdd_switching_mw = {1e3 * dvdd_power:.2f}")
     print(f"power_mw = {1e3 * power:.1f}")
     print(f"energy_pj_per_bit = {1e12 * power / BIT_RATE:.2f}")
+    print("note: energy_pj_per_bit is an estimate from operating points with the bench clocks parked, plus the "
+          "DVDD12 switching power of the converters and tree from the tree transient with 2 Gb/s PRBS7")
 
     # device voltages
     for cell, values in sorted(by_cell.items()):
@@ -163,6 +170,16 @@ def main():
         for figure in ("vce_max", "vbc_max", "lv_max"):
             values = [values[figure] for values in hot.values() if figure in values]
             print(f"{name}_{figure}_v = {max(values):.3f}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="blocks bench at one corner")
+    parser.add_argument("--corner", default=None)
+    arguments = parser.parse_args()
+    if arguments.corner:
+        os.environ["LEYTRA_CORNER"] = arguments.corner
+    measure()
+    print(f"blocks_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.0f}")
 
 
 if __name__ == "__main__":

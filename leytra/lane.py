@@ -14,21 +14,23 @@ BOND_WIRE = 1e-9
 TONE_VPP = 0.05
 TONE_FREQUENCY = 250e6
 CLOCK_LOW_DROP = 0.8
-WORD_CLOCK_EDGE = 100e-12
 DATA_START = 200e-12
 LANE_PORTS = "padp padn cki_p cki_n ckq_p ckq_n"
-# The ramp takes about 3 CPU minutes where it converges. At fast_cold its first point (AVDD25 at zero) falls
-# back to ngspice's slow transient operating point, so the ramp is cut off rather than left to run for an hour.
+RAMP_SOURCE = "vbench_ref"
+# A ramp that does not converge falls back to ngspice's slow transient operating point, so it is cut off
+# rather than left to run for an hour.
 RAMP_MINUTES = 12
 
 
 # bench sources
 
 def supplies(tone=True):
-    """AVDD25 and DVDD12 through 1 nH of bond wire, the tone on AVDD25 ahead of it, and the bench reference."""
+    """AVDD25 and DVDD12 through 1 nH of bond wire, the tone on AVDD25 ahead of it, and the bench reference.
+    AVDD25 and every bench level near it stand on one quiet reference (bench_ref), which the start-up ramp raises."""
     amplitude = TONE_VPP / 2 if tone else 0.0
     return f"""
-vbench_a bench_a 0 dc {{vdd}} sin({{vdd}} {amplitude:g} {TONE_FREQUENCY:g})
+{RAMP_SOURCE} bench_ref 0 dc {{vdd}}
+vbench_a bench_a bench_ref dc 0 sin(0 {amplitude:g} {TONE_FREQUENCY:g})
 lbond_a bench_a avdd {BOND_WIRE:g} ic={{lbond_a_start}}
 vbench_d bench_d 0 dc {{vdd_lv}}
 lbond_d bench_d dvdd {BOND_WIRE:g} ic={{lbond_d_start}}
@@ -45,29 +47,25 @@ def clocks(first_rise=0.0):
     for name, delay in (("ci", first_rise), ("cq", first_rise + PERIOD / 4)):
         start = delay % PERIOD
         for side, sign in (("p", 1), ("n", -1)):
-            lines.append(f"v{name}{side} s{name}{side} 0 dc {{vdd-{CLOCK_LOW_DROP / 2}}} "
-                         f"sin({{vdd-{CLOCK_LOW_DROP / 2}}} {sign * CLOCK_LOW_DROP / 2} {1 / PERIOD:.6g} {start:.6g})")
+            lines.append(f"v{name}{side} s{name}{side} bench_ref dc {-CLOCK_LOW_DROP / 2} "
+                         f"sin({-CLOCK_LOW_DROP / 2} {sign * CLOCK_LOW_DROP / 2} {1 / PERIOD:.6g} {start:.6g})")
         lines.append(f"r{name}p s{name}p ck{name[1]}_p 50")
         lines.append(f"r{name}n s{name}n ck{name[1]}_n 50")
     return "\n".join(lines)
 
 
 def controls(code):
-    """Static interpolator controls for code on the I slice and code + 16 on Q, loaded by one word-clock edge."""
+    """Interpolator controls for code on the I slice and code + 16 on Q, held at CMOS levels for the whole run."""
     (therm_i, gray_i), (therm_q, gray_q) = pi.slice_controls(code)
     bits = dict(zip([f"thi{k}" for k in range(16)] + ["gi0", "gi1"], therm_i + gray_i))
     bits |= dict(zip([f"thq{k}" for k in range(16)] + ["gq0", "gq1"], therm_q + gray_q))
-    lines = [f"v{name} s{name} 0 dc {{vdd_lv*{bit}}}\nr{name} s{name} {name} 50" for name, bit in bits.items()]
-    rise = WORD_CLOCK_EDGE
-    lines.append(f"vwclk swclk 0 pwl(0 0 {rise - EDGE / 2:.6g} 0 {rise + EDGE / 2:.6g} {{vdd_lv}})")
-    lines.append("rwclk swclk wclk 50")
-    return "\n".join(lines)
+    return "\n".join(f"v{name} s{name} 0 dc {{vdd_lv*{bit}}}\nr{name} s{name} {name} 50" for name, bit in bits.items())
 
 
 def control_ports():
     thi = " ".join(f"thi{k}" for k in range(16))
     thq = " ".join(f"thq{k}" for k in range(16))
-    return f"{thi} gi0 gi1 {thq} gq0 gq1 wclk"
+    return f"{thi} gi0 gi1 {thq} gq0 gq1"
 
 
 def pattern(repeats):
@@ -81,7 +79,7 @@ def driver(bits, start=DATA_START):
     points = prbs.pwl(bits, ui=UI, edge=EDGE, high=1.0, low=0.0, delay=start)
     return "\n".join([prbs.pwl_source("vdata", "data", "0", points),
                       "xdriver data drvp drvn avdd_far 0 far_driver",
-                      "vfar avdd_far 0 dc {vdd}",
+                      "vfar avdd_far bench_ref dc 0",
                       "xlinep drvp padp 0 channel",
                       "xlinen drvn padn 0 channel"])
 
@@ -102,11 +100,12 @@ def divider_start(lane_path):
 
 
 def ramp(body, folder, name):
-    """Node voltages and supply currents at the operating point, reached by raising AVDD25 from zero in steps of
-    50 mV, each from the last. ngspice can't find the whole lane's operating point directly (every start it
-    tries ends in NaN), while this continuation converges."""
+    """Node voltages and supply currents at the operating point, reached by raising the bench reference from zero
+    in steps of 50 mV, each from the last. AVDD25, the bench clocks, the far-end driver and the capture step rise
+    with it, so no bench source forward-biases a junction of an unpowered block. ngspice can't find the whole
+    lane's operating point directly (every start it tries ends in NaN), while this continuation converges."""
     vdd = sim.corner()["vdd"]
-    sim.run(f"{body}\n.control\nset filetype=ascii\ndc vbench_a 0 {vdd:.4g} 0.05\nwrite {folder}/{name}.raw\n.endc",
+    sim.run(f"{body}\n.control\nset filetype=ascii\ndc {RAMP_SOURCE} 0 {vdd:.4g} 0.05\nwrite {folder}/{name}.raw\n.endc",
             folder, name, minutes=RAMP_MINUTES)
     values = last_values(folder / f"{name}.raw")
     currents = {label[2:-1]: value for (label, kind), value in values.items() if kind == "current"}
@@ -119,9 +118,15 @@ UNSET = ("xline", "xdriver", "padp", "padn", "drvp", "drvn", "data", "xlane.xfe.
          "xlane.xdes.c4", "xlane.c2")
 
 
+# Nodes that only sources and bond wires touch. KLU can't take an initial condition on a node with no
+# conductance to the rest of the circuit, and their sources set them anyway.
+SOURCE_NODES = ("bench_ref", "bench_a", "bench_d", "avdd_far")
+
+
 def start_state(volts, currents):
     """Initial conditions from an operating point, with the bond wires carrying their supply currents."""
-    settings = [f"v({node})={value:.6g}" for node, value in volts.items() if not node.startswith(UNSET)]
+    settings = [f"v({node})={value:.6g}" for node, value in volts.items()
+                if not node.startswith(UNSET) and node not in SOURCE_NODES]
     lines = [".ic " + " ".join(settings[index:index + 16]) for index in range(0, len(settings), 16)]
     for wire, source in (("lbond_a", "vbench_a"), ("lbond_d", "vbench_d")):
         if source in currents:
@@ -164,15 +169,15 @@ xlane {LANE_PORTS} {control_ports()} iref {first} k2 k2b avdd 0 dvdd 0 lane"""
 
 def lane_deck(body, start, stop, folder):
     """The lane's transient from a start state, with its divider set."""
-    saved = " ".join([f"v(f{k})" for k in range(16)] + ["v(k2)", "v(xlane.ctp,xlane.ctn)", "i(vbench_a)", "i(vbench_d)"])
     return f"""{body}
 {start}
 {divider_start("xlane")}
+.options klu
 .control
 set wr_singlescale
 set wr_vecnames
 tran 1p {stop:.6g} 0 2p uic
-wrdata {folder}/lane.txt {saved}
+wrdata {folder}/lane.txt {" ".join(SAVED)}
 .endc
 """
 
@@ -186,20 +191,20 @@ def capture_body(code, step_time):
              supplies(tone=False), clocks(), controls(code),
              "xbias iref vbias avdd 0 bias",
              f"xclk cki_p cki_n ckq_p ckq_n {control_ports()} pi_i_p pi_i_n pi_q_p pi_q_n ckd_p ckd_n avdd 0 dvdd 0 vbias "
-             "clock_path",
+             "clock_path_static",
              "xquad inp inn pi_i_p pi_i_n pi_q_p pi_q_n d0p d0n e0p e0n d1p d1n e1p e1n ckrt_p ckrt_n avdd 0 vbias sampler_quad",
              "xret d0p d0n e0p e0n d1p d1n e1p e1n ckrt_p ckrt_n r0p r0n s0p s0n r1p r1n s1p s1n avdd 0 vbias retimer"]
     for side, sign in (("p", 1), ("n", -1)):
-        low, high = f"{{vdd-0.2-{sign * swing}}}", f"{{vdd-0.2+{sign * swing}}}"
-        lines.append(f"vstep{side} sstep{side} 0 pwl(0 {low} {step_time - EDGE / 2:.6g} {low} {step_time + EDGE / 2:.6g} {high})")
+        low, high = f"{-0.2 - sign * swing:g}", f"{-0.2 + sign * swing:g}"
+        lines.append(f"vstep{side} sstep{side} bench_ref pwl(0 {low} {step_time - EDGE / 2:.6g} {low} {step_time + EDGE / 2:.6g} {high})")
         lines.append(f"rstep{side} sstep{side} in{side} 60")
     return "\n".join(lines)
 
 
 def capture_deck(code, step_time, start, stop, folder, name):
-    return "\n".join([capture_body(code, step_time), start, ".control", "set wr_singlescale", "set wr_vecnames",
-                      f"tran 1p {stop:.6g} 0 2p uic", f"wrdata {folder}/{name}.txt v(inp,inn) v(d0p,d0n) v(pi_i_p,pi_i_n)",
-                      ".endc"])
+    return "\n".join([capture_body(code, step_time), start, ".options klu", ".control", "set wr_singlescale",
+                      "set wr_vecnames", f"tran 1p {stop:.6g} 0 2p uic",
+                      f"wrdata {folder}/{name}.txt v(inp,inn) v(d0p,d0n) v(pi_i_p,pi_i_n)", ".endc"])
 
 
 def read_table(path, count):
@@ -216,40 +221,66 @@ class Capture:
     pi_crossing: float
 
 
+def bisect_capture(answer, low, high, steps):
+    """The step time at which D0 moves from one sampling edge to the next, by bisection between low and high,
+    one period apart. answer(step_time) gives the time at which D0 took the step, or None when it never did."""
+    early, late = answer(low), answer(high)
+    if early is None or late is None:
+        raise RuntimeError("D0 did not take a data step")
+    if not 0.5 * PERIOD < late - early < 1.5 * PERIOD:
+        raise RuntimeError(f"D0 answered steps one period apart {1e12 * (late - early):.1f} ps apart")
+    for _ in range(steps):
+        middle = (low + high) / 2
+        change = answer(middle)
+        if change is None:
+            raise RuntimeError(f"D0 did not take the step at {1e9 * middle:.4f} ns")
+        if abs(change - early) < PERIOD / 2:
+            low = middle
+        elif abs(change - late) < PERIOD / 2:
+            high = middle
+        else:
+            raise RuntimeError(f"D0 took the step at {1e9 * change:.4f} ns, on neither sampling edge")
+    return (low + high) / 2
+
+
 def d0_capture(code, folder, steps=7):
     """The instant at the quad's inputs at which a data step is taken by D0 half the time, and the I slice's
     rising crossing just before it. A step that misses a sampling edge shows up at D0's output one period later,
     so bisection on the step time over one period finds the boundary."""
     settle = 10 * PERIOD
     stop = settle + 3.5 * PERIOD
-
     start = start_state(*ramp(capture_body(code, settle), folder, f"capture_{code}_ramp"))
+    runs = {}
 
-    def outcome(step_time, label):
-        name = f"capture_{code}_{label}"
+    def answer(step_time):
+        name = f"capture_{code}_{len(runs)}"
         sim.run(capture_deck(code, step_time, start, stop, folder, name), folder, name)
         time, (data, d0, clock) = read_table(folder / f"{name}.txt", 3)
-        change = measure.crossings(time[time > step_time], d0[time > step_time], edge="rise")[0]
-        crossing = measure.crossings(time, data, edge="rise")[0]
-        return change, crossing, measure.crossings(time, clock, edge="rise")
+        runs[step_time] = (time, data, clock)
+        after = time > step_time
+        try:
+            return measure.crossings(time[after], d0[after], edge="rise")[0]
+        except ValueError:
+            return None
 
-    low, high = settle, settle + PERIOD
-    early, _, _ = outcome(low, "low")
-    late, _, _ = outcome(high, "high")
-    if not 0.5 * PERIOD < late - early < 1.5 * PERIOD:
-        raise RuntimeError(f"D0 answered steps one period apart {1e12 * (late - early):.1f} ps apart")
-    for index in range(steps):
-        middle = (low + high) / 2
-        change, crossing, rising = outcome(middle, index)
-        if change < early + PERIOD / 2:
-            low = middle
-        else:
-            high = middle
-    instant = crossing + (low + high) / 2 - middle
+    boundary = bisect_capture(answer, settle, settle + PERIOD, steps)
+    step_time = min(runs, key=lambda known: abs(known - boundary))
+    time, data, clock = runs[step_time]
+    instant = measure.crossings(time, data, edge="rise")[0] + boundary - step_time
+    rising = measure.crossings(time, clock, edge="rise")
     before = rising[rising < instant]
     if before.size == 0:
         raise RuntimeError("no interpolator edge before the capture instant")
     return Capture(float(instant), float(before[-1]))
+
+
+@dataclasses.dataclass
+class CodeChoice:
+    """A code for the transistor lane, the D0 latch's aperture after the I clock crossing at the quad where it
+    was measured (None otherwise), and the figures found on the way."""
+    code: int
+    aperture: float = None
+    figures: dict = dataclasses.field(default_factory=dict)
 
 
 def choose_code(capture_at, code_at, eye_centre):
@@ -266,6 +297,15 @@ def choose_code(capture_at, code_at, eye_centre):
 
 # reading a lane run
 
+WORD = 4 * PERIOD
+WORD_TOLERANCE = 0.05
+# Samples between these fractions of DVDD12 are refused rather than read as bits.
+MID_RAIL = (0.25, 0.75)
+SAVED = [f"v(f{k})" for k in range(16)] + ["v(k2)", "v(xlane.ctp,xlane.ctn)", "v(xlane.pi_i_p,xlane.pi_i_n)",
+                                           "i(vbench_a)", "i(vbench_d)", "i(vfar)", "i(vcip)", "i(vcin)",
+                                           "i(vcqp)", "i(vcqn)"]
+
+
 @dataclasses.dataclass
 class LaneResult:
     errors: int
@@ -276,27 +316,87 @@ class LaneResult:
     early: int
     late: int
     eye: object
+    words: int
 
 
-def sample_lines(time, lines, clock, settle):
-    """First-latch outputs in the middle of each hold phase (the latches close on the falling edge of k2)."""
-    falling = measure.crossings(time, clock - np.mean(clock), edge="fall")
-    moments = falling[falling > settle] + PERIOD
-    moments = moments[moments < time[-1]]
-    if moments.size < 4:
-        raise RuntimeError("fewer than four first-latch words after settling")
+def word_instants(time, clock, settle, vdd_lv):
+    """Middle of each hold phase of the tree's first latches, which close on the falling edge of k2. The clock
+    must swing rail to rail, every interval between falling crossings must be one word within 5%, and the
+    count of words must fill the window from settle to the end."""
+    later = time >= settle
+    if not np.any(later) or clock[later].min() > 0.1 * vdd_lv or clock[later].max() < 0.9 * vdd_lv:
+        raise RuntimeError("k2 does not swing rail to rail after settling")
+    try:
+        falling = measure.crossings(time[later], clock[later], edge="fall", level=vdd_lv / 2)
+    except ValueError:
+        raise RuntimeError("k2 has no falling crossing after settling") from None
+    falling = falling[falling + PERIOD <= time[-1]]
+    if falling.size < 4:
+        raise RuntimeError(f"{falling.size} first-latch words after settling, fewer than four")
+    intervals = np.diff(falling)
+    wrong = np.flatnonzero(np.abs(intervals / WORD - 1) > WORD_TOLERANCE)
+    if wrong.size:
+        raise RuntimeError(f"k2 period of {1e12 * intervals[wrong[0]]:.1f} ps at {1e9 * falling[wrong[0]]:.3f} ns, "
+                           f"not {1e12 * WORD:.0f} ps")
+    expected = (time[-1] - PERIOD - settle) / WORD
+    if not expected - 1 <= falling.size <= expected + 1:
+        raise RuntimeError(f"{falling.size} words in a window of {expected:.1f}")
+    return falling + PERIOD
+
+
+def sample_lines(time, lines, clock, settle, vdd_lv):
+    """Bits of the first-latch outputs at each word instant. A level near mid-rail is refused."""
+    moments = word_instants(time, clock, settle, vdd_lv)
     levels = np.array([np.interp(moments, time, line) for line in lines])
-    threshold = 0.5 * (np.max(lines) + np.min(lines))
-    return (levels > threshold).astype(np.int8)
+    low, high = MID_RAIL[0] * vdd_lv, MID_RAIL[1] * vdd_lv
+    doubtful = np.argwhere((levels > low) & (levels < high))
+    if doubtful.size:
+        line, word = doubtful[0]
+        raise RuntimeError(f"f{line} at {levels[line, word]:.3f} V at {1e9 * moments[word]:.3f} ns, near mid-rail")
+    return (levels > vdd_lv / 2).astype(np.int8)
 
 
-def read_lane(path, period_bits, settle, eye_settle):
-    time, waves = read_table(path, 20)
+def read_lane(path, period_bits, settle, eye_settle, vdd_lv):
+    time, waves = read_table(path, len(SAVED))
     lines, clock, eye_wave = waves[:16], waves[16], waves[17]
-    words = sample_lines(time, lines, clock, settle)
+    words = sample_lines(time, lines, clock, settle, vdd_lv)
     data = bitmap.data_stream(words, measure)
     edges = bitmap.edge_stream(words, measure)
     lag, errors, compared = measure.align(data, period_bits)
     votes = measure.votes(data[: edges.size], edges[: data.size - 1])
     eye = measure.eye(time, eye_wave, UI, settle=eye_settle, sent=period_bits)
-    return LaneResult(errors, compared, lag, votes.slips, votes.balance, votes.early, votes.late, eye), time, waves
+    result = LaneResult(errors, compared, lag, votes.slips, votes.balance, votes.early, votes.late, eye,
+                        words.shape[1])
+    return result, time, waves
+
+
+def d0_offset(time, clock, eye, aperture, settle):
+    """Mean offset of the D0 sampling instants (rising crossings of the I clock at the quad plus the latch's
+    aperture) from the eye centre, modulo one UI. Every clock period after settle must be within 5%."""
+    later = time >= settle
+    rising = measure.crossings(time[later], clock[later], edge="rise")
+    periods = np.diff(rising)
+    if rising.size < 4 or np.any(np.abs(periods / PERIOD - 1) > WORD_TOLERANCE):
+        raise RuntimeError("the I clock at the quad does not run at 8 GHz")
+    offsets = (rising + aperture - eye.centre_time + UI / 2) % UI - UI / 2
+    return float(np.mean(offsets))
+
+
+def supply_power(time, waves, start, stop, vdd, vdd_lv):
+    """Lane power from its own supply currents, averaged from start to stop. The termination current, which the
+    far-end driver sinks, and the bench clocks' DC current through the clock inputs' terminations are taken out
+    of AVDD25."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise RuntimeError(f"no supply currents from {1e9 * start:.2f} to {1e9 * stop:.2f} ns")
+    currents = dict(zip(SAVED[-7:], waves[-7:]))
+    kept = (time >= start) & (time <= stop)
+
+    def mean(name):
+        return float(np.trapezoid(currents[name][kept], time[kept]) / (time[kept][-1] - time[kept][0]))
+
+    taken_out = mean("i(vfar)") + sum(mean(f"i({source})") for source in ("vcip", "vcin", "vcqp", "vcqn"))
+    avdd = -mean("i(vbench_a)") - taken_out
+    dvdd = -mean("i(vbench_d)")
+    if avdd <= 0 or dvdd <= 0:
+        raise RuntimeError(f"supply currents of {1e3 * avdd:.2f} and {1e3 * dvdd:.2f} mA are not drawn by the lane")
+    return avdd * vdd + dvdd * vdd_lv, avdd, dvdd

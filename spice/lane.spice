@@ -2,7 +2,7 @@
 
 .subckt lane padp padn cki_p cki_n ckq_p ckq_n
 + thi0 thi1 thi2 thi3 thi4 thi5 thi6 thi7 thi8 thi9 thi10 thi11 thi12 thi13 thi14 thi15 gi0 gi1
-+ thq0 thq1 thq2 thq3 thq4 thq5 thq6 thq7 thq8 thq9 thq10 thq11 thq12 thq13 thq14 thq15 gq0 gq1 wclk iref
++ thq0 thq1 thq2 thq3 thq4 thq5 thq6 thq7 thq8 thq9 thq10 thq11 thq12 thq13 thq14 thq15 gq0 gq1 iref
 + f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 k2 k2b
 + avdd avss dvdd dvss
 
@@ -15,10 +15,12 @@ xdecap_d dvdd dvss decap_dvdd
 xfe padp padn ctp ctn avdd avss vbias frontend
 
 * clock inputs, interpolators and clock buffers
+* The code is held for the whole run, so the interpolators' controls come from the lane's ports and the
+* control latches are left out.
 xclk cki_p cki_n ckq_p ckq_n
 + thi0 thi1 thi2 thi3 thi4 thi5 thi6 thi7 thi8 thi9 thi10 thi11 thi12 thi13 thi14 thi15 gi0 gi1
-+ thq0 thq1 thq2 thq3 thq4 thq5 thq6 thq7 thq8 thq9 thq10 thq11 thq12 thq13 thq14 thq15 gq0 gq1 wclk
-+ pi_i_p pi_i_n pi_q_p pi_q_n ckd_p ckd_n avdd avss dvdd dvss vbias clock_path
++ thq0 thq1 thq2 thq3 thq4 thq5 thq6 thq7 thq8 thq9 thq10 thq11 thq12 thq13 thq14 thq15 gq0 gq1
++ pi_i_p pi_i_n pi_q_p pi_q_n ckd_p ckd_n avdd avss dvdd dvss vbias clock_path_static
 
 * samplers and retimer
 xquad ctp ctn pi_i_p pi_i_n pi_q_p pi_q_n d0p d0n e0p e0n d1p d1n e1p e1n ckrt_p ckrt_n avdd avss vbias sampler_quad

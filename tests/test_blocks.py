@@ -25,12 +25,35 @@ def test_stress_header_moves_every_section(tmp_path):
     path = tmp_path / "header.spice"
     path.write_text(HEADER)
     text = blocks.stress_header(path, "ff", "bcs", 2.625, 1.14, 100.0)
-    assert "mos_ff" in text and "mos_tt" not in text
+    assert text.count("mos_ff") == 2 and "mos_tt" not in text
     for part in ("res", "cap", "hbt"):
-        assert f"{part}_bcs" in text and f"{part}_typ" not in text
-    assert "dio_ff" in text
-    assert ".temp 100.0" in text and ".temp 27" not in text
-    assert ".param vdd=2.625" in text and ".param vdd_lv=1.14" in text
+        assert text.count(f"{part}_bcs") == 1 and f"{part}_typ" not in text
+    assert text.count("dio_ff") == 1
+    assert text.count(".temp 100.0") == 1 and ".temp 27" not in text
+    assert text.count(".param vdd=2.625") == 1 and text.count(".param vdd_lv=1.14") == 1
+    assert len(text.split("\n")) == len(HEADER.split("\n"))
+
+
+def test_stress_header_moves_mismatch_sections(tmp_path):
+    path = tmp_path / "header.spice"
+    path.write_text(HEADER.replace("mos_tt", "mos_tt_mismatch"))
+    text = blocks.stress_header(path, "ff", "bcs", 2.625, 1.26, 100.0)
+    assert text.count("mos_ff\n") == 2
+
+
+@pytest.mark.parametrize("garble", [
+    lambda text: text.replace(".temp 27\n", ""),
+    lambda text: text.replace(".param vdd=2.5", ".param vdd = 2.5"),
+    lambda text: text.replace("cornerHBT.lib hbt_typ", "cornerHBT.lib"),
+    lambda text: text + ".param vdd_lv=1.2\n",
+    lambda text: text.replace("cornerMOShv", "cornerMOSlv"),
+    lambda text: "",
+])
+def test_stress_header_refuses_a_garbled_header(tmp_path, garble):
+    path = tmp_path / "header.spice"
+    path.write_text(garble(HEADER))
+    with pytest.raises(RuntimeError):
+        blocks.stress_header(path, "ff", "bcs", 2.625, 1.26, 100.0)
 
 
 LINES = ["xlane_xquad in avdd_xlane_xquad sampler_quad", "xlane_xconv0 a b c cml_to_cmos", "xlane_xconv1 a b c cml_to_cmos"]

@@ -35,29 +35,204 @@ def test_choose_code_error_sign():
     assert error == pytest.approx(0.3 * STEP, abs=1e-16)
 
 
-def hold_clock(time, high_first=True):
-    phase = (time % (4 * PERIOD)) / (4 * PERIOD)
-    clock = (phase < 0.5).astype(float) if high_first else (phase >= 0.5).astype(float)
-    return 1.2 * clock
+VDD_LV = 1.2
+WORD = 4 * PERIOD
+STEP_TIME = 2e-12
 
 
-def test_sample_lines_reads_each_hold_phase():
-    time = np.arange(0, 20e-9, 1e-12)
-    clock = hold_clock(time)
-    words = np.arange(int(time[-1] / (4 * PERIOD)) + 1)
-    lines = np.array([1.2 * ((words[(time // (4 * PERIOD)).astype(int)] >> (k % 4)) & 1) for k in range(16)])
-    bits = lane.sample_lines(time, lines, clock, settle=2e-9)
-    # sampled one period after the falling edge, in the word that began half a word earlier
-    first_word = int(np.ceil((2e-9 - 2 * PERIOD) / (4 * PERIOD)))
-    assert bits[0, 0] == (first_word & 1)
-    assert bits[1, 0] == ((first_word >> 1) & 1)
-    assert bits.shape[0] == 16
+def first_latch(time, hold_values, open_values, clock_period=WORD):
+    """k2 and one line of the tree's first latches. While k2 is high the latch is open and the line shows
+    open_values[word]; it closes on the falling edge and holds hold_values[word] until the next rising edge."""
+    word = (time // clock_period).astype(int) % len(hold_values)
+    high = (time % clock_period) < clock_period / 2
+    clock = VDD_LV * high
+    line = np.where(high, open_values[word], hold_values[word])
+    return clock, VDD_LV * line
+
+
+def test_sample_lines_reads_the_hold_phase():
+    # Every line changes each half word and the open phase shows the inverse of the held bit, so reading at the
+    # rising edge instead of the falling one would invert every bit.
+    time = np.arange(0, 12e-9, STEP_TIME)
+    count = int(time[-1] / WORD) + 2
+    rng = np.random.default_rng(1)
+    held = rng.integers(0, 2, size=(16, count))
+    lines, clock = [], None
+    for index in range(16):
+        clock, line = first_latch(time, held[index], 1 - held[index])
+        lines.append(line)
+    bits = lane.sample_lines(time, np.array(lines), clock, settle=2e-9, vdd_lv=VDD_LV)
+    first = int(np.ceil((2e-9 - WORD / 2) / WORD))
+    assert np.array_equal(bits, held[:, first:first + bits.shape[1]])
+    assert bits.shape[1] == pytest.approx((time[-1] - PERIOD - 2e-9) / WORD, abs=1)
+
+
+def test_sample_lines_refuses_a_swapped_edge():
+    # The same lines read on an inverted clock give the open-phase values, which are not the held bits.
+    time = np.arange(0, 12e-9, STEP_TIME)
+    held = np.array(prbs.prbs7(32))
+    clock, line = first_latch(time, held, 1 - held)
+    right = lane.sample_lines(time, np.array([line]), clock, settle=2e-9, vdd_lv=VDD_LV)[0]
+    swapped = lane.sample_lines(time, np.array([line]), VDD_LV - clock, settle=2e-9, vdd_lv=VDD_LV)[0]
+    matches = [offset for offset in range(8) if np.array_equal(held[offset:offset + right.size], right)]
+    assert matches
+    for offset in range(8):
+        assert not np.array_equal(held[offset:offset + swapped.size], swapped)
+
+
+@pytest.mark.parametrize("clock_period", [WORD / 2, 2 * WORD, 1.06 * WORD])
+def test_sample_lines_refuses_a_wrong_clock(clock_period):
+    time = np.arange(0, 12e-9, STEP_TIME)
+    held = np.zeros(64, dtype=int)
+    clock, line = first_latch(time, held, held, clock_period=clock_period)
+    with pytest.raises(RuntimeError):
+        lane.sample_lines(time, np.array([line]), clock, settle=2e-9, vdd_lv=VDD_LV)
+
+
+def test_sample_lines_refuses_a_clock_that_stops():
+    time = np.arange(0, 12e-9, STEP_TIME)
+    held = np.zeros(64, dtype=int)
+    clock, line = first_latch(time, held, held)
+    clock[time > 8e-9] = VDD_LV
+    with pytest.raises(RuntimeError, match="words in a window"):
+        lane.sample_lines(time, np.array([line]), clock, settle=2e-9, vdd_lv=VDD_LV)
+
+
+def test_sample_lines_refuses_a_small_swing():
+    time = np.arange(0, 12e-9, STEP_TIME)
+    held = np.zeros(64, dtype=int)
+    clock, line = first_latch(time, held, held)
+    with pytest.raises(RuntimeError, match="rail to rail"):
+        lane.sample_lines(time, np.array([line]), 0.4 + 0.4 * clock, settle=2e-9, vdd_lv=VDD_LV)
+
+
+def test_sample_lines_refuses_mid_rail():
+    time = np.arange(0, 12e-9, STEP_TIME)
+    held = np.tile([0, 1], 32)
+    clock, line = first_latch(time, held, held)
+    line[(time > 6e-9) & (time < 6.5e-9)] = 0.55
+    with pytest.raises(RuntimeError, match="mid-rail"):
+        lane.sample_lines(time, np.array([line]), clock, settle=2e-9, vdd_lv=VDD_LV)
 
 
 def test_sample_lines_needs_words():
     time = np.arange(0, 1e-9, 1e-12)
+    clock, line = first_latch(time, np.zeros(4, dtype=int), np.zeros(4, dtype=int))
     with pytest.raises(RuntimeError):
-        lane.sample_lines(time, np.zeros((16, time.size)), hold_clock(time), settle=0.9e-9)
+        lane.sample_lines(time, np.array([line] * 16), clock, settle=0.9e-9, vdd_lv=VDD_LV)
+
+
+# a synthetic lane table
+
+SETTLE = 3e-9
+STOP = 14e-9
+
+
+def lane_table(path, flip=None, clock_period=WORD):
+    """A table as the lane deck writes it, from a PRBS7 stream sent through the bit map: first-latch lines and
+    k2, the sampler input eye, an 8 GHz I clock and constant supply currents. flip=(line, word) inverts one
+    held sample."""
+    time = np.arange(0, STOP, 1e-12)
+    sent = np.array(prbs.prbs7(127), dtype=int)
+    words = int(STOP / WORD) + 2
+    stream = sent[np.arange(8 * words + 8) % sent.size]
+    held = np.zeros((16, words), dtype=int)
+    for line, position in lane.bitmap.DATA_LINES.items():
+        held[line] = stream[8 * np.arange(words) + position]
+    # edge k lies between data bits k and k + 1 and votes early; the edge lines run two bits behind
+    edge_bits = np.concatenate(([0, 0], stream))
+    for line, position in lane.bitmap.EDGE_LINES.items():
+        held[line] = edge_bits[8 * np.arange(words) + position]
+    if flip is not None:
+        held[flip] ^= 1
+    columns = []
+    for line in range(16):
+        clock, wave = first_latch(time, held[line], 1 - held[line], clock_period=clock_period)
+        columns.append(wave)
+    columns.append(clock)
+    bit = (time // UI).astype(int)
+    columns.append(0.2 * (2 * stream[bit % stream.size] - 1))
+    columns.append(0.3 * np.sin(2 * np.pi * time / PERIOD))
+    for value in (-0.1, -0.004, 0.004, 0.0035, 0.0035, 0.0035, 0.0035):
+        columns.append(np.full(time.size, value))
+    names = " ".join(["time"] + lane.SAVED)
+    np.savetxt(path, np.column_stack([time] + columns), header=names, comments="", fmt="%.6g")
+    return sent
+
+
+def test_read_lane_counts_one_flipped_sample(tmp_path):
+    sent = lane_table(tmp_path / "clean.txt")
+    clean, _, _ = lane.read_lane(tmp_path / "clean.txt", sent, SETTLE, SETTLE, VDD_LV)
+    assert clean.errors == 0 and clean.compared >= 127 and clean.edge_slips == 0
+    assert clean.early > 0 and clean.late == 0
+
+    lane_table(tmp_path / "flipped.txt", flip=(1, 12))
+    flipped, _, _ = lane.read_lane(tmp_path / "flipped.txt", sent, SETTLE, SETTLE, VDD_LV)
+    assert flipped.errors == 1
+    assert flipped.compared == clean.compared
+
+
+def test_read_lane_refuses_a_4ghz_clock(tmp_path):
+    sent = lane_table(tmp_path / "fast.txt", clock_period=WORD / 2)
+    with pytest.raises(RuntimeError):
+        lane.read_lane(tmp_path / "fast.txt", sent, SETTLE, SETTLE, VDD_LV)
+
+
+def test_supply_power_takes_out_termination_and_clocks(tmp_path):
+    sent = lane_table(tmp_path / "clean.txt")
+    _, time, waves = lane.read_lane(tmp_path / "clean.txt", sent, SETTLE, SETTLE, VDD_LV)
+    power, avdd, dvdd = lane.supply_power(time, waves, 4e-9, 12e-9, 2.5, 1.2)
+    assert avdd == pytest.approx(0.1 - 0.004 - 4 * 0.0035)
+    assert dvdd == pytest.approx(0.004)
+    assert power == pytest.approx(avdd * 2.5 + dvdd * 1.2)
+    with pytest.raises(RuntimeError):
+        lane.supply_power(time, waves, 4e-9, 20e-9, 2.5, 1.2)
+
+
+def test_d0_offset_from_the_eye_centre():
+    # eye centres at k * UI + UI / 2; I crossings at k * PERIOD + 10 ps; aperture 12 ps: 22 ps after a bit
+    # boundary, so 9.25 ps before the centre
+    time = np.arange(0, 4e-9, 1e-12)
+    clock = np.sin(2 * np.pi * (time - 10e-12) / PERIOD)
+    eye = lane.measure.Eye(100.0, 0.9, 0.5, 1e-9 + UI / 2, 40)
+    offset = lane.d0_offset(time, clock, eye, 12e-12, settle=0.5e-9)
+    assert offset == pytest.approx(22e-12 - UI / 2, abs=0.1e-12)
+    slow = np.sin(2 * np.pi * time / (2 * PERIOD))
+    with pytest.raises(RuntimeError):
+        lane.d0_offset(time, slow, eye, 12e-12, settle=0.5e-9)
+
+
+# capture bisection
+
+def sampler(boundary, clock_to_output=20e-12):
+    """D0 answers a step at the sampling edge that follows it: steps up to boundary (mod PERIOD) are taken at
+    the edge just after boundary."""
+    def answer(step_time):
+        edges = boundary + PERIOD * np.ceil((step_time - boundary) / PERIOD)
+        return float(edges + clock_to_output)
+    return answer
+
+
+@pytest.mark.parametrize("fraction", [0.2, 0.8])
+def test_bisect_capture_finds_a_known_boundary(fraction):
+    low = 1e-9
+    boundary = low + fraction * PERIOD
+    found = lane.bisect_capture(sampler(boundary), low, low + PERIOD, steps=9)
+    assert found == pytest.approx(boundary, abs=PERIOD / 2 ** 9)
+
+
+def test_bisect_capture_needs_an_answer():
+    with pytest.raises(RuntimeError):
+        lane.bisect_capture(lambda step_time: None, 1e-9, 1e-9 + PERIOD, steps=5)
+    answers = iter([1.0e-9, 1.125e-9])
+    with pytest.raises(RuntimeError):
+        lane.bisect_capture(lambda step_time: next(answers, None), 1e-9, 1e-9 + PERIOD, steps=5)
+
+
+def test_bisect_capture_refuses_a_late_answer():
+    # Steps one period apart answered on the same edge: the search has no boundary to find.
+    with pytest.raises(RuntimeError):
+        lane.bisect_capture(lambda step_time: 2e-9, 1e-9, 1e-9 + PERIOD, steps=5)
 
 
 def test_read_table_refuses_a_wrong_count(tmp_path):
@@ -111,10 +286,10 @@ def test_last_point_refuses_a_cut_file(tmp_path):
 
 def test_start_state_leaves_the_line_and_divider_free():
     volts = {"padp": 2.4, "xlinep.p3": 2.4, "xlane.vbias": 0.9, "xlane.xdes.xdiv.m4p": 2.5, "xlane.c2p": 2.5,
-             "xlane.d0p": 2.2}
+             "xlane.d0p": 2.2, "bench_ref": 2.5, "bench_a": 2.5, "avdd_far": 2.5}
     text = lane.start_state(volts, {"vbench_a": -0.08, "vbench_d": -0.004})
     assert "v(xlane.vbias)=0.9" in text and "v(xlane.d0p)=2.2" in text
-    for node in ("padp", "xlinep.p3", "xlane.xdes.xdiv.m4p", "xlane.c2p"):
+    for node in ("padp", "xlinep.p3", "xlane.xdes.xdiv.m4p", "xlane.c2p", "bench_ref", "bench_a", "avdd_far"):
         assert f"v({node})=" not in text
     # the bench source's current is negative when it feeds the die, and the wire carries it the other way
     assert ".param lbond_a_start=0.08" in text

@@ -119,3 +119,11 @@ runs at the corner named.
 
 - The lane's divider start state named the 2 GHz clock inside the deserializer, where ngspice has no such node
   because it is the deserializer's port. The start state now names the lane's own c2 net.
+- At fast_cold the capture deck never reached its transient. Its first sweep point, with AVDD25 at 0 V, had the
+  bench's data step holding the quad's inputs at 2.3 V and the bench clocks at 2.2 V, which forward-biased the
+  unpowered HBTs. Gmin and source stepping failed, and ngspice's transient operating point ran past the cut-off.
+  AVDD25, the bench clocks, the far-end driver and the data step now stand on one bench reference, and the sweep
+  raises that reference. The capture sweep at fast_cold then converges in 30 s.
+- Under KLU a transient with an initial condition on a node that only sources and bond wires touch (the bench
+  reference, the supplies ahead of the bond wires) stops at once with "out of memory". Those nodes get no initial
+  condition.
