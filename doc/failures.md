@@ -155,3 +155,11 @@ runs at the corner named.
   outputs and 10.7 ps of E0 hold on I at typ. The bench clock started from one side, so the operating point charged
   the coupling caps off centre, and the two sides of each coupled clock still differed by 0.1 V in their means
   4 ns later. The quad and demux bench clocks now start at their mid level.
+- At fast_cold the capture deck never reached its transient. Its first sweep point, with AVDD25 at 0 V, had the
+  bench's data step holding the quad's inputs at 2.3 V and the bench clocks at 2.2 V, which forward-biased the
+  unpowered HBTs. Gmin and source stepping failed, and ngspice's transient operating point ran past the cut-off.
+  AVDD25, the bench clocks, the far-end driver and the data step now stand on one bench reference, and the sweep
+  raises that reference. The capture sweep at fast_cold then converges in 30 s.
+- Under KLU a transient with an initial condition on a node that only sources and bond wires touch (the bench
+  reference, the supplies ahead of the bond wires) stops at once with "out of memory". Those nodes get no initial
+  condition.
