@@ -54,7 +54,7 @@ class TestLaneFigures:
     @pytest.mark.parametrize("transistor_mv", [120.0, 200.0])
     def test_against_a_lane_result(self, transistor_mv):
         stream, period = lane.pattern(2)
-        result = lane.LaneResult(0, 160, 0, 0, -0.5, 0, 0, SimpleNamespace(height_mv=transistor_mv))
+        result = lane.LaneResult(0, 160, 0, 0, -0.5, 0, 0, SimpleNamespace(height_mv=transistor_mv), 20)
         case = model_inputs.load(ROOT / "tests/cases/model_inputs_typ.json")
         figures = model_lane.lane_figures(case, result, stream, period, 10)
         model_mv = figures["model_eye_height_mv"]
