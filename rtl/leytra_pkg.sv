@@ -28,8 +28,8 @@ package leytra_pkg;
   localparam int unsigned MoveStepCodes = 4;
 
   // loop gains, in 1/256 code a word
-  localparam int unsigned Kp = 64;
-  localparam int unsigned Ki = 2;
+  localparam int unsigned Kp = 128;
+  localparam int unsigned Ki = 3;
   localparam int unsigned GainBits = 11;
 
   // clamps, in 1/256 code a word

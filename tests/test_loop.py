@@ -23,20 +23,20 @@ def zeros():
 class TestFilter:
     def test_early_words_by_hand(self):
         model = loop.WordLoop(PARAMS)
-        assert (PARAMS.kp, PARAMS.ki) == (64, 2)
+        assert (PARAMS.kp, PARAMS.ki) == (128, 3)
         model.step_word(*early_word())
         assert model.phase == 0
         model.step_word(*zeros())
         model.step_word(*zeros())
-        # votes register: +1; integrator 2, move 64 + 2
-        assert (model.integrator, model.phase) == (2, 66)
+        # votes register: +1; integrator 3, move 128 + 3
+        assert (model.integrator, model.phase) == (3, 131)
         model.step_word(*zeros())
         # the crossing from the early word's last bit (1, edge 1) into the zeros is early too
-        assert (model.integrator, model.phase) == (4, 134)
+        assert (model.integrator, model.phase) == (6, 265)
         model.step_word(*zeros())
         # no votes: the integrator alone moves the phase
-        assert (model.integrator, model.phase) == (4, 138)
-        assert model.code == 0
+        assert (model.integrator, model.phase) == (6, 271)
+        assert model.code == 1
 
     def test_late_words_move_down_and_wrap(self):
         model = loop.WordLoop(PARAMS)
@@ -44,11 +44,11 @@ class TestFilter:
         late = np.concatenate((data[1:], [1])).astype(np.int8)
         for _ in range(6):
             model.step_word(data, late)
-        # four words voted -1: integrator -2, -4, -6, -8; moves -66, -68, -70, -72
-        assert model.integrator == -8
-        assert model.phase == (1 << 14) - 276
-        # the code is the floor of the phase, -1.08 codes, and the encoder has walked down through 0
-        assert model.code == 62
+        # four words voted -1: integrator -3, -6, -9, -12; moves -131, -134, -137, -140
+        assert model.integrator == -12
+        assert model.phase == (1 << 14) - 542
+        # the code is the floor of the phase, -2.12 codes, and the encoder has walked down through 0
+        assert model.code == 61
 
     def test_integrator_clamp(self):
         model = loop.WordLoop(PARAMS)

@@ -141,3 +141,8 @@ runs at the corner named.
   gave values near zero, so such a run looked centred. The error is now unwrapped before the mean.
 - The ISI distribution took 7 CPU seconds a corner with about 300 cursors on every level. Cursors now go in
   order of size on a window that grows with them, which takes 1.8 seconds for the same result.
+- With Kp = 64 the loop was slew limited. The model tolerated only 0.39 UIpp at 1 MHz (typ inputs), below the
+  specification's 0.4, because 0.4 UIpp at 1 MHz needs 0.32 codes a word and the proportional path gave 0.25.
+  Kp is now 128 and Ki 3, which gives 0.71 UIpp.
+- Kp = 192 never locked in the model. Its limit cycle moved the proportional path by 2112 units in every
+  window, just over the lock detector's 2048, so the gain was held at 128 rather than the detector eased.

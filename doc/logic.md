@@ -67,15 +67,14 @@ phi[n+1] = phi[n] + move[n]   (mod 64 codes)
 code     = floor(phi / 256)
 ```
 
-Kp is 64 (a quarter code a word) and Ki is 2. IntegratorClamp is 891, which is 850 ppm (3.48 codes a word, since
+Kp is 128 (half a code a word) and Ki is 3, as chosen under Gain choice below. IntegratorClamp is 891, which is 850 ppm (3.48 codes a word, since
 a word is 128 UI and a UI is 32 codes). MoveClamp is four codes. Note that at +200 ppm the integrator settles
 near −210 and the code ramps down by 0.82 codes every word, wrapping through 0 about every 78 words.
 
 The encoder then moves the launched code towards floor(phi) by at most four codes a load. A move that would
 cross a multiple of 16 stops on the boundary code with the old Gray quadrant, and the next load flips the Gray
 quadrant alone. So 13 to 17 takes three loads (16 in quadrant 0, 16 in quadrant 1, 17) and the fixed-phase write
-from 8 to 40 takes ten. We chose Ki with the model (loop.run, 0.01 UI rms jitter, seeds 1 to 5 at ±200 ppm).
-Ki = 1 locked after 8.7 to 9.7 us, too close to the 10 us limit, while Ki = 2 locks at 7.7 us.
+from 8 to 40 takes ten.
 
 The delay from a sampled bit to the code it causes is listed in the package and adds up to five word clocks
 (40 ns), counted from the first bit of a word.
@@ -97,9 +96,11 @@ The delay from a sampled bit to the code it causes is listed in the package and 
 | fixed phase | 2 | the phase takes RegFixedCode, and the encoder walks there as in track |
 
 On entering hold, the integrator takes its mean over the last 128 words (`AverageWords`) instead of its value
-at that word. The value at one word carries the limit cycle's swing of about ±12 units, which over 2 us is up to
-±12 codes of drift. In the same model runs, a hold that kept the last value reached 0.44 UI of phase error
-within 2 us, and one that starts from the mean stayed within 0.13 UI.
+at that word. The value at one word carries the limit cycle's swing of about ±18 units, which over 2 us is up to
+±18 codes of drift. We checked this on the model (`loop.WordLoop` and `loop.PhaseModel` driven as `loop.run`
+drives them, typ inputs, +200 ppm, 0.01 UI rms random jitter, seed 1), entering 250 words of hold at 16
+different words between 128 and 158 words after lock. A hold that kept the last value reached 0.48 UI of phase
+error, and one that starts from the mean stayed within 0.14 UI.
 Mode 3 is not used and behaves as hold without the mean.
 
 ## Sequencer and lock detector
@@ -115,7 +116,7 @@ windows in a row. A window is good when
 - at most 4 slips were counted.
 
 We judge the proportional path rather than the code itself because at ±200 ppm the code ramps by about 105
-codes a window while the loop is perfectly locked. With five words of delay the limit cycle lasts about 26
+codes a window while the loop is perfectly locked. With five words of delay the limit cycle lasts about 20
 words, so vote balance over a window says nothing about lock, and a slipping loop balances its votes too. An
 offset beyond the integrator clamp keeps the integrator on the clamp, and far beyond it the sampling walks
 through the bits and counts slips, so such windows fail.
@@ -124,6 +125,62 @@ If lock is not declared within RegLockTimeout words of acquisition (2000 words, 
 lock time-out flag is set and the sequencer stops in its timed-out state until a restart. A window that fails
 after lock sets the lock-lost flag and returns to acquisition. The sequencer advances in track mode only. Lock
 is declared at the end of a window, so lock times come in steps of 128 words (1.024 us).
+
+## Gain choice
+
+A bang-bang loop moves its phase by the same step whatever the size of the error, so the proportional path can
+follow a phase slope of at most Kp/256 code a word. Sinusoidal jitter of A UIpp at frequency f has a peak slope
+of 32πAf × 8 ns codes a word. At 1 MHz that is 0.32 codes a word for the specification's 0.4 UIpp and 0.48 for
+0.6 UIpp, while Kp = 64 gave only 0.25. The integrator adds slope too, but slowly, because following the
+jitter's frequency swing at 1 MHz asks for about 6 units of integrator change a word and Ki is a few units. Most
+of the slew must therefore come from Kp.
+
+The price of a larger Kp is the limit cycle. With five words of delay the loop keeps voting one way for about
+five words after the phase has passed the lock point, so the proportional path swings by roughly 2 × 5 + 1
+steps of Kp. We logged the lock detector's window figures from `loop.WordLoop` in `loop.run` (1300 words at
++200 ppm, typ inputs, 0.01 UI rms random jitter, seed 1). The proportional path spanned 11 to 14 steps at
+every Ki, so the dither grows in proportion to Kp. The lock detector allows 8 codes (2048 units) of proportional movement a window. At Kp = 128 a locked
+window uses 1408 to 1536 units, at Kp = 160 and Ki = 8 a window reached 2080 units and lock was lost, and at
+Kp = 192 every window used 2112 units and the loop never locked. We keep that limit as it is, because it is
+what tells a slipping loop from a locked one, and stay at Kp = 128.
+
+Ki sets the frequency acquisition. At +200 ppm the integrator must reach 210 units, which takes 105 words at
+Ki = 2 and 70 at Ki = 3. Lock needs the activity window (64 words) and four good lock windows, so it cannot
+come before 4.6 us. A larger Ki adds integrator swing and lowered the 1 MHz and 20 MHz figures a little.
+
+We chose Kp = 128 and Ki = 3. Ki = 2 gave slightly more tolerance at 1 MHz, but its lock time moved between
+5.6 and 6.6 us with the seed, while Ki = 3 locked at the end of the fifth window in every run.
+
+Every figure in the table is a model figure from `jtol.model_figures` on `tests/cases/model_inputs_typ.json` (the
+only valid corner inputs in the repository), with Kp and Ki of `loop.LoopParams.from_package()` replaced and
+nothing else changed. That is +200 ppm for tolerance and dither, the later of ±200 ppm for lock, 0.01 UI rms
+random jitter and seed 1. Tolerance is the estimated BER of 1e-12 over 512000 bits with that jitter, 1.8 ps
+pp supply jitter and a 3.1 mV sampler offset.
+
+| Kp | Ki | lock (us) | jtol 1 MHz (UIpp) | jtol 20 MHz (UIpp) | dither (codes pp) | eye height (mV) |
+|---|---|---|---|---|---|---|
+| 64 | 2 | 6.648 | 0.391 | 0.531 | 4.43 | 108.6 |
+| 96 | 2 | 5.624 | 0.563 | 0.520 | 5.06 | 108.0 |
+| 96 | 4 | 5.624 | 0.500 | 0.516 | 5.80 | 104.5 |
+| 128 | 2 | 6.648 | 0.750 | 0.512 | 6.87 | 102.0 |
+| 128 | 3 | 5.624 | 0.711 | 0.535 | 6.86 | 102.2 |
+| 128 | 4 | 5.624 | 0.703 | 0.504 | 6.93 | 101.8 |
+| 128 | 6 | 5.624 | 0.703 | 0.492 | 6.89 | 101.8 |
+| 160 | 4 | 5.624 | 0.844 | 0.488 | 8.40 | 96.3 |
+| 160 | 6 | 4.600 | 0.820 | 0.500 | 8.58 | 95.8 |
+
+The same runs with seeds 2 and 3 gave, for Kp = 128 and Ki = 3, lock at 5.624 us, 0.719 UIpp at 1 MHz, 0.531 and
+0.527 UIpp at 20 MHz and 7.04 and 6.84 codes of dither. For Ki = 2 they gave lock at 5.624 and 6.648 us,
+0.750 UIpp at 1 MHz, 0.531 and 0.539 UIpp at 20 MHz and 6.93 and 6.85 codes.
+
+A shorter sweep covered Kp = 96, 128, 160 and 192 with Ki = 2, 3, 4, 6 and 8 (`loop.run` on the same inputs,
+1300 words at ±200 ppm with seeds 1 to 3, and 2100 words at 1000, 2000 and 10000 ppm with seed 1). Every
+setting flagged the lock time-out and never locked at the three large offsets. Kp = 192 never locked at
+±200 ppm, and Kp = 160 with Ki = 8 did not lock at −200 ppm with seed 3.
+
+The dither at lock now misses the stretch limit of 4 codes by more than before (6.86 against 4.43 codes pp).
+No gain setting that meets the 1 MHz aim came near it, because the limit cycle's swing and the slew both
+scale with Kp.
 
 ## PRBS checker
 
@@ -195,13 +252,14 @@ Results of `python3 benches/logic.py` on the RTL (simulation, no corner applies)
 | timeouts_flagged | 4 |
 | reset_unknown_outputs | 0 |
 | latency_words | 5 |
-| lock_time_plus200_us | 7.672 |
-| lock_time_minus200_us | 7.672 |
-| logic_cpu_s | 57 to 67 (Verilator build included) |
+| lock_time_plus200_us | 5.624 |
+| lock_time_minus200_us | 5.624 |
+| logic_cpu_s | 94 (Verilator build included, on a shared host) |
 
 The planted fault `tests/faults/inverted_vote.patch` inverts one edge lane (E0 slot 1) in the last 1:2. On a
-patched copy the same command counted 10 failures: no lock at ±200 ppm, the codes no longer match the model,
-and the hold, PRBS7 and lock-lost cases, which need lock first.
+patched copy with the earlier gains (Kp = 64, Ki = 2) the same command counted 10 failures: no lock at
+±200 ppm, the codes no longer match the model, and the hold, PRBS7 and lock-lost cases, which need lock first.
+It has not been run again with the present gains.
 
 The harness assumes that the tree presents a half-word one 250 MHz period after its last bit was sampled, which
 the tree bench's output delays (2.3 to 3.4 ns at typ) allow. The lane bench calls
@@ -211,3 +269,10 @@ the tree bench's output delays (2.3 to 3.4 ns at typ) allow. The lane bench call
 
 The flow's constraints for the interface to the tree and the slices are not written yet, and the divide-by-two
 that makes clk_i from ck250 (and drives the slices' wclk) is not part of any block yet.
+
+With sinusoidal jitter of 0.2 UIpp or more at 1 MHz present from reset, the model never declares lock
+(`loop.run`, 3000 words at +200 ppm, typ inputs, seed 1, with either the present or the earlier gains). The
+proportional path follows the jitter itself (0.2 UIpp is 6.4 codes), and with the limit cycle on top it moved
+by 2240 to 3072 units a window, more than the 2048 that the detector allows. The tolerance figures do not
+depend on the detector, because they are measured from the word at which the run without jitter locked.
+

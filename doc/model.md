@@ -118,7 +118,27 @@ pass.
 
 `make jtol-curve INPUTS=<corner file>` runs the same search at 0.1 to 50 MHz, with a range of 4 UIpp at 1 MHz
 scaled by 1/f (1 to 16 UIpp), and writes the curve and the bathtub at lock as PNG files under `build/model`.
-It takes about 90 CPU seconds.
+It takes about 110 CPU seconds.
+
+The table gives the curve of `make jtol-curve INPUTS=tests/cases/model_inputs_typ.json` with the package's
+gains (Kp = 128, Ki = 3). The column for the earlier gains (Kp = 64, Ki = 2) comes from the same search,
+`tools/jtol_curve.curve` on the same inputs with those two values in place of the package's. Both are model
+estimates at 1e-12 with the assumptions above.
+
+| Frequency (MHz) | Kp = 128, Ki = 3 (UIpp) | Kp = 64, Ki = 2 (UIpp) |
+|---|---|---|
+| 0.1 | 16 or more | 16 or more |
+| 0.3 | 3.70 | 2.50 |
+| 1 | 0.703 | 0.391 |
+| 2 | 0.391 | 0.313 |
+| 5 | 0.395 | 0.340 |
+| 10 | 0.492 | 0.438 |
+| 20 | 0.535 | 0.531 |
+| 50 | 0.473 | 0.480 |
+
+The 1 MHz point is 0.703 here and 0.711 in `model_figures`, because the two searches bisect different
+ranges. The curve dips between 2 and 5 MHz, where the jitter is too fast for the loop to follow and too
+large for the eye alone to absorb. The specification sets tolerance at 1 and 20 MHz only.
 
 ## Comparison with the transistor lane
 
