@@ -67,9 +67,10 @@ phi[n+1] = phi[n] + move[n]   (mod 64 codes)
 code     = floor(phi / 256)
 ```
 
-Kp is 128 (half a code a word) and Ki is 3, as chosen under Gain choice below. IntegratorClamp is 891, which is 850 ppm (3.48 codes a word, since
-a word is 128 UI and a UI is 32 codes). MoveClamp is four codes. Note that at +200 ppm the integrator settles
-near −210 and the code ramps down by 0.82 codes every word, wrapping through 0 about every 78 words.
+Kp is 128 (half a code a word) and Ki is 3, as chosen under Gain choice below. IntegratorClamp is 891, which is
+850 ppm (3.48 codes a word, since a word is 128 UI and a UI is 32 codes). MoveClamp is four codes. Note that at
++200 ppm the integrator settles near −210 and the code ramps down by 0.82 codes every word, wrapping through 0
+about every 78 words.
 
 The encoder then moves the launched code towards floor(phi) by at most four codes a load. A move that would
 cross a multiple of 16 stops on the boundary code with the old Gray quadrant, and the next load flips the Gray
@@ -136,13 +137,13 @@ jitter's frequency swing at 1 MHz asks for about 6 units of integrator change a 
 of the slew must therefore come from Kp.
 
 The price of a larger Kp is the limit cycle. With five words of delay the loop keeps voting one way for about
-five words after the phase has passed the lock point, so the proportional path swings by roughly 2 × 5 + 1
-steps of Kp. We logged the lock detector's window figures from `loop.WordLoop` in `loop.run` (1300 words at
-+200 ppm, typ inputs, 0.01 UI rms random jitter, seed 1). The proportional path spanned 11 to 14 steps at
-every Ki, so the dither grows in proportion to Kp. The lock detector allows 8 codes (2048 units) of proportional movement a window. At Kp = 128 a locked
-window uses 1408 to 1536 units, at Kp = 160 and Ki = 8 a window reached 2080 units and lock was lost, and at
-Kp = 192 every window used 2112 units and the loop never locked. We keep that limit as it is, because it is
-what tells a slipping loop from a locked one, and stay at Kp = 128.
+five words after the phase has passed the lock point, so the proportional path swings by roughly 2 × 5 + 1 steps
+of Kp. We logged the lock detector's window figures from `loop.WordLoop` in `loop.run` (1300 words at +200 ppm,
+typ inputs, 0.01 UI rms random jitter, seed 1). The proportional path spanned 11 to 14 steps at every Ki tried
+(1 to 8), so the dither grows in proportion to Kp. The lock detector allows 8 codes (2048 units) of proportional
+movement a window. At Kp = 128 a locked window uses 1408 to 1536 units, at Kp = 160 and Ki = 8 a window reached
+2080 units and lock was lost, and at Kp = 192 every window used 2112 units and the loop never locked. We keep
+that limit as it is, because it is what tells a slipping loop from a locked one, and stay at Kp = 128.
 
 Ki sets the frequency acquisition. At +200 ppm the integrator must reach 210 units, which takes 105 words at
 Ki = 2 and 70 at Ki = 3. Lock needs the activity window (64 words) and four good lock windows, so it cannot
