@@ -276,4 +276,3 @@ With sinusoidal jitter of 0.2 UIpp or more at 1 MHz present from reset, the mode
 proportional path follows the jitter itself (0.2 UIpp is 6.4 codes), and with the limit cycle on top it moved
 by 2240 to 3072 units a window, more than the 2048 that the detector allows. The tolerance figures do not
 depend on the detector, because they are measured from the word at which the run without jitter locked.
-
