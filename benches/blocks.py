@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import corner_model  # noqa: E402
 import tree as tree_bench  # noqa: E402
 from leytra import lane, netlist, prbs, sim  # noqa: E402
 
@@ -179,7 +180,13 @@ def main():
     if arguments.corner:
         os.environ["LEYTRA_CORNER"] = arguments.corner
     measure()
-    print(f"blocks_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.0f}")
+
+    # the model on this corner's transistor inputs
+    inputs = corner_model.measured_inputs()
+    corner_model.model_figures(inputs)
+
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_CHILDREN, resource.RUSAGE_SELF)]
+    print(f"blocks_cpu_s = {sum(usage.ru_utime + usage.ru_stime for usage in used):.0f}")
 
 
 if __name__ == "__main__":
