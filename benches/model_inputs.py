@@ -378,8 +378,8 @@ def aperture(folder, start, curves, delay, codes=APERTURE_CODES, points=APERTURE
     result = {latch: {} for latch in latches}
     for index, (low, high) in enumerate(found):
         code_index, _, latch = searches[index]
-        (data_low, pin_low), (data_high, pin_high) = records[index][round(low * 1e15)], records[index][round(high * 1e15)]
-        result[latch][codes[code_index]] = 0.5 * ((data_low - pin_low) + (data_high - pin_high))
+        ends = [records[index][round(end * 1e15)] for end in (low, high)]
+        result[latch][codes[code_index]] = float(np.mean([data - pin for data, pin in ends]))
     return result, runs[0]
 
 

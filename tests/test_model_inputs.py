@@ -124,6 +124,15 @@ def test_effective_instants_add_the_aperture_between_codes():
     assert wrapped[5] == pytest.approx(5e-12)
 
 
+def test_aperture_layout_alternates_d0_and_e0():
+    plan, cycles, total = model_inputs.aperture_layout((0, 21, 42), 5, 3)
+    assert [code for _, code in plan] == [model_inputs.WARMUP_CODES[0], 0, 21, 42]
+    for (time, _), (d0, e0) in zip(plan[1:], cycles):
+        assert d0[0] == round(time / PERIOD) + 5
+        assert e0 == [cycle + 1 for cycle in d0]
+    assert total > cycles[-1][1][-1] + 1
+
+
 # boundary search
 
 @pytest.mark.parametrize("points", [1, 3])
