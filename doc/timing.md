@@ -44,18 +44,18 @@ between neighbouring periods. That scatter alone would trip the settle check, so
 
 The sampling instant is the clock-pin crossing plus the latch's aperture, the time from the data crossing that
 the latch takes half the time to its own clock crossing. We find it at codes 0, 21 and 42 with a data-step
-search. The pads are driven through 50 ohm with 400 mVppd and 20 ps edges, so the step reaches the quad through
-the CTLE with the edge that the quad really sees. One toggle in the warm-up of the sweep gives the delay from
-the source to the data crossing at the quad's inputs, and each search starts from a bracket of 24 ps on the
-source toggle time, centred on the clock-pin crossing from the sweep.
+search. The pads are driven through 50 ohm with 400 mVppd at the pads and 20 ps edges, so the step reaches the
+quad through the CTLE with the edge that the quad really sees. One toggle in the warm-up of the sweep gives the
+delay from the source to the data crossing at the quad's inputs, and each search starts from a bracket of 24 ps
+on the source toggle time, centred on the clock-pin crossing from the sweep.
 
 Every round is one transient that holds the three codes in turn, five periods of settling each, and tests D0
 and E0 in alternate periods, so that each test sees settled data and the latch has forgotten the last one. A
 round asks three times inside every bracket (the first round asks both ends as well, which must differ) and
 keeps the neighbours whose answers differ. Three rounds leave a bracket of 0.375 ps. A test counts as taken
-when the latch output, half a period after its clock crossing, equals the level after the toggle; an output
-within a quarter of its swing of zero fails the run. The aperture is the mean of the data crossing at the quad
-minus the clock-pin crossing of the same period, at both ends of the last bracket.
+when the latch output, three quarters of a period after its clock crossing, equals the level after the toggle.
+An output within a quarter of its swing of zero fails the run. The aperture is the mean, over both ends of the
+last bracket, of the data crossing at the quad minus the clock-pin crossing of the same period.
 
 Between the codes searched, the aperture is interpolated linearly around the code circle. A negative aperture
 means that the latch decides before its clock pair crosses zero.
