@@ -25,7 +25,9 @@ LAUNCH_DELAY = 30e-12
 FIRST_RISE = 200e-12
 SETTLE = 4.5e-9
 WORDS = 2
-STOP = SETTLE + WORDS * WORD + 0.4e-9
+# ck250's first rise after the settle time comes anywhere in one word clock, by corner, because the dividers'
+# start-up differs. The run ends after the second rise at the latest.
+STOP = SETTLE + (WORDS + 0.6) * WORD
 CONVERTER_START = 1e-9
 
 # The comparator devices that carry bias or signal current. M5 and M8 pull the output node to a rail and sit in

@@ -1,4 +1,4 @@
-* Leytra receive lane from the pads to the tree's first latches
+* Leytra receive lane from the pads to the tree's first flip-flops
 
 .subckt lane padp padn cki_p cki_n ckq_p ckq_n
 + thi0 thi1 thi2 thi3 thi4 thi5 thi6 thi7 thi8 thi9 thi10 thi11 thi12 thi13 thi14 thi15 gi0 gi1
@@ -48,7 +48,7 @@ xconv14 o14p o14n t14 avdd avss dvdd dvss vbias cml_to_cmos
 xconv15 o15p o15n t15 avdd avss dvdd dvss vbias cml_to_cmos
 xconvck c2p c2n tck avdd avss dvdd dvss vbias cml_to_cmos
 
-* first latches of the tree
+* first flip-flops of the tree
 xfirst t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 tck f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 k2 k2b dvdd dvss tree_first
 
 .ends lane

@@ -119,3 +119,27 @@ runs at the corner named.
 
 - The lane's divider start state named the 2 GHz clock inside the deserializer, where ngspice has no such node
   because it is the deserializer's port. The start state now names the lane's own c2 net.
+
+## Converter and tree first stage, second pass
+
+- The converter's comparator was biased from a resistor to DVDD12 and sat in triode. It now takes its current
+  from vbias through an npn (Q3) and a PMOS diode. With a 2u/0.5u diode the npn's collector sat 0.48 V below its
+  base at slow_cold, over the 0.35 V Vbc rule. A 16u/0.2u diode in weak inversion gives 0.32 V.
+- With the gates near 0.9 V the pair and the tail could not both stay in saturation at 1.14 V. Dividing by 0.53
+  instead of 0.58, wider loads (5 um) and a 6 um pair keep every bias device in saturation at all four corners,
+  with margins of 4 to 130 mV.
+- The divider's 4 kohm source and the pair's gates added about 40 ps. A cap_cmim across each top resistor makes
+  the divider flat in frequency, and the gates now follow the input within 2 ps.
+- Three ways to make the converter faster were tried on a single converter at the four corners, and none met
+  120 ps with the duty cycle within 0.50 +- 0.03. A tail of 220 uA with 6 um mirrors gave 176 ps at typ and
+  0.54 duty but took twice the DVDD12 budget and pushed the pair out of saturation. A constant current sink in
+  place of the NMOS mirror (one mirror each way) did not toggle with the sizes tried. An inverter held at its
+  threshold by a 5 to 20 kohm feedback resistor (a transimpedance stage) worked at typ (295 ps, duty 0.50) but at
+  slow_cold its devices, both near threshold, could not take the mirror current and the output stuck low. The
+  rail-to-rail node with two inverters stayed.
+- The 1 GHz divider was first moved to the rising edge of ck2g, to put its edges halfway between the flip-flop
+  changes. Its delay with the clock buffers is about 300 ps, so at typ the edges landed within 1 ps of the
+  changes. It toggles on the falling edge, as before, and that delay puts its edges inside the hold.
+- A tree run cut at 10.3 ns assumed that ck250 rose near 5.3 ns at every corner, as at typ. The dividers' start-up
+  differs by corner: ck250 first rose after the settle time at 6.3 ns at slow_hot and at 10.4 ns at slow_cold,
+  and with the run cut at 12.9 ns slow_cold read only one word and failed. The run is 14.9 ns long again.
