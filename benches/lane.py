@@ -17,9 +17,9 @@ from leytra import lane, sim  # noqa: E402
 BIT_RATE = 16e9
 CAPTURE_CODE = 0
 REPEATS = 2
-STOP = 15e-9
-WORD_SETTLE = 5e-9
-EYE_SETTLE = 4e-9
+STOP = 13e-9
+WORD_SETTLE = 4e-9
+EYE_SETTLE = 3.5e-9
 # Supply currents are averaged over whole periods of the 250 MHz tone.
 POWER_WINDOW = (WORD_SETTLE, WORD_SETTLE + 8e-9)
 

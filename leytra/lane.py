@@ -357,7 +357,8 @@ def sample_lines(time, lines, clock, settle, vdd_lv):
 
 
 def read_lane(path, period_bits, settle, eye_settle, vdd_lv):
-    time, waves = read_table(path, len(SAVED))
+    time, named = sim.read_waves(path, SAVED)
+    waves = np.array([named[name] for name in SAVED])
     lines, clock, eye_wave = waves[:16], waves[16], waves[17]
     words = sample_lines(time, lines, clock, settle, vdd_lv)
     data = bitmap.data_stream(words, measure)

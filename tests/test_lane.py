@@ -172,6 +172,14 @@ def test_read_lane_counts_one_flipped_sample(tmp_path):
     assert flipped.compared == clean.compared
 
 
+def test_read_lane_refuses_a_table_with_other_columns(tmp_path):
+    sent = lane_table(tmp_path / "clean.txt")
+    lines = (tmp_path / "clean.txt").read_text().split("\n")
+    (tmp_path / "swapped.txt").write_text("\n".join([lines[0].replace("v(k2)", "v(k2b)")] + lines[1:]))
+    with pytest.raises(RuntimeError):
+        lane.read_lane(tmp_path / "swapped.txt", sent, SETTLE, SETTLE, VDD_LV)
+
+
 def test_read_lane_refuses_a_4ghz_clock(tmp_path):
     sent = lane_table(tmp_path / "fast.txt", clock_period=WORD / 2)
     with pytest.raises(RuntimeError):

@@ -1,0 +1,120 @@
+# Lane bench
+
+The lane bench (benches/lane.py) runs the whole transistor lane at one corner. PRBS7 at 16 GBd leaves the far-end
+driver, crosses the channel into the pads and goes through the front end, the sampler quad, the retimer and the
+deserializer to the tree's first latches, where the bench reads it back. One interpolator code is held for the
+whole run, so the clock path is `clock_path_static`, with the slices' controls held at CMOS levels by the bench
+and no control latches.
+
+## Start-up
+
+ngspice can't find the whole lane's operating point directly, so every lane deck starts the same way at every
+corner. A DC sweep raises the bench reference (`vbench_ref`) from 0 V to AVDD25 in 50 mV steps, each point from
+the last. AVDD25, the bench clocks, the far-end driver's supply and the capture bench's data step all stand on that
+reference, so they rise together and no bench source drives a junction of an unpowered block. DVDD12 and the
+interpolator controls sit at their corner values throughout. The last point of the sweep is the start state of a
+`uic` transient, with three exceptions:
+
+- The divider gets a set state (c4 and c2 high), so the word boundary is the same in every run.
+- The channel, the driver and the pads start from zero, because the lossless lines can't start charged. They
+  charge in the first few nanoseconds, before any word is read.
+- Nodes that only sources and bond wires touch get no initial condition, because KLU refuses one there.
+
+Transients run with `.options klu`. The sweep stays on ngspice's default solver, because HBT operating points can
+fail under KLU.
+
+## Choosing the code
+
+By default the code comes from measured timing. The front end bench gives the eye centre at the sampler input,
+and a capture search finds the D0 sampling instant at code 0: a 0.2 Vppd data step at the quad's inputs is moved
+by bisection over one 125 ps period until D0 takes it half the time (7 steps, about 1 ps). The code whose instant
+lands nearest the eye centre, at 1.95 ps a code, is applied. The search also gives the latch's aperture, the time
+from the I clock's crossing at the quad's clock pins to the sampling instant.
+
+The choice is one function (`code_from_timing` in the bench), so the code the logic holds at lock can take its
+place. `--code N` applies code N and skips the search, and then no aperture is known and the D0 offset is not
+printed.
+
+## Reading the words
+
+The first latches close on the falling edge of k2, and the bench reads every line in the middle of the hold
+phase, 125 ps after that edge. Before any bit is read, the clock and the samples are checked, and a failed check
+stops the bench with a non-zero exit:
+
+| Check | Rule |
+|---|---|
+| k2 swing | below 10% and above 90% of DVDD12 after the settling time |
+| k2 period | every interval between falling crossings within 5% of 500 ps |
+| Word count | within one of the window (settling time to the end, less 125 ps) over 500 ps |
+| Sample level | every sample below 25% or above 75% of DVDD12 |
+| I clock at the quad | every period within 5% of 125 ps, for the D0 offset |
+
+The lines are put in time order through the bit map (leytra/bitmap.py) and aligned against one PRBS7 period.
+
+## Figures
+
+| Figure | Meaning |
+|---|---|
+| prbs7_errors, prbs7_bits | wrong bits and bits compared after the settling time (5 ns) |
+| words_read | 2 GHz words read |
+| eye_height_mv, eye_width_ui | eye at the sampler input (the CTLE output) after 4 ns |
+| vote_balance, votes_early, votes_late | edge samples against data at the applied code |
+| edge_map_errors | edge samples that differ from both neighbouring data bits where those agree |
+| d0_offset_from_eye_centre_ps | mean D0 sampling instant (I crossing at the quad plus the aperture) less the eye centre, modulo one UI |
+| energy_lane_pj_per_bit | lane power from its own supply currents over 16 Gb/s |
+| lane_cpu_s | CPU seconds of every ngspice run of the bench |
+
+A positive D0 offset means D0 samples after the eye centre. It replaces an offset that extrapolated from code 0
+with the ideal step, which missed the interpolator's own nonlinearity.
+
+## Energy
+
+We give energy twice. The blocks bench's energy_pj_per_bit is an estimate: AVDD25 and static DVDD12 currents by
+block come from operating points with the bench clocks parked, and the switching power of the converters and the
+whole 1:8 tree comes from the tree bench's transient with 2 Gb/s PRBS7. The termination current and the bench
+clocks' current through the clock inputs' terminations are left out.
+
+The lane bench's energy_lane_pj_per_bit comes from its own run. The mean currents of the AVDD25 and DVDD12 bench
+supplies are taken over two periods of the 250 MHz tone (5 to 13 ns), and the termination current (the current
+into the far-end driver's supply) and the bench clocks' current are subtracted from AVDD25. It contains the 100 uA
+bench reference current and only the first latches of the tree. At typ the two must agree within 10%.
+
+Both figures come from schematic simulations:
+
+| Figure | typ | fast_cold | Run |
+|---|---|---|---|
+| energy_pj_per_bit (blocks, estimate) | | | blocks bench, `benches/blocks.py` |
+| energy_lane_pj_per_bit (lane run) | 13.10 pJ/bit (82.17 mA AVDD25, 3.42 mA DVDD12) | 13.54 pJ/bit | lane bench, `benches/lane.py`, 15 ns at typ and 13 ns at fast_cold |
+
+## Results
+
+Every figure here comes from the schematic (no layout is drawn), from the lane bench run outside sign-off with
+`LEYTRA_CORNER` set. The typ run stopped at 15 ns and read words from 5 ns, and the fast_cold run stopped at
+12.5 ns and read from 4 ns. The bench now stops at 13 ns.
+
+| Figure | typ | fast_cold |
+|---|---|---|
+| applied_code | 22 | 24 |
+| prbs7_errors of prbs7_bits | 0 of 160 | 0 of 128 |
+| eye_height_mv, eye_width_ui | 154.9, 0.918 | 162.5, 0.921 |
+| vote_balance (early, late) | 1.000 (80, 0) | 0.206 (38, 25) |
+| edge_map_errors | 0 | 0 |
+| d0_capture_after_pi_ps (aperture at code 0) | 10.91 | 8.22 |
+| d0_offset_from_eye_centre_ps | 0.54 | 3.36 |
+| lane_cpu_s | 1237 | 1582 |
+
+These runs compare 128 to 160 bits, which says nothing about a low error rate. Reading the typ table again with
+the words from 4 ns and the run cut at 12.5 ns gives the same result (0 of 136, the same eye), which is how the
+shorter window was chosen.
+
+## Cost
+
+Wall seconds of each part, from the run folders' file times (one ngspice thread each):
+
+| Part | typ | fast_cold |
+|---|---|---|
+| front end transient | 24 | 24 |
+| capture sweep | 33 | 28 |
+| capture transients (9) | 239 | 468 |
+| lane sweep | 216 | 330 |
+| lane transient | 760 (15 ns) | 878 (12.5 ns) |
