@@ -23,7 +23,7 @@ FLIP_EXTRA = 3
 REPORTED = ("63_0", "15_16", "31_32", "47_48", "12_16", "13_17", "8_40", "20_24")
 REGISTER_DELAY = 50e-12
 LAUNCH_DELAY = 30e-12
-FALL_BEFORE = 1.5 * 125e-12
+FALL_BEFORE = 1.5 * PERIOD
 MAX_STEP = 2e-12
 
 
@@ -36,7 +36,9 @@ class Plan:
     does (at most four codes a load, a quadrant crossing in two loads). The walk from 8 to 40 also holds the
     four-code steps and the step from 12 to 16.
 
-    A load that flips a Gray bit alone is held FLIP_EXTRA periods longer. The flip leaves the phase about 0.2 ps
+    The first load is held twice as long, so that its write pulse closes by itself before the word clock falls.
+    The falling edge cuts the pulse short in the other loads at the slow corners. A load that flips a Gray bit alone
+    is held FLIP_EXTRA periods longer. The flip leaves the phase about 0.2 ps
     off for most of a nanosecond at slow_cold while the released polarity rail recovers, although the mixer is empty.
     """
 
@@ -44,6 +46,7 @@ class Plan:
         self.loads, self.curve, self.steps = [], {}, []
         for code in WARMUP:
             self.loads.append((pi.natural(code), hold))
+        self.loads[0] = (self.loads[0][0], 2 * hold)
         for code in codes:
             self._walk(code, hold, "sweep")
             self.curve[code] = len(self.loads) - 1
@@ -305,19 +308,21 @@ def main():
 
     # write window
     try:
-        windows = [pi.write_window(time_axis, wclk, write, supply_lv / 2) for write in (write_i, write_q)]
+        pulses = [pi.write_window(time_axis, wclk, write, supply_lv / 2) for write in (write_i, write_q)]
     except ValueError as failure:
         print(f"pi bench: write pulse: {failure}", file=sys.stderr)
         return 1
-    write_open = min(window[0] for window in windows)
-    write_close = max(window[1] for window in windows)
-    launch = min(fall - rise for rise, fall in zip(rises, falls)) + LAUNCH_DELAY
-    if write_close >= launch:
-        print(f"pi bench: the write pulse closes {write_close * 1e12:.0f} ps after the word clock edge, after the "
-              f"bench launches the next controls", file=sys.stderr)
-        return 1
-    print(f"write_open_ps = {write_open * 1e12:.1f}")
-    print(f"write_close_ps = {write_close * 1e12:.1f}")
+    falls_after = np.array(falls) - np.array(rises)
+    for openings, closings in pulses:
+        if openings.size != len(rises) or np.any(closings >= falls_after + LAUNCH_DELAY):
+            print("pi bench: a write pulse was still open when the bench launched the next controls", file=sys.stderr)
+            return 1
+        if closings[0] >= falls_after[0] - EDGE:
+            print("pi bench: the first write pulse did not close before the word clock fell", file=sys.stderr)
+            return 1
+    print(f"write_open_ps = {min(np.min(openings) for openings, _ in pulses) * 1e12:.1f}")
+    untouched = [closings[closings < falls_after - EDGE] for _, closings in pulses]
+    print(f"write_close_ps = {max(np.max(closings) for closings in untouched) * 1e12:.1f}")
 
     # static curve
     edges_i, phases_i = phases_after(time_axis, output_i, PERIOD, start)

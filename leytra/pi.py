@@ -82,7 +82,7 @@ def walk(start, end, most=4):
 
 
 def write_window(time, wclk, write, level):
-    """Earliest opening and latest closing of a write pulse after the word clock's rising edges, in seconds.
+    """Openings and closings of the write pulse after each rising edge of the word clock, in seconds.
 
     Every rising crossing of wclk through level must be followed by exactly one write pulse (a rising and then a
     falling crossing of write) before the next one, and no pulse may come without an edge.
@@ -98,7 +98,7 @@ def write_window(time, wclk, write, level):
     following = np.append(edges[1:], np.inf)
     if np.any(opens < edges) or np.any(closes < opens) or np.any(closes > following):
         raise ValueError("a write pulse does not sit between its word clock edge and the next")
-    return float(np.min(opens - edges)), float(np.max(closes - edges))
+    return opens - edges, closes - edges
 
 
 def smallest_swing(time, volts, windows):

@@ -164,11 +164,13 @@ def pulses(edges, windows, step=1e-12, stop=None):
     [(100e-12, 350e-12), (150e-12, 420e-12), (120e-12, 300e-12)],
     [(150e-12, 300e-12), (120e-12, 350e-12), (100e-12, 420e-12)],
 ])
-def test_write_window_takes_the_earliest_opening_and_latest_closing(windows):
+def test_write_window_finds_every_pulse(windows):
     time, wclk, write = pulses([1e-9, 2e-9, 3e-9], windows)
-    opening, closing = write_window(time, wclk, write, 0.6)
-    assert opening == pytest.approx(100e-12, abs=1.5e-12)
-    assert closing == pytest.approx(420e-12, abs=1.5e-12)
+    openings, closings = write_window(time, wclk, write, 0.6)
+    assert openings == pytest.approx([window[0] for window in windows], abs=1.5e-12)
+    assert closings == pytest.approx([window[1] for window in windows], abs=1.5e-12)
+    assert min(openings) == pytest.approx(100e-12, abs=1.5e-12)
+    assert max(closings) == pytest.approx(420e-12, abs=1.5e-12)
 
 
 def test_a_missing_write_pulse_fails():

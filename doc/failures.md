@@ -119,3 +119,20 @@ runs at the corner named.
 
 - The lane's divider start state named the 2 GHz clock inside the deserializer, where ngspice has no such node
   because it is the deserializer's port. The start state now names the lane's own c2 net.
+
+## Interpolator
+
+- The 1 um sg13_hv polarity switch saturated at 33 to 54 uA instead of pulling 125 uA, so the unchosen rail sat only
+  60 to 100 mV low. At slow_hot about an eighth of each unit went to the wrong polarity and PI I swung 150 mVppd
+  against 373 at typ (clock_path_static at code 8). A 16 um switch stays in triode at slow_cold, the rail drops
+  0.22 V, and PI I swings 252 mVppd at slow_hot in the same run.
+- The wide switches were too much load for the latch's own node, so each Gray latch now drives them through an
+  inverter.
+- With the controls launched on the falling edge of `wclk` and a short low time, the pulse generator fired once and
+  then never again: its three slow inverters had not reset when the next rising edge came. The inverters are now
+  fast on the way back.
+- At slow_cold a unit moving from mixer B to mixer A reached the output about 550 ps after the `wclk` edge, so six
+  periods a load left 2.5 ps of drift. The select pair only switches once `tb` is within a few Vt of DVDD12, and the
+  15 kohm lines were slow. Lines of 7.5 kohm with twice the select current bring the drift to 0.2 ps there.
+- A load that flips a Gray bit alone still moves the phase by about 0.2 ps at slow_cold, most of a nanosecond after
+  the edge, although the mixer is empty. The pi bench holds such loads three periods longer.
