@@ -191,3 +191,19 @@ runs at the corner named.
 - A tree run cut at 10.3 ns assumed that ck250 rose near 5.3 ns at every corner, as at typ. The dividers' start-up
   differs by corner: ck250 first rose after the settle time at 6.3 ns at slow_hot and at 10.4 ns at slow_cold,
   and with the run cut at 12.9 ns slow_cold read only one word and failed. The run is 14.9 ns long again.
+## Interpolator
+
+- The 1 um sg13_hv polarity switch saturated at 33 to 54 uA instead of pulling 125 uA, so the unchosen rail sat only
+  60 to 100 mV low. At slow_hot about an eighth of each unit went to the wrong polarity and PI I swung 150 mVppd
+  against 373 at typ (clock_path_static at code 8). A 16 um switch stays in triode at slow_cold, the rail drops
+  0.22 V, and PI I swings 252 mVppd at slow_hot in the same run.
+- The wide switches were too much load for the latch's own node, so each Gray latch now drives them through an
+  inverter.
+- With the controls launched on the falling edge of `wclk` and a short low time, the pulse generator fired once and
+  then never again: its three slow inverters had not reset when the next rising edge came. The inverters are now
+  fast on the way back.
+- At slow_cold a unit moving from mixer B to mixer A reached the output about 550 ps after the `wclk` edge, so six
+  periods a load left 2.5 ps of drift. The select pair only switches once `tb` is within a few Vt of DVDD12, and the
+  15 kohm lines were slow. Lines of 7.5 kohm with twice the select current bring the drift to 0.2 ps there.
+- A load that flips a Gray bit alone still moves the phase by about 0.2 ps at slow_cold, most of a nanosecond after
+  the edge, although the mixer is empty. The pi bench holds such loads three periods longer.
