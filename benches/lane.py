@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Lane bench: code from the measured D0 timing and the front end's eye, then PRBS7 through the transistor lane."""
+"""Lane bench: the model's inputs at the corner, the code the logic locks to on the model, then PRBS7 through
+the transistor lane and the model's eye and votes against it."""
 
 import argparse
 import os
@@ -11,32 +12,38 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-import frontend  # noqa: E402
-from leytra import lane, sim  # noqa: E402
+import corner_model  # noqa: E402
+from leytra import lane, model_lane, sim  # noqa: E402
 
 BIT_RATE = 16e9
-CAPTURE_CODE = 0
 REPEATS = 2
-STOP = 13e-9
-WORD_SETTLE = 4e-9
-EYE_SETTLE = 3.5e-9
+STOP = lane.LANE_STOP
+WORD_SETTLE = lane.WORD_SETTLE
+EYE_SETTLE = lane.EYE_SETTLE
+FIRST_RISE = 0.0
 # Supply currents are averaged over whole periods of the 250 MHz tone.
 POWER_WINDOW = (WORD_SETTLE, WORD_SETTLE + 8e-9)
 
 
 def cpu_seconds():
-    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_CHILDREN, resource.RUSAGE_SELF)]
+    return sum(usage.ru_utime + usage.ru_stime for usage in used)
 
 
-def code_from_timing():
-    """The code that puts the D0 capture instant, measured through the clock path at one code, on the front
-    end's eye centre."""
-    eye, _ = frontend.transient(sim.run_folder("lane_frontend"))
-    capture = lane.d0_capture(CAPTURE_CODE, sim.run_folder("lane_capture"))
-    code, _ = lane.choose_code(capture.instant, CAPTURE_CODE, eye.centre_time)
-    figures = {"frontend_eye_centre_ps": 1e12 * eye.centre_time, "d0_capture_ps": 1e12 * capture.instant,
-               "d0_capture_after_pi_ps": 1e12 * (capture.instant - capture.pi_crossing)}
-    return lane.CodeChoice(code, capture.instant - capture.pi_crossing, figures)
+def nearest_aperture(apertures, code):
+    """The D0 aperture (seconds) measured at the code nearest to code, counted round the 64 codes."""
+    if not apertures:
+        raise RuntimeError("the model inputs hold no D0 aperture")
+    nearest = min(apertures, key=lambda searched: min((searched - code) % 64, (code - searched) % 64))
+    return 1e-12 * apertures[nearest]
+
+
+def code_from_model(stream, period):
+    """The code at which the RTL's sequencer declares lock from reset at 0 ppm, closed on the model built from
+    this corner's transistor inputs."""
+    inputs = corner_model.measured_inputs()
+    code = corner_model.recovered_code(inputs, stream, period, FIRST_RISE)
+    return lane.CodeChoice(code, nearest_aperture(inputs.aperture_ps, code)), inputs
 
 
 def main():
@@ -49,15 +56,17 @@ def main():
     figures = sim.corner()
 
     # code for the transistor lane
-    choose = code_from_timing
-    choice = choose() if arguments.code is None else lane.CodeChoice(arguments.code)
+    stream, period = lane.pattern(REPEATS)
+    if arguments.code is None:
+        choice, inputs = code_from_model(stream, period)
+    else:
+        choice, inputs = lane.CodeChoice(arguments.code), None
     for name, value in choice.figures.items():
         print(f"{name} = {value:.2f}")
     print(f"applied_code = {choice.code}")
 
     # the transistor lane
     folder = sim.run_folder("lane")
-    stream, period = lane.pattern(REPEATS)
     body = lane.lane_body(choice.code, stream)
     start = lane.start_state(*lane.ramp(body, folder, "ramp"))
     sim.run(lane.lane_deck(body, start, STOP, folder), folder, "lane", minutes=120)
@@ -78,6 +87,14 @@ def main():
     else:
         offset = lane.d0_offset(time, waves[18], result.eye, choice.aperture, EYE_SETTLE)
         print(f"d0_offset_from_eye_centre_ps = {1e12 * offset:.2f}")
+
+    # the model's noiseless eye and votes, same pattern, code and timing
+    if inputs is None:
+        print("note: no model comparison, because the code was given on the command line")
+    else:
+        compared = model_lane.lane_figures(inputs, result, stream, period, choice.code, FIRST_RISE)
+        for name, value in compared.items():
+            print(f"{name} = {value:.3f}")
 
     # energy from the lane's own supplies
     power, avdd, dvdd = lane.supply_power(time, waves, *POWER_WINDOW, figures["vdd"], figures["vdd_lv"])

@@ -15,6 +15,10 @@ TONE_VPP = 0.05
 TONE_FREQUENCY = 250e6
 CLOCK_LOW_DROP = 0.8
 DATA_START = 200e-12
+# lane run: stop, first word read and start of the eye, shared with the model's noiseless run
+LANE_STOP = 13e-9
+WORD_SETTLE = 4e-9
+EYE_SETTLE = 3.5e-9
 LANE_PORTS = "padp padn cki_p cki_n ckq_p ckq_n"
 RAMP_SOURCE = "vbench_ref"
 # A ramp that does not converge falls back to ngspice's slow transient operating point, so it is cut off

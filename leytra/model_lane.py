@@ -5,12 +5,8 @@ from typing import NamedTuple
 import numpy as np
 
 from leytra import measure, pulse
-from leytra.lane import DATA_START, PERIOD, UI
+from leytra.lane import DATA_START, EYE_SETTLE, LANE_STOP as STOP, PERIOD, UI, WORD_SETTLE
 
-# the lane bench's own settings
-STOP = 15e-9
-EYE_SETTLE = 4e-9
-WORD_SETTLE = 5e-9
 TIME_STEP = 0.5e-12
 
 
