@@ -127,7 +127,7 @@ runs at the corner named.
   base at slow_cold, over the 0.35 V Vbc rule. A 16u/0.2u diode in weak inversion gives 0.32 V.
 - With the gates near 0.9 V the pair and the tail could not both stay in saturation at 1.14 V. Dividing by 0.53
   instead of 0.58, wider loads (5 um) and a 6 um pair keep every bias device in saturation at all four corners,
-  with margins of 4 to 130 mV.
+  with margins of 12 to 116 mV on the tree bench.
 - The divider's 4 kohm source and the pair's gates added about 40 ps. A cap_cmim across each top resistor makes
   the divider flat in frequency, and the gates now follow the input within 2 ps.
 - Three ways to make the converter faster were tried on a single converter at the four corners, and none met
@@ -143,3 +143,7 @@ runs at the corner named.
 - A tree run cut at 10.3 ns assumed that ck250 rose near 5.3 ns at every corner, as at typ. The dividers' start-up
   differs by corner: ck250 first rose after the settle time at 6.3 ns at slow_hot and at 10.4 ns at slow_cold,
   and with the run cut at 12.9 ns slow_cold read only one word and failed. The run is 14.9 ns long again.
+- At slow_cold the converted clock's duty cycle of 0.59 (0.61 at k2) leaves k2 low for about 195 ps, and the
+  1 GHz divider of the tree misses toggles, so ck250 runs at 125 MHz and tree_prbs has no figure there. A
+  narrower NMOS in the converter's first inverter brought slow_cold to 0.53, where the divider toggled, but
+  slow_hot to 0.44, where it stopped. Not fixed: the converter's duty cycle must hold 0.50 +- 0.03.

@@ -1,42 +1,46 @@
 # Converters and deserializer tree
 
 Seventeen cml_to_cmos cells take the sixteen 2 Gb/s lines and the 2 GHz clock from the demux_2g stage into
-DVDD12, and an sg13_lv tree of static latches turns each line into eight outputs at 250 Mb/s. The tree bench
-(benches/tree.py) runs both together with PRBS7 and compares all 128 outputs with the sent bits.
+DVDD12, and an sg13_lv tree turns each line into eight outputs at 250 Mb/s. The first stage of the tree is a
+flip-flop on the converted clock, and the later stages are static latches. The tree bench (benches/tree.py) runs
+converters and tree together with PRBS7 and compares all 128 outputs with the sent bits.
 
 ## cml_to_cmos
 
-Each input side has an npn13G2 follower whose only load is a resistor divider (7.1 kohm over 9.9 kohm of rppd,
-about 0.1 mA). The divider passes 0.58 of the CML swing and of the corner spread of AVDD25 and Vbe, so the
-comparator gates sit near 0.9 V with about 0.35 Vppd. We left tail units out of the followers on purpose: with a
-tail the follower level depends on vbias, and a missing bias at 2.625 V would lift the gates above 1.3 V. With
-the divider alone the gates stay at or below 1.11 V in every state we checked, DVDD12 off included. The vbias port
-is kept for the common port list and is not connected inside.
+Each input side has an npn13G2 follower that drives a divider of two rppd resistors (8.0 kohm over 9.1 kohm,
+about 0.09 mA). The divider passes 0.53 of the CML swing and of the corner spread of AVDD25 and Vbe, so the
+comparator gates sit near 0.83 V at typ and 0.70 V at slow_cold. A 3 um by 3 um cap_cmim across each top
+resistor makes the divider the same at high frequency as at DC, so the gates follow the input edge without the RC
+delay of the divider. We left tail units out of the followers on purpose: with a tail the follower level
+depends on vbias, and a missing bias at 2.625 V would lift the gates above 1.3 V. With the divider alone the gates
+stay near 1.0 V at 2.625 V and 100 degC by hand (0.53 of AVDD25 less one Vbe), DVDD12 off included. That case
+was not simulated here.
 
-The comparator is an NMOS pair with diode loads whose currents are mirrored onto one output node, one mirror
-pulling up and two pulling down, followed by two inverters. Its tail mirrors a 13 uA reference set by rppd from
-DVDD12. The first inverter has a wide PMOS to centre the duty cycle at typ.
+The comparator's current comes from vbias, like every tail in the lane. Q3 is a tail unit with a larger emitter
+resistor and gives about 10 uA. Its collector is held by a PMOS diode (M15) that is wide and short, so it works in
+weak inversion and keeps the collector within 0.35 V of the base (0.32 V at slow_cold in an operating point of
+one converter). M16 copies the current into the
+NMOS diode M10. The tail M9 is six times M10 and carries 85 to 113 uA over the corners, more than six times the
+reference because its drain sits above the diode's.
+
+The NMOS pair drives two PMOS diode loads. M5 copies the current of M1 onto the node o, and M6, M7 and M8 copy
+the current of M2 and pull o down, so o swings between the rails and two inverters square it up. The pair, tail,
+loads and reference devices stay in saturation in both input states at the four corners, which the tree bench
+checks at its operating point. M5 and M8 pull o to a rail and then sit in triode, as the devices of an inverter do.
 
 | Port | Level | Notes |
 |---|---|---|
 | inp, inn | CML | base of a follower |
 | out | CMOS | high while inp is above inn, drives about 10 fF of route and one buf_1 |
 | avdd, avss | AVDD25 | followers and dividers |
-| dvdd, dvss | DVDD12 | comparator and inverters |
-| vbias | | not used |
+| dvdd, dvss | DVDD12 | comparator, reference and inverters |
+| vbias | | base of the reference npn Q3 |
 
-Figures of one converter (schematic, ideal supplies, 2 GHz clock at 0.6 Vppd through 50 ohm, one buf_1 load):
-
-| Corner | Rise delay (ps) | Fall delay (ps) | Duty cycle | DVDD12 (uA) | AVDD25 (uA) |
-|---|---|---|---|---|---|
-| typ | 251 | 258 | 0.51 | 231 | 185 |
-| slow_hot | 282 | 353 | 0.63 | 180 | 160 |
-| slow_cold | 297 | 321 | 0.55 | 179 | 150 |
-| fast_cold | 201 | 199 | 0.50 | 277 | 216 |
-
-The highest sg13_lv gate voltage is 1.04 V at fast_cold and 1.11 V at 2.625 V and 100 degC (operating
-points, with DVDD12 at its corner value and at 0 V). Every other sg13_lv terminal stays between dvss and dvdd.
-The followers see at most 1.13 V Vce and never a positive Vbc.
+The converter is slow. The node o is a high-impedance node charged by about 100 uA, and the pull-down path has one
+mirror more than the pull-up, so the delay is 220 to 360 ps and the duty cycle moves from 0.45 at fast_cold to
+0.59 at slow_cold (see the results below). Neither meets the converter row of the architecture (120 ps,
+0.50 +- 0.03). The tree does not depend on the absolute delay, because the clock converter is the same cell as
+the data converters, but it does depend on the duty cycle.
 
 ## Tree
 
@@ -47,21 +51,30 @@ own. Each clock domain has true and complement drivers from kit buffers.
 | Subcircuit | Ports | Contents |
 |---|---|---|
 | tree | in0 ... in15 ck2g out0 ... out127 ck250 dvdd dvss | tree_first, three dividers, clock drivers, sixteen tree_line |
-| tree_first | in0 ... in15 ck2g f0 ... f15 k2 k2b dvdd dvss | one buf_1 on every input, 2 GHz drivers, sixteen first latches |
+| tree_first | in0 ... in15 ck2g f0 ... f15 k2 k2b dvdd dvss | one buf_1 on every input, 2 GHz drivers, sixteen tree_flop |
+| tree_flop | d ck ckb q dvdd dvss | two latches, q changes just after the falling edge of ck |
 | tree_line | f k1 k1b k05 k05b k025 k025b o0 ... o7 dvdd dvss | seven tree_demux in three stages |
 | tree_demux | d ck ckb early late dvdd dvss | three latches |
 | tree_divider | ck ckb q qb dvdd dvss | two latches, toggles on the rising edge of ck |
 
-demux_2g launches on the rising edge of its clock, so the data at the tree change just after ck2g rises. The first
-latches are open while ck2g is high and close on its falling edge, half a 2 GHz period after the launch. The
-clock input takes the same buf_1 as each data input, so the clock converter carries exactly one data converter's
-load and its delay tracks theirs.
+demux_2g launches on the rising edge of its clock, so the data at the tree change just after ck2g rises. The
+first flip-flops capture on the falling edge of ck2g, half a 2 GHz period after the launch, and their outputs then
+hold for a whole 500 ps. The clock input takes the same buf_1 as each data input, so the clock converter carries
+exactly one data converter's load and its delay tracks theirs.
+
+The 1 GHz divider also toggles on the falling edge of ck2g. Its own delay with the clock buffers (about 300 ps at
+typ) puts the 1 GHz edges well inside the flip-flops' hold, away from their changes at both ends. The first stage
+was a latch open while ck2g was high, which left 250 ps, and at the slow corners the 1 GHz edges fell where the
+latches were open.
 
 Each tree_demux hands the bit sampled on the rising edge of its clock to early and the one sampled on the
 falling edge to late. A third latch moves early into the high phase, where late also changes, so both outputs
-hold still through the low phase. Every divider toggles on the falling edge of the clock above it, which puts the
-next stage's edges in the middle of that window. The dividers have no reset, and benches start them from
-initial conditions on the storage nodes of their latches (v(xtree.xdiv1.xmaster.x) and so on).
+hold still through the low phase. The 500 MHz and 250 MHz dividers toggle on the falling edge of the clock above
+them, which puts the next stage's edges in the middle of that window. The dividers have no reset, and benches
+start them from initial conditions on the storage nodes of their latches (v(xtree.xdiv1.xmaster.x) and so on).
+
+Note that a bench reading the first-stage outputs f0 ... f15 directly (the lane does) must take them in the
+middle of their hold, about 350 ps after the falling edge of k2, because they change 90 to 150 ps after that edge.
 
 ### Bit map
 
@@ -72,9 +85,7 @@ word depends on the dividers' start state, so the bench aligns the words to the 
 ### Output timing
 
 ck250 is the complement of the last divider, buffered, so its rising edge falls in the middle of the window in
-which all outputs hold. The logic takes the outputs on the rising edge of ck250. At typ the outputs change
-between 2.28 and 3.37 ns after a rising edge of ck250, which leaves 0.63 ns of setup and 2.28 ns of hold in the
-4 ns period.
+which all outputs hold. The logic takes the outputs on the rising edge of ck250.
 
 ## Tree bench
 
@@ -84,30 +95,74 @@ crossing, as demux_2g launches them. Line j carries bit 16n + j of PRBS7 in cycl
 with the D input of a logic flip-flop (one 0.42 um inverter) and ck250 with a buf_4. Words are read at the
 rising edges of ck250 after 4.5 ns, two of them (256 bits), and aligned to the pattern with measure.align.
 
+A converter's delay is taken from each zero crossing of its differential input, at its pins, to the crossing of
+its output through half of DVDD12 in the same sense. Edges are paired in order from the start of the run, and a
+missing, extra or inverted edge fails the bench. For the clock converter the duty cycle is measured on ck2g. For
+a data converter it is the duty cycle that the same rise and fall delays would give a 2 GHz clock,
+0.5 + (fall delay - rise delay) / 500 ps, taken with the worst pair of delays both ways. A separate operating
+point holds one converter in each input state and prints the smallest margin of |Vds| over the saturation voltage
+(PSP's vdss) among M1 to M4, M6, M7, M9, M10, M15 and M16.
+
 | Figure | Meaning |
 |---|---|
 | prbs_errors, prbs_bits | bits wrong and bits compared |
 | output_delay_min_ps, output_delay_max_ps | earliest and latest output change after a rising edge of ck250 |
-| ck2g_duty | high fraction of the converted clock |
+| converter_delay_min_ps, converter_delay_max_ps | shortest and longest delay of the clock converter and all sixteen data converters after 1 ns |
+| converter_duty_min, converter_duty_max | lowest and highest duty cycle of those converters |
+| ck2g_duty | duty cycle of the converted clock alone |
+| converter_saturation_margin_mv | smallest margin to saturation of the comparator devices |
+| first_stage_delay_min_ps, first_stage_delay_max_ps | change of the first flip-flop outputs after the falling edge of k2 |
+| divider_edge_setup_ps, divider_edge_hold_ps, divider_edge_margin_ps | time from the last first-stage change to each 1 GHz edge, from the edge to the next change, and the smaller |
 | converter_avdd_ma, converter_dvdd_mw, tree_dvdd_mw | supply of the seventeen converters and of the tree, averaged over the compared words |
 | dvdd_min_v | lowest DVDD12 on die over the compared words |
-| cpu_s | CPU time of the bench |
+| tree_cpu_s | CPU time of the bench |
 
-Results on the schematic at typ:
+## Results
 
-| Figure | Value |
-|---|---|
-| prbs_errors | 0 |
-| prbs_bits | 256 |
-| output_delay_min_ps | 2280 |
-| output_delay_max_ps | 3369 |
-| ck2g_duty | 0.52 |
-| converter_avdd_ma | 3.13 |
-| converter_dvdd_mw | 3.34 |
-| tree_dvdd_mw | 2.39 |
-| dvdd_min_v | 1.197 |
+All figures are from the schematic with estimated wire loads, from `SIGNOFF_DIR=/work/runs/tree/c_CORNER
+LEYTRA_CORNER=CORNER python3 benches/tree.py` at the committed design. The slow_hot and fast_cold runs stopped at
+12.9 ns and the others at 14.9 ns (the bench's length now), which changes only the CPU time and the averaging
+window of the supply figures.
 
-The other corners have not been run on the tree bench yet. The bench takes about 7 CPU-minutes a corner with a
-20 ps step limit and reltol 3e-3 (14 minutes with a 5 ps limit, with the same bits and supply figures), well over
-its 2-minute budget. It carries about 3400 sg13_lv transistors, and ngspice spends nearly all of its time
-evaluating them.
+| Figure | typ | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|
+| prbs_errors | 0 | 0 | no figure | 0 |
+| prbs_bits | 256 | 256 | 128 (one word) | 256 |
+| converter_delay_min_ps | 264 | 315 | 296 | 221 |
+| converter_delay_max_ps | 297 | 354 | 361 | 255 |
+| converter_duty_min | 0.464 | 0.473 | 0.501 | 0.452 |
+| converter_duty_max | 0.481 | 0.511 | 0.593 | 0.463 |
+| ck2g_duty | 0.481 | 0.511 | 0.593 | 0.462 |
+| converter_saturation_margin_mv | 78 (M2) | 21 (M2) | 12 (M9) | 116 (M2) |
+| first_stage_delay_min_ps | 97 | 139 | not taken | 71 |
+| first_stage_delay_max_ps | 142 | 208 | not taken | 99 |
+| divider_edge_setup_ps | 146 | 229 | not taken | 104 |
+| divider_edge_hold_ps | 266 | 132 | not taken | 332 |
+| output_delay_min_ps | 2272 | 2425 | not taken | 2196 |
+| output_delay_max_ps | 3633 | 3511 | not taken | 3726 |
+| converter_avdd_ma | 3.12 | 2.70 | 2.54 | 3.66 |
+| converter_dvdd_mw | 4.49 | 3.99 | 3.42 | 5.21 |
+| tree_dvdd_mw | 2.75 | 2.50 | 1.62 | 3.10 |
+| dvdd_min_v | 1.198 | 1.138 | 1.137 | 1.256 |
+| tree_cpu_s | 503 | 405 | not printed | 402 |
+
+The slow_cold column comes from the same run's table and logs, read with the bench's own functions after the
+bench had failed. At slow_cold the converted clock has a duty cycle of 0.59 and k2 of 0.61, so k2 is low for only
+about 195 ps. The 1 GHz divider then misses toggles (its edges come 0.6 to 1.4 ns apart instead of 0.5 ns), ck250
+runs at 125 MHz, and the bench finds one word after the settle time and fails. A deck outside the repository with
+one converter, tree_first, the divider and sixteen tree_demux loads shows the same. With the first inverter of the converter moved (M11 0.3 um) the duty cycle at
+slow_cold fell to 0.53 and the divider toggled there, but at slow_hot the duty cycle fell to 0.44 and the divider
+stopped. The converter's duty cycle differs by about 0.09 between slow_hot and slow_cold, and the divider needs it
+within roughly 0.46 to 0.55 at both, so the fix must come from the converter's duty cycle itself (the
+architecture's 0.50 +- 0.03) or from a divider that tolerates a short phase.
+
+Not met, as the figures show: the converter's delay (120 ps at most), its duty cycle (0.50 +- 0.03) at every
+corner, tree_prbs at slow_cold, and the bench's budget of 5 CPU-minutes a corner (6.7 to 8.4 minutes at the full
+length). DVDD12 of the seventeen converters is 4.5 mW at typ, within the 5 mW row, and the converters' AVDD25 is
+3.1 mA against 3.4 mA.
+
+## Crossed corners
+
+Each crossed corner of leytra/sim.py was run once on the tree bench with `LEYTRA_CORNER=NAME`, outside sign-off.
+
+CROSSED
