@@ -141,7 +141,7 @@ def saved_names():
     return names
 
 
-def operating_deck(folder):
+def operating_deck():
     """One converter held in each input state, for the saturation check of its comparator."""
     vdd = sim.corner()["vdd"]
     lines = ["vavdd avdd 0 {vdd}", "vdvdd dvdd 0 {vdd_lv}", "iref avdd iref 100u", "xbias iref vbias avdd 0 bias",
@@ -350,7 +350,7 @@ def main():
     sent = np.array(prbs.prbs7(127), dtype=np.int8)
 
     # comparator operating point, then converters and tree with PRBS7
-    operating_log = sim.run(operating_deck(folder), folder, "converter_op", 5)
+    operating_log = sim.run(operating_deck(), folder, "converter_op", 5)
     log = sim.run(deck(folder, sent), folder, "tree", minutes=20)
     for name, value in analyse(folder, operating_log, log, vdd_lv, sent).items():
         if isinstance(value, str):

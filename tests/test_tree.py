@@ -249,7 +249,7 @@ def test_printed_values_fail_on_a_missing_or_garbled_value():
 
 
 def test_operating_deck_prints_every_checked_quantity():
-    text = tree.operating_deck(Path("."))
+    text = tree.operating_deck()
     for state in tree.STATES:
         for device, model in tree.SATURATED:
             assert f"print {tree.operating_name(state, device, model, 'vdss')}" in text
