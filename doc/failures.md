@@ -175,7 +175,7 @@ runs at the corner named.
   base at slow_cold, over the 0.35 V Vbc rule. A 16u/0.2u diode in weak inversion gives 0.32 V.
 - With the gates near 0.9 V the pair and the tail could not both stay in saturation at 1.14 V. Dividing by 0.53
   instead of 0.58, wider loads (5 um) and a 6 um pair keep every bias device in saturation at all four corners,
-  with margins of 4 to 130 mV.
+  with margins of 12 to 116 mV on the tree bench.
 - The divider's 4 kohm source and the pair's gates added about 40 ps. A cap_cmim across each top resistor makes
   the divider flat in frequency, and the gates now follow the input within 2 ps.
 - Three ways to make the converter faster were tried on a single converter at the four corners, and none met
@@ -207,3 +207,7 @@ runs at the corner named.
   15 kohm lines were slow. Lines of 7.5 kohm with twice the select current bring the drift to 0.2 ps there.
 - A load that flips a Gray bit alone still moves the phase by about 0.2 ps at slow_cold, most of a nanosecond after
   the edge, although the mixer is empty. The pi bench holds such loads three periods longer.
+- At slow_cold the converted clock's duty cycle of 0.59 (0.61 at k2) leaves k2 low for about 195 ps, and the
+  1 GHz divider of the tree misses toggles, so ck250 runs at 125 MHz and tree_prbs has no figure there. A
+  narrower NMOS in the converter's first inverter brought slow_cold to 0.53, where the divider toggled, but
+  slow_hot to 0.44, where it stopped. Not fixed: the converter's duty cycle must hold 0.50 +- 0.03.
