@@ -260,13 +260,16 @@ def divider_deck(folder, stop=3e-9):
         ".endc"]), names
 
 
-def start_state(path, c4="c4", c2="c2"):
-    """Both toggles start from a set state: c4 and c2 high, each master holding the opposite. The 4 GHz coupled
-    clock starts with the same difference as c4, so its coupling caps hold equal charge on both sides."""
+def start_state(path, c4="c4", c2="c2", on_c4=(), on_c2=()):
+    """Both toggles start from a set state: c4 and c2 high, each master holding the opposite. Every coupled clock
+    (the divider's k4 and the kp, kn of the demux cells on c4 and on c2) starts with the same difference as its
+    clock, so its coupling caps hold equal charge on both sides."""
     high, low = "{vdd}", "{vdd-0.3}"
     states = {f"{c4}p": high, f"{c4}n": low, f"{path}.m4p": low, f"{path}.m4n": high,
               f"{c2}p": high, f"{c2}n": low, f"{path}.m2p": low, f"{path}.m2n": high,
               f"{path}.k4p": "{vdd-0.65}", f"{path}.k4n": "{vdd-0.95}"}
+    for cell in (*on_c4, *on_c2):
+        states |= {f"{cell}.kp": "{vdd-0.65}", f"{cell}.kn": "{vdd-0.95}"}
     return ".ic " + " ".join(f"v({net})={value}" for net, value in states.items())
 
 
@@ -352,7 +355,8 @@ def deserializer_deck(folder, launch_delay, stop):
         "xdes " + " ".join(f"{name}p {name}n" for name in STREAMS) + f" ckp ckn {outputs} c2p c2n avdd_des avss vbias"
         " deserializer",
         converter,
-        start_state("xdes.xdiv", "xdes.c4", "c2"),
+        start_state("xdes.xdiv", "xdes.c4", "c2", [f"xdes.xd4_{name}" for name in STREAMS],
+                    [f"xdes.xd2_{name}{branch}" for name in STREAMS for branch in "ab"]),
         ".control", "set wr_singlescale", "set wr_vecnames",
         f"tran 1p {stop:.4g}",
         *lets,

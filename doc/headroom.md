@@ -51,10 +51,50 @@ operating point part of `benches/blocks.py`.
 
 ## Results
 
-| Corner | vbc_max_v | tail_vce_min_v | vce_max_v | lv_max_v | Run |
-|---|---|---|---|---|---|
-| slow_cold, before | 0.480 | 0.391 | 1.239 | 1.140 | blocks operating point (schematic) |
-| slow_cold | 0.313 | 0.564 | 1.239 | 1.140 | blocks operating point (schematic) |
+The figures below come from the operating point part of `benches/blocks.py` (the whole lane on schematics, AVDD25
+raised from zero, clocks at their mid level), run alone at each corner. Note that the ramp's last point is 2.35 V
+at the slow corners and 2.6 V at fast_cold, 25 mV under the corner's supply, because it steps by 50 mV.
 
-At slow_cold the largest Vbc is now on the quad's data and hold pairs (+0.313 V), which see their own swing, and
-the tails follow at +0.306 V.
+| Corner | vbc_max_v | tail_vce_min_v | vce_max_v | lv_max_v | Worst Vbc among the latch cells |
+|---|---|---|---|---|---|
+| typ | 0.291 | 0.819 | 1.373 | 1.200 | 0.278 (quad data and hold pairs) |
+| slow_hot | 0.290 | 0.761 | 1.279 | 1.140 | 0.290 (quad data and hold pairs) |
+| slow_cold | 0.313 | 0.564 | 1.239 | 1.140 | 0.313 (quad data and hold pairs), tails 0.306 |
+| fast_cold | 0.270 | 0.853 | 1.466 | 1.260 | 0.257 (quad) |
+| slow_cold, first lane | 0.480 | 0.391 | 1.239 | 1.140 | 0.480 (divider tails) |
+
+Where vbc_max_v is above the latch cells' figure it comes from the interpolator slices (pi_slice), and vce_max_v
+comes from the clock inputs at every corner. The smallest tail Vce outside slow_cold is the bias cell's standing
+sink, a diode at one Vbe.
+
+The clock pairs sit 0.11 to 0.16 V forward on their collectors at DC at every corner (slow_cold 0.13 to 0.16 V,
+slow_hot 0.11 to 0.14 V, fast_cold 0.11 to 0.13 V), because both the bias and the data pairs' emitters hang one
+Vbe below the rail. The coupled clock adds about 0.13 V at its top.
+
+At the stress point (ff, bcs devices, 100 degC, DVDD12 at 1.26 V) the same operating point gives vce_max_v 1.581
+(the clock inputs' tails), vbc_max_v 0.268 (pi_slice) and lv_max_v 1.260. Among our cells the largest Vce is 1.566 V
+on the CTLE's split tails and 1.526 V in the quad, and the latch cells stay at or under 1.47 V. That point was
+reached at 2.6 V, the ramp's last step, so each Vce there would be about 25 mV higher at 2.625 V. The clock inputs'
+tails would then reach about 1.61 V, over the card's 1.6 V, and the CTLE tails about 1.59 V.
+
+## Power
+
+The 15 bias diodes take 2.1 mA of AVDD25 at typ (88.5 mA against 86.4 mA before, from the same operating point).
+With the tree's 5.7 mW of DVDD12 switching from the earlier sign-off run, which these cells do not touch, the lane
+comes to about 14.2 pJ/bit at typ against the specification's 16.
+
+| Block | AVDD25 at typ (mA) |
+|---|---|
+| sampler_quad | 15.12 |
+| demux_2g (eight) | 14.99 |
+| demux_4g (four) | 12.47 |
+| pi_slice (two) | 10.27 |
+| clock_buffer (two) | 10.08 |
+| divider | 6.13 |
+| retimer | 5.60 |
+| ctle | 5.04 |
+| clock_input (two) | 4.06 |
+| cml_to_cmos (seventeen) | 3.17 |
+| clock_follower (interpolator dummy load) | 1.00 |
+| bias | 0.60 |
+| total | 88.52 |
