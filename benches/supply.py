@@ -81,8 +81,8 @@ def deck(tone, stop, folder, name):
 {controls(CODE)}
 {circuit()}
 
-* A 7 ps step limit and reltol 2e-3 keep both runs within budget. The shift is read as a difference of two
-* runs on nearly the same time grid, so the step's own timing error cancels.
+* The 7 ps step limit and reltol 2e-3 save about a third of the time of a 5 ps limit. The step's own timing
+* error repeats in both runs and cancels in their difference. A 10 ps limit failed to converge in the bias cell.
 .options klu reltol=2e-3
 .save {saved}
 

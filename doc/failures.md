@@ -119,3 +119,11 @@ runs at the corner named.
 
 - The lane's divider start state named the 2 GHz clock inside the deserializer, where ngspice has no such node
   because it is the deserializer's port. The start state now names the lane's own c2 net.
+
+## Supply bench
+
+- With the latched clock path and its control latches set by `.ic`, the operating point of the supply bench took
+  about 1750 iterations (46 CPU-s at typ). Without the `.ic`, on `clock_path_static` with the controls held from
+  the bench, it takes about 18 CPU-s.
+- A 10 ps step limit stopped the supply bench's transient in the bias cell's reference device within the first
+  nanosecond. The bench uses 7 ps, which runs at about 6 CPU-s a simulated nanosecond at typ.
