@@ -9,7 +9,6 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
 
 from leytra import lane, pi, sim, supply  # noqa: E402
 
@@ -116,6 +115,7 @@ def main():
         tone = simulate(True, stop, folder)
         quiet = simulate(False, stop, folder)
         result = supply.supply_jitter(tone, quiet, list(CLOCKS), "avdd")
+        sensitivity = result.sensitivity
     except (RuntimeError, ValueError, OSError) as failure:
         print(f"supply bench: {failure}", file=sys.stderr)
         return 1
@@ -127,7 +127,7 @@ def main():
         print(f"{shift.name}_quiet_residual_pp_ps = {shift.quiet_residual_pp * 1e12:.3f}")
     print(f"jitter_pp_ps = {result.jitter_pp * 1e12:.3f}")
     print(f"ripple_mvpp = {result.ripple_pp * 1e3:.2f}")
-    print(f"sensitivity_ps_per_mv = {result.sensitivity * 1e9:.4f}")
+    print(f"sensitivity_ps_per_mv = {sensitivity * 1e9:.4f}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"supply_cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
     return 0
