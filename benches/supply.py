@@ -9,7 +9,6 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
 
 from leytra import lane, pi, sim, supply  # noqa: E402
 
@@ -81,8 +80,8 @@ def deck(tone, stop, folder, name):
 {controls(CODE)}
 {circuit()}
 
-* A 7 ps step limit and reltol 2e-3 keep both runs within budget. The shift is read as a difference of two
-* runs on nearly the same time grid, so the step's own timing error cancels.
+* The 7 ps step limit and reltol 2e-3 save about a third of the time of a 5 ps limit. The step's own timing
+* error repeats in both runs and cancels in their difference. A 10 ps limit failed to converge in the bias cell.
 .options klu reltol=2e-3
 .save {saved}
 
@@ -116,6 +115,7 @@ def main():
         tone = simulate(True, stop, folder)
         quiet = simulate(False, stop, folder)
         result = supply.supply_jitter(tone, quiet, list(CLOCKS), "avdd")
+        sensitivity = result.sensitivity
     except (RuntimeError, ValueError, OSError) as failure:
         print(f"supply bench: {failure}", file=sys.stderr)
         return 1
@@ -127,7 +127,7 @@ def main():
         print(f"{shift.name}_quiet_residual_pp_ps = {shift.quiet_residual_pp * 1e12:.3f}")
     print(f"jitter_pp_ps = {result.jitter_pp * 1e12:.3f}")
     print(f"ripple_mvpp = {result.ripple_pp * 1e3:.2f}")
-    print(f"sensitivity_ps_per_mv = {result.sensitivity * 1e9:.4f}")
+    print(f"sensitivity_ps_per_mv = {sensitivity * 1e9:.4f}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"supply_cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
     return 0

@@ -211,3 +211,10 @@ runs at the corner named.
   1 GHz divider of the tree misses toggles, so ck250 runs at 125 MHz and tree_prbs has no figure there. A
   narrower NMOS in the converter's first inverter brought slow_cold to 0.53, where the divider toggled, but
   slow_hot to 0.44, where it stopped. Not fixed: the converter's duty cycle must hold 0.50 +- 0.03.
+## Supply bench
+
+- With the latched clock path and its control latches set by `.ic`, the operating point of the supply bench took
+  about 1750 iterations (46 CPU-s at typ). Without the `.ic`, on `clock_path_static` with the controls held from
+  the bench, it takes about 18 CPU-s.
+- A 10 ps step limit stopped the supply bench's transient in the bias cell's reference device within the first
+  nanosecond. The bench uses 7 ps, which runs at about 6 CPU-s a simulated nanosecond at typ.
