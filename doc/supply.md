@@ -85,10 +85,10 @@ The bench prints these figures:
 | sensitivity_ps_per_mv | jitter_pp_ps over ripple_mvpp |
 | supply_cpu_s | CPU seconds of both ngspice runs |
 
-The quiet residual shows how settled and how exact the run without the tone is. It contains the simulator's own
-timing error at a 7 ps step limit, which is of the order of 0.3 ps. That error repeats almost exactly in the run
-with the tone, because both runs take nearly the same time steps, so it cancels in the difference. The shift
-that is left is a clean sinusoid at the tone's frequency.
+The quiet residual shows how settled and how exact the run without the tone is. At the bench's settings it is
+mostly the simulator's own timing error, of the order of 0.3 ps. That error repeats almost exactly in the run
+with the tone, because both runs take nearly the same time steps, and it cancels in the difference (see the
+check at the end).
 
 ## Results
 
@@ -122,3 +122,10 @@ reltol 2e-3, and the slow_cold and fast_cold runs are about 40% slower. The oper
 20 CPU-s a run at typ. A 10 ps step limit failed to converge, and reltol 3e-3 left the transient's cost
 unchanged in a 4 ns trial.
 
+
+We checked at typ that these settings do not move the answer. The same bench with ngspice's default sparse
+solver, a 5 ps step limit and the default reltol of 1e-3 gives 0.013 ps (D0 0.013, E0 0.011) against 0.011 ps,
+and the same 14.63 mVpp of ripple. Its runs without the tone sit within 0.001 ps of a straight line, so the
+0.3 ps of quiet residual in the table is the simulator's timing error at the faster settings, and it cancels in
+the difference to within about 0.002 ps. That check took 1468 CPU-s, 2.3 times the bench's cost. It was run
+outside sign-off, with the bench's options changed from a script that is not part of the project.
