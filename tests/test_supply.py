@@ -174,8 +174,8 @@ class TestBench:
         bench = load_bench()
         tone = bench.deck(True, STOP, tmp_path, "tone")
         quiet = bench.deck(False, STOP, tmp_path, "quiet")
-        assert "sin({vdd} 0.025 2.5e+08)" in tone
-        assert "sin({vdd} 0 2.5e+08)" in quiet
+        assert "sin(0 0.025 2.5e+08)" in tone
+        assert "sin(0 0 2.5e+08)" in quiet
         for text in (tone, quiet):
             assert "lbond_a bench_a avdd 1e-09" in text
             assert "lbond_d bench_d dvdd 1e-09" in text
