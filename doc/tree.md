@@ -127,7 +127,7 @@ window of the supply figures.
 | Figure | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
 | prbs_errors | 0 | 0 | no figure | 0 |
-| prbs_bits | 256 | 256 | 128 (one word) | 256 |
+| prbs_bits | 256 | 256 | no figure (one word found) | 256 |
 | converter_delay_min_ps | 264 | 315 | 296 | 221 |
 | converter_delay_max_ps | 297 | 354 | 361 | 255 |
 | converter_duty_min | 0.464 | 0.473 | 0.501 | 0.452 |
@@ -150,19 +150,38 @@ The slow_cold column comes from the same run's table and logs, read with the ben
 bench had failed. At slow_cold the converted clock has a duty cycle of 0.59 and k2 of 0.61, so k2 is low for only
 about 195 ps. The 1 GHz divider then misses toggles (its edges come 0.6 to 1.4 ns apart instead of 0.5 ns), ck250
 runs at 125 MHz, and the bench finds one word after the settle time and fails. A deck outside the repository with
-one converter, tree_first, the divider and sixteen tree_demux loads shows the same. With the first inverter of the converter moved (M11 0.3 um) the duty cycle at
-slow_cold fell to 0.53 and the divider toggled there, but at slow_hot the duty cycle fell to 0.44 and the divider
-stopped. The converter's duty cycle differs by about 0.09 between slow_hot and slow_cold, and the divider needs it
+one converter, tree_first, the divider and sixteen tree_demux loads shows the same. With the converter's first
+inverter changed (M11 0.3 um) the duty cycle at slow_cold fell to 0.53 and the divider toggled there, but at
+slow_hot the duty cycle fell to 0.44 and the divider stopped. The converter's duty cycle differs by about 0.09 between slow_hot and slow_cold, and the divider needs it
 within roughly 0.46 to 0.55 at both, so the fix must come from the converter's duty cycle itself (the
 architecture's 0.50 +- 0.03) or from a divider that tolerates a short phase.
 
 Not met, as the figures show: the converter's delay (120 ps at most), its duty cycle (0.50 +- 0.03) at every
-corner, tree_prbs at slow_cold, and the bench's budget of 5 CPU-minutes a corner (6.7 to 8.4 minutes at the full
-length). DVDD12 of the seventeen converters is 4.5 mW at typ, within the 5 mW row, and the converters' AVDD25 is
+corner, tree_prbs at slow_cold, and the bench's budget of 5 CPU-minutes a corner (5.5 to 8.4 minutes at the full
+length, on a machine shared with other runs). DVDD12 of the seventeen converters is 4.5 mW at typ, within the 5 mW row, and the converters' AVDD25 is
 3.1 mA against 3.4 mA.
 
 ## Crossed corners
 
 Each crossed corner of leytra/sim.py was run once on the tree bench with `LEYTRA_CORNER=NAME`, outside sign-off.
 
-CROSSED
+| Figure | slow_cold_high | fast_hot_low | slow_fast_passives | fast_slow_passives |
+|---|---|---|---|---|
+| prbs_errors | 4 | 0 | 104 | 0 |
+| prbs_bits | 256 | 256 | 256 | 256 |
+| converter_delay_min_ps | 282 | 236 | 294 | 216 |
+| converter_delay_max_ps | 310 | 279 | 355 | 266 |
+| converter_duty_min | 0.482 | 0.438 | 0.505 | 0.421 |
+| converter_duty_max | 0.508 | 0.449 | 0.586 | 0.433 |
+| converter_saturation_margin_mv | 104 (M2) | 33 (M2) | 4 (M9) | 29 (M2) |
+| divider_edge_margin_ps | 159 | 134 | 14 | 116 |
+| converter_dvdd_mw | 4.40 | 4.81 | 3.54 | 5.65 |
+| tree_dvdd_mw | 3.01 | 2.52 | 1.82 | 3.27 |
+| tree_cpu_s | 351 | 409 | 332 | 453 |
+
+slow_fast_passives (ss devices with bcs passives at -20 degC) fails the same way as slow_cold: the converted
+clock's duty cycle is 0.59, the first-stage margin falls to 14 ps and 104 of 256 bits are wrong. slow_cold_high
+(ss at -20 degC with 2.625 V and 1.26 V) has 4 wrong bits with a duty cycle of 0.51 and 159 ps of first-stage
+margin. Its cause is not known yet, because the later tree stages and the output timing against ck250 have not been
+examined at that corner. fast_hot_low and fast_slow_passives pass, with duty cycles of 0.44 and 0.42 and
+converter DVDD12 up to 5.65 mW (fast_slow_passives, 2.625 V and 1.26 V at 100 degC).
