@@ -15,6 +15,8 @@ TONE_VPP = 0.05
 TONE_FREQUENCY = 250e6
 CLOCK_LOW_DROP = 0.8
 DATA_START = 200e-12
+# first flip-flops of the tree read 375 ps after k2 falls, between their latest change and the next edge
+FIRST_STAGE_SAMPLE = 3 * PERIOD
 # lane run: stop, first word read and start of the eye, shared with the model's noiseless run
 LANE_STOP = 13e-9
 WORD_SETTLE = 4e-9
@@ -324,9 +326,10 @@ class LaneResult:
 
 
 def word_instants(time, clock, settle, vdd_lv):
-    """Middle of each hold phase of the tree's first latches, which close on the falling edge of k2. The clock
-    must swing rail to rail, every interval between falling crossings must be one word within 5%, and the
-    count of words must fill the window from settle to the end."""
+    """Middle of each word at the outputs of the tree's first flip-flops, which capture on the falling edge of
+    k2 and change 70 to 210 ps after it over the corners. The clock must swing rail to rail, every interval
+    between falling crossings must be one word within 5%, and the count of words must fill the window from
+    settle to the end."""
     later = time >= settle
     if not np.any(later) or clock[later].min() > 0.1 * vdd_lv or clock[later].max() < 0.9 * vdd_lv:
         raise RuntimeError("k2 does not swing rail to rail after settling")
@@ -334,7 +337,7 @@ def word_instants(time, clock, settle, vdd_lv):
         falling = measure.crossings(time[later], clock[later], edge="fall", level=vdd_lv / 2)
     except ValueError:
         raise RuntimeError("k2 has no falling crossing after settling") from None
-    falling = falling[falling + PERIOD <= time[-1]]
+    falling = falling[falling + FIRST_STAGE_SAMPLE <= time[-1]]
     if falling.size < 4:
         raise RuntimeError(f"{falling.size} first-latch words after settling, fewer than four")
     intervals = np.diff(falling)
@@ -342,10 +345,10 @@ def word_instants(time, clock, settle, vdd_lv):
     if wrong.size:
         raise RuntimeError(f"k2 period of {1e12 * intervals[wrong[0]]:.1f} ps at {1e9 * falling[wrong[0]]:.3f} ns, "
                            f"not {1e12 * WORD:.0f} ps")
-    expected = (time[-1] - PERIOD - settle) / WORD
+    expected = (time[-1] - FIRST_STAGE_SAMPLE - settle) / WORD
     if not expected - 1 <= falling.size <= expected + 1:
         raise RuntimeError(f"{falling.size} words in a window of {expected:.1f}")
-    return falling + PERIOD
+    return falling + FIRST_STAGE_SAMPLE
 
 
 def sample_lines(time, lines, clock, settle, vdd_lv):

@@ -40,51 +40,63 @@ WORD = 4 * PERIOD
 STEP_TIME = 2e-12
 
 
-def first_latch(time, hold_values, open_values, clock_period=WORD):
-    """k2 and one line of the tree's first latches. While k2 is high the latch is open and the line shows
-    open_values[word]; it closes on the falling edge and holds hold_values[word] until the next rising edge."""
-    word = (time // clock_period).astype(int) % len(hold_values)
-    high = (time % clock_period) < clock_period / 2
-    clock = VDD_LV * high
-    line = np.where(high, open_values[word], hold_values[word])
-    return clock, VDD_LV * line
+FLOP_DELAY = 140e-12
+EDGE_TIME = 30e-12
 
 
-def test_sample_lines_reads_the_hold_phase():
-    # Every line changes each half word and the open phase shows the inverse of the held bit, so reading at the
-    # rising edge instead of the falling one would invert every bit.
+def first_flop(time, held, clock_period=WORD, delay=FLOP_DELAY):
+    """k2 and one line of the tree's first flip-flops. The flip-flop captures on the falling edge of k2 (half a
+    period in) and its output ramps to held[word] over EDGE_TIME, starting delay after that edge."""
+    fall = clock_period / 2
+    word = ((time - fall - delay) // clock_period).astype(int)
+    clock = VDD_LV * ((time % clock_period) < fall)
+    new = np.asarray(held)[word % len(held)]
+    old = np.asarray(held)[(word - 1) % len(held)]
+    into = np.clip(((time - fall - delay) % clock_period) / EDGE_TIME, 0.0, 1.0)
+    return clock, VDD_LV * (old + (new - old) * into)
+
+
+def test_sample_lines_reads_between_the_changes():
     time = np.arange(0, 12e-9, STEP_TIME)
     count = int(time[-1] / WORD) + 2
     rng = np.random.default_rng(1)
     held = rng.integers(0, 2, size=(16, count))
     lines, clock = [], None
     for index in range(16):
-        clock, line = first_latch(time, held[index], 1 - held[index])
+        clock, line = first_flop(time, held[index])
         lines.append(line)
     bits = lane.sample_lines(time, np.array(lines), clock, settle=2e-9, vdd_lv=VDD_LV)
+
+    # the word captured at the first falling edge after settling
     first = int(np.ceil((2e-9 - WORD / 2) / WORD))
     assert np.array_equal(bits, held[:, first:first + bits.shape[1]])
-    assert bits.shape[1] == pytest.approx((time[-1] - PERIOD - 2e-9) / WORD, abs=1)
+    assert bits.shape[1] == pytest.approx((time[-1] - lane.FIRST_STAGE_SAMPLE - 2e-9) / WORD, abs=1)
 
 
-def test_sample_lines_refuses_a_swapped_edge():
-    # The same lines read on an inverted clock give the open-phase values, which are not the held bits.
+@pytest.mark.parametrize("delay", [70e-12, 210e-12])
+def test_sample_lines_reads_every_flip_flop_delay(delay):
+    # the fastest and slowest first-stage delays over the corners
     time = np.arange(0, 12e-9, STEP_TIME)
     held = np.array(prbs.prbs7(32))
-    clock, line = first_latch(time, held, 1 - held)
-    right = lane.sample_lines(time, np.array([line]), clock, settle=2e-9, vdd_lv=VDD_LV)[0]
-    swapped = lane.sample_lines(time, np.array([line]), VDD_LV - clock, settle=2e-9, vdd_lv=VDD_LV)[0]
-    matches = [offset for offset in range(8) if np.array_equal(held[offset:offset + right.size], right)]
-    assert matches
-    for offset in range(8):
-        assert not np.array_equal(held[offset:offset + swapped.size], swapped)
+    clock, line = first_flop(time, held, delay=delay)
+    bits = lane.sample_lines(time, np.array([line]), clock, settle=2e-9, vdd_lv=VDD_LV)[0]
+    assert any(np.array_equal(held[offset:offset + bits.size], bits) for offset in range(8))
+
+
+def test_sample_lines_refuses_a_misplaced_edge():
+    # Outputs that change just as the bench reads them (k2 misplaced against the flip-flops) are refused.
+    time = np.arange(0, 12e-9, STEP_TIME)
+    held = np.tile([0, 1], 32)
+    clock, line = first_flop(time, held, delay=lane.FIRST_STAGE_SAMPLE - EDGE_TIME / 2)
+    with pytest.raises(RuntimeError, match="mid-rail"):
+        lane.sample_lines(time, np.array([line]), clock, settle=2e-9, vdd_lv=VDD_LV)
 
 
 @pytest.mark.parametrize("clock_period", [WORD / 2, 2 * WORD, 1.06 * WORD])
 def test_sample_lines_refuses_a_wrong_clock(clock_period):
     time = np.arange(0, 12e-9, STEP_TIME)
     held = np.zeros(64, dtype=int)
-    clock, line = first_latch(time, held, held, clock_period=clock_period)
+    clock, line = first_flop(time, held, clock_period=clock_period)
     with pytest.raises(RuntimeError):
         lane.sample_lines(time, np.array([line]), clock, settle=2e-9, vdd_lv=VDD_LV)
 
@@ -92,7 +104,7 @@ def test_sample_lines_refuses_a_wrong_clock(clock_period):
 def test_sample_lines_refuses_a_clock_that_stops():
     time = np.arange(0, 12e-9, STEP_TIME)
     held = np.zeros(64, dtype=int)
-    clock, line = first_latch(time, held, held)
+    clock, line = first_flop(time, held)
     clock[time > 8e-9] = VDD_LV
     with pytest.raises(RuntimeError, match="words in a window"):
         lane.sample_lines(time, np.array([line]), clock, settle=2e-9, vdd_lv=VDD_LV)
@@ -101,7 +113,7 @@ def test_sample_lines_refuses_a_clock_that_stops():
 def test_sample_lines_refuses_a_small_swing():
     time = np.arange(0, 12e-9, STEP_TIME)
     held = np.zeros(64, dtype=int)
-    clock, line = first_latch(time, held, held)
+    clock, line = first_flop(time, held)
     with pytest.raises(RuntimeError, match="rail to rail"):
         lane.sample_lines(time, np.array([line]), 0.4 + 0.4 * clock, settle=2e-9, vdd_lv=VDD_LV)
 
@@ -109,7 +121,7 @@ def test_sample_lines_refuses_a_small_swing():
 def test_sample_lines_refuses_mid_rail():
     time = np.arange(0, 12e-9, STEP_TIME)
     held = np.tile([0, 1], 32)
-    clock, line = first_latch(time, held, held)
+    clock, line = first_flop(time, held)
     line[(time > 6e-9) & (time < 6.5e-9)] = 0.55
     with pytest.raises(RuntimeError, match="mid-rail"):
         lane.sample_lines(time, np.array([line]), clock, settle=2e-9, vdd_lv=VDD_LV)
@@ -117,7 +129,7 @@ def test_sample_lines_refuses_mid_rail():
 
 def test_sample_lines_needs_words():
     time = np.arange(0, 1e-9, 1e-12)
-    clock, line = first_latch(time, np.zeros(4, dtype=int), np.zeros(4, dtype=int))
+    clock, line = first_flop(time, np.zeros(4, dtype=int))
     with pytest.raises(RuntimeError):
         lane.sample_lines(time, np.array([line] * 16), clock, settle=0.9e-9, vdd_lv=VDD_LV)
 
@@ -147,7 +159,7 @@ def lane_table(path, flip=None, clock_period=WORD):
         held[flip] ^= 1
     columns = []
     for line in range(16):
-        clock, wave = first_latch(time, held[line], 1 - held[line], clock_period=clock_period)
+        clock, wave = first_flop(time, held[line], clock_period=clock_period)
         columns.append(wave)
     columns.append(clock)
     bit = (time // UI).astype(int)
