@@ -77,6 +77,32 @@ on the CTLE's split tails and 1.526 V in the quad, and the latch cells stay at o
 reached at 2.6 V, the ramp's last step, so each Vce there would be about 25 mV higher at 2.625 V. The clock inputs'
 tails would then reach about 1.61 V, over the card's 1.6 V, and the CTLE tails about 1.59 V.
 
+## Function
+
+The short block benches were run again on the coupled cells (schematic). The quad bench takes about 12 CPU minutes
+a corner and the demux bench about 14.
+
+| Figure | typ | slow_cold |
+|---|---|---|
+| quad: D0 capture after the I crossing | 10.3 ps | 10.2 ps |
+| quad: E0 after D0 | 29.3 ps | 29.1 ps |
+| quad: D0 and D1 errors, retimed stream errors | 0 of 60, 0 | 0 of 60, 0 |
+| quad: retimer clock-to-q, spread of the retimed outputs | 14.5 ps, 3.0 ps | 16.2 ps, 3.2 ps |
+| quad: smallest retiming setup or hold margin | 34.2 ps | 33.9 ps |
+| demux: divider divides, c4 and c2 delay | yes, 18.2 ps and 41.3 ps | yes, 19.8 ps and 46.2 ps |
+| demux: deserializer bits, wrong | 144, 0 | 144, 0 |
+| demux: demux_4g setup, hold margin | 89.6 ps, 32.9 ps | 89.0 ps, 33.2 ps |
+| demux: demux_2g setup, hold margin | 128.5 ps, 118.7 ps | 126.2 ps, 120.4 ps |
+| demux: largest Vbc in the transient after 0.3 ns | 0.314 V, a demux_4g clock pair | 0.358 V, a demux_4g clock pair |
+
+Every retiming margin stays above 20 ps with the 7.8 ps of a four-code step taken off. The quad and demux benches
+were not run at slow_hot or fast_cold, where the headroom figures above come from the operating point alone.
+
+The demux bench reports the largest Vbc over its whole transient, and at slow_cold a demux_4g clock pair reaches
++0.358 V at the top of its clock. That is 8 mV over the limit that the blocks operating point holds, which sees the
+clock pair at its DC level (+0.16 V). A bias 20 mV lower would cover it and still leave the tails under +0.33 V at
+DC, but it has not been run.
+
 ## Power
 
 The 15 bias diodes take 2.1 mA of AVDD25 at typ (88.5 mA against 86.4 mA before, from the same operating point).
