@@ -82,7 +82,7 @@ largest Vbc over every npn13G2 in the deserializer, after the first 0.3 ns.
 
 ## Results
 
-Schematic with estimated wire loads, from benches/demux.py. The slow_cold column was run with the first toggle
+Schematic with estimated wire loads, from benches/demux.py, before the latch clocks were coupled. The slow_cold column was run with the first toggle
 still at 1 mA (4 units) and its follower at 2 units, before the change described under Cells.
 
 | Figure | typ | slow_hot | slow_cold |

@@ -77,6 +77,18 @@ on the CTLE's split tails and 1.526 V in the quad, and the latch cells stay at o
 reached at 2.6 V, the ramp's last step, so each Vce there would be about 25 mV higher at 2.625 V. The clock inputs'
 tails would then reach about 1.61 V, over the card's 1.6 V, and the CTLE tails about 1.59 V.
 
+## Crossed corners
+
+The crossed corners of `leytra/sim.py` were run once with the same operating point, outside sign-off.
+
+| Case | vbc_max_v | tail_vce_min_v | vce_max_v | lv_max_v |
+|---|---|---|---|---|
+| slow_cold_high (ss, wcs, 2.625 V, -20 degC) | 0.315 (quad data and hold pairs) | 0.810 | 1.417 (clock inputs) | 1.260 |
+| slow_fast_passives (ss, bcs passives, wcs HBT card, 2.375 V, -20 degC) | 0.285 (retimer tails) | 0.584 | 1.322 (bias reference) | 1.140 |
+| fast_hot_low (ff, bcs, 2.375 V, 100 degC) | 0.262 (pi_slice) | 0.739 | 1.332 (clock inputs) | 1.140 |
+
+The quad bench was not run at the crossed corners.
+
 ## Function
 
 The short block benches were run again on the coupled cells (schematic). The quad bench takes about 12 CPU minutes
