@@ -86,6 +86,9 @@ The crossed corners of `leytra/sim.py` were run once with the same operating poi
 | slow_cold_high (ss, wcs, 2.625 V, -20 degC) | 0.315 (quad data and hold pairs) | 0.810 | 1.417 (clock inputs) | 1.260 |
 | slow_fast_passives (ss, bcs passives, wcs HBT card, 2.375 V, -20 degC) | 0.285 (retimer tails) | 0.584 | 1.322 (bias reference) | 1.140 |
 | fast_hot_low (ff, bcs, 2.375 V, 100 degC) | 0.262 (pi_slice) | 0.739 | 1.332 (clock inputs) | 1.140 |
+| fast_slow_passives (ff, wcs passives, bcs HBT card, 2.625 V, 100 degC) | 0.314 (pi_slice), 0.308 in the quad | 0.742 | 1.547 (clock inputs) | 1.260 |
+
+As at the table corners, the crossed runs end their ramp 25 mV under the named supply.
 
 The quad bench was not run at the crossed corners.
 
