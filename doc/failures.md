@@ -218,3 +218,13 @@ runs at the corner named.
   the bench, it takes about 18 CPU-s.
 - A 10 ps step limit stopped the supply bench's transient in the bias cell's reference device within the first
   nanosecond. The bench uses 7 ps, which runs at about 6 CPU-s a simulated nanosecond at typ.
+
+## Coupled latch clocks in the whole lane
+
+- The latch clocks AC coupled onto a bias one diode below AVDD25 (quad, retimer, divider and demultiplexers) met
+  the tail rows at the slow_cold operating point (vbc_max 0.313 V, tail_vce_min 0.564 V) and passed the quad and
+  demux benches at typ and slow_cold. In the whole lane, though, the `uic` transient that starts from the ramp's
+  last point stopped at its first time step (time 1e-14 s, "Timestep too small") at typ, with or without KLU and
+  with the coupled clocks given their clocks' differences. Lanes with the coupled quad alone, or with the coupled
+  retimer and deserializer alone, stopped the same way. The coupled cells are held back from the lane until its
+  start-up takes them, so vbc_max and tail_vce_min at slow_cold stay open.
