@@ -1,6 +1,7 @@
 """Bench circuits of the whole lane, the code choice from measured timing, and the reading of a lane run."""
 
 import dataclasses
+import math
 import re
 
 import numpy as np
@@ -105,13 +106,19 @@ def divider_start(lane_path):
     return ".ic " + " ".join(f"v({net})={value}" for net, value in states.items())
 
 
+def ramp_step(vdd, largest=0.05):
+    """The largest step of at most 50 mV that lands the ramp exactly on vdd."""
+    return vdd / math.ceil(round(vdd / largest, 9))
+
+
 def ramp(body, folder, name):
     """Node voltages and supply currents at the operating point, reached by raising the bench reference from zero
     in steps of 50 mV, each from the last. AVDD25, the bench clocks, the far-end driver and the capture step rise
     with it, so no bench source forward-biases a junction of an unpowered block. ngspice can't find the whole
     lane's operating point directly (every start it tries ends in NaN), while this continuation converges."""
     vdd = sim.corner()["vdd"]
-    sim.run(f"{body}\n.control\nset filetype=ascii\ndc {RAMP_SOURCE} 0 {vdd:.4g} 0.05\nwrite {folder}/{name}.raw\n.endc",
+    sim.run(f"{body}\n.control\nset filetype=ascii\ndc {RAMP_SOURCE} 0 {vdd:.4g} {ramp_step(vdd):.6g}\n"
+            f"write {folder}/{name}.raw\n.endc",
             folder, name, minutes=RAMP_MINUTES)
     values = last_values(folder / f"{name}.raw")
     currents = {label[2:-1]: value for (label, kind), value in values.items() if kind == "current"}

@@ -314,3 +314,11 @@ def test_start_state_leaves_the_line_and_divider_free():
     # the bench source's current is negative when it feeds the die, and the wire carries it the other way
     assert ".param lbond_a_start=0.08" in text
     assert ".param lbond_d_start=0.004" in text
+
+
+@pytest.mark.parametrize("vdd", [2.375, 2.5, 2.625])
+def test_ramp_lands_on_the_supply(vdd):
+    step = lane.ramp_step(vdd)
+    assert 0.04 < step <= 0.05
+    steps = vdd / step
+    assert steps == pytest.approx(round(steps), abs=1e-9)
