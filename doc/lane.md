@@ -77,35 +77,35 @@ clocks' current through the clock inputs' terminations are left out.
 The lane bench's energy_lane_pj_per_bit comes from its own run. The mean currents of the AVDD25 and DVDD12 bench
 supplies are taken over two periods of the 250 MHz tone (5 to 13 ns), and the termination current (the current
 into the far-end driver's supply) and the bench clocks' current are subtracted from AVDD25. It contains the 100 uA
-bench reference current and only the first latches of the tree. At typ the two must agree within 10%.
+bench reference current and only the first latches of the tree. At typ the two must agree within 10%, and the
+lane's figure is 5.9% below the estimate.
 
 Both figures come from schematic simulations:
 
 | Figure | typ | fast_cold | Run |
 |---|---|---|---|
-| energy_pj_per_bit (blocks, estimate) | | | blocks bench, `benches/blocks.py` |
-| energy_lane_pj_per_bit (lane run) | 13.10 pJ/bit (82.17 mA AVDD25, 3.42 mA DVDD12) | 13.54 pJ/bit | lane bench, `benches/lane.py`, 15 ns at typ and 13 ns at fast_cold |
+| energy_pj_per_bit (blocks, estimate) | 13.83 pJ/bit (86.16 mA AVDD25, 5.73 mW DVDD12 switching) | not run | blocks bench, `benches/blocks.py` |
+| energy_lane_pj_per_bit (lane run) | 13.01 pJ/bit (81.60 mA AVDD25, 3.44 mA DVDD12) | 13.54 pJ/bit | lane bench, `benches/lane.py` |
 
 ## Results
 
 Every figure here comes from the schematic (no layout is drawn), from the lane bench run outside sign-off with
-`LEYTRA_CORNER` set. The typ run stopped at 15 ns and read words from 5 ns, and the fast_cold run stopped at
-12.5 ns and read from 4 ns. The bench now stops at 13 ns.
+`LEYTRA_CORNER` set. Both read words from 4 ns. The typ run stopped at 13 ns, as the bench does now, and the
+fast_cold run stopped at 12.5 ns.
 
 | Figure | typ | fast_cold |
 |---|---|---|
 | applied_code | 22 | 24 |
-| prbs7_errors of prbs7_bits | 0 of 160 | 0 of 128 |
+| prbs7_errors of prbs7_bits | 0 of 144 | 0 of 128 |
 | eye_height_mv, eye_width_ui | 154.9, 0.918 | 162.5, 0.921 |
-| vote_balance (early, late) | 1.000 (80, 0) | 0.206 (38, 25) |
+| vote_balance (early, late) | 1.000 (72, 0) | 0.206 (38, 25) |
 | edge_map_errors | 0 | 0 |
 | d0_capture_after_pi_ps (aperture at code 0) | 10.91 | 8.22 |
-| d0_offset_from_eye_centre_ps | 0.54 | 3.36 |
-| lane_cpu_s | 1237 | 1582 |
+| d0_offset_from_eye_centre_ps | 0.55 | 3.36 |
+| lane_cpu_s | 1182 | 1582 |
 
-These runs compare 128 to 160 bits, which says nothing about a low error rate. Reading the typ table again with
-the words from 4 ns and the run cut at 12.5 ns gives the same result (0 of 136, the same eye), which is how the
-shorter window was chosen.
+These runs compare 128 and 144 bits, which says nothing about a low error rate. The window was chosen from an
+earlier typ run to 15 ns, whose words were right from 3 ns on.
 
 ## Cost
 
@@ -113,8 +113,11 @@ Wall seconds of each part, from the run folders' file times (one ngspice thread 
 
 | Part | typ | fast_cold |
 |---|---|---|
-| front end transient | 24 | 24 |
-| capture sweep | 33 | 28 |
-| capture transients (9) | 239 | 468 |
-| lane sweep | 216 | 330 |
-| lane transient | 760 (15 ns) | 878 (12.5 ns) |
+| front end transient | 15 | 24 |
+| capture sweep | 25 | 28 |
+| capture transients (9) | 222 | 468 |
+| lane sweep | 273 | 330 |
+| lane transient | 694 (13 ns) | 878 (12.5 ns) |
+
+The blocks bench at typ took 966 CPU seconds: about 230 s for the operating point, 470 s for the tree transient
+and 130 to 150 s for each of the two stress points (wall seconds from file times).
