@@ -126,3 +126,7 @@ runs at the corner named.
 - The aperture runs first checked the clock-pin period over the whole run. The jumps between the searched codes
   (0, 21 and 42) move an edge by up to 40 ps, so the check failed on a healthy clock. The period is now checked
   over each code's tests, after it has settled.
+- The aperture search at slow_cold failed on its first round at code 42, whose answers changed three times
+  across the bracket. The jump from code 21 to 42 moves the clock by 40 ps, and self-heating kept the pins moving
+  by about 2 ps over the next ten periods, so each test period had its own boundary. The codes now settle for
+  ten periods before their tests, where the pins move by about 0.1 ps.

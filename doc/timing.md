@@ -49,13 +49,18 @@ quad through the CTLE with the edge that the quad really sees. One toggle in the
 delay from the source to the data crossing at the quad's inputs, and each search starts from a bracket of 24 ps
 on the source toggle time, centred on the clock-pin crossing from the sweep.
 
-Every round is one transient that holds the three codes in turn, five periods of settling each, and tests D0
+Every round is one transient that holds the three codes in turn, ten periods of settling each, and tests D0
 and E0 in alternate periods, so that each test sees settled data and the latch has forgotten the last one. A
 round asks three times inside every bracket (the first round asks both ends as well, which must differ) and
 keeps the neighbours whose answers differ. Three rounds leave a bracket of 0.375 ps. A test counts as taken
 when the latch output, three quarters of a period after its clock crossing, equals the level after the toggle.
 An output within a quarter of its swing of zero fails the run. The aperture is the mean, over both ends of the
 last bracket, of the data crossing at the quad minus the clock-pin crossing of the same period.
+
+The settling must be long because every test of a round sits in its own period, and the answers only agree if
+the clock stands still from the first test to the last. After the jump from code 21 to 42 at slow_cold the D0
+pins still moved 2.2 ps between the fifth and the thirteenth period, and with five periods of settling the first
+round there answered true, false, true, false, false across its bracket, which the search refuses.
 
 Between the codes searched, the aperture is interpolated linearly around the code circle. A negative aperture
 means that the latch decides before its clock pair crosses zero.
