@@ -88,22 +88,28 @@ the master tracks.
 ## Results
 
 Every figure below comes from a schematic simulation, made by
-`SIGNOFF_DIR=/work/runs/inputs/CORNER python3 benches/model_inputs.py --corner CORNER --out FILE`.
+`python3 benches/model_inputs.py --corner CORNER --out FILE` with one ngspice thread.
 
-| Figure | typ | slow_cold | fast_cold |
-|---|---|---|---|
-| D0 and E0 sampling instant at code 0 | 35.68 ps, 64.38 ps | | |
-| clock-pin curves, D0 and E0: monotonic, largest step, INL | 1, 2.40 ps, 0.96 ps and 1, 2.39 ps, 0.91 ps | | |
-| largest drift over the last period of a code | 0.094 ps | | |
-| D0 aperture at codes 0, 21, 42 | -2.70, -2.49, -3.79 ps | | |
-| E0 aperture at codes 0, 21, 42 | -3.60, -3.56, -4.13 ps | | |
-| E0 instant after D0 over the 64 codes | 28.55 to 29.30 ps | | |
-| pad source to quad input delay | 2.65 ps | | |
-| CTLE gain at DC, at 8 GHz, peak | -4.20 dB, 4.09 dB, 4.19 dB at 10.0 GHz | | |
-| quad input level | 2.348 V | | |
-| D0 offset over 20 seeds: mean, sigma, largest | 0.30 mV, 4.12 mV, 7.97 mV | | |
-| CPU seconds: CTLE, ramp, sweep, aperture, offset | 2, 39, 855, 375, 16 | | |
-| CPU seconds in all | 1288 | | |
+| Figure | typ | slow_cold |
+|---|---|---|
+| D0 and E0 sampling instant at code 0 | 35.68 ps, 64.38 ps | 38.07 ps, 67.13 ps |
+| clock-pin curve of D0: monotonic, largest step, INL | 1, 2.40 ps, 0.96 ps | 1, 2.72 ps, 1.15 ps |
+| clock-pin curve of E0: monotonic, largest step, INL | 1, 2.39 ps, 0.91 ps | 1, 2.75 ps, 1.13 ps |
+| largest drift over the last period of a code | 0.094 ps | 0.099 ps |
+| D0 aperture at codes 0, 21, 42 | -2.70, -2.49, -3.79 ps | -5.34, -5.28, -4.29 ps |
+| E0 aperture at codes 0, 21, 42 | -3.60, -3.56, -4.13 ps | -5.61, -5.70, -6.03 ps |
+| E0 instant after D0 over the 64 codes | 28.55 to 29.30 ps | 27.47 to 29.14 ps |
+| pad source to quad input delay | 2.65 ps | 3.52 ps |
+| CTLE gain at DC, at 8 GHz, peak | -4.20 dB, 4.09 dB, 4.19 dB at 10.0 GHz | -4.22 dB, 4.04 dB, 4.04 dB at 8.4 GHz |
+| quad input level | 2.348 V | 2.205 V |
+| D0 offset over 20 seeds: mean, sigma, largest | 0.30 mV, 4.12 mV, 7.97 mV | 0.28 mV, 3.90 mV, 7.61 mV |
+| CPU seconds: CTLE, ramp, sweep, aperture, offset | 2, 39, 855, 375, 16 | 1, 48, 1039, 499, 25 |
+| CPU seconds in all | 1288 | 1612 |
+
+The typ aperture comes from searches with five periods of settling a code, before the change to ten, and the
+slow_cold aperture and offsets from a second pass over that corner's saved ramp and sweep with ten (the first
+pass stopped in the aperture search, as described above). The fast_cold corner was not finished in time for
+this note.
 
 The E0 instant runs 2 to 2.7 ps short of a quarter period after D0. About 0.9 ps of that is E0's larger
 aperture, and the rest is skew between the I and Q paths to the latch pins.
@@ -113,7 +119,7 @@ printed by the bench, but the file has no key for it.
 
 ## Cost
 
-A corner costs about 21 CPU minutes at typ, against a budget of about 8 for these inputs. The sweep takes two
+A corner costs about 21 CPU minutes at typ and 27 at slow_cold, against a budget of about 8 for these inputs. The sweep takes two
 thirds of it: 68 codes of six periods at about 15 CPU seconds a simulated nanosecond, with the front end, quad
 and retimer on the clock path. Six periods is what the interpolator needs to settle, and a 5 ps step would
 halve the cost but moves the crossings as described above. The aperture search takes three rounds of one
