@@ -123,5 +123,5 @@ A corner costs about 21 CPU minutes at typ and 27 at slow_cold, against a budget
 The sweep takes two thirds of it: 68 codes of six periods at about 15 CPU seconds a simulated nanosecond, with
 the front end, quad and retimer on the clock path. Six periods is what the interpolator needs to settle, and a
 5 ps step would halve the cost but moves the crossings as described above. The aperture search takes three
-rounds of one transient each, and ten periods of settling add about a quarter to it. Until the clock path
+rounds of one transient each, and ten periods of settling add about a third to it. Until the clock path
 settles faster or the budget moves, this part is over its budget.
