@@ -1,9 +1,9 @@
 # Sampling instants and other model inputs
 
 The lane model places every data and edge sample in time from curves measured on transistors, one set a corner.
-`benches/model_inputs.py` makes them, and the blocks bench calls it at its corner. Each corner gives one JSON
-file with the CTLE response, the D0 and E0 sampling instants of all 64 codes, the latch aperture at a few codes
-and the untrimmed offset of the D0 latch over a set of mismatch samples.
+`benches/model_inputs.py` makes them, on its own or from the blocks bench (which does not call it yet). Each
+corner gives one JSON file with the CTLE response, the D0 and E0 sampling instants of all 64 codes, the latch
+aperture at a few codes and the untrimmed offset of the D0 latch over a set of mismatch samples.
 
 ```
 python3 benches/model_inputs.py --corner typ --out build/model_inputs/typ.json
