@@ -108,8 +108,10 @@ Every figure below comes from a schematic simulation, made by
 
 The typ aperture comes from searches with five periods of settling a code, before the change to ten, and the
 slow_cold aperture and offsets from a second pass over that corner's saved ramp and sweep with ten (the first
-pass stopped in the aperture search, as described above). The fast_cold corner was not finished in time for
-this note.
+pass stopped in the aperture search, as described above). At fast_cold only the
+sweep was finished (the run was stopped in its aperture search for lack of time). Its clock-pin curves are
+monotonic, with a largest step of 3.11 ps for D0 and 3.07 ps for E0, an INL of 2.25 and 2.14 ps, a largest
+drift of 0.110 ps, a pad-to-quad delay of 1.14 ps and 1154 CPU seconds for the sweep.
 
 The E0 instant runs 2 to 2.7 ps short of a quarter period after D0. About 0.9 ps of that is E0's larger
 aperture, and the rest is skew between the I and Q paths to the latch pins.
