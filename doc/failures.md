@@ -228,3 +228,7 @@ runs at the corner named.
   with the coupled clocks given their clocks' differences. Lanes with the coupled quad alone, or with the coupled
   retimer and deserializer alone, stopped the same way. The coupled cells are held back from the lane until its
   start-up takes them, so vbc_max and tail_vce_min at slow_cold stay open.
+- The aperture search at slow_cold failed on its first round at code 42, whose answers changed three times
+  across the bracket. The jump from code 21 to 42 moves the clock by 40 ps, and self-heating kept the pins moving
+  by about 2 ps over the next ten periods, so each test period had its own boundary. The codes now settle for
+  ten periods before their tests, where the pins move by about 0.1 ps.

@@ -1,9 +1,9 @@
 # Sampling instants and other model inputs
 
 The lane model places every data and edge sample in time from curves measured on transistors, one set a corner.
-`benches/model_inputs.py` makes them, and the blocks bench calls it at its corner. Each corner gives one JSON
-file with the CTLE response, the D0 and E0 sampling instants of all 64 codes, the latch aperture at a few codes
-and the untrimmed offset of the D0 latch over a set of mismatch samples.
+`benches/model_inputs.py` makes them, on its own or from the blocks bench (which does not call it yet). Each
+corner gives one JSON file with the CTLE response, the D0 and E0 sampling instants of all 64 codes, the latch
+aperture at a few codes and the untrimmed offset of the D0 latch over a set of mismatch samples.
 
 ```
 python3 benches/model_inputs.py --corner typ --out build/model_inputs/typ.json
@@ -49,13 +49,18 @@ quad through the CTLE with the edge that the quad really sees. One toggle in the
 delay from the source to the data crossing at the quad's inputs, and each search starts from a bracket of 24 ps
 on the source toggle time, centred on the clock-pin crossing from the sweep.
 
-Every round is one transient that holds the three codes in turn, five periods of settling each, and tests D0
+Every round is one transient that holds the three codes in turn, ten periods of settling each, and tests D0
 and E0 in alternate periods, so that each test sees settled data and the latch has forgotten the last one. A
 round asks three times inside every bracket (the first round asks both ends as well, which must differ) and
 keeps the neighbours whose answers differ. Three rounds leave a bracket of 0.375 ps. A test counts as taken
 when the latch output, three quarters of a period after its clock crossing, equals the level after the toggle.
 An output within a quarter of its swing of zero fails the run. The aperture is the mean, over both ends of the
 last bracket, of the data crossing at the quad minus the clock-pin crossing of the same period.
+
+The settling must be long because every test of a round sits in its own period, and the answers only agree if
+the clock stands still from the first test to the last. After the jump from code 21 to 42 at slow_cold the D0
+pins still moved 2.2 ps between the fifth and the thirteenth period, and with five periods of settling the first
+round there answered true, false, true, false, false across its bracket, which the search refuses.
 
 Between the codes searched, the aperture is interpolated linearly around the code circle. A negative aperture
 means that the latch decides before its clock pair crosses zero.
@@ -83,22 +88,30 @@ the master tracks.
 ## Results
 
 Every figure below comes from a schematic simulation, made by
-`SIGNOFF_DIR=/work/runs/inputs/CORNER python3 benches/model_inputs.py --corner CORNER --out FILE`.
+`python3 benches/model_inputs.py --corner CORNER --out FILE` with one ngspice thread.
 
-| Figure | typ | slow_cold | fast_cold |
-|---|---|---|---|
-| D0 and E0 sampling instant at code 0 | 35.68 ps, 64.38 ps | | |
-| clock-pin curves, D0 and E0: monotonic, largest step, INL | 1, 2.40 ps, 0.96 ps and 1, 2.39 ps, 0.91 ps | | |
-| largest drift over the last period of a code | 0.094 ps | | |
-| D0 aperture at codes 0, 21, 42 | -2.70, -2.49, -3.79 ps | | |
-| E0 aperture at codes 0, 21, 42 | -3.60, -3.56, -4.13 ps | | |
-| E0 instant after D0 over the 64 codes | 28.55 to 29.30 ps | | |
-| pad source to quad input delay | 2.65 ps | | |
-| CTLE gain at DC, at 8 GHz, peak | -4.20 dB, 4.09 dB, 4.19 dB at 10.0 GHz | | |
-| quad input level | 2.348 V | | |
-| D0 offset over 20 seeds: mean, sigma, largest | 0.30 mV, 4.12 mV, 7.97 mV | | |
-| CPU seconds: CTLE, ramp, sweep, aperture, offset | 2, 39, 855, 375, 16 | | |
-| CPU seconds in all | 1288 | | |
+| Figure | typ | slow_cold |
+|---|---|---|
+| D0 and E0 sampling instant at code 0 | 35.68 ps, 64.38 ps | 38.07 ps, 67.13 ps |
+| clock-pin curve of D0: monotonic, largest step, INL | 1, 2.40 ps, 0.96 ps | 1, 2.72 ps, 1.15 ps |
+| clock-pin curve of E0: monotonic, largest step, INL | 1, 2.39 ps, 0.91 ps | 1, 2.75 ps, 1.13 ps |
+| largest drift over the last period of a code | 0.094 ps | 0.099 ps |
+| D0 aperture at codes 0, 21, 42 | -2.70, -2.49, -3.79 ps | -5.34, -5.28, -4.29 ps |
+| E0 aperture at codes 0, 21, 42 | -3.60, -3.56, -4.13 ps | -5.61, -5.70, -6.03 ps |
+| E0 instant after D0 over the 64 codes | 28.55 to 29.30 ps | 27.47 to 29.14 ps |
+| pad source to quad input delay | 2.65 ps | 3.52 ps |
+| CTLE gain at DC, at 8 GHz, peak | -4.20 dB, 4.09 dB, 4.19 dB at 10.0 GHz | -4.22 dB, 4.04 dB, 4.04 dB at 8.4 GHz |
+| quad input level | 2.348 V | 2.205 V |
+| D0 offset over 20 seeds: mean, sigma, largest | 0.30 mV, 4.12 mV, 7.97 mV | 0.28 mV, 3.90 mV, 7.61 mV |
+| CPU seconds: CTLE, ramp, sweep, aperture, offset | 2, 39, 855, 375, 16 | 1, 48, 1039, 499, 25 |
+| CPU seconds in all | 1288 | 1612 |
+
+The typ aperture comes from searches with five periods of settling a code, before the change to ten, and the
+slow_cold aperture and offsets from a second pass over that corner's saved ramp and sweep with ten (the first
+pass stopped in the aperture search, as described above). At fast_cold only the
+sweep was finished (the run was stopped in its aperture search for lack of time). Its clock-pin curves are
+monotonic, with a largest step of 3.11 ps for D0 and 3.07 ps for E0, an INL of 2.25 and 2.14 ps, a largest
+drift of 0.110 ps, a pad-to-quad delay of 1.14 ps and 1154 CPU seconds for the sweep.
 
 The E0 instant runs 2 to 2.7 ps short of a quarter period after D0. About 0.9 ps of that is E0's larger
 aperture, and the rest is skew between the I and Q paths to the latch pins.
@@ -108,8 +121,9 @@ printed by the bench, but the file has no key for it.
 
 ## Cost
 
-A corner costs about 21 CPU minutes at typ, against a budget of about 8 for these inputs. The sweep takes two
-thirds of it: 68 codes of six periods at about 15 CPU seconds a simulated nanosecond, with the front end, quad
-and retimer on the clock path. Six periods is what the interpolator needs to settle, and a 5 ps step would
-halve the cost but moves the crossings as described above. The aperture search takes three rounds of one
-transient each. Until the clock path settles faster or the budget moves, this part is over its budget.
+A corner costs about 21 CPU minutes at typ and 27 at slow_cold, against a budget of about 8 for these inputs.
+The sweep takes two thirds of it: 68 codes of six periods at about 15 CPU seconds a simulated nanosecond, with
+the front end, quad and retimer on the clock path. Six periods is what the interpolator needs to settle, and a
+5 ps step would halve the cost but moves the crossings as described above. The aperture search takes three
+rounds of one transient each, and ten periods of settling add about a third to it. Until the clock path
+settles faster or the budget moves, this part is over its budget.
