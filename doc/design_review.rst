@@ -43,8 +43,10 @@ committed benches cover today. A case found by reading the plan a second time is
      - high
      - Thermometer word per slice counting up and down by quadrant, Gray quadrant, registered once in the
        slice. A mixer flips polarity only with no units.
-     - pi bench step runs 15 to 16, 63 to 0 and four codes
-     - covered at every corner (largest excursion 0.91 ps, slow_hot)
+     - pi bench steps: every move of its sweep and walks, among them 15 to 16, 63 to 0, 12 to 16, 13 to 17,
+       8 to 40 and four codes
+     - covered at typ, slow_cold and slow_hot, 76 steps each, largest excursion 0.27 ps (typ, 20 to 24);
+       the fast_cold run had not finished when this was written
    * - 5
      - Damped decap passes more of the supply tone than budgeted.
      - high
@@ -134,3 +136,28 @@ committed benches cover today. A case found by reading the plan a second time is
        the tree's simulated output delays and the slice registers' timing.
      - flow setup and hold slack rows; tree bench output timing
      - not yet covered: the logic and its flow are not built
+   * - R4
+     - Review of the first lane: the 1 um polarity switch pulls 38 uA instead of 125 uA at slow_cold, the units
+       share one emitter resistor, and the PI swing falls to 163 mVppd at slow_hot.
+     - medium
+     - 16 um sg13_hv switches driven by an inverter, one emitter resistor a unit, steering lines of 7.5 kohm.
+     - pi bench swing_mvppd, settled, max_step_ps at every corner
+     - PI swing 329 mVppd at typ, 314 at slow_cold and 216 at slow_hot (163 before); settle check met at typ
+       and slow_cold, missed at slow_hot (0.21 ps at code 17); fast_cold not finished
+   * - R5
+     - Review of the first lane: logic launching the controls on the word clock's rising edge would change them
+       inside the slice's write pulse.
+     - medium
+     - The logic launches on the falling edge. The pi bench does the same and prints the pulse window for the
+       flow's constraints.
+     - pi bench write_open_ps and write_close_ps; flow hold and setup rows
+     - write pulse open 102 to 396 ps after the edge at typ and 139 to 529 ps at slow_cold; at slow_hot it
+       opens at 146 ps and its natural close was not measured; fast_cold not finished; the flow rows are not built
+   * - R14
+     - Review of the first lane: a mixer's polarity flips while it still carries units (15 to 16, 12 to 16, 8 to
+       40 in one load).
+     - medium
+     - A quadrant crossing in two loads and at most four codes a load, as `leytra.pi.walk` gives them.
+     - pi bench steps 12 to 16, 13 to 17 and 8 to 40; logic bench checks of the encoder's sequence
+     - pi bench steps at typ, slow_cold and slow_hot, none more than 0.27 ps outside its end phases;
+       the fast_cold run had not finished when this was written; the logic checks are not built

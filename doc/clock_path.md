@@ -33,42 +33,60 @@ for B). Every quadrant then looks like this:
 | 2 | 32 to 47 | 11 | -I | -Q | k |
 | 3 | 48 to 63 | 10 | +I | -Q | 16 - k |
 
-Here k is the code modulo 16. `leytra.pi.code_controls` gives the 18 control bits of a code. The 16 tail devices share
-one emitter resistor (the unit resistor with m=16).
+Here k is the code modulo 16. `leytra.pi.code_controls` gives the 18 control bits of a code. Each tail device has its
+own emitter resistor, the same rppd as the bias reference's, so the units match by resistor rather than by Vbe and
+self-heating.
+
+A code that is a multiple of 16 has the same thermometer word in the quadrant below it and in its own quadrant, and
+the two differ only in the Gray bits. The logic uses this to cross a quadrant in two register loads. The first load
+moves the thermometer to the boundary with the old quadrant, which empties the mixer that is about to flip, and the
+next load flips the Gray bit alone. A move is also limited to four codes a load. For example, a fixed-phase write
+from 8 to 40 takes ten loads: 12, 16 (quadrant 0), 16 (quadrant 1), 20, 24, 28, 32 (quadrant 1), 32 (quadrant 2),
+36 and 40. `leytra.pi.walk` gives the loads of any move and `leytra.pi.state_controls` the controls of a load.
 
 ### Steering lines
 
 The switch takes the unit to whichever of its four bases (lines) is highest, so each line is built as a sum of two
-drops. Each line hangs from one of four polarity rails through 15 kohm. A rail is an emitter follower from AVDD25,
+drops. Each line hangs from one of four polarity rails through 7.5 kohm. A rail is an emitter follower from AVDD25,
 and the rails of the polarity that is not chosen sit about 0.22 V lower, because a thick-oxide NMOS (sg13_hv, gate
-from the polarity latch) pulls 125 uA through the follower's 1.8 kohm base resistor. The thermometer bit then lowers
-both lines of the mixer that the unit leaves: a select pair of HBTs per unit, with two collectors on each side, pulls
-16 to 25 uA from each of those two lines. One side of the pair takes the latch output `tb`, the other a reference
-`vref` 0.14 V below DVDD12, so a set bit (low `tb`) pulls the A lines and a clear bit the B lines. Only the chosen
-line carries neither drop. It leads the others by about 0.25 V at typ, and by an estimated 0.15 V at slow_cold,
-where the select current is lowest.
+from the polarity latch through an inverter) pulls about 120 uA through the follower's 1.8 kohm base resistor. The
+switch is 16 um wide so that it stays in triode at slow_cold with 1.14 V on its gate, and the 18 kohm resistor in its
+drain sets the current at every corner. The first design used a 1 um switch, which saturated at 38 uA at slow_cold.
+The unchosen rail then dropped only 60 to 100 mV, and at slow_hot an estimated eighth of each unit went to the wrong
+polarity, which cut the output swing to 150 mVppd.
+
+The thermometer bit then lowers both lines of the mixer that the unit leaves: a select pair of HBTs per unit, with two
+collectors on each side, pulls 30 to 50 uA from each of those two lines. One side of the pair takes the latch output
+`tb`, the other a reference `vref` 0.14 V below DVDD12, so a set bit (low `tb`) pulls the A lines and a clear bit the
+B lines. Only the chosen line carries neither drop. The line resistor was 15 kohm at first, with half the select
+current. The line's RC then held a unit back for about 0.5 ns at slow_cold, mostly when `tb` rises, because the pair
+only switches once `tb` is within a few Vt of DVDD12.
 
 Because the unit current comes from the tail, the line levels only set headroom and need not be exact. The rails
 still move by a few tens of millivolts as units change mixer, since the follower current changes with the number
-of lines pulled. The selected line sits one follower Vbe below AVDD25, which keeps the tail unit above 0.55 V of Vce
-at slow_cold and the steering device's Vbc below +0.3 V. The select HBTs see the largest Vce, 1.55 V at 2.625 V and
-100 degC with slow devices, because their collectors sit on the lines and their emitters near 0.5 V.
+of lines pulled. The selected line sits one follower Vbe below AVDD25, which kept the tail unit above 0.55 V of Vce
+at slow_cold and the steering device's Vbc below +0.3 V in the first slice. The select HBTs see the largest Vce, 1.55 V
+at 2.625 V and 100 degC with slow devices in the first slice, because their collectors sit on the lines and their
+emitters near 0.5 V. Twice the select current lowers those emitters by about 20 mV, which has not been simulated
+yet and leaves little room under 1.6 V.
 
-The two slices draw 9.1 mA from AVDD25 at typ. The units take 8 mA, and the rail followers, polarity pulls and
-select pairs take the rest. DVDD12 supplies 0.1 mA, most of it for the `vref` dividers.
+The units take 8 mA of the two slices' AVDD25 current, and the rail followers, polarity pulls and select pairs take
+the rest. DVDD12 supplies about 0.1 mA, most of it for the `vref` dividers.
 
 ### Control latches
 
 The 18 control bits are taken once, on the rising edge of `wclk`, by pulsed latches. One pulse generator per slice
-(`pi_pulse`: three slow inverters and a NAND) makes a write pulse of about 250 ps at typ, starting about 100 ps after
-the edge. Each latch (`pi_latch`) is a transmission gate, an output inverter and a weak keeper, six transistors in
-all. We use latches rather than master-slave flip-flops because the slice's simulation cost is dominated by its
-sg13_lv devices. The price is a hold time. The controls must not change until the pulse is over, which is up to
-0.5 ns after the edge at the slow corners, and they may change any time after that up to the next edge. A slice
-update reaches the output phase about 0.3 ns after the edge and has settled to within 0.1 ps after about 0.8 ns.
+(`pi_pulse`: three inverters and a NAND) makes the write pulse. The inverters are slow on the edges that follow a
+rising `wclk` and fast on the way back, so the pulse is about 250 ps long at typ while the chain resets within about
+100 ps of the falling edge. Each latch (`pi_latch`) is a transmission gate, an output inverter and a weak keeper, six
+transistors in all. We use latches rather than master-slave flip-flops because the slice's simulation cost is
+dominated by its sg13_lv devices. The price is a hold time. The logic launches the controls on the falling edge of the
+word clock, long after the pulse has closed, and they are then stable for the next rising edge. The pi bench prints
+the pulse window after the rising edge (`write_open_ps`, `write_close_ps`) for the flow's constraints.
 
-The latch's own node `q` only drives the output inverter and the hv polarity switches. The select pairs take the
-inverter's output, because loading `q` with HBT bases made the write fail.
+The latch's own node `q` only drives the output inverter. The select pairs take the inverter's output, because loading
+`q` with HBT bases made the write fail, and the wide polarity switches get an inverter of their own for the same
+reason.
 
 ## Clock buffer
 
@@ -92,49 +110,78 @@ same load. Each PI output also drives the quad's local buffer.
 
 `benches/pi.py` runs the clock path at one corner with the quad's local buffers modelled by a clock_buffer on each PI
 output. The bench clocks come through 50 ohm with 20 ps edges, Q a quarter period after I. The controls of both
-slices step through the latches in one transient. Each code is held for seven clock periods, with `wclk` high for
-the first three, and the controls change one period before the next rising edge. The phase of a code is the mean
-delay of the I slice's last two rising differential crossings after the bench I clock's rising edges, modulo
-125 ps, so it includes the clock input. The deck uses the KLU solver.
+slices go through the latches in one transient, load by load, as the logic sequences them. Each load is held for six
+clock periods. The bench's `wclk` is much faster than the logic's 125 MHz word clock but keeps its order of events.
+It rises at the start of a load and falls 1.5 periods before the next one, and the controls change 30 ps after the
+falling edge. A load that flips a Gray bit alone is held three periods longer, because the released polarity rail
+takes most of a nanosecond to recover at slow_cold and leaves the phase about 0.2 ps off meanwhile, although the
+mixer is empty. The first load is held twelve periods so that its write pulse closes by itself. In the other loads
+the falling edge may cut the pulse short at the slow corners, which the latches do not mind but which would hide the
+pulse's natural close. The phase of a code is the mean delay of the I slice's last two rising differential crossings
+after the bench I clock's rising edges, modulo 125 ps, so it includes the clock input. The deck uses the KLU solver.
+`benches/pi.py --static-check CODE` instead runs clock_path and clock_path_static side by side at one code and prints
+the difference between their output phases.
 
 The slices heat themselves. A unit that changes mixer moves about 0.2 mW, and the HBTs' thermal time constant in
 the kit's model is about 5 ns, so a code's phase keeps drifting for several nanoseconds after a large jump (0.4 ps
 over 2.6 ns after the jump from 63 to 30). A sweep of neighbouring codes is hardly affected, because every code
-lags by about the same amount. The run therefore starts its latches at code 58 by initial condition and walks
-through 58 to 63 before the sweep, so that code 0 is reached from 63 like any other code from its neighbour. The
-steps 15 to 16 and 63 to 0 are taken from the sweep itself. The four-code step 30 to 34 comes last, after a hold of
-21 periods on code 30. For each step, every output edge during six periods after it is compared with the two end
-phases.
+lags by about the same amount. The run therefore starts its latches at code 62 by initial condition and walks
+through 63 before the sweep, so that code 0 is reached from 63 like any other code from its neighbour. The sweep
+crosses each quadrant in two loads, which gives the steps 63 to 0, 15 to 16, 31 to 32 and 47 to 48. Two walks come
+last, each after a double hold of its start code: 8 to 40, which also holds the step 12 to 16 and the four-code steps,
+and 13 to 17. Every move of the run, one code or four, is a step. All output edges from the load that starts it to the
+end of the load that ends it are compared with the step's two end phases, and none may lie more than 0.5 ps outside
+them.
 
 | Figure | Meaning |
 |---|---|
 | monotonic | 1 when every step of the 64-code curve is positive and the curve closes over one period |
 | max_step_ps | largest step between neighbouring codes, 63 to 0 included |
-| step_excursion_ps | largest distance of an output edge outside the two end phases during a step |
-| settle_drift_ps, settled | largest phase change between the last two measured edges of a code, and 1 when it is at most 0.1 ps |
+| step_excursion_ps, step_excursion_step | largest distance of an output edge outside the two end phases over every step, and its step |
+| step_A_B_excursion_ps | the same for the step from A to B (63 to 0, 15 to 16, 31 to 32, 47 to 48, 12 to 16, 20 to 24, 8 to 40, 13 to 17) |
+| steps_within | 1 when no step leaves its end phases by more than 0.5 ps |
+| settle_drift_ps, settled | largest phase change between the last two measured edges of any measured load, and 1 when it is at most 0.1 ps |
+| write_open_ps, write_close_ps | earliest opening and latest closing of either slice's write pulse after the `wclk` rising edge |
 | phase_ps_N | phase of code N |
-| swing_i_mvppd, avdd_current_ma | output swing and AVDD25 current of the whole bench |
+| swing_mvppd | smallest peak-to-peak of PI I or PI Q over the last two periods of any code of the sweep |
+| avdd_current_ma, cpu_s | AVDD25 current of the whole bench, and the CPU seconds of the run |
 
 ## Results
 
-The figures below come from schematic simulations. Runs that were not made are listed as such.
+The figures below come from schematic simulations. Runs that were not made are listed as such. Rows marked "first
+slice" were run on the slice before the changes described above (one shared emitter resistor, 1 um polarity switches,
+15 kohm lines, a pulse generator slow both ways), and have not been repeated since.
 
 | Run | Corner | Result |
 |---|---|---|
-| clock path alone, 1 ns at a static code, step 2 ps | typ | 20 CPU s of transient a simulated ns (2300 Newton iterations) |
-| both slices at code 8 | typ | 9.1 mA from AVDD25, 0.1 mA from DVDD12 |
-| headroom over one clock period, code 8 | slow_cold | smallest tail Vce 0.57 V, largest Vbc 0.29 V |
-| headroom over one clock period, codes 8 and 40 | fast_cold | largest Vce 1.48 V, largest Vbc 0.25 V, sg13_lv at most 1.26 V |
-| headroom at 2.625 V and 100 degC, slow devices, code 24 | slow_hot | largest Vce 1.55 V, largest Vbc 0.15 V |
-| codes 0 to 17, eight periods a code | typ | a step settles to within 0.1 ps about 0.8 ns after the `wclk` edge |
-| pi bench, whole | typ | monotonic, largest step 2.63 ps (52 to 53), smallest 1.46 ps, INL 1.57 ps |
-| pi bench, whole | typ | step excursions 0.004 ps (15 to 16), 0.012 ps (63 to 0), 0.46 ps (30 to 34) |
-| pi bench, whole | typ | settle drift 0.02 ps, 0.41 Vppd out, 1250 CPU s |
-| pi bench, whole | slow_cold, fast_cold, slow_hot | not run |
-| `benches/pi.py --static-check 21`, then 40 | typ | clock_path_static against clock_path, 16 periods: PI I and PI Q phases differ by at most 0.001 ps, 70 and 63 CPU s |
+| clock path alone, 1 ns at a static code, step 2 ps (first slice) | typ | 20 CPU s of transient a simulated ns (2300 Newton iterations) |
+| both slices at code 8 (first slice) | typ | 9.1 mA from AVDD25, 0.1 mA from DVDD12 |
+| headroom over one clock period, code 8 (first slice) | slow_cold | smallest tail Vce 0.57 V, largest Vbc 0.29 V |
+| headroom over one clock period, codes 8 and 40 (first slice) | fast_cold | largest Vce 1.48 V, largest Vbc 0.25 V, sg13_lv at most 1.26 V |
+| headroom at 2.625 V and 100 degC, slow devices, code 24 (first slice) | slow_hot | largest Vce 1.55 V, largest Vbc 0.15 V |
+| `benches/pi.py --static-check 21`, then 40 (first slice, split into pi_core) | typ | clock_path_static against clock_path, 16 periods: PI I and PI Q phases differ by at most 0.001 ps, 70 and 63 CPU s |
+| `benches/pi.py` | typ | monotonic, largest step 2.66 ps (52 to 53), smallest 1.42 ps, INL 1.75 ps |
+| `benches/pi.py` | typ | 76 steps, largest excursion 0.27 ps (20 to 24), settle drift 0.031 ps (code 20) |
+| `benches/pi.py` | typ | write pulse open 102 to 396 ps after the `wclk` edge, 329 mVppd out, 49.5 mA from AVDD25 for the whole bench, 1399 CPU s |
+| `benches/pi.py` | slow_cold | monotonic, largest step 3.14 ps (63 to 0), smallest 1.31 ps, INL 1.89 ps |
+| `benches/pi.py` | slow_cold | 76 steps, largest excursion 0.11 ps (63 to 0), settle drift 0.094 ps (code 20) |
+| `benches/pi.py` | slow_cold | write pulse open 139 to 529 ps after the `wclk` edge, 314 mVppd out, 1419 CPU s |
+| `benches/pi.py` | slow_hot | monotonic, largest step 3.03 ps (32 to 33), smallest 1.29 ps, INL 2.16 ps |
+| `benches/pi.py` | slow_hot | 76 steps, largest excursion 0.16 ps (20 to 24), settle drift 0.21 ps (code 17), which fails the settle check |
+| `benches/pi.py` | slow_hot | write pulse open from 146 ps, 216 mVppd out, 1441 CPU s |
+| `benches/pi.py` | fast_cold | started, not finished when this was written |
+| `benches/pi.py` at slow_hot for the write pulse's natural close | slow_hot | not run |
 
-The closing step from 63 to 0 (2.44 ps) is about 0.3 ps larger than the other quadrant edges, because code 0 is
-measured 5 ns after the run starts and code 63 after 60 ns of sweep, with different self-heating. The bench costs
-about 21 CPU minutes a corner, twice its budget, because each code needs seven periods to settle. The whole clock
-path costs about 20 CPU seconds a simulated nanosecond, against about 97 with kit flip-flops and the default
-solver, of which the KLU solver gives a factor of 1.5 and the lighter slice the rest.
+The slow-corner rows come from the bench of commit 913a76a, which held its first load six periods like the others.
+At slow_hot every write pulse of that run was cut short by the bench's own falling `wclk` edge at 562 ps, so the
+pulse's natural close there is later than 570 ps and has not been measured yet. The typ row comes from
+commit 78e0f6b, whose first load is held twelve periods so that its pulse closes by itself.
+
+The bench costs about 24 CPU minutes a corner, three times its budget of 8. The run holds 85 loads of six periods or
+more (69 ns), and the clock path costs about 20 CPU seconds a simulated nanosecond. A unit that moves from mixer B
+to mixer A reaches the output about 0.5 ns after the edge at the slow corners, so six periods is the shortest hold
+that settles there, and it is not quite enough for code 17 at slow_hot. A largest time step of 5 ps instead of 2 ps
+saved a fifth of the time in a three-code run of the first slice at typ, but moved the phases by up to 0.08 ps, so
+the bench keeps 2 ps. The deck already uses KLU. It was not compared with the default
+solver in this pass. The crossed corners (slow_cold_high, fast_hot_low, slow_fast_passives, fast_slow_passives) have
+not been run with the pi bench, because at this cost they did not fit after the four corners of the table.

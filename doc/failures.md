@@ -136,3 +136,6 @@ runs at the corner named.
   15 kohm lines were slow. Lines of 7.5 kohm with twice the select current bring the drift to 0.2 ps there.
 - A load that flips a Gray bit alone still moves the phase by about 0.2 ps at slow_cold, most of a nanosecond after
   the edge, although the mixer is empty. The pi bench holds such loads three periods longer.
+- At slow_hot the pi bench's settle check still fails at code 17 (0.21 ps between the last two edges). Unit 15 is the
+  first unit into mixer A after its polarity flipped, and it reaches the output about 570 ps after the edge. The
+  released rail recovers slowly because the 18 kohm pull resistor charges the wide switch's drain. Not fixed yet.
