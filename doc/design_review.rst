@@ -46,7 +46,7 @@ committed benches cover today. A case found by reading the plan a second time is
      - pi bench steps: every move of its sweep and walks, among them 15 to 16, 63 to 0, 12 to 16, 13 to 17,
        8 to 40 and four codes
      - covered at typ, slow_cold and slow_hot, 76 steps each, largest excursion 0.27 ps (typ, 20 to 24);
-       the fast_cold run had not finished when this was written
+       fast_cold 76 steps, largest 0.24 ps
    * - 5
      - Damped decap passes more of the supply tone than budgeted.
      - high
@@ -143,7 +143,7 @@ committed benches cover today. A case found by reading the plan a second time is
      - 16 um sg13_hv switches driven by an inverter, one emitter resistor a unit, steering lines of 7.5 kohm.
      - pi bench swing_mvppd, settled, max_step_ps at every corner
      - PI swing 329 mVppd at typ, 314 at slow_cold and 216 at slow_hot (163 before); settle check met at typ
-       and slow_cold, missed at slow_hot (0.21 ps at code 17); fast_cold not finished
+       and slow_cold, missed at slow_hot (0.21 ps at code 17); 409 mVppd and settled at fast_cold
    * - R5
      - Review of the first lane: logic launching the controls on the word clock's rising edge would change them
        inside the slice's write pulse.
@@ -152,7 +152,7 @@ committed benches cover today. A case found by reading the plan a second time is
        flow's constraints.
      - pi bench write_open_ps and write_close_ps; flow hold and setup rows
      - write pulse open 102 to 396 ps after the edge at typ and 139 to 529 ps at slow_cold; at slow_hot it
-       opens at 146 ps and its natural close was not measured; fast_cold not finished; the flow rows are not built
+       opens at 146 ps and its natural close was not measured; 75 to 286 ps at fast_cold; the flow rows are not built
    * - R14
      - Review of the first lane: a mixer's polarity flips while it still carries units (15 to 16, 12 to 16, 8 to
        40 in one load).
@@ -160,4 +160,4 @@ committed benches cover today. A case found by reading the plan a second time is
      - A quadrant crossing in two loads and at most four codes a load, as `leytra.pi.walk` gives them.
      - pi bench steps 12 to 16, 13 to 17 and 8 to 40; logic bench checks of the encoder's sequence
      - pi bench steps at typ, slow_cold and slow_hot, none more than 0.27 ps outside its end phases;
-       the fast_cold run had not finished when this was written; the logic checks are not built
+       fast_cold 76 steps, largest 0.24 ps; the logic checks are not built

@@ -169,12 +169,14 @@ slice" were run on the slice before the changes described above (one shared emit
 | `benches/pi.py` | slow_hot | monotonic, largest step 3.03 ps (32 to 33), smallest 1.29 ps, INL 2.16 ps |
 | `benches/pi.py` | slow_hot | 76 steps, largest excursion 0.16 ps (20 to 24), settle drift 0.21 ps (code 17), which fails the settle check |
 | `benches/pi.py` | slow_hot | write pulse open from 146 ps, 216 mVppd out, 1441 CPU s |
-| `benches/pi.py` | fast_cold | started, not finished when this was written |
+| `benches/pi.py` | fast_cold | monotonic, largest step 3.30 ps (54 to 55), smallest 1.25 ps, INL 2.41 ps |
+| `benches/pi.py` | fast_cold | 76 steps, largest excursion 0.24 ps (36 to 40, in the walk from 8 to 40), settle drift 0.037 ps (code 56) |
+| `benches/pi.py` | fast_cold | write pulse open 75 to 286 ps after the `wclk` edge, 409 mVppd out, 1702 CPU s |
 | `benches/pi.py` at slow_hot for the write pulse's natural close | slow_hot | not run |
 
 The slow-corner rows come from the bench of commit 913a76a, which held its first load six periods like the others.
 At slow_hot every write pulse of that run was cut short by the bench's own falling `wclk` edge at 562 ps, so the
-pulse's natural close there is later than 570 ps and has not been measured yet. The typ row comes from
+pulse's natural close there is later than 570 ps and has not been measured yet. The typ and fast_cold rows come from
 commit 78e0f6b, whose first load is held twelve periods so that its pulse closes by itself.
 
 The bench costs about 24 CPU minutes a corner, three times its budget of 8. The run holds 85 loads of six periods or
