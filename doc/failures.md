@@ -232,3 +232,6 @@ runs at the corner named.
   across the bracket. The jump from code 21 to 42 moves the clock by 40 ps, and self-heating kept the pins moving
   by about 2 ps over the next ten periods, so each test period had its own boundary. The codes now settle for
   ten periods before their tests, where the pins move by about 0.1 ps.
+- At slow_hot the pi bench's settle check still fails at code 17 (0.21 ps between the last two edges). Unit 15 is the
+  first unit into mixer A after its polarity flipped, and it reaches the output about 570 ps after the edge. The
+  released rail recovers slowly because the 18 kohm pull resistor charges the wide switch's drain. Not fixed yet.
