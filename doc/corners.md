@@ -1,0 +1,51 @@
+# Crossed corners
+
+The sign-off corners pair slow devices with the low supply and fast devices with the high one. The ranges also
+allow the crossings below, and each block's shortest bench is run once at each of them outside sign-off. They are
+in `leytra/sim.py` as `CROSSED` and are chosen with `LEYTRA_CORNER=name`.
+
+| Crossing | Devices | Passives | AVDD25, DVDD12 | Temperature |
+|---|---|---|---|---|
+| slow_cold_high | ss, hbt wcs | wcs | 2.625 V, 1.26 V | -20 degC |
+| fast_hot_low | ff, hbt bcs | bcs | 2.375 V, 1.14 V | 100 degC |
+| slow_fast_passives | ss, hbt wcs | bcs | 2.375 V, 1.14 V | -20 degC |
+| fast_slow_passives | ff, hbt bcs | wcs | 2.625 V, 1.26 V | 100 degC |
+
+## Converters and tree
+
+Tree bench (`benches/tree.py`), schematic, with the mirrored converter and the edge-triggered first stage. The
+converter's delay and duty cycle miss their rows at every corner, crossed or not (doc/tree.md).
+
+| Crossing | Errors of bits | Converter delay | Duty cycle | 1 GHz edge margin |
+|---|---|---|---|---|
+| slow_cold_high | 4 of 256 | 282 to 310 ps | 0.482 to 0.508 | 159 ps |
+| fast_hot_low | 0 of 256 | 236 to 279 ps | 0.438 to 0.449 | 134 ps |
+| slow_fast_passives | 104 of 256 | 294 to 355 ps | 0.505 to 0.586 | 14 ps |
+| fast_slow_passives | 0 of 256 | 216 to 266 ps | 0.421 to 0.433 | 116 ps |
+
+Two crossings fail. At slow_fast_passives the converted clock's duty cycle of 0.59 leaves k2 low for about 195 ps,
+so the tree's 1 GHz divider misses toggles, the same failure as at slow_cold. At slow_cold_high four bits are
+wrong with a good duty cycle and margin, and the cause is not found yet. Both are listed in signoff/pending under
+`corners_tree`.
+
+## CML headroom
+
+Blocks operating point (the headroom part of `benches/blocks.py`), schematic, on the coupled latch clocks that
+doc/failures.md describes. Those cells are held back from the lane until its start-up takes them, so these
+figures belong to that version and not to the committed cells.
+
+| Crossing | vbc_max | tail_vce_min | vce_max | lv_max |
+|---|---|---|---|---|
+| slow_cold_high | 0.315 V | 0.810 V | 1.417 V | 1.260 V |
+| fast_hot_low | 0.262 V | 0.739 V | 1.332 V | 1.140 V |
+| slow_fast_passives | 0.285 V | 0.584 V | 1.322 V | 1.140 V |
+| fast_slow_passives | 0.314 V | 0.742 V | 1.547 V | 1.260 V |
+
+Every figure is inside its rule. The smallest interpolator Vce, 0.197 V at fast_slow_passives, sits in a steering
+switch, which no tail rule covers.
+
+## Not run
+
+The pi, quad, demux, front-end and supply benches have not been run at the crossings yet. The pi bench costs 23
+to 28 CPU minutes a corner, and the four sign-off corners came first. They are listed in signoff/pending under
+`corners_pending`.
