@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from leytra import lane, pi, sim, supply  # noqa: E402
+from leytra import lane, sim, supply  # noqa: E402
 
 # Mid-quadrant code: both mixers carry half the units, so the slices' output slope is lowest there.
 CODE = 8
@@ -62,14 +62,6 @@ def circuit():
     return "\n".join(lines)
 
 
-def controls(code):
-    """Interpolator controls held at CMOS levels through 50 ohm, as the logic holds them."""
-    (therm_i, gray_i), (therm_q, gray_q) = pi.slice_controls(code)
-    bits = dict(zip([f"thi{k}" for k in range(16)] + ["gi0", "gi1"], therm_i + gray_i))
-    bits |= dict(zip([f"thq{k}" for k in range(16)] + ["gq0", "gq1"], therm_q + gray_q))
-    return "\n".join(f"v{name} s{name} 0 dc {{vdd_lv*{bit}}}\nr{name} s{name} {name} 50" for name, bit in bits.items())
-
-
 def deck(tone, stop, folder, name):
     probes = [f"v({p},{n})" for p, n in CLOCKS.values()] + ["v(avdd)"]
     saved = " ".join(f"v({node})" for pair in CLOCKS.values() for node in pair) + " v(avdd)"
@@ -77,7 +69,7 @@ def deck(tone, stop, folder, name):
     return f"""{files}
 {lane.supplies(tone)}
 {lane.clocks()}
-{controls(CODE)}
+{lane.controls(CODE)}
 {circuit()}
 
 * The 7 ps step limit and reltol 2e-3 save about a third of the time of a 5 ps limit. The step's own timing

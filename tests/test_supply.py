@@ -184,8 +184,9 @@ class TestBench:
             assert "wclk" not in text
 
     def test_controls_hold_the_code_on_both_slices(self):
-        bench = load_bench()
-        text = bench.controls(8)
+        from leytra import lane
+
+        text = lane.controls(8)
         assert "vthi7 sthi7 0 dc {vdd_lv*1}" in text
         assert "vthi8 sthi8 0 dc {vdd_lv*0}" in text
         assert "vthq7 sthq7 0 dc {vdd_lv*1}" in text
