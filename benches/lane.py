@@ -85,7 +85,8 @@ def main():
     if choice.aperture is None:
         print("note: no D0 offset from the eye centre, because the applied code came with no measured aperture")
     else:
-        offset = lane.d0_offset(time, waves[18], result.eye, choice.aperture, EYE_SETTLE)
+        clock = waves[lane.SAVED.index(lane.D0_CLOCK)]
+        offset = lane.d0_offset(time, clock, result.eye, choice.aperture, EYE_SETTLE)
         print(f"d0_offset_from_eye_centre_ps = {1e12 * offset:.2f}")
 
     # the model's noiseless eye and votes, same pattern, code and timing

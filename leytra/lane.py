@@ -314,7 +314,8 @@ WORD = 4 * PERIOD
 WORD_TOLERANCE = 0.05
 # Samples between these fractions of DVDD12 are refused rather than read as bits.
 MID_RAIL = (0.25, 0.75)
-SAVED = [f"v(f{k})" for k in range(16)] + ["v(k2)", "v(xlane.ctp,xlane.ctn)", "v(xlane.pi_i_p,xlane.pi_i_n)",
+D0_CLOCK = "v(xlane.xquad.si_p,xlane.xquad.si_n)"
+SAVED = [f"v(f{k})" for k in range(16)] + ["v(k2)", "v(xlane.ctp,xlane.ctn)", D0_CLOCK,
                                            "i(vbench_a)", "i(vbench_d)", "i(vfar)", "i(vcip)", "i(vcin)",
                                            "i(vcqp)", "i(vcqn)"]
 
@@ -386,8 +387,8 @@ def read_lane(path, period_bits, settle, eye_settle, vdd_lv):
 
 
 def d0_offset(time, clock, eye, aperture, settle):
-    """Mean offset of the D0 sampling instants (rising crossings of the I clock at the quad plus the latch's
-    aperture) from the eye centre, modulo one UI. Every clock period after settle must be within 5%."""
+    """Mean offset of the D0 sampling instants (rising crossings at the D0 latch's own clock pins plus the latch's
+    aperture from them) from the eye centre, modulo one UI. Every clock period after settle must be within 5%."""
     later = time >= settle
     rising = measure.crossings(time[later], clock[later], edge="rise")
     periods = np.diff(rising)

@@ -47,7 +47,7 @@ stops the bench with a non-zero exit:
 | k2 period | every interval between falling crossings within 5% of 500 ps |
 | Word count | within one of the window (settling time to the end, less 125 ps) over 500 ps |
 | Sample level | every sample below 25% or above 75% of DVDD12 |
-| I clock at the quad | every period within 5% of 125 ps, for the D0 offset |
+| I clock at the D0 latch's clock pins | every period within 5% of 125 ps, for the D0 offset |
 
 The lines are put in time order through the bit map (leytra/bitmap.py) and aligned against one PRBS7 period.
 
