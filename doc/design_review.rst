@@ -52,7 +52,8 @@ committed benches cover today. A case found by reading the plan a second time is
      - high
      - Resonance below the tone only, sized on the damped response at cap bcs.
      - supply_jitter row
-     - not yet covered: the supply bench is not built
+     - covered at every corner by the supply bench: worst 0.022 ps at slow_hot, 14.6 to 15.0 mVpp of ripple
+       on the die (schematic)
    * - 6
      - Edge words arrive one 8 GHz period late and nothing checked the map.
      - medium
@@ -108,13 +109,14 @@ committed benches cover today. A case found by reading the plan a second time is
      - medium
      - The model_eye comparison uses the same pattern, code and timing without noise.
      - model_eye row
-     - not yet covered: the model is not built
+     - covered: the lane prints model_eye_error_pct from the model's noiseless eye for the same pattern, code
+       and timing (4.0% at typ, 3.2% at slow_hot in the lane runs outside sign-off, schematic against model)
    * - 15
      - Faults on the lane bench would overrun CI.
      - medium
      - Faults aim at pi, supply, tree, blocks and logic.
      - the faults check
-     - not yet covered: no fault is planted yet
+     - the inverted-vote fault runs on the logic bench alone; the PI, CTLE and layout faults are not planted
    * - S1
      - Second read: CTLE output followers would leave the sampler latches 0.475 V at most for clock pair and
        tail at slow_cold.
@@ -137,6 +139,80 @@ committed benches cover today. A case found by reading the plan a second time is
        the tree's simulated output delays and the slice registers' timing.
      - flow setup and hold slack rows; tree bench output timing
      - not yet covered: the logic and its flow are not built
+   * - R1
+     - Review of the first lane: the converter's comparator sits in triode at every corner and its reference
+       is a resistor from DVDD12 (250 to 350 ps of delay, duty cycle 0.63 at slow_hot).
+     - high
+     - Comparator biased by a mirror from vbias, its devices in saturation at every corner.
+     - tree bench converter_delay, converter_duty_low, converter_duty_high and converter_saturation rows
+     - saturation met at typ, slow_hot and fast_cold (12 mV least margin); delay 216 to 361 ps against 120 and
+       duty 0.42 to 0.59 against 0.50 +- 0.03 still missed after three recorded attempts (open)
+   * - R2
+     - Review of the first lane: the tree's first stage is transparent for half the period, so its outputs hold
+       only 250 ps and the 1 GHz divider stops at slow_hot.
+     - high
+     - Edge-triggered first stage (tree_flop); the 1 GHz divider's edges land inside the 500 ps hold.
+     - tree_prbs, tree_divider_margin; prbs7 at every corner
+     - tree_prbs 0 of 256 at typ, slow_hot and fast_cold; at slow_cold the converter's duty cycle still stops
+       the 1 GHz divider (open); the lane reads the flip-flops 375 ps after k2 falls
+   * - R3
+     - Review of the first lane: latch clock headroom at slow_cold leaves 0.41 V of tail Vce and 0.46 V of
+       tail Vbc.
+     - medium
+     - Latch clocks AC coupled onto a bias one diode below AVDD25.
+     - vbc_max and tail_vce_min at every corner
+     - the coupled cells give 0.313 V and 0.564 V at slow_cold but stop the lane's start-up, so they are held
+       back and both rows stay open
+   * - R6
+     - Review of the first lane: lane words read on an unchecked clock (224 and 336 bits in a window of 160).
+     - high
+     - k2's swing, every interval and the word count checked; samples near mid-rail refused.
+     - unit tests (flip-flop lines, one flipped sample, a 4 GHz clock, the capture bisection); prbs7_bits
+     - covered; prbs7_bits 144 at typ and 136 at slow_hot in the lane runs outside sign-off
+   * - R7
+     - Review of the first lane: the stress point could fall back to the corner's header.
+     - medium
+     - Each header move must match exactly once, or the bench fails.
+     - unit tests of the stress header, with garbled headers
+     - covered; the start-up ramp now also lands exactly on the point's supply (it stopped 25 mV short)
+   * - R8
+     - Review of the first lane: energy and code_error_ps printed as measurements.
+     - medium
+     - energy is labelled an estimate and cross-checked by the lane's own supply currents; the lane prints
+       the D0 offset from its own eye centre.
+     - blocks energy_pj_per_bit, lane energy_lane_pj_per_bit and d0_offset_from_eye_centre_ps
+     - 14.15 pJ/bit (blocks, typ) against 13.30 pJ/bit (lane run, typ), within 10%
+   * - R9
+     - Review of the first lane: no operating point at fast_cold.
+     - high
+     - One start-up route at every corner: the bench reference ramps AVDD25, clocks and driver together.
+     - prbs7 at fast_cold
+     - covered: the ramp converges at every corner
+   * - R10
+     - Review of the first lane: bench cost against CI.
+     - high
+     - KLU, static controls, shorter runs, CPU seconds printed by every bench.
+     - each bench's CPU seconds; the CI run's wall time
+     - lane 2173 to 2459 CPU s a corner, pi 23 to 28 CPU min, model inputs 21 to 27 CPU min, over their
+       budgets (open)
+   * - R11
+     - Review of the revised plan: lock is rarely declared with short vote-balance windows.
+     - high
+     - Four windows of 128 words judged on code movement, integrator drift and slips.
+     - logic bench lock cases at +-200 ppm over several seeds; lock_time
+     - covered on the RTL: lock at 5.624 us at +-200 ppm, seeds 1 to 3
+   * - R12
+     - Review of the revised plan: the code sweep would be paid many times a CI run.
+     - high
+     - One sweep at the latch clock pins with a few aperture searches; static-code benches without latches.
+     - each bench's CPU seconds
+     - the sweep runs once in blocks and once in lane at each corner
+   * - R13
+     - Review of the revised plan: the tail rules need 0.52 V of Vce at slow_cold.
+     - high
+     - Rule written as tail Vce of at least Vbe - 0.35 V; the rest found in the stack.
+     - vbc_max and tail_vce_min at every corner
+     - as R3: met by the held-back coupled cells only
    * - R4
      - Review of the first lane: the 1 um polarity switch pulls 38 uA instead of 125 uA at slow_cold, the units
        share one emitter resistor, and the PI swing falls to 163 mVppd at slow_hot.
