@@ -235,3 +235,18 @@ runs at the corner named.
 - At slow_hot the pi bench's settle check still fails at code 17 (0.21 ps between the last two edges). Unit 15 is the
   first unit into mixer A after its polarity flipped, and it reaches the output about 570 ps after the edge. The
   released rail recovers slowly because the 18 kohm pull resistor charges the wide switch's drain. Not fixed yet.
+
+## Lane integration
+
+- The lane bench read the tree's first stage 125 ps after k2 fell, in the middle of a transparent latch's hold
+  phase. The edge-triggered first stage changes 70 to 210 ps after that edge over the corners, so the bench now
+  reads 375 ps after it, between the latest change and the next edge.
+- The start-up ramps stepped AVDD25 in 50 mV steps from zero and so stopped at 2.35 V at the slow corners and at
+  2.6 V at fast_cold and the stress point. Every operating-point figure there was taken 25 mV low. The step is now
+  the largest one of at most 50 mV that lands on the supply, and the stress point's largest Vce reads 1.594 V at a
+  true 2.625 V.
+- The lane's D0 offset took the interpolator's output crossing and added the latch's aperture, which the model
+  inputs measure from the latch's own clock pins, about 20 ps later. The lane now reads the D0 latch's clock pins.
+- A hand-run of a lane deck with a 20 to 50 ps transient stops at its first time step, while the same deck with
+  its full 13 ns transient runs. ngspice sizes the first step from the stop time, so short trial transients are no
+  test of the lane's start-up.
