@@ -25,15 +25,21 @@ fail under KLU.
 
 ## Choosing the code
 
-By default the code comes from measured timing. The front end bench gives the eye centre at the sampler input,
-and a capture search finds the D0 sampling instant at code 0: a 0.2 Vppd data step at the quad's inputs is moved
-by bisection over one 125 ps period until D0 takes it half the time (7 steps, about 1 ps). The code whose instant
-lands nearest the eye centre, at 1.95 ps a code, is applied. The search also gives the latch's aperture, the time
-from the I clock's crossing at the quad's clock pins to the sampling instant.
+The code comes from the logic, closed on the model of the same corner. The bench first measures the model's
+inputs on the transistors (benches/model_inputs.py, doc/timing.md): the CTLE's response into the quad, the D0 and
+E0 sampling instants at every code from one code sweep at the latch clock pins plus an aperture search at three
+codes, and the sampler offset over 20 seeds. The model's noiseless eye for the lane's own PRBS7 pattern places the
+data against the bench I clock, and the RTL then runs from reset at 0 ppm in the logic bench's harness around the
+phase model with those curves (leytra.logic_harness.code_at_lock). The code it holds when its sequencer declares
+lock is applied to the transistor lane for the whole run. Codes 32 apart are the same phase for the other data
+sampler, so the logic may settle on either.
 
-The choice is one function (`code_from_timing` in the bench), so the code the logic holds at lock can take its
-place. `--code N` applies code N and skips the search, and then no aperture is known and the D0 offset is not
-printed.
+`--code N` applies code N instead and skips the model, and then no aperture is known and neither the D0 offset nor
+the model's comparison is printed. The capture search of the first lane (leytra.lane.d0_capture) is kept for the
+quad's own studies.
+
+After the run, the bench prints the model's noiseless eye and vote balance for the same pattern, code and timing
+(model_eye_height_mv, model_eye_error_pct, model_vote_balance, vote_balance_difference).
 
 ## Reading the words
 
