@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import corner_model  # noqa: E402
 import tree as tree_bench  # noqa: E402
-from leytra import lane, netlist, prbs, sim  # noqa: E402
+from leytra import lane, netlist, sim  # noqa: E402
 
 BIT_RATE = 16e9
 CELLS = ("bias", "decap_avdd", "decap_dvdd", "pad_esd", "rx_term", "ctle", "clock_input", "pi_core", "clock_buffer",

@@ -6,7 +6,7 @@ import re
 
 import numpy as np
 
-from leytra import bitmap, measure, netlist, pi, prbs, sim
+from leytra import bitmap, measure, pi, prbs, sim
 
 UI = 62.5e-12
 PERIOD = 2 * UI
@@ -195,117 +195,15 @@ wrdata {folder}/lane.txt {" ".join(SAVED)}
 """
 
 
-# code from measured timing
-
-def capture_body(code, step_time):
-    """Clock path, quad and retimer with a data step at the quad's inputs, with no analysis."""
-    swing = 0.1
-    lines = [bench_files().replace(f".include {sim.ROOT / 'spice'}/lane.spice", ""),
-             supplies(tone=False), clocks(), controls(code),
-             "xbias iref vbias avdd 0 bias",
-             f"xclk cki_p cki_n ckq_p ckq_n {control_ports()} pi_i_p pi_i_n pi_q_p pi_q_n ckd_p ckd_n avdd 0 dvdd 0 vbias "
-             "clock_path_static",
-             "xquad inp inn pi_i_p pi_i_n pi_q_p pi_q_n d0p d0n e0p e0n d1p d1n e1p e1n ckrt_p ckrt_n avdd 0 vbias sampler_quad",
-             "xret d0p d0n e0p e0n d1p d1n e1p e1n ckrt_p ckrt_n r0p r0n s0p s0n r1p r1n s1p s1n avdd 0 vbias retimer"]
-    for side, sign in (("p", 1), ("n", -1)):
-        low, high = f"{-0.2 - sign * swing:g}", f"{-0.2 + sign * swing:g}"
-        lines.append(f"vstep{side} sstep{side} bench_ref pwl(0 {low} {step_time - EDGE / 2:.6g} {low} {step_time + EDGE / 2:.6g} {high})")
-        lines.append(f"rstep{side} sstep{side} in{side} 60")
-    return "\n".join(lines)
-
-
-def capture_deck(code, step_time, start, stop, folder, name):
-    return "\n".join([capture_body(code, step_time), start, ".options klu", ".control", "set wr_singlescale",
-                      "set wr_vecnames", f"tran 1p {stop:.6g} 0 2p uic",
-                      f"wrdata {folder}/{name}.txt v(inp,inn) v(d0p,d0n) v(pi_i_p,pi_i_n)", ".endc"])
-
-
-def read_table(path, count):
-    """Time and count waveforms from wrdata with a single time scale and a line of names."""
-    data = np.loadtxt(path, skiprows=1)
-    if data.ndim != 2 or data.shape[1] != 1 + count or not np.all(np.isfinite(data)):
-        raise RuntimeError(f"{path} does not hold {count} waveforms")
-    return data[:, 0], data[:, 1:].T
-
-
-@dataclasses.dataclass
-class Capture:
-    instant: float
-    pi_crossing: float
-
-
-def bisect_capture(answer, low, high, steps):
-    """The step time at which D0 moves from one sampling edge to the next, by bisection between low and high,
-    one period apart. answer(step_time) gives the time at which D0 took the step, or None when it never did."""
-    early, late = answer(low), answer(high)
-    if early is None or late is None:
-        raise RuntimeError("D0 did not take a data step")
-    if not 0.5 * PERIOD < late - early < 1.5 * PERIOD:
-        raise RuntimeError(f"D0 answered steps one period apart {1e12 * (late - early):.1f} ps apart")
-    for _ in range(steps):
-        middle = (low + high) / 2
-        change = answer(middle)
-        if change is None:
-            raise RuntimeError(f"D0 did not take the step at {1e9 * middle:.4f} ns")
-        if abs(change - early) < PERIOD / 2:
-            low = middle
-        elif abs(change - late) < PERIOD / 2:
-            high = middle
-        else:
-            raise RuntimeError(f"D0 took the step at {1e9 * change:.4f} ns, on neither sampling edge")
-    return (low + high) / 2
-
-
-def d0_capture(code, folder, steps=7):
-    """The instant at the quad's inputs at which a data step is taken by D0 half the time, and the I slice's
-    rising crossing just before it. A step that misses a sampling edge shows up at D0's output one period later,
-    so bisection on the step time over one period finds the boundary."""
-    settle = 10 * PERIOD
-    stop = settle + 3.5 * PERIOD
-    start = start_state(*ramp(capture_body(code, settle), folder, f"capture_{code}_ramp"))
-    runs = {}
-
-    def answer(step_time):
-        name = f"capture_{code}_{len(runs)}"
-        sim.run(capture_deck(code, step_time, start, stop, folder, name), folder, name)
-        time, (data, d0, clock) = read_table(folder / f"{name}.txt", 3)
-        runs[step_time] = (time, data, clock)
-        after = time > step_time
-        try:
-            return measure.crossings(time[after], d0[after], edge="rise")[0]
-        except ValueError:
-            return None
-
-    boundary = bisect_capture(answer, settle, settle + PERIOD, steps)
-    step_time = min(runs, key=lambda known: abs(known - boundary))
-    time, data, clock = runs[step_time]
-    instant = measure.crossings(time, data, edge="rise")[0] + boundary - step_time
-    rising = measure.crossings(time, clock, edge="rise")
-    before = rising[rising < instant]
-    if before.size == 0:
-        raise RuntimeError("no interpolator edge before the capture instant")
-    return Capture(float(instant), float(before[-1]))
-
+# code applied to the lane
 
 @dataclasses.dataclass
 class CodeChoice:
-    """A code for the transistor lane, the D0 latch's aperture after the I clock crossing at the quad where it
-    was measured (None otherwise), and the figures found on the way."""
+    """A code for the transistor lane, the D0 latch's aperture from its own clock pins where it was measured
+    (None otherwise), and the figures found on the way."""
     code: int
     aperture: float = None
     figures: dict = dataclasses.field(default_factory=dict)
-
-
-def choose_code(capture_at, code_at, eye_centre):
-    """The code whose D0 capture instant lands on an eye centre, modulo one UI. capture_at is the instant at
-    code_at, and the interpolator moves the instant by PERIOD / 64 a code."""
-    best, best_error = None, None
-    for code in range(pi.CODES):
-        instant = capture_at + (code - code_at) * PERIOD / pi.CODES
-        error = (instant - eye_centre + UI / 2) % UI - UI / 2
-        if best is None or abs(error) < abs(best_error) - 1e-15:
-            best, best_error = code, error
-    return best, best_error
 
 
 # reading a lane run

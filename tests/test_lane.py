@@ -8,31 +8,6 @@ from leytra import lane, prbs
 
 PERIOD = lane.PERIOD
 UI = lane.UI
-STEP = PERIOD / 64
-
-
-def test_choose_code_lands_on_the_eye_centre():
-    code, error = lane.choose_code(capture_at=10e-12, code_at=0, eye_centre=10e-12 + 5 * STEP)
-    assert code == 5
-    assert abs(error) < 1e-15
-
-
-def test_choose_code_takes_the_centre_modulo_one_ui():
-    # An eye centre one UI later is the same centre, so the nearest code is still 5 (or 37, one UI on).
-    code, _ = lane.choose_code(capture_at=10e-12, code_at=0, eye_centre=10e-12 + 5 * STEP + UI)
-    assert code in (5, 37)
-
-
-def test_choose_code_counts_from_the_measured_code():
-    # The instant measured at code 20 moves back by 20 codes at code 0.
-    code, _ = lane.choose_code(capture_at=40e-12, code_at=20, eye_centre=40e-12 - 20 * STEP + 7 * STEP)
-    assert code == 7
-
-
-def test_choose_code_error_sign():
-    # Between codes 5 and 6, nearer 6: the sampling instant at code 6 is a little late.
-    _, error = lane.choose_code(capture_at=0.0, code_at=0, eye_centre=5.7 * STEP)
-    assert error == pytest.approx(0.3 * STEP, abs=1e-16)
 
 
 VDD_LV = 1.2
@@ -220,48 +195,6 @@ def test_d0_offset_from_the_eye_centre():
     slow = np.sin(2 * np.pi * time / (2 * PERIOD))
     with pytest.raises(RuntimeError):
         lane.d0_offset(time, slow, eye, 12e-12, settle=0.5e-9)
-
-
-# capture bisection
-
-def sampler(boundary, clock_to_output=20e-12):
-    """D0 answers a step at the sampling edge that follows it: steps up to boundary (mod PERIOD) are taken at
-    the edge just after boundary."""
-    def answer(step_time):
-        edges = boundary + PERIOD * np.ceil((step_time - boundary) / PERIOD)
-        return float(edges + clock_to_output)
-    return answer
-
-
-@pytest.mark.parametrize("fraction", [0.2, 0.8])
-def test_bisect_capture_finds_a_known_boundary(fraction):
-    low = 1e-9
-    boundary = low + fraction * PERIOD
-    found = lane.bisect_capture(sampler(boundary), low, low + PERIOD, steps=9)
-    assert found == pytest.approx(boundary, abs=PERIOD / 2 ** 9)
-
-
-def test_bisect_capture_needs_an_answer():
-    with pytest.raises(RuntimeError):
-        lane.bisect_capture(lambda step_time: None, 1e-9, 1e-9 + PERIOD, steps=5)
-    answers = iter([1.0e-9, 1.125e-9])
-    with pytest.raises(RuntimeError):
-        lane.bisect_capture(lambda step_time: next(answers, None), 1e-9, 1e-9 + PERIOD, steps=5)
-
-
-def test_bisect_capture_refuses_a_late_answer():
-    # Steps one period apart answered on the same edge: the search has no boundary to find.
-    with pytest.raises(RuntimeError):
-        lane.bisect_capture(lambda step_time: 2e-9, 1e-9, 1e-9 + PERIOD, steps=5)
-
-
-def test_read_table_refuses_a_wrong_count(tmp_path):
-    path = tmp_path / "waves.txt"
-    path.write_text("time v(a) v(b)\n0 1 2\n1e-12 1 2\n")
-    with pytest.raises(RuntimeError):
-        lane.read_table(path, 3)
-    time, waves = lane.read_table(path, 2)
-    assert waves.shape == (2, 2) and waves[1, 0] == 2
 
 
 def test_driver_polarity_in_ngspice(tmp_path):

@@ -35,8 +35,7 @@ lock is applied to the transistor lane for the whole run. Codes 32 apart are the
 sampler, so the logic may settle on either.
 
 `--code N` applies code N instead and skips the model, and then no aperture is known and neither the D0 offset nor
-the model's comparison is printed. The capture search of the first lane (leytra.lane.d0_capture) is kept for the
-quad's own studies.
+the model's comparison is printed.
 
 After the run, the bench prints the model's noiseless eye and vote balance for the same pattern, code and timing
 (model_eye_height_mv, model_eye_error_pct, model_vote_balance, vote_balance_difference).
