@@ -65,12 +65,15 @@ Two commands cover the usual work:
 Other targets run one block's bench at typ: `frontend`, `quad`, `demux`, `channel-check`. `make logic` runs the
 logic bench (cocotb on Verilator around the phase model, then the Icarus reset test), described in doc/logic.md.
 `make jtol-curve INPUTS=<corner file>` runs the model's jitter tolerance from 0.1 to 50 MHz and draws the
-bathtub at lock from one corner's model inputs, as doc/model.md describes.
+bathtub at lock from one corner's model inputs, as doc/model.md describes. `make model-inputs CORNER=name`
+measures one corner's model inputs on the transistors (doc/timing.md).
+
+Every bench runs at any corner of `leytra/sim.py` with `LEYTRA_CORNER=name python3 benches/NAME.py`, the crossed
+corners of doc/corners.md included. The sign-off benches are lane, blocks, pi, supply, tree and logic.
 
 The project needs the `signoff` tool, ngspice, xschem, Verilator, Icarus Verilog and the IHP SG13G2 kit under
 `$PDK_ROOT`. `.ci/run` installs the Python packages (NumPy, SciPy, scikit-rf, matplotlib, pytest, cocotb) in a
-virtual environment. Only
-`SIGNOFF PASS`, the last line of a sign-off run, means signed off. `SIGNOFF OPEN` means that everything that
+virtual environment. Only `SIGNOFF PASS`, the last line of a sign-off run, means signed off. `SIGNOFF OPEN` means that everything that
 failed is on the pending list.
 
 ## Layout of the repository
