@@ -18,27 +18,26 @@ phases of an 8 GHz clock from a CML phase interpolator with 64 codes. The lane r
 
 ## Results
 
-Every transistor figure below comes from a schematic simulation: no layout is drawn yet. Lane figures come from
-the lane bench run outside sign-off at each corner (`LEYTRA_CORNER=corner python3 benches/lane.py`), which
-measures the model's inputs on the transistors, lets the RTL lock on the model from reset at 0 ppm and applies
-the code it holds at lock. Model figures are estimates with 0.01 UI rms random jitter, an assumed 3 ps pp of
-supply jitter and the worst of 20 seeded sampler offsets.
+Every transistor figure below comes from a schematic simulation: no layout is drawn yet. The figures come from
+the sign-off run of the clean-clone CI run of this version (`signoff run signoff/leytra.toml`), unless a row
+says otherwise. The lane bench measures the model's inputs on the transistors, lets the RTL lock on the model from
+reset at 0 ppm and applies the code it holds at lock. Model figures are estimates with 0.01 UI rms random jitter,
+an assumed 3 ps pp of supply jitter and the worst of 20 seeded sampler offsets.
 
 | Figure | typ | slow_hot | slow_cold | fast_cold | Source |
 |---|---|---|---|---|---|
-| Code at lock (RTL on the model) | 54 | 53 | 54 | 54 | lane bench (model, RTL) |
-| PRBS7 errors of bits compared | 0 of 144 | 0 of 136 | @SC_PRBS@ | @FC_PRBS@ | lane bench (schematic) |
-| Eye at the data sampler input | 154.0 mVppd, 0.918 UI | 131.7 mVppd, 0.924 UI | @SC_EYE@ | @FC_EYE@ | lane bench (schematic) |
-| Model eye against the lane's | 4.0% | 3.2% | @SC_ME@ | @FC_ME@ | lane bench (model against schematic) |
-| Vote balance, lane and model | +1.00, -0.01 | +0.27, -0.97 | @SC_VB@ | @FC_VB@ | lane bench (schematic, model) |
-| Energy from the lane's own supplies | 13.30 pJ/bit | 11.82 pJ/bit | | | lane bench (schematic) |
-| Interpolator monotonic, largest step | 1, 2.66 ps | 1, 3.03 ps | 1, 3.14 ps | 1, 3.30 ps | pi bench (schematic) |
-| Supply-tone jitter at the latch clock pins | 0.011 ps | 0.022 ps | 0.006 ps | 0.013 ps | supply bench (schematic) |
+| Code at lock (RTL on the model) | 52 | 53 | 54 | 54 | lane bench (model, RTL) |
+| PRBS7 errors of bits compared | 0 of 144 | 0 of 136 | none: the transient stops at 0.94 ps | 0 of 136 | lane bench (schematic) |
+| Eye at the data sampler input | 151.5 mVppd, 0.920 UI | 131.7 mVppd, 0.924 UI | none | 162.4 mVppd, 0.926 UI | lane bench (schematic) |
+| Model eye against the lane's | 2.4% | 3.2% | none | 1.2% | lane bench (model against schematic) |
+| Vote balance, lane and model | +1.00, +1.00 | +0.27, -0.97 | none | +1.00, +1.00 | lane bench (schematic, model) |
+| Energy from the lane's own supplies | 13.30 pJ/bit | 11.58 pJ/bit | none | 14.34 pJ/bit | lane bench (schematic) |
+| Interpolator monotonic, largest step | 1, 2.66 ps | 1, 3.03 ps | 1, 3.08 ps | 1, 3.30 ps | pi bench (schematic) |
+| Interpolator swing | 329 mVppd | 216 mVppd | 314 mVppd | 409 mVppd | pi bench (schematic) |
+| Supply-tone jitter at the latch clock pins | 0.015 ps | 0.029 ps | 0.017 ps | 0.012 ps | supply bench (schematic) |
 | Tree PRBS errors | 0 of 256 | 0 of 256 | one word read | 0 of 256 | tree bench (schematic) |
-| Converter delay, duty cycle | 264 to 297 ps, 0.46 to 0.48 | 315 to 354 ps, 0.47 to 0.51 | 296 to 361 ps, 0.50 to 0.59 | 221 to 255 ps, 0.45 to 0.46 | tree bench (schematic) |
-| Energy, analog blocks, clock buffers and tree | 14.15 pJ/bit | | | 15.25 pJ/bit | blocks bench, an estimate from operating points and the tree transient (schematic) |
-| Largest npn13G2 Vce, Vbc; smallest tail Vce | 1.434, 0.300, 0.606 V | | 0.480 V Vbc, 0.391 V tail Vce (first lane) | 1.507, 0.271, 0.709 V | blocks bench (schematic) |
-| Stress point (2.625 V, 100 degC, ff, bcs) Vce, Vbc | 1.594, 0.284 V | | | | blocks bench (schematic) |
+| Converter delay, duty cycle | 297 ps, 0.46 to 0.48 | 354 ps, 0.47 to 0.51 | none | 255 ps, 0.45 to 0.46 | tree bench (schematic) |
+@BLOCKS@
 
 The logic bench (RTL in Verilator around the Python phase model) passes its 25 cases, flags the no-transition and
 out-of-range time-outs (1000, 2000 and 10000 ppm), measures five word clocks of latency, locks at 5.624 us at
@@ -47,8 +46,9 @@ test inputs is 0.711 UIpp at 1 MHz and 0.535 UIpp at 20 MHz, with 6.86 codes of 
 channel loses 14.0 dB at 8 GHz (scikit-rf) and 14.02 dB (ladder AC), from `make channel-check` (model).
 
 A lane run compares 136 to 144 bits, which says nothing about a low error rate. The vote balance of a noiseless
-run at a fixed code sits at +1 or -1 unless the edge samples land on the crossings, and the lane's and the
-model's balances do not agree yet (signoff/pending). Rows that are not met yet, and parts not built yet, are
+run at a fixed code sits at +1 or -1 unless the edge samples land on the crossings. The lane's and the model's
+balances agree at typ and fast_cold but not at slow_hot, and the slow_cold lane stops at its start
+(signoff/pending). Rows that are not met yet, and parts not built yet, are
 listed in `signoff/pending`, and the crossed corners in doc/corners.md.
 
 ![Channel loss](doc/channel_loss.png)

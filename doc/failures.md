@@ -250,3 +250,7 @@ runs at the corner named.
 - A hand-run of a lane deck with a 20 to 50 ps transient stops at its first time step, while the same deck with
   its full 13 ns transient runs. ngspice sizes the first step from the stop time, so short trial transients are no
   test of the lane's start-up.
+- At slow_cold the lane's `uic` transient stops at 0.94 ps ("Timestep too small" in the bias cell) when the
+  start-up ramp lands exactly on 2.375 V. Started from the ramp's point one step lower (2.35 V), the same lane runs
+  to the end, but k2 stays between 1.10 and 1.16 V: the clock converter does not toggle there, so no word is read.
+  The slow_cold lane waits on the converter (its delay and duty cycle rows).
