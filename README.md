@@ -40,7 +40,7 @@ an assumed 3 ps pp of supply jitter and the worst of 20 seeded sampler offsets.
 | Energy, analog blocks, clock buffers and tree | 14.15 pJ/bit | 12.82 pJ/bit | 13.52 pJ/bit | 15.25 pJ/bit | blocks bench, an estimate from operating points and the tree transient (schematic) |
 | Largest npn13G2 Vbc, smallest tail Vce | 0.300 V, 0.606 V | 0.324 V, 0.522 V | 0.504 V, 0.367 V | 0.271 V, 0.709 V | blocks bench (schematic) |
 | Largest npn13G2 Vce; at 2.625 V, 100 degC, ff, bcs | 1.434 V; 1.594 V | 1.313 V | 1.305 V | 1.507 V | blocks bench (schematic) |
-| Lock time at +-200 ppm, jitter tolerance at 1 and 20 MHz, dither | 5.62 us, 0.68 UIpp, 0.48 UIpp, 6.5 codes | 5.62 us, 0.68 UIpp, 0.46 UIpp, 6.9 codes | 5.62 us, 0.70 UIpp, 0.44 UIpp, 6.5 codes | in the fast_cold run's report.json | blocks bench (model on the corner's transistor inputs) |
+| Lock time at +-200 ppm, jitter tolerance at 1 and 20 MHz, dither | 5.62 us, 0.68 UIpp, 0.48 UIpp, 6.5 codes | 5.62 us, 0.68 UIpp, 0.46 UIpp, 6.9 codes | 5.62 us, 0.70 UIpp, 0.44 UIpp, 6.5 codes | 5.62 us, 0.69 UIpp, 0.49 UIpp, 6.7 codes | blocks bench (model on the corner's transistor inputs) |
 
 The logic bench (RTL in Verilator around the Python phase model) passes its 25 cases, flags the no-transition and
 out-of-range time-outs (1000, 2000 and 10000 ppm), measures five word clocks of latency, locks at 5.624 us at
@@ -51,7 +51,11 @@ channel loses 14.0 dB at 8 GHz (scikit-rf) and 14.02 dB (ladder AC), from `make 
 A lane run compares 136 to 144 bits, which says nothing about a low error rate. The vote balance of a noiseless
 run at a fixed code sits at +1 or -1 unless the edge samples land on the crossings. The lane's and the model's
 balances agree at typ and fast_cold but not at slow_hot, and the slow_cold lane stops at its start
-(signoff/pending). Rows that are not met yet, and parts not built yet, are
+(signoff/pending).
+
+The clean-clone CI run of this version took 99 minutes of wall time on 8 cores (506 CPU minutes) and ended in
+SIGNOFF FAIL only because rows that were added to signoff/pending after it started were not yet listed there; every
+item that failed is on the pending list now. Rows that are not met yet, and parts not built yet, are
 listed in `signoff/pending`, and the crossed corners in doc/corners.md.
 
 ![Channel loss](doc/channel_loss.png)
