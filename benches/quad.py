@@ -9,13 +9,14 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
+import demux  # noqa: E402
 from leytra import measure, netlist, prbs, retiming, sim  # noqa: E402
 
 PERIOD = 125e-12
 UI = PERIOD / 2
 EDGE = 20e-12
-CLOCK_SWING = 0.3
 # The CTLE's output common mode: 60 ohm loads at 2.5 mA a side, 0.13 to 0.17 V below AVDD25 over the corners.
 DATA_DROP = 0.16
 DATA_SWING = 0.2
@@ -45,23 +46,7 @@ def clock_source(name, first_rise, stop):
     """8 GHz clock at CML level through 50 ohm, 0.6 Vppd. The rising crossing of p - n at the source is first_rise.
     Both sides start at their mid level, so the clock coupling caps charge to the running clock's mean at the
     operating point. A start from one side would leave them offset for several nanoseconds."""
-    start = first_rise - EDGE / 2
-    lines = []
-    for side, sign in (("p", 1), ("n", -1)):
-        def level(high):
-            return f"{{vdd-{CLOCK_SWING / 2}{'+' if (sign > 0) == high else '-'}{CLOCK_SWING / 2}}}"
-        points = [(0.0, f"{{vdd-{CLOCK_SWING / 2}}}")]
-        first = max(start - PERIOD / 2, EDGE / 2)
-        points.append((first, level(False)))
-        edge = start
-        while edge < stop:
-            points += [(edge, level(False)), (edge + EDGE, level(True)),
-                       (edge + PERIOD / 2, level(True)), (edge + PERIOD / 2 + EDGE, level(False))]
-            edge += PERIOD
-        text = " ".join(f"{time:.6g} {value}" for time, value in points)
-        lines.append(f"v{name}{side} {name}{side}_source 0 pwl({text})")
-        lines.append(f"r{name}{side} {name}{side}_source {name}_{side} 50")
-    return "\n".join(lines)
+    return "\n".join(demux.clock_lines(name, first_rise - EDGE / 2, PERIOD, stop, f"{name}_{{side}}"))
 
 
 def data_source(bits, first_crossing, vdd):

@@ -35,7 +35,7 @@ def test_clock_starts_balanced_and_crosses_on_time(first_rise):
     falls = time[1:][(difference[:-1] > 0) & (difference[1:] <= 0)]
     assert rises[:6] == pytest.approx(first_rise + quad.PERIOD * np.arange(6), abs=0.5 * PS)
     assert falls[0] - rises[0] == pytest.approx(quad.PERIOD / 2, abs=0.5 * PS)
-    assert p.max() == pytest.approx(2.5) and p.min() == pytest.approx(2.5 - quad.CLOCK_SWING)
+    assert p.max() == pytest.approx(2.5) and p.min() == pytest.approx(2.5 - quad.demux.SWING)
 
 
 def test_clock_means_match_over_whole_periods():
