@@ -107,8 +107,12 @@ def divider_start(lane_path):
 
 
 def ramp_step(vdd, largest=0.05):
-    """The largest step of at most 50 mV that lands the ramp exactly on vdd."""
-    return vdd / math.ceil(round(vdd / largest, 9))
+    """The largest step of at most 50 mV that lands the ramp on vdd, cut to six significant digits.
+    The cut rounds down, because ngspice drops a sweep's last point when the steps overshoot the stop by a
+    hair, and a rounded-up 2.375 V / 48 ended the ramp at 2.3255 V."""
+    step = vdd / math.ceil(round(vdd / largest, 9))
+    scale = 10 ** (5 - math.floor(math.log10(step)))
+    return math.floor(round(step * scale, 6)) / scale
 
 
 def ramp(body, folder, name):
@@ -121,8 +125,18 @@ def ramp(body, folder, name):
             f"write {folder}/{name}.raw\n.endc",
             folder, name, minutes=RAMP_MINUTES)
     values = last_values(folder / f"{name}.raw")
+    check_ramp_end(values, vdd)
     currents = {label[2:-1]: value for (label, kind), value in values.items() if kind == "current"}
     return last_point(folder / f"{name}.raw"), currents
+
+
+def check_ramp_end(values, vdd, tolerance=1e-4):
+    """The ramp's last point must sit on the supply, or the transient would start with a step on AVDD25."""
+    reached = values.get(("v(v-sweep)", "voltage"))
+    if reached is None:
+        raise RuntimeError("the ramp's raw file holds no sweep values")
+    if abs(reached - vdd) > tolerance:
+        raise RuntimeError(f"the ramp ended at {reached:.4f} V, not at the supply's {vdd:.4f} V")
 
 
 # The channel's lossless lines can't start from a charged state, so the line, the driver and the pads start

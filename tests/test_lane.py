@@ -253,5 +253,15 @@ def test_start_state_leaves_the_line_and_divider_free():
 def test_ramp_lands_on_the_supply(vdd):
     step = lane.ramp_step(vdd)
     assert 0.04 < step <= 0.05
-    steps = vdd / step
-    assert steps == pytest.approx(round(steps), abs=1e-9)
+    assert float(f"{step:.6g}") == step
+    # the deck's text of the step, summed, must not pass the stop, or ngspice drops the last point
+    steps = round(vdd / step)
+    assert 0 <= vdd - steps * float(f"{step:.6g}") < 1e-5
+
+
+def test_ramp_end_is_checked():
+    lane.check_ramp_end({("v(v-sweep)", "voltage"): 2.3749968}, 2.375)
+    with pytest.raises(RuntimeError, match="2.3255"):
+        lane.check_ramp_end({("v(v-sweep)", "voltage"): 2.3255224}, 2.375)
+    with pytest.raises(RuntimeError, match="no sweep"):
+        lane.check_ramp_end({("v(avdd)", "voltage"): 2.375}, 2.375)

@@ -254,3 +254,13 @@ runs at the corner named.
   start-up ramp lands exactly on 2.375 V. Started from the ramp's point one step lower (2.35 V), the same lane runs
   to the end, but k2 stays between 1.10 and 1.16 V: the clock converter does not toggle there, so no word is read.
   The slow_cold lane waits on the converter (its delay and duty cycle rows).
+- The slow_cold and slow_hot ramps never reached 2.375 V. Their step, 2.375 V / 48, was written to the deck rounded
+  up (0.0494792), so 48 steps passed the stop by 1.6 uV and ngspice dropped the last point. The ramp ended at
+  2.3255 V, and the `uic` transient then started with 50 mV across the AVDD25 bond wire. It stopped at 0.94 ps in
+  the bias cell's reference device. A trial that started from a consistent 2.276 V point and raised the reference
+  by 100 mV over the first 100 ps stopped at 0.95 ps in the same device, so that device does not take a fast supply
+  step at the start. From the older 50 mV ramp (2.35 V, a 25 mV step) the lane ran. The step is now rounded down at
+  six digits (the ramp ends 3.2 uV below the supply), and a ramp whose last point is more than 0.1 mV off the
+  supply stops the bench. With it, the slow_cold lane's `uic` transient runs past 300 ps (trial with a `stop when`
+  line, code 54, schematic). The blocks bench writes its sweep with the same step, so its slow-corner operating
+  points were taken at 2.3255 V as well (inferred from the step, no blocks run at a slow corner was read for this).

@@ -11,7 +11,10 @@ and no control latches.
 ngspice can't find the whole lane's operating point directly, so every lane deck starts the same way at every
 corner. A DC sweep raises the bench reference (`vbench_ref`) from 0 V to AVDD25 in 50 mV steps, each point from
 the last. AVDD25, the bench clocks, the far-end driver's supply and the capture bench's data step all stand on that
-reference, so they rise together and no bench source drives a junction of an unpowered block. DVDD12 and the
+reference, so they rise together and no bench source drives a junction of an unpowered block. The step is the
+largest one of at most 50 mV that lands on AVDD25, written rounded down to six digits, because ngspice drops the
+sweep's last point when the written steps pass the stop by a hair. A sweep that ends more than 0.1 mV off the
+supply stops the bench, since the transient would then start with a step across the AVDD25 bond wire. DVDD12 and the
 interpolator controls sit at their corner values throughout. The last point of the sweep is the start state of a
 `uic` transient, with three exceptions:
 
