@@ -112,6 +112,14 @@ fast_cold run stopped at 12.5 ns.
 | d0_offset_from_eye_centre_ps | 0.55 | 3.36 |
 | lane_cpu_s | 1182 | 1582 |
 
+A later typ run of the lane bench (`LEYTRA_CORNER=typ python3 benches/lane.py`, schematic), made after the ramp's
+step was fixed for the slow corners (the typ step of 50 mV did not change), applied code 52, which is code 20 for
+the other data sampler, and read 0 of 144 bits wrong. Its eye at the sampler input was 151.5 mV and 0.920 UI, the
+votes were 71 early and 0 late with no edge-map error, the D0 offset from the eye centre was -4.27 ps and
+lane_cpu_s was 1980 (the whole bench, model inputs included). At slow_cold a hand-run lane deck with the same
+start, code 54 and a `stop when time > 300p` line ran past 300 ps. No word is read there until the clock converter
+toggles at that corner.
+
 These runs compare 128 and 144 bits, which says nothing about a low error rate. The window was chosen from an
 earlier typ run to 15 ns, whose words were right from 3 ns on.
 
