@@ -268,11 +268,13 @@ runs at the corner named.
   they were before they were held back) still stops at its first time step at typ. Every trial below used the same
   typ ramp (which lands on 2.5 V), code 22, the full 13 ns stop time and a `stop when time > 300p` line, on the
   schematic. The `uic` start stopped at 1e-14 s in a CTLE device (xq1 or xq2), and so did the same start with
-  `method=gear`, with `itl4=100`, and with the front end's core nodes and the pads started from the ramp. A 0.05 ps
-  first step stopped at 5e-16 s, and `rshunt=1e12` moved the stop to an interpolator device. ngspice refuses `.ic`
-  on device-internal nodes ("IC on non-existent node"), so the HBT and rppd internal nodes always start from zero
-  under `uic`. Without `uic`, the ramp's state as `.ic` (an operating point with the nodes held) went into gmin
-  stepping and had not finished after 733 s, and the same state as `.nodeset` went into gmin stepping after about 6
-  minutes and was stopped at 384 s. The held start without `uic` runs the uncoupled slow_cold lane past 300 ps in
-  50 s. Why the coupled lane's held operating point does not converge was not found. The coupled cells stay held
-  back, and vbc_max and tail_vce_min at slow_cold stay open.
+  `method=gear`, with `itl4=100`, with ngspice's default solver in place of KLU, and with the front end's core
+  nodes and the pads started from the ramp. A 0.05 ps first step stopped at 5e-16 s, and `rshunt=1e12` moved the
+  stop to an interpolator device. ngspice refuses `.ic` on device-internal nodes ("IC on non-existent node"), so
+  the HBT and rppd internal nodes always start from zero under `uic`. Without `uic`, the ramp's state as `.ic` (an
+  operating point with the nodes held) went into gmin stepping and had not finished after 733 s, and the same state
+  as `.nodeset` went into gmin stepping after about 6 minutes and was stopped at 384 s. The held start without
+  `uic` runs the uncoupled slow_cold lane past 300 ps in 50 s, but on the uncoupled typ lane (code 52) it also went
+  into gmin stepping after about 7 minutes, so it is no route for every corner as it stands, coupled cells or not.
+  Why the coupled lane's `uic` start fails was not found. The coupled cells stay held back, and vbc_max and
+  tail_vce_min at slow_cold stay open.
