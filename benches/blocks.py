@@ -61,6 +61,7 @@ def operating_point(body, folder, name, vdd, header=None):
     ramp = f"{body}\n.control\nset filetype=ascii\ndc {lane.RAMP_SOURCE} 0 {vdd:.4g} {lane.ramp_step(vdd):.6g}\nwrite {folder}/{name}.raw\n.endc"
     sim.run(ramp, folder, name, header=header, minutes=lane.RAMP_MINUTES)
     values = lane.last_values(folder / f"{name}.raw")
+    lane.check_ramp_end(values, vdd)
     currents = {found[1]: value for (label, kind), value in values.items()
                 if kind == "current" and (found := re.fullmatch(r"i\((v\w+)\)", label))}
     return lane.last_point(folder / f"{name}.raw"), currents
