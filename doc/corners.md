@@ -28,6 +28,26 @@ so the tree's 1 GHz divider misses toggles, the same failure as at slow_cold. At
 wrong with a good duty cycle and margin, and the cause is not found yet. Both are listed in signoff/pending under
 `corners_tree`.
 
+## Interpolator
+
+Pi bench (`benches/pi.py`), schematic, one run at each crossing with the command
+`SIGNOFF_DIR=/work/runs/xpi/NAME LEYTRA_CORNER=NAME python3 benches/pi.py` on commit 5a41451. The bench sweeps all
+64 codes and the 76 steps of its walks through the control latches, as at the sign-off corners (doc/clock_path.md).
+The rows are pi_monotonic (1) and pi_max_step (at most 4 ps), and the project's own checks ask for every step
+within 0.5 ps of its end phases and a settle drift of at most 0.1 ps.
+
+| Crossing | Monotonic | Largest step | Smallest step | INL | Largest excursion | Settle drift |
+|---|---|---|---|---|---|---|
+| slow_cold_high | 1 | 3.09 ps (63 to 0) | 1.32 ps | 1.86 ps | 0.33 ps (20 to 24) | 0.060 ps (code 20) |
+| fast_hot_low | 1 | 3.15 ps (37 to 38) | 1.35 ps | 2.13 ps | 0.21 ps (20 to 24) | 0.022 ps (code 56) |
+| slow_fast_passives | not run yet | | | | | |
+| fast_slow_passives | not run yet | | | | | |
+
+| Crossing | Write pulse after the `wclk` edge | Swing | AVDD25 current | CPU time |
+|---|---|---|---|---|
+| slow_cold_high | 110 to 428 ps | 321 mVppd | 47.9 mA | 1384 s |
+| fast_hot_low | 95 to 371 ps | 326 mVppd | 51.8 mA | 1257 s |
+
 ## CML headroom
 
 Blocks operating point (the headroom part of `benches/blocks.py`), schematic, on the coupled latch clocks that
