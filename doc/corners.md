@@ -30,23 +30,32 @@ wrong with a good duty cycle and margin, and the cause is not found yet. Both ar
 
 ## Interpolator
 
-Pi bench (`benches/pi.py`), schematic, one run at each crossing with the command
-`SIGNOFF_DIR=/work/runs/xpi/NAME LEYTRA_CORNER=NAME python3 benches/pi.py` on commit 5a41451. The bench sweeps all
-64 codes and the 76 steps of its walks through the control latches, as at the sign-off corners (doc/clock_path.md).
-The rows are pi_monotonic (1) and pi_max_step (at most 4 ps), and the project's own checks ask for every step
-within 0.5 ps of its end phases and a settle drift of at most 0.1 ps.
+Pi bench (`benches/pi.py`), schematic, one run at each crossing on commit 5a41451 with
+`SIGNOFF_DIR=/work/runs/xpi/NAME LEYTRA_CORNER=NAME python3 benches/pi.py`. As at the sign-off corners
+(doc/clock_path.md), the run sweeps all 64 codes and takes 76 steps through the control latches. The rows are
+pi_monotonic and pi_max_step (at most 4 ps), and the bench's own checks ask for every step within 0.5 ps of its end
+phases and a settle drift of at most 0.1 ps. The four-code steps (16 to 20, 20 to 24) are those of the walk from 8
+to 40.
 
 | Crossing | Monotonic | Largest step | Smallest step | INL | Largest excursion | Settle drift |
 |---|---|---|---|---|---|---|
 | slow_cold_high | 1 | 3.09 ps (63 to 0) | 1.32 ps | 1.86 ps | 0.33 ps (20 to 24) | 0.060 ps (code 20) |
 | fast_hot_low | 1 | 3.15 ps (37 to 38) | 1.35 ps | 2.13 ps | 0.21 ps (20 to 24) | 0.022 ps (code 56) |
-| slow_fast_passives | not run yet | | | | | |
-| fast_slow_passives | not run yet | | | | | |
+| slow_fast_passives | 1 | 2.89 ps (52 to 53) | 1.34 ps | 2.03 ps | 0.33 ps (16 to 20) | 0.072 ps (code 20) |
+| fast_slow_passives | 1 | 2.57 ps (63 to 0) | 1.50 ps | 1.46 ps | 0.35 ps (16 to 20) | 0.022 ps (code 20) |
 
-| Crossing | Write pulse after the `wclk` edge | Swing | AVDD25 current | CPU time |
+| Crossing | Write pulse after the `wclk` edge | Swing | AVDD25 current of the bench | CPU time |
 |---|---|---|---|---|
 | slow_cold_high | 110 to 428 ps | 321 mVppd | 47.9 mA | 1384 s |
 | fast_hot_low | 95 to 371 ps | 326 mVppd | 51.8 mA | 1257 s |
+| slow_fast_passives | 131 to 516 ps | 290 mVppd | 48.3 mA | 1270 s |
+| fast_slow_passives | 86 to 327 ps | 395 mVppd | 53.0 mA | 1330 s |
+
+Every crossing meets both rows and both of the bench's checks. No step is larger than the 3.30 ps of fast_cold,
+and the settle drift stays under the 0.1 ps that slow_hot misses. The passives' corner moves the swing.
+slow_fast_passives differs from slow_cold only in its bcs passives and swings 290 mVppd against 314. The write
+pulse closes latest at slow_fast_passives, 516 ps after the `wclk` edge, which is still earlier than slow_cold's
+529 ps.
 
 ## CML headroom
 
