@@ -185,5 +185,5 @@ to mixer A reaches the output about 0.5 ns after the edge at the slow corners, s
 that settles there, and it is not quite enough for code 17 at slow_hot. A largest time step of 5 ps instead of 2 ps
 saved a fifth of the time in a three-code run of the first slice at typ, but moved the phases by up to 0.08 ps, so
 the bench keeps 2 ps. The deck already uses KLU. It was not compared with the default
-solver in this pass. The crossed corners (slow_cold_high, fast_hot_low, slow_fast_passives, fast_slow_passives) have
-not been run with the pi bench, because at this cost they did not fit after the four corners of the table.
+solver in this pass. The pi bench was run once at each crossed corner (slow_cold_high, fast_hot_low, slow_fast_passives,
+fast_slow_passives) and passes every check there. The figures are in doc/corners.md.
