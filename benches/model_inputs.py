@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import ctle_ac  # noqa: E402
-from leytra import lane, measure, pi, sim  # noqa: E402
+from leytra import lane, measure, pi, prbs, sim  # noqa: E402
 
 PERIOD = 125e-12
 EDGE = 20e-12
@@ -35,11 +35,10 @@ DELAY_TOGGLE_CYCLES = 2
 
 # aperture search
 APERTURE_CODES = (0, 21, 42)
-APERTURE_HALF_WIDTH = 12e-12
-APERTURE_POINTS = 3
-APERTURE_ROUNDS = 3
-APERTURE_START_CYCLES = 2
-APERTURE_SETTLE = 10
+APERTURE_SETTLE = lane.EYE_SETTLE
+APERTURE_BITS = 128
+APERTURE_REACH = 25e-12
+APERTURE_LEAST = 8
 PAD_HIGH, PAD_LOW = "{vdd}", "{vdd-0.4}"
 
 # sampler offset
@@ -49,7 +48,7 @@ OFFSET_STEP = 0.25e-3
 NOMINAL_OFFSET = 0.1e-3
 
 WAVES = ("v(scip,scin)", "v(xquad.si_p,xquad.si_n)", "v(xquad.sq_p,xquad.sq_n)", "v(inp,inn)", "v(d0p,d0n)",
-         "v(e0p,e0n)")
+         "v(e0p,e0n)", "v(d1p,d1n)", "v(e1p,e1n)")
 
 
 # reading clock crossings
@@ -102,61 +101,6 @@ def code_instants(crossings, windows, reference, period=PERIOD, settled_ps=SETTL
     return np.array(instants), np.array(drifts)
 
 
-# boundary search
-
-def search(outcome, brackets, points=1, rounds=7):
-    """Narrows several brackets at once on the step time where a latch's answer changes.
-
-    outcome takes one array of times for each bracket and returns, for each, the answers at those times (True or
-    False). The first call also asks both ends, which must differ. Each round asks `points` times spread evenly
-    inside every bracket and keeps the pair of neighbours whose answers differ, so one call can serve every
-    bracket from one transient. With points=1 this is a bisection. Returns [(low, high)] after the last round.
-    """
-    brackets = [(float(low), float(high)) for low, high in brackets]
-    if not brackets or any(not high > low for low, high in brackets):
-        raise ValueError(f"brackets must have high above low: {brackets}")
-    if points < 1 or rounds < 1:
-        raise ValueError(f"points {points} and rounds {rounds} must be at least 1")
-    ends = None
-    for _ in range(rounds):
-        asked = []
-        for low, high in brackets:
-            inner = low + (high - low) * np.arange(1, points + 1) / (points + 1)
-            asked.append(np.concatenate(([low], inner, [high])) if ends is None else inner)
-        answers = outcome(asked)
-        if answers is None or len(answers) != len(brackets):
-            raise RuntimeError("the outcome gave no answer for every bracket")
-        updated, kept_ends = [], []
-        for index, ((low, high), times, given) in enumerate(zip(brackets, asked, answers)):
-            given = [None if answer is None else bool(answer) for answer in given]
-            if len(given) != len(times) or None in given:
-                raise RuntimeError(f"bracket {index}: no answer at some of {times}")
-            if ends is None:
-                at_low, at_high = given[0], given[-1]
-                given = given[1:-1]
-            else:
-                at_low, at_high = ends[index]
-            if at_low == at_high:
-                raise RuntimeError(f"bracket {index}: the answer is {at_low} at both {low:.6g} and {high:.6g}")
-            times = np.concatenate(([low], times if ends is not None else times[1:-1], [high]))
-            sequence = [at_low, *given, at_high]
-            changes = [k for k in range(len(sequence) - 1) if sequence[k] != sequence[k + 1]]
-            if len(changes) != 1:
-                raise RuntimeError(f"bracket {index}: the answer changes {len(changes)} times in {sequence}")
-            k = changes[0]
-            updated.append((float(times[k]), float(times[k + 1])))
-            kept_ends.append((sequence[k], sequence[k + 1]))
-        brackets, ends = updated, kept_ends
-    return brackets
-
-
-def bisect(outcome, low, high, steps=7):
-    """Boundary of a single answer by bisection: outcome(time) gives True or False."""
-    def batch(asked):
-        return [[outcome(float(time)) for time in asked[0]]]
-    return search(batch, [(low, high)], points=1, rounds=steps)[0]
-
-
 # circuit
 
 def control_bits(code):
@@ -198,13 +142,14 @@ def data_sources(toggles):
     return "\n".join(lines)
 
 
-def body(plan, toggles):
-    """Clock path, front end, quad and retimer on their bench, with no analysis."""
+def body(plan, toggles=(), data=None):
+    """Clock path, front end, quad and retimer on their bench, with no analysis. The pads take data (a source's
+    text) where it is given, else the bench data with its toggles."""
     thi = " ".join(f"thi{k}" for k in range(16))
     thq = " ".join(f"thq{k}" for k in range(16))
     return "\n".join([
         lane.bench_files(), lane.supplies(tone=False), lane.clocks(FIRST_RISE),
-        control_sources(plan), data_sources(toggles),
+        control_sources(plan), data if data is not None else data_sources(toggles),
         "xbias iref vbias avdd 0 bias",
         "xdecap_a avdd 0 decap_avdd",
         "xdecap_d dvdd 0 decap_dvdd",
@@ -289,17 +234,57 @@ def code_sweep(folder, start, hold=SWEEP_HOLD):
 
 # aperture
 
-def aperture_layout(codes, settle_cycles, tests):
-    """Plan and test cycles of an aperture run. The run starts at the ramp's code, and each code settles before
-    D0 and E0 are tested in alternate periods. Returns the plan, per code the periods (counted from the I
-    source's first rising crossing) of the D0 and the E0 tests, and the periods of the whole run."""
-    plan, cycles, cycle = [(0.0, WARMUP_CODES[0])], [], APERTURE_START_CYCLES
-    for code in codes:
-        plan.append((cycle * PERIOD, code))
-        cycle += settle_cycles
-        cycles.append(([cycle + 2 * k for k in range(tests)], [cycle + 2 * k + 1 for k in range(tests)]))
-        cycle += 2 * tests + 2
-    return plan, cycles, cycle
+def sliding_driver(bits, ui):
+    """The lane's far-end driver and channel, sending bits at a bit time of ui from the lane's data start."""
+    points = prbs.pwl(bits, ui=ui, edge=EDGE, high=1.0, low=0.0, delay=lane.DATA_START)
+    return "\n".join([prbs.pwl_source("vdata", "data", "0", points),
+                      "xdriver data drvp drvn avdd_far 0 far_driver",
+                      "vfar avdd_far bench_ref dc 0",
+                      "xlinep drvp padp 0 channel",
+                      "xlinen drvn padn 0 channel"])
+
+
+def slid_pattern(settle=APERTURE_SETTLE, bits=APERTURE_BITS):
+    """PRBS7 at a bit time 1/bits longer than a UI, so that the crossings slide by exactly one UI against the
+    clock over the bits after settle. Returns the bits, the bit time and the stop time."""
+    ui = lane.UI * (1 + 1 / bits)
+    stop = settle + bits * ui
+    count = int(np.ceil((stop - lane.DATA_START) / ui)) + 1
+    return np.resize(prbs.prbs7(127), count), ui, stop
+
+
+def crossing_offsets(pins, crossings, reach=APERTURE_REACH):
+    """For each clock-pin crossing, the data crossing within reach of it, as its time after the pin, and NaN where
+    there is none. Two data crossings within reach of one pin raise."""
+    pins = np.asarray(pins, dtype=float)
+    crossings = np.asarray(crossings, dtype=float)
+    offsets = np.full(pins.size, np.nan)
+    for index, pin in enumerate(pins):
+        near = crossings[np.abs(crossings - pin) < reach]
+        if near.size > 1:
+            raise RuntimeError(f"{near.size} data crossings within {reach * 1e12:.0f} ps of the pin at {pin:.4g} s")
+        if near.size:
+            offsets[index] = near[0] - pin
+    return offsets
+
+
+def balance_point(offsets, taken, least=APERTURE_LEAST):
+    """The aperture that takes as many of the transitions as the latch took, each transition counting as taken
+    when its data crossing lies before the aperture.
+
+    With the offsets sorted and n of them taken by the latch, this is the middle of the gap between the nth and
+    the (n + 1)th. Where the latch's own boundary moves a little with the pattern, the early and the late
+    exceptions then cancel. Fewer than least transitions on either side raise.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    taken = np.asarray(taken, dtype=bool)
+    if offsets.shape != taken.shape or not np.all(np.isfinite(offsets)):
+        raise ValueError("offsets and answers must be finite and of one length")
+    count = int(np.count_nonzero(taken))
+    if count < least or offsets.size - count < least:
+        raise RuntimeError(f"{count} transitions taken and {offsets.size - count} missed, fewer than {least}")
+    ordered = np.sort(offsets)
+    return float((ordered[count - 1] + ordered[count]) / 2)
 
 
 def latch_value(time, output, moment, swing):
@@ -310,77 +295,74 @@ def latch_value(time, output, moment, swing):
     return value > 0
 
 
-def aperture(folder, start, curves, delay, codes=APERTURE_CODES, points=APERTURE_POINTS,
-             rounds=APERTURE_ROUNDS):
-    """Aperture of D0 and E0 at a few codes: the data crossing at the quad's inputs that the latch takes half the
-    time, after its clock-pin crossing in the same period. All searches share one transient a round."""
-    latches = ("d0", "e0")
-    pins = {"d0": "v(xquad.si_p,xquad.si_n)", "e0": "v(xquad.sq_p,xquad.sq_n)"}
-    outputs = {"d0": "v(d0p,d0n)", "e0": "v(e0p,e0n)"}
+def latch_answers(time, data, pins, output, reach=APERTURE_REACH):
+    """Offsets of the data crossings near the pins, and whether the latch took the level after each.
 
-    # brackets on the pad toggle time, around the expected clock-pin crossing
-    searches, brackets = [], []
-    for code_index, code in enumerate(codes):
-        for latch_index, latch in enumerate(latches):
-            instant = curves[latch][code]
-            if latch == "e0" and instant < curves["d0"][code]:
-                instant += PERIOD
-            expected = instant - delay
-            searches.append((code_index, latch_index, latch))
-            brackets.append((expected - APERTURE_HALF_WIDTH, expected + APERTURE_HALF_WIDTH))
-    records = {index: {} for index in range(len(searches))}
-    runs = [0]
+    The latch's answer is its output three quarters of a period after the pin. At a pin with no data crossing
+    within reach the answer must equal the data at the pin, or the latch is not read right and this raises.
+    """
+    swing = np.ptp(output)
+    if swing < 0.1:
+        raise RuntimeError(f"the latch output swings {swing:.3f} V")
+    offsets = crossing_offsets(pins, measure.crossings(time, data, edge="both"), reach)
+    answers = np.array([latch_value(time, output, pin + 0.75 * PERIOD, swing) for pin in pins])
+    quiet = np.isnan(offsets)
+    wrong = np.flatnonzero(answers[quiet] != (np.interp(pins[quiet], time, data) > 0))
+    if wrong.size:
+        raise RuntimeError(f"the latch answers against steady data at {pins[quiet][wrong[0]]:.4g} s")
+    near = ~quiet
+    after = np.interp(pins[near] + offsets[near] + lane.UI / 2, time, data) > 0
+    return offsets[near], answers[near] == after
 
-    def outcome(asked):
-        plan, cycles, total = aperture_layout(codes, APERTURE_SETTLE, len(asked[0]))
-        stop = (total + 1) * PERIOD
-        toggles, slots = [], []
-        for index, times in enumerate(asked):
-            code_index, latch_index, latch = searches[index]
-            for slot, offset in enumerate(times):
-                cycle = cycles[code_index][latch_index][slot]
-                toggles.append(FIRST_RISE + cycle * PERIOD + offset)
-                slots.append((index, slot, cycle, offset))
-        name = f"aperture_{runs[0]}"
-        runs[0] += 1
-        time, waves = transient(body(plan, toggles), start, stop, folder, name)
-        data = waves["v(inp,inn)"]
-        data_crossings = measure.crossings(time, data, edge="both")
-        settled = time > START_CYCLES * PERIOD
-        # Clocks are checked over each code's tests only, because the jumps between codes move an edge by up to
-        # 40 ps, beyond the period tolerance.
-        clock_edges = {}
-        for code_index, (d0_cycles, e0_cycles) in enumerate(cycles):
-            span = (time >= (d0_cycles[0] - 0.5) * PERIOD) & (time <= (e0_cycles[-1] + 2) * PERIOD)
-            for latch in latches:
-                clock_edges[code_index, latch] = pin_crossings(time[span], waves[pins[latch]][span])
-        swings = {latch: np.ptp(waves[outputs[latch]][settled]) for latch in latches}
-        answers = [[None] * len(times) for times in asked]
-        for index, slot, cycle, offset in slots:
-            latch = searches[index][2]
-            if swings[latch] < 0.1:
-                raise RuntimeError(f"{latch} output swings {swings[latch]:.3f} V over the run")
-            toggle = FIRST_RISE + cycle * PERIOD + offset
-            near = data_crossings[np.abs(data_crossings - toggle - delay) < PERIOD / 4]
-            if near.size != 1:
-                raise RuntimeError(f"{near.size} data crossings at the quad near the toggle at {toggle:.4g} s")
-            edges = clock_edges[searches[index][0], latch]
-            pin = edges[np.argmin(np.abs(edges - near[0]))]
-            if abs(pin - near[0]) > PERIOD / 3:
-                raise RuntimeError(f"no {latch} clock-pin crossing near the data crossing at {near[0]:.4g} s")
-            captured = latch_value(time, waves[outputs[latch]], pin + 0.75 * PERIOD, swings[latch])
-            new_level = float(np.interp(near[0] + PERIOD / 4, time, data)) > 0
-            answers[index][slot] = captured == new_level
-            records[index][round(offset * 1e15)] = (near[0], pin)
-        return answers
 
-    found = search(outcome, brackets, points=points, rounds=rounds)
-    result = {latch: {} for latch in latches}
-    for index, (low, high) in enumerate(found):
-        code_index, _, latch = searches[index]
-        ends = [records[index][round(end * 1e15)] for end in (low, high)]
-        result[latch][codes[code_index]] = float(np.mean([data - pin for data, pin in ends]))
-    return result, runs[0]
+LATCHES = {"d0": ("v(xquad.si_p,xquad.si_n)", "rise", "v(d0p,d0n)"),
+           "d1": ("v(xquad.si_p,xquad.si_n)", "fall", "v(d1p,d1n)"),
+           "e0": ("v(xquad.sq_p,xquad.sq_n)", "rise", "v(e0p,e0n)"),
+           "e1": ("v(xquad.sq_p,xquad.sq_n)", "fall", "v(e1p,e1n)")}
+
+
+def read_apertures(time, waves, start, stop):
+    """D and E apertures from one run, each latch pair pooled (D0 with D1, E0 with E1), over the pins from start
+    to the last one whose answer can be read before stop."""
+    apertures, counts = {}, {}
+    for pair in ("d", "e"):
+        offsets, taken = [], []
+        for latch in (f"{pair}0", f"{pair}1"):
+            pin_wave, edge, output = LATCHES[latch]
+            rising = pin_crossings(time, waves[pin_wave], after=start)
+            pins = rising if edge == "rise" else measure.crossings(time, waves[pin_wave], edge="fall")
+            pins = pins[(pins >= start) & (pins + 0.75 * PERIOD <= stop)]
+            found, answers = latch_answers(time, waves["v(inp,inn)"], pins, waves[output])
+            offsets.append(found)
+            taken.append(answers)
+        apertures[f"{pair}0"] = balance_point(np.concatenate(offsets), np.concatenate(taken))
+        counts[f"{pair}0"] = int(sum(part.size for part in offsets))
+    return apertures, counts
+
+
+def channel_start(code, bits, ui, folder, name):
+    """Initial conditions of the bench with the channel at one code, from the AVDD25 ramp. The lines, the driver
+    and the front end's core start from zero as in the lane."""
+    volts, currents = lane.ramp(body([(0.0, code)], data=sliding_driver(bits, ui)), folder, name)
+    volts = {node: value for node, value in volts.items()
+             if node not in ("bench_a", "bench_d") and not node.startswith("xfront.core")}
+    return lane.start_state(volts, currents)
+
+
+def aperture(folder, codes=APERTURE_CODES):
+    """D0 and E0 apertures at a few codes: the data crossing at the quad's inputs after the latch's clock-pin
+    crossing that splits the lane's PRBS7 transitions as the latch splits them. Every code has its own run, with
+    the pattern coming through the far-end driver and the channel as in the lane."""
+    bits, ui, stop = slid_pattern()
+    result, counts = {"d0": {}, "e0": {}}, {}
+    for code in codes:
+        name = f"aperture_{code}"
+        start = channel_start(code, bits, ui, folder, f"{name}_ramp")
+        time, waves = transient(body([(0.0, code)], data=sliding_driver(bits, ui)), start, stop, folder, name)
+        found, counts[code] = read_apertures(time, waves, APERTURE_SETTLE, stop)
+        for latch in result:
+            result[latch][code] = found[latch]
+    return result, counts
 
 
 def effective_instants(pin_instants, apertures, period=PERIOD):
@@ -565,11 +547,11 @@ def measure_corner(folder, supply_jitter_pp_ps=None, report=print):
     # aperture at a few codes
     used = cpu_seconds()
     report(f"pad_to_quad_delay_ps = {delay * 1e12:.2f}")
-    apertures, runs = aperture(folder, start, pins, delay)
+    apertures, counts = aperture(folder)
     for latch in ("d0", "e0"):
         for code, value in sorted(apertures[latch].items()):
             report(f"{latch}_aperture_ps_{code} = {value * 1e12:.3f}")
-    report(f"aperture_runs = {runs}")
+            report(f"{latch}_aperture_transitions_{code} = {counts[code][latch]}")
     report(f"aperture_cpu_s = {cpu_seconds() - used:.0f}")
     d0_instant = effective_instants(pins["d0"], apertures["d0"])
     e0_instant = effective_instants(pins["e0"], apertures["e0"])

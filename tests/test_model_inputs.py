@@ -124,64 +124,126 @@ def test_effective_instants_add_the_aperture_between_codes():
     assert wrapped[5] == pytest.approx(5e-12)
 
 
-def test_aperture_layout_alternates_d0_and_e0():
-    plan, cycles, total = model_inputs.aperture_layout((0, 21, 42), 5, 3)
-    assert [code for _, code in plan] == [model_inputs.WARMUP_CODES[0], 0, 21, 42]
-    for (time, _), (d0, e0) in zip(plan[1:], cycles):
-        assert d0[0] == round(time / PERIOD) + 5
-        assert e0 == [cycle + 1 for cycle in d0]
-    assert total > cycles[-1][1][-1] + 1
+# aperture on the lane's data
+
+UI = PERIOD / 2
 
 
-# boundary search
-
-@pytest.mark.parametrize("points", [1, 3])
-@pytest.mark.parametrize("rising", [True, False])
-def test_search_finds_a_known_boundary(points, rising):
-    boundary = 3.217
-
-    def outcome(asked):
-        return [[(time > boundary) == rising for time in times] for times in asked]
-
-    (low, high), = model_inputs.search(outcome, [(0.0, 10.0)], points=points, rounds=8)
-    assert low < boundary < high
-    assert high - low == pytest.approx(10.0 / (points + 1) ** 8)
+def slid_data(time, ui, first, bits):
+    """Differential data with 10 ps transitions, bit k starting at first + k * ui."""
+    levels = np.where(np.asarray(bits) > 0, 0.1, -0.1)
+    index = np.clip(np.floor((time - first) / ui).astype(int), 0, len(bits) - 1)
+    volts = levels[index].astype(float)
+    boundaries = first + ui * np.flatnonzero(np.diff(levels)) + ui
+    for boundary in boundaries:
+        near = np.abs(time - boundary) < 5e-12
+        before = levels[int(round((boundary - first) / ui)) - 1]
+        volts[near] = -before * np.sin(np.pi * (time[near] - boundary) / 10e-12)
+    return volts, boundaries
 
 
-def test_bisect_finds_a_boundary_in_both_directions():
-    low, high = model_inputs.bisect(lambda time: time > 7.3e-12, 0.0, 20e-12, steps=10)
-    assert low < 7.3e-12 < high and high - low < 0.02e-12
-    low, high = model_inputs.bisect(lambda time: time < 7.3e-12, 0.0, 20e-12, steps=10)
-    assert low < 7.3e-12 < high and high - low < 0.02e-12
+def latch_output(time, data, pins, aperture):
+    """An ideal latch deciding data at pin + aperture and showing it from a quarter period after its pin."""
+    output = np.zeros_like(time)
+    decided = np.interp(pins + aperture, time, data) > 0
+    for index, pin in enumerate(pins):
+        end = pins[index + 1] if index + 1 < pins.size else time[-1] + 1
+        output[(time >= pin + PERIOD / 4) & (time < end + PERIOD / 4)] = 0.3 if decided[index] else -0.3
+    return output
 
 
-def test_search_keeps_several_brackets_apart():
-    boundaries = (1.3, 8.7)
-
-    def outcome(asked):
-        return [[time > boundary for time in times] for times, boundary in zip(asked, boundaries)]
-
-    found = model_inputs.search(outcome, [(0.0, 10.0), (0.0, 10.0)], points=3, rounds=5)
-    for (low, high), boundary in zip(found, boundaries):
-        assert low < boundary < high
-
-
-def test_search_refuses_an_answer_that_never_changes():
-    with pytest.raises(RuntimeError, match="at both"):
-        model_inputs.bisect(lambda time: True, 0.0, 1.0)
-
-
-def test_search_refuses_a_missing_answer():
-    with pytest.raises(RuntimeError, match="no answer"):
-        model_inputs.bisect(lambda time: None, 0.0, 1.0)
+def lane_table(d_aperture, e_aperture, stop=6e-9):
+    time = np.arange(0.0, stop, STEP)
+    bits = np.resize([1, 1, 0, 1, 0, 0, 0, 1, 1, 1, 0, 0, 1, 0], 200)
+    data, _ = slid_data(time, UI * (1 + 1 / 64), 0.1e-9, bits)
+    si = np.sin(2 * np.pi * (time - 30e-12) / PERIOD)
+    sq = np.sin(2 * np.pi * (time - 61.25e-12) / PERIOD)
+    waves = {"v(xquad.si_p,xquad.si_n)": si, "v(xquad.sq_p,xquad.sq_n)": sq, "v(inp,inn)": data}
+    for latch, clock, shift, aperture in (("d0", si, 0, d_aperture), ("d1", si, UI, d_aperture),
+                                          ("e0", sq, 0, e_aperture), ("e1", sq, UI, e_aperture)):
+        first = (30e-12 if latch[0] == "d" else 61.25e-12) + shift
+        pins = first + PERIOD * np.arange(int(stop / PERIOD))
+        waves[f"v({latch}p,{latch}n)"] = latch_output(time, data, pins, aperture)
+    return time, waves
 
 
-def test_search_refuses_a_boundary_that_changes_twice():
-    def outcome(asked):
-        return [[0.3 < time < 0.6 for time in times] for times in asked]
+def test_balance_point_finds_a_known_boundary():
+    offsets = np.arange(-20e-12, 10.01e-12, 0.5e-12)
+    found = model_inputs.balance_point(offsets, offsets < -7.3e-12)
+    assert found == pytest.approx(-7.3e-12, abs=0.3e-12)
+    # a latch answering the other way round is not mistaken for it
+    assert abs(model_inputs.balance_point(offsets, offsets > -7.3e-12) + 7.3e-12) > 3e-12
 
+
+def test_balance_point_ignores_order_and_cancels_scatter():
+    generator = np.random.default_rng(5)
+    offsets = generator.uniform(-25e-12, 25e-12, 400)
+    taken = offsets + generator.normal(0.0, 1.5e-12, offsets.size) < -4e-12
+    shuffled = generator.permutation(offsets.size)
+    found = model_inputs.balance_point(offsets[shuffled], taken[shuffled])
+    assert found == pytest.approx(model_inputs.balance_point(offsets, taken))
+    assert found == pytest.approx(-4e-12, abs=1.5e-12)
+
+
+def test_balance_point_refuses_one_sided_or_garbled_answers():
+    offsets = np.arange(-20e-12, 10e-12, 1e-12)
+    with pytest.raises(RuntimeError, match="fewer than"):
+        model_inputs.balance_point(offsets, offsets < -15e-12)
+    with pytest.raises(RuntimeError, match="fewer than"):
+        model_inputs.balance_point(offsets, np.ones(offsets.size, dtype=bool))
+    with pytest.raises(ValueError):
+        model_inputs.balance_point(offsets[:-1], offsets < 0)
+    with pytest.raises(ValueError):
+        model_inputs.balance_point(np.append(offsets, np.nan), np.append(offsets < 0, True))
+
+
+def test_crossing_offsets_pair_each_pin_with_its_crossing():
+    pins = np.array([100e-12, 162.5e-12, 225e-12])
+    offsets = model_inputs.crossing_offsets(pins, np.array([93e-12, 240e-12]))
+    assert offsets[0] == pytest.approx(-7e-12)
+    assert np.isnan(offsets[1])
+    assert offsets[2] == pytest.approx(15e-12)
+    with pytest.raises(RuntimeError, match="2 data crossings"):
+        model_inputs.crossing_offsets(pins, np.array([90e-12, 110e-12]))
+
+
+def test_latch_answers_and_balance_point_recover_an_ideal_latch():
+    time, waves = lane_table(-3e-12, -7e-12)
+    pins = model_inputs.pin_crossings(time, waves["v(xquad.sq_p,xquad.sq_n)"], after=1e-9)
+    pins = pins[pins + 0.75 * PERIOD <= time[-1]]
+    offsets, taken = model_inputs.latch_answers(time, waves["v(inp,inn)"], pins, waves["v(e0p,e0n)"])
+    assert offsets.size > 12 and 0 < np.count_nonzero(taken) < offsets.size
+    assert model_inputs.balance_point(offsets, taken, least=4) == pytest.approx(-7e-12, abs=0.7e-12)
+
+
+def test_latch_answers_refuse_an_inverted_or_dead_latch():
+    time, waves = lane_table(-3e-12, -7e-12)
+    pins = model_inputs.pin_crossings(time, waves["v(xquad.sq_p,xquad.sq_n)"], after=1e-9)
+    pins = pins[pins + 0.75 * PERIOD <= time[-1]]
+    with pytest.raises(RuntimeError, match="steady data"):
+        model_inputs.latch_answers(time, waves["v(inp,inn)"], pins, -waves["v(e0p,e0n)"])
+    with pytest.raises(RuntimeError, match="swings"):
+        model_inputs.latch_answers(time, waves["v(inp,inn)"], pins, np.full(time.size, 0.3))
+
+
+def test_read_apertures_pools_each_pair_on_its_own_edges():
+    time, waves = lane_table(-3e-12, -7e-12)
+    found, counts = model_inputs.read_apertures(time, waves, 1e-9, time[-1])
+    assert found["d0"] == pytest.approx(-3e-12, abs=0.7e-12)
+    assert found["e0"] == pytest.approx(-7e-12, abs=0.7e-12)
+    assert counts["d0"] > 25 and counts["e0"] > 25
+    # D1 and E1 swapped onto the rising edges answer against the data
+    waves["v(d1p,d1n)"], waves["v(d0p,d0n)"] = waves["v(d0p,d0n)"], waves["v(d1p,d1n)"]
     with pytest.raises(RuntimeError):
-        model_inputs.search(outcome, [(0.0, 1.0)], points=3, rounds=2)
+        model_inputs.read_apertures(time, waves, 1e-9, time[-1])
+
+
+def test_slid_pattern_slides_one_ui_over_its_bits():
+    bits, ui, stop = model_inputs.slid_pattern(settle=3.5e-9, bits=128)
+    assert ui == pytest.approx(UI * (1 + 1 / 128))
+    assert (stop - 3.5e-9) / ui - (stop - 3.5e-9) / UI == pytest.approx(-1.0, abs=1e-9)
+    assert 0.2e-9 + bits.size * ui > stop
+    assert bits.size > 127 and np.array_equal(bits[127:], bits[:bits.size - 127])
 
 
 # sampler offset

@@ -23,7 +23,7 @@ its ideal steps, E0 a quarter period after D0, and no offset or supply jitter.
 |---|---|---|
 | `frequency_hz`, `ctle_gain` | Hz, V/V | sampler-input over pad voltage, differential, from pad_esd, rx_term and ctle loaded by the quad |
 | `d0_instant_ps`, `e0_instant_ps` | ps | sampling instant of D0 and E0 at each code, after the bench I clock's rising crossing, modulo 125 ps |
-| `aperture_ps` | ps | latch aperture at the codes searched (already inside the instants) |
+| `aperture_ps` | ps | D latches' aperture at the codes measured (already inside the instants) |
 | `offset_mv`, `offset_seeds` | mV | untrimmed D0 offset of each mismatch sample and its seed |
 | `supply_jitter_pp_ps` | ps | sampling-clock jitter from the supply tone, or null where the supply bench has not run |
 
