@@ -254,3 +254,11 @@ runs at the corner named.
   start-up ramp lands exactly on 2.375 V. Started from the ramp's point one step lower (2.35 V), the same lane runs
   to the end, but k2 stays between 1.10 and 1.16 V: the clock converter does not toggle there, so no word is read.
   The slow_cold lane waits on the converter (its delay and duty cycle rows).
+- At slow_hot the model's edge samples voted -0.97 against the lane's own +0.27 at code 53, with the two eye
+  centres within 1 ps. The interpolator output crossed 7.04 ps after the bench I clock in a hand run of the
+  model-inputs bench held at code 53 and 7.08 ps after it in the sign-off lane run, so the clock path was not
+  the cause. The model's E0 instant added an aperture of -4.2 ps,
+  found with a data step of 20 ps edges at the pads, while the same latch on the lane's PRBS7 through the
+  channel decides 7.5 to 10 ps before its clock crosses, so the model sampled every crossing about 3.5 ps late.
+  The model-inputs bench now finds the aperture on the lane's PRBS7 through the channel, and the model's balance
+  against the same lane run is +0.24.

@@ -144,12 +144,12 @@ large for the eye alone to absorb. The specification sets tolerance at 1 and 20 
 
 For the `model_eye` row the model repeats the lane run without noise. `model_lane.model_lane_eye` builds the
 waveform for the lane's repeated PRBS7 with bit 0 at `DATA_START`, and measures it with `leytra.measure.eye`
-with the lane's settings (4 ns settle, 15 ns stop, aligned to the sent period). It returns the height (mVppd),
+with the lane's settings (3.5 ns settle, 13 ns stop, aligned to the sent period). It returns the height (mVppd),
 width (UI), centre time and the D0 instant's offset from that centre at the given code and first rise of the
 bench I clock.
 
 `model_lane.model_vote_balance` samples the same waveform at the D0 instants of the code (D1 half a period
-later) and at the E0 instants after them (E1 likewise), from 5 ns on, with no sampler offset, and counts votes
+later) and at the E0 instants after them (E1 likewise), from 4 ns on, with no sampler offset, and counts votes
 with `leytra.measure.votes`, as the lane does. A balance of +1 means every edge sample voted early. The two
 balances must agree within 0.5.
 
@@ -159,3 +159,38 @@ returns the model's eye, the error, the model's vote balance and its distance fr
 
 Note that the lane carries the 50 mVpp supply tone and starts its line from zero, while the model has neither.
 The 4 ns settle covers the start, and the tone's effect on the eye is part of what the comparison shows.
+
+### Latch aperture
+
+The model samples at an instant, the latch's clock-pin crossing plus its aperture. A CML latch follows its
+input through its own load until the clock crosses, so it decides on the input as it stood a few picoseconds
+earlier, and the slower the data's edge, the earlier that is. An aperture found with one data edge therefore
+holds for data of that shape only. The model-inputs bench used to find it with a data step of 20 ps edges at
+the pads, straight into the front end, and at slow_hot the model's edge samples then fell about 3.5 ps after
+those of the lane at every transition.
+
+The bench now measures the aperture on the lane's own data. Codes 0, 21 and 42 each get a run with PRBS7 from
+the far-end driver through the channel, at a bit time 1/128 longer than a UI, so that over the 128 bits after
+the 3.5 ns settle the data crossings slide by exactly one UI against the clock. At every clock-pin crossing of
+D0 and D1 (E0 and E1 for the edge pair) with a data crossing within 25 ps, the transition is taken when the
+latch output, three quarters of a period later, equals the level after the crossing. With n of a pair's
+transitions taken, the aperture is the middle of the gap between the nth and the (n + 1)th data crossing in
+time order. The model then takes as many of them as the latch did, and the transitions that the latch takes
+out of order (its boundary moves by a picosecond or two with the pattern) cancel. A run fails on a latch output
+near mid-rail, a latch that disagrees with steady data, two data crossings near one pin, or fewer than 8
+transitions taken or missed. About 50 transitions a pair and code leave roughly 1 ps of scatter, which is the
+spread of the E figures below.
+
+| slow_hot, schematic | Data step, 20 ps edges | Lane's PRBS7 through the channel |
+|---|---|---|
+| D aperture at codes 0, 21, 42 (ps) | -4.37, -2.80, -4.97 | -7.56, -7.99, -7.90 |
+| E aperture at codes 0, 21, 42 (ps) | -4.27, -4.15, -4.16 | -9.20, -9.81, -7.63 |
+| E0 instant at code 53 (ps) | 52.42 | 48.22 |
+| model vote balance at code 53 | -0.972 | +0.239 |
+| code at lock on the model | 53 | 54 |
+
+The step column is the clean-clone sign-off run of the lane bench at slow_hot. The PRBS7 column is
+`LEYTRA_CORNER=slow_hot python3 benches/model_inputs.py --out inputs.json` (1270 CPU seconds, 577 of them
+in the aperture runs). Both balances are the model's against that sign-off lane run at code 53, whose own edge
+samples voted +0.265 (43 early, 25 late, 68 transitions).
+
