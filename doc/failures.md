@@ -257,8 +257,8 @@ runs at the corner named.
 - At slow_hot the model's edge samples voted -0.97 against the lane's own +0.27 at code 53, with the two eye
   centres within 1 ps. The interpolator output crossed 7.04 ps after the bench I clock in a hand run of the
   model-inputs bench held at code 53 and 7.08 ps after it in the sign-off lane run, so the clock path was not
-  the cause. The model's E0 instant added an aperture of -4.2 ps,
-  found with a data step of 20 ps edges at the pads, while the same latch on the lane's PRBS7 through the
-  channel decides 7.5 to 10 ps before its clock crosses, so the model sampled every crossing about 3.5 ps late.
-  The model-inputs bench now finds the aperture on the lane's PRBS7 through the channel, and the model's balance
-  against the same lane run is +0.24.
+  the cause. The model's E0 instant added an aperture of -4.2 ps, found with a data step of 20 ps edges at the
+  pads, while the same latch on the lane's PRBS7 through the channel decides 7.5 to 10 ps before its clock
+  crosses, so the model sampled every crossing about 3.5 ps late.
+  The model-inputs bench now finds the aperture on the lane's PRBS7 through the channel. The model's balance
+  against the same lane run is +0.24, and at code 54, where the model now locks, -0.52 against the lane's -0.38.

@@ -186,11 +186,14 @@ spread of the E figures below.
 | D aperture at codes 0, 21, 42 (ps) | -4.37, -2.80, -4.97 | -7.56, -7.99, -7.90 |
 | E aperture at codes 0, 21, 42 (ps) | -4.27, -4.15, -4.16 | -9.20, -9.81, -7.63 |
 | E0 instant at code 53 (ps) | 52.42 | 48.22 |
-| model vote balance at code 53 | -0.972 | +0.239 |
+| model vote balance at code 53, lane +0.265 | -0.972 | +0.239 |
+| model vote balance at code 54, lane -0.382 | -1.000 | -0.521 |
 | code at lock on the model | 53 | 54 |
 
 The step column is the clean-clone sign-off run of the lane bench at slow_hot. The PRBS7 column is
 `LEYTRA_CORNER=slow_hot python3 benches/model_inputs.py --out inputs.json` (1270 CPU seconds, 577 of them
-in the aperture runs). Both balances are the model's against that sign-off lane run at code 53, whose own edge
-samples voted +0.265 (43 early, 25 late, 68 transitions).
+in the aperture runs). The lane's balances are its own edge samples over 68 transitions, at code 53 in that
+sign-off run (43 early, 25 late) and at code 54 in `LEYTRA_CORNER=slow_hot python3 benches/lane.py --code 54`
+(21 early, 47 late, 720 CPU seconds). The model's balances are `model_lane.lane_figures` on those two lane
+tables with each set of inputs. With the PRBS7 aperture they differ from the lane's by 0.03 and 0.14.
 
