@@ -329,8 +329,8 @@ def read_apertures(time, waves, start, stop):
         offsets, taken = [], []
         for latch in (f"{pair}0", f"{pair}1"):
             pin_wave, edge, output = LATCHES[latch]
-            rising = pin_crossings(time, waves[pin_wave], after=start)
-            pins = rising if edge == "rise" else measure.crossings(time, waves[pin_wave], edge="fall")
+            checked = pin_crossings(time, waves[pin_wave], after=start)
+            pins = checked if edge == "rise" else measure.crossings(time, waves[pin_wave], edge="fall")
             pins = pins[(pins >= start) & (pins + 0.75 * PERIOD <= stop)]
             found, answers = latch_answers(time, waves["v(inp,inn)"], pins, waves[output])
             offsets.append(found)
