@@ -197,3 +197,10 @@ sign-off run (43 early, 25 late) and at code 54 in `LEYTRA_CORNER=slow_hot pytho
 (21 early, 47 late, 720 CPU seconds). The model's balances are `model_lane.lane_figures` on those two lane
 tables with each set of inputs. With the PRBS7 aperture they differ from the lane's by 0.03 and 0.14.
 
+At typ the same bench gives D apertures of -6.59, -5.82 and -8.35 ps and E apertures of -6.32, -5.89 and
+-6.47 ps at codes 0, 21 and 42 (`LEYTRA_CORNER=typ python3 benches/model_inputs.py --out inputs.json`, 1529
+CPU seconds, 726 in the aperture runs), against -2.73, -2.63, -4.18 and -3.60, -3.57, -3.87 ps from the step in
+the sign-off run. The model now locks at code 54 rather than 52. Against the sign-off lane run at code 52 both
+balances stay +1.000, and at code 54 (`LEYTRA_CORNER=typ python3 benches/lane.py --code 54`, 897 CPU seconds)
+the lane votes +1.000 (71 early) and the model +0.915.
+
