@@ -30,8 +30,8 @@ fail under KLU.
 
 The code comes from the logic, closed on the model of the same corner. The bench first measures the model's
 inputs on the transistors (benches/model_inputs.py, doc/timing.md): the CTLE's response into the quad, the D0 and
-E0 sampling instants at every code from one code sweep at the latch clock pins plus an aperture search at three
-codes, and the sampler offset over 20 seeds. The model's noiseless eye for the lane's own PRBS7 pattern places the
+E0 sampling instants at every code from one code sweep at the latch clock pins plus the latches' aperture,
+measured on PRBS7 through the channel at three codes, and the sampler offset over 20 seeds. The model's noiseless eye for the lane's own PRBS7 pattern places the
 data against the bench I clock, and the RTL then runs from reset at 0 ppm in the logic bench's harness around the
 phase model with those curves (leytra.logic_harness.code_at_lock). The code it holds when its sequencer declares
 lock is applied to the transistor lane for the whole run. Codes 32 apart are the same phase for the other data

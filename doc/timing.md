@@ -42,28 +42,17 @@ between neighbouring periods. That scatter alone would trip the settle check, so
 
 ## Aperture
 
-The sampling instant is the clock-pin crossing plus the latch's aperture, the time from the data crossing that
-the latch takes half the time to its own clock crossing. We find it at codes 0, 21 and 42 with a data-step
-search. The pads are driven through 50 ohm with 400 mVppd at the pads and 20 ps edges, so the step reaches the
-quad through the CTLE with the edge that the quad really sees. One toggle in the warm-up of the sweep gives the
-delay from the source to the data crossing at the quad's inputs, and each search starts from a bracket of 24 ps
-on the source toggle time, centred on the clock-pin crossing from the sweep.
+The sampling instant is the clock-pin crossing plus the latch's aperture. A CML latch decides on its input as it
+stood a few picoseconds before its clock crossed, and how early depends on the data's edge, so the aperture is
+measured on the lane's own data: PRBS7 from the far-end driver through the channel and the front end, at codes 0,
+21 and 42, with the bit time 1/128 longer than a UI so that the data crossings slide by one UI against the clock
+over the run. doc/model.md ("Latch aperture") gives the method and its figures. Between the codes measured, the
+aperture is interpolated linearly around the code circle. A negative aperture means that the latch decides before
+its clock pair crosses zero.
 
-Every round is one transient that holds the three codes in turn, ten periods of settling each, and tests D0
-and E0 in alternate periods, so that each test sees settled data and the latch has forgotten the last one. A
-round asks three times inside every bracket (the first round asks both ends as well, which must differ) and
-keeps the neighbours whose answers differ. Three rounds leave a bracket of 0.375 ps. A test counts as taken
-when the latch output, three quarters of a period after its clock crossing, equals the level after the toggle.
-An output within a quarter of its swing of zero fails the run. The aperture is the mean, over both ends of the
-last bracket, of the data crossing at the quad minus the clock-pin crossing of the same period.
-
-The settling must be long because every test of a round sits in its own period, and the answers only agree if
-the clock stands still from the first test to the last. After the jump from code 21 to 42 at slow_cold the D0
-pins still moved 2.2 ps between the fifth and the thirteenth period, and with five periods of settling the first
-round there answered true, false, true, false, false across its bracket, which the search refuses.
-
-Between the codes searched, the aperture is interpolated linearly around the code circle. A negative aperture
-means that the latch decides before its clock pair crosses zero.
+The aperture used to come from a search with a lone data step of 20 ps edges at the pads. That step is faster
+than the lane's data after the channel, and at slow_hot it put the model's edge samples about 3.5 ps after the
+lane's (doc/failures.md). The aperture rows of the table below come from that search.
 
 ## CTLE response
 
@@ -106,7 +95,7 @@ Every figure below comes from a schematic simulation, made by
 | CPU seconds: CTLE, ramp, sweep, aperture, offset | 2, 39, 855, 375, 16 | 1, 48, 1039, 499, 25 |
 | CPU seconds in all | 1288 | 1612 |
 
-The typ aperture comes from searches with five periods of settling a code, before the change to ten, and the
+The aperture rows come from the earlier data-step search: typ with five periods of settling a code, and the
 slow_cold aperture and offsets from a second pass over that corner's saved ramp and sweep with ten (the first
 pass stopped in the aperture search, as described above). At fast_cold only the
 sweep was finished (the run was stopped in its aperture search for lack of time). Its clock-pin curves are
@@ -124,6 +113,6 @@ printed by the bench, but the file has no key for it.
 A corner costs about 21 CPU minutes at typ and 27 at slow_cold, against a budget of about 8 for these inputs.
 The sweep takes two thirds of it: 68 codes of six periods at about 15 CPU seconds a simulated nanosecond, with
 the front end, quad and retimer on the clock path. Six periods is what the interpolator needs to settle, and a
-5 ps step would halve the cost but moves the crossings as described above. The aperture search takes three
-rounds of one transient each, and ten periods of settling add about a third to it. Until the clock path
+5 ps step would halve the cost but moves the crossings as described above. The aperture runs of PRBS7 through
+the channel took 577 CPU seconds at slow_hot and 726 at typ (doc/model.md). Until the clock path
 settles faster or the budget moves, this part is over its budget.
