@@ -30,11 +30,11 @@ WORDS = 2
 STOP = SETTLE + (WORDS + 0.6) * WORD
 CONVERTER_START = 1e-9
 
-# The comparator devices that carry bias or signal current. M5 and M8 pull the output node to a rail and sit in
-# triode once it gets there, as an inverter's devices do, so they are left out.
+# The comparator devices that carry bias or signal current, M5 and M8 included because they feed o as current
+# sources. The inverters (M11 to M18) pull their outputs to a rail in either static state, so they are left out.
 SATURATED = [("m1", "sg13_lv_nmos"), ("m2", "sg13_lv_nmos"), ("m3", "sg13_lv_pmos"), ("m4", "sg13_lv_pmos"),
-             ("m6", "sg13_lv_pmos"), ("m7", "sg13_lv_nmos"), ("m9", "sg13_lv_nmos"), ("m10", "sg13_lv_nmos"),
-             ("m15", "sg13_lv_pmos"), ("m16", "sg13_lv_pmos")]
+             ("m5", "sg13_lv_pmos"), ("m6", "sg13_lv_pmos"), ("m7", "sg13_lv_nmos"), ("m8", "sg13_lv_nmos"),
+             ("m9", "sg13_lv_nmos"), ("m10", "sg13_lv_nmos"), ("m15", "sg13_lv_pmos"), ("m16", "sg13_lv_pmos")]
 STATES = {"high": ("high", "low"), "low": ("low", "high")}
 
 
