@@ -260,3 +260,17 @@ def test_saved_names_hold_both_converter_ends_of_every_line():
     assert len(names) == len(set(names))
     for line in range(16):
         assert {f"v(d{line}p)", f"v(d{line}n)", f"v(in{line})", f"v(xtree.f{line})"} <= set(names)
+
+
+def test_saturation_list_holds_every_current_carrying_comparator_device():
+    groups, group, previous = {}, None, ""
+    for line in (ROOT / "cells/cml_to_cmos.dev").read_text().split("\n"):
+        if line.startswith("# ") and not previous.strip():
+            group = line[2:].strip()
+        elif line[:1] == "M":
+            name, model = line.split()[:2]
+            groups.setdefault(group, []).append((name.lower(), model))
+        previous = line
+    carrying = set(groups["reference from vbias"] + groups["comparator"])
+    assert set(tree.SATURATED) == carrying
+    assert not set(tree.SATURATED) & set(groups["transimpedance stage"] + groups["output"])
