@@ -254,3 +254,37 @@ runs at the corner named.
   start-up ramp lands exactly on 2.375 V. Started from the ramp's point one step lower (2.35 V), the same lane runs
   to the end, but k2 stays between 1.10 and 1.16 V: the clock converter does not toggle there, so no word is read.
   The slow_cold lane waits on the converter (its delay and duty cycle rows).
+
+## Converter, third pass
+
+- A single converter driven as the tree bench drives it shows where the delay goes (slow_cold, clock input). The
+  diode-loaded drains d1 and d2 cross 30 to 48 ps after the input, the NMOS mirror node m 64 to 90 ps, and the
+  node o 130 ps. o was a high-impedance node fed by about 45 uA, so it ramped across its whole swing for the
+  whole half period (0.25 to 1.05 V in 220 ps) and never rested at a rail. Each inverter after it then took 60 to
+  130 ps on that ramp, and where its threshold cut the ramp set the duty cycle, which moved by corner. o now feeds
+  a transimpedance stage (an inverter with a rppd from its output to its input), and M5 and M8 push and pull o
+  by the difference of the pair's currents.
+- A fully differential first stage (two nodes o1 and o2, each with a direct PMOS pull-up and a mirrored
+  pull-down) with cross-coupled inverters after them kept both nodes' ramps. The duty cycle was 0.50 to 0.58 with
+  cross-coupled 0.3/0.6 um inverters and 0.51 to 0.71 with 0.15/0.3 um ones, and the delay was 250 to 420 ps.
+- NMOS cross-coupled pull-downs on o1 and o2 in place of the mirrors did not toggle. A 0.5 um NMOS held its node
+  low against the 5 um PMOS copy, and with 0.15 um devices both nodes sat high, because the diode loads never
+  turn the off side's PMOS copy fully off (7 to 18 uA of the 85 to 113 uA tail stays on the off side).
+- Weak cross-coupled inverters directly on o1 and o2 made the nodes swing more but slower (30 ps more delay), and
+  the duty cycle was still 0.45 to 0.82.
+- In the transimpedance stage a 3 kohm resistor gave a swing at a of only 0.1 V at typ and 26 mV at slow_hot. With
+  15.6 kohm the stage worked at every corner, but M5 fell into triode at slow_hot once it was trimmed up for the
+  duty cycle, because o rose within a saturation voltage of DVDD12 in the static low state. 10.4 kohm keeps it out.
+- Four inverters after the transimpedance stage, which would allow a smaller resistor, did not toggle at slow_cold
+  with 5 kohm and gave a duty cycle of 0.60 there with 8 kohm. The inverters' gain at ss, -20 degC and 1.14 V is
+  too low for a small-signal chain.
+- The duty cycle moved by 0.056 between slow_cold and fast_cold with the transimpedance inverter and the next
+  inverter at the same ratio. A weaker NMOS in the first and a stronger NMOS in the second move slow_cold more than
+  fast_cold, and the spread is now about 0.05. The clock converter at slow_cold is the most sensitive point: 0.25 um
+  on M5 moves its duty cycle by 0.04, against 0.01 to 0.02 elsewhere, because a swings only 0.33 to 0.77 V there.
+  With a 1.2/3 um transimpedance inverter the tree bench read 0.476 to 0.533 over the four corners, and with a
+  1.6/4 um one (a swings 0.27 to 0.80 V) 0.4671 to 0.5303. Both miss the row by a few thousandths at one end or
+  both, so the spread itself is still open.
+- The delay row (120 ps) is still missed: 180 to 350 ps. The diode-loaded pair alone takes 30 to 48 ps, and the
+  transimpedance inverter at slow_cold has too little transconductance near its threshold to move a faster. A tail
+  of 12 um (about 70 uA more a converter) took 35 ps off at the slow corners.

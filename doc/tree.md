@@ -19,14 +19,22 @@ was not simulated here.
 The comparator's current comes from vbias, like every tail in the lane. Q3 is a tail unit with a larger emitter
 resistor and gives about 10 uA. Its collector is held by a PMOS diode (M15) that is wide and short, so it works in
 weak inversion and keeps the collector within 0.35 V of the base (0.32 V at slow_cold in an operating point of
-one converter). M16 copies the current into the
-NMOS diode M10. The tail M9 is six times M10 and carries 85 to 113 uA over the corners, more than six times the
-reference because its drain sits above the diode's.
+one converter). M16 copies the current into the NMOS diode M10. The tail M9 is six times M10 and carries 85 to
+113 uA over the corners, more than six times the reference because its drain sits above the diode's.
 
-The NMOS pair drives two PMOS diode loads. M5 copies the current of M1 onto the node o, and M6, M7 and M8 copy
-the current of M2 and pull o down, so o swings between the rails and two inverters square it up. The pair, tail,
-loads and reference devices stay in saturation in both input states at the four corners, which the tree bench
-checks at its operating point. M5 and M8 pull o to a rail and then sit in triode, as the devices of an inverter do.
+The NMOS pair drives two PMOS diode loads. M5 copies the current of M2 into the node o, and M6, M7 and M8 copy the
+current of M1 out of it, so o receives the difference of the two halves of the pair. Each edge therefore moves one
+current through the direct path and the other through the mirror, and both edges take the same mix. o is held
+near the threshold of an inverter (M11, M12) by a 10.4 kohm rppd from the inverter's output a back to o. This
+transimpedance stage keeps o within about 0.25 V of that threshold, instead of letting it ramp between the rails
+on the mirror currents. Two more inverters take a to the rails.
+
+The transimpedance inverter is 1.6/4 um and the inverter after it 2/3 um, so the second has the lower threshold.
+That skew moves the duty cycle more at slow_cold than at fast_cold, which brings the corners together, and M5
+(5.3 um against the 5 um diodes) then centres them. The wide transimpedance inverter lets a swing further on the
+2 GHz clock at slow_cold, where the clock converter's duty cycle is the most sensitive to any of these sizes. The pair, tail, loads, M5, M8 and the reference devices stay in
+saturation in both input states at the four corners, which the tree bench checks at its operating point. The
+inverters, the transimpedance inverter among them, pull their outputs to a rail in either static state.
 
 | Port | Level | Notes |
 |---|---|---|
@@ -36,11 +44,33 @@ checks at its operating point. M5 and M8 pull o to a rail and then sit in triode
 | dvdd, dvss | DVDD12 | comparator, reference and inverters |
 | vbias | | base of the reference npn Q3 |
 
-The converter is slow. The node o is a high-impedance node charged by about 100 uA, and the pull-down path has one
-mirror more than the pull-up, so the delay is 220 to 360 ps and the duty cycle moves from 0.45 at fast_cold to
-0.59 at slow_cold (see the results below). Neither meets the converter row of the architecture (120 ps,
-0.50 +- 0.03). The tree does not depend on the absolute delay, because the clock converter is the same cell as
-the data converters, but it does depend on the duty cycle.
+### Where the delay goes
+
+A deck outside the repository drives one converter as the tree bench does (300 mV a side at the top of AVDD25
+through 50 ohm, 20 ps edges, 2 GHz) and loads it with a buf_1 that drives an inv_4. The table gives the time from
+the input's rising zero crossing to each node's crossing of the middle of its own swing, from the schematic.
+
+| Node | Previous design, typ | Previous design, slow_cold | This design, typ | This design, slow_cold |
+|---|---|---|---|---|
+| d1 (falls) | 25 ps | 26 ps | 29 ps | 30 ps |
+| d2 (rises) | 43 ps | 48 ps | 45 ps | 47 ps |
+| m | 79 ps | 89 ps | 58 ps | 64 ps |
+| o | 128 ps | 132 ps | 77 ps | 103 ps |
+| first inverter's output | 217 ps | 224 ps | 141 ps (a) | 180 ps (a) |
+| second inverter's output | | | 187 ps (b) | 275 ps (b) |
+| out | 275 ps | 300 ps | 231 ps | 345 ps |
+
+In the previous design o was a high-impedance node fed by about 45 uA. It ramped across its whole swing for the
+whole half period (0.25 to 1.05 V in 220 ps at slow_cold) and never rested at a rail, so each inverter after it
+switched wherever its threshold cut the ramp. The transimpedance stage takes about 50 ps off o at typ and
+holds its swing to about 0.45 V, and the duty cycle no longer depends on an inverter's threshold against a slow
+ramp.
+
+The converter is still slow. The diode-loaded drains need 30 to 48 ps, and the transimpedance inverter has little
+transconductance near its threshold at slow_cold (ss, 1.14 V, -20 degC), where a swings only 0.27 to 0.80 V on the
+2 GHz clock. The delay is 180 to 350 ps over the corners against the architecture's 120 ps. The tree does not
+depend on the absolute delay, because the clock converter is the same cell as the data converters, but it does
+depend on the duty cycle, which is now 0.467 to 0.530 (see the results below).
 
 ## Tree
 
@@ -101,7 +131,7 @@ missing, extra or inverted edge fails the bench. For the clock converter the dut
 a data converter it is the duty cycle that the same rise and fall delays would give a 2 GHz clock,
 0.5 + (fall delay - rise delay) / 500 ps, taken with the worst pair of delays both ways. A separate operating
 point holds one converter in each input state and prints the smallest margin of |Vds| over the saturation voltage
-(PSP's vdss) among M1 to M4, M6, M7, M9, M10, M15 and M16.
+(PSP's vdss) among M1 to M10, M15 and M16.
 
 | Figure | Meaning |
 |---|---|
@@ -119,47 +149,45 @@ point holds one converter in each input state and prints the smallest margin of 
 
 ## Results
 
-All figures are from the schematic with estimated wire loads, from `SIGNOFF_DIR=/work/runs/tree/c_CORNER
-LEYTRA_CORNER=CORNER python3 benches/tree.py` at the committed design. The slow_hot and fast_cold runs stopped at
-12.9 ns and the others at 14.9 ns (the bench's length now), which changes only the CPU time and the averaging
-window of the supply figures.
+All figures are from the schematic with estimated wire loads, from `SIGNOFF_DIR=/work/runs/conv/CORNER
+LEYTRA_CORNER=CORNER python3 benches/tree.py` at the committed design, one run a corner.
 
 | Figure | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| prbs_errors | 0 | 0 | no figure | 0 |
-| prbs_bits | 256 | 256 | no figure (one word found) | 256 |
-| converter_delay_min_ps | 264 | 315 | 296 | 221 |
-| converter_delay_max_ps | 297 | 354 | 361 | 255 |
-| converter_duty_min | 0.464 | 0.473 | 0.501 | 0.452 |
-| converter_duty_max | 0.481 | 0.511 | 0.593 | 0.463 |
-| ck2g_duty | 0.481 | 0.511 | 0.593 | 0.462 |
-| converter_saturation_margin_mv | 78 (M2) | 21 (M2) | 12 (M9) | 116 (M2) |
-| first_stage_delay_min_ps | 97 | 139 | not taken | 71 |
-| first_stage_delay_max_ps | 142 | 208 | not taken | 99 |
-| divider_edge_setup_ps | 146 | 229 | not taken | 104 |
-| divider_edge_hold_ps | 266 | 132 | not taken | 332 |
-| output_delay_min_ps | 2272 | 2425 | not taken | 2196 |
-| output_delay_max_ps | 3633 | 3511 | not taken | 3726 |
-| converter_avdd_ma | 3.12 | 2.70 | 2.54 | 3.66 |
-| converter_dvdd_mw | 4.49 | 3.99 | 3.42 | 5.21 |
-| tree_dvdd_mw | 2.75 | 2.50 | 1.62 | 3.10 |
-| dvdd_min_v | 1.198 | 1.138 | 1.137 | 1.256 |
-| tree_cpu_s | 503 | 405 | not printed | 402 |
+| prbs_errors | 0 | 0 | 0 | 0 |
+| prbs_bits | 256 | 256 | 256 | 256 |
+| converter_delay_min_ps | 232 | 306 | 332 | 180 |
+| converter_delay_max_ps | 244 | 315 | 350 | 202 |
+| converter_duty_min | 0.5023 | 0.4881 | 0.4671 | 0.5183 |
+| converter_duty_max | 0.5166 | 0.5023 | 0.4843 | 0.5303 |
+| ck2g_duty | 0.5100 | 0.4975 | 0.4747 | 0.5241 |
+| converter_saturation_margin_mv | 78 (M1) | 21 (M1) | 12 (M9) | 116 (M1) |
+| first_stage_delay_min_ps | 98 | 137 | 141 | 70 |
+| first_stage_delay_max_ps | 142 | 208 | 209 | 99 |
+| divider_edge_setup_ps | 147 | 230 | 229 | 104 |
+| divider_edge_hold_ps | 267 | 140 | 151 | 328 |
+| divider_edge_margin_ps | 147 | 140 | 151 | 104 |
+| output_delay_min_ps | 2273 | 2407 | 2399 | 2194 |
+| output_delay_max_ps | 3635 | 3474 | 3487 | 3724 |
+| converter_avdd_ma | 3.12 | 2.69 | 2.54 | 3.66 |
+| converter_dvdd_mw | 5.86 | 4.98 | 4.37 | 7.19 |
+| tree_dvdd_mw | 2.75 | 2.42 | 2.42 | 3.06 |
+| dvdd_min_v | 1.198 | 1.138 | 1.138 | 1.256 |
+| tree_cpu_s | 367 | 377 | 355 | 366 |
 
-The slow_cold column comes from the same run's table and logs, read with the bench's own functions after the
-bench had failed. At slow_cold the converted clock has a duty cycle of 0.59 and k2 of 0.61, so k2 is low for only
-about 195 ps. The 1 GHz divider then misses toggles (its edges come 0.6 to 1.4 ns apart instead of 0.5 ns), ck250
-runs at 125 MHz, and the bench finds one word after the settle time and fails. A deck outside the repository with
-one converter, tree_first, the divider and sixteen tree_demux loads shows the same. With the converter's first
-inverter changed (M11 0.3 um) the duty cycle at slow_cold fell to 0.53 and the divider toggled there, but at
-slow_hot the duty cycle fell to 0.44 and the divider stopped. The converter's duty cycle differs by about 0.09 between slow_hot and slow_cold, and the divider needs it
-within roughly 0.46 to 0.55 at both, so the fix must come from the converter's duty cycle itself (the
-architecture's 0.50 +- 0.03) or from a divider that tolerates a short phase.
+Every corner now reads both words with no wrong bit, slow_cold included, where the previous design's duty cycle of
+0.59 had stopped the 1 GHz divider. The duty cycle misses its row by a little at both ends: the slowest data
+converter at slow_cold gives 0.4671 (row 0.47) and the fastest at fast_cold 0.5303 (row 0.53). An earlier trim of
+the same circuit (a 1.2/3 um transimpedance inverter, runs in /work/runs/conv/trim1) read 0.476 and 0.533 at those
+corners, so the spread of about
+0.06 between slow_cold and fast_cold is what is left to fix, not the centring. The delay misses its row at every
+corner.
 
-Not met, as the figures show: the converter's delay (120 ps at most), its duty cycle (0.50 +- 0.03) at every
-corner, tree_prbs at slow_cold, and the bench's budget of 5 CPU-minutes a corner (5.5 to 8.4 minutes at the full
-length, on a machine shared with other runs). DVDD12 of the seventeen converters is 4.5 mW at typ, within the 5 mW row, and the converters' AVDD25 is
-3.1 mA against 3.4 mA.
+The seventeen converters draw 5.86 mW of DVDD12 at typ and 7.19 mW at fast_cold, against 4.49 and 5.21 mW for the
+previous design (runs in /work/runs/tree) and the architecture's 5 mW. That is about 0.29 mA a converter at typ (0.34 mA at fast_cold), and
+the transimpedance inverter, which sits at its threshold, takes most of the increase. The figure includes each
+converter's output inverter charging its route and the buf_1 input. AVDD25 is unchanged at 3.12 mA (0.18 mA a
+converter). The bench's CPU time is 6 to 6.3 minutes a corner on a shared machine, over its 5-minute budget.
 
 ## Crossed corners
 
