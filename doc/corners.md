@@ -13,19 +13,21 @@ in `leytra/sim.py` as `CROSSED` and are chosen with `LEYTRA_CORNER=name`.
 
 ## Converters and tree
 
-Tree bench (`benches/tree.py`), schematic, with the mirrored converter and the edge-triggered first stage. The
-converter's delay and duty cycle miss their rows at every corner, crossed or not (doc/tree.md).
+Tree bench (`benches/tree.py`), schematic, with the converter's transimpedance stage and the edge-triggered first
+stage, one run a crossing from `SIGNOFF_DIR=/work/runs/conv/NAME LEYTRA_CORNER=NAME python3 benches/tree.py`. The
+converter's delay misses its row at every crossing, and its duty cycle misses at fast_hot_low and
+fast_slow_passives (Converters and deserializer tree, Crossed corners).
 
 | Crossing | Errors of bits | Converter delay | Duty cycle | 1 GHz edge margin |
 |---|---|---|---|---|
-| slow_cold_high | 4 of 256 | 282 to 310 ps | 0.482 to 0.508 | 159 ps |
-| fast_hot_low | 0 of 256 | 236 to 279 ps | 0.438 to 0.449 | 134 ps |
-| slow_fast_passives | 104 of 256 | 294 to 355 ps | 0.505 to 0.586 | 14 ps |
-| fast_slow_passives | 0 of 256 | 216 to 266 ps | 0.421 to 0.433 | 116 ps |
+| slow_cold_high | 10 of 256 | 259 to 270 ps | 0.4862 to 0.5045 | 158 ps |
+| fast_hot_low | 0 of 256 | 203 to 227 ps | 0.5250 to 0.5355 | 133 ps |
+| slow_fast_passives | 0 of 256 | 336 to 356 ps | 0.4701 to 0.4862 | 168 ps |
+| fast_slow_passives | 0 of 256 | 187 to 219 ps | 0.5342 to 0.5493 | 115 ps |
 
-Two crossings fail. At slow_fast_passives the converted clock's duty cycle of 0.59 leaves k2 low for about 195 ps,
-so the tree's 1 GHz divider misses toggles, the same failure as at slow_cold. At slow_cold_high four bits are
-wrong with a good duty cycle and margin, and the cause is not found yet. Both are listed in signoff/pending under
+slow_fast_passives, which failed with the previous converter's duty cycle of 0.59, now reads every bit. At
+slow_cold_high ten bits are wrong, all in slots 1, 3 and 5 of their lines, while the first flip-flops' outputs are
+right, so the cause is in the later tree stages and is not found yet. It stays in signoff/pending under
 `corners_tree`.
 
 ## CML headroom

@@ -191,25 +191,29 @@ converter). The bench's CPU time is 6 to 6.3 minutes a corner on a shared machin
 
 ## Crossed corners
 
-Each crossed corner of leytra/sim.py was run once on the tree bench with `LEYTRA_CORNER=NAME`, outside sign-off.
+Each crossed corner of leytra/sim.py was run once on the tree bench, outside sign-off, with
+`SIGNOFF_DIR=/work/runs/conv/NAME LEYTRA_CORNER=NAME python3 benches/tree.py` at the committed design (schematic).
 
 | Figure | slow_cold_high | fast_hot_low | slow_fast_passives | fast_slow_passives |
 |---|---|---|---|---|
-| prbs_errors | 4 | 0 | 104 | 0 |
+| prbs_errors | 10 | 0 | 0 | 0 |
 | prbs_bits | 256 | 256 | 256 | 256 |
-| converter_delay_min_ps | 282 | 236 | 294 | 216 |
-| converter_delay_max_ps | 310 | 279 | 355 | 266 |
-| converter_duty_min | 0.482 | 0.438 | 0.505 | 0.421 |
-| converter_duty_max | 0.508 | 0.449 | 0.586 | 0.433 |
-| converter_saturation_margin_mv | 104 (M2) | 33 (M2) | 4 (M9) | 29 (M2) |
-| divider_edge_margin_ps | 159 | 134 | 14 | 116 |
-| converter_dvdd_mw | 4.40 | 4.81 | 3.54 | 5.65 |
-| tree_dvdd_mw | 3.01 | 2.52 | 1.82 | 3.27 |
-| tree_cpu_s | 351 | 409 | 332 | 453 |
+| converter_delay_min_ps | 259 | 203 | 336 | 187 |
+| converter_delay_max_ps | 270 | 227 | 356 | 219 |
+| converter_duty_min | 0.4862 | 0.5250 | 0.4701 | 0.5342 |
+| converter_duty_max | 0.5045 | 0.5355 | 0.4862 | 0.5493 |
+| converter_saturation_margin_mv | 104 (M1) | 33 (M1) | 4 (M9) | 29 (M1) |
+| divider_edge_margin_ps | 158 | 133 | 168 | 115 |
+| converter_avdd_ma | 2.99 | 3.32 | 3.08 | 3.17 |
+| converter_dvdd_mw | 5.69 | 6.50 | 4.51 | 7.77 |
+| tree_dvdd_mw | 2.98 | 2.52 | 2.31 | 3.26 |
+| tree_cpu_s | 336 | 304 | 347 | 329 |
 
-slow_fast_passives (ss devices with bcs passives at -20 degC) fails the same way as slow_cold: the converted
-clock's duty cycle is 0.59, the first-stage margin falls to 14 ps and 104 of 256 bits are wrong. slow_cold_high
-(ss at -20 degC with 2.625 V and 1.26 V) has 4 wrong bits with a duty cycle of 0.51 and 159 ps of first-stage
-margin. Its cause is not known yet, because the later tree stages and the output timing against ck250 have not been
-examined at that corner. fast_hot_low and fast_slow_passives pass, with duty cycles of 0.44 and 0.42 and
-converter DVDD12 up to 5.65 mW (fast_slow_passives, 2.625 V and 1.26 V at 100 degC).
+slow_fast_passives (ss devices with bcs passives at -20 degC) now reads every bit, where the previous design had 104
+of 256 wrong. Its tail M9 keeps only 4 mV of saturation margin. slow_cold_high (ss at -20 degC with 2.625 V and
+1.26 V) has 10 wrong bits (4 with the previous design). Every wrong bit sits in slot 1, 3 or 5 of its line, in both
+words. The first flip-flops' outputs, sampled 350 ps after each falling edge of k2 in the same run's table, match the
+sent lines with no error over 21 cycles of all sixteen lines, so the bits go wrong in the later tree stages. The
+1 GHz clock k1 there is high for 450 ps and low for 550 ps. Those stages were not examined further. The fast
+crossings have the highest duty cycles (0.5355 at fast_hot_low and 0.5493 at fast_slow_passives) and the highest
+converter DVDD12 (7.77 mW at fast_slow_passives, 2.625 V and 1.26 V at 100 degC).
