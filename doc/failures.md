@@ -258,10 +258,10 @@ runs at the corner named.
 ## Converter, third pass
 
 - A single converter driven as the tree bench drives it shows where the delay goes (slow_cold, clock input). The
-  diode-loaded drains d1 and d2 cross 30 to 48 ps after the input, the NMOS mirror node m 64 to 90 ps, and the
-  node o 130 ps. o was a high-impedance node fed by about 45 uA, so it ramped across its whole swing for the
-  whole half period (0.25 to 1.05 V in 220 ps) and never rested at a rail. Each inverter after it then took 60 to
-  130 ps on that ramp, and where its threshold cut the ramp set the duty cycle, which moved by corner. o now feeds
+  diode-loaded drains d1 and d2 cross 26 to 48 ps after the input, the NMOS mirror node m 89 ps, and the
+  node o 132 ps. o was a high-impedance node fed by copies of the pair's currents and swung 0.23 to 1.09 V, so
+  each inverter after it took 76 to 92 ps on a slow ramp, and where its threshold cut the ramp set the duty
+  cycle, which moved by corner. o now feeds
   a transimpedance stage (an inverter with a rppd from its output to its input), and M5 and M8 push and pull o
   by the difference of the pair's currents.
 - A fully differential first stage (two nodes o1 and o2, each with a direct PMOS pull-up and a mirrored

@@ -32,9 +32,10 @@ on the mirror currents. Two more inverters take a to the rails.
 The transimpedance inverter is 1.6/4 um and the inverter after it 2/3 um, so the second has the lower threshold.
 That skew moves the duty cycle more at slow_cold than at fast_cold, which brings the corners together, and M5
 (5.3 um against the 5 um diodes) then centres them. The wide transimpedance inverter lets a swing further on the
-2 GHz clock at slow_cold, where the clock converter's duty cycle is the most sensitive to any of these sizes. The pair, tail, loads, M5, M8 and the reference devices stay in
-saturation in both input states at the four corners, which the tree bench checks at its operating point. The
-inverters, the transimpedance inverter among them, pull their outputs to a rail in either static state.
+2 GHz clock at slow_cold, where the clock converter's duty cycle is the most sensitive to any of these sizes.
+The pair, tail, loads, M5, M8 and the reference devices stay in saturation in both input states at the four
+corners, which the tree bench checks at its operating point. The inverters, the transimpedance inverter among them,
+pull their outputs to a rail in either static state.
 
 | Port | Level | Notes |
 |---|---|---|
@@ -60,9 +61,10 @@ the input's rising zero crossing to each node's crossing of the middle of its ow
 | second inverter's output | | | 187 ps (b) | 275 ps (b) |
 | out | 275 ps | 300 ps | 231 ps | 345 ps |
 
-In the previous design o was a high-impedance node fed by about 45 uA. It ramped across its whole swing for the
-whole half period (0.25 to 1.05 V in 220 ps at slow_cold) and never rested at a rail, so each inverter after it
-switched wherever its threshold cut the ramp. The transimpedance stage takes about 50 ps off o at typ and
+In the previous design o was a high-impedance node fed by copies of the pair's currents. It swung 0.23 to 1.09 V at
+slow_cold and crossed its middle 100 ps after d1, so each inverter after it switched wherever its threshold cut a
+slow ramp. A fully differential variant with the same kind of node ramped from 0.25 to 1.05 V over 220 ps there
+and never rested at a rail. The transimpedance stage takes about 50 ps off o at typ and
 holds its swing to about 0.45 V, and the duty cycle no longer depends on an inverter's threshold against a slow
 ramp.
 
