@@ -261,9 +261,8 @@ runs at the corner named.
   diode-loaded drains d1 and d2 cross 26 to 48 ps after the input, the NMOS mirror node m 89 ps, and the
   node o 132 ps. o was a high-impedance node fed by copies of the pair's currents and swung 0.23 to 1.09 V, so
   each inverter after it took 76 to 92 ps on a slow ramp, and where its threshold cut the ramp set the duty
-  cycle, which moved by corner. o now feeds
-  a transimpedance stage (an inverter with a rppd from its output to its input), and M5 and M8 push and pull o
-  by the difference of the pair's currents.
+  cycle, which moved by corner. o now feeds a transimpedance stage (an inverter with a rppd from its output to
+  its input), and M5 and M8 push and pull o by the difference of the pair's currents.
 - A fully differential first stage (two nodes o1 and o2, each with a direct PMOS pull-up and a mirrored
   pull-down) with cross-coupled inverters after them kept both nodes' ramps. The duty cycle was 0.50 to 0.58 with
   cross-coupled 0.3/0.6 um inverters and 0.51 to 0.71 with 0.15/0.3 um ones, and the delay was 250 to 420 ps.
