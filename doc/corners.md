@@ -14,7 +14,7 @@ in `leytra/sim.py` as `CROSSED` and are chosen with `LEYTRA_CORNER=name`.
 ## Converters and tree
 
 Tree bench (`benches/tree.py`), schematic, with the converter's transimpedance stage and the edge-triggered first
-stage, one run a crossing from `SIGNOFF_DIR=/work/runs/conv/NAME LEYTRA_CORNER=NAME python3 benches/tree.py`. The
+stage, one run a crossing from `SIGNOFF_DIR=RUN_FOLDER LEYTRA_CORNER=NAME python3 benches/tree.py`. The
 converter's delay misses its row at every crossing, and its duty cycle misses at fast_hot_low and
 fast_slow_passives (Converters and deserializer tree, Crossed corners).
 
@@ -33,7 +33,7 @@ right, so the cause is in the later tree stages and is not found yet. It stays i
 ## Interpolator
 
 Pi bench (`benches/pi.py`), schematic, one run at each crossing on commit 5a41451 with
-`SIGNOFF_DIR=/work/runs/xpi/NAME LEYTRA_CORNER=NAME python3 benches/pi.py`. As at the sign-off corners
+`SIGNOFF_DIR=RUN_FOLDER LEYTRA_CORNER=NAME python3 benches/pi.py`. As at the sign-off corners
 (doc/clock_path.md), the run sweeps all 64 codes and takes 76 steps through the control latches. The rows are
 pi_monotonic and pi_max_step (at most 4 ps), and the bench's own checks ask for every step within 0.5 ps of its end
 phases and a settle drift of at most 0.1 ps. The four-code steps (16 to 20, 20 to 24) are those of the walk from 8

@@ -151,7 +151,7 @@ point holds one converter in each input state and prints the smallest margin of 
 
 ## Results
 
-All figures are from the schematic with estimated wire loads, from `SIGNOFF_DIR=/work/runs/conv/CORNER
+All figures are from the schematic with estimated wire loads, from `SIGNOFF_DIR=RUN_FOLDER
 LEYTRA_CORNER=CORNER python3 benches/tree.py` at the committed design, one run a corner.
 
 | Figure | typ | slow_hot | slow_cold | fast_cold |
@@ -180,13 +180,13 @@ LEYTRA_CORNER=CORNER python3 benches/tree.py` at the committed design, one run a
 Every corner now reads both words with no wrong bit, slow_cold included, where the previous design's duty cycle of
 0.59 had stopped the 1 GHz divider. The duty cycle misses its row by a little at both ends: the slowest data
 converter at slow_cold gives 0.4671 (row 0.47) and the fastest at fast_cold 0.5303 (row 0.53). An earlier trim of
-the same circuit (a 1.2/3 um transimpedance inverter, runs in /work/runs/conv/trim1) read 0.476 and 0.533 at those
+the same circuit (a 1.2/3 um transimpedance inverter, tree bench at those two corners) read 0.476 and 0.533 at those
 corners, so the spread of about
 0.06 between slow_cold and fast_cold is what is left to fix, not the centring. The delay misses its row at every
 corner.
 
 The seventeen converters draw 5.86 mW of DVDD12 at typ and 7.19 mW at fast_cold, against 4.49 and 5.21 mW for the
-previous design (runs in /work/runs/tree) and the architecture's 5 mW. That is about 0.29 mA a converter at typ (0.34 mA at fast_cold), and
+previous design (its tree bench runs at the same corners) and the architecture's 5 mW. That is about 0.29 mA a converter at typ (0.34 mA at fast_cold), and
 the transimpedance inverter, which sits at its threshold, takes most of the increase. The figure includes each
 converter's output inverter charging its route and the buf_1 input. AVDD25 is unchanged at 3.12 mA (0.18 mA a
 converter). The bench's CPU time is 6 to 6.3 minutes a corner on a shared machine, over its 5-minute budget.
@@ -194,7 +194,7 @@ converter). The bench's CPU time is 6 to 6.3 minutes a corner on a shared machin
 ## Crossed corners
 
 Each crossed corner of leytra/sim.py was run once on the tree bench, outside sign-off, with
-`SIGNOFF_DIR=/work/runs/conv/NAME LEYTRA_CORNER=NAME python3 benches/tree.py` at the committed design (schematic).
+`SIGNOFF_DIR=RUN_FOLDER LEYTRA_CORNER=NAME python3 benches/tree.py` at the committed design (schematic).
 
 | Figure | slow_cold_high | fast_hot_low | slow_fast_passives | fast_slow_passives |
 |---|---|---|---|---|
