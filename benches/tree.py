@@ -89,10 +89,10 @@ def start_state():
     return ".ic " + " ".join(nodes)
 
 
-def deck(folder, sent):
+def deck(folder, sent, stop=STOP, table=True):
     figures = sim.corner()
     vdd = figures["vdd"]
-    cycles = int(STOP / PERIOD) + 2
+    cycles = int(stop / PERIOD) + 2
     bits = line_bits(sent, cycles)
     lines = [f".include {ROOT / 'spice/tree.spice'}", "",
              "* supplies: DVDD12 through 1 nH of bond wire onto the decap",
@@ -120,12 +120,12 @@ def deck(folder, sent):
               "* looser step control, which halves the run; at typ it gave the same bits and supply as a 5 ps step",
               ".options reltol=3e-3 trtol=20", "",
               ".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran 20p {STOP:.4g}",
-              f"meas tran conv_avdd_a avg i(vconv_avdd) from={SETTLE:.4g} to={STOP:.4g}",
-              f"meas tran conv_dvdd_a avg i(vconv_dvdd) from={SETTLE:.4g} to={STOP:.4g}",
-              f"meas tran tree_dvdd_a avg i(vtree_dvdd) from={SETTLE:.4g} to={STOP:.4g}",
-              f"meas tran dvdd_min min v(dvdd) from={SETTLE:.4g} to={STOP:.4g}",
-              f"wrdata {folder}/tree.txt " + " ".join(saved_names()),
+              f"tran 20p {stop:.4g}",
+              f"meas tran conv_avdd_a avg i(vconv_avdd) from={SETTLE:.4g} to={stop:.4g}",
+              f"meas tran conv_dvdd_a avg i(vconv_dvdd) from={SETTLE:.4g} to={stop:.4g}",
+              f"meas tran tree_dvdd_a avg i(vtree_dvdd) from={SETTLE:.4g} to={stop:.4g}",
+              f"meas tran dvdd_min min v(dvdd) from={SETTLE:.4g} to={stop:.4g}",
+              *([f"wrdata {folder}/tree.txt " + " ".join(saved_names())] if table else []),
               ".endc"]
     return "\n".join(lines)
 
@@ -333,8 +333,10 @@ def report(name, value):
 
 
 def dvdd_power(folder):
-    """DVDD12 power of the seventeen converters and the tree at 2 Gb/s PRBS7, in watts."""
-    log = sim.run(deck(folder, np.array(prbs.prbs7(127), dtype=np.int8)), folder, "tree", minutes=20)
+    """DVDD12 power of the seventeen converters and the tree at 2 Gb/s PRBS7, in watts, averaged over one period
+    of the 250 MHz clock after the settle time, which holds every state of the tree's dividers once."""
+    log = sim.run(deck(folder, np.array(prbs.prbs7(127), dtype=np.int8), stop=SETTLE + WORD, table=False), folder,
+                  "tree", minutes=20)
     return (measured(log, "conv_dvdd_a") + measured(log, "tree_dvdd_a")) * sim.corner()["vdd_lv"]
 
 
