@@ -44,8 +44,67 @@ figures belong to that version and not to the committed cells.
 Every figure is inside its rule. The smallest interpolator Vce, 0.197 V at fast_slow_passives, sits in a steering
 switch, which no tail rule covers.
 
+## Supply
+
+Supply bench (`benches/supply.py`), schematic, clock path at code 8 into the quad with the 50 mVpp, 250 MHz tone on
+AVDD25 ahead of the bond wire. Each crossing was run once as
+`SIGNOFF_DIR=/work/runs/xblk/supply_<crossing> LEYTRA_CORNER=<crossing> python3 benches/supply.py`. The
+supply_jitter row allows 3 ps pp.
+
+| Crossing | jitter_pp_ps | D0, E0 shift (ps pp) | ripple_mvpp | sensitivity_ps_per_mv | Clock swing D0, E0 (mVppd) | Quiet residual D0, E0 (ps) | supply_cpu_s |
+|---|---|---|---|---|---|---|---|
+| slow_cold_high | not run | | | | | | |
+| fast_hot_low | not run | | | | | | |
+| slow_fast_passives | not run | | | | | | |
+| fast_slow_passives | not run | | | | | | |
+
+## Sampler quad and retimer
+
+Quad bench (`benches/quad.py`), schematic with estimated wire loads, 72 bits of PRBS7 with D0 at the eye centre.
+Each crossing was run once as
+`SIGNOFF_DIR=/work/runs/xblk/quad_<crossing> LEYTRA_CORNER=<crossing> python3 benches/quad.py`. Every retiming
+stage must keep 20 ps of setup and hold, and E0 must capture a quarter period (31.25 ps) after D0 to within the
+2 ps that I and Q may differ.
+
+| Crossing | D0, D1 errors | Retimed errors (r0, s0, r1, s1) | D0 capture after I | E0 after D0 | Quad clock-to-q | Retimer clock-to-q | Smallest retiming margin | CPU s |
+|---|---|---|---|---|---|---|---|---|
+| slow_cold_high | 0, 0 of 60 | 0, 0, 0, 0 | 9.95 ps | 29.30 ps | 12.92 ps | 15.93 ps | 34.25 ps (E0 hold on I) | 658 |
+| fast_hot_low | not run | | | | | | | |
+| slow_fast_passives | not run | | | | | | | |
+| fast_slow_passives | not run | | | | | | | |
+
+## Deserializer
+
+Divider and deserializer bench (`benches/demux.py`), schematic with estimated wire loads and the real
+cml_to_cmos loads. Each crossing was run once as
+`SIGNOFF_DIR=/work/runs/xblk/demux_<crossing> LEYTRA_CORNER=<crossing> python3 benches/demux.py`. The setup and
+hold margins are counted from each stage's own capture offset, and the headroom figures cover every npn13G2 of
+the deserializer after its first 0.3 ns.
+
+| Crossing | Wrong bits | Divider c4, c2 delay | Deserializer current | demux_4g setup, hold | demux_2g setup, hold | Output window | Smallest tail Vce | Largest Vce | Largest Vbc | CPU s |
+|---|---|---|---|---|---|---|---|---|---|---|
+| slow_cold_high | 0 of 144 | 19.65, 44.02 ps | 33.41 mA | 90.27, 34.54 ps | 126.5, 122.8 ps | 212.3, 287.4 ps | 0.686 V | 1.390 V | 0.340 V | 730 |
+| fast_hot_low | not run | | | | | | | | | |
+| slow_fast_passives | not run | | | | | | | | | |
+| fast_slow_passives | not run | | | | | | | | | |
+
+## Front end
+
+Front-end bench (`benches/frontend.py`), schematic with junction areas and estimated wire loads. The eye is the
+CTLE output loaded by the four sampler data pairs, PRBS7 from the 400 mVppd driver through the channel, with the
+tone on AVDD25. It covers 135 bits after 3.5 ns of settling. The headroom figures are from the operating point
+with the driver holding a one. Each crossing was run once as
+`SIGNOFF_DIR=/work/runs/xblk/frontend_<crossing> LEYTRA_CORNER=<crossing> python3 benches/frontend.py`.
+
+| Crossing | Eye height | Eye width | CTLE current | Front-end Vce min / max | Front-end Vbc max | AVDD25 ripple | CPU s |
+|---|---|---|---|---|---|---|---|
+| slow_cold_high | 155.4 mVppd | 0.878 UI | 5.302 mA | 0.639 / 1.481 V | 0.337 V | 16.6 mVpp | 21 |
+| fast_hot_low | not run | | | | | | |
+| slow_fast_passives | not run | | | | | | |
+| fast_slow_passives | not run | | | | | | |
+
 ## Not run
 
-The pi, quad, demux, front-end and supply benches have not been run at the crossings yet. The pi bench costs 23
-to 28 CPU minutes a corner, and the four sign-off corners came first. They are listed in signoff/pending under
+The pi bench has not been run at the crossings. It costs 23 to 28 CPU minutes a corner, and the four sign-off
+corners came first. The rows marked not run above are still open as well. Both are listed in signoff/pending under
 `corners_pending`.
