@@ -53,7 +53,7 @@ supply_jitter row allows 3 ps pp.
 
 | Crossing | jitter_pp_ps | D0, E0 shift (ps pp) | ripple_mvpp | sensitivity_ps_per_mv | Clock swing D0, E0 (mVppd) | Quiet residual D0, E0 (ps) | supply_cpu_s |
 |---|---|---|---|---|---|---|---|
-| slow_cold_high | not run | | | | | | |
+| slow_cold_high | 0.015 | 0.015, 0.014 | 14.85 | 0.0010 | 667, 653 | 0.477, 0.534 | 690 |
 | fast_hot_low | not run | | | | | | |
 | slow_fast_passives | not run | | | | | | |
 | fast_slow_passives | not run | | | | | | |
