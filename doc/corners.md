@@ -54,9 +54,13 @@ supply_jitter row allows 3 ps pp.
 | Crossing | jitter_pp_ps | D0, E0 shift (ps pp) | ripple_mvpp | sensitivity_ps_per_mv | Clock swing D0, E0 (mVppd) | Quiet residual D0, E0 (ps) | supply_cpu_s |
 |---|---|---|---|---|---|---|---|
 | slow_cold_high | 0.015 | 0.015, 0.014 | 14.85 | 0.0010 | 667, 653 | 0.477, 0.534 | 690 |
-| fast_hot_low | not run | | | | | | |
+| fast_hot_low | 0.020 | 0.020, 0.019 | 14.81 | 0.0014 | 511, 500 | 0.179, 0.122 | 584 |
 | slow_fast_passives | not run | | | | | | |
 | fast_slow_passives | not run | | | | | | |
+
+Every crossing run meets the row by a factor of 150 or more, as the sign-off corners do (0.006 to 0.022 ps). The
+shift is largest at fast_hot_low, where the clock swing at the latch pins is lowest. The ripple on the die moves by
+less than 0.1 mV between crossings, because the decap's resonance depends on the capacitor corner alone.
 
 ## Sampler quad and retimer
 
@@ -69,9 +73,14 @@ stage must keep 20 ps of setup and hold, and E0 must capture a quarter period (3
 | Crossing | D0, D1 errors | Retimed errors (r0, s0, r1, s1) | D0 capture after I | E0 after D0 | Quad clock-to-q | Retimer clock-to-q | Smallest retiming margin | CPU s |
 |---|---|---|---|---|---|---|---|---|
 | slow_cold_high | 0, 0 of 60 | 0, 0, 0, 0 | 9.95 ps | 29.30 ps | 12.92 ps | 15.93 ps | 34.25 ps (E0 hold on I) | 658 |
-| fast_hot_low | not run | | | | | | | |
+| fast_hot_low | 0, 0 of 60 | 0, 0, 0, 0 | 11.03 ps | 29.80 ps | 11.01 ps | 13.09 ps | 34.61 ps (E0 hold on I) | 529 |
 | slow_fast_passives | not run | | | | | | | |
 | fast_slow_passives | not run | | | | | | | |
+
+No crossing run shows an error, a slip or a retiming margin under 34 ps. E0 captures 29.30 to 29.80 ps after D0,
+which is 1.45 to 1.95 ps short of a quarter period and close to the 2 ps limit, as at typ (29.3 ps). Its cause is
+the one the sampler quad notes give under Results: the I side's local buffer drives the retimer's clock pairs and
+the Q side's dummy does not.
 
 ## Deserializer
 
@@ -99,9 +108,9 @@ with the driver holding a one. Each crossing was run once as
 | Crossing | Eye height | Eye width | CTLE current | Front-end Vce min / max | Front-end Vbc max | AVDD25 ripple | CPU s |
 |---|---|---|---|---|---|---|---|
 | slow_cold_high | 155.4 mVppd | 0.878 UI | 5.302 mA | 0.639 / 1.481 V | 0.337 V | 16.6 mVpp | 21 |
-| fast_hot_low | not run | | | | | | |
-| slow_fast_passives | not run | | | | | | |
-| fast_slow_passives | not run | | | | | | |
+| fast_hot_low | no eye (transient stopped at 8.14 ns) | no eye | 4.747 mA | 0.559 / 1.422 V | 0.282 V | no figure | 15 |
+| slow_fast_passives | 127.7 mVppd | 0.919 UI | 4.938 mA | 0.680 / 1.281 V | 0.291 V | 17.7 mVpp | 16 |
+| fast_slow_passives | no eye (transient stopped at 8.14 ns) | no eye | 5.141 mA | 0.516 / 1.622 V | 0.330 V | no figure | 14 |
 
 ## Not run
 
