@@ -59,8 +59,8 @@ supply_jitter row allows 3 ps pp.
 | fast_slow_passives | not run | | | | | | |
 
 Every crossing run meets the row by a factor of 150 or more, as the sign-off corners do (0.006 to 0.022 ps). The
-shift is largest at fast_hot_low, where the clock swing at the latch pins is lowest. The ripple on the die moves by
-less than 0.1 mV between crossings, because the decap's resonance depends on the capacitor corner alone.
+shift is largest at fast_hot_low, where the clock swing at the latch pins is lowest. The ripple on the die stays
+within the sign-off corners' 14.62 to 15.03 mVpp.
 
 ## Sampler quad and retimer
 
@@ -74,7 +74,7 @@ stage must keep 20 ps of setup and hold, and E0 must capture a quarter period (3
 |---|---|---|---|---|---|---|---|---|
 | slow_cold_high | 0, 0 of 60 | 0, 0, 0, 0 | 9.95 ps | 29.30 ps | 12.92 ps | 15.93 ps | 34.25 ps (E0 hold on I) | 658 |
 | fast_hot_low | 0, 0 of 60 | 0, 0, 0, 0 | 11.03 ps | 29.80 ps | 11.01 ps | 13.09 ps | 34.61 ps (E0 hold on I) | 529 |
-| slow_fast_passives | not run | | | | | | | |
+| slow_fast_passives | 0, 0 of 60 | 0, 0, 0, 0 | 10.37 ps | 29.54 ps | 11.96 ps | 14.20 ps | 34.41 ps (E0 hold on I) | 425 |
 | fast_slow_passives | not run | | | | | | | |
 
 No crossing run shows an error, a slip or a retiming margin under 34 ps. E0 captures 29.30 to 29.80 ps after D0,
@@ -111,6 +111,27 @@ with the driver holding a one. Each crossing was run once as
 | fast_hot_low | no eye (transient stopped at 8.14 ns) | no eye | 4.747 mA | 0.559 / 1.422 V | 0.282 V | no figure | 15 |
 | slow_fast_passives | 127.7 mVppd | 0.919 UI | 4.938 mA | 0.680 / 1.281 V | 0.291 V | 17.7 mVpp | 16 |
 | fast_slow_passives | no eye (transient stopped at 8.14 ns) | no eye | 5.141 mA | 0.516 / 1.622 V | 0.330 V | no figure | 14 |
+
+Two crossings fail. At fast_hot_low and fast_slow_passives the eye transient stops at 8.14 ns ("Timestep too
+small", in the bias cell's reference emitter at fast_hot_low and in a CTLE input device at fast_slow_passives), so
+neither has an eye. At fast_slow_passives the CTLE tail (`xctle.xq3`) also reaches a Vce of 1.622 V at the
+operating point, over the 1.6 V of the vce_max rule.
+
+The runs point to the bench for most of this. Its far-end driver stands on `bench_ref`, which the lane benches
+define and this bench does not, so the driver floats. The pads then sit 100 mV either side of AVDD25 rather than
+at AVDD25 and 200 mV below it, and the high input lifts the CTLE's emitters by 100 mV. The same bench gives a
+Vbc of 0.336 V at slow_cold, where the front end notes list 0.23 V. With `bench_ref` held at a quiet AVDD25 level
+(a run of the same bench from a script that is not part of the project):
+
+| Crossing | Eye height | Eye width | Front-end Vce min / max | Front-end Vbc max |
+|---|---|---|---|---|
+| fast_hot_low | 134.8 mVppd | 0.917 UI | 0.649 / 1.333 V | 0.190 V |
+| fast_slow_passives | transient stopped at 8.14 ns | | 0.612 / 1.527 V | 0.232 V |
+
+So the Vce miss and the fast_hot_low stop go away with the driver's reference tied, and the fast_slow_passives
+stop does not. It comes exactly at a breakpoint of the driver's data source (the start of a falling edge at 8.1375
+ns, after seven ones, still ahead of the channel), with the gear and the trapezoidal method alike. Up to 8.13 ns the bias cell's reference emitter and `vbias` move by less than 2 mV,
+so no oscillation leads up to it. Its cause is not found.
 
 ## Not run
 

@@ -254,3 +254,15 @@ runs at the corner named.
   start-up ramp lands exactly on 2.375 V. Started from the ramp's point one step lower (2.35 V), the same lane runs
   to the end, but k2 stays between 1.10 and 1.16 V: the clock converter does not toggle there, so no word is read.
   The slow_cold lane waits on the converter (its delay and duty cycle rows).
+
+## Crossed corners
+
+- The front-end bench's far-end driver stands on `bench_ref`, a node that only the lane benches define, so in
+  the front-end bench the driver floats and the pads sit 100 mV either side of AVDD25. The CTLE's high input is
+  then 100 mV over the rail. At fast_slow_passives this put the CTLE tail at Vce 1.622 V, and at every corner it
+  adds about 0.1 V to the CTLE pair's Vbc (0.336 V at slow_cold against 0.23 V before). With `bench_ref` held at
+  AVDD25 the tail reads 1.527 V and the Vbc 0.232 V. The bench needs its own `bench_ref`. Not fixed yet.
+- The front-end eye transient stops at 8.1375 ns ("Timestep too small") at fast_hot_low and fast_slow_passives,
+  exactly at a breakpoint of the driver's data source. With `bench_ref` held, fast_hot_low runs to the end, while
+  fast_slow_passives still stops there in the bias cell's reference emitter, with gear and trapezoidal
+  integration alike. The cause is not found.
