@@ -259,9 +259,10 @@ runs at the corner named.
 
 - The front-end bench's far-end driver stands on `bench_ref`, a node that only the lane benches define, so in
   the front-end bench the driver floats and the pads sit 100 mV either side of AVDD25. The CTLE's high input is
-  then 100 mV over the rail. At fast_slow_passives this put the CTLE tail at Vce 1.622 V, and at every corner it
-  adds about 0.1 V to the CTLE pair's Vbc (0.336 V at slow_cold against 0.23 V before). With `bench_ref` held at
-  AVDD25 the tail reads 1.527 V and the Vbc 0.232 V. The bench needs its own `bench_ref`. Not fixed yet.
+  then 100 mV over the rail. At fast_slow_passives this put the CTLE tail at Vce 1.622 V and the pair's Vbc at
+  0.330 V. With `bench_ref` held at AVDD25 they read 1.527 V and 0.232 V, and at fast_hot_low the Vbc goes from
+  0.282 V to 0.190 V. At slow_cold the bench now reads a Vbc of 0.336 V, where the front end notes list 0.23 V.
+  The bench needs its own `bench_ref`. Not fixed yet.
 - The front-end eye transient stops at 8.1375 ns ("Timestep too small") at fast_hot_low and fast_slow_passives,
   exactly at a breakpoint of the driver's data source. With `bench_ref` held, fast_hot_low runs to the end, while
   fast_slow_passives still stops there in the bias cell's reference emitter, with gear and trapezoidal
