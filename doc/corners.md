@@ -75,7 +75,7 @@ stage must keep 20 ps of setup and hold, and E0 must capture a quarter period (3
 | slow_cold_high | 0, 0 of 60 | 0, 0, 0, 0 | 9.95 ps | 29.30 ps | 12.92 ps | 15.93 ps | 34.25 ps (E0 hold on I) | 658 |
 | fast_hot_low | 0, 0 of 60 | 0, 0, 0, 0 | 11.03 ps | 29.80 ps | 11.01 ps | 13.09 ps | 34.61 ps (E0 hold on I) | 529 |
 | slow_fast_passives | 0, 0 of 60 | 0, 0, 0, 0 | 10.37 ps | 29.54 ps | 11.96 ps | 14.20 ps | 34.41 ps (E0 hold on I) | 425 |
-| fast_slow_passives | not run | | | | | | | |
+| fast_slow_passives | 0, 0 of 60 | 0, 0, 0, 0 | 10.63 ps | 29.55 ps | 11.93 ps | 14.71 ps | 34.48 ps (E0 hold on I) | 816 |
 
 No crossing run shows an error, a slip or a retiming margin under 34 ps. E0 captures 29.30 to 29.80 ps after D0,
 which is 1.45 to 1.95 ps short of a quarter period and close to the 2 ps limit, as at typ (29.3 ps). Its cause is
@@ -119,8 +119,9 @@ operating point, over the 1.6 V of the vce_max rule.
 
 The runs point to the bench for most of this. Its far-end driver stands on `bench_ref`, which the lane benches
 define and this bench does not, so the driver floats. The pads then sit 100 mV either side of AVDD25 rather than
-at AVDD25 and 200 mV below it, and the high input lifts the CTLE's emitters by 100 mV. The same bench gives a
-Vbc of 0.336 V at slow_cold, where the front end notes list 0.23 V. With `bench_ref` held at a quiet AVDD25 level
+at AVDD25 and 200 mV below it, and the high input lifts the CTLE's emitters by 100 mV. Run the same way at
+slow_cold, the bench gives a Vbc of 0.336 V, where the front end notes list 0.23 V. The Vbc of 0.337 V at
+slow_cold_high and 0.291 V at slow_fast_passives meet the 0.35 V rule but carry the same 0.1 V. With `bench_ref` held at a quiet AVDD25 level
 (a run of the same bench from a script that is not part of the project):
 
 | Crossing | Eye height | Eye width | Front-end Vce min / max | Front-end Vbc max |
