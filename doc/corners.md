@@ -93,9 +93,14 @@ the deserializer after its first 0.3 ns.
 | Crossing | Wrong bits | Divider c4, c2 delay | Deserializer current | demux_4g setup, hold | demux_2g setup, hold | Output window | Smallest tail Vce | Largest Vce | Largest Vbc | CPU s |
 |---|---|---|---|---|---|---|---|---|---|---|
 | slow_cold_high | 0 of 144 | 19.65, 44.02 ps | 33.41 mA | 90.27, 34.54 ps | 126.5, 122.8 ps | 212.3, 287.4 ps | 0.686 V | 1.390 V | 0.340 V | 730 |
-| fast_hot_low | not run | | | | | | | | | |
+| fast_hot_low | 0 of 144 | 17.69, 36.59 ps | 29.87 mA | 93.88, 30.98 ps | 131.7, 117.6 ps | 217.1, 282.5 ps | 0.559 V | 1.378 V | 0.256 V | 935 |
 | slow_fast_passives | not run | | | | | | | | | |
 | fast_slow_passives | not run | | | | | | | | | |
+
+Every crossing run divides from its initial condition, follows the bit map with no wrong bit, and keeps at least
+31 ps of margin at every stage, the smallest being demux_4g's hold, which the bench's launch exactly on Ib makes
+the harsher case. Every headroom figure is inside its rule. The largest Vbc, 0.340 V at slow_cold_high in a
+demux_4g latch (`xdes.xd4_r0.x5.xq2`), is 10 mV under the 0.35 V rule.
 
 ## Front end
 
