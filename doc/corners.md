@@ -55,7 +55,7 @@ supply_jitter row allows 3 ps pp.
 |---|---|---|---|---|---|---|---|
 | slow_cold_high | 0.015 | 0.015, 0.014 | 14.85 | 0.0010 | 667, 653 | 0.477, 0.534 | 690 |
 | fast_hot_low | 0.020 | 0.020, 0.019 | 14.81 | 0.0014 | 511, 500 | 0.179, 0.122 | 584 |
-| slow_fast_passives | not run | | | | | | |
+| slow_fast_passives | 0.016 | 0.015, 0.016 | 15.02 | 0.0011 | 538, 524 | 0.316, 0.340 | 655 |
 | fast_slow_passives | not run | | | | | | |
 
 Every crossing run meets the row by a factor of 150 or more, as the sign-off corners do (0.006 to 0.022 ps). The
