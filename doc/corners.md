@@ -56,7 +56,7 @@ supply_jitter row allows 3 ps pp.
 | slow_cold_high | 0.015 | 0.015, 0.014 | 14.85 | 0.0010 | 667, 653 | 0.477, 0.534 | 690 |
 | fast_hot_low | 0.020 | 0.020, 0.019 | 14.81 | 0.0014 | 511, 500 | 0.179, 0.122 | 584 |
 | slow_fast_passives | 0.016 | 0.015, 0.016 | 15.02 | 0.0011 | 538, 524 | 0.316, 0.340 | 655 |
-| fast_slow_passives | not run | | | | | | |
+| fast_slow_passives | 0.019 | 0.019, 0.017 | 14.61 | 0.0013 | 657, 644 | 0.327, 0.314 | 558 |
 
 Every crossing run meets the row by a factor of 150 or more, as the sign-off corners do (0.006 to 0.022 ps). The
 shift is largest at fast_hot_low, where the clock swing at the latch pins is lowest. The ripple on the die stays
@@ -142,5 +142,5 @@ so no oscillation leads up to it. Its cause is not found.
 ## Not run
 
 The pi bench has not been run at the crossings. It costs 23 to 28 CPU minutes a corner, and the four sign-off
-corners came first. The rows marked not run above are still open as well. Both are listed in signoff/pending under
-`corners_pending`.
+corners came first. The deserializer bench has not been run at fast_slow_passives, because its 12 to 16 CPU
+minutes did not fit after the supply runs. Both are listed in signoff/pending under `corners_pending`.
