@@ -59,8 +59,8 @@ supply_jitter row allows 3 ps pp.
 | fast_slow_passives | 0.019 | 0.019, 0.017 | 14.61 | 0.0013 | 657, 644 | 0.327, 0.314 | 558 |
 
 Every crossing run meets the row by a factor of 150 or more, as the sign-off corners do (0.006 to 0.022 ps). The
-shift is largest at fast_hot_low, where the clock swing at the latch pins is lowest. The ripple on the die stays
-within the sign-off corners' 14.62 to 15.03 mVpp.
+shift is largest at fast_hot_low, where the clock swing at the latch pins is lowest. The ripple on the die is 14.61
+to 15.02 mVpp, against 14.62 to 15.03 mVpp at the sign-off corners.
 
 ## Sampler quad and retimer
 
