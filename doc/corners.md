@@ -58,7 +58,7 @@ supply_jitter row allows 3 ps pp.
 | slow_fast_passives | 0.016 | 0.015, 0.016 | 15.02 | 0.0011 | 538, 524 | 0.316, 0.340 | 655 |
 | fast_slow_passives | 0.019 | 0.019, 0.017 | 14.61 | 0.0013 | 657, 644 | 0.327, 0.314 | 558 |
 
-Every crossing run meets the row by a factor of 150 or more, as the sign-off corners do (0.006 to 0.022 ps). The
+Every crossing meets the row by a factor of 150 or more, as the sign-off corners do (0.006 to 0.022 ps). The
 shift is largest at fast_hot_low, where the clock swing at the latch pins is lowest. The ripple on the die is 14.61
 to 15.02 mVpp, against 14.62 to 15.03 mVpp at the sign-off corners.
 
@@ -77,7 +77,7 @@ stage must keep 20 ps of setup and hold, and E0 must capture a quarter period (3
 | slow_fast_passives | 0, 0 of 60 | 0, 0, 0, 0 | 10.37 ps | 29.54 ps | 11.96 ps | 14.20 ps | 34.41 ps (E0 hold on I) | 425 |
 | fast_slow_passives | 0, 0 of 60 | 0, 0, 0, 0 | 10.63 ps | 29.55 ps | 11.93 ps | 14.71 ps | 34.48 ps (E0 hold on I) | 816 |
 
-No crossing run shows an error, a slip or a retiming margin under 34 ps. E0 captures 29.30 to 29.80 ps after D0,
+No crossing shows an error, a slip or a retiming margin under 34 ps. E0 captures 29.30 to 29.80 ps after D0,
 which is 1.45 to 1.95 ps short of a quarter period and close to the 2 ps limit, as at typ (29.3 ps). Its cause is
 the one the sampler quad notes give under Results: the I side's local buffer drives the retimer's clock pairs and
 the Q side's dummy does not.
