@@ -94,13 +94,16 @@ the deserializer after its first 0.3 ns.
 |---|---|---|---|---|---|---|---|---|---|---|
 | slow_cold_high | 0 of 144 | 19.65, 44.02 ps | 33.41 mA | 90.27, 34.54 ps | 126.5, 122.8 ps | 212.3, 287.4 ps | 0.686 V | 1.390 V | 0.340 V | 730 |
 | fast_hot_low | 0 of 144 | 17.69, 36.59 ps | 29.87 mA | 93.88, 30.98 ps | 131.7, 117.6 ps | 217.1, 282.5 ps | 0.559 V | 1.378 V | 0.256 V | 935 |
-| slow_fast_passives | not run | | | | | | | | | |
+| slow_fast_passives | 0 of 144 | 17.89, 37.63 ps | 31.1 mA | 92.16, 32.69 ps | 126.6, 122.8 ps | 217.5, 282.1 ps | 0.469 V | 1.236 V | 0.400 V | 907 |
 | fast_slow_passives | not run | | | | | | | | | |
 
 Every crossing run divides from its initial condition, follows the bit map with no wrong bit, and keeps at least
-31 ps of margin at every stage, the smallest being demux_4g's hold, which the bench's launch exactly on Ib makes
-the harsher case. Every headroom figure is inside its rule. The largest Vbc, 0.340 V at slow_cold_high in a
-demux_4g latch (`xdes.xd4_r0.x5.xq2`), is 10 mV under the 0.35 V rule.
+30 ps of margin at every stage, the smallest being demux_4g's hold, which the bench's launch exactly on Ib makes
+the harsher case. One crossing misses a rule. At slow_fast_passives a tail of the divider's first toggle
+(`xdes.xdiv.x2.xq7`) has a Vbc of 0.400 V, over the 0.35 V rule, with a Vce of 0.469 V. This is the low-supply,
+cold case of the vbc_max row at slow_cold (0.504 V in the divider, retimer and quad tails with the committed
+cells): the tail collector sits two Vbe below AVDD25. At slow_cold_high the largest Vbc, 0.340 V in a demux_4g
+latch (`xdes.xd4_r0.x5.xq2`), is 10 mV under the rule.
 
 ## Front end
 

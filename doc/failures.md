@@ -267,3 +267,5 @@ runs at the corner named.
   exactly at a breakpoint of the driver's data source. With `bench_ref` held, fast_hot_low runs to the end, while
   fast_slow_passives still stops there in the bias cell's reference emitter, with gear and trapezoidal
   integration alike. The cause is not found.
+- The deserializer bench at slow_fast_passives (ss, -20 degC, 2.375 V, bcs passives) reads a Vbc of 0.400 V on a
+  tail of the divider's first toggle, over the 0.35 V rule, as vbc_max does at slow_cold. Not fixed here.
