@@ -75,8 +75,106 @@ figures belong to that version and not to the committed cells.
 Every figure is inside its rule. The smallest interpolator Vce, 0.197 V at fast_slow_passives, sits in a steering
 switch, which no tail rule covers.
 
+## Supply
+
+Supply bench (`benches/supply.py`), schematic, clock path at code 8 into the quad with the 50 mVpp, 250 MHz tone on
+AVDD25 ahead of the bond wire. Each crossing was run once as
+`SIGNOFF_DIR=/work/runs/xblk/supply_<crossing> LEYTRA_CORNER=<crossing> python3 benches/supply.py`. The
+supply_jitter row allows 3 ps pp.
+
+| Crossing | jitter_pp_ps | D0, E0 shift (ps pp) | ripple_mvpp | sensitivity_ps_per_mv | Clock swing D0, E0 (mVppd) | Quiet residual D0, E0 (ps) | supply_cpu_s |
+|---|---|---|---|---|---|---|---|
+| slow_cold_high | 0.015 | 0.015, 0.014 | 14.85 | 0.0010 | 667, 653 | 0.477, 0.534 | 690 |
+| fast_hot_low | 0.020 | 0.020, 0.019 | 14.81 | 0.0014 | 511, 500 | 0.179, 0.122 | 584 |
+| slow_fast_passives | 0.016 | 0.015, 0.016 | 15.02 | 0.0011 | 538, 524 | 0.316, 0.340 | 655 |
+| fast_slow_passives | 0.019 | 0.019, 0.017 | 14.61 | 0.0013 | 657, 644 | 0.327, 0.314 | 558 |
+
+Every crossing meets the row by a factor of 150 or more, as the sign-off corners do (0.006 to 0.022 ps). The
+shift is largest at fast_hot_low, where the clock swing at the latch pins is lowest. The ripple on the die is 14.61
+to 15.02 mVpp, against 14.62 to 15.03 mVpp at the sign-off corners.
+
+## Sampler quad and retimer
+
+Quad bench (`benches/quad.py`), schematic with estimated wire loads, 72 bits of PRBS7 with D0 at the eye centre.
+Each crossing was run once as
+`SIGNOFF_DIR=/work/runs/xblk/quad_<crossing> LEYTRA_CORNER=<crossing> python3 benches/quad.py`. Every retiming
+stage must keep 20 ps of setup and hold, and E0 must capture a quarter period (31.25 ps) after D0 to within the
+2 ps that I and Q may differ.
+
+| Crossing | D0, D1 errors | Retimed errors (r0, s0, r1, s1) | D0 capture after I | E0 after D0 | Quad clock-to-q | Retimer clock-to-q | Smallest retiming margin | CPU s |
+|---|---|---|---|---|---|---|---|---|
+| slow_cold_high | 0, 0 of 60 | 0, 0, 0, 0 | 9.95 ps | 29.30 ps | 12.92 ps | 15.93 ps | 34.25 ps (E0 hold on I) | 658 |
+| fast_hot_low | 0, 0 of 60 | 0, 0, 0, 0 | 11.03 ps | 29.80 ps | 11.01 ps | 13.09 ps | 34.61 ps (E0 hold on I) | 529 |
+| slow_fast_passives | 0, 0 of 60 | 0, 0, 0, 0 | 10.37 ps | 29.54 ps | 11.96 ps | 14.20 ps | 34.41 ps (E0 hold on I) | 425 |
+| fast_slow_passives | 0, 0 of 60 | 0, 0, 0, 0 | 10.63 ps | 29.55 ps | 11.93 ps | 14.71 ps | 34.48 ps (E0 hold on I) | 816 |
+
+No crossing shows an error, a slip or a retiming margin under 34 ps. E0 captures 29.30 to 29.80 ps after D0,
+which is 1.45 to 1.95 ps short of a quarter period and close to the 2 ps limit, as at typ (29.3 ps). Its cause is
+the one the sampler quad notes give under Results: the I side's local buffer drives the retimer's clock pairs and
+the Q side's dummy does not.
+
+## Deserializer
+
+Divider and deserializer bench (`benches/demux.py`), schematic with estimated wire loads and the real
+cml_to_cmos loads. Each crossing was run once as
+`SIGNOFF_DIR=/work/runs/xblk/demux_<crossing> LEYTRA_CORNER=<crossing> python3 benches/demux.py`. The setup and
+hold margins are counted from each stage's own capture offset, and the headroom figures cover every npn13G2 of
+the deserializer after its first 0.3 ns.
+
+| Crossing | Wrong bits | Divider c4, c2 delay | Deserializer current | demux_4g setup, hold | demux_2g setup, hold | Output window | Smallest tail Vce | Largest Vce | Largest Vbc | CPU s |
+|---|---|---|---|---|---|---|---|---|---|---|
+| slow_cold_high | 0 of 144 | 19.65, 44.02 ps | 33.41 mA | 90.27, 34.54 ps | 126.5, 122.8 ps | 212.3, 287.4 ps | 0.686 V | 1.390 V | 0.340 V | 730 |
+| fast_hot_low | 0 of 144 | 17.69, 36.59 ps | 29.87 mA | 93.88, 30.98 ps | 131.7, 117.6 ps | 217.1, 282.5 ps | 0.559 V | 1.378 V | 0.256 V | 935 |
+| slow_fast_passives | 0 of 144 | 17.89, 37.63 ps | 31.1 mA | 92.16, 32.69 ps | 126.6, 122.8 ps | 217.5, 282.1 ps | 0.469 V | 1.236 V | 0.400 V | 907 |
+| fast_slow_passives | not run | | | | | | | | | |
+
+Every crossing run divides from its initial condition, follows the bit map with no wrong bit, and keeps at least
+30 ps of margin at every stage, the smallest being demux_4g's hold, which the bench's launch exactly on Ib makes
+the harsher case. One crossing misses a rule. At slow_fast_passives a tail of the divider's first toggle
+(`xdes.xdiv.x2.xq7`) has a Vbc of 0.400 V, over the 0.35 V rule, with a Vce of 0.469 V. This is the low-supply,
+cold case of the vbc_max row at slow_cold (0.504 V in the divider, retimer and quad tails with the committed
+cells): the tail collector sits two Vbe below AVDD25. At slow_cold_high the largest Vbc, 0.340 V in a demux_4g
+latch (`xdes.xd4_r0.x5.xq2`), is 10 mV under the rule.
+
+## Front end
+
+Front-end bench (`benches/frontend.py`), schematic with junction areas and estimated wire loads. The eye is the
+CTLE output loaded by the four sampler data pairs, PRBS7 from the 400 mVppd driver through the channel, with the
+tone on AVDD25. It covers 135 bits after 3.5 ns of settling. The headroom figures are from the operating point
+with the driver holding a one. Each crossing was run once as
+`SIGNOFF_DIR=/work/runs/xblk/frontend_<crossing> LEYTRA_CORNER=<crossing> python3 benches/frontend.py`.
+
+| Crossing | Eye height | Eye width | CTLE current | Front-end Vce min / max | Front-end Vbc max | AVDD25 ripple | CPU s |
+|---|---|---|---|---|---|---|---|
+| slow_cold_high | 155.4 mVppd | 0.878 UI | 5.302 mA | 0.639 / 1.481 V | 0.337 V | 16.6 mVpp | 21 |
+| fast_hot_low | no eye (transient stopped at 8.14 ns) | no eye | 4.747 mA | 0.559 / 1.422 V | 0.282 V | no figure | 15 |
+| slow_fast_passives | 127.7 mVppd | 0.919 UI | 4.938 mA | 0.680 / 1.281 V | 0.291 V | 17.7 mVpp | 16 |
+| fast_slow_passives | no eye (transient stopped at 8.14 ns) | no eye | 5.141 mA | 0.516 / 1.622 V | 0.330 V | no figure | 14 |
+
+Two crossings fail. At fast_hot_low and fast_slow_passives the eye transient stops at 8.14 ns ("Timestep too
+small", in the bias cell's reference emitter at fast_hot_low and in a CTLE input device at fast_slow_passives), so
+neither has an eye. At fast_slow_passives the CTLE tail (`xctle.xq3`) also reaches a Vce of 1.622 V at the
+operating point, over the 1.6 V of the vce_max rule.
+
+The runs point to the bench for most of this. Its far-end driver stands on `bench_ref`, which the lane benches
+define and this bench does not, so the driver floats. The pads then sit 100 mV either side of AVDD25 rather than
+at AVDD25 and 200 mV below it, and the high input lifts the CTLE's emitters by 100 mV. Run the same way at
+slow_cold, the bench gives a Vbc of 0.336 V, where the front end notes list 0.23 V. The Vbc of 0.337 V at
+slow_cold_high and 0.291 V at slow_fast_passives meet the 0.35 V rule but carry the same 0.1 V. With `bench_ref` held at a quiet AVDD25 level
+(a run of the same bench from a script that is not part of the project):
+
+| Crossing | Eye height | Eye width | Front-end Vce min / max | Front-end Vbc max |
+|---|---|---|---|---|
+| fast_hot_low | 134.8 mVppd | 0.917 UI | 0.649 / 1.333 V | 0.190 V |
+| fast_slow_passives | transient stopped at 8.14 ns | | 0.612 / 1.527 V | 0.232 V |
+
+So the Vce miss and the fast_hot_low stop go away with the driver's reference tied, and the fast_slow_passives
+stop does not. It comes exactly at a breakpoint of the driver's data source (the start of a falling edge at 8.1375
+ns, after seven ones, still ahead of the channel), with the gear and the trapezoidal method alike. Up to 8.13 ns the bias cell's reference emitter and `vbias` move by less than 2 mV,
+so no oscillation leads up to it. Its cause is not found.
+
 ## Not run
 
-The pi, quad, demux, front-end and supply benches have not been run at the crossings yet. The pi bench costs 23
-to 28 CPU minutes a corner, and the four sign-off corners came first. They are listed in signoff/pending under
-`corners_pending`.
+The pi bench has not been run at the crossings. It costs 23 to 28 CPU minutes a corner, and the four sign-off
+corners came first. The deserializer bench has not been run at fast_slow_passives, because its 12 to 16 CPU
+minutes did not fit after the supply runs. Both are listed in signoff/pending under `corners_pending`.

@@ -319,3 +319,18 @@ runs at the corner named.
 - The delay row (120 ps) is still missed: 180 to 350 ps. The diode-loaded pair alone takes 30 to 48 ps, and the
   transimpedance inverter at slow_cold has too little transconductance near its threshold to move a faster. A tail
   of 12 um (about 70 uA more a converter) took 35 ps off at the slow corners.
+
+## Crossed corners
+
+- The front-end bench's far-end driver stands on `bench_ref`, a node that only the lane benches define, so in
+  the front-end bench the driver floats and the pads sit 100 mV either side of AVDD25. The CTLE's high input is
+  then 100 mV over the rail. At fast_slow_passives this put the CTLE tail at Vce 1.622 V and the pair's Vbc at
+  0.330 V. With `bench_ref` held at AVDD25 they read 1.527 V and 0.232 V, and at fast_hot_low the Vbc goes from
+  0.282 V to 0.190 V. At slow_cold the bench now reads a Vbc of 0.336 V, where the front end notes list 0.23 V.
+  The bench needs its own `bench_ref`. Not fixed yet.
+- The front-end eye transient stops at 8.1375 ns ("Timestep too small") at fast_hot_low and fast_slow_passives,
+  exactly at a breakpoint of the driver's data source. With `bench_ref` held, fast_hot_low runs to the end, while
+  fast_slow_passives still stops there in the bias cell's reference emitter, with gear and trapezoidal
+  integration alike. The cause is not found.
+- The deserializer bench at slow_fast_passives (ss, -20 degC, 2.375 V, bcs passives) reads a Vbc of 0.400 V on a
+  tail of the divider's first toggle, over the 0.35 V rule, as vbc_max does at slow_cold. Not fixed here.
