@@ -56,7 +56,8 @@ def circuit(tone):
     return f"""
 {lane.bench_files()}
 
-* supplies through the bond wire
+* supplies through the bond wire, and the quiet reference that the far-end driver stands on
+{lane.RAMP_SOURCE} bench_ref 0 dc {{vdd}}
 vbench bench 0 dc {{vdd}} sin({{vdd}} {amplitude:g} {TONE_FREQUENCY:g})
 lbond bench avdd {BOND_WIRE:g}
 xdecap avdd 0 decap_avdd

@@ -169,12 +169,12 @@ slow_cold_high and 0.291 V at slow_fast_passives meet the 0.35 V rule but carry 
 | fast_slow_passives | transient stopped at 8.14 ns | | 0.612 / 1.527 V | 0.232 V |
 
 So the Vce miss and the fast_hot_low stop go away with the driver's reference tied, and the fast_slow_passives
-stop does not. It comes exactly at a breakpoint of the driver's data source (the start of a falling edge at 8.1375
+stop does not. The bench now defines `bench_ref` as the lane benches do, and the committed bench at
+fast_slow_passives stops at 8.1375 ns as above, now at the bias cell's emitter node (`xbias.eref`). It comes exactly at a breakpoint of the driver's data source (the start of a falling edge at 8.1375
 ns, after seven ones, still ahead of the channel), with the gear and the trapezoidal method alike. Up to 8.13 ns the bias cell's reference emitter and `vbias` move by less than 2 mV,
 so no oscillation leads up to it. Its cause is not found.
 
 ## Not run
 
-The pi bench has not been run at the crossings. It costs 23 to 28 CPU minutes a corner, and the four sign-off
-corners came first. The deserializer bench has not been run at fast_slow_passives, because its 12 to 16 CPU
-minutes did not fit after the supply runs. Both are listed in signoff/pending under `corners_pending`.
+The deserializer bench has not been run at fast_slow_passives, because its 12 to 16 CPU minutes did not fit
+after the supply runs. It is listed in signoff/pending under `corners_pending`.

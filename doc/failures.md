@@ -327,7 +327,7 @@ runs at the corner named.
   then 100 mV over the rail. At fast_slow_passives this put the CTLE tail at Vce 1.622 V and the pair's Vbc at
   0.330 V. With `bench_ref` held at AVDD25 they read 1.527 V and 0.232 V, and at fast_hot_low the Vbc goes from
   0.282 V to 0.190 V. At slow_cold the bench now reads a Vbc of 0.336 V, where the front end notes list 0.23 V.
-  The bench needs its own `bench_ref`. Not fixed yet.
+  The bench now defines `bench_ref` as the lane benches do.
 - The front-end eye transient stops at 8.1375 ns ("Timestep too small") at fast_hot_low and fast_slow_passives,
   exactly at a breakpoint of the driver's data source. With `bench_ref` held, fast_hot_low runs to the end, while
   fast_slow_passives still stops there in the bias cell's reference emitter, with gear and trapezoidal
