@@ -145,16 +145,17 @@ committed benches cover today. A case found by reading the plan a second time is
      - high
      - Comparator biased by a mirror from vbias, its devices in saturation at every corner.
      - tree bench converter_delay, converter_duty_low, converter_duty_high and converter_saturation rows
-     - saturation met at typ, slow_hot and fast_cold (12 mV least margin); delay 216 to 361 ps against 120 and
-       duty 0.42 to 0.59 against 0.50 +- 0.03 still missed after three recorded attempts (open)
+     - saturation met at every corner (12 mV least margin); a transimpedance stage after the push-pull
+       mirror brings the duty cycle to 0.467 to 0.530 and the delay to 180 to 350 ps, so delay (120 ps) and
+       duty (0.50 +- 0.03, missed by 0.003 at slow_cold and fast_cold) stay open
    * - R2
      - Review of the first lane: the tree's first stage is transparent for half the period, so its outputs hold
        only 250 ps and the 1 GHz divider stops at slow_hot.
      - high
      - Edge-triggered first stage (tree_flop); the 1 GHz divider's edges land inside the 500 ps hold.
      - tree_prbs, tree_divider_margin; prbs7 at every corner
-     - tree_prbs 0 of 256 at typ, slow_hot and fast_cold; at slow_cold the converter's duty cycle still stops
-       the 1 GHz divider (open); the lane reads the flip-flops 375 ps after k2 falls
+     - covered: tree_prbs 0 of 256 and divider margin 104 to 151 ps at every corner with the new converter;
+       the lane reads the flip-flops 375 ps after k2 falls
    * - R3
      - Review of the first lane: latch clock headroom at slow_cold leaves 0.41 V of tail Vce and 0.46 V of
        tail Vbc.
@@ -174,7 +175,8 @@ committed benches cover today. A case found by reading the plan a second time is
      - medium
      - Each header move must match exactly once, or the bench fails.
      - unit tests of the stress header, with garbled headers
-     - covered; the start-up ramp now also lands exactly on the point's supply (it stopped 25 mV short)
+     - covered; the start-up ramp's step is rounded down, and every ramp is checked to end on the supply
+       (a rounded-up step had ended the slow corners' ramps at 2.3255 V)
    * - R8
      - Review of the first lane: energy and code_error_ps printed as measurements.
      - medium
