@@ -334,3 +334,14 @@ runs at the corner named.
   integration alike. The cause is not found.
 - The deserializer bench at slow_fast_passives (ss, -20 degC, 2.375 V, bcs passives) reads a Vbc of 0.400 V on a
   tail of the divider's first toggle, over the 0.35 V rule, as vbc_max does at slow_cold. Not fixed here.
+
+## The lane at slow_cold
+
+- With the ramp landing on 2.375 V and the new converter, the slow_cold lane runs, locks the RTL on the model at
+  code 57 and reads 136 bits, with one wrong: the fourth bit of a run of four ones, read cleanly low by the first
+  flip-flop of line 10. The eye at the sampler input is 144 mVppd and 0.908 UI there. A rerun of the same deck to
+  9.3 ns that saved line 10 shows k2 falling at 7.674 ns and the line's converter output rising 49 ps later, and
+  the flip-flop takes the new bit. k2 comes about 590 ps after the 2 GHz clock's falling crossing (clock converter
+  and the tree's k2 drivers), while a data converter's output changes about 350 ps after its input, so at slow_cold
+  the capture edge sits at the end of the data's window. The tree bench did not show it, because it prints no
+  setup or hold margin of the first stage against its data. Not mended yet.
