@@ -162,8 +162,8 @@ committed benches cover today. A case found by reading the plan a second time is
      - medium
      - Latch clocks AC coupled onto a bias one diode below AVDD25.
      - vbc_max and tail_vce_min at every corner
-     - the coupled cells give 0.313 V and 0.564 V at slow_cold but stop the lane's start-up, so they are held
-       back and both rows stay open
+     - at the true 2.375 V the committed cells meet tail_vce_min (0.416 V at slow_cold) and miss vbc_max
+       (0.455 V, divider tails); the coupled cells give 0.313 V but stop the lane's start-up and are held back
    * - R6
      - Review of the first lane: lane words read on an unchecked clock (224 and 336 bits in a window of 160).
      - high
@@ -195,8 +195,8 @@ committed benches cover today. A case found by reading the plan a second time is
      - high
      - KLU, static controls, shorter runs, CPU seconds printed by every bench.
      - each bench's CPU seconds; the CI run's wall time
-     - lane 2173 to 2459 CPU s a corner, pi 23 to 28 CPU min, model inputs 21 to 27 CPU min, over their
-       budgets (open)
+     - lane 2097 to 3101 CPU s a corner, blocks 2353 to 3190, pi 1124 to 1382, over their budgets; CI 100 min
+       against the 75 aimed at (open)
    * - R11
      - Review of the revised plan: lock is rarely declared with short vote-balance windows.
      - high

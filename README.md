@@ -26,21 +26,21 @@ an assumed 3 ps pp of supply jitter and the worst of 20 seeded sampler offsets.
 
 | Figure | typ | slow_hot | slow_cold | fast_cold | Source |
 |---|---|---|---|---|---|
-| Code at lock (RTL on the model) | 52 | 53 | 54 | 54 | lane bench (model, RTL) |
-| PRBS7 errors of bits compared | 0 of 144 | 0 of 136 | none: the transient stops at 0.94 ps | 0 of 136 | lane bench (schematic) |
-| Eye at the data sampler input | 151.5 mVppd, 0.920 UI | 131.7 mVppd, 0.924 UI | none | 162.4 mVppd, 0.926 UI | lane bench (schematic) |
-| Model eye against the lane's | 2.4% | 3.2% | none | 1.2% | lane bench (model against schematic) |
-| Vote balance, lane and model | +1.00, +1.00 | +0.27, -0.97 | none | +1.00, +1.00 | lane bench (schematic, model) |
-| Energy from the lane's own supplies | 13.30 pJ/bit | 11.58 pJ/bit | none | 14.34 pJ/bit | lane bench (schematic) |
+| Code at lock (RTL on the model) | 54 | 54 | 57 | 57 | lane bench (model, RTL) |
+| PRBS7 errors of bits compared | 0 of 144 | 0 of 136 | 1 of 136 | 0 of 136 | lane bench (schematic) |
+| Eye at the data sampler input | 154.0 mVppd, 0.918 UI | 129.8 mVppd, 0.929 UI | 144.2 mVppd, 0.908 UI | 156.0 mVppd, 0.922 UI | lane bench (schematic) |
+| Model eye against the lane's | 4.0% | 1.7% | 1.2% | 2.8% | lane bench (model against schematic) |
+| Vote balance, lane and model | +1.00, +0.92 | -0.38, -0.52 | -0.89, -0.55 | -1.00, -0.94 | lane bench (schematic, model) |
+| Energy from the lane's own supplies | 13.39 pJ/bit | 12.13 pJ/bit | 12.98 pJ/bit | 14.47 pJ/bit | lane bench (schematic) |
 | Interpolator monotonic, largest step | 1, 2.66 ps | 1, 3.03 ps | 1, 3.08 ps | 1, 3.30 ps | pi bench (schematic) |
 | Interpolator swing | 329 mVppd | 216 mVppd | 314 mVppd | 409 mVppd | pi bench (schematic) |
 | Supply-tone jitter at the latch clock pins | 0.015 ps | 0.029 ps | 0.017 ps | 0.012 ps | supply bench (schematic) |
-| Tree PRBS errors | 0 of 256 | 0 of 256 | one word read | 0 of 256 | tree bench (schematic) |
-| Converter delay, duty cycle | 297 ps, 0.46 to 0.48 | 354 ps, 0.47 to 0.51 | none | 255 ps, 0.45 to 0.46 | tree bench (schematic) |
-| Energy, analog blocks, clock buffers and tree | 14.15 pJ/bit | 12.82 pJ/bit | 13.52 pJ/bit | 15.25 pJ/bit | blocks bench, an estimate from operating points and the tree transient (schematic) |
-| Largest npn13G2 Vbc, smallest tail Vce | 0.300 V, 0.606 V | 0.324 V, 0.522 V | 0.504 V, 0.367 V | 0.271 V, 0.709 V | blocks bench (schematic) |
-| Largest npn13G2 Vce; at 2.625 V, 100 degC, ff, bcs | 1.434 V; 1.594 V | 1.313 V | 1.305 V | 1.507 V | blocks bench (schematic) |
-| Lock time at +-200 ppm, jitter tolerance at 1 and 20 MHz, dither | 5.62 us, 0.68 UIpp, 0.48 UIpp, 6.5 codes | 5.62 us, 0.68 UIpp, 0.46 UIpp, 6.9 codes | 5.62 us, 0.70 UIpp, 0.44 UIpp, 6.5 codes | 5.62 us, 0.69 UIpp, 0.49 UIpp, 6.7 codes | blocks bench (model on the corner's transistor inputs) |
+| Tree PRBS errors | 0 of 256 | 0 of 256 | 0 of 256 | 0 of 256 | tree bench (schematic) |
+| Converter delay, duty cycle | 244 ps, 0.502 to 0.517 | 315 ps, 0.488 to 0.502 | 350 ps, 0.467 to 0.484 | 202 ps, 0.518 to 0.530 | tree bench (schematic) |
+| Energy, analog blocks, clock buffers and tree | 14.23 pJ/bit | 12.91 pJ/bit | 13.66 pJ/bit | 15.37 pJ/bit | blocks bench, an estimate from operating points and the tree transient (schematic) |
+| Largest npn13G2 Vbc, smallest tail Vce | 0.300 V, 0.606 V | 0.323 V, 0.522 V | 0.455 V, 0.416 V | 0.271 V, 0.709 V | blocks bench (schematic) |
+| Largest npn13G2 Vce; at 2.625 V, 100 degC, ff, bcs | 1.434 V; 1.594 V | 1.361 V | 1.354 V | 1.507 V | blocks bench (schematic) |
+| Lock time at +-200 ppm, jitter tolerance at 1 and 20 MHz, dither | 5.62 us, 0.71 UIpp, 0.52 UIpp, 6.7 codes | 5.62 us, 0.63 UIpp, 0.38 UIpp, 7.7 codes | 5.62 us, 0.72 UIpp, 0.44 UIpp, 7.7 codes | 5.62 us, 0.70 UIpp, 0.50 UIpp, 7.3 codes | blocks bench (model on the corner's transistor inputs) |
 
 The logic bench (RTL in Verilator around the Python phase model) passes its 25 cases, flags the no-transition and
 out-of-range time-outs (1000, 2000 and 10000 ppm), measures five word clocks of latency, locks at 5.624 us at
@@ -49,14 +49,19 @@ test inputs is 0.711 UIpp at 1 MHz and 0.535 UIpp at 20 MHz, with 6.86 codes of 
 channel loses 14.0 dB at 8 GHz (scikit-rf) and 14.02 dB (ladder AC), from `make channel-check` (model).
 
 A lane run compares 136 to 144 bits, which says nothing about a low error rate. The vote balance of a noiseless
-run at a fixed code sits at +1 or -1 unless the edge samples land on the crossings. The lane's and the model's
-balances agree at typ and fast_cold but not at slow_hot, and the slow_cold lane stops at its start
-(signoff/pending).
+run at a fixed code sits at +1 or -1 unless the edge samples land on the crossings. The model's latch aperture is
+measured on the lane's own PRBS7 through the channel (doc/model.md), and the lane's and the model's balances now
+agree within 0.34 at every corner. At slow_cold one bit of 136 is wrong: the tree's first stage has a hold race
+there (doc/failures.md, signoff/pending).
 
-The clean-clone CI run of this version took 99 minutes of wall time on 8 cores (506 CPU minutes) and ended in
-SIGNOFF FAIL only because rows that were added to signoff/pending after it started were not yet listed there; every
-item that failed is on the pending list now. Rows that are not met yet, and parts not built yet, are
-listed in `signoff/pending`, and the crossed corners in doc/corners.md.
+The clean-clone CI run of this version took 100 minutes of wall time on 8 cores (about 510 CPU minutes of benches; the
+machine also ran one 11-minute diagnostic lane run during it). Its sign-off ended in SIGNOFF FAIL only because six
+rows of signoff/pending had nothing left under them (prbs7_bits, eye_height, eye_width, model_eye,
+vote_balance_agreement and tail_vce_min, all met in that run); they were removed after it, and every item that
+failed in it is on the pending list. CPU seconds a corner (typ, slow_hot, slow_cold, fast_cold): lane 2441, 2097,
+3101, 2996; blocks 2518, 2353, 3190, 3057; pi 1162, 1124, 1265, 1382; supply 637, 603, 741, 715; tree 297, 329,
+321, 300; logic 54 once. Rows that are not met yet, and parts not built yet, are listed in `signoff/pending`, and
+the crossed corners in doc/corners.md.
 
 ![Channel loss](doc/channel_loss.png)
 ![Eye at the data sampler input](doc/eye_typ.png)
