@@ -214,7 +214,8 @@ committed benches cover today. A case found by reading the plan a second time is
      - high
      - Rule written as tail Vce of at least Vbe - 0.35 V; the rest found in the stack.
      - vbc_max and tail_vce_min at every corner
-     - as R3: met by the held-back coupled cells only
+     - as R3: tail_vce_min met at every corner at the true supply; vbc_max met at slow_cold only by the
+       held-back coupled cells
    * - R4
      - Review of the first lane: the 1 um polarity switch pulls 38 uA instead of 125 uA at slow_cold, the units
        share one emitter resistor, and the PI swing falls to 163 mVppd at slow_hot.
