@@ -58,13 +58,10 @@ def operating_deck(code=0):
 def operating_point(body, folder, name, vdd, header=None):
     """Node voltages and ammeter currents at the operating point, reached by raising AVDD25 from zero in small
     steps, each from the last, because a plain operating point of the whole lane fails in ngspice."""
-    ramp = f"{body}\n.control\nset filetype=ascii\ndc {lane.RAMP_SOURCE} 0 {vdd:.4g} {lane.ramp_step(vdd):.6g}\nwrite {folder}/{name}.raw\n.endc"
-    sim.run(ramp, folder, name, header=header, minutes=lane.RAMP_MINUTES)
-    values = lane.last_values(folder / f"{name}.raw")
-    lane.check_ramp_end(values, vdd)
+    volts, values = lane.run_ramp(body, folder, name, vdd, header=header)
     currents = {found[1]: value for (label, kind), value in values.items()
                 if kind == "current" and (found := re.fullmatch(r"i\((v\w+)\)", label))}
-    return lane.last_point(folder / f"{name}.raw"), currents
+    return volts, currents
 
 
 def cell_of(instance_line):

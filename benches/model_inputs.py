@@ -344,8 +344,7 @@ def channel_start(code, bits, ui, folder, name):
     """Initial conditions of the bench with the channel at one code, from the AVDD25 ramp. The lines, the driver
     and the front end's core start from zero as in the lane."""
     volts, currents = lane.ramp(body([(0.0, code)], data=sliding_driver(bits, ui)), folder, name)
-    volts = {node: value for node, value in volts.items()
-             if node not in ("bench_a", "bench_d") and not node.startswith("xfront.core")}
+    volts = {node: value for node, value in volts.items() if not node.startswith("xfront.core")}
     return lane.start_state(volts, currents)
 
 

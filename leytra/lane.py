@@ -120,14 +120,20 @@ def ramp(body, folder, name):
     in steps of 50 mV, each from the last. AVDD25, the bench clocks, the far-end driver and the capture step rise
     with it, so no bench source forward-biases a junction of an unpowered block. ngspice can't find the whole
     lane's operating point directly (every start it tries ends in NaN), while this continuation converges."""
-    vdd = sim.corner()["vdd"]
+    volts, values = run_ramp(body, folder, name, sim.corner()["vdd"])
+    currents = {label[2:-1]: value for (label, kind), value in values.items() if kind == "current"}
+    return volts, currents
+
+
+def run_ramp(body, folder, name, vdd, header=None):
+    """The ramp's DC sweep up to vdd, checked to end there. Returns the last point's node voltages and every
+    value of that point."""
     sim.run(f"{body}\n.control\nset filetype=ascii\ndc {RAMP_SOURCE} 0 {vdd:.4g} {ramp_step(vdd):.6g}\n"
             f"write {folder}/{name}.raw\n.endc",
-            folder, name, minutes=RAMP_MINUTES)
+            folder, name, header=header, minutes=RAMP_MINUTES)
     values = last_values(folder / f"{name}.raw")
     check_ramp_end(values, vdd)
-    currents = {label[2:-1]: value for (label, kind), value in values.items() if kind == "current"}
-    return last_point(folder / f"{name}.raw"), currents
+    return last_point(folder / f"{name}.raw"), values
 
 
 def check_ramp_end(values, vdd, tolerance=1e-4):
