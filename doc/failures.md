@@ -337,7 +337,8 @@ runs at the corner named.
 
 ## The lane at slow_cold
 
-- With the ramp landing on 2.375 V and the new converter, the slow_cold lane runs, locks the RTL on the model at
+- With the ramp landing on 2.375 V and the new converter, the slow_cold lane bench (schematic, the clean-clone
+  sign-off run) runs, locks the RTL on the model at
   code 57 and reads 136 bits, with one wrong: the fourth bit of a run of four ones, read cleanly low by the first
   flip-flop of line 10. The eye at the sampler input is 144 mVppd and 0.908 UI there. A rerun of the same deck to
   9.3 ns that saved line 10 shows k2 falling at 7.674 ns and the line's converter output rising 49 ps later, and
