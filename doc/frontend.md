@@ -72,7 +72,10 @@ Inside the CTLE at slow_cold the smallest tail Vce is 0.87 V and the smallest pa
 
 ## Results
 
-The table below was taken while the bench's far-end driver stood on a reference node that no source defined, so the pads floated about 100 mV either side of AVDD25. With the quiet reference that the lane uses, a run of `python3 benches/frontend.py` at typ (schematic) reads an eye of 153.6 mVppd and 0.900 UI over 135 bits, and the operating point is unchanged (Vbc 0.216 V, Vce 0.701 to 1.347 V). The other corners were not rerun.
+The table below was taken while the bench's far-end driver stood on a reference node that no source defined, so the
+pads floated about 100 mV either side of AVDD25. With the quiet reference that the lane uses, a run of `python3
+benches/frontend.py` at typ (schematic) reads an eye of 153.6 mVppd and 0.900 UI over 135 bits, and the operating
+point is unchanged (Vbc 0.216 V, Vce 0.701 to 1.347 V). The other corners were not rerun.
 
 All figures are from the schematic with junction areas and estimated wire loads. The eye is the differential
 CTLE output with the four sampler data pairs as load, PRBS7 from the 400 mVppd driver through the channel and the
