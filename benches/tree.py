@@ -132,12 +132,13 @@ def deck(folder, sent, stop=STOP, table=True):
 
 def saved_names():
     """Columns of the deck's table: the 250 MHz clock, the tree outputs, both converter ends of every line and the
-    clock, the first flip-flop outputs and the 1 GHz clock at the lines."""
+    clock, the first flip-flop outputs and the 1 GHz clock at the lines, and the first flip-flops' D inputs."""
     names = ["v(ck250)", "v(ck2g)"] + [f"v(out{output})" for output in range(OUTPUTS)]
     names += ["v(ckp)", "v(ckn)"]
     for line in range(LINES):
         names += [f"v(d{line}p)", f"v(d{line}n)", f"v(in{line})"]
     names += ["v(xtree.k2)", "v(xtree.k1)"] + [f"v(xtree.f{line})" for line in range(LINES)]
+    names += [f"v(xtree.xfirst.d{line})" for line in range(LINES)]
     return names
 
 
@@ -279,10 +280,11 @@ def pulse_duty(rises, falls, period):
     return 0.5 + (falls.min() - rises.max()) / period, 0.5 + (falls.max() - rises.min()) / period
 
 
-def window_margins(time, lines, clock, level, start):
-    """Where the clock's edges sit inside the steady windows of the lines. For every clock crossing after start, the
-    time since the latest line change (setup) and until the next (hold). Returns (setup min, hold min) in seconds."""
-    edges = measure.crossings(time, clock, edge="both", level=level)
+def window_margins(time, lines, clock, level, start, edge="both"):
+    """Where the clock's edges (rise, fall or both) sit inside the steady windows of the lines. For every such clock
+    crossing after start, the time since the latest line change (setup) and until the next (hold). Returns (setup
+    min, hold min) in seconds."""
+    edges = measure.crossings(time, clock, edge=edge, level=level)
     edges = edges[edges > start]
     if edges.size < 2:
         raise ValueError("fewer than two clock edges after the start")
@@ -402,6 +404,10 @@ def analyse(folder, operating_log, log, vdd_lv, sent):
         duties += list(pulse_duty(line_rises, line_falls, PERIOD))
     delays = np.concatenate(delays)
 
+    # the capturing (falling) edges of k2 inside the windows of the first flip-flops' D inputs
+    inputs = np.array([waves[f"v(xtree.xfirst.d{line})"] for line in range(LINES)])
+    capture_setup, capture_hold = window_margins(times, inputs, waves["v(xtree.k2)"], level, CONVERTER_START, "fall")
+
     # first flip-flops against the 1 GHz clock
     flops = np.array([waves[f"v(xtree.f{line})"] for line in range(LINES)])
     setup, hold = window_margins(times, flops, waves["v(xtree.k1)"], level, CONVERTER_START)
@@ -421,6 +427,9 @@ def analyse(folder, operating_log, log, vdd_lv, sent):
         "ck2g_duty": duties[0],
         "converter_saturation_margin_mv": margin * 1e3,
         "converter_saturation_worst": device,
+        "first_stage_setup_ps": capture_setup * 1e12,
+        "first_stage_hold_ps": capture_hold * 1e12,
+        "first_stage_margin_ps": min(capture_setup, capture_hold) * 1e12,
         "first_stage_delay_min_ps": flop_earliest * 1e12,
         "first_stage_delay_max_ps": flop_latest * 1e12,
         "divider_edge_setup_ps": setup * 1e12,

@@ -204,6 +204,15 @@ def test_window_margins_find_the_nearest_changes_on_either_side(order):
     assert hold == pytest.approx(200 * PS, abs=1 * PS)
 
 
+@pytest.mark.parametrize("edge, setup, hold", [("rise", 240, 760), ("fall", 740, 260), ("both", 240, 260)])
+def test_window_margins_take_the_chosen_clock_edge(edge, setup, hold):
+    time = np.arange(0, 5000) * PS
+    line = square(time, [1000 * PS, 2000 * PS, 3000 * PS, 4000 * PS], False)
+    clock = square(time, [1240 * PS, 1740 * PS, 2240 * PS, 2740 * PS, 3240 * PS, 3740 * PS], False)
+    measured = tree.window_margins(time, line, clock, 0.6, 1100 * PS, edge)
+    assert measured == (pytest.approx(setup * PS, abs=1 * PS), pytest.approx(hold * PS, abs=1 * PS))
+
+
 def test_window_margins_fail_without_line_changes():
     time = np.arange(0, 4000) * PS
     clock = square(time, [1300 * PS, 2300 * PS, 3300 * PS], False)
