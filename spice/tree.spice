@@ -33,6 +33,9 @@ x33 q3 k025 k025b o3 o7 dvdd dvss tree_demux
 
 * input buffers, 2 GHz clock drivers and the first flip-flops, which capture on the falling edge of ck2g
 * The clock input takes the same buf_1 as each data input, so the seventeen converters carry equal loads.
+* Each data input passes a second buf_1, so that data and k2 both pass four gate stages after their converters.
+* With one buf_1, k2's two extra inverters left the capture edge 108 ps before the next change at the D inputs at
+* slow_cold, and the lane there took one bit a cycle early.
 .subckt tree_first in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 ck2g f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 k2 k2b dvdd dvss
 
 * clock drivers
@@ -42,22 +45,38 @@ xckt c2b c2 dvdd dvss sg13g2_inv_2
 xck k2 c2b dvdd dvss sg13g2_inv_4
 
 * data buffers and first flip-flops
-xin0 d0 in0 dvdd dvss sg13g2_buf_1
-xin1 d1 in1 dvdd dvss sg13g2_buf_1
-xin2 d2 in2 dvdd dvss sg13g2_buf_1
-xin3 d3 in3 dvdd dvss sg13g2_buf_1
-xin4 d4 in4 dvdd dvss sg13g2_buf_1
-xin5 d5 in5 dvdd dvss sg13g2_buf_1
-xin6 d6 in6 dvdd dvss sg13g2_buf_1
-xin7 d7 in7 dvdd dvss sg13g2_buf_1
-xin8 d8 in8 dvdd dvss sg13g2_buf_1
-xin9 d9 in9 dvdd dvss sg13g2_buf_1
-xin10 d10 in10 dvdd dvss sg13g2_buf_1
-xin11 d11 in11 dvdd dvss sg13g2_buf_1
-xin12 d12 in12 dvdd dvss sg13g2_buf_1
-xin13 d13 in13 dvdd dvss sg13g2_buf_1
-xin14 d14 in14 dvdd dvss sg13g2_buf_1
-xin15 d15 in15 dvdd dvss sg13g2_buf_1
+xin0 b0 in0 dvdd dvss sg13g2_buf_1
+xdl0 d0 b0 dvdd dvss sg13g2_buf_1
+xin1 b1 in1 dvdd dvss sg13g2_buf_1
+xdl1 d1 b1 dvdd dvss sg13g2_buf_1
+xin2 b2 in2 dvdd dvss sg13g2_buf_1
+xdl2 d2 b2 dvdd dvss sg13g2_buf_1
+xin3 b3 in3 dvdd dvss sg13g2_buf_1
+xdl3 d3 b3 dvdd dvss sg13g2_buf_1
+xin4 b4 in4 dvdd dvss sg13g2_buf_1
+xdl4 d4 b4 dvdd dvss sg13g2_buf_1
+xin5 b5 in5 dvdd dvss sg13g2_buf_1
+xdl5 d5 b5 dvdd dvss sg13g2_buf_1
+xin6 b6 in6 dvdd dvss sg13g2_buf_1
+xdl6 d6 b6 dvdd dvss sg13g2_buf_1
+xin7 b7 in7 dvdd dvss sg13g2_buf_1
+xdl7 d7 b7 dvdd dvss sg13g2_buf_1
+xin8 b8 in8 dvdd dvss sg13g2_buf_1
+xdl8 d8 b8 dvdd dvss sg13g2_buf_1
+xin9 b9 in9 dvdd dvss sg13g2_buf_1
+xdl9 d9 b9 dvdd dvss sg13g2_buf_1
+xin10 b10 in10 dvdd dvss sg13g2_buf_1
+xdl10 d10 b10 dvdd dvss sg13g2_buf_1
+xin11 b11 in11 dvdd dvss sg13g2_buf_1
+xdl11 d11 b11 dvdd dvss sg13g2_buf_1
+xin12 b12 in12 dvdd dvss sg13g2_buf_1
+xdl12 d12 b12 dvdd dvss sg13g2_buf_1
+xin13 b13 in13 dvdd dvss sg13g2_buf_1
+xdl13 d13 b13 dvdd dvss sg13g2_buf_1
+xin14 b14 in14 dvdd dvss sg13g2_buf_1
+xdl14 d14 b14 dvdd dvss sg13g2_buf_1
+xin15 b15 in15 dvdd dvss sg13g2_buf_1
+xdl15 d15 b15 dvdd dvss sg13g2_buf_1
 xf0 d0 k2 k2b f0 dvdd dvss tree_flop
 xf1 d1 k2 k2b f1 dvdd dvss tree_flop
 xf2 d2 k2 k2b f2 dvdd dvss tree_flop

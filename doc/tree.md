@@ -83,7 +83,7 @@ own. Each clock domain has true and complement drivers from kit buffers.
 | Subcircuit | Ports | Contents |
 |---|---|---|
 | tree | in0 ... in15 ck2g out0 ... out127 ck250 dvdd dvss | tree_first, three dividers, clock drivers, sixteen tree_line |
-| tree_first | in0 ... in15 ck2g f0 ... f15 k2 k2b dvdd dvss | one buf_1 on every input, 2 GHz drivers, sixteen tree_flop |
+| tree_first | in0 ... in15 ck2g f0 ... f15 k2 k2b dvdd dvss | two buf_1 on every data input, one on the clock, 2 GHz drivers, sixteen tree_flop |
 | tree_flop | d ck ckb q dvdd dvss | two latches, q changes just after the falling edge of ck |
 | tree_line | f k1 k1b k05 k05b k025 k025b o0 ... o7 dvdd dvss | seven tree_demux in three stages |
 | tree_demux | d ck ckb early late dvdd dvss | three latches |
@@ -93,6 +93,14 @@ demux_2g launches on the rising edge of its clock, so the data at the tree chang
 first flip-flops capture on the falling edge of ck2g, half a 2 GHz period after the launch, and their outputs then
 hold for a whole 500 ps. The clock input takes the same buf_1 as each data input, so the clock converter carries
 exactly one data converter's load and its delay tracks theirs.
+
+After its buf_1 the clock passes two more inverters to k2, which drives 32 latch gates, the first divider and its
+route. Each data input therefore takes a second buf_1, so that both paths pass four gate stages after their
+converters and the capture edge keeps its place in the data's window at every corner. With a single buf_1 on the
+data, k2 fell 108 ps before the next change at the D inputs at slow_cold (tree bench), and in the lane there, where
+the data leave demux_2g a few picoseconds later than in the tree bench, one flip-flop took the next bit. The second
+buffer moves the edge 75 ps earlier in the window, and the tree bench now prints the setup and hold at the D inputs
+(first_stage_setup_ps and first_stage_hold_ps). The project holds the smaller of the two at 150 ps or more.
 
 The 1 GHz divider also toggles on the falling edge of ck2g. Its own delay with the clock buffers (about 300 ps at
 typ) puts the 1 GHz edges well inside the flip-flops' hold, away from their changes at both ends. The first stage
@@ -143,6 +151,7 @@ point holds one converter in each input state and prints the smallest margin of 
 | converter_duty_min, converter_duty_max | lowest and highest duty cycle of those converters |
 | ck2g_duty | duty cycle of the converted clock alone |
 | converter_saturation_margin_mv | smallest margin to saturation of the comparator devices |
+| first_stage_setup_ps, first_stage_hold_ps, first_stage_margin_ps | time from the last change at the first flip-flops' D inputs to each falling edge of k2, from the edge to the next change, and the smaller |
 | first_stage_delay_min_ps, first_stage_delay_max_ps | change of the first flip-flop outputs after the falling edge of k2 |
 | divider_edge_setup_ps, divider_edge_hold_ps, divider_edge_margin_ps | time from the last first-stage change to each 1 GHz edge, from the edge to the next change, and the smaller |
 | converter_avdd_ma, converter_dvdd_mw, tree_dvdd_mw | supply of the seventeen converters and of the tree, averaged over the compared words |
@@ -160,22 +169,24 @@ LEYTRA_CORNER=CORNER python3 benches/tree.py` at the committed design, one run a
 | prbs_bits | 256 | 256 | 256 | 256 |
 | converter_delay_min_ps | 232 | 306 | 332 | 180 |
 | converter_delay_max_ps | 244 | 315 | 350 | 202 |
-| converter_duty_min | 0.5023 | 0.4881 | 0.4671 | 0.5183 |
-| converter_duty_max | 0.5166 | 0.5023 | 0.4843 | 0.5303 |
-| ck2g_duty | 0.5100 | 0.4975 | 0.4747 | 0.5241 |
+| converter_duty_min | 0.5022 | 0.4880 | 0.4670 | 0.5183 |
+| converter_duty_max | 0.5167 | 0.5023 | 0.4844 | 0.5303 |
+| ck2g_duty | 0.5102 | 0.4977 | 0.4748 | 0.5242 |
 | converter_saturation_margin_mv | 78 (M1) | 21 (M1) | 12 (M9) | 116 (M1) |
-| first_stage_delay_min_ps | 98 | 137 | 141 | 70 |
+| first_stage_setup_ps | 291 | 312 | 300 | 271 |
+| first_stage_hold_ps | 197 | 176 | 183 | 209 |
+| first_stage_delay_min_ps | 98 | 137 | 140 | 70 |
 | first_stage_delay_max_ps | 142 | 208 | 209 | 99 |
 | divider_edge_setup_ps | 147 | 230 | 229 | 104 |
-| divider_edge_hold_ps | 267 | 140 | 151 | 328 |
-| divider_edge_margin_ps | 147 | 140 | 151 | 104 |
-| output_delay_min_ps | 2273 | 2407 | 2399 | 2194 |
-| output_delay_max_ps | 3635 | 3474 | 3487 | 3724 |
-| converter_avdd_ma | 3.12 | 2.69 | 2.54 | 3.66 |
+| divider_edge_hold_ps | 267 | 139 | 150 | 331 |
+| divider_edge_margin_ps | 147 | 139 | 150 | 104 |
+| output_delay_min_ps | 2273 | 2406 | 2398 | 2194 |
+| output_delay_max_ps | 3635 | 3473 | 3487 | 3724 |
+| converter_avdd_ma | 3.12 | 2.70 | 2.54 | 3.66 |
 | converter_dvdd_mw | 5.86 | 4.98 | 4.37 | 7.19 |
-| tree_dvdd_mw | 2.75 | 2.42 | 2.42 | 3.06 |
-| dvdd_min_v | 1.198 | 1.138 | 1.138 | 1.256 |
-| tree_cpu_s | 367 | 377 | 355 | 366 |
+| tree_dvdd_mw | 2.87 | 2.53 | 2.53 | 3.18 |
+| dvdd_min_v | 1.197 | 1.138 | 1.138 | 1.256 |
+| tree_cpu_s | 345 | 362 | 319 | 339 |
 
 Every corner now reads both words with no wrong bit, slow_cold included, where the previous design's duty cycle of
 0.59 had stopped the 1 GHz divider. The duty cycle misses its row by a little at both ends: the slowest data
@@ -194,7 +205,8 @@ converter). The bench's CPU time is 6 to 6.3 minutes a corner on a shared machin
 ## Crossed corners
 
 Each crossed corner of leytra/sim.py was run once on the tree bench, outside sign-off, with
-`SIGNOFF_DIR=RUN_FOLDER LEYTRA_CORNER=NAME python3 benches/tree.py` at the committed design (schematic).
+`SIGNOFF_DIR=RUN_FOLDER LEYTRA_CORNER=NAME python3 benches/tree.py` (schematic), on the design before the data took
+their second buf_1.
 
 | Figure | slow_cold_high | fast_hot_low | slow_fast_passives | fast_slow_passives |
 |---|---|---|---|---|
