@@ -41,8 +41,10 @@ def pack(bits):
 class ClosedLoop:
     """Drives the tree outputs from the phase model at the code the slices took, one word clock at a time.
 
-    The word sampled with the code taken at word edge n reaches the tree outputs as two half-words, taken
-    on the 250 MHz edges 2n + 2 and 2n + 3, as loop.run assumes.
+    The logic divides clk_half_i down to the word clock, which rises on every other falling edge. The word
+    sampled with the code taken at word edge n reaches the tree outputs as two half-words, taken on the
+    rising edges of clk_half_i 2 and 6 ns after word edge n + 1, so that word edge n + 2 registers it, as
+    loop.run assumes.
     """
 
     def __init__(self, dut, phase):
@@ -62,20 +64,26 @@ class ClosedLoop:
 
     async def start(self):
         from cocotb.clock import Clock
-        from cocotb.triggers import ClockCycles, FallingEdge
+        from cocotb.triggers import ClockCycles, RisingEdge, Timer
 
         dut = self.dut
-        dut.rst_ni.value = 0
         dut.tree_i.value = 0
         dut.reg_addr_i.value = 0
         dut.reg_wdata_i.value = 0
         dut.reg_write_i.value = 0
-        Clock(dut.clk_half_i, HALF_NS, unit="ns").start()
-        Clock(dut.clk_i, WORD_NS, unit="ns").start()
-        await ClockCycles(dut.clk_i, 3)
-        await FallingEdge(dut.clk_i)
-        await FallingEdge(dut.clk_half_i)
+
+        # Verilator starts rst_ni at 0, so we assert reset with a falling edge. The word clock stands still
+        # in reset, and its flip-flops are reset by that edge alone.
         dut.rst_ni.value = 1
+        await Timer(1, unit="ns")
+        dut.rst_ni.value = 0
+        Clock(dut.clk_half_i, HALF_NS, unit="ns").start()
+        await ClockCycles(dut.clk_half_i, 6)
+
+        # release reset 1 ns after a rising edge, clear of both edges of clk_half_i
+        await Timer(1, unit="ns")
+        dut.rst_ni.value = 1
+        await RisingEdge(dut.word_clk_o)
 
     def controls(self):
         dut = self.dut
@@ -111,13 +119,15 @@ class ClosedLoop:
         return words
 
     async def step(self, write=None, read=None):
-        """One word clock. write is (address, value); read is an address whose value is returned."""
-        from cocotb.triggers import FallingEdge, Timer
+        """One word clock from 2 ns after its rising edge. write is (address, value); read is an address whose
+        value is returned. Tree outputs change on falling edges of clk_half_i and register inputs on rising
+        ones, each half a 250 MHz period away from the edge that takes them."""
+        from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
         dut = self.dut
 
-        # clock high: the slices hold the code taken at this word's edge
-        await FallingEdge(dut.clk_half_i)
+        # word clock high: the slices hold the code taken at this word's edge
+        await RisingEdge(dut.clk_half_i)
         dut.reg_write_i.value = 0
         controls = self.controls()
         code = self.check_load(controls)
@@ -135,12 +145,14 @@ class ClosedLoop:
         self.sampled_data.append(data)
         self.sampled_edges.append(edges)
         first, second = self.halves(data, edges)
-        dut.tree_i.value = self.pending
 
-        # clock low: first half of this word, register access for the next edge
+        # word clock falls: second half of the word before
         await FallingEdge(dut.clk_half_i)
-        dut.tree_i.value = first
+        dut.tree_i.value = self.pending
         self.pending = second
+
+        # word clock low: register access for the next word edge
+        await RisingEdge(dut.clk_half_i)
         value = None
         if write is not None:
             dut.reg_addr_i.value, dut.reg_wdata_i.value = write
@@ -149,6 +161,10 @@ class ClosedLoop:
             dut.reg_addr_i.value = read
             await Timer(1, unit="ns")
             value = int(dut.reg_rdata_o.value)
+
+        # next word edge: first half of this word
+        await FallingEdge(dut.clk_half_i)
+        dut.tree_i.value = first
         self.word += 1
         return value
 

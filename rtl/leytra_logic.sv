@@ -1,17 +1,17 @@
 // Logic of the Leytra lane: the last 1:2, votes, loop filter, interpolator encoder, sequencer, PRBS
-// checker and registers. clk_half_i is the tree's 250 MHz clock and clk_i the 125 MHz word clock, whose
-// rising edges coincide with every other rising edge of clk_half_i.
+// checker and registers. clk_half_i is the tree's 250 MHz clock, and we divide it by two here to make the
+// 125 MHz word clock, which also leaves on word_clk_o for the slices and the register port.
 module leytra_logic
   import leytra_pkg::*;
 (
   input  logic                   clk_half_i,
-  input  logic                   clk_i,
   input  logic                   rst_ni,
   input  logic [TreeOutputs-1:0] tree_i,
   input  logic [RegAddrBits-1:0] reg_addr_i,
   input  logic [31:0]            reg_wdata_i,
   input  logic                   reg_write_i,
   output logic [31:0]            reg_rdata_o,
+  output logic                   word_clk_o,
   output logic [WordBits-1:0]    data_o,
   output logic [15:0]            therm_i_o,
   output logic [1:0]             gray_i_o,
@@ -21,6 +21,7 @@ module leytra_logic
   output logic [2:0]             flags_o
 );
 
+  logic                             word_clk;
   logic [WordBits-1:0]              data, edges;
   logic [7:0]                       early, late, slips, transitions;
   logic [1:0]                       mode;
@@ -34,9 +35,20 @@ module leytra_logic
   seq_state_e                       state;
   logic                             no_transition_set, lock_timeout_set, lock_lost_set;
 
+  // word clock
+  // The divider toggles on the falling edge, so the word clock rises 2 ns after the half-words are
+  // registered and 2 ns before they change again. A word clock rising with clk_half_i would race them.
+  always_ff @(negedge clk_half_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      word_clk <= 1'b0;
+    end else begin
+      word_clk <= ~word_clk;
+    end
+  end
+
   leytra_demux u_demux (
     .clk_half_i (clk_half_i),
-    .clk_i      (clk_i),
+    .clk_i      (word_clk),
     .rst_ni     (rst_ni),
     .tree_i     (tree_i),
     .data_o     (data),
@@ -44,7 +56,7 @@ module leytra_logic
   );
 
   leytra_votes u_votes (
-    .clk_i         (clk_i),
+    .clk_i         (word_clk),
     .rst_ni        (rst_ni),
     .data_i        (data),
     .edge_i        (edges),
@@ -55,7 +67,7 @@ module leytra_logic
   );
 
   leytra_loop_filter u_filter (
-    .clk_i             (clk_i),
+    .clk_i             (word_clk),
     .rst_ni            (rst_ni),
     .early_i           (early),
     .late_i            (late),
@@ -70,7 +82,7 @@ module leytra_logic
   );
 
   leytra_encoder u_encoder (
-    .clk_i     (clk_i),
+    .clk_i     (word_clk),
     .rst_ni    (rst_ni),
     .target_i  (target),
     .therm_i_o (therm_i_o),
@@ -81,7 +93,7 @@ module leytra_logic
   );
 
   leytra_sequencer u_sequencer (
-    .clk_i               (clk_i),
+    .clk_i               (word_clk),
     .rst_ni              (rst_ni),
     .mode_i              (mode),
     .restart_i           (restart),
@@ -99,7 +111,7 @@ module leytra_logic
   );
 
   leytra_prbs_checker u_checker (
-    .clk_i    (clk_i),
+    .clk_i    (word_clk),
     .rst_ni   (rst_ni),
     .data_i   (data),
     .prbs31_i (prbs31),
@@ -109,7 +121,7 @@ module leytra_logic
   );
 
   leytra_registers u_registers (
-    .clk_i               (clk_i),
+    .clk_i               (word_clk),
     .rst_ni              (rst_ni),
     .addr_i              (reg_addr_i),
     .wdata_i             (reg_wdata_i),
@@ -134,6 +146,7 @@ module leytra_logic
     .flags_o             (flags_o)
   );
 
-  assign data_o = data;
+  assign word_clk_o = word_clk;
+  assign data_o     = data;
 
 endmodule : leytra_logic

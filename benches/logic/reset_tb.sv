@@ -4,9 +4,9 @@
 module reset_tb;
   import leytra_pkg::*;
 
-  localparam int unsigned OutputBits = 32 + WordBits + 16 + 2 + 16 + 2 + 1 + 3;
+  localparam int unsigned OutputBits = 1 + 32 + WordBits + 16 + 2 + 16 + 2 + 1 + 3;
 
-  logic                   clk_half, clk, rst_n;
+  logic                   clk_half, word_clk, rst_n;
   logic [TreeOutputs-1:0] tree;
   logic [RegAddrBits-1:0] reg_addr;
   logic [31:0]            reg_wdata, reg_rdata;
@@ -21,13 +21,13 @@ module reset_tb;
 
   leytra_logic dut (
     .clk_half_i  (clk_half),
-    .clk_i       (clk),
     .rst_ni      (rst_n),
     .tree_i      (tree),
     .reg_addr_i  (reg_addr),
     .reg_wdata_i (reg_wdata),
     .reg_write_i (reg_write),
     .reg_rdata_o (reg_rdata),
+    .word_clk_o  (word_clk),
     .data_o      (data),
     .therm_i_o   (therm_i),
     .gray_i_o    (gray_i),
@@ -37,16 +37,12 @@ module reset_tb;
     .flags_o     (flags)
   );
 
-  assign outputs = {reg_rdata, data, therm_i, gray_i, therm_q, gray_q, locked, flags};
+  assign outputs = {word_clk, reg_rdata, data, therm_i, gray_i, therm_q, gray_q, locked, flags};
 
-  // clocks
+  // clock
   initial begin
     clk_half = 1'b1;
     forever #2 clk_half = ~clk_half;
-  end
-  initial begin
-    clk = 1'b1;
-    forever #4 clk = ~clk;
   end
 
   // unknown bits, seen on every falling edge of the 250 MHz clock once reset is asserted
@@ -75,8 +71,8 @@ module reset_tb;
     reg_wdata = '0;
     reg_write = 1'b0;
     #1;
-    repeat (3) @(negedge clk);
-    rst_n = 1'b1;
+    repeat (6) @(posedge clk_half);
+    #1 rst_n = 1'b1;
     for (int word = 0; word < 40; word++) begin
       @(negedge clk_half);
       tree = {$random(seed), $random(seed), $random(seed), $random(seed)};

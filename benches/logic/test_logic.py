@@ -6,9 +6,11 @@ from types import SimpleNamespace
 
 import cocotb
 import numpy as np
+from cocotb.triggers import FallingEdge, RisingEdge
+from cocotb.utils import get_sim_time
 
 from leytra import loop, rtl
-from leytra.logic_harness import ClosedLoop
+from leytra.logic_harness import HALF_NS, WORD_NS, ClosedLoop, pack
 
 PACKAGE = rtl.package()
 PARAMS = loop.LoopParams.from_package()
@@ -261,6 +263,55 @@ async def latency(dut):
     record("latency", latency_words=latency_words)
     assert latency_words is not None and latency_words <= PACKAGE.LatencyWordsMax
     assert latency_words == PACKAGE.LatencyWords
+
+
+# word clock and bit order
+
+async def edge_times(signal, edge, times):
+    while True:
+        await edge(signal)
+        times.append(get_sim_time(unit="ps"))
+
+
+async def word_outputs(dut, bench, outputs):
+    while True:
+        await RisingEdge(dut.clk_half_i)
+        if int(dut.word_clk_o.value) == 1:
+            outputs[bench.word] = int(dut.data_o.value)
+
+
+@cocotb.test()
+async def word_clock_and_bit_order(dut):
+    bench = ClosedLoop(dut, phase_model(60, pattern="zeros", rj=0.0))
+    await bench.start()
+    rises, falls, outputs = [], [], {}
+    cocotb.start_soon(edge_times(dut.word_clk_o, RisingEdge, rises))
+    cocotb.start_soon(edge_times(dut.clk_half_i, FallingEdge, falls))
+    cocotb.start_soon(word_outputs(dut, bench, outputs))
+
+    # random words in, each must leave data_o two word edges later, two bits late
+    rng = np.random.default_rng(1)
+    first = bench.word + 1
+    words = rng.integers(0, 2, size=(12, PACKAGE.WordBits)).astype(np.int8)
+    for index, word in enumerate(words):
+        bench.override[first + index] = (word, np.zeros_like(word))
+    await bench.run(len(words) + 4)
+    lag, mask = PACKAGE.EdgeLagBits, (1 << PACKAGE.WordBits) - 1
+    wrong = []
+    for index in range(1, len(words)):
+        expected = ((pack(words[index]) << lag) | (pack(words[index - 1]) >> (PACKAGE.WordBits - lag))) & mask
+        if outputs.get(first + index + 2) != expected:
+            wrong.append(first + index)
+
+    # the word clock rises on every other falling edge of clk_half_i
+    periods = set(np.diff(rises).round().astype(int))
+    half_periods = set(np.diff(falls).round().astype(int))
+    on_falls = all(rise in falls for rise in rises)
+    record("word_clock_and_bit_order", words=len(words) - 1, wrong_words=len(wrong), periods_ps=sorted(int(period) for period in periods),
+           on_falling_edges=on_falls)
+    assert half_periods == {HALF_NS * 1000} and periods == {WORD_NS * 1000}, (half_periods, periods)
+    assert len(rises) > 10 and on_falls
+    assert not wrong, f"words out of order from word {wrong[0]}"
 
 
 # the lane's request, skipped in the bench run
