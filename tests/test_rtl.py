@@ -143,5 +143,6 @@ def test_word_clock_check_catches_a_divider_on_the_rising_edge(tmp_path):
     text = top.read_text()
     assert "always_ff @(negedge clk_half_i" in text
     top.write_text(text.replace("always_ff @(negedge clk_half_i", "always_ff @(posedge clk_half_i", 1))
-    rises, falls, _ = run_word_clock_tb(tmp_path, rtl_sources(copy))
+    rises, falls, words = run_word_clock_tb(tmp_path, rtl_sources(copy))
     assert set(np.diff(rises)) == {8.0} and not set(rises) & set(falls)
+    assert [words[index] for index in range(260)] != one_hot_words(260)

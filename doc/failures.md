@@ -346,3 +346,14 @@ runs at the corner named.
   and the tree's k2 drivers), while a data converter's output changes about 350 ps after its input, so at slow_cold
   the capture edge sits at the end of the data's window. The tree bench did not show it, because it prints no
   setup or hold margin of the first stage against its data. Not mended yet.
+
+## Word clock inside the logic
+
+- With the word clock divided inside the logic, the first cocotb run on Verilator failed at its first load with
+  the Q slice at code 0 against the I slice at 0. Verilator starts rst_ni at 0, so the asynchronous reset saw no
+  falling edge, and the word clock stands still in reset, so the flip-flops on it never took their reset values
+  either. Before, the separate word clock kept running through reset and reset them on its edges. The harness now
+  drives rst_ni high for 1 ns and then low.
+- A copy with the divider on the rising edge of clk_half_i passed the data-order check of the cocotb case on
+  Verilator (no wrong word), for a reason we did not trace. The case's edge check (every rise of the word clock
+  on a falling edge of clk_half_i) fails it. On Icarus the same copy gets 128 of 260 words wrong as well as failing the edge check.

@@ -10,7 +10,7 @@ number.
 
 | Module | Function |
 |---|---|
-| leytra_logic | top level |
+| leytra_logic | top level and word clock divider |
 | leytra_demux | last 1:2 and bit map |
 | leytra_votes | early, late, slip and transition counts of a word |
 | leytra_loop_filter | gains, integrator, clamps, phase accumulator, modes |
@@ -24,20 +24,53 @@ number.
 
 | Port | Width | Direction | Notes |
 |---|---|---|---|
-| clk_half_i | 1 | in | tree's 250 MHz clock (ck250) |
-| clk_i | 1 | in | 125 MHz word clock, rising with every other rising edge of clk_half_i, divided from ck250 outside the logic |
-| rst_ni | 1 | in | asynchronous, active low |
+| clk_half_i | 1 | in | tree's 250 MHz clock (ck250), the only clock input |
+| rst_ni | 1 | in | asynchronous, active low, holds the word clock low |
 | tree_i | 128 | in | tree outputs, output 8j + p is 2 GHz cycle p of line j |
-| reg_addr_i, reg_wdata_i, reg_write_i | 3, 32, 1 | in | register writes are taken on the rising edge of clk_i |
+| reg_addr_i, reg_wdata_i, reg_write_i | 3, 32, 1 | in | register writes are taken on the rising edge of word_clk_o |
 | reg_rdata_o | 32 | out | register read, combinational from reg_addr_i |
+| word_clk_o | 1 | out | 125 MHz word clock, for the slices' wclk and the register port |
 | data_o | 128 | out | recovered data word, bit 0 first in time |
 | therm_i_o, gray_i_o | 16, 2 | out | I slice controls |
 | therm_q_o, gray_q_o | 16, 2 | out | Q slice controls (code + 16) |
 | locked_o | 1 | out | lock declared |
 | flags_o | 3 | out | sticky flags, as in RegFlags |
 
-Note that the interpolator controls change on the falling edge of clk_i, so the slices, which register them on
-the rising edge, see bits that have been settled for half a word clock.
+## Word clock
+
+The logic divides clk_half_i by two with one flip-flop (`word_clk` in leytra_logic) that toggles on the falling
+edge of clk_half_i. The word clock therefore rises on every other falling edge, 2 ns after leytra_demux has
+registered a half-word and 2 ns before it registers the next. We chose the falling edge because a divider on
+the rising edge makes the word clock rise together with the half-word registers. In RTL simulation the word
+register would then take the half-words just written, and after clock-tree synthesis the divider's
+clock-to-output delay would leave the 1:2 a hold check with no margin of its own. On the falling edge the path
+from the half-word registers to the word register, which holds nothing but the bit map, has 2 ns for setup and
+2 ns for hold.
+
+| Time after a rising edge of the word clock | Event |
+|---|---|
+| 0 | word register, votes, filter, sequencer, checker and registers update |
+| 2 ns | clk_half_i rises, the older half of the next word is registered |
+| 4 ns | the word clock and clk_half_i fall, the interpolator controls are launched |
+| 6 ns | clk_half_i rises, the newer half of the next word is registered |
+| 8 ns | next rising edge, the slices register the controls |
+
+The slices must take word_clk_o as their wclk. The controls then change half a word clock before the slices
+register them, so the write pulse sees bits that have been settled for 4 ns. The filter's code, updated on the
+rising edge, also has half a word clock to reach the encoder. The register port is synchronous to word_clk_o.
+A master should change reg_addr_i, reg_wdata_i and reg_write_i away from its rising edge (the harness changes
+them on the rising edge of clk_half_i 2 ns before it), and reg_rdata_o changes with reg_addr_i and on the
+rising edge.
+
+In reset the word clock stands low, so the flip-flops on it are reset through rst_ni alone and see no clock
+edge. The first word edge is the first falling edge of clk_half_i after release, so rst_ni must be released
+clear of the falling edges of clk_half_i. The harness releases it 1 ns after a rising edge. Note that
+Verilator starts every input at 0, so the harness drives rst_ni high and then low to give the reset an edge.
+Word alignment against the transmitted pattern stays arbitrary.
+
+The word clock is a plain flip-flop output with no gating, so the flow can declare it on that flip-flop's
+output as `create_generated_clock -source [get_ports clk_half_i] -edges {2 4 6}`, a clock of twice the period
+of clk_half_i that rises on its falling edges.
 
 ## Words and votes
 
@@ -78,7 +111,9 @@ quadrant alone. So 13 to 17 takes three loads (16 in quadrant 0, 16 in quadrant 
 from 8 to 40 takes ten.
 
 The delay from a sampled bit to the code it causes is listed in the package and adds up to five word clocks
-(40 ns), counted from the first bit of a word.
+(40 ns), counted from the first bit of a word. With the tree timing that the harness assumes (below), a word's
+first bit is sampled 2 ns after the word edge that loaded its code, so the slices' write pulse has closed by
+then, and the code that the word causes reaches the slices 38 ns after that bit.
 
 | Step | Word clocks | Register |
 |---|---|---|
@@ -241,6 +276,7 @@ thermometer word and its Gray quadrant together, and no load may move more than 
 | out_of_range, 1000, 2000, 10000 ppm | each ends with the lock time-out flag and never locks |
 | lock_lost | a step from 0 to 3000 ppm after lock sets the lock-lost flag and returns to acquisition |
 | latency | one word of early votes moves the code five word clocks after the word began |
+| word_clock_and_bit_order | the word clock rises every 8 ns, always on a falling edge of clk_half_i, and 11 random words reach data_o two word edges later in bit-map order, two bits late |
 
 The Icarus testbench (`benches/logic/reset_tb.sv`) asserts reset from time zero, releases it, drives random
 tree words and reads every register address, and counts the output bits that are ever unknown.
@@ -249,18 +285,23 @@ Results of `python3 benches/logic.py` on the RTL (simulation, no corner applies)
 
 | Figure | Value |
 |---|---|
-| failures | 0 of 25 cases |
+| failures | 0 of 26 cases |
 | timeouts_flagged | 4 |
 | reset_unknown_outputs | 0 |
 | latency_words | 5 |
 | lock_time_plus200_us | 5.624 |
 | lock_time_minus200_us | 5.624 |
-| logic_cpu_s | 94 (Verilator build included, on a shared host) |
+| logic_cpu_s | 64.6 (Verilator build included, on a shared host) |
+
+`tests/test_rtl.py` also runs `tests/cases/word_clock_tb.sv` on Icarus. It sets one tree output at a time in
+either half of a word (260 words) and compares every data word with the bit map written out in the test, and it
+checks the word clock's period and edge. A copy of the RTL whose divider toggles on the rising edge must fail
+both checks.
 
 The planted fault `tests/faults/inverted_vote.patch` inverts one edge lane (E0 slot 1) in the last 1:2. On a
-patched copy with the earlier gains (Kp = 64, Ki = 2) the same command counted 10 failures: no lock at
-±200 ppm, the codes no longer match the model, and the hold, PRBS7 and lock-lost cases, which need lock first.
-It has not been run again with the present gains.
+patched copy with the present gains and the divided word clock the same command counted 10 failures: no lock
+at ±200 ppm, the codes no longer match the model, and the hold, PRBS7 and lock-lost cases, which need lock
+first.
 
 The harness assumes that the tree presents a half-word one 250 MHz period after its last bit was sampled, which
 the tree bench's output delays (2.3 to 3.4 ns at typ) allow. The lane bench calls
@@ -268,8 +309,7 @@ the tree bench's output delays (2.3 to 3.4 ns at typ) allow. The lane bench call
 
 ## Open points
 
-The flow's constraints for the interface to the tree and the slices are not written yet, and the divide-by-two
-that makes clk_i from ck250 (and drives the slices' wclk) is not part of any block yet.
+The flow's constraints for the interface to the tree and the slices are not written yet.
 
 With sinusoidal jitter of 0.2 UIpp or more at 1 MHz present from reset, the model never declares lock
 (`loop.run`, 3000 words at +200 ppm, typ inputs, seed 1, with either the present or the earlier gains). The
