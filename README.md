@@ -42,7 +42,7 @@ an assumed 3 ps pp of supply jitter and the worst of 20 seeded sampler offsets.
 | Largest npn13G2 Vce; at 2.625 V, 100 degC, ff, bcs | 1.434 V; 1.594 V | 1.361 V | 1.354 V | 1.507 V | blocks bench (schematic) |
 | Lock time at +-200 ppm, jitter tolerance at 1 and 20 MHz, dither | 5.62 us, 0.71 UIpp, 0.52 UIpp, 6.7 codes | 5.62 us, 0.63 UIpp, 0.38 UIpp, 7.7 codes | 5.62 us, 0.72 UIpp, 0.44 UIpp, 7.7 codes | 5.62 us, 0.70 UIpp, 0.50 UIpp, 7.3 codes | blocks bench (model on the corner's transistor inputs) |
 
-The logic bench (RTL in Verilator around the Python phase model) passes its 25 cases, flags the no-transition and
+The logic bench (RTL in Verilator around the Python phase model) passes its 26 cases, flags the no-transition and
 out-of-range time-outs (1000, 2000 and 10000 ppm), measures five word clocks of latency, locks at 5.624 us at
 +200 and -200 ppm, and shows no unknown output after reset in Icarus. The model's jitter tolerance on the typical
 test inputs is 0.711 UIpp at 1 MHz and 0.535 UIpp at 20 MHz, with 6.86 codes of dither (doc/model.md). The

@@ -73,5 +73,6 @@ These rules are what the logic's flow constraints must carry (doc/logic.md descr
 of its 250 MHz clock with the measured minimum and maximum delays as input delays, never on an edge near the
 change. The interpolator controls are launched by the logic on the falling edge of the word clock, so that the
 slices' write pulse on the rising edge of wclk (75 to 145 ps after it, 183 to 367 ps wide) sees settled bits.
+The slices take the logic's word_clk_o as wclk.
 The flow's constraints take the slices' pulse timing and the tree's output delays from the benches at each
 corner.
