@@ -21,7 +21,10 @@ CELLS = ("bias", "decap_avdd", "decap_dvdd", "pad_esd", "rx_term", "ctle", "cloc
          "clock_follower", "sampler_quad", "retimer", "divider", "demux_4g", "demux_2g", "cml_to_cmos", "tree_first")
 # The termination carries the far-end driver's current, which is not the lane's.
 NOT_COUNTED = ("rx_term",)
-STRESS_POINTS = (("stress_hot", "ff", "bcs", 2.625, 1.26, 100.0), ("stress_hot_lv_low", "ff", "bcs", 2.625, 1.14, 100.0))
+# hot supply stress: one process, AVDD25 and temperature, at two DVDD12 levels
+STRESS = ("ff", "bcs", 2.625, 100.0)
+STRESS_LV = (("stress_hot", 1.26), ("stress_hot_lv_low", 1.14))
+STRESS_LV_STEPS = 3
 LIMITS = {"vce_max": 1.6, "vbc_max": 0.35, "lv_max": 1.32}
 
 
@@ -118,6 +121,77 @@ def stress_header(header, process, devices, vdd, vdd_lv, temp):
     return text
 
 
+def stress_body(body, vdd, levels, step, steps=STRESS_LV_STEPS):
+    """The operating deck with every DVDD12-level bench source following one node, which holds the first
+    level until the ramp reaches vdd and then falls to the second over the next steps of the ramp. AVDD25 stays
+    at vdd over those steps."""
+    high, low = levels
+    fall = (high - low) / (steps * step)
+    moved, ramps = re.subn(rf"(?m)^{lane.RAMP_SOURCE} bench_ref 0 dc {{vdd}}$",
+                           f"{lane.RAMP_SOURCE} bench_ramp 0 dc {vdd:g}\n"
+                           f"bbench_ref bench_ref 0 v=min(v(bench_ramp), {vdd:g})\n"
+                           f"bdvdd_level dvdd_level 0 v={high:g} - {fall:.9g}*max(v(bench_ramp) - {vdd:g}, 0)", body)
+    moved, sources = re.subn(r"(?m)^v(\w+) (\w+) 0 dc \{vdd_lv(?:\*([01]))?\}$",
+                             lambda found: f"b{found[1]} {found[2]} 0 v={found[3] or 1}*v(dvdd_level)", moved)
+    if ramps != 1 or sources == 0 or "vdd_lv" in moved:
+        raise RuntimeError(f"the stress deck moved {ramps} ramp sources and {sources} DVDD12-level sources, "
+                           "and every DVDD12 level must follow the ramp")
+    return moved
+
+
+def raw_rows(path):
+    """Variable names and the table of every point of an ascii raw file."""
+    import numpy as np
+
+    text = path.read_text()
+    head, _, values = text.partition("Values:")
+    names = re.findall(r"(?m)^\s*\d+\s+(\S+)\s+(\S+)", head.partition("\nVariables:")[2])
+    points = values.split()
+    width = len(names) + 1
+    if not names or not points or len(points) % width:
+        raise RuntimeError(f"{path} is not a whole ascii raw file")
+    return names, np.array(points, dtype=float).reshape(-1, width)[:, 1:]
+
+
+def row_volts(names, row):
+    return {node[1]: value for (name, kind), value in zip(names, row)
+            if kind == "voltage" and "#" not in name and (node := re.fullmatch(r"v\((.*)\)", name))
+            and node[1] != "v-sweep"}
+
+
+def stress_points(body, header, tolerance=1e-4):
+    """{name: node voltages} at the hot stress points. Both come from one ramp: AVDD25 rises to the stress
+    supply with DVDD12 at its first level, then DVDD12 falls to the second over a few more steps, each point
+    from the last, which saves a second ramp of the whole lane.
+
+    The tree's first flip-flops keep the state they took at the first level, so at the second they can sit in
+    the other state than a ramp at that level alone would leave them in. Both are operating points of the lane.
+    """
+    process, devices, vdd, temp = STRESS
+    (first, high), (second, low) = STRESS_LV
+    folder = sim.run_folder("blocks_stress_hot")
+    moved = folder / "stress_header.spice"
+    moved.write_text(stress_header(header, process, devices, vdd, high, temp))
+    step = lane.ramp_step(vdd)
+    stop = vdd + (STRESS_LV_STEPS + 0.5) * step
+    sim.run(f"{stress_body(body, vdd, (high, low), step)}\n.control\nset filetype=ascii\n"
+            f"dc {lane.RAMP_SOURCE} 0 {stop:.6g} {step:.6g}\nwrite {folder}/stress.raw\n.endc",
+            folder, "stress", header=moved, minutes=lane.RAMP_MINUTES)
+    names, rows = raw_rows(folder / "stress.raw")
+    column = {name: index for index, (name, _) in enumerate(names)}
+    if not {"v(v-sweep)", "v(bench_ref)", "v(dvdd_level)"} <= set(column):
+        raise RuntimeError("the stress ramp's raw file lacks the sweep, bench_ref or dvdd_level")
+    sweep = rows[:, column["v(v-sweep)"]]
+    found = {}
+    for name, level, index in ((first, high, int(abs(sweep - vdd).argmin())), (second, low, len(rows) - 1)):
+        supply, lv = rows[index, column["v(bench_ref)"]], rows[index, column["v(dvdd_level)"]]
+        if abs(supply - vdd) > tolerance or abs(lv - level) > tolerance:
+            raise RuntimeError(f"the stress ramp's point for {name} sits at {supply:.4f} V and {lv:.4f} V, "
+                               f"not at {vdd:.4f} V and {level:.4f} V")
+        found[name] = row_volts(names, rows[index])
+    return found
+
+
 def measure():
     """Prints every figure of the blocks at the corner."""
     folder = sim.run_folder("blocks")
@@ -159,12 +233,8 @@ def measure():
     print(f"tail_vce_min_v = {tail_vce:.3f}")
 
     # hot supply stress, beyond the table's corners
-    header, cells = sim.header_and_cells(folder)
-    for name, process, devices, vdd, vdd_lv, temp in STRESS_POINTS:
-        stress_folder = sim.run_folder(f"blocks_{name}")
-        moved = stress_folder / "stress_header.spice"
-        moved.write_text(stress_header(header, process, devices, vdd, vdd_lv, temp))
-        volts, _ = operating_point(body, stress_folder, name, vdd, header=moved)
+    header, _ = sim.header_and_cells(folder)
+    for name, volts in stress_points(body, header).items():
         hot, _ = stress_figures(volts, lines)
         for figure in ("vce_max", "vbc_max", "lv_max"):
             values = [values[figure] for values in hot.values() if figure in values]
