@@ -346,3 +346,16 @@ runs at the corner named.
   and the tree's k2 drivers), while a data converter's output changes about 350 ps after its input, so at slow_cold
   the capture edge sits at the end of the data's window. The tree bench did not show it, because it prints no
   setup or hold margin of the first stage against its data. Not mended yet.
+
+## Cost of the blocks bench
+
+- A 4 ps step limit in the model inputs' code sweep (instead of 2 ps) cut the sweep at typ from 736 to 476 CPU
+  seconds, but moved D0's largest step from 2.410 to 2.550 ps, its INL from 1.019 to 1.065 ps and its drift from
+  0.084 to 0.164 ps, and E0's largest step from 2.386 to 2.514 ps. The 2 ps limit is kept.
+- The three aperture start states were taken from one ramp that went on from code 0 to 21 and 42 at the supply,
+  the controls following the ramp through B sources over three steps a move. The part up to the supply is the
+  old ramp, but at a code move dynamic gmin stepping, true gmin stepping and source stepping all failed, and
+  ngspice was still running after ten minutes, against about 110 s for the three separate ramps. The separate
+  ramps are kept.
+- A 100 mV step in the whole lane's start-up ramp (instead of 50 mV) made the corner's operating point at typ
+  slower, 296 CPU seconds against 215, with the same figures. The 50 mV step is kept.

@@ -135,5 +135,37 @@ Wall seconds of each part, from the run folders' file times (one ngspice thread 
 | lane sweep | 273 | 330 |
 | lane transient | 694 (13 ns) | 878 (12.5 ns) |
 
-The blocks bench at typ took 966 CPU seconds: about 230 s for the operating point, 470 s for the tree transient
-and 130 to 150 s for each of the two stress points (wall seconds from file times).
+The blocks bench at typ took 2253 CPU seconds before the stress cut below (`LEYTRA_CORNER=typ python3
+benches/blocks.py`). The table gives each ngspice run's wall seconds in that run, from the run folder's file
+times, with one thread each. The model inputs take about two thirds of the bench, and their transients run at
+the 2 ps step limit for nearly every time point (97% of the sweep's 25930 points).
+
+| Run | Analysis | Seconds at typ |
+|---|---|---|
+| corner operating point of the whole lane | DC ramp, 51 points | 215 |
+| tree transient for the DVDD12 switching power | 8.5 ns | 183 |
+| hot stress points, one ramp each (now one ramp for both) | DC ramps | 153 and 176 (now 175) |
+| CTLE response | AC | 2 |
+| model inputs: ramp of the sweep bench at code 60 | DC ramp | 30 |
+| model inputs: code sweep | 51 ns | 736 |
+| model inputs: aperture ramps at codes 0, 21 and 42 | DC ramps | 31, 36, 44 |
+| model inputs: aperture transients at the same codes | 11.6 ns each | 210, 192, 201 |
+| model inputs: 21 offset sweeps | DC | 13 |
+| the model | Python | 25 |
+
+Both hot stress points now come from one ramp. AVDD25 rises to 2.625 V with DVDD12 and the control levels at
+1.26 V, and then DVDD12 and the controls fall to 1.14 V over three more points, each from the last. That ramp
+took 175 CPU seconds at typ against 329 for the two, and it gave the same six figures as the two ramps at typ
+and at slow_cold (1.594, 0.284 and 1.260 V at 1.26 V, 1.612, 0.284 and 1.140 V at 1.14 V, schematic). The stress
+deck is the same at every corner, because its header moves every model section, the temperature and both
+supplies. At the second point the tree's first flip-flops sit in the other state than after a ramp at 1.14 V
+alone. Either state is an operating point of the lane, and both put the full DVDD12 across the flip-flops.
+
+The sweep and the aperture transients keep their settings, because every change that saved time moved their
+figures.
+With a 4 ps step limit the sweep took 476 s instead of 736 s, but at typ D0's largest step went from 2.410 to
+2.550 ps, its INL from 1.019 to 1.065 ps and its drift over the last period from 0.084 to 0.164 ps. Fewer hold
+cycles or warm-up codes would move the instants as well, since a code still drifts by 0.08 to 0.16 ps in its
+sixth period. A 100 mV step in the corner's ramp took 296 s instead of 215 s. Saving only the read nodes in an
+aperture transient gave the same table bit for bit in a 1.5 ns trial, but no time. One ramp for all three
+aperture codes, moving the code at the supply, failed to converge (Design failures, Cost of the blocks bench).
