@@ -164,8 +164,8 @@ alone. Either state is an operating point of the lane, and both put the full DVD
 The sweep and the aperture transients keep their settings, because every change that saved time moved their
 figures. With a 4 ps step limit the sweep took 476 s instead of 736 s, but at typ D0's largest step went from
 2.410 to 2.550 ps, its INL from 1.019 to 1.065 ps and its drift over the last period from 0.084 to 0.164 ps.
-A shorter hold was not run, but reading each code's crossing one period earlier in the same sweeps gives D0 a
-largest step of 2.442 ps instead of 2.410 ps at typ and 2.761 ps instead of 2.686 ps at slow_cold, because a
-code still drifts by 0.08 to 0.16 ps in its sixth period. A 100 mV step in the corner's ramp took 296 s instead of 215 s. Saving only the read nodes in an
+A shorter hold was not run. Reading each code's crossing one period earlier in the sweep of the typ run above
+and in that of a slow_cold lane run gives D0 a largest step of 2.442 ps instead of 2.410 ps at typ and 2.761 ps
+instead of 2.686 ps at slow_cold, because a code still drifts by 0.08 to 0.16 ps in its sixth period. A 100 mV step in the corner's ramp took 296 s instead of 215 s. Saving only the read nodes in an
 aperture transient gave the same table bit for bit in a 1.5 ns trial, but no time. One ramp for all three
 aperture codes, moving the code at the supply, failed to converge (Design failures, Cost of the blocks bench).
