@@ -160,6 +160,9 @@ and at slow_cold (1.594, 0.284 and 1.260 V at 1.26 V, 1.612, 0.284 and 1.140 V a
 deck is the same at every corner, because its header moves every model section, the temperature and both
 supplies. At the second point the tree's first flip-flops sit in the other state than after a ramp at 1.14 V
 alone. Either state is an operating point of the lane, and both put the full DVDD12 across the flip-flops.
+A rerun of the whole bench at typ with the one stress ramp printed every figure as before and took 2236 CPU
+seconds. Its stress ramp took 175 s, but the machine was busier and the other runs took longer (the operating
+point 278 s against 215 s), so the CPU seconds of a whole run move by more than the cut.
 
 The sweep and the aperture transients keep their settings, because every change that saved time moved their
 figures. With a 4 ps step limit the sweep took 476 s instead of 736 s, but at typ D0's largest step went from
