@@ -19,9 +19,13 @@ WIDTH = 8
 OUTPUTS = LINES * WIDTH
 PERIOD = 500e-12
 WORD = WIDTH * PERIOD
-EDGE = 20e-12
+# 0 to 100 % edges and swings as the divider and demux_2g drive the converters in the slow_cold lane (20 to 80 % in
+# 62 ps for the clock and 50 ps for the data)
+CLOCK_EDGE = 104e-12
+CLOCK_SWING = 0.28
+EDGE = 84e-12
 SWING = 0.3
-LAUNCH_DELAY = 30e-12
+LAUNCH_DELAY = 37e-12
 FIRST_RISE = 200e-12
 SETTLE = 4.5e-9
 WORDS = 2
@@ -59,11 +63,11 @@ def line_bits(sent, cycles):
 
 def clock_source(vdd):
     """2 GHz CML clock through 50 ohm; the rising crossing of p - n falls at FIRST_RISE + k * PERIOD."""
-    start = FIRST_RISE - EDGE / 2
-    high = PERIOD / 2 - EDGE
+    start = FIRST_RISE - CLOCK_EDGE / 2
+    high = PERIOD / 2 - CLOCK_EDGE
     lines = []
-    for side, (first, second) in (("p", (vdd - SWING, vdd)), ("n", (vdd, vdd - SWING))):
-        lines.append(f"vck{side} ck{side}_source 0 pulse({first:.4f} {second:.4f} {start:.4g} {EDGE:.3g} {EDGE:.3g} "
+    for side, (first, second) in (("p", (vdd - CLOCK_SWING, vdd)), ("n", (vdd, vdd - CLOCK_SWING))):
+        lines.append(f"vck{side} ck{side}_source 0 pulse({first:.4f} {second:.4f} {start:.4g} {CLOCK_EDGE:.3g} {CLOCK_EDGE:.3g} "
                      f"{high:.4g} {PERIOD:.4g})")
         lines.append(f"rck{side} ck{side}_source ck{side} 50")
     return lines
@@ -425,6 +429,7 @@ def analyse(folder, operating_log, log, vdd_lv, sent):
         "converter_duty_min": min(duties),
         "converter_duty_max": max(duties),
         "ck2g_duty": duties[0],
+        "k2_duty": duty_cycle(times, waves["v(xtree.k2)"], level, CONVERTER_START),
         "converter_saturation_margin_mv": margin * 1e3,
         "converter_saturation_worst": device,
         "first_stage_setup_ps": capture_setup * 1e12,

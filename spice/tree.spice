@@ -39,10 +39,13 @@ x33 q3 k025 k025b o3 o7 dvdd dvss tree_demux
 .subckt tree_first in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 ck2g f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 k2 k2b dvdd dvss
 
 * clock drivers
-xckin c2 ck2g dvdd dvss sg13g2_buf_1
-xckb k2b c2 dvdd dvss sg13g2_inv_4
-xckt c2b c2 dvdd dvss sg13g2_inv_2
-xck k2 c2b dvdd dvss sg13g2_inv_4
+* A buf_1 here drove the two inverters at a fan-out of six, and at slow_cold its slow edges and the inv_4 drivers
+* narrowed k2's high phase to 165 ps, too short for the masters to take a new bit. The buf_4 loads the clock
+* converter with about 1 fF more than a data converter's buf_1.
+xckin c2 ck2g dvdd dvss sg13g2_buf_4
+xckb k2b c2 dvdd dvss sg13g2_inv_8
+xckt c2b c2 dvdd dvss sg13g2_inv_4
+xck k2 c2b dvdd dvss sg13g2_inv_8
 
 * data buffers and first flip-flops
 xin0 b0 in0 dvdd dvss sg13g2_buf_1
