@@ -20,6 +20,9 @@ PATTERN_REPEATS = 2
 STOP = 12e-9
 SETTLE = 3.5e-9
 STEP = 1e-12
+# At fast_slow_passives a 1 ps largest step stopped the run at a breakpoint of the data source (8.1375 ns,
+# "Timestep too small" in the bias cell's reference emitter), for a cause not found. Half of it runs through.
+LARGEST_STEP = 0.5e-12
 
 
 def peak_to_peak(time, values, after):
@@ -107,7 +110,7 @@ def transient(folder):
 {circuit(tone=True)}
 .options method=gear
 .control
-tran {STEP:g} {STOP:g} 0 {STEP:g}
+tran {STEP:g} {STOP:g} 0 {LARGEST_STEP:g}
 wrdata {folder}/frontend_out.txt v(outp)-v(outn) v(avdd)
 .endc
 """

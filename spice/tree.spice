@@ -110,8 +110,13 @@ xdiv05 k1b k1 c05 c05b dvdd dvss tree_divider
 xdiv025 k05b k05 c025 c025b dvdd dvss tree_divider
 
 * clock drivers
-xk1 k1 c1 dvdd dvss sg13g2_buf_4
-xk1b k1b c1b dvdd dvss sg13g2_buf_4
+* Both 1 GHz phases come from c1, because c1b leads c1 by the latch's own inverter. Driven from c1 and c1b, k1b
+* rose 60 ps before k1 fell, so the late latch fed its old output back while its input gate was still on, and
+* at slow_cold_high a rising bit 160 ps ahead of the edge was lost.
+xk1d k1d c1 dvdd dvss sg13g2_buf_1
+xk1n k1n c1 dvdd dvss sg13g2_inv_1
+xk1 k1 k1d dvdd dvss sg13g2_buf_4
+xk1b k1b k1n dvdd dvss sg13g2_buf_4
 xk05 k05 c05 dvdd dvss sg13g2_buf_8
 xk05b k05b c05b dvdd dvss sg13g2_buf_8
 xk025 k025 c025 dvdd dvss sg13g2_buf_8

@@ -142,37 +142,29 @@ Front-end bench (`benches/frontend.py`), schematic with junction areas and estim
 CTLE output loaded by the four sampler data pairs, PRBS7 from the 400 mVppd driver through the channel, with the
 tone on AVDD25. It covers 135 bits after 3.5 ns of settling. The headroom figures are from the operating point
 with the driver holding a one. Each crossing was run once as
-`SIGNOFF_DIR=/work/runs/xblk/frontend_<crossing> LEYTRA_CORNER=<crossing> python3 benches/frontend.py`.
+`SIGNOFF_DIR=/work/runs/xcorner/fe2_<crossing> LEYTRA_CORNER=<crossing> python3 benches/frontend.py`, with the
+driver on the quiet reference and a largest time step of 0.5 ps. The time is the wall time of the single-threaded
+run.
 
-| Crossing | Eye height | Eye width | CTLE current | Front-end Vce min / max | Front-end Vbc max | AVDD25 ripple | CPU s |
+| Crossing | Eye height | Eye width | CTLE current | Front-end Vce min / max | Front-end Vbc max | AVDD25 ripple | Time |
 |---|---|---|---|---|---|---|---|
-| slow_cold_high | 155.4 mVppd | 0.878 UI | 5.302 mA | 0.639 / 1.481 V | 0.337 V | 16.6 mVpp | 21 |
-| fast_hot_low | no eye (transient stopped at 8.14 ns) | no eye | 4.747 mA | 0.559 / 1.422 V | 0.282 V | no figure | 15 |
-| slow_fast_passives | 127.7 mVppd | 0.919 UI | 4.938 mA | 0.680 / 1.281 V | 0.291 V | 17.7 mVpp | 16 |
-| fast_slow_passives | no eye (transient stopped at 8.14 ns) | no eye | 5.141 mA | 0.516 / 1.622 V | 0.330 V | no figure | 14 |
+| slow_cold_high | 155.2 mVppd | 0.877 UI | 5.288 mA | 0.736 / 1.384 V | 0.238 V | 16.5 mVpp | 31 s |
+| fast_hot_low | 134.9 mVppd | 0.917 UI | 4.733 mA | 0.649 / 1.333 V | 0.190 V | 17.5 mVpp | 33 s |
+| slow_fast_passives | 127.4 mVppd | 0.918 UI | 4.925 mA | 0.772 / 1.191 V | 0.198 V | 17.6 mVpp | 37 s |
+| fast_slow_passives | 172.0 mVppd | 0.875 UI | 5.123 mA | 0.612 / 1.527 V | 0.232 V | 16.4 mVpp | 44 s |
 
-Two crossings fail. At fast_hot_low and fast_slow_passives the eye transient stops at 8.14 ns ("Timestep too
-small", in the bias cell's reference emitter at fast_hot_low and in a CTLE input device at fast_slow_passives), so
-neither has an eye. At fast_slow_passives the CTLE tail (`xctle.xq3`) also reaches a Vce of 1.622 V at the
-operating point, over the 1.6 V of the vce_max rule.
+Every crossing now has an eye and meets the Vce and Vbc rules. The smallest eye, 127.4 mVppd at
+slow_fast_passives, is lower than the 133.5 mVppd of slow_hot, the smallest of the sign-off corners
+(doc/frontend.md).
 
-The runs point to the bench for most of this. Its far-end driver stands on `bench_ref`, which the lane benches
-define and this bench does not, so the driver floats. The pads then sit 100 mV either side of AVDD25 rather than
-at AVDD25 and 200 mV below it, and the high input lifts the CTLE's emitters by 100 mV. Run the same way at
-slow_cold, the bench gives a Vbc of 0.336 V, where the front end notes list 0.23 V. The Vbc of 0.337 V at
-slow_cold_high and 0.291 V at slow_fast_passives meet the 0.35 V rule but carry the same 0.1 V. With `bench_ref` held at a quiet AVDD25 level
-(a run of the same bench from a script that is not part of the project):
-
-| Crossing | Eye height | Eye width | Front-end Vce min / max | Front-end Vbc max |
-|---|---|---|---|---|
-| fast_hot_low | 134.8 mVppd | 0.917 UI | 0.649 / 1.333 V | 0.190 V |
-| fast_slow_passives | transient stopped at 8.14 ns | | 0.612 / 1.527 V | 0.232 V |
-
-So the Vce miss and the fast_hot_low stop go away with the driver's reference tied, and the fast_slow_passives
-stop does not. The bench now defines `bench_ref` as the lane benches do, and the committed bench at
-fast_slow_passives stops at 8.1375 ns as above, now at the bias cell's emitter node (`xbias.eref`). It comes exactly at a breakpoint of the driver's data source (the start of a falling edge at 8.1375
-ns, after seven ones, still ahead of the channel), with the gear and the trapezoidal method alike. Up to 8.13 ns the bias cell's reference emitter and `vbias` move by less than 2 mV,
-so no oscillation leads up to it. Its cause is not found.
+Earlier runs of this bench stood the driver on a reference that no source defined (doc/failures.md). With the
+driver tied, fast_slow_passives still stopped at 8.1375 ns with "Timestep too small" at the bias cell's reference
+emitter (`xbias.eref`), exactly where the driver's data source starts a falling edge after seven ones. A rerun that
+saved the bias cell's nodes shows them smooth up to the stop: `vbias` and the emitter move by about 1 mV over the
+last 25 ps, and the devices' temperature nodes stay still. Moving every breakpoint of the data source 0.12 ps later
+moved the stop with it, again with a last step of 1.25e-24 s. With a largest step of 0.5 ps instead of 1 ps the
+run goes through at every crossing and every sign-off corner, and at typ the eye moves by 0.2 mV. The cause of the
+stop is not found, so the smaller step is a workaround, not a fix.
 
 ## Not run
 

@@ -72,34 +72,43 @@ Inside the CTLE at slow_cold the smallest tail Vce is 0.87 V and the smallest pa
 
 ## Results
 
-The table below was taken while the bench's far-end driver stood on a reference node that no source defined, so the
-pads floated about 100 mV either side of AVDD25. With the quiet reference that the lane uses, a run of `python3
-benches/frontend.py` at typ (schematic) reads an eye of 153.6 mVppd and 0.900 UI over 135 bits, and the operating
-point is unchanged (Vbc 0.216 V, Vce 0.701 to 1.347 V). The other corners were not rerun.
-
 All figures are from the schematic with junction areas and estimated wire loads. The eye is the differential
 CTLE output with the four sampler data pairs as load, PRBS7 from the 400 mVppd driver through the channel and the
-pads, with the 50 mVpp tone on AVDD25 ahead of the bond wire. It covers 135 bits after 3.5 ns of settling.
+pads, with the 50 mVpp tone on AVDD25 ahead of the bond wire. It covers 135 bits after 3.5 ns of settling. The
+headroom figures are from the operating point with the driver holding a one.
+
+The first table is from `SIGNOFF_DIR=RUN_FOLDER LEYTRA_CORNER=CORNER python3 benches/frontend.py`, one run a
+corner, with the driver on the quiet reference and a largest time step of 0.5 ps.
 
 | Figure | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| Eye height (mVppd) | 158.9 | 142.9 | 164.6 | 165.6 |
-| Eye width (UI) | 0.905 | 0.900 | 0.886 | 0.905 |
-| CTLE current (mA) | 5.00 | 4.89 | 5.09 | 5.05 |
+| Eye height (mVppd) | 153.8 | 133.5 | 154.8 | 167.4 |
+| Eye width (UI) | 0.900 | 0.893 | 0.877 | 0.909 |
+| CTLE current (mA) | 5.06 | 4.89 | 5.25 | 5.13 |
+| Tail unit current (uA) | 250.1 | 242.9 | 261.3 | 252.5 |
+| Front-end Vce min / max (V) | 0.70 / 1.35 | 0.66 / 1.25 | 0.74 / 1.14 | 0.72 / 1.47 |
+| Front-end Vbc max (V) | 0.22 | 0.22 | 0.24 | 0.21 |
+| On-die AVDD25 ripple in the eye run (mVpp) | 16.9 | 16.3 | 16.5 | 17.6 |
+
+The eye at slow_hot is the smallest, 133.5 mVppd, where the floating driver of the earlier runs gave 142.9. At typ
+the 1 ps step of the earlier bench gave 153.6 mVppd and 0.900 UI with the same driver, so the smaller step moves the
+eye by about 0.2 mV.
+
+The AC figures are from `python3 benches/ctle_ac.py`, which drives the pads from 50 ohm with no channel. They were
+not rerun.
+
+| Figure | typ | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|
 | CTLE DC gain (dB) | -3.88 | -4.33 | -3.91 | -3.50 |
 | CTLE peak gain (dB) at (GHz) | 4.96 at 10.6 | 3.81 at 9.0 | 4.85 at 9.0 | 6.08 at 13.4 |
 | Boost at 8 GHz over DC (dB) | 8.63 | 8.12 | 8.73 | 8.92 |
 | Pad capacitance at 8 GHz (fF) | 199.9 | 215.7 | 211.5 | 184.7 |
-| Tail unit current (uA) | 248.8 | 243.8 | 253.8 | 250.5 |
-| Front-end Vce min / max (V) | 0.70 / 1.22 | 0.66 / 1.11 | 0.74 / 1.01 | 0.72 / 1.36 |
-| Front-end Vbc max (V) | 0.21 | 0.22 | 0.23 | 0.21 |
-| On-die AVDD25 ripple in the eye run (mVpp) | 16.9 | 16.4 | 16.6 | 17.6 |
 
 At 2.625 V and 100 degC with the ff and bcs cards the largest Vce in the front end is 1.46 V and in the bias cell
 1.44 V. The termination measures 49.9 ohm at typ, 53.7 at slow_cold, 52.5 at slow_hot and 47.3 at fast_cold.
 
 The AC run of the decap alone gives 14.8 mVpp on die at typ and 14.9 mVpp at cap bcs for the 50 mVpp tone. The
-eye run shows slightly more (16.4 to 17.6 mVpp) because the tone starts at time zero and the 90 MHz resonance has
+eye run shows slightly more (16.3 to 17.6 mVpp) because the tone starts at time zero and the 90 MHz resonance has
 not died out by 3.5 ns. decap_dvdd passes 0.79 of a 250 MHz tone (there is none on DVDD12) and peaks at 1.98 near its
 160 MHz resonance.
 
@@ -116,4 +125,4 @@ python3 benches/ctle_ac.py --corner slow_cold     # operating point, headroom, A
 python3 benches/frontend.py --corner typ          # the same operating point, then the PRBS7 eye
 ```
 
-Both need the cell netlists (`make netlists`). The eye run takes about half a minute of CPU.
+Both need the cell netlists (`make netlists`). The eye run takes 30 to 50 s on one thread.
