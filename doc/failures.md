@@ -346,3 +346,17 @@ runs at the corner named.
   and the tree's k2 drivers), while a data converter's output changes about 350 ps after its input, so at slow_cold
   the capture edge sits at the end of the data's window. The tree bench did not show it, because it prints no
   setup or hold margin of the first stage against its data. Not mended yet.
+
+## Tree at slow_cold_high
+
+- The tree bench at slow_cold_high (schematic) read 10 of 256 bits wrong, each a 1 read as 0 in slot 1, 3 or 5 of
+  its line, and the second buf_1 on the data inputs did not change that. A rerun of the same deck that saved the
+  clocks and lines 5, 10, 11 and 15 traced every wrong bit to the late latch of the line's first tree_demux. Its
+  input rose 159 ps before k1 fell, and the latch fed its old 0 back onto x while its input gate was still on, so
+  x hung near 0.6 V and the output resolved late or not at all. k1 and k1b were driven by equal buf_4 from c1 and
+  c1b. c1b is the divider slave's inner node and leads c1 by the latch's output inverter, so k1b rose 60 ps before
+  k1 fell, and between those edges both NMOS gates of the latch conduct. The 0 wins that contest through an NMOS
+  gate, which is why only ones were lost. Fix: both 1 GHz phases come from c1, k1 through a buf_1 and k1b through
+  an inv_1, each into its own buf_4. The tree bench then read 0 of 256 wrong at slow_cold_high and at the four
+  sign-off corners. The 500 MHz and 250 MHz phases keep the same kind of lead (about 135 ps at slow_cold_high),
+  which their windows of 1 ns and more absorb.

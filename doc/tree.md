@@ -107,6 +107,13 @@ typ) puts the 1 GHz edges well inside the flip-flops' hold, away from their chan
 was a latch open while ck2g was high, which left 250 ps, and at the slow corners the 1 GHz edges fell where the
 latches were open.
 
+Both 1 GHz phases are taken from the divider's output c1, k1 through a buf_1 and a buf_4 and k1b through an inv_1
+and a buf_4. The divider's other output c1b is its slave's inner node and leads c1 by the latch's output inverter.
+With k1b driven from c1b, k1b rose about 60 ps before k1 fell at slow_cold_high. Between those two edges both NMOS
+gates of a latch conduct, the input's and the feedback's, and an old 0 fed back beat a new 1 at the input, so the
+first tree_demux lost ones that arrived 160 ps before the edge. The 500 MHz and 250 MHz phases are still driven
+from both outputs of their dividers and keep a lead of about 135 ps, which their windows of 1 ns and more absorb.
+
 Each tree_demux hands the bit sampled on the rising edge of its clock to early and the one sampled on the
 falling edge to late. A third latch moves early into the high phase, where late also changes, so both outputs
 hold still through the low phase. The 500 MHz and 250 MHz dividers toggle on the falling edge of the clock above
@@ -161,46 +168,48 @@ point holds one converter in each input state and prints the smallest margin of 
 ## Results
 
 All figures are from the schematic with estimated wire loads, from `SIGNOFF_DIR=RUN_FOLDER
-LEYTRA_CORNER=CORNER python3 benches/tree.py` at the committed design, one run a corner.
+LEYTRA_CORNER=CORNER python3 benches/tree.py` at the committed design (both 1 GHz phases from c1), one run a
+corner.
 
 | Figure | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
 | prbs_errors | 0 | 0 | 0 | 0 |
 | prbs_bits | 256 | 256 | 256 | 256 |
-| converter_delay_min_ps | 232 | 306 | 332 | 180 |
+| converter_delay_min_ps | 232 | 306 | 332 | 181 |
 | converter_delay_max_ps | 244 | 315 | 350 | 202 |
-| converter_duty_min | 0.5022 | 0.4880 | 0.4670 | 0.5183 |
-| converter_duty_max | 0.5167 | 0.5023 | 0.4844 | 0.5303 |
-| ck2g_duty | 0.5102 | 0.4977 | 0.4748 | 0.5242 |
+| converter_duty_min | 0.5022 | 0.4884 | 0.4677 | 0.5185 |
+| converter_duty_max | 0.5166 | 0.5025 | 0.4848 | 0.5302 |
+| ck2g_duty | 0.5103 | 0.4976 | 0.4748 | 0.5241 |
 | converter_saturation_margin_mv | 78 (M1) | 21 (M1) | 12 (M9) | 116 (M1) |
 | first_stage_setup_ps | 291 | 312 | 300 | 271 |
 | first_stage_hold_ps | 197 | 176 | 183 | 209 |
-| first_stage_delay_min_ps | 98 | 137 | 140 | 70 |
+| first_stage_delay_min_ps | 97 | 135 | 138 | 70 |
 | first_stage_delay_max_ps | 142 | 208 | 209 | 99 |
-| divider_edge_setup_ps | 147 | 230 | 229 | 104 |
-| divider_edge_hold_ps | 267 | 139 | 150 | 331 |
-| divider_edge_margin_ps | 147 | 139 | 150 | 104 |
-| output_delay_min_ps | 2273 | 2406 | 2398 | 2194 |
-| output_delay_max_ps | 3635 | 3473 | 3487 | 3724 |
+| divider_edge_setup_ps | 168 | 251 | 249 | 121 |
+| divider_edge_hold_ps | 231 | 109 | 108 | 307 |
+| divider_edge_margin_ps | 168 | 109 | 108 | 121 |
+| output_delay_min_ps | 2276 | 2412 | 2404 | 2199 |
+| output_delay_max_ps | 3574 | 3399 | 3409 | 3685 |
 | converter_avdd_ma | 3.12 | 2.70 | 2.54 | 3.66 |
 | converter_dvdd_mw | 5.86 | 4.98 | 4.37 | 7.19 |
-| tree_dvdd_mw | 2.87 | 2.53 | 2.53 | 3.18 |
+| tree_dvdd_mw | 2.89 | 2.47 | 2.47 | 3.21 |
 | dvdd_min_v | 1.197 | 1.138 | 1.138 | 1.256 |
-| tree_cpu_s | 345 | 362 | 319 | 339 |
+| tree_cpu_s | 323 | 365 | 408 | 459 |
 
-Every corner now reads both words with no wrong bit, slow_cold included, where the previous design's duty cycle of
-0.59 had stopped the 1 GHz divider. The duty cycle misses its row by a little at both ends: the slowest data
-converter at slow_cold gives 0.4671 (row 0.47) and the fastest at fast_cold 0.5303 (row 0.53). An earlier trim of
-the same circuit (a 1.2/3 um transimpedance inverter, tree bench at those two corners) read 0.476 and 0.533 at those
-corners, so the spread of about
-0.06 between slow_cold and fast_cold is what is left to fix, not the centring. The delay misses its row at every
-corner.
+Every corner reads both words with no wrong bit. Taking k1 and k1b from c1 moved the 1 GHz edges later. The
+divider's setup grew by 17 to 23 ps at every corner (104 to 121 ps at fast_cold), and its hold at slow_hot and
+slow_cold fell from 139 and 150 ps to 109 and 108 ps. The duty cycle misses its row by a little at
+both ends: the slowest data converter at slow_cold gives 0.4677 (row 0.47) and the fastest at fast_cold 0.5302
+(row 0.53). An earlier trim of the same circuit (a 1.2/3 um transimpedance inverter, tree bench at those two
+corners) read 0.476 and 0.533 at those corners, so the spread of about 0.06 between slow_cold and fast_cold is what
+is left to fix, not the centring. The delay misses its row at every corner.
 
 The seventeen converters draw 5.86 mW of DVDD12 at typ and 7.19 mW at fast_cold, against 4.49 and 5.21 mW for the
-previous design (its tree bench runs at the same corners) and the architecture's 5 mW. That is about 0.29 mA a converter at typ (0.34 mA at fast_cold), and
-the transimpedance inverter, which sits at its threshold, takes most of the increase. The figure includes each
-converter's output inverter charging its route and the buf_1 input. AVDD25 is unchanged at 3.12 mA (0.18 mA a
-converter). The bench's CPU time is 6 to 6.3 minutes a corner on a shared machine, over its 5-minute budget.
+previous design (its tree bench runs at the same corners) and the architecture's 5 mW. That is about 0.29 mA a
+converter at typ (0.34 mA at fast_cold), and the transimpedance inverter, which sits at its threshold, takes most of
+the increase. The figure includes each converter's output inverter charging its route and the buf_1 input. AVDD25
+is unchanged at 3.12 mA (0.18 mA a converter). The bench's CPU time is 5.4 to 7.7 minutes a corner on a shared
+machine with a load near 7, over its 5-minute budget.
 
 ## Crossed corners
 
