@@ -13,22 +13,21 @@ in `leytra/sim.py` as `CROSSED` and are chosen with `LEYTRA_CORNER=name`.
 
 ## Converters and tree
 
-Tree bench (`benches/tree.py`), schematic, with the converter's transimpedance stage and the edge-triggered first
-stage, one run a crossing from `SIGNOFF_DIR=RUN_FOLDER LEYTRA_CORNER=NAME python3 benches/tree.py`. The
-converter's delay misses its row at every crossing, and its duty cycle misses at fast_hot_low and
-fast_slow_passives (Converters and deserializer tree, Crossed corners).
+Tree bench (`benches/tree.py`), schematic, with the second buf_1 on the data inputs and both 1 GHz phases from c1,
+one run a crossing from `SIGNOFF_DIR=RUN_FOLDER LEYTRA_CORNER=NAME python3 benches/tree.py`. The converter's delay
+misses its row at every crossing, and its duty cycle misses at fast_hot_low and fast_slow_passives (Converters and
+deserializer tree, Crossed corners).
 
-| Crossing | Errors of bits | Converter delay | Duty cycle | 1 GHz edge margin |
-|---|---|---|---|---|
-| slow_cold_high | 10 of 256 | 259 to 270 ps | 0.4862 to 0.5045 | 158 ps |
-| fast_hot_low | 0 of 256 | 203 to 227 ps | 0.5250 to 0.5355 | 133 ps |
-| slow_fast_passives | 0 of 256 | 336 to 356 ps | 0.4701 to 0.4862 | 168 ps |
-| fast_slow_passives | 0 of 256 | 187 to 219 ps | 0.5342 to 0.5493 | 115 ps |
+| Crossing | Errors of bits | Converter delay | Duty cycle | First-stage margin | 1 GHz edge margin | CPU s |
+|---|---|---|---|---|---|---|
+| slow_cold_high | 0 of 256 | 260 to 270 ps | 0.4857 to 0.5044 | 197 ps | 182 ps | 334 |
+| fast_hot_low | 0 of 256 | 203 to 227 ps | 0.5251 to 0.5354 | 192 ps | 156 ps | 443 |
+| slow_fast_passives | 0 of 256 | 336 to 355 ps | 0.4703 to 0.4863 | 188 ps | 119 ps | 330 |
+| fast_slow_passives | 0 of 256 | 187 to 219 ps | 0.5345 to 0.5494 | 196 ps | 135 ps | 306 |
 
-slow_fast_passives, which failed with the previous converter's duty cycle of 0.59, now reads every bit. At
-slow_cold_high ten bits are wrong, all in slots 1, 3 and 5 of their lines, while the first flip-flops' outputs are
-right, so the cause is in the later tree stages and is not found yet. It stays in signoff/pending under
-`corners_tree`.
+slow_cold_high had 10 of 256 wrong, all ones lost in slots 1, 3 and 5. The 1 GHz complement k1b was driven from
+the divider's inner node and rose about 60 ps before k1 fell, so the first tree_demux's late latch fed its old 0
+back while its input was still open. With both phases taken from c1 every crossing reads every bit.
 
 ## Interpolator
 

@@ -360,3 +360,12 @@ runs at the corner named.
   an inv_1, each into its own buf_4. The tree bench then read 0 of 256 wrong at slow_cold_high and at the four
   sign-off corners. The 500 MHz and 250 MHz phases keep the same kind of lead (about 135 ps at slow_cold_high),
   which their windows of 1 ns and more absorb.
+
+## Front-end stop at fast_slow_passives
+
+- With the driver on the quiet reference, the front-end bench at fast_slow_passives still stopped at 8.1375 ns
+  ("Timestep too small" at `xbias.eref`, last step 1.25e-24 s), exactly at the start of a falling edge of the
+  driver's data source. The bias cell's nodes and the devices' temperature nodes were smooth up to the stop, and
+  moving every breakpoint of the data source 0.12 ps later moved the stop with it. The cause is not found. A
+  largest step of 0.5 ps instead of 1 ps runs through at the four crossings and the four sign-off corners, and
+  moves the eye at typ by 0.2 mV, so the bench now uses it as a workaround.

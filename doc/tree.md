@@ -214,29 +214,42 @@ machine with a load near 7, over its 5-minute budget.
 ## Crossed corners
 
 Each crossed corner of leytra/sim.py was run once on the tree bench, outside sign-off, with
-`SIGNOFF_DIR=RUN_FOLDER LEYTRA_CORNER=NAME python3 benches/tree.py` (schematic), on the design before the data took
-their second buf_1.
+`SIGNOFF_DIR=/work/runs/xcorner/RUN LEYTRA_CORNER=NAME python3 benches/tree.py` (schematic), on the committed design
+with the second buf_1 on the data and both 1 GHz phases from c1.
 
 | Figure | slow_cold_high | fast_hot_low | slow_fast_passives | fast_slow_passives |
 |---|---|---|---|---|
-| prbs_errors | 10 | 0 | 0 | 0 |
+| prbs_errors | 0 | 0 | 0 | 0 |
 | prbs_bits | 256 | 256 | 256 | 256 |
-| converter_delay_min_ps | 259 | 203 | 336 | 187 |
-| converter_delay_max_ps | 270 | 227 | 356 | 219 |
-| converter_duty_min | 0.4862 | 0.5250 | 0.4701 | 0.5342 |
-| converter_duty_max | 0.5045 | 0.5355 | 0.4862 | 0.5493 |
+| converter_delay_min_ps | 260 | 203 | 336 | 187 |
+| converter_delay_max_ps | 270 | 227 | 355 | 219 |
+| converter_duty_min | 0.4857 | 0.5251 | 0.4703 | 0.5345 |
+| converter_duty_max | 0.5044 | 0.5354 | 0.4863 | 0.5494 |
+| ck2g_duty | 0.5009 | 0.5307 | 0.4703 | 0.5394 |
 | converter_saturation_margin_mv | 104 (M1) | 33 (M1) | 4 (M9) | 29 (M1) |
-| divider_edge_margin_ps | 158 | 133 | 168 | 115 |
+| first_stage_setup_ps | 296 | 286 | 296 | 273 |
+| first_stage_hold_ps | 197 | 192 | 188 | 196 |
+| first_stage_margin_ps | 197 | 192 | 188 | 196 |
+| first_stage_delay_min_ps | 106 | 87 | 132 | 77 |
+| first_stage_delay_max_ps | 158 | 120 | 202 | 105 |
+| divider_edge_setup_ps | 182 | 156 | 241 | 135 |
+| divider_edge_hold_ps | 205 | 264 | 119 | 294 |
+| divider_edge_margin_ps | 182 | 156 | 119 | 135 |
+| output_delay_min_ps | 2313 | 2250 | 2386 | 2217 |
+| output_delay_max_ps | 3551 | 3606 | 3419 | 3658 |
 | converter_avdd_ma | 2.99 | 3.32 | 3.08 | 3.17 |
 | converter_dvdd_mw | 5.69 | 6.50 | 4.51 | 7.77 |
-| tree_dvdd_mw | 2.98 | 2.52 | 2.31 | 3.26 |
-| tree_cpu_s | 336 | 304 | 347 | 329 |
+| tree_dvdd_mw | 3.21 | 2.64 | 2.40 | 3.41 |
+| dvdd_min_v | 1.258 | 1.136 | 1.138 | 1.256 |
+| tree_cpu_s | 334 | 443 | 330 | 306 |
 
-slow_fast_passives (ss devices with bcs passives at -20 degC) now reads every bit, where the previous design had 104
-of 256 wrong. Its tail M9 keeps only 4 mV of saturation margin. slow_cold_high (ss at -20 degC with 2.625 V and
-1.26 V) has 10 wrong bits (4 with the previous design). Every wrong bit sits in slot 1, 3 or 5 of its line, in both
-words. The first flip-flops' outputs, sampled 350 ps after each falling edge of k2 in the same run's table, match the
-sent lines with no error over 21 cycles of all sixteen lines, so the bits go wrong in the later tree stages. The
-1 GHz clock k1 there is high for 450 ps and low for 550 ps. Those stages were not examined further. The fast
-crossings have the highest duty cycles (0.5355 at fast_hot_low and 0.5493 at fast_slow_passives) and the highest
-converter DVDD12 (7.77 mW at fast_slow_passives, 2.625 V and 1.26 V at 100 degC).
+The run folders are fix1_slow_cold_high, tree_fast_hot_low, tree_slow_fast_passives and tree_fast_slow_passives.
+Every crossing reads both words with no wrong bit, and the first stage keeps at least 188 ps of setup and hold.
+
+slow_cold_high (ss at -20 degC with 2.625 V and 1.26 V) read 10 of 256 wrong with the second buf_1 alone
+(run folder tree_slow_cold_high), every one a 1 read as 0 in slot 1, 3 or 5 of its line, while the first stage
+kept 197 ps. The ones were lost in the first tree_demux to the overlap of k1 and k1b that the Tree section
+describes. Taking both 1 GHz phases from c1 cleared them.
+
+The converter's duty cycle still misses its row at fast_hot_low (0.5354) and fast_slow_passives (0.5494), and its
+delay misses at every crossing. slow_fast_passives keeps only 4 mV of saturation margin in the tail M9.
