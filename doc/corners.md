@@ -116,7 +116,8 @@ the Q side's dummy does not.
 
 Divider and deserializer bench (`benches/demux.py`), schematic with estimated wire loads and the real
 cml_to_cmos loads. Each crossing was run once as
-`SIGNOFF_DIR=/work/runs/xblk/demux_<crossing> LEYTRA_CORNER=<crossing> python3 benches/demux.py`. The setup and
+`SIGNOFF_DIR=/work/runs/xblk/demux_<crossing> LEYTRA_CORNER=<crossing> python3 benches/demux.py`, and
+fast_slow_passives later the same way with the run folder /work/runs/xcorner/demux_fast_slow_passives. The setup and
 hold margins are counted from each stage's own capture offset, and the headroom figures cover every npn13G2 of
 the deserializer after its first 0.3 ns.
 
@@ -125,15 +126,20 @@ the deserializer after its first 0.3 ns.
 | slow_cold_high | 0 of 144 | 19.65, 44.02 ps | 33.41 mA | 90.27, 34.54 ps | 126.5, 122.8 ps | 212.3, 287.4 ps | 0.686 V | 1.390 V | 0.340 V | 730 |
 | fast_hot_low | 0 of 144 | 17.69, 36.59 ps | 29.87 mA | 93.88, 30.98 ps | 131.7, 117.6 ps | 217.1, 282.5 ps | 0.559 V | 1.378 V | 0.256 V | 935 |
 | slow_fast_passives | 0 of 144 | 17.89, 37.63 ps | 31.1 mA | 92.16, 32.69 ps | 126.6, 122.8 ps | 217.5, 282.1 ps | 0.469 V | 1.236 V | 0.400 V | 907 |
-| fast_slow_passives | not run | | | | | | | | | |
+| fast_slow_passives | 0 of 144 | 19.14, 42.83 ps | 32.33 mA | 92.87, 31.98 ps | 131.2, 118.0 ps | 211.9, 287.7 ps | 0.566 V | 1.534 V | 0.329 V | 1120 |
 
-Every crossing run divides from its initial condition, follows the bit map with no wrong bit, and keeps at least
+Every crossing divides from its initial condition, follows the bit map with no wrong bit, and keeps at least
 30 ps of margin at every stage, the smallest being demux_4g's hold, which the bench's launch exactly on Ib makes
 the harsher case. One crossing misses a rule. At slow_fast_passives a tail of the divider's first toggle
 (`xdes.xdiv.x2.xq7`) has a Vbc of 0.400 V, over the 0.35 V rule, with a Vce of 0.469 V. This is the low-supply,
 cold case of the vbc_max row at slow_cold (0.504 V in the divider, retimer and quad tails with the committed
 cells): the tail collector sits two Vbe below AVDD25. At slow_cold_high the largest Vbc, 0.340 V in a demux_4g
 latch (`xdes.xd4_r0.x5.xq2`), is 10 mV under the rule.
+
+At fast_slow_passives (ff devices, wcs passives, 2.625 V, 100 degC) the largest Vce is 1.534 V, in the divider
+(`xdes.xdiv.x4.xq4`), and the largest Vbc 0.329 V in the same demux_4g latch as at slow_cold_high.
+Its smallest Vce outside a tail, 0.251 V, sits in a demux_2g latch device (`xdes.xd2_s0a.x6.xq1`), which no tail
+rule covers.
 
 ## Front end
 
@@ -164,8 +170,3 @@ last 25 ps, and the devices' temperature nodes stay still. Moving every breakpoi
 moved the stop with it, again with a last step of 1.25e-24 s. With a largest step of 0.5 ps instead of 1 ps the
 run goes through at every crossing and every sign-off corner, and at typ the eye moves by 0.2 mV. The cause of the
 stop is not found, so the smaller step is a workaround, not a fix.
-
-## Not run
-
-The deserializer bench has not been run at fast_slow_passives, because its 12 to 16 CPU minutes did not fit
-after the supply runs. It is listed in signoff/pending under `corners_pending`.
