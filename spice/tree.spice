@@ -111,7 +111,7 @@ xdiv025 k05b k05 c025 c025b dvdd dvss tree_divider
 
 * clock drivers
 * Both 1 GHz phases come from c1, because c1b leads c1 by the latch's own inverter. Driven from c1 and c1b, k1b
-* rose 60 ps before k1 fell, so the late latch fed its old output back while its input gate was still on, and
+* rose about 55 ps before k1 fell, so the late latch fed its old output back while its input gate was still on, and
 * at slow_cold_high a rising bit 160 ps ahead of the edge was lost.
 xk1d k1d c1 dvdd dvss sg13g2_buf_1
 xk1n k1n c1 dvdd dvss sg13g2_inv_1

@@ -26,7 +26,7 @@ deserializer tree, Crossed corners).
 | fast_slow_passives | 0 of 256 | 187 to 219 ps | 0.5345 to 0.5494 | 196 ps | 135 ps | 306 |
 
 slow_cold_high had 10 of 256 wrong, all ones lost in slots 1, 3 and 5. The 1 GHz complement k1b was driven from
-the divider's inner node and rose about 60 ps before k1 fell, so the first tree_demux's late latch fed its old 0
+the divider's inner node and rose 51 to 59 ps before k1 fell, so the first tree_demux's late latch fed its old 0
 back while its input was still open. With both phases taken from c1 every crossing reads every bit.
 
 ## Interpolator

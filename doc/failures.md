@@ -354,11 +354,11 @@ runs at the corner named.
   clocks and lines 5, 10, 11 and 15 traced every wrong bit to the late latch of the line's first tree_demux. Its
   input rose 159 ps before k1 fell, and the latch fed its old 0 back onto x while its input gate was still on, so
   x hung near 0.6 V and the output resolved late or not at all. k1 and k1b were driven by equal buf_4 from c1 and
-  c1b. c1b is the divider slave's inner node and leads c1 by the latch's output inverter, so k1b rose 60 ps before
-  k1 fell, and between those edges both NMOS gates of the latch conduct. The 0 wins that contest through an NMOS
+  c1b. c1b is the divider slave's inner node and leads c1 by the latch's output inverter, so k1b rose 51 to 59 ps
+  before k1 fell, and between those edges both NMOS gates of the latch conduct. The 0 wins that contest through an NMOS
   gate, which is why only ones were lost. Fix: both 1 GHz phases come from c1, k1 through a buf_1 and k1b through
-  an inv_1, each into its own buf_4. The tree bench then read 0 of 256 wrong at slow_cold_high and at the four
-  sign-off corners. The 500 MHz and 250 MHz phases keep the same kind of lead (about 135 ps at slow_cold_high),
+  an inv_1, each into its own buf_4. k1b now rises 13 to 17 ps before k1 falls (a rerun of the deck at
+  slow_cold_high), and the tree bench read 0 of 256 wrong at slow_cold_high and at the four sign-off corners. The 500 MHz and 250 MHz phases keep the same kind of lead (about 135 ps at slow_cold_high),
   which their windows of 1 ns and more absorb.
 
 ## Front-end stop at fast_slow_passives
