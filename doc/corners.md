@@ -13,22 +13,21 @@ in `leytra/sim.py` as `CROSSED` and are chosen with `LEYTRA_CORNER=name`.
 
 ## Converters and tree
 
-Tree bench (`benches/tree.py`), schematic, with the converter's transimpedance stage and the edge-triggered first
-stage, one run a crossing from `SIGNOFF_DIR=RUN_FOLDER LEYTRA_CORNER=NAME python3 benches/tree.py`. The
-converter's delay misses its row at every crossing, and its duty cycle misses at fast_hot_low and
-fast_slow_passives (Converters and deserializer tree, Crossed corners).
+Tree bench (`benches/tree.py`), schematic, with the second buf_1 on the data inputs and both 1 GHz phases from c1,
+one run a crossing from `SIGNOFF_DIR=RUN_FOLDER LEYTRA_CORNER=NAME python3 benches/tree.py`. The converter's delay
+misses its row at every crossing, and its duty cycle misses at fast_hot_low and fast_slow_passives (Converters and
+deserializer tree, Crossed corners).
 
-| Crossing | Errors of bits | Converter delay | Duty cycle | 1 GHz edge margin |
-|---|---|---|---|---|
-| slow_cold_high | 10 of 256 | 259 to 270 ps | 0.4862 to 0.5045 | 158 ps |
-| fast_hot_low | 0 of 256 | 203 to 227 ps | 0.5250 to 0.5355 | 133 ps |
-| slow_fast_passives | 0 of 256 | 336 to 356 ps | 0.4701 to 0.4862 | 168 ps |
-| fast_slow_passives | 0 of 256 | 187 to 219 ps | 0.5342 to 0.5493 | 115 ps |
+| Crossing | Errors of bits | Converter delay | Duty cycle | First-stage margin | 1 GHz edge margin | CPU s |
+|---|---|---|---|---|---|---|
+| slow_cold_high | 0 of 256 | 260 to 270 ps | 0.4857 to 0.5044 | 197 ps | 182 ps | 334 |
+| fast_hot_low | 0 of 256 | 203 to 227 ps | 0.5251 to 0.5354 | 192 ps | 156 ps | 443 |
+| slow_fast_passives | 0 of 256 | 336 to 355 ps | 0.4703 to 0.4863 | 188 ps | 119 ps | 330 |
+| fast_slow_passives | 0 of 256 | 187 to 219 ps | 0.5345 to 0.5494 | 196 ps | 135 ps | 306 |
 
-slow_fast_passives, which failed with the previous converter's duty cycle of 0.59, now reads every bit. At
-slow_cold_high ten bits are wrong, all in slots 1, 3 and 5 of their lines, while the first flip-flops' outputs are
-right, so the cause is in the later tree stages and is not found yet. It stays in signoff/pending under
-`corners_tree`.
+slow_cold_high had 10 of 256 wrong, all ones lost in slots 1, 3 and 5. The 1 GHz complement k1b was driven from
+the divider's inner node and rose 51 to 59 ps before k1 fell, so the first tree_demux's late latch fed its old 0
+back while its input was still open. With both phases taken from c1 every crossing reads every bit.
 
 ## Interpolator
 
@@ -117,7 +116,8 @@ the Q side's dummy does not.
 
 Divider and deserializer bench (`benches/demux.py`), schematic with estimated wire loads and the real
 cml_to_cmos loads. Each crossing was run once as
-`SIGNOFF_DIR=/work/runs/xblk/demux_<crossing> LEYTRA_CORNER=<crossing> python3 benches/demux.py`. The setup and
+`SIGNOFF_DIR=/work/runs/xblk/demux_<crossing> LEYTRA_CORNER=<crossing> python3 benches/demux.py`, and
+fast_slow_passives later the same way with the run folder /work/runs/xcorner/demux_fast_slow_passives. The setup and
 hold margins are counted from each stage's own capture offset, and the headroom figures cover every npn13G2 of
 the deserializer after its first 0.3 ns.
 
@@ -126,9 +126,9 @@ the deserializer after its first 0.3 ns.
 | slow_cold_high | 0 of 144 | 19.65, 44.02 ps | 33.41 mA | 90.27, 34.54 ps | 126.5, 122.8 ps | 212.3, 287.4 ps | 0.686 V | 1.390 V | 0.340 V | 730 |
 | fast_hot_low | 0 of 144 | 17.69, 36.59 ps | 29.87 mA | 93.88, 30.98 ps | 131.7, 117.6 ps | 217.1, 282.5 ps | 0.559 V | 1.378 V | 0.256 V | 935 |
 | slow_fast_passives | 0 of 144 | 17.89, 37.63 ps | 31.1 mA | 92.16, 32.69 ps | 126.6, 122.8 ps | 217.5, 282.1 ps | 0.469 V | 1.236 V | 0.400 V | 907 |
-| fast_slow_passives | not run | | | | | | | | | |
+| fast_slow_passives | 0 of 144 | 19.14, 42.83 ps | 32.33 mA | 92.87, 31.98 ps | 131.2, 118.0 ps | 211.9, 287.7 ps | 0.566 V | 1.534 V | 0.329 V | 1120 |
 
-Every crossing run divides from its initial condition, follows the bit map with no wrong bit, and keeps at least
+Every crossing divides from its initial condition, follows the bit map with no wrong bit, and keeps at least
 30 ps of margin at every stage, the smallest being demux_4g's hold, which the bench's launch exactly on Ib makes
 the harsher case. One crossing misses a rule. At slow_fast_passives a tail of the divider's first toggle
 (`xdes.xdiv.x2.xq7`) has a Vbc of 0.400 V, over the 0.35 V rule, with a Vce of 0.469 V. This is the low-supply,
@@ -136,45 +136,37 @@ cold case of the vbc_max row at slow_cold (0.504 V in the divider, retimer and q
 cells): the tail collector sits two Vbe below AVDD25. At slow_cold_high the largest Vbc, 0.340 V in a demux_4g
 latch (`xdes.xd4_r0.x5.xq2`), is 10 mV under the rule.
 
+At fast_slow_passives (ff devices, wcs passives, 2.625 V, 100 degC) the largest Vce is 1.534 V, in the divider
+(`xdes.xdiv.x4.xq4`), and the largest Vbc 0.329 V in the same demux_4g latch as at slow_cold_high.
+Its smallest Vce outside a tail, 0.251 V, sits in a demux_2g latch device (`xdes.xd2_s0a.x6.xq1`), which no tail
+rule covers.
+
 ## Front end
 
 Front-end bench (`benches/frontend.py`), schematic with junction areas and estimated wire loads. The eye is the
 CTLE output loaded by the four sampler data pairs, PRBS7 from the 400 mVppd driver through the channel, with the
 tone on AVDD25. It covers 135 bits after 3.5 ns of settling. The headroom figures are from the operating point
 with the driver holding a one. Each crossing was run once as
-`SIGNOFF_DIR=/work/runs/xblk/frontend_<crossing> LEYTRA_CORNER=<crossing> python3 benches/frontend.py`.
+`SIGNOFF_DIR=/work/runs/xcorner/fe2_<crossing> LEYTRA_CORNER=<crossing> python3 benches/frontend.py`, with the
+driver on the quiet reference and a largest time step of 0.5 ps. The time is the wall time of the single-threaded
+run.
 
-| Crossing | Eye height | Eye width | CTLE current | Front-end Vce min / max | Front-end Vbc max | AVDD25 ripple | CPU s |
+| Crossing | Eye height | Eye width | CTLE current | Front-end Vce min / max | Front-end Vbc max | AVDD25 ripple | Time |
 |---|---|---|---|---|---|---|---|
-| slow_cold_high | 155.4 mVppd | 0.878 UI | 5.302 mA | 0.639 / 1.481 V | 0.337 V | 16.6 mVpp | 21 |
-| fast_hot_low | no eye (transient stopped at 8.14 ns) | no eye | 4.747 mA | 0.559 / 1.422 V | 0.282 V | no figure | 15 |
-| slow_fast_passives | 127.7 mVppd | 0.919 UI | 4.938 mA | 0.680 / 1.281 V | 0.291 V | 17.7 mVpp | 16 |
-| fast_slow_passives | no eye (transient stopped at 8.14 ns) | no eye | 5.141 mA | 0.516 / 1.622 V | 0.330 V | no figure | 14 |
+| slow_cold_high | 155.2 mVppd | 0.877 UI | 5.288 mA | 0.736 / 1.384 V | 0.238 V | 16.5 mVpp | 31 s |
+| fast_hot_low | 134.9 mVppd | 0.917 UI | 4.733 mA | 0.649 / 1.333 V | 0.190 V | 17.5 mVpp | 33 s |
+| slow_fast_passives | 127.4 mVppd | 0.918 UI | 4.925 mA | 0.772 / 1.191 V | 0.198 V | 17.6 mVpp | 37 s |
+| fast_slow_passives | 172.0 mVppd | 0.875 UI | 5.123 mA | 0.612 / 1.527 V | 0.232 V | 16.4 mVpp | 44 s |
 
-Two crossings fail. At fast_hot_low and fast_slow_passives the eye transient stops at 8.14 ns ("Timestep too
-small", in the bias cell's reference emitter at fast_hot_low and in a CTLE input device at fast_slow_passives), so
-neither has an eye. At fast_slow_passives the CTLE tail (`xctle.xq3`) also reaches a Vce of 1.622 V at the
-operating point, over the 1.6 V of the vce_max rule.
+Every crossing now has an eye and meets the Vce and Vbc rules. The smallest eye, 127.4 mVppd at
+slow_fast_passives, is lower than the 133.5 mVppd of slow_hot, the smallest of the sign-off corners
+(doc/frontend.md).
 
-The runs point to the bench for most of this. Its far-end driver stands on `bench_ref`, which the lane benches
-define and this bench does not, so the driver floats. The pads then sit 100 mV either side of AVDD25 rather than
-at AVDD25 and 200 mV below it, and the high input lifts the CTLE's emitters by 100 mV. Run the same way at
-slow_cold, the bench gives a Vbc of 0.336 V, where the front end notes list 0.23 V. The Vbc of 0.337 V at
-slow_cold_high and 0.291 V at slow_fast_passives meet the 0.35 V rule but carry the same 0.1 V. With `bench_ref` held at a quiet AVDD25 level
-(a run of the same bench from a script that is not part of the project):
-
-| Crossing | Eye height | Eye width | Front-end Vce min / max | Front-end Vbc max |
-|---|---|---|---|---|
-| fast_hot_low | 134.8 mVppd | 0.917 UI | 0.649 / 1.333 V | 0.190 V |
-| fast_slow_passives | transient stopped at 8.14 ns | | 0.612 / 1.527 V | 0.232 V |
-
-So the Vce miss and the fast_hot_low stop go away with the driver's reference tied, and the fast_slow_passives
-stop does not. The bench now defines `bench_ref` as the lane benches do, and the committed bench at
-fast_slow_passives stops at 8.1375 ns as above, now at the bias cell's emitter node (`xbias.eref`). It comes exactly at a breakpoint of the driver's data source (the start of a falling edge at 8.1375
-ns, after seven ones, still ahead of the channel), with the gear and the trapezoidal method alike. Up to 8.13 ns the bias cell's reference emitter and `vbias` move by less than 2 mV,
-so no oscillation leads up to it. Its cause is not found.
-
-## Not run
-
-The deserializer bench has not been run at fast_slow_passives, because its 12 to 16 CPU minutes did not fit
-after the supply runs. It is listed in signoff/pending under `corners_pending`.
+Earlier runs of this bench stood the driver on a reference that no source defined (doc/failures.md). With the
+driver tied, fast_slow_passives still stopped at 8.1375 ns with "Timestep too small" at the bias cell's reference
+emitter (`xbias.eref`), exactly where the driver's data source starts a falling edge after seven ones. A rerun that
+saved the bias cell's nodes shows them smooth up to the stop: `vbias` and the emitter move by about 1 mV over the
+last 25 ps, and the devices' temperature nodes stay still. Moving every breakpoint of the data source 0.12 ps later
+moved the stop with it, again with a last step of 1.25e-24 s. With a largest step of 0.5 ps instead of 1 ps the
+run goes through at every crossing and every sign-off corner, and at typ the eye moves by 0.2 mV. The cause of the
+stop is not found, so the smaller step is a workaround, not a fix.

@@ -369,3 +369,25 @@ runs at the corner named.
   ramps are kept.
 - A 100 mV step in the whole lane's start-up ramp (instead of 50 mV) made the corner's operating point at typ
   slower, 296 CPU seconds against 215, with the same figures. The 50 mV step is kept.
+## Tree at slow_cold_high
+
+- The tree bench at slow_cold_high (schematic) read 10 of 256 bits wrong, each a 1 read as 0 in slot 1, 3 or 5 of
+  its line, and the second buf_1 on the data inputs did not change that. A rerun of the same deck that saved the
+  clocks and lines 5, 10, 11 and 15 traced every wrong bit to the late latch of the line's first tree_demux. Its
+  input rose 159 ps before k1 fell, and the latch fed its old 0 back onto x while its input gate was still on, so
+  x hung near 0.6 V and the output resolved late or not at all. k1 and k1b were driven by equal buf_4 from c1 and
+  c1b. c1b is the divider slave's inner node and leads c1 by the latch's output inverter, so k1b rose 51 to 59 ps
+  before k1 fell, and between those edges both NMOS gates of the latch conduct. The 0 wins that contest through an NMOS
+  gate, which is why only ones were lost. Fix: both 1 GHz phases come from c1, k1 through a buf_1 and k1b through
+  an inv_1, each into its own buf_4. k1b now rises 13 to 17 ps before k1 falls (a rerun of the deck at
+  slow_cold_high), and the tree bench read 0 of 256 wrong at slow_cold_high and at the four sign-off corners. The 500 MHz and 250 MHz phases keep the same kind of lead (about 135 ps at slow_cold_high),
+  which their windows of 1 ns and more absorb.
+
+## Front-end stop at fast_slow_passives
+
+- With the driver on the quiet reference, the front-end bench at fast_slow_passives still stopped at 8.1375 ns
+  ("Timestep too small" at `xbias.eref`, last step 1.25e-24 s), exactly at the start of a falling edge of the
+  driver's data source. The bias cell's nodes and the devices' temperature nodes were smooth up to the stop, and
+  moving every breakpoint of the data source 0.12 ps later moved the stop with it. The cause is not found. A
+  largest step of 0.5 ps instead of 1 ps runs through at the four crossings and the four sign-off corners, and
+  moves the eye at typ by 0.2 mV, so the bench now uses it as a workaround.
