@@ -34,13 +34,12 @@ x33 q3 k025 k025b o3 o7 dvdd dvss tree_demux
 * input buffers, 2 GHz clock drivers and the first flip-flops, which capture on the falling edge of ck2g
 * The clock input takes the same buf_1 as each data input, so the seventeen converters carry equal loads.
 * Each data input passes a second buf_1, so that data and k2 both pass four gate stages after their converters.
-* With one buf_1, k2's two extra inverters left the capture edge 108 ps before the next change at the D inputs at
-* slow_cold, and the lane there took one bit a cycle early.
+* With one buf_1 the capture edge sat 108 ps before the next change at the D inputs at slow_cold.
 .subckt tree_first in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 ck2g f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 k2 k2b dvdd dvss
 
 * clock drivers
-* A buf_1 here drove the two inverters at a fan-out of six, and at slow_cold its slow edges and the inv_4 drivers
-* narrowed k2's high phase to 165 ps, too short for the masters to take a new bit. The buf_4 loads the clock
+* A buf_1 here drove the two inverters at a fan-out of six, and at slow_cold in the lane its slow edges and the inv_4
+* drivers narrowed k2's high phase to 176 ps, too short for a master to take a new bit. The buf_4 loads the clock
 * converter with about 1 fF more than a data converter's buf_1.
 xckin c2 ck2g dvdd dvss sg13g2_buf_4
 xckb k2b c2 dvdd dvss sg13g2_inv_8

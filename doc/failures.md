@@ -338,14 +338,27 @@ runs at the corner named.
 ## The lane at slow_cold
 
 - With the ramp landing on 2.375 V and the new converter, the slow_cold lane bench (schematic, the clean-clone
-  sign-off run) runs, locks the RTL on the model at
-  code 57 and reads 136 bits, with one wrong: the fourth bit of a run of four ones, read cleanly low by the first
-  flip-flop of line 10. The eye at the sampler input is 144 mVppd and 0.908 UI there. A rerun of the same deck to
-  9.3 ns that saved line 10 shows k2 falling at 7.674 ns and the line's converter output rising 49 ps later, and
-  the flip-flop takes the new bit. k2 comes about 590 ps after the 2 GHz clock's falling crossing (clock converter
-  and the tree's k2 drivers), while a data converter's output changes about 350 ps after its input, so at slow_cold
-  the capture edge sits at the end of the data's window. The tree bench did not show it, because it prints no
-  setup or hold margin of the first stage against its data. Not mended yet.
+  sign-off run) runs, locks the RTL on the model at code 57 and reads 136 bits, with one wrong: a 1 between two
+  other ones on line 10, read as 0 by the line's first flip-flop. The eye at the sampler input is 144 mVppd and
+  0.908 UI there. A first reading of a rerun to 9.3 ns took it for a hold race, because k2 fell 49 ps before the
+  line's converter output changed. The data on the line do not change around that bit, though, so no race could
+  take the wrong value. A second buf_1 on every data input (which centres the capture edge, see the tree notes)
+  left the same bit wrong in a full lane run.
+- A rerun of that deck to 9.3 ns that saved the flip-flop's inner nodes showed the real cause. The master's
+  storage node rose to only 0.87 V while k2 was high, its output had not followed when k2 fell, and the feedback
+  gate pulled the node back to 0. k2 was high for only 176 ps there. The clock converter's output was high for
+  219 ps of the 500. Its buf_1 drove the two k2 drivers at a fan-out of six with 100 ps edges, reached only
+  1.04 V and took 27 ps off the high phase, and the inverters after it another 16 ps. k2b, one inverter ahead of
+  k2, also closed the feedback gate 46 ps before k2 closed the input gate.
+- The clock drivers are now a buf_4 into an inv_8 for k2b and an inv_4 and an inv_8 for k2. The lane at slow_cold
+  then read 0 of 136 at code 57 (`benches/lane.py --code 57`, schematic). Two trials that also widened the clock
+  converter's duty cycle at slow_cold (its M5 at 5.05 and 4.8 um instead of 5.3 um) read 0 of 136 in the lane as
+  well, but the tree bench at slow_cold then had 12 and 2 wrong bits in slots 1, 3 and 5, the 1 GHz latch race
+  of the next section, so the converter was left as it is.
+- The tree bench had missed all this because its bench sources had 20 ps edges. The divider and demux_2g drive the
+  converters in the slow_cold lane with 20 to 80 % edges of 62 ps (clock, 0.28 V) and 50 ps (data), and the
+  clock converter's duty cycle there falls from 0.468 to 0.449. The tree bench now uses those edges and swings,
+  launches the data 37 ps after the clock crossing as the lane does, and prints k2's duty cycle.
 
 ## Word clock inside the logic
 
