@@ -346,3 +346,32 @@ runs at the corner named.
   and the tree's k2 drivers), while a data converter's output changes about 350 ps after its input, so at slow_cold
   the capture edge sits at the end of the data's window. The tree bench did not show it, because it prints no
   setup or hold margin of the first stage against its data. Not mended yet.
+
+## Start-up of the lane with coupled latch clocks
+
+- The coupled lane's `uic` start failed on its first step, not on its start state. Every trial here used the
+  deck, ramp and netlist of the earlier typ trials at code 22 (schematic), run by hand with a
+  `stop when time > 300p` line. With `reltol=0.01` the same start ran past 300 ps in 17 CPU-s, while `abstol=1e-9`,
+  `vntol=1e-4` or `reltol=2e-3` alone still stopped at 1e-14 s. With the print step raised from 1 ps to 10 ps and
+  every tolerance at its default, it also ran past 300 ps. ngspice's first step is a hundredth of the print step,
+  so the lane now starts from 100 fs in place of 10 fs. The step limit stays at 2 ps, so nothing else changes.
+  The model-inputs bench, whose decks hold the coupled quad and retimer, takes the same print step.
+- With the clock nets' 4 kohm bias resistors replaced by ideal resistors, as a check on the rppd's internal
+  nodes, the start still stopped at 1e-14 s, now in the bias cell. The resistors were not the cause.
+- A power-up inside the transient was tried before the print step was found. The coupling networks settle with
+  4 kohm times 0.4 to 1.35 pF plus the clock pairs, 1.7 to 6 ns. With AVDD25, DVDD12, the reference current,
+  the clock level and the controls all rising from zero over 2 ns, the transient ran (5 CPU minutes for 8 ns at
+  typ). The bond wire and the 3 nF decoupling rang, though: AVDD25 reached 3.48 V at 6 ns and was still at 2.96 V
+  at 8 ns, and the divider, which no `.ic` sets at zero supply, showed no c4 swing at 8 ns. A power-up would need a
+  rise of a resonance period or more (about 11 ns) and a way to set the divider, so it was not pursued. Two
+  power-ups with fewer sources rising stopped at their first time point: with only AVDD25 rising (reference
+  current at 100 uA) in the bias cell, and with AVDD25 and the reference current rising but DVDD12 and the
+  controls held, in an interpolator device.
+- With the 10 ps print step and the coupled cells, the typ lane with code 52 given read 0 of 144 bits wrong
+  (`LEYTRA_CORNER=typ python3 benches/lane.py --code 52`, schematic, 874 CPU-s). The same bench choosing its code
+  from the model stopped before the lane, in the model's sampler pulse: the CTLE response with the coupled quad
+  as its load held 1.3% of its peak ahead of the pulse, over the 1% check. The CTLE bench parks the quad's clock
+  inputs, but with coupled clocks every latch clock pair sits balanced at DC and the latches rest at their
+  balanced point, an unstable load whose linearised response leads in time (6.6 degrees more phase at 10 GHz than
+  with the uncoupled quad). Steering every quad latch to one side with `.nodeset` makes the response pass the
+  check at typ (8.15 dB of boost at 8 GHz against 8.61 dB from the balanced point).
