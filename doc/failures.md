@@ -375,3 +375,11 @@ runs at the corner named.
   balanced point, an unstable load whose linearised response leads in time (6.6 degrees more phase at 10 GHz than
   with the uncoupled quad). Steering every quad latch to one side with `.nodeset` makes the response pass the
   check at typ (8.15 dB of boost at 8 GHz against 8.61 dB from the balanced point).
+- At slow_cold the same start runs (`LEYTRA_CORNER=slow_cold python3 benches/lane.py`, schematic, 3076 CPU-s for
+  the whole bench). The model locked at code 55, and the lane read 11 of 136 bits wrong, with an eye at the sampler
+  of 154.1 mV and 0.904 UI and D0 1.37 ps from its centre. Nine of the eleven fall in the first four words after
+  the 4 ns settling time (words 0, 1 and 3), on lines 0, 1, 3, 8, 9 and 10. Ten of the eleven equal the bit that
+  the same slot carried one word earlier, so the tree's first stage mostly kept old data, which points at the
+  same capture timing as the uncoupled slow_cold run's one error. Why the coupled cells make it worse is not found. A guess is the coupling networks
+  settling from their DC state toward the running clocks' mean with 4 to 6 ns time constants, which moves the
+  deserializer's output timing while the words are read. Not mended.

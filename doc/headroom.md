@@ -63,6 +63,12 @@ at the slow corners and 2.6 V at fast_cold, 25 mV under the corner's supply, bec
 | fast_cold | 0.270 | 0.853 | 1.466 | 1.260 | 0.257 (quad) |
 | slow_cold, first lane | 0.480 | 0.391 | 1.239 | 1.140 | 0.480 (divider tails) |
 
+A later slow_cold run of the operating-point part alone, at the true 2.375 V with the coupled cells back in the
+lane and the current converter, read vbc_max_v 0.321 (converter and interpolator core), tail_vce_min_v 0.468 (a
+converter tail), vce_max_v 1.354 and lv_max_v 1.140. The latch cells' worst Vbc was 0.314 V (quad), with the
+retimer at 0.311 V and the divider at 0.274 V. The run called the blocks bench's own operating-point functions
+from a short script, so the power, tree and stress parts were not run (212 CPU-s).
+
 Where vbc_max_v is above the latch cells' figure it comes from the interpolator slices (pi_slice), and vce_max_v
 comes from the clock inputs at every corner. The smallest tail Vce outside slow_cold is the bias cell's standing
 sink, a diode at one Vbe.

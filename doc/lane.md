@@ -129,7 +129,10 @@ toggles at that corner.
 With the latch clocks AC coupled, a typ run with the code given (`LEYTRA_CORNER=typ python3 benches/lane.py --code
 52`, schematic, so no model inputs, D0 offset or model comparison) read 0 of 144 bits wrong. Its eye at the sampler
 input was 151.8 mV and 0.920 UI, the votes were 71 early and 0 late with no edge-map error, the lane took 85.07 mA
-of AVDD25 and 5.46 mA of DVDD12 (13.70 pJ/bit), and lane_cpu_s was 874 (ramp and transient).
+of AVDD25 and 5.46 mA of DVDD12 (13.70 pJ/bit), and lane_cpu_s was 874 (ramp and transient). The whole bench at
+slow_cold (`LEYTRA_CORNER=slow_cold python3 benches/lane.py`, schematic) applied code 55 from the model and read
+11 of 136 bits wrong, most of them in the first words (doc/failures.md). Its eye was 154.1 mV and 0.904 UI, the D0
+offset from the eye centre 1.37 ps, and lane_cpu_s 3076.
 
 These runs compare 128 and 144 bits, which says nothing about a low error rate. The window was chosen from an
 earlier typ run to 15 ns, whose words were right from 3 ns on.
