@@ -47,7 +47,7 @@ pull their outputs to a rail in either static state.
 
 ### Where the delay goes
 
-A deck outside the repository drives one converter as the tree bench does (300 mV a side at the top of AVDD25
+A deck outside the repository drives one converter as the tree bench then did (300 mV a side at the top of AVDD25
 through 50 ohm, 20 ps edges, 2 GHz) and loads it with a buf_1 that drives an inv_4. The table gives the time from
 the input's rising zero crossing to each node's crossing of the middle of its own swing, from the schematic.
 
@@ -83,7 +83,7 @@ own. Each clock domain has true and complement drivers from kit buffers.
 | Subcircuit | Ports | Contents |
 |---|---|---|
 | tree | in0 ... in15 ck2g out0 ... out127 ck250 dvdd dvss | tree_first, three dividers, clock drivers, sixteen tree_line |
-| tree_first | in0 ... in15 ck2g f0 ... f15 k2 k2b dvdd dvss | two buf_1 on every data input, one on the clock, 2 GHz drivers, sixteen tree_flop |
+| tree_first | in0 ... in15 ck2g f0 ... f15 k2 k2b dvdd dvss | two buf_1 on every data input, a buf_4 on the clock, 2 GHz drivers, sixteen tree_flop |
 | tree_flop | d ck ckb q dvdd dvss | two latches, q changes just after the falling edge of ck |
 | tree_line | f k1 k1b k05 k05b k025 k025b o0 ... o7 dvdd dvss | seven tree_demux in three stages |
 | tree_demux | d ck ckb early late dvdd dvss | three latches |
@@ -91,16 +91,18 @@ own. Each clock domain has true and complement drivers from kit buffers.
 
 demux_2g launches on the rising edge of its clock, so the data at the tree change just after ck2g rises. The
 first flip-flops capture on the falling edge of ck2g, half a 2 GHz period after the launch, and their outputs then
-hold for a whole 500 ps. The clock input takes the same buf_1 as each data input, so the clock converter carries
-exactly one data converter's load and its delay tracks theirs.
+hold for a whole 500 ps. The clock converter drives a buf_4, about 1 fF more than the buf_1 on each data
+converter, so its delay tracks theirs.
 
-After its buf_1 the clock passes two more inverters to k2, which drives 32 latch gates, the first divider and its
-route. Each data input therefore takes a second buf_1, so that both paths pass four gate stages after their
-converters and the capture edge keeps its place in the data's window at every corner. With a single buf_1 on the
-data, k2 fell 108 ps before the next change at the D inputs at slow_cold (tree bench), and in the lane there, where
-the data leave demux_2g a few picoseconds later than in the tree bench, one flip-flop took the next bit. The second
-buffer moves the edge 75 ps earlier in the window, and the tree bench now prints the setup and hold at the D inputs
-(first_stage_setup_ps and first_stage_hold_ps). The project holds the smaller of the two at 150 ps or more.
+The buf_4 drives an inv_8 to k2b and an inv_4 and an inv_8 to k2, which drives 32 latch gates, the first divider
+and its route. The clock used to pass a buf_1 like the data, which drove the two k2 drivers at a fan-out of six.
+At slow_cold in the lane that buffer's slow edges narrowed k2's high phase to 176 ps, and one master could not
+take a new bit before its feedback closed (doc/failures.md has the run). Each data input takes a second buf_1,
+so that data and k2 both pass four gate stages after their converters and the capture edge keeps its place in
+the data's window at every corner. With a single buf_1 on the data, k2 fell 108 ps before the next change at the
+D inputs at slow_cold. The tree bench prints the setup and hold at the D inputs (first_stage_setup_ps and
+first_stage_hold_ps), and the project holds the smaller of the two at 150 ps or more. It also prints k2's duty
+cycle, which the chain of drivers brings 0.02 to 0.05 below the converted clock's.
 
 The 1 GHz divider also toggles on the falling edge of ck2g. Its own delay with the clock buffers (about 300 ps at
 typ) puts the 1 GHz edges well inside the flip-flops' hold, away from their changes at both ends. The first stage
@@ -139,8 +141,10 @@ which all outputs hold. The logic takes the outputs on the rising edge of ck250.
 ## Tree bench
 
 The bench puts DVDD12 behind 1 nH of bond wire onto decap_dvdd and feeds the converters from bench CML sources
-through 50 ohm with 20 ps edges: a 2 GHz clock, and sixteen lines that change 30 ps after each rising clock
-crossing, as demux_2g launches them. Line j carries bit 16n + j of PRBS7 in cycle n. Every tree output is loaded
+through 50 ohm: a 2 GHz clock of 0.28 V a side with 104 ps edges, and sixteen lines of 0.3 V with 84 ps edges
+that change 37 ps after each rising clock crossing. These are the swings, the 20 to 80 % edges (62 and 50 ps) and
+the launch delay with which the divider and demux_2g drive the converters in the slow_cold lane. With 20 ps edges
+the bench read the clock converter's duty cycle at slow_cold as 0.468 where the lane gave 0.44. Line j carries bit 16n + j of PRBS7 in cycle n. Every tree output is loaded
 with the D input of a logic flip-flop (one 0.42 um inverter) and ck250 with a buf_4. Words are read at the
 rising edges of ck250 after 4.5 ns, two of them (256 bits), and aligned to the pattern with measure.align.
 
@@ -159,6 +163,7 @@ point holds one converter in each input state and prints the smallest margin of 
 | converter_delay_min_ps, converter_delay_max_ps | shortest and longest delay of the clock converter and all sixteen data converters after 1 ns |
 | converter_duty_min, converter_duty_max | lowest and highest duty cycle of those converters |
 | ck2g_duty | duty cycle of the converted clock alone |
+| k2_duty | duty cycle of k2 at the first flip-flops |
 | converter_saturation_margin_mv | smallest margin to saturation of the comparator devices |
 | first_stage_setup_ps, first_stage_hold_ps, first_stage_margin_ps | time from the last change at the first flip-flops' D inputs to each falling edge of k2, from the edge to the next change, and the smaller |
 | first_stage_delay_min_ps, first_stage_delay_max_ps | change of the first flip-flop outputs after the falling edge of k2 |
@@ -170,54 +175,54 @@ point holds one converter in each input state and prints the smallest margin of 
 ## Results
 
 All figures are from the schematic with estimated wire loads, from `SIGNOFF_DIR=RUN_FOLDER
-LEYTRA_CORNER=CORNER python3 benches/tree.py` at the committed design (both 1 GHz phases from c1), one run a
-corner.
+LEYTRA_CORNER=CORNER python3 benches/tree.py` at the committed design, one run a corner.
 
 | Figure | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
 | prbs_errors | 0 | 0 | 0 | 0 |
 | prbs_bits | 256 | 256 | 256 | 256 |
-| converter_delay_min_ps | 232 | 306 | 332 | 181 |
-| converter_delay_max_ps | 244 | 315 | 350 | 202 |
-| converter_duty_min | 0.5022 | 0.4884 | 0.4677 | 0.5185 |
-| converter_duty_max | 0.5166 | 0.5025 | 0.4848 | 0.5302 |
-| ck2g_duty | 0.5103 | 0.4976 | 0.4748 | 0.5241 |
+| converter_delay_min_ps | 237 | 308 | 332 | 185 |
+| converter_delay_max_ps | 245 | 316 | 363 | 203 |
+| converter_duty_min | 0.4995 | 0.4872 | 0.4524 | 0.5192 |
+| converter_duty_max | 0.5137 | 0.5021 | 0.4841 | 0.5309 |
+| ck2g_duty | 0.5087 | 0.4945 | 0.4524 | 0.5225 |
+| k2_duty | 0.4767 | 0.4471 | 0.4041 | 0.5005 |
 | converter_saturation_margin_mv | 78 (M1) | 21 (M1) | 12 (M9) | 116 (M1) |
-| first_stage_setup_ps | 291 | 312 | 300 | 271 |
-| first_stage_hold_ps | 197 | 176 | 183 | 209 |
-| first_stage_delay_min_ps | 97 | 135 | 138 | 70 |
-| first_stage_delay_max_ps | 142 | 208 | 209 | 99 |
-| divider_edge_setup_ps | 168 | 251 | 249 | 121 |
-| divider_edge_hold_ps | 231 | 109 | 108 | 307 |
-| divider_edge_margin_ps | 168 | 109 | 108 | 121 |
-| output_delay_min_ps | 2276 | 2412 | 2404 | 2199 |
-| output_delay_max_ps | 3574 | 3399 | 3409 | 3685 |
-| converter_avdd_ma | 3.12 | 2.70 | 2.54 | 3.66 |
-| converter_dvdd_mw | 5.86 | 4.98 | 4.37 | 7.19 |
-| tree_dvdd_mw | 2.89 | 2.47 | 2.47 | 3.21 |
-| dvdd_min_v | 1.197 | 1.138 | 1.138 | 1.256 |
-| tree_cpu_s | 323 | 365 | 408 | 459 |
+| first_stage_setup_ps | 257 | 279 | 267 | 239 |
+| first_stage_hold_ps | 231 | 215 | 219 | 239 |
+| first_stage_delay_min_ps | 84 | 113 | 115 | 59 |
+| first_stage_delay_max_ps | 130 | 189 | 188 | 91 |
+| divider_edge_setup_ps | 162 | 242 | 242 | 117 |
+| divider_edge_hold_ps | 225 | 104 | 107 | 303 |
+| divider_edge_margin_ps | 162 | 104 | 107 | 117 |
+| output_delay_min_ps | 2278 | 2415 | 2406 | 2197 |
+| output_delay_max_ps | 3584 | 3414 | 3426 | 3690 |
+| converter_avdd_ma | 3.12 | 2.69 | 2.54 | 3.66 |
+| converter_dvdd_mw | 5.86 | 4.98 | 4.36 | 7.20 |
+| tree_dvdd_mw | 3.08 | 2.63 | 2.63 | 3.41 |
+| dvdd_min_v | 1.196 | 1.138 | 1.138 | 1.257 |
+| tree_cpu_s | 295 | 258 | 270 | 298 |
 
-Every corner reads both words with no wrong bit. Taking k1 and k1b from c1 moved the 1 GHz edges later. The
-divider's setup grew by 17 to 23 ps at every corner (104 to 121 ps at fast_cold), and its hold at slow_hot and
-slow_cold fell from 139 and 150 ps to 109 and 108 ps. The duty cycle misses its row by a little at
-both ends: the slowest data converter at slow_cold gives 0.4677 (row 0.47) and the fastest at fast_cold 0.5302
-(row 0.53). An earlier trim of the same circuit (a 1.2/3 um transimpedance inverter, tree bench at those two
-corners) read 0.476 and 0.533 at those corners, so the spread of about 0.06 between slow_cold and fast_cold is what
-is left to fix, not the centring. The delay misses its row at every corner.
+Every corner reads both words with no wrong bit. The clock converter is now the one with the lowest duty cycle,
+0.4524 at slow_cold, because the bench's slower clock edges move it more than the data converters (0.4748 with
+20 ps edges). The fastest converter at fast_cold gives 0.5309, so the duty cycle misses its row at both ends, and
+the spread of about 0.08 between slow_cold and fast_cold is what is left to fix, not the centring. The delay
+misses its row at every corner. Taking k1 and k1b from c1 (above) moved the 1 GHz edges later, so the divider's
+hold at the slow corners is now the smallest margin of the tree, 104 ps at slow_hot.
 
 The seventeen converters draw 5.86 mW of DVDD12 at typ and 7.19 mW at fast_cold, against 4.49 and 5.21 mW for the
 previous design (its tree bench runs at the same corners) and the architecture's 5 mW. That is about 0.29 mA a
 converter at typ (0.34 mA at fast_cold), and the transimpedance inverter, which sits at its threshold, takes most of
 the increase. The figure includes each converter's output inverter charging its route and the buf_1 input. AVDD25
-is unchanged at 3.12 mA (0.18 mA a converter). The bench's CPU time is 5.4 to 7.7 minutes a corner on a shared
-machine with a load near 7, over its 5-minute budget.
+is unchanged at 3.12 mA (0.18 mA a converter). The bench's CPU time is 4.3 to 5 minutes a corner on a shared
+machine with a load near 8.
 
 ## Crossed corners
 
 Each crossed corner of leytra/sim.py was run once on the tree bench, outside sign-off, with
-`SIGNOFF_DIR=/work/runs/xcorner/RUN LEYTRA_CORNER=NAME python3 benches/tree.py` (schematic), on the committed design
-with the second buf_1 on the data and both 1 GHz phases from c1.
+`SIGNOFF_DIR=RUN_FOLDER LEYTRA_CORNER=NAME python3 benches/tree.py` (schematic), with the second buf_1 on the data
+and both 1 GHz phases from c1, but before the clock's buf_4 and inv_8 drivers and with the bench's earlier 20 ps
+edges.
 
 | Figure | slow_cold_high | fast_hot_low | slow_fast_passives | fast_slow_passives |
 |---|---|---|---|---|
