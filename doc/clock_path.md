@@ -182,7 +182,11 @@ commit 78e0f6b, whose first load is held twelve periods so that its pulse closes
 The bench costs about 24 CPU minutes a corner, three times its budget of 8. The run holds 85 loads of six periods or
 more (69 ns), and the clock path costs about 20 CPU seconds a simulated nanosecond. A unit that moves from mixer B
 to mixer A reaches the output about 0.5 ns after the edge at the slow corners, so six periods is the shortest hold
-that settles there, and it is not quite enough for code 17 at slow_hot. A largest time step of 5 ps instead of 2 ps
+that settles there. The first unit into an empty mixer comes about 150 ps later still, because a pair with no
+current lets its emitter node float about 0.3 V above its working level (failure notes, "Interpolator settle at
+slow_hot"). At slow_hot it is not quite enough for code 17 (0.21 ps) nor for the four-code step from 16 to 20
+in the walk from 8 to 40, which moved 0.18 ps between its last two edges in the same run (read afterwards from that
+run's waveforms, because the bench prints only the worst load). A largest time step of 5 ps instead of 2 ps
 saved a fifth of the time in a three-code run of the first slice at typ, but moved the phases by up to 0.08 ps, so
 the bench keeps 2 ps. The deck already uses KLU. It was not compared with the default
 solver in this pass. The pi bench was run once at each crossed corner (slow_cold_high, fast_hot_low, slow_fast_passives,

@@ -346,3 +346,57 @@ runs at the corner named.
   and the tree's k2 drivers), while a data converter's output changes about 350 ps after its input, so at slow_cold
   the capture edge sits at the end of the data's window. The tree bench did not show it, because it prints no
   setup or hold margin of the first stage against its data. Not mended yet.
+
+## Interpolator settle at slow_hot
+
+- The settle miss at code 17 (slow_hot) does not come from the released polarity rail. A hand-run probe of the
+  latched clock path (the pi bench's deck with the loads 15, 16 in quadrant 0, 16 in quadrant 1 and 17, schematic,
+  slow_hot, about 100 CPU s, a script kept outside the project) shows that rail within 7 mV of its level by the time
+  code 17 is loaded. Mixer A is empty for those two loads, and a pair with no current lets its emitter node float up
+  to a leakage Vbe below the peak of its clock inputs: `ean` sat at 1.94 V, 0.33 V above its level with one unit.
+  Unit 15, the first unit in, spent about 150 ps discharging that node before its current reached the output. The
+  first units into the other empty mixers (33 and 49) arrive late the same way, and 17 is the worst because its
+  measured edges come earliest after the word clock.
+- The same slow_hot run has a second miss that its printout hides, because the bench prints only the worst load. The
+  four-code step from 16 (quadrant 1) to 20 in the walk from 8 to 40 moved 0.18 ps between its last two edges
+  (69.078 and 68.899 ps). It overshoots and then settles back. A probe of that step with the pair currents read
+  across the emitter resistors (original cells) shows mixer A 1.7% high one period after the four units arrive,
+  decaying over about two periods. The four units' tail collectors rise about 80 mV with their lines over that time,
+  and we take the charging current, which comes on top of the tail current, as the cause (estimated with about 20 fF
+  a collector, not measured). The chosen B rail also sags 46 mV as four more B lines are pulled, and mixer B stays
+  up to 2% low for about a nanosecond.
+- Tried and not kept: a 40 kohm rppd bleed (about 40 uA) on each pair emitter node, so that an empty pair stays on,
+  with a 30 fF cap_cmim behind 3.3 kohm from each polarity rail to the opposite pair's emitter node of the same
+  mixer. The bleeds alone let a polarity flip reach the output, because the flip moves the rails by 0.22 V and the
+  16 steering devices of each polarity couple their lines into their own pair's emitter node. In the probe the phase
+  then dipped 0.76 ps during the Gray load and still moved 0.095 ps between its last two edges (0.092 ps with 20 uA
+  bleeds). The cross caps cancel that. Tied straight to the rails, 96 fF overshot (+1.7 ps) and 30 fF left a bump of
+  0.28 ps and a dip of 0.24 ps, because the rails move before the lines do. Behind 3.3 kohm the Gray load stayed
+  within 0.1 ps and code 17 moved 0.004 ps between its last two edges in the probe.
+- The whole pi bench with that mend (`LEYTRA_CORNER=slow_hot python3 benches/pi.py` on those cells, schematic, 1144
+  CPU s) still misses: settle drift 0.126 ps at code 20, the four-code step above, while code 17 moved 0.019 ps. It
+  read monotonic 1, max_step_ps 3.041 (63 to 0), inl_ps 2.100, 76 steps within (largest excursion 0.121 ps, 20 to
+  24), write_open_ps 146.4 and write_close_ps 569.1, and swing_mvppd 210.2 against 216 before. The pulse generator
+  and latches were not changed, so 569.1 ps is the first natural close of the write pulse read at slow_hot, although
+  from a run with the changed core. The cells were put back, and the other corners were not run.
+- A probe with line resistors of 5 kohm and select resistors of 3 kohm on top of that mend (the same line drop at
+  1.5 times the select current) brought the four units of the step from 16 to 20 in about 100 ps earlier, but the
+  overshoot stayed: 0.111 ps between the edges that the bench would measure, against 0.139 ps with the mend alone.
+  On the original cells, followers with 4 times the standing current (6.25 kohm) halved the rail sag but left that
+  step at 0.159 ps, against 0.184 ps in the same probe without them.
+- The whole pi bench with the bleeds, the cross caps and the faster lines (`LEYTRA_CORNER=slow_hot python3
+  benches/pi.py` on those cells, schematic, 1294 CPU s) passes the settle check by a hair: 0.096 ps at code 20. It
+  read monotonic 1, max_step_ps 3.048 (63 to 0), inl_ps 2.084, 76 steps within (largest excursion 0.247 ps, 20 to
+  24, against 0.16 before) and swing_mvppd 210.3. It was not kept either. Its select current is 1.5 times the
+  present one, which lowers the select emitters where stress_vce_max had 1.55 V, no blocks run checked that, and
+  there was no time to run the pi bench at all four corners. At slow_cold the same cells (`LEYTRA_CORNER=slow_cold
+  python3 benches/pi.py`, schematic, 1341 CPU s) read settle drift 0.039 ps (code 16, against 0.094 ps before),
+  monotonic 1, max_step_ps 3.092, inl_ps 1.889, 76 steps within but a largest excursion of 0.335 ps (16 to 20,
+  against 0.11 ps before), and swing_mvppd 306.4 against 314.
+- The slow tail of the four-code step also shows on the bias. In a probe of the original cells at slow_hot, `vbias`
+  dropped 2 mV when four units moved in each slice and took about a nanosecond to come back (we suspect the 0.3 V
+  swing of the moving units' tail collectors, coupled in through the tails' base-collector capacitance, but did not
+  check it). The clock_input cells share `vbias`, and their output swing fell from 285.6 to 279.6 mVpp and recovered
+  over the same time, as did the last part of the phase's settle. Still open: the settle of a four-unit move into an
+  empty mixer at slow_hot. Not tried: holding `vbias` of the clock inputs apart from the units, more decoupling on
+  `vbias`, and faster lines at today's select current.
