@@ -392,7 +392,10 @@ runs at the corner named.
   there was no time to run the pi bench at all four corners. At slow_cold the same cells (`LEYTRA_CORNER=slow_cold
   python3 benches/pi.py`, schematic, 1341 CPU s) read settle drift 0.039 ps (code 16, against 0.094 ps before),
   monotonic 1, max_step_ps 3.092, inl_ps 1.889, 76 steps within but a largest excursion of 0.335 ps (16 to 20,
-  against 0.11 ps before), and swing_mvppd 306.4 against 314.
+  against 0.11 ps before), and swing_mvppd 306.4 against 314. At typ (1210 CPU s) they read settle drift 0.019 ps,
+  max_step_ps 2.727 against 2.66, a largest excursion of 0.414 ps (20 to 24, against 0.27 ps, close to the 0.5 ps
+  bound), swing_mvppd 321.2 against 329 and 50.9 mA from AVDD25 against 49.5. fast_cold was not run. The excursions
+  and the lower swing are a second reason not to keep these cells as they are.
 - The slow tail of the four-code step also shows on the bias. In a probe of the original cells at slow_hot, `vbias`
   dropped 2 mV when four units moved in each slice and took about a nanosecond to come back (we suspect the 0.3 V
   swing of the moving units' tail collectors, coupled in through the tails' base-collector capacitance, but did not
