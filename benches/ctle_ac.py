@@ -58,22 +58,11 @@ print pad_capacitance
     raise RuntimeError("pad_capacitance is missing from the log")
 
 
-LATCH_OUTPUTS = [(f"xquad.{name}m_p", f"xquad.{name}m_n") for name in ("d0", "e0", "d1", "e1")] + \
-    [(f"{name}p", f"{name}n") for name in ("d0", "e0", "d1", "e1")]
-
-
-def latch_nodesets():
-    """Every latch of the quad guessed high on its p side and 0.3 V lower on its n side."""
-    values = " ".join(f"v({high})={{vdd}} v({low})={{vdd-0.3}}" for high, low in LATCH_OUTPUTS)
-    return f".nodeset {values}"
-
-
 def ctle_response(folder):
     """Differential voltage at the quad's data inputs over the differential pad voltage, from 10 MHz to 40 GHz.
 
     The pads are driven from 50 ohm at the driver's level with no channel, and the quad loads the CTLE with its
-    clock inputs parked (I and Q high). The latch clocks are AC coupled, so at DC every latch clock pair sits
-    balanced and each data pair carries half its tail, as on average in operation.
+    clocks parked (I and Q high), so two of its four first latches track and two hold, as on average in operation.
     Returns frequencies, the complex response and the quad's input level.
     """
     body = f"""
@@ -97,9 +86,6 @@ rclk_in sclk_l ck_in 50
 rclk_qp sclk_h ck_qp 50
 rclk_qn sclk_l ck_qn 50
 xquad inp inn ck_ip ck_in ck_qp ck_qn d0p d0n e0p e0n d1p d1n e1p e1n ckrt_p ckrt_n avdd 0 vbias sampler_quad
-* With balanced clocks and inputs a latch can rest at its balanced point, where its hold pair's gain makes the
-* linearised load unstable and the response leads in time. The latches are steered to one side instead.
-{latch_nodesets()}
 
 .control
 op

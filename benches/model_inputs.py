@@ -165,7 +165,7 @@ def body(plan, toggles=(), data=None):
 def transient(text, start, stop, folder, name):
     """A transient from the ramp's start state, with the waves the readers take."""
     deck = "\n".join([text, start, ".options klu", ".control", "set wr_singlescale", "set wr_vecnames",
-                      f"tran {lane.PRINT_STEP * 1e12:g}p {stop * 1e12:.3f}p 0 {MAX_STEP * 1e12:g}p uic",
+                      f"tran 1p {stop * 1e12:.3f}p 0 {MAX_STEP * 1e12:g}p uic",
                       f"wrdata {folder}/{name}.txt {' '.join(WAVES)}", ".endc"])
     sim.run(deck, folder, name)
     time, waves = sim.read_waves(folder / f"{name}.txt", list(WAVES))

@@ -200,13 +200,6 @@ def lane_body(code, bits, tone=True):
 xlane {LANE_PORTS} {control_ports()} iref {first} k2 k2b avdd 0 dvdd 0 lane"""
 
 
-# ngspice's first step is a hundredth of the print step. With the latch clocks AC coupled, the lane's `uic` start
-# fails to converge at a first step of 10 fs (a 1p print step) and shrinks it to nothing, while it runs from 100 fs.
-# The print step sets nothing else here, because the step limit is given.
-PRINT_STEP = 10e-12
-MAX_STEP = 2e-12
-
-
 def lane_deck(body, start, stop, folder):
     """The lane's transient from a start state, with its divider set."""
     return f"""{body}
@@ -216,7 +209,7 @@ def lane_deck(body, start, stop, folder):
 .control
 set wr_singlescale
 set wr_vecnames
-tran {PRINT_STEP:g} {stop:.6g} 0 {MAX_STEP:g} uic
+tran 1p {stop:.6g} 0 2p uic
 wrdata {folder}/lane.txt {" ".join(SAVED)}
 .endc
 """

@@ -61,13 +61,3 @@ def test_ac_figures_follow_the_zero():
 def test_ac_figures_refuse_bad_sweeps(frequency, response):
     with pytest.raises(ValueError):
         ctle_ac.ac_figures(frequency, response)
-
-
-def test_latch_nodesets_steer_every_quad_latch():
-    text = ctle_ac.latch_nodesets()
-    assert text.startswith(".nodeset ")
-    for stream in ("d0", "e0", "d1", "e1"):
-        for high, low in ((f"xquad.{stream}m_p", f"xquad.{stream}m_n"), (f"{stream}p", f"{stream}n")):
-            assert f"v({high})={{vdd}}" in text
-            assert f"v({low})={{vdd-0.3}}" in text
-    assert text.count("v(") == 16

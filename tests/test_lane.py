@@ -265,15 +265,3 @@ def test_ramp_end_is_checked():
         lane.check_ramp_end({("v(v-sweep)", "voltage"): 2.3255224}, 2.375)
     with pytest.raises(RuntimeError, match="no sweep"):
         lane.check_ramp_end({("v(avdd)", "voltage"): 2.375}, 2.375)
-
-
-def test_lane_deck_starts_with_a_100_fs_step():
-    deck = lane.lane_deck("* body", ".ic v(xlane.d0p)=2.2", 13e-9, "folder")
-    tran = re.search(r"(?m)^tran (\S+) (\S+) 0 (\S+) uic$", deck)
-    assert tran is not None
-    print_step, stop, max_step = (float(value) for value in tran.groups())
-    # ngspice's first step is a hundredth of the print step, and 10 fs does not start the coupled lane
-    assert print_step / 100 == pytest.approx(1e-13)
-    assert stop == pytest.approx(13e-9)
-    assert max_step == pytest.approx(2e-12)
-    assert "v(xlane.xdes.c4p)={vdd}" in deck and ".options klu" in deck

@@ -61,7 +61,8 @@ pulse closes latest at slow_fast_passives, 516 ps after the `wclk` edge, which i
 ## CML headroom
 
 Blocks operating point (the headroom part of `benches/blocks.py`), schematic, on the coupled latch clocks that
-the lane now carries (see the headroom note).
+doc/failures.md describes. Those cells are held back from the lane until its start-up takes them, so these
+figures belong to that version and not to the committed cells.
 
 | Crossing | vbc_max | tail_vce_min | vce_max | lv_max |
 |---|---|---|---|---|

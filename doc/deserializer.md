@@ -3,16 +3,15 @@
 The deserializer takes the retimer's four 8 Gb/s streams (r0, s0, r1, s1, all launched on Ib) and the PI I clock
 from its clock_buffer, and gives sixteen 2 Gb/s lines and the 2 GHz clock to the CML-to-CMOS converters. It is the
 SPICE level `spice/deserializer.spice` over three leaf cells: divider, demux_4g (four) and demux_2g (eight). Every
-latch is the project's cml_latch, and every cell carries its own clock_follower. The follower drives the latch clock
-pairs through coupling caps onto the cell's own clock bias, one diode below AVDD25, which keeps the tails out of
-forward Vbc at slow_cold (see the headroom note).
+latch is the project's cml_latch, and every cell carries its own clock_follower, because a latch clock pair takes the
+shifted level.
 
 ## Cells
 
 | Cell | Contents | Latch tail | Load rl | Current at typ |
 |---|---|---|---|---|
-| divider | follower (3 units), 8 to 4 GHz toggle, follower (1 unit), 4 to 2 GHz toggle, clock bias | 6 units, then 2 | 1.05u, then 3.7u | 5.99 mA |
-| demux_4g | follower (1 unit), MS branch a, MSS branch b, clock bias | 2 units | 3.7u | 2.99 mA |
+| divider | follower (3 units), 8 to 4 GHz toggle, follower (1 unit), 4 to 2 GHz toggle | 6 units, then 2 | 1.05u, then 3.7u | 5.99 mA |
+| demux_4g | follower (1 unit), MS branch a, MSS branch b | 2 units | 3.7u | 2.99 mA |
 | demux_2g | as demux_4g | 1 unit | 7.8u | 1.74 mA |
 
 The load resistors give about 255 mV of single-ended swing at typ. We stayed below the 280 mV of the first cut
@@ -35,9 +34,7 @@ its input half a 4 GHz period after it changes. The demux_2g lines change on the
 captures them on its falling edge.
 
 The dividers have no reset. Benches start both toggles from a set state with `.ic` on c4, c2 and the two master
-outputs (c4 and c2 high, each master holding the opposite). The demux bench also starts the divider's coupled 4 GHz
-clock (k4) with the same difference as c4, so that its coupling caps hold equal charge, and it starts the 8 GHz
-clock at its mid level for the same reason. The first c4 edge then follows the first clock edge by
+outputs (c4 and c2 high, each master holding the opposite). The first c4 edge then follows the first clock edge by
 one clock-to-output delay. Without the `.ic` the divider at typ still started in our run, but from a state of its
 own choosing and with runt edges in the first 0.3 ns (two c4 crossings 22 ps apart, three c2 crossings within
 90 ps), so a lane run must keep the `.ic`.
@@ -82,7 +79,7 @@ largest Vbc over every npn13G2 in the deserializer, after the first 0.3 ns.
 
 ## Results
 
-Schematic with estimated wire loads, from benches/demux.py, before the latch clocks were coupled. The slow_cold column was run with the first toggle
+Schematic with estimated wire loads, from benches/demux.py. The slow_cold column was run with the first toggle
 still at 1 mA (4 units) and its follower at 2 units, before the change described under Cells.
 
 | Figure | typ | slow_hot | slow_cold |
@@ -101,16 +98,11 @@ still at 1 mA (4 units) and its follower at 2 units, before the change described
 | largest Vce | 1.372 V | 1.275 V | 1.153 V |
 | largest Vbc | 0.300 V | 0.307 V | 0.428 V (a tail) |
 
-With the coupled latch clocks the bench gives, at typ and slow_cold: 0 of 144 bits wrong at both, demux_4g setup
-and hold margins of 89.6 and 32.9 ps (typ) and 89.0 and 33.2 ps (slow_cold), demux_2g margins of 128.5 and 118.7 ps
-(typ) and 126.2 and 120.4 ps (slow_cold), and a largest transient Vbc of 0.314 V (typ) and 0.358 V (slow_cold) on a
-demux_4g clock pair at the top of its clock. The cells now take 6.13 mA (divider), 3.12 mA (demux_4g) and 1.88 mA
-(demux_2g) at typ, each 0.13 mA more for its clock bias. The headroom note has the stack.
-
 fast_cold was not run. The largest Vce there is expected near 1.5 V (typ plus the 0.125 V of extra supply).
 
-In the first lane the tails of the demux_2g latches reached a Vbc of 0.43 V at slow_cold, with 0.44 V of Vce,
-because the latch clocks came straight from the followers. The coupled clocks cure this.
+At slow_cold the tails of the demux_2g latches reach a Vbc of 0.43 V, above the 0.35 V rule, while their Vce stays
+at 0.44 V. The stack (one follower Vbe, one clock pair Vbe, then the tail) belongs to cml_latch and clock_follower,
+so the fix lies in those cells or in the bias level and not in the deserializer.
 
 The four demux_4g take 9.9 mA in their latches against the 9 mA row, because two tail units give 0.5 mA and not
 0.45 mA. With the divider at 6.0 mA of its 6.7 mA and the demux_2g latches at 9.9 mA of 10 mA, the three rows

@@ -26,12 +26,6 @@ interpolator controls sit at their corner values throughout. The last point of t
 Transients run with `.options klu`. The sweep stays on ngspice's default solver, because HBT operating points can
 fail under KLU.
 
-The transient's print step is 10 ps and its step limit 2 ps. ngspice takes a hundredth of the print step as its
-first step, and with the latch clocks AC coupled the `uic` start does not converge at a first step of 10 fs (a 1 ps
-print step), so ngspice cuts the step to nothing. From 100 fs it runs. The print step changes nothing else, because
-every computed point is written and the step limit is given. The model-inputs bench starts its transients the same
-way.
-
 ## Choosing the code
 
 The code comes from the logic, closed on the model of the same corner. The bench first measures the model's
@@ -125,14 +119,6 @@ votes were 71 early and 0 late with no edge-map error, the D0 offset from the ey
 lane_cpu_s was 1980 (the whole bench, model inputs included). At slow_cold a hand-run lane deck with the same
 start, code 54 and a `stop when time > 300p` line ran past 300 ps. No word is read there until the clock converter
 toggles at that corner.
-
-With the latch clocks AC coupled, a typ run with the code given (`LEYTRA_CORNER=typ python3 benches/lane.py --code
-52`, schematic, so no model inputs, D0 offset or model comparison) read 0 of 144 bits wrong. Its eye at the sampler
-input was 151.8 mV and 0.920 UI, the votes were 71 early and 0 late with no edge-map error, the lane took 85.07 mA
-of AVDD25 and 5.46 mA of DVDD12 (13.70 pJ/bit), and lane_cpu_s was 874 (ramp and transient). The whole bench at
-slow_cold (`LEYTRA_CORNER=slow_cold python3 benches/lane.py`, schematic) applied code 55 from the model and read
-11 of 136 bits wrong, most of them in the first words (doc/failures.md). Its eye was 154.1 mV and 0.904 UI, the D0
-offset from the eye centre 1.37 ps, and lane_cpu_s 3076.
 
 These runs compare 128 and 144 bits, which says nothing about a low error rate. The window was chosen from an
 earlier typ run to 15 ns, whose words were right from 3 ns on.

@@ -59,11 +59,8 @@ lane's (doc/failures.md). The aperture rows of the table below come from that se
 `benches/ctle_ac.py` gives the differential voltage at the quad's data inputs over the differential pad
 voltage, from 10 MHz to 40 GHz at 40 points a decade. The pads are driven from 50 ohm with their 200 fF in
 `pad_esd`, and the channel is left out because the model multiplies it in. The real sampler quad is the load,
-with its clock inputs parked (I and Q high). The latch clocks are AC coupled, so at DC every latch clock pair
-is balanced and each data pair carries half its tail, as on average in operation. A latch left at its balanced
-point would be an unstable load, and its linearised response leads in time (the model's causality check caught
-1.3% of the peak ahead of the pulse at typ), so the run steers every latch of the quad to one side with
-`.nodeset`. The same run gives the quad's input level, which the offset runs use.
+with its clock inputs parked (I and Q high), so two of its four first latches track and two hold, as on average
+in operation. The same run gives the quad's input level, which the offset runs use.
 
 ## Sampler offset
 
