@@ -153,9 +153,11 @@ committed benches cover today. A case found by reading the plan a second time is
        only 250 ps and the 1 GHz divider stops at slow_hot.
      - high
      - Edge-triggered first stage (tree_flop); the 1 GHz divider's edges land inside the 500 ps hold.
-     - tree_prbs, tree_divider_margin; prbs7 at every corner
-     - covered: tree_prbs 0 of 256 and divider margin 104 to 151 ps at every corner with the new converter;
-       the lane reads the flip-flops 375 ps after k2 falls
+     - tree_prbs, tree_divider_margin, tree_first_margin; prbs7 at every corner
+     - covered: tree_prbs 0 of 256, first-stage setup and hold at least 215 ps and divider margin 104 to 162 ps
+       at every corner, with bench edges as slow as the slow_cold lane's; the clock's buf_4 and inv_8 drivers
+       keep k2's high phase wide enough at slow_cold, where the lane had lost one bit; the lane reads the
+       flip-flops 375 ps after k2 falls
    * - R3
      - Review of the first lane: latch clock headroom at slow_cold leaves 0.41 V of tail Vce and 0.46 V of
        tail Vbc.
@@ -163,7 +165,8 @@ committed benches cover today. A case found by reading the plan a second time is
      - Latch clocks AC coupled onto a bias one diode below AVDD25.
      - vbc_max and tail_vce_min at every corner
      - at the true 2.375 V the committed cells meet tail_vce_min (0.416 V at slow_cold) and miss vbc_max
-       (0.455 V, divider tails); the coupled cells give 0.313 V but stop the lane's start-up and are held back
+       (0.455 V, divider tails); the coupled cells give 0.321 V and now start in the lane with a 10 ps print
+       step, but are held back until a full lane run at every corner checks the model comparison with them
    * - R6
      - Review of the first lane: lane words read on an unchecked clock (224 and 336 bits in a window of 160).
      - high
@@ -223,7 +226,8 @@ committed benches cover today. A case found by reading the plan a second time is
      - 16 um sg13_hv switches driven by an inverter, one emitter resistor a unit, steering lines of 7.5 kohm.
      - pi bench swing_mvppd, settled, max_step_ps at every corner
      - PI swing 329 mVppd at typ, 314 at slow_cold and 216 at slow_hot (163 before); settle check met at typ
-       and slow_cold, missed at slow_hot (0.21 ps at code 17); 409 mVppd and settled at fast_cold
+       and slow_cold, missed at slow_hot (0.21 ps at code 17 and 0.18 ps at the step 16 to 20, the first
+       units into an empty mixer); 409 mVppd and settled at fast_cold
    * - R5
      - Review of the first lane: logic launching the controls on the word clock's rising edge would change them
        inside the slice's write pulse.

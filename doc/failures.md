@@ -505,3 +505,24 @@ runs at the corner named.
   over the same time, as did the last part of the phase's settle. Still open: the settle of a four-unit move into an
   empty mixer at slow_hot. Not tried: holding `vbias` of the clock inputs apart from the units, more decoupling on
   `vbias`, and faster lines at today's select current.
+
+## Coupled latch clocks, second try
+
+- The coupled cells of commit a620fe1 start in the lane when its print step is 10 ps instead of 1 ps. ngspice's
+  first step is a hundredth of the print step, and at 10 fs the coupled lane did not converge at the default
+  tolerances; at 100 fs it does, with the 2 ps step limit unchanged. A power-up inside the transient was also
+  tried: the coupling networks settle in 1.7 to 6 ns, and with every source rising from zero over 2 ns AVDD25 rang
+  on its bond wire and decoupling to 3.48 V, and the divider had no swing after 8 ns.
+- The CTLE bench parks the quad's clock inputs, and with coupled clocks every latch rests at its balanced point,
+  an unstable load whose response leads in time. The model's sampler pulse then held 1.3 % of its peak ahead of
+  the pulse, over the 1 % check, and stopped the bench. Steering each quad latch to one side with `.nodeset`
+  passes the check at typ, with 8.15 dB of boost at 8 GHz against 8.61 dB from the balanced point.
+- With these two changes and the old tree clock drivers the slow_cold lane read 11 of 136 wrong at code 55, the
+  first stage keeping old data, as in the uncoupled lane's one error. With the clock drivers of the tree notes
+  the coupled lane read 0 of 136 or 144 at all four corners at fixed codes (typ 52, slow_hot 54, slow_cold 55,
+  fast_cold 57; `benches/lane.py --code`, schematic), and the blocks bench's operating point at slow_cold gave a
+  Vbc of 0.321 V and a tail Vce of 0.468 V.
+- The full slow_cold bench with the coupled cells (code from the model) read a model eye 9.9 % below the lane's
+  and a vote balance 0.484 from the lane's, against 0.5, and the full bench was not run at the other corners with
+  the new CTLE load. The coupled cells are held back again until a full lane run at every corner shows where the
+  model comparison lands, so vbc_max at slow_cold stays open.
