@@ -198,7 +198,7 @@ committed benches cover today. A case found by reading the plan a second time is
      - high
      - KLU, static controls, shorter runs, CPU seconds printed by every bench.
      - each bench's CPU seconds; the CI run's wall time
-     - lane 2097 to 3101 CPU s a corner, blocks 2353 to 3190, pi 1124 to 1382, over their budgets; CI 100 min
+     - lane 2283 to 3376 CPU s a corner, blocks 1985 to 2784, pi 1231 to 1478, over their budgets; CI 93 min
        against the 75 aimed at (open)
    * - R11
      - Review of the revised plan: lock is rarely declared with short vote-balance windows.

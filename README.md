@@ -27,17 +27,18 @@ an assumed 3 ps pp of supply jitter and the worst of 20 seeded sampler offsets.
 | Figure | typ | slow_hot | slow_cold | fast_cold | Source |
 |---|---|---|---|---|---|
 | Code at lock (RTL on the model) | 54 | 54 | 57 | 57 | lane bench (model, RTL) |
-| PRBS7 errors of bits compared | 0 of 144 | 0 of 136 | 1 of 136 | 0 of 136 | lane bench (schematic) |
+| PRBS7 errors of bits compared | 0 of 136 | 0 of 136 | 0 of 136 | 0 of 136 | lane bench (schematic) |
 | Eye at the data sampler input | 154.0 mVppd, 0.918 UI | 129.8 mVppd, 0.929 UI | 144.2 mVppd, 0.908 UI | 156.0 mVppd, 0.922 UI | lane bench (schematic) |
 | Model eye against the lane's | 4.0% | 1.7% | 1.2% | 2.8% | lane bench (model against schematic) |
-| Vote balance, lane and model | +1.00, +0.92 | -0.38, -0.52 | -0.89, -0.55 | -1.00, -0.94 | lane bench (schematic, model) |
-| Energy from the lane's own supplies | 13.39 pJ/bit | 12.13 pJ/bit | 12.98 pJ/bit | 14.47 pJ/bit | lane bench (schematic) |
+| Vote balance, lane and model | +1.00, +0.92 | -0.38, -0.52 | -0.88, -0.55 | -1.00, -0.94 | lane bench (schematic, model) |
+| Energy from the lane's own supplies | 13.41 pJ/bit | 12.15 pJ/bit | 13.00 pJ/bit | 14.49 pJ/bit | lane bench (schematic) |
 | Interpolator monotonic, largest step | 1, 2.66 ps | 1, 3.03 ps | 1, 3.08 ps | 1, 3.30 ps | pi bench (schematic) |
 | Interpolator swing | 329 mVppd | 216 mVppd | 314 mVppd | 409 mVppd | pi bench (schematic) |
 | Supply-tone jitter at the latch clock pins | 0.015 ps | 0.029 ps | 0.017 ps | 0.012 ps | supply bench (schematic) |
 | Tree PRBS errors | 0 of 256 | 0 of 256 | 0 of 256 | 0 of 256 | tree bench (schematic) |
-| Converter delay, duty cycle | 244 ps, 0.502 to 0.517 | 315 ps, 0.488 to 0.502 | 350 ps, 0.467 to 0.484 | 202 ps, 0.518 to 0.530 | tree bench (schematic) |
-| Energy, analog blocks, clock buffers and tree | 14.23 pJ/bit | 12.91 pJ/bit | 13.66 pJ/bit | 15.37 pJ/bit | blocks bench, an estimate from operating points and the tree transient (schematic) |
+| Tree first stage, smaller of setup and hold; k2 duty cycle | 231 ps, 0.477 | 215 ps, 0.447 | 219 ps, 0.404 | 239 ps, 0.501 | tree bench (schematic) |
+| Converter delay, duty cycle | 245 ps, 0.500 to 0.514 | 316 ps, 0.487 to 0.502 | 363 ps, 0.452 to 0.484 | 203 ps, 0.519 to 0.531 | tree bench, edges as slow as the slow_cold lane's (schematic) |
+| Energy, analog blocks, clock buffers and tree | 14.25 pJ/bit | 12.92 pJ/bit | 13.67 pJ/bit | 15.40 pJ/bit | blocks bench, an estimate from operating points and the tree transient (schematic) |
 | Largest npn13G2 Vbc, smallest tail Vce | 0.300 V, 0.606 V | 0.323 V, 0.522 V | 0.455 V, 0.416 V | 0.271 V, 0.709 V | blocks bench (schematic) |
 | Largest npn13G2 Vce; at 2.625 V, 100 degC, ff, bcs | 1.434 V; 1.594 V | 1.361 V | 1.354 V | 1.507 V | blocks bench (schematic) |
 | Lock time at +-200 ppm, jitter tolerance at 1 and 20 MHz, dither | 5.62 us, 0.71 UIpp, 0.52 UIpp, 6.7 codes | 5.62 us, 0.63 UIpp, 0.38 UIpp, 7.7 codes | 5.62 us, 0.72 UIpp, 0.44 UIpp, 7.7 codes | 5.62 us, 0.70 UIpp, 0.50 UIpp, 7.3 codes | blocks bench (model on the corner's transistor inputs) |
@@ -51,17 +52,16 @@ channel loses 14.0 dB at 8 GHz (scikit-rf) and 14.02 dB (ladder AC), from `make 
 A lane run compares 136 to 144 bits, which says nothing about a low error rate. The vote balance of a noiseless
 run at a fixed code sits at +1 or -1 unless the edge samples land on the crossings. The model's latch aperture is
 measured on the lane's own PRBS7 through the channel (doc/model.md), and the lane's and the model's balances now
-agree within 0.34 at every corner. At slow_cold one bit of 136 is wrong: the tree's first stage has a hold race
-there (doc/failures.md, signoff/pending).
+agree within 0.34 at every corner. The slow_cold lane used to lose one bit of 136 at the tree's first flip-flops,
+whose clock k2 was high for only 176 ps there; the tree's clock drivers are now stronger (doc/failures.md).
 
-The clean-clone CI run of this version took 100 minutes of wall time on 8 cores (about 510 CPU minutes of benches; the
-machine also ran one 11-minute diagnostic lane run during it). Its sign-off ended in SIGNOFF FAIL only because six
-rows of signoff/pending had nothing left under them (prbs7_bits, eye_height, eye_width, model_eye,
-vote_balance_agreement and tail_vce_min, all met in that run); they were removed after it, and every item that
-failed in it is on the pending list. CPU seconds a corner (typ, slow_hot, slow_cold, fast_cold): lane 2441, 2097,
-3101, 2996; blocks 2518, 2353, 3190, 3057; pi 1162, 1124, 1265, 1382; supply 637, 603, 741, 715; tree 297, 329,
-321, 300; logic 54 once. Rows that are not met yet, and parts not built yet, are listed in `signoff/pending`, and
-the crossed corners in doc/corners.md.
+The clean-clone CI run of this version took 93 minutes of wall time on 8 cores (about 524 CPU minutes), with an
+empty HOME and nothing else running. Its sign-off ended in SIGNOFF OPEN: 30 of 40 spec items and the planted fault
+passed, and the ten items that failed (converter_delay, converter_duty_low, converter_duty_high, vbc_max and the six
+flow rows) are exactly the leytra:spec rows of signoff/pending. CPU seconds a corner (typ, slow_hot, slow_cold,
+fast_cold): lane 2647, 2283, 3376, 3279; blocks 2449, 1985, 2784, 2654; pi 1478, 1379, 1231, 1256; supply 653,
+625, 783, 810; tree 400, 358, 356, 395; logic 68 once. Rows that are not met yet, and parts not built yet, are listed
+in `signoff/pending`, and the crossed corners in doc/corners.md.
 
 ![Channel loss](doc/channel_loss.png)
 ![Eye at the data sampler input](doc/eye_typ.png)
