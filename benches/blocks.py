@@ -139,26 +139,6 @@ def stress_body(body, vdd, levels, step, steps=STRESS_LV_STEPS):
     return moved
 
 
-def raw_rows(path):
-    """Variable names and the table of every point of an ascii raw file."""
-    import numpy as np
-
-    text = path.read_text()
-    head, _, values = text.partition("Values:")
-    names = re.findall(r"(?m)^\s*\d+\s+(\S+)\s+(\S+)", head.partition("\nVariables:")[2])
-    points = values.split()
-    width = len(names) + 1
-    if not names or not points or len(points) % width:
-        raise RuntimeError(f"{path} is not a whole ascii raw file")
-    return names, np.array(points, dtype=float).reshape(-1, width)[:, 1:]
-
-
-def row_volts(names, row):
-    return {node[1]: value for (name, kind), value in zip(names, row)
-            if kind == "voltage" and "#" not in name and (node := re.fullmatch(r"v\((.*)\)", name))
-            and node[1] != "v-sweep"}
-
-
 def stress_points(body, header, tolerance=1e-4):
     """{name: node voltages} at the hot stress points. Both come from one ramp: AVDD25 rises to the stress
     supply with DVDD12 at its first level, then DVDD12 falls to the second over a few more steps, each point
@@ -177,7 +157,7 @@ def stress_points(body, header, tolerance=1e-4):
     sim.run(f"{stress_body(body, vdd, (high, low), step)}\n.control\nset filetype=ascii\n"
             f"dc {lane.RAMP_SOURCE} 0 {stop:.6g} {step:.6g}\nwrite {folder}/stress.raw\n.endc",
             folder, "stress", header=moved, minutes=lane.RAMP_MINUTES)
-    names, rows = raw_rows(folder / "stress.raw")
+    names, rows = lane.raw_table(folder / "stress.raw")
     column = {name: index for index, (name, _) in enumerate(names)}
     if not {"v(v-sweep)", "v(bench_ref)", "v(dvdd_level)"} <= set(column):
         raise RuntimeError("the stress ramp's raw file lacks the sweep, bench_ref or dvdd_level")
@@ -188,7 +168,7 @@ def stress_points(body, header, tolerance=1e-4):
         if abs(supply - vdd) > tolerance or abs(lv - level) > tolerance:
             raise RuntimeError(f"the stress ramp's point for {name} sits at {supply:.4f} V and {lv:.4f} V, "
                                f"not at {vdd:.4f} V and {level:.4f} V")
-        found[name] = row_volts(names, rows[index])
+        found[name] = lane.circuit_volts(names, rows[index])
     return found
 
 

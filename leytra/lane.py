@@ -167,8 +167,8 @@ def start_state(volts, currents):
     return "\n".join(lines)
 
 
-def last_values(path):
-    """{(name, kind): value} at the last point of an ascii raw file."""
+def raw_table(path):
+    """Variables ((name, kind) pairs) and the table of every point of an ascii raw file, one row a point."""
     text = path.read_text()
     head, _, values = text.partition("Values:")
     names = re.findall(r"(?m)^\s*\d+\s+(\S+)\s+(\S+)", head.partition("\nVariables:")[2])
@@ -176,17 +176,29 @@ def last_values(path):
     width = len(names) + 1
     if not names or not points or len(points) % width:
         raise RuntimeError(f"{path} is not a whole ascii raw file")
-    return {name: float(value) for name, value in zip(names, points[-width + 1:])}
+    return names, np.array(points, dtype=float).reshape(-1, width)[:, 1:]
+
+
+def last_values(path):
+    """{(name, kind): value} at the last point of an ascii raw file."""
+    names, rows = raw_table(path)
+    return {name: float(value) for name, value in zip(names, rows[-1])}
+
+
+def circuit_volts(names, row):
+    """{node: volts} of one point, circuit nodes only."""
+    volts = {}
+    for (name, kind), value in zip(names, row):
+        node = re.fullmatch(r"v\((.*)\)", name)
+        if kind == "voltage" and node and "#" not in name and node[1] != "v-sweep":
+            volts[node[1]] = float(value)
+    return volts
 
 
 def last_point(path):
     """{node: volts} at the last point of an ascii raw file, circuit nodes only."""
-    volts = {}
-    for (name, kind), value in last_values(path).items():
-        node = re.fullmatch(r"v\((.*)\)", name)
-        if kind == "voltage" and node and "#" not in name and node[1] != "v-sweep":
-            volts[node[1]] = value
-    return volts
+    names, rows = raw_table(path)
+    return circuit_volts(names, rows[-1])
 
 
 def lane_body(code, bits, tone=True):
