@@ -32,7 +32,7 @@ x33 q3 k025 k025b o3 o7 dvdd dvss tree_demux
 .ends
 
 * input buffers, 2 GHz clock drivers and the first flip-flops, which capture on the falling edge of ck2g
-* The clock input takes the same buf_1 as each data input, so the seventeen converters carry equal loads.
+* The clock converter drives a buf_4 and each data converter a buf_1, nearly equal loads, so their delays track.
 * Each data input passes a second buf_1, so that data and k2 both pass four gate stages after their converters.
 * With one buf_1 the capture edge sat 108 ps before the next change at the D inputs at slow_cold.
 .subckt tree_first in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 ck2g f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 k2 k2b dvdd dvss
