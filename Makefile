@@ -1,24 +1,36 @@
 # Leytra receive lane
 
-PYTHON ?= python3
+# The project's Python packages live in a virtual environment of their own, made on first use. Every target that
+# runs Python, and every bench that sign-off starts as python3, takes it from PATH.
+VENV ?= .venv
+PACKAGES := numpy scipy scikit-rf matplotlib pytest 'cocotb>=2.1,<2.2'
+PYTHON := $(abspath $(VENV))/bin/python3
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.dev)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists schematics clean
+.PHONY: all netlists schematics clean venv
 
 all: netlists
+
+venv: $(VENV)/installed
+
+$(VENV)/installed:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check $(PACKAGES)
+	touch $@
 
 # schematics from device lists
 schematics: $(CELLS:%=cells/%.sch)
 
-cells/%.sch cells/%.sym: cells/%.dev tools/mksch.py
+cells/%.sch cells/%.sym: cells/%.dev tools/mksch.py | $(VENV)/installed
 	$(PYTHON) tools/mksch.py $<
 
 # xschem netlists, one subcircuit a cell
 netlists: $(NETLISTS)
 
-build/netlist/%.spice: cells/%.sch $(CELLS:%=cells/%.sym) tools/fixnet.py
+build/netlist/%.spice: cells/%.sch $(CELLS:%=cells/%.sym) tools/fixnet.py | $(VENV)/installed
 	@mkdir -p build/netlist build/xschem $(HOME)/.xschem
 	cd cells && xschem --rcfile $(XSCHEMRC) --tcl 'set top_subckt 1; set undo_type memory' -n -s -q -x \
 	  -o $(CURDIR)/build/xschem -N $*.spice $*.sch
@@ -32,10 +44,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: test lane unit
 
 # the typical lane, with its figures
-lane: netlists
+lane: netlists venv
 	LEYTRA_CORNER=typ $(PYTHON) benches/lane.py
 
-unit: netlists
+unit: netlists venv
 	$(PYTHON) -m pytest -q tests
 
 # what CI runs
@@ -46,40 +58,40 @@ test: unit
 
 # channel ladder from the model's RLGC values, and its check against scikit-rf
 .PHONY: channel channel-check
-channel:
+channel: venv
 	$(PYTHON) tools/mkchannel.py
 
-channel-check:
+channel-check: venv
 	$(PYTHON) benches/channel_pulse.py --plot --cpu
 
 # front end alone: operating point, headroom and the PRBS7 eye at the CTLE output
 .PHONY: frontend
-frontend: netlists
+frontend: netlists venv
 	LEYTRA_CORNER=typ $(PYTHON) benches/frontend.py
 
 # sampler quad and retimer: capture instants, retimed bits and margins
 .PHONY: quad
-quad: netlists
+quad: netlists venv
 	LEYTRA_CORNER=typ $(PYTHON) benches/quad.py
 
 # divider and deserializer alone
 .PHONY: demux
-demux: netlists
+demux: netlists venv
 	$(PYTHON) benches/demux.py --corner typ
 
 # logic bench: cocotb on Verilator around the phase model, and the Icarus reset test
 .PHONY: logic
-logic:
+logic: venv
 	$(PYTHON) benches/logic.py
 
 # jitter tolerance over frequency and the bathtub from one corner's model inputs (INPUTS=file.json)
 .PHONY: jtol-curve
-jtol-curve:
+jtol-curve: venv
 	@test -n "$(INPUTS)" || { echo "jtol-curve needs INPUTS=<corner model inputs JSON>"; exit 1; }
 	$(PYTHON) tools/jtol_curve.py $(INPUTS) --plots build/model
 
 # timing curves, aperture, CTLE response and offsets for the model, one corner (CORNER=typ by default)
 .PHONY: model-inputs
 CORNER ?= typ
-model-inputs: netlists
+model-inputs: netlists venv
 	$(PYTHON) benches/model_inputs.py --corner $(CORNER) --out build/model_inputs/$(CORNER).json
