@@ -95,3 +95,8 @@ jtol-curve: venv
 CORNER ?= typ
 model-inputs: netlists venv
 	$(PYTHON) benches/model_inputs.py --corner $(CORNER) --out build/model_inputs/$(CORNER).json
+
+# the model's statistical eye on the typical CTLE and sampler offsets
+.PHONY: eye
+eye: netlists venv
+	LEYTRA_CORNER=typ $(PYTHON) benches/eye.py

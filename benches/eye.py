@@ -14,7 +14,6 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-import ctle_ac  # noqa: E402
 import model_inputs  # noqa: E402
 from leytra import channel, pulse, sim, stateye  # noqa: E402
 from leytra import model_inputs as inputs_file  # noqa: E402
@@ -82,21 +81,9 @@ def main():
     if arguments.corner:
         os.environ["LEYTRA_CORNER"] = arguments.corner
 
-    # CTLE response and the quad's input level
-    used = model_inputs.cpu_seconds()
-    frequency, response, common_mode = ctle_ac.ctle_response(sim.run_folder("eye_ctle"))
-    figures = ctle_ac.ac_figures(frequency, response)
-    print(f"ctle_dc_gain_db = {figures['dc_gain_db']:.2f}")
-    print(f"ctle_boost_8ghz_db = {figures['boost_db']:.2f}")
-    print(f"quad_input_level_v = {common_mode:.3f}")
-    print(f"ctle_cpu_s = {model_inputs.cpu_seconds() - used:.0f}")
-
-    # sampler offset loop
-    used = model_inputs.cpu_seconds()
-    offsets = model_inputs.sampler_offsets(sim.run_folder("eye_offset"), common_mode)
-    print(f"offset_samples = {offsets.size}")
-    print(f"offset_worst_mv = {1e3 * np.max(np.abs(offsets)):.3f}")
-    print(f"offset_cpu_s = {model_inputs.cpu_seconds() - used:.0f}")
+    # CTLE response and sampler offsets at the corner
+    frequency, response, common_mode = model_inputs.ctle_part(sim.run_folder("eye_ctle"))
+    offsets = model_inputs.offset_part(sim.run_folder("eye_offset"), common_mode)
 
     # statistical eye
     inputs = eye_inputs(sim.corner_name(), frequency, response, offsets, model_inputs.OFFSET_SEEDS)

@@ -516,16 +516,33 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def measure_corner(folder, supply_jitter_pp_ps=None, report=print):
-    """Every part at the corner in the environment, each printing its figures and CPU seconds."""
-    # CTLE response and the quad's input level
+def ctle_part(folder, report=print):
+    """CTLE response and the quad's input level, with their figures and CPU seconds."""
     used = cpu_seconds()
-    frequency, response, common_mode = ctle_ac.ctle_response(sim.run_folder("model_inputs_ctle"))
+    frequency, response, common_mode = ctle_ac.ctle_response(folder)
     figures = ctle_ac.ac_figures(frequency, response)
     report(f"ctle_dc_gain_db = {figures['dc_gain_db']:.2f}")
     report(f"ctle_boost_8ghz_db = {figures['boost_db']:.2f}")
     report(f"quad_input_level_v = {common_mode:.3f}")
     report(f"ctle_cpu_s = {cpu_seconds() - used:.0f}")
+    return frequency, response, common_mode
+
+
+def offset_part(folder, common_mode, report=print):
+    """Sampler offsets of the mismatch seeds, with their figures and CPU seconds."""
+    used = cpu_seconds()
+    offsets = sampler_offsets(folder, common_mode)
+    report(f"offset_samples = {offsets.size}")
+    report(f"offset_mean_mv = {1e3 * np.mean(offsets):.3f}")
+    report(f"offset_sigma_mv = {1e3 * np.std(offsets, ddof=1):.3f}")
+    report(f"offset_worst_mv = {1e3 * np.max(np.abs(offsets)):.3f}")
+    report(f"offset_cpu_s = {cpu_seconds() - used:.0f}")
+    return offsets
+
+
+def measure_corner(folder, supply_jitter_pp_ps=None, report=print):
+    """Every part at the corner in the environment, each printing its figures and CPU seconds."""
+    frequency, response, common_mode = ctle_part(sim.run_folder("model_inputs_ctle"), report)
 
     # code sweep at the latch clock pins
     used = cpu_seconds()
@@ -555,13 +572,7 @@ def measure_corner(folder, supply_jitter_pp_ps=None, report=print):
     d0_instant = effective_instants(pins["d0"], apertures["d0"])
     e0_instant = effective_instants(pins["e0"], apertures["e0"])
 
-    # sampler offset
-    used = cpu_seconds()
-    offsets = sampler_offsets(sim.run_folder("model_inputs_offset"), common_mode)
-    report(f"offset_samples = {offsets.size}")
-    report(f"offset_mean_mv = {1e3 * np.mean(offsets):.3f}")
-    report(f"offset_sigma_mv = {1e3 * np.std(offsets, ddof=1):.3f}")
-    report(f"offset_cpu_s = {cpu_seconds() - used:.0f}")
+    offsets = offset_part(sim.run_folder("model_inputs_offset"), common_mode, report)
 
     return corner_inputs(sim.corner_name(), frequency, response, d0_instant, e0_instant, apertures["d0"],
                          offsets, OFFSET_SEEDS, supply_jitter_pp_ps), apertures

@@ -204,3 +204,42 @@ the sign-off run. The model now locks at code 54 rather than 52. Against the sig
 balances stay +1.000, and at code 54 (`LEYTRA_CORNER=typ python3 benches/lane.py --code 54`, 897 CPU seconds)
 the lane votes +1.000 (71 early) and the model +0.915.
 
+
+## Eye bench
+
+The eye bench (`benches/eye.py`, `make eye` at typ) gives the model's statistical eye at the data sampler
+input on one corner's transistors, at a cost of seconds rather than the half hour that the model inputs take
+inside blocks and lane. It runs two parts of the model-inputs bench at the corner: the CTLE's AC response,
+loaded by the quad, and the sampler offset loop over the same 20 seeds. The channel (scikit-rf) and the CTLE
+give the pulse, and `stateye` gives the eye at the data sampler's locked place. No interpolator curves are
+measured, because no loop runs here.
+
+The eye assumes 0.01 UI rms random jitter and no supply jitter, and the bench prints a note saying so. The
+supply bench's figure cannot be used here because benches share no results. Every figure is a model estimate
+at a BER of 1e-12.
+
+| Figure | Meaning |
+|---|---|
+| `stat_eye_height_mv` | opening at the sampler input at 1e-12, as `stateye.eye_height` gives it (the offset is not taken off) |
+| `stat_eye_width_ui` | span around the data sampler's place where the BER stays at or below 1e-12 with the threshold at the worst of the 20 offsets, its ends interpolated in log BER |
+| `offset_worst_mv` | largest offset magnitude of the 20 mismatch samples |
+| `eye_cpu_s` | CPU seconds of the whole bench, ngspice included |
+
+A height below zero means that the eye is closed at 1e-12, and the width is then zero. The width fails if
+the open span reaches the end of the eye's two UI, since its ends would not be known. On a lossless line with
+a flat front end the bench gives the eye of the known pulse, 400 mVppd and 0.861 UI, and 0.783 UI with a
+50 mV offset (`tests/test_eye.py`).
+
+The table gives `LEYTRA_CORNER=<corner> python3 benches/eye.py` at each corner (schematic inputs, model eye).
+
+| Corner | Height (mVppd) | Width (UI) | Worst offset (mV) | CTLE boost at 8 GHz (dB) | CPU seconds |
+|---|---|---|---|---|---|
+| typ | 117.22 | 0.6778 | 7.970 | 8.29 | 11 |
+| slow_hot | 101.35 | 0.6467 | 9.967 | 7.73 | 16 |
+| slow_cold | 114.94 | 0.6670 | 7.605 | 8.26 | 13 |
+| fast_cold | 125.63 | 0.7008 | 6.478 | 8.64 | 13 |
+
+The height is held to 60 mVppd at every corner. It is the row that shows a wrong CTLE degeneration
+capacitor. With the width of the CTLE's CS in `cells/ctle.dev` given as 23m or 23n instead of 23u (about
+1000 times the capacitance, or 1/300 of it with the perimeter term), the same command at typ on a copy with
+its netlists rebuilt reads -90.19 mVppd (DC gain +4.44 dB, boost 0.88 dB) and -38.75 mVppd (boost -0.45 dB).
