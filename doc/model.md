@@ -207,9 +207,9 @@ the lane votes +1.000 (71 early) and the model +0.915.
 
 ## Eye bench
 
-The eye bench (`benches/eye.py`, `make eye` at typ) gives the model's statistical eye at the data sampler
-input on one corner's transistors, in about 15 CPU seconds rather than the 20 to 33 CPU minutes that the model inputs take
-inside blocks and lane. It runs two parts of the model-inputs bench at the corner: the CTLE's AC response,
+The eye bench (`benches/eye.py`, `make eye` at typ) gives the model's statistical eye at the data sampler input
+on one corner's transistors, in about 15 CPU seconds rather than the 20 to 33 CPU minutes that the model inputs
+take inside blocks and lane. It runs two parts of the model-inputs bench at the corner: the CTLE's AC response,
 loaded by the quad, and the sampler offset loop over the same 20 seeds. The channel (scikit-rf) and the CTLE
 give the pulse, and `stateye` gives the eye at the data sampler's locked place. No interpolator curves are
 measured, because no loop runs here.
