@@ -114,10 +114,12 @@ class Model:
 def model_figures(inputs, loop=None):
     """Lock time, jitter tolerance at 1 and 20 MHz, dither and eye height at 1e-12 for one corner's inputs.
 
-    Every rate is an estimate with 0.01 UI rms random jitter, the supply jitter that stateye.jitter names and
-    no voltage noise. Figures the loop could not give are None, with the reason under notes.
+    Every rate is an estimate with 0.01 UI rms random jitter, the corner's measured supply jitter and no voltage
+    noise. Inputs without a measured supply jitter are refused. Figures the loop could not give are None, with
+    the reason under notes.
     """
     started = time.process_time()
+    supply = stateye.measured_supply_jitter_ps(inputs)
     model = Model(inputs, loop)
     notes = []
 
@@ -148,10 +150,7 @@ def model_figures(inputs, loop=None):
             if search.note:
                 notes.append(f"{name}: {search.note}")
 
-    supply = inputs.supply_jitter_pp_ps
-    figures["supply_jitter_pp_ps"] = stateye.SUPPLY_JITTER_ASSUMED_PS if supply is None else supply
-    if supply is None:
-        notes.append(f"supply jitter not measured at this corner, {stateye.SUPPLY_JITTER_ASSUMED_PS} ps pp assumed")
+    figures["supply_jitter_pp_ps"] = supply
     figures["offset_mv"] = inputs.worst_offset_mv
     figures["model_cpu_s"] = time.process_time() - started
     figures["notes"] = notes

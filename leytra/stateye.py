@@ -8,8 +8,6 @@ from scipy.special import ndtr
 UI = 62.5e-12
 RESOLUTION = 0.25e-3
 RJ_UI_RMS = 0.01
-# Assumed where the supply bench has not measured the corner: the specification's own ceiling.
-SUPPLY_JITTER_ASSUMED_PS = 3.0
 PERIOD_PS = 125.0
 CODES = 64
 
@@ -140,15 +138,23 @@ def ber_curve(eye, threshold=0.0):
 def jitter(inputs, include_curves=False, rj_ui_rms=RJ_UI_RMS, ui=UI):
     """Timing jitter for a corner: random, supply-induced and, where no loop run carries them, the curves'.
 
-    The supply term is a dual-Dirac of the supply bench's peak-to-peak, or of SUPPLY_JITTER_ASSUMED_PS where the
-    corner has none. The curves' term is a dual-Dirac of the largest D0 step's distance from PERIOD_PS / CODES,
-    which a loop dithering across that step adds to the data sampler's place.
+    The supply term is a dual-Dirac of the peak-to-peak that the corner's inputs carry. There is no default,
+    so inputs without a measured figure are refused. The curves' term is a dual-Dirac of the largest D0 step's
+    distance from PERIOD_PS / CODES, which a loop dithering across that step adds to the data sampler's place.
     """
-    supply = inputs.supply_jitter_pp_ps
-    terms = [1e-12 * (SUPPLY_JITTER_ASSUMED_PS if supply is None else supply)]
+    terms = [1e-12 * measured_supply_jitter_ps(inputs)]
     if include_curves:
         terms.append(1e-12 * curve_error_pp_ps(inputs))
     return Jitter(rj_ui_rms * ui, tuple(terms))
+
+
+def measured_supply_jitter_ps(inputs):
+    supply = inputs.supply_jitter_pp_ps
+    if supply is None:
+        raise ValueError(f"the {inputs.corner} model inputs ({inputs.source}) carry no measured supply-induced "
+                         "jitter (supply_jitter_pp_ps is null), and the model assumes none: measure it at the "
+                         "corner and pass it with the inputs")
+    return float(supply)
 
 
 def curve_error_pp_ps(inputs):

@@ -55,6 +55,15 @@ class TestIsi:
         for threshold, expected in ((0.0, 0.0), (0.1, 0.0), (0.13, 0.25), (-0.13, 0.25), (0.2, 0.5)):
             assert stateye.ber_curve(eye, threshold)[centre] == pytest.approx(expected, abs=1e-9)
 
+    @pytest.mark.parametrize("sign", [1, -1])
+    def test_threshold_at_half_the_main_cursor(self, sign):
+        # A one lies at 0.15 +- 0.025 V. A threshold at 0.15 V takes the ones whose post-cursor pulls them down,
+        # half of them, and no zero, so the BER is 0.25. Its mirror at -0.15 V does the same to the zeros.
+        eye = stateye.build(synthetic([0.3, 0.05]))
+        centre = int(np.argmin(np.abs(eye.phase - eye.centre)))
+        assert stateye.ber_curve(eye, sign * eye.main[centre] / 2)[centre] == pytest.approx(0.25, abs=1e-9)
+        assert stateye.ber_curve(eye, sign * eye.main[centre])[centre] == pytest.approx(0.5, abs=1e-9)
+
     @pytest.mark.parametrize("target, height", [(1e-12, 0.25), (0.3, 0.25), (0.6, 0.35)])
     def test_height(self, target, height):
         eye = stateye.build(synthetic([0.3, 0.05]))
@@ -102,9 +111,15 @@ class TestJitter:
         edge = stateye.ber_at(eye, terms, np.full(10, 0.5))
         assert 0.2 < edge < 0.3
 
-    def test_assumed_supply_jitter(self):
+    def test_supply_jitter(self):
         ideal = model_inputs.CornerInputs.ideal()
         assert stateye.jitter(ideal).dual_dirac_pp == (0.0,)
-        assumed = stateye.jitter(replace(ideal, supply_jitter_pp_ps=None))
-        assert assumed.dual_dirac_pp == (pytest.approx(3e-12),)
+        measured = stateye.jitter(replace(ideal, supply_jitter_pp_ps=1.8))
+        assert measured.dual_dirac_pp == (pytest.approx(1.8e-12),)
         assert stateye.jitter(ideal, include_curves=True).dual_dirac_pp[1] == pytest.approx(0.0, abs=1e-15)
+
+    @pytest.mark.parametrize("include_curves", [False, True])
+    def test_no_supply_jitter_assumed(self, include_curves):
+        unmeasured = replace(model_inputs.CornerInputs.ideal(), supply_jitter_pp_ps=None)
+        with pytest.raises(ValueError, match="no measured supply-induced jitter"):
+            stateye.jitter(unmeasured, include_curves=include_curves)

@@ -85,9 +85,8 @@ def main():
     for frequency, search in rows:
         if search.note:
             print(f"# jtol at {frequency / 1e6:g} MHz: {search.note}")
-    supply = "assumed 3 ps" if inputs.supply_jitter_pp_ps is None else f"{inputs.supply_jitter_pp_ps:g} ps"
     title = (f"Model, {inputs.corner} ({inputs.source} inputs), +200 ppm, 0.01 UI rms RJ\n"
-             f"supply jitter {supply} pp, sampler offset {inputs.worst_offset_mv:g} mV")
+             f"supply jitter {inputs.supply_jitter_pp_ps:g} ps pp, sampler offset {inputs.worst_offset_mv:g} mV")
     if arguments.plots:
         folder = Path(arguments.plots)
         folder.mkdir(parents=True, exist_ok=True)
