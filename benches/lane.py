@@ -41,7 +41,8 @@ def nearest_aperture(apertures, code):
 def code_from_model(stream, period):
     """The code at which the RTL's sequencer declares lock from reset at 0 ppm, closed on the model built from
     this corner's transistor inputs."""
-    inputs = corner_model.measured_inputs()
+    # The model's lane runs are noiseless, so they take no supply-induced jitter.
+    inputs = corner_model.measured_inputs(supply_jitter_pp_ps=None)
     code = corner_model.recovered_code(inputs, stream, period, FIRST_RISE)
     return lane.CodeChoice(code, nearest_aperture(inputs.aperture_ps, code)), inputs
 
@@ -82,20 +83,24 @@ def main():
     print(f"edge_map_errors = {result.edge_slips}")
 
     # D0 against its own eye
+    lane_offset_ps = None
     if choice.aperture is None:
         print("note: no D0 offset from the eye centre, because the applied code came with no measured aperture")
     else:
         clock = waves[lane.SAVED.index(lane.D0_CLOCK)]
-        offset = lane.d0_offset(time, clock, result.eye, choice.aperture, EYE_SETTLE)
-        print(f"d0_offset_from_eye_centre_ps = {1e12 * offset:.2f}")
+        lane_offset_ps = 1e12 * lane.d0_offset(time, clock, result.eye, choice.aperture, EYE_SETTLE)
+        print(f"d0_offset_from_eye_centre_ps = {lane_offset_ps:.2f}")
 
-    # the model's noiseless eye and votes, same pattern, code and timing
+    # the model's noiseless eye, votes and D0 offset, same pattern, code and timing
     if inputs is None:
         print("note: no model comparison, because the code was given on the command line")
     else:
-        compared = model_lane.lane_figures(inputs, result, stream, period, choice.code, FIRST_RISE)
+        compared = model_lane.lane_figures(inputs, result, stream, period, choice.code, FIRST_RISE,
+                                           lane_d0_offset_ps=lane_offset_ps)
         for name, value in compared.items():
             print(f"{name} = {value:.3f}")
+        print("note: the model's eye, vote balance, D0 offset and code at lock come from noiseless runs, which "
+              "leave out the random and the supply-induced jitter")
 
     # energy from the lane's own supplies
     power, avdd, dvdd = lane.supply_power(time, waves, *POWER_WINDOW, figures["vdd"], figures["vdd_lv"])

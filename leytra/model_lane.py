@@ -66,16 +66,28 @@ def eye_error_pct(model_mv, transistor_mv):
     return 100 * abs(model_mv - transistor_mv) / transistor_mv
 
 
-def lane_figures(inputs, transistor, bits, period, code, first_rise=0.0):
+def offset_difference_ps(lane_ps, model_ps, ui=UI):
+    """Distance between two offsets from the eye centre, in ps, taken modulo one UI."""
+    ui_ps = 1e12 * ui
+    for value in (lane_ps, model_ps):
+        if value is None or not np.isfinite(value) or abs(value) > ui_ps / 2:
+            raise ValueError(f"an offset from the eye centre of {value} ps is not within half a UI")
+    return abs((lane_ps - model_ps + ui_ps / 2) % ui_ps - ui_ps / 2)
+
+
+def lane_figures(inputs, transistor, bits, period, code, first_rise=0.0, *, lane_d0_offset_ps):
     """The model's side of the lane comparison, as figures for the lane bench to print.
 
     transistor is the lane run's result (leytra.lane.LaneResult), whose eye and vote balance the model's are
-    held against.
+    held against, and lane_d0_offset_ps the lane's D0 offset from its own eye centre. The model runs the same
+    bits, code and first rise of the I clock, without noise.
     """
     sampler_pulse = pulse.sampler_pulse(inputs, start=DATA_START)
     eye = model_lane_eye(inputs, bits, code, first_rise, sent=period, sampler_pulse=sampler_pulse)
     votes = model_vote_balance(inputs, bits, code, first_rise, sampler_pulse=sampler_pulse)
     return dict(model_eye_height_mv=eye.height_mv, model_eye_width_ui=eye.width_ui,
                 model_eye_error_pct=eye_error_pct(eye.height_mv, transistor.eye.height_mv),
-                model_d0_offset_ps=eye.d0_offset_ps, model_vote_balance=votes.balance,
+                model_d0_offset_from_eye_centre_ps=eye.d0_offset_ps,
+                d0_offset_difference_ps=offset_difference_ps(lane_d0_offset_ps, eye.d0_offset_ps),
+                model_vote_balance=votes.balance,
                 vote_balance_difference=abs(votes.balance - transistor.vote_balance))

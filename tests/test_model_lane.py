@@ -11,7 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from leytra import channel, lane, model_inputs, model_lane, pulse  # noqa: E402
+from leytra import channel, lane, measure, model_inputs, model_lane, pulse  # noqa: E402
 
 LOSSLESS = replace(channel.LINE, resistance=0.0, skin=0.0, loss_tangent=0.0)
 IDEAL = model_inputs.CornerInputs.ideal()
@@ -56,13 +56,56 @@ class TestLaneFigures:
         stream, period = lane.pattern(2)
         result = lane.LaneResult(0, 160, 0, 0, -0.5, 0, 0, SimpleNamespace(height_mv=transistor_mv), 20)
         case = model_inputs.load(ROOT / "tests/cases/model_inputs_typ.json")
-        figures = model_lane.lane_figures(case, result, stream, period, 10)
+        figures = model_lane.lane_figures(case, result, stream, period, 10, lane_d0_offset_ps=0.0)
         model_mv = figures["model_eye_height_mv"]
         assert 120 < model_mv < 200
         assert figures["model_eye_error_pct"] == pytest.approx(100 * abs(model_mv - transistor_mv) / transistor_mv)
         balance = model_lane.model_vote_balance(case, stream, 10).balance
         assert figures["model_vote_balance"] == balance
         assert figures["vote_balance_difference"] == pytest.approx(abs(balance + 0.5))
+
+
+CODE = 10
+APERTURE = -7e-12
+
+
+@pytest.fixture(scope="module")
+def lane_side():
+    """A stand-in lane: the model's own waveform and eye, with an 8 GHz sine at the D0 latch's clock pins whose
+    rising crossings, plus an aperture of -7 ps, fall on the model's D0 instants at code 10."""
+    case = model_inputs.load(ROOT / "tests/cases/model_inputs_typ.json")
+    stream, period = lane.pattern(2)
+    time, volts = model_lane.sampler_waveform(case, stream)
+    eye = measure.eye(time, volts, lane.UI, settle=lane.EYE_SETTLE, sent=period)
+    rise = 1e-12 * case.d0_instant_ps[CODE] - APERTURE
+    clock = 0.2 * np.sin(2 * np.pi * (time - rise) / lane.PERIOD)
+    offset_ps = 1e12 * lane.d0_offset(time, clock, eye, APERTURE, lane.EYE_SETTLE)
+    result = lane.LaneResult(0, 160, 0, 0, 1.0, 0, 0, eye, 20)
+    return case, stream, period, result, offset_ps
+
+
+class TestD0Offset:
+    @pytest.mark.parametrize("shift_ps", [0.0, 10.0, -10.0])
+    def test_shifted_model(self, lane_side, shift_ps):
+        case, stream, period, result, offset_ps = lane_side
+        shifted = replace(case, d0_instant_ps=np.mod(case.d0_instant_ps + shift_ps, 125.0))
+        figures = model_lane.lane_figures(shifted, result, stream, period, CODE, lane_d0_offset_ps=offset_ps)
+        model_ps = figures["model_d0_offset_from_eye_centre_ps"]
+        assert model_ps - offset_ps == pytest.approx(shift_ps, abs=0.1)
+        assert figures["d0_offset_difference_ps"] == pytest.approx(abs(shift_ps), abs=0.1)
+
+        # within the 4 ps that the lane and the model must agree to only without the shift
+        assert (figures["d0_offset_difference_ps"] <= 4.0) == (shift_ps == 0.0)
+
+    @pytest.mark.parametrize("lane_ps, model_ps, difference", [(3.0, -2.0, 5.0), (-2.0, 3.0, 5.0),
+                                                               (30.0, -30.0, 2.5), (-30.0, 30.0, 2.5)])
+    def test_difference_across_the_wrap(self, lane_ps, model_ps, difference):
+        assert model_lane.offset_difference_ps(lane_ps, model_ps) == pytest.approx(difference)
+
+    @pytest.mark.parametrize("lane_ps", [None, float("nan"), 40.0])
+    def test_difference_refuses_a_bad_offset(self, lane_ps):
+        with pytest.raises(ValueError):
+            model_lane.offset_difference_ps(lane_ps, 0.0)
 
 
 class TestVoteBalance:
