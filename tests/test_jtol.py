@@ -184,9 +184,9 @@ class TestPhaseModelJitter:
     def test_eye_jitter_rms(self):
         terms = stateye.jitter(model_inputs.CornerInputs.ideal())
         weights = stateye.kernel(terms, STEP)
-        place = (np.arange(weights.size) - weights.size // 2) * STEP
+        place_ui = (np.arange(weights.size) - weights.size // 2) * STEP / UI
         # the bins add STEP^2 / 12 to the variance, about 0.6% on the rms here
-        assert np.sqrt(weights @ place ** 2) == pytest.approx(SIGMA_UI * UI, rel=0.01)
+        assert np.sqrt(weights @ place_ui ** 2) == pytest.approx(SIGMA_UI, rel=0.01)
 
 
 class TestOpenLoopTolerance:

@@ -34,7 +34,7 @@ class TestSamplerPulse:
         result = pulse.sampler_pulse(IDEAL, line=LOSSLESS, pad=0)
         delay = LOSSLESS.delay()
         area = np.sum(result.volts) * result.step
-        assert area == pytest.approx(pulse.SWING * UI, rel=1e-3)
+        assert area / (pulse.SWING * UI) == pytest.approx(1.0, rel=1e-3)
         middle = pulse.DATA_START + delay + (UI + pulse.EDGE) / 2
         assert np.interp(middle, result.time, result.volts) == pytest.approx(pulse.SWING, abs=2e-3)
         rise, fall = crossings(result, pulse.SWING / 2)

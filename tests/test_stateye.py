@@ -38,7 +38,7 @@ def triangle(rise, fall, peak=0.3):
 
 class TestEdgeLock:
     def test_rectangle(self):
-        assert stateye.edge_lock(synthetic([0.3])) == pytest.approx(START + 255.5 * STEP)
+        assert stateye.edge_lock(synthetic([0.3])) == pytest.approx(START + 255.5 * STEP, abs=0.01e-12)
 
     @pytest.mark.parametrize("rise, fall", [(30e-12, 90e-12), (90e-12, 30e-12)])
     def test_triangle(self, rise, fall):
@@ -115,7 +115,7 @@ class TestJitter:
         ideal = model_inputs.CornerInputs.ideal()
         assert stateye.jitter(ideal).dual_dirac_pp == (0.0,)
         measured = stateye.jitter(replace(ideal, supply_jitter_pp_ps=1.8))
-        assert measured.dual_dirac_pp == (pytest.approx(1.8e-12),)
+        assert 1e12 * measured.dual_dirac_pp[0] == pytest.approx(1.8)
         assert stateye.jitter(ideal, include_curves=True).dual_dirac_pp[1] == pytest.approx(0.0, abs=1e-15)
 
     @pytest.mark.parametrize("include_curves", [False, True])
