@@ -12,8 +12,7 @@ from leytra import jtol, lane, logic_harness, model_inputs as inputs_file, model
 
 
 def measured_inputs(report=print, supply_jitter_pp_ps=None):
-    """The corner's model inputs, measured on the transistors of this run, with the supply-induced jitter measured
-    at the corner. Without that figure the inputs serve the noiseless runs only, and the model's rates refuse them."""
+    """The corner's model inputs, measured on the transistors of this run."""
     table, _ = model_inputs.measure_corner(sim.run_folder("model_inputs"), supply_jitter_pp_ps, report)
     model_inputs.write(table, sim.run_folder("model") / "inputs.json")
     return inputs_file.parse(table)
