@@ -193,8 +193,9 @@ class TestOpenLoopTolerance:
     """At a fixed code on a rectangular eye one UI wide, sinusoidal jitter at 20 MHz and 0.01 UI rms random jitter.
 
     The tolerance is near 1 - 2 Q^-1(1e-12) sigma = 0.859 UIpp. The BER is averaged over the sinusoid and is 0.5
-    beyond the eye, which moves the exact answer to 0.870 UIpp. The phase model's own random jitter, a quarter of
-    it left by the smoothing, adds in quadrature, so sigma is 0.01 * sqrt(1 + 1/16) UI.
+    beyond the eye, which moves the exact answer to 0.870 UIpp. The phase model's own random jitter, of which the
+    smoothing leaves a quarter, adds in quadrature, so sigma is 0.01 * sqrt(1 + 1/16) UI and the exact answer
+    0.866 UIpp. The 0.004 UIpp allowed is one step of the eye's grid.
     """
 
     @pytest.fixture

@@ -6,9 +6,10 @@ reads the corner's measurements, `pulse` builds the pulse response at the sample
 into error rates, `jtol` closes the loop model around the eye, and `model_lane` repeats the transistor lane's
 run without noise so that the two can be compared.
 
-Every rate the model gives is an estimate. It assumes 0.01 UI rms random jitter, the corner's supply-induced
-jitter, the worst sampler offset of the corner's mismatch samples and no voltage noise, and it holds for random
-data (the loop runs PRBS31).
+Every rate the model gives is an estimate. It assumes 0.01 UI rms random jitter, the corner's measured
+supply-induced jitter, the worst sampler offset of the corner's mismatch samples and no voltage noise, and it
+holds for random data (the loop runs PRBS31). The model assumes no supply jitter of its own: inputs without a
+measured figure are refused by every function that computes a rate.
 
 ## Corner inputs
 
@@ -25,7 +26,7 @@ its ideal steps, E0 a quarter period after D0, and no offset or supply jitter.
 | `d0_instant_ps`, `e0_instant_ps` | ps | sampling instant of D0 and E0 at each code, after the bench I clock's rising crossing, modulo 125 ps |
 | `aperture_ps` | ps | D latches' aperture at the codes measured (already inside the instants) |
 | `offset_mv`, `offset_seeds` | mV | untrimmed D0 offset of each mismatch sample and its seed |
-| `supply_jitter_pp_ps` | ps | sampling-clock jitter from the supply tone, or null where the supply bench has not run |
+| `supply_jitter_pp_ps` | ps | supply-induced sampling-clock jitter measured at the corner, or null for the noiseless lane runs |
 
 ## Pulse response
 
@@ -69,9 +70,10 @@ offset of the corner's mismatch samples. We take the worst rather than a sigma b
 seeds gives a poor sigma.
 
 Timing jitter is convolved into the instant axis. Random jitter is a Gaussian of 0.01 UI rms (0.625 ps),
-integrated over each 0.244 ps bin. Supply-induced jitter is a dual-Dirac of the corner's peak-to-peak. Where
-the supply bench has no figure for the corner, the model assumes the specification's ceiling of 3 ps and
-says so in its notes. Outside the two UI the BER is taken as 0.5.
+integrated over each 0.244 ps bin. Supply-induced jitter is a dual-Dirac of the corner's peak-to-peak. The
+blocks bench measures it at its own corner and passes it to the inputs
+(`corner_model.measured_inputs(supply_jitter_pp_ps=...)`). Where the inputs carry null, `stateye.jitter` and
+`jtol.model_figures` raise an error rather than assume a figure. Outside the two UI the BER is taken as 0.5.
 
 The data sampler's place comes from the loop. A bang-bang loop on random data settles where its edge votes
 balance, which is where `p(s) = p(s - T)` on the pulse's falling side (`stateye.edge_lock`). The data sampler's
@@ -96,7 +98,7 @@ across that step moves the data sampler by that much.
 | `dither_codes_pp` | peak-to-peak code after lock at +200 ppm, with the frequency offset's ramp fitted and taken out |
 | `model_eye_height_mv` | eye height at 1e-12 over the data sampler's places after lock at +200 ppm |
 | `jtol_1mhz_uipp`, `jtol_20mhz_uipp` | largest sinusoidal amplitude at +200 ppm whose estimated BER stays at or below 1e-12 |
-| `supply_jitter_pp_ps`, `offset_mv` | the supply jitter and offset that the rates assume |
+| `supply_jitter_pp_ps`, `offset_mv` | the measured supply jitter and the offset that the rates take |
 
 For the tolerance, each amplitude is a fresh run from reset. The bits from the word at which the run without
 sinusoidal jitter declared lock, plus 128 words, are measured over 4000 words (512000 bits). The loop's phase
@@ -114,6 +116,32 @@ so. If the loop does not lock without jitter, or locks too late to leave 256 wor
 the figures that need lock are None with a note, and they print as `none`, which sign-off cannot read as a
 pass.
 
+### Known answers
+
+The unit tests in `tests/test_jtol.py` hold the model to answers that can be worked out by hand, each tight
+enough that a factor of 2 in the quantity fails.
+
+| Case | Expected | Held to |
+|---|---|---|
+| phase model at a fixed mid-bit code, 0.4 UIpp of sinusoidal jitter at 20 MHz | 0.4 UIpp of phase error | 1% |
+| same, 0.01 UI rms random jitter, seed 1, 12800 bits | 0.01 UI rms | 3% (five standard errors) |
+| `stateye.jitter` kernel on the ideal inputs | 0.01 UI rms | 1% |
+| open-loop tolerance at a fixed code on a rectangular eye one UI wide, 20 MHz | 0.866 UIpp | 0.004 UIpp |
+| threshold at half the main cursor, main 100 mV, one post-cursor of 20 mV | BER 0.25 | 1e-9 |
+
+The open-loop case is `jtol.Model.tolerance` with its pulse replaced by the rectangle and a stand-in loop that
+holds the code. A textbook budget gives 1 - 2 Q^-1(1e-12) sigma = 0.859 UIpp for sigma = 0.01 UI. The exact
+answer is a little higher, because the BER is averaged over the sinusoid and is 0.5, not 1, beyond the eye.
+It also takes the quarter of the loop's own random jitter that the 16-bit mean leaves, so sigma is
+0.01 (1 + 1/16)^(1/2) UI and the exact answer 0.866 UIpp. The search (model, `pytest tests/test_jtol.py`, seed
+1, 25600 bits a step) finds 0.866 UIpp as well, and a doubled sigma would move the exact answer to 0.730. The
+test also holds the search within 0.015 UIpp of the textbook figure.
+The offset case goes through `jtol.Model.ber`, so a model that left out the corner's offset would read 0.
+
+Each of these changes, applied to a scratch copy, fails at least one of the tests: a doubled sinusoidal
+amplitude in the phase model, a doubled random jitter (in the phase model, in `jtol` or in `stateye`), and a
+threshold of zero in place of the corner's worst offset (in `jtol.Model` or in `stateye.ber_curve`).
+
 ## Tolerance curve and bathtub
 
 `make jtol-curve INPUTS=<corner file>` runs the same search at 0.1 to 50 MHz, with a range of 4 UIpp at 1 MHz
@@ -123,7 +151,7 @@ It takes about 110 CPU seconds.
 The table gives the curve of `make jtol-curve INPUTS=tests/cases/model_inputs_typ.json` with the package's
 gains (Kp = 128, Ki = 3). The column for the earlier gains (Kp = 64, Ki = 2) comes from the same search,
 `tools/jtol_curve.curve` on the same inputs with those two values in place of the package's. Both are model
-estimates at 1e-12 with the assumptions above.
+estimates at 1e-12 with the assumptions above, and with the test case's made-up 1.8 ps pp of supply jitter.
 
 | Frequency (MHz) | Kp = 128, Ki = 3 (UIpp) | Kp = 64, Ki = 2 (UIpp) |
 |---|---|---|
@@ -153,9 +181,28 @@ later) and at the E0 instants after them (E1 likewise), from 4 ns on, with no sa
 with `leytra.measure.votes`, as the lane does. A balance of +1 means every edge sample voted early. The two
 balances must agree within 0.5.
 
+A noiseless vote balance saturates at +1 or -1 once the edge samples are more than about two codes from the
+crossings, so a timing error of 4 to 20 ps between model and lane hardly moves it. The timing is therefore also
+compared in picoseconds. The lane bench prints the D0 sampling instant's offset from its own eye centre
+(`d0_offset_from_eye_centre_ps`, the I clock's rising crossings at the D0 latch's pins plus the aperture), and
+the model gives the same offset for its own eye at the same pattern, code and first rise of the I clock
+(`model_d0_offset_from_eye_centre_ps`). Their distance, taken modulo one UI, is `d0_offset_difference_ps`,
+which must stay within 4 ps. A unit test places a stand-in lane on the model's own waveform and shifts the
+model's D0 curve by 10 ps either way, and the difference then reads 10 ps.
+
+Note that the lane takes the aperture at the nearest of the codes that the model-inputs bench searched, while
+the model's instants interpolate between them. With apertures measured at several codes the two differ by up
+to half the step between neighbouring codes (about 1.3 ps at typ with the PRBS7 apertures below), and that
+difference shows in `d0_offset_difference_ps`.
+
 The eye error is `100 * |model - transistor| / transistor` (`model_lane.eye_error_pct`), held to 20% at every
-corner. `model_lane.lane_figures(inputs, result, stream, period, code)` takes the lane's own `LaneResult` and
-returns the model's eye, the error, the model's vote balance and its distance from the lane's, ready to print.
+corner. `model_lane.lane_figures(inputs, result, stream, period, code, lane_d0_offset_ps=...)` takes the lane's
+own `LaneResult` and D0 offset and returns the model's eye, the error, the model's D0 offset and its distance
+from the lane's, and the model's vote balance and its distance from the lane's, ready to print.
+
+The model's eye, vote balance and D0 offset, like the code at lock that the RTL finds on the model, come from
+noiseless runs. They take neither random nor supply-induced jitter, so the lane bench builds their inputs with
+the supply jitter left out (null) and prints a note saying so.
 
 Note that the lane carries the 50 mVpp supply tone and starts its line from zero, while the model has neither.
 The 4 ns settle covers the start, and the tone's effect on the eye is part of what the comparison shows.
