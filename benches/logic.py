@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 from leytra import logic_harness  # noqa: E402
 
 TOOLS = ("make", "verilator", "iverilog", "vvp")
-TIMEOUT_CASES = ("no_transitions", "out_of_range")
+TIMEOUT_CASES = ("no_transitions", "data_stops", "out_of_range")
 
 
 class BenchFailure(RuntimeError):

@@ -6,6 +6,7 @@ import subprocess
 import sys
 import tempfile
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -19,6 +20,40 @@ HALF_NS = 4
 
 class EncoderFault(AssertionError):
     """A load of the interpolator controls that breaks the crossing sequence."""
+
+
+class LockPoint(NamedTuple):
+    code: int
+    mean: float
+    applied: int
+
+
+def unwrapped_mean(codes, codes_count=64, max_step=4):
+    """Mean of a run of codes unwrapped across the wrap, modulo codes_count.
+
+    Consecutive codes must be at most max_step apart round the wrap, as the encoder moves them, so a gap or a
+    value out of range fails rather than unwrapping the wrong way.
+    """
+    codes = np.asarray(codes)
+    if codes.ndim != 1 or codes.size == 0:
+        raise ValueError("the mean needs a non-empty run of codes")
+    if not np.issubdtype(codes.dtype, np.integer) or codes.min() < 0 or codes.max() >= codes_count:
+        raise ValueError(f"codes must be integers from 0 to {codes_count - 1}")
+    half = codes_count // 2
+    steps = (np.diff(codes) + half) % codes_count - half
+    if steps.size and np.abs(steps).max() > max_step:
+        raise ValueError(f"codes step by {int(np.abs(steps).max())}, more than {max_step} a word")
+    unwrapped = codes[0] + np.concatenate(([0], np.cumsum(steps)))
+    return float(np.mean(unwrapped) % codes_count)
+
+
+def lock_point(codes, lock_word, package):
+    """The code at the lock word and the unwrapped mean over the lock windows that led to it."""
+    span = package.LockWindows * package.LockWindowWords
+    if lock_word is None or lock_word < span:
+        raise ValueError(f"no {span} words of lock windows before lock word {lock_word}")
+    mean = unwrapped_mean(codes[lock_word - span:lock_word], package.Codes, package.MoveStepCodes)
+    return LockPoint(int(codes[lock_word]), mean, int(round(mean)) % package.Codes)
 
 
 def output_map(package):
@@ -60,6 +95,7 @@ class ClosedLoop:
         self.sampled_data, self.sampled_edges = [], []
         self.override = {}
         self.flips = {}
+        self.silent_from = None
         self.loads = []
 
     async def start(self):
@@ -137,6 +173,8 @@ class ClosedLoop:
         data, edges, error = self.phase.sample(self.word, code)
         if self.word in self.override:
             data, edges = self.override[self.word]
+        if self.silent_from is not None and self.word >= self.silent_from:
+            data, edges = np.zeros_like(data), np.zeros_like(edges)
         if self.word in self.flips:
             data = data.copy()
             data[self.flips[self.word]] ^= 1
@@ -232,7 +270,8 @@ def run_cocotb(folder, test_filter=None, extra_env=None, seed=1):
 
 
 def code_at_lock(timing=None, offset_ui=0.0, ppm=0.0, seed=1):
-    """Code that the RTL holds when it declares lock from reset, closed around the phase model."""
+    """Lock of the RTL from reset, closed around the phase model: the code it holds at the lock word, and the
+    unwrapped mean over the lock windows with its rounded code, which the lane applies."""
     folder = run_folder()
     request = {"offset_ui": offset_ui, "ppm": ppm, "seed": seed}
     if timing is not None:
@@ -247,6 +286,9 @@ def code_at_lock(timing=None, offset_ui=0.0, ppm=0.0, seed=1):
         if not answer_path.exists():
             raise RuntimeError("the code-at-lock case wrote no answer")
         answer = json.loads(answer_path.read_text())
-    if answer.get("code") is None:
+    if answer.get("code") is None or answer.get("mean") is None:
         raise RuntimeError(f"lock was not declared at {ppm} ppm, offset {offset_ui} UI, seed {seed}")
-    return int(answer["code"])
+    mean = float(answer["mean"])
+    if not 0 <= mean < 64:
+        raise RuntimeError(f"the code-at-lock case gave a mean of {mean}")
+    return LockPoint(int(answer["code"]), mean, int(round(mean)) % 64)

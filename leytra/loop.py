@@ -23,6 +23,7 @@ class LoopParams:
     ki: int
     move_clamp: int
     integrator_clamp: int
+    lead_clamp: int
     activity_words: int
     activity_min_transitions: int
     no_transition_timeout_words: int
@@ -31,6 +32,7 @@ class LoopParams:
     lock_code_pp: int
     lock_integrator_drift: int
     lock_slips_max: int
+    lock_min_transitions: int
     lock_timeout_words: int
     latency_words: int
     average_words: int
@@ -43,12 +45,14 @@ class LoopParams:
                    codes=package.Codes, quadrant_codes=package.QuadrantCodes,
                    move_step_codes=package.MoveStepCodes, kp=package.Kp, ki=package.Ki,
                    move_clamp=package.MoveClamp, integrator_clamp=package.IntegratorClamp,
+                   lead_clamp=package.LeadClamp,
                    activity_words=package.ActivityWords,
                    activity_min_transitions=package.ActivityMinTransitions,
                    no_transition_timeout_words=package.NoTransitionTimeoutWords,
                    lock_window_words=package.LockWindowWords, lock_windows=package.LockWindows,
                    lock_code_pp=package.LockCodePeakToPeak,
                    lock_integrator_drift=package.LockIntegratorDrift, lock_slips_max=package.LockSlipsMax,
+                   lock_min_transitions=package.LockMinTransitions,
                    lock_timeout_words=package.LockTimeoutWords, latency_words=package.LatencyWords,
                    average_words=package.AverageWords, average_shift=package.AverageShift)
 
@@ -162,7 +166,7 @@ class WordLoop:
     state: int = SEQ_ACTIVITY
     activity_count: int = 0
     activity_sum: int = 0
-    activity_words: int = 0
+    quiet_words: int = 0
     acquire_words: int = 0
     window_count: int = 0
     windows_good: int = 0
@@ -172,6 +176,7 @@ class WordLoop:
     integrator_start: int = 0
     clamp_hit: bool = False
     slips_sum: int = 0
+    transitions_sum: int = 0
     flags: dict = field(default_factory=lambda: {"no_transition_timeout": False, "lock_timeout": False,
                                                  "lock_lost": False})
 
@@ -192,7 +197,7 @@ class WordLoop:
 
     @property
     def locked(self):
-        return self.state == SEQ_LOCKED
+        return self.state == SEQ_LOCKED and self.mode == MODE_TRACK
 
     def step_word(self, data, edge):
         """One rising edge with this word entering the word register, then the encoder's falling edge."""
@@ -208,11 +213,11 @@ class WordLoop:
             phase = (self.fixed_code % p.codes) << p.fraction_bits
         elif self.mode == MODE_HOLD:
             integrator = self.integrator if self.previous_mode == MODE_HOLD else self.average
-            phase = (self.phase + clamp(integrator, p.move_clamp)) % (1 << p.phase_bits)
+            phase = (self.delivered_phase() + clamp(integrator, p.move_clamp)) % (1 << p.phase_bits)
         else:
             integrator = clamp(self.integrator + self.ki * vote, p.integrator_clamp)
             move = clamp(self.kp * vote + integrator, p.move_clamp)
-            phase = (self.phase + move) % (1 << p.phase_bits)
+            phase = (self.delivered_phase() + move) % (1 << p.phase_bits)
 
         # integrator average over the last average window
         average_end = self.average_count == p.average_words - 1
@@ -220,13 +225,17 @@ class WordLoop:
         self.average = average_sum >> p.average_shift if average_end else self.average
         self.average_sum = 0 if average_end else average_sum
         self.average_count = 0 if average_end else self.average_count + 1
+        mode_change = self.mode != self.previous_mode
         self.previous_mode = self.mode
 
         # sequencer and lock detector
-        if self.restart:
+        if self.restart or mode_change:
+            if self.restart:
+                self.state = SEQ_ACTIVITY
+            elif self.state == SEQ_LOCKED:
+                self.state = SEQ_ACQUIRE
             self.restart = False
-            self.state = SEQ_ACTIVITY
-            self.activity_count = self.activity_sum = self.activity_words = 0
+            self.activity_count = self.activity_sum = self.quiet_words = 0
             self.acquire_words = self.windows_good = 0
             self._start_windows(integrator)
         elif self.mode == MODE_TRACK:
@@ -243,29 +252,42 @@ class WordLoop:
         self.quadrant, self.step = encoder_step(self.quadrant, self.step, target, p.move_step_codes)
         return self.code
 
+    def delivered_phase(self):
+        """The delivered code plus the request not delivered yet, limited to lead_clamp."""
+        p = self.params
+        size = 1 << p.phase_bits
+        delivered = self.code << p.fraction_bits
+        lead = (self.phase - delivered + size // 2) % size - size // 2
+        return delivered + clamp(lead, p.lead_clamp)
+
     def _start_windows(self, integrator):
         self.window_count = 0
         self.proportional = self.proportional_min = self.proportional_max = 0
         self.integrator_start = integrator
         self.clamp_hit = False
         self.slips_sum = 0
+        self.transitions_sum = 0
 
     def _sequence(self, vote, integrator):
         p = self.params
+
+        # transitions, in every state
+        total = self.activity_sum + self.transitions
+        activity_end = self.activity_count == p.activity_words - 1
+        active = activity_end and total >= p.activity_min_transitions
+        quiet_timed_out = not active and self.quiet_words == p.no_transition_timeout_words - 1
+        self.activity_count = 0 if activity_end else self.activity_count + 1
+        self.activity_sum = 0 if activity_end else total
+        self.quiet_words = 0 if active else min(self.quiet_words + 1, p.no_transition_timeout_words)
+        if quiet_timed_out:
+            self.flags["no_transition_timeout"] = True
+
         if self.state == SEQ_ACTIVITY:
-            total = self.activity_sum + self.transitions
-            window_end = self.activity_count == p.activity_words - 1
-            timed_out = self.activity_words == p.no_transition_timeout_words - 1
-            self.activity_words = min(self.activity_words + 1, p.no_transition_timeout_words)
-            self.activity_count = 0 if window_end else self.activity_count + 1
-            self.activity_sum = 0 if window_end else total
-            if window_end and total >= p.activity_min_transitions:
+            if active:
                 self.state = SEQ_ACQUIRE
                 self.acquire_words = 0
                 self.windows_good = 0
                 self._start_windows(integrator)
-            elif timed_out:
-                self.flags["no_transition_timeout"] = True
             return
         if self.state not in (SEQ_ACQUIRE, SEQ_LOCKED):
             return
@@ -276,22 +298,31 @@ class WordLoop:
         high = max(self.proportional_max, proportional)
         clamp_hit = self.clamp_hit or abs(integrator) == p.integrator_clamp
         slips_sum = self.slips_sum + self.slips
+        transitions_sum = self.transitions_sum + self.transitions
         window_end = self.window_count == p.lock_window_words - 1
         timed_out = self.state == SEQ_ACQUIRE and self.acquire_words == self.lock_timeout_words - 1
         self.acquire_words = min(self.acquire_words + 1, (1 << 16) - 1)
+        if quiet_timed_out:
+            if self.state == SEQ_LOCKED:
+                self.flags["lock_lost"] = True
+            self.state = SEQ_ACTIVITY
+            self.acquire_words = self.windows_good = 0
+            self._start_windows(integrator)
+            return
         if not window_end:
             self.window_count += 1
             self.proportional, self.proportional_min, self.proportional_max = proportional, low, high
-            self.clamp_hit, self.slips_sum = clamp_hit, slips_sum
+            self.clamp_hit, self.slips_sum, self.transitions_sum = clamp_hit, slips_sum, transitions_sum
             if timed_out:
                 self.state = SEQ_TIMED_OUT
                 self.flags["lock_timeout"] = True
             return
 
-        # window end
-        good = (high - low <= p.lock_code_pp and not clamp_hit
-                and abs(integrator - self.integrator_start) <= p.lock_integrator_drift
-                and slips_sum <= p.lock_slips_max)
+        # window end; once locked, the spread and drift no longer count
+        held = (not clamp_hit and slips_sum <= p.lock_slips_max
+                and transitions_sum >= p.lock_min_transitions)
+        good = (held and high - low <= p.lock_code_pp
+                and abs(integrator - self.integrator_start) <= p.lock_integrator_drift)
         self._start_windows(integrator)
         if self.state == SEQ_ACQUIRE:
             self.windows_good = self.windows_good + 1 if good else 0
@@ -300,7 +331,7 @@ class WordLoop:
             elif timed_out:
                 self.state = SEQ_TIMED_OUT
                 self.flags["lock_timeout"] = True
-        elif not good:
+        elif not held:
             self.state = SEQ_ACQUIRE
             self.flags["lock_lost"] = True
             self.acquire_words = 0
@@ -352,13 +383,14 @@ class PhaseModel:
     The transmitted bit n spans [n, n + 1) in units of its own UI, shifted by sinusoidal jitter, and the
     transmitter runs ppm faster than the receiver's reference. A sample takes the bit whose interval holds its
     instant (random jitter added), which for an edge sample is the bit before or after the crossing by the sign
-    of its instant against it.
+    of its instant against it. The sinusoidal jitter starts from zero at sj_start_ps.
     """
 
     def __init__(self, words, ppm=0.0, sj_uipp=0.0, sj_hz=0.0, rj_ui_rms=0.0, seed=1, timing=None,
                  pattern="prbs31", offset_ui=0.0, word_bits=128):
         self.word_bits = word_bits
         self.ppm, self.sj_uipp, self.sj_hz, self.rj_ui_rms = ppm, sj_uipp, sj_hz, rj_ui_rms
+        self.sj_start_ps = 0.0
         self.offset_ui = offset_ui
         self.rng = np.random.default_rng(seed)
         self.d0, self.edge_offset = timing_curves(timing)
@@ -377,7 +409,8 @@ class PhaseModel:
 
     def position_ui(self, instant_ps):
         """Instant in units of the transmitted UI, counted from bit 0 and moved by the transmitter's jitter."""
-        jitter_ui = 0.5 * self.sj_uipp * np.sin(2 * np.pi * self.sj_hz * instant_ps * 1e-12)
+        since_ps = np.maximum(instant_ps - self.sj_start_ps, 0.0)
+        jitter_ui = 0.5 * self.sj_uipp * np.sin(2 * np.pi * self.sj_hz * since_ps * 1e-12)
         position = instant_ps / UI_PS * (1 + self.ppm * 1e-6) - jitter_ui - self.offset_ui
         if self.rj_ui_rms > 0:
             position = position + self.rng.normal(0.0, self.rj_ui_rms, position.shape)
@@ -436,10 +469,13 @@ class Deserializer:
 
 
 def run(params, words, ppm=0.0, sj_uipp=0.0, sj_hz=0.0, rj_ui_rms=0.0, seed=1, timing=None,
-        pattern="prbs31", start_code=0, offset_ui=0.0):
-    """Closed loop from reset: the word sampled with the code applied at edge n reaches the word register at n + 2."""
+        pattern="prbs31", start_code=0, offset_ui=0.0, extra_delay_words=0):
+    """Closed loop from reset: the word sampled with the code applied at edge n reaches the word register at
+    n + 2, or extra_delay_words later to try the loop with more delay than the RTL's."""
     if words < 1:
         raise ValueError(f"words must be positive, not {words}")
+    if extra_delay_words < 0:
+        raise ValueError(f"extra_delay_words must not be negative, not {extra_delay_words}")
     loop = WordLoop(params, start_code=start_code)
     phase = PhaseModel(words, ppm, sj_uipp, sj_hz, rj_ui_rms, seed, timing, pattern, offset_ui, params.word_bits)
     stream = Deserializer(params.word_bits)
@@ -456,7 +492,7 @@ def run(params, words, ppm=0.0, sj_uipp=0.0, sj_hz=0.0, rj_ui_rms=0.0, seed=1, t
         unwrapped[word] = phase.unwrapped
         stream.push(data, edge)
         errors.append(error)
-        applied = loop.step_word(*stream.word(word - 2))
+        applied = loop.step_word(*stream.word(word - 2 - extra_delay_words))
         integrator[word], state[word] = loop.integrator, loop.state
         if locked_word is None and loop.locked:
             locked_word = word

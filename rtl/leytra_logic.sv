@@ -75,6 +75,7 @@ module leytra_logic
     .kp_i              (kp),
     .ki_i              (ki),
     .fixed_code_i      (fixed_code),
+    .delivered_code_i  (code),
     .vote_o            (vote),
     .integrator_next_o (integrator_next),
     .integrator_o      (integrator),

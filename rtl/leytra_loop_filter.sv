@@ -1,7 +1,8 @@
 // Second-order bang-bang loop filter. Each word votes +1, -1 or 0 from the sign of early minus late; the
-// integrator takes Ki a vote and the phase takes Kp a vote plus the integrator, clamped. Phase and gains
-// are in 1/256 code. Hold adds the integrator alone and starts from its mean over the last 128 words,
-// because the value at any one word carries the limit cycle's swing. Fixed phase loads the register's code.
+// integrator takes Ki a vote and the phase takes Kp a vote plus the integrator, clamped at what the encoder
+// sustains. Phase and gains are in 1/256 code. Hold adds the integrator alone and starts from its mean over
+// the last 128 words, because the value at any one word carries the limit cycle's swing. Fixed phase loads
+// the register's code.
 module leytra_loop_filter
   import leytra_pkg::*;
 (
@@ -13,6 +14,7 @@ module leytra_loop_filter
   input  logic [GainBits-1:0]                kp_i,
   input  logic [GainBits-1:0]                ki_i,
   input  logic [CodeBits-1:0]                fixed_code_i,
+  input  logic [CodeBits-1:0]                delivered_code_i,
   output logic signed [1:0]                  vote_o,
   output logic signed [IntegratorBits-1:0]   integrator_next_o,
   output logic signed [IntegratorBits-1:0]   integrator_o,
@@ -22,6 +24,7 @@ module leytra_loop_filter
   localparam int unsigned AverageCountBits = $clog2(AverageWords);
   localparam logic signed [15:0] IntegratorLimit = 16'(IntegratorClamp);
   localparam logic signed [15:0] MoveLimit = 16'(MoveClamp);
+  localparam logic signed [PhaseBits-1:0] LeadLimit = PhaseBits'(LeadClamp);
 
   logic signed [1:0]                vote;
   logic signed [15:0]               kp, ki, integrator_sum, integrator_limited, proportional_sum, move;
@@ -31,7 +34,8 @@ module leytra_loop_filter
   logic [AverageCountBits-1:0]      average_count_q;
   logic                             average_end;
   logic [1:0]                       mode_q;
-  logic [PhaseBits-1:0]             phase_d, phase_q;
+  logic [PhaseBits-1:0]             phase_d, phase_q, delivered;
+  logic signed [PhaseBits-1:0]      lead, lead_limited;
 
   // vote
   always_comb begin
@@ -44,6 +48,11 @@ module leytra_loop_filter
       end
     end
   end
+
+  // request not yet delivered
+  assign delivered    = {delivered_code_i, FractionBits'(0)};
+  assign lead         = $signed(phase_q - delivered);
+  assign lead_limited = lead > LeadLimit ? LeadLimit : lead < -LeadLimit ? -LeadLimit : lead;
 
   // track and hold arithmetic
   assign kp = 16'(kp_i);
@@ -65,7 +74,9 @@ module leytra_loop_filter
         integrator_d = IntegratorBits'(integrator_limited);
         proportional_sum = vote == 2'sd1 ? kp : vote == -2'sd1 ? -kp : 16'sd0;
       end
-      phase_d = phase_q + PhaseBits'(move);
+      // Step from the code the encoder delivered, so a request it cannot follow builds no backlog. The
+      // lead keeps what a quadrant crossing held back, which the encoder catches up at four codes a load.
+      phase_d = delivered + PhaseBits'(lead_limited) + PhaseBits'(move);
     end
   end
 

@@ -33,17 +33,23 @@ package leytra_pkg;
   localparam int unsigned GainBits = 11;
 
   // clamps, in 1/256 code a word
-  // 850 ppm of 128 UI at 32 codes a UI is 3.48 codes a word.
-  localparam int unsigned MoveClamp = 1024;
-  localparam int unsigned IntegratorClamp = 891;
+  // The encoder sustains 16 codes in five loads, 3.2 codes a word (781 ppm of 128 UI at 32 codes a UI), so
+  // the move is clamped there. The integrator stops Kp short of it, so the proportional path keeps its
+  // full step on top of the integrator in both directions.
+  localparam int unsigned MoveClamp = 819;
+  localparam int unsigned IntegratorClamp = MoveClamp - Kp;
   localparam int unsigned IntegratorBits = 12;
+
+  // The accumulator restarts each word from the delivered code, and carries at most two loads of request
+  // that the encoder has not delivered yet (a quadrant crossing's stop and flip).
+  localparam int unsigned LeadClamp = 2 * MoveStepCodes * 256 - 1;
 
   // integrator average that hold starts from
   localparam int unsigned AverageWords = 128;
   localparam int unsigned AverageShift = 7;
   localparam int unsigned AverageSumBits = 20;
 
-  // activity detection and no-transition time-out
+  // activity windows and no-transition time-out, in every state
   localparam int unsigned ActivityWords = 64;
   localparam int unsigned ActivityMinTransitions = 1024;
   localparam int unsigned NoTransitionTimeoutWords = 256;
@@ -54,6 +60,7 @@ package leytra_pkg;
   localparam int unsigned LockCodePeakToPeak = 2048;
   localparam int unsigned LockIntegratorDrift = 64;
   localparam int unsigned LockSlipsMax = 4;
+  localparam int unsigned LockMinTransitions = 2048;
 
   // lock time-out, 16 us at 8 ns a word
   localparam int unsigned LockTimeoutWords = 2000;

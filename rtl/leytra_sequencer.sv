@@ -1,8 +1,10 @@
-// Bring-up sequencer and lock detector. After reset we wait for a 64-word window with enough transitions,
-// then acquire, and declare lock after LockWindows good windows of 128 words in a row. A window is good
-// when the proportional path's accumulated moves stay within LockCodePeakToPeak, the integrator never sits
-// on its clamp and drifts less than LockIntegratorDrift, and the slips stay within LockSlipsMax. The
-// sequencer runs in track mode only and stops in SeqTimedOut when lock is not found in time.
+// Bring-up sequencer and lock detector. Activity windows of 64 words run in every state, and a run of
+// NoTransitionTimeoutWords without an active window flags the no-transition time-out and sends acquisition
+// or lock back to activity detection. Acquisition declares lock after LockWindows good windows of 128 words
+// in a row, judged on the spread of the proportional path, the integrator's clamp and drift, slips and
+// transitions. Once locked, only slips, the clamp or too few transitions lose lock, so jitter that the
+// proportional path follows does not. The sequencer runs in track mode only and restarts its windows on every
+// mode change.
 module leytra_sequencer
   import leytra_pkg::*;
 (
@@ -24,16 +26,17 @@ module leytra_sequencer
 );
 
   localparam int unsigned ActivityCountBits = $clog2(ActivityWords);
-  localparam int unsigned ActivityWordBits = $clog2(NoTransitionTimeoutWords) + 1;
+  localparam int unsigned QuietBits = $clog2(NoTransitionTimeoutWords) + 1;
   localparam int unsigned WindowCountBits = $clog2(LockWindowWords);
   localparam int unsigned SpreadBits = 24;
   localparam logic signed [IntegratorBits-1:0] IntegratorLimit = IntegratorBits'(IntegratorClamp);
   localparam logic signed [IntegratorBits:0] DriftLimit = (IntegratorBits+1)'(LockIntegratorDrift);
 
   seq_state_e                       state_d, state_q;
+  logic [1:0]                       mode_q;
   logic [ActivityCountBits-1:0]     activity_count_d, activity_count_q;
   logic [13:0]                      activity_sum_d, activity_sum_q, activity_total;
-  logic [ActivityWordBits-1:0]      activity_words_d, activity_words_q;
+  logic [QuietBits-1:0]             quiet_words_d, quiet_words_q;
   logic [TimeoutBits-1:0]           acquire_words_d, acquire_words_q;
   logic [WindowCountBits-1:0]       window_count_d, window_count_q;
   logic [2:0]                       windows_good_d, windows_good_q, windows_good_next;
@@ -43,27 +46,36 @@ module leytra_sequencer
   logic signed [IntegratorBits:0]   drift;
   logic                             clamp_hit_d, clamp_hit_q, clamp_hit_next;
   logic [15:0]                      slips_sum_d, slips_sum_q, slips_sum_next;
-  logic                             activity_end, activity_timed_out, window_end, lock_timed_out, good;
-  logic                             start_windows;
+  logic [15:0]                      transitions_sum_d, transitions_sum_q, transitions_sum_next;
+  logic                             mode_change, activity_end, active, quiet_timed_out;
+  logic                             window_end, lock_timed_out, held, good;
+  logic                             start_windows, restart_activity;
 
-  // activity window
-  assign activity_total     = activity_sum_q + 14'(transitions_i);
-  assign activity_end       = (activity_count_q == ActivityCountBits'(ActivityWords - 1));
-  assign activity_timed_out = (activity_words_q == ActivityWordBits'(NoTransitionTimeoutWords - 1));
+  // activity windows
+  assign mode_change     = (mode_i != mode_q);
+  assign activity_total  = activity_sum_q + 14'(transitions_i);
+  assign activity_end    = (activity_count_q == ActivityCountBits'(ActivityWords - 1));
+  assign active          = activity_end && activity_total >= 14'(ActivityMinTransitions);
+  assign quiet_timed_out = !active && (quiet_words_q == QuietBits'(NoTransitionTimeoutWords - 1));
 
   // lock window figures
-  assign proportional_next = proportional_q + (vote_i == 2'sd1 ? SpreadBits'(kp_i) :
-                                               vote_i == -2'sd1 ? -SpreadBits'(kp_i) : '0);
-  assign low_next       = (proportional_next < low_q) ? proportional_next : low_q;
-  assign high_next      = (proportional_next > high_q) ? proportional_next : high_q;
-  assign clamp_hit_next = clamp_hit_q || integrator_i == IntegratorLimit || integrator_i == -IntegratorLimit;
-  assign slips_sum_next = slips_sum_q + 16'(slips_i);
+  assign proportional_next    = proportional_q + (vote_i == 2'sd1 ? SpreadBits'(kp_i) :
+                                                  vote_i == -2'sd1 ? -SpreadBits'(kp_i) : '0);
+  assign low_next             = (proportional_next < low_q) ? proportional_next : low_q;
+  assign high_next            = (proportional_next > high_q) ? proportional_next : high_q;
+  assign clamp_hit_next       = clamp_hit_q || integrator_i == IntegratorLimit ||
+                                integrator_i == -IntegratorLimit;
+  assign slips_sum_next       = slips_sum_q + 16'(slips_i);
+  assign transitions_sum_next = transitions_sum_q + 16'(transitions_i);
   assign drift          = (IntegratorBits+1)'(integrator_i) - (IntegratorBits+1)'(integrator_start_q);
   assign window_end     = (window_count_q == WindowCountBits'(LockWindowWords - 1));
   assign lock_timed_out = (state_q == SeqAcquire) && (acquire_words_q == lock_timeout_i - 1'b1);
-  assign good = (high_next - low_next <= SpreadBits'(LockCodePeakToPeak)) && !clamp_hit_next &&
-                (drift <= DriftLimit) && (drift >= -DriftLimit) &&
-                (slips_sum_next <= 16'(LockSlipsMax));
+
+  // a locked window only needs no clamp, few slips and enough transitions
+  assign held = !clamp_hit_next && (slips_sum_next <= 16'(LockSlipsMax)) &&
+                (transitions_sum_next >= 16'(LockMinTransitions));
+  assign good = held && (high_next - low_next <= SpreadBits'(LockCodePeakToPeak)) &&
+                (drift <= DriftLimit) && (drift >= -DriftLimit);
   assign windows_good_next = good ? windows_good_q + 3'd1 : 3'd0;
 
   // next state
@@ -71,7 +83,7 @@ module leytra_sequencer
     state_d             = state_q;
     activity_count_d    = activity_count_q;
     activity_sum_d      = activity_sum_q;
-    activity_words_d    = activity_words_q;
+    quiet_words_d       = quiet_words_q;
     acquire_words_d     = acquire_words_q;
     window_count_d      = window_count_q;
     windows_good_d      = windows_good_q;
@@ -81,34 +93,48 @@ module leytra_sequencer
     integrator_start_d  = integrator_start_q;
     clamp_hit_d         = clamp_hit_q;
     slips_sum_d         = slips_sum_q;
+    transitions_sum_d   = transitions_sum_q;
     start_windows       = 1'b0;
+    restart_activity    = 1'b0;
     no_transition_set_o = 1'b0;
     lock_timeout_set_o  = 1'b0;
     lock_lost_set_o     = 1'b0;
 
     if (restart_i) begin
       state_d          = SeqActivity;
-      activity_count_d = '0;
-      activity_sum_d   = '0;
-      activity_words_d = '0;
       acquire_words_d  = '0;
       windows_good_d   = '0;
       start_windows    = 1'b1;
+      restart_activity = 1'b1;
+    end else if (mode_change) begin
+      // leaving or entering track: nothing judged in the old mode counts, and lock is found again
+      if (state_q == SeqLocked) begin
+        state_d = SeqAcquire;
+      end
+      acquire_words_d  = '0;
+      windows_good_d   = '0;
+      start_windows    = 1'b1;
+      restart_activity = 1'b1;
     end else if (mode_i == 2'(ModeTrack)) begin
+      // transitions, in every state
+      activity_count_d = activity_end ? '0 : activity_count_q + 1'b1;
+      activity_sum_d   = activity_end ? '0 : activity_total;
+      if (active) begin
+        quiet_words_d = '0;
+      end else if (quiet_words_q != QuietBits'(NoTransitionTimeoutWords)) begin
+        quiet_words_d = quiet_words_q + 1'b1;
+      end
+      if (quiet_timed_out) begin
+        no_transition_set_o = 1'b1;
+      end
+
       unique case (state_q)
         SeqActivity: begin
-          activity_count_d = activity_end ? '0 : activity_count_q + 1'b1;
-          activity_sum_d   = activity_end ? '0 : activity_total;
-          if (activity_words_q != ActivityWordBits'(NoTransitionTimeoutWords)) begin
-            activity_words_d = activity_words_q + 1'b1;
-          end
-          if (activity_end && activity_total >= 14'(ActivityMinTransitions)) begin
+          if (active) begin
             state_d         = SeqAcquire;
             acquire_words_d = '0;
             windows_good_d  = '0;
             start_windows   = 1'b1;
-          end else if (activity_timed_out) begin
-            no_transition_set_o = 1'b1;
           end
         end
 
@@ -116,13 +142,20 @@ module leytra_sequencer
           if (acquire_words_q != '1) begin
             acquire_words_d = acquire_words_q + 1'b1;
           end
-          if (!window_end) begin
-            window_count_d = window_count_q + 1'b1;
-            proportional_d = proportional_next;
-            low_d          = low_next;
-            high_d         = high_next;
-            clamp_hit_d    = clamp_hit_next;
-            slips_sum_d    = slips_sum_next;
+          if (quiet_timed_out) begin
+            state_d         = SeqActivity;
+            lock_lost_set_o = (state_q == SeqLocked);
+            acquire_words_d = '0;
+            windows_good_d  = '0;
+            start_windows   = 1'b1;
+          end else if (!window_end) begin
+            window_count_d    = window_count_q + 1'b1;
+            proportional_d    = proportional_next;
+            low_d             = low_next;
+            high_d            = high_next;
+            clamp_hit_d       = clamp_hit_next;
+            slips_sum_d       = slips_sum_next;
+            transitions_sum_d = transitions_sum_next;
             if (lock_timed_out) begin
               state_d            = SeqTimedOut;
               lock_timeout_set_o = 1'b1;
@@ -137,7 +170,7 @@ module leytra_sequencer
                 state_d            = SeqTimedOut;
                 lock_timeout_set_o = 1'b1;
               end
-            end else if (!good) begin
+            end else if (!held) begin
               state_d         = SeqAcquire;
               lock_lost_set_o = 1'b1;
               acquire_words_d = '0;
@@ -150,6 +183,12 @@ module leytra_sequencer
       endcase
     end
 
+    if (restart_activity) begin
+      activity_count_d = '0;
+      activity_sum_d   = '0;
+      quiet_words_d    = '0;
+    end
+
     if (start_windows) begin
       window_count_d     = '0;
       proportional_d     = '0;
@@ -158,15 +197,17 @@ module leytra_sequencer
       integrator_start_d = integrator_i;
       clamp_hit_d        = 1'b0;
       slips_sum_d        = '0;
+      transitions_sum_d  = '0;
     end
   end
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       state_q            <= SeqActivity;
+      mode_q             <= 2'(ModeTrack);
       activity_count_q   <= '0;
       activity_sum_q     <= '0;
-      activity_words_q   <= '0;
+      quiet_words_q      <= '0;
       acquire_words_q    <= '0;
       window_count_q     <= '0;
       windows_good_q     <= '0;
@@ -176,11 +217,13 @@ module leytra_sequencer
       integrator_start_q <= '0;
       clamp_hit_q        <= 1'b0;
       slips_sum_q        <= '0;
+      transitions_sum_q  <= '0;
     end else begin
       state_q            <= state_d;
+      mode_q             <= mode_i;
       activity_count_q   <= activity_count_d;
       activity_sum_q     <= activity_sum_d;
-      activity_words_q   <= activity_words_d;
+      quiet_words_q      <= quiet_words_d;
       acquire_words_q    <= acquire_words_d;
       window_count_q     <= window_count_d;
       windows_good_q     <= windows_good_d;
@@ -190,10 +233,11 @@ module leytra_sequencer
       integrator_start_q <= integrator_start_d;
       clamp_hit_q        <= clamp_hit_d;
       slips_sum_q        <= slips_sum_d;
+      transitions_sum_q  <= transitions_sum_d;
     end
   end
 
   assign state_o  = state_q;
-  assign locked_o = (state_q == SeqLocked);
+  assign locked_o = (state_q == SeqLocked) && (mode_i == 2'(ModeTrack));
 
 endmodule : leytra_sequencer

@@ -10,7 +10,7 @@ from cocotb.triggers import FallingEdge, RisingEdge
 from cocotb.utils import get_sim_time
 
 from leytra import loop, rtl
-from leytra.logic_harness import HALF_NS, WORD_NS, ClosedLoop, pack
+from leytra.logic_harness import HALF_NS, WORD_NS, ClosedLoop, lock_point, pack
 
 PACKAGE = rtl.package()
 PARAMS = loop.LoopParams.from_package()
@@ -18,6 +18,7 @@ RJ_UI_RMS = 0.01
 LOCK_LIMIT_US = 10.0
 CONTROL_TRACK_CHECKED = 0b1100
 CONTROL_HOLD_CHECKED = 0b1101
+FLAG_NO_TRANSITION = 0b001
 
 
 def record(case, **figures):
@@ -75,6 +76,61 @@ async def codes_match_model(dut):
     record("codes_match_model", words=len(bench.codes), mismatches=len(mismatches))
     assert not mismatches, f"first mismatch at word {mismatches[0]}"
     assert model_lock is not None and bench.lock_word() == model_lock
+
+
+@cocotb.test()
+@cocotb.parametrize(ppm=[300, -300])
+async def lock_within_range(dut, ppm):
+    bench = await locked_loop(dut, ppm, 1)
+    word = bench.lock_word()
+    lock_time = None if word is None else word * 8e-3
+    record("lock_within_range", ppm=ppm, lock_time_us=lock_time)
+    assert lock_time is not None and lock_time <= LOCK_LIMIT_US
+
+
+@cocotb.test()
+async def jitter_after_lock(dut):
+    words = 2300
+    bench = ClosedLoop(dut, phase_model(1300 + words + 50, ppm=200, seed=1))
+    await bench.start()
+    await bench.run(1300, stop_at_lock=True)
+    assert bench.lock_word() is not None
+
+    # 0.4 UIpp at 1 MHz, starting from zero at the next word
+    bench.phase.sj_uipp, bench.phase.sj_hz = 0.4, 1e6
+    bench.phase.sj_start_ps = (bench.word + 1) * PACKAGE.WordBits * loop.UI_PS
+    await bench.run(words)
+    flags = await bench.read(PACKAGE.RegFlags)
+    held = all(bench.locked[-words:])
+    worst = float(np.max(np.abs(np.concatenate(bench.errors[-words:]))))
+    record("jitter_after_lock", words=words, held=held, flags=flags, worst_phase_error_ui=worst)
+    assert held and flags == 0, f"lock held {held}, flags {flags:#05b}"
+
+
+@cocotb.test()
+@cocotb.parametrize(after=["activity", "lock"])
+async def data_stops(dut, after):
+    bench = ClosedLoop(dut, phase_model(1900, ppm=200, seed=2))
+    await bench.start()
+    if after == "activity":
+        await bench.run(100)
+        assert await bench.read(PACKAGE.RegStatus) & 0x7 == loop.SEQ_ACQUIRE
+    else:
+        await bench.run(1300, stop_at_lock=True)
+        assert bench.lock_word() is not None
+    stop = bench.word + 1
+    bench.silent_from = stop
+    await bench.run(500)
+    flags = await bench.read(PACKAGE.RegFlags)
+    status = await bench.read(PACKAGE.RegStatus)
+
+    # lock may last until a window without transitions ends, but never returns
+    after_stop = bench.locked[stop:]
+    relocked = any(now and not before for before, now in zip(after_stop, after_stop[1:]))
+    never = not any(bench.locked) if after == "activity" else not relocked and not after_stop[-1]
+    flagged = bool(flags & FLAG_NO_TRANSITION) and status & 0x7 == loop.SEQ_ACTIVITY and never
+    record("data_stops", after=after, flags=flags, timeout_flagged=flagged)
+    assert flagged, f"flags {flags:#05b}, state {status & 0x7}, lock seen {any(after_stop)}"
 
 
 # modes and checker
@@ -137,6 +193,67 @@ async def prbs7_checked(dut):
     errors = await bench.read(PACKAGE.RegErrors)
     record("prbs7_checked", errors=errors)
     assert bench.lock_word() is not None and errors == 0
+
+
+@cocotb.test()
+async def hold_at_clamp(dut):
+    bench = ClosedLoop(dut, phase_model(900, pattern="zeros", rj=0.0))
+    await bench.start()
+
+    # early votes in every word drive the integrator onto its clamp, and hold starts from its mean
+    data = np.arange(PACKAGE.WordBits, dtype=np.int8) % 2
+    for word in range(bench.word, bench.word + 500):
+        bench.override[word] = (data, data.copy())
+    await bench.run(480)
+    status = await bench.read(PACKAGE.RegStatus)
+    integrator = ((status >> 16) & 0xFFFF) - ((status >> 16) & 0x8000) * 2
+    await bench.write(PACKAGE.RegControl, loop.MODE_HOLD)
+    await bench.run(40)
+    first = len(bench.unwrapped)
+    await bench.run(250)
+    rate = (bench.unwrapped[-1] - bench.unwrapped[first]) / (len(bench.unwrapped) - 1 - first)
+    steps = np.diff(bench.unwrapped[first:])
+    expected = PACKAGE.IntegratorClamp / 2 ** PACKAGE.FractionBits
+    record("hold_at_clamp", integrator=integrator, codes_a_word=rate, expected=expected,
+           largest_step=int(np.abs(steps).max()))
+    assert integrator == PACKAGE.IntegratorClamp
+    assert abs(rate - expected) < 0.01 * expected, f"{rate:.3f} codes a word against {expected:.3f}"
+
+
+@cocotb.test()
+async def fixed_and_back(dut):
+    bench = await locked_loop(dut, 200, 2)
+    assert bench.lock_word() is not None
+    await bench.write(PACKAGE.RegFixedCode, (bench.codes[-1] + 32) % 64)
+    await bench.write(PACKAGE.RegControl, loop.MODE_FIXED)
+    fixed = bench.word
+    await bench.run(100)
+    await bench.write(PACKAGE.RegControl, loop.MODE_TRACK)
+    back = bench.word
+    await bench.run(1300, stop_at_lock=True)
+    flags = await bench.read(PACKAGE.RegFlags)
+    low_while_fixed = not any(bench.locked[fixed:back])
+    relock = next((word for word in range(back, len(bench.locked)) if bench.locked[word]), None)
+    relock_us = None if relock is None else (relock - back) * 8e-3
+    record("fixed_and_back", low_while_fixed=low_while_fixed, flags=flags, relock_us=relock_us)
+    assert low_while_fixed and flags == 0, f"lock low {low_while_fixed}, flags {flags:#05b}"
+    assert relock_us is not None and relock_us <= LOCK_LIMIT_US
+
+
+@cocotb.test()
+async def lock_at_wrap(dut):
+    # half a UI of offset puts the bit centres at codes 0 and 32, and the loop starts at 0
+    bench = ClosedLoop(dut, phase_model(1400, seed=3, offset_ui=0.5))
+    await bench.start()
+    await bench.run(1300, stop_at_lock=True)
+    word = bench.lock_word()
+    assert word is not None
+    point = lock_point(bench.codes, word, PACKAGE)
+    span = bench.codes[word - PACKAGE.LockWindows * PACKAGE.LockWindowWords:word]
+    straddles = min(span) <= 3 and max(span) >= 60
+    distance = abs((point.mean + 32) % 64 - 32)
+    record("lock_at_wrap", lock_us=word * 8e-3, code=point.code, mean=point.mean, straddles=straddles)
+    assert straddles and distance <= 2, f"mean {point.mean:.2f}, codes {min(span)} to {max(span)}"
 
 
 @cocotb.test()
@@ -216,7 +333,7 @@ async def no_transitions(dut):
 
 
 @cocotb.test()
-@cocotb.parametrize(ppm=[1000, 2000, 10000])
+@cocotb.parametrize(ppm=[500, -500, 750, -750, 800, -800, 900, -900, 1000, 2000, 10000])
 async def out_of_range(dut, ppm):
     words = PACKAGE.ActivityWords + PACKAGE.LockTimeoutWords + 40
     bench = ClosedLoop(dut, phase_model(words + 10, ppm=ppm, seed=1))
@@ -326,7 +443,9 @@ async def code_at_lock_case(dut):
                                         offset_ui=request["offset_ui"]))
     await bench.start()
     await bench.run(1400, stop_at_lock=True)
-    code = bench.codes[-1] if bench.lock_word() is not None else None
+    word = bench.lock_word()
+    point = None if word is None else lock_point(bench.codes, word, PACKAGE)
     with open(os.environ["LEYTRA_ANSWER"], "w") as handle:
-        json.dump({"code": code, "lock_word": bench.lock_word()}, handle)
-    assert code is not None
+        json.dump({"code": None if point is None else point.code, "mean": None if point is None else point.mean,
+                   "lock_word": word}, handle)
+    assert point is not None
