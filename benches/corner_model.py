@@ -36,9 +36,13 @@ def data_offset_ui(inputs, bits, sent, first_rise):
 
 
 def recovered_code(inputs, bits, sent, first_rise, report=print):
-    """The code that the RTL holds when its sequencer declares lock from reset at 0 ppm, closed on the model."""
+    """The code the lane applies: the RTL locks from reset at 0 ppm, closed on the model, and the unwrapped
+    mean of its codes over the lock windows is taken modulo 64 and rounded. The lock word's own code is one
+    point of the limit cycle, printed beside it."""
     offset = data_offset_ui(inputs, bits, sent, first_rise)
-    code = logic_harness.code_at_lock(timing=inputs, offset_ui=offset, ppm=0.0, seed=1)
+    point = logic_harness.code_at_lock(timing=inputs, offset_ui=offset, ppm=0.0, seed=1)
     report(f"model_data_offset_ui = {offset:.4f}")
-    report(f"code_at_lock = {code}")
-    return code
+    report(f"code_at_lock = {point.code}")
+    report(f"code_lock_mean = {point.mean:.2f}")
+    report(f"code_applied = {point.applied}")
+    return point.applied

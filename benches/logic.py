@@ -14,7 +14,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from leytra import logic_harness  # noqa: E402
+from leytra import logic_harness, loop  # noqa: E402
 
 TOOLS = ("make", "verilator", "iverilog", "vvp")
 TIMEOUT_CASES = ("no_transitions", "data_stops", "out_of_range")
@@ -103,6 +103,16 @@ def figures(record, ran, failed):
             "lock_time_minus200_us": worst(locks.get(-200))}
 
 
+def model_delay_locks():
+    """Lock time of the loop model with one word of delay more than the RTL's (six), at +200 and -200 ppm."""
+    params = loop.LoopParams.from_package()
+    times = {}
+    for ppm in (200, -200):
+        trace = loop.run(params, 1300, ppm=ppm, rj_ui_rms=0.01, seed=1, extra_delay_words=1)
+        times[ppm] = trace.lock_time_us
+    return times
+
+
 def main():
     start = time.process_time()
     missing = missing_tools()
@@ -118,6 +128,7 @@ def main():
         ran, failed = read_results(results)
         values = figures(read_record(record_path), ran, failed)
         values["reset_unknown_outputs"] = reset_unknown_outputs(folder, sources)
+        delayed = model_delay_locks()
     except (BenchFailure, RuntimeError, subprocess.SubprocessError, OSError) as failure:
         print(f"logic bench did not complete: {failure}")
         return 1
@@ -130,6 +141,9 @@ def main():
         print(f"{name} = {values[name]}")
     print(f"lock_time_plus200_us = {values['lock_time_plus200_us']:.3f}")
     print(f"lock_time_minus200_us = {values['lock_time_minus200_us']:.3f}")
+    for ppm, name in ((200, "plus200"), (-200, "minus200")):
+        text = "none" if delayed[ppm] is None else f"{delayed[ppm]:.3f}"
+        print(f"model_six_word_delay_lock_{name}_us = {text}")
     print(f"logic_cpu_s = {cpu:.1f}")
     return 0
 

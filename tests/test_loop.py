@@ -56,6 +56,16 @@ class TestFilter:
         model.step_word(*zeros())
         assert model.integrator == PARAMS.integrator_clamp
 
+    def test_phase_steps_from_the_delivered_code(self):
+        # a request 20 codes ahead of the delivered code keeps only the lead clamp, in both directions
+        for sign in (1, -1):
+            model = loop.WordLoop(PARAMS, start_code=10)
+            model.mode = model.previous_mode = loop.MODE_HOLD
+            model.phase = (10 + sign * 20) << PARAMS.fraction_bits
+            model.step_word(*zeros())
+            assert model.phase == (10 * 256 + sign * PARAMS.lead_clamp) % (1 << PARAMS.phase_bits)
+            assert model.code == 10 + sign * 4
+
     def test_hold_starts_from_the_average(self):
         model = loop.WordLoop(PARAMS)
         model.average, model.integrator = -200, -230
@@ -171,9 +181,101 @@ class TestRun:
         trace = loop.run(PARAMS, 300, pattern="zeros")
         assert trace.flags["no_transition_timeout"] and not trace.flags["locked"]
 
-    def test_offset_beyond_the_clamp_times_out(self):
-        trace = loop.run(PARAMS, 2100, ppm=2000, rj_ui_rms=0.01, seed=1)
+    @pytest.mark.parametrize("ppm", [500, -500, 2000])
+    def test_offset_out_of_range_times_out(self, ppm):
+        trace = loop.run(PARAMS, 2100, ppm=ppm, rj_ui_rms=0.01, seed=1)
         assert trace.flags["lock_timeout"] and not trace.flags["locked"]
+
+    @pytest.mark.parametrize("ppm", [200, -200])
+    def test_six_words_of_delay_still_lock(self, ppm):
+        trace = loop.run(PARAMS, 1300, ppm=ppm, rj_ui_rms=0.01, seed=1, extra_delay_words=1)
+        print(f"six words of delay, {ppm:+d} ppm: lock at {trace.lock_time_us} us")
+        assert trace.flags["locked"] and trace.lock_time_us <= 10.0
+        with pytest.raises(ValueError):
+            loop.run(PARAMS, 10, extra_delay_words=-1)
+
+
+def closed_loop(phase, words, model=None, stream=None):
+    """Drives a WordLoop around a PhaseModel as loop.run does, carrying on from an earlier call."""
+    model = model or loop.WordLoop(PARAMS)
+    stream = stream or loop.Deserializer(PARAMS.word_bits)
+    locked, codes = [], []
+    start = len(stream.data) - 1
+    for word in range(start, start + words):
+        data, edge, _ = phase.sample(word, model.code)
+        stream.push(data, edge)
+        codes.append(model.code)
+        model.step_word(*stream.word(word - 2))
+        locked.append(model.locked)
+    return model, stream, locked, codes
+
+
+class TestLockDetector:
+    def test_jitter_after_lock_keeps_lock(self):
+        phase = loop.PhaseModel(3700, ppm=200, rj_ui_rms=0.01, seed=1)
+        model, stream, locked, _ = closed_loop(phase, 1000)
+        assert locked[-1]
+        phase.sj_uipp, phase.sj_hz = 0.4, 1e6
+        phase.sj_start_ps = len(locked) * 128 * loop.UI_PS
+        model, stream, locked, _ = closed_loop(phase, 2300, model, stream)
+        assert all(locked) and not any(model.flags.values())
+
+    def test_jitter_from_reset_moves_the_phase_by_its_amplitude(self):
+        phase = loop.PhaseModel(10, sj_uipp=0.4, sj_hz=1e6, pattern="prbs7")
+        phase.sj_start_ps = 1e6
+        instants = np.array([0.0, 1e6, 1e6 + 250e3])
+        moved = instants / loop.UI_PS - phase.position_ui(instants)
+        # nothing before the start, then a quarter period later the full 0.2 UI peak
+        assert moved == pytest.approx([0.0, 0.0, 0.2])
+
+    @pytest.mark.parametrize("after", [100, 1000])
+    def test_data_that_stops_ends_flagged(self, after):
+        phase = loop.PhaseModel(1600, ppm=200, rj_ui_rms=0.01, seed=2)
+        phase.bits[phase.margin + after * 128:] = 0
+        model, _, locked, _ = closed_loop(phase, after + 500)
+        assert model.flags["no_transition_timeout"] and model.state == loop.SEQ_ACTIVITY
+        assert not locked[-1] and not any(locked[after + 400:])
+        assert any(locked) == (after == 1000)
+
+    def test_fixed_phase_reads_unlocked_and_track_relocks(self):
+        phase = loop.PhaseModel(2600, ppm=200, rj_ui_rms=0.01, seed=2)
+        model, stream, locked, codes = closed_loop(phase, 1000)
+        assert locked[-1]
+        model.fixed_code, model.mode = (codes[-1] + 32) % 64, loop.MODE_FIXED
+        model, stream, locked, _ = closed_loop(phase, 100, model, stream)
+        assert not any(locked) and model.state == loop.SEQ_ACQUIRE
+        model.mode = loop.MODE_TRACK
+        model, stream, locked, _ = closed_loop(phase, 1250, model, stream)
+        assert locked[-1] and not any(model.flags.values())
+
+
+class TestHold:
+    @staticmethod
+    def hold(integrator, words=400):
+        model = loop.WordLoop(PARAMS)
+        model.mode = model.previous_mode = loop.MODE_HOLD
+        model.integrator = integrator
+        size = 1 << PARAMS.phase_bits
+        codes, leads = [], []
+        for _ in range(words):
+            model.step_word(*zeros())
+            codes.append(model.code)
+            leads.append((model.phase - (model.code << PARAMS.fraction_bits) + size // 2) % size - size // 2)
+        moved = np.unwrap(np.asarray(codes[100:], dtype=float), period=64)
+        return (moved[-1] - moved[0]) / (moved.size - 1), max(np.abs(leads))
+
+    def test_at_the_clamp_the_code_keeps_the_rate(self):
+        rate, lead = self.hold(PARAMS.integrator_clamp)
+        assert rate == pytest.approx(PARAMS.integrator_clamp / 256, rel=0.01)
+        assert lead <= PARAMS.lead_clamp
+        rate, lead = self.hold(-PARAMS.integrator_clamp)
+        assert rate == pytest.approx(-PARAMS.integrator_clamp / 256, rel=0.01)
+
+    def test_a_request_beyond_the_encoder_builds_no_backlog(self):
+        # a hold mean of 4 codes a word, clamped to 3.2 in the move, delivered at the encoder's 16 in five loads
+        rate, lead = self.hold(1024)
+        assert rate == pytest.approx(3.2, abs=0.02)
+        assert lead <= PARAMS.lead_clamp
 
     def test_trace_sizes_and_bad_length(self):
         trace = loop.run(PARAMS, 10)

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from leytra import bitmap, logic_harness, rtl
+from leytra import bitmap, logic_harness, loop, rtl
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -68,7 +68,21 @@ def test_latency_list_adds_up_within_five_words():
     parts = [package.LatencyWordSpan, package.LatencyTreeAndDemux, package.LatencyVotes, package.LatencyFilter,
              package.LatencyEncoderAndSlice]
     assert sum(parts) == package.LatencyWords <= package.LatencyWordsMax == 5
-    assert np.isclose(package.IntegratorClamp / 256 / 128 / 32 * 1e6, 850, atol=1)
+
+
+def test_move_clamp_is_the_encoder_rate():
+    package = rtl.package()
+
+    # the encoder chasing a target always 20 codes ahead: 16 codes in five loads
+    quadrant, step, moved = 0, 0, 0
+    for _ in range(100):
+        code = 16 * quadrant + step
+        quadrant, step = loop.encoder_step(quadrant, step, (code + 20) % 64, package.MoveStepCodes)
+        moved += (16 * quadrant + step - code + 32) % 64 - 32
+    assert moved / 100 == 3.2
+    assert package.MoveClamp == int(3.2 * 2 ** package.FractionBits)
+    assert np.isclose(package.MoveClamp / 256 / 128 / 32 * 1e6, 781, atol=1)
+    assert package.IntegratorClamp == package.MoveClamp - package.Kp
 
 
 # word clock and the last 1:2 on Icarus
