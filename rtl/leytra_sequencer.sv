@@ -1,10 +1,8 @@
-// Bring-up sequencer and lock detector. Activity windows of 64 words run in every state, and a run of
-// NoTransitionTimeoutWords without an active window flags the no-transition time-out and sends acquisition
-// or lock back to activity detection. Acquisition declares lock after LockWindows good windows of 128 words
-// in a row, judged on the spread of the proportional path, the integrator's clamp and drift, slips and
-// transitions. Once locked, only slips, the clamp or too few transitions lose lock, so jitter that the
-// proportional path follows does not. The sequencer runs in track mode only and restarts its windows on every
-// mode change.
+// Bring-up sequencer and lock detector. Activity windows of 64 words run in every state, and too long without
+// an active one flags the no-transition time-out and sends acquisition or lock back to activity detection.
+// Acquisition declares lock after LockWindows good windows of 128 words in a row, judged on the proportional
+// path's spread, the integrator's clamp and drift, slips and transitions, while a locked window is judged on
+// the clamp, slips and transitions alone. The sequencer runs in track mode only and restarts on a mode change.
 module leytra_sequencer
   import leytra_pkg::*;
 (

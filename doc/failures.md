@@ -526,3 +526,19 @@ runs at the corner named.
   and a vote balance 0.484 from the lane's, against 0.5, and the full bench was not run at the other corners with
   the new CTLE load. The coupled cells are held back again until a full lane run at every corner shows where the
   model comparison lands, so vbc_max at slow_cold stays open.
+
+## Lock detector and loop clamps
+
+- The first fix of the loop's backlog fed the delivered code back into the accumulator with the request's
+  fraction below it and nothing else. Every quadrant crossing then lost the whole move of its flip load. In
+  `loop.run` at +200 ppm (1300 words, ideal curves, 0.01 UI rms random jitter, seed 1) the integrator settled at
+  −237 to −276 against the 210 needed, the proportional path spread over 1792 to 2688 units a window against
+  2048, and lock was never declared. Replaying the encoder in hold at the integrator's clamp delivered 2.28 of
+  its 2.70 codes a word. The accumulator now keeps up to two loads of undelivered request on top of the
+  delivered code (LeadClamp), which locks at word 703 again and delivers the clamp's rate in full.
+- The previous RTL failed five of the new logic bench cases on a scratch copy (cocotb on Verilator, seed 1):
+  jitter_after_lock lost lock and then timed out (flags 0b110), neither data_stops case raised a flag,
+  hold_at_clamp moved 2.89 codes a word with its integrator asking 3.48, and fixed_and_back kept lock high in
+  fixed phase. The spread test now judges acquisition only, transitions are counted in every state, the
+  sequencer restarts on every mode change with lock low outside track, and the move is clamped at the
+  encoder's 3.2 codes a word.

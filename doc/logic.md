@@ -91,19 +91,33 @@ down). An edge sample that differs from two equal neighbours is a slip.
 ## Loop
 
 Phase, gains and integrator are integers in 1/256 code (`FractionBits`). With v = sign(early − late) for each
-word, the filter computes
+word and c[n] the code that the encoder has delivered, the filter computes
 
 ```
-I[n+1]   = clamp(I[n] + Ki v[n], ±IntegratorClamp)
-move[n]  = clamp(Kp v[n] + I[n+1], ±MoveClamp)
-phi[n+1] = phi[n] + move[n]   (mod 64 codes)
-code     = floor(phi / 256)
+I[n+1]    = clamp(I[n] + Ki v[n], ±IntegratorClamp)
+move[n]   = clamp(Kp v[n] + I[n+1], ±MoveClamp)
+lead[n]   = clamp(phi[n] − 256 c[n], ±LeadClamp)
+phi[n+1]  = 256 c[n] + lead[n] + move[n]   (mod 64 codes)
+target    = floor(phi / 256)
 ```
 
-Kp is 128 (half a code a word) and Ki is 3, as chosen under Gain choice below. IntegratorClamp is 891, which is
-850 ppm (3.48 codes a word, since a word is 128 UI and a UI is 32 codes). MoveClamp is four codes. Note that at
-+200 ppm the integrator settles near −210 and the code ramps down by 0.82 codes every word, wrapping through 0
-about every 78 words.
+Kp is 128 (half a code a word) and Ki is 3, as chosen under Gain choice below. Note that at +200 ppm the
+integrator settles near −210 and the code ramps down by 0.82 codes every word, wrapping through 0 about every 78
+words.
+
+The clamps follow the encoder. It moves at most four codes a load and needs an extra load to cross a quadrant,
+so it sustains 16 codes in five loads, 3.2 codes a word or 781 ppm (a word is 128 UI and a UI is 32 codes).
+MoveClamp is therefore 819, and IntegratorClamp is MoveClamp − Kp = 691 (2.70 codes a word, 659 ppm), so the
+proportional step always fits on top of the integrator in both directions. The accumulator starts every word
+from the delivered code, not from its own request, and carries at most LeadClamp (two loads, 2047) of request
+that the encoder has not delivered yet. In normal tracking the lead is the fraction plus what a quadrant
+crossing held back, which the encoder catches up at four codes a load, so the codes are the same as with a
+free-running accumulator. A request that the encoder cannot follow, for instance after a fixed-phase write,
+now leaves at most two loads behind instead of a backlog that grows every word.
+
+We first fed back the delivered code alone, with the fraction below it. Every quadrant crossing then lost the
+whole move of its flip load, the loop model no longer locked at +200 ppm, and hold at the clamp delivered 2.28
+of its 2.70 codes a word (doc/failures.md).
 
 The encoder then moves the launched code towards floor(phi) by at most four codes a load. A move that would
 cross a multiple of 16 stops on the boundary code with the old Gray quadrant, and the next load flips the Gray
@@ -131,6 +145,10 @@ then, and the code that the word causes reaches the slices 38 ns after that bit.
 | hold | 1 | votes ignored, the integrator is frozen and added to the phase every word |
 | fixed phase | 2 | the phase takes RegFixedCode, and the encoder walks there as in track |
 
+Lock reads low in every mode but track. Every change of mode restarts the sequencer's windows and counts, and
+a lane that was locked returns to acquisition without a lock-lost flag, so going back to track acquires lock
+again from fresh windows and a fresh lock time-out.
+
 On entering hold, the integrator takes its mean over the last 128 words (`AverageWords`) instead of its value
 at that word. The value at one word carries the limit cycle's swing of about ±18 units, which over 2 us is up to
 ±18 codes of drift. We checked this on the model (`loop.WordLoop` and `loop.PhaseModel` driven as `loop.run`
@@ -139,28 +157,63 @@ different words between 128 and 158 words after lock. A hold that kept the last 
 error, and one that starts from the mean stayed within 0.14 UI.
 Mode 3 is not used and behaves as hold without the mean.
 
+With the integrator on its clamp, hold moves the code at the clamp's 2.70 codes a word, which the encoder
+delivers in full, so hold builds no backlog.
+
 ## Sequencer and lock detector
 
-After reset the sequencer looks for activity: a window of 64 words must hold at least 1024 transitions. If no
-such window comes within 256 words (2 us), the no-transition flag is set once and the search goes on. After
-activity it acquires. The lock detector judges windows of 128 words, and lock is declared after four good
-windows in a row. A window is good when
+After reset the sequencer looks for activity. Activity windows of 64 words run in every state, and a window
+is active when it holds at least 1024 transitions. The first active window starts acquisition. If no window
+has been active for 256 words (2 us), the no-transition flag is set once. In acquisition or lock this also
+sends the sequencer back to activity detection, with the lock-lost flag as well if it was locked. So data that
+stops, whether after activity or after lock, always ends in the flagged no-transition time-out and never in
+lock.
+
+During acquisition the lock detector judges windows of 128 words, and lock is declared after four good windows
+in a row. A window is good when
 
 - the proportional path's moves, summed from the window's start, stay within 8 codes peak to peak,
 - the integrator never sits on its clamp,
-- the integrator ends the window within 64 units (a quarter code a word) of where it began, and
-- at most 4 slips were counted.
+- the integrator ends the window within 64 units (a quarter code a word) of where it began,
+- at most 4 slips were counted, and
+- it held at least 2048 transitions.
 
 We judge the proportional path rather than the code itself because at ±200 ppm the code ramps by about 105
-codes a window while the loop is perfectly locked. With five words of delay the limit cycle lasts about 20
-words, so vote balance over a window says nothing about lock, and a slipping loop balances its votes too. An
-offset beyond the integrator clamp keeps the integrator on the clamp, and far beyond it the sampling walks
-through the bits and counts slips, so such windows fail.
+codes a window while the loop is perfectly locked, and the code wraps at 64. With five words of delay the limit
+cycle lasts about 20 to 26 words, so vote balance over a window says nothing about lock, and a slipping loop
+balances its votes too. Without the transition count a dead input would pass every other test, because it
+gives no votes at all.
 
-If lock is not declared within RegLockTimeout words of acquisition (2000 words, 16 us, by default), the
-lock time-out flag is set and the sequencer stops in its timed-out state until a restart. A window that fails
-after lock sets the lock-lost flag and returns to acquisition. The sequencer advances in track mode only. Lock
-is declared at the end of a window, so lock times come in steps of 128 words (1.024 us).
+The spread and drift tests judge acquisition only. Once locked, a window loses lock only when the integrator
+touched its clamp, more than 4 slips were counted or fewer than 2048 transitions arrived. Sinusoidal jitter
+that the proportional path follows moves it by much more than 8 codes (0.4 UIpp at 1 MHz alone is 12.8 codes),
+and a locked lane must keep lock under it. A lost lock sets the lock-lost flag and returns to acquisition.
+
+If lock is not declared within RegLockTimeout words of acquisition (2000 words, 16 us, by default), the lock
+time-out flag is set and the sequencer stops in its timed-out state until a restart. The sequencer advances in
+track mode only. Lock is declared at the end of a window, so lock times come in steps of 128 words (1.024 us).
+
+## Pull-in range
+
+The loop's delay, not its clamps, sets the range of frequency offset it can pull in. With five words from a
+bit to its code, the loop's votes at a large offset arrive after the phase has moved on, and from about
+400 ppm they drive the integrator to the wrong sign, where it settles well inside its clamp. The lock time-out
+at a large offset comes from the spread, drift and slip tests failing in every window, not from the integrator
+sitting on its clamp. We measured the range with `loop.run` (2120 words, ideal timing curves, 0.01 UI rms random
+jitter, seeds 1 and 2, both signs):
+
+| Offset (ppm) | Result | Integrator at the end |
+|---|---|---|
+| ±300 | lock at 7.67 to 8.70 us | ±315 to ±321 (±315 needed) |
+| ±350 | lock at 9.72 to 10.74 us | ±348 to ±375 |
+| ±375 | lock at 10.74 to 11.77 us | ±384 to ±408 |
+| ±400 | lock time-out | −402 and −405 at +400 ppm, −246 and −69 at −400 ppm |
+| ±425, ±450, ±500, ±600 | lock time-out | wrong sign, 459 to 549 in size |
+| ±750, ±800, ±900 | lock time-out | wrong sign, 219 to 393 in size |
+
+The pull-in range is therefore ±375 ppm, and the lock limit of 10 us holds to ±300 ppm. The same model with
+six words of delay (`extra_delay_words=1`) still locks at ±200 ppm in 5.624 us. The RTL cases below agree at
+±300, ±500, ±750, ±800, ±900, 1000, 2000 and 10000 ppm.
 
 ## Gain choice
 
@@ -177,8 +230,9 @@ of Kp. We logged the lock detector's window figures from `loop.WordLoop` in `loo
 typ inputs, 0.01 UI rms random jitter, seed 1). The proportional path spanned 11 to 14 steps at every Ki tried
 (1 to 8), so the dither grows in proportion to Kp. The lock detector allows 8 codes (2048 units) of proportional
 movement a window. At Kp = 128 a locked window uses 1408 to 1536 units, at Kp = 160 and Ki = 8 a window reached
-2080 units and lock was lost, and at Kp = 192 every window used 2112 units and the loop never locked. We keep
-that limit as it is, because it is what tells a slipping loop from a locked one, and stay at Kp = 128.
+2080 units and lock was lost (the detector then also judged the spread after lock), and at Kp = 192 every
+window used 2112 units and the loop never locked. We keep that limit as it is, because it is what tells a
+slipping loop from a locked one during acquisition, and stay at Kp = 128.
 
 Ki sets the frequency acquisition. At +200 ppm the integrator must reach 210 units, which takes 105 words at
 Ki = 2 and 70 at Ki = 3. Lock needs the activity window (64 words) and four good lock windows, so it cannot
@@ -213,6 +267,10 @@ A shorter sweep covered Kp = 96, 128, 160 and 192 with Ki = 2, 3, 4, 6 and 8 (`l
 1300 words at ±200 ppm with seeds 1 to 3, and 2100 words at 1000, 2000 and 10000 ppm with seed 1). Every
 setting flagged the lock time-out and never locked at the three large offsets. Kp = 192 never locked at
 ±200 ppm, and Kp = 160 with Ki = 8 did not lock at −200 ppm with seed 3.
+
+The gain sweeps ran with the earlier clamps (IntegratorClamp 891, MoveClamp 1024) and detector. We repeated
+the Kp = 128, Ki = 3 row with the present ones and got the same five figures, because neither clamp nor the
+lead limit acts at ±200 ppm, so the codes are unchanged.
 
 The dither at lock now misses the stretch limit of 4 codes by more than before (6.86 against 4.43 codes pp).
 No gain setting that meets the 1 MHz aim came near it, because the limit cycle's swing and the slew both
@@ -252,9 +310,13 @@ seeded Gaussian jitter added to each instant. A sample takes the bit whose inter
 Because the word clock comes from the recovered clock, a wrap of the code from 63 to 0 is a continuous step
 in time, and no bits are dropped.
 
+Sinusoidal jitter can start from zero at a set instant (`sj_start_ps`), so a case can apply it to a locked
+loop without a phase step.
+
 `leytra.loop.run()` closes the loop with the same timing as the RTL, so the word sampled with the code taken
-at word edge n reaches the word register at edge n + 2. The logic bench runs the RTL in that same loop and checks
-that its codes equal the model's word by word.
+at word edge n reaches the word register at edge n + 2. `extra_delay_words` delays it further, to try the gains
+against more delay than the RTL has. The logic bench runs the RTL in that same loop and checks that its codes
+equal the model's word by word.
 
 ## Logic bench
 
@@ -267,13 +329,19 @@ thermometer word and its Gray quadrant together, and no load may move more than 
 |---|---|
 | lock_from_reset, ±200 ppm, seeds 1 to 3 | lock within 10 us with 0.01 UI rms random jitter |
 | codes_match_model | RTL codes equal loop.WordLoop's for 1200 words at +200 ppm, and lock on the same word |
+| lock_within_range, ±300 ppm | lock within 10 us |
+| jitter_after_lock | lock at +200 ppm, then 0.4 UIpp at 1 MHz for 2300 words: lock held throughout, no flag |
+| data_stops, after activity and after lock | the input goes constant; each ends in the no-transition flag and activity detection, never locked again |
+| hold_at_clamp | early votes drive the integrator onto its clamp, and 250 words of hold move the code at the clamp's 2.70 codes a word, within 1 % |
+| fixed_and_back | lock at +200 ppm, fixed phase at the lock code + 32 for 100 words with lock low, back to track, lock again within 10 us, no flag |
+| lock_at_wrap | lock at 0 ppm with the bit centre at code 0; the lock windows hold codes on both sides of the wrap, and their unwrapped mean lies within 2 codes of 0 |
 | hold_keeps_data | 250 words (2 us) of hold at +200 ppm after lock, no PRBS31 errors, code still ramping |
 | prbs_checker | 0 errors when locked, 3 for one flipped bit, many for PRBS31 data on the PRBS7 checker |
 | prbs7_checked | PRBS7 data locked at −100 ppm and checked with no errors |
 | fixed_phase_sequence | 8→40, 40→8, 15→16, 16→15, 13→17, 17→13, 63→0 and 0→63 load by load |
 | register_access | reset values, read-back, sticky flags, write-one-to-clear, restart |
 | no_transitions | a constant stream ends with the no-transition flag and no lock |
-| out_of_range, 1000, 2000, 10000 ppm | each ends with the lock time-out flag and never locks |
+| out_of_range, ±500, ±750, ±800, ±900, 1000, 2000, 10000 ppm | each ends with the lock time-out flag and never locks |
 | lock_lost | a step from 0 to 3000 ppm after lock sets the lock-lost flag and returns to acquisition |
 | latency | one word of early votes moves the code five word clocks after the word began |
 | word_clock_and_bit_order | the word clock rises every 8 ns, always on a falling edge of clk_half_i, and 11 random words reach data_o two word edges later in bit-map order, two bits late |
@@ -281,17 +349,38 @@ thermometer word and its Gray quadrant together, and no load may move more than 
 The Icarus testbench (`benches/logic/reset_tb.sv`) asserts reset from time zero, releases it, drives random
 tree words and reads every register address, and counts the output bits that are ever unknown.
 
-Results of `python3 benches/logic.py` on the RTL (simulation, no corner applies):
+Results of one run of `python3 benches/logic.py` on this RTL (simulation, no corner applies). The model rows
+come from `loop.run` in the same command, with ideal curves, 0.01 UI rms random jitter and seed 1.
 
 | Figure | Value |
 |---|---|
-| failures | 0 of 26 cases |
-| timeouts_flagged | 4 |
+| failures | 0 of 42 cases |
+| timeouts_flagged | 14 (no_transitions, both data_stops cases and the 11 out_of_range offsets) |
 | reset_unknown_outputs | 0 |
 | latency_words | 5 |
 | lock_time_plus200_us | 5.624 |
 | lock_time_minus200_us | 5.624 |
-| logic_cpu_s | 64.6 (Verilator build included, on a shared host) |
+| model_six_word_delay_lock_plus200_us | 5.624 (model) |
+| model_six_word_delay_lock_minus200_us | 5.624 (model) |
+| logic_cpu_s | 43.7 (Verilator build included, on a shared host) |
+
+The same run recorded these case figures:
+
+| Case | Figure |
+|---|---|
+| lock_within_range | 8.696 us at +300 ppm, 7.672 us at −300 ppm |
+| jitter_after_lock | lock held for all 2300 words, no flag, worst sampling error 0.201 UI |
+| data_stops | flags 0b001 after activity, 0b101 (no-transition and lock lost) after lock |
+| hold_at_clamp | integrator 691, 2.699 codes a word against 2.699 |
+| fixed_and_back | lock low for all 100 fixed-phase words, no flag, lock again 5.128 us after the return |
+| lock_at_wrap | lock at 4.600 us, lock word code 62, mean over the lock windows 63.90 |
+| out_of_range | lock time-out flag alone at all 11 offsets |
+
+We also ran the new cases once on a copy with the previous sequencer, filter and clamps (IntegratorClamp 891,
+MoveClamp 1024, spread judged after lock, transitions counted only before acquisition). jitter_after_lock lost
+lock and then timed out, neither data_stops case raised a flag, hold_at_clamp moved 2.89 codes a word against
+its integrator's 3.48, and fixed_and_back kept lock high in fixed phase. lock_at_wrap, lock_within_range and
+out_of_range passed on that copy as well.
 
 `tests/test_rtl.py` also runs `tests/cases/word_clock_tb.sv` on Icarus. It sets one tree output at a time in
 either half of a word (260 words) and compares every data word with the bit map written out in the test, and it
@@ -299,20 +388,28 @@ checks the word clock's period and edge. A copy of the RTL whose divider toggles
 both checks.
 
 The planted fault `tests/faults/inverted_vote.patch` inverts one edge lane (E0 slot 1) in the last 1:2. On a
-patched copy with the present gains and the divided word clock the same command counted 10 failures: no lock
-at ±200 ppm, the codes no longer match the model, and the hold, PRBS7 and lock-lost cases, which need lock
-first.
+patched copy of this RTL the same command counted 16 failures: no lock at ±200 or ±300 ppm, the codes no longer
+match the model, and the jitter, data-stop after lock, hold, PRBS7, fixed-phase, wrap and lock-lost cases, which
+need lock first.
 
 The harness assumes that the tree presents a half-word one 250 MHz period after its last bit was sampled, which
-the tree bench's output delays (2.3 to 3.4 ns at typ) allow. The lane bench calls
-`leytra.logic_harness.code_at_lock()`, which runs the same harness from reset and returns the code held at lock.
+the tree bench's output delays (2.3 to 3.4 ns at typ) allow.
+
+The lane bench calls `leytra.logic_harness.code_at_lock()`, which runs the same harness from reset at 0 ppm and
+returns the code of the lock word and the mean over the four lock windows before it. The lane applies the mean,
+rounded, because the lock word's code is one point of a limit cycle several codes wide. The mean is taken on
+the codes unwrapped across the wrap and then reduced modulo 64, because a plain mean of wrapped codes puts a lock
+point near the wrap half a period away (codes 62, 63 and 0 to 5 have their centre at 1.5, and a plain mean of
+17.5). The lane prints `code_at_lock`, `code_lock_mean` and the rounded `code_applied`.
 
 ## Open points
 
 The flow's constraints for the interface to the tree and the slices are not written yet.
 
-With sinusoidal jitter of 0.2 UIpp or more at 1 MHz present from reset, the model never declares lock
-(`loop.run`, 3000 words at +200 ppm, typ inputs, seed 1, with either the present or the earlier gains). The
-proportional path follows the jitter itself (0.2 UIpp is 6.4 codes), and with the limit cycle on top it moved
-by 2240 to 3072 units a window, more than the 2048 that the detector allows. The tolerance figures do not
-depend on the detector, because they are measured from the word at which the run without jitter locked.
+With sinusoidal jitter of 0.2 UIpp or more at 1 MHz present from reset, the model does not declare lock
+(`loop.run`, 3000 words at +200 ppm, typ inputs, seed 1, measured with the earlier detector, whose acquisition
+test is the present one). The proportional path follows the jitter itself (0.2 UIpp is 6.4 codes), and with
+the limit cycle on top it moved by 2240 to 3072 units a window, more than the 2048 that acquisition allows. A
+lane that has to acquire under such jitter waits until it eases. Once locked, the same jitter no longer loses
+lock (jitter_after_lock). The tolerance figures do not depend on the detector, because they are measured from
+the word at which the run without jitter locked.
