@@ -127,12 +127,13 @@ def stress_body(body, vdd, levels, step, steps=STRESS_LV_STEPS):
     at vdd over those steps."""
     high, low = levels
     fall = (high - low) / (steps * step)
-    moved, ramps = re.subn(rf"(?m)^{lane.RAMP_SOURCE} bench_ref 0 dc {{vdd}}$",
-                           f"{lane.RAMP_SOURCE} bench_ramp 0 dc {vdd:g}\n"
-                           f"bbench_ref bench_ref 0 v=min(v(bench_ramp), {vdd:g})\n"
+    ground = lane.BENCH_GROUND
+    moved, ramps = re.subn(rf"(?m)^{lane.RAMP_SOURCE} bench_ref {ground} dc {{vdd}}$",
+                           f"{lane.RAMP_SOURCE} bench_ramp {ground} dc {vdd:g}\n"
+                           f"bbench_ref bench_ref {ground} v=min(v(bench_ramp), {vdd:g})\n"
                            f"bdvdd_level dvdd_level 0 v={high:g} - {fall:.9g}*max(v(bench_ramp) - {vdd:g}, 0)", body)
-    moved, sources = re.subn(r"(?m)^v(\w+) (\w+) 0 dc \{vdd_lv(?:\*([01]))?\}$",
-                             lambda found: f"b{found[1]} {found[2]} 0 v={found[3] or 1}*v(dvdd_level)", moved)
+    moved, sources = re.subn(r"(?m)^v(\w+) (\w+) (\w+) dc \{vdd_lv(?:\*([01]))?\}$",
+                             lambda found: f"b{found[1]} {found[2]} {found[3]} v={found[4] or 1}*v(dvdd_level)", moved)
     if ramps != 1 or sources == 0 or "vdd_lv" in moved:
         raise RuntimeError(f"the stress deck moved {ramps} ramp sources and {sources} DVDD12-level sources, "
                            "and every DVDD12 level must follow the ramp")

@@ -60,9 +60,10 @@ def circuit(tone):
 {lane.bench_files()}
 
 * supplies through the bond wire, and the quiet reference that the far-end driver stands on
-{lane.RAMP_SOURCE} bench_ref 0 dc {{vdd}}
-vbench bench 0 dc {{vdd}} sin({{vdd}} {amplitude:g} {TONE_FREQUENCY:g})
+{lane.RAMP_SOURCE} bench_ref {lane.BENCH_GROUND} dc {{vdd}}
+vbench bench {lane.BENCH_GROUND} dc {{vdd}} sin({{vdd}} {amplitude:g} {TONE_FREQUENCY:g})
 lbond bench avdd {BOND_WIRE:g}
+lbond_avss 0 {lane.BENCH_GROUND} {BOND_WIRE:g}
 xdecap avdd 0 decap_avdd
 iref avdd iref dc 100u
 xbias iref vbias avdd 0 bias

@@ -122,7 +122,7 @@ def control_sources(plan):
                 change = plan[index][0]
                 points += [f"{change * 1e12:.3f}p {{vdd_lv*{before}}}",
                            f"{(change + CONTROL_EDGE) * 1e12:.3f}p {{vdd_lv*{after}}}"]
-        lines.append(f"v{name} s{name} 0 pwl({' '.join(points)})\nr{name} s{name} {name} 50")
+        lines.append(f"v{name} s{name} dvss pwl({' '.join(points)})\nr{name} s{name} {name} 50")
     return "\n".join(lines)
 
 
@@ -138,7 +138,7 @@ def data_sources(toggles):
         for time in toggles:
             points += [f"{(time - EDGE / 2) * 1e12:.3f}p {level}", f"{(time + EDGE / 2) * 1e12:.3f}p {other}"]
             level, other = other, level
-        lines.append(f"vpad{side} spad{side} 0 pwl({' '.join(points)})\nrpad{side} spad{side} pad{side} 50")
+        lines.append(f"vpad{side} spad{side} {lane.BENCH_GROUND} pwl({' '.join(points)})\nrpad{side} spad{side} pad{side} 50")
     return "\n".join(lines)
 
 
@@ -237,11 +237,11 @@ def code_sweep(folder, start, hold=SWEEP_HOLD):
 def sliding_driver(bits, ui):
     """The lane's far-end driver and channel, sending bits at a bit time of ui from the lane's data start."""
     points = prbs.pwl(bits, ui=ui, edge=EDGE, high=1.0, low=0.0, delay=lane.DATA_START)
-    return "\n".join([prbs.pwl_source("vdata", "data", "0", points),
-                      "xdriver data drvp drvn avdd_far 0 far_driver",
+    return "\n".join([prbs.pwl_source("vdata", "data", lane.BENCH_GROUND, points),
+                      f"xdriver data drvp drvn avdd_far {lane.BENCH_GROUND} far_driver",
                       "vfar avdd_far bench_ref dc 0",
-                      "xlinep drvp padp 0 channel",
-                      "xlinen drvn padn 0 channel"])
+                      f"xlinep drvp padp {lane.BENCH_GROUND} channel",
+                      f"xlinen drvn padn {lane.BENCH_GROUND} channel"])
 
 
 def slid_pattern(settle=APERTURE_SETTLE, bits=APERTURE_BITS):

@@ -12,6 +12,11 @@ UI = 62.5e-12
 PERIOD = 2 * UI
 EDGE = 20e-12
 BOND_WIRE = 1e-9
+BENCH_GROUND = "bench_ground"
+REFERENCE = 100e-6
+REFERENCE_RESISTANCE = 600e3
+REFERENCE_DROP = 0.78
+BOND_WIRES = ("lbond_a", "lbond_d", "lbond_avss", "lbond_dvss")
 TONE_VPP = 0.05
 TONE_FREQUENCY = 250e6
 CLOCK_LOW_DROP = 0.8
@@ -32,17 +37,24 @@ RAMP_MINUTES = 12
 # bench sources
 
 def supplies(tone=True):
-    """AVDD25 and DVDD12 through 1 nH of bond wire, the tone on AVDD25 ahead of it, and the bench reference.
-    AVDD25 and every bench level near it stand on one quiet reference (bench_ref), which the start-up ramp raises."""
+    """AVDD25 and DVDD12 through 1 nH of bond wire, the tone on AVDD25 ahead of it, the ground returns through
+    1 nH each, and the reference current. Node 0 is the die's AVSS and dvss the die's DVSS. Every bench source
+    stands on bench_ground, and AVDD25 and every bench level near it on one quiet reference (bench_ref), which
+    the start-up ramp raises."""
     amplitude = TONE_VPP / 2 if tone else 0.0
     return f"""
-{RAMP_SOURCE} bench_ref 0 dc {{vdd}}
+{RAMP_SOURCE} bench_ref {BENCH_GROUND} dc {{vdd}}
 vbench_a bench_a bench_ref dc 0 sin(0 {amplitude:g} {TONE_FREQUENCY:g})
 lbond_a bench_a avdd {BOND_WIRE:g} ic={{lbond_a_start}}
-vbench_d bench_d 0 dc {{vdd_lv}}
+vbench_d bench_d {BENCH_GROUND} dc {{vdd_lv}}
 lbond_d bench_d dvdd {BOND_WIRE:g} ic={{lbond_d_start}}
-iref avdd iref dc 100u
-.param lbond_a_start=0 lbond_d_start=0
+lbond_avss 0 {BENCH_GROUND} {BOND_WIRE:g} ic={{lbond_avss_start}}
+lbond_dvss dvss {BENCH_GROUND} {BOND_WIRE:g} ic={{lbond_dvss_start}}
+* Reference from an sg13_hv_pmos mirror (w=40u l=1u) on the die's AVDD25. A DC sweep of it at typ gave
+* 100 uA and an output resistance of 600 kohm with 0.78 V across it, where the bias cell's input sits.
+iref avdd iref dc {REFERENCE - REFERENCE_DROP / REFERENCE_RESISTANCE:.6g}
+rref avdd iref {REFERENCE_RESISTANCE:g}
+.param lbond_a_start=0 lbond_d_start=0 lbond_avss_start=0 lbond_dvss_start=0
 """
 
 
@@ -62,11 +74,12 @@ def clocks(first_rise=0.0):
 
 
 def controls(code):
-    """Interpolator controls for code on the I slice and code + 16 on Q, held at CMOS levels for the whole run."""
+    """Interpolator controls for code on the I slice and code + 16 on Q, held at CMOS levels on the die's DVSS for
+    the whole run, as the logic would drive them."""
     (therm_i, gray_i), (therm_q, gray_q) = pi.slice_controls(code)
     bits = dict(zip([f"thi{k}" for k in range(16)] + ["gi0", "gi1"], therm_i + gray_i))
     bits |= dict(zip([f"thq{k}" for k in range(16)] + ["gq0", "gq1"], therm_q + gray_q))
-    return "\n".join(f"v{name} s{name} 0 dc {{vdd_lv*{bit}}}\nr{name} s{name} {name} 50" for name, bit in bits.items())
+    return "\n".join(f"v{name} s{name} dvss dc {{vdd_lv*{bit}}}\nr{name} s{name} {name} 50" for name, bit in bits.items())
 
 
 def control_ports():
@@ -84,11 +97,11 @@ def pattern(repeats):
 def driver(bits, start=DATA_START):
     """The far-end driver and both sides of the channel up to the pads. Bit 0 starts at start."""
     points = prbs.pwl(bits, ui=UI, edge=EDGE, high=1.0, low=0.0, delay=start)
-    return "\n".join([prbs.pwl_source("vdata", "data", "0", points),
-                      "xdriver data drvp drvn avdd_far 0 far_driver",
+    return "\n".join([prbs.pwl_source("vdata", "data", BENCH_GROUND, points),
+                      f"xdriver data drvp drvn avdd_far {BENCH_GROUND} far_driver",
                       "vfar avdd_far bench_ref dc 0",
-                      "xlinep drvp padp 0 channel",
-                      "xlinen drvn padn 0 channel"])
+                      f"xlinep drvp padp {BENCH_GROUND} channel",
+                      f"xlinen drvn padn {BENCH_GROUND} channel"])
 
 
 def bench_files():
@@ -153,17 +166,18 @@ UNSET = ("xline", "xdriver", "padp", "padn", "drvp", "drvn", "data", "xlane.xfe.
 
 # Nodes that only sources and bond wires touch. KLU can't take an initial condition on a node with no
 # conductance to the rest of the circuit, and their sources set them anyway.
-SOURCE_NODES = ("bench_ref", "bench_a", "bench_d", "avdd_far")
+SOURCE_NODES = ("bench_ref", "bench_a", "bench_d", "avdd_far", BENCH_GROUND)
 
 
 def start_state(volts, currents):
-    """Initial conditions from an operating point, with the bond wires carrying their supply currents."""
+    """Initial conditions from an operating point, with the bond wires carrying their currents."""
     settings = [f"v({node})={value:.6g}" for node, value in volts.items()
                 if not node.startswith(UNSET) and node not in SOURCE_NODES]
     lines = [".ic " + " ".join(settings[index:index + 16]) for index in range(0, len(settings), 16)]
-    for wire, source in (("lbond_a", "vbench_a"), ("lbond_d", "vbench_d")):
-        if source in currents:
-            lines.append(f".param {wire}_start={-currents[source]:.6g}")
+    for wire in BOND_WIRES:
+        if wire not in currents:
+            raise RuntimeError(f"the operating point holds no current of {wire}")
+        lines.append(f".param {wire}_start={currents[wire]:.6g}")
     return "\n".join(lines)
 
 
@@ -209,7 +223,7 @@ def lane_body(code, bits, tone=True):
 {clocks()}
 {controls(code)}
 {driver(bits)}
-xlane {LANE_PORTS} {control_ports()} iref {first} k2 k2b avdd 0 dvdd 0 lane"""
+xlane {LANE_PORTS} {control_ports()} iref {first} k2 k2b avdd 0 dvdd dvss lane"""
 
 
 def lane_deck(body, start, stop, folder):

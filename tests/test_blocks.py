@@ -72,29 +72,29 @@ def test_supply_currents_need_meters():
         blocks.supply_currents({}, LINES)
 
 
-BODY = """vbench_ref bench_ref 0 dc {vdd}
-vbench_d bench_d 0 dc {vdd_lv}
+BODY = """vbench_ref bench_ref bench_ground dc {vdd}
+vbench_d bench_d bench_ground dc {vdd_lv}
 vcip scip bench_ref dc -0.4 sin(-0.4 0.4 8e+09 0)
-vthi0 sthi0 0 dc {vdd_lv*0}
-vthi15 sthi15 0 dc {vdd_lv*1}
+vthi0 sthi0 dvss dc {vdd_lv*0}
+vthi15 sthi15 dvss dc {vdd_lv*1}
 vmeter_dvdd_x dvdd dvdd_x 0
 """
 
 
 def test_stress_body_puts_every_dvdd_level_on_the_ramp():
     text = blocks.stress_body(BODY, 2.625, (1.26, 1.14), 0.05, steps=3)
-    assert "vbench_ref bench_ramp 0 dc 2.625" in text
-    assert "bbench_ref bench_ref 0 v=min(v(bench_ramp), 2.625)" in text
+    assert "vbench_ref bench_ramp bench_ground dc 2.625" in text
+    assert "bbench_ref bench_ref bench_ground v=min(v(bench_ramp), 2.625)" in text
     assert "bdvdd_level dvdd_level 0 v=1.26 - 0.8*max(v(bench_ramp) - 2.625, 0)" in text
-    assert "bbench_d bench_d 0 v=1*v(dvdd_level)" in text
-    assert "bthi0 sthi0 0 v=0*v(dvdd_level)" in text and "bthi15 sthi15 0 v=1*v(dvdd_level)" in text
+    assert "bbench_d bench_d bench_ground v=1*v(dvdd_level)" in text
+    assert "bthi0 sthi0 dvss v=0*v(dvdd_level)" in text and "bthi15 sthi15 dvss v=1*v(dvdd_level)" in text
     assert "vmeter_dvdd_x dvdd dvdd_x 0" in text and "vcip scip bench_ref" in text
     assert "vdd_lv" not in text
 
 
 @pytest.mark.parametrize("garble", [
-    lambda text: text.replace("vbench_ref bench_ref 0 dc {vdd}\n", ""),
-    lambda text: text.replace("vthi15 sthi15 0 dc {vdd_lv*1}", "vthi15 sthi15 0 dc {2*vdd_lv}"),
+    lambda text: text.replace("vbench_ref bench_ref bench_ground dc {vdd}\n", ""),
+    lambda text: text.replace("vthi15 sthi15 dvss dc {vdd_lv*1}", "vthi15 sthi15 dvss dc {2*vdd_lv}"),
     lambda text: text.replace("{vdd_lv}", "1.2").replace("{vdd_lv*0}", "0").replace("{vdd_lv*1}", "1.2"),
 ])
 def test_stress_body_refuses_a_level_left_off_the_ramp(garble):

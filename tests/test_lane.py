@@ -239,14 +239,41 @@ def test_last_point_refuses_a_cut_file(tmp_path):
 
 def test_start_state_leaves_the_line_and_divider_free():
     volts = {"padp": 2.4, "xlinep.p3": 2.4, "xlane.vbias": 0.9, "xlane.xdes.xdiv.m4p": 2.5, "xlane.c2p": 2.5,
-             "xlane.d0p": 2.2, "bench_ref": 2.5, "bench_a": 2.5, "avdd_far": 2.5}
-    text = lane.start_state(volts, {"vbench_a": -0.08, "vbench_d": -0.004})
-    assert "v(xlane.vbias)=0.9" in text and "v(xlane.d0p)=2.2" in text
-    for node in ("padp", "xlinep.p3", "xlane.xdes.xdiv.m4p", "xlane.c2p", "bench_ref", "bench_a", "avdd_far"):
+             "xlane.d0p": 2.2, "bench_ref": 2.5, "bench_a": 2.5, "avdd_far": 2.5, "bench_ground": 0.0, "dvss": 0.0}
+    currents = {"vbench_a": -0.08, "lbond_a": 0.08, "lbond_d": 0.004, "lbond_avss": 0.083, "lbond_dvss": 0.001}
+    text = lane.start_state(volts, currents)
+    assert "v(xlane.vbias)=0.9" in text and "v(xlane.d0p)=2.2" in text and "v(dvss)=0" in text
+    for node in ("padp", "xlinep.p3", "xlane.xdes.xdiv.m4p", "xlane.c2p", "bench_ref", "bench_a", "avdd_far",
+                 "bench_ground"):
         assert f"v({node})=" not in text
-    # the bench source's current is negative when it feeds the die, and the wire carries it the other way
     assert ".param lbond_a_start=0.08" in text
     assert ".param lbond_d_start=0.004" in text
+    assert ".param lbond_avss_start=0.083" in text
+    assert ".param lbond_dvss_start=0.001" in text
+
+
+def test_start_state_needs_every_bond_wire():
+    currents = {"lbond_a": 0.08, "lbond_d": 0.004, "lbond_avss": 0.083}
+    with pytest.raises(RuntimeError, match="lbond_dvss"):
+        lane.start_state({"xlane.vbias": 0.9}, currents)
+
+
+def test_supplies_return_through_their_own_wires():
+    text = lane.supplies()
+    assert "vbench_ref bench_ref bench_ground dc {vdd}" in text
+    assert "vbench_d bench_d bench_ground dc {vdd_lv}" in text
+    assert "lbond_avss 0 bench_ground 1e-09" in text
+    assert "lbond_dvss dvss bench_ground 1e-09" in text
+    assert "rref avdd iref 600000" in text
+    # the reference source and its resistance give 100 uA with 0.78 V across them
+    current = float(re.search(r"iref avdd iref dc (\S+)", text)[1])
+    assert current + 0.78 / 600e3 == pytest.approx(100e-6, rel=1e-4)
+    sources = [line.split() for line in lane.controls(8).splitlines() if line.startswith("v")]
+    assert len(sources) == 36 and all(words[2] == "dvss" for words in sources)
+    driver = lane.driver([1, 0])
+    assert "vdata data bench_ground pwl(" in driver
+    assert "xdriver data drvp drvn avdd_far bench_ground far_driver" in driver
+    assert "xlinep drvp padp bench_ground channel" in driver and "xlinen drvn padn bench_ground channel" in driver
 
 
 @pytest.mark.parametrize("vdd", [2.375, 2.5, 2.625])
