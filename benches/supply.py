@@ -10,35 +10,41 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from leytra import lane, sim, supply  # noqa: E402
+from leytra import lane, prbs, sim, supply  # noqa: E402
 
 # Mid-quadrant code: both mixers carry half the units, so the slices' output slope is lowest there.
 CODE = 8
 MAX_STEP = "7p"
+SEED = 1
 CLOCKS = {"d0_clock": ("xquad.si_p", "xquad.si_n"), "e0_clock": ("xquad.sq_p", "xquad.sq_n")}
 STREAMS = ("r0", "s0", "r1", "s1")
+GROUND = lane.BENCH_GROUND
 
 
-def circuit():
-    """Clock path, quad and retimer with their real neighbours: the front end ahead of the quad, the
-    divider's input follower on the divider clock and the demultiplexers' input latches on the retimer."""
+def circuit(stop):
+    """Clock path, quad and retimer with their real neighbours: PRBS7 from the far-end driver through the front
+    end ahead of the quad, the divider's input follower on the divider clock and the demultiplexers' input
+    latches on the retimer."""
     thi = " ".join(f"thi{k}" for k in range(16))
     thq = " ".join(f"thq{k}" for k in range(16))
+    repeats = int(stop / (127 * lane.UI)) + 1
+    bits, _ = lane.pattern(repeats)
+    data = prbs.pwl(bits, ui=lane.UI, edge=lane.EDGE, high=1.0, low=0.0, delay=lane.DATA_START)
     lines = [
         "* bias and decoupling",
         "xbias iref vbias avdd 0 bias",
         "xdecap_a avdd 0 decap_avdd",
-        "xdecap_d dvdd 0 decap_dvdd",
+        "xdecap_d dvdd dvss decap_dvdd",
         "",
-        "* far-end driver holding a one, straight onto the pads",
-        "vdata data 0 dc 1",
-        "vfar avdd_far 0 dc {vdd}",
-        "xdriver data padp padn avdd_far 0 far_driver",
+        "* far-end driver sending PRBS7 straight onto the pads",
+        prbs.pwl_source("vdata", "data", GROUND, data),
+        "vfar avdd_far bench_ref dc 0",
+        f"xdriver data padp padn avdd_far {GROUND} far_driver",
         "xfe padp padn ctp ctn avdd 0 vbias frontend",
         "",
         "* clock path, quad and retimer",
         f"xpath cki_p cki_n ckq_p ckq_n {thi} gi0 gi1 {thq} gq0 gq1 pi_i_p pi_i_n pi_q_p pi_q_n ckd_p ckd_n",
-        "+ avdd 0 dvdd 0 vbias clock_path_static",
+        "+ avdd 0 dvdd dvss vbias clock_path_static",
         "xquad ctp ctn pi_i_p pi_i_n pi_q_p pi_q_n d0p d0n e0p e0n d1p d1n e1p e1n ckrt_p ckrt_n avdd 0 vbias "
         "sampler_quad",
         "xret d0p d0n e0p e0n d1p d1n e1p e1n ckrt_p ckrt_n r0p r0n s0p s0n r1p r1n s1p s1n avdd 0 vbias retimer",
@@ -48,9 +54,9 @@ def circuit():
         "xck8p k8p 0 cap_cmim w=2u l=2u",
         "xck8n k8n 0 cap_cmim w=2u l=2u",
         "",
-        "* demultiplexer input latches, held transparent",
-        "vhold_high hold_p_source 0 {vdd}",
-        "vhold_low hold_n_source 0 {vdd-0.3}",
+        "* demultiplexer input latches, their clock parked in track",
+        "vhold_high hold_p_source bench_ref dc 0",
+        "vhold_low hold_n_source bench_ref dc -0.3",
         "rhold_high hold_p_source hold_p 50",
         "rhold_low hold_n_source hold_n 50",
         "xhold hold_p hold_n hold_kp hold_kn avdd 0 vbias clock_follower units=1",
@@ -62,15 +68,18 @@ def circuit():
     return "\n".join(lines)
 
 
+def probes():
+    return [f"v({p},{n})" for p, n in CLOCKS.values()] + ["v(avdd)"]
+
+
 def deck(tone, stop, folder, name):
-    probes = [f"v({p},{n})" for p, n in CLOCKS.values()] + ["v(avdd)"]
     saved = " ".join(f"v({node})" for pair in CLOCKS.values() for node in pair) + " v(avdd)"
     files = "\n".join(f".include {ROOT / 'spice' / part}.spice" for part in ("driver", "frontend", "clock_path"))
     return f"""{files}
 {lane.supplies(tone)}
 {lane.clocks()}
 {lane.controls(CODE)}
-{circuit()}
+{circuit(stop)}
 
 * The 7 ps step limit and reltol 2e-3 save about a third of the time of a 5 ps limit. The step's own timing
 * error repeats in both runs and cancels in their difference. A 10 ps limit failed to converge in the bias cell.
@@ -81,17 +90,43 @@ def deck(tone, stop, folder, name):
 set wr_singlescale
 set wr_vecnames
 tran 1p {stop:.6g} 0 {MAX_STEP}
-wrdata {folder}/{name}.txt {' '.join(probes)}
+wrdata {folder}/{name}.txt {' '.join(probes())}
 .endc
 """
 
 
-def simulate(tone, stop, folder):
+def simulate(tone, stop, folder, header):
     name = "tone" if tone else "quiet"
-    sim.run(deck(tone, stop, folder, name), folder, name, minutes=20)
-    names = list(CLOCKS) + ["avdd"]
-    time, waves = sim.read_waves(folder / f"{name}.txt", [f"v({p},{n})" for p, n in CLOCKS.values()] + ["v(avdd)"])
-    return time, dict(zip(names, waves.values()))
+    sim.run(deck(tone, stop, folder, name), folder, name, minutes=20, header=header)
+    time, waves = sim.read_waves(folder / f"{name}.txt", probes())
+    return time, dict(zip(list(CLOCKS) + ["avdd"], waves.values()))
+
+
+def measure_jitter(folder, settle, window):
+    """Both runs on one fixed-seed mismatch sample, read from settle over window."""
+    header, _ = sim.header_and_cells(folder)
+    moved = folder / "mismatch_header.spice"
+    moved.write_text(supply.mismatch_header(header.read_text(), SEED))
+    stop = settle + window + 2 * supply.PERIOD
+    tone = simulate(True, stop, folder, moved)
+    quiet = simulate(False, stop, folder, moved)
+    return supply.supply_jitter(tone, quiet, list(CLOCKS), "avdd", settle, settle + window)
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def short_jitter(report=print):
+    """The same measurement over one tone period after a short settle, for the model in blocks. The start-up
+    ringing of the supply network is still large after SHORT_SETTLE, so this figure overstates the bench's."""
+    before = children_cpu()
+    result = measure_jitter(sim.run_folder("supply_short"), supply.SHORT_SETTLE, supply.SHORT_WINDOW)
+    report(f"supply_jitter_model_pp_ps = {result.jitter_pp * 1e12:.3f}")
+    report(f"supply_jitter_model_ripple_mvpp = {result.ripple_pp * 1e3:.2f}")
+    report(f"supply_jitter_model_cpu_s = {children_cpu() - before:.0f}")
+    return result.jitter_pp * 1e12
 
 
 def main():
@@ -100,13 +135,9 @@ def main():
     arguments = parser.parse_args()
     if arguments.corner:
         os.environ["LEYTRA_CORNER"] = arguments.corner
-    folder = sim.run_folder("supply")
-    stop = supply.SETTLE + supply.WINDOW + 2 * supply.PERIOD
 
     try:
-        tone = simulate(True, stop, folder)
-        quiet = simulate(False, stop, folder)
-        result = supply.supply_jitter(tone, quiet, list(CLOCKS), "avdd")
+        result = measure_jitter(sim.run_folder("supply"), supply.SETTLE, supply.WINDOW)
         sensitivity = result.sensitivity
     except (RuntimeError, ValueError, OSError) as failure:
         print(f"supply bench: {failure}", file=sys.stderr)
@@ -120,8 +151,7 @@ def main():
     print(f"jitter_pp_ps = {result.jitter_pp * 1e12:.3f}")
     print(f"ripple_mvpp = {result.ripple_pp * 1e3:.2f}")
     print(f"sensitivity_ps_per_mv = {sensitivity * 1e9:.4f}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"supply_cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
+    print(f"supply_cpu_s = {children_cpu():.0f}")
     return 0
 
 

@@ -1,6 +1,7 @@
 """Sampling-clock jitter from a supply tone, read from a run with the tone and the same run without it."""
 
 import dataclasses
+import re
 
 import numpy as np
 
@@ -9,8 +10,17 @@ from leytra import measure
 PERIOD = 125e-12
 PERIOD_TOLERANCE = 0.05
 MIN_SWING = 0.1
-SETTLE = 15e-9
-WINDOW = 32e-9
+TONE_PERIOD = 4e-9
+SETTLE = 8e-9
+WINDOW = 2 * TONE_PERIOD
+# the short run in blocks
+SHORT_SETTLE = 1e-9
+SHORT_WINDOW = TONE_PERIOD
+# The two runs must start from the same mismatch sample, so their waves at time zero must agree this closely.
+SAME_START = 1e-6
+MISMATCH_SECTIONS = (("cornerHBT", "hbt", ("typ", "wcs", "bcs")), ("cornerRES", "res", ("typ", "wcs", "bcs")),
+                     ("cornerMOSlv", "mos", ("tt", "ss", "ff", "sf", "fs")),
+                     ("cornerMOShv", "mos", ("tt", "ss", "ff", "sf", "fs")))
 
 
 @dataclasses.dataclass
@@ -109,16 +119,43 @@ def ripple(time_tone, supply_tone, time_quiet, supply_quiet, start=SETTLE, stop=
     return float(np.ptp(difference))
 
 
-def supply_jitter(tone, quiet, clocks, supply):
-    """The worse clock's shift and the on-die ripple. tone and quiet are (time, {name: wave}) pairs of the two
-    runs, clocks names the differential clock waves and supply the on-die supply wave."""
-    shifts = []
-    for name in clocks:
+def same_start(tone, quiet, names, tolerance=SAME_START):
+    """Both runs must begin from one operating point, so from one mismatch sample: the tone is zero at time zero."""
+    for name in names:
         for run in (tone, quiet):
             if name not in run[1]:
                 raise ValueError(f"no waveform {name} in the run")
-        shifts.append(clock_shift(name, tone[0], tone[1][name], quiet[0], quiet[1][name]))
-    if not shifts:
+        if tone[0][0] != 0.0 or quiet[0][0] != 0.0:
+            raise ValueError("a run does not begin at time zero")
+        difference = abs(tone[1][name][0] - quiet[1][name][0])
+        if not difference <= tolerance:
+            raise ValueError(f"{name} starts {difference * 1e3:.3f} mV apart in the two runs, so they do not "
+                             "share one operating point")
+
+
+def supply_jitter(tone, quiet, clocks, supply, start=SETTLE, stop=SETTLE + WINDOW):
+    """The worse clock's shift and the on-die ripple between start and stop. tone and quiet are
+    (time, {name: wave}) pairs of the two runs, clocks names the differential clock waves and supply the on-die
+    supply wave."""
+    if not clocks:
         raise ValueError("no clocks to read")
+    same_start(tone, quiet, list(clocks) + [supply])
+    shifts = [clock_shift(name, tone[0], tone[1][name], quiet[0], quiet[1][name], start, stop) for name in clocks]
     worst = max(shifts, key=lambda shift: shift.shift_pp)
-    return SupplyJitter(shifts, worst, ripple(tone[0], tone[1][supply], quiet[0], quiet[1][supply]))
+    return SupplyJitter(shifts, worst, ripple(tone[0], tone[1][supply], quiet[0], quiet[1][supply], start, stop))
+
+
+def mismatch_header(text, seed):
+    """The corner's model header with the kit's mismatch sections of the HBTs, resistors and MOS devices, and
+    the given seed. Every section must be found exactly once."""
+    for library, prefix, names in MISMATCH_SECTIONS:
+        pattern = rf"({library}\.lib\S*\s+{prefix}_(?:{'|'.join(names)}))(?=\s|$)"
+        text, count = re.subn(pattern, r"\1_mismatch", text, flags=re.IGNORECASE | re.MULTILINE)
+        if count != 1:
+            raise ValueError(f"the header holds {count} {library} sections, not one")
+    text, seeds = re.subn(r"(?mi)^\.options?\s+seed\s*=\s*\d+\s*$", f".option seed={int(seed)}", text)
+    if seeds > 1:
+        raise ValueError(f"the header sets the seed {seeds} times")
+    if seeds == 0:
+        text = text.rstrip("\n") + f"\n.option seed={int(seed)}\n"
+    return text

@@ -5,8 +5,8 @@ import numpy as np
 import pytest
 
 from leytra import sim
-from leytra.supply import (PERIOD, SETTLE, WINDOW, checked_crossings, clock_shift, periodic_residual, ripple,
-                           supply_jitter)
+from leytra.supply import (PERIOD, SETTLE, SHORT_SETTLE, SHORT_WINDOW, WINDOW, checked_crossings, clock_shift,
+                           mismatch_header, periodic_residual, ripple, same_start, supply_jitter)
 
 CASES = Path(__file__).parent / "cases"
 TONE = 250e6
@@ -56,7 +56,7 @@ class TestClockShift:
     def test_known_modulation(self):
         shift = clock_shift("d0", *clock(1e-12, 3e-12), *clock())
         assert shift.shift_pp == pytest.approx(2e-12, rel=0.01)
-        assert shift.crossings in (255, 256)
+        assert shift.crossings in (63, 64)
         assert shift.swing == pytest.approx(0.6)
 
     def test_doubled_modulation_doubles(self):
@@ -80,7 +80,7 @@ class TestClockShift:
 
     def test_missing_edge_fails(self):
         time, volts = clock()
-        gap = (time > 19.98e-9) & (time < 20.09e-9)
+        gap = (time > 11.98e-9) & (time < 12.09e-9)
         volts = np.where(gap, -0.3, volts)
         with pytest.raises(ValueError, match="period"):
             clock_shift("d0", time, volts, *clock())
@@ -161,10 +161,92 @@ class TestSupplyJitter:
             supply_jitter(run(0.0, 0.0), run(0.0, 0.0), [], "avdd")
 
 
+class TestSameStart:
+    def test_equal_starts_pass(self):
+        same_start(run(1e-12, 0.5e-12), run(0.0, 0.0, 0.0), ["d0", "e0", "avdd"])
+
+    def test_a_different_operating_point_fails_in_both_orders(self):
+        shifted = run(0.0, 0.0)
+        shifted[1]["d0"] = shifted[1]["d0"] + 1e-3
+        with pytest.raises(ValueError, match="d0 starts 1.000 mV apart"):
+            same_start(shifted, run(0.0, 0.0), ["d0", "e0"])
+        with pytest.raises(ValueError, match="d0 starts"):
+            same_start(run(0.0, 0.0), shifted, ["d0", "e0"])
+        with pytest.raises(ValueError, match="operating point"):
+            supply_jitter(shifted, run(0.0, 0.0), ["d0", "e0"], "avdd")
+
+    def test_a_late_start_or_a_missing_wave_fails(self):
+        time, waves = run(0.0, 0.0)
+        with pytest.raises(ValueError, match="time zero"):
+            same_start((time[1:], {name: wave[1:] for name, wave in waves.items()}), run(0.0, 0.0), ["d0"])
+        with pytest.raises(ValueError, match="no waveform avdd"):
+            same_start((time, {"d0": waves["d0"]}), run(0.0, 0.0), ["d0", "avdd"])
+        broken = dict(waves, d0=np.full_like(waves["d0"], np.nan))
+        with pytest.raises(ValueError, match="apart"):
+            same_start((time, broken), run(0.0, 0.0), ["d0"])
+
+
+class TestShortWindow:
+    def test_known_modulation_over_one_tone_period(self):
+        start, stop = SHORT_SETTLE, SHORT_SETTLE + SHORT_WINDOW
+        result = supply_jitter(run(1e-12, 0.5e-12), run(0.0, 0.0, 0.0), ["d0", "e0"], "avdd", start, stop)
+        assert result.worst.name == "d0"
+        assert result.jitter_pp == pytest.approx(2e-12, rel=0.01)
+        assert result.worst.crossings in (31, 32)
+        assert result.ripple_pp == pytest.approx(0.016, rel=0.01)
+
+    def test_the_window_is_the_one_read(self):
+        # a step of 3 ps in the edges halfway through the full window is seen by that window only
+        time, waves = run(0.0, 0.0)
+        late = np.interp(time - 3e-12, time, waves["d0"])
+        moved = (time, dict(waves, d0=np.where(time > SETTLE + WINDOW / 2, late, waves["d0"])))
+        quiet = run(0.0, 0.0)
+        short = supply_jitter(moved, quiet, ["d0"], "avdd", SHORT_SETTLE, SHORT_SETTLE + SHORT_WINDOW)
+        full = supply_jitter(moved, quiet, ["d0"], "avdd")
+        assert short.jitter_pp < 0.01e-12
+        assert full.jitter_pp == pytest.approx(3e-12, rel=0.02)
+
+
+HEADER = """.lib /pdk/models/cornerMOSlv.lib mos_ss
+.lib /pdk/models/cornerMOShv.lib mos_ss
+.lib /pdk/models/cornerRES.lib res_wcs
+.lib /pdk/models/cornerCAP.lib cap_wcs
+.lib /pdk/models/cornerHBT.lib hbt_wcs
+.lib /pdk/models/cornerDIO.lib dio_ss
+.option seed=1
+.temp -20
+"""
+
+
+class TestMismatchHeader:
+    def test_sections_and_seed(self):
+        text = mismatch_header(HEADER, 7)
+        for section in ("cornerMOSlv.lib mos_ss_mismatch", "cornerMOShv.lib mos_ss_mismatch",
+                        "cornerRES.lib res_wcs_mismatch", "cornerHBT.lib hbt_wcs_mismatch"):
+            assert section in text
+        assert "cornerCAP.lib cap_wcs\n" in text and "dio_ss\n" in text
+        assert ".option seed=7" in text and "seed=1" not in text
+
+    def test_seed_is_added_where_the_header_has_none(self):
+        text = mismatch_header(HEADER.replace(".option seed=1\n", ""), 3)
+        assert text.rstrip().endswith(".option seed=3")
+
+    @pytest.mark.parametrize("garble", [
+        lambda text: text.replace("hbt_wcs", "hbt_wcs_mismatch"),
+        lambda text: text.replace(".lib /pdk/models/cornerRES.lib res_wcs\n", ""),
+        lambda text: text + ".lib /pdk/models/cornerHBT.lib hbt_typ\n",
+        lambda text: text + ".option seed=2\n",
+        lambda text: "",
+    ])
+    def test_garbled_header_fails(self, garble):
+        with pytest.raises(ValueError):
+            mismatch_header(garble(HEADER), 1)
+
+
 class TestBench:
     def test_garbled_table_fails(self):
         bench = load_bench()
-        names = [f"v({p},{n})" for p, n in bench.CLOCKS.values()] + ["v(avdd)"]
+        names = bench.probes()
         with pytest.raises(RuntimeError):
             sim.read_waves(CASES / "supply_wrong_names.txt", names)
         with pytest.raises(RuntimeError):
@@ -176,19 +258,73 @@ class TestBench:
         quiet = bench.deck(False, STOP, tmp_path, "quiet")
         assert "sin(0 0.025 2.5e+08)" in tone
         assert "sin(0 0 2.5e+08)" in quiet
+        assert tone.replace("sin(0 0.025", "sin(0 0") == quiet.replace("quiet.txt", "tone.txt")
         for text in (tone, quiet):
             assert "lbond_a bench_a avdd 1e-09" in text
             assert "lbond_d bench_d dvdd 1e-09" in text
+            assert "lbond_avss 0 bench_ground 1e-09" in text
+            assert "lbond_dvss dvss bench_ground 1e-09" in text
             assert "xdecap_a avdd 0 decap_avdd" in text
-            assert "clock_path_static" in text
+            assert "xdecap_d dvdd dvss decap_dvdd" in text
+            assert "+ avdd 0 dvdd dvss vbias clock_path_static" in text
             assert "wclk" not in text
+
+    def test_data_is_prbs7_from_the_bench_ground(self, tmp_path):
+        bench = load_bench()
+        text = bench.deck(False, STOP, tmp_path, "quiet")
+        assert "vdata data bench_ground pwl(" in text
+        assert "xdriver data padp padn avdd_far bench_ground far_driver" in text
+        source = text[text.index("vdata data"):text.index("+ )", text.index("vdata data"))]
+        values = [float(word) for line in source.splitlines()[1:] for word in line[1:].split()]
+        times, levels = values[0::2], values[1::2]
+        # PRBS7 through the whole run: about one change every two bits
+        changes = sum(1 for before, after in zip(levels, levels[1:]) if before != after)
+        assert times[-1] > STOP and set(levels) == {0.0, 1.0}
+        assert changes > 0.4 * STOP / 62.5e-12
 
     def test_controls_hold_the_code_on_both_slices(self):
         from leytra import lane
 
         text = lane.controls(8)
-        assert "vthi7 sthi7 0 dc {vdd_lv*1}" in text
-        assert "vthi8 sthi8 0 dc {vdd_lv*0}" in text
-        assert "vthq7 sthq7 0 dc {vdd_lv*1}" in text
-        assert "vthq8 sthq8 0 dc {vdd_lv*0}" in text
-        assert "vgq0 sgq0 0 dc {vdd_lv*1}" in text
+        assert "vthi7 sthi7 dvss dc {vdd_lv*1}" in text
+        assert "vthi8 sthi8 dvss dc {vdd_lv*0}" in text
+        assert "vthq7 sthq7 dvss dc {vdd_lv*1}" in text
+        assert "vthq8 sthq8 dvss dc {vdd_lv*0}" in text
+        assert "vgq0 sgq0 dvss dc {vdd_lv*1}" in text
+
+
+def fake_runs(bench, monkeypatch, tmp_path, d0_shift=1e-12):
+    """The bench with its ngspice runs replaced by known waves; records the header and stop of every run."""
+    calls = []
+
+    def simulate(tone, stop, folder, header):
+        calls.append((tone, stop, Path(header).read_text()))
+        time, waves = run(d0_shift if tone else 0.0, 0.0, 0.008 if tone else 0.0)
+        return time, {"d0_clock": waves["d0"], "e0_clock": waves["e0"], "avdd": waves["avdd"]}
+
+    monkeypatch.setattr(bench, "simulate", simulate)
+    monkeypatch.setattr(bench.sim, "run_folder", lambda name: tmp_path)
+    (tmp_path / "header.spice").write_text(HEADER)
+    monkeypatch.setattr(bench.sim, "header_and_cells", lambda folder: (tmp_path / "header.spice", None))
+    return calls
+
+
+class TestRuns:
+    def test_both_runs_take_one_mismatch_sample(self, monkeypatch, tmp_path):
+        bench = load_bench()
+        calls = fake_runs(bench, monkeypatch, tmp_path)
+        result = bench.measure_jitter(tmp_path, SETTLE, WINDOW)
+        assert [tone for tone, _, _ in calls] == [True, False]
+        assert calls[0][2] == calls[1][2] and "hbt_wcs_mismatch" in calls[0][2]
+        assert f"seed={bench.SEED}" in calls[0][2]
+        assert calls[0][1] == pytest.approx(SETTLE + WINDOW + 2 * PERIOD)
+        assert result.jitter_pp == pytest.approx(2e-12, rel=0.01)
+
+    def test_short_run_reports_picoseconds(self, monkeypatch, tmp_path):
+        bench = load_bench()
+        calls = fake_runs(bench, monkeypatch, tmp_path, d0_shift=0.5e-12)
+        printed = []
+        figure = bench.short_jitter(printed.append)
+        assert figure == pytest.approx(1.0, rel=0.01)
+        assert calls[0][1] == pytest.approx(SHORT_SETTLE + SHORT_WINDOW + 2 * PERIOD)
+        assert printed[0] == "supply_jitter_model_pp_ps = 1.000"
