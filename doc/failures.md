@@ -526,3 +526,12 @@ runs at the corner named.
   and a vote balance 0.484 from the lane's, against 0.5, and the full bench was not run at the other corners with
   the new CTLE load. The coupled cells are held back again until a full lane run at every corner shows where the
   model comparison lands, so vbc_max at slow_cold stays open.
+
+## Ground returns through bond wires
+
+- With the bench sources moved onto their own ground and DVSS made a die node, the model inputs' code-sweep
+  transient stopped at its first step ("out of memory" after a KLU warning on an initial condition) at typ. In
+  that bench every DVDD12 block still stands on node 0, so `dvss` touches only the control sources and its bond
+  wire, and KLU has no matrix entry for an initial condition there, as on the bench supply nodes. The start state
+  now leaves `dvss` out like those nodes; it sits at 0 V at every operating point. The ramp and a 0.5 ns
+  transient then ran at typ in 18 CPU seconds.
