@@ -230,8 +230,13 @@ def main():
         os.environ["LEYTRA_CORNER"] = arguments.corner
     measure()
 
+    # supply-induced jitter for the model, from a short run of the supply bench's circuit
+    import supply as supply_bench
+
+    jitter = supply_bench.short_jitter()
+
     # the model on this corner's transistor inputs
-    inputs = corner_model.measured_inputs()
+    inputs = corner_model.measured_inputs(supply_jitter_pp_ps=jitter)
     corner_model.model_figures(inputs)
 
     used = [resource.getrusage(who) for who in (resource.RUSAGE_CHILDREN, resource.RUSAGE_SELF)]
