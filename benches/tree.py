@@ -99,8 +99,8 @@ def deck(folder, sent, stop=STOP, table=True):
     cycles = int(stop / PERIOD) + 2
     bits = line_bits(sent, cycles)
     lines = [f".include {ROOT / 'spice/tree.spice'}", "",
-             "* supplies: DVDD12 through 1 nH of bond wire onto the decap",
-             "vavdd avdd 0 {vdd}", "vavss avss 0 0", "vdvss dvss 0 0",
+             "* supplies: DVDD12 and DVSS through 1 nH of bond wire each onto the decap",
+             "vavdd avdd 0 {vdd}", "vavss avss 0 0", "lbond_dvss dvss 0 1n",
              "vdvdd dvdd_bench 0 {vdd_lv}", "lbond dvdd_bench dvdd 1n",
              "xdecap dvdd dvss decap_dvdd",
              "iref avdd iref 100u", "xbias iref vbias avdd avss bias",

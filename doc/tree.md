@@ -140,7 +140,7 @@ which all outputs hold. The logic takes the outputs on the rising edge of ck250.
 
 ## Tree bench
 
-The bench puts DVDD12 behind 1 nH of bond wire onto decap_dvdd and feeds the converters from bench CML sources
+The bench puts DVDD12 and DVSS each behind 1 nH of bond wire onto decap_dvdd and feeds the converters from bench CML sources
 through 50 ohm: a 2 GHz clock of 0.28 V a side with 104 ps edges, and sixteen lines of 0.3 V with 84 ps edges
 that change 37 ps after each rising clock crossing. These are the swings, the 20 to 80 % edges (62 and 50 ps) and
 the launch delay with which the divider and demux_2g drive the converters in the slow_cold lane. With 20 ps edges
