@@ -46,8 +46,8 @@ The 0.94 pF on the follower's base is the loop's dominant pole against several p
 
 ### Decoupling
 
-Each supply arrives through 1 nH of bond wire. The decap places the resonance below the 250 MHz tone (near 90 MHz
-for AVDD25) and the series rppd damps it to a Q of about 1.6. The sizing was done at cap bcs, where the
+Each supply and its return arrive through 1 nH of bond wire each. The decap places the resonance of the 2 nH
+loop below the 250 MHz tone (near 65 MHz for AVDD25) and the series rppd damps it to a Q of about 2.3. The sizing was done at cap bcs, where the
 capacitance is 10% low.
 
 ## Headroom at slow_cold
@@ -89,6 +89,11 @@ corner, with the driver on the quiet reference and a largest time step of 0.5 ps
 | Front-end Vce min / max (V) | 0.70 / 1.35 | 0.66 / 1.25 | 0.74 / 1.14 | 0.72 / 1.47 |
 | Front-end Vbc max (V) | 0.22 | 0.22 | 0.24 | 0.21 |
 | On-die AVDD25 ripple in the eye run (mVpp) | 16.9 | 16.3 | 16.5 | 17.6 |
+
+These runs had AVSS on an ideal ground. With AVSS behind its own 1 nH as well, the typ run gives the same eye
+(153.8 mVppd, 0.900 UI) and 9.9 mVpp of on-die ripple, because the 2 nH loop divides the tone further. The other
+corners were not rerun with the bond wire on AVSS, and the decap figures below are from the network with AVSS on
+an ideal ground.
 
 The eye at slow_hot is the smallest, 133.5 mVppd, where the floating driver of the earlier runs gave 142.9. At typ
 the 1 ps step of the earlier bench gave 153.6 mVppd and 0.900 UI with the same driver, so the smaller step moves the

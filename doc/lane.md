@@ -21,7 +21,9 @@ interpolator controls sit at their corner values throughout. The last point of t
 - The divider gets a set state (c4 and c2 high), so the word boundary is the same in every run.
 - The channel, the driver and the pads start from zero, because the lossless lines can't start charged. They
   charge in the first few nanoseconds, before any word is read.
-- Nodes that only sources and bond wires touch get no initial condition, because KLU refuses one there.
+- Nodes that only sources and bond wires touch get no initial condition, because KLU refuses one there. These
+  are the bench-side supply nodes, the bench ground and the die's DVSS, which sits at 0 V at the operating point.
+  Every bond wire starts with the current it carries at the sweep's last point.
 
 Transients run with `.options klu`. The sweep stays on ngspice's default solver, because HBT operating points can
 fail under KLU.
