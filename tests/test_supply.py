@@ -1,4 +1,5 @@
 import importlib.util
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -328,3 +329,20 @@ class TestRuns:
         assert figure == pytest.approx(1.0, rel=0.01)
         assert calls[0][1] == pytest.approx(SHORT_SETTLE + SHORT_WINDOW + 2 * PERIOD)
         assert printed[0] == "supply_jitter_model_pp_ps = 1.000"
+
+
+def test_blocks_gives_the_short_run_to_the_model(monkeypatch, capsys):
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+    import blocks
+    import corner_model
+    import supply as bench
+
+    given = {}
+    monkeypatch.setattr(sys, "argv", ["blocks.py"])
+    monkeypatch.setattr(blocks, "measure", lambda: None)
+    monkeypatch.setattr(bench, "short_jitter", lambda: 0.42)
+    monkeypatch.setattr(corner_model, "measured_inputs", lambda **options: given.update(options) or "inputs")
+    monkeypatch.setattr(corner_model, "model_figures", lambda inputs: given.update(figures_from=inputs))
+    blocks.main()
+    assert given == {"supply_jitter_pp_ps": 0.42, "figures_from": "inputs"}
+    assert "blocks_cpu_s" in capsys.readouterr().out
