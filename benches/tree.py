@@ -128,7 +128,8 @@ def deck(folder, sent, stop=STOP, table=True):
               f"meas tran conv_avdd_a avg i(vconv_avdd) from={SETTLE:.4g} to={stop:.4g}",
               f"meas tran conv_dvdd_a avg i(vconv_dvdd) from={SETTLE:.4g} to={stop:.4g}",
               f"meas tran tree_dvdd_a avg i(vtree_dvdd) from={SETTLE:.4g} to={stop:.4g}",
-              f"meas tran dvdd_min min v(dvdd) from={SETTLE:.4g} to={stop:.4g}",
+              "let dvdd_die = v(dvdd) - v(dvss)",
+              f"meas tran dvdd_min min dvdd_die from={SETTLE:.4g} to={stop:.4g}",
               *([f"wrdata {folder}/tree.txt " + " ".join(saved_names())] if table else []),
               ".endc"]
     return "\n".join(lines)

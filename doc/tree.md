@@ -140,8 +140,8 @@ which all outputs hold. The logic takes the outputs on the rising edge of ck250.
 
 ## Tree bench
 
-The bench puts DVDD12 and DVSS each behind 1 nH of bond wire onto decap_dvdd and feeds the converters from bench CML sources
-through 50 ohm: a 2 GHz clock of 0.28 V a side with 104 ps edges, and sixteen lines of 0.3 V with 84 ps edges
+The bench puts DVDD12 and DVSS each behind 1 nH of bond wire onto decap_dvdd and feeds the converters from bench
+CML sources through 50 ohm: a 2 GHz clock of 0.28 V a side with 104 ps edges, and sixteen lines of 0.3 V with 84 ps edges
 that change 37 ps after each rising clock crossing. These are the swings, the 20 to 80 % edges (62 and 50 ps) and
 the launch delay with which the divider and demux_2g drive the converters in the slow_cold lane. With 20 ps edges
 the bench read the clock converter's duty cycle at slow_cold as 0.468 where the lane gave 0.44. Line j carries bit 16n + j of PRBS7 in cycle n. Every tree output is loaded
@@ -169,7 +169,7 @@ point holds one converter in each input state and prints the smallest margin of 
 | first_stage_delay_min_ps, first_stage_delay_max_ps | change of the first flip-flop outputs after the falling edge of k2 |
 | divider_edge_setup_ps, divider_edge_hold_ps, divider_edge_margin_ps | time from the last first-stage change to each 1 GHz edge, from the edge to the next change, and the smaller |
 | converter_avdd_ma, converter_dvdd_mw, tree_dvdd_mw | supply of the seventeen converters and of the tree, averaged over the compared words |
-| dvdd_min_v | lowest DVDD12 on die over the compared words |
+| dvdd_min_v | lowest DVDD12 on die, against the die's DVSS, over the compared words |
 | tree_cpu_s | CPU time of the bench |
 
 ## Results
@@ -202,6 +202,11 @@ LEYTRA_CORNER=CORNER python3 benches/tree.py` at the committed design, one run a
 | tree_dvdd_mw | 3.08 | 2.63 | 2.63 | 3.41 |
 | dvdd_min_v | 1.196 | 1.138 | 1.138 | 1.257 |
 | tree_cpu_s | 295 | 258 | 270 | 298 |
+
+These runs had DVSS on an ideal ground. With DVSS behind its own 1 nH the typ run gives the same bits and
+nearly the same timing: converter delay 236.3 to 245.8 ps, duty cycle 0.4976 to 0.5164, k2 duty 0.4765, first
+stage setup 255.1 ps and hold 229.6 ps, divider-edge margin 161.2 ps and 1.196 V of lowest DVDD12, in 155 CPU
+seconds. The other corners were not rerun with the bond wire on DVSS.
 
 Every corner reads both words with no wrong bit. The clock converter is now the one with the lowest duty cycle,
 0.4524 at slow_cold, because the bench's slower clock edges move it more than the data converters (0.4748 with
