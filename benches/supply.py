@@ -113,6 +113,13 @@ def measure_jitter(folder, settle, window):
     return supply.supply_jitter(tone, quiet, list(CLOCKS), "avdd", settle, settle + window)
 
 
+def window_note(figure, settle, window):
+    periods = window / supply.TONE_PERIOD
+    return (f"note: {figure} is read from {settle * 1e9:g} to {(settle + window) * 1e9:g} ns "
+            f"({periods:g} tone period{'' if periods == 1 else 's'}) on mismatch seed {SEED}, after a settle "
+            "shorter than the supply network's 11 ns time constant, which overstates the ripple")
+
+
 def children_cpu():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -126,6 +133,7 @@ def short_jitter(report=print):
     report(f"supply_jitter_model_pp_ps = {result.jitter_pp * 1e12:.3f}")
     report(f"supply_jitter_model_ripple_mvpp = {result.ripple_pp * 1e3:.2f}")
     report(f"supply_jitter_model_cpu_s = {children_cpu() - before:.0f}")
+    report(window_note("supply_jitter_model_pp_ps", supply.SHORT_SETTLE, supply.SHORT_WINDOW))
     return result.jitter_pp * 1e12
 
 
@@ -152,6 +160,7 @@ def main():
     print(f"ripple_mvpp = {result.ripple_pp * 1e3:.2f}")
     print(f"sensitivity_ps_per_mv = {sensitivity * 1e9:.4f}")
     print(f"supply_cpu_s = {children_cpu():.0f}")
+    print(window_note("jitter_pp_ps", supply.SETTLE, supply.WINDOW))
     return 0
 
 

@@ -329,6 +329,7 @@ class TestRuns:
         assert figure == pytest.approx(1.0, rel=0.01)
         assert calls[0][1] == pytest.approx(SHORT_SETTLE + SHORT_WINDOW + 2 * PERIOD)
         assert printed[0] == "supply_jitter_model_pp_ps = 1.000"
+        assert printed[-1].startswith("note: supply_jitter_model_pp_ps is read from 1 to 5 ns (1 tone period)")
 
 
 def test_blocks_gives_the_short_run_to_the_model(monkeypatch, capsys):
