@@ -72,14 +72,19 @@ def probes():
     return [f"v({p},{n})" for p, n in CLOCKS.values()] + ["v(avdd)"]
 
 
-def deck(tone, stop, folder, name):
-    saved = " ".join(f"v({node})" for pair in CLOCKS.values() for node in pair) + " v(avdd)"
+def body(tone, stop):
     files = "\n".join(f".include {ROOT / 'spice' / part}.spice" for part in ("driver", "frontend", "clock_path"))
     return f"""{files}
 {lane.supplies(tone)}
 {lane.clocks()}
 {lane.controls(CODE)}
-{circuit(stop)}
+{circuit(stop)}"""
+
+
+def deck(tone, stop, folder, name, start=""):
+    saved = " ".join(f"v({node})" for pair in CLOCKS.values() for node in pair) + " v(avdd)"
+    return f"""{body(tone, stop)}
+{start}
 
 * The 7 ps step limit and reltol 2e-3 save about a third of the time of a 5 ps limit. The step's own timing
 * error repeats in both runs and cancels in their difference. A 10 ps limit failed to converge in the bias cell.
@@ -89,15 +94,25 @@ def deck(tone, stop, folder, name):
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1p {stop:.6g} 0 {MAX_STEP}
+tran 1p {stop:.6g} 0 {MAX_STEP} uic
 wrdata {folder}/{name}.txt {' '.join(probes())}
 .endc
 """
 
 
-def simulate(tone, stop, folder, header):
+def start_state(stop, folder, header):
+    """Initial conditions from the lane's supply ramp, which both runs share: the tone is zero at DC. There is
+    no channel here, so the pads start from the ramp too. A plain operating point of this circuit under KLU
+    fails at fast_cold with the mismatch sample."""
+    volts, values = lane.run_ramp(body(False, stop), folder, "ramp", sim.corner()["vdd"], header=header)
+    currents = {label[2:-1]: value for (label, kind), value in values.items() if kind == "current"}
+    # the data node and the driver's level node touch only sources, where KLU takes no initial condition
+    return lane.start_state(volts, currents, unset=("data", "xdriver."))
+
+
+def simulate(tone, stop, folder, header, start):
     name = "tone" if tone else "quiet"
-    sim.run(deck(tone, stop, folder, name), folder, name, minutes=20, header=header)
+    sim.run(deck(tone, stop, folder, name, start), folder, name, minutes=20, header=header)
     time, waves = sim.read_waves(folder / f"{name}.txt", probes())
     return time, dict(zip(list(CLOCKS) + ["avdd"], waves.values()))
 
@@ -108,8 +123,9 @@ def measure_jitter(folder, settle, window):
     moved = folder / "mismatch_header.spice"
     moved.write_text(supply.mismatch_header(header.read_text(), SEED))
     stop = settle + window + 2 * supply.PERIOD
-    tone = simulate(True, stop, folder, moved)
-    quiet = simulate(False, stop, folder, moved)
+    start = start_state(stop, folder, moved)
+    tone = simulate(True, stop, folder, moved, start)
+    quiet = simulate(False, stop, folder, moved, start)
     return supply.supply_jitter(tone, quiet, list(CLOCKS), "avdd", settle, settle + window)
 
 

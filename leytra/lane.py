@@ -171,10 +171,11 @@ UNSET = ("xline", "xdriver", "padp", "padn", "drvp", "drvn", "data", "xlane.xfe.
 SOURCE_NODES = ("bench_ref", "bench_a", "bench_d", "avdd_far", BENCH_GROUND, "dvss")
 
 
-def start_state(volts, currents):
-    """Initial conditions from an operating point, with the bond wires carrying their currents."""
+def start_state(volts, currents, unset=UNSET):
+    """Initial conditions from an operating point, with the bond wires carrying their currents. Nodes that begin
+    with one of unset start free."""
     settings = [f"v({node})={value:.6g}" for node, value in volts.items()
-                if not node.startswith(UNSET) and node not in SOURCE_NODES]
+                if not node.startswith(tuple(unset)) and node not in SOURCE_NODES]
     lines = [".ic " + " ".join(settings[index:index + 16]) for index in range(0, len(settings), 16)]
     for wire in BOND_WIRES:
         if wire not in currents:

@@ -18,6 +18,8 @@ SHORT_SETTLE = 1e-9
 SHORT_WINDOW = TONE_PERIOD
 # The two runs must start from the same mismatch sample, so their waves at time zero must agree this closely.
 SAME_START = 1e-6
+# A uic transient writes its first point after ngspice's first step, not at time zero.
+FIRST_POINT = 1e-12
 MISMATCH_SECTIONS = (("cornerHBT", "hbt", ("typ", "wcs", "bcs")), ("cornerRES", "res", ("typ", "wcs", "bcs")),
                      ("cornerMOSlv", "mos", ("tt", "ss", "ff", "sf", "fs")),
                      ("cornerMOShv", "mos", ("tt", "ss", "ff", "sf", "fs")))
@@ -119,14 +121,16 @@ def ripple(time_tone, supply_tone, time_quiet, supply_quiet, start=SETTLE, stop=
     return float(np.ptp(difference))
 
 
-def same_start(tone, quiet, names, tolerance=SAME_START):
-    """Both runs must begin from one operating point, so from one mismatch sample: the tone is zero at time zero."""
+def same_start(tone, quiet, names, tolerance=SAME_START, first=FIRST_POINT):
+    """Both runs must begin from one start state: the tone is still zero at their first point, which must be
+    the same instant in both and no later than first."""
     for name in names:
         for run in (tone, quiet):
             if name not in run[1]:
                 raise ValueError(f"no waveform {name} in the run")
-        if tone[0][0] != 0.0 or quiet[0][0] != 0.0:
-            raise ValueError("a run does not begin at time zero")
+        if tone[0][0] != quiet[0][0] or not 0.0 <= tone[0][0] <= first:
+            raise ValueError(f"the runs begin at {tone[0][0]:.3g} s and {quiet[0][0]:.3g} s, not together by "
+                             f"{first:.3g} s")
         difference = abs(tone[1][name][0] - quiet[1][name][0])
         if not difference <= tolerance:
             raise ValueError(f"{name} starts {difference * 1e3:.3f} mV apart in the two runs, so they do not "

@@ -178,8 +178,12 @@ class TestSameStart:
 
     def test_a_late_start_or_a_missing_wave_fails(self):
         time, waves = run(0.0, 0.0)
-        with pytest.raises(ValueError, match="time zero"):
+        with pytest.raises(ValueError, match="not together"):
             same_start((time[1:], {name: wave[1:] for name, wave in waves.items()}), run(0.0, 0.0), ["d0"])
+        late = (time[2:] - time[2], {name: wave[2:] for name, wave in waves.items()})
+        same_start(late, late, ["d0"])
+        with pytest.raises(ValueError, match="not together"):
+            same_start((late[0] + 2e-12, late[1]), (late[0] + 2e-12, late[1]), ["d0"])
         with pytest.raises(ValueError, match="no waveform avdd"):
             same_start((time, {"d0": waves["d0"]}), run(0.0, 0.0), ["d0", "avdd"])
         broken = dict(waves, d0=np.full_like(waves["d0"], np.nan))
@@ -255,8 +259,8 @@ class TestBench:
 
     def test_tone_only_in_the_tone_run(self, tmp_path):
         bench = load_bench()
-        tone = bench.deck(True, STOP, tmp_path, "tone")
-        quiet = bench.deck(False, STOP, tmp_path, "quiet")
+        tone = bench.deck(True, STOP, tmp_path, "tone", ".ic v(avdd)=2.5")
+        quiet = bench.deck(False, STOP, tmp_path, "quiet", ".ic v(avdd)=2.5")
         assert "sin(0 0.025 2.5e+08)" in tone
         assert "sin(0 0 2.5e+08)" in quiet
         assert tone.replace("sin(0 0.025", "sin(0 0") == quiet.replace("quiet.txt", "tone.txt")
@@ -269,6 +273,7 @@ class TestBench:
             assert "xdecap_d dvdd dvss decap_dvdd" in text
             assert "+ avdd 0 dvdd dvss vbias clock_path_static" in text
             assert "wclk" not in text
+            assert ".ic v(avdd)=2.5" in text and " uic\n" in text
 
     def test_data_is_prbs7_from_the_bench_ground(self, tmp_path):
         bench = load_bench()
@@ -298,11 +303,15 @@ def fake_runs(bench, monkeypatch, tmp_path, d0_shift=1e-12):
     """The bench with its ngspice runs replaced by known waves; records the header and stop of every run."""
     calls = []
 
-    def simulate(tone, stop, folder, header):
-        calls.append((tone, stop, Path(header).read_text()))
+    def start_state(stop, folder, header):
+        return f".ic from a ramp to {stop:.4g} on\n{Path(header).read_text()}"
+
+    def simulate(tone, stop, folder, header, start):
+        calls.append((tone, stop, Path(header).read_text(), start))
         time, waves = run(d0_shift if tone else 0.0, 0.0, 0.008 if tone else 0.0)
         return time, {"d0_clock": waves["d0"], "e0_clock": waves["e0"], "avdd": waves["avdd"]}
 
+    monkeypatch.setattr(bench, "start_state", start_state)
     monkeypatch.setattr(bench, "simulate", simulate)
     monkeypatch.setattr(bench.sim, "run_folder", lambda name: tmp_path)
     (tmp_path / "header.spice").write_text(HEADER)
@@ -315,8 +324,9 @@ class TestRuns:
         bench = load_bench()
         calls = fake_runs(bench, monkeypatch, tmp_path)
         result = bench.measure_jitter(tmp_path, SETTLE, WINDOW)
-        assert [tone for tone, _, _ in calls] == [True, False]
+        assert [call[0] for call in calls] == [True, False]
         assert calls[0][2] == calls[1][2] and "hbt_wcs_mismatch" in calls[0][2]
+        assert calls[0][3] == calls[1][3] and "hbt_wcs_mismatch" in calls[0][3]
         assert f"seed={bench.SEED}" in calls[0][2]
         assert calls[0][1] == pytest.approx(SETTLE + WINDOW + 2 * PERIOD)
         assert result.jitter_pp == pytest.approx(2e-12, rel=0.01)
@@ -347,3 +357,16 @@ def test_blocks_gives_the_short_run_to_the_model(monkeypatch, capsys):
     blocks.main()
     assert given == {"supply_jitter_pp_ps": 0.42, "figures_from": "inputs"}
     assert "blocks_cpu_s" in capsys.readouterr().out
+
+
+def test_start_state_keeps_the_pads_and_frees_the_driver(monkeypatch, tmp_path):
+    bench = load_bench()
+    volts = {"padp": 2.4, "padn": 2.2, "data": 1.0, "xdriver.low": 2.1, "bench_ground": 0.0, "avdd": 2.5}
+    values = {("v(padp)", "voltage"): 2.4, ("i(lbond_a)", "current"): 0.08, ("i(lbond_d)", "current"): 1e-4,
+              ("i(lbond_avss)", "current"): 0.06, ("i(lbond_dvss)", "current"): 1e-4}
+    monkeypatch.setattr(bench.lane, "run_ramp", lambda *arguments, **options: (volts, values))
+    text = bench.start_state(STOP, tmp_path, tmp_path / "header.spice")
+    assert "v(padp)=2.4" in text and "v(padn)=2.2" in text and "v(avdd)=2.5" in text
+    for node in ("data", "xdriver.low", "bench_ground"):
+        assert f"v({node})=" not in text
+    assert ".param lbond_avss_start=0.06" in text
