@@ -67,8 +67,12 @@ such as collector-base capacitances that change with Vce and the clock inputs' 5
 ## The supply bench
 
 `benches/supply.py` runs the clock path into the quad twice at one corner, once with the tone and once without,
-on one fixed-seed sample of the kit's mismatch sections. Both runs start from the circuit's operating point and
-last 16.25 ns. The bench then compares the rising crossings of the latch clock pins in the two runs, edge by
+on one fixed-seed sample of the kit's mismatch sections. Both runs start from one start state and last
+16.25 ns. The start state comes from the lane's supply ramp (a DC sweep of `bench_ref` on ngspice's default
+solver), and each run is a `uic` transient under KLU from it, with every bond wire carrying its current. A plain
+operating point under KLU failed at fast_cold with the mismatch sample. There is no channel in this bench, so
+the pads start from the ramp as well, and only the data node and the driver's internal level, which touch
+nothing but sources, start free. The bench then compares the rising crossings of the latch clock pins in the two runs, edge by
 edge, from 8 ns to 16 ns (two tone periods, 64 edges a clock). The jitter is the peak-to-peak of that
 difference, taken on the worse of the D0 and E0 clocks.
 
@@ -104,9 +108,8 @@ bench within 5 CPU-minutes a corner.
 The measurement checks what it reads before it yields a figure. Each clock must swing at least 100 mVppd in the
 window and every period between its rising crossings must be within 5% of 125 ps. There must be no missing
 edge, no edge of the run with the tone may be more than a quarter period from its partner, and both runs must
-cover the window. Both runs must also start from one operating point: every saved wave must agree within 1 µV at
-time zero, where the tone is still zero, so a second mismatch sample or a changed circuit fails the bench.
-Anything else fails the bench.
+cover the window. Both runs must also begin together, at the same first point no later than 1 ps, and every
+saved wave must agree there within 1 µV, since the tone is still zero. Anything else fails the bench.
 
 The bench prints these figures:
 
@@ -136,23 +139,34 @@ CPU seconds (`supply_jitter_model_ripple_mvpp`, `supply_jitter_model_cpu_s`).
 ## Results
 
 All figures are from schematic simulations with estimated wire loads, at code 8, mismatch seed 1. They come from
-runs of this version outside sign-off, as `LEYTRA_CORNER=<corner> python3 benches/supply.py` for the bench and
-`short_jitter()` of the same file for the short run. slow_hot and fast_cold were not run with this bench yet.
+runs of this version outside sign-off, one corner at a time, as `LEYTRA_CORNER=<corner> python3 benches/supply.py`
+for the bench and `short_jitter()` of the same file for the short run.
 
 | Corner | jitter_pp_ps | D0, E0 shift (ps pp) | ripple_mvpp | sensitivity_ps_per_mv | Clock swing D0, E0 (mVppd) | Quiet residual D0, E0 (ps) | supply_cpu_s |
 |---|---|---|---|---|---|---|---|
-| typ | 0.011 | 0.010, 0.011 | 8.57 | 0.0013 | 612, 592 | 0.317, 0.776 | 168 |
-| slow_cold | 0.022 | 0.022, 0.010 | 8.35 | 0.0026 | 677, 652 | 0.506, 0.472 | 176 |
+| typ | 0.011 | 0.010, 0.011 | 8.57 | 0.0013 | 614, 594 | 0.320, 0.782 | 169 |
+| slow_hot | 0.025 | 0.025, 0.019 | 8.25 | 0.0030 | 579, 575 | 0.469, 0.615 | 132 |
+| slow_cold | 0.022 | 0.022, 0.012 | 8.35 | 0.0026 | 680, 654 | 0.502, 0.473 | 157 |
+| fast_cold | 0.010 | 0.006, 0.010 | 9.84 | 0.0011 | 595, 579 | 0.352, 0.902 | 151 |
 
-The short run at typ read 0.010 ps over 8.71 mVpp of ripple in 52 CPU seconds.
+| Corner | supply_jitter_model_pp_ps | supply_jitter_model_ripple_mvpp | supply_jitter_model_cpu_s |
+|---|---|---|---|
+| typ | 0.011 | 8.70 | 52 |
+| slow_hot | 0.027 | 8.52 | 48 |
+| slow_cold | 0.020 | 8.69 | 53 |
+| fast_cold | 0.076 | 9.09 | 56 |
 
-The limit of 3 ps is met at both corners run, by more than a factor of 100. The ripple across the die is about
-1.5 mV above the bare network's hand figure, which the lane's load and the residual start-up ringing account
-for. At typ the D0 clock's shift is a clean sinusoid at the tone frequency, one cycle every 32 clock edges and
-about ±0.005 ps, which is what a supply-driven delay change looks like.
+The limit of 3 ps is met at every corner, by more than a factor of 100. The ripple across the die is 1.4 to 2.5 mV
+above the bare network's hand figure, from the lane's load and the residual start-up ringing, and it is highest
+at fast_cold, where cap bcs puts the resonance closest to the tone. The short run's figure is
+larger than the bench's at fast_cold (0.076 against 0.010 ps). It reads the first tone period after 1 ns, where
+the start-up transient is strongest, and we have not separated the cause further. The model takes the harsher
+figure. At typ the D0 clock's shift is a
+clean sinusoid at the tone frequency, one cycle every 32 clock edges and about ±0.005 ps, which is what a
+supply-driven delay change looks like.
 
 ## Simulation cost
 
-Both runs together take 168 CPU seconds at typ and 176 at slow_cold. The circuit has about 640 transistors, of
+Both runs and their shared ramp take 132 to 169 CPU seconds a corner. The circuit has about 640 transistors, of
 which 330 are in the clock path. The transient runs with KLU, a 7 ps step limit and reltol 2e-3. A 10 ps step
-limit failed to converge. The short run in blocks takes 52 CPU seconds at typ.
+limit failed to converge. The short run in blocks takes 48 to 56 CPU seconds a corner.
