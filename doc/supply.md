@@ -23,8 +23,9 @@ Every bench deck that takes its sources from `leytra/lane.py` (`supplies()`, `cl
 
 The reference stands for an sg13_hv_pmos mirror (w=40u, l=1u) on the die's AVDD25. A DC sweep of that mirror at
 typ, a schematic run from a short script outside the project, gave 100 uA and an output resistance of 600 kohm
-with 0.78 V across it, which is where the bias cell's input sits at typ (it sits at 1.72 V). The source is set so that the pair gives 100 uA at that point. The tone
-therefore reaches the bias through the mirror's output resistance, as it would on a die.
+with 0.78 V across it, which is where the bias cell's input sits at typ (it sits at 1.72 V). The source is set
+so that the pair gives 100 uA at that point. The tone therefore reaches the bias through the mirror's output
+resistance, as it would on a die.
 
 The start-up ramp raises `bench_ref`, and the transient of the lane and the model inputs starts with every bond
 wire carrying its current from the ramp's last point (`lbond_*_start`). In DC the wires are shorts, so the
@@ -72,9 +73,9 @@ on one fixed-seed sample of the kit's mismatch sections. Both runs start from on
 solver), and each run is a `uic` transient under KLU from it, with every bond wire carrying its current. A plain
 operating point under KLU failed at fast_cold with the mismatch sample. There is no channel in this bench, so
 the pads start from the ramp as well, and only the data node and the driver's internal level, which touch
-nothing but sources, start free. The bench then compares the rising crossings of the latch clock pins in the two runs, edge by
-edge, from 8 ns to 16 ns (two tone periods, 64 edges a clock). The jitter is the peak-to-peak of that
-difference, taken on the worse of the D0 and E0 clocks.
+nothing but sources, start free. The bench then compares the rising crossings of the latch clock pins in the
+two runs, edge by edge, from 8 ns to 16 ns (two tone periods, 64 edges a clock). The jitter is the peak-to-peak
+of that difference, taken on the worse of the D0 and E0 clocks.
 
 | Part | In the bench |
 |---|---|
@@ -122,11 +123,14 @@ The bench prints these figures:
 | d0_clock_quiet_residual_pp_ps, e0_clock_quiet_residual_pp_ps | crossings of the run without the tone about a straight line |
 | ripple_mvpp | on-die AVDD25 against AVSS with the tone, less the same without it, peak to peak |
 | sensitivity_ps_per_mv | jitter_pp_ps over ripple_mvpp |
-| supply_cpu_s | CPU seconds of both ngspice runs |
+| supply_cpu_s | CPU seconds of the ramp and both runs |
 
-The quiet residual shows how settled and how exact the run without the tone is. At the bench's settings it is
-mostly the simulator's own timing error, of the order of 0.3 to 0.8 ps. That error repeats almost exactly in
-the run with the tone, because both runs take nearly the same time steps, and it cancels in the difference.
+The quiet residual shows how settled and how exact the run without the tone is (0.3 to 0.9 ps here). That
+error repeats almost exactly in the run with the tone, because both runs take nearly the same time steps, and it
+cancels in the difference. The earlier version of this bench, with no mismatch and the data held at a one, was
+checked once at typ with ngspice's default solver, a 5 ps step limit and the default reltol: its run without the
+tone sat within 0.001 ps of a straight line and the jitter moved by 0.002 ps, so the residual is the simulator's
+timing error at the faster settings. That check was not repeated for this version.
 
 ## The figure in the model
 
