@@ -99,8 +99,8 @@ def deck(folder, sent, stop=STOP, table=True):
     cycles = int(stop / PERIOD) + 2
     bits = line_bits(sent, cycles)
     lines = [f".include {ROOT / 'spice/tree.spice'}", "",
-             "* supplies: DVDD12 through 1 nH of bond wire onto the decap",
-             "vavdd avdd 0 {vdd}", "vavss avss 0 0", "vdvss dvss 0 0",
+             "* supplies: DVDD12 and DVSS through 1 nH of bond wire each onto the decap",
+             "vavdd avdd 0 {vdd}", "vavss avss 0 0", "lbond_dvss dvss 0 1n",
              "vdvdd dvdd_bench 0 {vdd_lv}", "lbond dvdd_bench dvdd 1n",
              "xdecap dvdd dvss decap_dvdd",
              "iref avdd iref 100u", "xbias iref vbias avdd avss bias",
@@ -128,7 +128,8 @@ def deck(folder, sent, stop=STOP, table=True):
               f"meas tran conv_avdd_a avg i(vconv_avdd) from={SETTLE:.4g} to={stop:.4g}",
               f"meas tran conv_dvdd_a avg i(vconv_dvdd) from={SETTLE:.4g} to={stop:.4g}",
               f"meas tran tree_dvdd_a avg i(vtree_dvdd) from={SETTLE:.4g} to={stop:.4g}",
-              f"meas tran dvdd_min min v(dvdd) from={SETTLE:.4g} to={stop:.4g}",
+              "let dvdd_die = v(dvdd) - v(dvss)",
+              f"meas tran dvdd_min min dvdd_die from={SETTLE:.4g} to={stop:.4g}",
               *([f"wrdata {folder}/tree.txt " + " ".join(saved_names())] if table else []),
               ".endc"]
     return "\n".join(lines)

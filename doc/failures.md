@@ -542,3 +542,17 @@ runs at the corner named.
   fixed phase. The spread test now judges acquisition only, transitions are counted in every state, the
   sequencer restarts on every mode change with lock low outside track, and the move is clamped at the
   encoder's 3.2 codes a word.
+
+## Ground returns through bond wires
+
+- With the bench sources moved onto their own ground and DVSS made a die node, the model inputs' code-sweep
+  transient stopped at its first step ("out of memory" after a KLU warning on an initial condition) at typ. In
+  that bench every DVDD12 block still stands on node 0, so `dvss` touches only the control sources and its bond
+  wire, and KLU has no matrix entry for an initial condition there, as on the bench supply nodes. The start state
+  now leaves `dvss` out like those nodes; it sits at 0 V at every operating point. The ramp and a 0.5 ns
+  transient then ran at typ in 18 CPU seconds.
+- The supply bench's operating point failed under KLU at fast_cold with the mismatch sample (gmin and source
+  stepping both failed, then "Transient op failed, timestep too small"). Both runs now start from one supply
+  ramp on the default solver, as the lane does, and run as `uic` transients; fast_cold then ran in 151 CPU
+  seconds. The data node and the far-end driver's level node touch only sources, so they take no initial
+  condition, or KLU stops as it did for DVSS.
