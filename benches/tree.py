@@ -122,7 +122,8 @@ def deck(folder, sent, stop=STOP, table=True):
     lines.append("xloadck ck250_root ck250 dvdd dvss sg13g2_buf_4")
     lines += ["", start_state(), "",
               "* looser step control, which halves the run; at typ it gave the same bits and supply as a 5 ps step",
-              ".options reltol=3e-3 trtol=20", "",
+              "* KLU takes the same steps as the default solver at about two thirds of its CPU time.",
+              ".options klu reltol=3e-3 trtol=20", "",
               ".control", "set wr_singlescale", "set wr_vecnames",
               f"tran 20p {stop:.4g}",
               f"meas tran conv_avdd_a avg i(vconv_avdd) from={SETTLE:.4g} to={stop:.4g}",
@@ -222,6 +223,23 @@ def duty_cycle(time, volts, level, start):
     if falls.size != rises.size - 1:
         raise ValueError(f"{rises.size} rises against {falls.size} falls")
     return float(np.sum(falls - rises[:-1]) / (rises[-1] - rises[0]))
+
+
+def check_clock(time, volts, period, supply, start, name):
+    """Fails unless the clock swings to within a tenth of the supply of both rails after start and its rising edges
+    there come one period apart, within 5 %."""
+    time, volts = np.asarray(time, dtype=float), np.asarray(volts, dtype=float)
+    late = volts[time >= start]
+    if late.size == 0 or late.min() > 0.1 * supply or late.max() < 0.9 * supply:
+        raise ValueError(f"{name} does not swing rail to rail after {start * 1e9:g} ns")
+    rises = measure.crossings(time, volts, edge="rise", level=supply / 2)
+    rises = rises[rises >= start]
+    if rises.size < 2:
+        raise ValueError(f"{name} has fewer than two rising edges after {start * 1e9:g} ns")
+    periods = np.diff(rises)
+    if np.any(np.abs(periods - period) > 0.05 * period):
+        raise ValueError(f"{name} has periods of {periods.min() * 1e12:.0f} to {periods.max() * 1e12:.0f} ps, "
+                         f"not {period * 1e12:.0f} ps")
 
 
 def signed_crossings(time, volts, level):
@@ -383,6 +401,12 @@ def analyse(folder, operating_log, log, vdd_lv, sent):
     waves = dict(zip(names, table))
     ck250, ck2g = waves["v(ck250)"], waves["v(ck2g)"]
     outputs = np.array([waves[f"v(out{output})"] for output in range(OUTPUTS)])
+
+    # clocks in the tree
+    check_clock(times, ck2g, PERIOD, vdd_lv, CONVERTER_START, "ck2g")
+    check_clock(times, waves["v(xtree.k2)"], PERIOD, vdd_lv, CONVERTER_START, "k2")
+    check_clock(times, waves["v(xtree.k1)"], 2 * PERIOD, vdd_lv, CONVERTER_START, "k1")
+    check_clock(times, ck250, WORD, vdd_lv, SETTLE - WORD, "ck250")
 
     # words at the rising edges of ck250, where the logic takes them
     rises = measure.crossings(times, ck250, edge="rise", level=level)

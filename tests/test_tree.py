@@ -84,6 +84,43 @@ def test_duty_cycle_fails_on_a_stuck_clock():
         tree.duty_cycle(time, np.full(time.size, 1.2), 0.6, 0.0)
 
 
+def clock_wave(period, high=1.2, low=0.0, stop=20 * NS):
+    time = np.linspace(0, stop, 20001)
+    return time, np.where((time % period) < period / 2, low, high)
+
+
+def test_check_clock_passes_a_250_mhz_rail_to_rail_clock():
+    time, clock = clock_wave(4 * NS)
+    tree.check_clock(time, clock, 4 * NS, 1.2, 0.5 * NS, "ck250")
+
+
+@pytest.mark.parametrize("period, expected", [(8 * NS, 4 * NS), (2 * NS, 4 * NS), (4 * NS, 2 * NS)])
+def test_check_clock_fails_on_a_period_off_by_two(period, expected):
+    time, clock = clock_wave(period)
+    with pytest.raises(ValueError, match="periods"):
+        tree.check_clock(time, clock, expected, 1.2, 0.5 * NS, "ck250")
+
+
+def test_check_clock_fails_on_a_missing_pulse():
+    time, clock = clock_wave(4 * NS)
+    clock = np.where((time > 9 * NS) & (time < 12 * NS), 0.0, clock)
+    with pytest.raises(ValueError, match="periods"):
+        tree.check_clock(time, clock, 4 * NS, 1.2, 0.5 * NS, "ck250")
+
+
+@pytest.mark.parametrize("high, low", [(0.9, 0.0), (1.2, 0.3), (0.6, 0.6)])
+def test_check_clock_fails_on_a_short_swing(high, low):
+    time, clock = clock_wave(4 * NS, high=high, low=low)
+    with pytest.raises(ValueError, match="rail to rail"):
+        tree.check_clock(time, clock, 4 * NS, 1.2, 0.5 * NS, "ck250")
+
+
+def test_check_clock_fails_with_one_rise_after_the_start():
+    time, clock = clock_wave(4 * NS)
+    with pytest.raises(ValueError, match="fewer than two"):
+        tree.check_clock(time, clock, 4 * NS, 1.2, 15 * NS, "ck250")
+
+
 # deck output
 
 def test_read_table_returns_named_columns():
