@@ -526,3 +526,10 @@ runs at the corner named.
   and a vote balance 0.484 from the lane's, against 0.5, and the full bench was not run at the other corners with
   the new CTLE load. The coupled cells are held back again until a full lane run at every corner shows where the
   model comparison lands, so vbc_max at slow_cold stays open.
+
+## Tree bench run time
+
+- A 40 ps step limit cut the tree bench's time points by a fifth (468 against 593 in a 7 ns run at typ), but it
+  moved divider_edge_hold_ps from 224.7 to 211.4 ps, first_stage_setup_ps from 256.7 to 262.6 ps and k2_duty from
+  0.4767 to 0.4802. The bench keeps its 20 ps limit and runs on KLU instead, which gives the same time points and
+  figures (doc/tree.md).

@@ -156,6 +156,10 @@ a data converter it is the duty cycle that the same rise and fall delays would g
 point holds one converter in each input state and prints the smallest margin of |Vds| over the saturation voltage
 (PSP's vdss) among M1 to M10, M15 and M16.
 
+Before it takes any figure, the bench checks the clocks that it reads. ck2g and k2 must swing to within a tenth of
+DVDD12 of both rails after 1 ns and rise every 500 ps, k1 every 1 ns and ck250 every 4 ns, each within 5 %. A
+divider that misses a toggle, or a clock that stops short of a rail, fails the bench instead of giving figures.
+
 | Figure | Meaning |
 |---|---|
 | prbs_errors, prbs_bits | bits wrong and bits compared |
@@ -171,6 +175,44 @@ point holds one converter in each input state and prints the smallest margin of 
 | converter_avdd_ma, converter_dvdd_mw, tree_dvdd_mw | supply of the seventeen converters and of the tree, averaged over the compared words |
 | dvdd_min_v | lowest DVDD12 on die over the compared words |
 | tree_cpu_s | CPU time of the bench |
+
+### Simulator settings and run time
+
+The transient runs to 14.9 ns with a 20 ps step limit, reltol 3e-3 and trtol 20, on ngspice's KLU solver. The step
+grid is set by the bench sources' breakpoints and the step limit, not by the truncation error. Each of the six
+source corners in a 500 ps period is followed by steps of 2, 4, 8 and 16 ps, and every period holds the same 42
+time points, so the step limit is what sets the accuracy of the timing figures. In a 7 ns run at typ a 10 ps limit
+moved them by at most 2.0 ps (first_stage_setup_ps) and 0.0017 of duty, and a 40 ps limit moved
+divider_edge_hold_ps by 13 ps, so the limit stays at 20 ps. Looser Newton tolerances (reltol 1e-2, or vntol 1e-4
+with abstol 1e-10) took off less than 3 % of the iterations, because each time point still needs about 3.6.
+
+At typ KLU took exactly the same 1262 time points as the default solver (Sparse 1.3) and gave the same figures to
+the last printed digit, for about two thirds of the CPU time. At slow_cold its figures equal those of the Results
+table below to the table's digits. Most of the time goes into evaluating about 3700 PSP transistors at every
+iteration. Besides that, a run spends about 14 s on netlist parsing and subcircuit expansion and about 10 s on the
+operating point (dynamic gmin stepping), and the transient takes 7 to 9 s a simulated nanosecond. Skipping the
+direct Newton attempt of the operating point (`noopiter`) saved about 100 iterations, some 2.5 s, which is less
+than the spread between runs, so it was not taken.
+
+The run length cannot come down much. ck250 first rises at 5.29 ns at typ and 5.84 ns at slow_cold, and the outputs
+of the second word change up to 3.43 ns after its rising edge (13.27 ns at slow_cold), which output_delay_max_ps
+needs. The table of the slow_cold run cut at 11 ns gives 3302 ps there instead of 3426 ps. Its words are the same,
+and output_delay_min_ps moves by 3 ps and the duty cycles by 0.0002. The supply figures are averaged from 4.5 ns to the end of the run, so a
+shorter run would also move them.
+
+The CPU time of the bench (tree_cpu_s) on this shared machine, with a load of 3.6 to 4.7 on 8 cores, one
+ngspice thread:
+
+| Run | typ | slow_cold |
+|---|---|---|
+| default solver, `LEYTRA_CORNER=typ .venv/bin/python3 benches/tree.py` | 196 | not run |
+| KLU, the same deck with `rusage all` added (run folder `klu`) | 133 | 160 |
+| KLU, `LEYTRA_CORNER=CORNER .venv/bin/python3 benches/tree.py` (run folder `tree`) | 157 | 113 |
+
+The two KLU runs at each corner take exactly the same steps, so their difference is the machine's load alone.
+The clean-clone CI run of the earlier bench, with the default solver and a load near 8, took 400, 358, 356 and
+395 s at typ, slow_hot, slow_cold and fast_cold. slow_hot and fast_cold were run with KLU only through the
+operating point and the first 0.3 ns, to see that KLU takes their operating point.
 
 ## Results
 
@@ -201,7 +243,6 @@ LEYTRA_CORNER=CORNER python3 benches/tree.py` at the committed design, one run a
 | converter_dvdd_mw | 5.86 | 4.98 | 4.36 | 7.20 |
 | tree_dvdd_mw | 3.08 | 2.63 | 2.63 | 3.41 |
 | dvdd_min_v | 1.196 | 1.138 | 1.138 | 1.257 |
-| tree_cpu_s | 295 | 258 | 270 | 298 |
 
 Every corner reads both words with no wrong bit. The clock converter is now the one with the lowest duty cycle,
 0.4524 at slow_cold, because the bench's slower clock edges move it more than the data converters (0.4748 with
@@ -214,8 +255,8 @@ The seventeen converters draw 5.86 mW of DVDD12 at typ and 7.19 mW at fast_cold,
 previous design (its tree bench runs at the same corners) and the architecture's 5 mW. That is about 0.29 mA a
 converter at typ (0.34 mA at fast_cold), and the transimpedance inverter, which sits at its threshold, takes most of
 the increase. The figure includes each converter's output inverter charging its route and the buf_1 input. AVDD25
-is unchanged at 3.12 mA (0.18 mA a converter). The bench's CPU time is 4.3 to 5 minutes a corner on a shared
-machine with a load near 8.
+is unchanged at 3.12 mA (0.18 mA a converter). The bench's run time is given under Simulator settings and run
+time.
 
 ## Crossed corners
 
