@@ -93,64 +93,6 @@ def start_state():
     return ".ic " + " ".join(nodes)
 
 
-def pulse_points(low, high, delay, rise, fall, width, period, stop):
-    """Corners of an ngspice pulse source up to one period past stop."""
-    points = [(0.0, low)] if delay > 0 else []
-    start = delay
-    while start <= stop + period:
-        points += [(start, low), (start + rise, high), (start + rise + width, high), (start + rise + width + fall, low)]
-        start += period
-    return points
-
-
-def breakpoint_free(text, stop):
-    """The deck with its pulse and pwl voltage sources turned into B sources of time through the same corners.
-
-    ngspice cuts the step to a tenth at every corner of a pulse or pwl source, so the six corners of each 500 ps
-    period took two fifths of the run's time points. A B source follows the same straight segments and sets no
-    breakpoints.
-    """
-    out = []
-    lines = iter(text.split("\n"))
-    for line in lines:
-        words = line.split(None, 3)
-        if len(words) < 4 or words[0][0].lower() != "v" or "(" not in words[3]:
-            out.append(line)
-            continue
-        name, positive, negative = words[:3]
-        kind, _, rest = words[3].partition("(")
-        kind, rest = kind.strip().lower(), rest.strip()
-        if kind == "pwl" and not rest:
-            # the continuation lines of prbs.pwl_source, closed by "+ )"
-            parts = []
-            for part in lines:
-                if not part.startswith("+"):
-                    raise ValueError(f"the pwl source {name} is not closed")
-                parts.append(part[1:].strip())
-                if parts[-1] == ")":
-                    break
-            else:
-                raise ValueError(f"the pwl source {name} is not closed")
-            rest = " ".join(parts)
-        if kind not in ("pulse", "pwl") or not rest.endswith(")"):
-            raise ValueError(f"cannot turn the source {name} into a B source")
-        values = [float(value) for value in rest.removesuffix(")").split()]
-        if kind == "pulse":
-            if len(values) != 7:
-                raise ValueError(f"the pulse source {name} has {len(values)} values, not 7")
-            points = pulse_points(*values, stop)
-        else:
-            if not values or len(values) % 2:
-                raise ValueError(f"the pwl source {name} has an odd count of values")
-            points = list(zip(values[::2], values[1::2]))
-        times = [instant for instant, _ in points]
-        if any(later <= earlier for earlier, later in zip(times, times[1:])):
-            raise ValueError(f"the corners of {name} are not in time order")
-        pairs = ", ".join(f"{instant:.6e}, {volts:.6g}" for instant, volts in points)
-        out.append(f"b{name[1:]} {positive} {negative} v = pwl(time, {pairs})")
-    return "\n".join(out)
-
-
 def deck(folder, sent, stop=STOP, table=True):
     figures = sim.corner()
     vdd = figures["vdd"]
@@ -190,7 +132,7 @@ def deck(folder, sent, stop=STOP, table=True):
               f"meas tran dvdd_min min v(dvdd) from={SETTLE:.4g} to={stop:.4g}",
               *([f"wrdata {folder}/tree.txt " + " ".join(saved_names())] if table else []),
               ".endc"]
-    return breakpoint_free("\n".join(lines), stop)
+    return "\n".join(lines)
 
 
 def saved_names():

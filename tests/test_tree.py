@@ -121,57 +121,6 @@ def test_check_clock_fails_with_one_rise_after_the_start():
         tree.check_clock(time, clock, 4 * NS, 1.2, 15 * NS, "ck250")
 
 
-# bench sources without breakpoints
-
-def b_source_points(line):
-    """Times and volts of a B source written as v = pwl(time, t0, v0, ...)."""
-    values = [float(value) for value in line.partition("pwl(time,")[2].rstrip(")").split(",")]
-    return np.array(values[::2]), np.array(values[1::2])
-
-
-def test_breakpoint_free_clock_crosses_at_every_rising_instant():
-    lines = tree.breakpoint_free("\n".join(tree.clock_source(2.5)), 3 * NS).split("\n")
-    assert [line.split()[:3] for line in lines if line.startswith("b")] == [["bckp", "ckp_source", "0"],
-                                                                           ["bckn", "ckn_source", "0"]]
-    time = np.linspace(0, 3 * NS, 30001)
-    positive, negative = (np.interp(time, *b_source_points(line)) for line in lines if line.startswith("b"))
-    rises = tree.measure.crossings(time, positive - negative, edge="rise", level=0.0)
-    falls = tree.measure.crossings(time, positive - negative, edge="fall", level=0.0)
-    expected = tree.FIRST_RISE + np.arange(rises.size) * tree.PERIOD
-    assert rises.size == 6
-    assert rises == pytest.approx(expected, abs=0.2 * PS)
-    assert falls[0] == pytest.approx(tree.FIRST_RISE + tree.PERIOD / 2, abs=0.2 * PS)
-    assert positive.min() == pytest.approx(2.5 - tree.CLOCK_SWING) and positive.max() == pytest.approx(2.5)
-
-
-def test_breakpoint_free_data_keep_the_pwl_corners():
-    bits = np.array([[0, 1, 1, 0, 1, 0, 0, 1]])
-    text = "\n".join(tree.data_sources(bits, 2.5))
-    lines = [line for line in tree.breakpoint_free(text, 4 * NS).split("\n") if not line.startswith("r")]
-    assert len(lines) == 2 and lines[0].startswith("bd0p d0p_source 0 v = pwl(time,")
-    delay = tree.FIRST_RISE + tree.LAUNCH_DELAY - tree.EDGE / 2 - tree.PERIOD
-    points = tree.prbs.pwl(bits[0], ui=tree.PERIOD, edge=tree.EDGE, high=2.5, low=2.5 - tree.SWING, delay=delay)
-    times, volts = b_source_points(lines[0])
-    assert times == pytest.approx([instant for instant, _ in points], rel=1e-6)
-    assert volts == pytest.approx([value for _, value in points], rel=1e-6)
-
-
-def test_breakpoint_free_leaves_other_lines_alone():
-    text = "vavdd avdd 0 {vdd}\nvconv_avdd avdd avdd_conv 0\nrck ck_source ck 50\n* vx a b pulse(0 1)\n.ic v(x)=0"
-    assert tree.breakpoint_free(text, 1 * NS) == text
-
-
-@pytest.mark.parametrize("text", ["vck ck 0 pulse(0 1.2 100p 20p 20p 230p)",
-                                  "vck ck 0 pulse(0 1.2 100p 20p 20p 230p 500p)",
-                                  "vd d 0 pwl(\n+ 0 0 1e-10 1",
-                                  "vd d 0 pwl(\n+ 0 0 1e-10\n+ )",
-                                  "vd d 0 pwl(0 0 2e-10 1 1e-10 0)",
-                                  "vck ck 0 sin(0 1 1e9)"])
-def test_breakpoint_free_fails_on_a_source_it_cannot_read(text):
-    with pytest.raises(ValueError):
-        tree.breakpoint_free(text, 1 * NS)
-
-
 # deck output
 
 def test_read_table_returns_named_columns():
