@@ -533,3 +533,13 @@ runs at the corner named.
   moved divider_edge_hold_ps from 224.7 to 211.4 ps, first_stage_setup_ps from 256.7 to 262.6 ps and k2_duty from
   0.4767 to 0.4802. The bench keeps its 20 ps limit and runs on KLU instead, which gives the same time points and
   figures (doc/tree.md).
+- The bench's clock and data sources were written as B sources of time through the same corners, because ngspice
+  cuts the step to a tenth at every corner of a pulse or pwl source and the six corners of each period took two
+  fifths of the time points. At typ and slow_cold the run fell from 1262 to 753 time points, and at the four
+  corners the bench fell from 109 to 157 CPU-s to 84 to 100, but the figures moved (the tree bench of commit
+  a029527, schematic, one run a corner). first_stage_setup_ps at slow_hot went from
+  278.6 to 275.3 ps and first_stage_hold_ps there from 215.2 to 217.8 ps, converter_duty_min at fast_cold from
+  0.5192 to 0.5162 and at slow_cold from 0.4524 to 0.4510, and converter_delay_max at slow_cold from 362.8 to 364.1
+  ps. converter_duty_max at fast_cold went from 0.5309 to 0.5284, under its row's 0.53 by the change of time grid
+  alone. The bench keeps its pulse and pwl sources. Note that the fast_cold miss of that row, 0.0009 of duty, is
+  smaller than the figure's change with the time grid.

@@ -187,8 +187,8 @@ divider_edge_hold_ps by 13 ps, so the limit stays at 20 ps. Looser Newton tolera
 with abstol 1e-10) took off less than 3 % of the iterations, because each time point still needs about 3.6.
 
 At typ KLU took exactly the same 1262 time points as the default solver (Sparse 1.3) and gave the same figures to
-the last printed digit, for about two thirds of the CPU time. At slow_cold its figures equal those of the Results
-table below to the table's digits. Most of the time goes into evaluating about 3700 PSP transistors at every
+the last printed digit, for about two thirds of the CPU time. At slow_hot, slow_cold and fast_cold its figures equal
+those of the Results table below to the table's digits. Most of the time goes into evaluating about 3700 PSP transistors at every
 iteration. Besides that, a run spends about 14 s on netlist parsing and subcircuit expansion and about 10 s on the
 operating point (dynamic gmin stepping), and the transient takes 7 to 9 s a simulated nanosecond. Skipping the
 direct Newton attempt of the operating point (`noopiter`) saved about 100 iterations, some 2.5 s, which is less
@@ -197,22 +197,25 @@ than the spread between runs, so it was not taken.
 The run length cannot come down much. ck250 first rises at 5.29 ns at typ and 5.84 ns at slow_cold, and the outputs
 of the second word change up to 3.43 ns after its rising edge (13.27 ns at slow_cold), which output_delay_max_ps
 needs. The table of the slow_cold run cut at 11 ns gives 3302 ps there instead of 3426 ps. Its words are the same,
-and output_delay_min_ps moves by 3 ps and the duty cycles by 0.0002. The supply figures are averaged from 4.5 ns to the end of the run, so a
-shorter run would also move them.
+and output_delay_min_ps moves by 3 ps and the duty cycles by 0.0002. The supply figures are averaged from 4.5 ns to
+the end of the run, so a shorter run would also move them.
 
-The CPU time of the bench (tree_cpu_s) on this shared machine, with a load of 3.6 to 4.7 on 8 cores, one
-ngspice thread:
+The same source corners also cost the most time points. Written as B sources of time through the same corners, the
+sources set no breakpoints and the run took 753 time points instead of 1262, but the figures moved by up to 3.3 ps
+and 0.0030 of duty, so the bench keeps its pulse and pwl sources (doc/failures.md).
 
-| Run | typ | slow_cold |
-|---|---|---|
-| default solver, `LEYTRA_CORNER=typ .venv/bin/python3 benches/tree.py` | 196 | not run |
-| KLU, the same deck with `rusage all` added (run folder `klu`) | 133 | 160 |
-| KLU, `LEYTRA_CORNER=CORNER .venv/bin/python3 benches/tree.py` (run folder `tree`) | 157 | 113 |
+The CPU time of the bench (tree_cpu_s) on this shared machine, with a load of 3.6 to 4.9 on 8 cores and one ngspice
+thread, is given below. The two KLU runs at typ, and the two at slow_cold, take exactly the same time points, so
+their difference comes from the machine's load alone.
 
-The two KLU runs at each corner take exactly the same steps, so their difference is the machine's load alone.
+| Run | typ | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|
+| default solver, `LEYTRA_CORNER=typ .venv/bin/python3 benches/tree.py` | 196 | not run | not run | not run |
+| KLU, the same deck with `rusage all` added (run folder `klu`) | 133 | not run | 160 | not run |
+| KLU, `LEYTRA_CORNER=CORNER .venv/bin/python3 benches/tree.py` (run folder `tree`) | 157 | 129 | 113 | 109 |
+
 The clean-clone CI run of the earlier bench, with the default solver and a load near 8, took 400, 358, 356 and
-395 s at typ, slow_hot, slow_cold and fast_cold. slow_hot and fast_cold were run with KLU only through the
-operating point and the first 0.3 ns, to see that KLU takes their operating point.
+395 s at typ, slow_hot, slow_cold and fast_cold.
 
 ## Results
 
