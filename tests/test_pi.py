@@ -59,38 +59,59 @@ PERIOD = 125e-12
 
 
 def held_code(phases, start=1e-9):
-    """Output edges of a code held len(phases) periods from start, with their phases."""
+    """Output edges of a code held len(phases) periods from start, with their phases and the load's window."""
     phases = np.asarray(phases) * 1e-12
-    edges = start + np.arange(len(phases)) * PERIOD + phases
-    return edges, phases, start, len(phases)
+    edges = start + np.arange(len(phases)) * PERIOD + np.unwrap(phases, period=PERIOD)
+    return edges, phases, start, start + len(phases) * PERIOD
 
 
 def test_static_phase_is_the_mean_of_the_last_edges():
-    edges, phases, start, cycles = held_code([80.0, 50.0, 30.0, 31.0, 29.0])
-    assert bench().static_phase(edges, phases, start, cycles) * 1e12 == pytest.approx(30.0, abs=1e-6)
+    edges, phases, begin, end = held_code([80.0, 50.0, 30.0, 31.0, 29.0])
+    assert bench().static_phase(edges, phases, begin, end) * 1e12 == pytest.approx(30.0, abs=1e-6)
 
 
 def test_static_phase_wraps_across_the_period():
-    edges, phases, start, cycles = held_code([10.0, 124.9, 124.8, 0.4])
-    value = bench().static_phase(edges, phases, start, cycles) * 1e12
+    edges, phases, begin, end = held_code([10.0, 124.9, 124.8, 0.4])
+    value = bench().static_phase(edges, phases, begin, end) * 1e12
     assert min(value, 125.0 - value) == pytest.approx(0.1, abs=1e-6)
+
+
+def test_static_phase_ignores_edges_after_the_load():
+    edges, phases, begin, end = held_code([80.0, 50.0, 30.0, 31.0, 29.0, 70.0, 70.0])
+    end -= 2 * PERIOD
+    assert bench().static_phase(edges, phases, begin, end) * 1e12 == pytest.approx(30.0, abs=1e-6)
 
 
 @pytest.mark.parametrize("last", [[30.0, 30.3], [30.3, 30.0]])
 def test_drift_is_the_last_move_in_either_direction(last):
-    edges, phases, start, cycles = held_code([60.0, 45.0] + last)
-    assert bench().drift(edges, phases, start, cycles) * 1e12 == pytest.approx(0.3, abs=1e-6)
+    edges, phases, begin, end = held_code([60.0, 45.0] + last)
+    assert bench().drift(edges, phases, begin, end) * 1e12 == pytest.approx(0.3, abs=1e-6)
 
 
 def test_drift_across_the_wrap_is_small():
-    edges, phases, start, cycles = held_code([60.0, 10.0, 124.95, 0.05])
-    assert bench().drift(edges, phases, start, cycles) * 1e12 == pytest.approx(0.1, abs=1e-6)
+    edges, phases, begin, end = held_code([60.0, 10.0, 124.95, 0.05])
+    assert bench().drift(edges, phases, begin, end) * 1e12 == pytest.approx(0.1, abs=1e-6)
 
 
 def test_a_code_without_its_edges_fails():
-    edges, phases, start, cycles = held_code([80.0, 50.0, 30.0, 31.0, 29.0])
+    edges, phases, begin, end = held_code([80.0, 50.0, 30.0, 31.0, 29.0])
     with pytest.raises(RuntimeError):
-        bench().static_phase(edges[:2], phases[:2], start, cycles)
+        bench().static_phase(edges[:2], phases[:2], begin, end)
+
+
+def test_a_load_missing_an_edge_in_the_middle_fails():
+    edges, phases, begin, end = held_code([80.0, 50.0, 30.0, 31.0, 29.0, 30.0])
+    keep = np.array([True, False, True, False, True, True])
+    with pytest.raises(RuntimeError):
+        bench().static_phase(edges[keep], phases[keep], begin, end)
+
+
+def test_a_load_with_a_doubled_edge_fails():
+    edges, phases, begin, end = held_code([80.0, 50.0, 30.0, 31.0, 29.0])
+    edges = np.sort(np.append(edges, edges[3] + 20e-12))
+    phases = np.append(phases, 51e-12)
+    with pytest.raises(RuntimeError):
+        bench().drift(edges, phases, begin, end)
 
 
 # register loads as the logic sequences them
@@ -255,17 +276,87 @@ def test_step_direction_must_be_a_sign():
         measure.step_excursion(np.arange(3.0), np.array([30.0, 31.0, 32.0]), 30.0, 32.0, direction=2)
 
 
-# bench plan
+# bench plans
 
-def test_plan_holds_every_code_and_the_listed_steps():
+def test_sweep_measures_every_code_on_both_slices_after_the_warm_up():
     module = bench()
-    plan = module.Plan(range(64))
-    assert sorted(plan.curve) == list(range(64))
-    names = {name for name, _, _ in plan.steps}
+    sweep = module.Sweep()
+    assert sweep.first == ((64 - module.SWEEP_LAG, 3), ((80 - module.SWEEP_LAG) % 64, 0))
+    assert sweep.loads[0][:2] == ((63, 3), (15, 0))
+    for side, position in (("i", 0), ("q", 1)):
+        assert sorted(sweep.measured[side]) == list(range(64))
+        for code, index in sweep.measured[side].items():
+            assert index > 0 and sweep.loads[index][position] == (code, code // 16)
+    assert sweep.measured["i"][63] == sweep.measured["q"][15] == len(sweep.loads) - 3
+    assert sweep.seam == {"i": (0, len(sweep.loads) - 1), "q": (16, len(sweep.loads) - 1)}
+    assert sweep.measured["i"][0] == sweep.measured["q"][16] == 2
+
+
+def test_sweep_moves_one_code_a_load_and_crosses_quadrants_in_two():
+    module = bench()
+    sweep = module.Sweep(hold=4)
+    state = sweep.loads[0][0]
+    flips = 0
+    flipped = False
+    for state_i, state_q, cycles in sweep.loads[1:]:
+        assert state_q == ((state_i[0] + 16) % 64, (state_i[1] + 1) % 4)
+        assert abs(sum(state_controls(*state_i)[0]) - sum(state_controls(*state)[0])) <= 1
+        flip = state_i[0] == state[0]
+        flips += flip
+        assert cycles == (4 + module.SWEEP_FLIP_EXTRA if flip or flipped else 4)
+        flipped, state = flip, state_i
+    assert flips == 5
+
+
+@pytest.mark.parametrize("boundary", [0.0, 250e-12, 1000e-12])
+@pytest.mark.parametrize("code", [0, 20, 63])
+def test_controls_change_just_after_the_held_code_edge(boundary, code):
+    module = bench()
+    change = module.change_times([boundary], [code])[0]
+    assert boundary <= change < boundary + PERIOD
+    edge = module.EDGE_GUESS + code * PERIOD / 64 + module.CHANGE_AFTER_EDGE
+    assert np.mod(change - edge + PERIOD / 2, PERIOD) - PERIOD / 2 == pytest.approx(0.0, abs=1e-18)
+
+
+@pytest.mark.parametrize("codes", [[30, 40, 50, 60, 63, 0, 1, 2], [2, 1, 0, 63, 60, 50, 40, 30]])
+def test_loads_keep_their_length_where_the_code_wraps(codes):
+    boundaries = [index * 4 * PERIOD for index in range(len(codes))]
+    changes = bench().change_times(boundaries, codes)
+    lengths = np.diff(changes) / PERIOD
+    assert np.all(np.abs(lengths - 4) < 0.2)
+
+
+def test_each_slice_gets_its_own_change_times():
+    module = bench()
+    text = module.control_sources(((0, 0), (16, 1)), [((1, 0), (17, 1))], [100e-12], [200e-12])
+    assert "vthi0 sthi0 0 pwl(0 {vdd_lv*0} 100.000p {vdd_lv*0} 150.000p {vdd_lv*1})" in text
+    assert "vthq15 sthq15 0 pwl(0 {vdd_lv*1} 200.000p {vdd_lv*1} 250.000p {vdd_lv*0})" in text
+    assert "vgi0 sgi0 0 pwl(0 {vdd_lv*0})" in text
+
+
+def test_steps_hold_the_listed_steps_on_both_slices():
+    module = bench()
+    steps = module.Steps()
+    names = {f"{start}_{end}" for _, start, end, _, _ in steps.steps}
     assert set(module.REPORTED) <= names
-    for code, index in plan.curve.items():
-        assert plan.loads[index][0] == (code, code // 16)
-    for name, first, last in plan.steps:
-        start, end = (int(part) for part in name.split("_"))
-        assert plan.loads[first][0][0] == start and plan.loads[last][0][0] == end
+    assert steps.loads[0] == ((63, 3), (15, 0))
+    for side, start, end, first, last in steps.steps:
+        position = 0 if side == "i" else 1
+        assert steps.loads[first][position] == (start, start // 16)
+        assert steps.loads[last][position] == (end, end // 16)
         assert last > first
+    for before, after in zip(steps.loads, steps.loads[1:]):
+        for position in (0, 1):
+            (old_therm, old_gray), (new_therm, new_gray) = state_controls(*before[position]), state_controls(*after[position])
+            moved = abs(sum(new_therm) - sum(old_therm))
+            assert moved <= 4 and (old_gray == new_gray or moved == 0)
+
+
+def test_a_step_walk_must_start_where_the_last_ended():
+    with pytest.raises(ValueError):
+        bench().Steps({"i": ((63, 0), (4, 8)), "q": ((15, 16),)})
+
+
+@pytest.mark.parametrize("start, end, expected", [(8, 40, 1), (40, 8, 1), (16, 13, -1), (63, 0, 1), (0, 63, -1)])
+def test_step_direction(start, end, expected):
+    assert bench().direction(start, end) == expected
