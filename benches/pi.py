@@ -21,6 +21,7 @@ MAX_STEP = 2e-12
 
 SWEEP_HOLD = 3
 SWEEP_FLIP_EXTRA = 2
+SWEEP_AFTER_FLIP = 3
 SWEEP_LAG = 13
 EDGE_GUESS = 34e-12
 CHANGE_AFTER_EDGE = 15e-12
@@ -49,7 +50,7 @@ class Sweep:
     measured at every code. The slices' self-heating lags the code by some codes of a steady sweep, so the run
     starts SWEEP_LAG codes back and jumps to code 63 in its first load, which brings the lag near its steady value
     by code 0. The second reading of each slice's first code shows what is left (seam). Quadrants are crossed in
-    two loads as the logic does. A load that flips a Gray bit alone, and the load after it, whose first unit goes
+    two loads as the logic does. A load that flips a Gray bit alone, and the three loads after it, whose units go
     into the mixer that was empty, are held longer, because the released polarity rail and the empty pair's
     emitter node are slow to recover at the slow corners.
     """
@@ -59,12 +60,12 @@ class Sweep:
         self.first = state, shifted(state)
         self.loads = [(pi.natural(pi.CODES - 1), shifted(pi.natural(pi.CODES - 1)), hold)]
         state = self.loads[0][0]
-        flipped = False
+        since_flip = SWEEP_AFTER_FLIP + 1
         for code in [*range(pi.CODES), 0]:
             for load in pi.walk(state, code, most=1):
-                flip = load[0] == state[0]
-                self.loads.append((load, shifted(load), hold + SWEEP_FLIP_EXTRA * (flip or flipped)))
-                flipped, state = flip, load
+                since_flip = 0 if load[0] == state[0] else since_flip + 1
+                self.loads.append((load, shifted(load), hold + SWEEP_FLIP_EXTRA * (since_flip <= SWEEP_AFTER_FLIP)))
+                state = load
         self.measured = {"i": {}, "q": {}}
         self.seam = {}
         for index, (state_i, state_q, _) in enumerate(self.loads[1:], start=1):

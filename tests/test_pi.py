@@ -297,14 +297,13 @@ def test_sweep_moves_one_code_a_load_and_crosses_quadrants_in_two():
     sweep = module.Sweep(hold=4)
     state = sweep.loads[0][0]
     flips = 0
-    flipped = False
     for state_i, state_q, cycles in sweep.loads[1:]:
         assert state_q == ((state_i[0] + 16) % 64, (state_i[1] + 1) % 4)
         assert abs(sum(state_controls(*state_i)[0]) - sum(state_controls(*state)[0])) <= 1
-        flip = state_i[0] == state[0]
-        flips += flip
-        assert cycles == (4 + module.SWEEP_FLIP_EXTRA if flip or flipped else 4)
-        flipped, state = flip, state_i
+        flips += state_i[0] == state[0]
+        slow = state_i[0] == state[0] or state_i[0] % 16 in (1, 2, 3)
+        assert cycles == (4 + module.SWEEP_FLIP_EXTRA if slow else 4)
+        state = state_i
     assert flips == 5
 
 
