@@ -50,9 +50,10 @@ class Sweep:
     measured at every code. The slices' self-heating lags the code by some codes of a steady sweep, so the run
     starts SWEEP_LAG codes back and jumps to code 63 in its first load, which brings the lag near its steady value
     by code 0. The second reading of each slice's first code shows what is left (seam). Quadrants are crossed in
-    two loads as the logic does. A load that flips a Gray bit alone, and the three loads after it, whose units go
-    into the mixer that was empty, are held longer, because the released polarity rail and the empty pair's
-    emitter node are slow to recover at the slow corners.
+    two loads as the logic does. Loads near a quadrant's end settle more slowly at the slow corners and are held
+    longer: the last code of a quadrant, whose mixer B keeps one unit, the load that flips a Gray bit alone,
+    because the released polarity rail takes time to recover, and the three loads after it, whose units go into
+    the mixer that was empty, because the empty pair's emitter node has floated up.
     """
 
     def __init__(self, hold=SWEEP_HOLD):
@@ -64,7 +65,8 @@ class Sweep:
         for code in [*range(pi.CODES), 0]:
             for load in pi.walk(state, code, most=1):
                 since_flip = 0 if load[0] == state[0] else since_flip + 1
-                self.loads.append((load, shifted(load), hold + SWEEP_FLIP_EXTRA * (since_flip <= SWEEP_AFTER_FLIP)))
+                slow = since_flip <= SWEEP_AFTER_FLIP or load[0] % pi.UNITS == pi.UNITS - 1
+                self.loads.append((load, shifted(load), hold + SWEEP_FLIP_EXTRA * slow))
                 state = load
         self.measured = {"i": {}, "q": {}}
         self.seam = {}
