@@ -20,8 +20,9 @@ SETTLED_PS = 0.1
 MAX_STEP = 2e-12
 
 SWEEP_HOLD = 3
-SWEEP_FLIP_EXTRA = 2
-SWEEP_AFTER_FLIP = 3
+SWEEP_FLIP_EXTRA = 3
+SWEEP_SLOW_EXTRA = 2
+SWEEP_AFTER_FLIP = 4
 SWEEP_LAG = 13
 EDGE_GUESS = 34e-12
 CHANGE_AFTER_EDGE = 15e-12
@@ -52,7 +53,7 @@ class Sweep:
     by code 0. The second reading of each slice's first code shows what is left (seam). Quadrants are crossed in
     two loads as the logic does. Loads near a quadrant's end settle more slowly at the slow corners and are held
     longer: the last code of a quadrant, whose mixer B keeps one unit, the load that flips a Gray bit alone,
-    because the released polarity rail takes time to recover, and the three loads after it, whose units go into
+    because the released polarity rail takes time to recover, and the four loads after it, whose units go into
     the mixer that was empty, because the empty pair's emitter node has floated up.
     """
 
@@ -66,7 +67,8 @@ class Sweep:
             for load in pi.walk(state, code, most=1):
                 since_flip = 0 if load[0] == state[0] else since_flip + 1
                 slow = since_flip <= SWEEP_AFTER_FLIP or load[0] % pi.UNITS == pi.UNITS - 1
-                self.loads.append((load, shifted(load), hold + SWEEP_FLIP_EXTRA * slow))
+                extra = SWEEP_FLIP_EXTRA if since_flip == 0 else SWEEP_SLOW_EXTRA * slow
+                self.loads.append((load, shifted(load), hold + extra))
                 state = load
         self.measured = {"i": {}, "q": {}}
         self.seam = {}

@@ -300,9 +300,10 @@ def test_sweep_moves_one_code_a_load_and_crosses_quadrants_in_two():
     for state_i, state_q, cycles in sweep.loads[1:]:
         assert state_q == ((state_i[0] + 16) % 64, (state_i[1] + 1) % 4)
         assert abs(sum(state_controls(*state_i)[0]) - sum(state_controls(*state)[0])) <= 1
-        flips += state_i[0] == state[0]
-        slow = state_i[0] == state[0] or state_i[0] % 16 in (1, 2, 3, 15)
-        assert cycles == (4 + module.SWEEP_FLIP_EXTRA if slow else 4)
+        flip = state_i[0] == state[0]
+        flips += flip
+        slow = state_i[0] % 16 in (1, 2, 3, 4, 15)
+        assert cycles == 4 + (module.SWEEP_FLIP_EXTRA if flip else module.SWEEP_SLOW_EXTRA if slow else 0)
         state = state_i
     assert flips == 5
 
