@@ -8,7 +8,7 @@ write pulse around one pi_core, which holds the mixers, the steering, the polari
 A second subcircuit in the same file, `clock_path_static`, has the same ports without `wclk`. Its control inputs are
 held at CMOS levels by the bench, and kit standard cells (sg13g2_inv_2 for every complement, sg13g2_buf_1 for the true
 Gray bits) stand in for the latches in front of each pi_core. Benches that keep one code for the whole run use it,
-because the latches and pulse generators only add cost there.
+because the latches and pulse generators only add cost there, and so does the pi bench's static sweep.
 
 ## Clock input
 
@@ -108,49 +108,85 @@ same load. Each PI output also drives the quad's local buffer.
 
 ## The pi bench
 
-`benches/pi.py` runs the clock path at one corner with the quad's local buffers modelled by a clock_buffer on each PI
-output. The bench clocks come through 50 ohm with 20 ps edges, Q a quarter period after I. The controls of both
-slices go through the latches in one transient, load by load, as the logic sequences them. Each load is held for six
-clock periods. The bench's `wclk` is much faster than the logic's 125 MHz word clock but keeps its order of events.
-It rises at the start of a load and falls 1.5 periods before the next one, and the controls change 30 ps after the
-falling edge. A load that flips a Gray bit alone is held three periods longer, because the released polarity rail
-takes most of a nanosecond to recover at slow_cold and leaves the phase about 0.2 ps off meanwhile, although the
-mixer is empty. The first load is held twelve periods so that its write pulse closes by itself. In the other loads
-the falling edge may cut the pulse short at the slow corners, which the latches do not mind but which would hide the
-pulse's natural close. The phase of a code is the mean delay of the I slice's last two rising differential crossings
-after the bench I clock's rising edges, modulo 125 ps, so it includes the clock input. The deck uses the KLU solver.
-`benches/pi.py --static-check CODE` instead runs clock_path and clock_path_static side by side at one code and prints
-the difference between their output phases.
+`benches/pi.py` runs the clock path at one corner in two transients, with the quad's local buffers modelled by a
+clock_buffer on each PI output and the divider's input by a clock_follower. The bench clocks come through 50 ohm with
+20 ps edges, Q a quarter period after I. The phase of a code is the mean delay of the last two rising differential
+crossings of a slice's output after the bench I clock's rising edges, modulo 125 ps, so it includes the clock input.
+Both decks use the KLU solver and a largest time step of 2 ps.
 
-The slices heat themselves. A unit that changes mixer moves about 0.2 mW, and the HBTs' thermal time constant in
-the kit's model is about 5 ns, so a code's phase keeps drifting for several nanoseconds after a large jump (0.4 ps
-over 2.6 ns after the jump from 63 to 30). A sweep of neighbouring codes is hardly affected, because every code
-lags by about the same amount. The run therefore starts its latches at code 62 by initial condition and walks
-through 63 before the sweep, so that code 0 is reached from 63 like any other code from its neighbour. The sweep
-crosses each quadrant in two loads, which gives the steps 63 to 0, 15 to 16, 31 to 32 and 47 to 48. Two walks come
-last, each after a double hold of its start code: 8 to 40, which also holds the step 12 to 16 and the four-code steps,
-and 13 to 17. Every move of the run, one code or four, is a step. All output edges from the load that starts it to the
-end of the load that ends it are compared with the step's two end phases, and none may lie more than 0.5 ps outside
-them.
+### Static sweep
+
+The 64 codes are swept on `clock_path_static`, with every control bit driven at CMOS levels from a bench source
+through 50 ohm with 50 ps edges. The Q slice stays 16 codes after the I slice, as in the lane, and both outputs are
+measured at every load. This gives two curves, the I slice's and the Q slice's, from one run. The Q slice is kept at
+its lane offset, because a trial with Q 32 codes after I read the Q slice 0.83 ps off the I slice at the same code
+(failure notes, "Interpolator bench budget").
+
+The I slice walks one code a load, crossing each quadrant in two loads as the logic does. A load is held three clock
+periods. Loads near a quadrant's end settle more slowly at the slow corners, so they are held longer: the last code
+of a quadrant (mixer B keeps one unit) and the four loads after a Gray flip (their units go into a mixer whose empty
+pair has let its emitter node float up) get two more periods, and the flip itself three more. Each slice's controls
+change 15 ps after its own expected output edge, so every code gets the same time to settle before its measured
+edges. The expected edge is taken from the typical curve (34 ps after the period start at code 0, plus 1.95 ps a code),
+and an edge up to 45 ps later than that is still counted with the old code.
+
+The slices heat themselves, and their phase lags the code by a few nanoseconds. In a sweep every code lags by about
+the same amount, but the first and last codes of the run do not, so the step where the run closes is off. The run
+starts at code 51 (its operating point) and jumps to 63 in its first load, which takes some of the lag up before
+code 0. It ends by walking back into code 0 once more, and the difference between the two readings of each slice's
+first code is printed as `seam_i_ps` and `seam_q_ps`. A negative seam means that the closing step (63 to 0 for I,
+15 to 16 for Q) reads larger than the thermally consistent step by that much. `max_step_ps` takes the step as read.
+
+### Steps through the latches
+
+The steps that the logic sequences run on `clock_path` with its control latches and pulse generators. The register
+loads come on a bench word clock with one load every eight clock periods (1 ns), not the logic's 8 ns, which still
+lets the write pulse close by itself at every corner. As in the logic, the controls are launched 30 ps after the word
+clock's falling edge and registered by its rising edge. The bench's falling edge comes 1.5 periods before the next
+rising edge, which lets the pulse generator reset. The run fails if a write pulse is still open when the word clock
+falls. Both slices start at their states by initial condition and take their own walks, each as `leytra.pi.walk`
+gives it (at most four codes a load, a quadrant crossed in two loads):
+
+| Slice | Walks | Steps they hold |
+|---|---|---|
+| I | 63 to 0, 0 to 8, 8 to 40 | 63 to 0, the four-code steps 0 to 4 and 4 to 8, 12 to 16, 16 to 20, the fixed-phase write 8 to 40 |
+| Q | 15 to 16, 16 to 13, 13 to 17 | 15 to 16, 16 to 13, 13 to 17 |
+
+The first load repeats the start state. The I slice's walk from 63 to 0 and the Q slice's from 15 to 16 are the same
+loads as in the lane, where Q is 16 codes after I. After its last walk the Q slice holds code 17 while I finishes,
+so the run takes 15 loads. Every walk is a step, and so is every move within it from a load on a code in its own
+quadrant to the next such load (18 in all). All output edges from the load after the step's first to the end of its
+last load are compared with the step's two end phases, and none may lie more than 0.5 ps outside them. Every load of
+both slices must settle.
+
+A code is settled when the phase moves at most 0.1 ps between its last two measured edges. The bench prints
+`settled = 0` when any measured load of either run misses that, and names the load.
 
 | Figure | Meaning |
 |---|---|
-| monotonic | 1 when every step of the 64-code curve is positive and the curve closes over one period |
-| max_step_ps | largest step between neighbouring codes, 63 to 0 included |
-| step_excursion_ps, step_excursion_step | largest distance of an output edge outside the two end phases over every step, and its step |
-| step_A_B_excursion_ps | the same for the step from A to B (63 to 0, 15 to 16, 31 to 32, 47 to 48, 12 to 16, 20 to 24, 8 to 40, 13 to 17) |
+| monotonic, max_step_ps, max_step_slice | the worse of the two slices' curves: 1 when every step is positive and the curve closes over one period, the largest step between neighbouring codes (63 to 0 included) |
+| i_max_step_ps, i_max_step_code, i_min_step_ps, i_inl_ps | the I slice's curve (q_ for the Q slice) |
+| seam_i_ps, seam_q_ps | second reading of the slice's first code at the end of the sweep, less the first |
+| sweep_settle_drift_ps, step_settle_drift_ps | largest phase change between the last two measured edges of any measured load, in the sweep and in the step run |
+| settled | 1 when both are at most 0.1 ps |
+| step_excursion_ps, step_excursion_step | largest distance of an output edge outside the two end phases over every step, its step and slice |
+| step_A_B_excursion_ps | the same for the step from A to B (63 to 0, 15 to 16, 12 to 16, 13 to 17, 16 to 20, 8 to 40) |
 | steps_within | 1 when no step leaves its end phases by more than 0.5 ps |
-| settle_drift_ps, settled | largest phase change between the last two measured edges of any measured load, and 1 when it is at most 0.1 ps |
-| write_open_ps, write_close_ps | earliest opening and latest closing of either slice's write pulse after the `wclk` rising edge |
-| phase_ps_N | phase of code N |
-| swing_mvppd | smallest peak-to-peak of PI I or PI Q over the last two periods of any code of the sweep |
-| avdd_current_ma, cpu_s | AVDD25 current of the whole bench, and the CPU seconds of the run |
+| write_open_ps, write_close_ps | earliest opening and latest closing of either slice's write pulse after the word clock's rising edge |
+| phase_ps_N, q_phase_ps_N | phase of code N on the I slice and on the Q slice |
+| swing_mvppd | smallest peak-to-peak of PI I or PI Q over the last two periods of any measured code of the sweep |
+| avdd_current_ma | AVDD25 current of the whole sweep bench |
+| sweep_cpu_s, steps_cpu_s, pi_cpu_s | CPU seconds of the sweep, of the step run and of the whole bench |
+
+`benches/pi.py --static-check CODE` instead runs clock_path and clock_path_static side by side at one code and
+prints the difference between their output phases. `--part sweep` or `--part steps` runs one transient alone,
+and `--hold`, `--step-hold` and `--max-step` change the settings for trials.
 
 ## Results
 
-The figures below come from schematic simulations. Runs that were not made are listed as such. Rows marked "first
-slice" were run on the slice before the changes described above (one shared emitter resistor, 1 um polarity switches,
-15 kohm lines, a pulse generator slow both ways), and have not been repeated since.
+The figures below come from schematic simulations. Rows marked "first slice" were run on the slice before the
+repairs described above (one shared emitter resistor, 1 um polarity switches, 15 kohm lines, a pulse generator slow
+both ways), and have not been repeated since.
 
 | Run | Corner | Result |
 |---|---|---|
@@ -160,34 +196,34 @@ slice" were run on the slice before the changes described above (one shared emit
 | headroom over one clock period, codes 8 and 40 (first slice) | fast_cold | largest Vce 1.48 V, largest Vbc 0.25 V, sg13_lv at most 1.26 V |
 | headroom at 2.625 V and 100 degC, slow devices, code 24 (first slice) | slow_hot | largest Vce 1.55 V, largest Vbc 0.15 V |
 | `benches/pi.py --static-check 21`, then 40 (first slice, split into pi_core) | typ | clock_path_static against clock_path, 16 periods: PI I and PI Q phases differ by at most 0.001 ps, 70 and 63 CPU s |
-| `benches/pi.py` | typ | monotonic, largest step 2.66 ps (52 to 53), smallest 1.42 ps, INL 1.75 ps |
-| `benches/pi.py` | typ | 76 steps, largest excursion 0.27 ps (20 to 24), settle drift 0.031 ps (code 20) |
-| `benches/pi.py` | typ | write pulse open 102 to 396 ps after the `wclk` edge, 329 mVppd out, 49.5 mA from AVDD25 for the whole bench, 1399 CPU s |
-| `benches/pi.py` | slow_cold | monotonic, largest step 3.14 ps (63 to 0), smallest 1.31 ps, INL 1.89 ps |
-| `benches/pi.py` | slow_cold | 76 steps, largest excursion 0.11 ps (63 to 0), settle drift 0.094 ps (code 20) |
-| `benches/pi.py` | slow_cold | write pulse open 139 to 529 ps after the `wclk` edge, 314 mVppd out, 1419 CPU s |
-| `benches/pi.py` | slow_hot | monotonic, largest step 3.03 ps (32 to 33), smallest 1.29 ps, INL 2.16 ps |
-| `benches/pi.py` | slow_hot | 76 steps, largest excursion 0.16 ps (20 to 24), settle drift 0.21 ps (code 17), which fails the settle check |
-| `benches/pi.py` | slow_hot | write pulse open from 146 ps, 216 mVppd out, 1441 CPU s |
-| `benches/pi.py` | fast_cold | monotonic, largest step 3.30 ps (54 to 55), smallest 1.25 ps, INL 2.41 ps |
-| `benches/pi.py` | fast_cold | 76 steps, largest excursion 0.24 ps (36 to 40, in the walk from 8 to 40), settle drift 0.037 ps (code 56) |
-| `benches/pi.py` | fast_cold | write pulse open 75 to 286 ps after the `wclk` edge, 409 mVppd out, 1702 CPU s |
-| `benches/pi.py` at slow_hot for the write pulse's natural close | slow_hot | not run |
+| `benches/pi.py` | typ | monotonic 1, largest step 2.710 ps (Q slice, 52 to 53), I slice 2.705 ps (52 to 53), smallest 1.432 ps, INL 1.755 ps |
+| `benches/pi.py` | typ | sweep settle 0.063 ps, seam -0.433 ps (I) and -0.164 ps (Q), 330.3 mVppd out, 49.5 mA from AVDD25 |
+| `benches/pi.py` | typ | 18 steps within, largest excursion 0.312 ps (20 to 24, I), step settle 0.023 ps, write pulse open 101.8 to 396.3 ps after the word clock edge |
+| `benches/pi.py` | typ | 370 CPU s (sweep 247, steps 124) |
+| `benches/pi.py` | slow_cold | monotonic 1, largest step 3.045 ps (I slice, 16 to 17), Q slice 3.022 ps, smallest 1.321 ps, INL 1.883 ps |
+| `benches/pi.py` | slow_cold | sweep settle 0.079 ps, seam -0.469 ps (I) and -0.181 ps (Q), 314.7 mVppd out |
+| `benches/pi.py` | slow_cold | 18 steps within, largest excursion 0.412 ps (13 to 16, Q), step settle 0.067 ps, write pulse open 138.7 to 528.2 ps |
+| `benches/pi.py` | slow_cold | 342 CPU s (sweep 199, steps 143) |
+| `benches/pi.py` | slow_hot | monotonic 1, largest step 3.072 ps (I slice, 16 to 17), Q slice 3.067 ps, smallest 1.307 ps, INL 2.075 ps |
+| `benches/pi.py` | slow_hot | sweep settle 0.062 ps, seam -0.392 ps (I) and -0.208 ps (Q), 217.2 mVppd out |
+| `benches/pi.py` | slow_hot | 18 steps within, largest excursion 0.299 ps (13 to 16, Q), step settle 0.054 ps, write pulse open 146.1 to 569.1 ps |
+| `benches/pi.py` | slow_hot | 324 CPU s (sweep 193, steps 131) |
+| `benches/pi.py` | fast_cold | not run with this bench |
+| `benches/pi.py` against the previous bench's sweep (`benches/pi.py --skip-steps` of commit b9cbabf, 532 CPU s) | typ | I slice phases differ by at most 0.099 ps (code 4) and steps by at most 0.080 ps (63 to 0); largest step 2.705 ps against 2.658 ps, both at 52 to 53 |
 
-The slow-corner rows come from the bench of commit 913a76a, which held its first load six periods like the others.
-At slow_hot every write pulse of that run was cut short by the bench's own falling `wclk` edge at 562 ps, so the
-pulse's natural close there is later than 570 ps and has not been measured yet. The typ and fast_cold rows come from
-commit 78e0f6b, whose first load is held twelve periods so that its pulse closes by itself.
+The runs above were made with the bench of this version, one at a time, on a machine shared with about four other
+simulations (load average 3 to 5 on 8 cores), so their CPU seconds are higher than on an idle machine. The typ run
+is over the bench's budget of 6 CPU minutes (360 s) by 10 s. The sweep holds 268 clock periods (33.5 ns) and the step
+run 122 (15.25 ns). The sweep cost 5.8 to 7.4 CPU seconds a simulated nanosecond in these runs, and the step run
+8.1 to 9.4 with the latches. A three-period load is the shortest that settles the ordinary codes at the slow corners, and the longer
+loads near the quadrant ends were each added after a run at slow_hot or slow_cold had missed the settle check there
+(failure notes). A largest time step of 4 ps cut the sweep's cost by about a fifth a simulated nanosecond, but
+showed jumps of up to 0.167 ps between the last two edges of loads that had otherwise settled, so the bench keeps
+2 ps.
 
-The bench costs about 24 CPU minutes a corner, three times its budget of 8. The run holds 85 loads of six periods or
-more (69 ns), and the clock path costs about 20 CPU seconds a simulated nanosecond. A unit that moves from mixer B
-to mixer A reaches the output about 0.5 ns after the edge at the slow corners, so six periods is the shortest hold
-that settles there. The first unit into an empty mixer comes about 150 ps later still, because a pair with no
-current lets its emitter node float about 0.3 V above its working level (failure notes, "Interpolator settle at
-slow_hot"). At slow_hot it is not quite enough for code 17 (0.21 ps) nor for the four-code step from 16 to 20
-in the walk from 8 to 40, which moved 0.18 ps between its last two edges in the same run (read afterwards from that
-run's waveforms, because the bench prints only the worst load). A largest time step of 5 ps instead of 2 ps
-saved a fifth of the time in a three-code run of the first slice at typ, but moved the phases by up to 0.08 ps, so
-the bench keeps 2 ps. The deck already uses KLU. It was not compared with the default
-solver in this pass. The pi bench was run once at each crossed corner (slow_cold_high, fast_hot_low, slow_fast_passives,
-fast_slow_passives) and passes every check there. The figures are in doc/corners.md.
+The previous bench swept the 64 codes through the latches on a 6-period word clock in one 69 ns transient and cost
+1231 to 1478 CPU s a corner in the clean-clone CI run. Its figures at typ were a largest step of 2.66 ps (52 to 53),
+a largest excursion of 0.27 ps and 329 mVppd; at slow_hot 3.03 ps (32 to 33), 0.16 ps and 216 mVppd, and a settle
+miss of 0.21 ps at code 17 (a 6-period load); at slow_cold 3.14 ps (63 to 0), 0.11 ps and 314 mVppd. The present
+bench's 8-period loads settle the step run at slow_hot (0.054 ps). The crossed-corner runs in doc/corners.md were
+made with the previous bench and have not been repeated.

@@ -526,3 +526,34 @@ runs at the corner named.
   and a vote balance 0.484 from the lane's, against 0.5, and the full bench was not run at the other corners with
   the new CTLE load. The coupled cells are held back again until a full lane run at every corner shows where the
   model comparison lands, so vbc_max at slow_cold stays open.
+
+## Interpolator bench budget
+
+- A first version of the faster pi bench swept the I slice over codes 0 to 32 and the Q slice, 32 codes later, over
+  32 to 63 and 0, to halve the sweep (`benches/pi.py --part sweep` of that version, 4-period loads, typ, schematic,
+  119 CPU s). The Q slice read 0.828 ps off the I slice at the same code, the same at both codes that both
+  measured (within 0.027 ps), and the I slice's own phases moved by up to 0.54 ps from the previous bench's. We take
+  the load on the shared clock inputs, which depends on both slices' codes, as the cause, but did not check it. The
+  bench now keeps the Q slice 16 codes after the I slice, as in the lane, and sweeps all 64 codes.
+- The closing step of a one-pass sweep carries the slices' thermal lag. The previous bench read 2.57 ps for 63 to 0
+  at typ, against 2.07 to 2.09 ps at the other quadrant crossings. With the run starting at 62 and 4-period loads
+  (`benches/pi.py --part sweep --hold 4 --max-step 4`, typ, 203 CPU s) the closing steps read 2.78 ps (I) and 2.87 ps
+  (Q, 15 to 16). Starting at 51 and jumping to 63 in the first load brought it to 2.49 ps (I) against 2.04 ps at 15
+  to 16 (`benches/pi.py`, typ). The rest is printed as `seam_i_ps` and `seam_q_ps` (-0.433 and -0.164 ps at typ,
+  -0.392 and -0.208 at slow_hot, -0.469 and -0.181 at slow_cold) and is left in `max_step_ps`. The closing step was
+  not the largest step in these runs.
+- Three-period loads missed the settle check near the quadrant ends. At slow_hot (`benches/pi.py`, 293 CPU s) code
+  50 moved 0.283 ps between its last two edges, the second load after a Gray flip, with only the flip and the load
+  after it held longer. With three loads after the flip held five periods, code 63 moved 0.101 ps there (336 CPU s),
+  and at slow_cold the flip loads moved 0.119 ps (Q, 32) and code 36, the fourth after a flip, 0.108 ps (351 CPU s).
+  The bench now holds the last code of each quadrant and the four loads after a flip five periods and the flip six,
+  and settles at typ, slow_hot and slow_cold (0.063, 0.062 and 0.079 ps).
+- A largest time step of 4 ps instead of 2 ps showed jumps of 0.144 to 0.167 ps between the last two edges of Q
+  slice loads that had otherwise settled, every 16 codes (typ, same run as above). The bench keeps 2 ps.
+- The new bench moved its figures (`benches/pi.py` before, from the clean-clone CI run and doc/clock_path.md, and
+  after, schematic). Largest step 2.66 to 2.710 ps at typ (Q slice; the I slice 2.705 ps), 3.03 (32 to 33) to
+  3.072 ps (16 to 17) at slow_hot and 3.14 (63 to 0) to 3.045 ps (16 to 17) at slow_cold. Largest step excursion
+  0.27 to 0.312 ps at typ, 0.16 to 0.299 ps at slow_hot and 0.11 to 0.412 ps at slow_cold, where the largest is now
+  the Q slice's 13 to 16 while the I slice moves four codes a load. Its cause was not looked into, and it is inside
+  the 0.5 ps bound. Swing 329 to 330.3, 216 to 217.2 and 314 to 314.7 mVppd. The settle miss of the step run at
+  slow_hot (0.21 ps at code 17 with 6-period loads) is gone with 8-period loads (0.054 ps). fast_cold was not run.
