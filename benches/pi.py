@@ -49,8 +49,8 @@ class Sweep:
 
     The I slice walks one code a load through all 64 codes and on to code 0 once more, and both slices are
     measured at every code. The slices' self-heating lags the code by some codes of a steady sweep, so the run
-    starts SWEEP_LAG codes back and jumps to code 63 in its first load, which brings the lag near its steady value
-    by code 0. The second reading of each slice's first code shows what is left (seam). Quadrants are crossed in
+    starts SWEEP_LAG codes back and jumps to code 63 in its first load, which takes up part of that lag by code 0.
+    The second reading of each slice's first code shows what is left (seam). Quadrants are crossed in
     two loads as the logic does. Loads near a quadrant's end settle more slowly at the slow corners and are held
     longer: the last code of a quadrant, whose mixer B keeps one unit, the load that flips a Gray bit alone,
     because the released polarity rail takes time to recover, and the four loads after it, whose units go into
@@ -513,7 +513,7 @@ def main():
         settled &= sweep["settling"][worst] * 1e12 <= SETTLED_PS
         print(f"sweep_hold_cycles = {arguments.hold}")
         print(f"sweep_settle_drift_ps = {sweep['settling'][worst] * 1e12:.3f}")
-        print(f"sweep_settle_drift_code = {worst[0]} {worst[1]}")
+        print(f"sweep_settle_drift_code = {worst[0]}_{worst[1]}")
         print(f"seam_i_ps = {sweep['seam']['i'] * 1e12:.3f}")
         print(f"seam_q_ps = {sweep['seam']['q'] * 1e12:.3f}")
         for side in ("i", "q"):
@@ -542,13 +542,13 @@ def main():
         state = run["steps"].loads[index][0 if side == "i" else 1]
         print(f"step_hold_cycles = {arguments.step_hold}")
         print(f"step_settle_drift_ps = {run['settling'][worst] * 1e12:.3f}")
-        print(f"step_settle_drift_load = {side} {state[0]} {state[1]}")
+        print(f"step_settle_drift_load = {side}_{state[0]}_{state[1]}")
         excursions = run["excursions"]
         for name in REPORTED:
             print(f"step_{name}_excursion_ps = {excursions[name][0]:.3f}")
         worst = max(excursions, key=lambda name: excursions[name][0])
         print(f"step_excursion_ps = {excursions[worst][0]:.3f}")
-        print(f"step_excursion_step = {worst} {excursions[worst][2]}")
+        print(f"step_excursion_step = {worst}_{excursions[worst][2]}")
         print(f"steps_checked = {len(run['steps'].steps)}")
         print(f"steps_within = {int(all(within for _, within, _ in excursions.values()))}")
         print(f"steps_cpu_s = {cpu_seconds() - used:.0f}")

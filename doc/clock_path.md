@@ -167,9 +167,9 @@ A code is settled when the phase moves at most 0.1 ps between its last two measu
 | monotonic, max_step_ps, max_step_slice | the worse of the two slices' curves: 1 when every step is positive and the curve closes over one period, the largest step between neighbouring codes (63 to 0 included) |
 | i_max_step_ps, i_max_step_code, i_min_step_ps, i_inl_ps | the I slice's curve (q_ for the Q slice) |
 | seam_i_ps, seam_q_ps | second reading of the slice's first code at the end of the sweep, less the first |
-| sweep_settle_drift_ps, step_settle_drift_ps | largest phase change between the last two measured edges of any measured load, in the sweep and in the step run |
+| sweep_settle_drift_ps, step_settle_drift_ps | largest phase change between the last two measured edges of any measured load, in the sweep and in the step run (its slice and code, or slice and state, in sweep_settle_drift_code and step_settle_drift_load) |
 | settled | 1 when both are at most 0.1 ps |
-| step_excursion_ps, step_excursion_step | largest distance of an output edge outside the two end phases over every step, its step and slice |
+| step_excursion_ps, step_excursion_step | largest distance of an output edge outside the two end phases over every step, and its step and slice (13_16_q) |
 | step_A_B_excursion_ps | the same for the step from A to B (63 to 0, 15 to 16, 12 to 16, 13 to 17, 16 to 20, 8 to 40) |
 | steps_within | 1 when no step leaves its end phases by more than 0.5 ps |
 | write_open_ps, write_close_ps | earliest opening and latest closing of either slice's write pulse after the word clock's rising edge |
