@@ -397,6 +397,12 @@ def drift(edges, phases, begin, end):
     return float(np.max(np.abs(steps)))
 
 
+def worse_of(results):
+    """Monotonic only when every slice's curve is, the largest step of any slice, and that slice."""
+    worse = max(results, key=lambda side: results[side].max_step_ps)
+    return min(result.monotonic for result in results.values()), results[worse].max_step_ps, worse
+
+
 def read_table(path, columns, stop):
     data = np.loadtxt(path, ndmin=2)
     if data.ndim != 2 or data.shape[1] != 2 * columns or data[-1, 0] < 0.99 * stop:
@@ -499,9 +505,9 @@ def main():
             print(f"pi bench: static sweep: {failure}", file=sys.stderr)
             return 1
         results = {side: measure.pi_steps(sweep["curve"][side] * 1e12) for side in ("i", "q")}
-        worse = max(results, key=lambda side: (1 - results[side].monotonic, results[side].max_step_ps))
-        print(f"monotonic = {min(result.monotonic for result in results.values())}")
-        print(f"max_step_ps = {results[worse].max_step_ps:.3f}")
+        monotonic, largest, worse = worse_of(results)
+        print(f"monotonic = {monotonic}")
+        print(f"max_step_ps = {largest:.3f}")
         print(f"max_step_slice = {worse}")
         for side, result in results.items():
             print(f"{side}_monotonic = {result.monotonic}")

@@ -360,3 +360,20 @@ def test_a_step_walk_must_start_where_the_last_ended():
 @pytest.mark.parametrize("start, end, expected", [(8, 40, 1), (40, 8, 1), (16, 13, -1), (63, 0, 1), (0, 63, -1)])
 def test_step_direction(start, end, expected):
     assert bench().direction(start, end) == expected
+
+
+@pytest.mark.parametrize("order", [("i", "q"), ("q", "i")])
+def test_the_worse_slice_sets_each_figure_on_its_own(order):
+    even = np.arange(64) * 125.0 / 64
+    bumped = even.copy()
+    bumped[20:] += 1.0
+    bumped[40:] -= 2.5
+    curves = {order[0]: measure.pi_steps(even), order[1]: measure.pi_steps(bumped)}
+    monotonic, largest, worse = bench().worse_of(curves)
+    assert monotonic == 0
+    assert largest == pytest.approx(125.0 / 64 + 1.0)
+    assert worse == order[1]
+    curves[order[1]] = measure.pi_steps(np.where(np.arange(64) == 20, even + 0.5, even))
+    monotonic, largest, worse = bench().worse_of(curves)
+    assert (monotonic, worse) == (1, order[1])
+    assert largest == pytest.approx(125.0 / 64 + 0.5)
