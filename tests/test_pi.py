@@ -366,12 +366,12 @@ def test_step_direction(start, end, expected):
 def test_the_worse_slice_sets_each_figure_on_its_own(order):
     even = np.arange(64) * 125.0 / 64
     bumped = even.copy()
-    bumped[20:] += 1.0
-    bumped[40:] -= 2.5
+    bumped[20:] += 3.0
+    bumped[40:] -= 3.0
     curves = {order[0]: measure.pi_steps(even), order[1]: measure.pi_steps(bumped)}
     monotonic, largest, worse = bench().worse_of(curves)
     assert monotonic == 0
-    assert largest == pytest.approx(125.0 / 64 + 1.0)
+    assert largest == pytest.approx(125.0 / 64 + 3.0)
     assert worse == order[1]
     curves[order[1]] = measure.pi_steps(np.where(np.arange(64) == 20, even + 0.5, even))
     monotonic, largest, worse = bench().worse_of(curves)
