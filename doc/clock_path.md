@@ -208,13 +208,16 @@ both ways), and have not been repeated since.
 | `benches/pi.py` | slow_hot | sweep settle 0.062 ps, seam -0.392 ps (I) and -0.208 ps (Q), 217.2 mVppd out |
 | `benches/pi.py` | slow_hot | 18 steps within, largest excursion 0.299 ps (13 to 16, Q), step settle 0.054 ps, write pulse open 146.1 to 569.1 ps |
 | `benches/pi.py` | slow_hot | 324 CPU s (sweep 193, steps 131) |
-| `benches/pi.py` | fast_cold | not run with this bench |
+| `benches/pi.py` | fast_cold | monotonic 1, largest step 3.308 ps (I slice, 54 to 55), Q slice 3.307 ps, smallest 1.243 ps, INL 2.464 ps |
+| `benches/pi.py` | fast_cold | sweep settle 0.053 ps, seam -0.469 ps (I) and -0.137 ps (Q), 411.3 mVppd out, 54.1 mA from AVDD25 |
+| `benches/pi.py` | fast_cold | 18 steps within, largest excursion 0.243 ps (0 to 4, I), step settle 0.021 ps, write pulse open 75.2 to 285.6 ps |
+| `benches/pi.py` | fast_cold | 400 CPU s (sweep 255, steps 144) |
 | `benches/pi.py` against the previous bench's sweep (`benches/pi.py --skip-steps` of commit b9cbabf, 532 CPU s) | typ | I slice phases differ by at most 0.099 ps (code 4) and steps by at most 0.080 ps (63 to 0); largest step 2.705 ps against 2.658 ps, both at 52 to 53 |
 
 The runs above were made with the bench of this version, one at a time, on a machine shared with about four other
-simulations (load average 3 to 5 on 8 cores), so their CPU seconds are higher than on an idle machine. The typ run
-is over the bench's budget of 6 CPU minutes (360 s) by 10 s. The sweep holds 268 clock periods (33.5 ns) and the step
-run 122 (15.25 ns). The sweep cost 5.8 to 7.4 CPU seconds a simulated nanosecond in these runs, and the step run
+simulations (load average 2 to 5 on 8 cores), so their CPU seconds are higher than on an idle machine. The typ run
+is over the bench's budget of 6 CPU minutes (360 s) by 10 s and the fast_cold run by 40 s. The sweep holds 268 clock periods (33.5 ns) and the step
+run 122 (15.25 ns). The sweep cost 5.8 to 7.6 CPU seconds a simulated nanosecond in these runs, and the step run
 8.1 to 9.4 with the latches. A three-period load is the shortest that settles the ordinary codes at the slow corners, and the longer
 loads near the quadrant ends were each added after a run at slow_hot or slow_cold had missed the settle check there
 (failure notes). A largest time step of 4 ps cut the sweep's cost by about a fifth a simulated nanosecond, but
@@ -224,6 +227,7 @@ showed jumps of up to 0.167 ps between the last two edges of loads that had othe
 The previous bench swept the 64 codes through the latches on a 6-period word clock in one 69 ns transient and cost
 1231 to 1478 CPU s a corner in the clean-clone CI run. Its figures at typ were a largest step of 2.66 ps (52 to 53),
 a largest excursion of 0.27 ps and 329 mVppd; at slow_hot 3.03 ps (32 to 33), 0.16 ps and 216 mVppd, and a settle
-miss of 0.21 ps at code 17 (a 6-period load); at slow_cold 3.14 ps (63 to 0), 0.11 ps and 314 mVppd. The present
+miss of 0.21 ps at code 17 (a 6-period load); at slow_cold 3.14 ps (63 to 0), 0.11 ps and 314 mVppd; at fast_cold
+3.30 ps (54 to 55), 0.24 ps and 409 mVppd. The present
 bench's 8-period loads settle the step run at slow_hot (0.054 ps). The crossed-corner runs in doc/corners.md were
 made with the previous bench and have not been repeated.

@@ -552,8 +552,9 @@ runs at the corner named.
   slice loads that had otherwise settled, every 16 codes (typ, same run as above). The bench keeps 2 ps.
 - The new bench moved its figures (`benches/pi.py` before, from the clean-clone CI run and doc/clock_path.md, and
   after, schematic). Largest step 2.66 to 2.710 ps at typ (Q slice; the I slice 2.705 ps), 3.03 (32 to 33) to
-  3.072 ps (16 to 17) at slow_hot and 3.14 (63 to 0) to 3.045 ps (16 to 17) at slow_cold. Largest step excursion
-  0.27 to 0.312 ps at typ, 0.16 to 0.299 ps at slow_hot and 0.11 to 0.412 ps at slow_cold, where the largest is now
-  the Q slice's 13 to 16 while the I slice moves four codes a load. Its cause was not looked into, and it is inside
-  the 0.5 ps bound. Swing 329 to 330.3, 216 to 217.2 and 314 to 314.7 mVppd. The settle miss of the step run at
-  slow_hot (0.21 ps at code 17 with 6-period loads) is gone with 8-period loads (0.054 ps). fast_cold was not run.
+  3.072 ps (16 to 17) at slow_hot, 3.14 (63 to 0) to 3.045 ps (16 to 17) at slow_cold and 3.30 to 3.308 ps (54 to
+  55) at fast_cold. Largest step excursion 0.27 to 0.312 ps at typ, 0.16 to 0.299 ps at slow_hot, 0.11 to 0.412 ps
+  at slow_cold and 0.24 to 0.243 ps at fast_cold. At slow_cold the largest is now the Q slice's 13 to 16 while the
+  I slice moves four codes a load. Its cause was not looked into, and it is inside the 0.5 ps bound. Swing 329 to
+  330.3, 216 to 217.2, 314 to 314.7 and 409 to 411.3 mVppd. The settle miss of the step run at slow_hot (0.21 ps at
+  code 17 with 6-period loads) is gone with 8-period loads (0.054 ps).
