@@ -24,7 +24,15 @@ NOT_COUNTED = ("rx_term",)
 # hot supply stress: one process, AVDD25 and temperature, at two DVDD12 levels
 STRESS = ("ff", "bcs", 2.625, 100.0)
 STRESS_LV = (("stress_hot", 1.26), ("stress_hot_lv_low", 1.14))
-STRESS_LV_STEPS = 3
+# Every clock and data pair balanced, at one full state and at the other, as (name, clock, data): the clock from
+# -1 to +1 (positive side low to high) and the far-end data from 0 to 1
+STATES = (("balanced", 0.0, 0.5), ("high", 1.0, 1.0), ("low", -1.0, 0.0))
+# state moves in the transient, each read on its output grid after a hold, and the largest drift of a settled node
+SWING_TIME = 100e-12
+LEVEL_TIME = 200e-12
+HOLD_TIME = 300e-12
+GRID = 50e-12
+SETTLED = 2e-3
 LIMITS = {"vce_max": 1.6, "vbc_max": 0.35, "lv_max": 1.32}
 
 
@@ -52,19 +60,9 @@ def operating_deck(code=0):
                 words[1 + index] = f"{supply}_{name}"
                 meters.append(f"vmeter_{port}_{name} {supply} {supply}_{name} 0")
         lines.append(" ".join(words))
-    stream, _ = lane.pattern(1)
     body = "\n".join([lane.bench_files(), lane.supplies(tone=False), lane.clocks(), lane.controls(code),
-                      lane.driver(stream[:2]), *lines, *meters])
+                      lane.driver([0, 0]), *lines, *meters])
     return body, lines
-
-
-def operating_point(body, folder, name, vdd, header=None):
-    """Node voltages and ammeter currents at the operating point, reached by raising AVDD25 from zero in small
-    steps, each from the last, because a plain operating point of the whole lane fails in ngspice."""
-    volts, values = lane.run_ramp(body, folder, name, vdd, header=header)
-    currents = {found[1]: value for (label, kind), value in values.items()
-                if kind == "current" and (found := re.fullmatch(r"i\((v\w+)\)", label))}
-    return volts, currents
 
 
 def cell_of(instance_line):
@@ -86,6 +84,9 @@ def supply_currents(currents, lines):
 
 
 def stress_figures(volts, lines):
+    """({cell: {figure: value}}, smallest tail Vce, smallest and largest clock pair Vce and Vbc) at one point.
+    A tail is an npn13G2 on vbias, and a clock pair is the lower pair of a stacked latch: its emitter is a
+    tail's collector and its collector another npn13G2's emitter."""
     subcircuits, _ = netlist.parse(lane_text())
     devices = netlist.flatten(subcircuits, [line.lower().split() for line in lines])
     by_instance = netlist.stress(devices, volts)
@@ -93,12 +94,55 @@ def stress_figures(volts, lines):
     for line in lines:
         name, cell = line.split()[0].lower(), cell_of(line)
         for figure, value in by_instance.get(name, {}).items():
-            worst = max if figure != "vce_min" else min
-            by_cell.setdefault(cell, {})[figure] = worst(by_cell.get(cell, {}).get(figure, value), value)
-    tails = [device for device in devices if device.model == "npn13g2" and device.nodes["b"].endswith("vbias")]
-    tail_vce = min(volts[device.nodes["c"]] - (0.0 if device.nodes["e"] == "0" else volts[device.nodes["e"]])
-                   for device in tails)
-    return by_cell, tail_vce
+            by_cell.setdefault(cell, {})[figure] = PICK[figure](by_cell.get(cell, {}).get(figure, value), value)
+
+    def level(node):
+        return 0.0 if node in ("0", "gnd") else volts[node]
+
+    hbts = [device for device in devices if device.model == "npn13g2"]
+    tails = [device for device in hbts if device.nodes["b"].endswith("vbias")]
+    emitters = {device.nodes["e"] for device in hbts}
+    collectors = {device.nodes["c"] for device in tails}
+    pairs = [device for device in hbts if device.nodes["e"] in collectors and device.nodes["c"] in emitters]
+    if not tails or not pairs:
+        raise RuntimeError(f"the lane has {len(tails)} tails and {len(pairs)} clock pairs")
+    headroom = {
+        "tail_vce_min": min(level(device.nodes["c"]) - level(device.nodes["e"]) for device in tails),
+        "clock_pair_vce_min": min(level(device.nodes["c"]) - level(device.nodes["e"]) for device in pairs),
+        "clock_pair_vbc_max": max(level(device.nodes["b"]) - level(device.nodes["c"]) for device in pairs),
+    }
+    return by_cell, headroom
+
+
+PICK = {"vce_min": min, "vce_max": max, "vbc_max": max, "lv_max": max,
+        "tail_vce_min": min, "clock_pair_vce_min": min, "clock_pair_vbc_max": max}
+
+
+def worst(points):
+    """The worst of several points' stress_figures: the smallest of each minimum and the largest of each
+    maximum, cell by cell."""
+    if not points:
+        raise RuntimeError("no operating point to take the worst of")
+    by_cell, headroom = {}, {}
+    for cells, figures in points:
+        for cell, values in cells.items():
+            for figure, value in values.items():
+                known = by_cell.setdefault(cell, {})
+                known[figure] = PICK[figure](known.get(figure, value), value)
+        for figure, value in figures.items():
+            headroom[figure] = PICK[figure](headroom.get(figure, value), value)
+    return by_cell, headroom
+
+
+def totals(by_cell):
+    """The lane's vce_min, vce_max, vbc_max and lv_max over every cell."""
+    found = {}
+    for figure in ("vce_min", "vce_max", "vbc_max", "lv_max"):
+        values = [values[figure] for values in by_cell.values() if figure in values]
+        if not values:
+            raise RuntimeError(f"no cell has a {figure} figure")
+        found[figure] = PICK[figure](values)
+    return found
 
 
 def stress_header(header, process, devices, vdd, vdd_lv, temp):
@@ -121,54 +165,210 @@ def stress_header(header, process, devices, vdd, vdd_lv, temp):
     return text
 
 
-def stress_body(body, vdd, levels, step, steps=STRESS_LV_STEPS):
-    """The operating deck with every DVDD12-level bench source following one node, which holds the first
-    level until the ramp reaches vdd and then falls to the second over the next steps of the ramp. AVDD25 stays
-    at vdd over those steps."""
-    high, low = levels
-    fall = (high - low) / (steps * step)
-    moved, ramps = re.subn(rf"(?m)^{lane.RAMP_SOURCE} bench_ref 0 dc {{vdd}}$",
-                           f"{lane.RAMP_SOURCE} bench_ramp 0 dc {vdd:g}\n"
-                           f"bbench_ref bench_ref 0 v=min(v(bench_ramp), {vdd:g})\n"
-                           f"bdvdd_level dvdd_level 0 v={high:g} - {fall:.9g}*max(v(bench_ramp) - {vdd:g}, 0)", body)
-    moved, sources = re.subn(r"(?m)^v(\w+) (\w+) 0 dc \{vdd_lv(?:\*([01]))?\}$",
-                             lambda found: f"b{found[1]} {found[2]} 0 v={found[3] or 1}*v(dvdd_level)", moved)
-    if ramps != 1 or sources == 0 or "vdd_lv" in moved:
-        raise RuntimeError(f"the stress deck moved {ramps} ramp sources and {sources} DVDD12-level sources, "
-                           "and every DVDD12 level must follow the ramp")
-    return moved
+# the three states, from the supply ramp's operating point
+
+def schedule(points):
+    """[(time, point)] for points given as (name, clock, data, DVDD12 level or None). The first is the ramp's
+    operating point at time zero. Each next one is read HOLD_TIME after its move, which takes SWING_TIME for each
+    half swing of the clock or the data and at least LEVEL_TIME where DVDD12 moves."""
+    found, moment, last = [], 0.0, None
+    for point in points:
+        if last is not None:
+            move = max(abs(point[1] - last[1]), 2 * abs(point[2] - last[2])) * SWING_TIME
+            if point[3] != last[3]:
+                move = max(move, LEVEL_TIME)
+            if move == 0:
+                raise RuntimeError(f"the points {last[0]} and {point[0]} are the same")
+            moment = round((moment + move + HOLD_TIME) / GRID) * GRID
+        found.append((moment, point))
+        last = point
+    return found
 
 
-def stress_points(body, header, tolerance=1e-4):
-    """{name: node voltages} at the hot stress points. Both come from one ramp: AVDD25 rises to the stress
-    supply with DVDD12 at its first level, then DVDD12 falls to the second over a few more steps, each point
-    from the last, which saves a second ramp of the whole lane.
+def pwl(plan, index, moving):
+    """A B-source expression that holds the first point's value, or in the transient moves it through the others.
+    The DC deck takes the constant, because in a DC sweep ngspice gives time the sweep's value. The last pair
+    holds the last value, because a B-source pwl carries its last slope on past its end."""
+    if not moving:
+        return f"{plan[0][1][index]:.9g}"
+    pairs = [(0.0, plan[0][1][index])]
+    for (before, point), (after, following) in zip(plan, plan[1:]):
+        if before > pairs[-1][0]:
+            pairs.append((before, point[index]))
+        pairs.append((after - HOLD_TIME, following[index]))
+    pairs.append((plan[-1][0] + HOLD_TIME, plan[-1][1][index]))
+    return "pwl(time, " + ", ".join(f"{moment:.6g}, {value:.9g}" for moment, value in pairs) + ")"
 
-    The tree's first flip-flops keep the state they took at the first level, so at the second they can sit in
-    the other state than a ramp at that level alone would leave them in. Both are operating points of the lane.
+
+def moved_body(body, vdd, plan, moving=True):
+    """The operating deck with AVDD25's ramp source moved onto bench_ramp and AVDD25 held at vdd past it, the
+    bench clocks and the far-end driver's data following the plan's states, and every DVDD12-level bench source
+    following its levels if the plan has them. The states move only in the transient deck (moving). Returns the deck and the sources to check at each point as
+    (positive node, negative node, kind, offset, gain): the source reads offset + gain * (clock, data or level)."""
+    checks = []
+
+    def ramp(found):
+        checks.append((found[1], found[2], "ramp", 0.0, 1.0))
+        return (f"{lane.RAMP_SOURCE} bench_ramp 0 dc {vdd:g}\n"
+                f"b{lane.RAMP_SOURCE[1:]} {found[1]} {found[2]} v=min(v(bench_ramp), {vdd:g})")
+
+    moved, ramps = re.subn(rf"(?m)^{lane.RAMP_SOURCE} (\S+) (\S+) dc \{{vdd\}}$", ramp, body)
+    moved += f"\nbbench_clock bench_clock 0 v={pwl(plan, 1, moving)}"
+    moved += f"\nbbench_data bench_data 0 v={pwl(plan, 2, moving)}"
+
+    # bench clocks, each a sine's offset and its amplitude times the clock state
+    def clock(found):
+        offset, amplitude = float(found[4]), float(found[6])
+        if abs(float(found[5]) - offset) > 1e-9:
+            raise RuntimeError(f"{found[1]} has a DC level of {found[4]} and a sine offset of {found[5]}")
+        checks.append((found[2], found[3], "clock", offset, amplitude))
+        return (f"{found[1]} {found[2]} {found[1]}_state dc {found[4]}\n"
+                f"b{found[1]}_state {found[1]}_state {found[3]} v={amplitude:g}*v(bench_clock)")
+
+    moved, clocks = re.subn(r"(?m)^(vc[iq][pn]) (\S+) (\S+) dc (\S+) sin\((\S+) (\S+) ([^)]*)\)$", clock, moved)
+
+    # far-end data
+    def data(found):
+        levels = [float(value) for value in re.sub(r"(?m)^\+", " ", found[3]).split()[1::2]]
+        if any(levels):
+            raise RuntimeError(f"the far-end data starts from {levels}, not from a steady zero")
+        checks.append((found[1], found[2], "data", 0.0, 1.0))
+        return f"vdata {found[1]} vdata_state dc 0\nbvdata_state vdata_state {found[2]} v=v(bench_data)"
+
+    moved, drivers = re.subn(r"(?m)^vdata (\S+) (\S+) pwl\(((?:\n\+ [^\n]*?[^)\n][^\n]*)*)\n\+ \)$", data, moved)
+
+    # DVDD12 levels, each source kept as the ammeter of its own level
+    sources = 0
+    if plan[0][1][3] is not None:
+        moved += f"\nbdvdd_level dvdd_level 0 v={pwl(plan, 3, moving)}"
+
+        def level(found):
+            gain = found[4] or "1"
+            checks.append((found[2], found[3], "level", 0.0, float(gain)))
+            return (f"v{found[1]} {found[2]} v{found[1]}_state dc 0\n"
+                    f"bv{found[1]}_state v{found[1]}_state {found[3]} v={gain}*v(dvdd_level)")
+
+        moved, sources = re.subn(r"(?m)^v(\w+) (\w+) (\w+) dc \{vdd_lv(?:\*([01]))?\}$", level, moved)
+        if sources == 0 or "vdd_lv" in moved:
+            raise RuntimeError(f"the deck moved {sources} DVDD12-level sources, and every DVDD12 level must "
+                               "follow the plan")
+    if ramps != 1 or clocks != 4 or drivers != 1:
+        raise RuntimeError(f"the deck moved {ramps} ramp sources, {clocks} bench clocks and {drivers} data "
+                           "sources, not one, four and one")
+    return moved, checks
+
+
+def check_point(names, row, point, checks, vdd, tolerance=1e-4):
+    """Fails unless AVDD25, the clock and data states and DVDD12 sit where the point puts them at every moved
+    source."""
+    column = {name: index for index, (name, _) in enumerate(names)}
+    name, clock, data, lv = point
+
+    def level(node):
+        if node == "0":
+            return 0.0
+        if f"v({node})" not in column:
+            raise RuntimeError(f"the results lack v({node})")
+        return row[column[f"v({node})"]]
+
+    for positive, negative, kind, offset, gain in checks:
+        meant = {"ramp": vdd, "clock": offset + gain * clock, "data": offset + gain * data,
+                 "level": gain * (lv or 0.0)}[kind]
+        reached = level(positive) - level(negative)
+        if abs(reached - meant) > tolerance:
+            raise RuntimeError(f"at {name} the source on {positive} reads {reached:.4f} V, not {meant:.4f} V")
+
+
+def read_ramp(path, plan, checks, vdd):
+    """(node voltages, every value) at the ramp's last point, which must be the plan's first."""
+    names, rows = lane.raw_table(path)
+    values = {name: float(value) for name, value in zip(names, rows[-1])}
+    lane.check_ramp_end(values, vdd)
+    check_point(names, rows[-1], plan[0][1], checks, vdd)
+    return lane.circuit_volts(names, rows[-1]), values
+
+
+def read_transient(path, plan, checks, vdd):
+    """{point name: node voltages} at the plan's later points. Each must sit on the output grid, with its sources
+    where the plan puts them and every node within SETTLED of its level one grid step earlier."""
+    names, rows = lane.raw_table(path)
+    column = {name: index for index, (name, _) in enumerate(names)}
+    if "time" not in column:
+        raise RuntimeError(f"{path} holds no time values")
+    times = rows[:, column["time"]]
+    nodes = [index for index, (name, kind) in enumerate(names) if kind == "voltage" and "#" not in name]
+    found = {}
+    for moment, point in plan[1:]:
+        index = int(abs(times - moment).argmin())
+        if abs(times[index] - moment) > GRID / 4 or index == 0:
+            raise RuntimeError(f"the transient holds no point at {1e12 * moment:.0f} ps for {point[0]}")
+        check_point(names, rows[index], point, checks, vdd)
+        drift = abs(rows[index, nodes] - rows[index - 1, nodes])
+        if drift.max() > SETTLED:
+            raise RuntimeError(f"at {point[0]} {names[nodes[int(drift.argmax())]][0]} still moves by "
+                               f"{1e3 * drift.max():.2f} mV in {1e12 * GRID:.0f} ps")
+        found[point[0]] = lane.circuit_volts(names, rows[index])
+    return found
+
+
+def start_state(body, volts, values):
+    """Initial conditions from the ramp's operating point: every node but those that only sources touch, and the
+    supply bond wires' currents."""
+    skipped = set(lane.SOURCE_NODES) | {"bench_ramp", "bench_clock", "bench_data", "dvdd_level"}
+    settings = [f"v({node})={value:.9g}" for node, value in volts.items()
+                if node not in skipped and not node.endswith("_state")]
+    lines = [".ic " + " ".join(settings[index:index + 16]) for index in range(0, len(settings), 16)]
+    for wire, parameter in re.findall(r"(?m)^(l\w+) \S+ \S+ \S+ ic=\{(\w+)\}$", body):
+        current = values.get((f"i({wire})", "current"))
+        if current is None:
+            raise RuntimeError(f"the operating point holds no current of {wire}")
+        lines.append(f".param {parameter}={current:.9g}")
+    return "\n".join(lines)
+
+
+def state_points(body, folder, name, vdd, points, header=None):
+    """{point name: node voltages} at each point, and every value of the first. AVDD25 rises to vdd in small
+    steps, each from the last, because a plain operating point of the whole lane fails in ngspice. A transient
+    from there moves the states, because a DC sweep of the clocks does not converge where the latches
+    regenerate."""
+    plan = schedule(points)
+    moved, checks = moved_body(body, vdd, plan, moving=False)
+    sim.run(f"{moved}\n.control\nset filetype=ascii\ndc {lane.RAMP_SOURCE} 0 {vdd:.4g} {lane.ramp_step(vdd):.6g}\n"
+            f"write {folder}/{name}.raw\n.endc",
+            folder, name, header=header, minutes=lane.RAMP_MINUTES)
+    volts, values = read_ramp(folder / f"{name}.raw", plan, checks, vdd)
+    found = {plan[0][1][0]: volts}
+    if len(plan) > 1:
+        moved, _ = moved_body(body, vdd, plan)
+        sim.run(f"{moved}\n{start_state(moved, volts, values)}\n.options klu interp\n.control\nset filetype=ascii\n"
+                f"tran {GRID:.6g} {plan[-1][0]:.6g} uic\nwrite {folder}/{name}_states.raw\n.endc",
+                folder, f"{name}_states", header=header, minutes=lane.RAMP_MINUTES)
+        found |= read_transient(folder / f"{name}_states.raw", plan, checks, vdd)
+    return found, values
+
+
+def meter_currents(values):
+    """{source: amps} of the bench ammeters and sources at one point."""
+    return {found[1]: value for (label, kind), value in values.items()
+            if kind == "current" and (found := re.fullmatch(r"i\((v\w+)\)", label))}
+
+
+def stress_points(body, header):
+    """{(level name, state): node voltages} at the hot stress points, from one ramp. AVDD25 rises to the stress
+    supply with DVDD12 at its first level and goes through the three states, then DVDD12 falls to the second
+    level and the states are taken in the reverse order, each point from the last.
+
+    The latches and the tree's first flip-flops keep the state they took at the earlier points, so they can sit
+    in another state than a ramp to that point alone would leave them in. Both are operating points of the lane.
     """
     process, devices, vdd, temp = STRESS
     (first, high), (second, low) = STRESS_LV
     folder = sim.run_folder("blocks_stress_hot")
     moved = folder / "stress_header.spice"
     moved.write_text(stress_header(header, process, devices, vdd, high, temp))
-    step = lane.ramp_step(vdd)
-    stop = vdd + (STRESS_LV_STEPS + 0.5) * step
-    sim.run(f"{stress_body(body, vdd, (high, low), step)}\n.control\nset filetype=ascii\n"
-            f"dc {lane.RAMP_SOURCE} 0 {stop:.6g} {step:.6g}\nwrite {folder}/stress.raw\n.endc",
-            folder, "stress", header=moved, minutes=lane.RAMP_MINUTES)
-    names, rows = lane.raw_table(folder / "stress.raw")
-    column = {name: index for index, (name, _) in enumerate(names)}
-    if not {"v(v-sweep)", "v(bench_ref)", "v(dvdd_level)"} <= set(column):
-        raise RuntimeError("the stress ramp's raw file lacks the sweep, bench_ref or dvdd_level")
-    sweep = rows[:, column["v(v-sweep)"]]
-    found = {}
-    for name, level, index in ((first, high, int(abs(sweep - vdd).argmin())), (second, low, len(rows) - 1)):
-        supply, lv = rows[index, column["v(bench_ref)"]], rows[index, column["v(dvdd_level)"]]
-        if abs(supply - vdd) > tolerance or abs(lv - level) > tolerance:
-            raise RuntimeError(f"the stress ramp's point for {name} sits at {supply:.4f} V and {lv:.4f} V, "
-                               f"not at {vdd:.4f} V and {level:.4f} V")
-        found[name] = lane.circuit_volts(names, rows[index])
+    points = [((first, state), clock, data, high) for state, clock, data in STATES]
+    points += [((second, state), clock, data, low) for state, clock, data in reversed(STATES)]
+    found, _ = state_points(body, folder, "stress", vdd, points, header=moved)
     return found
 
 
@@ -177,15 +377,16 @@ def measure():
     folder = sim.run_folder("blocks")
     figures = sim.corner()
 
-    # operating point at the corner
+    # operating points at the corner, balanced and at both full states
     body, lines = operating_deck()
-    volts, meters = operating_point(body, folder, "operating_point", figures["vdd"])
+    points, values = state_points(body, folder, "operating_point", figures["vdd"], [(*state, None) for state in STATES])
+    meters = meter_currents(values)
     currents = supply_currents(meters, lines)
     # The bench clocks' DC current flows from AVDD25 through the clock inputs' terminations into the bench.
     currents["clock_input"][0] -= sum(meters[source] for source in ("vcip", "vcin", "vcqp", "vcqn"))
-    by_cell, tail_vce = stress_figures(volts, lines)
+    by_state = {name: stress_figures(volts, lines) for name, volts in points.items()}
 
-    # power by block
+    # power by block, balanced
     avdd_total = 0.0
     for cell, (avdd, dvdd) in sorted(currents.items()):
         if cell in NOT_COUNTED:
@@ -199,26 +400,32 @@ def measure():
     print(f"dvdd_switching_mw = {1e3 * dvdd_power:.2f}")
     print(f"power_mw = {1e3 * power:.1f}")
     print(f"energy_pj_per_bit = {1e12 * power / BIT_RATE:.2f}")
-    print("note: energy_pj_per_bit is an estimate from operating points with the bench clocks parked, plus the "
-          "DVDD12 switching power of the converters and tree from the tree transient with 2 Gb/s PRBS7")
+    print("note: energy_pj_per_bit is an estimate from the operating point with every clock and data pair "
+          "balanced, plus the DVDD12 switching power of the converters and tree from the tree transient with 2 Gb/s "
+          "PRBS7")
 
-    # device voltages
+    # device voltages, the worst of the three states
+    by_cell, headroom = worst(list(by_state.values()))
     for cell, values in sorted(by_cell.items()):
         for figure, value in sorted(values.items()):
             print(f"{figure}_{cell}_v = {value:.3f}")
-    for figure in ("vce_min", "vce_max", "vbc_max", "lv_max"):
-        pick = min if figure == "vce_min" else max
-        values = [values[figure] for values in by_cell.values() if figure in values]
-        print(f"{figure}_v = {pick(values):.3f}")
-    print(f"tail_vce_min_v = {tail_vce:.3f}")
+    for name, (cells, state_headroom) in by_state.items():
+        for figure, value in (totals(cells) | state_headroom).items():
+            print(f"{figure}_{name}_v = {value:.3f}")
+    for figure, value in (totals(by_cell) | headroom).items():
+        print(f"{figure}_v = {value:.3f}")
 
     # hot supply stress, beyond the table's corners
     header, _ = sim.header_and_cells(folder)
-    for name, volts in stress_points(body, header).items():
-        hot, _ = stress_figures(volts, lines)
+    hot = {}
+    for (name, state), volts in stress_points(body, header).items():
+        hot.setdefault(name, []).append(stress_figures(volts, lines))
+    for name, found in hot.items():
+        if len(found) != len(STATES):
+            raise RuntimeError(f"{name} has {len(found)} stress points, not {len(STATES)}")
+        values = totals(worst(found)[0])
         for figure in ("vce_max", "vbc_max", "lv_max"):
-            values = [values[figure] for values in hot.values() if figure in values]
-            print(f"{name}_{figure}_v = {max(values):.3f}")
+            print(f"{name}_{figure}_v = {values[figure]:.3f}")
 
 
 def main():
