@@ -27,12 +27,7 @@ STRESS_LV = (("stress_hot", 1.26), ("stress_hot_lv_low", 1.14))
 # Every clock and data pair balanced, at one full state and at the other, as (name, clock, data): the clock from
 # -1 to +1 (positive side low to high) and the far-end data from 0 to 1
 STATES = (("balanced", 0.0, 0.5), ("high", 1.0, 1.0), ("low", -1.0, 0.0))
-# state moves in the transient, each read on its output grid after a hold, and the largest drift of a settled node
-SWING_TIME = 100e-12
-LEVEL_TIME = 200e-12
-HOLD_TIME = 300e-12
-GRID = 50e-12
-SETTLED = 2e-3
+STRESS_LV_STEPS = 3
 LIMITS = {"vce_max": 1.6, "vbc_max": 0.35, "lv_max": 1.32}
 
 
@@ -165,46 +160,15 @@ def stress_header(header, process, devices, vdd, vdd_lv, temp):
     return text
 
 
-# the three states, from the supply ramp's operating point
+# the three states, each from its own supply ramp
 
-def schedule(points):
-    """[(time, point)] for points given as (name, clock, data, DVDD12 level or None). The first is the ramp's
-    operating point at time zero. Each next one is read HOLD_TIME after its move, which takes SWING_TIME for each
-    half swing of the clock or the data and at least LEVEL_TIME where DVDD12 moves."""
-    found, moment, last = [], 0.0, None
-    for point in points:
-        if last is not None:
-            move = max(abs(point[1] - last[1]), 2 * abs(point[2] - last[2])) * SWING_TIME
-            if point[3] != last[3]:
-                move = max(move, LEVEL_TIME)
-            if move == 0:
-                raise RuntimeError(f"the points {last[0]} and {point[0]} are the same")
-            moment = round((moment + move + HOLD_TIME) / GRID) * GRID
-        found.append((moment, point))
-        last = point
-    return found
-
-
-def pwl(plan, index, moving):
-    """A B-source expression that holds the first point's value, or in the transient moves it through the others.
-    The DC deck takes the constant, because in a DC sweep ngspice gives time the sweep's value. The last pair
-    holds the last value, because a B-source pwl carries its last slope on past its end."""
-    if not moving:
-        return f"{plan[0][1][index]:.9g}"
-    pairs = [(0.0, plan[0][1][index])]
-    for (before, point), (after, following) in zip(plan, plan[1:]):
-        if before > pairs[-1][0]:
-            pairs.append((before, point[index]))
-        pairs.append((after - HOLD_TIME, following[index]))
-    pairs.append((plan[-1][0] + HOLD_TIME, plan[-1][1][index]))
-    return "pwl(time, " + ", ".join(f"{moment:.6g}, {value:.9g}" for moment, value in pairs) + ")"
-
-
-def moved_body(body, vdd, plan, moving=True):
-    """The operating deck with AVDD25's ramp source moved onto bench_ramp and AVDD25 held at vdd past it, the
-    bench clocks and the far-end driver's data following the plan's states, and every DVDD12-level bench source
-    following its levels if the plan has them. The states move only in the transient deck (moving). Returns the deck and the sources to check at each point as
-    (positive node, negative node, kind, offset, gain): the source reads offset + gain * (clock, data or level)."""
+def moved_body(body, vdd, point, step=None):
+    """The operating deck with AVDD25's ramp source moved onto bench_ramp and AVDD25 held at vdd past it, and the
+    bench clocks and the far-end driver's data held at the point's states. If the point has two DVDD12 levels,
+    every DVDD12-level bench source holds the first until the ramp reaches vdd and then falls to the second over
+    STRESS_LV_STEPS more steps of the ramp. Returns the deck and the sources to check at each point as (positive
+    node, negative node, kind, offset, gain): the source reads offset + gain * (clock, data or DVDD12 level)."""
+    name, clock, data, levels = point
     checks = []
 
     def ramp(found):
@@ -213,45 +177,46 @@ def moved_body(body, vdd, plan, moving=True):
                 f"b{lane.RAMP_SOURCE[1:]} {found[1]} {found[2]} v=min(v(bench_ramp), {vdd:g})")
 
     moved, ramps = re.subn(rf"(?m)^{lane.RAMP_SOURCE} (\S+) (\S+) dc \{{vdd\}}$", ramp, body)
-    moved += f"\nbbench_clock bench_clock 0 v={pwl(plan, 1, moving)}"
-    moved += f"\nbbench_data bench_data 0 v={pwl(plan, 2, moving)}"
 
     # bench clocks, each a sine's offset and its amplitude times the clock state
-    def clock(found):
+    def clock_source(found):
         offset, amplitude = float(found[4]), float(found[6])
         if abs(float(found[5]) - offset) > 1e-9:
             raise RuntimeError(f"{found[1]} has a DC level of {found[4]} and a sine offset of {found[5]}")
         checks.append((found[2], found[3], "clock", offset, amplitude))
-        return (f"{found[1]} {found[2]} {found[1]}_state dc {found[4]}\n"
-                f"b{found[1]}_state {found[1]}_state {found[3]} v={amplitude:g}*v(bench_clock)")
+        return f"{found[1]} {found[2]} {found[3]} dc {offset + amplitude * clock:.9g}"
 
-    moved, clocks = re.subn(r"(?m)^(vc[iq][pn]) (\S+) (\S+) dc (\S+) sin\((\S+) (\S+) ([^)]*)\)$", clock, moved)
+    moved, clocks = re.subn(r"(?m)^(vc[iq][pn]) (\S+) (\S+) dc (\S+) sin\((\S+) (\S+) ([^)]*)\)$", clock_source,
+                            moved)
 
     # far-end data
-    def data(found):
-        levels = [float(value) for value in re.sub(r"(?m)^\+", " ", found[3]).split()[1::2]]
-        if any(levels):
-            raise RuntimeError(f"the far-end data starts from {levels}, not from a steady zero")
+    def data_source(found):
+        bits = [float(value) for value in re.sub(r"(?m)^\+", " ", found[3]).split()[1::2]]
+        if any(bits):
+            raise RuntimeError(f"the far-end data starts from {bits}, not from a steady zero")
         checks.append((found[1], found[2], "data", 0.0, 1.0))
-        return f"vdata {found[1]} vdata_state dc 0\nbvdata_state vdata_state {found[2]} v=v(bench_data)"
+        return f"vdata {found[1]} {found[2]} dc {data:.9g}"
 
-    moved, drivers = re.subn(r"(?m)^vdata (\S+) (\S+) pwl\(((?:\n\+ [^\n]*?[^)\n][^\n]*)*)\n\+ \)$", data, moved)
+    moved, drivers = re.subn(r"(?m)^vdata (\S+) (\S+) pwl\(((?:\n\+ [^\n]*?[^)\n][^\n]*)*)\n\+ \)$", data_source,
+                             moved)
 
-    # DVDD12 levels, each source kept as the ammeter of its own level
+    # DVDD12 levels
     sources = 0
-    if plan[0][1][3] is not None:
-        moved += f"\nbdvdd_level dvdd_level 0 v={pwl(plan, 3, moving)}"
+    if levels is not None:
+        high, low = levels
+        fall = vdd + STRESS_LV_STEPS * step
+        moved += (f"\nbdvdd_level dvdd_level 0 v=pwl(v(bench_ramp), 0, {high:g}, {vdd:.9g}, {high:g}, "
+                  f"{fall:.9g}, {low:g}, {fall + step:.9g}, {low:g})")
 
         def level(found):
             gain = found[4] or "1"
             checks.append((found[2], found[3], "level", 0.0, float(gain)))
-            return (f"v{found[1]} {found[2]} v{found[1]}_state dc 0\n"
-                    f"bv{found[1]}_state v{found[1]}_state {found[3]} v={gain}*v(dvdd_level)")
+            return f"b{found[1]} {found[2]} {found[3]} v={gain}*v(dvdd_level)"
 
         moved, sources = re.subn(r"(?m)^v(\w+) (\w+) (\w+) dc \{vdd_lv(?:\*([01]))?\}$", level, moved)
         if sources == 0 or "vdd_lv" in moved:
             raise RuntimeError(f"the deck moved {sources} DVDD12-level sources, and every DVDD12 level must "
-                               "follow the plan")
+                               "follow the ramp")
     if ramps != 1 or clocks != 4 or drivers != 1:
         raise RuntimeError(f"the deck moved {ramps} ramp sources, {clocks} bench clocks and {drivers} data "
                            "sources, not one, four and one")
@@ -260,7 +225,7 @@ def moved_body(body, vdd, plan, moving=True):
 
 def check_point(names, row, point, checks, vdd, tolerance=1e-4):
     """Fails unless AVDD25, the clock and data states and DVDD12 sit where the point puts them at every moved
-    source."""
+    source. The point's level is one DVDD12 level or None."""
     column = {name: index for index, (name, _) in enumerate(names)}
     name, clock, data, lv = point
 
@@ -268,7 +233,7 @@ def check_point(names, row, point, checks, vdd, tolerance=1e-4):
         if node == "0":
             return 0.0
         if f"v({node})" not in column:
-            raise RuntimeError(f"the results lack v({node})")
+            raise RuntimeError(f"the ramp's results lack v({node})")
         return row[column[f"v({node})"]]
 
     for positive, negative, kind, offset, gain in checks:
@@ -279,72 +244,42 @@ def check_point(names, row, point, checks, vdd, tolerance=1e-4):
             raise RuntimeError(f"at {name} the source on {positive} reads {reached:.4f} V, not {meant:.4f} V")
 
 
-def read_ramp(path, plan, checks, vdd):
-    """(node voltages, every value) at the ramp's last point, which must be the plan's first."""
-    names, rows = lane.raw_table(path)
-    values = {name: float(value) for name, value in zip(names, rows[-1])}
-    lane.check_ramp_end(values, vdd)
-    check_point(names, rows[-1], plan[0][1], checks, vdd)
-    return lane.circuit_volts(names, rows[-1]), values
-
-
-def read_transient(path, plan, checks, vdd):
-    """{point name: node voltages} at the plan's later points. Each must sit on the output grid, with its sources
-    where the plan puts them and every node within SETTLED of its level one grid step earlier."""
+def read_ramp(path, point, checks, vdd, step):
+    """{DVDD12 level or None: (node voltages, every value)} from a ramp's raw file: the point where the ramp
+    reaches vdd, and with two DVDD12 levels the last point, where DVDD12 has fallen to the second. Each must sit
+    where the point puts its sources."""
     names, rows = lane.raw_table(path)
     column = {name: index for index, (name, _) in enumerate(names)}
-    if "time" not in column:
-        raise RuntimeError(f"{path} holds no time values")
-    times = rows[:, column["time"]]
-    nodes = [index for index, (name, kind) in enumerate(names) if kind == "voltage" and "#" not in name]
+    if "v(v-sweep)" not in column:
+        raise RuntimeError(f"{path} holds no sweep values")
+    sweep = rows[:, column["v(v-sweep)"]]
+    name, clock, data, levels = point
+    if levels is None:
+        picks = [(None, vdd, len(rows) - 1)]
+    else:
+        fall = vdd + STRESS_LV_STEPS * step
+        picks = [(levels[0], vdd, int(abs(sweep - vdd).argmin())), (levels[1], fall, len(rows) - 1)]
     found = {}
-    for moment, point in plan[1:]:
-        index = int(abs(times - moment).argmin())
-        if abs(times[index] - moment) > GRID / 4 or index == 0:
-            raise RuntimeError(f"the transient holds no point at {1e12 * moment:.0f} ps for {point[0]}")
-        check_point(names, rows[index], point, checks, vdd)
-        drift = abs(rows[index, nodes] - rows[index - 1, nodes])
-        if drift.max() > SETTLED:
-            raise RuntimeError(f"at {point[0]} {names[nodes[int(drift.argmax())]][0]} still moves by "
-                               f"{1e3 * drift.max():.2f} mV in {1e12 * GRID:.0f} ps")
-        found[point[0]] = lane.circuit_volts(names, rows[index])
+    for level, ramp, index in picks:
+        if abs(sweep[index] - ramp) > step / 4:
+            raise RuntimeError(f"{path} holds no point at {ramp:.4f} V for {name} (nearest {sweep[index]:.4f} V)")
+        check_point(names, rows[index], (name, clock, data, level), checks, vdd)
+        found[level] = (lane.circuit_volts(names, rows[index]),
+                        {label: float(value) for label, value in zip(names, rows[index])})
     return found
 
 
-def start_state(body, volts, values):
-    """Initial conditions from the ramp's operating point: every node but those that only sources touch, and the
-    supply bond wires' currents."""
-    skipped = set(lane.SOURCE_NODES) | {"bench_ramp", "bench_clock", "bench_data", "dvdd_level"}
-    settings = [f"v({node})={value:.9g}" for node, value in volts.items()
-                if node not in skipped and not node.endswith("_state")]
-    lines = [".ic " + " ".join(settings[index:index + 16]) for index in range(0, len(settings), 16)]
-    for wire, parameter in re.findall(r"(?m)^(l\w+) \S+ \S+ \S+ ic=\{(\w+)\}$", body):
-        current = values.get((f"i({wire})", "current"))
-        if current is None:
-            raise RuntimeError(f"the operating point holds no current of {wire}")
-        lines.append(f".param {parameter}={current:.9g}")
-    return "\n".join(lines)
-
-
-def state_points(body, folder, name, vdd, points, header=None):
-    """{point name: node voltages} at each point, and every value of the first. AVDD25 rises to vdd in small
-    steps, each from the last, because a plain operating point of the whole lane fails in ngspice. A transient
-    from there moves the states, because a DC sweep of the clocks does not converge where the latches
-    regenerate."""
-    plan = schedule(points)
-    moved, checks = moved_body(body, vdd, plan, moving=False)
-    sim.run(f"{moved}\n.control\nset filetype=ascii\ndc {lane.RAMP_SOURCE} 0 {vdd:.4g} {lane.ramp_step(vdd):.6g}\n"
+def ramp_point(body, folder, name, vdd, point, header=None):
+    """{DVDD12 level or None: (node voltages, every value)} at one state. AVDD25 rises to vdd in small steps, each
+    from the last, because a plain operating point of the whole lane fails in ngspice. Each state takes a ramp of
+    its own, because a DC sweep of the bench clocks from one state to another does not converge."""
+    step = lane.ramp_step(vdd)
+    moved, checks = moved_body(body, vdd, point, step)
+    stop = vdd + (STRESS_LV_STEPS + 0.5) * step if point[3] is not None else vdd
+    sim.run(f"{moved}\n.control\nset filetype=ascii\ndc {lane.RAMP_SOURCE} 0 {stop:.6g} {step:.6g}\n"
             f"write {folder}/{name}.raw\n.endc",
             folder, name, header=header, minutes=lane.RAMP_MINUTES)
-    volts, values = read_ramp(folder / f"{name}.raw", plan, checks, vdd)
-    found = {plan[0][1][0]: volts}
-    if len(plan) > 1:
-        moved, _ = moved_body(body, vdd, plan)
-        sim.run(f"{moved}\n{start_state(moved, volts, values)}\n.options klu interp\n.control\nset filetype=ascii\n"
-                f"tran {GRID:.6g} {plan[-1][0]:.6g} uic\nwrite {folder}/{name}_states.raw\n.endc",
-                folder, f"{name}_states", header=header, minutes=lane.RAMP_MINUTES)
-        found |= read_transient(folder / f"{name}_states.raw", plan, checks, vdd)
-    return found, values
+    return read_ramp(folder / f"{name}.raw", point, checks, vdd, step)
 
 
 def meter_currents(values):
@@ -354,21 +289,22 @@ def meter_currents(values):
 
 
 def stress_points(body, header):
-    """{(level name, state): node voltages} at the hot stress points, from one ramp. AVDD25 rises to the stress
-    supply with DVDD12 at its first level and goes through the three states, then DVDD12 falls to the second
-    level and the states are taken in the reverse order, each point from the last.
+    """{(level name, state): node voltages} at the hot stress points. Each state takes one ramp: AVDD25 rises to
+    the stress supply with DVDD12 at its first level, then DVDD12 falls to the second over a few more steps, each
+    point from the last, which saves a second ramp of the whole lane.
 
-    The latches and the tree's first flip-flops keep the state they took at the earlier points, so they can sit
-    in another state than a ramp to that point alone would leave them in. Both are operating points of the lane.
+    The tree's first flip-flops keep the state they took at the first level, so at the second they can sit in
+    the other state than a ramp at that level alone would leave them in. Both are operating points of the lane.
     """
     process, devices, vdd, temp = STRESS
     (first, high), (second, low) = STRESS_LV
     folder = sim.run_folder("blocks_stress_hot")
     moved = folder / "stress_header.spice"
     moved.write_text(stress_header(header, process, devices, vdd, high, temp))
-    points = [((first, state), clock, data, high) for state, clock, data in STATES]
-    points += [((second, state), clock, data, low) for state, clock, data in reversed(STATES)]
-    found, _ = state_points(body, folder, "stress", vdd, points, header=moved)
+    found = {}
+    for state, clock, data in STATES:
+        points = ramp_point(body, folder, f"stress_{state}", vdd, (state, clock, data, (high, low)), header=moved)
+        found[(first, state)], found[(second, state)] = points[high][0], points[low][0]
     return found
 
 
@@ -379,12 +315,13 @@ def measure():
 
     # operating points at the corner, balanced and at both full states
     body, lines = operating_deck()
-    points, values = state_points(body, folder, "operating_point", figures["vdd"], [(*state, None) for state in STATES])
-    meters = meter_currents(values)
+    points = {state[0]: ramp_point(body, folder, f"operating_point_{state[0]}", figures["vdd"], (*state, None))[None]
+              for state in STATES}
+    meters = meter_currents(points["balanced"][1])
     currents = supply_currents(meters, lines)
     # The bench clocks' DC current flows from AVDD25 through the clock inputs' terminations into the bench.
     currents["clock_input"][0] -= sum(meters[source] for source in ("vcip", "vcin", "vcqp", "vcqn"))
-    by_state = {name: stress_figures(volts, lines) for name, volts in points.items()}
+    by_state = {name: stress_figures(volts, lines) for name, (volts, _) in points.items()}
 
     # power by block, balanced
     avdd_total = 0.0

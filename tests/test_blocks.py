@@ -85,54 +85,31 @@ vdata data 0 pwl(
 + )
 vmeter_dvdd_x dvdd dvdd_x 0
 """
-CORNER = [(*state, None) for state in blocks.STATES]
-STRESS = [(("hot", name), clock, data, 1.26) for name, clock, data in blocks.STATES]
-STRESS += [(("low", name), clock, data, 1.14) for name, clock, data in reversed(blocks.STATES)]
+HIGH = ("high", 1.0, 1.0, None)
+STRESS_LOW = ("low", -1.0, 0.0, (1.26, 1.14))
 
 
-def test_schedule_times_each_move_and_hold():
-    plan = blocks.schedule(CORNER)
-    assert [moment for moment, _ in plan] == pytest.approx([0.0, 4e-10, 9e-10])
-    assert [point[0] for _, point in plan] == ["balanced", "high", "low"]
-    plan = blocks.schedule(STRESS)
-    assert [moment for moment, _ in plan] == pytest.approx([0.0, 4e-10, 9e-10, 1.4e-9, 1.9e-9, 2.3e-9])
-
-
-def test_schedule_refuses_a_point_that_does_not_move():
-    with pytest.raises(RuntimeError):
-        blocks.schedule(CORNER[:1] * 2)
-
-
-def test_moved_body_puts_clocks_and_data_on_the_states():
-    text, checks = blocks.moved_body(BODY, 2.5, blocks.schedule(CORNER))
+def test_moved_body_holds_clocks_and_data_at_the_state():
+    text, checks = blocks.moved_body(BODY, 2.5, HIGH)
     assert "vbench_ref bench_ramp 0 dc 2.5" in text
     assert "bbench_ref bench_ref 0 v=min(v(bench_ramp), 2.5)" in text
-    assert "bbench_clock bench_clock 0 v=pwl(time, 0, 0, 1e-10, 1, 4e-10, 1, 6e-10, -1, 1.2e-09, -1)" in text
-    assert "bbench_data bench_data 0 v=pwl(time, 0, 0.5, 1e-10, 1, 4e-10, 1, 6e-10, 0, 1.2e-09, 0)" in text
-    assert "vcip scip vcip_state dc -0.4\n" in text and "sin(" not in text
-    assert "bvcip_state vcip_state bench_ref v=0.4*v(bench_clock)" in text
-    assert "bvcqn_state vcqn_state bench_ref v=-0.4*v(bench_clock)" in text
-    assert "vdata data vdata_state dc 0" in text and "bvdata_state vdata_state 0 v=v(bench_data)" in text
+    assert "vcip scip bench_ref dc 0\n" in text and "vcin scin bench_ref dc -0.8\n" in text
+    assert "vcqp scqp bench_ref dc 0\n" in text and "vcqn scqn bench_ref dc -0.8\n" in text
+    assert "vdata data 0 dc 1\n" in text and "sin(" not in text and "pwl(" not in text
     assert "vbench_d bench_d 0 dc {vdd_lv}" in text and "dvdd_level" not in text
     assert ("scqn", "bench_ref", "clock", -0.4, -0.4) in checks and ("data", "0", "data", 0.0, 1.0) in checks
     assert ("bench_ref", "0", "ramp", 0.0, 1.0) in checks and len(checks) == 6
+    text, _ = blocks.moved_body(BODY, 2.5, ("balanced", 0.0, 0.5, None))
+    assert "vcip scip bench_ref dc -0.4\n" in text and "vdata data 0 dc 0.5\n" in text
 
 
-def test_moved_body_holds_the_first_point_in_the_dc_deck():
-    text, checks = blocks.moved_body(BODY, 2.625, blocks.schedule(STRESS), moving=False)
-    assert "bbench_clock bench_clock 0 v=0\n" in text and "bbench_data bench_data 0 v=0.5\n" in text
-    assert text.endswith("bdvdd_level dvdd_level 0 v=1.26") and "time" not in text
-    assert checks == blocks.moved_body(BODY, 2.625, blocks.schedule(STRESS))[1]
-
-
-def test_moved_body_puts_every_dvdd_level_on_the_plan():
-    text, checks = blocks.moved_body(BODY, 2.625, blocks.schedule(STRESS))
-    assert ("bdvdd_level dvdd_level 0 v=pwl(time, 0, 1.26, 1e-10, 1.26, 4e-10, 1.26, 6e-10, 1.26, 9e-10, 1.26, "
-            "1.1e-09, 1.14, 1.4e-09, 1.14, 1.6e-09, 1.14, 1.9e-09, 1.14, 2e-09, 1.14, 2.6e-09, 1.14)") in text
-    assert "vbench_d bench_d vbench_d_state dc 0\nbvbench_d_state vbench_d_state 0 v=1*v(dvdd_level)" in text
-    assert "bvthi0_state vthi0_state 0 v=0*v(dvdd_level)" in text
-    assert "bvthi15_state vthi15_state 0 v=1*v(dvdd_level)" in text
+def test_moved_body_puts_every_dvdd_level_on_the_ramp():
+    text, checks = blocks.moved_body(BODY, 2.625, STRESS_LOW, 0.05)
+    assert "bdvdd_level dvdd_level 0 v=pwl(v(bench_ramp), 0, 1.26, 2.625, 1.26, 2.775, 1.14, 2.825, 1.14)" in text
+    assert "bbench_d bench_d 0 v=1*v(dvdd_level)" in text
+    assert "bthi0 sthi0 0 v=0*v(dvdd_level)" in text and "bthi15 sthi15 0 v=1*v(dvdd_level)" in text
     assert "vmeter_dvdd_x dvdd dvdd_x 0" in text and "vdd_lv" not in text
+    assert "vcip scip bench_ref dc -0.8\n" in text and "vdata data 0 dc 0\n" in text
     assert ("sthi15", "0", "level", 0.0, 1.0) in checks and ("sthi0", "0", "level", 0.0, 0.0) in checks
 
 
@@ -145,18 +122,18 @@ def test_moved_body_puts_every_dvdd_level_on_the_plan():
     lambda text: text.replace("3.250000e-10 0\n", "3.250000e-10 1\n"),
     lambda text: text.replace("vdata data 0 pwl(", "vdrive data 0 pwl("),
 ])
-def test_moved_body_refuses_a_source_left_off_the_plan(garble):
+def test_moved_body_refuses_a_source_left_off_the_ramp(garble):
     with pytest.raises(RuntimeError):
-        blocks.moved_body(garble(BODY), 2.625, blocks.schedule(STRESS))
+        blocks.moved_body(garble(BODY), 2.625, STRESS_LOW, 0.05)
 
 
-def raw_file(path, columns, sweep=True):
-    """An ascii raw file of a DC sweep or a transient with the given {variable: values}."""
+def raw_file(path, columns):
+    """An ascii raw file of a DC sweep with the given {variable: values}."""
     names = list(columns)
     count = len(columns[names[0]])
-    head = ["Title: * stress", f"Plotname: {'DC transfer characteristic' if sweep else 'Transient Analysis'}",
-            f"No. Variables: {len(names)}", f"No. Points: {count}", "Variables:"]
-    head += [f"\t{index}\t{name}\t{'current' if name.startswith('i(') else 'time' if name == 'time' else 'voltage'}"
+    head = ["Title: * stress", "Plotname: DC transfer characteristic", f"No. Variables: {len(names)}",
+            f"No. Points: {count}", "Variables:"]
+    head += [f"\t{index}\t{name}\t{'current' if name.startswith('i(') else 'voltage'}"
              for index, name in enumerate(names)]
     values = []
     for index in range(count):
@@ -165,119 +142,87 @@ def raw_file(path, columns, sweep=True):
     path.write_text("\n".join(head + ["Values:"] + values) + "\n")
 
 
-def bench_columns(ref, clock, data, level=None):
-    """Bench source nodes that follow the given AVDD25, clock, data and DVDD12 values."""
-    columns = {"v(bench_ref)": list(ref)}
+def ramp_columns(point, vdd=2.5, step=0.05, shift=None, stop=None):
+    """A ramp to vdd at the point's states, then DVDD12's fall if the point has two levels."""
+    name, clock, data, levels = point
+    sweep = [index * step for index in range(round(vdd / step) + 1)]
+    if levels is not None:
+        sweep += [vdd + index * step for index in range(1, blocks.STRESS_LV_STEPS + 1)]
+    sweep = sweep[:stop]
+    ref = [min(value, vdd) for value in sweep]
+    columns = {"v(v-sweep)": sweep, "v(bench_ref)": ref}
     for node, sign in (("scip", 1), ("scin", -1), ("scqp", 1), ("scqn", -1)):
-        columns[f"v({node})"] = [supply - 0.4 + sign * 0.4 * state for supply, state in zip(ref, clock)]
-    columns["v(data)"] = list(data)
-    if level is not None:
+        columns[f"v({node})"] = [supply - 0.4 + sign * 0.4 * clock for supply in ref]
+    columns["v(data)"] = [data] * len(sweep)
+    if levels is not None:
+        high, low = levels
+        level = [high if value <= vdd else high + (low - high) * (value - vdd) / (blocks.STRESS_LV_STEPS * step)
+                 for value in sweep]
         for node, bit in (("bench_d", 1), ("sthi0", 0), ("sthi15", 1)):
             columns[f"v({node})"] = [bit * value for value in level]
-    columns["v(xlane.n1)"] = [0.5 + index for index in range(len(ref))]
-    columns["i(vmeter_dvdd_x)"] = [-0.1] * len(ref)
-    columns["i(lbond_a)"] = [0.08] * len(ref)
-    return columns
-
-
-def ramp_columns(vdd=2.5, level=None, end=None):
-    sweep = [0.0, vdd / 2, vdd] if end is None else [0.0, vdd / 2, end]
-    columns = {"v(v-sweep)": sweep}
-    columns |= bench_columns(sweep, [0.0] * 3, [0.5] * 3, None if level is None else [level] * 3)
-    return columns
-
-
-def transient_columns(plan, vdd=2.5, shift=None, drift=None):
-    """The transient on its 50 ps grid, each point's states from its move to the end of its hold."""
-    times = [index * blocks.GRID for index in range(round(plan[-1][0] / blocks.GRID) + 1)]
-    states = []
-    for moment in times:
-        later = [point for start, point in plan if start >= moment - blocks.HOLD_TIME - 1e-15]
-        states.append(later[0] if later else plan[-1][1])
-    clock = [point[1] for point in states]
-    data = [point[2] for point in states]
-    level = None if plan[0][1][3] is None else [point[3] for point in states]
-    columns = {"time": times} | bench_columns([vdd] * len(times), clock, data, level)
-    columns["v(xlane.n1)"] = [10 + state for state in clock]
+    columns["v(xlane.n1)"] = [0.5 + index for index in range(len(sweep))]
+    columns["i(vmeter_dvdd_x)"] = [-0.1] * len(sweep)
     if shift:
         columns[shift[0]][shift[1]] += 0.01
-    if drift:
-        columns["v(xlane.n1)"][drift - 1] -= 0.01
     return columns
 
 
-def test_read_ramp_checks_its_end(tmp_path):
-    plan = blocks.schedule(CORNER)
-    _, checks = blocks.moved_body(BODY, 2.5, plan)
-    raw_file(tmp_path / "ramp.raw", ramp_columns())
-    volts, values = blocks.read_ramp(tmp_path / "ramp.raw", plan, checks, 2.5)
-    assert volts["xlane.n1"] == 2.5 and values[("i(vmeter_dvdd_x)", "current")] == -0.1
-    raw_file(tmp_path / "ramp.raw", ramp_columns(end=2.45))
-    with pytest.raises(RuntimeError):
-        blocks.read_ramp(tmp_path / "ramp.raw", plan, checks, 2.5)
+def test_read_ramp_reads_the_end_of_a_corner_ramp(tmp_path):
+    _, checks = blocks.moved_body(BODY, 2.5, HIGH)
+    raw_file(tmp_path / "ramp.raw", ramp_columns(HIGH))
+    found = blocks.read_ramp(tmp_path / "ramp.raw", HIGH, checks, 2.5, 0.05)
+    volts, values = found[None]
+    assert volts["xlane.n1"] == 50.5 and volts["scip"] == pytest.approx(2.5) and volts["data"] == 1.0
+    assert values[("i(vmeter_dvdd_x)", "current")] == -0.1
 
 
-def test_read_transient_reads_each_state(tmp_path):
-    plan = blocks.schedule(CORNER)
-    _, checks = blocks.moved_body(BODY, 2.5, plan)
-    raw_file(tmp_path / "states.raw", transient_columns(plan), sweep=False)
-    found = blocks.read_transient(tmp_path / "states.raw", plan, checks, 2.5)
-    assert set(found) == {"high", "low"}
-    assert found["high"]["scip"] == pytest.approx(2.5) and found["high"]["scin"] == pytest.approx(1.7)
-    assert found["low"]["scip"] == pytest.approx(1.7) and found["low"]["data"] == 0.0
-    assert found["high"]["xlane.n1"] == 11 and found["low"]["xlane.n1"] == 9
+def test_read_ramp_reads_both_dvdd_levels(tmp_path):
+    _, checks = blocks.moved_body(BODY, 2.625, STRESS_LOW, 0.05)
+    raw_file(tmp_path / "ramp.raw", ramp_columns(STRESS_LOW, vdd=2.625, step=0.0525))
+    found = blocks.read_ramp(tmp_path / "ramp.raw", STRESS_LOW, checks, 2.625, 0.0525)
+    assert found[1.26][0]["xlane.n1"] == 50.5 and found[1.26][0]["bench_d"] == pytest.approx(1.26)
+    assert found[1.14][0]["xlane.n1"] == 53.5 and found[1.14][0]["bench_d"] == pytest.approx(1.14)
+    assert found[1.14][0]["scin"] == pytest.approx(2.625)
 
 
 @pytest.mark.parametrize("garble", [
-    dict(shift=("v(scip)", 8)),
-    dict(shift=("v(data)", 18)),
-    dict(shift=("v(bench_ref)", 18)),
-    dict(drift=8),
-    dict(drift=18),
+    dict(shift=("v(scip)", 53)),
+    dict(shift=("v(data)", 50)),
+    dict(shift=("v(bench_ref)", 53)),
+    dict(shift=("v(bench_d)", 50)),
+    dict(shift=("v(sthi15)", 53)),
+    dict(stop=-1),
+    dict(stop=50),
 ])
-def test_read_transient_refuses_a_point_off_its_state_or_unsettled(tmp_path, garble):
-    plan = blocks.schedule(CORNER)
-    _, checks = blocks.moved_body(BODY, 2.5, plan)
-    raw_file(tmp_path / "states.raw", transient_columns(plan, **garble), sweep=False)
+def test_read_ramp_refuses_a_point_off_its_state_or_supply(tmp_path, garble):
+    _, checks = blocks.moved_body(BODY, 2.625, STRESS_LOW, 0.05)
+    raw_file(tmp_path / "ramp.raw", ramp_columns(STRESS_LOW, vdd=2.625, step=0.0525, **garble))
     with pytest.raises(RuntimeError):
-        blocks.read_transient(tmp_path / "states.raw", plan, checks, 2.5)
+        blocks.read_ramp(tmp_path / "ramp.raw", STRESS_LOW, checks, 2.625, 0.0525)
 
 
-def test_read_transient_refuses_a_run_that_stops_early(tmp_path):
-    plan = blocks.schedule(CORNER)
-    _, checks = blocks.moved_body(BODY, 2.5, plan)
-    raw_file(tmp_path / "states.raw", {name: values[:-2] for name, values in transient_columns(plan).items()},
-             sweep=False)
+def test_read_ramp_refuses_a_corner_ramp_that_stops_early(tmp_path):
+    _, checks = blocks.moved_body(BODY, 2.5, HIGH)
+    raw_file(tmp_path / "ramp.raw", ramp_columns(HIGH, stop=-1))
     with pytest.raises(RuntimeError):
-        blocks.read_transient(tmp_path / "states.raw", plan, checks, 2.5)
+        blocks.read_ramp(tmp_path / "ramp.raw", HIGH, checks, 2.5, 0.05)
 
 
-def test_read_transient_refuses_a_missing_source_node(tmp_path):
-    plan = blocks.schedule(CORNER)
-    _, checks = blocks.moved_body(BODY, 2.5, plan)
-    columns = transient_columns(plan)
+def test_read_ramp_refuses_a_missing_source_node(tmp_path):
+    _, checks = blocks.moved_body(BODY, 2.5, HIGH)
+    columns = ramp_columns(HIGH)
     del columns["v(data)"]
-    raw_file(tmp_path / "states.raw", columns, sweep=False)
+    raw_file(tmp_path / "ramp.raw", columns)
     with pytest.raises(RuntimeError):
-        blocks.read_transient(tmp_path / "states.raw", plan, checks, 2.5)
+        blocks.read_ramp(tmp_path / "ramp.raw", HIGH, checks, 2.5, 0.05)
 
 
-def test_read_transient_refuses_a_cut_raw_file(tmp_path):
-    plan = blocks.schedule(CORNER)
-    _, checks = blocks.moved_body(BODY, 2.5, plan)
-    raw_file(tmp_path / "states.raw", transient_columns(plan), sweep=False)
-    (tmp_path / "states.raw").write_text((tmp_path / "states.raw").read_text().rsplit("\n", 3)[0])
+def test_read_ramp_refuses_a_cut_raw_file(tmp_path):
+    _, checks = blocks.moved_body(BODY, 2.5, HIGH)
+    raw_file(tmp_path / "ramp.raw", ramp_columns(HIGH))
+    (tmp_path / "ramp.raw").write_text((tmp_path / "ramp.raw").read_text().rsplit("\n", 3)[0])
     with pytest.raises(RuntimeError):
-        blocks.read_transient(tmp_path / "states.raw", plan, checks, 2.5)
-
-
-def test_start_state_sets_nodes_and_bond_wires():
-    body = BODY + "lbond_a bench_a avdd 1e-09 ic={lbond_a_start}\n"
-    text = blocks.start_state(body, {"xlane.n1": 1.5, "bench_ref": 2.5, "vcip_state": -0.4, "bench_clock": 0.0},
-                              {("i(lbond_a)", "current"): 0.08})
-    assert text == ".ic v(xlane.n1)=1.5\n.param lbond_a_start=0.08"
-    with pytest.raises(RuntimeError):
-        blocks.start_state(body, {"xlane.n1": 1.5}, {})
+        blocks.read_ramp(tmp_path / "ramp.raw", HIGH, checks, 2.5, 0.05)
 
 
 def test_stress_points_read_every_level_and_state(tmp_path, monkeypatch):
@@ -285,16 +230,12 @@ def test_stress_points_read_every_level_and_state(tmp_path, monkeypatch):
     folder.mkdir()
     monkeypatch.setattr(blocks.sim, "run_folder", lambda name: folder)
     monkeypatch.setattr(blocks, "stress_header", lambda *arguments: "")
-    plan = blocks.schedule([(name, clock, data, 1.26 if name[0] == "stress_hot" else 1.14)
-                            for name, clock, data, _ in STRESS_NAMED])
+    step = blocks.lane.ramp_step(2.625)
+    states = {f"stress_{name}": (name, clock, data, (1.26, 1.14)) for name, clock, data in blocks.STATES}
 
     def run(deck, folder, name, **options):
-        if name == "stress":
-            assert "\ndc vbench_ref 0 2.625 " in deck and "pwl(time" not in deck
-            raw_file(folder / "stress.raw", ramp_columns(2.625, level=1.26))
-        else:
-            assert "\ntran 5e-11 2.3e-09 uic\n" in deck and " v(xlane.n1)=2.5" in deck and "pwl(time" in deck
-            raw_file(folder / "stress_states.raw", transient_columns(plan, vdd=2.625), sweep=False)
+        assert f"\ndc vbench_ref 0 {2.625 + 3.5 * step:.6g} {step:.6g}\n" in deck
+        raw_file(folder / f"{name}.raw", ramp_columns(states[name], vdd=2.625, step=step))
         return ""
 
     monkeypatch.setattr(blocks.sim, "run", run)
@@ -303,10 +244,7 @@ def test_stress_points_read_every_level_and_state(tmp_path, monkeypatch):
                           for state in ("balanced", "high", "low")}
     assert found[("stress_hot_lv_low", "balanced")]["bench_d"] == pytest.approx(1.14)
     assert found[("stress_hot", "high")]["scin"] == pytest.approx(2.625 - 0.8)
-
-
-STRESS_NAMED = [(("stress_hot", name), clock, data, 1.26) for name, clock, data in blocks.STATES]
-STRESS_NAMED += [(("stress_hot_lv_low", name), clock, data, 1.14) for name, clock, data in reversed(blocks.STATES)]
+    assert found[("stress_hot", "low")]["data"] == 0.0
 
 
 LATCH = """.subckt latch d ck q avdd vbias
