@@ -526,3 +526,19 @@ runs at the corner named.
   and a vote balance 0.484 from the lane's, against 0.5, and the full bench was not run at the other corners with
   the new CTLE load. The coupled cells are held back again until a full lane run at every corner shows where the
   model comparison lands, so vbc_max at slow_cold stays open.
+
+## Headroom at the clock and data states
+
+- The full states were first taken by continuing the corner's ramp past the supply, with the bench clocks and
+  the far-end data following B sources, as the stress ramp moves DVDD12. At typ, with two ramp steps a half
+  swing, the first clock move from the balanced point failed in dynamic gmin stepping, true gmin stepping and
+  source stepping, and ngspice was still in its transient operating point after five minutes. Holding the data at
+  zero and moving only the clocks failed in the same way. Each state now takes a ramp of its own.
+- A transient from the ramp's operating point, moving the states over 100 ps a half swing, failed for three
+  reasons. In a DC sweep ngspice gives a B source's `time` the sweep's value, so a `pwl(time, ...)` source moved
+  the clocks during the ramp and the ramp failed; the DC deck must hold constants. Started with `uic`, every
+  npn13G2 thermal node started at zero although `.ic` gave it the ramp's value (12.8 K on a CTLE device at typ),
+  and rose by about 2 K/ns, so no state was settled after a 300 ps hold. Without `uic`, the transient's own
+  operating point from `.nodeset` values of the ramp was still in gmin stepping after ten minutes.
+- A B-source `pwl()` carries its last slope on past its last pair, so every such source needs a last pair that
+  holds the final value.
