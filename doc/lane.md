@@ -95,6 +95,48 @@ Both figures come from schematic simulations:
 | energy_pj_per_bit (blocks, estimate) | 13.83 pJ/bit (86.16 mA AVDD25, 5.73 mW DVDD12 switching) | not run | blocks bench, `benches/blocks.py` |
 | energy_lane_pj_per_bit (lane run) | 13.01 pJ/bit (81.60 mA AVDD25, 3.44 mA DVDD12) | 13.54 pJ/bit | lane bench, `benches/lane.py` |
 
+## Headroom at the clock and data states
+
+The blocks bench reads device voltages at three operating points of the whole lane. At the first every clock
+and data pair is balanced: the bench clocks sit at their mid level and the far-end data at half its swing. At
+the other two every pair is at a full state. Both bench clocks have the positive side at AVDD25 and the negative
+side 0.8 V below it at the source with the data at one, and then the reverse with the data at zero. A pair's
+common emitter, and so its tail's collector, sits lowest at the crossing, while a follower or an input stage whose
+base reaches AVDD25 sees its largest Vce at a full state. Every headroom and stress figure of blocks is the worst
+of the three, and the figures of each point carry its name (for example vbc_max_balanced_v). The power by block
+comes from the balanced point. A clock pair is the lower pair of a stacked latch, whose emitters sit on a tail's
+collector and whose collector carries the emitters of the pairs above. blocks prints their smallest Vce and
+largest Vbc as clock_pair_vce_min_v and clock_pair_vbc_max_v, because they must keep a Vce of at least Vbe - 0.35 V
+like the tails.
+
+Each point takes a ramp of AVDD25 of its own. Moving the clocks in a DC sweep after the ramp does not converge,
+and a transient from the ramp's point starts every thermal node at zero (doc/failures.md).
+
+| Figure (V) | typ balanced | typ full states | slow_cold balanced | slow_cold full states |
+|---|---|---|---|---|
+| vce_max | 1.434 | 1.536 | 1.354 | 1.354 |
+| vbc_max | 0.300 | 0.293 | 0.455 | 0.431 |
+| tail_vce_min | 0.606 | 0.606 | 0.416 | 0.440 |
+| clock_pair_vce_min | 0.786 | 0.670 | 0.846 | 0.707 |
+| clock_pair_vbc_max | 0.010 | 0.149 | 0.003 | 0.163 |
+
+Both full states give the same figures at both corners, because the lane is symmetric. At slow_cold the worst
+stack is at the crossing, as expected: the divider's first toggle has a tail Vce of 0.416 V and a Vbc of
+0.455 V, and at a full state the smallest tail Vce is 0.440 V in a demux_2g latch (Vbc 0.431 V). The clock
+pairs keep at least 0.707 V of Vce there, so their Vbc stays at 0.163 V or less. The largest Vce at typ moves
+from the interpolator's select pulls (1.434 V) to the clock input's tail at a full state (1.536 V), whose
+collector follows the input at AVDD25 down by one Vbe.
+
+At the hot stress point (2.625 V, 100 degC, ff and bcs) the same tail reaches 1.748 V at a full state at both
+DVDD12 levels, against 1.594 V balanced. With every pair balanced the largest Vce at DVDD12 of 1.14 V is
+1.612 V on an off select pull of pi_core (QXBP): its emitter follows the select reference, which is taken from
+DVDD12, while its collector sits on a line near AVDD25 less one Vbe, so its Vce grows as DVDD12 falls.
+
+The figures are from `measure()` of `benches/blocks.py` run alone at typ and slow_cold (schematic). The
+corner's three ramps took 75, 90 and 109 CPU seconds at typ and 101, 65 and 145 at slow_cold, the stress ramps
+57, 90 and 91 at typ and 55, 83 and 98 at slow_cold, and the whole of `measure()` 635 and 651 CPU seconds, against
+419 at typ with one balanced ramp for each (operating point 139, tree transient 129, stress 146).
+
 ## Results
 
 Every figure here comes from the schematic (no layout is drawn), from the lane bench run outside sign-off with
