@@ -542,3 +542,7 @@ runs at the corner named.
   operating point from `.nodeset` values of the ramp was still in gmin stepping after ten minutes.
 - A B-source `pwl()` carries its last slope on past its last pair, so every such source needs a last pair that
   holds the final value.
+- The balanced point first held the far-end data at half its swing, so that the data pairs sat at their crossing
+  too. That ramp converged at typ and slow_cold, with the same largest Vce and Vbc and smallest tail Vce as with
+  the data at zero, but at fast_cold it fell back to ngspice's transient operating point and was still running
+  after six minutes. The balanced point holds the data at zero again.

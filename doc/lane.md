@@ -98,8 +98,8 @@ Both figures come from schematic simulations:
 ## Headroom at the clock and data states
 
 The blocks bench reads device voltages at three operating points of the whole lane. At the first every clock
-and data pair is balanced: the bench clocks sit at their mid level and the far-end data at half its swing. At
-the other two every pair is at a full state. Both bench clocks have the positive side at AVDD25 and the negative
+pair is balanced: the bench clocks sit at their mid level, and the far-end data is held at zero. At the other
+two every clock and data pair is at a full state. Both bench clocks have the positive side at AVDD25 and the negative
 side 0.8 V below it at the source with the data at one, and then the reverse with the data at zero. A pair's
 common emitter, and so its tail's collector, sits lowest at the crossing, while a follower or an input stage whose
 base reaches AVDD25 sees its largest Vce at a full state. Every headroom and stress figure of blocks is the worst
@@ -110,9 +110,12 @@ largest Vbc as clock_pair_vce_min_v and clock_pair_vbc_max_v, because they must 
 like the tails.
 
 Each point takes a ramp of AVDD25 of its own. Moving the clocks in a DC sweep after the ramp does not converge,
-and a transient from the ramp's point starts every thermal node at zero (doc/failures.md).
+and a transient from the ramp's point starts every thermal node at zero (doc/failures.md). The data pairs'
+crossing is not read, because the ramp with the data at half its swing did not converge at fast_cold. At typ and
+slow_cold it did, and gave the balanced figures of the table below, which are also those of the balanced point
+with the data at zero in the sign-off run of this version.
 
-| Figure (V) | typ balanced | typ full states | slow_cold balanced | slow_cold full states |
+| Figure (V) | typ balanced, data at half swing | typ full states | slow_cold balanced, data at half swing | slow_cold full states |
 |---|---|---|---|---|
 | vce_max | 1.434 | 1.536 | 1.354 | 1.354 |
 | vbc_max | 0.300 | 0.293 | 0.455 | 0.431 |
