@@ -112,8 +112,8 @@ like the tails.
 Each point takes a ramp of AVDD25 of its own. Moving the clocks in a DC sweep after the ramp does not converge,
 and a transient from the ramp's point starts every thermal node at zero (doc/failures.md). The data pairs'
 crossing is not read, because the ramp with the data at half its swing did not converge at fast_cold. At typ and
-slow_cold it did, and gave the balanced figures of the table below, which are also those of the balanced point
-with the data at zero in the sign-off run of this version.
+slow_cold it did, and gave the balanced figures of the table below. Their largest Vce and Vbc and smallest tail
+Vce are those that the bench gave with the data at zero before the full states were added.
 
 | Figure (V) | typ balanced, data at half swing | typ full states | slow_cold balanced, data at half swing | slow_cold full states |
 |---|---|---|---|---|
