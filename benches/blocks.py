@@ -338,8 +338,8 @@ def measure():
     print(f"dvdd_switching_mw = {1e3 * dvdd_power:.2f}")
     print(f"power_mw = {1e3 * power:.1f}")
     print(f"energy_pj_per_bit = {1e12 * power / BIT_RATE:.2f}")
-    print("note: energy_pj_per_bit is an estimate from the operating point with every clock and data pair "
-          "balanced, plus the DVDD12 switching power of the converters and tree from the tree transient with 2 Gb/s "
+    print("note: energy_pj_per_bit is an estimate from the operating point with the bench clocks balanced, "
+          "plus the DVDD12 switching power of the converters and tree from the tree transient with 2 Gb/s "
           "PRBS7")
 
     # device voltages, the worst of the three states
