@@ -130,6 +130,11 @@ pairs keep at least 0.707 V of Vce there, so their Vbc stays at 0.163 V or less.
 from the interpolator's select pulls (1.434 V) to the clock input's tail at a full state (1.536 V), whose
 collector follows the input at AVDD25 down by one Vbe.
 
+The three corner ramps alone, with the data at zero at the balanced point, gave at fast_cold a largest Vce of
+1.507 V balanced and 1.644 V at a full state (the clock input's tail again, over the 1.6 V rule), a largest Vbc
+of 0.284 V and a smallest tail Vce of 0.709 V, and at slow_hot 1.361 and 1.452 V, 0.323 V and 0.522 V. Their
+clock pairs kept a Vbc of 0.137 V (fast_cold) and 0.159 V (slow_hot) at most.
+
 At the hot stress point (2.625 V, 100 degC, ff and bcs) the same tail reaches 1.748 V at a full state at both
 DVDD12 levels, against 1.594 V balanced. With every pair balanced the largest Vce at DVDD12 of 1.14 V is
 1.612 V on an off select pull of pi_core (QXBP): its emitter follows the select reference, which is taken from
