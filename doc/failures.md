@@ -605,3 +605,23 @@ runs at the corner named.
   I slice moves four codes a load. Its cause was not looked into, and it is inside the 0.5 ps bound. Swing 329 to
   330.3, 216 to 217.2, 314 to 314.7 and 409 to 411.3 mVppd. The settle miss of the step run at slow_hot (0.21 ps at
   code 17 with 6-period loads) is gone with 8-period loads (0.054 ps).
+
+## Headroom at the clock and data states
+
+- The full states were first taken by continuing the corner's ramp past the supply, with the bench clocks and
+  the far-end data following B sources, as the stress ramp moves DVDD12. At typ, with two ramp steps a half
+  swing, the first clock move from the balanced point failed in dynamic gmin stepping, true gmin stepping and
+  source stepping, and ngspice was still in its transient operating point after five minutes. Holding the data at
+  zero and moving only the clocks failed in the same way. Each state now takes a ramp of its own.
+- A transient from the ramp's operating point, moving the states over 100 ps a half swing, failed for three
+  reasons. In a DC sweep ngspice gives a B source's `time` the sweep's value, so a `pwl(time, ...)` source moved
+  the clocks during the ramp and the ramp failed; the DC deck must hold constants. Started with `uic`, every
+  npn13G2 thermal node started at zero although `.ic` gave it the ramp's value (12.8 K on a CTLE device at typ),
+  and rose by about 2 K/ns, so no state was settled after a 300 ps hold. Without `uic`, the transient's own
+  operating point from `.nodeset` values of the ramp was still in gmin stepping after ten minutes.
+- A B-source `pwl()` carries its last slope on past its last pair, so every such source needs a last pair that
+  holds the final value.
+- The balanced point first held the far-end data at half its swing, so that the data pairs sat at their crossing
+  too. That ramp converged at typ and slow_cold, with the same largest Vce and Vbc and smallest tail Vce as with
+  the data at zero, but at fast_cold it fell back to ngspice's transient operating point and was still running
+  after six minutes. The balanced point holds the data at zero again.
