@@ -29,17 +29,18 @@ CONTROL_EDGE = 50e-12
 
 # code sweep
 WARMUP_CODES = (60, 61, 62, 63)
-SWEEP_HOLD = 6
+SWEEP_HOLD = 5
 START_CYCLES = 6
-DELAY_TOGGLE_CYCLES = 2
+# quad data inputs held at the CTLE's output level, 100 mVppd, through the CTLE's load resistance
+DATA_HOLD = 0.05
+DATA_SOURCE_OHMS = 50
 
-# aperture search
-APERTURE_CODES = (0, 21, 42)
+# aperture on the lane's data
+APERTURE_CODE = 56
 APERTURE_SETTLE = lane.EYE_SETTLE
 APERTURE_BITS = 128
 APERTURE_REACH = 25e-12
 APERTURE_LEAST = 8
-PAD_HIGH, PAD_LOW = "{vdd}", "{vdd-0.4}"
 
 # sampler offset
 OFFSET_SEEDS = tuple(range(1, 21))
@@ -47,8 +48,8 @@ OFFSET_SPAN = 0.1
 OFFSET_STEP = 0.25e-3
 NOMINAL_OFFSET = 0.1e-3
 
-WAVES = ("v(scip,scin)", "v(xquad.si_p,xquad.si_n)", "v(xquad.sq_p,xquad.sq_n)", "v(inp,inn)", "v(d0p,d0n)",
-         "v(e0p,e0n)", "v(d1p,d1n)", "v(e1p,e1n)")
+SWEEP_WAVES = ("v(scip,scin)", "v(xquad.si_p,xquad.si_n)", "v(xquad.sq_p,xquad.sq_n)")
+WAVES = (*SWEEP_WAVES, "v(inp,inn)", "v(d0p,d0n)", "v(e0p,e0n)", "v(d1p,d1n)", "v(e1p,e1n)")
 
 
 # reading clock crossings
@@ -126,34 +127,42 @@ def control_sources(plan):
     return "\n".join(lines)
 
 
-def data_sources(toggles):
-    """Bench data at both pads through 50 ohm, 400 mVppd with 20 ps edges, changing at each toggle time."""
-    toggles = sorted(toggles)
-    if np.any(np.diff(toggles) < 2 * EDGE):
-        raise ValueError("data toggles closer than two edges")
+def held_data(common_mode, hold=DATA_HOLD):
+    """The quad's data inputs held at common_mode, inp above inn, on the bench reference so that they rise
+    with the ramp."""
     lines = []
-    for side, first in (("p", (PAD_HIGH, PAD_LOW)), ("n", (PAD_LOW, PAD_HIGH))):
-        level, other = first
-        points = [f"0 {level}"]
-        for time in toggles:
-            points += [f"{(time - EDGE / 2) * 1e12:.3f}p {level}", f"{(time + EDGE / 2) * 1e12:.3f}p {other}"]
-            level, other = other, level
-        lines.append(f"vpad{side} spad{side} 0 pwl({' '.join(points)})\nrpad{side} spad{side} pad{side} 50")
+    for side, sign in (("p", 1), ("n", -1)):
+        lines.append(f"vhold{side} shold{side} bench_ref dc {{{common_mode + sign * hold:.6g}-vdd}}")
+        lines.append(f"rhold{side} shold{side} in{side} {DATA_SOURCE_OHMS}")
     return "\n".join(lines)
 
 
-def body(plan, toggles=(), data=None):
-    """Clock path, front end, quad and retimer on their bench, with no analysis. The pads take data (a source's
-    text) where it is given, else the bench data with its toggles."""
-    thi = " ".join(f"thi{k}" for k in range(16))
-    thq = " ".join(f"thq{k}" for k in range(16))
+def clock_body(plan, common_mode):
+    """Clock path, quad and retimer on their bench with no data path, and no analysis. The quad's data inputs
+    are held steady, so its latches and the retimer load the clocks as in the lane."""
     return "\n".join([
         lane.bench_files(), lane.supplies(tone=False), lane.clocks(FIRST_RISE),
-        control_sources(plan), data if data is not None else data_sources(toggles),
+        control_sources(plan), held_data(common_mode),
         "xbias iref vbias avdd 0 bias",
         "xdecap_a avdd 0 decap_avdd",
         "xdecap_d dvdd 0 decap_dvdd",
-        f"xclk cki_p cki_n ckq_p ckq_n {thi} gi0 gi1 {thq} gq0 gq1 pi_i_p pi_i_n pi_q_p pi_q_n ckd_p ckd_n "
+        f"xclk cki_p cki_n ckq_p ckq_n {lane.control_ports()} pi_i_p pi_i_n pi_q_p pi_q_n ckd_p ckd_n "
+        "avdd 0 dvdd 0 vbias clock_path_static",
+        "xdivider ckd_p ckd_n divider_kp divider_kn avdd 0 vbias clock_follower units=2",
+        "xquad inp inn pi_i_p pi_i_n pi_q_p pi_q_n d0p d0n e0p e0n d1p d1n e1p e1n ckrt_p ckrt_n avdd 0 vbias "
+        "sampler_quad",
+        "xret d0p d0n e0p e0n d1p d1n e1p e1n ckrt_p ckrt_n r0p r0n s0p s0n r1p r1n s1p s1n avdd 0 vbias retimer"])
+
+
+def body(plan, data):
+    """Clock path, front end, quad and retimer on their bench with the pads driven by data (a source's text),
+    and no analysis."""
+    return "\n".join([
+        lane.bench_files(), lane.supplies(tone=False), lane.clocks(FIRST_RISE), control_sources(plan), data,
+        "xbias iref vbias avdd 0 bias",
+        "xdecap_a avdd 0 decap_avdd",
+        "xdecap_d dvdd 0 decap_dvdd",
+        f"xclk cki_p cki_n ckq_p ckq_n {lane.control_ports()} pi_i_p pi_i_n pi_q_p pi_q_n ckd_p ckd_n "
         "avdd 0 dvdd 0 vbias clock_path_static",
         "xdivider ckd_p ckd_n divider_kp divider_kn avdd 0 vbias clock_follower units=2",
         "xfront padp padn inp inn avdd 0 vbias frontend",
@@ -162,25 +171,25 @@ def body(plan, toggles=(), data=None):
         "xret d0p d0n e0p e0n d1p d1n e1p e1n ckrt_p ckrt_n r0p r0n s0p s0n r1p r1n s1p s1n avdd 0 vbias retimer"])
 
 
-def transient(text, start, stop, folder, name):
+def transient(text, start, stop, folder, name, saved=WAVES):
     """A transient from the ramp's start state, with the waves the readers take."""
     deck = "\n".join([text, start, ".options klu", ".control", "set wr_singlescale", "set wr_vecnames",
                       f"tran 1p {stop * 1e12:.3f}p 0 {MAX_STEP * 1e12:g}p uic",
-                      f"wrdata {folder}/{name}.txt {' '.join(WAVES)}", ".endc"])
+                      f"wrdata {folder}/{name}.txt {' '.join(saved)}", ".endc"])
     sim.run(deck, folder, name)
-    time, waves = sim.read_waves(folder / f"{name}.txt", list(WAVES))
+    time, waves = sim.read_waves(folder / f"{name}.txt", list(saved))
     if time[-1] < 0.99 * stop:
         raise RuntimeError(f"{name} stopped at {time[-1]:.4g} s of {stop:.4g} s")
     return time, waves
 
 
-def start_state(code, folder, name):
-    """Initial conditions at the operating point of the bench at one code, from the AVDD25 ramp.
+def start_state(code, common_mode, folder, name):
+    """Initial conditions at the operating point of the sweep's bench at one code, from the AVDD25 ramp.
 
     The bench supply nodes between a source and a bond wire are left out, because KLU has no matrix entry for
     an initial condition there and runs out of memory.
     """
-    volts, currents = lane.ramp(body([(0.0, code)], []), folder, name)
+    volts, currents = lane.ramp(clock_body([(0.0, code)], common_mode), folder, name)
     volts = {node: value for node, value in volts.items() if node not in ("bench_a", "bench_d")}
     return lane.start_state(volts, currents)
 
@@ -192,6 +201,11 @@ def sweep_plan(hold=SWEEP_HOLD):
     codes = [*WARMUP_CODES, *range(pi.CODES)]
     first = START_CYCLES * PERIOD
     return [(0.0, codes[0])] + [(first + index * hold * PERIOD, code) for index, code in enumerate(codes[1:])], hold
+
+
+def sweep_stop(plan, hold):
+    """End of the run, so that the last code is held as long as the others."""
+    return plan[-1][0] + hold * PERIOD
 
 
 def sweep_windows(plan, stop):
@@ -214,22 +228,12 @@ def read_sweep(time, waves, plan, stop):
     return found
 
 
-def source_delay(time, data, toggle):
-    """Delay from a pad source's mid-edge to the data crossing at the quad's inputs, for a lone toggle."""
-    crossing = measure.crossings(time, data, edge="both")
-    crossing = crossing[(crossing > toggle - EDGE) & (crossing < toggle + PERIOD)]
-    if crossing.size != 1:
-        raise RuntimeError(f"{crossing.size} data crossings at the quad within a period of the toggle at {toggle:.4g} s")
-    return float(crossing[0] - toggle)
-
-
-def code_sweep(folder, start, hold=SWEEP_HOLD):
-    """Clock-pin instants of every code, and the pad-to-quad delay from one data toggle in the warm-up."""
+def code_sweep(folder, start, common_mode, hold=SWEEP_HOLD):
+    """Clock-pin instants of every code from one run that steps the code."""
     plan, hold = sweep_plan(hold)
-    stop = plan[-1][0] + hold * PERIOD
-    toggle = DELAY_TOGGLE_CYCLES * PERIOD
-    time, waves = transient(body(plan, [toggle]), start, stop, folder, "sweep")
-    return read_sweep(time, waves, plan, stop), source_delay(time, waves["v(inp,inn)"], toggle), hold
+    stop = sweep_stop(plan, hold)
+    time, waves = transient(clock_body(plan, common_mode), start, stop, folder, "sweep", SWEEP_WAVES)
+    return read_sweep(time, waves, plan, stop), hold
 
 
 # aperture
@@ -348,20 +352,16 @@ def channel_start(code, bits, ui, folder, name):
     return lane.start_state(volts, currents)
 
 
-def aperture(folder, codes=APERTURE_CODES):
-    """D0 and E0 apertures at a few codes: the data crossing at the quad's inputs after the latch's clock-pin
-    crossing that splits the lane's PRBS7 transitions as the latch splits them. Every code has its own run, with
-    the pattern coming through the far-end driver and the channel as in the lane."""
+def aperture(folder, code=APERTURE_CODE):
+    """D0 and E0 apertures from one run at one code: the data crossing at the quad's inputs after the latch's
+    clock-pin crossing that splits the lane's PRBS7 transitions as the latch splits them. The pattern comes
+    through the far-end driver and the channel as in the lane."""
     bits, ui, stop = slid_pattern()
-    result, counts = {"d0": {}, "e0": {}}, {}
-    for code in codes:
-        name = f"aperture_{code}"
-        start = channel_start(code, bits, ui, folder, f"{name}_ramp")
-        time, waves = transient(body([(0.0, code)], data=sliding_driver(bits, ui)), start, stop, folder, name)
-        found, counts[code] = read_apertures(time, waves, APERTURE_SETTLE, stop)
-        for latch in result:
-            result[latch][code] = found[latch]
-    return result, counts
+    name = f"aperture_{code}"
+    start = channel_start(code, bits, ui, folder, f"{name}_ramp")
+    time, waves = transient(body([(0.0, code)], sliding_driver(bits, ui)), start, stop, folder, name)
+    found, counts = read_apertures(time, waves, APERTURE_SETTLE, stop)
+    return {latch: {code: found[latch]} for latch in found}, counts
 
 
 def effective_instants(pin_instants, apertures, period=PERIOD):
@@ -529,10 +529,10 @@ def measure_corner(folder, supply_jitter_pp_ps=None, report=print):
 
     # code sweep at the latch clock pins
     used = cpu_seconds()
-    start = start_state(WARMUP_CODES[0], folder, "ramp")
+    start = start_state(WARMUP_CODES[0], common_mode, folder, "ramp")
     report(f"ramp_cpu_s = {cpu_seconds() - used:.0f}")
     used = cpu_seconds()
-    found, delay, hold = code_sweep(folder, start)
+    found, hold = code_sweep(folder, start, common_mode)
     pins = {latch: found[latch][0] for latch in found}
     for latch in ("d0", "e0"):
         steps = measure.pi_steps(pins[latch] * 1e12)
@@ -543,14 +543,13 @@ def measure_corner(folder, supply_jitter_pp_ps=None, report=print):
     report(f"sweep_hold_cycles = {hold}")
     report(f"sweep_cpu_s = {cpu_seconds() - used:.0f}")
 
-    # aperture at a few codes
+    # aperture at one code
     used = cpu_seconds()
-    report(f"pad_to_quad_delay_ps = {delay * 1e12:.2f}")
     apertures, counts = aperture(folder)
     for latch in ("d0", "e0"):
-        for code, value in sorted(apertures[latch].items()):
-            report(f"{latch}_aperture_ps_{code} = {value * 1e12:.3f}")
-            report(f"{latch}_aperture_transitions_{code} = {counts[code][latch]}")
+        report(f"{latch}_aperture_ps = {apertures[latch][APERTURE_CODE] * 1e12:.3f}")
+        report(f"{latch}_aperture_transitions = {counts[latch]}")
+    report(f"aperture_code = {APERTURE_CODE}")
     report(f"aperture_cpu_s = {cpu_seconds() - used:.0f}")
     d0_instant = effective_instants(pins["d0"], apertures["d0"])
     e0_instant = effective_instants(pins["e0"], apertures["e0"])
@@ -564,7 +563,7 @@ def measure_corner(folder, supply_jitter_pp_ps=None, report=print):
     report(f"offset_cpu_s = {cpu_seconds() - used:.0f}")
 
     return corner_inputs(sim.corner_name(), frequency, response, d0_instant, e0_instant, apertures["d0"],
-                         offsets, OFFSET_SEEDS, supply_jitter_pp_ps), apertures
+                         offsets, OFFSET_SEEDS, supply_jitter_pp_ps), {"pins": pins, "apertures": apertures}
 
 
 def write(inputs, path):
@@ -584,8 +583,10 @@ def main():
     if arguments.corner:
         os.environ["LEYTRA_CORNER"] = arguments.corner
     folder = sim.run_folder("model_inputs")
-    inputs, _ = measure_corner(folder, arguments.supply_jitter_pp_ps)
+    inputs, parts = measure_corner(folder, arguments.supply_jitter_pp_ps)
     write(inputs, arguments.out)
+    curves = {latch: [float(value) * 1e12 for value in parts["pins"][latch]] for latch in parts["pins"]}
+    (folder / "pin_curves_ps.json").write_text(json.dumps(curves) + "\n")
     print(f"model_inputs_cpu_s = {cpu_seconds():.0f}")
     return 0
 

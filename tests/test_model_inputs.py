@@ -13,13 +13,13 @@ PERIOD = 125e-12
 STEP = 0.5e-12
 
 
-def sine_clock(delays, windows, stop, amplitude=0.3):
+def sine_clock(delays, windows, stop, amplitude=0.3, settle=PERIOD / 2):
     """A differential clock whose rising crossings sit at delays[k] after each multiple of the period over
-    windows[k]. The delay moves to each new value over the first half period of its window, as a real phase does."""
+    windows[k]. The delay moves to each new value over the first `settle` of its window, as a real phase does."""
     time = np.arange(0.0, stop, STEP)
     corners_time, corners_delay = [0.0], [delays[0]]
     for value, (start, _) in zip(delays, windows):
-        corners_time += [start, start + PERIOD / 2]
+        corners_time += [start, start + settle]
         corners_delay += [corners_delay[-1], value]
     delay = np.interp(time, corners_time, corners_delay)
     return time, amplitude * np.sin(2 * np.pi * (time - delay) / PERIOD)
@@ -90,16 +90,44 @@ def test_code_instants_refuse_an_empty_window():
         model_inputs.code_instants(np.array([0.0, 4 * PERIOD]), [(0.0, 3 * PERIOD)], np.array([0.0]))
 
 
+def sweep_table(settle=PERIOD / 2):
+    """A sweep's pin clocks whose codes settle over `settle` after each control change."""
+    plan, hold = model_inputs.sweep_plan()
+    stop = model_inputs.sweep_stop(plan, hold)
+    windows = model_inputs.sweep_windows(plan, stop)
+    codes = [code for _, code in plan]
+    d0 = {code: (3e-12 + code * PERIOD / 64 + 0.3e-12 * np.sin(code)) % PERIOD for code in range(64)}
+    time, d0_clock = sine_clock(np.unwrap([d0[code] for code in codes], period=PERIOD), windows, stop,
+                                settle=settle)
+    waves = {"v(scip,scin)": 0.8 * np.sin(2 * np.pi * time / PERIOD), "v(xquad.si_p,xquad.si_n)": d0_clock,
+             "v(xquad.sq_p,xquad.sq_n)": d0_clock}
+    return plan, stop, time, waves
+
+
+def test_sweep_windows_follow_the_control_changes():
+    plan = [(0.0, 60), (1e-9, 61), (2e-9, 62)]
+    windows = model_inputs.sweep_windows(plan, 3e-9)
+    assert np.ravel(windows) == pytest.approx([0.0, 1e-9, 1e-9, 2e-9, 2e-9, 3e-9])
+    plan, hold = model_inputs.sweep_plan(hold=4)
+    assert model_inputs.sweep_stop(plan, hold) == pytest.approx(plan[-1][0] + 4 * PERIOD)
+
+
+def test_read_sweep_refuses_codes_that_settle_past_their_hold():
+    plan, stop, time, waves = sweep_table(settle=(model_inputs.SWEEP_HOLD + 1) * PERIOD)
+    with pytest.raises(ValueError, match="still moves"):
+        model_inputs.read_sweep(time, waves, plan, stop)
+
+
 def test_read_sweep_on_a_synthetic_table():
     plan, hold = model_inputs.sweep_plan()
-    stop = plan[-1][0] + hold * PERIOD
+    stop = model_inputs.sweep_stop(plan, hold)
     windows = model_inputs.sweep_windows(plan, stop)
     codes = [code for _, code in plan]
     d0 = {code: (3e-12 + code * PERIOD / 64 + 0.3e-12 * np.sin(code)) % PERIOD for code in range(64)}
     e0 = {code: (d0[code] + 31.25e-12) % PERIOD for code in range(64)}
     time, d0_clock = sine_clock(np.unwrap([d0[code] for code in codes], period=PERIOD), windows, stop)
     _, e0_clock = sine_clock(np.unwrap([e0[code] for code in codes], period=PERIOD), windows, stop)
-    waves = {name: np.zeros_like(time) for name in model_inputs.WAVES}
+    waves = {name: np.zeros_like(time) for name in model_inputs.SWEEP_WAVES}
     waves["v(scip,scin)"] = 0.8 * np.sin(2 * np.pi * time / PERIOD)
     waves["v(xquad.si_p,xquad.si_n)"] = d0_clock
     waves["v(xquad.sq_p,xquad.sq_n)"] = e0_clock
