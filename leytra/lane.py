@@ -19,7 +19,8 @@ DATA_START = 200e-12
 # first flip-flops of the tree read 375 ps after k2 falls, between their latest change and the next edge
 FIRST_STAGE_SAMPLE = 3 * PERIOD
 # lane run: stop, first word read and start of the eye, shared with the model's noiseless run
-LANE_STOP = 13e-9
+# The stop leaves 16 or 17 words after 4 ns whatever k2's phase, so at least 128 bits are compared.
+LANE_STOP = 12.4e-9
 WORD_SETTLE = 4e-9
 EYE_SETTLE = 3.5e-9
 LANE_PORTS = "padp padn cki_p cki_n ckq_p ckq_n"

@@ -102,6 +102,15 @@ def test_sample_lines_refuses_mid_rail():
         lane.sample_lines(time, np.array([line]), clock, settle=2e-9, vdd_lv=VDD_LV)
 
 
+@pytest.mark.parametrize("shift", np.arange(8) * WORD / 8)
+def test_lane_stop_leaves_sixteen_words_at_any_clock_phase(shift):
+    # 16 words hold 128 data bits, one PRBS7 period and one bit more
+    time = np.arange(0, lane.LANE_STOP, STEP_TIME)
+    clock, line = first_flop(time + shift, np.array(prbs.prbs7(64)))
+    bits = lane.sample_lines(time, np.array([line]), clock, settle=lane.WORD_SETTLE, vdd_lv=VDD_LV)
+    assert bits.shape[1] >= 16
+
+
 def test_sample_lines_needs_words():
     time = np.arange(0, 1e-9, 1e-12)
     clock, line = first_flop(time, np.zeros(4, dtype=int))
