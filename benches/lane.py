@@ -41,8 +41,12 @@ def nearest_aperture(apertures, code):
 def code_from_model(stream, period):
     """The code at which the RTL's sequencer declares lock from reset at 0 ppm, closed on the model built from
     this corner's transistor inputs."""
+    used = cpu_seconds()
     inputs = corner_model.measured_inputs()
+    print(f"model_inputs_cpu_s = {cpu_seconds() - used:.0f}")
+    used = cpu_seconds()
     code = corner_model.recovered_code(inputs, stream, period, FIRST_RISE)
+    print(f"model_and_rtl_cpu_s = {cpu_seconds() - used:.0f}")
     return lane.CodeChoice(code, nearest_aperture(inputs.aperture_ps, code)), inputs
 
 
@@ -68,8 +72,12 @@ def main():
     # the transistor lane
     folder = sim.run_folder("lane")
     body = lane.lane_body(choice.code, stream)
+    used = cpu_seconds()
     start = lane.start_state(*lane.ramp(body, folder, "ramp"))
+    print(f"lane_ramp_cpu_s = {cpu_seconds() - used:.0f}")
+    used = cpu_seconds()
     sim.run(lane.lane_deck(body, start, STOP, folder), folder, "lane", minutes=120)
+    print(f"lane_transient_cpu_s = {cpu_seconds() - used:.0f}")
     result, time, waves = lane.read_lane(folder / "lane.txt", period, WORD_SETTLE, EYE_SETTLE, figures["vdd_lv"])
     print(f"prbs7_errors = {result.errors}")
     print(f"prbs7_bits = {result.compared}")
