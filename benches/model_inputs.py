@@ -30,8 +30,6 @@ CONTROL_EDGE = 50e-12
 # code sweep
 WARMUP_CODES = (60, 61, 62, 63)
 SWEEP_HOLD = 5
-# Codes on a quadrant boundary flip a polarity and settle slowest, so they are held longer.
-BOUNDARY_HOLD = 7
 START_CYCLES = 6
 # quad data inputs held at the CTLE's output level, 100 mVppd, through the CTLE's load resistance
 DATA_HOLD = 0.05
@@ -198,25 +196,16 @@ def start_state(code, common_mode, folder, name):
 
 # code sweep
 
-def code_hold(code, hold=SWEEP_HOLD, boundary_hold=BOUNDARY_HOLD):
-    """Periods for which a code is held in the sweep."""
-    return boundary_hold if code % (pi.CODES // 4) == 0 else hold
-
-
-def sweep_plan(hold=SWEEP_HOLD, boundary_hold=BOUNDARY_HOLD):
+def sweep_plan(hold=SWEEP_HOLD):
     """(time, code) of the sweep: the warm-up codes, then 0 to 63, so that code 0 is reached from 63."""
     codes = [*WARMUP_CODES, *range(pi.CODES)]
-    plan = [(0.0, codes[0])]
-    change = START_CYCLES * PERIOD
-    for code in codes[1:]:
-        plan.append((change, code))
-        change += code_hold(code, hold, boundary_hold) * PERIOD
-    return plan, hold
+    first = START_CYCLES * PERIOD
+    return [(0.0, codes[0])] + [(first + index * hold * PERIOD, code) for index, code in enumerate(codes[1:])], hold
 
 
-def sweep_stop(plan, hold, boundary_hold=BOUNDARY_HOLD):
+def sweep_stop(plan, hold):
     """End of the run, so that the last code is held as long as the others."""
-    return plan[-1][0] + code_hold(plan[-1][1], hold, boundary_hold) * PERIOD
+    return plan[-1][0] + hold * PERIOD
 
 
 def sweep_windows(plan, stop):
@@ -552,7 +541,6 @@ def measure_corner(folder, supply_jitter_pp_ps=None, report=print):
         report(f"{latch}_pin_inl_ps = {steps.inl_ps:.3f}")
         report(f"{latch}_pin_drift_ps = {1e12 * np.max(np.abs(found[latch][1])):.3f}")
     report(f"sweep_hold_cycles = {hold}")
-    report(f"sweep_boundary_hold_cycles = {BOUNDARY_HOLD}")
     report(f"sweep_cpu_s = {cpu_seconds() - used:.0f}")
 
     # aperture at one code

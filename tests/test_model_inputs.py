@@ -108,19 +108,8 @@ def test_sweep_windows_follow_the_control_changes():
     plan = [(0.0, 60), (1e-9, 61), (2e-9, 62)]
     windows = model_inputs.sweep_windows(plan, 3e-9)
     assert np.ravel(windows) == pytest.approx([0.0, 1e-9, 1e-9, 2e-9, 2e-9, 3e-9])
-    plan, hold = model_inputs.sweep_plan(hold=4, boundary_hold=6)
-    assert model_inputs.sweep_stop(plan, hold, boundary_hold=6) == pytest.approx(plan[-1][0] + 4 * PERIOD)
-
-
-def test_sweep_plan_holds_the_quadrant_boundaries_longer():
-    plan, hold = model_inputs.sweep_plan(hold=5, boundary_hold=7)
-    codes = [code for _, code in plan]
-    held = {code: (after - before) / PERIOD for (before, code), (after, _) in zip(plan[:-1], plan[1:])}
-    assert codes[len(model_inputs.WARMUP_CODES):] == list(range(64))
-    assert held[0] == pytest.approx(7) and held[16] == pytest.approx(7) and held[48] == pytest.approx(7)
-    assert held[1] == pytest.approx(5) and held[15] == pytest.approx(5) and held[62] == pytest.approx(5)
-    assert held[63] == pytest.approx(5)
-    assert model_inputs.sweep_stop(plan, hold, 7) == pytest.approx(plan[-1][0] + 5 * PERIOD)
+    plan, hold = model_inputs.sweep_plan(hold=4)
+    assert model_inputs.sweep_stop(plan, hold) == pytest.approx(plan[-1][0] + 4 * PERIOD)
 
 
 def test_read_sweep_refuses_codes_that_settle_past_their_hold():
