@@ -29,7 +29,7 @@ CONTROL_EDGE = 50e-12
 
 # code sweep
 WARMUP_CODES = (60, 61, 62, 63)
-SWEEP_HOLD = 5
+SWEEP_HOLD = 6
 START_CYCLES = 6
 # quad data inputs held at the CTLE's output level, 100 mVppd, through the CTLE's load resistance
 DATA_HOLD = 0.05
