@@ -526,3 +526,19 @@ runs at the corner named.
   and a vote balance 0.484 from the lane's, against 0.5, and the full bench was not run at the other corners with
   the new CTLE load. The coupled cells are held back again until a full lane run at every corner shows where the
   model comparison lands, so vbc_max at slow_cold stays open.
+
+## Model inputs within their budget
+
+- The code sweep on the clock path with no data path, with five periods a code and seven at the quadrant
+  boundaries, ran at typ and at slow_cold and gave the curves of the six-period sweep within 0.12 ps. At slow_hot
+  it stopped at 24 ns, at the control change to code 33, with "Timestep too small" in an interpolator device
+  (`xclk.xpi_q.xqsbn9` with 50 ps control edges, `xclk.xpi_i.xqan2` with 100 ps edges; sweep only, ramp and
+  transient from `benches/model_inputs.py`, schematic). The same deck with six periods a code ran to the end at
+  slow_hot (288 CPU s, largest drift over the last period 0.102 ps), so the sweep keeps six periods. We did not
+  find why the shorter hold stops there. Code 33 is the first unit into an empty mixer, whose emitter node floats
+  up at slow_hot (Interpolator settle at slow_hot, above).
+- The aperture now comes from one PRBS7 run at code 56 instead of three at codes 0, 21 and 42, which moves the
+  aperture that the model uses at the lane's codes. At typ, taken between the earlier codes, it was -7.23 ps (D)
+  and -6.37 ps (E) at code 56 (earlier figures in doc/model.md), and the new run gives -5.93 ps and -7.74 ps
+  (`LEYTRA_CORNER=typ python3 benches/model_inputs.py`, schematic). D moved 1.3 ps later and E 1.4 ps earlier, a
+  little more than the scatter of one run (about 1 ps), and the E aperture now sits 1.8 ps before D at typ.

@@ -1,31 +1,38 @@
 # Sampling instants and other model inputs
 
 The lane model places every data and edge sample in time from curves measured on transistors, one set a corner.
-`benches/model_inputs.py` makes them, on its own or from the blocks bench (which does not call it yet). Each
-corner gives one JSON file with the CTLE response, the D0 and E0 sampling instants of all 64 codes, the latch
-aperture at a few codes and the untrimmed offset of the D0 latch over a set of mismatch samples.
+`benches/model_inputs.py` makes them, on its own or inside the lane and blocks benches (through
+`benches/corner_model.py`). Each corner gives one JSON file with the CTLE response, the D0 and E0 sampling
+instants of all 64 codes, the latch aperture at one code and the untrimmed offset of the D0 latch over a set of
+mismatch samples.
 
 ```
 python3 benches/model_inputs.py --corner typ --out build/model_inputs/typ.json
 ```
+
+Run on its own, the bench also leaves `pin_curves_ps.json` in its run folder, the clock-pin instants of both
+curves before the aperture is added.
 
 ## Timing curves
 
 A latch decides when its clock pair switches, so we read the clock where the latch sees it. D0's master latch
 holds on the rising crossing of `si_p - si_n` inside the sampler quad, and E0's on `sq_p - sq_n`. These nets sit
 behind the quad's local buffer and clock follower, so the curve includes clock_input, the interpolator, the
-local buffer, the follower and the load of every latch on them. The deck holds the clock path with the static
-interpolator cores (`clock_path_static`), the divider's input follower on `ckd`, the front end ahead of the quad
-and the retimer behind it. The bench clocks come from `leytra.lane.clocks()` through 50 ohm, and every instant
-is given in ps after the rising crossing of the bench I source, modulo 125 ps.
+local buffer, the follower and the load of every latch on them.
+
+The sweep's deck is the clock path with no data path. It holds `clock_path_static` (with the dummy
+clock_buffer inside it and the divider's input follower on `ckd`), the sampler quad and the retimer, so the pins
+carry the lane's loads. The front end and the channel are left out. The quad's data inputs are held 100 mVppd
+apart around the CTLE's output level from the CTLE run, through 50 ohm from the bench reference, so every latch
+keeps one state and the retimer's clock follower carries its usual load. The bench clocks come from
+`leytra.lane.clocks()` through 50 ohm, and every instant is given in ps after the rising crossing of the bench I
+source, modulo 125 ps.
 
 One transient steps the code. It starts from the AVDD25 ramp's operating point at code 60, walks through 60 to
 63 and then through 0 to 63, so that code 0 is reached from 63 like every other code from its neighbour. The
-bench drives the thermometer and Gray inputs at CMOS level through 50 ohm with 50 ps edges. Each code is held
-for six clock periods, and its instant is the last rising crossing before the next change. A change reaches the
-pins 0.2 to 0.35 ns after the control edge, latest in quadrant 3, and then takes a few more periods to settle.
-With a hold of four periods at typ, code 1 still moved 0.43 ps between its last two crossings and codes 49 to
-54 up to 2.1 ps, so six is the shortest hold that leaves two settled crossings at the end of every code.
+bench drives the thermometer and Gray inputs at CMOS level through 50 ohm with 50 ps edges, with no control
+latches. Each code is held for six clock periods, and its instant is the last rising crossing before the next
+change.
 
 The reader refuses the run when any of these fail:
 
@@ -36,23 +43,64 @@ The reader refuses the run when any of these fail:
 | last two crossings of a code | one period apart within 0.2 ps |
 | clock running to the end of the run | no gap longer than 1.05 periods at the end |
 
-The step limit is 2 ps, as in the pi bench. A short run at typ (codes 60 to 7, four periods each, static path)
-gave the same steps at 5 ps but moved every crossing about 0.35 ps later, with about 0.15 ps of scatter
-between neighbouring periods. That scatter alone would trip the settle check, so the cheaper step was not used.
+### Hold and step limit
+
+A code change starts to reach the pins almost at once for some codes (the first crossing after the control edge
+moved by 0.05 ps or more as early as 2 ps after the edge) and 0.26 ns after the edge at the latest, and most of
+the move is done within three periods. We read shorter holds out of the six-period sweeps of the earlier deck
+(below), taking each code's last crossing before the shorter hold would have ended:
+
+| Hold (periods) | typ: largest difference, largest drift over the last period | slow_cold: the same |
+|---|---|---|
+| 3 | 0.39 ps, 2.31 ps | 2.26 ps, 2.60 ps |
+| 4 | 0.13 ps, 0.33 ps | 0.23 ps, 2.25 ps |
+| 5 | 0.10 ps, 0.13 ps | 0.16 ps, 0.17 ps |
+
+The largest drifts at a hold of five come from the quadrant boundaries (codes 0, 16, 32 and 48), where a
+polarity flips. A sweep of the new deck with five periods a code and seven at the boundaries ran at typ and at
+slow_cold, but at slow_hot it stopped at the change to code 33 ("Timestep too small" in an interpolator device,
+with 50 ps and with 100 ps control edges), while the same deck with six periods a code ran to the end. The hold
+therefore stays at six periods (doc/failures.md).
+
+The step limit stays at 2 ps. A 3 ps limit (new deck, five periods, typ) took 261 CPU seconds instead of 348,
+but it moved the curves by 0.12 ps on average and 0.22 ps at most, and left a drift of 0.19 ps over the last
+period, too close to the settle check to hold at every corner. The transient runs at the step limit for nearly
+every point, and the two interpolator cores hold about two thirds of the deck's transistors, so leaving the
+front end out saved little a point (about 16 ms a point at typ either way).
+
+### Check against the earlier sweep
+
+The earlier sweep had the front end ahead of the quad, a data toggle at the pads in its warm-up and the same
+six-period hold. The earlier bench was run once before the change, for its sweep only, and every new sweep was
+compared with it code by code at the same corner (schematic, one ngspice thread, the earlier bench's figures
+from `build/run/CORNER/model_inputs_old`):
+
+| Run | Corner | Largest difference, D0 | Largest difference, E0 | Mean difference, D0 and E0 |
+|---|---|---|---|---|
+| new deck, six periods (lane bench) | typ | -0.033 ps (code 22) | -0.016 ps (code 25) | -0.023 ps, -0.002 ps |
+| new deck, five periods | typ | -0.109 ps (code 16) | -0.095 ps (code 32) | -0.025 ps, -0.006 ps |
+| new deck, five periods, seven at the boundaries | slow_cold | -0.112 ps (code 2) | +0.123 ps (code 0) | -0.035 ps, +0.017 ps |
+| new deck, five periods, 3 ps step limit | typ | +0.215 ps (code 63) | +0.237 ps (code 29) | +0.092 ps, +0.110 ps |
+
+A code step is about 1.95 ps, so the new sweep gives the same curves within a twentieth of a step.
 
 ## Aperture
 
 The sampling instant is the clock-pin crossing plus the latch's aperture. A CML latch decides on its input as it
 stood a few picoseconds before its clock crossed, and how early depends on the data's edge, so the aperture is
-measured on the lane's own data: PRBS7 from the far-end driver through the channel and the front end, at codes 0,
-21 and 42, with the bit time 1/128 longer than a UI so that the data crossings slide by one UI against the clock
-over the run. doc/model.md ("Latch aperture") gives the method and its figures. Between the codes measured, the
-aperture is interpolated linearly around the code circle. A negative aperture means that the latch decides before
-its clock pair crosses zero.
+measured on the lane's own data. One PRBS7 run at code 56 sends the pattern from the far-end driver through the
+channel and the front end, with the bit time 1/128 longer than a UI, so that the data crossings slide by one UI
+against the clock over the 128 bits after the 3.5 ns settle. The D pair (D0 and D1) and the E pair (E0 and E1)
+are read on their own clock pins as doc/model.md ("Latch aperture") describes, and the value of each pair is
+added to every code of its curve. A negative aperture means that the latch decides before its clock pair crosses
+zero.
 
-The aperture used to come from a search with a lone data step of 20 ps edges at the pads. That step is faster
-than the lane's data after the channel, and at slow_hot it put the model's edge samples about 3.5 ps after the
-lane's (doc/failures.md). The aperture rows of the table below come from that search.
+Code 56 is used because the lane locks between codes 54 and 57 at every corner, so the aperture is measured where
+the lane runs. The earlier bench ran three of these transients, at codes 0, 21 and 42, and interpolated between
+them. At typ it found D apertures of -6.59, -5.82 and -8.35 ps and E apertures of -6.32, -5.89 and -6.47 ps
+(doc/model.md), which spread about as much as the scatter of one run (roughly 1 ps with about 50 transitions a
+pair). Taken between codes 42 and 64 as that bench did, they give -7.23 ps (D) and -6.37 ps (E) at code 56,
+against -5.93 ps and -7.74 ps from the new run at code 56.
 
 ## CTLE response
 
@@ -76,43 +124,53 @@ the master tracks.
 
 ## Results
 
-Every figure below comes from a schematic simulation, made by
-`python3 benches/model_inputs.py --corner CORNER --out FILE` with one ngspice thread.
+Every figure below comes from a schematic simulation with one ngspice thread. The typ column is the model-input
+part of the lane bench (`LEYTRA_CORNER=typ python3 benches/lane.py`), with six periods a code. The slow_cold column
+is `LEYTRA_CORNER=slow_cold python3 benches/model_inputs.py --out build/model_inputs/slow_cold.json`, run with five
+periods a code and seven at the quadrant boundaries, the version before the slow_hot stop, so its curve, drift
+and sweep seconds belong to that hold. At slow_hot only the six-period sweep was run (ramp and sweep alone, 4 and
+288 CPU seconds): monotonic curves with a largest step of 2.854 ps for D0 and 2.858 ps for E0, an INL of 1.309 and
+1.252 ps, and a largest drift of 0.102 ps.
 
 | Figure | typ | slow_cold |
 |---|---|---|
-| D0 and E0 sampling instant at code 0 | 35.68 ps, 64.38 ps | 38.07 ps, 67.13 ps |
-| clock-pin curve of D0: monotonic, largest step, INL | 1, 2.40 ps, 0.96 ps | 1, 2.72 ps, 1.15 ps |
-| clock-pin curve of E0: monotonic, largest step, INL | 1, 2.39 ps, 0.91 ps | 1, 2.75 ps, 1.13 ps |
-| largest drift over the last period of a code | 0.094 ps | 0.099 ps |
-| D0 aperture at codes 0, 21, 42 | -2.70, -2.49, -3.79 ps | -5.34, -5.28, -4.29 ps |
-| E0 aperture at codes 0, 21, 42 | -3.60, -3.56, -4.13 ps | -5.61, -5.70, -6.03 ps |
-| E0 instant after D0 over the 64 codes | 28.55 to 29.30 ps | 27.47 to 29.14 ps |
-| pad source to quad input delay | 2.65 ps | 3.52 ps |
-| CTLE gain at DC, at 8 GHz, peak | -4.20 dB, 4.09 dB, 4.19 dB at 10.0 GHz | -4.22 dB, 4.04 dB, 4.04 dB at 8.4 GHz |
+| D0 and E0 sampling instant at code 0 | 32.07 ps, 59.96 ps | 34.30 ps, 61.28 ps |
+| clock-pin curve of D0: monotonic, largest step, INL | 1, 2.412 ps, 1.018 ps | 1, 2.668 ps, 1.281 ps |
+| clock-pin curve of E0: monotonic, largest step, INL | 1, 2.378 ps, 0.948 ps | 1, 2.696 ps, 1.249 ps |
+| largest drift over the last period of a code | 0.097 ps | 0.103 ps |
+| D and E aperture at code 56 (transitions read) | -5.93 ps (54), -7.74 ps (48) | -8.24 ps (52), -10.69 ps (48) |
+| E0 instant after D0 over the 64 codes | 27.71 to 28.02 ps | 26.65 to 27.09 ps |
+| CTLE gain at DC, boost at 8 GHz | -4.20 dB, 8.29 dB | -4.22 dB, 8.26 dB |
 | quad input level | 2.348 V | 2.205 V |
-| D0 offset over 20 seeds: mean, sigma, largest | 0.30 mV, 4.12 mV, 7.97 mV | 0.28 mV, 3.90 mV, 7.61 mV |
-| CPU seconds: CTLE, ramp, sweep, aperture, offset | 2, 39, 855, 375, 16 | 1, 48, 1039, 499, 25 |
-| CPU seconds in all | 1288 | 1612 |
+| D0 offset over 20 seeds: mean, sigma | 0.30 mV, 4.12 mV | 0.28 mV, 3.90 mV |
 
-The aperture rows come from the earlier data-step search: typ with five periods of settling a code, and the
-slow_cold aperture and offsets from a second pass over that corner's saved ramp and sweep with ten (the first
-pass stopped in the aperture search, as described above). At fast_cold only the
-sweep was finished (the run was stopped in its aperture search for lack of time). Its clock-pin curves are
-monotonic, with a largest step of 3.11 ps for D0 and 3.07 ps for E0, an INL of 2.25 and 2.14 ps, a largest
-drift of 0.110 ps, a pad-to-quad delay of 1.14 ps and 1154 CPU seconds for the sweep.
+The E0 instant runs about 3 ps short of a quarter period after D0. About 1.8 ps of that is E's earlier aperture,
+and the rest is skew between the I and Q paths to the latch pins. The sweep no longer gives a pad-to-quad delay,
+because it has no data path.
 
-The E0 instant runs 2 to 2.7 ps short of a quarter period after D0. About 0.9 ps of that is E0's larger
-aperture, and the rest is skew between the I and Q paths to the latch pins.
-
-The shared corner file holds the D0 aperture in `aperture_ps`. E0's aperture is folded into `e0_instant_ps` and
-printed by the bench, but the file has no key for it.
+The shared corner file holds the D aperture in `aperture_ps`, under its code. E's aperture is folded into
+`e0_instant_ps` and printed by the bench, but the file has no key for it.
 
 ## Cost
 
-A corner costs about 21 CPU minutes at typ and 27 at slow_cold, against a budget of about 8 for these inputs.
-The sweep takes two thirds of it: 68 codes of six periods at about 15 CPU seconds a simulated nanosecond, with
-the front end, quad and retimer on the clock path. Six periods is what the interpolator needs to settle, and a
-5 ps step would halve the cost but moves the crossings as described above. The aperture runs of PRBS7 through
-the channel took 577 CPU seconds at slow_hot and 726 at typ (doc/model.md). Until the clock path
-settles faster or the budget moves, this part is over its budget.
+CPU seconds of each part, as the benches print them (schematic, one ngspice thread):
+
+| Part | typ, earlier bench | typ, lane bench | slow_cold |
+|---|---|---|---|
+| CTLE response | 2 | 1 | 0 |
+| ramp of the sweep's deck | 17 | 13 | 18 |
+| code sweep | 412 (51 ns) | 347 (51 ns) | 419 (43.6 ns) |
+| aperture, ramps and transients | 726 (three codes) | 127 (one code) | 148 (one code) |
+| offset sweeps | 16 | 6 | 10 |
+| in all | about 1170 | 497 | 595 |
+
+The earlier bench's sweep and ramp come from its run before this change (`build/run/typ/model_inputs_old`), its
+aperture from the earlier typ run in doc/model.md and its CTLE and offset from the table that this one replaces.
+The ramp at slow_cold took 95 CPU seconds with the front end in the deck, because its first point needed ngspice's
+transient operating point, and 18 without it.
+
+The budget is 5 CPU minutes (300 s) for these inputs in the lane bench and 7 (420 s) in blocks, and neither is
+met. The sweep alone is over the lane's budget. It runs at the 2 ps step limit for nearly every one of its 25925
+points, so its cost follows the simulated time, which is 68 codes of six periods. Five periods would cut a sixth of
+it but stopped the run at slow_hot, and a 3 ps step limit would cut a quarter but moves the curves by up to
+0.24 ps and leaves no margin on the settle check (Hold and step limit, above).
