@@ -31,7 +31,7 @@ CONTROL_EDGE = 50e-12
 WARMUP_CODES = (60, 61, 62, 63)
 SWEEP_HOLD = 6
 START_CYCLES = 6
-# quad data inputs held at the CTLE's output level, 100 mVppd, through the CTLE's load resistance
+# quad data inputs held 100 mVppd apart at the CTLE's output level
 DATA_HOLD = 0.05
 DATA_SOURCE_OHMS = 50
 

@@ -104,6 +104,14 @@ def sweep_table(settle=PERIOD / 2):
     return plan, stop, time, waves
 
 
+def test_sweep_deck_has_no_data_path():
+    text = model_inputs.clock_body([(0.0, 60), (1e-9, 61)], 2.3)
+    assert "vholdp sholdp bench_ref dc {2.35-vdd}" in text
+    assert "vholdn sholdn bench_ref dc {2.25-vdd}" in text
+    assert "frontend" not in text and "channel" not in text and "far_driver" not in text
+    assert "clock_path_static" in text and "sampler_quad" in text and "retimer" in text
+
+
 def test_sweep_windows_follow_the_control_changes():
     plan = [(0.0, 60), (1e-9, 61), (2e-9, 62)]
     windows = model_inputs.sweep_windows(plan, 3e-9)
