@@ -108,8 +108,9 @@ def test_sweep_deck_has_no_data_path():
     text = model_inputs.clock_body([(0.0, 60), (1e-9, 61)], 2.3)
     assert "vholdp sholdp bench_ref dc {2.35-vdd}" in text
     assert "vholdn sholdn bench_ref dc {2.25-vdd}" in text
-    assert "frontend" not in text and "channel" not in text and "far_driver" not in text
-    assert "clock_path_static" in text and "sampler_quad" in text and "retimer" in text
+    cells = [line.split()[-1] for line in text.splitlines() if line.startswith("x")]
+    assert not {"frontend", "channel", "far_driver"} & set(cells)
+    assert {"clock_path_static", "sampler_quad", "retimer"} <= set(cells)
 
 
 def test_sweep_windows_follow_the_control_changes():
