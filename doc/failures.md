@@ -542,3 +542,9 @@ runs at the corner named.
   and -6.37 ps (E) at code 56 (earlier figures in doc/model.md), and the new run gives -5.93 ps and -7.74 ps
   (`LEYTRA_CORNER=typ python3 benches/model_inputs.py`, schematic). D moved 1.3 ps later and E 1.4 ps earlier, a
   little more than the scatter of one run (about 1 ps), and the E aperture now sits 1.8 ps before D at typ.
+- The lane transient now stops at 12.4 ns instead of 13 ns, which compares 128 bits (16 words) instead of 136 at
+  typ. The typ lane bench with the new inputs (`LEYTRA_CORNER=typ python3 benches/lane.py`, schematic) locked at
+  code 54 as the sign-off run did. Against that run it read 0 of 128 errors (0 of 136 before), an eye of 154.0
+  mVppd and 0.918 UI (the same), a model eye 4.0% below the lane's (4.0%), a lane vote balance of +1.000 (+1.00)
+  and 13.41 pJ/bit (the same). The model's vote balance moved from +0.92 to +1.000 with the new aperture, so the
+  difference of the two balances went from 0.08 to 0. lane_cpu_s was 991 against 2647 in the sign-off run.

@@ -98,8 +98,8 @@ Both figures come from schematic simulations:
 ## Results
 
 Every figure here comes from the schematic (no layout is drawn), from the lane bench run outside sign-off with
-`LEYTRA_CORNER` set. Both read words from 4 ns. The typ run stopped at 13 ns, as the bench does now, and the
-fast_cold run stopped at 12.5 ns.
+`LEYTRA_CORNER` set. Both read words from 4 ns. The typ run stopped at 13 ns and the fast_cold run at 12.5 ns (the bench now
+stops at 12.4 ns).
 
 | Figure | typ | fast_cold |
 |---|---|---|
@@ -125,20 +125,32 @@ earlier typ run to 15 ns, whose words were right from 3 ns on.
 
 ## Cost
 
-Wall seconds of each part, from the run folders' file times (one ngspice thread each):
+The lane bench prints the CPU seconds of each of its parts. At typ (`LEYTRA_CORNER=typ python3 benches/lane.py`,
+schematic, one ngspice thread) they were:
 
-| Part | typ | fast_cold |
-|---|---|---|
-| front end transient | 15 | 24 |
-| capture sweep | 25 | 28 |
-| capture transients (9) | 222 | 468 |
-| lane sweep | 273 | 330 |
-| lane transient | 694 (13 ns) | 878 (12.5 ns) |
+| Part | CPU seconds |
+|---|---|
+| model inputs (model_inputs_cpu_s; doc/timing.md gives its parts) | 497 |
+| model and RTL to the code at lock (model_and_rtl_cpu_s) | 28 |
+| ramp of the whole lane (lane_ramp_cpu_s) | 121 |
+| lane transient to 12.4 ns (lane_transient_cpu_s) | 344 |
+| whole bench (lane_cpu_s) | 991 |
+
+That is 16.5 CPU minutes against the bench's budget of 18, while the model inputs alone take 8.3 against their
+budget of 5. The same run locked at code 54 as the sign-off run did, and read 0 errors of 128 bits, an eye of
+154.0 mVppd and 0.918 UI, a vote balance of +1.000 for the lane and the model, a model eye 4.0% below the lane's
+and 13.41 pJ/bit. The other corners were not run with these inputs.
+
+The transient stops at 12.4 ns instead of 13 ns. From 4 ns that leaves 16 or 17 words whatever the phase of k2, so
+at least 128 bits are compared, one PRBS7 period and one bit more. The first time step does not change with the
+stop at this length, because ngspice takes it from the print step (Design failures).
 
 The blocks bench at typ took 2253 CPU seconds before the stress cut below (`LEYTRA_CORNER=typ python3
 benches/blocks.py`). The table gives each ngspice run's wall seconds in that run, from the run folder's file
 times, with one thread each. The model inputs take about two thirds of the bench, and their transients run at
-the 2 ps step limit for nearly every time point (97% of the sweep's 25930 points).
+the 2 ps step limit for nearly every time point (97% of the sweep's 25930 points). Its model-input rows come
+from the earlier sweep deck, with the front end, and from three aperture codes; doc/timing.md gives the present
+ones.
 
 | Run | Analysis | Seconds at typ |
 |---|---|---|
@@ -164,11 +176,9 @@ A rerun of the whole bench at typ with the one stress ramp printed every figure 
 seconds. Its stress ramp took 175 s, but the machine was busier and the other runs took longer (the operating
 point 278 s against 215 s), so the CPU seconds of a whole run move by more than the cut.
 
-The sweep and the aperture transients keep their settings, because every change that saved time moved their
-figures. With a 4 ps step limit the sweep took 476 s instead of 736 s, but at typ D0's largest step went from
-2.410 to 2.550 ps, its INL from 1.019 to 1.065 ps and its drift over the last period from 0.084 to 0.164 ps.
-A shorter hold was not run. Reading each code's crossing one period earlier in the sweep of the typ run above
-and in that of a slow_cold lane run gives D0 a largest step of 2.442 ps instead of 2.410 ps at typ and 2.761 ps
-instead of 2.686 ps at slow_cold, because a code still drifts by 0.08 to 0.16 ps in its sixth period. A 100 mV step in the corner's ramp took 296 s instead of 215 s. Saving only the read nodes in an
+With a 4 ps step limit the sweep took 476 s instead of 736 s, but at typ D0's largest step went from 2.410 to
+2.550 ps, its INL from 1.019 to 1.065 ps and its drift over the last period from 0.084 to 0.164 ps, so the 2 ps
+limit was kept. Shorter holds and a 3 ps limit are in doc/timing.md (Hold and step limit). A 100 mV step in the
+corner's ramp took 296 s instead of 215 s. Saving only the read nodes in an
 aperture transient gave the same table bit for bit in a 1.5 ns trial, but no time. One ramp for all three
 aperture codes, moving the code at the supply, failed to converge (Design failures, Cost of the blocks bench).
