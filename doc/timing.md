@@ -66,7 +66,8 @@ The step limit stays at 2 ps. A 3 ps limit (new deck, five periods, typ) took 26
 but it moved the curves by 0.12 ps on average and 0.22 ps at most, and left a drift of 0.19 ps over the last
 period, too close to the settle check to hold at every corner. The transient runs at the step limit for nearly
 every point, and the two interpolator cores hold about two thirds of the deck's transistors, so leaving the
-front end out saved little a point (about 16 ms a point at typ either way).
+front end out saves little a point. At typ the earlier deck took 15.9 ms a point, and two runs of the new one took
+16.0 and 13.4 ms on a machine shared with other runs.
 
 ### Check against the earlier sweep
 
@@ -166,8 +167,8 @@ CPU seconds of each part, as the benches print them (schematic, one ngspice thre
 
 The earlier bench's sweep and ramp come from its run before this change (`build/run/typ/model_inputs_old`), its
 aperture from the earlier typ run in doc/model.md and its CTLE and offset from the table that this one replaces.
-The ramp at slow_cold took 95 CPU seconds with the front end in the deck, because its first point needed ngspice's
-transient operating point, and 18 without it.
+The ramp at slow_cold took 95 CPU seconds with the front end in the deck, where ngspice fell back on its transient
+operating point after gmin and source stepping failed, and 18 without it.
 
 The budget is 5 CPU minutes (300 s) for these inputs in the lane bench and 7 (420 s) in blocks, and neither is
 met. The sweep alone is over the lane's budget. It runs at the 2 ps step limit for nearly every one of its 25925
