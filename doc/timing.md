@@ -57,13 +57,13 @@ the move is done within three periods. We read shorter holds out of the six-peri
 | 5 | 0.10 ps, 0.13 ps | 0.16 ps, 0.17 ps |
 
 The largest drifts at a hold of five come from the quadrant boundaries (codes 0, 16, 32 and 48), where a
-polarity flips. A sweep of the new deck with five periods a code and seven at the boundaries ran at typ and at
-slow_cold, but at slow_hot it stopped at the change to code 33 ("Timestep too small" in an interpolator device,
-with 50 ps and with 100 ps control edges), while the same deck with six periods a code ran to the end. The hold
-therefore stays at six periods (doc/failures.md).
+polarity flips. The new deck ran with five periods a code at typ, and with five and seven at the boundaries
+at slow_cold. With five and seven it stopped at slow_hot at the change to code 33 ("Timestep too small" in an
+interpolator device, with 50 ps and with 100 ps control edges), while the same deck with six periods a code ran
+to the end there. The hold therefore stays at six periods (doc/failures.md).
 
 The step limit stays at 2 ps. A 3 ps limit (new deck, five periods, typ) took 261 CPU seconds instead of 348,
-but it moved the curves by 0.12 ps on average and 0.22 ps at most, and left a drift of 0.19 ps over the last
+but it moved the curves by 0.12 ps on average and 0.22 ps at most against the same run at 2 ps, and left a drift of 0.19 ps over the last
 period, too close to the settle check to hold at every corner. The transient runs at the step limit for nearly
 every point, and the two interpolator cores hold about two thirds of the deck's transistors, so leaving the
 front end out saves little a point. At typ the earlier deck took 15.9 ms a point, and two runs of the new one took
@@ -72,9 +72,9 @@ front end out saves little a point. At typ the earlier deck took 15.9 ms a point
 ### Check against the earlier sweep
 
 The earlier sweep had the front end ahead of the quad, a data toggle at the pads in its warm-up and the same
-six-period hold. The earlier bench was run once before the change, for its sweep only, and every new sweep was
-compared with it code by code at the same corner (schematic, one ngspice thread, the earlier bench's figures
-from `build/run/CORNER/model_inputs_old`):
+six-period hold. Its ramp and sweep were run once at typ and once at slow_cold from a copy of the earlier
+`benches/model_inputs.py` kept outside the project, and every new sweep was compared with it code by code at the
+same corner (schematic, one ngspice thread):
 
 | Run | Corner | Largest difference, D0 | Largest difference, E0 | Mean difference, D0 and E0 |
 |---|---|---|---|---|
@@ -83,7 +83,8 @@ from `build/run/CORNER/model_inputs_old`):
 | new deck, five periods, seven at the boundaries | slow_cold | -0.112 ps (code 2) | +0.123 ps (code 0) | -0.035 ps, +0.017 ps |
 | new deck, five periods, 3 ps step limit | typ | +0.215 ps (code 63) | +0.237 ps (code 29) | +0.092 ps, +0.110 ps |
 
-A code step is about 1.95 ps, so the new sweep gives the same curves within a twentieth of a step.
+The six-period sweep that the bench now runs gives the earlier curves within 0.04 ps, a fiftieth of a code
+step (about 1.95 ps). With five periods the curves stayed within 0.13 ps.
 
 ## Aperture
 
@@ -165,7 +166,7 @@ CPU seconds of each part, as the benches print them (schematic, one ngspice thre
 | offset sweeps | 16 | 6 | 10 |
 | in all | about 1170 | 497 | 595 |
 
-The earlier bench's sweep and ramp come from its run before this change (`build/run/typ/model_inputs_old`), its
+The earlier bench's sweep and ramp come from its run before this change (the copy above), its
 aperture from the earlier typ run in doc/model.md and its CTLE and offset from the table that this one replaces.
 The ramp at slow_cold took 95 CPU seconds with the front end in the deck, where ngspice fell back on its transient
 operating point after gmin and source stepping failed, and 18 without it.
