@@ -130,9 +130,18 @@ Every figure below comes from a schematic simulation with one ngspice thread. Th
 part of the lane bench (`LEYTRA_CORNER=typ python3 benches/lane.py`), with six periods a code. The slow_cold column
 is `LEYTRA_CORNER=slow_cold python3 benches/model_inputs.py --out build/model_inputs/slow_cold.json`, run with five
 periods a code and seven at the quadrant boundaries, the version before the slow_hot stop, so its curve, drift
-and sweep seconds belong to that hold. At slow_hot only the six-period sweep was run (ramp and sweep alone, 4 and
-288 CPU seconds): monotonic curves with a largest step of 2.854 ps for D0 and 2.858 ps for E0, an INL of 1.309 and
-1.252 ps, and a largest drift of 0.102 ps.
+and sweep seconds belong to that hold. At slow_hot and fast_cold only the six-period sweep was run (its ramp and
+sweep alone, with the same deck and reader):
+
+| Figure | slow_hot | fast_cold |
+|---|---|---|
+| clock-pin curve of D0: monotonic, largest step, INL | 1, 2.854 ps, 1.309 ps | 1, 3.109 ps, 2.239 ps |
+| clock-pin curve of E0: monotonic, largest step, INL | 1, 2.858 ps, 1.252 ps | 1, 3.064 ps, 2.120 ps |
+| largest drift over the last period of a code | 0.102 ps | 0.110 ps |
+| CPU seconds: ramp, sweep | 4, 288 | 13, 424 |
+
+At fast_cold an earlier version of the bench, with the front end in the deck, gave 3.11 and 3.07 ps, 2.25 and
+2.14 ps and 0.110 ps.
 
 | Figure | typ | slow_cold |
 |---|---|---|
