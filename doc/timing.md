@@ -79,11 +79,12 @@ same corner (schematic, one ngspice thread):
 | Run | Corner | Largest difference, D0 | Largest difference, E0 | Mean difference, D0 and E0 |
 |---|---|---|---|---|
 | new deck, six periods (lane bench) | typ | -0.033 ps (code 22) | -0.016 ps (code 25) | -0.023 ps, -0.002 ps |
+| new deck, six periods (ramp and sweep alone) | slow_cold | -0.051 ps (code 52) | +0.028 ps (code 33) | -0.036 ps, +0.012 ps |
 | new deck, five periods | typ | -0.109 ps (code 16) | -0.095 ps (code 32) | -0.025 ps, -0.006 ps |
 | new deck, five periods, seven at the boundaries | slow_cold | -0.112 ps (code 2) | +0.123 ps (code 0) | -0.035 ps, +0.017 ps |
 | new deck, five periods, 3 ps step limit | typ | +0.215 ps (code 63) | +0.237 ps (code 29) | +0.092 ps, +0.110 ps |
 
-The six-period sweep that the bench now runs gives the earlier curves within 0.04 ps, a fiftieth of a code
+The six-period sweep that the bench now runs gives the earlier curves within 0.06 ps, a thirtieth of a code
 step (about 1.95 ps). With five periods the curves stayed within 0.13 ps.
 
 ## Aperture
@@ -130,8 +131,10 @@ Every figure below comes from a schematic simulation with one ngspice thread. Th
 part of the lane bench (`LEYTRA_CORNER=typ python3 benches/lane.py`), with six periods a code. The slow_cold column
 is `LEYTRA_CORNER=slow_cold python3 benches/model_inputs.py --out build/model_inputs/slow_cold.json`, run with five
 periods a code and seven at the quadrant boundaries, the version before the slow_hot stop, so its curve, drift
-and sweep seconds belong to that hold. At slow_hot and fast_cold only the six-period sweep was run (its ramp and
-sweep alone, with the same deck and reader):
+and sweep seconds belong to that hold. The six-period sweep alone at slow_cold (ramp 21 and sweep 450 CPU
+seconds) gave D0 a largest step of 2.676 ps and an INL of 1.258 ps, E0 2.772 ps and 1.187 ps, and a largest
+drift of 0.152 ps. At slow_hot and fast_cold only the six-period sweep was run (its ramp and sweep alone, with
+the same deck and reader):
 
 | Figure | slow_hot | fast_cold |
 |---|---|---|
