@@ -625,3 +625,25 @@ runs at the corner named.
   too. That ramp converged at typ and slow_cold, with the same largest Vce and Vbc and smallest tail Vce as with
   the data at zero, but at fast_cold it fell back to ngspice's transient operating point and was still running
   after six minutes. The balanced point holds the data at zero again.
+
+## Model inputs within their budget
+
+- The code sweep on the clock path with no data path, with five periods a code and seven at the quadrant
+  boundaries, ran at typ and at slow_cold and gave the curves of the six-period sweep within 0.12 ps. At slow_hot
+  it stopped at 24 ns, at the control change to code 33, with "Timestep too small" in an interpolator device
+  (`xclk.xpi_q.xqsbn9` with 50 ps control edges, `xclk.xpi_i.xqan2` with 100 ps edges; sweep only, ramp and
+  transient from `benches/model_inputs.py`, schematic). The same deck with six periods a code ran to the end at
+  slow_hot (288 CPU s, largest drift over the last period 0.102 ps), so the sweep keeps six periods. We did not
+  find why the shorter hold stops there. Code 33 is the first unit into an empty mixer, whose emitter node floats
+  up at slow_hot (Interpolator settle at slow_hot, above).
+- The aperture now comes from one PRBS7 run at code 56 instead of three at codes 0, 21 and 42, which moves the
+  aperture that the model uses at the lane's codes. At typ, taken between the earlier codes, it was -7.23 ps (D)
+  and -6.37 ps (E) at code 56 (earlier figures in doc/model.md), and the new run gives -5.93 ps and -7.74 ps
+  (`LEYTRA_CORNER=typ python3 benches/model_inputs.py`, schematic). D moved 1.3 ps later and E 1.4 ps earlier, a
+  little more than the scatter of one run (about 1 ps), and the E aperture now sits 1.8 ps before D at typ.
+- The lane transient now stops at 12.4 ns instead of 13 ns, which compares 128 bits (16 words) instead of 136 at
+  typ. The typ lane bench with the new inputs (`LEYTRA_CORNER=typ python3 benches/lane.py`, schematic) locked at
+  code 54 as the sign-off run did. Against that run it read 0 of 128 errors (0 of 136 before), an eye of 154.0
+  mVppd and 0.918 UI (the same), a model eye 4.0% below the lane's (4.0%), a lane vote balance of +1.000 (+1.00)
+  and 13.41 pJ/bit (the same). The model's vote balance moved from +0.92 to +1.000 with the new aperture, so the
+  difference of the two balances went from 0.08 to 0. lane_cpu_s was 991 against 2647 in the sign-off run.
