@@ -380,12 +380,7 @@ def mismatch_header(text, seed):
     text, res = re.subn(r"(cornerRES\.lib\S*\s+res_(?:typ|wcs|bcs))\b(?!_)", r"\1_mismatch", text)
     if hbt != 1 or res != 1:
         raise ValueError(f"the header holds {hbt} HBT and {res} resistor sections, not one of each")
-    text, seeds = re.subn(r"(?mi)^\.options?\s+seed\s*=\s*\d+\s*$", f".option seed={int(seed)}", text)
-    if seeds > 1:
-        raise ValueError(f"the header sets the seed {seeds} times")
-    if seeds == 0:
-        text = text.rstrip("\n") + f"\n.option seed={int(seed)}\n"
-    return text
+    return sim.with_seed(text, seed)
 
 
 def offset_from_sweep(differential_input, output, min_output=0.05):

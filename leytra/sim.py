@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -40,6 +41,16 @@ def corner():
     if name not in known:
         raise SystemExit(f"unknown corner {name}")
     return known[name]
+
+
+def with_seed(text, seed):
+    """A model header with its mismatch seed set to seed, in place of the one it holds or added."""
+    text, seeds = re.subn(r"(?mi)^\.options?\s+seed\s*=\s*\d+\s*$", f".option seed={int(seed)}", text)
+    if seeds > 1:
+        raise ValueError(f"the header sets the seed {seeds} times")
+    if seeds == 0:
+        text = text.rstrip("\n") + f"\n.option seed={int(seed)}\n"
+    return text
 
 
 def _own_header(folder):

@@ -5,7 +5,7 @@ import re
 
 import numpy as np
 
-from leytra import measure
+from leytra import measure, sim
 
 PERIOD = 125e-12
 PERIOD_TOLERANCE = 0.05
@@ -157,9 +157,4 @@ def mismatch_header(text, seed):
         text, count = re.subn(pattern, r"\1_mismatch", text, flags=re.IGNORECASE | re.MULTILINE)
         if count != 1:
             raise ValueError(f"the header holds {count} {library} sections, not one")
-    text, seeds = re.subn(r"(?mi)^\.options?\s+seed\s*=\s*\d+\s*$", f".option seed={int(seed)}", text)
-    if seeds > 1:
-        raise ValueError(f"the header sets the seed {seeds} times")
-    if seeds == 0:
-        text = text.rstrip("\n") + f"\n.option seed={int(seed)}\n"
-    return text
+    return sim.with_seed(text, seed)

@@ -190,10 +190,10 @@ the model gives the same offset for its own eye at the same pattern, code and fi
 which must stay within 4 ps. A unit test places a stand-in lane on the model's own waveform and shifts the
 model's D0 curve by 10 ps either way, and the difference then reads 10 ps.
 
-Note that the lane takes the aperture at the nearest of the codes that the model-inputs bench searched, while
-the model's instants interpolate between them. With apertures measured at several codes the two differ by up
-to half the step between neighbouring codes (about 1.3 ps at typ with the PRBS7 apertures below), and that
-difference shows in `d0_offset_difference_ps`.
+The model-inputs bench now measures the aperture at one code (56, near where the lane locks at every corner),
+so the lane and the model take the same aperture at every code. When it was measured at three codes, the lane
+took the nearest while the model interpolated between them, which alone could put about 1.3 ps into
+`d0_offset_difference_ps` at typ.
 
 The eye error is `100 * |model - transistor| / transistor` (`model_lane.eye_error_pct`), held to 20% at every
 corner. `model_lane.lane_figures(inputs, result, stream, period, code, lane_d0_offset_ps=...)` takes the lane's
@@ -216,7 +216,8 @@ holds for data of that shape only. The model-inputs bench used to find it with a
 the pads, straight into the front end, and at slow_hot the model's edge samples then fell about 3.5 ps after
 those of the lane at every transition.
 
-The bench now measures the aperture on the lane's own data. Codes 0, 21 and 42 each get a run with PRBS7 from
+The bench measures the aperture on the lane's own data, in one run at code 56 (it used to run codes 0, 21 and
+42, with the results below). The run takes PRBS7 from
 the far-end driver through the channel, at a bit time 1/128 longer than a UI, so that over the 128 bits after
 the 3.5 ns settle the data crossings slide by exactly one UI against the clock. At every clock-pin crossing of
 D0 and D1 (E0 and E1 for the edge pair) with a data crossing within 25 ps, the transition is taken when the
