@@ -153,12 +153,12 @@ def test_read_sweep_on_a_synthetic_table():
 def test_effective_instants_add_the_aperture_between_codes():
     pins = np.full(64, 100e-12)
     instants = model_inputs.effective_instants(pins, {0: 10e-12, 32: 20e-12})
-    assert instants[0] == pytest.approx(110e-12)
-    assert instants[16] == pytest.approx(115e-12)
-    assert instants[32] == pytest.approx(120e-12)
-    assert instants[48] == pytest.approx(115e-12)
+    assert instants[0] == pytest.approx(110e-12, abs=1e-15)
+    assert instants[16] == pytest.approx(115e-12, abs=1e-15)
+    assert instants[32] == pytest.approx(120e-12, abs=1e-15)
+    assert instants[48] == pytest.approx(115e-12, abs=1e-15)
     wrapped = model_inputs.effective_instants(np.full(64, 120e-12), {0: 10e-12})
-    assert wrapped[5] == pytest.approx(5e-12)
+    assert wrapped[5] == pytest.approx(5e-12, abs=1e-15)
 
 
 # aperture on the lane's data
@@ -237,9 +237,9 @@ def test_balance_point_refuses_one_sided_or_garbled_answers():
 def test_crossing_offsets_pair_each_pin_with_its_crossing():
     pins = np.array([100e-12, 162.5e-12, 225e-12])
     offsets = model_inputs.crossing_offsets(pins, np.array([93e-12, 240e-12]))
-    assert offsets[0] == pytest.approx(-7e-12)
+    assert offsets[0] == pytest.approx(-7e-12, abs=1e-15)
     assert np.isnan(offsets[1])
-    assert offsets[2] == pytest.approx(15e-12)
+    assert offsets[2] == pytest.approx(15e-12, abs=1e-15)
     with pytest.raises(RuntimeError, match="2 data crossings"):
         model_inputs.crossing_offsets(pins, np.array([90e-12, 110e-12]))
 
