@@ -198,8 +198,7 @@ committed benches cover today. A case found by reading the plan a second time is
      - high
      - KLU, static controls, shorter runs, CPU seconds printed by every bench.
      - each bench's CPU seconds; the CI run's wall time
-     - lane 2283 to 3376 CPU s a corner, blocks 1985 to 2784, pi 1231 to 1478, over their budgets; CI 93 min
-       against the 75 aimed at (open)
+     - as R25: CI 39 min and 212 CPU minutes on 8 cores; lane, blocks and pi still over their budgets (open)
    * - R11
      - Review of the revised plan: lock is rarely declared with short vote-balance windows.
      - high
@@ -226,8 +225,9 @@ committed benches cover today. A case found by reading the plan a second time is
      - 16 um sg13_hv switches driven by an inverter, one emitter resistor a unit, steering lines of 7.5 kohm.
      - pi bench swing_mvppd, settled, max_step_ps at every corner
      - PI swing 329 mVppd at typ, 314 at slow_cold and 216 at slow_hot (163 before); settle check met at typ
-       and slow_cold, missed at slow_hot (0.21 ps at code 17 and 0.18 ps at the step 16 to 20, the first
-       units into an empty mixer); 409 mVppd and settled at fast_cold
+       and slow_cold; at slow_hot it missed (0.21 ps at code 17) until the sequenced steps moved to 1 ns loads
+       and the sweep held the last code of a quadrant and the loads after a Gray flip longer, and it is now met
+       at every corner (0.054 ps at slow_hot); swing 330, 217, 315 and 411 mVppd
    * - R5
      - Review of the first lane: logic launching the controls on the word clock's rising edge would change them
        inside the slice's write pulse.
@@ -245,3 +245,132 @@ committed benches cover today. A case found by reading the plan a second time is
      - pi bench steps 12 to 16, 13 to 17 and 8 to 40; logic bench checks of the encoder's sequence
      - pi bench steps at typ, slow_cold and slow_hot, none more than 0.27 ps outside its end phases;
        fast_cold 76 steps, largest 0.24 ps; the logic checks are not built
+   * - R15
+     - Review of the corners: the largest Vce at 2.625 V, 100 degC, ff and bcs with DVDD12 at 1.14 V is printed
+       (1.612 V) but held by no row.
+     - medium
+     - A project row on that stress point; the cause looked for in the device that reads it.
+     - stress_vce_max_low_lv from the blocks bench's stress ramp
+     - open: the cause is found (balanced, pi_core's off select pull at 1.612 V; at a full clock state the
+       clock_input tail at 1.747 V); not mended, listed with its figure
+   * - R16
+     - Review of the corners: headroom and stress read only with every CML pair balanced.
+     - medium
+     - Every headroom and stress figure the worst of three operating points: balanced, and every clock and
+       data pair at each of its full states.
+     - vbc_max, tail_vce_min, vce_max and the stress rows from the three points
+     - covered for the bench clocks and the far-end data at both full states; the data pairs' crossing is not
+       read. Newly missed at a full clock state: vce_max 1.644 V at fast_cold and stress_vce_max 1.747 V
+       (clock_input tail), both listed
+   * - R17
+     - Review of the corners: the supply bench cannot show supply-induced jitter (ideal grounds, ideal reference,
+       no mismatch, constant data).
+     - medium
+     - AVSS and DVSS through 1 nH, the reference through a mirror's 600 kohm output resistance from the on-die
+       AVDD25, one fixed-seed mismatch sample (seed 1, the kit's own sigma), PRBS7 through the front end.
+     - supply_jitter at every corner
+     - covered: jitter_pp_ps 0.011, 0.025, 0.022 and 0.010 ps at typ, slow_hot, slow_cold and fast_cold, with
+       an 8 ns settle and two tone periods, which overstates the ripple
+   * - R18
+     - Review of the corners: a locked lane reports loss of lock under 0.4 UIpp at 1 MHz, which it tolerates.
+     - high
+     - The spread test judges acquisition only; once locked, lock is lost only on slips, the integrator on its
+       clamp or too few transitions.
+     - logic bench case jitter_after_lock (+200 ppm, 0.4 UIpp at 1 MHz for 2300 words)
+     - covered on the RTL: lock held with no flag, worst sampling error 0.201 UI
+   * - R19
+     - Review of the corners: lock declared on a dead input.
+     - high
+     - Transitions counted in every window and state; lost data ends in the no-transition time-out.
+     - logic bench cases data_stops after activity and after lock
+     - covered on the RTL: flags 0b001 and 0b101, never locked
+   * - R20
+     - Review of the corners: the pull-in range is set by loop delay, not by the clamp.
+     - medium
+     - Move clamp at the encoder's 3.2 codes a word; the measured range stated in doc/logic.md.
+     - logic bench cases at +-300 and +-500 ppm; the model with six words of delay at +-200 ppm
+     - covered: lock at 8.696 and 7.672 us at +300 and -300 ppm, time-out flagged at +-500 ppm; six words of
+       delay lock at 5.624 us; the model locks up to about +-375 ppm
+   * - R21
+     - Review of the corners: the sequencer freezes outside track mode.
+     - medium
+     - Lock low outside track; windows restart on every mode change.
+     - logic bench case fixed_and_back (code + 32 and back)
+     - covered on the RTL: lock low while fixed, no flag, relock 5.128 us after the return
+   * - R22
+     - Review of the corners: the model's tolerance has no known answer.
+     - medium
+     - Known answers for the applied sinusoidal amplitude, the random jitter's rms, an open-loop tolerance on a
+       rectangular eye and a threshold at half the main cursor.
+     - tests/test_jtol.py, tests/test_stateye.py
+     - covered: each of the three changes (sinusoidal amplitude doubled, random jitter doubled, sampler offset
+       ignored) was run on a scratch copy and failed at least one of the tests; the open-loop tolerance reads
+       0.8661 UIpp against 0.8662 exact
+   * - R23
+     - Review of the corners: supply-induced jitter assumed at 3 ps, not measured.
+     - medium
+     - blocks measures it in a short run at its corner and the model takes that figure; the model refuses to
+       run without one.
+     - blocks supply_jitter_model_pp_ps; the refusal test in tests/test_jtol.py
+     - covered: blocks reads 0.011, 0.027, 0.020 and 0.076 ps (one tone period after 1 ns) and its model takes
+       it; the lane's noiseless comparisons leave it out and say so
+   * - R24
+     - Review of the corners: the noiseless vote balance saturates, so it cannot show a timing error.
+     - medium
+     - The D0 instant's offset from the eye centre compared in picoseconds, lane against model, within 4 ps.
+     - d0_offset_agreement at every corner; a unit test in which a model shifted by 10 ps fails
+     - covered: 0.403, 0.792, 0.435 and 0.126 ps at typ, slow_hot, slow_cold and fast_cold; the vote balance row
+       now misses (0.503 to 0.597) at the mean lock code and is listed
+   * - R25
+     - Review of the corners: the bench budget cannot hold the rest of the specification.
+     - high
+     - The budgets of the architecture's bench table.
+     - each bench's CPU seconds; the CI run's CPU minutes
+     - open: 212 CPU minutes, 39 minutes of wall time on 8 cores; lane 956 to 1260 CPU s a corner (18 min
+       budget), blocks 1156 to 1415 (10), pi 329 to 399 (6), supply 154 to 199 (5), tree 145 to 162 (5),
+       eye 9 to 15 (1), logic 36 once (2); listed as budget_benches
+   * - R26
+     - Second review of the corners: a spread test on the raw code never locks at +-200 ppm.
+     - high
+     - The RTL judges the running sum of the proportional moves, unwrapped.
+     - lock_time at both signs; logic bench case lock_at_wrap
+     - covered on the RTL and the model: lock at 5.624 us at +-200 ppm; the lock point at the wrap locks
+   * - R27
+     - Second review of the corners: the mean of a wrapped code lands half a period away.
+     - high
+     - The applied code is the mean of the unwrapped phase over the lock windows of the 0 ppm run, modulo 64.
+     - tests/test_logic_harness.py (codes across the wrap in both orders, a ramp); lane code_lock_mean
+     - covered
+   * - R28
+     - Second review of the corners: the revised budget still did not close.
+     - high
+     - pi register loads on a 1 ns bench write clock, supply jitter measured in blocks only, the aperture
+       from one short run.
+     - each bench's CPU seconds
+     - covered in part: the pi steps run on a 1 ns write clock, supply jitter is measured in blocks only and
+       the aperture comes from one run; the model inputs still take 463 to 640 CPU s a corner against 300
+   * - R29
+     - Second review of the corners: headroom at the full clock states misses the crossing.
+     - medium
+     - Headroom and stress the worst of three points, balanced and both full states.
+     - vbc_max, tail_vce_min and the stress rows from the three points
+     - covered: tails and clock pairs read at the crossing and both full states; the worst tail at slow_cold is
+       0.417 V at the crossing
+   * - R30
+     - Second review of the corners: the integrator clamp outruns the encoder.
+     - medium
+     - Integrator and proportional moves clamped together at 3.2 codes a word. The accumulator restarts each
+       word from the delivered code plus at most two loads of undelivered request, because with the delivered
+       code alone every quadrant crossing lost its flip load's move and the loop never locked at +200 ppm.
+     - logic bench cases at 750, 800 and 900 ppm and hold_at_clamp
+     - covered on the RTL: every offset flagged and never locked; hold at the clamp moves 2.699 codes a word
+       against 2.699 requested
+   * - R31
+     - Review of the corners: `make lane` on a fresh clone stops at a missing Python package.
+     - medium
+     - The Makefile makes the virtual environment on first use and every Python target takes it; .ci/run
+       installs the system tools and calls `make test`.
+     - `make lane` and `make test` on a fresh clone with an empty HOME and the system Python
+     - covered: `make lane` on a fresh clone with an empty HOME and /usr/bin/python3 made the environment, the
+       netlists and started the lane bench, and that run was cut off after five minutes to save its CPU time;
+       `make test` ran the whole sign-off through .ci/run with /usr/bin/python3

@@ -19,49 +19,53 @@ phases of an 8 GHz clock from a CML phase interpolator with 64 codes. The lane r
 ## Results
 
 Every transistor figure below comes from a schematic simulation: no layout is drawn yet. The figures come from
-the sign-off run of the clean-clone CI run of this version (`signoff run signoff/leytra.toml`), unless a row
-says otherwise. The lane bench measures the model's inputs on the transistors, lets the RTL lock on the model from
-reset at 0 ppm and applies the code it holds at lock. Model figures are estimates with 0.01 UI rms random jitter,
-an assumed 3 ps pp of supply jitter and the worst of 20 seeded sampler offsets.
+the sign-off run (`signoff run signoff/leytra.toml`) of the clean-clone CI run of commit 19be799, whose benches
+are those of this version; later commits changed only documents and signoff/pending. The lane bench measures the
+model's inputs on the transistors, lets the RTL lock on the model from reset at 0 ppm and applies the mean of the
+unwrapped code over the lock windows. Model figures are estimates with 0.01 UI rms random jitter, the supply
+jitter that blocks measures at the corner, and the worst of 20 seeded sampler offsets.
 
 | Figure | typ | slow_hot | slow_cold | fast_cold | Source |
 |---|---|---|---|---|---|
-| Code at lock (RTL on the model) | 54 | 54 | 57 | 57 | lane bench (model, RTL) |
-| PRBS7 errors of bits compared | 0 of 136 | 0 of 136 | 0 of 136 | 0 of 136 | lane bench (schematic) |
-| Eye at the data sampler input | 154.0 mVppd, 0.918 UI | 129.8 mVppd, 0.929 UI | 144.2 mVppd, 0.908 UI | 156.0 mVppd, 0.922 UI | lane bench (schematic) |
-| Model eye against the lane's | 4.0% | 1.7% | 1.2% | 2.8% | lane bench (model against schematic) |
-| Vote balance, lane and model | +1.00, +0.92 | -0.38, -0.52 | -0.88, -0.55 | -1.00, -0.94 | lane bench (schematic, model) |
-| Energy from the lane's own supplies | 13.41 pJ/bit | 12.15 pJ/bit | 13.00 pJ/bit | 14.49 pJ/bit | lane bench (schematic) |
-| Interpolator monotonic, largest step | 1, 2.66 ps | 1, 3.03 ps | 1, 3.08 ps | 1, 3.30 ps | pi bench (schematic) |
-| Interpolator swing | 329 mVppd | 216 mVppd | 314 mVppd | 409 mVppd | pi bench (schematic) |
-| Supply-tone jitter at the latch clock pins | 0.015 ps | 0.029 ps | 0.017 ps | 0.012 ps | supply bench (schematic) |
+| Code of the lock word; mean over the lock windows, applied | 54; 55.65, 56 | 55; 52.61, 53 | 55; 56.61, 57 | 55; 56.61, 57 | lane bench (model, RTL) |
+| PRBS7 errors of bits compared | 0 of 128 | 0 of 128 | 0 of 128 | 0 of 128 | lane bench (schematic) |
+| Eye at the data sampler input | 144.7 mVppd, 0.918 UI | 131.8 mVppd, 0.924 UI | 143.9 mVppd, 0.908 UI | 156.0 mVppd, 0.922 UI | lane bench (schematic) |
+| Model eye against the lane's | 2.2% | 3.2% | 1.0% | 2.9% | lane bench (model against schematic) |
+| D0 offset from the eye centre, lane and model | 3.44, 3.85 ps | 0.27, 1.07 ps | 5.16, 5.60 ps | 1.74, 1.61 ps | lane bench (schematic, model) |
+| Vote balance, lane and model | -0.71, -0.19 | +0.28, -0.25 | -0.91, -0.40 | -1.00, -0.40 | lane bench (schematic, model) |
+| Energy from the lane's own supplies | 13.67 pJ/bit | 12.41 pJ/bit | 13.19 pJ/bit | 14.74 pJ/bit | lane bench (schematic) |
+| Statistical eye at 1e-12, no supply jitter | 117.2 mVppd, 0.678 UI | 101.4 mVppd, 0.647 UI | 114.9 mVppd, 0.667 UI | 125.6 mVppd, 0.701 UI | eye bench (model on the corner's CTLE and offsets) |
+| Interpolator monotonic, largest step | 1, 2.71 ps | 1, 3.07 ps | 1, 3.05 ps | 1, 3.31 ps | pi bench (schematic) |
+| Interpolator swing, largest step excursion | 330 mVppd, 0.31 ps | 217 mVppd, 0.30 ps | 315 mVppd, 0.41 ps | 411 mVppd, 0.24 ps | pi bench (schematic) |
+| Supply-tone jitter at the latch clock pins | 0.011 ps | 0.025 ps | 0.022 ps | 0.010 ps | supply bench (schematic, one mismatch sample) |
 | Tree PRBS errors | 0 of 256 | 0 of 256 | 0 of 256 | 0 of 256 | tree bench (schematic) |
-| Tree first stage, smaller of setup and hold; k2 duty cycle | 231 ps, 0.477 | 215 ps, 0.447 | 219 ps, 0.404 | 239 ps, 0.501 | tree bench (schematic) |
-| Converter delay, duty cycle | 245 ps, 0.500 to 0.514 | 316 ps, 0.487 to 0.502 | 363 ps, 0.452 to 0.484 | 203 ps, 0.519 to 0.531 | tree bench, edges as slow as the slow_cold lane's (schematic) |
-| Energy, analog blocks, clock buffers and tree | 14.25 pJ/bit | 12.92 pJ/bit | 13.67 pJ/bit | 15.40 pJ/bit | blocks bench, an estimate from operating points and the tree transient (schematic) |
-| Largest npn13G2 Vbc, smallest tail Vce | 0.300 V, 0.606 V | 0.323 V, 0.522 V | 0.455 V, 0.416 V | 0.271 V, 0.709 V | blocks bench (schematic) |
-| Largest npn13G2 Vce; at 2.625 V, 100 degC, ff, bcs | 1.434 V; 1.594 V | 1.361 V | 1.354 V | 1.507 V | blocks bench (schematic) |
-| Lock time at +-200 ppm, jitter tolerance at 1 and 20 MHz, dither | 5.62 us, 0.71 UIpp, 0.52 UIpp, 6.7 codes | 5.62 us, 0.63 UIpp, 0.38 UIpp, 7.7 codes | 5.62 us, 0.72 UIpp, 0.44 UIpp, 7.7 codes | 5.62 us, 0.70 UIpp, 0.50 UIpp, 7.3 codes | blocks bench (model on the corner's transistor inputs) |
+| Tree first stage, smaller of setup and hold; k2 duty cycle | 230 ps, 0.477 | 215 ps, 0.447 | 219 ps, 0.404 | 238 ps, 0.500 | tree bench (schematic) |
+| Converter delay, duty cycle | 246 ps, 0.498 to 0.516 | 316 ps, 0.484 to 0.504 | 365 ps, 0.452 to 0.487 | 204 ps, 0.517 to 0.534 | tree bench, edges as slow as the slow_cold lane's (schematic) |
+| Energy, analog blocks, clock buffers and tree | 14.26 pJ/bit | 12.92 pJ/bit | 13.61 pJ/bit | 15.41 pJ/bit | blocks bench, an estimate from the balanced operating point and the tree transient (schematic) |
+| Largest npn13G2 Vbc, smallest tail Vce, worst of three states | 0.300 V, 0.606 V | 0.323 V, 0.522 V | 0.453 V, 0.417 V | 0.285 V, 0.709 V | blocks bench (schematic) |
+| Largest npn13G2 Vce, worst of three states | 1.536 V | 1.452 V | 1.354 V | 1.644 V | blocks bench (schematic) |
+| Largest Vce at 2.625 V, 100 degC, ff, bcs, DVDD12 at 1.26 and 1.14 V | 1.747 V, 1.747 V | | | | blocks bench (schematic, the same point at every corner) |
+| Supply-induced jitter that the model takes | 0.011 ps | 0.027 ps | 0.020 ps | 0.076 ps | blocks bench, one tone period (schematic) |
+| Lock time at +-200 ppm, jitter tolerance at 1 and 20 MHz, dither | 5.62 us, 0.71 UIpp, 0.46 UIpp, 6.4 codes | 5.62 us, 0.71 UIpp, 0.52 UIpp, 7.0 codes | 5.62 us, 0.66 UIpp, 0.41 UIpp, 6.5 codes | 5.62 us, 0.70 UIpp, 0.55 UIpp, 6.6 codes | blocks bench (model on the corner's transistor inputs) |
 
-The logic bench (RTL in Verilator around the Python phase model) passes its 26 cases, flags the no-transition and
-out-of-range time-outs (1000, 2000 and 10000 ppm), measures five word clocks of latency, locks at 5.624 us at
-+200 and -200 ppm, and shows no unknown output after reset in Icarus. The model's jitter tolerance on the typical
-test inputs is 0.711 UIpp at 1 MHz and 0.535 UIpp at 20 MHz, with 6.86 codes of dither (doc/model.md). The
-channel loses 14.0 dB at 8 GHz (scikit-rf) and 14.02 dB (ladder AC), from `make channel-check` (model).
+The logic bench (RTL in Verilator around the Python phase model) passes its 42 cases with 14 flagged time-outs
+(no transitions, data stopping after activity and after lock, and offsets of 500 to 10000 ppm), measures five
+word clocks of latency, locks at 5.624 us at +200 and -200 ppm, holds lock under 0.4 UIpp at 1 MHz after locking,
+and shows no unknown output after reset in Icarus (doc/logic.md). The model's pull-in range is about +-375 ppm.
+The channel loses 14.0 dB at 8 GHz (scikit-rf) and 14.02 dB (ladder AC), from `make channel-check` (model).
 
-A lane run compares 136 to 144 bits, which says nothing about a low error rate. The vote balance of a noiseless
-run at a fixed code sits at +1 or -1 unless the edge samples land on the crossings. The model's latch aperture is
-measured on the lane's own PRBS7 through the channel (doc/model.md), and the lane's and the model's balances now
-agree within 0.34 at every corner. The slow_cold lane used to lose one bit of 136 at the tree's first flip-flops,
-whose clock k2 was high for only 176 ps there; the tree's clock drivers are now stronger (doc/failures.md).
+A lane run compares 128 bits, which says nothing about a low error rate. At the mean lock code the lane's edge
+samples sit on the crossings, where a noiseless vote balance moves by about 0.5 a picosecond, so the balances of
+lane and model now differ by 0.50 to 0.60 and that row is listed as missed; the D0 offsets from the eye centre,
+the comparison that can show a timing error, agree within 0.8 ps at every corner.
 
-The clean-clone CI run of this version took 93 minutes of wall time on 8 cores (about 524 CPU minutes), with an
-empty HOME and nothing else running. Its sign-off ended in SIGNOFF OPEN: 30 of 40 spec items and the planted fault
-passed, and the ten items that failed (converter_delay, converter_duty_low, converter_duty_high, vbc_max and the six
-flow rows) are exactly the leytra:spec rows of signoff/pending. CPU seconds a corner (typ, slow_hot, slow_cold,
-fast_cold): lane 2647, 2283, 3376, 3279; blocks 2449, 1985, 2784, 2654; pi 1478, 1379, 1231, 1256; supply 653,
-625, 783, 810; tree 400, 358, 356, 395; logic 68 once. Rows that are not met yet, and parts not built yet, are listed
-in `signoff/pending`, and the crossed corners in doc/corners.md.
+The clean-clone CI run took 39 minutes of wall time on 8 cores (about 212 CPU minutes), with an empty HOME, the
+system Python and nothing else running. All 872 unit tests passed. Its sign-off ended in SIGNOFF FAIL on one
+row, vote_balance_agreement, which is now listed; the other 13 failing spec items are the leytra:spec rows of
+signoff/pending, and the planted fault was caught. CPU seconds a corner (typ, slow_hot, slow_cold, fast_cold):
+lane 1086, 956, 1190, 1260; blocks 1279, 1156, 1415, 1385; pi 337, 329, 366, 399; supply 169, 154, 199, 198;
+tree 155, 151, 162, 145; eye 9, 15, 14, 15; logic 36 once. Rows that are not met yet, and parts not built yet,
+are listed in `signoff/pending`, and the crossed corners in doc/corners.md.
 
 ![Channel loss](doc/channel_loss.png)
 ![Eye at the data sampler input](doc/eye_typ.png)
@@ -74,19 +78,23 @@ Two commands cover the usual work:
 - `make test` is the check that CI runs: unit tests, then `signoff run` on each configuration in `signoff/`,
   then the open items.
 
-Other targets run one block's bench at typ: `frontend`, `quad`, `demux`, `channel-check`. `make logic` runs the
-logic bench (cocotb on Verilator around the phase model, then the Icarus reset test), described in doc/logic.md.
-`make jtol-curve INPUTS=<corner file>` runs the model's jitter tolerance from 0.1 to 50 MHz and draws the
-bathtub at lock from one corner's model inputs, as doc/model.md describes. `make model-inputs CORNER=name`
-measures one corner's model inputs on the transistors (doc/timing.md).
+Both need, before the first run, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), and ngspice, xschem
+and a Python 3 with its `venv` module on the path; `make test` also needs the `signoff` tool, Verilator and Icarus
+Verilog. On first use either command makes a virtual environment in `.venv` with the project's Python packages
+(NumPy, SciPy, scikit-rf, matplotlib, pytest and cocotb) from the package registry, and every target that runs
+Python takes it from there. `.ci/run` installs the system tools where they are missing and then calls
+`make test`.
 
-Every bench runs at any corner of `leytra/sim.py` with `LEYTRA_CORNER=name python3 benches/NAME.py`, the crossed
-corners of doc/corners.md included. The sign-off benches are lane, blocks, pi, supply, tree and logic.
+Other targets run one block's bench at typ: `frontend`, `quad`, `demux`, `eye`, `channel-check`. `make logic`
+runs the logic bench (cocotb on Verilator around the phase model, then the Icarus reset test), described in
+doc/logic.md. `make jtol-curve INPUTS=<corner file>` runs the model's jitter tolerance from 0.1 to 50 MHz and
+draws the bathtub at lock from one corner's model inputs, as doc/model.md describes. `make model-inputs
+CORNER=name` measures one corner's model inputs on the transistors (doc/timing.md).
 
-The project needs the `signoff` tool, ngspice, xschem, Verilator, Icarus Verilog and the IHP SG13G2 kit under
-`$PDK_ROOT`. `.ci/run` installs the Python packages (NumPy, SciPy, scikit-rf, matplotlib, pytest, cocotb) in a
-virtual environment. Only `SIGNOFF PASS`, the last line of a sign-off run, means signed off. `SIGNOFF OPEN` means that everything that
-failed is on the pending list.
+Every bench runs at any corner of `leytra/sim.py` with `LEYTRA_CORNER=name .venv/bin/python3 benches/NAME.py`,
+the crossed corners of doc/corners.md included. The sign-off benches are lane, blocks, pi, supply, tree, eye and
+logic. Only `SIGNOFF PASS`, the last line of a sign-off run, means signed off. `SIGNOFF OPEN` means that
+everything that failed is on the pending list.
 
 ## Layout of the repository
 

@@ -647,3 +647,15 @@ runs at the corner named.
   mVppd and 0.918 UI (the same), a model eye 4.0% below the lane's (4.0%), a lane vote balance of +1.000 (+1.00)
   and 13.41 pJ/bit (the same). The model's vote balance moved from +0.92 to +1.000 with the new aperture, so the
   difference of the two balances went from 0.08 to 0. lane_cpu_s was 991 against 2647 in the sign-off run.
+
+## Vote balance at the mean lock code
+
+- The clean-clone sign-off run that first applied the mean code over the lock windows (56, 53, 57 and 57 at
+  typ, slow_hot, slow_cold and fast_cold, schematic lane against the model, 128 PRBS7 bits each) read vote
+  balances of -0.714, +0.281, -0.906 and -1.000 on the lane against -0.194, -0.254, -0.403 and -0.403 in the
+  model, a difference of 0.503 to 0.597 against the 0.5 row. The code of the lock word used to leave both
+  balances near +1 or -1, where they agree whatever the timing. At the mean code the edge samples sit on the
+  crossings, where a noiseless balance moves by about 0.5 for every picosecond of edge timing, and the E0
+  aperture now comes from one PRBS7 run whose scatter is about 1 ps. The same runs put the D0 offsets from the
+  eye centre within 0.13 to 0.79 ps of each other, inside the 4 ps agreement row. The balance row is listed as
+  missed until the E0 aperture is measured more tightly.
