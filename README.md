@@ -20,7 +20,8 @@ phases of an 8 GHz clock from a CML phase interpolator with 64 codes. The lane r
 
 Every transistor figure below comes from a schematic simulation: no layout is drawn yet. The figures come from
 the sign-off run (`signoff run signoff/leytra.toml`) of the clean-clone CI run of commit 19be799, whose benches
-are those of this version; later commits changed only documents and signoff/pending. The lane bench measures the
+are those of this version; later commits changed only documents and signoff/pending, and a second run gave the
+same figures. The lane bench measures the
 model's inputs on the transistors, lets the RTL lock on the model from reset at 0 ppm and applies the mean of the
 unwrapped code over the lock windows. Model figures are estimates with 0.01 UI rms random jitter, the supply
 jitter that blocks measures at the corner, and the worst of 20 seeded sampler offsets.
@@ -59,13 +60,16 @@ samples sit on the crossings, where a noiseless vote balance moves by about 0.5 
 lane and model now differ by 0.50 to 0.60 and that row is listed as missed; the D0 offsets from the eye centre,
 the comparison that can show a timing error, agree within 0.8 ps at every corner.
 
-The clean-clone CI run took 39 minutes of wall time on 8 cores (about 212 CPU minutes), with an empty HOME, the
-system Python and nothing else running. All 872 unit tests passed. Its sign-off ended in SIGNOFF FAIL on one
-row, vote_balance_agreement, which is now listed; the other 13 failing spec items are the leytra:spec rows of
-signoff/pending, and the planted fault was caught. CPU seconds a corner (typ, slow_hot, slow_cold, fast_cold):
-lane 1086, 956, 1190, 1260; blocks 1279, 1156, 1415, 1385; pi 337, 329, 366, 399; supply 169, 154, 199, 198;
-tree 155, 151, 162, 145; eye 9, 15, 14, 15; logic 36 once. Rows that are not met yet, and parts not built yet,
-are listed in `signoff/pending`, and the crossed corners in doc/corners.md.
+The clean-clone CI run of commit 19be799 took 39 minutes of wall time on 8 cores (about 212 CPU minutes), with an
+empty HOME, the system Python and nothing else running. All 872 unit tests passed. Its sign-off ended in SIGNOFF
+FAIL on one row, vote_balance_agreement, which is now listed. A second clean-clone run, of commit 6e2ea54 with that
+row listed, took 41 minutes (about 226 CPU minutes), printed the same figures and ended in SIGNOFF OPEN with exit
+0: 29 of 43 spec items passed, the 14 that failed are exactly the leytra:spec rows of signoff/pending, and the
+planted fault was caught. CPU seconds a corner in the first run (typ, slow_hot, slow_cold, fast_cold): lane 1086,
+956, 1190, 1260; blocks 1279, 1156, 1415, 1385; pi 337, 329, 366, 399; supply 169, 154, 199, 198; tree 155, 151,
+162, 145; eye 9, 15, 14, 15; logic 36 once. The second run's figures were 1 to 12% higher, which is the spread
+between runs on this machine. Rows that are not met yet, and parts not built yet, are listed in
+`signoff/pending`, and the crossed corners in doc/corners.md.
 
 ![Channel loss](doc/channel_loss.png)
 ![Eye at the data sampler input](doc/eye_typ.png)
