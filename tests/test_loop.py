@@ -57,7 +57,7 @@ class TestFilter:
         assert model.integrator == PARAMS.integrator_clamp
 
     def test_phase_steps_from_the_delivered_code(self):
-        # a request 20 codes ahead of the delivered code keeps only the lead clamp, in both directions
+        # a request 20 codes ahead of the delivered code keeps only LeadClamp of it, in both directions
         for sign in (1, -1):
             model = loop.WordLoop(PARAMS, start_code=10)
             model.mode = model.previous_mode = loop.MODE_HOLD

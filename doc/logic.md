@@ -110,7 +110,7 @@ so it sustains 16 codes in five loads, 3.2 codes a word or 781 ppm (a word is 12
 MoveClamp is therefore 819, and IntegratorClamp is MoveClamp − Kp = 691 (2.70 codes a word, 659 ppm), so the
 proportional step always fits on top of the integrator in both directions. The accumulator starts every word
 from the delivered code, not from its own request, and carries at most LeadClamp (two loads, 2047) of request
-that the encoder has not delivered yet. In normal tracking the lead is the fraction plus what a quadrant
+that the encoder has not delivered yet. In normal tracking that undelivered part is the fraction plus what a quadrant
 crossing held back, which the encoder catches up at four codes a load, so the codes are the same as with a
 free-running accumulator. A request that the encoder cannot follow, for instance after a fixed-phase write,
 now leaves at most two loads behind instead of a backlog that grows every word.
