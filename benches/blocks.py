@@ -21,8 +21,12 @@ CELLS = ("bias", "decap_avdd", "decap_dvdd", "pad_esd", "rx_term", "ctle", "cloc
          "clock_follower", "sampler_quad", "retimer", "divider", "demux_4g", "demux_2g", "cml_to_cmos", "tree_first")
 # The termination carries the far-end driver's current, which is not the lane's.
 NOT_COUNTED = ("rx_term",)
-# hot supply stress: one process, AVDD25 and temperature, at two DVDD12 levels
+# hot supply stress: one process, AVDD25 and temperature, at two DVDD12 levels. Its header moves every model
+# section, the temperature and both supplies, so its decks are the same at every corner, and they run once, at the
+# corner whose process and device sections they use (fast_cold).
 STRESS = ("ff", "bcs", 2.625, 100.0)
+# The specification holds energy at the typical corner, where the tree transient for DVDD12's switching runs.
+ENERGY_CORNER = sim.CORNERS["typ"]
 STRESS_LV = (("stress_hot", 1.26), ("stress_hot_lv_low", 1.14))
 # The bench clocks balanced, and every clock and data pair at one full state and at the other, as (name, clock,
 # data): the clock from -1 to +1 (positive side low to high) and the far-end data from 0 to 1. The balanced point
@@ -309,6 +313,18 @@ def stress_points(body, header):
     return found
 
 
+STRESS_CORNER = sim.CORNERS["fast_cold"]
+
+
+def is_corner(figures, corner):
+    """True where the corner's figures are corner's: the same process and device sections, supplies and
+    temperature."""
+    if set(figures) != set(corner):
+        raise RuntimeError(f"the corner gives {sorted(figures)}, not {sorted(corner)}")
+    return all(figures[key] == corner[key] if isinstance(corner[key], str)
+               else abs(float(figures[key]) - corner[key]) < 1e-9 for key in corner)
+
+
 def measure():
     """Prints every figure of the blocks at the corner."""
     folder = sim.run_folder("blocks")
@@ -331,16 +347,20 @@ def measure():
             continue
         avdd_total += avdd
         print(f"power_{cell}_mw = {1e3 * (avdd * figures['vdd'] + dvdd * figures['vdd_lv']):.2f}")
-    dvdd_power = tree_bench.dvdd_power(sim.run_folder("blocks_tree"))
-    static_dvdd = sum(dvdd for cell, (_, dvdd) in currents.items() if cell not in ("cml_to_cmos", "tree_first"))
-    power = avdd_total * figures["vdd"] + dvdd_power + static_dvdd * figures["vdd_lv"]
     print(f"avdd_ma = {1e3 * avdd_total:.2f}")
-    print(f"dvdd_switching_mw = {1e3 * dvdd_power:.2f}")
-    print(f"power_mw = {1e3 * power:.1f}")
-    print(f"energy_pj_per_bit = {1e12 * power / BIT_RATE:.2f}")
-    print("note: energy_pj_per_bit is an estimate from the operating point with the bench clocks balanced, "
-          "plus the DVDD12 switching power of the converters and tree from the tree transient with 2 Gb/s "
-          "PRBS7")
+    if is_corner(figures, ENERGY_CORNER):
+        dvdd_power = tree_bench.dvdd_power(sim.run_folder("blocks_tree"))
+        static_dvdd = sum(dvdd for cell, (_, dvdd) in currents.items() if cell not in ("cml_to_cmos", "tree_first"))
+        power = avdd_total * figures["vdd"] + dvdd_power + static_dvdd * figures["vdd_lv"]
+        print(f"dvdd_switching_mw = {1e3 * dvdd_power:.2f}")
+        print(f"power_mw = {1e3 * power:.1f}")
+        print(f"energy_pj_per_bit = {1e12 * power / BIT_RATE:.2f}")
+        print("note: energy_pj_per_bit is an estimate from the operating point with the bench clocks balanced, "
+              "plus the DVDD12 switching power of the converters and tree from the tree transient with 2 Gb/s "
+              "PRBS7")
+    else:
+        print("note: energy_pj_per_bit and the DVDD12 switching power are not run at this corner: the "
+              "specification holds energy at the typical corner only, and the power figures above are static")
 
     # device voltages, the worst of the three states
     by_cell, headroom = worst(list(by_state.values()))
@@ -354,6 +374,10 @@ def measure():
         print(f"{figure}_v = {value:.3f}")
 
     # hot supply stress, beyond the table's corners
+    if not is_corner(figures, STRESS_CORNER):
+        print("note: the hot stress figures are not run at this corner: their decks move every model section, the "
+              "temperature and both supplies, so they are the same at every corner and run once, at fast_cold")
+        return
     header, _ = sim.header_and_cells(folder)
     hot = {}
     for (name, state), volts in stress_points(body, header).items():

@@ -29,7 +29,13 @@ CONTROL_EDGE = 50e-12
 
 # code sweep
 WARMUP_CODES = (60, 61, 62, 63)
-SWEEP_HOLD = 6
+# Clock periods a code is held: the base hold, two more on a quadrant's first code, where a polarity flips and
+# the released rail recovers, and one more on the three codes after it, whose units go into the mixer that was
+# empty, and on a quadrant's last code. Read out of six-period sweeps at the four corners (doc/timing.md).
+SWEEP_HOLD = 4
+SWEEP_FLIP_EXTRA = 2
+SWEEP_SLOW_EXTRA = 1
+SWEEP_AFTER_FLIP = 3
 START_CYCLES = 6
 # quad data inputs held 100 mVppd apart at the CTLE's output level
 DATA_HOLD = 0.05
@@ -196,16 +202,31 @@ def start_state(code, common_mode, folder, name):
 
 # code sweep
 
+def code_hold(code, hold=SWEEP_HOLD):
+    """Clock periods that the sweep holds a code: longer on a quadrant's first code, on the codes after it and
+    on its last code."""
+    unit = code % pi.UNITS
+    if unit == 0:
+        return hold + SWEEP_FLIP_EXTRA
+    if unit <= SWEEP_AFTER_FLIP or unit == pi.UNITS - 1:
+        return hold + SWEEP_SLOW_EXTRA
+    return hold
+
+
 def sweep_plan(hold=SWEEP_HOLD):
-    """(time, code) of the sweep: the warm-up codes, then 0 to 63, so that code 0 is reached from 63."""
+    """(time, code) of the sweep: the warm-up codes, then 0 to 63, so that code 0 is reached from 63, each held
+    for its code_hold after the first, which holds START_CYCLES."""
     codes = [*WARMUP_CODES, *range(pi.CODES)]
-    first = START_CYCLES * PERIOD
-    return [(0.0, codes[0])] + [(first + index * hold * PERIOD, code) for index, code in enumerate(codes[1:])], hold
+    plan, time = [(0.0, codes[0])], START_CYCLES * PERIOD
+    for code in codes[1:]:
+        plan.append((time, code))
+        time += code_hold(code, hold) * PERIOD
+    return plan, hold
 
 
 def sweep_stop(plan, hold):
-    """End of the run, so that the last code is held as long as the others."""
-    return plan[-1][0] + hold * PERIOD
+    """End of the run, so that the last code is held for its code_hold."""
+    return plan[-1][0] + code_hold(plan[-1][1], hold) * PERIOD
 
 
 def sweep_windows(plan, stop):

@@ -292,3 +292,26 @@ def test_worst_picks_each_side_in_both_orders():
 def test_worst_needs_a_point():
     with pytest.raises(RuntimeError):
         blocks.worst([])
+
+
+def test_is_corner_takes_the_stress_and_energy_corners_alone():
+    corners = blocks.sim.CORNERS
+    assert blocks.is_corner(dict(corners["fast_cold"]), blocks.STRESS_CORNER)
+    assert blocks.is_corner(dict(corners["typ"]), blocks.ENERGY_CORNER)
+    for name in ("typ", "slow_hot", "slow_cold"):
+        assert not blocks.is_corner(dict(corners[name]), blocks.STRESS_CORNER)
+    for name in ("slow_hot", "slow_cold", "fast_cold"):
+        assert not blocks.is_corner(dict(corners[name]), blocks.ENERGY_CORNER)
+    # one figure off, in either direction, is another corner
+    for key, value in (("temp", 100.0), ("vdd", 2.5), ("hbt", "typ")):
+        moved = dict(corners["fast_cold"], **{key: value})
+        assert not blocks.is_corner(moved, blocks.STRESS_CORNER)
+    warm = dict(corners["typ"], temp=-20)
+    assert not blocks.is_corner(warm, blocks.ENERGY_CORNER)
+
+
+def test_is_corner_refuses_a_corner_with_missing_figures():
+    figures = dict(blocks.sim.CORNERS["fast_cold"])
+    del figures["hbt"]
+    with pytest.raises(RuntimeError):
+        blocks.is_corner(figures, blocks.STRESS_CORNER)

@@ -118,7 +118,21 @@ def test_sweep_windows_follow_the_control_changes():
     windows = model_inputs.sweep_windows(plan, 3e-9)
     assert np.ravel(windows) == pytest.approx([0.0, 1e-9, 1e-9, 2e-9, 2e-9, 3e-9])
     plan, hold = model_inputs.sweep_plan(hold=4)
-    assert model_inputs.sweep_stop(plan, hold) == pytest.approx(plan[-1][0] + 4 * PERIOD)
+    # code 63 is a quadrant's last code, held one period more
+    assert plan[-1][1] == 63
+    assert model_inputs.sweep_stop(plan, hold) == pytest.approx(plan[-1][0] + 5 * PERIOD)
+
+
+def test_code_hold_is_longer_at_and_after_a_flip_and_on_a_quadrant_last_code():
+    holds = [model_inputs.code_hold(code, 4) for code in range(64)]
+    for quadrant in range(4):
+        assert holds[16 * quadrant:16 * quadrant + 16] == [6, 5, 5, 5] + [4] * 11 + [5]
+    plan, _ = model_inputs.sweep_plan(hold=4)
+    times = dict((code, time) for time, code in plan[len(model_inputs.WARMUP_CODES):])
+    assert times[1] - times[0] == pytest.approx(6 * PERIOD)
+    assert times[5] - times[4] == pytest.approx(4 * PERIOD)
+    assert times[16] - times[15] == pytest.approx(5 * PERIOD)
+    assert plan[1][0] == pytest.approx(model_inputs.START_CYCLES * PERIOD)
 
 
 def test_read_sweep_refuses_codes_that_settle_past_their_hold():

@@ -659,3 +659,30 @@ runs at the corner named.
   aperture now comes from one PRBS7 run whose scatter is about 1 ps. The same runs put the D0 offsets from the
   eye centre within 0.13 to 0.79 ps of each other, inside the 4 ps agreement row. The balance row is listed as
   missed until the E0 aperture is measured more tightly.
+
+## Bench budget, third pass
+
+- The whole lane's AVDD25 ramp under KLU with 20 mV steps (in place of Sparse 1.3 and 50 mV) stopped at its first
+  point (0 V, "Timestep too small" in the bias cell's npn13G2, after gmin and source stepping failed) in 25 of the
+  40 ramps of one clean-clone CI run's decks (the blocks bench's six, the lane's, the model inputs' two and the
+  supply jitter's, at all four corners; run from those decks with only the solver, the step and the stop changed,
+  eight at once). Where it ran it could leave CMOS nodes in the other state, 1.2 V from the CI run's. With Sparse
+  1.3 and 20 mV steps every ramp but one ran, but many took longer than in the CI run (the blocks stress ramps
+  128 to 298 CPU s against 83 to 200 s of wall time a ramp in the CI run's file times at typ, the lane's at
+  slow_cold 429 CPU s against 114), and the model inputs' ramp at slow_cold ran into ngspice's transient
+  operating point (625 CPU s). A 31.25 mV step under KLU stopped as well.
+  Raising the DC iteration limit (itl2 150 and 400) added iterations at typ and slow_cold. The step stays at 50 mV
+  with Sparse 1.3.
+- Why a ramp costs what it does: at typ the blocks bench's balanced ramp spends about 660 of its 3679 Newton
+  iterations on its first point at 0 V, with DVDD12 already up, and about 2800 on the two points from 1.65 to
+  1.75 V, where ngspice falls back on gmin and source stepping; the other 48 points take about 5 each. The lane's
+  ramp at typ and the fast_cold stress ramp show the same shape (1400 to 1700 iterations at the first point,
+  and 2700 to 2900 between 1.5 and 1.75 V). Those fallbacks, not the count of points, set the ramp's cost. In the CI
+  run's typ ramp, 1134 node voltages move by more than 0.1 V from 1.65 to 1.70 V, where the CML comes up, and
+  from 1.70 to 1.75 V the tree's first flip-flops, on DVDD12 from the start, switch state (q_b moves by 1.2 V).
+  A flip-flop that switches is a fold of the DC path, which a continuation can't follow without gmin or source
+  stepping, and the first point has to pick the flip-flops' states on its own. We found no way round either.
+- Three periods a code in the model inputs' code sweep (with three more at a flip and two more on the four codes
+  after it and on a quadrant's last code) failed the settle check at every corner (doc/timing.md, Hold and step
+  limit). The sweep now holds four periods, with two more at a flip and one more on the three codes after it and
+  on a quadrant's last code, and its curves stay within 0.11 ps of the six-period sweep.

@@ -82,7 +82,9 @@ with the ideal step, which missed the interpolator's own nonlinearity.
 We give energy twice. The blocks bench's energy_pj_per_bit is an estimate: AVDD25 and static DVDD12 currents by
 block come from operating points with the bench clocks parked, and the switching power of the converters and the
 whole 1:8 tree comes from the tree bench's transient with 2 Gb/s PRBS7. The termination current and the bench
-clocks' current through the clock inputs' terminations are left out.
+clocks' current through the clock inputs' terminations are left out. The specification holds energy at the typical
+corner, so blocks runs its tree transient for the switching power there alone; at the other corners it prints the
+static power by block and says that energy is not run.
 
 The lane bench's energy_lane_pj_per_bit comes from its own run. The mean currents of the AVDD25 and DVDD12 bench
 supplies are taken over two periods of the 250 MHz tone (5 to 13 ns), and the termination current (the current
@@ -136,6 +138,11 @@ The three corner ramps alone, with the data at zero at the balanced point, gave 
 1.507 V balanced and 1.644 V at a full state (the clock input's tail again, over the 1.6 V rule), a largest Vbc
 of 0.284 V and a smallest tail Vce of 0.709 V, and at slow_hot 1.361 and 1.452 V, 0.323 V and 0.522 V. Their
 clock pairs kept a Vbc of 0.137 V (fast_cold) and 0.159 V (slow_hot) at most.
+
+The hot stress decks move every model section, the temperature and both supplies, so they are the same deck at
+every corner (the stress decks of one clean-clone CI run differed only in their file paths, and gave the same five
+figures at all four corners). blocks runs them once, at fast_cold, the corner with the same ff and bcs sections,
+and the stress rows are held at that corner alone.
 
 At the hot stress point (2.625 V, 100 degC, ff and bcs) the same tail reaches 1.748 V at a full state at both
 DVDD12 levels, against 1.594 V balanced. With every pair balanced the largest Vce at DVDD12 of 1.14 V is

@@ -31,8 +31,9 @@ source, modulo 125 ps.
 One transient steps the code. It starts from the AVDD25 ramp's operating point at code 60, walks through 60 to
 63 and then through 0 to 63, so that code 0 is reached from 63 like every other code from its neighbour. The
 bench drives the thermometer and Gray inputs at CMOS level through 50 ohm with 50 ps edges, with no control
-latches. Each code is held for six clock periods, and its instant is the last rising crossing before the next
-change.
+latches. Each code is held for four clock periods, six on a quadrant's first code (0, 16, 32 and 48), where a
+polarity flips, and five on the three codes after it and on a quadrant's last code, and its instant is the last
+rising crossing before the next change (Hold and step limit, below).
 
 The reader refuses the run when any of these fail:
 
@@ -60,7 +61,32 @@ The largest drifts at a hold of five come from the quadrant boundaries (codes 0,
 polarity flips. The new deck ran with five periods a code at typ, and with five and seven at the boundaries
 at slow_cold. With five and seven it stopped at slow_hot at the change to code 33 ("Timestep too small" in an
 interpolator device, with 50 ps and with 100 ps control edges), while the same deck with six periods a code ran
-to the end there. The hold therefore stays at six periods (doc/failures.md).
+to the end there. The hold then stayed at six periods (doc/failures.md).
+
+The holds per code now come from the six-period sweeps of the lane and blocks benches of one clean-clone CI run
+(all four corners, both latches). For each code we took the shortest hold whose last two crossings were one
+period apart within 0.15 ps and whose last crossing lay within 0.15 ps of the sixth period's: four periods for
+every code but a quadrant's first (six) and the two after it (five). With 0.1 ps in place of 0.15 the third code
+after a flip and a quadrant's last code needed five at some corners. The bench holds four, six at a flip and five
+on the three codes after it and on a quadrant's last code, 299 periods in place of 408.
+
+Three periods on every code, with three more at a flip and two more on the four codes after it and on a quadrant's
+last code, was run first at all four corners: the last crossings agreed with the six-period sweeps within 0.11 ps,
+but the settle check refused every run (0.23 to 1.16 ps over the last period, first at code 5 or 53), because a
+code change reaches the pins up to two periods after its control edge, so the second-last crossing of a
+three-period hold can still sit before the move.
+
+The tailored holds ran at all four corners with the bench's ramp and reader (`benches/model_inputs.py`,
+schematic, one ngspice thread each, four runs at once):
+
+| Corner | Largest difference from the six-period sweep, D0 / E0 | Largest drift over the last period, D0 / E0 | Sweep CPU s, now / six periods in the CI run (lane, blocks) |
+|---|---|---|---|
+| typ | 0.081 ps (code 49) / 0.076 ps (code 1) | 0.090 / 0.094 ps | 267 / 336, 317 |
+| slow_hot | 0.049 ps (code 34) / 0.050 ps (code 63) | 0.102 / 0.097 ps | 254 / 327, 299 |
+| slow_cold | 0.063 ps (code 47) / 0.087 ps (code 31) | 0.138 / 0.140 ps | 327 / 438, 407 |
+| fast_cold | 0.103 ps (code 47) / 0.095 ps (code 50) | 0.103 / 0.108 ps | 325 / 432, 415 |
+
+The CI run had eight benches on eight cores and this one four, so part of the CPU difference is the load.
 
 The step limit stays at 2 ps. A 3 ps limit (new deck, five periods, typ) took 261 CPU seconds instead of 348,
 but it moved the curves by 0.12 ps on average and 0.22 ps at most against the same run at 2 ps, and left a drift of 0.19 ps over the last
@@ -84,8 +110,9 @@ same corner (schematic, one ngspice thread):
 | new deck, five periods, seven at the boundaries | slow_cold | -0.112 ps (code 2) | +0.123 ps (code 0) | -0.035 ps, +0.017 ps |
 | new deck, five periods, 3 ps step limit | typ | +0.215 ps (code 63) | +0.237 ps (code 29) | +0.092 ps, +0.110 ps |
 
-The six-period sweep that the bench now runs gives the earlier curves within 0.06 ps, a thirtieth of a code
-step (about 1.95 ps). With five periods the curves stayed within 0.13 ps.
+The six-period sweep gave the earlier curves within 0.06 ps, a thirtieth of a code step (about 1.95 ps). With
+five periods the curves stayed within 0.13 ps. The tailored holds that the bench now runs stay within 0.11 ps of
+the six-period sweep at every corner (Hold and step limit, above).
 
 ## Aperture
 
@@ -184,7 +211,8 @@ The ramp at slow_cold took 95 CPU seconds with the front end in the deck, where 
 operating point after gmin and source stepping failed, and 18 without it.
 
 The budget is 5 CPU minutes (300 s) for these inputs in the lane bench and 7 (420 s) in blocks, and neither is
-met. The sweep alone is over the lane's budget. It runs at the 2 ps step limit for nearly every one of its 25925
-points, so its cost follows the simulated time, which is 68 codes of six periods. Five periods would cut a sixth of
-it but stopped the run at slow_hot, and a 3 ps step limit would cut a quarter but moves the curves by up to
-0.24 ps and leaves no margin on the settle check (Hold and step limit, above).
+met. The sweep alone is close to the lane's budget. It runs at the 2 ps step limit for nearly every point, so
+its cost follows the simulated time, which is now 299 periods (408 with six periods on every code). Five periods on
+every code stopped the run at slow_hot, three on most codes failed the settle check, and a 3 ps step limit would
+cut a quarter but moves the curves by up to 0.24 ps and leaves no margin on the settle check (Hold and step limit,
+above).
