@@ -317,8 +317,7 @@ STRESS_CORNER = sim.CORNERS["fast_cold"]
 
 
 def is_corner(figures, corner):
-    """True where the corner's figures are corner's: the same process and device sections, supplies and
-    temperature."""
+    """True where the figures give corner's process and device sections, supplies and temperature."""
     if set(figures) != set(corner):
         raise RuntimeError(f"the corner gives {sorted(figures)}, not {sorted(corner)}")
     return all(figures[key] == corner[key] if isinstance(corner[key], str)

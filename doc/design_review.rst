@@ -129,7 +129,8 @@ committed benches cover today. A case found by reading the plan a second time is
      - medium
      - blocks adds an operating point at 2.625 V, 100 degC with bcs devices and fails when a Vce, Vbc or
        sg13_lv limit is exceeded.
-     - blocks stress rows (stress_vce_max, stress_vbc_max, stress_lv_max, stress_lv_max_low_lv) at every corner
+     - blocks stress rows (stress_vce_max, stress_vbc_max, stress_lv_max, stress_lv_max_low_lv), at fast_cold,
+       since the stress decks are the same at every corner
      - covered; its first run found the quad's buffer tails at 1.66 V, since fixed
    * - S3
      - Second read: launch and capture edges from the tree to the RTL, and from the RTL to the PI registers,
@@ -198,7 +199,7 @@ committed benches cover today. A case found by reading the plan a second time is
      - high
      - KLU, static controls, shorter runs, CPU seconds printed by every bench.
      - each bench's CPU seconds; the CI run's wall time
-     - as R25: CI 39 min and 212 CPU minutes on 8 cores; lane, blocks and pi still over their budgets (open)
+     - as R25: CI 44 min and 219 CPU minutes on 8 cores; lane, blocks and pi still over their budgets (open)
    * - R11
      - Review of the revised plan: lock is rarely declared with short vote-balance windows.
      - high
@@ -326,9 +327,11 @@ committed benches cover today. A case found by reading the plan a second time is
      - high
      - The budgets of the architecture's bench table.
      - each bench's CPU seconds; the CI run's CPU minutes
-     - open: 212 CPU minutes, 39 minutes of wall time on 8 cores; lane 956 to 1260 CPU s a corner (18 min
-       budget), blocks 1156 to 1415 (10), pi 329 to 399 (6), supply 154 to 199 (5), tree 145 to 162 (5),
-       eye 9 to 15 (1), logic 36 once (2); listed as budget_benches
+     - open: 219 CPU minutes, 44 minutes of wall time on 8 cores (commit e5cfbdd); lane 1024 to 1441 CPU s a
+       corner (18 min budget), blocks 903 to 1611 (10), pi 377 to 475 (6), supply 146 to 200 (5), tree 166 to
+       190 (5), eye 11 to 18 (1), logic 46 once (2); listed as budget_benches. The hot stress decks run once, at
+       fast_cold, the energy's tree transient at typ, and the code sweep on holds of four to six periods; the
+       unchanged benches took 10 to 45% more CPU a run than in the run before
    * - R26
      - Second review of the corners: a spread test on the raw code never locks at +-200 ppm.
      - high
@@ -348,7 +351,9 @@ committed benches cover today. A case found by reading the plan a second time is
        from one short run.
      - each bench's CPU seconds
      - covered in part: the pi steps run on a 1 ns write clock, supply jitter is measured in blocks only and
-       the aperture comes from one run; the model inputs still take 463 to 640 CPU s a corner against 300
+       the aperture comes from one run; the code sweep holds four periods a code (six at a flip, five on the
+       three codes after it and on a quadrant's last code), within 0.11 ps of the six-period curves; the model
+       inputs still take 419 to 559 CPU s a corner in the lane against 300
    * - R29
      - Second review of the corners: headroom at the full clock states misses the crossing.
      - medium

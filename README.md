@@ -19,9 +19,8 @@ phases of an 8 GHz clock from a CML phase interpolator with 64 codes. The lane r
 ## Results
 
 Every transistor figure below comes from a schematic simulation: no layout is drawn yet. The figures come from
-the sign-off run (`signoff run signoff/leytra.toml`) of the clean-clone CI run of commit 19be799, whose benches
-are those of this version; later commits changed only documents and signoff/pending, and a second run gave the
-same figures. The lane bench measures the
+the sign-off run (`signoff run signoff/leytra.toml`) of the clean-clone CI run of commit e5cfbdd, whose benches
+are those of this version; later commits changed only documents, signoff/pending and one docstring. The lane bench measures the
 model's inputs on the transistors, lets the RTL lock on the model from reset at 0 ppm and applies the mean of the
 unwrapped code over the lock windows. Model figures are estimates with 0.01 UI rms random jitter, the supply
 jitter that blocks measures at the corner, and the worst of 20 seeded sampler offsets.
@@ -32,7 +31,7 @@ jitter that blocks measures at the corner, and the worst of 20 seeded sampler of
 | PRBS7 errors of bits compared | 0 of 128 | 0 of 128 | 0 of 128 | 0 of 128 | lane bench (schematic) |
 | Eye at the data sampler input | 144.7 mVppd, 0.918 UI | 131.8 mVppd, 0.924 UI | 143.9 mVppd, 0.908 UI | 156.0 mVppd, 0.922 UI | lane bench (schematic) |
 | Model eye against the lane's | 2.2% | 3.2% | 1.0% | 2.9% | lane bench (model against schematic) |
-| D0 offset from the eye centre, lane and model | 3.44, 3.85 ps | 0.27, 1.07 ps | 5.16, 5.60 ps | 1.74, 1.61 ps | lane bench (schematic, model) |
+| D0 offset from the eye centre, lane and model | 3.44, 3.85 ps | 0.27, 1.09 ps | 5.16, 5.60 ps | 1.74, 1.61 ps | lane bench (schematic, model) |
 | Vote balance, lane and model | -0.71, -0.19 | +0.28, -0.25 | -0.91, -0.40 | -1.00, -0.40 | lane bench (schematic, model) |
 | Energy from the lane's own supplies | 13.67 pJ/bit | 12.41 pJ/bit | 13.19 pJ/bit | 14.74 pJ/bit | lane bench (schematic) |
 | Statistical eye at 1e-12, no supply jitter | 117.2 mVppd, 0.678 UI | 101.4 mVppd, 0.647 UI | 114.9 mVppd, 0.667 UI | 125.6 mVppd, 0.701 UI | eye bench (model on the corner's CTLE and offsets) |
@@ -42,12 +41,12 @@ jitter that blocks measures at the corner, and the worst of 20 seeded sampler of
 | Tree PRBS errors | 0 of 256 | 0 of 256 | 0 of 256 | 0 of 256 | tree bench (schematic) |
 | Tree first stage, smaller of setup and hold; k2 duty cycle | 230 ps, 0.477 | 215 ps, 0.447 | 219 ps, 0.404 | 238 ps, 0.500 | tree bench (schematic) |
 | Converter delay, duty cycle | 246 ps, 0.498 to 0.516 | 316 ps, 0.484 to 0.504 | 365 ps, 0.452 to 0.487 | 204 ps, 0.517 to 0.534 | tree bench, edges as slow as the slow_cold lane's (schematic) |
-| Energy, analog blocks, clock buffers and tree | 14.26 pJ/bit | 12.92 pJ/bit | 13.61 pJ/bit | 15.41 pJ/bit | blocks bench, an estimate from the balanced operating point and the tree transient (schematic) |
+| Energy, analog blocks, clock buffers and tree | 14.26 pJ/bit | not run | not run | not run | blocks bench, an estimate from the balanced operating point and the tree transient, run at typ, where the specification holds energy (schematic) |
 | Largest npn13G2 Vbc, smallest tail Vce, worst of three states | 0.300 V, 0.606 V | 0.323 V, 0.522 V | 0.453 V, 0.417 V | 0.285 V, 0.709 V | blocks bench (schematic) |
 | Largest npn13G2 Vce, worst of three states | 1.536 V | 1.452 V | 1.354 V | 1.644 V | blocks bench (schematic) |
-| Largest Vce at 2.625 V, 100 degC, ff, bcs, DVDD12 at 1.26 and 1.14 V | 1.747 V, 1.747 V | | | | blocks bench (schematic, the same point at every corner) |
+| Largest Vce at 2.625 V, 100 degC, ff, bcs, DVDD12 at 1.26 and 1.14 V | | | | 1.747 V, 1.747 V | blocks bench (schematic; the same deck at every corner, run at fast_cold alone) |
 | Supply-induced jitter that the model takes | 0.011 ps | 0.027 ps | 0.020 ps | 0.076 ps | blocks bench, one tone period (schematic) |
-| Lock time at +-200 ppm, jitter tolerance at 1 and 20 MHz, dither | 5.62 us, 0.71 UIpp, 0.46 UIpp, 6.4 codes | 5.62 us, 0.71 UIpp, 0.52 UIpp, 7.0 codes | 5.62 us, 0.66 UIpp, 0.41 UIpp, 6.5 codes | 5.62 us, 0.70 UIpp, 0.55 UIpp, 6.6 codes | blocks bench (model on the corner's transistor inputs) |
+| Lock time at +-200 ppm, jitter tolerance at 1 and 20 MHz, dither | 5.62 us, 0.72 UIpp, 0.46 UIpp, 6.7 codes | 5.62 us, 0.71 UIpp, 0.54 UIpp, 6.9 codes | 5.62 us, 0.71 UIpp, 0.41 UIpp, 6.4 codes | 5.62 us, 0.70 UIpp, 0.54 UIpp, 6.6 codes | blocks bench (model on the corner's transistor inputs) |
 
 The logic bench (RTL in Verilator around the Python phase model) passes its 42 cases with 14 flagged time-outs
 (no transitions, data stopping after activity and after lock, and offsets of 500 to 10000 ppm), measures five
@@ -60,15 +59,16 @@ samples sit on the crossings, where a noiseless vote balance moves by about 0.5 
 lane and model now differ by 0.50 to 0.60 and that row is listed as missed; the D0 offsets from the eye centre,
 the comparison that can show a timing error, agree within 0.8 ps at every corner.
 
-The clean-clone CI run of commit 19be799 took 39 minutes of wall time on 8 cores (about 212 CPU minutes), with an
-empty HOME, the system Python and nothing else running. All 872 unit tests passed. Its sign-off ended in SIGNOFF
-FAIL on one row, vote_balance_agreement, which is now listed. A second clean-clone run, of commit 6e2ea54 with that
-row listed, took 41 minutes (about 226 CPU minutes), printed the same figures and ended in SIGNOFF OPEN with exit
-0: 29 of 43 spec items passed, the 14 that failed are exactly the leytra:spec rows of signoff/pending, and the
-planted fault was caught. CPU seconds a corner in the first run (typ, slow_hot, slow_cold, fast_cold): lane 1086,
-956, 1190, 1260; blocks 1279, 1156, 1415, 1385; pi 337, 329, 366, 399; supply 169, 154, 199, 198; tree 155, 151,
-162, 145; eye 9, 15, 14, 15; logic 36 once. The second run's figures were 1 to 12% higher, which is the spread
-between runs on this machine. Rows that are not met yet, and parts not built yet, are listed in
+The clean-clone CI run of commit e5cfbdd took 44 minutes of wall time on 8 cores (2637 s) and 219 CPU minutes
+(13125 CPU s for all of .ci/run, by `/usr/bin/time`), with an empty HOME, the system Python and nothing else
+running. All 875 unit tests passed. Its sign-off ended in SIGNOFF OPEN with exit 0: 29 of 43 spec items passed,
+the 14 that failed are exactly the leytra:spec rows of signoff/pending, and the planted fault was caught. CPU
+seconds a corner (typ, slow_hot, slow_cold, fast_cold): lane 1171, 1024, 1322, 1441; blocks 1119, 903, 1169, 1611
+(fast_cold with the hot stress ramps); pi 392, 377, 432, 475; supply 160, 146, 182, 200; tree 166, 187, 190, 180;
+eye 11, 18, 15, 15; logic 46 once. That is over the 190 CPU minutes of the architecture's bench budget, which is
+listed (budget_benches): eight runs at once on this machine's eight cores cost 30 to 45% more CPU a run than two
+to four at once, and the unchanged benches took 10 to 45% more CPU a run than in the run before (doc/failures.md,
+Bench budget, third pass). Rows that are not met yet, and parts not built yet, are listed in
 `signoff/pending`, and the crossed corners in doc/corners.md.
 
 ![Channel loss](doc/channel_loss.png)

@@ -686,3 +686,19 @@ runs at the corner named.
   after it and on a quadrant's last code) failed the settle check at every corner (doc/timing.md, Hold and step
   limit). The sweep now holds four periods, with two more at a flip and one more on the three codes after it and
   on a quadrant's last code, and its curves stay within 0.11 ps of the six-period sweep.
+- The clean-clone CI run of commit e5cfbdd, with the stress decks at fast_cold alone, the energy's tree transient
+  at typ alone and the tailored code-sweep holds, took 219 CPU minutes (13125 CPU s for all of .ci/run, 44 minutes
+  of wall time on 8 cores) against about 226 for the run of 6e2ea54, though the cuts took out work that cost about 37
+  CPU minutes there. The runs that did not change took more CPU than before: the lane transient 496, 469, 597 and
+  622 CPU s at typ, slow_hot, slow_cold and fast_cold against 343, 350, 414 and 435, pi 377 to 475 against 329 to
+  399, tree 166 to 190 against 145 to 162. The code sweep took 243 CPU s at typ in blocks run with one other bench
+  and 381 in the CI run. Eight ngspice runs at once on this machine's eight cores cost about 30 to 45% more CPU a
+  run than two to four at once (a 8 ns cut of the sweep deck took 82 to 88 CPU s with eight at once, where the
+  whole sweep took 7.1 CPU s a simulated ns with four at once). With the curves moved by up to 0.11 ps, the lane's
+  figures (errors, codes, eyes, vote balances) and the blocks' device figures were those of the run of 19be799, the
+  D0 offset differences read 0.406, 0.813, 0.436 and 0.124 ps (0.403, 0.792, 0.435 and 0.126 before), and the
+  model's figures in blocks moved: jtol_1mhz 0.72, 0.71, 0.71 and 0.70 UIpp
+  (0.71, 0.71, 0.66 and 0.70), jtol_20mhz 0.46, 0.54, 0.41 and 0.54 UIpp (0.46, 0.52, 0.41 and 0.55) and the
+  dither 6.7, 6.9, 6.4 and 6.6 codes (6.4, 7.0, 6.5 and 6.6).
+- Saving only the read nodes in the code sweep's deck (ngspice `.save`) gave the same waves bit for bit and took
+  2 to 3% less CPU in an 8 ns cut of the deck run eight at once, and was not taken.
