@@ -199,7 +199,8 @@ committed benches cover today. A case found by reading the plan a second time is
      - high
      - KLU, static controls, shorter runs, CPU seconds printed by every bench.
      - each bench's CPU seconds; the CI run's wall time
-     - as R25: CI 44 min and 219 CPU minutes on 8 cores; lane, blocks and pi still over their budgets (open)
+     - as R25: CI 36 min and 178 CPU minutes on 8 cores (44 and 219 in another run); lane, blocks and pi still
+       over their budgets (open)
    * - R11
      - Review of the revised plan: lock is rarely declared with short vote-balance windows.
      - high
@@ -327,11 +328,12 @@ committed benches cover today. A case found by reading the plan a second time is
      - high
      - The budgets of the architecture's bench table.
      - each bench's CPU seconds; the CI run's CPU minutes
-     - open: 219 CPU minutes, 44 minutes of wall time on 8 cores (commit e5cfbdd); lane 1024 to 1441 CPU s a
-       corner (18 min budget), blocks 903 to 1611 (10), pi 377 to 475 (6), supply 146 to 200 (5), tree 166 to
-       190 (5), eye 11 to 18 (1), logic 46 once (2); listed as budget_benches. The hot stress decks run once, at
-       fast_cold, the energy's tree transient at typ, and the code sweep on holds of four to six periods; the
-       unchanged benches took 10 to 45% more CPU a run than in the run before
+     - open: 178 CPU minutes and 36 minutes of wall time on 8 cores (commit 04fed1c), 219 and 44 in a run of
+       the same benches (e5cfbdd); in the run of 04fed1c, lane 856 to 1170 CPU s a corner (18 min budget), blocks 686 to
+       1233 (10), pi 355 to 433 (6), supply 137 to 182 (5), tree 109 to 127 (5), eye 11 to 16 (1), logic 46 once
+       (2); listed as budget_benches. The hot stress decks run once, at
+       fast_cold, the energy's tree transient at typ, and the code sweep on holds of four to six periods; in the
+       run of e5cfbdd the unchanged benches took 10 to 45% more CPU a run than in the run of 6e2ea54
    * - R26
      - Second review of the corners: a spread test on the raw code never locks at +-200 ppm.
      - high
@@ -353,7 +355,7 @@ committed benches cover today. A case found by reading the plan a second time is
      - covered in part: the pi steps run on a 1 ns write clock, supply jitter is measured in blocks only and
        the aperture comes from one run; the code sweep holds four periods a code (six at a flip, five on the
        three codes after it and on a quadrant's last code), within 0.11 ps of the six-period curves; the model
-       inputs still take 419 to 559 CPU s a corner in the lane against 300
+       inputs still take 388 to 529 CPU s a corner in the lane against 300 (run of 04fed1c)
    * - R29
      - Second review of the corners: headroom at the full clock states misses the crossing.
      - medium

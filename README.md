@@ -19,8 +19,9 @@ phases of an 8 GHz clock from a CML phase interpolator with 64 codes. The lane r
 ## Results
 
 Every transistor figure below comes from a schematic simulation: no layout is drawn yet. The figures come from
-the sign-off run (`signoff run signoff/leytra.toml`) of the clean-clone CI run of commit e5cfbdd, whose benches
-are those of this version; later commits changed only documents, signoff/pending and one docstring. The lane bench measures the
+the sign-off run (`signoff run signoff/leytra.toml`) of the clean-clone CI run of commit 04fed1c, whose benches
+are those of this version, and the run of e5cfbdd gave the same figures; later commits changed only documents and
+signoff/pending. The lane bench measures the
 model's inputs on the transistors, lets the RTL lock on the model from reset at 0 ppm and applies the mean of the
 unwrapped code over the lock windows. Model figures are estimates with 0.01 UI rms random jitter, the supply
 jitter that blocks measures at the corner, and the worst of 20 seeded sampler offsets.
@@ -62,13 +63,16 @@ the comparison that can show a timing error, agree within 0.8 ps at every corner
 The clean-clone CI run of commit e5cfbdd took 44 minutes of wall time on 8 cores (2637 s) and 219 CPU minutes
 (13125 CPU s for all of .ci/run, by `/usr/bin/time`), with an empty HOME, the system Python and nothing else
 running. All 875 unit tests passed. Its sign-off ended in SIGNOFF OPEN with exit 0: 29 of 43 spec items passed,
-the 14 that failed are exactly the leytra:spec rows of signoff/pending, and the planted fault was caught. CPU
-seconds a corner (typ, slow_hot, slow_cold, fast_cold): lane 1171, 1024, 1322, 1441; blocks 1119, 903, 1169, 1611
-(fast_cold with the hot stress ramps); pi 392, 377, 432, 475; supply 160, 146, 182, 200; tree 166, 187, 190, 180;
-eye 11, 18, 15, 15; logic 46 once. That is over the 190 CPU minutes of the architecture's bench budget, which is
-listed (budget_benches): eight runs at once on this machine's eight cores cost 30 to 45% more CPU a run than two
-to four at once, and the unchanged benches took 10 to 45% more CPU a run than in the run before (doc/failures.md,
-Bench budget, third pass). Rows that are not met yet, and parts not built yet, are listed in
+the 14 that failed are exactly the leytra:spec rows of signoff/pending, and the planted fault was caught. A second
+clean-clone run, of commit 04fed1c (the same benches but for one docstring), gave the same figures and verdict in 36 minutes (2145 s)
+and 178 CPU minutes (10678 CPU s). CPU seconds a corner in the second run (typ, slow_hot, slow_cold, fast_cold):
+lane 1003, 856, 1083, 1170; blocks 797, 686, 921, 1233 (fast_cold with the hot stress ramps); pi 368, 355, 399,
+433; supply 163, 137, 182, 172; tree 127, 109, 110, 121; eye 11, 16, 13, 14; logic 46 once. In the first they
+were lane 1171, 1024, 1322, 1441; blocks 1119, 903, 1169, 1611; pi 392, 377, 432, 475; supply 160, 146, 182, 200;
+tree 166, 187, 190, 180; eye 11, 18, 15, 15; logic 46. The second run is inside the 190 CPU minutes of the
+architecture's bench budget and the first is not, and lane (fast_cold), blocks and pi stay over their own budgets,
+which is listed (budget_benches): eight runs at once on this machine's eight cores cost 30 to 45% more CPU a run
+than two to four at once, and how much more moves from run to run (doc/failures.md, Bench budget, third pass). Rows that are not met yet, and parts not built yet, are listed in
 `signoff/pending`, and the crossed corners in doc/corners.md.
 
 ![Channel loss](doc/channel_loss.png)

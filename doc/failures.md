@@ -700,5 +700,9 @@ runs at the corner named.
   model's figures in blocks moved: jtol_1mhz 0.72, 0.71, 0.71 and 0.70 UIpp
   (0.71, 0.71, 0.66 and 0.70), jtol_20mhz 0.46, 0.54, 0.41 and 0.54 UIpp (0.46, 0.52, 0.41 and 0.55) and the
   dither 6.7, 6.9, 6.4 and 6.6 codes (6.4, 7.0, 6.5 and 6.6).
+- A second clean-clone run, of commit 04fed1c (the same benches but for one docstring), gave the same figures in
+  178 CPU minutes (10678 CPU s) and 36 minutes of wall time: lane 1003, 856, 1083 and 1170 CPU s, blocks 797, 686,
+  921 and 1233, the lane transient 377, 329, 453 and 490. The whole run's CPU minutes thus moved by a fifth between
+  two runs of the same benches on this machine, so the budget is met in one and missed in the other.
 - Saving only the read nodes in the code sweep's deck (ngspice `.save`) gave the same waves bit for bit and took
   2 to 3% less CPU in an 8 ns cut of the deck run eight at once, and was not taken.
