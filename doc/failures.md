@@ -664,7 +664,7 @@ runs at the corner named.
 
 - The whole lane's AVDD25 ramp under KLU with 20 mV steps (in place of Sparse 1.3 and 50 mV) stopped at its first
   point (0 V, "Timestep too small" in the bias cell's npn13G2, after gmin and source stepping failed) in 25 of the
-  40 ramps of one clean-clone CI run's decks (the blocks bench's six, the lane's, the model inputs' two and the
+  40 ramps of the decks of the clean-clone CI run of 6e2ea54 (the blocks bench's six, the lane's, the model inputs' two and the
   supply jitter's, at all four corners; run from those decks with only the solver, the step and the stop changed,
   eight at once). Where it ran it could leave CMOS nodes in the other state, 1.2 V from the CI run's. With Sparse
   1.3 and 20 mV steps every ramp but one ran, but many took longer than in the CI run (the blocks stress ramps

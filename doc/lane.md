@@ -140,7 +140,7 @@ of 0.284 V and a smallest tail Vce of 0.709 V, and at slow_hot 1.361 and 1.452 V
 clock pairs kept a Vbc of 0.137 V (fast_cold) and 0.159 V (slow_hot) at most.
 
 The hot stress decks move every model section, the temperature and both supplies, so they are the same deck at
-every corner (the stress decks of one clean-clone CI run differed only in their file paths, and gave the same five
+every corner (the stress decks of the clean-clone CI run of 6e2ea54 differed only in their file paths, and gave the same five
 figures at all four corners). blocks runs them once, at fast_cold, the corner with the same ff and bcs sections,
 and the stress rows are held at that corner alone.
 

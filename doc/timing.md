@@ -63,7 +63,7 @@ at slow_cold. With five and seven it stopped at slow_hot at the change to code 3
 interpolator device, with 50 ps and with 100 ps control edges), while the same deck with six periods a code ran
 to the end there. The hold then stayed at six periods (doc/failures.md).
 
-The holds per code now come from the six-period sweeps of the lane and blocks benches of one clean-clone CI run
+The holds per code now come from the six-period sweeps of the lane and blocks benches of the clean-clone CI run of 6e2ea54
 (all four corners, both latches). For each code we took the shortest hold whose last two crossings were one
 period apart within 0.15 ps and whose last crossing lay within 0.15 ps of the sixth period's: four periods for
 every code but a quadrant's first (six) and the two after it (five). With 0.1 ps in place of 0.15 the third code
