@@ -39,19 +39,32 @@ build/netlist/%.spice: cells/%.sch $(CELLS:%=cells/%.sym) tools/fixnet.py | $(VE
 clean:
 	rm -rf build
 
+# the drawn sampler quad: layout from its script (KLayout with the kit's PCells), extraction by sign-off's Magic
+KLAYOUT ?= klayout
+.PHONY: layout extract
+layout: build/layout/sampler_quad.gds
+
+build/layout/sampler_quad.gds: layout/sampler_quad.py
+	$(KLAYOUT) -zz -r layout/sampler_quad.py
+
+extract: build/extracted/sampler_quad.spice
+
+build/extracted/sampler_quad.spice: build/layout/sampler_quad.gds build/netlist/sampler_quad.spice signoff/sampler_quad.toml
+	signoff extract signoff/sampler_quad.toml sampler_quad
+
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: test lane unit
 
 # the typical lane, with its figures
-lane: netlists venv
+lane: netlists extract venv
 	LEYTRA_CORNER=typ $(PYTHON) benches/lane.py
 
 unit: netlists venv
 	$(PYTHON) -m pytest -q tests
 
 # what CI runs
-test: unit
+test: unit layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "== open items (signoff/pending)"
 	@grep -v '^#' signoff/pending | grep -v '^$$'
@@ -66,17 +79,17 @@ channel-check: venv
 
 # front end alone: operating point, headroom and the PRBS7 eye at the CTLE output
 .PHONY: frontend
-frontend: netlists venv
+frontend: netlists extract venv
 	LEYTRA_CORNER=typ $(PYTHON) benches/frontend.py
 
 # sampler quad and retimer: capture instants, retimed bits and margins
 .PHONY: quad
-quad: netlists venv
+quad: netlists extract venv
 	LEYTRA_CORNER=typ $(PYTHON) benches/quad.py
 
 # divider and deserializer alone
 .PHONY: demux
-demux: netlists venv
+demux: netlists extract venv
 	$(PYTHON) benches/demux.py --corner typ
 
 # logic bench: cocotb on Verilator around the phase model, and the Icarus reset test
@@ -93,10 +106,10 @@ jtol-curve: venv
 # timing curves, aperture, CTLE response and offsets for the model, one corner (CORNER=typ by default)
 .PHONY: model-inputs
 CORNER ?= typ
-model-inputs: netlists venv
+model-inputs: netlists extract venv
 	$(PYTHON) benches/model_inputs.py --corner $(CORNER) --out build/model_inputs/$(CORNER).json
 
 # the model's statistical eye on the typical CTLE and sampler offsets
 .PHONY: eye
-eye: netlists venv
+eye: netlists extract venv
 	LEYTRA_CORNER=typ $(PYTHON) benches/eye.py

@@ -69,10 +69,19 @@ def _own_header(folder):
     return path
 
 
+# Drawn cells: outside sign-off their extracted netlists stand in for the schematics, as sign-off's own do.
+DRAWN = ("sampler_quad",)
+
+
 def _own_cells(folder):
     parts = sorted((ROOT / "build/netlist").glob("*.spice"))
     if not parts:
         raise SystemExit("no cell netlists in build/netlist: run 'make netlists' first")
+    for cell in DRAWN:
+        extracted = ROOT / "build/extracted" / f"{cell}.spice"
+        if not extracted.exists():
+            raise SystemExit(f"no extracted netlist of {cell} in build/extracted: run 'make extract' first")
+        parts = [extracted if part.stem == cell else part for part in parts]
     path = folder / "cells.spice"
     stdcells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     path.write_text("\n".join([f".include {stdcells}", *(part.read_text() for part in parts)]))
