@@ -74,6 +74,11 @@ frontend: netlists venv
 quad: netlists venv
 	LEYTRA_CORNER=typ $(PYTHON) benches/quad.py
 
+# the quad's own data-to-edge skews, all four streams in one search
+.PHONY: quad-skew
+quad-skew: netlists venv
+	LEYTRA_CORNER=typ $(PYTHON) benches/quad_skew.py
+
 # divider and deserializer alone
 .PHONY: demux
 demux: netlists venv
