@@ -29,7 +29,8 @@ EARLY = 40e-12
 LATE = 80e-12
 SEARCH_STEPS = 9
 RESOLUTION = 0.3e-12
-READ_AFTER = 98e-12
+READ_AFTER = 120e-12
+DECIDED = 0.05
 SETTLED = FIRST_RISE + 3 * PERIOD
 
 # what the pins must show
@@ -88,37 +89,56 @@ def data_source(step_times, vdd):
 # binary search, one bracket a stream
 
 class Search:
-    """Bracket of one stream's step time. captured is 1 where the stream took the step's new bit."""
+    """Bracket of one stream's step time. captured is 1 where the stream took the step's new bit, 0 where it kept
+    the old one, and None where its output was still undecided at the decision instant."""
 
     def __init__(self, edge):
         self.early, self.late = edge - EARLY, edge + LATE
         self.times, self.captured = [], []
+        self.balanced = None
 
     def start(self, end):
         return (self.early, self.late)[end]
 
     def middle(self):
-        return 0.5 * (self.early + self.late)
+        return self.balanced if self.balanced is not None else 0.5 * (self.early + self.late)
+
+    def done(self):
+        return self.balanced is not None
 
     def record(self, step_time, captured):
-        if captured not in (0, 1):
-            raise ValueError(f"captured must be 0 or 1, not {captured!r}")
+        if captured not in (0, 1, None):
+            raise ValueError(f"captured must be 0, 1 or None, not {captured!r}")
+        if self.done():
+            raise RuntimeError("the search has already ended")
+        if len(self.times) < 2:
+            if captured is None:
+                raise RuntimeError("an output is undecided at a bracket end")
+            self.times.append(float(step_time))
+            self.captured.append(int(captured))
+            if len(self.times) == 2 and self.captured != [1, 0]:
+                raise RuntimeError(f"the bracket starts as {self.captured}, not [1, 0]")
+            return
+        if not self.early < step_time < self.late:
+            raise ValueError("a step outside the bracket")
+
+        # A latch still balanced at the decision instant took this step at its capture point, to far less than
+        # the resolution, so the search ends there with a bracket of zero width.
+        if captured is None:
+            self.balanced = float(step_time)
+            return
         self.times.append(float(step_time))
         self.captured.append(int(captured))
-        if len(self.times) == 2:
-            if self.captured != [1, 0]:
-                raise RuntimeError(f"the bracket starts as {self.captured}, not [1, 0]")
-        elif len(self.times) > 2:
-            if not self.early < step_time < self.late:
-                raise ValueError("a step outside the bracket")
-            if captured:
-                self.early = float(step_time)
-            else:
-                self.late = float(step_time)
+        if captured:
+            self.early = float(step_time)
+        else:
+            self.late = float(step_time)
 
     def point(self):
         if len(self.times) < 2:
             raise RuntimeError("the bracket was never opened")
+        if self.done():
+            return measure.Capture(self.balanced, self.balanced, self.balanced)
         return measure.capture_point(self.times, self.captured)
 
 
@@ -208,16 +228,23 @@ def pin_edge(stream, i_rise):
 
 
 def captured_bits(time, volts):
-    """Each stream's bit after its own edge, as 1 where it holds the step's new bit. The period before must hold
-    the old bit."""
+    """Each stream's bit after its own edge: 1 where it holds the step's new bit, 0 where it holds the old one, and
+    None where its output is within DECIDED of its crossing. The period before must hold the old bit."""
     found = {}
+    time = np.asarray(time)
     for stream in STREAMS:
+        positive, negative = volts[f"{stream}p"], volts[f"{stream}n"]
         edge = source_edge(stream)
-        instants = [edge - PERIOD + READ_AFTER, edge + READ_AFTER]
-        before, after = retiming.decide(time, volts[f"{stream}p"], volts[f"{stream}n"], instants)
+        before = retiming.decide(time, positive, negative, [edge - PERIOD + READ_AFTER])[0]
         if before == NEW_BIT[stream]:
             raise RuntimeError(f"{stream} holds the new bit a period before its step")
-        found[stream] = int(after == NEW_BIT[stream])
+        instant = edge + READ_AFTER
+        if not time[0] <= instant <= time[-1]:
+            raise ValueError(f"{stream}: the decision instant lies outside the waveform")
+        level = float(np.interp(instant, time, np.asarray(positive) - np.asarray(negative)))
+        if not np.isfinite(level):
+            raise ValueError(f"{stream}: the output is not finite at its decision instant")
+        found[stream] = None if abs(level) < DECIDED else int((level > 0) == bool(NEW_BIT[stream]))
     return found
 
 
@@ -246,7 +273,8 @@ def search_all(folder):
         steps = {stream: search.middle() for stream, search in searches.items()}
         bits, time, volts = run_steps(folder, steps, f"search_{index}")
         for stream, search in searches.items():
-            search.record(steps[stream], bits[stream])
+            if not search.done():
+                search.record(steps[stream], bits[stream])
     return {stream: search.point() for stream, search in searches.items()}, steps, time, volts
 
 
@@ -277,6 +305,7 @@ def main():
     points, last_steps, time, volts = search_all(folder)
     for name, value in figures(points, last_steps, time, volts).items():
         print(f"{name}_ps = {value * 1e12:.{3 if name == 'capture_bracket' else 2}f}")
+    print(f"balanced_ends = {sum(point.before == point.after for point in points.values())}")
     print(f"quad_skew_cpu_s = {cpu_seconds():.0f}")
 
 

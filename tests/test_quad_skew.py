@@ -277,3 +277,39 @@ def test_figures_refuse_a_coarse_bracket():
     steps = centred_steps()
     with pytest.raises(RuntimeError):
         bench.figures(points, steps, TIME, pins() | data(steps))
+
+
+def test_search_ends_where_the_output_stays_balanced():
+    search = bench.Search(bench.source_edge("d1"))
+    threshold = bench.source_edge("d1") + 12.3 * PS
+    for end in (0, 1):
+        search.record(search.start(end), int(search.start(end) < threshold))
+    for _ in range(3):
+        search.record(search.middle(), int(search.middle() < threshold))
+    balanced = search.middle()
+    search.record(balanced, None)
+    assert search.done() and search.middle() == balanced
+    assert search.point() == (balanced, balanced, balanced)
+    with pytest.raises(RuntimeError):
+        search.record(balanced, 1)
+
+
+def test_search_refuses_an_undecided_bracket_end():
+    search = bench.Search(bench.source_edge("e1"))
+    with pytest.raises(RuntimeError):
+        search.record(search.start(0), None)
+
+
+def test_captured_bits_report_an_undecided_output():
+    volts = outputs({stream: 1 for stream in bench.STREAMS})
+    instant = np.searchsorted(TIME, bench.source_edge("e0") + bench.READ_AFTER)
+    volts["e0p"] = volts["e0p"].copy()
+    volts["e0p"][instant - 8:instant + 8] = volts["e0n"][instant - 8:instant + 8] + 0.02
+    assert bench.captured_bits(TIME, volts) == {"d0": 1, "e0": None, "d1": 1, "e1": 1}
+
+
+def test_captured_bits_refuse_a_waveform_that_ends_early():
+    volts = outputs({stream: 1 for stream in bench.STREAMS})
+    short = TIME < bench.source_edge("e1")
+    with pytest.raises(ValueError):
+        bench.captured_bits(TIME[short], {name: value[short] for name, value in volts.items()})
