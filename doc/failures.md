@@ -706,3 +706,22 @@ runs at the corner named.
   two runs of the same benches on this machine, so the budget is met in one and missed in the other.
 - Saving only the read nodes in the code sweep's deck (ngspice `.save`) gave the same waves bit for bit and took
   2 to 3% less CPU in an 8 ns cut of the deck run eight at once, and was not taken.
+
+## Sampler quad skew
+
+- The quad skew bench on the schematic, in the run `signoff run signoff/sampler_quad.toml --only spec` of commit
+  1e30633, put E0 29.11 ps after D0 and E1 29.11 ps after D1 at slow_hot, against 29.25 to 33.25 ps. The other
+  corners met the rows (30.03 and 29.80 ps at typ, 29.79 and 29.79 at slow_cold, 30.77 and 30.54 at fast_cold).
+  The I-to-Q spacing at the quad pins was 31.25 to 31.26 ps, so the skew is the quad's own.
+- Cause: the Q buffer's dummy follower (X4) drives only its two wire-load capacitors, while the I buffer's tap
+  (X2) drives the retimer's clock pairs, so the Q latch clocks run ahead of the I latch clocks. In the bracket
+  runs, E0's output changed 3.3 ps sooner after its source edge than D0's at slow_hot, and 2.8 ps sooner at typ.
+- Trials in a scratch deck, with the cell unchanged: an ideal capacitor on each dummy output of 20 fF gave 29.58
+  ps on both rows at slow_hot, and one of 90 fF gave 31.22 and 31.22 ps at typ, 31.48 and 31.24 at slow_hot,
+  31.46 and 31.23 at slow_cold and 31.49 and 31.24 at fast_cold. A second retimer hung on the dummy outputs with its data held static gave 31.96 ps on both rows at
+  slow_hot, and moved D0 by 1.1 ps as well, because its tails draw base current from the bench's bias. The fix
+  belongs in the cell (about 90 fF a side on the dummy outputs, or a dummy load of latch clock pairs) and is not
+  made here.
+- The bench first read each stream 98 ps after its source edge. At slow_hot the last halving left D1's output
+  within 1 mV of its crossing there and the run stopped. It now reads at 120 ps, late in the slave's hold phase,
+  and a latch still balanced there ends its search at that step.

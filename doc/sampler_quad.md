@@ -27,3 +27,22 @@ These figures come from `benches/quad.py` at typ, on schematics with estimated w
 The E0 capture instant is 1.9 ps short of a quarter period after D0, which is close to the 2 ps skew limit between I and Q. The dummy follower on the Q side carries a wire load only, while the I side's tap drives nine retimer clock pairs. A dummy with the retimer's clock pairs would remove most of this.
 
 Headroom was checked on a master-slave pair with its follower at slow_cold, fast_cold and at 2.625 V and 100 degC (ff, bcs). The smallest Vce of a clock pair is 0.67 V and of a tail 0.43 V, and the largest Vce is 1.47 V (a follower sink at 2.625 V and 100 degC). The largest Vbc is +0.30 V on the data and hold pairs, except for the tails at slow_cold. There the tail sees +0.435 V, above the project's +0.35 V. The tail collector sits two Vbe (follower and clock pair) below AVDD25, and the tail base sits one Vbe plus 0.23 V of emitter resistor drop above ground. At 2.375 V and -20 degC this leaves the collector about 0.44 V below the base. Lower current density in the follower and the clock pair gains only 20 mV, so the fix must come from the clock level or the tail unit.
+
+## Skew bench
+
+`benches/quad_skew.py` judges the quad alone against the architecture's 2 ps I/Q rule (`make quad-skew` runs it at typ, and signoff/sampler_quad.toml holds its two rows at every corner). Sources and loads are those of the quad bench, and the I and Q bench clocks are exactly a quarter period apart at their sources. One data pattern carries a step for each stream near that stream's own edge, two clock periods from the next step: a rising step at D0, a falling one at E0, a rising one at D1 and a falling one at E1. Each stream keeps its own bracket, so two bracket runs and nine halvings (eleven transients of 1.7 ns) serve all four searches, and every bracket ends 0.23 ps wide. The bench reads each stream 120 ps after its source edge, late in the slave's hold phase, so that a latch near its balance point has time to resolve. An output still within 50 mV of its crossing there took its step at the capture point, and its search ends at that step (`balanced_ends` counts these). The bench fails if the clocks at the quad pins are off period, swing or duty cycle, if the I-to-Q spacing there is more than 4 ps from a quarter period, or if a bracket does not start with the early step captured and the late one missed.
+
+These figures are from the schematic, in the run `signoff run signoff/sampler_quad.toml --only spec` of commit 1e30633. Capture instants are given after the I crossing at the quad pins in the stream's own period.
+
+| Figure | typ | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|
+| D0 capture instant | 10.26 ps | 17.93 ps | 9.94 ps | 7.02 ps |
+| E0 capture instant | 40.29 ps | 47.04 ps | 39.74 ps | 37.79 ps |
+| D1 capture instant | 72.99 ps | 80.66 ps | 72.68 ps | 69.51 ps |
+| E1 capture instant | 102.79 ps | 109.77 ps | 102.47 ps | 100.05 ps |
+| I-to-Q spacing at the quad pins, rising and falling | 31.25, 31.25 ps | 31.26, 31.26 ps | 31.25, 31.25 ps | 31.25, 31.25 ps |
+| E0 after D0 (d0_e0_skew, 29.25 to 33.25 ps) | 30.03 ps | 29.11 ps | 29.79 ps | 30.77 ps |
+| E1 after D1 (d1_e1_skew, 29.25 to 33.25 ps) | 29.80 ps | 29.11 ps | 29.79 ps | 30.54 ps |
+| CPU seconds, four corners run at once | 222 | 209 | 167 | 237 |
+
+The clocks reach the quad pins a quarter period apart, so all of the skew is the quad's own. The edge samplers capture 0.5 to 2.1 ps short of a quarter period after the data samplers, and the rows are missed at slow_hot by 0.14 ps. The Q buffer's dummy follower carries a wire load only, while the I buffer's tap drives the retimer's clock pairs, so the Q latch clocks run ahead. In a scratch trial, an ideal 90 fF on each dummy output put both skews between 31.22 and 31.49 ps at every corner (Design failures, Sampler quad skew). In the early-step bracket run of the same sign-off run, E0's output changes 24.8 ps after its source edge at typ and D0's 27.6 ps (35.1 and 38.3 ps at slow_hot, 19.5 and 21.0 ps at fast_cold). These typ capture instants differ from those of the quad bench's own search in the table above by 0.3 to 0.5 ps, and the cause was not looked into.
