@@ -29,6 +29,8 @@ EARLY = 40e-12
 LATE = 80e-12
 SEARCH_STEPS = 9
 RESOLUTION = 0.3e-12
+# Read late in the slave's hold phase, so that a latch near balance has time to resolve. The next edge moves an
+# output no sooner than 19 ps after its source edge (fast_cold), so 120 ps stays clear of it.
 READ_AFTER = 120e-12
 DECIDED = 0.05
 SETTLED = FIRST_RISE + 3 * PERIOD
