@@ -12,6 +12,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev library)
 
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
+TOP_VIA, TOP_METAL = (125, 0), (126, 0)
 PIN, TEXT = 2, 25
 CUT, CUT_SPACE, CUT_MARGIN = 0.19, 0.29, 0.06
 
@@ -93,12 +94,16 @@ def pin_boxes(device, pair):
 VARIANTS = {}
 
 
-def place(cell, name, params, x, y):
-    """A PCell with its origin at (x, y): its bounding box and terminal boxes, in the parent's um."""
+def variant_cell(name, params):
     key = (name, tuple(sorted(params.items())))
     if key not in VARIANTS:
         VARIANTS[key] = layout.create_cell(name, "SG13_dev", params)
-    device = VARIANTS[key]
+    return VARIANTS[key]
+
+
+def place(cell, name, params, x, y):
+    """A PCell with its origin at (x, y): its bounding box and terminal boxes, in the parent's um."""
+    device = variant_cell(name, params)
     cell.insert(pya.CellInstArray(device.cell_index(), pya.Trans(dbu(x), dbu(y))))
     bounds = device.bbox()
     placed = {"bbox": (x + bounds.left / 1000, y + bounds.bottom / 1000, x + bounds.right / 1000, y + bounds.top / 1000)}
@@ -508,6 +513,34 @@ class Placed:
         return (min(a, b), max(a, b))
 
 
+MIM_SIDE, MIM_ENCLOSURE, TOP_PAD = 7.4, 0.6, 1.64
+
+
+def dummy_load(half, wires, avss_band):
+    """The Q dummy's load: two kit MIM capacitors that stand for the retimer's clock pairs on the I tap. Their top
+    plates reach the dummy's wires through TopMetal1 and TopVia1, their bottom plates share one Metal5 sheet on
+    AVSS."""
+    plate_left = wires["outn"] + 1.0 + 2.0
+    plate = MIM_SIDE + 2 * MIM_ENCLOSURE
+    bottom = 5.0
+    for index, port in enumerate(("outp", "outn")):
+        y = bottom + index * (plate + 2.0)
+        origin = (plate_left + MIM_ENCLOSURE, y + MIM_ENCLOSURE)
+        cap = variant_cell("cmim", {"w": f"{MIM_SIDE}u", "l": f"{MIM_SIDE}u"})
+        half.cell.insert(pya.CellInstArray(cap.cell_index(),
+                                           pya.Trans(2 if half.sign < 0 else 0, half.sign < 0,
+                                                     dbu(half.sign * origin[0]), dbu(origin[1]))))
+        middle = origin[1] + MIM_SIDE / 2
+        x = wires[port] + 0.5
+        pad = (x - TOP_PAD / 2, middle - TOP_PAD / 2, x + TOP_PAD / 2, middle + TOP_PAD / 2)
+        half.box(0, pad[0], pad[1], origin[0] + 0.55 + 0.5, pad[3], TOP_METAL)
+        half.box(5, *pad)
+        half.box(0, x - 0.21, middle - 0.21, x + 0.21, middle + 0.21, TOP_VIA)
+        half.cuts(4, wires[port], pad[1], wires[port] + 1.0, pad[3])
+    half.box(5, plate_left, bottom, plate_left + plate, avss_band[1])
+    half.stack(2, 5, plate_left, avss_band[0], plate_left + plate, avss_band[1])
+
+
 def quad():
     master_cell, latch_width, latch_height, latch_ports = latch_cell("master")
     slave_cell, _, _, slave_ports = latch_cell("slave")
@@ -665,12 +698,16 @@ def quad():
             half.label(4, net, x1, 0, x1 + 1.0, 1.0)
 
         # retimer tap on the I side, its twin on the Q side: the same wires, to the bottom edge
+        tap_wires = {}
         for port, net, local in (("outp", "tap_p", narrow_width - 9.0), ("outn", "tap_n", narrow_width - 7.5)):
             x1 = tap_follower.x(local)
             y1, y2 = tap_follower.y(narrow_ports[port])
             half.stack(2, 4, x1, y1, x1 + 1.0, y2)
             half.box(4, x1, 0, x1 + 1.0, y2)
             half.label(4, net, x1, 0, x1 + 1.0, 1.0)
+            tap_wires[port] = x1
+        if sign > 0:
+            dummy_load(half, tap_wires, buffer_placed.y(buffer_ports["avss"]))
 
     # data pins at the top centre: inp on Metal4, inn on Metal3 beneath it
     inn_band, inp_band = level1["inn"], level1["inp"]
