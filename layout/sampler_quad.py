@@ -513,7 +513,7 @@ class Placed:
         return (min(a, b), max(a, b))
 
 
-MIM_SIDE, MIM_ENCLOSURE, TOP_PAD = 7.4, 0.6, 1.64
+MIM_SIDE, MIM_ENCLOSURE, TOP_PAD = 5.8, 0.6, 1.64
 
 
 def dummy_load(half, wires, avss_band):
