@@ -725,3 +725,23 @@ runs at the corner named.
 - The bench first read each stream 98 ps after its source edge. At slow_hot the last halving left D1's output
   within 1 mV of its crossing there and the run stopped. It now reads at 120 ps, late in the slave's hold phase,
   and a latch still balanced there ends its search at that step.
+
+## Sampler quad layout
+
+- The first latch cell failed the kit's DRC deck only on its 5 nm grid rule (gatpoly, cont, metal, psd and via
+  layers off grid): PCells and via cuts were placed at coordinates that were not multiples of 5 nm. Every
+  coordinate is now snapped to the grid, and the cuts of an array are placed from one snapped corner.
+- The first follower cell failed M1.b: a drop resistor's Metal1 stub came 0.02 um from the sink's collector stub.
+  The drop resistors now sit over the emitter resistors, clear of the sinks.
+- The first whole quad passed DRC and LVS, but its extraction gave inp 79 fF (41 fF of it to inn), each latch
+  clock 68 to 72 fF (33 fF to its pair) and each master output 50 fF (24 fF to its pair), against 2 um and 1.5 um
+  MIM estimates in the schematic. Differential tracks ran at the 0.35 um minimum spacing across the latch cell's
+  whole width, and the H tree's and the trunks' pairs were 0.35 and 0.8 um apart. Tracks are now 1 um apart and
+  trimmed to the devices they serve, the trunks 2 um apart and the H tree's lines 2 um apart: inp 27.6 fF, the
+  clocks 32.7 to 33.9 fF and a master output 25.6 fF.
+- With the schematic's skew fault in mind (Sampler quad skew), the dummy follower first got two 7.4 um MIM
+  capacitors (about 85 fF). On the extracted layout the skews were then 32.20 and 32.19 ps at typ, 32.19 at
+  slow_hot, 32.21 at slow_cold and 31.96 at fast_cold, 0.7 to 1.0 ps past a quarter period. At 5.8 um (about
+  53 fF) they are 31.50 to 31.74 ps at every corner.
+- The layout's extraction without any dummy capacitor put E0 30.07 ps after D0 at typ in the quad bench
+  (`benches/quad.py`), against 29.3 ps on the schematic.
