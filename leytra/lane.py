@@ -139,10 +139,16 @@ def ramp(body, folder, name):
     return volts, currents
 
 
+# The quad's extraction leaves the body of each 2 um wide rppd as a node that only capacitors touch. 1 Tohm from
+# every node to ground gives such nodes a DC path (2.6 pA at AVDD25): without it the blocks bench's balanced ramp
+# at fast_cold failed to converge after the quad was drawn.
+RAMP_OPTIONS = ".options rshunt=1e12"
+
+
 def run_ramp(body, folder, name, vdd, header=None):
     """The ramp's DC sweep up to vdd, checked to end there. Returns the last point's node voltages and every
     value of that point."""
-    sim.run(f"{body}\n.control\nset filetype=ascii\ndc {RAMP_SOURCE} 0 {vdd:.4g} {ramp_step(vdd):.6g}\n"
+    sim.run(f"{body}\n{RAMP_OPTIONS}\n.control\nset filetype=ascii\ndc {RAMP_SOURCE} 0 {vdd:.4g} {ramp_step(vdd):.6g}\n"
             f"write {folder}/{name}.raw\n.endc",
             folder, name, header=header, minutes=RAMP_MINUTES)
     values = last_values(folder / f"{name}.raw")
@@ -231,7 +237,8 @@ xlane {LANE_PORTS} {control_ports()} iref {first} k2 k2b avdd 0 dvdd dvss lane""
 
 
 def lane_deck(body, start, stop, folder):
-    """The lane's transient from a start state, with its divider set."""
+    """The lane's transient from a start state, with its divider set. The 0.5 ps print step sets a smaller first
+    step: with 1 ps the extracted quad's fast_cold start failed within its first picosecond."""
     return f"""{body}
 {start}
 {divider_start("xlane")}
@@ -239,7 +246,7 @@ def lane_deck(body, start, stop, folder):
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1p {stop:.6g} 0 2p uic
+tran 0.5p {stop:.6g} 0 2p uic
 wrdata {folder}/lane.txt {" ".join(SAVED)}
 .endc
 """

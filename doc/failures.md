@@ -745,3 +745,16 @@ runs at the corner named.
   53 fF) they are 31.50 to 31.74 ps at every corner.
 - The layout's extraction without any dummy capacitor put E0 30.07 ps after D0 at typ in the quad bench
   (`benches/quad.py`), against 29.3 ps on the schematic.
+- The first clean-clone CI run with the drawn quad (commit 230b7bc) failed at fast_cold twice. The lane's
+  transient stopped 0.99 ps after its start with a timestep too small at the bias cell, and the blocks bench's
+  balanced ramp failed gmin and source stepping and ran past its 12 minutes in ngspice's transient operating
+  point. The other three corners passed both. Both decks, rerun alone, failed the same way. With the dummy's
+  two MIM capacitors taken out of the quad's netlist the lane's start passed (a run of the blocks ramp without
+  them was stopped unfinished and shows nothing), so the capacitors tipped a start that was already close to
+  failing.
+  - Lane: a 0.5 ps or a 2 ps print step (which sets the first time step) passed the start at all four corners,
+    and a 1 ps largest step failed it again. The lane now runs with a 0.5 ps print step.
+  - Blocks ramp: with ngspice's rshunt at 1 Tohm the fast_cold ramp converged in 118 CPU s, while half the ramp
+    step and itl2 at 200 each ended in the transient operating point again. The extraction leaves the body of
+    each 2 um wide rppd as a node that only capacitors touch (20 such nodes), which rshunt gives a DC path.
+    Every DC ramp of the lane and blocks benches now sets rshunt=1e12 (2.6 pA from a node at AVDD25).
