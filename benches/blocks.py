@@ -281,9 +281,8 @@ def ramp_point(body, folder, name, vdd, point, header=None):
     step = lane.ramp_step(vdd)
     moved, checks = moved_body(body, vdd, point, step)
     stop = vdd + (STRESS_LV_STEPS + 0.5) * step if point[3] is not None else vdd
-    sim.run(f"{moved}\n{lane.RAMP_OPTIONS}\n.control\nset filetype=ascii\ndc {lane.RAMP_SOURCE} 0 {stop:.6g} {step:.6g}\n"
-            f"write {folder}/{name}.raw\n.endc",
-            folder, name, header=header, minutes=lane.RAMP_MINUTES)
+    lane.dc_ramp(f"{moved}\n{{settings}}\n.control\nset filetype=ascii\ndc {lane.RAMP_SOURCE} 0 {stop:.6g} {step:.6g}\n"
+                 f"write {folder}/{name}.raw\n.endc", folder, name, header=header)
     return read_ramp(folder / f"{name}.raw", point, checks, vdd, step)
 
 

@@ -30,7 +30,9 @@ committed benches cover today. A case found by reading the plan a second time is
      - The code comes from the measured D0 capture instant through the real clock path. PI I and Q see equal
        loads.
      - lane vote_balance at the applied code; prbs7
-     - typical corner only
+     - covered at every corner on the extracted quad (run of 5083ebe): prbs7 0 of 128 at the applied codes;
+       the quad's own D0-to-E0 skew is 31.50 to 31.74 ps against 31.25 +- 2 ps; the vote balances of lane and
+       model differ by 0.077 to 0.640 (vote_balance_agreement, listed at slow_hot and slow_cold)
    * - 3
      - Lock declared while the loop slips cycles at 1000 ppm.
      - high
@@ -66,7 +68,9 @@ committed benches cover today. A case found by reading the plan a second time is
      - medium
      - The retimer is clocked from a tap of the quad's local I buffer.
      - quad bench margins (make quad); prbs7
-     - typical corner only; the blocks bench does not print the margins yet
+     - typical corner only: the quad bench on the extraction of 5d48af7 (before the dummy's capacitors) keeps
+       38.4 ps at its smallest retiming stage; prbs7 at every corner on the extracted quad; the blocks bench does
+       not print the margins yet
    * - 8
      - Converter-to-tree hand-off was edge-aligned and unjudged.
      - medium
@@ -116,14 +120,16 @@ committed benches cover today. A case found by reading the plan a second time is
      - medium
      - Faults aim at pi, supply, tree, blocks and logic.
      - the faults check
-     - the inverted-vote fault runs on the logic bench alone; the PI, CTLE and layout faults are not planted
+     - the inverted-vote fault runs on the logic bench alone, and the layout fault (one latch clock pair crossed
+       in the quad's script) is caught by the quad's LVS in seconds; the PI and CTLE faults are not planted
    * - S1
      - Second read: CTLE output followers would leave the sampler latches 0.475 V at most for clock pair and
        tail at slow_cold.
      - high
      - The CTLE collectors drive the quad's data pairs directly, with no followers.
      - blocks headroom figures; prbs7 at slow_cold
-     - typical corner only
+     - covered: prbs7 0 of 128 at slow_cold on the extracted quad; the tails' Vbc at slow_cold is listed under
+       vbc_max
    * - S2
      - Second read: the worst device stress is at 2.625 V and 100 degC, which no corner of the table covers.
      - medium
@@ -193,7 +199,9 @@ committed benches cover today. A case found by reading the plan a second time is
      - high
      - One start-up route at every corner: the bench reference ramps AVDD25, clocks and driver together.
      - prbs7 at fast_cold
-     - covered: the ramp converges at every corner
+     - covered: the ramp converges at every corner; with the quad extracted, single ramps failed at fast_cold or
+       slow_hot depending on small changes, so a ramp that reaches ngspice's transient operating point is
+       stopped and tried again with the next of three shunt settings
    * - R10
      - Review of the first lane: bench cost against CI.
      - high
@@ -321,8 +329,8 @@ committed benches cover today. A case found by reading the plan a second time is
      - medium
      - The D0 instant's offset from the eye centre compared in picoseconds, lane against model, within 4 ps.
      - d0_offset_agreement at every corner; a unit test in which a model shifted by 10 ps fails
-     - covered: 0.403, 0.792, 0.435 and 0.126 ps at typ, slow_hot, slow_cold and fast_cold; the vote balance row
-       now misses (0.503 to 0.597) at the mean lock code and is listed
+     - covered: 0.487, 1.138, 0.947 and 0.213 ps at typ, slow_hot, slow_cold and fast_cold on the extracted quad
+       (run of 5083ebe); the vote balance row misses at slow_hot (0.640) and slow_cold (0.573) and is listed
    * - R25
      - Review of the corners: the bench budget cannot hold the rest of the specification.
      - high

@@ -139,18 +139,36 @@ def ramp(body, folder, name):
     return volts, currents
 
 
-# The quad's extraction leaves the body of each 2 um wide rppd as a node that only capacitors touch. 1 Tohm from
-# every node to ground gives such nodes a DC path (2.6 pA at AVDD25): without it the blocks bench's balanced ramp
-# at fast_cold failed to converge after the quad was drawn.
-RAMP_OPTIONS = ".options rshunt=1e12"
+# Settings tried in turn on a DC ramp. Once the quad was drawn, single ramps failed gmin and source stepping at
+# one corner or another and then ran for many minutes in ngspice's transient operating point. Which setting
+# converges changed from deck to deck (a 1 Tohm shunt from every node mended the blocks ramp at fast_cold and broke
+# it at slow_hot), so a ramp that reaches the transient operating point is stopped and the next setting tried.
+# The extraction leaves the body of each 2 um wide rppd as a node that only capacitors touch, which a shunt gives
+# a DC path; 1 Tohm and 1 Gohm draw 2.6 pA and 2.6 nA from a node at AVDD25.
+RAMP_SETTINGS = (".options rshunt=1e12", "", ".options rshunt=1e9")
+STALL = "Transient op started"
+
+
+def dc_ramp(text, folder, name, header=None):
+    """Runs a DC ramp deck (text holds '{settings}' where the options go) with each of RAMP_SETTINGS until one
+    converges. Returns the setting that did."""
+    for index, settings in enumerate(RAMP_SETTINGS):
+        try:
+            sim.run(text.replace("{settings}", settings), folder, name, header=header, minutes=RAMP_MINUTES,
+                    give_up_on=STALL)
+        except sim.Stalled:
+            print(f"note: {name} reached ngspice's transient operating point with '{settings or 'no options'}', "
+                  "so the next setting is tried")
+            continue
+        return settings
+    raise RuntimeError(f"{name}: no setting of the ramp converged")
 
 
 def run_ramp(body, folder, name, vdd, header=None):
     """The ramp's DC sweep up to vdd, checked to end there. Returns the last point's node voltages and every
     value of that point."""
-    sim.run(f"{body}\n{RAMP_OPTIONS}\n.control\nset filetype=ascii\ndc {RAMP_SOURCE} 0 {vdd:.4g} {ramp_step(vdd):.6g}\n"
-            f"write {folder}/{name}.raw\n.endc",
-            folder, name, header=header, minutes=RAMP_MINUTES)
+    dc_ramp(f"{body}\n{{settings}}\n.control\nset filetype=ascii\ndc {RAMP_SOURCE} 0 {vdd:.4g} {ramp_step(vdd):.6g}\n"
+            f"write {folder}/{name}.raw\n.endc", folder, name, header=header)
     values = last_values(folder / f"{name}.raw")
     check_ramp_end(values, vdd)
     return last_point(folder / f"{name}.raw"), values

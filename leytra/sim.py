@@ -4,6 +4,7 @@ import argparse
 import os
 import re
 import subprocess
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -114,9 +115,14 @@ def run_folder(name):
     return folder
 
 
-def run(deck_text, folder, name="deck", minutes=30, header=None):
+class Stalled(RuntimeError):
+    """ngspice reached a stage of its solution that the caller gave up on."""
+
+
+def run(deck_text, folder, name="deck", minutes=30, header=None, give_up_on=None):
     """Runs a deck body (after its title) with header and cells included. Returns the log; fails on any error.
-    A header given here stands in for the corner's, for a point off the corner table."""
+    A header given here stands in for the corner's, for a point off the corner table. With give_up_on, the run is
+    stopped as soon as its log shows that text, and Stalled is raised."""
     folder = Path(folder)
     corner_header, cells = header_and_cells(folder)
     header = header or corner_header
@@ -125,11 +131,24 @@ def run(deck_text, folder, name="deck", minutes=30, header=None):
     log = folder / f"{name}.log"
     environment = dict(os.environ, SPICE_USERINIT_DIR=_init(folder), PDK="ihp-sg13g2")
     with open(log, "w") as out:
-        try:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
-                                  env=environment, timeout=minutes * 60)
-        except subprocess.TimeoutExpired:
-            raise RuntimeError(f"ngspice ran past {minutes} minutes on {deck}") from None
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
+                                   env=environment)
+        started = time.monotonic()
+        while True:
+            try:
+                process.wait(timeout=0.5)
+                break
+            except subprocess.TimeoutExpired:
+                pass
+            if time.monotonic() - started > minutes * 60:
+                process.kill()
+                process.wait()
+                raise RuntimeError(f"ngspice ran past {minutes} minutes on {deck}")
+            if give_up_on and give_up_on in log.read_text(errors="replace"):
+                process.kill()
+                process.wait()
+                raise Stalled(f"ngspice reached '{give_up_on}' on {deck}")
+        done = process
     text = log.read_text(errors="replace")
     bad = [line for line in text.split("\n") if is_failure(line)]
     if done.returncode != 0 or bad:

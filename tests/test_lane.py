@@ -301,3 +301,29 @@ def test_ramp_end_is_checked():
         lane.check_ramp_end({("v(v-sweep)", "voltage"): 2.3255224}, 2.375)
     with pytest.raises(RuntimeError, match="no sweep"):
         lane.check_ramp_end({("v(avdd)", "voltage"): 2.375}, 2.375)
+
+
+def test_dc_ramp_tries_the_next_setting(monkeypatch, tmp_path):
+    decks = []
+
+    def fake_run(text, folder, name, header=None, minutes=30, give_up_on=None):
+        decks.append(text)
+        assert give_up_on == lane.STALL
+        if len(decks) == 1:
+            raise lane.sim.Stalled("stalled")
+        return ""
+
+    monkeypatch.setattr(lane.sim, "run", fake_run)
+    chosen = lane.dc_ramp("body\n{settings}\n.control", tmp_path, "ramp")
+    assert chosen == lane.RAMP_SETTINGS[1]
+    assert decks[0] == f"body\n{lane.RAMP_SETTINGS[0]}\n.control"
+    assert decks[1] == f"body\n{lane.RAMP_SETTINGS[1]}\n.control"
+
+
+def test_dc_ramp_fails_when_every_setting_stalls(monkeypatch, tmp_path):
+    def fake_run(text, folder, name, header=None, minutes=30, give_up_on=None):
+        raise lane.sim.Stalled("stalled")
+
+    monkeypatch.setattr(lane.sim, "run", fake_run)
+    with pytest.raises(RuntimeError, match="no setting"):
+        lane.dc_ramp("body\n{settings}", tmp_path, "ramp")

@@ -87,13 +87,13 @@ Two commands cover the usual work:
   then the open items.
 
 Both need, before the first run, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), and ngspice, xschem
-and a Python 3 with its `venv` module on the path; `make test` also needs the `signoff` tool, Verilator and Icarus
+and a Python 3 with its `venv` module on the path; `make test` also needs the `signoff` tool, KLayout, Verilator and Icarus
 Verilog. On first use either command makes a virtual environment in `.venv` with the project's Python packages
 (NumPy, SciPy, scikit-rf, matplotlib, pytest and cocotb) from the package registry, and every target that runs
 Python takes it from there. `.ci/run` installs the system tools where they are missing and then calls
 `make test`.
 
-Other targets run one block's bench at typ: `frontend`, `quad`, `demux`, `eye`, `channel-check`. `make logic`
+`make layout` draws the sampler quad (build/layout/sampler_quad.gds) and `make extract` extracts it through sign-off (build/extracted/sampler_quad.spice); benches run outside sign-off simulate that extraction in place of the quad's schematic, and stop if it is missing. Other targets run one block's bench at typ: `frontend`, `quad`, `quad-skew`, `demux`, `eye`, `channel-check`. `make logic`
 runs the logic bench (cocotb on Verilator around the phase model, then the Icarus reset test), described in
 doc/logic.md. `make jtol-curve INPUTS=<corner file>` runs the model's jitter tolerance from 0.1 to 50 MHz and
 draws the bathtub at lock from one corner's model inputs, as doc/model.md describes. `make model-inputs
@@ -113,7 +113,8 @@ everything that failed is on the pending list.
 | `spice/` | hand-written levels above the cells (front end, clock path, deserializer, tree, lane), the channel ladder and the bench driver |
 | `benches/` | the benches, as Python scripts that run ngspice decks |
 | `leytra/` | the Python package: channel model, PRBS sources, measurements, bit map, lane bench circuits |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `layout/` | the sampler quad's layout script (KLayout, the kit's PCells) |
+| `signoff/` | the sign-off configurations (the lane's, and the drawn quad's), the locked limits and the pending list |
 | `doc/` | design notes, the review table, design failures and plots |
 | `tests/` | unit tests, with their inputs in `tests/cases/` |
 

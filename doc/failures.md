@@ -757,4 +757,10 @@ runs at the corner named.
   - Blocks ramp: with ngspice's rshunt at 1 Tohm the fast_cold ramp converged in 118 CPU s, while half the ramp
     step and itl2 at 200 each ended in the transient operating point again. The extraction leaves the body of
     each 2 um wide rppd as a node that only capacitors touch (20 such nodes), which rshunt gives a DC path.
-    Every DC ramp of the lane and blocks benches now sets rshunt=1e12 (2.6 pA from a node at AVDD25).
+- The next clean-clone CI run (commit 5083ebe), with rshunt at 1 Tohm on every DC ramp, passed the lane at every
+  corner and the blocks bench at fast_cold, but the blocks bench's balanced ramp at slow_hot now failed the same
+  way, at its first point. Rerun alone, that deck converged with no rshunt, with rshunt at 1 Gohm and with the
+  dummy's capacitors taken out, and failed with 1 Tohm. Whether a ramp of the whole lane converges is decided by
+  small changes of the matrix, not by one setting. A DC ramp now stops as soon as ngspice starts its transient
+  operating point and tries the next of three settings (1 Tohm, none, 1 Gohm); each setting's result is
+  deterministic, so a corner always ends on the same one.
