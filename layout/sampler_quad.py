@@ -247,6 +247,14 @@ def tail_row(cell, emitters, centre_x, bottom, units, sides=(1, 1)):
     return transistor, resistors
 
 
+def footing(cell, width):
+    """A cell's AVSS rail with its substrate ties, and the vbias track above it: their ports."""
+    ports = {"avss": (0, RAIL)}
+    rail(cell, 0, width, 0, RAIL, taps=True)
+    ports.update(tracks(cell, RAIL + SPACE, [("vbias", NARROW)], 0, width)[0])
+    return ports
+
+
 # cells
 
 LATCH_WIDTH = 42.6
@@ -258,11 +266,7 @@ def latch_cell(role):
     the left margin, a slave at the right one, where the master's outputs come down."""
     cell = layout.create_cell(f"quad_{role}")
     width = LATCH_WIDTH
-    ports = {}
-    rail(cell, 0, width, 0, RAIL, taps=True)
-    ports["avss"] = (0, RAIL)
-    found, _ = tracks(cell, RAIL + SPACE, [("vbias", NARROW)], 0, width)
-    ports.update(found)
+    ports = footing(cell, width)
 
     # x centres: Q5 Q6 in the clock row, Q3 Q1 Q2 Q4 in the pair row
     pair_width = 2 * npn_width(4) + DEVICE_GAP
@@ -277,9 +281,9 @@ def latch_cell(role):
         return (min(centres) - STUB / 2, max(centres) + STUB / 2)
 
     # tail
-    bottom = found["vbias"][1] + ROW_GAP
+    bottom = ports["vbias"][1] + ROW_GAP
     q7, r3 = tail_row(cell, 4, width / 2, bottom, 4)
-    down(cell, q7["B"], found["vbias"])
+    down(cell, q7["B"], ports["vbias"])
     for resistor in r3:
         to_rail(cell, resistor["low"], RAIL)
 
@@ -348,18 +352,14 @@ def follower_cell(units):
     sink = npn_width(units)
     half = max(pair, sink + 1.0 + units * (res_width(1) + RES_GAP)) + 1.0
     width = 2 * half + DEVICE_GAP
-    ports = {}
-    rail(cell, 0, width, 0, RAIL, taps=True)
-    ports["avss"] = (0, RAIL)
-    found, _ = tracks(cell, RAIL + SPACE, [("vbias", NARROW)], 0, width)
-    ports.update(found)
+    ports = footing(cell, width)
 
     # current sinks, emitter resistors on the outer side
-    bottom = found["vbias"][1] + ROW_GAP
+    bottom = ports["vbias"][1] + ROW_GAP
     q3, r3 = tail_row(cell, units, half - 1.0 - sink / 2, bottom, units, sides=(1, 0))
     q4, r4 = tail_row(cell, units, width - half + 1.0 + sink / 2, bottom, units, sides=(0, 1))
     for transistor, resistors in ((q3, r3), (q4, r4)):
-        down(cell, transistor["B"], found["vbias"])
+        down(cell, transistor["B"], ports["vbias"])
         for resistor in resistors:
             to_rail(cell, resistor["low"], RAIL)
 
@@ -407,16 +407,12 @@ def buffer_cell():
     """Local clock buffer: one CML pair at 1 mA with rppd loads, a 150 ohm drop resistor and four tail units."""
     cell = layout.create_cell("quad_buffer")
     width = 2 * npn_width(2) + DEVICE_GAP + 2 * 4.0
-    ports = {}
-    rail(cell, 0, width, 0, RAIL, taps=True)
-    ports["avss"] = (0, RAIL)
-    found, _ = tracks(cell, RAIL + SPACE, [("vbias", NARROW)], 0, width)
-    ports.update(found)
+    ports = footing(cell, width)
 
     # tail
-    bottom = found["vbias"][1] + ROW_GAP
+    bottom = ports["vbias"][1] + ROW_GAP
     q3, r3 = tail_row(cell, 4, width / 2, bottom, 4)
-    down(cell, q3["B"], found["vbias"])
+    down(cell, q3["B"], ports["vbias"])
     for resistor in r3:
         to_rail(cell, resistor["low"], RAIL)
 
