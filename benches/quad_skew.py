@@ -44,6 +44,9 @@ DUTY_TOLERANCE = 4e-12
 DATA_DELAY = (-1e-12, 10e-12)
 PIN_DELAY = 20e-12
 
+# The loads (retimer and demultiplexer inputs) are the next stages' schematics, included here, so that sign-off
+# hands the bench the quad alone and judges it on the quad's extraction.
+LOADS = "\n".join(f".include {ROOT / 'build/netlist' / cell}.spice" for cell in ("retimer", "cml_latch", "clock_follower"))
 PROBES = ["inp", "inn", "cki_p", "cki_n", "ckq_p", "ckq_n", *(f"{stream}{side}" for stream in STREAMS for side in "pn")]
 
 
@@ -258,7 +261,7 @@ def skews(instants):
 
 def run_steps(folder, step_times, name):
     data = data_source(step_times, sim.corner()["vdd"])
-    sim.run(quad.deck(data, stop_time(), PROBES, folder, name), folder, name)
+    sim.run(f"{LOADS}\n{quad.deck(data, stop_time(), PROBES, folder, name)}", folder, name)
     time, volts = quad.read(folder / f"{name}.txt", PROBES)
     clock_figures(time, volts)
     return captured_bits(time, volts), time, volts
