@@ -30,7 +30,7 @@ committed benches cover today. A case found by reading the plan a second time is
      - The code comes from the measured D0 capture instant through the real clock path. PI I and Q see equal
        loads.
      - lane vote_balance at the applied code; prbs7
-     - covered at every corner on the extracted quad (run of 5083ebe): prbs7 0 of 128 at the applied codes;
+     - covered at every corner on the extracted quad (run of 0ac27db): prbs7 0 of 128 at the applied codes;
        the quad's own D0-to-E0 skew is 31.50 to 31.74 ps against 31.25 +- 2 ps; the vote balances of lane and
        model differ by 0.077 to 0.640 (vote_balance_agreement, listed at slow_hot and slow_cold)
    * - 3
@@ -330,7 +330,7 @@ committed benches cover today. A case found by reading the plan a second time is
      - The D0 instant's offset from the eye centre compared in picoseconds, lane against model, within 4 ps.
      - d0_offset_agreement at every corner; a unit test in which a model shifted by 10 ps fails
      - covered: 0.487, 1.138, 0.947 and 0.213 ps at typ, slow_hot, slow_cold and fast_cold on the extracted quad
-       (run of 5083ebe); the vote balance row misses at slow_hot (0.640) and slow_cold (0.573) and is listed
+       (run of 0ac27db); the vote balance row misses at slow_hot (0.640) and slow_cold (0.573) and is listed
    * - R25
      - Review of the corners: the bench budget cannot hold the rest of the specification.
      - high

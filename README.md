@@ -18,36 +18,37 @@ phases of an 8 GHz clock from a CML phase interpolator with 64 codes. The lane r
 
 ## Results
 
-Every transistor figure below comes from a schematic simulation: no layout is drawn yet. The figures come from
-the sign-off run (`signoff run signoff/leytra.toml`) of the clean-clone CI run of commit 04fed1c, whose benches
-are those of this version, and the run of e5cfbdd gave the same figures; later commits changed only documents and
-signoff/pending. The lane bench measures the
-model's inputs on the transistors, lets the RTL lock on the model from reset at 0 ppm and applies the mean of the
-unwrapped code over the lock windows. Model figures are estimates with 0.01 UI rms random jitter, the supply
-jitter that blocks measures at the corner, and the worst of 20 seeded sampler offsets.
+Transistor figures come from schematics, with one exception: the sampler quad is drawn (doc/sampler_quad.md) and
+every bench simulates its extracted layout (Magic, capacitance only) in place of its schematic. Figures marked
+"extracted" below come from such runs. They are from the sign-off run (`signoff run signoff/leytra.toml`) of the
+clean-clone CI run of commit 0ac27db, whose benches are those of this version, and the quad's own figures from the
+run of signoff/sampler_quad.toml in the same CI run. The lane bench measures the model's inputs on the
+transistors, lets the RTL lock on the model from reset at 0 ppm and applies the mean of the unwrapped code over
+the lock windows. Model figures are estimates with 0.01 UI rms random jitter, the supply jitter that blocks
+measures at the corner, and the worst of 20 seeded sampler offsets.
 
 | Figure | typ | slow_hot | slow_cold | fast_cold | Source |
 |---|---|---|---|---|---|
-| Code of the lock word; mean over the lock windows, applied | 54; 55.65, 56 | 55; 52.61, 53 | 55; 56.61, 57 | 55; 56.61, 57 | lane bench (model, RTL) |
-| PRBS7 errors of bits compared | 0 of 128 | 0 of 128 | 0 of 128 | 0 of 128 | lane bench (schematic) |
-| Eye at the data sampler input | 144.7 mVppd, 0.918 UI | 131.8 mVppd, 0.924 UI | 143.9 mVppd, 0.908 UI | 156.0 mVppd, 0.922 UI | lane bench (schematic) |
-| Model eye against the lane's | 2.2% | 3.2% | 1.0% | 2.9% | lane bench (model against schematic) |
-| D0 offset from the eye centre, lane and model | 3.44, 3.85 ps | 0.27, 1.09 ps | 5.16, 5.60 ps | 1.74, 1.61 ps | lane bench (schematic, model) |
-| Vote balance, lane and model | -0.71, -0.19 | +0.28, -0.25 | -0.91, -0.40 | -1.00, -0.40 | lane bench (schematic, model) |
-| Energy from the lane's own supplies | 13.67 pJ/bit | 12.41 pJ/bit | 13.19 pJ/bit | 14.74 pJ/bit | lane bench (schematic) |
-| Statistical eye at 1e-12, no supply jitter | 117.2 mVppd, 0.678 UI | 101.4 mVppd, 0.647 UI | 114.9 mVppd, 0.667 UI | 125.6 mVppd, 0.701 UI | eye bench (model on the corner's CTLE and offsets) |
+| Code applied to the lane | 55 | 52 | 56 | 57 | lane bench (model, RTL) |
+| PRBS7 errors of bits compared | 0 of 128 | 0 of 128 | 0 of 128 | 0 of 128 | lane bench (schematic, quad extracted) |
+| Eye at the data sampler input | 144.4 mVppd, 0.928 UI | 129.1 mVppd, 0.924 UI | 147.0 mVppd, 0.910 UI | 152.7 mVppd, 0.930 UI | lane bench (schematic, quad extracted) |
+| Model eye against the lane's | 0.3% | 3.8% | 5.5% | 2.2% | lane bench (model against schematic, quad extracted) |
+| D0 offset from the eye centre, lane against model | 0.49 ps | 1.14 ps | 0.95 ps | 0.21 ps | lane bench (schematic with the quad extracted, model) |
+| Vote balance, lane against model | 0.077 | 0.640 | 0.573 | 0.410 | lane bench (schematic with the quad extracted, model) |
+| Quad sampling skew, E0 after D0 and E1 after D1 | 31.72, 31.72 ps | 31.72, 31.72 ps | 31.74, 31.50 ps | 31.72, 31.72 ps | quad skew bench (extracted) |
+| Statistical eye at 1e-12, no supply jitter | 113.5 mVppd | 98.1 mVppd | 111.9 mVppd | 121.5 mVppd | eye bench (model on the corner's CTLE and offsets) |
 | Interpolator monotonic, largest step | 1, 2.71 ps | 1, 3.07 ps | 1, 3.05 ps | 1, 3.31 ps | pi bench (schematic) |
-| Interpolator swing, largest step excursion | 330 mVppd, 0.31 ps | 217 mVppd, 0.30 ps | 315 mVppd, 0.41 ps | 411 mVppd, 0.24 ps | pi bench (schematic) |
-| Supply-tone jitter at the latch clock pins | 0.011 ps | 0.025 ps | 0.022 ps | 0.010 ps | supply bench (schematic, one mismatch sample) |
-| Tree PRBS errors | 0 of 256 | 0 of 256 | 0 of 256 | 0 of 256 | tree bench (schematic) |
-| Tree first stage, smaller of setup and hold; k2 duty cycle | 230 ps, 0.477 | 215 ps, 0.447 | 219 ps, 0.404 | 238 ps, 0.500 | tree bench (schematic) |
-| Converter delay, duty cycle | 246 ps, 0.498 to 0.516 | 316 ps, 0.484 to 0.504 | 365 ps, 0.452 to 0.487 | 204 ps, 0.517 to 0.534 | tree bench, edges as slow as the slow_cold lane's (schematic) |
-| Energy, analog blocks, clock buffers and tree | 14.26 pJ/bit | not run | not run | not run | blocks bench, an estimate from the balanced operating point and the tree transient, run at typ, where the specification holds energy (schematic) |
-| Largest npn13G2 Vbc, smallest tail Vce, worst of three states | 0.300 V, 0.606 V | 0.323 V, 0.522 V | 0.453 V, 0.417 V | 0.285 V, 0.709 V | blocks bench (schematic) |
-| Largest npn13G2 Vce, worst of three states | 1.536 V | 1.452 V | 1.354 V | 1.644 V | blocks bench (schematic) |
-| Largest Vce at 2.625 V, 100 degC, ff, bcs, DVDD12 at 1.26 and 1.14 V | | | | 1.747 V, 1.747 V | blocks bench (schematic; the same deck at every corner, run at fast_cold alone) |
-| Supply-induced jitter that the model takes | 0.011 ps | 0.027 ps | 0.020 ps | 0.076 ps | blocks bench, one tone period (schematic) |
-| Lock time at +-200 ppm, jitter tolerance at 1 and 20 MHz, dither | 5.62 us, 0.72 UIpp, 0.46 UIpp, 6.7 codes | 5.62 us, 0.71 UIpp, 0.54 UIpp, 6.9 codes | 5.62 us, 0.71 UIpp, 0.41 UIpp, 6.4 codes | 5.62 us, 0.70 UIpp, 0.54 UIpp, 6.6 codes | blocks bench (model on the corner's transistor inputs) |
+| Supply-tone jitter at the latch clock pins | 0.020 ps | 0.023 ps | 0.025 ps | 0.016 ps | supply bench (schematic, quad extracted, one mismatch sample) |
+| Energy, analog blocks, clock buffers and tree | 14.26 pJ/bit | not run | not run | not run | blocks bench, an estimate at typ, where the specification holds energy (schematic, quad extracted) |
+| Sampler quad power | 37.4 mW | 34.1 mW | 36.7 mW | 39.8 mW | blocks bench (extracted) |
+| Largest npn13G2 Vbc, smallest tail Vce, worst of three states | 0.300 V, 0.606 V | 0.323 V, 0.522 V | 0.453 V, 0.417 V | 0.285 V, 0.709 V | blocks bench (schematic, quad extracted) |
+| Largest npn13G2 Vce, worst of three states | 1.536 V | 1.452 V | 1.354 V | 1.644 V | blocks bench (schematic, quad extracted) |
+| Lock time at +-200 ppm, jitter tolerance at 1 and 20 MHz, dither | 5.62 us, 0.73 UIpp, 0.55 UIpp, 6.6 codes | 5.62 us, 0.72 UIpp, 0.49 UIpp, 7.0 codes | 4.60 us, 0.70 UIpp, 0.38 UIpp, 6.6 codes | 5.62 us, 0.71 UIpp, 0.56 UIpp, 6.9 codes | blocks bench (model on the corner's transistor inputs) |
+
+The sampler quad is 216.4 um by 171.6 um (37,145 um², as information), drawn by `layout/sampler_quad.py` with the
+kit's PCells. Its configuration (signoff/sampler_quad.toml) passes the kit's DRC deck with no violation, matches
+its schematic in LVS (128 devices, 19 ports), and catches its planted layout fault (a crossed latch clock pair)
+in LVS.
 
 The logic bench (RTL in Verilator around the Python phase model) passes its 42 cases with 14 flagged time-outs
 (no transitions, data stopping after activity and after lock, and offsets of 500 to 10000 ppm), measures five
@@ -56,27 +57,30 @@ and shows no unknown output after reset in Icarus (doc/logic.md). The model's pu
 The channel loses 14.0 dB at 8 GHz (scikit-rf) and 14.02 dB (ladder AC), from `make channel-check` (model).
 
 A lane run compares 128 bits, which says nothing about a low error rate. At the mean lock code the lane's edge
-samples sit on the crossings, where a noiseless vote balance moves by about 0.5 a picosecond, so the balances of
-lane and model now differ by 0.50 to 0.60 and that row is listed as missed; the D0 offsets from the eye centre,
-the comparison that can show a timing error, agree within 0.8 ps at every corner.
+samples sit on the crossings, where a noiseless vote balance moves by about 0.5 a picosecond, so the vote balances
+of lane and model differ by more than 0.5 at slow_hot and slow_cold and that row is listed as missed; the D0
+offsets from the eye centre, the comparison that can show a timing error, agree within 1.2 ps at every corner.
 
-The clean-clone CI run of commit e5cfbdd took 44 minutes of wall time on 8 cores (2637 s) and 219 CPU minutes
-(13125 CPU s for all of .ci/run, by `/usr/bin/time`), with an empty HOME, the system Python and nothing else
-running. All 875 unit tests passed. Its sign-off ended in SIGNOFF OPEN with exit 0: 29 of 43 spec items passed,
-the 14 that failed are exactly the leytra:spec rows of signoff/pending, and the planted fault was caught. A second
-clean-clone run, of commit 04fed1c (the same benches but for one docstring), gave the same figures and verdict in 36 minutes (2145 s)
-and 178 CPU minutes (10678 CPU s). CPU seconds a corner in the second run (typ, slow_hot, slow_cold, fast_cold):
-lane 1003, 856, 1083, 1170; blocks 797, 686, 921, 1233 (fast_cold with the hot stress ramps); pi 368, 355, 399,
-433; supply 163, 137, 182, 172; tree 127, 109, 110, 121; eye 11, 16, 13, 14; logic 46 once. In the first they
-were lane 1171, 1024, 1322, 1441; blocks 1119, 903, 1169, 1611; pi 392, 377, 432, 475; supply 160, 146, 182, 200;
-tree 166, 187, 190, 180; eye 11, 18, 15, 15; logic 46. The second run is inside the 190 CPU minutes of the
-architecture's bench budget and the first is not, and lane (fast_cold), blocks and pi stay over their own budgets,
-which is listed (budget_benches): eight runs at once on this machine's eight cores cost 30 to 45% more CPU a run
-than two to four at once, and how much more moves from run to run (doc/failures.md, Bench budget, third pass). Rows that are not met yet, and parts not built yet, are listed in
-`signoff/pending`, and the crossed corners in doc/corners.md.
+The clean-clone CI run of commit 0ac27db (empty HOME, the system Python, `/usr/bin/time`, nothing else running)
+took 64 minutes of wall time on 8 cores (3836 s) and 266 CPU minutes (15961 CPU s for all of .ci/run). All 914
+unit tests passed. The lane's sign-off ended in SIGNOFF OPEN: 29 of 43 spec items passed, the 14 that failed are
+exactly the leytra:spec rows of signoff/pending, and its planted fault was caught. The quad's sign-off passed
+lock, pex, LVS and DRC and caught its layout fault, but ended in SIGNOFF FAIL, so the run failed: its two skew
+rows were met (31.50 to 31.74 ps) but not judged as extracted, because the bench listed the retimer and its
+cells, which have no layout, as its own. Commit 672ac0a makes the bench include those loads itself and list the
+quad alone; `make netlists layout` and `signoff run signoff/sampler_quad.toml` on a fresh clone of it, with an empty HOME, ended in SIGNOFF PASS: DRC, LVS, pex, the two skew rows judged as extracted (the same 31.50 to 31.74 ps) and the layout fault caught, in 732 s of wall time. The whole .ci/run has not been run again on 672ac0a.
+CPU seconds a corner in the run of 0ac27db (typ, slow_hot, slow_cold, fast_cold): lane 1382, 965, 1550, 1334;
+blocks 1008, 786, 1321, 2134 (fast_cold with the hot stress ramps and two ramps tried again); pi 472, 454, 507,
+531; supply 147, 131, 178, 179; tree 145, 139, 151, 158; eye 13, 20, 14, 17; quad skew 575, 475, 429, 460;
+logic 44 once. The run is over the architecture's budget of about 250 CPU minutes with layout, flow and faults,
+and lane, blocks and pi stay over their own budgets, which is listed (budget_benches): eight runs at once on this
+machine's eight cores cost 30 to 45% more CPU a run than two to four at once (doc/failures.md, Bench budget,
+third pass). Rows that are not met yet, and parts not built yet, are listed in `signoff/pending`, and the crossed
+corners in doc/corners.md.
 
 ![Channel loss](doc/channel_loss.png)
 ![Eye at the data sampler input](doc/eye_typ.png)
+![Sampler quad layout](doc/sampler_quad_layout.png)
 
 ## Use
 

@@ -764,3 +764,7 @@ runs at the corner named.
   small changes of the matrix, not by one setting. A DC ramp now stops as soon as ngspice starts its transient
   operating point and tries the next of three settings (1 Tohm, none, 1 Gohm); each setting's result is
   deterministic, so a corner always ends on the same one.
+- In the clean-clone CI run of commit 0ac27db the quad's configuration failed its two skew rows although both
+  were met (31.50 to 31.74 ps): the skew bench listed the retimer, cml_latch and clock_follower as its cells, and
+  a row of a kind-analog configuration is judged as extracted only when every cell its bench lists is drawn. The
+  bench now lists the quad alone and includes its loads' schematics itself (commit 672ac0a).
