@@ -255,6 +255,15 @@ def footing(cell, width):
     return ports
 
 
+def crown(cell, width, bottom, terminals, ports):
+    """A cell's AVDD rail from bottom, with Metal1 from each terminal up into it. Returns the cell's height."""
+    for terminal in terminals:
+        to_rail(cell, terminal, bottom + 0.5)
+    rail(cell, 0, width, bottom, bottom + RAIL)
+    ports["avdd"] = (bottom, bottom + RAIL)
+    return bottom + RAIL
+
+
 # cells
 
 LATCH_WIDTH = 42.6
@@ -332,16 +341,12 @@ def latch_cell(role):
         x = (centre(a["C"]) + centre(b["C"])) / 2
         loads[net] = rppd(cell, 2, 1.9, x - res_width(2) / 2, bottom)
         down(cell, loads[net]["low"], channel[net])
-    rail_bottom = top(loads["qp"]) + ROW_GAP
-    for resistor in loads.values():
-        to_rail(cell, resistor["high"], rail_bottom + 0.5)
-    rail(cell, 0, width, rail_bottom, rail_bottom + RAIL)
-    ports["avdd"] = (rail_bottom, rail_bottom + RAIL)
+    height = crown(cell, width, top(loads["qp"]) + ROW_GAP, [resistor["high"] for resistor in loads.values()], ports)
 
     # qp and qn between the two channels, in the left margin
     link(cell, 0.8, inner["qn"], channel["qn"])
     link(cell, 2.3, inner["qp"], channel["qp"])
-    return cell, width, rail_bottom + RAIL, ports
+    return cell, width, height, ports
 
 
 def follower_cell(units):
@@ -395,12 +400,8 @@ def follower_cell(units):
     down(cell, q2["B"], channel["inn"])
     emitter(cell, q1, channel["outp"])
     emitter(cell, q2, channel["outn"])
-    rail_bottom = top(q1) + ROW_GAP
-    for transistor in (q1, q2):
-        to_rail(cell, transistor["C"], rail_bottom + 0.5)
-    rail(cell, 0, width, rail_bottom, rail_bottom + RAIL)
-    ports["avdd"] = (rail_bottom, rail_bottom + RAIL)
-    return cell, width, rail_bottom + RAIL, ports
+    height = crown(cell, width, top(q1) + ROW_GAP, [transistor["C"] for transistor in (q1, q2)], ports)
+    return cell, width, height, ports
 
 
 def buffer_cell():
@@ -444,12 +445,8 @@ def buffer_cell():
     r2 = rppd(cell, 2, 2, centre(q2["C"]) - res_width(2) / 2, bottom)
     down(cell, r1["low"], channel["outn"])
     down(cell, r2["low"], channel["outp"])
-    rail_bottom = top(r1) + ROW_GAP
-    for resistor in (r1, r2):
-        to_rail(cell, resistor["high"], rail_bottom + 0.5)
-    rail(cell, 0, width, rail_bottom, rail_bottom + RAIL)
-    ports["avdd"] = (rail_bottom, rail_bottom + RAIL)
-    return cell, width, rail_bottom + RAIL, ports
+    height = crown(cell, width, top(r1) + ROW_GAP, [resistor["high"] for resistor in (r1, r2)], ports)
+    return cell, width, height, ports
 
 
 # the quad
