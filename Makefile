@@ -64,10 +64,27 @@ unit: netlists venv
 	$(PYTHON) -m pytest -q tests
 
 # what CI runs
+# On six cores or more the other configurations (the drawn quad's) run beside the lane's on two cores of their
+# own, because the lane's last benches leave cores idle; on fewer, every configuration runs in turn on every core.
+CORES := $(shell nproc)
+FEW_CORES := $(filter 1 2 3 4 5,$(CORES))
+SIDE_CORES := $(if $(FEW_CORES),$(CORES),2)
+LANE_CORES := $(if $(FEW_CORES),$(CORES),$(shell expr $(CORES) - 2))
+SIDE_CONFIGS := $(filter-out signoff/leytra.toml,$(CONFIGS))
+
 test: unit layout
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
-	@echo "== open items (signoff/pending)"
-	@grep -v '^#' signoff/pending | grep -v '^$$'
+	@mkdir -p build
+	@status=0; \
+	side() { for config in $(SIDE_CONFIGS); do \
+	    echo "== signoff run -j $(SIDE_CORES) $$config"; signoff run -j $(SIDE_CORES) $$config || return 1; \
+	  done; }; \
+	if [ -z "$(FEW_CORES)" ]; then side > build/signoff_side.log 2>&1 & others=$$!; fi; \
+	echo "== signoff run -j $(LANE_CORES) signoff/leytra.toml"; \
+	signoff run -j $(LANE_CORES) signoff/leytra.toml || status=1; \
+	if [ -z "$(FEW_CORES)" ]; then wait $$others || status=1; cat build/signoff_side.log; else side || status=1; fi; \
+	echo "== open items (signoff/pending)"; \
+	grep -v '^#' signoff/pending | grep -v '^$$'; \
+	exit $$status
 
 # channel ladder from the model's RLGC values, and its check against scikit-rf
 .PHONY: channel channel-check
