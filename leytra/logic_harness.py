@@ -97,6 +97,7 @@ class ClosedLoop:
         self.flips = {}
         self.silent_from = None
         self.loads = []
+        self.writes = []
 
     async def start(self):
         from cocotb.clock import Clock
@@ -195,6 +196,7 @@ class ClosedLoop:
         if write is not None:
             dut.reg_addr_i.value, dut.reg_wdata_i.value = write
             dut.reg_write_i.value = 1
+            self.writes.append((self.word, *write))
         if read is not None:
             dut.reg_addr_i.value = read
             await Timer(1, unit="ns")
@@ -223,11 +225,29 @@ class ClosedLoop:
         return next((word for word, locked in enumerate(self.locked) if locked), None)
 
     def model_codes(self, params):
-        """Codes that loop.WordLoop launches on the words this run fed the RTL, for the same word edges."""
+        """Codes that loop.WordLoop launches on the words this run fed the RTL, for the same word edges.
+
+        A register write made during word w is taken at word edge w + 1 and reaches the filter at the next
+        edge, which is the model's step w + 2. The model follows the mode, fixed code and gains; any other
+        write fails.
+        """
+        package = self.package
         model = loop.WordLoop(params)
         stream = loop.Deserializer(params.word_bits)
+        writes = {}
+        for word, address, value in self.writes:
+            if address not in (package.RegControl, package.RegFixedCode, package.RegGains):
+                raise ValueError(f"the model cannot follow a write to register {address}")
+            writes.setdefault(word + 2, []).append((address, value))
         codes, locked = [model.code], []
         for word, (data, edges) in enumerate(zip(self.sampled_data, self.sampled_edges)):
+            for address, value in writes.get(word, []):
+                if address == package.RegControl:
+                    model.mode = value & 0x3
+                elif address == package.RegFixedCode:
+                    model.fixed_code = value & (package.Codes - 1)
+                else:
+                    model.kp, model.ki = value & 0x7FF, (value >> 16) & 0x7FF
             stream.push(data, edges)
             codes.append(model.step_word(*stream.word(word - 2)))
             locked.append(model.locked)

@@ -35,7 +35,8 @@ class LoopParams:
     lock_min_transitions: int
     lock_timeout_words: int
     latency_words: int
-    average_words: int
+    average_window_words: int
+    average_windows: int
     average_shift: int
 
     @classmethod
@@ -54,7 +55,8 @@ class LoopParams:
                    lock_integrator_drift=package.LockIntegratorDrift, lock_slips_max=package.LockSlipsMax,
                    lock_min_transitions=package.LockMinTransitions,
                    lock_timeout_words=package.LockTimeoutWords, latency_words=package.LatencyWords,
-                   average_words=package.AverageWords, average_shift=package.AverageShift)
+                   average_window_words=package.AverageWindowWords, average_windows=package.AverageWindows,
+                   average_shift=package.AverageShift)
 
 
 # interpolator control encoding
@@ -156,8 +158,11 @@ class WordLoop:
     transitions: int = 0
     integrator: int = 0
     average_sum: int = 0
-    average_count: int = 0
-    average: int = 0
+    average_windows: tuple = ()
+    mean: int = 0
+    mean_fraction: int = 0
+    mean_valid: bool = False
+    hold_fraction: int = 0
     previous_mode: int = MODE_TRACK
     restart: bool = False
     phase: int = 0
@@ -207,25 +212,25 @@ class WordLoop:
         early, late, slips, transitions = votes(self.data, self.edge, self.last_data, self.last_edge)
 
         # loop filter
+        mode_change = self.mode != self.previous_mode
         vote = int(np.sign(self.early - self.late)) if self.mode == MODE_TRACK else 0
+        hold_fraction = 0
         if self.mode == MODE_FIXED:
             integrator = self.integrator
             phase = (self.fixed_code % p.codes) << p.fraction_bits
         elif self.mode == MODE_HOLD:
-            integrator = self.integrator if self.previous_mode == MODE_HOLD else self.average
-            phase = (self.delivered_phase() + clamp(integrator, p.move_clamp)) % (1 << p.phase_bits)
+            # Hold runs on the latched mean, or on the integrator as it stands if no mean has been latched
+            # since reset. The mean's fraction accumulates, and each carry adds one unit to the move.
+            integrator = (self.mean if self.mean_valid else self.integrator) if mode_change else self.integrator
+            fraction = (0 if mode_change else self.hold_fraction) + (self.mean_fraction if self.mean_valid else 0)
+            carry, hold_fraction = divmod(fraction, 1 << p.average_shift)
+            phase = (self.delivered_phase() + clamp(integrator + carry, p.move_clamp)) % (1 << p.phase_bits)
         else:
             integrator = clamp(self.integrator + self.ki * vote, p.integrator_clamp)
             move = clamp(self.kp * vote + integrator, p.move_clamp)
             phase = (self.delivered_phase() + move) % (1 << p.phase_bits)
 
-        # integrator average over the last average window
-        average_end = self.average_count == p.average_words - 1
-        average_sum = self.average_sum + self.integrator
-        self.average = average_sum >> p.average_shift if average_end else self.average
-        self.average_sum = 0 if average_end else average_sum
-        self.average_count = 0 if average_end else self.average_count + 1
-        mode_change = self.mode != self.previous_mode
+        self.hold_fraction = hold_fraction
         self.previous_mode = self.mode
 
         # sequencer and lock detector
@@ -260,8 +265,11 @@ class WordLoop:
         lead = (self.phase - delivered + size // 2) % size - size // 2
         return delivered + clamp(lead, p.lead_clamp)
 
-    def _start_windows(self, integrator):
+    def _start_windows(self, integrator, restart_mean=True):
         self.window_count = 0
+        self.average_sum = 0
+        if restart_mean:
+            self.average_windows = ()
         self.proportional = self.proportional_min = self.proportional_max = 0
         self.integrator_start = integrator
         self.clamp_hit = False
@@ -311,6 +319,7 @@ class WordLoop:
             return
         if not window_end:
             self.window_count += 1
+            self.average_sum += integrator
             self.proportional, self.proportional_min, self.proportional_max = proportional, low, high
             self.clamp_hit, self.slips_sum, self.transitions_sum = clamp_hit, slips_sum, transitions_sum
             if timed_out:
@@ -323,7 +332,16 @@ class WordLoop:
                 and transitions_sum >= p.lock_min_transitions)
         good = (held and high - low <= p.lock_code_pp
                 and abs(integrator - self.integrator_start) <= p.lock_integrator_drift)
-        self._start_windows(integrator)
+
+        # integrator mean over the last windows, latched once they are all full
+        average_sum = self.average_sum + integrator
+        if len(self.average_windows) == p.average_windows - 1:
+            mean_sum = average_sum + sum(self.average_windows)
+            self.mean = mean_sum >> p.average_shift
+            self.mean_fraction = mean_sum & ((1 << p.average_shift) - 1)
+            self.mean_valid = True
+        self.average_windows = ((average_sum,) + self.average_windows)[:p.average_windows - 1]
+        self._start_windows(integrator, restart_mean=False)
         if self.state == SEQ_ACQUIRE:
             self.windows_good = self.windows_good + 1 if good else 0
             if self.windows_good == p.lock_windows:

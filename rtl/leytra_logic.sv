@@ -30,7 +30,9 @@ module leytra_logic
   logic [GainBits-1:0]              kp, ki;
   logic [TimeoutBits-1:0]           lock_timeout;
   logic signed [1:0]                vote;
-  logic signed [IntegratorBits-1:0] integrator_next, integrator;
+  logic signed [IntegratorBits-1:0] integrator_next, integrator, mean;
+  logic [AverageShift-1:0]          mean_fraction;
+  logic                             mean_valid;
   logic [ErrorCountBits-1:0]        errors;
   seq_state_e                       state;
   logic                             no_transition_set, lock_timeout_set, lock_lost_set;
@@ -76,6 +78,9 @@ module leytra_logic
     .ki_i              (ki),
     .fixed_code_i      (fixed_code),
     .delivered_code_i  (code),
+    .mean_i            (mean),
+    .mean_fraction_i   (mean_fraction),
+    .mean_valid_i      (mean_valid),
     .vote_o            (vote),
     .integrator_next_o (integrator_next),
     .integrator_o      (integrator),
@@ -108,7 +113,10 @@ module leytra_logic
     .locked_o            (locked_o),
     .no_transition_set_o (no_transition_set),
     .lock_timeout_set_o  (lock_timeout_set),
-    .lock_lost_set_o     (lock_lost_set)
+    .lock_lost_set_o     (lock_lost_set),
+    .mean_o              (mean),
+    .mean_fraction_o     (mean_fraction),
+    .mean_valid_o        (mean_valid)
   );
 
   leytra_prbs_checker u_checker (

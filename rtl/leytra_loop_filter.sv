@@ -1,8 +1,9 @@
 // Second-order bang-bang loop filter. Each word votes +1, -1 or 0 from the sign of early minus late; the
 // integrator takes Ki a vote and the phase takes Kp a vote plus the integrator, clamped at what the encoder
-// sustains. Phase and gains are in 1/256 code. Hold adds the integrator alone and starts from its mean over
-// the last 128 words, because the value at any one word carries the limit cycle's swing. Fixed phase loads
-// the register's code.
+// sustains. Phase and gains are in 1/256 code. Hold adds the integrator alone, starting from the mean that
+// the sequencer latched over its last four windows, because the value at any one word carries the limit
+// cycle's swing, and it adds the mean's fraction through a register of its own. Fixed phase loads the
+// register's code.
 module leytra_loop_filter
   import leytra_pkg::*;
 (
@@ -15,24 +16,26 @@ module leytra_loop_filter
   input  logic [GainBits-1:0]                ki_i,
   input  logic [CodeBits-1:0]                fixed_code_i,
   input  logic [CodeBits-1:0]                delivered_code_i,
+  input  logic signed [IntegratorBits-1:0]   mean_i,
+  input  logic [AverageShift-1:0]            mean_fraction_i,
+  input  logic                               mean_valid_i,
   output logic signed [1:0]                  vote_o,
   output logic signed [IntegratorBits-1:0]   integrator_next_o,
   output logic signed [IntegratorBits-1:0]   integrator_o,
   output logic [CodeBits-1:0]                code_o
 );
 
-  localparam int unsigned AverageCountBits = $clog2(AverageWords);
   localparam logic signed [15:0] IntegratorLimit = 16'(IntegratorClamp);
   localparam logic signed [15:0] MoveLimit = 16'(MoveClamp);
   localparam logic signed [PhaseBits-1:0] LeadLimit = PhaseBits'(LeadClamp);
 
   logic signed [1:0]                vote;
-  logic signed [15:0]               kp, ki, integrator_sum, integrator_limited, proportional_sum, move;
+  logic signed [15:0]               kp, ki, integrator_sum, integrator_limited, proportional_sum;
+  logic signed [15:0]               move_request, move;
   logic signed [IntegratorBits-1:0] integrator_d, integrator_q;
-  logic signed [AverageSumBits-1:0] average_sum_d, average_sum_q, average_total;
-  logic signed [IntegratorBits-1:0] average_d, average_q;
-  logic [AverageCountBits-1:0]      average_count_q;
-  logic                             average_end;
+  logic [AverageShift-1:0]          fraction_d, fraction_q;
+  logic [AverageShift-1:0]          fraction_low;
+  logic                             carry, fraction_carry;
   logic [1:0]                       mode_q;
   logic [PhaseBits-1:0]             phase_d, phase_q, delivered;
   logic signed [PhaseBits-1:0]      lead, lead_limited;
@@ -61,15 +64,25 @@ module leytra_loop_filter
   assign integrator_limited = integrator_sum > IntegratorLimit  ? IntegratorLimit :
                               integrator_sum < -IntegratorLimit ? -IntegratorLimit : integrator_sum;
 
+  // Hold runs on the integrator as it stands when no mean has been latched since reset.
+  assign {fraction_carry, fraction_low} = (mode_q == 2'(ModeHold) ? {1'b0, fraction_q} : '0) +
+                                         (mean_valid_i ? {1'b0, mean_fraction_i} : '0);
+
   always_comb begin
     integrator_d = integrator_q;
     proportional_sum = 16'sd0;
     phase_d = phase_q;
+    fraction_d = '0;
+    carry = 1'b0;
     if (mode_i == 2'(ModeFixed)) begin
       phase_d = {fixed_code_i, FractionBits'(0)};
     end else begin
       if (mode_i == 2'(ModeHold)) begin
-        integrator_d = (mode_q == 2'(ModeHold)) ? integrator_q : average_q;
+        if (mode_q != 2'(ModeHold) && mean_valid_i) begin
+          integrator_d = mean_i;
+        end
+        fraction_d = fraction_low;
+        carry = fraction_carry;
       end else begin
         integrator_d = IntegratorBits'(integrator_limited);
         proportional_sum = vote == 2'sd1 ? kp : vote == -2'sd1 ? -kp : 16'sd0;
@@ -80,30 +93,20 @@ module leytra_loop_filter
     end
   end
 
-  assign move = (proportional_sum + 16'(integrator_d)) > MoveLimit  ? MoveLimit :
-                (proportional_sum + 16'(integrator_d)) < -MoveLimit ? -MoveLimit :
-                proportional_sum + 16'(integrator_d);
-
-  // integrator mean over AverageWords
-  assign average_end   = (average_count_q == AverageCountBits'(AverageWords - 1));
-  assign average_total = average_sum_q + AverageSumBits'(integrator_q);
-  assign average_sum_d = average_end ? '0 : average_total;
-  assign average_d     = average_end ? IntegratorBits'(average_total >>> AverageShift) : average_q;
+  // a carry of the mean's fraction adds one unit
+  assign move_request = proportional_sum + 16'(integrator_d) + (carry ? 16'sd1 : 16'sd0);
+  assign move = move_request > MoveLimit ? MoveLimit : move_request < -MoveLimit ? -MoveLimit : move_request;
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       integrator_q    <= '0;
       phase_q         <= '0;
-      average_sum_q   <= '0;
-      average_q       <= '0;
-      average_count_q <= '0;
+      fraction_q      <= '0;
       mode_q          <= 2'(ModeTrack);
     end else begin
       integrator_q    <= integrator_d;
       phase_q         <= phase_d;
-      average_sum_q   <= average_sum_d;
-      average_q       <= average_d;
-      average_count_q <= average_count_q + 1'b1;
+      fraction_q      <= fraction_d;
       mode_q          <= mode_i;
     end
   end

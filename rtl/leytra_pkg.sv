@@ -44,11 +44,6 @@ package leytra_pkg;
   // that the encoder has not delivered yet (a quadrant crossing's stop and flip).
   localparam int unsigned LeadClamp = 2 * MoveStepCodes * 256 - 1;
 
-  // integrator average that hold starts from
-  localparam int unsigned AverageWords = 128;
-  localparam int unsigned AverageShift = 7;
-  localparam int unsigned AverageSumBits = 20;
-
   // activity windows and no-transition time-out, in every state
   localparam int unsigned ActivityWords = 64;
   localparam int unsigned ActivityMinTransitions = 1024;
@@ -61,6 +56,15 @@ package leytra_pkg;
   localparam int unsigned LockIntegratorDrift = 64;
   localparam int unsigned LockSlipsMax = 4;
   localparam int unsigned LockMinTransitions = 2048;
+
+  // integrator mean that hold runs on
+  // The mean is summed over the last AverageWindows windows of track, 512 words, and its whole part and
+  // fraction are the sum's bits above and below AverageShift, so both round toward minus infinity.
+  localparam int unsigned AverageWindowWords = LockWindowWords;
+  localparam int unsigned AverageWindows = LockWindows;
+  localparam int unsigned AverageShift = 9;
+  localparam int unsigned AverageWindowSumBits = 18;
+  localparam int unsigned AverageSumBits = 20;
 
   // lock time-out, 16 us at 8 ns a word
   localparam int unsigned LockTimeoutWords = 2000;

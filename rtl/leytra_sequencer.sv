@@ -3,6 +3,8 @@
 // Acquisition declares lock after LockWindows good windows of 128 words in a row, judged on the proportional
 // path's spread, the integrator's clamp and drift, slips and transitions, while a locked window is judged on
 // the clamp, slips and transitions alone. The sequencer runs in track mode only and restarts on a mode change.
+// It also sums the integrator over its windows and latches the mean of the last AverageWindows of them, which
+// hold runs on.
 module leytra_sequencer
   import leytra_pkg::*;
 (
@@ -20,7 +22,10 @@ module leytra_sequencer
   output logic                             locked_o,
   output logic                             no_transition_set_o,
   output logic                             lock_timeout_set_o,
-  output logic                             lock_lost_set_o
+  output logic                             lock_lost_set_o,
+  output logic signed [IntegratorBits-1:0] mean_o,
+  output logic [AverageShift-1:0]          mean_fraction_o,
+  output logic                             mean_valid_o
 );
 
   localparam int unsigned ActivityCountBits = $clog2(ActivityWords);
@@ -29,6 +34,7 @@ module leytra_sequencer
   localparam int unsigned SpreadBits = 24;
   localparam logic signed [IntegratorBits-1:0] IntegratorLimit = IntegratorBits'(IntegratorClamp);
   localparam logic signed [IntegratorBits:0] DriftLimit = (IntegratorBits+1)'(LockIntegratorDrift);
+  localparam int unsigned FilledBits = $clog2(AverageWindows);
 
   seq_state_e                       state_d, state_q;
   logic [1:0]                       mode_q;
@@ -47,7 +53,16 @@ module leytra_sequencer
   logic [15:0]                      transitions_sum_d, transitions_sum_q, transitions_sum_next;
   logic                             mode_change, activity_end, active, quiet_timed_out;
   logic                             window_end, lock_timed_out, held, good;
-  logic                             start_windows, restart_activity;
+  logic                             start_windows, restart_activity, restart_mean;
+  logic signed [AverageWindowSumBits-1:0] average_sum_d, average_sum_q, average_total;
+  logic [AverageWindows-2:0][AverageWindowSumBits-1:0] window_sums_d, window_sums_q;
+  logic [FilledBits-1:0]            windows_filled_d, windows_filled_q;
+  logic signed [AverageSumBits-1:0] mean_sum;
+  logic signed [IntegratorBits-1:0] mean_whole;
+  logic [AverageShift-1:0]          mean_low;
+  logic signed [IntegratorBits-1:0] mean_d, mean_q;
+  logic [AverageShift-1:0]          mean_fraction_d, mean_fraction_q;
+  logic                             mean_valid_d, mean_valid_q;
 
   // activity windows
   assign mode_change     = (mode_i != mode_q);
@@ -76,6 +91,19 @@ module leytra_sequencer
                 (drift <= DriftLimit) && (drift >= -DriftLimit);
   assign windows_good_next = good ? windows_good_q + 3'd1 : 3'd0;
 
+  // integrator mean over the last windows
+  // The sum is floored by taking its bits above AverageShift, and the fraction is the bits below, so a
+  // negative mean keeps a positive fraction.
+  assign average_total = average_sum_q + AverageWindowSumBits'(integrator_i);
+  always_comb begin
+    mean_sum = AverageSumBits'(average_total);
+    for (int index = 0; index < AverageWindows - 1; index++) begin
+      mean_sum = mean_sum + AverageSumBits'($signed(window_sums_q[index]));
+    end
+  end
+  assign mean_whole = IntegratorBits'(mean_sum >>> AverageShift);
+  assign mean_low   = mean_sum[AverageShift-1:0];
+
   // next state
   always_comb begin
     state_d             = state_q;
@@ -92,8 +120,15 @@ module leytra_sequencer
     clamp_hit_d         = clamp_hit_q;
     slips_sum_d         = slips_sum_q;
     transitions_sum_d   = transitions_sum_q;
+    average_sum_d       = average_sum_q;
+    window_sums_d       = window_sums_q;
+    windows_filled_d    = windows_filled_q;
+    mean_d              = mean_q;
+    mean_fraction_d     = mean_fraction_q;
+    mean_valid_d        = mean_valid_q;
     start_windows       = 1'b0;
     restart_activity    = 1'b0;
+    restart_mean        = 1'b0;
     no_transition_set_o = 1'b0;
     lock_timeout_set_o  = 1'b0;
     lock_lost_set_o     = 1'b0;
@@ -104,6 +139,7 @@ module leytra_sequencer
       windows_good_d   = '0;
       start_windows    = 1'b1;
       restart_activity = 1'b1;
+      restart_mean     = 1'b1;
     end else if (mode_change) begin
       // leaving or entering track: nothing judged in the old mode counts, and lock is found again
       if (state_q == SeqLocked) begin
@@ -113,6 +149,7 @@ module leytra_sequencer
       windows_good_d   = '0;
       start_windows    = 1'b1;
       restart_activity = 1'b1;
+      restart_mean     = 1'b1;
     end else if (mode_i == 2'(ModeTrack)) begin
       // transitions, in every state
       activity_count_d = activity_end ? '0 : activity_count_q + 1'b1;
@@ -133,6 +170,7 @@ module leytra_sequencer
             acquire_words_d = '0;
             windows_good_d  = '0;
             start_windows   = 1'b1;
+            restart_mean    = 1'b1;
           end
         end
 
@@ -146,6 +184,7 @@ module leytra_sequencer
             acquire_words_d = '0;
             windows_good_d  = '0;
             start_windows   = 1'b1;
+            restart_mean    = 1'b1;
           end else if (!window_end) begin
             window_count_d    = window_count_q + 1'b1;
             proportional_d    = proportional_next;
@@ -154,12 +193,24 @@ module leytra_sequencer
             clamp_hit_d       = clamp_hit_next;
             slips_sum_d       = slips_sum_next;
             transitions_sum_d = transitions_sum_next;
+            average_sum_d     = average_total;
             if (lock_timed_out) begin
               state_d            = SeqTimedOut;
               lock_timeout_set_o = 1'b1;
             end
           end else begin
             start_windows = 1'b1;
+            if (windows_filled_q == FilledBits'(AverageWindows - 1)) begin
+              mean_d          = mean_whole;
+              mean_fraction_d = mean_low;
+              mean_valid_d    = 1'b1;
+            end else begin
+              windows_filled_d = windows_filled_q + 1'b1;
+            end
+            window_sums_d[0] = average_total;
+            for (int index = 1; index < AverageWindows - 1; index++) begin
+              window_sums_d[index] = window_sums_q[index - 1];
+            end
             if (state_q == SeqAcquire) begin
               windows_good_d = windows_good_next;
               if (windows_good_next == 3'(LockWindows)) begin
@@ -196,6 +247,11 @@ module leytra_sequencer
       clamp_hit_d        = 1'b0;
       slips_sum_d        = '0;
       transitions_sum_d  = '0;
+      average_sum_d      = '0;
+    end
+
+    if (restart_mean) begin
+      windows_filled_d = '0;
     end
   end
 
@@ -216,6 +272,12 @@ module leytra_sequencer
       clamp_hit_q        <= 1'b0;
       slips_sum_q        <= '0;
       transitions_sum_q  <= '0;
+      average_sum_q      <= '0;
+      window_sums_q      <= '0;
+      windows_filled_q   <= '0;
+      mean_q             <= '0;
+      mean_fraction_q    <= '0;
+      mean_valid_q       <= 1'b0;
     end else begin
       state_q            <= state_d;
       mode_q             <= mode_i;
@@ -232,10 +294,19 @@ module leytra_sequencer
       clamp_hit_q        <= clamp_hit_d;
       slips_sum_q        <= slips_sum_d;
       transitions_sum_q  <= transitions_sum_d;
+      average_sum_q      <= average_sum_d;
+      window_sums_q      <= window_sums_d;
+      windows_filled_q   <= windows_filled_d;
+      mean_q             <= mean_d;
+      mean_fraction_q    <= mean_fraction_d;
+      mean_valid_q       <= mean_valid_d;
     end
   end
 
   assign state_o  = state_q;
   assign locked_o = (state_q == SeqLocked) && (mode_i == 2'(ModeTrack));
+  assign mean_o          = mean_q;
+  assign mean_fraction_o = mean_fraction_q;
+  assign mean_valid_o    = mean_valid_q;
 
 endmodule : leytra_sequencer

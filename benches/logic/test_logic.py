@@ -16,6 +16,9 @@ PACKAGE = rtl.package()
 PARAMS = loop.LoopParams.from_package()
 RJ_UI_RMS = 0.01
 LOCK_LIMIT_US = 10.0
+HOLD_WORDS = 2000
+HOLD_LIMIT_UI = 0.2
+HOLD_MARK_UI = 0.25
 CONTROL_TRACK_CHECKED = 0b1100
 CONTROL_HOLD_CHECKED = 0b1101
 FLAG_NO_TRANSITION = 0b001
@@ -34,8 +37,8 @@ def phase_model(words, ppm=0.0, seed=1, pattern="prbs31", rj=RJ_UI_RMS, timing=N
                            offset_ui=offset_ui)
 
 
-async def locked_loop(dut, ppm, seed, words=1300):
-    bench = ClosedLoop(dut, phase_model(words + 400, ppm=ppm, seed=seed))
+async def locked_loop(dut, ppm, seed, words=1300, after=400):
+    bench = ClosedLoop(dut, phase_model(words + after, ppm=ppm, seed=seed))
     await bench.start()
     await bench.run(words, stop_at_lock=True)
     return bench
@@ -67,9 +70,16 @@ async def lock_from_reset(dut, ppm, seed):
 
 @cocotb.test()
 async def codes_match_model(dut):
-    bench = ClosedLoop(dut, phase_model(1600, ppm=200, seed=4))
+    # track, hold, a track too short to latch a mean, and hold again
+    bench = ClosedLoop(dut, phase_model(2100, ppm=200, seed=4))
     await bench.start()
-    await bench.run(1200)
+    await bench.run(1000)
+    await bench.write(PACKAGE.RegControl, loop.MODE_HOLD)
+    await bench.run(600)
+    await bench.write(PACKAGE.RegControl, loop.MODE_TRACK)
+    await bench.run(200)
+    await bench.write(PACKAGE.RegControl, loop.MODE_HOLD)
+    await bench.run(200)
     codes, locked = bench.model_codes(PARAMS)
     mismatches = [word for word, (ours, theirs) in enumerate(zip(bench.codes, codes)) if ours != theirs]
     model_lock = next((word for word, state in enumerate(locked) if state), None)
@@ -134,6 +144,101 @@ async def data_stops(dut, after):
 
 
 # modes and checker
+
+def hold_figures(bench, start, stop=None):
+    """Worst sampling error of words start to stop, and the words until it first passes HOLD_MARK_UI."""
+    worst = np.array([np.max(np.abs(error)) for error in bench.errors[start:stop]])
+    if worst.size == 0:
+        raise ValueError("no words after the hold began")
+    over = np.flatnonzero(worst > HOLD_MARK_UI)
+    return float(worst.max()), None if over.size == 0 else int(over[0])
+
+
+def centred_code(bench, word):
+    """Code that puts the mean sampling instant of a later word on the bit centre, from the phase model's
+    error in the latest word, its ppm and the ideal curves' 32 codes a UI."""
+    error = float(np.mean(bench.errors[-1]))
+    walk = (word - (bench.word - 1)) * PACKAGE.WordBits * bench.phase.ppm * 1e-6
+    return int(round(bench.unwrapped[-1] - 32 * (error + walk))) % PACKAGE.Codes
+
+
+@cocotb.test()
+@cocotb.parametrize(ppm=[200, -200], seed=[1, 2], entry=[128, 256, 384, 512])
+async def hold_after_lock(dut, ppm, seed, entry):
+    bench = ClosedLoop(dut, phase_model(1300 + entry + HOLD_WORDS + 50, ppm=ppm, seed=seed))
+    await bench.start()
+    await bench.run(1300, stop_at_lock=True)
+    assert bench.lock_word() is not None
+    await bench.run(entry)
+    start = bench.word
+    await bench.write(PACKAGE.RegControl, loop.MODE_HOLD)
+    await bench.run(HOLD_WORDS)
+    worst, to_mark = hold_figures(bench, start)
+    record("hold_after_lock", ppm=ppm, seed=seed, entry=entry, words=len(bench.errors) - start,
+           worst_phase_error_ui=worst, words_to_mark=to_mark)
+    assert worst <= HOLD_LIMIT_UI, f"{worst:.3f} UI in hold"
+
+
+@cocotb.test()
+@cocotb.parametrize(ppm=[200, -200])
+async def hold_track_hold(dut, ppm):
+    bench = await locked_loop(dut, ppm, 1, after=128 + 400 + HOLD_WORDS + 50)
+    assert bench.lock_word() is not None
+    await bench.run(128)
+    first = bench.word
+    await bench.write(PACKAGE.RegControl, loop.MODE_HOLD)
+    await bench.run(300)
+    back = bench.word
+    await bench.write(PACKAGE.RegControl, loop.MODE_TRACK)
+    await bench.run(100)
+    second = bench.word
+    await bench.write(PACKAGE.RegControl, loop.MODE_HOLD)
+    await bench.run(HOLD_WORDS)
+    first_worst, _ = hold_figures(bench, first, back + 3)
+    second_worst, to_mark = hold_figures(bench, second)
+    record("hold_track_hold", ppm=ppm, first_worst_ui=first_worst, second_worst_ui=second_worst,
+           words_to_mark=to_mark)
+    assert max(first_worst, second_worst) <= HOLD_LIMIT_UI, f"{first_worst:.3f} and {second_worst:.3f} UI"
+
+
+@cocotb.test()
+@cocotb.parametrize(ppm=[200, -200])
+async def fixed_then_hold(dut, ppm):
+    # fixed phase at the code where the bit centre will be when hold begins
+    words = 300
+    bench = await locked_loop(dut, ppm, 2, after=128 + words + HOLD_WORDS + 50)
+    assert bench.lock_word() is not None
+    await bench.run(128)
+    code = centred_code(bench, bench.word + 1 + words + 3)
+    await bench.write(PACKAGE.RegFixedCode, code)
+    await bench.write(PACKAGE.RegControl, loop.MODE_FIXED)
+    await bench.run(words - 1)
+    start = bench.word
+    await bench.write(PACKAGE.RegControl, loop.MODE_HOLD)
+    await bench.run(HOLD_WORDS)
+    entry = float(np.max([np.max(np.abs(error)) for error in bench.errors[start + 3:start + 6]]))
+    worst, to_mark = hold_figures(bench, start + 3)
+    record("fixed_then_hold", ppm=ppm, code=code, entry_error_ui=entry, worst_phase_error_ui=worst,
+           words_to_mark=to_mark)
+    assert worst <= HOLD_LIMIT_UI, f"{worst:.3f} UI in hold, {entry:.3f} UI at entry"
+
+
+@cocotb.test()
+async def hold_without_mean(dut):
+    # hold before the first mean is latched runs on the integrator as it stands, with no fraction
+    bench = ClosedLoop(dut, phase_model(700, ppm=200, seed=1))
+    await bench.start()
+    await bench.run(300)
+    await bench.write(PACKAGE.RegControl, loop.MODE_HOLD)
+    await bench.run(10)
+    status = await bench.read(PACKAGE.RegStatus)
+    integrator = ((status >> 16) & 0xFFFF) - ((status >> 16) & 0x8000) * 2
+    first = len(bench.unwrapped)
+    await bench.run(250)
+    moved = bench.unwrapped[-1] - bench.unwrapped[first]
+    expected = integrator * (len(bench.unwrapped) - 1 - first) / 2 ** PACKAGE.FractionBits
+    record("hold_without_mean", integrator=integrator, codes_moved=moved, expected=expected)
+    assert integrator != 0 and abs(moved - expected) <= 1, f"moved {moved} against {expected:.2f}"
 
 @cocotb.test()
 async def hold_keeps_data(dut):
