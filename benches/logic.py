@@ -18,6 +18,8 @@ from leytra import logic_harness, loop  # noqa: E402
 
 TOOLS = ("make", "verilator", "iverilog", "vvp")
 TIMEOUT_CASES = ("no_transitions", "data_stops", "out_of_range")
+HOLD_FIGURES = {"hold_after_lock": ("worst_phase_error_ui",), "fixed_then_hold": ("worst_phase_error_ui",),
+                "hold_track_hold": ("first_worst_ui", "second_worst_ui")}
 
 
 class BenchFailure(RuntimeError):
@@ -84,10 +86,14 @@ def reset_unknown_outputs(folder, sources):
 
 
 def figures(record, ran, failed):
-    locks = {}
+    locks, holds = {}, {}
     for entry in record:
         if entry["case"] == "lock_from_reset":
             locks.setdefault(entry["ppm"], []).append(entry["lock_time_us"])
+        for name in HOLD_FIGURES.get(entry["case"], ()):
+            if name not in entry or "ppm" not in entry:
+                raise BenchFailure(f"a {entry['case']} entry of the record has no {name} or ppm")
+            holds.setdefault(entry["ppm"], []).append(entry[name])
     flagged = sum(1 for entry in record if entry["case"] in TIMEOUT_CASES and entry.get("timeout_flagged"))
     latency = [entry["latency_words"] for entry in record if entry["case"] == "latency"]
     if not latency or latency[0] is None:
@@ -100,7 +106,8 @@ def figures(record, ran, failed):
 
     return {"failures": len(failed), "cases": len(ran), "timeouts_flagged": flagged,
             "latency_words": latency[0], "lock_time_plus200_us": worst(locks.get(200)),
-            "lock_time_minus200_us": worst(locks.get(-200))}
+            "lock_time_minus200_us": worst(locks.get(-200)), "hold_error_plus200_ui": worst(holds.get(200)),
+            "hold_error_minus200_ui": worst(holds.get(-200))}
 
 
 def model_delay_locks():
@@ -141,6 +148,8 @@ def main():
         print(f"{name} = {values[name]}")
     print(f"lock_time_plus200_us = {values['lock_time_plus200_us']:.3f}")
     print(f"lock_time_minus200_us = {values['lock_time_minus200_us']:.3f}")
+    print(f"hold_error_plus200_ui = {values['hold_error_plus200_ui']:.3f}")
+    print(f"hold_error_minus200_ui = {values['hold_error_minus200_ui']:.3f}")
     for ppm, name in ((200, "plus200"), (-200, "minus200")):
         text = "none" if delayed[ppm] is None else f"{delayed[ppm]:.3f}"
         print(f"model_six_word_delay_lock_{name}_us = {text}")

@@ -46,6 +46,32 @@ def test_figures_take_the_worst_lock_in_either_order():
         assert values["timeouts_flagged"] == 1 and values["latency_words"] == 5
 
 
+def hold(case, ppm, *values):
+    names = ("first_worst_ui", "second_worst_ui") if case == "hold_track_hold" else ("worst_phase_error_ui",)
+    return {"case": case, "ppm": ppm, **dict(zip(names, values))}
+
+
+def test_figures_take_the_worst_hold_error_in_either_order():
+    base = [{"case": "latency", "latency_words": 5}, hold("hold_after_lock", -200, 0.05)]
+    cases = [hold("hold_after_lock", 200, 0.11), hold("fixed_then_hold", 200, 0.07),
+             hold("hold_track_hold", 200, 0.09, 0.16)]
+    for order in (cases, cases[::-1]):
+        values = logic.figures(base + order, ["a"], [])
+        assert values["hold_error_plus200_ui"] == 0.16 and values["hold_error_minus200_ui"] == 0.05
+    values = logic.figures(base + [hold("hold_track_hold", 200, 0.19, 0.08)], ["a"], [])
+    assert values["hold_error_plus200_ui"] == 0.19
+
+
+def test_missing_hold_figure_gives_no_value():
+    values = logic.figures([{"case": "latency", "latency_words": 5}, hold("hold_after_lock", 200, None)],
+                           ["a"], [])
+    assert values["hold_error_plus200_ui"] != values["hold_error_plus200_ui"]
+    assert values["hold_error_minus200_ui"] != values["hold_error_minus200_ui"]
+    with pytest.raises(logic.BenchFailure):
+        logic.figures([{"case": "latency", "latency_words": 5}, {"case": "fixed_then_hold", "ppm": 200}],
+                      ["a"], [])
+
+
 def test_unlocked_case_gives_no_lock_time_and_missing_latency_fails():
     values = logic.figures([{"case": "latency", "latency_words": 5}, lock(200, None)], ["a"], ["a"])
     assert values["failures"] == 1 and values["lock_time_plus200_us"] != values["lock_time_plus200_us"]

@@ -66,12 +66,102 @@ class TestFilter:
             assert model.phase == (10 * 256 + sign * PARAMS.lead_clamp) % (1 << PARAMS.phase_bits)
             assert model.code == 10 + sign * 4
 
-    def test_hold_starts_from_the_average(self):
+    def test_hold_starts_from_the_latched_mean(self):
         model = loop.WordLoop(PARAMS)
-        model.average, model.integrator = -200, -230
+        model.mean, model.mean_fraction, model.mean_valid, model.integrator = -200, 0, True, -230
         model.mode = loop.MODE_HOLD
         model.step_word(*zeros())
         assert model.integrator == -200 and model.phase == (1 << 14) - 200
+
+    def test_hold_without_a_mean_keeps_the_integrator(self):
+        model = loop.WordLoop(PARAMS)
+        model.mean, model.mean_fraction, model.integrator = -200, 300, -230
+        model.mode = loop.MODE_HOLD
+        for _ in range(3):
+            model.step_word(*zeros())
+        assert model.integrator == -230 and model.hold_fraction == 0
+        assert model.phase == (1 << 14) - 3 * 230
+
+
+def locked_at_window_end(integrator, windows, partial, count=PARAMS.average_window_words - 1):
+    """A locked model in track whose next word ends a lock window, with the integrator steady."""
+    model = loop.WordLoop(PARAMS)
+    model.state, model.integrator, model.window_count = loop.SEQ_LOCKED, integrator, count
+    model.average_windows, model.average_sum = tuple(windows), partial
+    return model
+
+
+class TestHoldMean:
+    WINDOW = -210 * PARAMS.average_window_words
+
+    def test_package_sizes(self):
+        assert PARAMS.average_window_words == PARAMS.lock_window_words
+        assert PARAMS.average_windows == PARAMS.lock_windows
+        assert PARAMS.average_window_words * PARAMS.average_windows == 1 << PARAMS.average_shift
+
+    def test_negative_mean_rounds_toward_minus_infinity(self):
+        # 512 words of -210 less 5 units: -210.0098 a word, so -211 and 507/512, not -210 and -5/512
+        model = locked_at_window_end(-210, [self.WINDOW] * 3, -210 * 127 - 5)
+        model.step_word(*zeros())
+        assert (model.mean, model.mean_fraction, model.mean_valid) == (-211, 507, True)
+        assert model.average_windows == (self.WINDOW - 5, self.WINDOW, self.WINDOW)
+        assert model.average_sum == 0
+
+    def test_positive_mean_keeps_its_fraction(self):
+        model = locked_at_window_end(210, [-self.WINDOW] * 3, 210 * 127 + 5)
+        model.step_word(*zeros())
+        assert (model.mean, model.mean_fraction) == (210, 5)
+
+    def test_fraction_carries_into_the_move(self):
+        model = loop.WordLoop(PARAMS, start_code=32)
+        model.mean, model.mean_fraction, model.mean_valid = -211, 507, True
+        model.mode = loop.MODE_HOLD
+        size = 1 << PARAMS.phase_bits
+        moves, phase = [], model.phase
+        for _ in range(512):
+            model.step_word(*zeros())
+            moves.append((model.phase - phase + size // 2) % size - size // 2)
+            phase = model.phase
+        # the first word adds 507/512 and no carry, the second carries, and 512 words add exactly 507 units
+        assert moves[:3] == [-211, -210, -210]
+        assert set(moves) == {-211, -210}
+        assert sum(moves) == -211 * 512 + 507
+
+    def test_latch_only_at_a_full_window(self):
+        # one word before the window's end nothing is latched
+        model = locked_at_window_end(-210, [self.WINDOW] * 3, -210 * 126, count=PARAMS.average_window_words - 2)
+        model.step_word(*zeros())
+        assert not model.mean_valid and model.average_sum == -210 * 127
+
+        # three windows are not four: the window is kept and nothing is latched
+        model = locked_at_window_end(-210, [self.WINDOW] * 2, -210 * 127)
+        model.step_word(*zeros())
+        assert not model.mean_valid and len(model.average_windows) == 3
+
+    def test_mode_change_restarts_the_sum_and_keeps_the_latch(self):
+        model = locked_at_window_end(-210, [self.WINDOW] * 2, -210 * 50, count=50)
+        model.mean, model.mean_fraction, model.mean_valid = -209, 100, True
+        model.mode = loop.MODE_FIXED
+        model.step_word(*zeros())
+        assert model.average_windows == () and model.average_sum == 0
+        assert (model.mean, model.mean_fraction, model.mean_valid) == (-209, 100, True)
+
+        # fixed phase and hold add nothing, and track starts from an empty window
+        for _ in range(5):
+            model.step_word(*zeros())
+        assert model.average_sum == 0
+        model.mode = loop.MODE_TRACK
+        model.step_word(*zeros())
+        assert model.average_sum == 0 and model.average_windows == ()
+
+    def test_data_that_stops_restarts_the_windows_and_keeps_the_latch(self):
+        model = locked_at_window_end(-210, [self.WINDOW], 0, count=0)
+        model.mean, model.mean_fraction, model.mean_valid = -209, 100, True
+        for _ in range(PARAMS.no_transition_timeout_words + 10):
+            model.step_word(*zeros())
+        assert model.state == loop.SEQ_ACTIVITY and model.flags["no_transition_timeout"]
+        assert model.average_windows == () and model.average_sum == 0
+        assert (model.mean, model.mean_fraction, model.mean_valid) == (-209, 100, True)
 
 
 class TestVotes:

@@ -85,6 +85,15 @@ def test_move_clamp_is_the_encoder_rate():
     assert package.IntegratorClamp == package.MoveClamp - package.Kp
 
 
+def test_hold_mean_sums_fit_their_registers():
+    package = rtl.package()
+    words = package.AverageWindowWords
+    assert words * package.AverageWindows == 1 << package.AverageShift
+    assert words * package.IntegratorClamp < 1 << (package.AverageWindowSumBits - 1)
+    assert words * package.AverageWindows * package.IntegratorClamp < 1 << (package.AverageSumBits - 1)
+    assert package.IntegratorClamp < 1 << (package.AverageSumBits - package.AverageShift - 1)
+
+
 # word clock and the last 1:2 on Icarus
 
 DATA_POSITION = {0: 0, 1: 2, 2: 4, 3: 6, 8: 1, 9: 3, 10: 5, 11: 7}
