@@ -102,6 +102,11 @@ demux: netlists extract venv
 logic: venv
 	$(PYTHON) benches/logic.py
 
+# hold drift on the loop model: worst error over 2000 words of hold and the hold time to 0.25 UI at +-200 ppm
+.PHONY: hold-drift
+hold-drift: venv
+	$(PYTHON) tools/hold_drift.py
+
 # jitter tolerance over frequency and the bathtub from one corner's model inputs (INPUTS=file.json)
 .PHONY: jtol-curve
 jtol-curve: venv

@@ -517,3 +517,51 @@ def run(params, words, ppm=0.0, sj_uipp=0.0, sj_hz=0.0, rj_ui_rms=0.0, seed=1, t
     flags = dict(loop.flags, locked=locked_word is not None)
     lock_time = None if locked_word is None else locked_word * WORD_NS * 1e-3
     return Trace(code, unwrapped, integrator, state, locked_word, lock_time, np.concatenate(errors), flags)
+
+
+# hold after lock
+
+def words_to_mark(worst_ui, mark_ui):
+    """Index of the first word whose worst sampling error passes mark_ui, or None if none does."""
+    worst_ui = np.asarray(worst_ui, dtype=float)
+    if worst_ui.ndim != 1 or worst_ui.size == 0 or not np.all(np.isfinite(worst_ui)):
+        raise ValueError("words_to_mark needs a non-empty run of finite errors")
+    over = np.flatnonzero(worst_ui > mark_ui)
+    return None if over.size == 0 else int(over[0])
+
+
+def hold_after_lock(params, ppm, entry_words, hold_words, rj_ui_rms=0.01, seed=1, timing=None,
+                    lock_limit_words=2000):
+    """Locks from reset, tracks entry_words more and holds for hold_words. Returns the lock word and the worst
+    sampling error of each word from the one whose code hold first moves."""
+    if entry_words < 0 or hold_words < 1:
+        raise ValueError(f"entry_words {entry_words} and hold_words {hold_words} are out of range")
+    words = lock_limit_words + entry_words + hold_words + 8
+    model = WordLoop(params)
+    phase = PhaseModel(words, ppm, rj_ui_rms=rj_ui_rms, seed=seed, timing=timing, word_bits=params.word_bits)
+    stream = Deserializer(params.word_bits)
+    worst = []
+    word = 0
+
+    def step():
+        nonlocal word
+        data, edge, error = phase.sample(word, model.code)
+        stream.push(data, edge)
+        worst.append(float(np.max(np.abs(error))))
+        model.step_word(*stream.word(word - 2))
+        word += 1
+
+    while not model.locked:
+        if word == lock_limit_words:
+            raise RuntimeError(f"no lock within {lock_limit_words} words at {ppm} ppm, seed {seed}")
+        step()
+    lock_word = word - 1
+    for _ in range(entry_words):
+        step()
+
+    # the first word sampled on a code that hold moved is the next one
+    model.mode = MODE_HOLD
+    start = word + 1
+    while word < start + hold_words:
+        step()
+    return lock_word, np.asarray(worst[start:])

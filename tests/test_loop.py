@@ -372,3 +372,26 @@ class TestHold:
         assert trace.code.size == 10 and trace.phase_error_ui.size == 1280
         with pytest.raises(ValueError):
             loop.run(PARAMS, 0)
+
+
+class TestHoldAfterLock:
+    def test_words_to_mark(self):
+        assert loop.words_to_mark([0.1, 0.3, 0.2], 0.25) == 1
+        assert loop.words_to_mark([0.25, 0.2, 0.26], 0.25) == 2
+        assert loop.words_to_mark([0.1, 0.2], 0.25) is None
+        for garbled in ([], [0.1, np.nan], [[0.1, 0.3]]):
+            with pytest.raises(ValueError):
+                loop.words_to_mark(garbled, 0.25)
+
+    def test_hold_after_lock_stays_on_the_data(self):
+        lock_word, worst = loop.hold_after_lock(PARAMS, 200, 128, 300)
+        assert lock_word == 703 and worst.size == 300
+        assert 0.01 < worst.max() < 0.2
+
+    def test_bad_arguments_and_no_lock_fail(self):
+        with pytest.raises(ValueError):
+            loop.hold_after_lock(PARAMS, 200, -1, 10)
+        with pytest.raises(ValueError):
+            loop.hold_after_lock(PARAMS, 200, 0, 0)
+        with pytest.raises(RuntimeError):
+            loop.hold_after_lock(PARAMS, 2000, 0, 10, lock_limit_words=300)

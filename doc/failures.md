@@ -768,3 +768,22 @@ runs at the corner named.
   were met (31.50 to 31.74 ps): the skew bench listed the retimer, cml_latch and clock_follower as its cells, and
   a row of a kind-analog configuration is judged as extracted only when every cell its bench lists is drawn. The
   bench now lists the quad alone and includes its loads' schematics itself (commit 672ac0a).
+
+## Hold on the integrator's mean
+
+- Hold started from the integrator's mean over the last 128 words, cut to a whole unit of 1/256 code a word,
+  and that mean kept running in hold and fixed phase. On a copy of that RTL the logic bench's hold cases (cocotb
+  on Verilator, seed 1) failed ten of twenty: seven of the sixteen holds entered 128 to 512 words after lock at
+  ±200 ppm reached 0.201 to 0.403 UI within 2000 words, the second hold of track, hold, track for 100 words and
+  hold reached 0.425 UI at +200 ppm, and a hold entered from fixed phase slipped (0.5 UI) at both signs. Hold now
+  runs on a mean over 512 words with its fraction carried into the move, latched in track only.
+- The first 512-word mean counted its own 128-word windows from reset and from each mode change. On the loop
+  model (`loop.WordLoop` around `loop.PhaseModel`, ideal curves, 0.01 UI rms random jitter, seeds 1 and 2) a
+  hold entered at lock reached 0.30 UI at +200 ppm and 0.50 UI at −200 ppm, because the mean latched before lock
+  (words 128 to 639) still held the integrator's approach to its final value (at −200 ppm its 64-word means were
+  195 at words 128 to 191 and 206 at words 192 to 255, against 209.7). The sums now follow the lock detector's
+  windows, so at lock the mean is the mean over the four lock windows. A hold entered at lock at −200 ppm still
+  reached 0.23 and 0.25 UI on the model, because the first lock window holds the last of that approach, so hold
+  is to be entered one lock window or more after lock (doc/logic.md, Hold).
+- Icarus rejected the reset value `'{default: '0}` of an unpacked array of window sums. The sums are now a packed
+  array, reset with `'0`.

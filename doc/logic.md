@@ -142,23 +142,71 @@ then, and the code that the word causes reaches the slices 38 ns after that bit.
 | Mode | RegControl[1:0] | Behaviour |
 |---|---|---|
 | track | 0 | the loop above |
-| hold | 1 | votes ignored, the integrator is frozen and added to the phase every word |
+| hold | 1 | votes ignored, the phase moves every word by the integrator's latched mean, fraction included |
 | fixed phase | 2 | the phase takes RegFixedCode, and the encoder walks there as in track |
 
 Lock reads low in every mode but track. Every change of mode restarts the sequencer's windows and counts, and
 a lane that was locked returns to acquisition without a lock-lost flag, so going back to track acquires lock
 again from fresh windows and a fresh lock time-out.
 
-On entering hold, the integrator takes its mean over the last 128 words (`AverageWords`) instead of its value
-at that word. The value at one word carries the limit cycle's swing of about ±18 units, which over 2 us is up to
-±18 codes of drift. We checked this on the model (`loop.WordLoop` and `loop.PhaseModel` driven as `loop.run`
-drives them, typ inputs, +200 ppm, 0.01 UI rms random jitter, seed 1), entering 250 words of hold at 16
-different words between 128 and 158 words after lock. A hold that kept the last value reached 0.48 UI of phase
-error, and one that starts from the mean stayed within 0.14 UI.
-Mode 3 is not used and behaves as hold without the mean.
+Mode 3 is not used and behaves as hold on the integrator as it stands, with no fraction.
+
+### Hold
+
+In hold nothing corrects the phase, so the filter has to keep moving it at the frequency offset that track
+found. The integrator's value at any one word carries the limit cycle's swing of about ±18 units, so hold runs
+on its mean instead. The sequencer sums the integrator over each of its 128-word lock windows, in track only,
+and keeps the sums of the last three windows. Once four windows have been filled, every window end latches the
+mean of the last 512 words (`AverageWindows` of `AverageWindowWords`). The whole part, floor(sum / 512), goes to
+a register of IntegratorBits, and the fraction, the low nine bits of the sum (`AverageShift`), to a register of
+its own. Both come from the sum's bits, so a negative mean (the integrator sits near −210 at +200 ppm) rounds
+toward minus infinity and keeps a positive fraction. For example, a sum of −107525 latches −211 and 507/512.
+The model does exactly the same with `>>` and `&`. A signed divide would round toward zero and split the RTL
+from the model.
+
+On entering hold, the integrator takes the latched whole part, and a nine-bit accumulator in the filter adds
+the fraction every word. Its carry adds one unit to that word's move, so over 512 words hold moves the phase by
+exactly the latched sum. Both parts matter. A unit of 1/256 code a word is about 1 ppm, and 2000 words at 1 ppm
+move the sampling point by 0.24 UI. The means of 128 words scatter by about ±0.8 unit around the true offset,
+which is why the mean spans four windows.
+
+The sums restart whenever the sequencer's windows restart, except at a window's normal end. That happens on
+every mode change, on the restart command, when acquisition begins and when data stops (the no-transition
+time-out). The latched mean survives all of these and is cleared only by reset. A hold entered after a short
+return to track (less than four windows) therefore runs on the mean of the last four full windows, and
+neither fixed phase nor hold changes that mean. If no mean has been latched since reset, hold runs on the
+integrator as it stands, with no fraction. With data from reset, that is the case until the end of the fourth
+window after acquisition begins (word 575 at ±200 ppm).
+
+Hold should be entered at least one lock window (128 words, 1.024 us) after lock. At lock the latched mean is
+the mean over the four lock windows, and the first of them can still hold the end of the integrator's approach
+to its final value. At −200 ppm on the model that approach ends about 250 words after reset (the integrator's
+64-word means were 195 at words 128 to 191 and 206 at words 192 to 255, against 209.7), and holds entered at
+lock reached 0.23 and 0.25 UI within 2000 words (seeds 1 and 2). Every hold entered one window or more after
+lock stayed within 0.164 UI, on the model and on the RTL.
 
 With the integrator on its clamp, hold moves the code at the clamp's 2.70 codes a word, which the encoder
 delivers in full, so hold builds no backlog.
+
+The figures below come from two runs. The RTL figures are from the logic bench (`make logic`, this RTL, cases
+below), which holds for 2000 words. The model figures are from `make hold-drift` (`tools/hold_drift.py`, which
+calls `loop.hold_after_lock`: ideal curves, 0.01 UI rms random jitter, seeds 1 to 3, hold entered 0 to 640
+words after lock in steps of 64 words and held for 20000 words). Both count the worst sampling error of each
+word's 128 data bits. The hold time is the number of words until that error first passes 0.25 UI. These are
+estimates with random jitter alone, no sinusoidal or supply jitter, from a small number of holds.
+
+| Figure | +200 ppm | −200 ppm | Source |
+|---|---|---|---|
+| Worst error in 2000 words of hold, 11 holds at each sign | 0.146 UI | 0.164 UI | logic bench (RTL) |
+| Worst error in the first 2000 words, entered 128 to 640 words after lock, 27 holds | 0.157 UI | 0.164 UI | hold-drift (model) |
+| Shortest hold time to 0.25 UI, same holds | 8639 words (69.1 us) | 8444 words (67.6 us) | hold-drift (model) |
+| Holds that stayed within 0.25 UI for all 20000 words, same holds | 25 of 27 | 14 of 27 | hold-drift (model) |
+| Worst error in the first 2000 words, entered at lock or 64 words after, 6 holds | 0.144 UI | 0.246 UI | hold-drift (model) |
+| Shortest hold time to 0.25 UI, same holds | 11322 words (90.6 us) | 2076 words (16.6 us) | hold-drift (model) |
+
+For the mode timing, the 54 model holds entered one lock window or more after lock kept the sampling point
+within 0.25 UI for 8444 words (67.6 us) at the shortest at ±200 ppm, and the 12 entered at lock or 64 words
+after for 2076 words (16.6 us) at the shortest.
 
 ## Sequencer and lock detector
 
@@ -328,7 +376,7 @@ thermometer word and its Gray quadrant together, and no load may move more than 
 | Case | Check |
 |---|---|
 | lock_from_reset, ±200 ppm, seeds 1 to 3 | lock within 10 us with 0.01 UI rms random jitter |
-| codes_match_model | RTL codes equal loop.WordLoop's for 1200 words at +200 ppm, and lock on the same word |
+| codes_match_model | RTL codes equal loop.WordLoop's for 2000 words at +200 ppm through track (1000 words), hold (600), track (200) and hold (200), and lock on the same word |
 | lock_within_range, ±300 ppm | lock within 10 us |
 | jitter_after_lock | lock at +200 ppm, then 0.4 UIpp at 1 MHz for 2300 words: lock held throughout, no flag |
 | data_stops, after activity and after lock | the input goes constant; each ends in the no-transition flag and activity detection, never locked again |
@@ -336,6 +384,10 @@ thermometer word and its Gray quadrant together, and no load may move more than 
 | fixed_and_back | lock at +200 ppm, fixed phase at the lock code + 32 for 100 words with lock low, back to track, lock again within 10 us, no flag |
 | lock_at_wrap | lock at 0 ppm with the bit centre at code 0; the lock windows hold codes on both sides of the wrap, and their unwrapped mean lies within 2 codes of 0 |
 | hold_keeps_data | 250 words (2 us) of hold at +200 ppm after lock, no PRBS31 errors, code still ramping |
+| hold_after_lock, ±200 ppm, seeds 1 and 2, entered 128, 256, 384 and 512 words after lock | 2000 words of hold with the worst sampling error within 0.2 UI |
+| hold_track_hold, ±200 ppm | 128 words after lock, hold for 300 words, track for 100 (less than a window), hold for 2000; both holds within 0.2 UI |
+| fixed_then_hold, ±200 ppm | 128 words after lock, fixed phase for 300 words at the code that puts the bit centre under the data sampler when hold begins, then 2000 words of hold within 0.2 UI |
+| hold_without_mean | hold entered 300 words after reset at +200 ppm, before any mean is latched, moves the code at the held integrator's rate, within one code over 250 words |
 | prbs_checker | 0 errors when locked, 3 for one flipped bit, many for PRBS31 data on the PRBS7 checker |
 | prbs7_checked | PRBS7 data locked at −100 ppm and checked with no errors |
 | fixed_phase_sequence | 8→40, 40→8, 15→16, 16→15, 13→17, 17→13, 63→0 and 0→63 load by load |
@@ -354,15 +406,17 @@ come from `loop.run` in the same command, with ideal curves, 0.01 UI rms random 
 
 | Figure | Value |
 |---|---|
-| failures | 0 of 42 cases |
+| failures | 0 of 63 cases |
 | timeouts_flagged | 14 (no_transitions, both data_stops cases and the 11 out_of_range offsets) |
 | reset_unknown_outputs | 0 |
 | latency_words | 5 |
 | lock_time_plus200_us | 5.624 |
 | lock_time_minus200_us | 5.624 |
+| hold_error_plus200_ui | 0.146 (worst of hold_after_lock, hold_track_hold and fixed_then_hold) |
+| hold_error_minus200_ui | 0.164 |
 | model_six_word_delay_lock_plus200_us | 5.624 (model) |
 | model_six_word_delay_lock_minus200_us | 5.624 (model) |
-| logic_cpu_s | 43.7 (Verilator build included, on a shared host) |
+| logic_cpu_s | 54.5 (Verilator build included, on a shared host; 43.7 before the hold cases) |
 
 The same run recorded these case figures:
 
@@ -372,11 +426,20 @@ The same run recorded these case figures:
 | jitter_after_lock | lock held for all 2300 words, no flag, worst sampling error 0.201 UI |
 | data_stops | flags 0b001 after activity, 0b101 (no-transition and lock lost) after lock |
 | hold_at_clamp | integrator 691, 2.699 codes a word against 2.699 |
+| hold_after_lock | worst 0.082 to 0.146 UI at +200 ppm and 0.111 to 0.164 UI at −200 ppm, none past 0.25 UI |
+| hold_track_hold | 0.100 and 0.105 UI at +200 ppm, 0.117 and 0.082 UI at −200 ppm (first and second hold) |
+| fixed_then_hold | codes 45 and 51, 0.083 and 0.041 UI at entry, worst 0.105 and 0.077 UI at +200 and −200 ppm |
+| hold_without_mean | integrator −219, the code moved −213 codes against −213.01 |
 | fixed_and_back | lock low for all 100 fixed-phase words, no flag, lock again 5.128 us after the return |
 | lock_at_wrap | lock at 4.600 us, lock word code 62, mean over the lock windows 63.90 |
 | out_of_range | lock time-out flag alone at all 11 offsets |
 
-We also ran the new cases once on a copy with the previous sequencer, filter and clamps (IntegratorClamp 891,
+We ran the hold cases once on a copy of the previous RTL, whose hold started from a 128-word mean cut to a
+whole unit and kept averaging in every mode. Ten of the twenty failed: seven of the sixteen hold_after_lock
+cases (0.201 to 0.403 UI), the second hold of hold_track_hold at +200 ppm (0.425 UI) and both fixed_then_hold
+cases (0.5 UI, a slip). hold_without_mean passed there as well.
+
+We also ran the lock and mode cases once on a copy with the previous sequencer, filter and clamps (IntegratorClamp 891,
 MoveClamp 1024, spread judged after lock, transitions counted only before acquisition). jitter_after_lock lost
 lock and then timed out, neither data_stops case raised a flag, hold_at_clamp moved 2.89 codes a word against
 its integrator's 3.48, and fixed_and_back kept lock high in fixed phase. lock_at_wrap, lock_within_range and
@@ -388,9 +451,9 @@ checks the word clock's period and edge. A copy of the RTL whose divider toggles
 both checks.
 
 The planted fault `tests/faults/inverted_vote.patch` inverts one edge lane (E0 slot 1) in the last 1:2. On a
-patched copy of this RTL the same command counted 16 failures: no lock at ±200 or ±300 ppm, the codes no longer
-match the model, and the jitter, data-stop after lock, hold, PRBS7, fixed-phase, wrap and lock-lost cases, which
-need lock first.
+patched copy of this RTL the same command counted 36 failures: no lock at ±200 or ±300 ppm, the codes no longer
+match the model, and the jitter, data-stop after lock, hold (all 21 that need lock), PRBS7, fixed-phase, wrap
+and lock-lost cases, which need lock first.
 
 The harness assumes that the tree presents a half-word one 250 MHz period after its last bit was sampled, which
 the tree bench's output delays (2.3 to 3.4 ns at typ) allow.
