@@ -772,11 +772,11 @@ runs at the corner named.
 ## Hold on the integrator's mean
 
 - Hold started from the integrator's mean over the last 128 words, cut to a whole unit of 1/256 code a word,
-  and that mean kept running in hold and fixed phase. On a copy of that RTL the logic bench's hold cases (cocotb
-  on Verilator, seed 1) failed ten of twenty: seven of the sixteen holds entered 128 to 512 words after lock at
-  ±200 ppm reached 0.201 to 0.403 UI within 2000 words, the second hold of track, hold, track for 100 words and
-  hold reached 0.425 UI at +200 ppm, and a hold entered from fixed phase slipped (0.5 UI) at both signs. Hold now
-  runs on a mean over 512 words with its fraction carried into the move, latched in track only.
+  and that mean kept running in hold and fixed phase. On a copy of that RTL ten of the 21 new hold cases of the
+  logic bench (cocotb on Verilator, seed 1) failed. Seven of the sixteen holds entered 128 to 512 words after
+  lock at ±200 ppm reached 0.201 to 0.403 UI within 2000 words, the second hold of track, hold, track for 100
+  words and hold reached 0.425 UI at +200 ppm, and a hold entered from fixed phase slipped (0.5 UI) at both
+  signs. Hold now runs on a mean over 512 words with its fraction carried into the move, latched in track only.
 - The first 512-word mean counted its own 128-word windows from reset and from each mode change. On the loop
   model (`loop.WordLoop` around `loop.PhaseModel`, ideal curves, 0.01 UI rms random jitter, seeds 1 and 2) a
   hold entered at lock reached 0.30 UI at +200 ppm and 0.50 UI at −200 ppm, because the mean latched before lock

@@ -435,9 +435,9 @@ The same run recorded these case figures:
 | out_of_range | lock time-out flag alone at all 11 offsets |
 
 We ran the hold cases once on a copy of the previous RTL, whose hold started from a 128-word mean cut to a
-whole unit and kept averaging in every mode. Ten of the twenty failed: seven of the sixteen hold_after_lock
-cases (0.201 to 0.403 UI), the second hold of hold_track_hold at +200 ppm (0.425 UI) and both fixed_then_hold
-cases (0.5 UI, a slip). hold_without_mean passed there as well.
+whole unit and kept averaging in every mode. Ten of the 21 new cases failed there: seven of the sixteen
+hold_after_lock cases (0.201 to 0.403 UI), the second hold of hold_track_hold at +200 ppm (0.425 UI) and both
+fixed_then_hold cases (0.5 UI, a slip). hold_without_mean passed there as well.
 
 We also ran the lock and mode cases once on a copy with the previous sequencer, filter and clamps (IntegratorClamp 891,
 MoveClamp 1024, spread judged after lock, transitions counted only before acquisition). jitter_after_lock lost
