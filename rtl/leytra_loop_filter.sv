@@ -1,9 +1,9 @@
 // Second-order bang-bang loop filter. Each word votes +1, -1 or 0 from the sign of early minus late; the
 // integrator takes Ki a vote and the phase takes Kp a vote plus the integrator, clamped at what the encoder
-// sustains. Phase and gains are in 1/256 code. Hold adds the integrator alone, starting from the mean that
+// sustains. Phase and gains are in 1/256 code. Hold adds the integrator alone, set on entry to the mean that
 // the sequencer latched over its last four windows, because the value at any one word carries the limit
-// cycle's swing, and it adds the mean's fraction through a register of its own. Fixed phase loads the
-// register's code.
+// cycle's swing. The mean's fraction builds up in a register of its own, whose carry adds one unit to the
+// move. Fixed phase loads the register's code.
 module leytra_loop_filter
   import leytra_pkg::*;
 (
