@@ -179,6 +179,27 @@ async def hold_after_lock(dut, ppm, seed, entry):
     assert worst <= HOLD_LIMIT_UI, f"{worst:.3f} UI in hold"
 
 
+# Hold entered at lock or within the first lock window after it runs on a mean that still holds the
+# integrator's settling. At -200 ppm the loop model reaches 0.23 to 0.25 UI in 2000 words, so these cases
+# are listed misses of the bench (LISTED_MISSES in benches/logic.py) and stay in.
+@cocotb.test()
+@cocotb.parametrize(ppm=[200, -200], seed=[1, 2, 3], entry=[0, 64])
+async def hold_at_lock(dut, ppm, seed, entry):
+    bench = ClosedLoop(dut, phase_model(1300 + entry + HOLD_WORDS + 50, ppm=ppm, seed=seed))
+    await bench.start()
+    await bench.run(1300, stop_at_lock=True)
+    assert bench.lock_word() is not None
+    if entry:
+        await bench.run(entry)
+    start = bench.word
+    await bench.write(PACKAGE.RegControl, loop.MODE_HOLD)
+    await bench.run(HOLD_WORDS)
+    worst, to_mark = hold_figures(bench, start)
+    record("hold_at_lock", ppm=ppm, seed=seed, entry=entry, words=len(bench.errors) - start,
+           worst_phase_error_ui=worst, words_to_mark=to_mark)
+    assert worst <= HOLD_LIMIT_UI, f"{worst:.3f} UI in hold"
+
+
 @cocotb.test()
 @cocotb.parametrize(ppm=[200, -200])
 async def hold_track_hold(dut, ppm):
