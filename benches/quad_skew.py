@@ -5,6 +5,7 @@ import os
 import resource
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -20,20 +21,28 @@ EDGE = quad.EDGE
 FIRST_RISE = quad.FIRST_RISE
 STREAMS = ("d0", "e0", "d1", "e1")
 PHASES = {"d0": 0.0, "e0": 0.25, "d1": 0.5, "e1": 0.75}
-
-# Each stream's step sits in its own clock period, two periods from the next, so every step has settled long
-# before the next stream's window opens. The data alternates, so D0 and D1 see rising steps and E0 and E1 falling.
-STEP_PERIODS = {"d0": 5, "e0": 7, "d1": 9, "e1": 11}
 NEW_BIT = {"d0": 1, "e0": 0, "d1": 1, "e1": 0}
-EARLY = 40e-12
-LATE = 80e-12
-SEARCH_STEPS = 9
+
+# Brackets hold step offsets from the stream's own source edge. The extracted quad captures 7.6 to 18.4 ps after
+# the I rise at its pins over the corners, so the first bracket leaves more than 12 ps on either side. Its ends
+# are run every time, and the bench stops if they do not give [1, 0].
+EARLY = 6e-12
+LATE = 30e-12
+SEARCH_STEPS = 7
 RESOLUTION = 0.3e-12
+
+# Tests follow each other by 1.25 periods (narrow) or 1.75 periods (wide), so the four streams take turns and the
+# steps alternate, D0 and D1 rising and E0 and E1 falling. The step before a test must have ended by that stream's
+# capture a period earlier, which the narrow spacing assures for steps up to REACH after the earliest bracket start.
+FIRST_TEST = 3
+REACH = 20e-12
+SPACINGS = {"narrow": (1.25, ("d0", "e0", "d1", "e1")), "wide": (1.75, ("d0", "e1", "d1", "e0"))}
+
 # Read late in the slave's hold phase, so that a latch near balance has time to resolve. The next edge moves an
 # output no sooner than 19 ps after its source edge (fast_cold), so 120 ps stays clear of it.
 READ_AFTER = 120e-12
 DECIDED = 0.05
-SETTLED = FIRST_RISE + 3 * PERIOD
+SETTLED = FIRST_RISE + (FIRST_TEST - 1.5) * PERIOD
 
 # what the pins must show
 PERIOD_TOLERANCE = 0.5e-12
@@ -55,37 +64,60 @@ def cpu_seconds():
     return sum(usage.ru_utime + usage.ru_stime for usage in used)
 
 
-def source_edge(stream):
-    """Source time of the clock edge that the stream's own step is searched around."""
-    return FIRST_RISE + (STEP_PERIODS[stream] + PHASES[stream]) * PERIOD
+class Test(NamedTuple):
+    stream: str
+    edge: float
+    step: float
 
 
-def stop_time():
-    return max(source_edge(stream) for stream in STREAMS) + READ_AFTER + 2e-12
+def spacing_of(offsets, earliest):
+    return "narrow" if max(offsets.values()) - earliest <= REACH else "wide"
+
+
+def schedule(rounds):
+    """Tests in time order, one a stream in each round. rounds holds (step offsets by stream, spacing) pairs. A round
+    starts a spacing of the round before after that round's last test, which brings every round back to D0."""
+    tests, edge, gap = [], FIRST_RISE + FIRST_TEST * PERIOD, 0.0
+    for offsets, spacing in rounds:
+        periods, order = SPACINGS[spacing]
+        for stream in order:
+            edge += gap * PERIOD
+            phase = ((edge - FIRST_RISE) / PERIOD - PHASES[stream]) % 1.0
+            if min(phase, 1.0 - phase) > 1e-6:
+                raise RuntimeError(f"a {stream} test falls {phase:.3f} periods past its own phase")
+            tests.append(Test(stream, edge, edge + float(offsets[stream])))
+            gap = periods
+    return tests
+
+
+def stop_time(tests):
+    return max(test.edge for test in tests) + READ_AFTER + 2e-12
 
 
 # data pattern
 
-def data_knots(step_times):
-    """(time, level) knots of the data, 0 before the D0 step, 1 after it, 0 after the E0 step and so on. Each step
-    ramps over EDGE and crosses mid-level at its step time."""
-    times = [float(step_times[stream]) for stream in STREAMS]
-    if times[0] < EDGE:
-        raise ValueError("the D0 step is too early")
+def data_knots(tests):
+    """(time, level) knots of the data: 0 at the start, then each test's new bit from its step on. Each step ramps
+    over EDGE and crosses mid-level at its step time."""
+    times = [test.step for test in tests]
+    if not tests or times[0] < EDGE:
+        raise ValueError("no tests, or the first step is too early")
     if any(later - earlier < 2 * EDGE for earlier, later in zip(times, times[1:])):
         raise ValueError("data steps out of order or closer than two edges")
     knots, level = [(0.0, 0)], 0
-    for time in times:
-        knots += [(time - EDGE / 2, level), (time + EDGE / 2, 1 - level)]
+    for test in tests:
+        if NEW_BIT[test.stream] == level:
+            raise ValueError(f"a {test.stream} step finds the data on its new bit already")
+        knots += [(test.step - EDGE / 2, level), (test.step + EDGE / 2, 1 - level)]
         level = 1 - level
     return knots
 
 
-def data_source(step_times, vdd):
+def data_source(tests, vdd):
     common = vdd - quad.DATA_DROP
     lines = []
     for side, sign in (("p", 1), ("n", -1)):
-        points = [(time, common + sign * (level - 0.5) * quad.DATA_SWING) for time, level in data_knots(step_times)]
+        points = [(time, common + sign * (level - 0.5) * quad.DATA_SWING) for time, level in data_knots(tests)]
         lines.append(prbs.pwl_source(f"vdata{side}", f"data{side}_source", "0", points))
         lines.append(f"rdata{side} data{side}_source in{side} 50")
     return "\n".join(lines)
@@ -200,8 +232,8 @@ def _following(first, second):
     return second[index[kept]] - first[kept]
 
 
-def data_delays(time, volts, step_times, settled=SETTLED):
-    """Delay from each stream's step at the source to its crossing at the quad pins, and the data swing there."""
+def data_delays(time, volts, tests, settled=SETTLED):
+    """Delay from each test's step at the source to its crossing at the quad pins, and the data swing there."""
     for name in ("inp", "inn"):
         if name not in volts:
             raise ValueError(f"no waveform for {name}")
@@ -212,44 +244,43 @@ def data_delays(time, volts, step_times, settled=SETTLED):
         raise RuntimeError(f"data: {swing:.3f} Vppd at the pins, outside {DATA_SWING}")
     found = measure.crossings(time, volts["inp"], volts["inn"], edge="both")
     found = found[found > settled]
-    if found.size != len(STREAMS):
-        raise RuntimeError(f"{found.size} data crossings at the pins, not {len(STREAMS)}")
-    delays = {}
-    for stream, crossing in zip(STREAMS, found):
-        delay = crossing - step_times[stream]
+    if found.size != len(tests):
+        raise RuntimeError(f"{found.size} data crossings at the pins, not {len(tests)}")
+    delays = found - np.array([test.step for test in tests])
+    for test, delay in zip(tests, delays):
         if not DATA_DELAY[0] <= delay <= DATA_DELAY[1]:
-            raise RuntimeError(f"{stream}: data reaches the pins {delay * 1e12:.2f} ps after its source")
-        delays[stream] = delay
+            raise RuntimeError(f"{test.stream}: data reaches the pins {delay * 1e12:.2f} ps after its source")
     return delays
 
 
-def pin_edge(stream, i_rise):
-    """The I rise at the quad pins that opens the stream's step period."""
-    source = FIRST_RISE + STEP_PERIODS[stream] * PERIOD
+def pin_edge(test, i_rise):
+    """The I rise at the quad pins that opens the test's period."""
+    source = test.edge - PHASES[test.stream] * PERIOD
     nearest = i_rise[np.argmin(np.abs(i_rise - source))]
     if not 0 <= nearest - source < PIN_DELAY:
-        raise RuntimeError(f"{stream}: the I rise at the pins is {(nearest - source) * 1e12:.2f} ps after its source")
+        raise RuntimeError(f"{test.stream}: the I rise at the pins is {(nearest - source) * 1e12:.2f} ps after its "
+                           f"source")
     return nearest
 
 
-def captured_bits(time, volts):
-    """Each stream's bit after its own edge: 1 where it holds the step's new bit, 0 where it holds the old one, and
+def captured_bits(time, volts, tests):
+    """Each test's bit after its edge: 1 where the stream holds the step's new bit, 0 where it holds the old one, and
     None where its output is within DECIDED of its crossing. The period before must hold the old bit."""
-    found = {}
+    found = []
     time = np.asarray(time)
-    for stream in STREAMS:
-        positive, negative = volts[f"{stream}p"], volts[f"{stream}n"]
-        edge = source_edge(stream)
-        before = retiming.decide(time, positive, negative, [edge - PERIOD + READ_AFTER])[0]
-        if before == NEW_BIT[stream]:
-            raise RuntimeError(f"{stream} holds the new bit a period before its step")
-        instant = edge + READ_AFTER
+    for test in tests:
+        positive, negative = volts[f"{test.stream}p"], volts[f"{test.stream}n"]
+        before = retiming.decide(time, positive, negative, [test.edge - PERIOD + READ_AFTER])[0]
+        if before == NEW_BIT[test.stream]:
+            raise RuntimeError(f"{test.stream} holds the new bit a period before its step at "
+                               f"{test.edge * 1e12:.1f} ps")
+        instant = test.edge + READ_AFTER
         if not time[0] <= instant <= time[-1]:
-            raise ValueError(f"{stream}: the decision instant lies outside the waveform")
+            raise ValueError(f"{test.stream}: the decision instant lies outside the waveform")
         level = float(np.interp(instant, time, np.asarray(positive) - np.asarray(negative)))
         if not np.isfinite(level):
-            raise ValueError(f"{stream}: the output is not finite at its decision instant")
-        found[stream] = None if abs(level) < DECIDED else int((level > 0) == bool(NEW_BIT[stream]))
+            raise ValueError(f"{test.stream}: the output is not finite at its decision instant")
+        found.append(None if abs(level) < DECIDED else int((level > 0) == bool(NEW_BIT[test.stream])))
     return found
 
 
@@ -259,40 +290,50 @@ def skews(instants):
 
 # runs
 
-def run_steps(folder, step_times, name):
-    data = data_source(step_times, sim.corner()["vdd"])
-    sim.run(f"{LOADS}\n{quad.deck(data, stop_time(), PROBES, folder, name)}", folder, name)
+def run_tests(folder, tests, name):
+    data = data_source(tests, sim.corner()["vdd"])
+    sim.run(f"{LOADS}\n{quad.deck(data, stop_time(tests), PROBES, folder, name)}", folder, name)
     time, volts = quad.read(folder / f"{name}.txt", PROBES)
     clock_figures(time, volts)
-    return captured_bits(time, volts), time, volts
+    return captured_bits(time, volts, tests), time, volts
 
 
 def search_all(folder):
-    searches = {stream: Search(source_edge(stream)) for stream in STREAMS}
-    for end in (0, 1):
-        steps = {stream: search.start(end) for stream, search in searches.items()}
-        bits, _, _ = run_steps(folder, steps, f"bracket_{end}")
-        for stream, search in searches.items():
-            search.record(steps[stream], bits[stream])
+    """All four searches. The first run holds three rounds (the early end, the middle and the late end), and every
+    later run one round at the middles. The ends are recorded first, as Search asks."""
+    searches = {stream: Search(0.0) for stream in STREAMS}
+    rounds = [{stream: search.start(0) for stream, search in searches.items()},
+              {stream: search.middle() for stream, search in searches.items()},
+              {stream: search.start(1) for stream, search in searches.items()}]
+    recorded = (0, 2, 1)
     for index in range(SEARCH_STEPS):
-        steps = {stream: search.middle() for stream, search in searches.items()}
-        bits, time, volts = run_steps(folder, steps, f"search_{index}")
-        for stream, search in searches.items():
-            if not search.done():
-                search.record(steps[stream], bits[stream])
-    return {stream: search.point() for stream, search in searches.items()}, steps, time, volts
+        earliest = min(search.early for search in searches.values())
+        tests = schedule([(offsets, spacing_of(offsets, earliest)) for offsets in rounds])
+        bits, time, volts = run_tests(folder, tests, "bracket" if index == 0 else f"search_{index}")
+        for round_index in recorded:
+            for slot in range(round_index * len(STREAMS), (round_index + 1) * len(STREAMS)):
+                search = searches[tests[slot].stream]
+                if not search.done():
+                    search.record(tests[slot].step - tests[slot].edge, bits[slot])
+        if all(search.done() for search in searches.values()):
+            break
+        rounds, recorded = [{stream: search.middle() for stream, search in searches.items()}], (0,)
+    return {stream: search.point() for stream, search in searches.items()}, tests[-len(STREAMS):], time, volts
 
 
-def figures(points, last_steps, time, volts):
-    """Printed figures in seconds: capture instants against the I rise at the quad pins, from the last run's data
-    delays, the I-to-Q spacings there, the widest bracket and the two skews."""
+def figures(points, tests, time, volts):
+    """Printed figures in seconds: capture instants against the I rise at the quad pins, from the last round's data
+    delays, the I-to-Q spacings there, the widest bracket and the two skews. points hold step offsets from each
+    stream's source edge."""
     bracket = widest_bracket(points)
     if bracket > RESOLUTION:
         raise RuntimeError(f"a bracket is {bracket * 1e12:.3f} ps wide, more than {RESOLUTION * 1e12:.2f} ps")
+    if sorted(test.stream for test in tests) != sorted(STREAMS):
+        raise ValueError("the last round does not hold one test a stream")
     clocks = clock_figures(time, volts)
-    delays = data_delays(time, volts, last_steps)
-    instants = {stream: points[stream].instant + delays[stream] - pin_edge(stream, clocks["i_rise"])
-                for stream in STREAMS}
+    delays = data_delays(time, volts, tests)
+    instants = {test.stream: test.edge + points[test.stream].instant + delay - pin_edge(test, clocks["i_rise"])
+                for test, delay in zip(tests, delays)}
     found = {f"capture_{stream}": instants[stream] for stream in STREAMS}
     found |= {"iq_spacing": clocks["iq_spacing"], "ibqb_spacing": clocks["ibqb_spacing"], "capture_bracket": bracket}
     found |= {f"{name}_skew": value for name, value in skews(instants).items()}
@@ -307,8 +348,8 @@ def main():
         os.environ["LEYTRA_CORNER"] = arguments.corner
     folder = sim.run_folder("quad_skew")
 
-    points, last_steps, time, volts = search_all(folder)
-    for name, value in figures(points, last_steps, time, volts).items():
+    points, last_tests, time, volts = search_all(folder)
+    for name, value in figures(points, last_tests, time, volts).items():
         print(f"{name}_ps = {value * 1e12:.{3 if name == 'capture_bracket' else 2}f}")
     print(f"balanced_ends = {sum(point.before == point.after for point in points.values())}")
     print(f"quad_skew_cpu_s = {cpu_seconds():.0f}")
