@@ -299,13 +299,16 @@ def run_tests(folder, tests, name):
 
 
 def search_all(folder):
-    """All four searches. The first run holds three rounds (the early end, the middle and the late end), and every
+    """All four searches. The first run holds three rounds (the middle, the early end and the late end), and every
     later run one round at the middles. The ends are recorded first, as Search asks."""
     searches = {stream: Search(0.0) for stream in STREAMS}
-    rounds = [{stream: search.start(0) for stream, search in searches.items()},
-              {stream: search.middle() for stream, search in searches.items()},
+
+    # A capture instant moves by up to about 0.3 ps with its place in the run, so every halving is tested in the
+    # first round and only the bracket ends, far from any capture, go later.
+    rounds = [{stream: search.middle() for stream, search in searches.items()},
+              {stream: search.start(0) for stream, search in searches.items()},
               {stream: search.start(1) for stream, search in searches.items()}]
-    recorded = (0, 2, 1)
+    recorded = (1, 2, 0)
     for index in range(SEARCH_STEPS):
         earliest = min(search.early for search in searches.values())
         tests = schedule([(offsets, spacing_of(offsets, earliest)) for offsets in rounds])

@@ -23,7 +23,7 @@ def one_round(offset=10 * PS, spacing="narrow"):
 
 
 def bracket_run():
-    return bench.schedule([(offsets(-bench.EARLY), "narrow"), (offsets(12 * PS), "narrow"),
+    return bench.schedule([(offsets(12 * PS), "narrow"), (offsets(-bench.EARLY), "narrow"),
                            (offsets(bench.LATE), "wide")])
 
 
@@ -86,7 +86,7 @@ def test_bracket_run_schedule_known_answer():
     assert [test.stream for test in tests] == ["d0", "e0", "d1", "e1"] * 2 + ["d0", "e1", "d1", "e0"]
     periods = [(test.edge - bench.FIRST_RISE) / PERIOD for test in tests]
     assert periods == pytest.approx([3, 4.25, 5.5, 6.75, 8, 9.25, 10.5, 11.75, 13, 14.75, 16.5, 18.25])
-    assert [test.step - test.edge for test in tests] == pytest.approx([-6 * PS] * 4 + [12 * PS] * 4 + [30 * PS] * 4)
+    assert [test.step - test.edge for test in tests] == pytest.approx([12 * PS] * 4 + [-6 * PS] * 4 + [30 * PS] * 4)
 
 
 @pytest.mark.parametrize("spacing", ["narrow", "wide"])
@@ -239,6 +239,7 @@ def test_search_all_finds_each_streams_own_threshold(monkeypatch, thresholds):
     (points, last, _, _), runs = modelled_runs(monkeypatch, thresholds)
     assert len(runs) == bench.SEARCH_STEPS
     assert len(runs[0]) == 3 * len(bench.STREAMS) and all(len(tests) == len(bench.STREAMS) for tests in runs[1:])
+    assert [test.edge for test in runs[0][:4]] == [test.edge for test in runs[1]]
     for stream, point in points.items():
         assert point.before < thresholds[stream] < point.after
         assert point.after - point.before < bench.RESOLUTION

@@ -48,7 +48,11 @@ Every I net equals its Q twin to the tenth of a femtofarad, because the halves a
 
 ## Skew bench
 
-`benches/quad_skew.py` judges the quad alone against the architecture's 2 ps I/Q rule (`make quad-skew` runs it at typ, and signoff/sampler_quad.toml holds its two rows at every corner). Sources and loads are those of the quad bench, and the I and Q bench clocks are exactly a quarter period apart at their sources. One data pattern carries a step for each stream near that stream's own edge, two clock periods from the next step: a rising step at D0, a falling one at E0, a rising one at D1 and a falling one at E1. Each stream keeps its own bracket, so two bracket runs and nine halvings (eleven transients of 1.7 ns) serve all four searches, and every bracket ends 0.23 ps wide. The bench reads each stream 120 ps after its source edge, late in the slave's hold phase, so that a latch near its balance point has time to resolve. An output still within 50 mV of its crossing there took its step at the capture point, and its search ends at that step (`balanced_ends` counts these). The bench fails if the clocks at the quad pins are off period, swing or duty cycle, if the I-to-Q spacing there is more than 4 ps from a quarter period, or if a bracket does not start with the early step captured and the late one missed.
+`benches/quad_skew.py` judges the quad alone against the architecture's 2 ps I/Q rule (`make quad-skew` runs it at typ, and signoff/sampler_quad.toml holds its two rows at every corner). Sources and loads are those of the quad bench, and the I and Q bench clocks are exactly a quarter period apart at their sources. Each stream's capture instant is found by a binary search on the time of a data step near that stream's own clock edge, decided by the extracted latch itself.
+
+A transient holds rounds of four tests, one a stream: a rising step at a D0 edge (I), a falling one at E0 (Q), a rising one at D1 (Ib) and a falling one at E1 (Qb). Tests follow each other by 1.25 periods, so the streams take turns and the data simply alternates. Before each test the stream must still hold its old bit from the edge a period earlier, and the step before must have ended by then. We therefore space a round by 1.75 periods (D0, E1, D1, E0) when one of its steps lies more than 20 ps after the earliest bracket start. The first test comes three periods after the clocks start.
+
+Every bracket starts 6 ps before the stream's source edge and ends 30 ps after it, which leaves more than 12 ps on either side of the capture instants measured so far at every corner. The first transient holds three rounds (the middle, the early end and the late end), and each of the six after it holds one round at the middles. Every halving is thus decided in a transient's first round, because a capture instant moves by up to about 0.3 ps with its place in the run (Design failures, Quad skew bench run time). Seven transients therefore serve all four searches, and every bracket ends 36/128 = 0.281 ps wide. The bench reads each stream 120 ps after its source edge, late in the slave's hold phase, so that a latch near its balance point has time to resolve. An output still within 50 mV of its crossing there took its step at the capture point, and its search ends at that step (`balanced_ends` counts these). The bench fails if the clocks at the quad pins are off period, swing or duty cycle, if the I-to-Q spacing there is more than 4 ps from a quarter period, if a bracket does not start with the early step captured and the late one missed, or if a stream already holds its new bit a period before its step.
 
 These figures are from the extracted layout of commit 85cb80f, in standalone runs of `benches/quad_skew.py` at each corner (`LEYTRA_CORNER=name`), four at once. Capture instants are given after the I crossing at the quad pins in the stream's own period, and the search's grid makes every skew a multiple of 0.234 ps from 31.25 ps.
 
