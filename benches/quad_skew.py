@@ -44,6 +44,10 @@ READ_AFTER = 120e-12
 DECIDED = 0.05
 SETTLED = FIRST_RISE + (FIRST_TEST - 1.5) * PERIOD
 
+# Every run starts from the same operating point (clocks at mid level, data low). Later runs take the first run's
+# solution as their nodesets, which spares ngspice its gmin stepping, and must land on it again.
+OPERATING_POINT_MATCH = 1e-3
+
 # what the pins must show
 PERIOD_TOLERANCE = 0.5e-12
 CLOCK_SWING = (0.4, 0.7)
@@ -290,12 +294,62 @@ def skews(instants):
 
 # runs
 
-def run_tests(folder, tests, name):
+def operating_point(log):
+    """Node voltages of the initial transient solution in an ngspice log, branch currents left out."""
+    lines = log.split("\n")
+    heading = [index for index, line in enumerate(lines) if line.strip() == "Initial Transient Solution"]
+    if len(heading) != 1:
+        raise RuntimeError(f"{len(heading)} initial transient solutions in the log, not one")
+    header = [index for index in range(heading[0], min(heading[0] + 6, len(lines)))
+              if lines[index].split() == ["Node", "Voltage"]]
+    if not header:
+        raise RuntimeError("no node table under the initial transient solution")
+    values = {}
+    for line in lines[header[0] + 2:]:
+        if not line.strip():
+            break
+        fields = line.split()
+        try:
+            name, value = fields[0], float(fields[1])
+        except (IndexError, ValueError):
+            raise RuntimeError(f"an unreadable line in the operating point: {line.strip()!r}") from None
+        if len(fields) != 2 or not np.isfinite(value):
+            raise RuntimeError(f"an unreadable line in the operating point: {line.strip()!r}")
+        if "#branch" not in name:
+            values[name] = value
+    else:
+        raise RuntimeError("the operating point table does not end")
+    missing = [name for name in ("inp", "inn", "vbias") if name not in values]
+    if missing:
+        raise RuntimeError(f"no {', '.join(missing)} in the operating point")
+    return values
+
+
+def operating_point_offset(first, second):
+    """(node, volts) of the largest difference between two operating points over the same nodes."""
+    if first.keys() != second.keys():
+        raise RuntimeError("the operating points hold different nodes")
+    name = max(first, key=lambda node: abs(first[node] - second[node]))
+    return name, abs(first[name] - second[name])
+
+
+def nodesets(point):
+    return "\n".join(f".nodeset v({name})={value:.9g}" for name, value in point.items())
+
+
+def run_tests(folder, tests, name, start=None):
+    """Runs one transient of tests. With start, the run begins its operating point there and must end on it."""
     data = data_source(tests, sim.corner()["vdd"])
-    sim.run(f"{LOADS}\n{quad.deck(data, stop_time(tests), PROBES, folder, name)}", folder, name)
+    prefix = f"{LOADS}\n{nodesets(start)}" if start else LOADS
+    log = sim.run(f"{prefix}\n{quad.deck(data, stop_time(tests), PROBES, folder, name)}", folder, name)
+    point = operating_point(log)
+    if start:
+        node, offset = operating_point_offset(start, point)
+        if offset > OPERATING_POINT_MATCH:
+            raise RuntimeError(f"{name}: the operating point moved by {offset * 1e3:.2f} mV at {node}")
     time, volts = quad.read(folder / f"{name}.txt", PROBES)
     clock_figures(time, volts)
-    return captured_bits(time, volts, tests), time, volts
+    return captured_bits(time, volts, tests), time, volts, point
 
 
 def search_all(folder):
@@ -308,11 +362,12 @@ def search_all(folder):
     rounds = [{stream: search.middle() for stream, search in searches.items()},
               {stream: search.start(0) for stream, search in searches.items()},
               {stream: search.start(1) for stream, search in searches.items()}]
-    recorded = (1, 2, 0)
+    recorded, start = (1, 2, 0), None
     for index in range(SEARCH_STEPS):
         earliest = min(search.early for search in searches.values())
         tests = schedule([(offsets, spacing_of(offsets, earliest)) for offsets in rounds])
-        bits, time, volts = run_tests(folder, tests, "bracket" if index == 0 else f"search_{index}")
+        bits, time, volts, point = run_tests(folder, tests, "bracket" if index == 0 else f"search_{index}", start)
+        start = start or point
         for round_index in recorded:
             for slot in range(round_index * len(STREAMS), (round_index + 1) * len(STREAMS)):
                 search = searches[tests[slot].stream]

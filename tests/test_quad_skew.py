@@ -220,15 +220,18 @@ def test_search_refuses_an_undecided_bracket_end():
 
 def modelled_runs(monkeypatch, thresholds):
     """search_all on a latch model that takes a step made before its stream's threshold offset."""
-    runs = []
+    runs, starts = [], []
 
-    def run_tests(folder, tests, name):
+    def run_tests(folder, tests, name, start=None):
         runs.append(tests)
+        starts.append(start)
         bits = [int(test.step - test.edge < thresholds[test.stream]) for test in tests]
-        return bits, None, None
+        return bits, None, None, {"inp": 2.24, "run": len(runs)}
 
     monkeypatch.setattr(bench, "run_tests", run_tests)
-    return bench.search_all(None), runs
+    found = bench.search_all(None)
+    assert starts[0] is None and all(start == {"inp": 2.24, "run": 1} for start in starts[1:])
+    return found, runs
 
 
 @pytest.mark.parametrize("thresholds", [{"d0": 8.1, "e0": 8.7, "d1": 8.2, "e1": 8.6},
@@ -416,3 +419,55 @@ def test_figures_refuse_a_coarse_bracket_or_a_round_short_of_a_stream():
         bench.figures(coarse, tests, TIME, volts)
     with pytest.raises(ValueError):
         bench.figures(points, tests[:3] + [tests[0]], TIME, volts)
+
+
+# operating point
+
+LOG = """Circuit: * search_1
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+avdd                                       2.5
+vbias                                 0.887518
+inp                                       2.24
+inn                                    2.43989
+xquad.xqd1.t                       0.000249398
+vdatap#branch                     -1.97945e-09
+
+No. of Data Rows : 5512
+"""
+
+
+def test_operating_point_known_answer_and_nodesets():
+    point = bench.operating_point(LOG)
+    assert point == {"avdd": 2.5, "vbias": 0.887518, "inp": 2.24, "inn": 2.43989, "xquad.xqd1.t": 0.000249398}
+    lines = bench.nodesets(point).split("\n")
+    assert lines[1] == ".nodeset v(vbias)=0.887518" and len(lines) == 5
+
+
+@pytest.mark.parametrize("log", [LOG.replace("Initial Transient Solution", "Operating point"),
+                                 LOG.replace("0.887518", "0.88x518"), LOG.replace("2.43989", "2.43989 1"),
+                                 LOG.split("\n\nNo. of")[0], LOG.replace("inn ", "inx "), LOG + LOG,
+                                 LOG.replace("2.24\n", "nan\n")])
+def test_operating_point_refuses_a_missing_or_garbled_table(log):
+    with pytest.raises(RuntimeError):
+        bench.operating_point(log)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_operating_point_offset_finds_the_worst_node_in_both_orders(order):
+    first, second = {"inp": 2.24, "vbias": 0.8875}, {"inp": 2.2405, "vbias": 0.8895}
+    pair = (first, second) if order else (second, first)
+    node, offset = bench.operating_point_offset(*pair)
+    assert node == "vbias" and offset == pytest.approx(2e-3)
+    with pytest.raises(RuntimeError):
+        bench.operating_point_offset(first, {"inp": 2.24})
+
+
+def test_run_tests_refuses_a_run_that_leaves_the_first_operating_point(monkeypatch):
+    start = bench.operating_point(LOG)
+    monkeypatch.setattr(bench.sim, "run", lambda text, folder, name: LOG.replace("0.887518", "0.889518"))
+    with pytest.raises(RuntimeError, match="moved by 2.00 mV at vbias"):
+        bench.run_tests(Path("/nonexistent"), one_round(), "search_1", start)
