@@ -45,8 +45,9 @@ DECIDED = 0.05
 SETTLED = FIRST_RISE + (FIRST_TEST - 1.5) * PERIOD
 
 # Every run starts from the same operating point (clocks at mid level, data low). Later runs take the first run's
-# solution as their nodesets, which spares ngspice its gmin stepping, and must land on it again.
-OPERATING_POINT_MATCH = 1e-3
+# solution as their nodesets, which spares ngspice its gmin stepping, and must land on it again within 1 mV and
+# 0.1% of the value. The HBTs' thermal nodes (in kelvin) converge only to about 1 mK.
+OPERATING_POINT_MATCH = (1e-3, 1e-3)
 
 # what the pins must show
 PERIOD_TOLERANCE = 0.5e-12
@@ -326,11 +327,17 @@ def operating_point(log):
 
 
 def operating_point_offset(first, second):
-    """(node, volts) of the largest difference between two operating points over the same nodes."""
+    """(node, difference, allowance) where two operating points over the same nodes differ most for their
+    allowance, which is OPERATING_POINT_MATCH of the larger value."""
     if first.keys() != second.keys():
         raise RuntimeError("the operating points hold different nodes")
-    name = max(first, key=lambda node: abs(first[node] - second[node]))
-    return name, abs(first[name] - second[name])
+    absolute, relative = OPERATING_POINT_MATCH
+
+    def allowance(node):
+        return absolute + relative * max(abs(first[node]), abs(second[node]))
+
+    name = max(first, key=lambda node: abs(first[node] - second[node]) / allowance(node))
+    return name, abs(first[name] - second[name]), allowance(name)
 
 
 def nodesets(point):
@@ -344,9 +351,10 @@ def run_tests(folder, tests, name, start=None):
     log = sim.run(f"{prefix}\n{quad.deck(data, stop_time(tests), PROBES, folder, name)}", folder, name)
     point = operating_point(log)
     if start:
-        node, offset = operating_point_offset(start, point)
-        if offset > OPERATING_POINT_MATCH:
-            raise RuntimeError(f"{name}: the operating point moved by {offset * 1e3:.2f} mV at {node}")
+        node, offset, allowed = operating_point_offset(start, point)
+        if offset > allowed:
+            raise RuntimeError(f"{name}: the operating point moved by {offset * 1e3:.2f} mV at {node}, more than "
+                               f"{allowed * 1e3:.2f} mV")
     time, volts = quad.read(folder / f"{name}.txt", PROBES)
     clock_figures(time, volts)
     return captured_bits(time, volts, tests), time, volts, point

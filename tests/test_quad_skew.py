@@ -457,17 +457,24 @@ def test_operating_point_refuses_a_missing_or_garbled_table(log):
 
 
 @pytest.mark.parametrize("order", [0, 1])
-def test_operating_point_offset_finds_the_worst_node_in_both_orders(order):
-    first, second = {"inp": 2.24, "vbias": 0.8875}, {"inp": 2.2405, "vbias": 0.8895}
+def test_operating_point_offset_weighs_each_node_by_its_allowance_in_both_orders(order):
+    first = {"inp": 2.24, "vbias": 0.8875, "xq1.t": 2.0}
+    second = {"inp": 2.2425, "vbias": 0.8895, "xq1.t": 2.0029}
     pair = (first, second) if order else (second, first)
-    node, offset = bench.operating_point_offset(*pair)
-    assert node == "vbias" and offset == pytest.approx(2e-3)
+    node, offset, allowed = bench.operating_point_offset(*pair)
+    assert node == "vbias" and offset == pytest.approx(2e-3) and allowed == pytest.approx(1.8895e-3)
     with pytest.raises(RuntimeError):
         bench.operating_point_offset(first, {"inp": 2.24})
+
+
+def test_operating_point_offset_allows_a_thermal_node_its_share():
+    node, offset, allowed = bench.operating_point_offset({"xq1.t": 2.05326, "inp": 2.24},
+                                                         {"xq1.t": 2.05216, "inp": 2.24001})
+    assert node == "xq1.t" and offset < allowed
 
 
 def test_run_tests_refuses_a_run_that_leaves_the_first_operating_point(monkeypatch):
     start = bench.operating_point(LOG)
     monkeypatch.setattr(bench.sim, "run", lambda text, folder, name: LOG.replace("0.887518", "0.889518"))
-    with pytest.raises(RuntimeError, match="moved by 2.00 mV at vbias"):
+    with pytest.raises(RuntimeError, match="moved by 2.00 mV at vbias, more than 1.89 mV"):
         bench.run_tests(Path("/nonexistent"), one_round(), "search_1", start)

@@ -768,3 +768,21 @@ runs at the corner named.
   were met (31.50 to 31.74 ps): the skew bench listed the retimer, cml_latch and clock_follower as its cells, and
   a row of a kind-analog configuration is judged as extracted only when every cell its bench lists is drawn. The
   bench now lists the quad alone and includes its loads' schematics itself (commit 672ac0a).
+
+## Quad skew bench run time
+
+- The skew bench of commit 672ac0a ran eleven transients of 1.7 ns, two bracket runs and nine halvings with one
+  step a stream in each, and took 429 to 575 CPU s a corner in the README's run. On a machine 40 to 45% slower it
+  took 990 CPU s at typ, past the configuration's 15-minute time-out, and CI failed. The bench now starts from a
+  36 ps bracket instead of 120 ps, runs the first halving and both bracket ends in one transient, spaces its tests
+  1.25 periods apart and starts its later runs from the first run's operating point (figures in the sampler quad
+  document).
+- A 2 ps print step in place of 0.5 ps, in an earlier form of the bench that spaced every round of its first two
+  runs 1.75 periods apart, gave the same final brackets for all four streams at typ in 118 CPU s. The bench of
+  commit 700fbed took 207 CPU s with 0.5 ps. The 2 ps step was run at typ only, and the lane's start once failed at
+  fast_cold with a 1 ps largest step (Sampler quad layout), so the bench keeps 0.5 ps.
+- A scratch run at typ repeated the search's final bracket ends in four rounds, 3, 8, 13 and 18 periods after the
+  clocks start. D0 and E0 took their late-end steps (8.34 and 8.91 ps after their edges) in the second and fourth
+  rounds, although the search's own tests, all in the first round's place, had missed them. D1 and E1 gave the
+  same bits in every round. A capture instant thus moves by up to about 0.3 ps with its place in the run, while D0
+  and E0 moved together. The bench now decides every halving in a run's first round.
