@@ -77,9 +77,9 @@ def demultiplexer_loads():
     return "\n".join(lines)
 
 
-def deck(data, stop, probes, folder, name, step=STEP):
+def deck(data, stop, probes, folder, name):
     lines = [supplies(), clock_source("cki", FIRST_RISE, stop), clock_source("ckq", FIRST_RISE + PERIOD / 4, stop), data,
-             QUAD, RETIMER, demultiplexer_loads(), ".control", f"tran {step} {stop:.6g}",
+             QUAD, RETIMER, demultiplexer_loads(), ".control", f"tran {STEP} {stop:.6g}",
              f"wrdata {folder}/{name}.txt " + " ".join(f"v({probe})" for probe in probes), ".endc"]
     return "\n".join(lines)
 

@@ -23,7 +23,7 @@ STREAMS = ("d0", "e0", "d1", "e1")
 PHASES = {"d0": 0.0, "e0": 0.25, "d1": 0.5, "e1": 0.75}
 NEW_BIT = {"d0": 1, "e0": 0, "d1": 1, "e1": 0}
 
-# Brackets hold step offsets from the stream's own source edge. The extracted quad captures 7.6 to 18.4 ps after
+# Brackets hold step offsets from the stream's own source edge. The extracted quad captures 7.4 to 18.2 ps after
 # the I rise at its pins over the corners, so the first bracket leaves more than 12 ps on either side. Its ends
 # are run every time, and the bench stops if they do not give [1, 0].
 EARLY = 6e-12

@@ -50,25 +50,27 @@ Every I net equals its Q twin to the tenth of a femtofarad, because the halves a
 
 `benches/quad_skew.py` judges the quad alone against the architecture's 2 ps I/Q rule (`make quad-skew` runs it at typ, and signoff/sampler_quad.toml holds its two rows at every corner). Sources and loads are those of the quad bench, and the I and Q bench clocks are exactly a quarter period apart at their sources. Each stream's capture instant is found by a binary search on the time of a data step near that stream's own clock edge, decided by the extracted latch itself.
 
-A transient holds rounds of four tests, one a stream: a rising step at a D0 edge (I), a falling one at E0 (Q), a rising one at D1 (Ib) and a falling one at E1 (Qb). Tests follow each other by 1.25 periods, so the streams take turns and the data simply alternates. Before each test the stream must still hold its old bit from the edge a period earlier, and the step before must have ended by then. We therefore space a round by 1.75 periods (D0, E1, D1, E0) when one of its steps lies more than 20 ps after the earliest bracket start. The first test comes three periods after the clocks start.
+A transient holds rounds of four tests, one a stream: a rising step at a D0 edge (I), a falling one at E0 (Q), a rising one at D1 (Ib) and a falling one at E1 (Qb). Tests follow each other by 1.25 periods, so the streams take turns and the data simply alternates. Before each test the stream must still hold its old bit from the edge a period earlier, and the step before must have ended by then. We therefore space a round by 1.75 periods (D0, E1, D1, E0) when one of its steps lies more than 20 ps after the earliest bracket start. The first test comes three periods after the clocks start. Every transient starts from the same operating point, so the runs after the first take its solution as nodesets, which spares ngspice its gmin stepping, and the bench stops if a run lands more than 1 mV and 0.1% of a node's value away from it.
 
 Every bracket starts 6 ps before the stream's source edge and ends 30 ps after it, which leaves more than 12 ps on either side of the capture instants measured so far at every corner. The first transient holds three rounds (the middle, the early end and the late end), and each of the six after it holds one round at the middles. Every halving is thus decided in a transient's first round, because a capture instant moves by up to about 0.3 ps with its place in the run (Design failures, Quad skew bench run time). Seven transients therefore serve all four searches, and every bracket ends 36/128 = 0.281 ps wide. The bench reads each stream 120 ps after its source edge, late in the slave's hold phase, so that a latch near its balance point has time to resolve. An output still within 50 mV of its crossing there took its step at the capture point, and its search ends at that step (`balanced_ends` counts these). The bench fails if the clocks at the quad pins are off period, swing or duty cycle, if the I-to-Q spacing there is more than 4 ps from a quarter period, if a bracket does not start with the early step captured and the late one missed, or if a stream already holds its new bit a period before its step.
 
-These figures are from the extracted layout of commit 85cb80f, in standalone runs of `benches/quad_skew.py` at each corner (`LEYTRA_CORNER=name`), four at once. Capture instants are given after the I crossing at the quad pins in the stream's own period, and the search's grid makes every skew a multiple of 0.234 ps from 31.25 ps.
+These figures are from the extracted layout, in runs of `benches/quad_skew.py` on commit a9f8442 at each corner (`LEYTRA_CORNER=name`), one at a time on a machine shared with other simulations. Capture instants are given after the I crossing at the quad pins in the stream's own period. The search's grid makes every skew a multiple of 0.281 ps from 31.25 ps to within 0.02 ps, so each skew is known to about 0.28 ps, well inside the rows' 2 ps.
 
 | Figure | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| D0 capture instant | 11.08 ps | 18.39 ps | 10.03 ps | 7.65 ps |
-| E0 capture instant | 42.81 ps | 50.12 ps | 41.77 ps | 39.37 ps |
-| D1 capture instant | 73.35 ps | 80.66 ps | 72.53 ps | 69.91 ps |
-| E1 capture instant | 105.07 ps | 112.38 ps | 104.03 ps | 101.63 ps |
+| D0 capture instant | 10.89 ps | 18.22 ps | 9.88 ps | 7.36 ps |
+| E0 capture instant | 42.70 ps | 50.04 ps | 41.71 ps | 39.45 ps |
+| D1 capture instant | 73.39 ps | 80.58 ps | 72.37 ps | 69.86 ps |
+| E1 capture instant | 105.20 ps | 112.39 ps | 104.20 ps | 101.67 ps |
 | I-to-Q spacing at the quad pins, rising and falling | 31.25, 31.25 ps | 31.25, 31.25 ps | 31.25, 31.25 ps | 31.25, 31.25 ps |
-| E0 after D0 (d0_e0_skew, 29.25 to 33.25 ps) | 31.72 ps | 31.72 ps | 31.74 ps | 31.72 ps |
-| E1 after D1 (d1_e1_skew, 29.25 to 33.25 ps) | 31.72 ps | 31.72 ps | 31.50 ps | 31.72 ps |
-| Searches ended on a balanced latch | 0 | 4 | 0 | 0 |
-| CPU seconds | 587 | 518 | 446 | 495 |
+| E0 after D0 (d0_e0_skew, 29.25 to 33.25 ps) | 31.82 ps | 31.81 ps | 31.83 ps | 32.09 ps |
+| E1 after D1 (d1_e1_skew, 29.25 to 33.25 ps) | 31.82 ps | 31.81 ps | 31.83 ps | 31.81 ps |
+| Searches ended on a balanced latch | 0 | 2 | 0 | 0 |
+| CPU seconds | 103 | 185 | 97 | 100 |
 
-The clocks reach the quad pins a quarter period apart, so all of the skew is the quad's own. On the schematic, whose Q dummy carried only a wire-load estimate, the edge samplers captured 0.5 to 2.1 ps short of a quarter period after the data samplers, and the rows missed at slow_hot by 0.14 ps (29.11 ps, run of commit 1e30633). The I tap drives the retimer's clock pairs, so the I latch clocks ran behind the Q ones. The dummy now carries two MIM capacitors in their place. With 85 fF a side the extracted skews were 31.96 to 32.21 ps, and with 53 fF a side they are 31.50 to 31.74 ps at every corner (Design failures, Sampler quad layout). The mirror-image halves give D0 and E0 the same extracted loads, so the remaining 0.5 ps is most likely the difference between the retimer's clock input and two linear capacitors.
+The bench of commit 85cb80f, with eleven transients of 1.7 ns and a 0.234 ps grid, took 446 to 587 CPU s a corner and gave skews of 31.50 to 31.74 ps on that commit's extraction. The two benches differ by 0.09 to 0.37 ps, which is within their two grids together (0.51 ps) and the place effect noted above.
+
+The clocks reach the quad pins a quarter period apart, so all of the skew is the quad's own. On the schematic, whose Q dummy carried only a wire-load estimate, the edge samplers captured 0.5 to 2.1 ps short of a quarter period after the data samplers, and the rows missed at slow_hot by 0.14 ps (29.11 ps, run of commit 1e30633). The I tap drives the retimer's clock pairs, so the I latch clocks ran behind the Q ones. The dummy now carries two MIM capacitors in their place. With 85 fF a side the extracted skews were 31.96 to 32.21 ps, and with 53 fF a side they are 31.81 to 32.09 ps at every corner in the runs above (Design failures, Sampler quad layout). The mirror-image halves give D0 and E0 the same extracted loads, so the remaining 0.6 to 0.8 ps is most likely the difference between the retimer's clock input and two linear capacitors.
 
 ## Schematic figures before the layout
 
