@@ -19,6 +19,14 @@ of cap_cmim to AVDD25 each, about 30 ps with the load, so the edges reaching the
 about 0.4 Vppd. We use 125 ohm rather than 150 ohm because the output common mode sets the emitters of the mixer pairs
 and, through them, the headroom of the steering devices below.
 
+The pair's emitters reach the tail through a common 135 ohm rppd, as in the clock buffer. At a full clock state
+the conducting base sits at AVDD25, and without the resistor the tail's collector sat one Vbe below it, which put
+1.75 V of Vce on the tail at 2.625 V and 100 degC (ff, bcs) and 1.64 V at fast_cold, above the npn13G2's 1.6 V.
+The resistor drops 0.23 to 0.31 V over the corners and does not degenerate the pair. Two other fixes do not work
+here. Each tail unit's emitter drop is set by vbias less its Vbe, so a larger unit resistor only cuts the current.
+A termination below AVDD25 moves the conducting base by only half its shift, because the bench drives it from a
+DC-coupled 50 ohm source whose high level is AVDD25.
+
 ## Interpolator slice
 
 A slice has four degenerated input pairs: +I and -I (mixer A), +Q and -Q (mixer B), all on the same 75 ohm loads. Its
@@ -196,33 +204,36 @@ both ways), and have not been repeated since.
 | headroom over one clock period, codes 8 and 40 (first slice) | fast_cold | largest Vce 1.48 V, largest Vbc 0.25 V, sg13_lv at most 1.26 V |
 | headroom at 2.625 V and 100 degC, slow devices, code 24 (first slice) | slow_hot | largest Vce 1.55 V, largest Vbc 0.15 V |
 | `benches/pi.py --static-check 21`, then 40 (first slice, split into pi_core) | typ | clock_path_static against clock_path, 16 periods: PI I and PI Q phases differ by at most 0.001 ps, 70 and 63 CPU s |
-| `benches/pi.py` | typ | monotonic 1, largest step 2.710 ps (Q slice, 52 to 53), I slice 2.705 ps (52 to 53), smallest 1.432 ps, INL 1.755 ps |
-| `benches/pi.py` | typ | sweep settle 0.063 ps, seam -0.433 ps (I) and -0.164 ps (Q), 330.3 mVppd out, 49.5 mA from AVDD25 |
-| `benches/pi.py` | typ | 18 steps within, largest excursion 0.312 ps (20 to 24, I), step settle 0.023 ps, write pulse open 101.8 to 396.3 ps after the word clock edge |
-| `benches/pi.py` | typ | 370 CPU s (sweep 247, steps 124) |
-| `benches/pi.py` | slow_cold | monotonic 1, largest step 3.045 ps (I slice, 16 to 17), Q slice 3.022 ps, smallest 1.321 ps, INL 1.883 ps |
-| `benches/pi.py` | slow_cold | sweep settle 0.079 ps, seam -0.469 ps (I) and -0.181 ps (Q), 314.7 mVppd out |
-| `benches/pi.py` | slow_cold | 18 steps within, largest excursion 0.412 ps (13 to 16, Q), step settle 0.067 ps, write pulse open 138.7 to 528.2 ps |
-| `benches/pi.py` | slow_cold | 342 CPU s (sweep 199, steps 143) |
-| `benches/pi.py` | slow_hot | monotonic 1, largest step 3.072 ps (I slice, 16 to 17), Q slice 3.067 ps, smallest 1.307 ps, INL 2.075 ps |
-| `benches/pi.py` | slow_hot | sweep settle 0.062 ps, seam -0.392 ps (I) and -0.208 ps (Q), 217.2 mVppd out |
-| `benches/pi.py` | slow_hot | 18 steps within, largest excursion 0.299 ps (13 to 16, Q), step settle 0.054 ps, write pulse open 146.1 to 569.1 ps |
-| `benches/pi.py` | slow_hot | 324 CPU s (sweep 193, steps 131) |
-| `benches/pi.py` | fast_cold | monotonic 1, largest step 3.308 ps (I slice, 54 to 55), Q slice 3.307 ps, smallest 1.243 ps, INL 2.464 ps |
-| `benches/pi.py` | fast_cold | sweep settle 0.053 ps, seam -0.469 ps (I) and -0.137 ps (Q), 411.3 mVppd out, 54.1 mA from AVDD25 |
-| `benches/pi.py` | fast_cold | 18 steps within, largest excursion 0.243 ps (0 to 4, I), step settle 0.021 ps, write pulse open 75.2 to 285.6 ps |
-| `benches/pi.py` | fast_cold | 400 CPU s (sweep 255, steps 144) |
-| `benches/pi.py` against the previous bench's sweep (`benches/pi.py --skip-steps` of commit b9cbabf, 532 CPU s) | typ | I slice phases differ by at most 0.099 ps (code 4) and steps by at most 0.080 ps (63 to 0); largest step 2.705 ps against 2.658 ps, both at 52 to 53 |
+| `benches/pi.py` | typ | monotonic 1, largest step 2.702 ps (Q slice, 52 to 53), I slice 2.698 ps (52 to 53), smallest 1.440 ps, INL 1.738 ps |
+| `benches/pi.py` | typ | sweep settle 0.071 ps, seam -0.431 ps (I) and -0.155 ps (Q), 329.0 mVppd out, 49.4 mA from AVDD25 |
+| `benches/pi.py` | typ | 18 steps within, largest excursion 0.300 ps (20 to 24, I), step settle 0.022 ps, write pulse open 101.8 to 396.3 ps after the word clock edge |
+| `benches/pi.py` | typ | 408 CPU s (sweep 255, steps 153) |
+| `benches/pi.py` | slow_cold | monotonic 1, largest step 3.017 ps (I slice, 16 to 17), Q slice 2.997 ps (32 to 33), smallest 1.338 ps, INL 1.878 ps |
+| `benches/pi.py` | slow_cold | sweep settle 0.069 ps, seam -0.470 ps (I) and -0.172 ps (Q), 314.9 mVppd out |
+| `benches/pi.py` | slow_cold | 18 steps within, largest excursion 0.414 ps (13 to 16, Q), step settle 0.065 ps, write pulse open 138.7 to 528.2 ps |
+| `benches/pi.py` | slow_cold | 352 CPU s (sweep 210, steps 142) |
+| `benches/pi.py` | slow_hot | monotonic 1, largest step 3.038 ps (I slice, 16 to 17), Q slice 3.030 ps (32 to 33), smallest 1.327 ps, INL 1.972 ps |
+| `benches/pi.py` | slow_hot | sweep settle 0.062 ps, seam -0.384 ps (I) and -0.197 ps (Q), 216.6 mVppd out |
+| `benches/pi.py` | slow_hot | 18 steps within, largest excursion 0.290 ps (13 to 16, Q), step settle 0.052 ps, write pulse open 146.1 to 569.1 ps |
+| `benches/pi.py` | slow_hot | 334 CPU s (sweep 211, steps 123) |
+| `benches/pi.py` | fast_cold | monotonic 1, largest step 3.350 ps (I slice, 54 to 55), Q slice 3.342 ps (38 to 39), smallest 1.221 ps, INL 2.522 ps |
+| `benches/pi.py` | fast_cold | sweep settle 0.060 ps, seam -0.456 ps (I) and -0.125 ps (Q), 406.4 mVppd out, 53.8 mA from AVDD25 |
+| `benches/pi.py` | fast_cold | 18 steps within, largest excursion 0.252 ps (0 to 4, I), step settle 0.017 ps, write pulse open 75.2 to 285.6 ps |
+| `benches/pi.py` | fast_cold | 385 CPU s (sweep 236, steps 150) |
+| clock input tail, whole-lane operating points of `benches/blocks.py` (quad extracted) | fast_cold | Vce 1.393 V at a full clock state, 1.230 V balanced |
+| the same, ff and bcs devices, DVDD12 at 1.26 V and 1.14 V | 2.625 V, 100 degC | Vce 1.512 V at a full clock state, 1.359 V balanced |
+| the same | slow_cold | Vce 0.879 V balanced, 1.047 V at a full clock state |
+| `benches/pi.py` against the previous bench's sweep (`benches/pi.py --skip-steps` of commit b9cbabf, 532 CPU s), both with the clock input before its common resistor | typ | I slice phases differ by at most 0.099 ps (code 4) and steps by at most 0.080 ps (63 to 0); largest step 2.705 ps against 2.658 ps, both at 52 to 53 |
 
-The runs above were made with the bench of this version, one at a time, on a machine shared with about four other
-simulations (load average 2 to 5 on 8 cores), so their CPU seconds are higher than on an idle machine. The typ run
-is over the bench's budget of 6 CPU minutes (360 s) by 10 s and the fast_cold run by 40 s. The sweep holds 268 clock periods (33.5 ns) and the step
-run 122 (15.25 ns). The sweep cost 5.8 to 7.6 CPU seconds a simulated nanosecond in these runs, and the step run
-8.1 to 9.4 with the latches. A three-period load is the shortest that settles the ordinary codes at the slow corners, and the longer
-loads near the quadrant ends were each added after a run at slow_hot or slow_cold had missed the settle check there
-(failure notes). A largest time step of 4 ps cut the sweep's cost by about a fifth a simulated nanosecond, but
-showed jumps of up to 0.167 ps between the last two edges of loads that had otherwise settled, so the bench keeps
-2 ps.
+The pi bench rows above were run with the bench and the clock input of this version, two at a time, on a machine
+shared with other simulations (load average about 4 on 8 cores), so their CPU seconds are higher than on an idle
+machine. The typ run is over the bench's budget of 6 CPU minutes (360 s) by 48 s and the fast_cold run by 25 s. The
+sweep holds 268 clock periods (33.5 ns) and the step run 122 (15.25 ns). The sweep cost 6.3 to 7.6 CPU seconds a
+simulated nanosecond in these runs, and the step run 8.1 to 10.0 with the latches. A three-period load is the
+shortest that settles the ordinary codes at the slow corners, and the longer loads near the quadrant ends were each
+added after a run at slow_hot or slow_cold had missed the settle check there (failure notes). A largest time step
+of 4 ps cut the sweep's cost by about a fifth a simulated nanosecond, but showed jumps of up to 0.167 ps between the
+last two edges of loads that had otherwise settled, so the bench keeps 2 ps.
 
 The previous bench swept the 64 codes through the latches on a 6-period word clock in one 69 ns transient and cost
 1231 to 1478 CPU s a corner in the clean-clone CI run. Its figures at typ were a largest step of 2.66 ps (52 to 53),

@@ -768,3 +768,25 @@ runs at the corner named.
   were met (31.50 to 31.74 ps): the skew bench listed the retimer, cml_latch and clock_follower as its cells, and
   a row of a kind-analog configuration is judged as extracted only when every cell its bench lists is drawn. The
   bench now lists the quad alone and includes its loads' schematics itself (commit 672ac0a).
+
+## Clock input at a full clock state
+
+- With the bench clocks at a full state the clock_input tail read 1.644 V of Vce at fast_cold and 1.747 V at
+  2.625 V, 100 degC (ff, bcs), over the card's 1.6 V. The inputs are terminated to AVDD25, so the conducting base
+  sits at AVDD25 and the tail's collector one Vbe below it. A larger tail-unit resistor cannot help, because each
+  unit's emitter drop is vbias less its Vbe, and a termination below AVDD25 moves the base by half its shift
+  behind the bench's DC-coupled 50 ohm source, so neither was tried. A 135 ohm rppd (w=4u l=1.8u) between the
+  pair's emitters and the tail, as in the clock buffer, brings the tail to 1.393 V at fast_cold and 1.512 V at the
+  hot stress point, both at a full state. The smallest tail Vce and the largest Vbc at slow_cold stay 0.417 V and
+  0.453 V (both on the divider), and the clock input's own tail keeps 0.879 V with the clocks balanced there
+  (operating points of the whole lane from `benches/blocks.py`, schematic, quad extracted). The clock waveform
+  moved little. The pi bench's largest step went from 2.710 to 2.702 ps at typ, 3.045 to 3.017 ps at slow_cold,
+  3.072 to 3.038 ps at slow_hot and 3.308 to 3.350 ps at fast_cold, and its swing from 330.3 to 329.0, 314.7 to
+  314.9, 217.2 to 216.6 and 411.3 to 406.4 mVppd (schematic). The supply bench at slow_hot read 0.039 ps against
+  0.023 ps from the same bench on the netlists without the resistor (the D0 clock's shift, quad extracted, seed
+  1). The slow_hot lane kept code 52, 0 errors of 128 bits and an eye of 129.1 mVppd and 0.924 UI.
+- The old clock_input figure hid the next devices at the hot stress point. At a full clock state the tails of the
+  quad's local clock buffers (xqbi3, xqbq3) read 1.632 V, and the sinks of the clock followers in the quad, the
+  divider input and the dummy load 1.597 V. Their inputs come from the interpolator outputs, whose high side sits at
+  AVDD25 at a full state. At fast_cold the quad's buffer tails read 1.520 V, inside the limit. They were not
+  mended with the clock input.
