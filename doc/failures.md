@@ -782,9 +782,12 @@ runs at the corner named.
   (operating points of the whole lane from `benches/blocks.py`, schematic, quad extracted). The clock waveform
   moved little. The pi bench's largest step went from 2.710 to 2.702 ps at typ, 3.045 to 3.017 ps at slow_cold,
   3.072 to 3.038 ps at slow_hot and 3.308 to 3.350 ps at fast_cold, and its swing from 330.3 to 329.0, 314.7 to
-  314.9, 217.2 to 216.6 and 411.3 to 406.4 mVppd (schematic). The supply bench at slow_hot read 0.039 ps against
-  0.023 ps from the same bench on the netlists without the resistor (the D0 clock's shift, quad extracted, seed
-  1). The slow_hot lane kept code 52, 0 errors of 128 bits and an eye of 129.1 mVppd and 0.924 UI.
+  314.9, 217.2 to 216.6 and 411.3 to 406.4 mVppd (schematic). The supply bench read 0.039 ps against 0.023 ps at
+  slow_hot and 0.018 ps against 0.016 ps at fast_cold, from the same bench on the netlists without the resistor
+  (schematic, quad extracted, seed 1). Its E0 clock swing fell from 463 to 441 mVppd at slow_hot and from 533 to
+  507 mVppd at fast_cold, and its D0 clock swing by 3 and 10 mVppd. We did not look further into why E0 moves
+  more. The lane kept its code, 0 errors of 128 bits and its eye at slow_hot (code 52, 129.1 mVppd, 0.924 UI, the
+  model's eye 3.8% below) and at typ (code 55, 144.3 mVppd, 0.928 UI, 0.2%), schematic with the quad extracted.
 - The old clock_input figure hid the next devices at the hot stress point. At a full clock state the tails of the
   quad's local clock buffers (xqbi3, xqbq3) read 1.632 V, and the sinks of the clock followers in the quad, the
   divider input and the dummy load 1.597 V. Their inputs come from the interpolator outputs, whose high side sits at
