@@ -7,8 +7,8 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -10 80 630 {}
-T {@symname} -60 635 0 0 0.3 0.3 {}
+B 4 -80 -10 80 950 {}
+T {@symname} -60 955 0 0 0.3 0.3 {}
 T {@name} -60 -30 0 0 0.3 0.3 {}
 B 5 -102.5 7.5 -97.5 12.5 {name=iap dir=inout}
 L 4 -100 10 -80 10 {}
@@ -70,36 +70,84 @@ T {thb14} -75 364 0 0 0.2 0.2 {}
 B 5 -102.5 387.5 -97.5 392.5 {name=thb15 dir=inout}
 L 4 -100 390 -80 390 {}
 T {thb15} -75 384 0 0 0.2 0.2 {}
-B 5 -102.5 407.5 -97.5 412.5 {name=g0 dir=inout}
+B 5 -102.5 407.5 -97.5 412.5 {name=th0 dir=inout}
 L 4 -100 410 -80 410 {}
-T {g0} -75 404 0 0 0.2 0.2 {}
-B 5 -102.5 427.5 -97.5 432.5 {name=g0b dir=inout}
+T {th0} -75 404 0 0 0.2 0.2 {}
+B 5 -102.5 427.5 -97.5 432.5 {name=th1 dir=inout}
 L 4 -100 430 -80 430 {}
-T {g0b} -75 424 0 0 0.2 0.2 {}
-B 5 -102.5 447.5 -97.5 452.5 {name=g1 dir=inout}
+T {th1} -75 424 0 0 0.2 0.2 {}
+B 5 -102.5 447.5 -97.5 452.5 {name=th2 dir=inout}
 L 4 -100 450 -80 450 {}
-T {g1} -75 444 0 0 0.2 0.2 {}
-B 5 -102.5 467.5 -97.5 472.5 {name=g1b dir=inout}
+T {th2} -75 444 0 0 0.2 0.2 {}
+B 5 -102.5 467.5 -97.5 472.5 {name=th3 dir=inout}
 L 4 -100 470 -80 470 {}
-T {g1b} -75 464 0 0 0.2 0.2 {}
-B 5 -102.5 487.5 -97.5 492.5 {name=outp dir=inout}
+T {th3} -75 464 0 0 0.2 0.2 {}
+B 5 -102.5 487.5 -97.5 492.5 {name=th4 dir=inout}
 L 4 -100 490 -80 490 {}
-T {outp} -75 484 0 0 0.2 0.2 {}
-B 5 -102.5 507.5 -97.5 512.5 {name=outn dir=inout}
+T {th4} -75 484 0 0 0.2 0.2 {}
+B 5 -102.5 507.5 -97.5 512.5 {name=th5 dir=inout}
 L 4 -100 510 -80 510 {}
-T {outn} -75 504 0 0 0.2 0.2 {}
-B 5 -102.5 527.5 -97.5 532.5 {name=avdd dir=inout}
+T {th5} -75 504 0 0 0.2 0.2 {}
+B 5 -102.5 527.5 -97.5 532.5 {name=th6 dir=inout}
 L 4 -100 530 -80 530 {}
-T {avdd} -75 524 0 0 0.2 0.2 {}
-B 5 -102.5 547.5 -97.5 552.5 {name=avss dir=inout}
+T {th6} -75 524 0 0 0.2 0.2 {}
+B 5 -102.5 547.5 -97.5 552.5 {name=th7 dir=inout}
 L 4 -100 550 -80 550 {}
-T {avss} -75 544 0 0 0.2 0.2 {}
-B 5 -102.5 567.5 -97.5 572.5 {name=dvdd dir=inout}
+T {th7} -75 544 0 0 0.2 0.2 {}
+B 5 -102.5 567.5 -97.5 572.5 {name=th8 dir=inout}
 L 4 -100 570 -80 570 {}
-T {dvdd} -75 564 0 0 0.2 0.2 {}
-B 5 -102.5 587.5 -97.5 592.5 {name=dvss dir=inout}
+T {th8} -75 564 0 0 0.2 0.2 {}
+B 5 -102.5 587.5 -97.5 592.5 {name=th9 dir=inout}
 L 4 -100 590 -80 590 {}
-T {dvss} -75 584 0 0 0.2 0.2 {}
-B 5 -102.5 607.5 -97.5 612.5 {name=vbias dir=inout}
+T {th9} -75 584 0 0 0.2 0.2 {}
+B 5 -102.5 607.5 -97.5 612.5 {name=th10 dir=inout}
 L 4 -100 610 -80 610 {}
-T {vbias} -75 604 0 0 0.2 0.2 {}
+T {th10} -75 604 0 0 0.2 0.2 {}
+B 5 -102.5 627.5 -97.5 632.5 {name=th11 dir=inout}
+L 4 -100 630 -80 630 {}
+T {th11} -75 624 0 0 0.2 0.2 {}
+B 5 -102.5 647.5 -97.5 652.5 {name=th12 dir=inout}
+L 4 -100 650 -80 650 {}
+T {th12} -75 644 0 0 0.2 0.2 {}
+B 5 -102.5 667.5 -97.5 672.5 {name=th13 dir=inout}
+L 4 -100 670 -80 670 {}
+T {th13} -75 664 0 0 0.2 0.2 {}
+B 5 -102.5 687.5 -97.5 692.5 {name=th14 dir=inout}
+L 4 -100 690 -80 690 {}
+T {th14} -75 684 0 0 0.2 0.2 {}
+B 5 -102.5 707.5 -97.5 712.5 {name=th15 dir=inout}
+L 4 -100 710 -80 710 {}
+T {th15} -75 704 0 0 0.2 0.2 {}
+B 5 -102.5 727.5 -97.5 732.5 {name=g0 dir=inout}
+L 4 -100 730 -80 730 {}
+T {g0} -75 724 0 0 0.2 0.2 {}
+B 5 -102.5 747.5 -97.5 752.5 {name=g0b dir=inout}
+L 4 -100 750 -80 750 {}
+T {g0b} -75 744 0 0 0.2 0.2 {}
+B 5 -102.5 767.5 -97.5 772.5 {name=g1 dir=inout}
+L 4 -100 770 -80 770 {}
+T {g1} -75 764 0 0 0.2 0.2 {}
+B 5 -102.5 787.5 -97.5 792.5 {name=g1b dir=inout}
+L 4 -100 790 -80 790 {}
+T {g1b} -75 784 0 0 0.2 0.2 {}
+B 5 -102.5 807.5 -97.5 812.5 {name=outp dir=inout}
+L 4 -100 810 -80 810 {}
+T {outp} -75 804 0 0 0.2 0.2 {}
+B 5 -102.5 827.5 -97.5 832.5 {name=outn dir=inout}
+L 4 -100 830 -80 830 {}
+T {outn} -75 824 0 0 0.2 0.2 {}
+B 5 -102.5 847.5 -97.5 852.5 {name=avdd dir=inout}
+L 4 -100 850 -80 850 {}
+T {avdd} -75 844 0 0 0.2 0.2 {}
+B 5 -102.5 867.5 -97.5 872.5 {name=avss dir=inout}
+L 4 -100 870 -80 870 {}
+T {avss} -75 864 0 0 0.2 0.2 {}
+B 5 -102.5 887.5 -97.5 892.5 {name=dvdd dir=inout}
+L 4 -100 890 -80 890 {}
+T {dvdd} -75 884 0 0 0.2 0.2 {}
+B 5 -102.5 907.5 -97.5 912.5 {name=dvss dir=inout}
+L 4 -100 910 -80 910 {}
+T {dvss} -75 904 0 0 0.2 0.2 {}
+B 5 -102.5 927.5 -97.5 932.5 {name=vbias dir=inout}
+L 4 -100 930 -80 930 {}
+T {vbias} -75 924 0 0 0.2 0.2 {}

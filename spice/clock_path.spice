@@ -22,7 +22,8 @@ xload_q dummy_p dummy_n dummy_kp dummy_kn avdd avss vbias clock_follower units=2
 .ends
 
 * Same path with the controls held at CMOS levels, for benches that keep one code for the whole run. The kit's
-* standard cells make the complements that the slice's control latches would give.
+* standard cells make the complements that the slice's control latches would give, and the controls themselves
+* stand in for the slice's select drivers.
 .subckt clock_path_static cki_p cki_n ckq_p ckq_n
 + thi0 thi1 thi2 thi3 thi4 thi5 thi6 thi7 thi8 thi9 thi10 thi11 thi12 thi13 thi14 thi15 gi0 gi1
 + thq0 thq1 thq2 thq3 thq4 thq5 thq6 thq7 thq8 thq9 thq10 thq11 thq12 thq13 thq14 thq15 gq0 gq1
@@ -75,8 +76,8 @@ xbuf_gq1 gtq1 gq1 dvdd dvss sg13g2_buf_1
 xinv_gq1 gbq1 gq1 dvdd dvss sg13g2_inv_2
 
 * interpolators
-xpi_i bi_p bi_n bq_p bq_n thbi0 thbi1 thbi2 thbi3 thbi4 thbi5 thbi6 thbi7 thbi8 thbi9 thbi10 thbi11 thbi12 thbi13 thbi14 thbi15 gti0 gbi0 gti1 gbi1 pi_i_p pi_i_n avdd avss dvdd dvss vbias pi_core
-xpi_q bi_p bi_n bq_p bq_n thbq0 thbq1 thbq2 thbq3 thbq4 thbq5 thbq6 thbq7 thbq8 thbq9 thbq10 thbq11 thbq12 thbq13 thbq14 thbq15 gtq0 gbq0 gtq1 gbq1 pi_q_p pi_q_n avdd avss dvdd dvss vbias pi_core
+xpi_i bi_p bi_n bq_p bq_n thbi0 thbi1 thbi2 thbi3 thbi4 thbi5 thbi6 thbi7 thbi8 thbi9 thbi10 thbi11 thbi12 thbi13 thbi14 thbi15 thi0 thi1 thi2 thi3 thi4 thi5 thi6 thi7 thi8 thi9 thi10 thi11 thi12 thi13 thi14 thi15 gti0 gbi0 gti1 gbi1 pi_i_p pi_i_n avdd avss dvdd dvss vbias pi_core
+xpi_q bi_p bi_n bq_p bq_n thbq0 thbq1 thbq2 thbq3 thbq4 thbq5 thbq6 thbq7 thbq8 thbq9 thbq10 thbq11 thbq12 thbq13 thbq14 thbq15 thq0 thq1 thq2 thq3 thq4 thq5 thq6 thq7 thq8 thq9 thq10 thq11 thq12 thq13 thq14 thq15 gtq0 gbq0 gtq1 gbq1 pi_q_p pi_q_n avdd avss dvdd dvss vbias pi_core
 
 * divider buffer and its twin
 xbuf_i pi_i_p pi_i_n ckd_p ckd_n avdd avss vbias clock_buffer
