@@ -56,22 +56,34 @@ The unchosen rail then dropped only 60 to 100 mV, and at slow_hot an estimated e
 polarity, which cut the output swing to 150 mVppd.
 
 The thermometer bit then lowers both lines of the mixer that the unit leaves: a select pair of HBTs per unit, with two
-collectors on each side, pulls 30 to 50 uA from each of those two lines. One side of the pair takes the latch output
-`tb`, the other a reference `vref` 0.14 V below DVDD12, so a set bit (low `tb`) pulls the A lines and a clear bit the
-B lines. Only the chosen line carries neither drop. The line resistor was 15 kohm at first, with half the select
-current. The line's RC then held a unit back for about 0.5 ns at slow_cold, mostly when `tb` rises, because the pair
-only switches once `tb` is within a few Vt of DVDD12.
+collectors on each side, pulls about 45 uA from each of those two lines. One side of the pair takes the latch output
+`tb`, the other its complement `tt` from a select driver (an inverter on `tb` in the slice, of the size of the latch's
+output inverter), so a set bit (low `tb`) pulls the A lines and a clear bit the B lines. Only the chosen line carries
+neither drop. The line resistor was 15 kohm at first, with half the select current. The line's RC then held a unit
+back for about 0.5 ns at slow_cold, mostly when `tb` rises, because the pair then took a reference 0.14 V below DVDD12
+on its other side and only switched once `tb` was within a few Vt of DVDD12.
 
 Because the unit current comes from the tail, the line levels only set headroom and need not be exact. The rails
 still move by a few tens of millivolts as units change mixer, since the follower current changes with the number
 of lines pulled. The selected line sits one follower Vbe below AVDD25, which kept the tail unit above 0.55 V of Vce
 at slow_cold and the steering device's Vbc below +0.3 V in the first slice. The select HBTs see the largest Vce, 1.55 V
 at 2.625 V and 100 degC with slow devices in the first slice, because their collectors sit on the lines and their
-emitters near 0.5 V. Twice the select current lowers those emitters by about 20 mV, which has not been simulated
-yet and leaves little room under 1.6 V.
+emitters near 0.5 V.
+
+The select HBT that is off carries no current, so its emitter sits one Vbe below the base on the other side, while its
+collector sits on an unpulled line. With the reference on the other side, that emitter followed the reference, and the
+off HBT read 1.612 V of Vce at 2.625 V, 100 degC, ff and bcs with DVDD12 at 1.14 V, over the 1.6 V rule. A reference
+80 mV below DVDD12 brought it to 1.565 V but slowed the units that move when `tb` rises, so that a three-period load
+of the pi bench no longer settled at slow_hot (failure notes). With both sides driven, the emitter sits one Vbe below
+DVDD12 in either state, and pi_core's largest Vce at that point is 1.491 V at all three clock states in the whole
+lane's hot stress ramps at fast_cold (schematic, quad extracted), and 1.4905 V in an operating point of the clock path
+alone over all 64 codes. Both states now pull the same current, so at slow_cold the pulled lines drop 0.27 V in either
+state, where the reference's low state gave 0.17 V. The price is in the pi bench's steps: the largest step excursion
+rose from 0.412 to 0.502 ps at slow_cold, where it misses the bench's 0.5 ps bound, and from 0.243 to 0.480 ps at
+fast_cold (failure notes).
 
 The units take 8 mA of the two slices' AVDD25 current, and the rail followers, polarity pulls and select pairs take
-the rest. DVDD12 supplies about 0.1 mA, most of it for the `vref` dividers.
+the rest. DVDD12 supplies the control latches, the select drivers and the select pairs' base current.
 
 ### Control latches
 
@@ -84,9 +96,9 @@ dominated by its sg13_lv devices. The price is a hold time. The logic launches t
 word clock, long after the pulse has closed, and they are then stable for the next rising edge. The pi bench prints
 the pulse window after the rising edge (`write_open_ps`, `write_close_ps`) for the flow's constraints.
 
-The latch's own node `q` only drives the output inverter. The select pairs take the inverter's output, because loading
-`q` with HBT bases made the write fail, and the wide polarity switches get an inverter of their own for the same
-reason.
+The latch's own node `q` only drives the output inverter. The select pairs take the inverter's output and its
+complement from the select driver, because loading `q` with HBT bases made the write fail, and the wide polarity
+switches get an inverter of their own for the same reason.
 
 ## Clock buffer
 

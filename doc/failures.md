@@ -768,3 +768,47 @@ runs at the corner named.
   were met (31.50 to 31.74 ps): the skew bench listed the retimer, cml_latch and clock_follower as its cells, and
   a row of a kind-analog configuration is judged as extracted only when every cell its bench lists is drawn. The
   bench now lists the quad alone and includes its loads' schematics itself (commit 672ac0a).
+
+## Select pull at low DVDD12
+
+- With the select pairs' other side on `vref`, 0.14 V below DVDD12 (3.3 kohm over 26 kohm), the off select HBT of
+  pi_core read 1.612 V of Vce at 2.625 V, 100 degC, ff and bcs with DVDD12 at 1.14 V (QXBP0 of the Q slice at code
+  16, the whole lane's hot stress ramp at fast_cold, schematic with the quad extracted), over the 1.6 V rule. It
+  carries no current, so its emitter sits one Vbe below `vref` and its collector on an unpulled line one follower
+  Vbe below AVDD25, and the chosen rail sits highest when none of its 16 lines is pulled. A DC operating point of
+  the clock path alone gave the same 1.612 V at every code that puts all units in one mixer.
+- First attempt, `vref` 80 mV below DVDD12 (RV1 1.9 kohm): the clock path's operating point gave 1.565 V at that
+  point over all 64 codes, and the whole lane's stress ramps the same 1.565 V on pi_core at all three states. The pi
+  bench kept its figures at slow_cold (monotonic, largest step 3.052 ps, 314.8 mVppd, 363 CPU s) and fast_cold
+  (3.309 ps, 411.1 mVppd, largest step excursion 0.346 ps, 373 CPU s), but at slow_hot the sweep no longer settled:
+  0.325 ps between the last two edges at code 53, the first three-period load after a Gray flip, against 0.1 ps (299
+  CPU s). The same sweep on the old cells read 0.062 ps (212 CPU s). A unit that moves when `tb` rises only switches
+  once `tb` is within a few Vt of `vref`, which is now near the top of the inverter's swing, so those moves took
+  longer than three periods. Not kept.
+- Second attempt: each select pair takes `tb` and its complement from a select driver (an inverter on `tb` in
+  pi_slice; the static clock path takes the control itself), with no reference. The off HBT's emitter sits one Vbe
+  below DVDD12 in either state. The whole lane's hot stress ramps at fast_cold give 1.491 V on pi_core at all three
+  states with DVDD12 at 1.14 V (1.378 V at 1.26 V), and the clock path's operating point 1.4905 V over all 64 codes,
+  with the pulled lines 0.37 V down in both states and 1.7 mV of leak on the chosen lines. At slow_cold the pulled
+  lines drop 0.27 V in both states, where the reference's low state gave 0.17 V. With select drivers of the output
+  inverter's size (1 um and 2 um) the pi bench at slow_hot read monotonic, largest step 3.074 ps, settle 0.068 ps
+  (sweep) and 0.051 ps (steps), 217.0 mVppd and a largest step excursion of 0.393 ps (13 to 16, Q) against 0.299 ps
+  on the old cells (367 CPU s). At slow_cold it read monotonic, largest step 3.047 ps, settle 0.066 and 0.071 ps and
+  314.5 mVppd, but a largest step excursion of 0.502 ps (13 to 16, Q), against the bench's 0.5 ps bound and 0.412 ps
+  on the old cells (440 CPU s). Step runs alone at slow_cold with a select resistor of 5.5 kohm instead of 4.5 kohm
+  gave 0.500 ps and with select drivers of twice the width 0.511 ps (202 and 190 CPU s), which points at the speed
+  of the driven pair's switch rather than the select current.
+- Third attempt, not kept: select drivers of half the width (0.5 um and 1 um). The step run alone read a largest
+  excursion of 0.477 ps at slow_cold (13 to 16, Q, 192 CPU s, settle 0.071 ps; 0.468 ps in a first run whose netlist
+  kept the wider devices' junction areas) and 0.389 ps at slow_hot (177 CPU s, settle 0.051 ps). At fast_cold the
+  whole pi bench (481 CPU s) read monotonic, largest step 3.309 ps, settle 0.057 and 0.021 ps and 411.3 mVppd, but a
+  largest step excursion of 0.532 ps (4 to 8, I) against 0.243 ps (0 to 4) on the old cells, so steps_within is 0
+  there. Select drivers three times as long (0.39 um) read 0.611 ps there (0 to 4, I, step run alone, 190 CPU s), so
+  the overshoot does not fall steadily with a slower complement. The step run alone at fast_cold with the drivers
+  of the output inverter's size read 0.480 ps (4 to 8, I, settle 0.021 ps, 226 CPU s), so those were put back: with
+  them the pi bench's step check misses at slow_cold by 2 fs (0.502 ps) and holds at slow_hot (0.393 ps) and
+  fast_cold (0.480 ps). Not mended.
+- The whole lane's stress ramps show a second device over 1.6 V at both full clock states and both DVDD12 levels,
+  on the old cells (a ramp of the high state) and on the new: the tail of the
+  quad's local clock buffers (QBI3 and QBQ3, extracted) at 1.632 V, whose collector sits one Vbe below an
+  interpolator output at AVDD25. It is not mended here.
