@@ -378,7 +378,7 @@ def follower_cell(units):
     # over the emitter resistors, clear of the sinks' collector stubs
     for side, start in (("p", q3["bbox"][0] - 0.5 - span), ("n", q4["bbox"][2] + 0.5)):
         for index in range(units):
-            drops[side].append(rppd(cell, 1, 4, start + index * (res_width(1) + RES_GAP), bottom))
+            drops[side].append(rppd(cell, 1, 4.5, start + index * (res_width(1) + RES_GAP), bottom))
     for resistor in drops["p"]:
         down(cell, resistor["low"], sinks["sinkp"])
     for resistor in drops["n"]:
@@ -405,7 +405,7 @@ def follower_cell(units):
 
 
 def buffer_cell():
-    """Local clock buffer: one CML pair at 1 mA with rppd loads, a 150 ohm drop resistor and four tail units."""
+    """Local clock buffer: one CML pair at 1 mA with rppd loads, a 250 ohm drop resistor and four tail units."""
     cell = layout.create_cell("quad_buffer")
     width = 2 * npn_width(2) + DEVICE_GAP + 2 * 4.0
     ports = footing(cell, width)
@@ -420,7 +420,7 @@ def buffer_cell():
     # drop resistor
     channel, last = tracks(cell, top(q3) + ROW_GAP, [("tc", WIDE)], 0, width)
     up(cell, q3["C"], channel["tc"])
-    drop = rppd(cell, 2, 0.9, width / 2 - res_width(2) / 2, last + ROW_GAP)
+    drop = rppd(cell, 2, 1.65, width / 2 - res_width(2) / 2, last + ROW_GAP)
     down(cell, drop["low"], channel["tc"])
 
     # pair
