@@ -830,3 +830,21 @@ runs at the corner named.
   divider input and the dummy load 1.597 V. Their inputs come from the interpolator outputs, whose high side sits at
   AVDD25 at a full state. At fast_cold the quad's buffer tails read 1.520 V, inside the limit. They were not
   mended with the clock input.
+
+## Sampler quad's local buffers at a full clock state
+
+- At a full clock state the interpolator's high output sits at AVDD25, so the local buffer's pair emitters sit one
+  Vbe below it. With 150 ohm (w=2u l=0.9u) between the pair and its tail, the tails of xqbi3 and xqbq3 read 1.632 V
+  of Vce at 2.625 V, 100 degC (ff, bcs) and set both stress rows. The follower sinks in the quad read 1.597 V under
+  their 0.28 V drops. We lengthened the common rppd to l=1.65u (about 250 ohm, 0.25 V at 1 mA) and the followers'
+  drop rppds from l=4u to l=4.5u (about 0.31 V), the same in both halves. The layout only grew in height, from
+  171.6 to 172.9 um, and stays clean in DRC and LVS. The planted crossed-clock patch still applies and is caught.
+  At the hot stress point the buffer tails now read 1.547 V and the follower sinks 1.569 V. With DVDD12 at 1.26 V
+  the lane's largest Vce is 1.597 V (the Q load of the clock path and the divider input, at a full state). With
+  DVDD12 at 1.14 V it is 1.612 V, on the interpolator core's select pull-downs (QXBP of every unit) at all three
+  states, so stress_vce_max_low_lv is still over 1.6 V. Neither of those
+  is in the quad. At slow_cold the buffer tail keeps 0.965 V with the clocks balanced (1.075 V before) and
+  its Vbc is -0.096 V. The lane's smallest tail Vce and largest Vbc stay 0.417 V and 0.453 V, both on the divider,
+  as before. At fast_cold the buffer tails read 1.432 V at a full state (1.520 V before). All of these are
+  operating points of the whole lane from `benches/blocks.py`'s ramps (schematic, quad extracted). The quad's
+  skews kept their figures at all four corners, every capture instant within 0.01 ps (extracted).

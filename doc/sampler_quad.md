@@ -10,9 +10,11 @@ A `cml_latch` is transparent while `ckp` is above `ckn`. Its tail has `units` ta
 
 Inside the quad these cells are drawn flat (cells/sampler_quad.dev lists every device), because the layout's extraction replaces their estimated wire loads. The retimer and the demultiplexers still use `cml_latch` and `clock_follower`.
 
+The quad's own followers have longer drop resistors (4.5 um, about 1.24 kohm and 0.31 V), and each local buffer has a 250 ohm rppd between its pair's emitters and its tail. At a full clock state the buffer inputs reach AVDD25, and without these drops the buffer tails read 1.632 V and the follower sinks 1.597 V of Vce at 2.625 V and 100 degC (Design failures, Sampler quad's local buffers at a full clock state).
+
 ## Layout
 
-The quad is drawn by `layout/sampler_quad.py`, a KLayout script that places the kit's npn13G2, rppd, cmim and ptap1 PCells and draws the wiring (`make layout` writes build/layout/sampler_quad.gds, and `make extract` runs sign-off's Magic extraction into build/extracted). The kit's own Magic device generators give npn13G2 layouts that the kit's DRC deck refuses, while its KLayout PCells pass, which is why the devices come from KLayout. Magic extracts the result for LVS and for every bench. The block is 216.4 um by 171.6 um (37,145 um², from sign-off's LVS figure), with 128 devices as sign-off counts them: 78 npn13G2, 48 rppd entries (102 drawn resistor bars, since each m of the schematic is drawn as its own bar) and 2 MIM capacitors.
+The quad is drawn by `layout/sampler_quad.py`, a KLayout script that places the kit's npn13G2, rppd, cmim and ptap1 PCells and draws the wiring (`make layout` writes build/layout/sampler_quad.gds, and `make extract` runs sign-off's Magic extraction into build/extracted). The kit's own Magic device generators give npn13G2 layouts that the kit's DRC deck refuses, while its KLayout PCells pass, which is why the devices come from KLayout. Magic extracts the result for LVS and for every bench. The block is 216.4 um by 172.9 um (37,416 um², from sign-off's LVS figure), with 128 devices as sign-off counts them: 78 npn13G2, 48 rppd entries (102 drawn resistor bars, since each m of the schematic is drawn as its own bar) and 2 MIM capacitors.
 
 ![Sampler quad layout](sampler_quad_layout.png)
 
@@ -67,6 +69,8 @@ These figures are from the extracted layout, in runs of `benches/quad_skew.py` o
 | E1 after D1 (d1_e1_skew, 29.25 to 33.25 ps) | 31.82 ps | 31.81 ps | 31.83 ps | 31.81 ps |
 | Searches ended on a balanced latch | 0 | 2 | 0 | 0 |
 | CPU seconds | 103 | 185 | 97 | 100 |
+
+On commit d965b1e, whose local buffers carry 250 ohm common resistors and whose followers have 4.5 um drops, the runs at all four corners gave the skews and balanced ends of the table, with every capture instant within 0.01 ps of it, in 121 (typ), 235 (slow_hot), 138 (slow_cold) and 120 (fast_cold) CPU s (extracted).
 
 The bench of commit 85cb80f, with eleven transients of 1.7 ns and a 0.234 ps grid, took 446 to 587 CPU s a corner and gave skews of 31.50 to 31.74 ps on that commit's extraction. The two benches differ by 0.09 to 0.37 ps, which is within their two grids together (0.51 ps) and the place effect noted above.
 
