@@ -45,7 +45,7 @@ measures at the corner, and the worst of 20 seeded sampler offsets.
 | Largest npn13G2 Vce, worst of three states | 1.536 V | 1.452 V | 1.354 V | 1.644 V | blocks bench (schematic, quad extracted) |
 | Lock time at +-200 ppm, jitter tolerance at 1 and 20 MHz, dither | 5.62 us, 0.73 UIpp, 0.55 UIpp, 6.6 codes | 5.62 us, 0.72 UIpp, 0.49 UIpp, 7.0 codes | 4.60 us, 0.70 UIpp, 0.38 UIpp, 6.6 codes | 5.62 us, 0.71 UIpp, 0.56 UIpp, 6.9 codes | blocks bench (model on the corner's transistor inputs) |
 
-The sampler quad is 216.4 um by 171.6 um (37,145 um², as information). The specification asks for it to be drawn
+The sampler quad is 216.4 um by 172.9 um (37,416 um², as information). The specification asks for it to be drawn
 in Magic. It is drawn instead by a KLayout script, `layout/sampler_quad.py`, that places the kit's PCells
 (npn13G2, rppd, cmim, ptap1) and draws the wiring, because the kit's Magic device generators give npn13G2
 layouts that the kit's own DRC deck refuses. Magic then extracts the drawn quad, through sign-off, for LVS and
