@@ -848,3 +848,5 @@ runs at the corner named.
   as before. At fast_cold the buffer tails read 1.432 V at a full state (1.520 V before). All of these are
   operating points of the whole lane from `benches/blocks.py`'s ramps (schematic, quad extracted). The quad's
   skews kept their figures at all four corners, every capture instant within 0.01 ps (extracted).
+  The lane at slow_hot kept code 52, 0 errors of 128 bits and its eye (129.1 mVppd, 0.924 UI, the model's eye
+  3.8% below), schematic with the quad extracted.
