@@ -842,8 +842,8 @@ runs at the corner named.
   At the hot stress point the buffer tails now read 1.547 V and the follower sinks 1.569 V. With DVDD12 at 1.26 V
   the lane's largest Vce is 1.597 V (the Q load of the clock path and the divider input, at a full state). With
   DVDD12 at 1.14 V it is 1.612 V, on the interpolator core's select pull-downs (QXBP of every unit) at all three
-  states, so stress_vce_max_low_lv is still over 1.6 V. Neither of those
-  is in the quad. At slow_cold the buffer tail keeps 0.965 V with the clocks balanced (1.075 V before) and
+  states, so stress_vce_max_low_lv is still over 1.6 V. None of these
+  devices is in the quad. At slow_cold the buffer tail keeps 0.965 V with the clocks balanced (1.075 V before) and
   its Vbc is -0.096 V. The lane's smallest tail Vce and largest Vbc stay 0.417 V and 0.453 V, both on the divider,
   as before. At fast_cold the buffer tails read 1.432 V at a full state (1.520 V before). All of these are
   operating points of the whole lane from `benches/blocks.py`'s ramps (schematic, quad extracted). The quad's
