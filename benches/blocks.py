@@ -21,13 +21,8 @@ CELLS = ("bias", "decap_avdd", "decap_dvdd", "pad_esd", "rx_term", "ctle", "cloc
          "clock_follower", "sampler_quad", "retimer", "divider", "demux_4g", "demux_2g", "cml_to_cmos", "tree_first")
 # The termination carries the far-end driver's current, which is not the lane's.
 NOT_COUNTED = ("rx_term",)
-# hot supply stress: one process, AVDD25 and temperature, at two DVDD12 levels. Its header moves every model
-# section, the temperature and both supplies, so its decks are the same at every corner, and they run once, at the
-# corner whose process and device sections they use (fast_cold).
-STRESS = ("ff", "bcs", 2.625, 100.0)
 # The specification holds energy at the typical corner, where the tree transient for DVDD12's switching runs.
 ENERGY_CORNER = sim.CORNERS["typ"]
-STRESS_LV = (("stress_hot", 1.26), ("stress_hot_lv_low", 1.14))
 # The bench clocks balanced, and every clock and data pair at one full state and at the other, as (name, clock,
 # data): the clock from -1 to +1 (positive side low to high) and the far-end data from 0 to 1. The balanced point
 # holds the data at zero, because its ramp with the data at half swing does not converge at fast_cold.
@@ -145,26 +140,6 @@ def totals(by_cell):
     return found
 
 
-def stress_header(header, process, devices, vdd, vdd_lv, temp):
-    """The corner's header moved to another supply, temperature and set of model sections. Every line that
-    is moved must be found exactly once, so that no figure falls back to the corner's own."""
-    text = header.read_text()
-    moves = [(r"(cornerMOSlv\.lib) mos_\w+", rf"\1 mos_{process}"),
-             (r"(cornerMOShv\.lib) mos_\w+", rf"\1 mos_{process}"),
-             (r"(cornerRES\.lib) res_\w+", rf"\1 res_{devices}"),
-             (r"(cornerCAP\.lib) cap_\w+", rf"\1 cap_{devices}"),
-             (r"(cornerHBT\.lib) hbt_\w+", rf"\1 hbt_{devices}"),
-             (r"(cornerDIO\.lib) dio_\w+", rf"\1 dio_{process}"),
-             (r"(?m)^\.temp .*$", f".temp {temp}"),
-             (r"(?m)^\.param vdd=.*$", f".param vdd={vdd}"),
-             (r"(?m)^\.param vdd_lv=.*$", f".param vdd_lv={vdd_lv}")]
-    for pattern, replacement in moves:
-        text, count = re.subn(pattern, replacement, text)
-        if count != 1:
-            raise RuntimeError(f"{header}: {count} lines match {pattern!r}, not one")
-    return text
-
-
 # the three states, each from its own supply ramp
 
 def moved_body(body, vdd, point, step=None):
@@ -274,7 +249,7 @@ def read_ramp(path, point, checks, vdd, step):
     return found
 
 
-def ramp_point(body, folder, name, vdd, point, header=None):
+def ramp_point(body, folder, name, vdd, point, header=None, kind="blocks"):
     """{DVDD12 level or None: (node voltages, every value)} at one state. AVDD25 rises to vdd in small steps, each
     from the last, because a plain operating point of the whole lane fails in ngspice. Each state takes a ramp of
     its own, because a DC sweep of the bench clocks from one state to another does not converge."""
@@ -282,7 +257,7 @@ def ramp_point(body, folder, name, vdd, point, header=None):
     moved, checks = moved_body(body, vdd, point, step)
     stop = vdd + (STRESS_LV_STEPS + 0.5) * step if point[3] is not None else vdd
     lane.dc_ramp(f"{moved}\n{{settings}}\n.control\nset filetype=ascii\ndc {lane.RAMP_SOURCE} 0 {stop:.6g} {step:.6g}\n"
-                 f"write {folder}/{name}.raw\n.endc", folder, name, header=header)
+                 f"write {folder}/{name}.raw\n.endc", folder, name, f"{kind}_{point[0]}", header=header)
     return read_ramp(folder / f"{name}.raw", point, checks, vdd, step)
 
 
@@ -290,29 +265,6 @@ def meter_currents(values):
     """{source: amps} of the bench ammeters and sources at one point."""
     return {found[1]: value for (label, kind), value in values.items()
             if kind == "current" and (found := re.fullmatch(r"i\((v\w+)\)", label))}
-
-
-def stress_points(body, header):
-    """{(level name, state): node voltages} at the hot stress points. Each state takes one ramp: AVDD25 rises to
-    the stress supply with DVDD12 at its first level, then DVDD12 falls to the second over a few more steps, each
-    point from the last, which saves a second ramp of the whole lane.
-
-    The tree's first flip-flops keep the state they took at the first level, so at the second they can sit in
-    the other state than a ramp at that level alone would leave them in. Both are operating points of the lane.
-    """
-    process, devices, vdd, temp = STRESS
-    (first, high), (second, low) = STRESS_LV
-    folder = sim.run_folder("blocks_stress_hot")
-    moved = folder / "stress_header.spice"
-    moved.write_text(stress_header(header, process, devices, vdd, high, temp))
-    found = {}
-    for state, clock, data in STATES:
-        points = ramp_point(body, folder, f"stress_{state}", vdd, (state, clock, data, (high, low)), header=moved)
-        found[(first, state)], found[(second, state)] = points[high][0], points[low][0]
-    return found
-
-
-STRESS_CORNER = sim.CORNERS["fast_cold"]
 
 
 def is_corner(figures, corner):
@@ -370,22 +322,6 @@ def measure():
             print(f"{figure}_{name}_v = {value:.3f}")
     for figure, value in (totals(by_cell) | headroom).items():
         print(f"{figure}_v = {value:.3f}")
-
-    # hot supply stress, beyond the table's corners
-    if not is_corner(figures, STRESS_CORNER):
-        print("note: the hot stress figures are not run at this corner: their decks move every model section, the "
-              "temperature and both supplies, so they are the same at every corner and run once, at fast_cold")
-        return
-    header, _ = sim.header_and_cells(folder)
-    hot = {}
-    for (name, state), volts in stress_points(body, header).items():
-        hot.setdefault(name, []).append(stress_figures(volts, lines))
-    for name, found in hot.items():
-        if len(found) != len(STATES):
-            raise RuntimeError(f"{name} has {len(found)} stress points, not {len(STATES)}")
-        values = totals(worst(found)[0])
-        for figure in ("vce_max", "vbc_max", "lv_max"):
-            print(f"{name}_{figure}_v = {values[figure]:.3f}")
 
 
 def main():

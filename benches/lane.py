@@ -74,7 +74,7 @@ def main():
     folder = sim.run_folder("lane")
     body = lane.lane_body(choice.code, stream)
     used = cpu_seconds()
-    start = lane.start_state(*lane.ramp(body, folder, "ramp"))
+    start = lane.start_state(*lane.ramp(body, folder, "ramp", "lane"))
     print(f"lane_ramp_cpu_s = {cpu_seconds() - used:.0f}")
     used = cpu_seconds()
     sim.run(lane.lane_deck(body, start, STOP, folder), folder, "lane", minutes=120)

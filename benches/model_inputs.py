@@ -195,7 +195,7 @@ def start_state(code, common_mode, folder, name):
     The bench supply nodes between a source and a bond wire are left out, because KLU has no matrix entry for
     an initial condition there and runs out of memory.
     """
-    volts, currents = lane.ramp(clock_body([(0.0, code)], common_mode), folder, name)
+    volts, currents = lane.ramp(clock_body([(0.0, code)], common_mode), folder, name, "sweep")
     volts = {node: value for node, value in volts.items() if node not in ("bench_a", "bench_d")}
     return lane.start_state(volts, currents)
 
@@ -368,7 +368,7 @@ def read_apertures(time, waves, start, stop):
 def channel_start(code, bits, ui, folder, name):
     """Initial conditions of the bench with the channel at one code, from the AVDD25 ramp. The lines, the driver
     and the front end's core start from zero as in the lane."""
-    volts, currents = lane.ramp(body([(0.0, code)], data=sliding_driver(bits, ui)), folder, name)
+    volts, currents = lane.ramp(body([(0.0, code)], data=sliding_driver(bits, ui)), folder, name, "aperture")
     volts = {node: value for node, value in volts.items() if not node.startswith("xfront.core")}
     return lane.start_state(volts, currents)
 

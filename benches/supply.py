@@ -100,11 +100,11 @@ wrdata {folder}/{name}.txt {' '.join(probes())}
 """
 
 
-def start_state(stop, folder, header):
+def start_state(stop, folder, header, kind="supply"):
     """Initial conditions from the lane's supply ramp, which both runs share: the tone is zero at DC. There is
     no channel here, so the pads start from the ramp too. A plain operating point of this circuit under KLU
     fails at fast_cold with the mismatch sample."""
-    volts, values = lane.run_ramp(body(False, stop), folder, "ramp", sim.corner()["vdd"], header=header)
+    volts, values = lane.run_ramp(body(False, stop), folder, "ramp", sim.corner()["vdd"], kind, header=header)
     currents = {label[2:-1]: value for (label, kind), value in values.items() if kind == "current"}
     # the data node and the driver's level node touch only sources, where KLU takes no initial condition
     return lane.start_state(volts, currents, unset=("data", "xdriver."))
@@ -117,13 +117,13 @@ def simulate(tone, stop, folder, header, start):
     return time, dict(zip(list(CLOCKS) + ["avdd"], waves.values()))
 
 
-def measure_jitter(folder, settle, window):
+def measure_jitter(folder, settle, window, kind="supply"):
     """Both runs on one fixed-seed mismatch sample, read from settle over window."""
     header, _ = sim.header_and_cells(folder)
     moved = folder / "mismatch_header.spice"
     moved.write_text(supply.mismatch_header(header.read_text(), SEED))
     stop = settle + window + 2 * supply.PERIOD
-    start = start_state(stop, folder, moved)
+    start = start_state(stop, folder, moved, kind)
     tone = simulate(True, stop, folder, moved, start)
     quiet = simulate(False, stop, folder, moved, start)
     return supply.supply_jitter(tone, quiet, list(CLOCKS), "avdd", settle, settle + window)
@@ -145,7 +145,8 @@ def short_jitter(report=print):
     """The same measurement over one tone period after a short settle, for the model in blocks. The start-up
     ringing of the supply network is still large after SHORT_SETTLE, so this figure overstates the bench's."""
     before = children_cpu()
-    result = measure_jitter(sim.run_folder("supply_short"), supply.SHORT_SETTLE, supply.SHORT_WINDOW)
+    result = measure_jitter(sim.run_folder("supply_short"), supply.SHORT_SETTLE, supply.SHORT_WINDOW,
+                            "supply_short")
     report(f"supply_jitter_model_pp_ps = {result.jitter_pp * 1e12:.3f}")
     report(f"supply_jitter_model_ripple_mvpp = {result.ripple_pp * 1e3:.2f}")
     report(f"supply_jitter_model_cpu_s = {children_cpu() - before:.0f}")

@@ -3,6 +3,7 @@
 import dataclasses
 import math
 import re
+import resource
 
 import numpy as np
 
@@ -129,46 +130,75 @@ def ramp_step(vdd, largest=0.05):
     return math.floor(round(step * scale, 6)) / scale
 
 
-def ramp(body, folder, name):
+def ramp(body, folder, name, kind):
     """Node voltages and supply currents at the operating point, reached by raising the bench reference from zero
     in steps of 50 mV, each from the last. AVDD25, the bench clocks, the far-end driver and the capture step rise
     with it, so no bench source forward-biases a junction of an unpowered block. ngspice can't find the whole
     lane's operating point directly (every start it tries ends in NaN), while this continuation converges."""
-    volts, values = run_ramp(body, folder, name, sim.corner()["vdd"])
+    volts, values = run_ramp(body, folder, name, sim.corner()["vdd"], kind)
     currents = {label[2:-1]: value for (label, kind), value in values.items() if kind == "current"}
     return volts, currents
 
 
-# Settings tried in turn on a DC ramp. Once the quad was drawn, single ramps failed gmin and source stepping at
-# one corner or another and then ran for many minutes in ngspice's transient operating point. Which setting
-# converges changed from deck to deck (a 1 Tohm shunt from every node mended the blocks ramp at fast_cold and broke
-# it at slow_hot), so a ramp that reaches the transient operating point is stopped and the next setting tried.
-# The extraction leaves the body of each 2 um wide rppd as a node that only capacitors touch, which a shunt gives
-# a DC path; 1 Tohm and 1 Gohm draw 2.6 pA and 2.6 nA from a node at AVDD25.
+# Settings of a DC ramp. Once the quad was drawn, single ramps failed gmin and source stepping at one corner or
+# another and then ran for many minutes in ngspice's transient operating point, and which setting converges
+# changes from deck to deck (a 1 Tohm shunt from every node mended the blocks ramp at fast_cold and broke it at
+# slow_hot). The extraction leaves the body of each 2 um wide rppd as a node that only capacitors touch, which a
+# shunt gives a DC path; 1 Tohm and 1 Gohm draw 2.6 pA and 2.6 nA from a node at AVDD25.
 RAMP_SETTINGS = (".options rshunt=1e12", "", ".options rshunt=1e9")
 STALL = "Transient op started"
 
+# The setting each ramp starts with, by deck and corner, found by running every deck at every corner
+# (doc/failures.md, Bench budget, fourth pass). A ramp's outcome is deterministic, so a listed setting that stops
+# converging after a circuit change shows up as a note in the bench's output, and the table needs updating.
+RAMP_START = {}
 
-def dc_ramp(text, folder, name, header=None):
-    """Runs a DC ramp deck (text holds '{settings}' where the options go) with each of RAMP_SETTINGS until one
-    converges. Returns the setting that did."""
-    for index, settings in enumerate(RAMP_SETTINGS):
+
+def ramp_order(kind, corner):
+    """The settings in the order a ramp tries them, and whether the first is the listed one."""
+    listed = RAMP_START.get(kind, {}).get(corner)
+    if listed is None:
+        return list(RAMP_SETTINGS), False
+    if listed not in RAMP_SETTINGS:
+        raise ValueError(f"the ramp setting {listed!r} listed for {kind} at {corner} is not one of RAMP_SETTINGS")
+    return [listed, *(settings for settings in RAMP_SETTINGS if settings != listed)], True
+
+
+def dc_ramp(text, folder, name, kind, header=None):
+    """Runs a DC ramp deck (text holds '{settings}' where the options go), starting with the setting listed for
+    its kind of deck at the corner, and trying the others in turn only when that one stalls. Returns the setting
+    that converged."""
+    corner = sim.corner_name()
+    order, listed = ramp_order(kind, corner)
+    if not listed:
+        print(f"note: no ramp setting is listed for {kind} at {corner}, so {name} tries them in turn")
+    for index, settings in enumerate(order):
+        label = settings or "no options"
+        used = children_cpu()
         try:
             sim.run(text.replace("{settings}", settings), folder, name, header=header, minutes=RAMP_MINUTES,
                     give_up_on=STALL)
         except sim.Stalled:
-            print(f"note: {name} reached ngspice's transient operating point with '{settings or 'no options'}', "
-                  "so the next setting is tried")
+            print(f"note: {name} reached ngspice's transient operating point with '{label}' after "
+                  f"{children_cpu() - used:.0f} CPU s, so the next setting is tried")
             continue
+        print(f"note: {name} converged with '{label}' in {children_cpu() - used:.0f} CPU s")
+        if listed and index:
+            print(f"note: the setting listed for {kind} at {corner} no longer converges, and '{label}' does")
         return settings
     raise RuntimeError(f"{name}: no setting of the ramp converged")
 
 
-def run_ramp(body, folder, name, vdd, header=None):
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run_ramp(body, folder, name, vdd, kind, header=None):
     """The ramp's DC sweep up to vdd, checked to end there. Returns the last point's node voltages and every
     value of that point."""
     dc_ramp(f"{body}\n{{settings}}\n.control\nset filetype=ascii\ndc {RAMP_SOURCE} 0 {vdd:.4g} {ramp_step(vdd):.6g}\n"
-            f"write {folder}/{name}.raw\n.endc", folder, name, header=header)
+            f"write {folder}/{name}.raw\n.endc", folder, name, kind, header=header)
     values = last_values(folder / f"{name}.raw")
     check_ramp_end(values, vdd)
     return last_point(folder / f"{name}.raw"), values

@@ -130,10 +130,14 @@ def run(deck_text, folder, name="deck", minutes=30, header=None, give_up_on=None
     deck.write_text(f"* {name}\n.include {header}\n.include {cells}\n{deck_text}\n.end\n")
     log = folder / f"{name}.log"
     environment = dict(os.environ, SPICE_USERINIT_DIR=_init(folder), PDK="ihp-sg13g2")
-    with open(log, "w") as out:
+    with open(log, "w") as out, open(log, "rb") as watched:
         process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
                                    env=environment)
         started = time.monotonic()
+        # The log is read as it grows, with an overlap for a marker cut between two reads, because a ramp's log
+        # reaches megabytes of model warnings.
+        marker = give_up_on.encode() if give_up_on else None
+        tail = b""
         while True:
             try:
                 process.wait(timeout=0.5)
@@ -144,10 +148,13 @@ def run(deck_text, folder, name="deck", minutes=30, header=None, give_up_on=None
                 process.kill()
                 process.wait()
                 raise RuntimeError(f"ngspice ran past {minutes} minutes on {deck}")
-            if give_up_on and give_up_on in log.read_text(errors="replace"):
-                process.kill()
-                process.wait()
-                raise Stalled(f"ngspice reached '{give_up_on}' on {deck}")
+            if marker:
+                grown = tail + watched.read()
+                tail = grown[-len(marker):]
+                if marker in grown:
+                    process.kill()
+                    process.wait()
+                    raise Stalled(f"ngspice reached '{give_up_on}' on {deck}")
         done = process
     text = log.read_text(errors="replace")
     bad = [line for line in text.split("\n") if is_failure(line)]

@@ -21,41 +21,6 @@ HEADER = """.lib /kit/cornerMOSlv.lib mos_tt
 """
 
 
-def test_stress_header_moves_every_section(tmp_path):
-    path = tmp_path / "header.spice"
-    path.write_text(HEADER)
-    text = blocks.stress_header(path, "ff", "bcs", 2.625, 1.14, 100.0)
-    assert text.count("mos_ff") == 2 and "mos_tt" not in text
-    for part in ("res", "cap", "hbt"):
-        assert text.count(f"{part}_bcs") == 1 and f"{part}_typ" not in text
-    assert text.count("dio_ff") == 1
-    assert text.count(".temp 100.0") == 1 and ".temp 27" not in text
-    assert text.count(".param vdd=2.625") == 1 and text.count(".param vdd_lv=1.14") == 1
-    assert len(text.split("\n")) == len(HEADER.split("\n"))
-
-
-def test_stress_header_moves_mismatch_sections(tmp_path):
-    path = tmp_path / "header.spice"
-    path.write_text(HEADER.replace("mos_tt", "mos_tt_mismatch"))
-    text = blocks.stress_header(path, "ff", "bcs", 2.625, 1.26, 100.0)
-    assert text.count("mos_ff\n") == 2
-
-
-@pytest.mark.parametrize("garble", [
-    lambda text: text.replace(".temp 27\n", ""),
-    lambda text: text.replace(".param vdd=2.5", ".param vdd = 2.5"),
-    lambda text: text.replace("cornerHBT.lib hbt_typ", "cornerHBT.lib"),
-    lambda text: text + ".param vdd_lv=1.2\n",
-    lambda text: text.replace("cornerMOShv", "cornerMOSlv"),
-    lambda text: "",
-])
-def test_stress_header_refuses_a_garbled_header(tmp_path, garble):
-    path = tmp_path / "header.spice"
-    path.write_text(garble(HEADER))
-    with pytest.raises(RuntimeError):
-        blocks.stress_header(path, "ff", "bcs", 2.625, 1.26, 100.0)
-
-
 LINES = ["xlane_xquad in avdd_xlane_xquad sampler_quad", "xlane_xconv0 a b c cml_to_cmos", "xlane_xconv1 a b c cml_to_cmos"]
 
 
@@ -226,28 +191,6 @@ def test_read_ramp_refuses_a_cut_raw_file(tmp_path):
         blocks.read_ramp(tmp_path / "ramp.raw", HIGH, checks, 2.5, 0.05)
 
 
-def test_stress_points_read_every_level_and_state(tmp_path, monkeypatch):
-    folder = tmp_path / "blocks_stress_hot"
-    folder.mkdir()
-    monkeypatch.setattr(blocks.sim, "run_folder", lambda name: folder)
-    monkeypatch.setattr(blocks, "stress_header", lambda *arguments: "")
-    step = blocks.lane.ramp_step(2.625)
-    states = {f"stress_{name}": (name, clock, data, (1.26, 1.14)) for name, clock, data in blocks.STATES}
-
-    def run(deck, folder, name, **options):
-        assert f"\ndc vbench_ref 0 {2.625 + 3.5 * step:.6g} {step:.6g}\n" in deck
-        raw_file(folder / f"{name}.raw", ramp_columns(states[name], vdd=2.625, step=step))
-        return ""
-
-    monkeypatch.setattr(blocks.sim, "run", run)
-    found = blocks.stress_points(BODY, tmp_path / "header.spice")
-    assert set(found) == {(level, state) for level in ("stress_hot", "stress_hot_lv_low")
-                          for state in ("balanced", "high", "low")}
-    assert found[("stress_hot_lv_low", "balanced")]["bench_d"] == pytest.approx(1.14)
-    assert found[("stress_hot", "high")]["scin"] == pytest.approx(2.625 - 0.8)
-    assert found[("stress_hot", "low")]["data"] == 0.0
-
-
 LATCH = """.subckt latch d ck q avdd vbias
 xq1 q d track 0 npn13g2
 xq5 track ck tail 0 npn13g2
@@ -294,24 +237,19 @@ def test_worst_needs_a_point():
         blocks.worst([])
 
 
-def test_is_corner_takes_the_stress_and_energy_corners_alone():
+def test_is_corner_takes_the_energy_corner_alone():
     corners = blocks.sim.CORNERS
-    assert blocks.is_corner(dict(corners["fast_cold"]), blocks.STRESS_CORNER)
     assert blocks.is_corner(dict(corners["typ"]), blocks.ENERGY_CORNER)
-    for name in ("typ", "slow_hot", "slow_cold"):
-        assert not blocks.is_corner(dict(corners[name]), blocks.STRESS_CORNER)
     for name in ("slow_hot", "slow_cold", "fast_cold"):
         assert not blocks.is_corner(dict(corners[name]), blocks.ENERGY_CORNER)
     # one figure off, in either direction, is another corner
-    for key, value in (("temp", 100.0), ("vdd", 2.5), ("hbt", "typ")):
-        moved = dict(corners["fast_cold"], **{key: value})
-        assert not blocks.is_corner(moved, blocks.STRESS_CORNER)
-    warm = dict(corners["typ"], temp=-20)
-    assert not blocks.is_corner(warm, blocks.ENERGY_CORNER)
+    for key, value in (("temp", -20.0), ("vdd", 2.625), ("hbt", "wcs")):
+        moved = dict(corners["typ"], **{key: value})
+        assert not blocks.is_corner(moved, blocks.ENERGY_CORNER)
 
 
 def test_is_corner_refuses_a_corner_with_missing_figures():
-    figures = dict(blocks.sim.CORNERS["fast_cold"])
+    figures = dict(blocks.sim.CORNERS["typ"])
     del figures["hbt"]
     with pytest.raises(RuntimeError):
-        blocks.is_corner(figures, blocks.STRESS_CORNER)
+        blocks.is_corner(figures, blocks.ENERGY_CORNER)

@@ -303,27 +303,70 @@ def test_ramp_end_is_checked():
         lane.check_ramp_end({("v(avdd)", "voltage"): 2.375}, 2.375)
 
 
-def test_dc_ramp_tries_the_next_setting(monkeypatch, tmp_path):
+def fake_ramps(monkeypatch, stalls):
+    """sim.run replaced by a run that stalls on the settings in stalls; returns the decks it was given."""
     decks = []
 
     def fake_run(text, folder, name, header=None, minutes=30, give_up_on=None):
         decks.append(text)
         assert give_up_on == lane.STALL
-        if len(decks) == 1:
+        if any(text == f"body\n{settings}\n.control" for settings in stalls):
             raise lane.sim.Stalled("stalled")
         return ""
 
     monkeypatch.setattr(lane.sim, "run", fake_run)
-    chosen = lane.dc_ramp("body\n{settings}\n.control", tmp_path, "ramp")
-    assert chosen == lane.RAMP_SETTINGS[1]
-    assert decks[0] == f"body\n{lane.RAMP_SETTINGS[0]}\n.control"
-    assert decks[1] == f"body\n{lane.RAMP_SETTINGS[1]}\n.control"
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    return decks
+
+
+def test_dc_ramp_starts_with_the_listed_setting(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("LEYTRA_CORNER", "slow_hot")
+    monkeypatch.setattr(lane, "RAMP_START", {"lane": {"slow_hot": lane.RAMP_SETTINGS[2], "typ": lane.RAMP_SETTINGS[0]}})
+    decks = fake_ramps(monkeypatch, stalls=[lane.RAMP_SETTINGS[0]])
+    assert lane.dc_ramp("body\n{settings}\n.control", tmp_path, "ramp", "lane") == lane.RAMP_SETTINGS[2]
+    assert decks == [f"body\n{lane.RAMP_SETTINGS[2]}\n.control"]
+    printed = capsys.readouterr().out
+    assert "converged with '.options rshunt=1e9'" in printed and "no longer" not in printed
+
+
+def test_dc_ramp_notes_a_listed_setting_that_stalls(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("LEYTRA_CORNER", "typ")
+    monkeypatch.setattr(lane, "RAMP_START", {"lane": {"typ": lane.RAMP_SETTINGS[1]}})
+    decks = fake_ramps(monkeypatch, stalls=[lane.RAMP_SETTINGS[1]])
+    assert lane.dc_ramp("body\n{settings}\n.control", tmp_path, "ramp", "lane") == lane.RAMP_SETTINGS[0]
+    assert decks == [f"body\n{lane.RAMP_SETTINGS[1]}\n.control", f"body\n{lane.RAMP_SETTINGS[0]}\n.control"]
+    printed = capsys.readouterr().out
+    assert "with 'no options' after" in printed
+    assert "the setting listed for lane at typ no longer converges" in printed
+
+
+def test_dc_ramp_tries_every_setting_where_none_is_listed(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("LEYTRA_CORNER", "fast_hot_low")
+    decks = fake_ramps(monkeypatch, stalls=[lane.RAMP_SETTINGS[0]])
+    assert lane.dc_ramp("body\n{settings}\n.control", tmp_path, "ramp", "lane") == lane.RAMP_SETTINGS[1]
+    assert decks == [f"body\n{settings}\n.control" for settings in lane.RAMP_SETTINGS[:2]]
+    assert "no ramp setting is listed for lane at fast_hot_low" in capsys.readouterr().out
 
 
 def test_dc_ramp_fails_when_every_setting_stalls(monkeypatch, tmp_path):
-    def fake_run(text, folder, name, header=None, minutes=30, give_up_on=None):
-        raise lane.sim.Stalled("stalled")
-
-    monkeypatch.setattr(lane.sim, "run", fake_run)
+    monkeypatch.setenv("LEYTRA_CORNER", "typ")
+    fake_ramps(monkeypatch, stalls=lane.RAMP_SETTINGS)
     with pytest.raises(RuntimeError, match="no setting"):
-        lane.dc_ramp("body\n{settings}", tmp_path, "ramp")
+        lane.dc_ramp("body\n{settings}\n.control", tmp_path, "ramp", "lane")
+
+
+def test_ramp_table_names_known_settings_corners_and_decks():
+    kinds = {"blocks_balanced", "blocks_high", "blocks_low", "stress_balanced", "stress_high", "stress_low", "lane",
+             "sweep", "aperture", "supply", "supply_short"}
+    assert set(lane.RAMP_START) <= kinds
+    for kind, corners in lane.RAMP_START.items():
+        for corner, settings in corners.items():
+            assert corner in lane.sim.CORNERS and settings in lane.RAMP_SETTINGS
+            order = [settings, *(other for other in lane.RAMP_SETTINGS if other != settings)]
+            assert lane.ramp_order(kind, corner) == (order, True)
+
+
+def test_ramp_order_refuses_an_unknown_setting(monkeypatch):
+    monkeypatch.setattr(lane, "RAMP_START", {"lane": {"typ": ".options gmin=1e-9"}})
+    with pytest.raises(ValueError):
+        lane.ramp_order("lane", "typ")

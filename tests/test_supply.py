@@ -303,7 +303,8 @@ def fake_runs(bench, monkeypatch, tmp_path, d0_shift=1e-12):
     """The bench with its ngspice runs replaced by known waves; records the header and stop of every run."""
     calls = []
 
-    def start_state(stop, folder, header):
+    def start_state(stop, folder, header, kind):
+        calls.append(kind)
         return f".ic from a ramp to {stop:.4g} on\n{Path(header).read_text()}"
 
     def simulate(tone, stop, folder, header, start):
@@ -324,6 +325,7 @@ class TestRuns:
         bench = load_bench()
         calls = fake_runs(bench, monkeypatch, tmp_path)
         result = bench.measure_jitter(tmp_path, SETTLE, WINDOW)
+        assert calls.pop(0) == "supply"
         assert [call[0] for call in calls] == [True, False]
         assert calls[0][2] == calls[1][2] and "hbt_wcs_mismatch" in calls[0][2]
         assert calls[0][3] == calls[1][3] and "hbt_wcs_mismatch" in calls[0][3]
@@ -336,6 +338,7 @@ class TestRuns:
         calls = fake_runs(bench, monkeypatch, tmp_path, d0_shift=0.5e-12)
         printed = []
         figure = bench.short_jitter(printed.append)
+        assert calls.pop(0) == "supply_short"
         assert figure == pytest.approx(1.0, rel=0.01)
         assert calls[0][1] == pytest.approx(SHORT_SETTLE + SHORT_WINDOW + 2 * PERIOD)
         assert printed[0] == "supply_jitter_model_pp_ps = 1.000"

@@ -141,8 +141,11 @@ clock pairs kept a Vbc of 0.137 V (fast_cold) and 0.159 V (slow_hot) at most.
 
 The hot stress decks move every model section, the temperature and both supplies, so they are the same deck at
 every corner (the stress decks of the clean-clone CI run of 6e2ea54 differed only in their file paths, and gave the same five
-figures at all four corners). blocks runs them once, at fast_cold, the corner with the same ff and bcs sections,
-and the stress rows are held at that corner alone.
+figures at all four corners). The stress bench (`benches/stress.py`) runs them once, at fast_cold, the corner with
+the same ff and bcs sections, and the stress rows are held at that corner alone. At the other corners it reads
+the corner's header, checks that every line it would move is there, and prints a note instead of figures. Its
+figures carry the level's name, and those of each state carry the state's too (for example
+stress_hot_lv_low_vce_max_balanced_v).
 
 At the hot stress point (2.625 V, 100 degC, ff and bcs) the same tail reaches 1.748 V at a full state at both
 DVDD12 levels, against 1.594 V balanced. With every pair balanced the largest Vce at DVDD12 of 1.14 V is
