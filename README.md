@@ -104,8 +104,8 @@ draws the bathtub at lock from one corner's model inputs, as doc/model.md descri
 CORNER=name` measures one corner's model inputs on the transistors (doc/timing.md).
 
 Every bench runs at any corner of `leytra/sim.py` with `LEYTRA_CORNER=name .venv/bin/python3 benches/NAME.py`,
-the crossed corners of doc/corners.md included. The sign-off benches are lane, blocks, pi, supply, tree, eye and
-logic. Only `SIGNOFF PASS`, the last line of a sign-off run, means signed off. `SIGNOFF OPEN` means that
+the crossed corners of doc/corners.md included. The sign-off benches are lane, blocks, stress, pi, supply, tree,
+eye and logic. Only `SIGNOFF PASS`, the last line of a sign-off run, means signed off. `SIGNOFF OPEN` means that
 everything that failed is on the pending list.
 
 ## Layout of the repository
