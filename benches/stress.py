@@ -66,17 +66,19 @@ def stress_points(body, header):
 
 def measure():
     """Prints the worst stress figures of the three states at both DVDD12 levels, at the stress corner only."""
+    # The deck and the moved header are built at every corner, so that a garbled netlist or header fails there too.
     folder = sim.run_folder("stress")
     header, _ = sim.header_and_cells(folder)
     process, devices, vdd, temp = STRESS
     stress_header(header, process, devices, vdd, STRESS_LV[0][1], temp)
+    body, lines = blocks.operating_deck()
+    print(f"stress_deck_instances = {len(lines)}")
     if not blocks.is_corner(sim.corner(), STRESS_CORNER):
         print(f"note: the hot stress decks are not run at {sim.corner_name()}: they move every model section, the "
               "temperature and both supplies, so they are the same at every corner, and they run once, at "
               "fast_cold, whose process and device sections they use")
         return
 
-    body, lines = blocks.operating_deck()
     hot = {}
     for (name, state), volts in stress_points(body, header).items():
         hot.setdefault(name, {})[state] = blocks.stress_figures(volts, lines)

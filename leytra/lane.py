@@ -148,10 +148,24 @@ def ramp(body, folder, name, kind):
 RAMP_SETTINGS = (".options rshunt=1e12", "", ".options rshunt=1e9")
 STALL = "Transient op started"
 
-# The setting each ramp starts with, by deck and corner, found by running every deck at every corner
-# (doc/failures.md, Bench budget, fourth pass). A ramp's outcome is deterministic, so a listed setting that stops
-# converging after a circuit change shows up as a note in the bench's output, and the table needs updating.
-RAMP_START = {}
+# The setting each ramp starts with, by kind of deck and corner, found by running every deck at every corner on
+# the cells of commit CELLS_COMMIT (doc/failures.md, Bench budget, fourth pass). A ramp's outcome is deterministic,
+# but any change of the circuit can move it, and a listed setting that stalls shows up as a note in the bench's
+# output. The stress decks run at fast_cold alone.
+SHUNT_1T, NO_OPTIONS, SHUNT_1G = RAMP_SETTINGS
+RAMP_START = {
+    "blocks_balanced": {"typ": SHUNT_1T, "slow_hot": SHUNT_1T, "slow_cold": SHUNT_1T, "fast_cold": SHUNT_1T},
+    "blocks_high": {"typ": SHUNT_1T, "slow_hot": SHUNT_1T, "slow_cold": SHUNT_1T, "fast_cold": SHUNT_1T},
+    "blocks_low": {"typ": SHUNT_1T, "slow_hot": SHUNT_1T, "slow_cold": NO_OPTIONS, "fast_cold": NO_OPTIONS},
+    "stress_balanced": {"fast_cold": SHUNT_1T},
+    "stress_high": {"fast_cold": SHUNT_1T},
+    "stress_low": {"fast_cold": SHUNT_1T},
+    "lane": {"typ": SHUNT_1T, "slow_hot": SHUNT_1T, "slow_cold": SHUNT_1T, "fast_cold": SHUNT_1T},
+    "sweep": {"typ": SHUNT_1T, "slow_hot": SHUNT_1T, "slow_cold": SHUNT_1T, "fast_cold": SHUNT_1T},
+    "aperture": {"typ": SHUNT_1T, "slow_hot": SHUNT_1T, "slow_cold": SHUNT_1T, "fast_cold": SHUNT_1T},
+    "supply": {"typ": SHUNT_1T, "slow_hot": SHUNT_1T, "slow_cold": SHUNT_1T, "fast_cold": SHUNT_1T},
+    "supply_short": {"typ": SHUNT_1T, "slow_hot": SHUNT_1T, "slow_cold": SHUNT_1T, "fast_cold": SHUNT_1T},
+}
 
 
 def ramp_order(kind, corner):

@@ -355,10 +355,14 @@ def test_dc_ramp_fails_when_every_setting_stalls(monkeypatch, tmp_path):
         lane.dc_ramp("body\n{settings}\n.control", tmp_path, "ramp", "lane")
 
 
-def test_ramp_table_names_known_settings_corners_and_decks():
-    kinds = {"blocks_balanced", "blocks_high", "blocks_low", "stress_balanced", "stress_high", "stress_low", "lane",
-             "sweep", "aperture", "supply", "supply_short"}
-    assert set(lane.RAMP_START) <= kinds
+def test_ramp_table_lists_every_deck_at_its_corners():
+    everywhere = {"blocks_balanced", "blocks_high", "blocks_low", "lane", "sweep", "aperture", "supply", "supply_short"}
+    stress = {"stress_balanced", "stress_high", "stress_low"}
+    assert set(lane.RAMP_START) == everywhere | stress
+    for kind in everywhere:
+        assert set(lane.RAMP_START[kind]) == set(lane.sim.CORNERS)
+    for kind in stress:
+        assert set(lane.RAMP_START[kind]) == {"fast_cold"}
     for kind, corners in lane.RAMP_START.items():
         for corner, settings in corners.items():
             assert corner in lane.sim.CORNERS and settings in lane.RAMP_SETTINGS

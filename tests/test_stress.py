@@ -101,6 +101,7 @@ def corner_environment(monkeypatch, tmp_path, name, header=HEADER):
         raise AssertionError("the stress bench ran a deck off its corner")
 
     monkeypatch.setattr(stress.sim, "run", no_run)
+    monkeypatch.setattr(stress.blocks, "operating_deck", lambda: ("body", ["xlane_xquad", "xlane_xctle"]))
 
 
 @pytest.mark.parametrize("name", ["typ", "slow_hot", "slow_cold"])
@@ -109,9 +110,21 @@ def test_other_corners_read_the_header_and_run_nothing(monkeypatch, tmp_path, ca
     monkeypatch.setattr(sys, "argv", ["stress.py"])
     stress.main()
     printed = capsys.readouterr().out.strip().split("\n")
-    assert printed[0].startswith(f"note: the hot stress decks are not run at {name}:")
-    assert "once, at fast_cold" in printed[0]
-    assert printed[1].startswith("stress_cpu_s = ") and len(printed) == 2
+    assert printed[0] == "stress_deck_instances = 2"
+    assert printed[1].startswith(f"note: the hot stress decks are not run at {name}:")
+    assert "once, at fast_cold" in printed[1]
+    assert printed[2].startswith("stress_cpu_s = ") and len(printed) == 3
+
+
+def test_other_corners_refuse_a_garbled_netlist(monkeypatch, tmp_path):
+    corner_environment(monkeypatch, tmp_path, "slow_hot")
+
+    def garbled():
+        raise ValueError("the netlist holds no subcircuit lane")
+
+    monkeypatch.setattr(stress.blocks, "operating_deck", garbled)
+    with pytest.raises(ValueError):
+        stress.measure()
 
 
 def test_other_corners_refuse_a_garbled_header(monkeypatch, tmp_path):
@@ -122,7 +135,6 @@ def test_other_corners_refuse_a_garbled_header(monkeypatch, tmp_path):
 
 def test_stress_corner_prints_the_worst_of_the_states(monkeypatch, tmp_path, capsys):
     corner_environment(monkeypatch, tmp_path, "fast_cold")
-    monkeypatch.setattr(stress.blocks, "operating_deck", lambda: ("body", ["lines"]))
     volts = {("stress_hot", "balanced"): 1.50, ("stress_hot", "high"): 1.70, ("stress_hot", "low"): 1.55,
              ("stress_hot_lv_low", "balanced"): 1.61, ("stress_hot_lv_low", "high"): 1.52,
              ("stress_hot_lv_low", "low"): 1.58}
@@ -132,6 +144,7 @@ def test_stress_corner_prints_the_worst_of_the_states(monkeypatch, tmp_path, cap
                                                               "lv_max": 1.2}}, {}))
     stress.measure()
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert printed["stress_deck_instances"] == "2"
     assert printed["stress_hot_vce_max_v"] == "1.700" and printed["stress_hot_lv_low_vce_max_v"] == "1.610"
     assert printed["stress_hot_vbc_max_v"] == "0.400" and printed["stress_hot_lv_max_v"] == "1.200"
     assert printed["stress_hot_vce_max_high_v"] == "1.700" and printed["stress_hot_lv_low_vce_max_balanced_v"] == "1.610"
@@ -140,7 +153,6 @@ def test_stress_corner_prints_the_worst_of_the_states(monkeypatch, tmp_path, cap
 
 def test_stress_corner_refuses_a_missing_state(monkeypatch, tmp_path):
     corner_environment(monkeypatch, tmp_path, "fast_cold")
-    monkeypatch.setattr(stress.blocks, "operating_deck", lambda: ("body", ["lines"]))
     volts = {(level, state): 1.5 for level in ("stress_hot", "stress_hot_lv_low") for state in ("balanced", "high")}
     monkeypatch.setattr(stress, "stress_points", lambda body, header: volts)
     monkeypatch.setattr(stress.blocks, "stress_figures",
