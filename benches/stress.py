@@ -85,9 +85,14 @@ def measure():
     for name, by_state in hot.items():
         if set(by_state) != {state for state, *_ in blocks.STATES}:
             raise RuntimeError(f"{name} has stress points at {sorted(by_state)}, not at the three states")
-        values = blocks.totals(blocks.worst(list(by_state.values()))[0])
+        by_cell = blocks.worst(list(by_state.values()))[0]
+        values = blocks.totals(by_cell)
         for figure in ("vce_max", "vbc_max", "lv_max"):
             print(f"{name}_{figure}_v = {values[figure]:.3f}")
+        for cell, found in sorted(by_cell.items()):
+            for figure in ("vce_max", "vbc_max", "lv_max"):
+                if figure in found:
+                    print(f"{name}_{figure}_{cell}_v = {found[figure]:.3f}")
         for state, point in by_state.items():
             values = blocks.totals(point[0])
             for figure in ("vce_max", "vbc_max", "lv_max"):

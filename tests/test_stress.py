@@ -149,6 +149,8 @@ def test_stress_corner_prints_the_worst_of_the_states(monkeypatch, tmp_path, cap
     assert printed["stress_hot_vbc_max_v"] == "0.400" and printed["stress_hot_lv_max_v"] == "1.200"
     assert printed["stress_hot_vce_max_high_v"] == "1.700" and printed["stress_hot_lv_low_vce_max_balanced_v"] == "1.610"
     assert printed["stress_hot_vce_max_low_v"] == "1.550"
+    assert printed["stress_hot_vce_max_clock_input_v"] == "1.700"
+    assert printed["stress_hot_lv_low_vce_max_clock_input_v"] == "1.610"
 
 
 def test_stress_corner_refuses_a_missing_state(monkeypatch, tmp_path):

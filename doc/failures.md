@@ -768,3 +768,24 @@ runs at the corner named.
   were met (31.50 to 31.74 ps): the skew bench listed the retimer, cml_latch and clock_follower as its cells, and
   a row of a kind-analog configuration is judged as extracted only when every cell its bench lists is drawn. The
   bench now lists the quad alone and includes its loads' schematics itself (commit 672ac0a).
+
+## Bench budget, fourth pass
+
+- The DC ramp first tried its three settings in a fixed order (1 Tohm, none, 1 Gohm), so a deck whose first
+  setting stalls paid for the stall at every run. Every ramp deck was run at every corner on the cells of commit
+  c49c338, with the settings in that order (one ngspice thread each, two at once, each deck built by the
+  bench's own functions, the lane's at codes 55, 52, 56 and 57). Every deck converged with 1 Tohm except the blocks
+  bench's low state at slow_cold (stalled after 213 CPU s, then converged with no options in 137) and at
+  fast_cold (80 CPU s, then 100 with no options). On the cells before the clock input's and the interpolator's
+  last changes the same slow_cold deck converged with 1 Tohm in 234 CPU s, so one cell change is enough to move
+  a ramp from one setting to another. Each ramp now starts with the setting listed for its deck and corner, and
+  a bench prints a note when a listed setting stalls.
+- The cost of one ramp moves as much with such a change. The blocks bench's balanced ramp at slow_cold took 145
+  CPU s before those cell changes and 302 after, with 1 Tohm both times.
+- A ramp with DVDD12 rising with AVDD25 from zero, in place of DVDD12 at its level from the first point, was
+  tried on the blocks bench's low state at slow_cold (the cells before the last changes), because most of a
+  whole-lane ramp's Newton iterations go to gmin and source stepping at the first point and where the tree's
+  first flip-flops switch. It stalled with 1 Tohm (106 CPU s) and with no options (53) and converged
+  with 1 Gohm in 104 CPU s, against 234 for the bench's ramp, and gave the same figures (largest Vce 1.354 V,
+  largest Vbc 0.429 V, sg13_lv 1.140 V, clock pairs' Vbc 0.163 V). It was not taken, because two of its three
+  settings stall and its cost at the other corners and states is unknown.

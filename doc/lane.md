@@ -106,8 +106,8 @@ pair is balanced: the bench clocks sit at their mid level, and the far-end data 
 two every clock and data pair is at a full state. Both bench clocks have the positive side at AVDD25 and the negative
 side 0.8 V below it at the source with the data at one, and then the reverse with the data at zero. A pair's
 common emitter, and so its tail's collector, sits lowest at the crossing, while a follower or an input stage whose
-base reaches AVDD25 sees its largest Vce at a full state. Every headroom and stress figure of blocks is the worst
-of the three, and the figures of each point carry its name (for example vbc_max_balanced_v). The power by block
+base reaches AVDD25 sees its largest Vce at a full state. Every headroom figure of blocks, and every figure of
+the stress bench, is the worst of the three, and the figures of each point carry its name (for example vbc_max_balanced_v). The power by block
 comes from the balanced point. A clock pair is the lower pair of a stacked latch, whose emitters sit on a tail's
 collector and whose collector carries the emitters of the pairs above. blocks prints their smallest Vce and
 largest Vbc as clock_pair_vce_min_v and clock_pair_vbc_max_v, because they must keep a Vce of at least Vbe - 0.35 V
@@ -143,9 +143,10 @@ The hot stress decks move every model section, the temperature and both supplies
 every corner (the stress decks of the clean-clone CI run of 6e2ea54 differed only in their file paths, and gave the same five
 figures at all four corners). The stress bench (`benches/stress.py`) runs them once, at fast_cold, the corner with
 the same ff and bcs sections, and the stress rows are held at that corner alone. At the other corners it reads
-the corner's header, checks that every line it would move is there, and prints a note instead of figures. Its
-figures carry the level's name, and those of each state carry the state's too (for example
-stress_hot_lv_low_vce_max_balanced_v).
+the corner's header and netlist, checks that every line it would move is there, and prints a note instead of
+figures. Its figures carry the level's name, those of each state the state's too (for example
+stress_hot_lv_low_vce_max_balanced_v), and those of each cell, the worst of the three states, the cell's (for
+example stress_hot_vce_max_sampler_quad_v).
 
 At the hot stress point (2.625 V, 100 degC, ff and bcs) the same tail reaches 1.748 V at a full state at both
 DVDD12 levels, against 1.594 V balanced. With every pair balanced the largest Vce at DVDD12 of 1.14 V is
