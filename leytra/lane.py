@@ -149,7 +149,7 @@ RAMP_SETTINGS = (".options rshunt=1e12", "", ".options rshunt=1e9")
 STALL = "Transient op started"
 
 # The setting each ramp starts with, by kind of deck and corner, found by running every deck at every corner on
-# the cells of commit CELLS_COMMIT (doc/failures.md, Bench budget, fourth pass). A ramp's outcome is deterministic,
+# the cells of commit c49c338 (doc/failures.md, Bench budget, fourth pass). A ramp's outcome is deterministic,
 # but any change of the circuit can move it, and a listed setting that stalls shows up as a note in the bench's
 # output. The stress decks run at fast_cold alone.
 SHUNT_1T, NO_OPTIONS, SHUNT_1G = RAMP_SETTINGS
