@@ -789,3 +789,8 @@ runs at the corner named.
   with 1 Gohm in 104 CPU s, against 234 for the bench's ramp, and gave the same figures (largest Vce 1.354 V,
   largest Vbc 0.429 V, sg13_lv 1.140 V, clock pairs' Vbc 0.163 V). It was not taken, because two of its three
   settings stall and its cost at the other corners and states is unknown.
+- The CPU seconds of one deck are not a fixed cost on this machine. The blocks bench's balanced ramp at slow_cold,
+  the same deck, header and cells, took 302 CPU s in one run and 508 in another an hour later, and the two logs
+  differ only in the run folder's paths, so ngspice did the same work. The machine is a virtual one with eight
+  cores, and the other runs on it at the time were not the same. A bench's CPU seconds from one run therefore
+  neither prove nor disprove a budget within about a factor of 1.7.

@@ -245,3 +245,12 @@ limit was kept. Shorter holds and a 3 ps limit are in doc/timing.md (Hold and st
 corner's ramp took 296 s instead of 215 s. Saving only the read nodes in an
 aperture transient gave the same table bit for bit in a 1.5 ns trial, but no time. One ramp for all three
 aperture codes, moving the code at the supply, failed to converge (Design failures, Cost of the blocks bench).
+
+The hot stress ramps now run in the stress bench, once at fast_cold, so blocks runs only the corner's three
+ramps. Each ramp starts with the setting listed for its deck and corner in `leytra/lane.py`, so no ramp runs
+into ngspice's transient operating point before it converges (doc/failures.md, Bench budget, fourth pass). On
+the cells of commit c49c338, `signoff sim signoff/leytra.toml stress -j 1` took 396 CPU seconds (the three
+ramps 178, 116 and 99) and `signoff sim signoff/leytra.toml blocks --corner fast_cold -j 1` took 1005 (ramps
+83, 171 and 119, supply jitter 62, code sweep 366, aperture 164), against 2134 for blocks at fast_cold with
+the stress ramps and two stalled ramps in the clean-clone CI run of 0ac27db, which shared the machine's eight
+cores with seven other runs. Both runs here had three to five ngspice runs at once on the same eight cores.
