@@ -780,8 +780,6 @@ runs at the corner named.
   last changes the same slow_cold deck converged with 1 Tohm in 234 CPU s, so one cell change is enough to move
   a ramp from one setting to another. Each ramp now starts with the setting listed for its deck and corner, and
   a bench prints a note when a listed setting stalls.
-- The cost of one ramp moves as much with such a change. The blocks bench's balanced ramp at slow_cold took 145
-  CPU s before those cell changes and 302 after, with 1 Tohm both times.
 - A ramp with DVDD12 rising with AVDD25 from zero, in place of DVDD12 at its level from the first point, was
   tried on the blocks bench's low state at slow_cold (the cells before the last changes), because most of a
   whole-lane ramp's Newton iterations go to gmin and source stepping at the first point and where the tree's
@@ -790,7 +788,8 @@ runs at the corner named.
   largest Vbc 0.429 V, sg13_lv 1.140 V, clock pairs' Vbc 0.163 V). It was not taken, because two of its three
   settings stall and its cost at the other corners and states is unknown.
 - The CPU seconds of one deck are not a fixed cost on this machine. The blocks bench's balanced ramp at slow_cold,
-  the same deck, header and cells, took 302 CPU s in one run and 508 in another an hour later, and the two logs
-  differ only in the run folder's paths, so ngspice did the same work. The machine is a virtual one with eight
+  the same deck, header and cells of commit c49c338, took 302 CPU s in one run and 508 in another an hour later,
+  and the two logs differ only in the run folder's paths, so ngspice did the same work. On the cells before the
+  last changes the same ramp took 145 CPU s, which therefore says little about what the change cost. The machine is a virtual one with eight
   cores, and the other runs on it at the time were not the same. A bench's CPU seconds from one run therefore
   neither prove nor disprove a budget within about a factor of 1.7.
