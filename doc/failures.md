@@ -772,8 +772,8 @@ runs at the corner named.
 ## Bench budget, fourth pass
 
 - The DC ramp first tried its three settings in a fixed order (1 Tohm, none, 1 Gohm), so a deck whose first
-  setting stalls paid for the stall at every run. Every ramp deck was run at every corner on the cells of commit
-  c49c338, with the settings in that order (one ngspice thread each, two at once, each deck built by the
+  setting stalls paid for the stall at every run. Every ramp deck was run at each corner where its bench runs
+  it (the stress decks at fast_cold alone) on the cells of commit c49c338, with the settings in that order (one ngspice thread each, two at once, each deck built by the
   bench's own functions, the lane's at codes 55, 52, 56 and 57). Every deck converged with 1 Tohm except the blocks
   bench's low state at slow_cold (stalled after 213 CPU s, then converged with no options in 137) and at
   fast_cold (80 CPU s, then 100 with no options). On the cells before the clock input's and the interpolator's
