@@ -769,6 +769,68 @@ runs at the corner named.
   a row of a kind-analog configuration is judged as extracted only when every cell its bench lists is drawn. The
   bench now lists the quad alone and includes its loads' schematics itself (commit 672ac0a).
 
+## Hold on the integrator's mean
+
+- Hold started from the integrator's mean over the last 128 words, cut to a whole unit of 1/256 code a word,
+  and that mean kept running in hold and fixed phase. On a copy of that RTL ten of the 21 new hold cases of the
+  logic bench (cocotb on Verilator, seed 1) failed. Seven of the sixteen holds entered 128 to 512 words after
+  lock at ±200 ppm reached 0.201 to 0.403 UI within 2000 words, the second hold of track, hold, track for 100
+  words and hold reached 0.425 UI at +200 ppm, and a hold entered from fixed phase slipped (0.5 UI) at both
+  signs. Hold now runs on a mean over 512 words with its fraction carried into the move, latched in track only.
+- The first 512-word mean counted its own 128-word windows from reset and from each mode change. On the loop
+  model (`loop.WordLoop` around `loop.PhaseModel`, ideal curves, 0.01 UI rms random jitter, seeds 1 and 2) a
+  hold entered at lock reached 0.30 UI at +200 ppm and 0.50 UI at −200 ppm, because the mean latched before lock
+  (words 128 to 639) still held the integrator's approach to its final value (at −200 ppm its 64-word means were
+  195 at words 128 to 191 and 206 at words 192 to 255, against 209.7). The sums now follow the lock detector's
+  windows, so at lock the mean is the mean over the four lock windows. A hold entered at lock at −200 ppm still
+  reached 0.23 and 0.25 UI on the model, because the first lock window holds the last of that approach, so hold
+  is to be entered one lock window or more after lock (doc/logic.md, Hold).
+- Icarus rejected the reset value `'{default: '0}` of an unpacked array of window sums. The sums are now a packed
+  array, reset with `'0`.
+
+## Quad skew bench run time
+
+- The skew bench of commit 672ac0a ran eleven transients of 1.7 ns, two bracket runs and nine halvings with one
+  step a stream in each, and took 429 to 575 CPU s a corner in the README's run. On a machine 40 to 45% slower it
+  took 990 CPU s at typ, past the configuration's 15-minute time-out, and CI failed. The bench now starts from a
+  36 ps bracket instead of 120 ps, runs the first halving and both bracket ends in one transient, spaces its tests
+  1.25 periods apart and starts its later runs from the first run's operating point (figures in the sampler quad
+  document).
+- A 2 ps print step in place of 0.5 ps, in an earlier form of the bench that spaced every round of its first two
+  runs 1.75 periods apart, gave the same final brackets for all four streams at typ in 118 CPU s. The bench of
+  commit 700fbed took 207 CPU s with 0.5 ps. The 2 ps step was run at typ only, and the lane's start once failed at
+  fast_cold with a 1 ps largest step (Sampler quad layout), so the bench keeps 0.5 ps.
+- A scratch run at typ repeated the search's final bracket ends in four rounds, 3, 8, 13 and 18 periods after the
+  clocks start. D0 and E0 took their late-end steps (8.34 and 8.91 ps after their edges) in the second and fourth
+  rounds, although the search's own tests, all in the first round's place, had missed them. D1 and E1 gave the
+  same bits in every round. A capture instant thus moves by up to about 0.3 ps with its place in the run, while D0
+  and E0 moved together. The bench now decides every halving in a run's first round.
+
+## Clock input at a full clock state
+
+- With the bench clocks at a full state the clock_input tail read 1.644 V of Vce at fast_cold and 1.747 V at
+  2.625 V, 100 degC (ff, bcs), over the card's 1.6 V. The inputs are terminated to AVDD25, so the conducting base
+  sits at AVDD25 and the tail's collector one Vbe below it. A larger tail-unit resistor cannot help, because each
+  unit's emitter drop is vbias less its Vbe, and a termination below AVDD25 moves the base by half its shift
+  behind the bench's DC-coupled 50 ohm source, so neither was tried. A 135 ohm rppd (w=4u l=1.8u) between the
+  pair's emitters and the tail, as in the clock buffer, brings the tail to 1.393 V at fast_cold and 1.512 V at the
+  hot stress point, both at a full state. The smallest tail Vce and the largest Vbc at slow_cold stay 0.417 V and
+  0.453 V (both on the divider), and the clock input's own tail keeps 0.879 V with the clocks balanced there
+  (operating points of the whole lane from `benches/blocks.py`, schematic, quad extracted). The clock waveform
+  moved little. The pi bench's largest step went from 2.710 to 2.702 ps at typ, 3.045 to 3.017 ps at slow_cold,
+  3.072 to 3.038 ps at slow_hot and 3.308 to 3.350 ps at fast_cold, and its swing from 330.3 to 329.0, 314.7 to
+  314.9, 217.2 to 216.6 and 411.3 to 406.4 mVppd (schematic). The supply bench read 0.039 ps against 0.023 ps at
+  slow_hot and 0.018 ps against 0.016 ps at fast_cold, from the same bench on the netlists without the resistor
+  (schematic, quad extracted, seed 1). Its E0 clock swing fell from 463 to 441 mVppd at slow_hot and from 533 to
+  507 mVppd at fast_cold, and its D0 clock swing by 3 and 10 mVppd. We did not look further into why E0 moves
+  more. The lane kept its code, 0 errors of 128 bits and its eye at slow_hot (code 52, 129.1 mVppd, 0.924 UI, the
+  model's eye 3.8% below) and at typ (code 55, 144.3 mVppd, 0.928 UI, 0.2%), schematic with the quad extracted.
+- The old clock_input figure hid the next devices at the hot stress point. At a full clock state the tails of the
+  quad's local clock buffers (xqbi3, xqbq3) read 1.632 V, and the sinks of the clock followers in the quad, the
+  divider input and the dummy load 1.597 V. Their inputs come from the interpolator outputs, whose high side sits at
+  AVDD25 at a full state. At fast_cold the quad's buffer tails read 1.520 V, inside the limit. They were not
+  mended with the clock input.
+
 ## Bench budget, fourth pass
 
 - The DC ramp first tried its three settings in a fixed order (1 Tohm, none, 1 Gohm), so a deck whose first
