@@ -151,16 +151,17 @@ STALL = "Transient op started"
 # The setting each ramp starts with, by kind of deck and corner, found by running every deck at every corner on
 # the cells of commit c49c338 (doc/failures.md, Bench budget, fourth pass). A ramp's outcome is deterministic,
 # but any change of the circuit can move it, and a listed setting that stalls shows up as a note in the bench's
-# output. The stress decks run at fast_cold alone.
+# output. Where two settings converge, the cheaper is listed where it was measured. The stress decks run at
+# fast_cold alone.
 SHUNT_1T, NO_OPTIONS, SHUNT_1G = RAMP_SETTINGS
 RAMP_START = {
-    "blocks_balanced": {"typ": SHUNT_1T, "slow_hot": SHUNT_1T, "slow_cold": SHUNT_1T, "fast_cold": SHUNT_1T},
-    "blocks_high": {"typ": SHUNT_1T, "slow_hot": SHUNT_1T, "slow_cold": SHUNT_1T, "fast_cold": SHUNT_1T},
+    "blocks_balanced": {"typ": SHUNT_1T, "slow_hot": SHUNT_1T, "slow_cold": NO_OPTIONS, "fast_cold": SHUNT_1T},
+    "blocks_high": {"typ": SHUNT_1T, "slow_hot": NO_OPTIONS, "slow_cold": SHUNT_1T, "fast_cold": NO_OPTIONS},
     "blocks_low": {"typ": SHUNT_1T, "slow_hot": SHUNT_1T, "slow_cold": NO_OPTIONS, "fast_cold": NO_OPTIONS},
     "stress_balanced": {"fast_cold": SHUNT_1T},
     "stress_high": {"fast_cold": SHUNT_1T},
     "stress_low": {"fast_cold": SHUNT_1T},
-    "lane": {"typ": SHUNT_1T, "slow_hot": SHUNT_1T, "slow_cold": SHUNT_1T, "fast_cold": SHUNT_1T},
+    "lane": {"typ": SHUNT_1T, "slow_hot": NO_OPTIONS, "slow_cold": NO_OPTIONS, "fast_cold": SHUNT_1T},
     "sweep": {"typ": SHUNT_1T, "slow_hot": SHUNT_1T, "slow_cold": SHUNT_1T, "fast_cold": SHUNT_1T},
     "aperture": {"typ": SHUNT_1T, "slow_hot": SHUNT_1T, "slow_cold": SHUNT_1T, "fast_cold": SHUNT_1T},
     "supply": {"typ": SHUNT_1T, "slow_hot": SHUNT_1T, "slow_cold": SHUNT_1T, "fast_cold": SHUNT_1T},

@@ -842,6 +842,14 @@ runs at the corner named.
   last changes the same slow_cold deck converged with 1 Tohm in 234 CPU s, so one cell change is enough to move
   a ramp from one setting to another. Each ramp now starts with the setting listed for its deck and corner, and
   a bench prints a note when a listed setting stalls.
+- Where the first setting converged, no options was then tried on the costlier whole-lane decks, in runs two at
+  once as before. It converged and took fewer CPU seconds on the blocks bench's balanced state at slow_cold (150
+  against 302 and 508 with 1 Tohm), its high state at slow_hot (98 against 231) and at fast_cold (117 against
+  133), and the lane's ramp at slow_cold (143 against 224 and 295) and at slow_hot (92 against 117), and these
+  now start with no options. It took longer on the lane's ramp at typ (104 against 78) and on the blocks bench's
+  high state at slow_cold (176 against 86 and 120), had not converged after 258 CPU s on the balanced stress deck
+  (125 and 178 with 1 Tohm) when it was stopped, and stalled on the lane's ramp at fast_cold (after 205 CPU s).
+  Those keep 1 Tohm. The other decks were not tried with a second setting.
 - A ramp with DVDD12 rising with AVDD25 from zero, in place of DVDD12 at its level from the first point, was
   tried on the blocks bench's low state at slow_cold (the cells before the last changes), because most of a
   whole-lane ramp's Newton iterations go to gmin and source stepping at the first point and where the tree's
