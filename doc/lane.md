@@ -254,3 +254,7 @@ ramps 178, 116 and 99) and `signoff sim signoff/leytra.toml blocks --corner fast
 83, 171 and 119, supply jitter 62, code sweep 366, aperture 164), against 2134 for blocks at fast_cold with
 the stress ramps and two stalled ramps in the clean-clone CI run of 0ac27db, which shared the machine's eight
 cores with seven other runs. Both runs here had three to five ngspice runs at once on the same eight cores.
+With the listed settings at slow_cold (`LEYTRA_CORNER=slow_cold python3 benches/blocks.py` and `benches/lane.py`,
+two at once, schematic with the quad extracted) blocks took 1055 CPU seconds (ramps 177, 105 and 151) and the
+lane 1146 (its ramp 112, transient 467, model inputs 540), against 1429 and 1376 with 1 Tohm first on the same
+cells, with the same figures.
