@@ -894,3 +894,36 @@ runs at the corner named.
   skews kept their figures at all four corners, every capture instant within 0.01 ps (extracted).
   The lane at slow_hot kept code 52, 0 errors of 128 bits and its eye (129.1 mVppd, 0.924 UI, the model's eye
   3.8% below), schematic with the quad extracted.
+
+## Bench budget, fourth pass
+
+- The DC ramp first tried its three settings in a fixed order (1 Tohm, none, 1 Gohm), so a deck whose first
+  setting stalls paid for the stall at every run. Every ramp deck was run at each corner where its bench runs
+  it (the stress decks at fast_cold alone) on the cells of commit c49c338, with the settings in that order (one ngspice thread each, two at once, each deck built by the
+  bench's own functions, the lane's at codes 55, 52, 56 and 57). Every deck converged with 1 Tohm except the blocks
+  bench's low state at slow_cold (stalled after 213 CPU s, then converged with no options in 137) and at
+  fast_cold (80 CPU s, then 100 with no options). On the cells before the clock input's and the interpolator's
+  last changes the same slow_cold deck converged with 1 Tohm in 234 CPU s, so one cell change is enough to move
+  a ramp from one setting to another. Each ramp now starts with the setting listed for its deck and corner, and
+  a bench prints a note when a listed setting stalls.
+- Where the first setting converged, no options was then tried on the costlier whole-lane decks, in runs two at
+  once as before. It converged and took fewer CPU seconds on the blocks bench's balanced state at slow_cold (150
+  against 302 and 508 with 1 Tohm), its high state at slow_hot (98 against 231) and at fast_cold (117 against
+  133), and the lane's ramp at slow_cold (143 against 224 and 295) and at slow_hot (92 against 117), and these
+  now start with no options. It took longer on the lane's ramp at typ (104 against 78) and on the blocks bench's
+  high state at slow_cold (176 against 86 and 120), had not converged after 258 CPU s on the balanced stress deck
+  (125 and 178 with 1 Tohm) when it was stopped, and stalled on the lane's ramp at fast_cold (after 205 CPU s).
+  Those keep 1 Tohm. The other decks were not tried with a second setting.
+- A ramp with DVDD12 rising with AVDD25 from zero, in place of DVDD12 at its level from the first point, was
+  tried on the blocks bench's low state at slow_cold (the cells before the last changes), because most of a
+  whole-lane ramp's Newton iterations go to gmin and source stepping at the first point and where the tree's
+  first flip-flops switch. It stalled with 1 Tohm (106 CPU s) and with no options (53) and converged
+  with 1 Gohm in 104 CPU s, against 234 for the bench's ramp, and gave the same figures (largest Vce 1.354 V,
+  largest Vbc 0.429 V, sg13_lv 1.140 V, clock pairs' Vbc 0.163 V). It was not taken, because two of its three
+  settings stall and its cost at the other corners and states is unknown.
+- The CPU seconds of one deck are not a fixed cost on this machine. The blocks bench's balanced ramp at slow_cold,
+  the same deck, header and cells of commit c49c338, took 302 CPU s in one run and 508 in another an hour later,
+  and the two logs differ only in the run folder's paths, so ngspice did the same work. On the cells before the
+  last changes the same ramp took 145 CPU s, which therefore says little about what the change cost. The machine is a virtual one with eight
+  cores, and the other runs on it at the time were not the same. A bench's CPU seconds from one run therefore
+  neither prove nor disprove a budget within about a factor of 1.7.

@@ -106,8 +106,8 @@ pair is balanced: the bench clocks sit at their mid level, and the far-end data 
 two every clock and data pair is at a full state. Both bench clocks have the positive side at AVDD25 and the negative
 side 0.8 V below it at the source with the data at one, and then the reverse with the data at zero. A pair's
 common emitter, and so its tail's collector, sits lowest at the crossing, while a follower or an input stage whose
-base reaches AVDD25 sees its largest Vce at a full state. Every headroom and stress figure of blocks is the worst
-of the three, and the figures of each point carry its name (for example vbc_max_balanced_v). The power by block
+base reaches AVDD25 sees its largest Vce at a full state. Every headroom figure of blocks, and every figure of
+the stress bench, is the worst of the three, and the figures of each point carry its name (for example vbc_max_balanced_v). The power by block
 comes from the balanced point. A clock pair is the lower pair of a stacked latch, whose emitters sit on a tail's
 collector and whose collector carries the emitters of the pairs above. blocks prints their smallest Vce and
 largest Vbc as clock_pair_vce_min_v and clock_pair_vbc_max_v, because they must keep a Vce of at least Vbe - 0.35 V
@@ -141,8 +141,12 @@ clock pairs kept a Vbc of 0.137 V (fast_cold) and 0.159 V (slow_hot) at most.
 
 The hot stress decks move every model section, the temperature and both supplies, so they are the same deck at
 every corner (the stress decks of the clean-clone CI run of 6e2ea54 differed only in their file paths, and gave the same five
-figures at all four corners). blocks runs them once, at fast_cold, the corner with the same ff and bcs sections,
-and the stress rows are held at that corner alone.
+figures at all four corners). The stress bench (`benches/stress.py`) runs them once, at fast_cold, the corner with
+the same ff and bcs sections, and the stress rows are held at that corner alone. At the other corners it reads
+the corner's header and netlist, checks that every line it would move is there, and prints a note instead of
+figures. Its figures carry the level's name, those of each state the state's too (for example
+stress_hot_lv_low_vce_max_balanced_v), and those of each cell, the worst of the three states, the cell's (for
+example stress_hot_vce_max_sampler_quad_v).
 
 At the hot stress point (2.625 V, 100 degC, ff and bcs) the same tail reaches 1.748 V at a full state at both
 DVDD12 levels, against 1.594 V balanced. With every pair balanced the largest Vce at DVDD12 of 1.14 V is
@@ -241,3 +245,16 @@ limit was kept. Shorter holds and a 3 ps limit are in doc/timing.md (Hold and st
 corner's ramp took 296 s instead of 215 s. Saving only the read nodes in an
 aperture transient gave the same table bit for bit in a 1.5 ns trial, but no time. One ramp for all three
 aperture codes, moving the code at the supply, failed to converge (Design failures, Cost of the blocks bench).
+
+The hot stress ramps now run in the stress bench, once at fast_cold, so blocks runs only the corner's three
+ramps. Each ramp starts with the setting listed for its deck and corner in `leytra/lane.py`, so no ramp runs
+into ngspice's transient operating point before it converges (doc/failures.md, Bench budget, fourth pass). On
+the cells of commit c49c338, `signoff sim signoff/leytra.toml stress -j 1` took 396 CPU seconds (the three
+ramps 178, 116 and 99) and `signoff sim signoff/leytra.toml blocks --corner fast_cold -j 1` took 1005 (ramps
+83, 171 and 119, supply jitter 62, code sweep 366, aperture 164), against 2134 for blocks at fast_cold with
+the stress ramps and two stalled ramps in the clean-clone CI run of 0ac27db, which shared the machine's eight
+cores with seven other runs. Both runs here had three to five ngspice runs at once on the same eight cores.
+With the listed settings at slow_cold (`LEYTRA_CORNER=slow_cold python3 benches/blocks.py` and `benches/lane.py`,
+two at once, schematic with the quad extracted) blocks took 1055 CPU seconds (ramps 177, 105 and 151) and the
+lane 1146 (its ramp 112, transient 467, model inputs 540), against 1429 and 1376 with 1 Tohm first on the same
+cells, with the same figures.
