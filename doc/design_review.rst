@@ -389,3 +389,80 @@ committed benches cover today. A case found by reading the plan a second time is
      - covered: `make lane` on a fresh clone with an empty HOME and /usr/bin/python3 made the environment, the
        netlists and started the lane bench, and that run was cut off after five minutes to save its CPU time;
        `make test` ran the whole sign-off through .ci/run with /usr/bin/python3
+   * - R32
+     - Review of the drawn quad: the clock input's tail is stressed past the card's 1.6 V Vce at a full clock
+       state (1.644 V at fast_cold, 1.747 V at 2.625 V, 100 degC, ff and bcs), because its inputs are
+       terminated to AVDD25.
+     - high
+     - A 135 ohm rppd between the pair's emitters and the tail of clock_input. The devices that the old figure
+       hid were mended next: a 250 ohm common resistor under the quad's local clock buffer pairs (150 ohm
+       before) and longer follower drops in the quad, drawn in the layout.
+     - vce_max at every corner, stress_vce_max and stress_vce_max_low_lv (stress bench); pi_max_step,
+       pi_monotonic, supply_jitter, the eye rows and the quad's skews
+     - STATUS_R32
+   * - R33
+     - Review of the drawn quad: hold drifts by the truncation of its 128-word mean (0.33 UI over 1700 words at
+       +200 ppm on the loop model).
+     - medium
+     - The mean's fraction is kept in a register of its own whose carry adds a unit to the move (see R37).
+     - logic bench cases hold_after_lock at +-200 ppm; codes_match_model through a hold at +200 ppm
+     - STATUS_R33
+   * - R34
+     - Review of the drawn quad: one bench sets CI's wall time (blocks at fast_cold alone on one core for 21
+       minutes), and CI took 94 minutes and 397 CPU minutes on a slower machine.
+     - high
+     - The hot stress decks in a bench of their own (stress), run once at fast_cold; the quad's configuration
+       runs beside the lane's on two cores of its own; a shorter quad skew bench.
+     - the clean-clone CI run's wall time and CPU minutes, each bench's CPU seconds (README)
+     - STATUS_R34
+   * - R35
+     - Review of the drawn quad: the README does not say that the quad is drawn outside Magic.
+     - low
+     - The README says that a KLayout script draws the quad on the kit's PCells, because the kit's Magic
+       generators give npn13G2 layouts that its DRC deck refuses, and that Magic extracts it.
+     - the README
+     - covered
+   * - R36
+     - Review of the drawn quad: the skew bench's 15-minute time-out fails CI under ordinary load (990 CPU s at
+       typ on a slower machine).
+     - high
+     - The skew bench starts from a 36 ps bracket, runs the first halving and both bracket ends in one transient
+       and starts its later runs from the first run's operating point (7 transients in place of 11). Every
+       bench's time-out is at least three times its slowest run in the clean-clone CI run.
+     - the quad skew bench's CPU seconds and each bench's time-out against its slowest run (README)
+     - STATUS_R36
+   * - R37
+     - Second review of the drawn quad: a 128-word mean scatters by about 0.8 unit of 1/256 code a word, so
+       hold reached 0.36 UI over 2000 words at +200 ppm even with its fraction kept.
+     - high
+     - The mean over the four lock windows (512 words), rounded toward minus infinity in RTL and model, with its
+       fraction in a register of its own whose carry adds a unit to the move.
+     - logic bench hold_after_lock (+-200 ppm, two seeds, entered 128 to 512 words after lock) and hold_at_lock
+       (entered at lock and 64 words after, listed misses); unit tests of the mean in tests/test_loop.py
+     - STATUS_R37
+   * - R38
+     - Second review of the drawn quad: the hold mean is rebuilt in hold and fixed phase, so a second hold or a
+       hold after fixed phase drifts (0.35 UI, and a slip).
+     - medium-high
+     - The window sums run in track only, restart on every mode change, latch at the end of each full window,
+       and hold runs on the last latched mean.
+     - logic bench cases hold_track_hold and fixed_then_hold at +-200 ppm, hold_without_mean
+     - STATUS_R38
+   * - R39
+     - Second review of the drawn quad: two of the three clock-input fixes cannot reach 0.2 V, and the low-DVDD12
+       stress has a second cause (pi_core's off select pull follows a reference taken from DVDD12, 1.612 V).
+     - high
+     - The common resistor in clock_input. pi_core's select pairs are driven from both latch polarities in
+       place of the DVDD12 reference, so the off side sits one Vbe below DVDD12 in either state (three attempts
+       in the design failures).
+     - stress_vce_max_low_lv (stress bench); pi_max_step and pi_monotonic at every corner
+     - STATUS_R39
+   * - R40
+     - Second review of the drawn quad: moving the stress decks does not shorten CI's longest bench enough,
+       because ramps fail and run again with the next shunt setting, and two configurations side by side
+       oversubscribe the machine.
+     - medium-high
+     - Every DC ramp starts with the setting listed for its deck and corner (a note is printed if it stalls);
+       `signoff run -j` splits the cores, six for the lane's configuration and two for the quad's on eight.
+     - each bench's CPU seconds and time-out in the README; notes of stalled ramps in the CI log
+     - STATUS_R40

@@ -91,7 +91,9 @@ Two commands cover the usual work:
 
 - `make lane` builds the netlists and runs the lane bench at the typical corner, printing its figures.
 - `make test` is the check that CI runs: unit tests, then `signoff run` on each configuration in `signoff/`,
-  then the open items.
+  then the open items. On six cores or more the quad's configuration runs beside the lane's with two cores of
+  its own (`signoff run -j 2`, the lane's taking the rest) and its log is printed after the lane's; on fewer
+  cores the configurations run in turn on every core.
 
 Both need, before the first run, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), and ngspice, xschem
 and a Python 3 with its `venv` module on the path; `make test` also needs the `signoff` tool, KLayout, Verilator and Icarus
