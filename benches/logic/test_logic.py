@@ -162,29 +162,8 @@ def centred_code(bench, word):
     return int(round(bench.unwrapped[-1] - 32 * (error + walk))) % PACKAGE.Codes
 
 
-@cocotb.test()
-@cocotb.parametrize(ppm=[200, -200], seed=[1, 2], entry=[128, 256, 384, 512])
-async def hold_after_lock(dut, ppm, seed, entry):
-    bench = ClosedLoop(dut, phase_model(1300 + entry + HOLD_WORDS + 50, ppm=ppm, seed=seed))
-    await bench.start()
-    await bench.run(1300, stop_at_lock=True)
-    assert bench.lock_word() is not None
-    await bench.run(entry)
-    start = bench.word
-    await bench.write(PACKAGE.RegControl, loop.MODE_HOLD)
-    await bench.run(HOLD_WORDS)
-    worst, to_mark = hold_figures(bench, start)
-    record("hold_after_lock", ppm=ppm, seed=seed, entry=entry, words=len(bench.errors) - start,
-           worst_phase_error_ui=worst, words_to_mark=to_mark)
-    assert worst <= HOLD_LIMIT_UI, f"{worst:.3f} UI in hold"
-
-
-# Hold entered at lock or within the first lock window after it runs on a mean that still holds the
-# integrator's settling. At -200 ppm the loop model reaches 0.23 to 0.25 UI in 2000 words, so these cases
-# are listed misses of the bench (LISTED_MISSES in benches/logic.py) and stay in.
-@cocotb.test()
-@cocotb.parametrize(ppm=[200, -200], seed=[1, 2, 3], entry=[0, 64])
-async def hold_at_lock(dut, ppm, seed, entry):
+async def hold_from_lock(dut, case, ppm, seed, entry):
+    """Lock from reset, track for entry words, then hold for HOLD_WORDS and judge the worst sampling error."""
     bench = ClosedLoop(dut, phase_model(1300 + entry + HOLD_WORDS + 50, ppm=ppm, seed=seed))
     await bench.start()
     await bench.run(1300, stop_at_lock=True)
@@ -195,9 +174,24 @@ async def hold_at_lock(dut, ppm, seed, entry):
     await bench.write(PACKAGE.RegControl, loop.MODE_HOLD)
     await bench.run(HOLD_WORDS)
     worst, to_mark = hold_figures(bench, start)
-    record("hold_at_lock", ppm=ppm, seed=seed, entry=entry, words=len(bench.errors) - start,
+    record(case, ppm=ppm, seed=seed, entry=entry, words=len(bench.errors) - start,
            worst_phase_error_ui=worst, words_to_mark=to_mark)
     assert worst <= HOLD_LIMIT_UI, f"{worst:.3f} UI in hold"
+
+
+@cocotb.test()
+@cocotb.parametrize(ppm=[200, -200], seed=[1, 2], entry=[128, 256, 384, 512])
+async def hold_after_lock(dut, ppm, seed, entry):
+    await hold_from_lock(dut, "hold_after_lock", ppm, seed, entry)
+
+
+# Hold entered at lock or within the first lock window after it runs on a mean that still holds the
+# integrator's settling. At -200 ppm the loop model reaches 0.23 to 0.25 UI in 2000 words, so these cases
+# are listed misses of the bench (LISTED_MISSES in benches/logic.py) and stay in.
+@cocotb.test()
+@cocotb.parametrize(ppm=[200, -200], seed=[1, 2, 3], entry=[0, 64])
+async def hold_at_lock(dut, ppm, seed, entry):
+    await hold_from_lock(dut, "hold_at_lock", ppm, seed, entry)
 
 
 @cocotb.test()
