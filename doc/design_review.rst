@@ -399,14 +399,18 @@ committed benches cover today. A case found by reading the plan a second time is
        before) and longer follower drops in the quad, drawn in the layout.
      - vce_max at every corner, stress_vce_max and stress_vce_max_low_lv (stress bench); pi_max_step,
        pi_monotonic, supply_jitter, the eye rows and the quad's skews
-     - STATUS_R32
+     - covered on the schematic with the quad extracted (run of 6da0ba5): vce_max 1.360, 1.264, 1.241 and 1.483 V
+       at typ, slow_hot, slow_cold and fast_cold; 1.597 V at the stress point at both DVDD12 levels, on the
+       clock followers of the divider input and the clock path's Q load; pi_max_step 2.70 to 3.35 ps, supply
+       jitter 0.067 to 0.610 ps, the eye rows and the skews met. The pi bench's step excursion now misses its
+       own 0.5 ps bound at typ and fast_cold (pi_step_excursion, listed)
    * - R33
      - Review of the drawn quad: hold drifts by the truncation of its 128-word mean (0.33 UI over 1700 words at
        +200 ppm on the loop model).
      - medium
      - The mean's fraction is kept in a register of its own whose carry adds a unit to the move (see R37).
      - logic bench cases hold_after_lock at +-200 ppm; codes_match_model through a hold at +200 ppm
-     - STATUS_R33
+     - covered on the RTL: worst hold error 0.146 UI at +200 ppm and 0.164 UI at -200 ppm over 2000 words
    * - R34
      - Review of the drawn quad: one bench sets CI's wall time (blocks at fast_cold alone on one core for 21
        minutes), and CI took 94 minutes and 397 CPU minutes on a slower machine.
@@ -414,7 +418,8 @@ committed benches cover today. A case found by reading the plan a second time is
      - The hot stress decks in a bench of their own (stress), run once at fast_cold; the quad's configuration
        runs beside the lane's on two cores of its own; a shorter quad skew bench.
      - the clean-clone CI run's wall time and CPU minutes, each bench's CPU seconds (README)
-     - STATUS_R34
+     - covered in part (run of 6da0ba5): 47.2 minutes wall and 224.7 CPU minutes on 8 cores, against 60 and 200;
+       the CPU figure is listed (budget_benches)
    * - R35
      - Review of the drawn quad: the README does not say that the quad is drawn outside Magic.
      - low
@@ -430,7 +435,8 @@ committed benches cover today. A case found by reading the plan a second time is
        and starts its later runs from the first run's operating point (7 transients in place of 11). Every
        bench's time-out is at least three times its slowest run in the clean-clone CI run.
      - the quad skew bench's CPU seconds and each bench's time-out against its slowest run (README)
-     - STATUS_R36
+     - covered (run of 6da0ba5): the skew bench took 124 to 241 CPU s a corner against a 20-minute time-out, and
+       every bench's time-out is at least three times its slowest run (README)
    * - R37
      - Second review of the drawn quad: a 128-word mean scatters by about 0.8 unit of 1/256 code a word, so
        hold reached 0.36 UI over 2000 words at +200 ppm even with its fraction kept.
@@ -439,7 +445,8 @@ committed benches cover today. A case found by reading the plan a second time is
        fraction in a register of its own whose carry adds a unit to the move.
      - logic bench hold_after_lock (+-200 ppm, two seeds, entered 128 to 512 words after lock) and hold_at_lock
        (entered at lock and 64 words after, listed misses); unit tests of the mean in tests/test_loop.py
-     - STATUS_R37
+     - covered on the RTL for holds entered one lock window or more after lock (0.164 UI worst); holds entered at
+       lock or 64 words after reach 0.264 UI at -200 ppm for one seed, listed (hold_at_lock)
    * - R38
      - Second review of the drawn quad: the hold mean is rebuilt in hold and fixed phase, so a second hold or a
        hold after fixed phase drifts (0.35 UI, and a slip).
@@ -447,7 +454,7 @@ committed benches cover today. A case found by reading the plan a second time is
      - The window sums run in track only, restart on every mode change, latch at the end of each full window,
        and hold runs on the last latched mean.
      - logic bench cases hold_track_hold and fixed_then_hold at +-200 ppm, hold_without_mean
-     - STATUS_R38
+     - covered on the RTL: every hold_track_hold, fixed_then_hold and hold_without_mean case passes
    * - R39
      - Second review of the drawn quad: two of the three clock-input fixes cannot reach 0.2 V, and the low-DVDD12
        stress has a second cause (pi_core's off select pull follows a reference taken from DVDD12, 1.612 V).
@@ -456,7 +463,8 @@ committed benches cover today. A case found by reading the plan a second time is
        place of the DVDD12 reference, so the off side sits one Vbe below DVDD12 in either state (three attempts
        in the design failures).
      - stress_vce_max_low_lv (stress bench); pi_max_step and pi_monotonic at every corner
-     - STATUS_R39
+     - covered (run of 6da0ba5): pi_core's select pull reads 1.491 V at the stress point with DVDD12 at 1.14 V
+       (1.612 V before), stress_vce_max_low_lv 1.597 V; pi_monotonic and pi_max_step met at every corner
    * - R40
      - Second review of the drawn quad: moving the stress decks does not shorten CI's longest bench enough,
        because ramps fail and run again with the next shunt setting, and two configurations side by side
@@ -465,4 +473,6 @@ committed benches cover today. A case found by reading the plan a second time is
      - Every DC ramp starts with the setting listed for its deck and corner (a note is printed if it stalls);
        `signoff run -j` splits the cores, six for the lane's configuration and two for the quad's on eight.
      - each bench's CPU seconds and time-out in the README; notes of stalled ramps in the CI log
-     - STATUS_R40
+     - covered in part (run of 6da0ba5): the quad's configuration ran beside the lane's on two cores; two ramps
+       stalled on their listed setting (blocks with the clocks low at typ and slow_hot, 287 and 403 CPU s) and
+       their listed setting was changed after that run; blocks took at most 1708 CPU s a corner

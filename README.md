@@ -21,29 +21,40 @@ phases of an 8 GHz clock from a CML phase interpolator with 64 codes. The lane r
 Transistor figures come from schematics, with one exception: the sampler quad is drawn (doc/sampler_quad.md) and
 every bench simulates its extracted layout (Magic, capacitance only) in place of its schematic. Figures marked
 "extracted" below come from such runs. They are from the sign-off run (`signoff run signoff/leytra.toml`) of the
-clean-clone CI run of commit 0ac27db, whose benches are those of this version, and the quad's own figures from the
-run of signoff/sampler_quad.toml in the same CI run. The lane bench measures the model's inputs on the
-transistors, lets the RTL lock on the model from reset at 0 ppm and applies the mean of the unwrapped code over
-the lock windows. Model figures are estimates with 0.01 UI rms random jitter, the supply jitter that blocks
-measures at the corner, and the worst of 20 seeded sampler offsets.
+clean-clone CI run of commit 6da0ba5, and the quad's own figures from the run of signoff/sampler_quad.toml in the
+same CI run. The lane bench measures the model's inputs on the transistors, lets the RTL lock on the model from
+reset at 0 ppm and applies the mean of the unwrapped code over the lock windows. Model figures are estimates with
+0.01 UI rms random jitter, the supply jitter that blocks measures at the corner, and the worst of 20 seeded
+sampler offsets.
 
 | Figure | typ | slow_hot | slow_cold | fast_cold | Source |
 |---|---|---|---|---|---|
 | Code applied to the lane | 55 | 52 | 56 | 57 | lane bench (model, RTL) |
 | PRBS7 errors of bits compared | 0 of 128 | 0 of 128 | 0 of 128 | 0 of 128 | lane bench (schematic, quad extracted) |
-| Eye at the data sampler input | 144.4 mVppd, 0.928 UI | 129.1 mVppd, 0.924 UI | 147.0 mVppd, 0.910 UI | 152.7 mVppd, 0.930 UI | lane bench (schematic, quad extracted) |
-| Model eye against the lane's | 0.3% | 3.8% | 5.5% | 2.2% | lane bench (model against schematic, quad extracted) |
-| D0 offset from the eye centre, lane against model | 0.49 ps | 1.14 ps | 0.95 ps | 0.21 ps | lane bench (schematic with the quad extracted, model) |
-| Vote balance, lane against model | 0.077 | 0.640 | 0.573 | 0.410 | lane bench (schematic with the quad extracted, model) |
-| Quad sampling skew, E0 after D0 and E1 after D1 | 31.72, 31.72 ps | 31.72, 31.72 ps | 31.74, 31.50 ps | 31.72, 31.72 ps | quad skew bench (extracted) |
+| Eye at the data sampler input | 144.3 mVppd, 0.928 UI | 129.1 mVppd, 0.924 UI | 147.0 mVppd, 0.909 UI | 152.6 mVppd, 0.930 UI | lane bench (schematic, quad extracted) |
+| Model eye against the lane's | 0.2% | 3.8% | 5.5% | 2.3% | lane bench (model against schematic, quad extracted) |
+| D0 offset from the eye centre, lane against model | 0.51 ps | 1.16 ps | 0.95 ps | 0.21 ps | lane bench (schematic with the quad extracted, model) |
+| Vote balance, lane against model | 0.077 | 0.640 | 0.575 | 0.380 | lane bench (schematic with the quad extracted, model) |
+| Quad sampling skew, E0 after D0 and E1 after D1 | 31.82, 31.82 ps | 31.81, 31.81 ps | 31.83, 31.83 ps | 32.09, 31.81 ps | quad skew bench (extracted) |
 | Statistical eye at 1e-12, no supply jitter | 113.5 mVppd | 98.1 mVppd | 111.9 mVppd | 121.5 mVppd | eye bench (model on the corner's CTLE and offsets) |
-| Interpolator monotonic, largest step | 1, 2.71 ps | 1, 3.07 ps | 1, 3.05 ps | 1, 3.31 ps | pi bench (schematic) |
-| Supply-tone jitter at the latch clock pins | 0.020 ps | 0.023 ps | 0.025 ps | 0.016 ps | supply bench (schematic, quad extracted, one mismatch sample) |
-| Energy, analog blocks, clock buffers and tree | 14.26 pJ/bit | not run | not run | not run | blocks bench, an estimate at typ, where the specification holds energy (schematic, quad extracted) |
+| Interpolator monotonic, largest step | 1, 2.70 ps | 1, 3.04 ps | 1, 3.02 ps | 1, 3.35 ps | pi bench (schematic) |
+| Supply-tone jitter at the latch clock pins | 0.469 ps | 0.067 ps | 0.610 ps | 0.441 ps | supply bench (schematic, quad extracted, one mismatch sample) |
+| Energy, analog blocks, clock buffers and tree | 14.31 pJ/bit | not run | not run | not run | blocks bench, an estimate at typ, where the specification holds energy (schematic, quad extracted) |
 | Sampler quad power | 37.4 mW | 34.1 mW | 36.7 mW | 39.8 mW | blocks bench (extracted) |
-| Largest npn13G2 Vbc, smallest tail Vce, worst of three states | 0.300 V, 0.606 V | 0.323 V, 0.522 V | 0.453 V, 0.417 V | 0.285 V, 0.709 V | blocks bench (schematic, quad extracted) |
-| Largest npn13G2 Vce, worst of three states | 1.536 V | 1.452 V | 1.354 V | 1.644 V | blocks bench (schematic, quad extracted) |
-| Lock time at +-200 ppm, jitter tolerance at 1 and 20 MHz, dither | 5.62 us, 0.73 UIpp, 0.55 UIpp, 6.6 codes | 5.62 us, 0.72 UIpp, 0.49 UIpp, 7.0 codes | 4.60 us, 0.70 UIpp, 0.38 UIpp, 6.6 codes | 5.62 us, 0.71 UIpp, 0.56 UIpp, 6.9 codes | blocks bench (model on the corner's transistor inputs) |
+| Largest npn13G2 Vbc, smallest tail Vce, worst of three states | 0.299 V, 0.606 V | 0.322 V, 0.522 V | 0.453 V, 0.417 V | 0.284 V, 0.709 V | blocks bench (schematic, quad extracted) |
+| Largest npn13G2 Vce, worst of three states | 1.360 V | 1.264 V | 1.241 V | 1.483 V | blocks bench (schematic, quad extracted) |
+| Lock time at +-200 ppm, jitter tolerance at 1 and 20 MHz, dither | 5.62 us, 0.73 UIpp, 0.55 UIpp, 6.5 codes | 5.62 us, 0.72 UIpp, 0.49 UIpp, 7.0 codes | 4.60 us, 0.70 UIpp, 0.38 UIpp, 6.5 codes | 5.62 us, 0.72 UIpp, 0.54 UIpp, 7.1 codes | blocks bench (model on the corner's transistor inputs) |
+
+At 2.625 V, 100 degC with ff and bcs devices (the stress bench, run once at fast_cold), the largest npn13G2 Vce
+is 1.597 V with DVDD12 at 1.26 V and at 1.14 V (clock followers of the divider input and of the clock path's Q
+load, at a full clock state), the largest Vbc 0.284 V, and the largest sg13_lv voltage 1.26 V and 1.14 V
+(schematic, quad extracted). The clock input, the quad's local clock buffers and pi_core's select pairs were
+changed to get there (doc/clock_path.md, doc/sampler_quad.md, doc/failures.md).
+
+The supply-tone jitter rose from 0.016 to 0.025 ps in the run of 0ac27db to 0.067 to 0.610 ps in this run. The
+clock input's common resistor alone moved it from 0.023 to 0.039 ps at slow_hot; the rest came with the quad's
+longer buffer resistors and pi_core's driven select pairs, and which of the two (or both) is not separated yet.
+It stays far inside the specification's 3 ps.
 
 The sampler quad is 216.4 um by 172.9 um (37,416 um², as information). The specification asks for it to be drawn
 in Magic. It is drawn instead by a KLayout script, `layout/sampler_quad.py`, that places the kit's PCells
@@ -53,10 +64,14 @@ for every bench. Its configuration (signoff/sampler_quad.toml) passes the kit's 
 its schematic in LVS (128 devices, 19 ports), and catches its planted layout fault (a crossed latch clock pair)
 in LVS.
 
-The logic bench (RTL in Verilator around the Python phase model) passes its 42 cases with 14 flagged time-outs
-(no transitions, data stopping after activity and after lock, and offsets of 500 to 10000 ppm), measures five
-word clocks of latency, locks at 5.624 us at +200 and -200 ppm, holds lock under 0.4 UIpp at 1 MHz after locking,
-and shows no unknown output after reset in Icarus (doc/logic.md). The model's pull-in range is about +-375 ppm.
+The logic bench (RTL in Verilator around the Python phase model) passes its 76 cases but for two listed misses,
+with 14 flagged time-outs (no transitions, data stopping after activity and after lock, and offsets of 500 to
+10000 ppm), measures five word clocks of latency, locks at 5.624 us at +200 and -200 ppm, holds lock under
+0.4 UIpp at 1 MHz after locking, and shows no unknown output after reset in Icarus (doc/logic.md). Hold runs on
+the integrator's mean over the four lock windows with its fraction carried into the move. Entered one lock
+window or more after lock, it keeps the sampling point within 0.146 UI at +200 ppm and 0.164 UI at -200 ppm for
+2000 words (RTL, two seeds, four entry points); entered at lock or 64 words after, seed 2 at -200 ppm reaches
+0.264 UI, the two listed misses (hold_at_lock in signoff/pending). The model's pull-in range is about +-375 ppm.
 The channel loses 14.0 dB at 8 GHz (scikit-rf) and 14.02 dB (ladder AC), from `make channel-check` (model).
 
 A lane run compares 128 bits, which says nothing about a low error rate. At the mean lock code the lane's edge
@@ -64,22 +79,34 @@ samples sit on the crossings, where a noiseless vote balance moves by about 0.5 
 of lane and model differ by more than 0.5 at slow_hot and slow_cold and that row is listed as missed; the D0
 offsets from the eye centre, the comparison that can show a timing error, agree within 1.2 ps at every corner.
 
-The clean-clone CI run of commit 0ac27db (empty HOME, the system Python, `/usr/bin/time`, nothing else running)
-took 64 minutes of wall time on 8 cores (3836 s) and 266 CPU minutes (15961 CPU s for all of .ci/run). All 914
-unit tests passed. The lane's sign-off ended in SIGNOFF OPEN: 29 of 43 spec items passed, the 14 that failed are
-exactly the leytra:spec rows of signoff/pending, and its planted fault was caught. The quad's sign-off passed
-lock, pex, LVS and DRC and caught its layout fault, but ended in SIGNOFF FAIL, so the run failed: its two skew
-rows were met (31.50 to 31.74 ps) but not judged as extracted, because the bench listed the retimer and its
-cells, which have no layout, as its own. Commit 672ac0a makes the bench include those loads itself and list the
-quad alone; `make netlists layout` and `signoff run signoff/sampler_quad.toml` on a fresh clone of it, with an empty HOME, ended in SIGNOFF PASS: DRC, LVS, pex, the two skew rows judged as extracted (the same 31.50 to 31.74 ps) and the layout fault caught, in 732 s of wall time. The whole .ci/run has not been run again on 672ac0a.
-CPU seconds a corner in the run of 0ac27db (typ, slow_hot, slow_cold, fast_cold): lane 1382, 965, 1550, 1334;
-blocks 1008, 786, 1321, 2134 (fast_cold with the hot stress ramps and two ramps tried again); pi 472, 454, 507,
-531; supply 147, 131, 178, 179; tree 145, 139, 151, 158; eye 13, 20, 14, 17; quad skew 575, 475, 429, 460;
-logic 44 once. The run is over the architecture's budget of about 250 CPU minutes with layout, flow and faults,
-and lane, blocks and pi stay over their own budgets, which is listed (budget_benches): eight runs at once on this
-machine's eight cores cost 30 to 45% more CPU a run than two to four at once (doc/failures.md, Bench budget,
-third pass). Rows that are not met yet, and parts not built yet, are listed in `signoff/pending`, and the crossed
-corners in doc/corners.md.
+The clean-clone CI run of commit 6da0ba5 (empty HOME, CI=true, the system Python, `/usr/bin/time`, nothing else of
+weight running) took 47.2 minutes of wall time on 8 cores (2830 s) and 224.7 CPU minutes (13479 CPU s for all of
+.ci/run), against the 60 minutes and 200 CPU minutes aimed at. All 969 unit tests passed. The quad's
+configuration ran beside the lane's on two cores and ended in SIGNOFF PASS (DRC, LVS, pex, both skew rows judged
+as extracted, the layout fault caught by LVS) in about 7 minutes. The lane's ended in SIGNOFF OPEN: 32 of 43 spec
+items passed, the 11 that failed are exactly the leytra:spec rows of signoff/pending, and its planted fault was
+caught. In that run the blocks operating point with the clocks low stalled at typ and slow_hot with its listed
+ramp setting (287 and 403 CPU s) and converged on the next; the ramp table now starts those two with that
+setting.
+
+CPU seconds a corner in the run of 6da0ba5 (typ, slow_hot, slow_cold, fast_cold), and each bench's time-out:
+
+| Bench | CPU s a corner | Time-out (wall minutes) |
+|---|---|---|
+| lane | 957, 846, 1194, 1284 (model inputs 465, 430, 567, 560) | 115 |
+| blocks | 1708, 1143, 1093, 909 (typ and slow_hot with the stalled ramp above) | 105 |
+| stress | 392 once, at fast_cold | 60 |
+| pi | 426, 421, 416, 459 | 90 |
+| supply | 154, 136, 187, 194 | 40 |
+| tree | 148, 134, 144, 140 | 30 |
+| eye | 10, 23, 12, 15 | 10 |
+| logic | 86 once, and once more for the planted fault | 20 |
+| quad skew | 133, 241, 132, 124 | 20 |
+
+Every time-out is at least three times the bench's slowest run in that CI run, counting its CPU seconds as wall
+time, because each run is one ngspice or Verilator process. The run is over the 200 CPU minutes aimed at, which
+is listed (budget_benches). Rows that are not met yet, and parts not built yet, are listed in `signoff/pending`,
+and the crossed corners in doc/corners.md.
 
 ![Channel loss](doc/channel_loss.png)
 ![Eye at the data sampler input](doc/eye_typ.png)

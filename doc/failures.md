@@ -927,3 +927,22 @@ runs at the corner named.
   last changes the same ramp took 145 CPU s, which therefore says little about what the change cost. The machine is a virtual one with eight
   cores, and the other runs on it at the time were not the same. A bench's CPU seconds from one run therefore
   neither prove nor disprove a budget within about a factor of 1.7.
+
+## Clean-clone run of the review repairs
+
+- In the clean-clone CI run of commit 6da0ba5 the blocks operating point with the clocks low stalled at typ and
+  at slow_hot on the 1 Tohm shunt that the ramp table listed (287 and 403 CPU s until ngspice's transient
+  operating point), and converged with no options (73 and 54 CPU s). The table had been found on the cells of
+  commit c49c338, before the quad's longer buffer resistors and pi_core's driven select pairs. Both now start
+  with no options, the setting that run converged on, so their figures stay those of that run.
+- The same run read the pi bench's largest step excursion beyond the two end phases at 0.718 ps at typ and
+  0.516 ps at fast_cold, over the bench's own 0.5 ps bound, against 0.27 ps at typ before pi_core's select pairs
+  were driven from both latch polarities. The named steps (63 to 0, 15 to 16, 12 to 16, 13 to 17, 16 to 20 and
+  8 to 40) stay within 0.33 ps, so the largest comes from a move of the sweep or the walks. The two driver sizes
+  tried for it are in the notes on pi_core's select pull above. It is listed (pi_step_excursion).
+- The same run read the supply-tone jitter at 0.469, 0.067, 0.610 and 0.441 ps (typ, slow_hot, slow_cold,
+  fast_cold) against 0.016 to 0.025 ps before. The clock input's common resistor alone gave 0.039 ps against
+  0.023 ps at slow_hot on the same bench. The rest came in with the quad's longer buffer resistors and pi_core's
+  driven select pairs, and the two have not been run apart. The row's limit is 3 ps.
+- The whole run took 224.7 CPU minutes against the 200 aimed at. Without the two stalled ramps it would have
+  taken about 213.
