@@ -31,9 +31,12 @@ WORD_SETTLE = 4e-9
 EYE_SETTLE = 3.5e-9
 LANE_PORTS = "padp padn cki_p cki_n ckq_p ckq_n"
 RAMP_SOURCE = "vbench_ref"
-# A ramp that does not converge falls back to ngspice's slow transient operating point, so it is cut off
-# rather than left to run for an hour.
-RAMP_MINUTES = 12
+# A ramp that does not converge falls back to ngspice's slow transient operating point, and is stopped as soon
+# as its log shows that (STALL), so this wall-time limit only guards against a hang. The slowest ramp that
+# converged in the clean-clone CI run of commit 6da0ba5 took 591 CPU s (blocks, clocks balanced, typ), and 12
+# minutes cut the same ramp off in the next run under load, so the limit is three times that ramp on a machine
+# 45% slower.
+RAMP_MINUTES = 45
 
 
 # bench sources
