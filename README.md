@@ -89,6 +89,17 @@ caught. In that run the blocks operating point with the clocks low stalled at ty
 ramp setting (287 and 403 CPU s) and converged on the next; the ramp table now starts those two with that
 setting.
 
+A second clean-clone CI run, of commit ce1f11b (the ramp table above and a refactor of the hold cases), failed:
+the blocks bench at typ stopped after its first ramp (clocks balanced, 1 Tohm) ran past the ramps' own 12-minute
+guard, a ramp that had converged in 591 CPU s in the run of 6da0ba5. Every other figure of that run matched the
+run of 6da0ba5, and the quad's configuration passed again. It took 45.2 minutes of wall time and 223.0 CPU
+minutes, with blocks at typ cut short. The guard is now 45 minutes (three times that ramp on a machine 45%
+slower), and a ramp that reaches ngspice's transient operating point is still stopped at once. On that commit, `signoff sim signoff/leytra.toml blocks --corner typ` (one other
+bench running) gave every blocks figure of the run of 6da0ba5 again (energy 14.31 pJ/bit, lock 5.624 us, jtol
+0.7344 and 0.5547 UIpp, vce_max 1.36 V) in 1377 CPU s, its balanced ramp converging in 569 CPU s, and the blocks
+bench run alone at slow_hot converged every ramp on its listed setting (718 CPU s).
+The whole .ci/run has not been run on the commit that raised the guard.
+
 CPU seconds a corner in the run of 6da0ba5 (typ, slow_hot, slow_cold, fast_cold), and each bench's time-out:
 
 | Bench | CPU s a corner | Time-out (wall minutes) |

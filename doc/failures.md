@@ -946,3 +946,8 @@ runs at the corner named.
   driven select pairs, and the two have not been run apart. The row's limit is 3 ps.
 - The whole run took 224.7 CPU minutes against the 200 aimed at. Without the two stalled ramps it would have
   taken about 213.
+- The next clean-clone CI run, of commit ce1f11b, failed at typ in blocks: the ramp with the clocks balanced,
+  which had converged on 1 Tohm in 591 CPU s in the run of 6da0ba5, ran past the ramps' 12-minute wall-time guard
+  under the load of eight runs and was cut off, so blocks gave no figures at typ. That guard was written when a
+  ramp that fails ran on for an hour in ngspice's transient operating point, which is now detected and stopped
+  at once, so it only guards against a hang. It is now 45 minutes, three times that ramp on a machine 45% slower.
