@@ -18,11 +18,11 @@ from leytra import logic_harness, loop  # noqa: E402
 
 TOOLS = ("make", "verilator", "iverilog", "vvp")
 TIMEOUT_CASES = ("no_transitions", "data_stops", "out_of_range")
-HOLD_FIGURES = {"hold_after_lock": ("worst_phase_error_ui",), "fixed_then_hold": ("worst_phase_error_ui",),
-                "hold_track_hold": ("first_worst_ui", "second_worst_ui")}
+HOLD_FIGURES = {"hold_at_lock": ("worst_phase_error_ui",), "hold_after_lock": ("worst_phase_error_ui",),
+                "fixed_then_hold": ("worst_phase_error_ui",), "hold_track_hold": ("first_worst_ui", "second_worst_ui")}
 # Cases that fail today and stay in, printed as listed misses and left out of the failures figure. Each has its
 # row in signoff/pending.
-LISTED_MISSES = ("hold_at_lock",)
+LISTED_MISSES = ()
 
 
 class BenchFailure(RuntimeError):
@@ -94,12 +94,8 @@ def listed(name):
 
 
 def figures(record, ran, failed):
-    locks, holds, at_lock = {}, {}, {}
+    locks, holds = {}, {}
     for entry in record:
-        if entry["case"] == "hold_at_lock":
-            if "worst_phase_error_ui" not in entry or "ppm" not in entry:
-                raise BenchFailure("a hold_at_lock entry of the record has no worst_phase_error_ui or ppm")
-            at_lock.setdefault(entry["ppm"], []).append(entry["worst_phase_error_ui"])
         if entry["case"] == "lock_from_reset":
             locks.setdefault(entry["ppm"], []).append(entry["lock_time_us"])
         for name in HOLD_FIGURES.get(entry["case"], ()):
@@ -121,9 +117,7 @@ def figures(record, ran, failed):
             "timeouts_flagged": flagged,
             "latency_words": latency[0], "lock_time_plus200_us": worst(locks.get(200)),
             "lock_time_minus200_us": worst(locks.get(-200)), "hold_error_plus200_ui": worst(holds.get(200)),
-            "hold_error_minus200_ui": worst(holds.get(-200)),
-            "hold_at_lock_error_plus200_ui": worst(at_lock.get(200)),
-            "hold_at_lock_error_minus200_ui": worst(at_lock.get(-200))}
+            "hold_error_minus200_ui": worst(holds.get(-200))}
 
 
 def model_delay_locks():
@@ -166,8 +160,6 @@ def main():
     print(f"lock_time_minus200_us = {values['lock_time_minus200_us']:.3f}")
     print(f"hold_error_plus200_ui = {values['hold_error_plus200_ui']:.3f}")
     print(f"hold_error_minus200_ui = {values['hold_error_minus200_ui']:.3f}")
-    print(f"hold_at_lock_error_plus200_ui = {values['hold_at_lock_error_plus200_ui']:.3f}")
-    print(f"hold_at_lock_error_minus200_ui = {values['hold_at_lock_error_minus200_ui']:.3f}")
     print(f"listed_misses = {len(values['listed_misses'])}")
     for ppm, name in ((200, "plus200"), (-200, "minus200")):
         text = "none" if delayed[ppm] is None else f"{delayed[ppm]:.3f}"

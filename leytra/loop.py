@@ -162,6 +162,7 @@ class WordLoop:
     mean: int = 0
     mean_fraction: int = 0
     mean_valid: bool = False
+    mean_in_lock: bool = False
     hold_fraction: int = 0
     previous_mode: int = MODE_TRACK
     restart: bool = False
@@ -201,8 +202,16 @@ class WordLoop:
         return (self.quadrant * self.params.quadrant_codes + self.step) % self.params.codes
 
     @property
+    def applied_mode(self):
+        """The mode that the filter and sequencer run in. A hold requested in the first lock window after lock
+        stays in track until the window's end latches a mean in lock."""
+        if self.mode == MODE_HOLD and self.state == SEQ_LOCKED and not self.mean_in_lock:
+            return MODE_TRACK
+        return self.mode
+
+    @property
     def locked(self):
-        return self.state == SEQ_LOCKED and self.mode == MODE_TRACK
+        return self.state == SEQ_LOCKED and self.applied_mode == MODE_TRACK
 
     def step_word(self, data, edge):
         """One rising edge with this word entering the word register, then the encoder's falling edge."""
@@ -212,13 +221,14 @@ class WordLoop:
         early, late, slips, transitions = votes(self.data, self.edge, self.last_data, self.last_edge)
 
         # loop filter
-        mode_change = self.mode != self.previous_mode
-        vote = int(np.sign(self.early - self.late)) if self.mode == MODE_TRACK else 0
+        mode = self.applied_mode
+        mode_change = mode != self.previous_mode
+        vote = int(np.sign(self.early - self.late)) if mode == MODE_TRACK else 0
         hold_fraction = 0
-        if self.mode == MODE_FIXED:
+        if mode == MODE_FIXED:
             integrator = self.integrator
             phase = (self.fixed_code % p.codes) << p.fraction_bits
-        elif self.mode == MODE_HOLD:
+        elif mode == MODE_HOLD:
             # Hold runs on the latched mean, or on the integrator as it stands if no mean has been latched
             # since reset. The mean's fraction accumulates, and each carry adds one unit to the move.
             integrator = (self.mean if self.mean_valid else self.integrator) if mode_change else self.integrator
@@ -231,7 +241,7 @@ class WordLoop:
             phase = (self.delivered_phase() + move) % (1 << p.phase_bits)
 
         self.hold_fraction = hold_fraction
-        self.previous_mode = self.mode
+        self.previous_mode = mode
 
         # sequencer and lock detector
         if self.restart or mode_change:
@@ -243,7 +253,7 @@ class WordLoop:
             self.activity_count = self.activity_sum = self.quiet_words = 0
             self.acquire_words = self.windows_good = 0
             self._start_windows(integrator)
-        elif self.mode == MODE_TRACK:
+        elif mode == MODE_TRACK:
             self._sequence(vote, integrator)
 
         # registers
@@ -340,6 +350,7 @@ class WordLoop:
             self.mean = mean_sum >> p.average_shift
             self.mean_fraction = mean_sum & ((1 << p.average_shift) - 1)
             self.mean_valid = True
+            self.mean_in_lock = self.state == SEQ_LOCKED
         self.average_windows = ((average_sum,) + self.average_windows)[:p.average_windows - 1]
         self._start_windows(integrator, restart_mean=False)
         if self.state == SEQ_ACQUIRE:
@@ -532,11 +543,12 @@ def words_to_mark(worst_ui, mark_ui):
 
 def hold_after_lock(params, ppm, entry_words, hold_words, rj_ui_rms=0.01, seed=1, timing=None,
                     lock_limit_words=2000):
-    """Locks from reset, tracks entry_words more and holds for hold_words. Returns the lock word and the worst
-    sampling error of each word from the one whose code hold first moves."""
+    """Locks from reset, tracks entry_words more, requests hold and holds for hold_words once hold has taken
+    effect. Returns the lock word, the words that the request waited in track, and the worst sampling error of
+    each word from the one whose code hold first moves."""
     if entry_words < 0 or hold_words < 1:
         raise ValueError(f"entry_words {entry_words} and hold_words {hold_words} are out of range")
-    words = lock_limit_words + entry_words + hold_words + 8
+    words = lock_limit_words + entry_words + params.lock_window_words + hold_words + 8
     model = WordLoop(params)
     phase = PhaseModel(words, ppm, rj_ui_rms=rj_ui_rms, seed=seed, timing=timing, word_bits=params.word_bits)
     stream = Deserializer(params.word_bits)
@@ -559,9 +571,16 @@ def hold_after_lock(params, ppm, entry_words, hold_words, rj_ui_rms=0.01, seed=1
     for _ in range(entry_words):
         step()
 
-    # the first word sampled on a code that hold moved is the next one
+    # a request in the first lock window waits in track for its end
     model.mode = MODE_HOLD
+    request = word
+    while model.applied_mode != MODE_HOLD:
+        if word - request > params.lock_window_words:
+            raise RuntimeError(f"hold did not take effect within a lock window at {ppm} ppm, seed {seed}")
+        step()
+
+    # the first word sampled on a code that hold moved is the next one
     start = word + 1
     while word < start + hold_words:
         step()
-    return lock_word, np.asarray(worst[start:])
+    return lock_word, word - request - hold_words - 1, np.asarray(worst[start:])

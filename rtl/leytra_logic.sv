@@ -24,7 +24,7 @@ module leytra_logic
   logic                             word_clk;
   logic [WordBits-1:0]              data, edges;
   logic [7:0]                       early, late, slips, transitions;
-  logic [1:0]                       mode;
+  logic [1:0]                       mode_request, mode;
   logic                             prbs31, check_enable, restart, clear_errors;
   logic [CodeBits-1:0]              fixed_code, target, code;
   logic [GainBits-1:0]              kp, ki;
@@ -32,7 +32,7 @@ module leytra_logic
   logic signed [1:0]                vote;
   logic signed [IntegratorBits-1:0] integrator_next, integrator, mean;
   logic [AverageShift-1:0]          mean_fraction;
-  logic                             mean_valid;
+  logic                             mean_valid, hold_wait;
   logic [ErrorCountBits-1:0]        errors;
   seq_state_e                       state;
   logic                             no_transition_set, lock_timeout_set, lock_lost_set;
@@ -47,6 +47,11 @@ module leytra_logic
       word_clk <= ~word_clk;
     end
   end
+
+  // applied mode
+  // A hold requested in the first lock window after lock keeps the loop in track until that window ends,
+  // because the mean latched at lock still holds the end of the integrator's approach.
+  assign mode = (mode_request == 2'(ModeHold) && hold_wait) ? 2'(ModeTrack) : mode_request;
 
   leytra_demux u_demux (
     .clk_half_i (clk_half_i),
@@ -116,7 +121,8 @@ module leytra_logic
     .lock_lost_set_o     (lock_lost_set),
     .mean_o              (mean),
     .mean_fraction_o     (mean_fraction),
-    .mean_valid_o        (mean_valid)
+    .mean_valid_o        (mean_valid),
+    .hold_wait_o         (hold_wait)
   );
 
   leytra_prbs_checker u_checker (
@@ -136,7 +142,7 @@ module leytra_logic
     .wdata_i             (reg_wdata_i),
     .write_i             (reg_write_i),
     .rdata_o             (reg_rdata_o),
-    .mode_o              (mode),
+    .mode_o              (mode_request),
     .prbs31_o            (prbs31),
     .check_enable_o      (check_enable),
     .fixed_code_o        (fixed_code),

@@ -4,7 +4,7 @@
 // path's spread, the integrator's clamp and drift, slips and transitions, while a locked window is judged on
 // the clamp, slips and transitions alone. The sequencer runs in track mode only and restarts on a mode change.
 // It also sums the integrator over its windows and latches the mean of the last AverageWindows of them, which
-// hold runs on.
+// hold runs on. Until the first mean latched in lock, a hold request waits (hold_wait_o).
 module leytra_sequencer
   import leytra_pkg::*;
 (
@@ -25,7 +25,8 @@ module leytra_sequencer
   output logic                             lock_lost_set_o,
   output logic signed [IntegratorBits-1:0] mean_o,
   output logic [AverageShift-1:0]          mean_fraction_o,
-  output logic                             mean_valid_o
+  output logic                             mean_valid_o,
+  output logic                             hold_wait_o
 );
 
   localparam int unsigned ActivityCountBits = $clog2(ActivityWords);
@@ -63,6 +64,7 @@ module leytra_sequencer
   logic signed [IntegratorBits-1:0] mean_d, mean_q;
   logic [AverageShift-1:0]          mean_fraction_d, mean_fraction_q;
   logic                             mean_valid_d, mean_valid_q;
+  logic                             mean_in_lock_d, mean_in_lock_q;
 
   // activity windows
   assign mode_change     = (mode_i != mode_q);
@@ -126,6 +128,7 @@ module leytra_sequencer
     mean_d              = mean_q;
     mean_fraction_d     = mean_fraction_q;
     mean_valid_d        = mean_valid_q;
+    mean_in_lock_d      = mean_in_lock_q;
     start_windows       = 1'b0;
     restart_activity    = 1'b0;
     restart_mean        = 1'b0;
@@ -204,6 +207,7 @@ module leytra_sequencer
               mean_d          = mean_whole;
               mean_fraction_d = mean_low;
               mean_valid_d    = 1'b1;
+              mean_in_lock_d  = (state_q == SeqLocked);
             end else begin
               windows_filled_d = windows_filled_q + 1'b1;
             end
@@ -278,6 +282,7 @@ module leytra_sequencer
       mean_q             <= '0;
       mean_fraction_q    <= '0;
       mean_valid_q       <= 1'b0;
+      mean_in_lock_q     <= 1'b0;
     end else begin
       state_q            <= state_d;
       mode_q             <= mode_i;
@@ -300,6 +305,7 @@ module leytra_sequencer
       mean_q             <= mean_d;
       mean_fraction_q    <= mean_fraction_d;
       mean_valid_q       <= mean_valid_d;
+      mean_in_lock_q     <= mean_in_lock_d;
     end
   end
 
@@ -308,5 +314,9 @@ module leytra_sequencer
   assign mean_o          = mean_q;
   assign mean_fraction_o = mean_fraction_q;
   assign mean_valid_o    = mean_valid_q;
+
+  // The window end that declares lock latches the mean over the lock windows, whose first can still hold
+  // the integrator's approach. Hold waits for the next one.
+  assign hold_wait_o = (state_q == SeqLocked) && !mean_in_lock_q;
 
 endmodule : leytra_sequencer

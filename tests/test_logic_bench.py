@@ -110,22 +110,29 @@ def test_bench_reports_a_missing_tool(monkeypatch, capsys):
     assert "nokit-simulator" in capsys.readouterr().out
 
 
-def test_listed_misses_leave_the_failures_figure_and_others_stay():
+def test_listed_misses_leave_the_failures_figure_and_others_stay(monkeypatch):
+    monkeypatch.setattr(logic, "LISTED_MISSES", ("lock_within_range",))
     base = [{"case": "latency", "latency_words": 5}]
-    ran = ["hold_at_lock/ppm=-200/entry=0", "hold_at_lock/ppm=200/entry=0", "lock_from_reset/ppm=200"]
-    values = logic.figures(base, ran, ["hold_at_lock/ppm=-200/entry=0", "lock_from_reset/ppm=200"])
-    assert values["failures"] == 1 and values["listed_misses"] == ["hold_at_lock/ppm=-200/entry=0"]
-    values = logic.figures(base, ran, ["hold_at_lock_extra/ppm=1", "hold_after_lock/ppm=200"])
+    ran = ["lock_within_range/ppm=-300", "lock_within_range/ppm=300", "lock_from_reset/ppm=200"]
+    values = logic.figures(base, ran, ["lock_within_range/ppm=-300", "lock_from_reset/ppm=200"])
+    assert values["failures"] == 1 and values["listed_misses"] == ["lock_within_range/ppm=-300"]
+    values = logic.figures(base, ran, ["lock_within_range_extra/ppm=1", "hold_after_lock/ppm=200"])
     assert values["failures"] == 2 and values["listed_misses"] == []
     assert not logic.listed("hold_after_lock/ppm=200/seed=1/entry=128")
 
 
-def test_hold_at_lock_figures_take_the_worst_and_need_their_value():
+def test_no_case_is_a_listed_miss_today():
+    assert logic.LISTED_MISSES == ()
+    values = logic.figures([{"case": "latency", "latency_words": 5}], ["hold_at_lock/ppm=-200/seed=2/entry=0"],
+                           ["hold_at_lock/ppm=-200/seed=2/entry=0"])
+    assert values["failures"] == 1 and values["listed_misses"] == []
+
+
+def test_hold_at_lock_counts_in_the_hold_figures_and_needs_its_value():
     base = [{"case": "latency", "latency_words": 5}]
-    cases = [hold("hold_at_lock", -200, 0.23), hold("hold_at_lock", -200, 0.25), hold("hold_at_lock", 200, 0.12)]
+    cases = [hold("hold_at_lock", -200, 0.23), hold("hold_after_lock", -200, 0.15), hold("hold_at_lock", 200, 0.12)]
     for order in (cases, cases[::-1]):
         values = logic.figures(base + order, ["a"], [])
-        assert values["hold_at_lock_error_minus200_ui"] == 0.25 and values["hold_at_lock_error_plus200_ui"] == 0.12
-        assert values["hold_error_minus200_ui"] != values["hold_error_minus200_ui"]
+        assert values["hold_error_minus200_ui"] == 0.23 and values["hold_error_plus200_ui"] == 0.12
     with pytest.raises(logic.BenchFailure):
         logic.figures(base + [{"case": "hold_at_lock", "ppm": 200}], ["a"], [])

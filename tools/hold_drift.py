@@ -29,17 +29,17 @@ def main():
     entries = [int(value) for value in arguments.entries.split(",")]
     start = time.process_time()
 
-    print("ppm seed entry worst_in_window_ui words_to_mark us_to_mark")
+    print("ppm seed entry wait worst_in_window_ui words_to_mark us_to_mark")
     for ppm in (200, -200):
         for seed in range(1, arguments.seeds + 1):
             for entry in entries:
-                _, worst = loop.hold_after_lock(params, ppm, entry, arguments.hold_words, seed=seed)
+                _, wait, worst = loop.hold_after_lock(params, ppm, entry, arguments.hold_words, seed=seed)
                 window = float(np.max(worst[:arguments.window_words]))
                 mark = loop.words_to_mark(worst, arguments.mark_ui)
                 mark_text = f"> {arguments.hold_words}" if mark is None else str(mark)
                 us_text = "-" if mark is None else f"{mark * WORD_US:.1f}"
                 flag = "" if window <= arguments.limit_ui else "  over"
-                print(f"{ppm:+d} {seed} {entry} {window:.3f} {mark_text} {us_text}{flag}")
+                print(f"{ppm:+d} {seed} {entry} {wait} {window:.3f} {mark_text} {us_text}{flag}")
     print(f"hold_drift_cpu_s = {time.process_time() - start:.1f}")
     return 0
 

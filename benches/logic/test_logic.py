@@ -163,8 +163,10 @@ def centred_code(bench, word):
 
 
 async def hold_from_lock(dut, case, ppm, seed, entry):
-    """Lock from reset, track for entry words, then hold for HOLD_WORDS and judge the worst sampling error."""
-    bench = ClosedLoop(dut, phase_model(1300 + entry + HOLD_WORDS + 50, ppm=ppm, seed=seed))
+    """Lock from reset, track for entry words, request hold, and judge the worst sampling error from the request
+    to HOLD_WORDS after lock reads low, which is when hold takes effect."""
+    wait_limit = PACKAGE.LockWindowWords + 4
+    bench = ClosedLoop(dut, phase_model(1300 + entry + wait_limit + HOLD_WORDS + 50, ppm=ppm, seed=seed))
     await bench.start()
     await bench.run(1300, stop_at_lock=True)
     assert bench.lock_word() is not None
@@ -172,9 +174,13 @@ async def hold_from_lock(dut, case, ppm, seed, entry):
         await bench.run(entry)
     start = bench.word
     await bench.write(PACKAGE.RegControl, loop.MODE_HOLD)
+    while bench.locked[-1] and bench.word - start < wait_limit:
+        await bench.step()
+    assert not bench.locked[-1], f"lock still high {wait_limit} words after the hold request"
+    wait = bench.word - 1 - start
     await bench.run(HOLD_WORDS)
     worst, to_mark = hold_figures(bench, start)
-    record(case, ppm=ppm, seed=seed, entry=entry, words=len(bench.errors) - start,
+    record(case, ppm=ppm, seed=seed, entry=entry, wait_words=wait, words=len(bench.errors) - start,
            worst_phase_error_ui=worst, words_to_mark=to_mark)
     assert worst <= HOLD_LIMIT_UI, f"{worst:.3f} UI in hold"
 
@@ -185,13 +191,33 @@ async def hold_after_lock(dut, ppm, seed, entry):
     await hold_from_lock(dut, "hold_after_lock", ppm, seed, entry)
 
 
-# Hold entered at lock or within the first lock window after it runs on a mean that still holds the
-# integrator's settling. At -200 ppm the loop model reaches 0.23 to 0.25 UI in 2000 words, so these cases
-# are listed misses of the bench (LISTED_MISSES in benches/logic.py) and stay in.
 @cocotb.test()
 @cocotb.parametrize(ppm=[200, -200], seed=[1, 2, 3], entry=[0, 64])
 async def hold_at_lock(dut, ppm, seed, entry):
     await hold_from_lock(dut, "hold_at_lock", ppm, seed, entry)
+
+
+@cocotb.test()
+@cocotb.parametrize(after=[0, 64, 300])
+async def hold_request_timing(dut, after):
+    # a request in the first lock window takes effect when it ends, a later one at the next word edge
+    bench = ClosedLoop(dut, phase_model(1300 + after + 300, ppm=-200, seed=2))
+    await bench.start()
+    await bench.run(1300, stop_at_lock=True)
+    lock = bench.lock_word()
+    assert lock is not None
+    await bench.run(after)
+    request = bench.word
+    await bench.write(PACKAGE.RegControl, loop.MODE_HOLD)
+    await bench.run(250)
+    effect = next((word for word in range(lock, len(bench.locked)) if not bench.locked[word]), None)
+    expected = max(lock + PACKAGE.LockWindowWords, request + 1)
+    codes, _ = bench.model_codes(PARAMS)
+    mismatches = [word for word, (ours, theirs) in enumerate(zip(bench.codes, codes)) if ours != theirs]
+    record("hold_request_timing", after=after, lock_word=lock, request_word=request, effect_word=effect,
+           expected_word=expected, mismatches=len(mismatches))
+    assert effect == expected, f"hold took effect at word {effect} against {expected}"
+    assert not mismatches, f"first mismatch at word {mismatches[0]}"
 
 
 @cocotb.test()
