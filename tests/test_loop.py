@@ -164,6 +164,50 @@ class TestHoldMean:
         assert (model.mean, model.mean_fraction, model.mean_valid) == (-209, 100, True)
 
 
+class TestHoldRequest:
+    WINDOW = -210 * PARAMS.average_window_words
+
+    def test_hold_in_the_first_lock_window_waits_for_its_end(self):
+        # the mean latched at lock (-205) is passed over for the one latched at the window's end
+        model = locked_at_window_end(-210, [self.WINDOW] * 3, -210 * 126 - 5, count=PARAMS.average_window_words - 2)
+        model.mean, model.mean_fraction, model.mean_valid = -205, 0, True
+        model.mode = loop.MODE_HOLD
+        assert model.applied_mode == loop.MODE_TRACK and model.locked
+        model.step_word(*zeros())
+        assert model.integrator == -210 and model.locked and model.state == loop.SEQ_LOCKED
+
+        # the window ends in track and latches the mean in lock; hold starts on the next word
+        model.step_word(*zeros())
+        assert (model.mean, model.mean_fraction, model.mean_in_lock) == (-211, 507, True)
+        assert model.applied_mode == loop.MODE_HOLD and not model.locked
+        model.step_word(*zeros())
+        assert model.integrator == -211 and model.state == loop.SEQ_ACQUIRE
+
+    def test_hold_on_a_mean_latched_in_lock_starts_at_once(self):
+        model = locked_at_window_end(-210, [self.WINDOW] * 3, -210 * 50, count=50)
+        model.mean, model.mean_fraction, model.mean_valid, model.mean_in_lock = -205, 0, True, True
+        model.mode = loop.MODE_HOLD
+        assert model.applied_mode == loop.MODE_HOLD and not model.locked
+        model.step_word(*zeros())
+        assert model.integrator == -205 and model.state == loop.SEQ_ACQUIRE
+
+    def test_only_a_hold_request_waits(self):
+        model = locked_at_window_end(-210, [self.WINDOW] * 3, -210 * 50, count=50)
+        model.mean, model.mean_valid = -205, True
+        for mode in (loop.MODE_TRACK, loop.MODE_FIXED, 3):
+            model.mode = mode
+            assert model.applied_mode == mode
+
+    def test_the_window_that_declares_lock_latches_a_mean_not_in_lock(self):
+        model = locked_at_window_end(-210, [self.WINDOW] * 3, -210 * 127)
+        model.state, model.windows_good, model.integrator_start = loop.SEQ_ACQUIRE, PARAMS.lock_windows - 1, -210
+        model.transitions_sum, model.mean_in_lock = PARAMS.lock_min_transitions, True
+        model.step_word(*zeros())
+        assert model.state == loop.SEQ_LOCKED and model.mean_valid and not model.mean_in_lock
+        model.mode = loop.MODE_HOLD
+        assert model.applied_mode == loop.MODE_TRACK and model.locked
+
+
 class TestVotes:
     def test_hand_made_word(self):
         data = np.zeros(128, dtype=np.int8)
@@ -384,9 +428,15 @@ class TestHoldAfterLock:
                 loop.words_to_mark(garbled, 0.25)
 
     def test_hold_after_lock_stays_on_the_data(self):
-        lock_word, worst = loop.hold_after_lock(PARAMS, 200, 128, 300)
-        assert lock_word == 703 and worst.size == 300
+        lock_word, wait, worst = loop.hold_after_lock(PARAMS, 200, 128, 300)
+        assert lock_word == 703 and wait == 0 and worst.size == 300
         assert 0.01 < worst.max() < 0.2
+
+    def test_hold_at_lock_waits_for_the_first_window_after_lock(self):
+        # a request at lock and one 64 words later both take the mean latched 128 words after lock
+        for entry, expected in ((0, 128), (64, 64)):
+            lock_word, wait, worst = loop.hold_after_lock(PARAMS, -200, entry, 300, seed=2)
+            assert lock_word == 703 and wait == expected and worst.size == 300
 
     def test_bad_arguments_and_no_lock_fail(self):
         with pytest.raises(ValueError):

@@ -289,8 +289,15 @@ async def hold_keeps_data(dut):
     await bench.run(4)
     await bench.write(PACKAGE.RegErrors, 0)
     await bench.run(4)
-    start = bench.unwrapped[-1]
     await bench.write(PACKAGE.RegControl, CONTROL_HOLD_CHECKED)
+
+    # a request this soon after lock waits for the first lock window's end, and lock reads low once hold runs
+    for _ in range(PACKAGE.LockWindowWords + 4):
+        if not bench.locked[-1]:
+            break
+        await bench.step()
+    assert not bench.locked[-1], "hold did not take effect"
+    start = bench.unwrapped[-1]
     await bench.run(250)
     errors = await bench.read(PACKAGE.RegErrors)
     moved = bench.unwrapped[-1] - start

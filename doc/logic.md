@@ -142,10 +142,10 @@ then, and the code that the word causes reaches the slices 38 ns after that bit.
 | Mode | RegControl[1:0] | Behaviour |
 |---|---|---|
 | track | 0 | the loop above |
-| hold | 1 | votes ignored, the phase moves every word by the integrator's latched mean, fraction included |
+| hold | 1 | votes ignored, the phase moves every word by the integrator's latched mean, fraction included; a request in the first lock window after lock waits for its end |
 | fixed phase | 2 | the phase takes RegFixedCode, and the encoder walks there as in track |
 
-Lock reads low in every mode but track. Every change of mode restarts the sequencer's windows and counts, and
+Lock reads low in every mode but track, and it stays high while a hold request waits. Every change of mode restarts the sequencer's windows and counts, and
 a lane that was locked returns to acquisition without a lock-lost flag, so going back to track acquires lock
 again from fresh windows and a fresh lock time-out.
 
@@ -178,40 +178,62 @@ neither fixed phase nor hold changes that mean. If no mean has been latched sinc
 integrator as it stands, with no fraction. With data from reset, that is the case until the end of the fourth
 window after acquisition begins (word 575 at ±200 ppm).
 
-Hold should be entered at least one lock window (128 words, 1.024 us) after lock. At lock the latched mean is
-the mean over the four lock windows, and the first of them can still hold the end of the integrator's approach
-to its final value. At −200 ppm on the model that approach ends about 250 words after reset (the integrator's
-64-word means were 195 at words 128 to 191 and 206 at words 192 to 255, against 209.7), and holds entered at
-lock reached 0.23 and 0.25 UI within 2000 words (seeds 1 and 2). Every hold entered one window or more after
-lock stayed within 0.164 UI, on the model and on the RTL.
+The mean latched at the window end that declares lock spans the four lock windows, and the first of them can
+still hold the end of the integrator's approach to its final value. At −200 ppm on the model that approach ends
+about 250 words after reset (the integrator's 64-word means were 195 at words 128 to 191 and 206 at words 192 to
+255, against 209.7). Holds that started at once on that mean reached 0.23 and 0.25 UI within 2000 words on the
+model (seeds 1 and 2) and 0.264 UI on the RTL (seed 2), while holds entered one window or more after lock stayed
+within 0.164 UI.
 
-The bench keeps holds entered at lock and 64 words after it (hold_at_lock, ±200 ppm, seeds 1 to 3) as listed
-misses: they are run and printed, and a failing one is left out of the failures figure. In the logic bench run
-on the merged RTL, seed 2 at −200 ppm reached 0.264 UI (entered at lock and 64 words after), the other ten stayed
-within 0.2 UI, and the worst at +200 ppm was 0.152 UI. They stand in the pending list as hold_at_lock.
+So a hold requested in the first lock window after lock waits. The loop stays in track until that window ends,
+and hold then starts on the mean latched at its end, which spans the last three lock windows and the first
+window after lock. The sequencer keeps one bit that tells whether the latched mean was latched in lock. The
+window end that declares lock clears it and every later window end in lock sets it. While lock is high and
+the bit is clear, leytra_logic passes a hold request on to the filter and sequencer as track. Lock stays high
+while the request waits and reads low from the word in which hold takes effect, and RegControl reads back hold
+throughout. The same rule holds after every declaration of lock, including a lock found again after a return to
+track.
+
+For a hold written to RegControl in word w, with lock high since word L, hold takes effect in word
+max(w + 1, L + 128). The delay from the write is therefore one word once lock has been high for a full window,
+and up to 128 words (1.024 us) for a request right at lock. For example, with lock in word 703, holds written in
+words 704 and 768 both took effect in word 831 and one written in word 1004 took effect in word 1005
+(hold_request_timing, −200 ppm, seed 2). A hold requested while lock is low (acquisition, or a short return to
+track after hold) takes effect in word w + 1 on the mean latched last.
+
+We compared three ways of leaving out the approach on the model before building one, with a scratch script
+that is not kept (`loop.WordLoop` around `loop.PhaseModel`, ideal curves, 0.01 UI rms random jitter, seeds 1 to 8
+at each sign, 2000 words of hold requested at lock, 16 holds each). Hold at once on the mean over the four lock
+windows reached 0.270 UI. Hold at once on the mean over the last three lock windows, scaled by 4/3, reached
+0.176 UI, and on the mean over the last two 0.208 UI. Waiting for the first mean whose windows all lie after lock (up to 512 words) reached 0.171
+UI. Waiting one window, as built, reached 0.147 UI. The scaled means would need a divide by three or a wider
+fraction, so we kept the shift by nine and the wait.
 
 With the integrator on its clamp, hold moves the code at the clamp's 2.70 codes a word, which the encoder
 delivers in full, so hold builds no backlog.
 
 The figures below come from two runs. The RTL figures are from the logic bench (`make logic`, this RTL, cases
-below), which holds for 2000 words. The model figures are from `make hold-drift` (`tools/hold_drift.py`, which
-calls `loop.hold_after_lock`: ideal curves, 0.01 UI rms random jitter, seeds 1 to 3, hold entered 0 to 640
-words after lock in steps of 64 words and held for 20000 words). Both count the worst sampling error of each
-word's 128 data bits. The hold time is the number of words until that error first passes 0.25 UI. These are
+below), which counts from the hold request to 2000 words after hold takes effect. The model figures are from
+`make hold-drift` (`tools/hold_drift.py`, which calls `loop.hold_after_lock`: ideal curves, 0.01 UI rms random
+jitter, seeds 1 to 3, hold requested 0 to 640 words after lock in steps of 64 words and held for 20000 words),
+which counts from the first word that hold moves. Both count the worst sampling error of each word's 128 data
+bits. The hold time is the number of words until that error first passes 0.25 UI. These are
 estimates with random jitter alone, no sinusoidal or supply jitter, from a small number of holds.
 
 | Figure | +200 ppm | −200 ppm | Source |
 |---|---|---|---|
-| Worst error in 2000 words of hold, 11 holds at each sign | 0.146 UI | 0.164 UI | logic bench (RTL) |
-| Worst error in the first 2000 words, entered 128 to 640 words after lock, 27 holds | 0.157 UI | 0.164 UI | hold-drift (model) |
+| Worst error in 2000 words of hold, requested 128 to 512 words after lock, 11 holds at each sign | 0.146 UI | 0.164 UI | logic bench (RTL) |
+| Worst error from the request to 2000 words of hold, requested at lock or 64 words after, 6 holds | 0.137 UI | 0.147 UI | logic bench (RTL) |
+| Worst error in the first 2000 words, requested 128 to 640 words after lock, 27 holds | 0.157 UI | 0.164 UI | hold-drift (model) |
 | Shortest hold time to 0.25 UI, same holds | 8639 words (69.1 us) | 8444 words (67.6 us) | hold-drift (model) |
 | Holds that stayed within 0.25 UI for all 20000 words, same holds | 25 of 27 | 14 of 27 | hold-drift (model) |
-| Worst error in the first 2000 words, entered at lock or 64 words after, 6 holds | 0.144 UI | 0.246 UI | hold-drift (model) |
-| Shortest hold time to 0.25 UI, same holds | 11322 words (90.6 us) | 2076 words (16.6 us) | hold-drift (model) |
+| Worst error in the first 2000 words, requested at lock or 64 words after, 6 holds | 0.128 UI | 0.147 UI | hold-drift (model) |
+| Shortest hold time to 0.25 UI, same holds | none in 20000 words | 15480 words (123.8 us) | hold-drift (model) |
 
-For the mode timing, the 54 model holds entered one lock window or more after lock kept the sampling point
-within 0.25 UI for 8444 words (67.6 us) at the shortest at ±200 ppm, and the 12 entered at lock or 64 words
-after for 2076 words (16.6 us) at the shortest.
+On the model a hold requested at lock or 64 words after it runs on the same mean as one requested 128 words
+after lock, so those holds repeat the entry at 128 words of the same seed. Before the wait they reached 0.144 and
+0.246 UI, and 2076 words (16.6 us) was their shortest hold time. For the mode timing, the 66 model holds kept the
+sampling point within 0.25 UI for 8444 words (67.6 us) at the shortest at ±200 ppm, from any of the entries.
 
 ## Sequencer and lock detector
 
@@ -355,7 +377,7 @@ word as a clear stays set.
 ## Python model
 
 `leytra.loop.WordLoop` updates the same registers as the RTL each word clock with the same integer arithmetic
-(votes, filter, clamps, hold mean, sequencer, encoder). `leytra.loop.PhaseModel` samples the transmitted pattern:
+(votes, filter, clamps, hold mean, the wait of a hold request, sequencer, encoder). `leytra.loop.PhaseModel` samples the transmitted pattern:
 bit n spans [n, n + 1) in its own UI, the transmitter runs `ppm` faster than the receiver's reference, and
 sinusoidal jitter moves its edges. Every data and edge instant is placed from the code's sampling-instant
 curves (ideal by default, D0 at code × 125/64 ps and E0 31.25 ps later, D1 and E1 one UI after them), with
@@ -388,9 +410,10 @@ thermometer word and its Gray quadrant together, and no load may move more than 
 | hold_at_clamp | early votes drive the integrator onto its clamp, and 250 words of hold move the code at the clamp's 2.70 codes a word, within 1 % |
 | fixed_and_back | lock at +200 ppm, fixed phase at the lock code + 32 for 100 words with lock low, back to track, lock again within 10 us, no flag |
 | lock_at_wrap | lock at 0 ppm with the bit centre at code 0; the lock windows hold codes on both sides of the wrap, and their unwrapped mean lies within 2 codes of 0 |
-| hold_keeps_data | 250 words (2 us) of hold at +200 ppm after lock, no PRBS31 errors, code still ramping |
+| hold_keeps_data | hold requested 10 words after lock at +200 ppm, then 250 words (2 us) from when it takes effect with no PRBS31 errors and the code still ramping |
 | hold_after_lock, ±200 ppm, seeds 1 and 2, entered 128, 256, 384 and 512 words after lock | 2000 words of hold with the worst sampling error within 0.2 UI |
-| hold_at_lock, ±200 ppm, seeds 1 to 3, entered at lock and 64 words after | listed misses: 2000 words of hold within 0.2 UI, printed and not counted as failures |
+| hold_at_lock, ±200 ppm, seeds 1 to 3, requested at lock and 64 words after | from the request to 2000 words after hold takes effect, the worst sampling error within 0.2 UI |
+| hold_request_timing, −200 ppm, requested at lock, 64 and 300 words after | hold takes effect (lock reads low) in word max(w + 1, L + 128), and the codes equal loop.WordLoop's throughout |
 | hold_track_hold, ±200 ppm | 128 words after lock, hold for 300 words, track for 100 (less than a window), hold for 2000; both holds within 0.2 UI |
 | fixed_then_hold, ±200 ppm | 128 words after lock, fixed phase for 300 words at the code that puts the bit centre under the data sampler when hold begins, then 2000 words of hold within 0.2 UI |
 | hold_without_mean | hold entered 300 words after reset at +200 ppm, before any mean is latched, moves the code at the held integrator's rate, within one code over 250 words |
