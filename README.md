@@ -64,14 +64,15 @@ for every bench. Its configuration (signoff/sampler_quad.toml) passes the kit's 
 its schematic in LVS (128 devices, 19 ports), and catches its planted layout fault (a crossed latch clock pair)
 in LVS.
 
-The logic bench (RTL in Verilator around the Python phase model) passes its 76 cases but for two listed misses,
-with 14 flagged time-outs (no transitions, data stopping after activity and after lock, and offsets of 500 to
-10000 ppm), measures five word clocks of latency, locks at 5.624 us at +200 and -200 ppm, holds lock under
-0.4 UIpp at 1 MHz after locking, and shows no unknown output after reset in Icarus (doc/logic.md). Hold runs on
-the integrator's mean over the four lock windows with its fraction carried into the move. Entered one lock
-window or more after lock, it keeps the sampling point within 0.146 UI at +200 ppm and 0.164 UI at -200 ppm for
-2000 words (RTL, two seeds, four entry points); entered at lock or 64 words after, seed 2 at -200 ppm reaches
-0.264 UI, the two listed misses (hold_at_lock in signoff/pending). The model's pull-in range is about +-375 ppm.
+The logic bench (RTL in Verilator around the Python phase model) passes all 78 of its cases, with 14 flagged
+time-outs (no transitions, data stopping after activity and after lock, and offsets of 500 to 10000 ppm),
+measures five word clocks of latency, locks at 5.624 us at +200 and -200 ppm, holds lock under 0.4 UIpp at
+1 MHz after locking, and shows no unknown output after reset in Icarus (doc/logic.md). Hold runs on the
+integrator's mean over four lock windows with its fraction carried into the move. A hold requested in the first
+lock window after lock stays in track until that window ends (at most 128 words, 1.024 us), so that its mean
+leaves out the integrator's approach. From any entry the RTL keeps the sampling point within 0.146 UI at
++200 ppm and 0.164 UI at -200 ppm for 2000 words of hold (14 holds at each sign requested 0 to 512 words after
+lock with seeds 1 to 3, and the holds after fixed phase and after a short return to track). The model's pull-in range is about +-375 ppm.
 The channel loses 14.0 dB at 8 GHz (scikit-rf) and 14.02 dB (ladder AC), from `make channel-check` (model).
 
 A lane run compares 128 bits, which says nothing about a low error rate. At the mean lock code the lane's edge

@@ -785,6 +785,15 @@ runs at the corner named.
   windows, so at lock the mean is the mean over the four lock windows. A hold entered at lock at −200 ppm still
   reached 0.23 and 0.25 UI on the model, because the first lock window holds the last of that approach, so hold
   is to be entered one lock window or more after lock (doc/logic.md, Hold).
+- Hold entered at lock still started at once on the mean over the four lock windows. With the hold cases
+  counted from the request to 2000 words of hold, a copy of that RTL (logic bench, cocotb on Verilator, seed 1)
+  reached 0.209 and 0.263 UI at −200 ppm with seed 2, entered at lock and 64 words after, and its holds took
+  effect in words 705 and 769 where hold_request_timing asks for 831. On the loop model (seeds 1 to 8 at
+  ±200 ppm, 0.01 UI rms random jitter, a scratch script not kept) three other ways were tried before building
+  one. Hold at once on the mean of the last three lock windows scaled by 4/3 reached 0.176 UI, on the last two
+  scaled by 2 0.208 UI, and waiting for a mean whose four windows all lie after lock (up to 512 words) 0.171 UI.
+  A hold requested in the first lock window now waits one window for the mean latched at its end, which reached
+  0.147 UI on the model and on the RTL (the logic document, Hold).
 - Icarus rejected the reset value `'{default: '0}` of an unpacked array of window sums. The sums are now a packed
   array, reset with `'0`.
 

@@ -435,17 +435,17 @@ come from `loop.run` in the same command, with ideal curves, 0.01 UI rms random 
 
 | Figure | Value |
 |---|---|
-| failures | 0 of 63 cases |
+| failures | 0 of 78 cases |
 | timeouts_flagged | 14 (no_transitions, both data_stops cases and the 11 out_of_range offsets) |
 | reset_unknown_outputs | 0 |
 | latency_words | 5 |
 | lock_time_plus200_us | 5.624 |
 | lock_time_minus200_us | 5.624 |
-| hold_error_plus200_ui | 0.146 (worst of hold_after_lock, hold_track_hold and fixed_then_hold) |
+| hold_error_plus200_ui | 0.146 (worst of hold_at_lock, hold_after_lock, hold_track_hold and fixed_then_hold) |
 | hold_error_minus200_ui | 0.164 |
 | model_six_word_delay_lock_plus200_us | 5.624 (model) |
 | model_six_word_delay_lock_minus200_us | 5.624 (model) |
-| logic_cpu_s | 54.5 (Verilator build included, on a shared host; 43.7 before the hold cases) |
+| logic_cpu_s | 66.8 (Verilator build included, on a shared host) |
 
 The same run recorded these case figures:
 
@@ -455,7 +455,10 @@ The same run recorded these case figures:
 | jitter_after_lock | lock held for all 2300 words, no flag, worst sampling error 0.201 UI |
 | data_stops | flags 0b001 after activity, 0b101 (no-transition and lock lost) after lock |
 | hold_at_clamp | integrator 691, 2.699 codes a word against 2.699 |
-| hold_after_lock | worst 0.082 to 0.146 UI at +200 ppm and 0.111 to 0.164 UI at −200 ppm, none past 0.25 UI |
+| hold_after_lock | worst 0.082 to 0.146 UI at +200 ppm and 0.111 to 0.164 UI at −200 ppm, none past 0.25 UI, each in effect one word after its request |
+| hold_at_lock | worst 0.122 to 0.137 UI at +200 ppm and 0.121 to 0.147 UI at −200 ppm, none past 0.25 UI, in effect 127 and 63 words after the request |
+| hold_request_timing | lock in word 703, requests in words 704, 768 and 1004 in effect in words 831, 831 and 1005, codes equal to the model's |
+| hold_keeps_data | no PRBS31 errors, the code moved −205 codes in 250 words of hold, worst sampling error 0.073 UI |
 | hold_track_hold | 0.100 and 0.105 UI at +200 ppm, 0.117 and 0.082 UI at −200 ppm (first and second hold) |
 | fixed_then_hold | codes 45 and 51, 0.083 and 0.041 UI at entry, worst 0.105 and 0.077 UI at +200 and −200 ppm |
 | hold_without_mean | integrator −219, the code moved −213 codes against −213.01 |
@@ -480,8 +483,8 @@ checks the word clock's period and edge. A copy of the RTL whose divider toggles
 both checks.
 
 The planted fault `tests/faults/inverted_vote.patch` inverts one edge lane (E0 slot 1) in the last 1:2. On a
-patched copy of this RTL the same command counted 36 failures: no lock at ±200 or ±300 ppm, the codes no longer
-match the model, and the jitter, data-stop after lock, hold (all 21 that need lock), PRBS7, fixed-phase, wrap
+patched copy of this RTL the same command counted 51 failures: no lock at ±200 or ±300 ppm, the codes no longer
+match the model, and the jitter, data-stop after lock, hold (all 36 that need lock), PRBS7, fixed-phase, wrap
 and lock-lost cases, which need lock first.
 
 The harness assumes that the tree presents a half-word one 250 MHz period after its last bit was sampled, which
