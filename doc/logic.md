@@ -182,8 +182,8 @@ The mean latched at the window end that declares lock spans the four lock window
 still hold the end of the integrator's approach to its final value. At −200 ppm on the model that approach ends
 about 250 words after reset (the integrator's 64-word means were 195 at words 128 to 191 and 206 at words 192 to
 255, against 209.7). Holds that started at once on that mean reached 0.23 and 0.25 UI within 2000 words on the
-model (seeds 1 and 2) and 0.264 UI on the RTL (seed 2), while holds entered one window or more after lock stayed
-within 0.164 UI.
+model (seeds 1 and 2) and 0.263 UI on a copy of the RTL without the wait below (seed 2, requested 64 words after
+lock), while holds entered one window or more after lock stayed within 0.164 UI.
 
 So a hold requested in the first lock window after lock waits. The loop stays in track until that window ends,
 and hold then starts on the mean latched at its end, which spans the last three lock windows and the first
@@ -202,12 +202,12 @@ words 704 and 768 both took effect in word 831 and one written in word 1004 took
 track after hold) takes effect in word w + 1 on the mean latched last.
 
 We compared three ways of leaving out the approach on the model before building one, with a scratch script
-that is not kept (`loop.WordLoop` around `loop.PhaseModel`, ideal curves, 0.01 UI rms random jitter, seeds 1 to 8
-at each sign, 2000 words of hold requested at lock, 16 holds each). Hold at once on the mean over the four lock
+that is not kept (`loop.WordLoop` around `loop.PhaseModel`, ideal curves, 0.01 UI rms random jitter, seeds 1 to
+8 at ±200 ppm, 2000 words of hold requested at lock, 16 holds each). Hold at once on the mean over the four lock
 windows reached 0.270 UI. Hold at once on the mean over the last three lock windows, scaled by 4/3, reached
-0.176 UI, and on the mean over the last two 0.208 UI. Waiting for the first mean whose windows all lie after lock (up to 512 words) reached 0.171
-UI. Waiting one window, as built, reached 0.147 UI. The scaled means would need a divide by three or a wider
-fraction, so we kept the shift by nine and the wait.
+0.176 UI, and on the mean over the last two 0.208 UI. Waiting for the first mean whose windows all lie after
+lock (up to 512 words) reached 0.171 UI, and waiting one window, as built, 0.147 UI. The scaled means would also
+need a divide by three or a wider fraction, so we kept the shift by nine and the wait.
 
 With the integrator on its clamp, hold moves the code at the clamp's 2.70 codes a word, which the encoder
 delivers in full, so hold builds no backlog.
@@ -445,7 +445,7 @@ come from `loop.run` in the same command, with ideal curves, 0.01 UI rms random 
 | hold_error_minus200_ui | 0.164 |
 | model_six_word_delay_lock_plus200_us | 5.624 (model) |
 | model_six_word_delay_lock_minus200_us | 5.624 (model) |
-| logic_cpu_s | 66.8 (Verilator build included, on a shared host) |
+| logic_cpu_s | 47.9 (on a shared host, reusing the Verilator build of the run before, which took 66.8 with it) |
 
 The same run recorded these case figures:
 
