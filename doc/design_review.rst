@@ -442,11 +442,14 @@ committed benches cover today. A case found by reading the plan a second time is
        hold reached 0.36 UI over 2000 words at +200 ppm even with its fraction kept.
      - high
      - The mean over the four lock windows (512 words), rounded toward minus infinity in RTL and model, with its
-       fraction in a register of its own whose carry adds a unit to the move.
-     - logic bench hold_after_lock (+-200 ppm, two seeds, entered 128 to 512 words after lock) and hold_at_lock
-       (entered at lock and 64 words after, listed misses); unit tests of the mean in tests/test_loop.py
-     - covered on the RTL for holds entered one lock window or more after lock (0.164 UI worst); holds entered at
-       lock or 64 words after reach 0.264 UI at -200 ppm for one seed, listed (hold_at_lock)
+       fraction in a register of its own whose carry adds a unit to the move. A hold requested in the first
+       lock window waits in track for that window's end, so that its mean leaves out the end of the
+       integrator's approach.
+     - logic bench hold_after_lock (+-200 ppm, two seeds, entered 128 to 512 words after lock), hold_at_lock
+       (requested at lock and 64 words after, seeds 1 to 3) and hold_request_timing; unit tests of the mean and
+       of the wait in tests/test_loop.py
+     - covered on the RTL: every hold case passes, worst 0.164 UI at -200 ppm for holds entered a window or
+       more after lock and 0.147 UI for holds requested at lock or 64 words after
    * - R38
      - Second review of the drawn quad: the hold mean is rebuilt in hold and fixed phase, so a second hold or a
        hold after fixed phase drifts (0.35 UI, and a slip).
