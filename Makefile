@@ -140,3 +140,20 @@ model-inputs: netlists extract venv
 .PHONY: eye
 eye: netlists extract venv
 	LEYTRA_CORNER=typ $(PYTHON) benches/eye.py
+
+# datasheet plots from a sign-off run's folder (SIGNOFF_RUN, build/signoff by default), named in their titles
+# by RUN_NAME; the tolerance curves take the blocks bench's model inputs at each corner, about 40 CPU s a corner
+.PHONY: datasheet-plots datasheet-jtol
+SIGNOFF_RUN ?= build/signoff
+RUN_NAME ?= sign-off run in $(SIGNOFF_RUN)
+DATASHEET_CORNERS := typ slow_hot slow_cold fast_cold
+
+datasheet-plots: venv
+	$(PYTHON) tools/plot_eye.py $(SIGNOFF_RUN) doc/eye_corners.png --run "$(RUN_NAME)"
+	$(PYTHON) tools/plot_pi.py $(SIGNOFF_RUN) doc/pi_corners.png --run "$(RUN_NAME)"
+
+datasheet-jtol: venv
+	@mkdir -p build/datasheet
+	@status=0; $(PYTHON) tools/jtol_curve.py $(DATASHEET_CORNERS:%=$(SIGNOFF_RUN)/leytra/spec/blocks/%/model/inputs.json) \
+	  --plots doc --run "$(RUN_NAME)" > build/datasheet/jtol.txt 2>&1 || status=1; \
+	cat build/datasheet/jtol.txt; exit $$status
