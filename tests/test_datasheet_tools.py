@@ -11,10 +11,11 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tools"))
 
+import jtol_curve  # noqa: E402
 import plot_eye  # noqa: E402
 import plot_pi  # noqa: E402
 import run_figures  # noqa: E402
-from leytra import lane, measure  # noqa: E402
+from leytra import jtol, lane, measure  # noqa: E402
 
 IDEAL_STEP = 125.0 / 64
 
@@ -194,3 +195,21 @@ class TestPlotEye:
                                 capture_output=True, text=True)
         assert result.returncode == 1 and "no bench log" in result.stderr
         assert not (tmp_path / "eyes.png").exists()
+
+
+class TestJtolLimits:
+    @staticmethod
+    def rows(at_1mhz, at_20mhz):
+        amplitude = {frequency: 1.0 for frequency in jtol_curve.FREQUENCIES_HZ} | {1e6: at_1mhz, 20e6: at_20mhz}
+        return [(frequency, jtol.Search(amplitude[frequency], None, "")) for frequency in jtol_curve.FREQUENCIES_HZ]
+
+    def test_curve_above_every_limit(self):
+        assert jtol_curve.limit_misses(self.rows(0.41, 0.21)) == []
+
+    def test_stretch_missed_alone(self):
+        assert jtol_curve.limit_misses(self.rows(0.41, 0.15)) == ["stretch 0.2 UIpp at 20 MHz: 0.15 UIpp"]
+
+    @pytest.mark.parametrize("at_1mhz, at_20mhz, count", [(0.39, 0.5, 1), (0.5, 0.09, 2)])
+    def test_specification_points(self, at_1mhz, at_20mhz, count):
+        misses = jtol_curve.limit_misses(self.rows(at_1mhz, at_20mhz))
+        assert len(misses) == count and misses[0].startswith("specification")

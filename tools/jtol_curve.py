@@ -15,6 +15,7 @@ from leytra import jtol, model_inputs, stateye  # noqa: E402
 
 FREQUENCIES_HZ = (0.1e6, 0.3e6, 1e6, 2e6, 5e6, 10e6, 20e6, 50e6)
 
+METADATA = {"Software": "tools/jtol_curve.py (make jtol-curve or make datasheet-jtol)"}
 TRAINING_WORDS = 1000
 DITHER_WORDS = 120
 
@@ -71,7 +72,7 @@ def plot_curve(path, results, title):
     axes.grid(True, which="both", alpha=0.4)
     axes.legend(fontsize=7)
     figure.tight_layout()
-    figure.savefig(path)
+    figure.savefig(path, metadata=METADATA)
     plt.close(figure)
 
 
@@ -91,7 +92,7 @@ def plot_bathtub(path, results, title):
     axes.grid(True, alpha=0.4)
     axes.legend(fontsize=7)
     figure.tight_layout()
-    figure.savefig(path)
+    figure.savefig(path, metadata=METADATA)
     plt.close(figure)
 
 
@@ -119,7 +120,7 @@ def plot_training(path, results, title):
     lower.set_xlabel(f"word from {jtol.SETTLE_MARGIN_WORDS} words after lock")
     lower.grid(True, alpha=0.4)
     figure.tight_layout()
-    figure.savefig(path)
+    figure.savefig(path, metadata=METADATA)
     plt.close(figure)
 
 

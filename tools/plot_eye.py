@@ -53,12 +53,14 @@ def save_small(figure, target):
     """PNG on a palette of 64 colours, because the traces' antialiasing leaves too many shades to compress."""
     import io
 
-    from PIL import Image
+    from PIL import Image, PngImagePlugin
 
     buffer = io.BytesIO()
     figure.savefig(buffer, format="png")
     buffer.seek(0)
-    Image.open(buffer).convert("RGB").quantize(64).save(target, optimize=True)
+    info = PngImagePlugin.PngInfo()
+    info.add_text("Software", "tools/plot_eye.py (make datasheet-plots)")
+    Image.open(buffer).convert("RGB").quantize(64).save(target, optimize=True, pnginfo=info)
 
 
 def main():

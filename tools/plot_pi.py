@@ -76,7 +76,7 @@ def plot(path, curves, title):
     lower.set_ylim(0, STEP_LIMIT_PS + 0.5)
     lower.grid(True, alpha=0.4)
     figure.tight_layout()
-    figure.savefig(path)
+    figure.savefig(path, metadata={"Software": "tools/plot_pi.py (make datasheet-plots)"})
     plt.close(figure)
 
 

@@ -145,8 +145,10 @@ threshold of zero in place of the corner's worst offset (in `jtol.Model` or in `
 ## Tolerance curve and bathtub
 
 `make jtol-curve INPUTS=<corner file>` runs the same search at 0.1 to 50 MHz, with a range of 4 UIpp at 1 MHz
-scaled by 1/f (1 to 16 UIpp), and writes the curve and the bathtub at lock as PNG files under `build/model`.
-It takes about 110 CPU seconds.
+scaled by 1/f (1 to 16 UIpp), and writes the curve, the bathtub at lock and the training trace (integrator
+from reset and the code after lock less its ramp, at +200 ppm) as PNG files under `build/model`. It takes about
+110 CPU seconds. Given several corners' files (`make datasheet-jtol` passes the four of a sign-off run) it draws
+every corner on one plot of each kind and lists any specification or stretch point that a curve misses.
 
 The table gives the curve of `make jtol-curve INPUTS=tests/cases/model_inputs_typ.json` with the package's
 gains (Kp = 128, Ki = 3). The column for the earlier gains (Kp = 64, Ki = 2) comes from the same search,
