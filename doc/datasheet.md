@@ -34,9 +34,10 @@ corner is named.
 | Dither at lock (stretch) | at most 4 codes pp | 7.12 codes (fast_cold) | model | missed at every corner |
 | Jitter tolerance at 20 MHz (stretch) | at least 0.2 UIpp | 0.375 UIpp (slow_cold) | model estimate | met at every corner |
 
-The jitter tolerance and lock figures assume 0.01 UI rms random jitter, the supply-induced jitter that the
-blocks bench measures at the corner and the worst of 20 seeded sampler offsets, with no voltage noise. They are
-estimates at a bit error rate of 1e-12, over 512,000 modelled bits from 128 words after lock.
+The jitter tolerance figures assume 0.01 UI rms random jitter, the supply-induced jitter that the blocks bench
+measures at the corner and the worst of 20 seeded sampler offsets, with no voltage noise. They are estimates at a
+bit error rate of 1e-12, over 512,000 modelled bits from 128 words after lock. Lock and dither come from the same
+model runs, with the same random jitter and seed.
 
 Sign-off also holds rows of its own beyond the list above. In the same run these were not met: the largest
 npn13G2 base-collector voltage (0.453 V at slow_cold against 0.35 V, in the divider tails), the CML-to-CMOS
@@ -97,8 +98,8 @@ CTLE response and sampler offsets.
 | Worst of 20 sampler offsets, sigma | 7.97 mV, 4.12 mV | 9.97 mV, 5.15 mV | 7.61 mV, 3.90 mV | 6.48 mV, 3.35 mV |
 | CTLE DC gain, boost at 8 GHz | -4.20 dB, 8.07 dB | -4.65 dB, 7.52 dB | -4.22 dB, 8.06 dB | -3.83 dB, 8.41 dB |
 
-The lane's eye is the folded waveform after 3.5 ns, about 140 UI or a little more than one PRBS7 period, with no noise,
-since ngspice's devices are silent in transient. The statistical eye adds the random jitter and the worst
+The lane's eye is the folded waveform after 3.5 ns, about 140 UI or a little more than one PRBS7 period, with
+no noise, since ngspice's devices are silent in transient. The statistical eye adds the random jitter and the worst
 offset, which is why it is narrower.
 
 ## Jitter tolerance
@@ -161,12 +162,13 @@ From the blocks bench in the clean-clone CI run of commit 6da0ba5 (model on each
 The dither misses its stretch limit of 4 codes at every corner, by 2.5 to 3.1 codes. Its cause is written down
 in the logic notes (Logic, section Gain choice). With five word clocks from a bit to its code, the loop keeps
 voting one way for about five words after the phase has passed the lock point, so the proportional path swings
-by roughly eleven steps of Kp. At Kp = 128 (half a code) that is about 5.5 codes, and the integrator adds a little.
+by roughly eleven steps of Kp. At Kp = 128 (half a code) that is about 5.5 codes, and the integrator adds a
+little.
 The gain sweep on the typical inputs gave 4.43 codes at Kp = 64, but only 0.391 UIpp at 1 MHz, and no setting
 that met the 1 MHz limit came near 4 codes, because the limit cycle and the loop's slew both scale with Kp.
-The five word clocks of delay are the RTL's pipeline (Logic, section Loop). The supply jitter the model takes comes
-from the blocks bench's short supply run, which reads 1 to 5 ns after a short settle and differs from the supply
-bench's figure below.
+The five word clocks of delay are the RTL's pipeline (Logic, section Loop). The supply jitter the model
+takes comes from the blocks bench's short supply run, which reads 1 to 5 ns after a short settle and differs
+from the supply bench's figure below.
 
 ## Modes and timing
 
@@ -216,9 +218,9 @@ termination (rx_term) is not counted, because the far-end driver's current flows
 | ctle | 12.61 | 11.44 | 12.37 | 13.48 |
 | bias | 1.50 | 1.77 | 1.53 | 1.41 |
 | clock_input (bench clock receivers) | 10.07 | 9.22 | 9.89 | 10.73 |
-| pi_core (interpolator mixers) | 29.86 | 26.77 | 26.45 | 33.26 |
+| pi_core (interpolator cores, both slices) | 29.86 | 26.77 | 26.45 | 33.26 |
 | clock_buffer (divider clock and its twin) | 25.20 | 22.88 | 24.72 | 26.94 |
-| clock_follower (load twin of the divider input) | 2.50 | 2.27 | 2.46 | 2.67 |
+| clock_follower (the Q clock buffer's load, a twin of the divider's input) | 2.50 | 2.27 | 2.46 | 2.67 |
 | sampler_quad, with its local clock buffers | 37.37 | 34.10 | 36.70 | 39.81 |
 | retimer | 13.60 | 12.40 | 13.36 | 14.47 |
 | divider | 14.94 | 13.66 | 14.67 | 15.90 |
@@ -272,8 +274,9 @@ is 125/64 = 1.953 ps.
 | INL, I and Q | 1.741, 1.613 ps | 2.008, 1.989 ps | 1.878, 1.904 ps | 2.522, 2.474 ps |
 | Output swing, smallest | 329.0 mVppd | 216.7 mVppd | 314.6 mVppd | 406.4 mVppd |
 
-The step pattern repeats every 16 codes, once a quadrant. In the steps through the control latches an output edge overshoots its end phases by up to 0.718 ps (typ),
-over the pi bench's own bound of 0.5 ps. No row of the specification reads it, and it is listed as an open item.
+The step pattern repeats every 16 codes, once a quadrant. In the steps through the control latches an output
+edge overshoots its end phases by up to 0.718 ps (typ), over the pi bench's own bound of 0.5 ps. No row of the
+specification reads it, and it is listed as an open item.
 
 ## Sampler quad
 
@@ -293,8 +296,9 @@ signoff/sampler_quad.toml in the clean-clone CI run of commit 6da0ba5 (extracted
 
 Error rates below what a 128-bit run can show were not simulated on transistors. The energy was run at typ only,
 as the specification holds it. The tolerance curve was run at +200 ppm only. Long training runs, the curve and
-the dither come from the model, whose inputs are measured on the transistors at the same corner. Supply jitter
-was read on one mismatch sample.
+the dither come from the model, whose inputs are measured on the transistors at the same corner, and the
+dither was run at +200 ppm only. Supply jitter was read on one mismatch sample. The crossed corners are not in
+this datasheet.
 
 ## How the figures were made
 
