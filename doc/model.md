@@ -146,8 +146,8 @@ threshold of zero in place of the corner's worst offset (in `jtol.Model` or in `
 
 `make jtol-curve INPUTS=<corner file>` runs the same search at 0.1 to 50 MHz, with a range of 4 UIpp at 1 MHz
 scaled by 1/f (1 to 16 UIpp), and writes the curve, the bathtub at lock and the training trace (integrator
-from reset and the code after lock less its ramp, at +200 ppm) as PNG files under `build/model`. It takes about
-110 CPU seconds. Given several corners' files (`make datasheet-jtol` passes the four of a sign-off run) it draws
+from reset and the code after lock less its ramp, at +200 ppm) as PNG files under `build/model`. On the test
+case's inputs it took 43 CPU seconds. Given several corners' files (`make datasheet-jtol` passes the four of a sign-off run) it draws
 every corner on one plot of each kind and lists any specification or stretch point that a curve misses.
 
 The table gives the curve of `make jtol-curve INPUTS=tests/cases/model_inputs_typ.json` with the package's
