@@ -113,7 +113,8 @@ UIpp, held between 1 and 16 UIpp. It was made by
     make datasheet-jtol SIGNOFF_RUN=<copy of the run's build/signoff> RUN_NAME="CI run of 6da0ba5 (blocks bench, schematic, quad extracted)"
 
 which runs `tools/jtol_curve.py` on the model inputs that the blocks bench measured at each corner of the
-clean-clone CI run of commit 6da0ba5 (161 and 165 CPU s for the four corners in two runs). Every point is in UIpp.
+clean-clone CI run of commit 6da0ba5. Three runs gave the same results in 155 to 165 CPU s for the four corners.
+Every point is in UIpp.
 
 | Frequency (MHz) | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
