@@ -121,7 +121,7 @@ is listed (budget_benches). Rows that are not met yet, and parts not built yet, 
 and the crossed corners in doc/corners.md.
 
 ![Channel loss](doc/channel_loss.png)
-![Eye at the data sampler input](doc/eye_typ.png)
+![Eyes at the data sampler input, four corners](doc/eye_corners.png)
 ![Sampler quad layout](doc/sampler_quad_layout.png)
 
 ## Use

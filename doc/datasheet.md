@@ -179,7 +179,7 @@ windows, and lock reads low in every mode but track.
 | Mode | RegControl[1:0] | Behaviour |
 |---|---|---|
 | track | 0 | the loop moves the code from the votes |
-| hold | 1 | votes are ignored, and the phase keeps moving at the integrator's mean over the last four lock windows, fraction included |
+| hold | 1 | votes are ignored, and the phase keeps moving at the integrator's mean over the last four lock windows, fraction included; a request in the first lock window after lock waits for that window's end |
 | fixed phase | 2 | the code walks to RegFixedCode and stays there |
 
 The figures come from two kinds of source. Counts of words are set in the RTL's package and hold by design. The
@@ -198,15 +198,17 @@ model, seed 1), unless the row names another run.
 | Lock time-out | RegLockTimeout words (2000, or 16 us, by default) after acquisition begins, flag set, sequencer stops until a restart | design |
 | Cases ending in a flagged time-out | 14 (no transitions, data stopping twice, 11 offsets of 500 to 10000 ppm) | logic bench |
 | Pull-in range | about +-375 ppm, and lock within 10 us up to +-300 ppm | model, logic notes (Logic, Pull-in range) |
-| Hold entered one lock window or more after lock, worst sampling error in 2000 words | 0.146 UI at +200 ppm, 0.164 UI at -200 ppm | logic bench |
-| Hold entered at lock or 64 words after, same | 0.152 UI at +200 ppm, 0.264 UI at -200 ppm (two listed misses, seed 2) | logic bench |
-| Hold time to 0.25 UI, entered one window or more after lock, shortest | 8444 words (67.6 us) | model, `make hold-drift` in the logic notes (Logic, Hold) |
+| Hold taking effect after its request | one word once lock has been high for a full window; at most 128 words (1.024 us) for a request in the first lock window | design |
+| Hold requested one lock window or more after lock, worst sampling error in 2000 words | 0.146 UI at +200 ppm, 0.164 UI at -200 ppm | logic bench, logic notes (Logic, Hold) |
+| Hold requested at lock or 64 words after, worst error from the request to 2000 words of hold | 0.137 UI at +200 ppm, 0.147 UI at -200 ppm | logic bench, logic notes (Logic, Hold) |
+| Hold time to 0.25 UI, any entry, shortest | 8444 words (67.6 us) | model, `make hold-drift` in the logic notes (Logic, Hold) |
 | Hold on the integrator's clamp | 2.70 codes a word | design, logic notes |
 | Fixed-phase walk from 8 to 40 | ten loads (80 ns) | design |
 
-Hold should therefore be entered at least one lock window (128 words) after lock. Entered earlier, the held mean
-can still carry the end of the integrator's approach, and the -200 ppm hold of seed 2 then drifts past the
-0.2 UI that the bench allows. Returning from hold or fixed phase to track acquires lock again from fresh windows.
+At lock the four lock windows can still carry the end of the integrator's approach, so a hold requested in the
+first window after lock keeps the loop in track until that window ends and then holds on the mean latched there.
+Lock stays high while the request waits. Returning from hold or fixed phase to track acquires lock again from
+fresh windows.
 
 ## Power and energy
 
