@@ -288,6 +288,20 @@ The table gives `LEYTRA_CORNER=<corner> python3 benches/eye.py` at each corner (
 | fast_cold | 125.63 | 0.7008 | 6.478 | 8.64 | 13 |
 
 The height is held to 60 mVppd at every corner. It is the row that shows a wrong CTLE degeneration
-capacitor. With the width of the CTLE's CS in `cells/ctle.dev` given as 23m or 23n instead of 23u (about
-1000 times the capacitance, or 1/300 of it with the perimeter term), the same command at typ on a copy with
-its netlists rebuilt reads -90.19 mVppd (DC gain +4.44 dB, boost 0.88 dB) and -38.75 mVppd (boost -0.45 dB).
+capacitor, and sign-off plants one in a copy of the project (`tests/faults/ctle_cap_prefix.patch`, fault
+ctle_cap_prefix). The patch gives the width of CS in `cells/ctle.dev` as 23n instead of 23u, which leaves
+about 3 fF of the 0.8 pF (1/300 of it with the perimeter term), so the zero moves far above the band and the
+stage loses its peaking. On such a copy, with its schematics and netlists rebuilt by `make schematics netlists`,
+`signoff sim signoff/leytra.toml eye --corner <corner>` read the figures below (schematic inputs, model eye).
+The clean figures are those of the sign-off run in the clean-clone CI run of commit 6da0ba5.
+
+| Corner | Height (mVppd) | Clean height (mVppd) | Width (UI) | CTLE DC gain (dB) | CTLE boost at 8 GHz (dB) | CPU seconds |
+|---|---|---|---|---|---|---|
+| typ | -40.95 | 113.5 | 0 | -4.20 | -0.67 | 8 |
+| slow_hot | -40.78 | 98.1 | 0 | -4.65 | -0.82 | 16 |
+| slow_cold | -43.78 | 111.9 | 0 | -4.22 | -0.94 | 10 |
+| fast_cold | -40.86 | 121.5 | 0 | -3.83 | -0.50 | 11 |
+
+The eye is closed at 1e-12 at every corner, so the row misses by about 100 mVppd. An earlier run of the same
+command at typ with the width given as 23m (about 1000 times the capacitance) read -90.19 mVppd (DC gain
++4.44 dB, boost 0.88 dB).
