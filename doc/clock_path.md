@@ -202,6 +202,28 @@ A code is settled when the phase moves at most 0.1 ps between its last two measu
 prints the difference between their output phases. `--part sweep` or `--part steps` runs one transient alone,
 and `--hold`, `--step-hold` and `--max-step` change the settings for trials.
 
+### Planted fault
+
+Sign-off plants `tests/faults/pi_unit_tail.patch` (fault pi_unit_tail) in a copy of the project and expects the
+largest step to miss its 4 ps limit (pi_max_step). The patch draws the emitter resistor of tail unit 4 at the size
+of the input pairs' degeneration resistors (w=4u l=0.2u, about 30 ohm, where a unit has about 330 ohm). That unit
+then carries about 3.4 to 4.1 times the current of the others (operating point of one such unit on the bench's
+reference at the four corners), so the phase moves further when it changes mixer, on the steps from 4 to 5 and
+36 to 37 (and by less on 27 to 28 and 59 to 60). On such a copy, with its schematics and netlists rebuilt by
+`make schematics netlists`, `signoff sim signoff/leytra.toml pi --corner <corner>` read the figures below
+(schematic). The clean figures are those of the sign-off run in the clean-clone CI run of commit 6da0ba5.
+
+| Corner | Largest step | Step 4 to 5 (I, Q) | Step 27 to 28 (I, Q) | Clean largest step | Settled | CPU seconds |
+|---|---|---|---|---|---|---|
+| typ | 7.452 ps (36 to 37, Q) | 7.35, 7.43 ps | 3.99, 3.97 ps | 2.70 ps | 1 | 432 |
+| slow_hot | 5.203 ps (36 to 37, Q) | 5.12, 5.19 ps | 3.34, 3.33 ps | 3.04 ps | 1 | 420 |
+| slow_cold | 6.491 ps (36 to 37, Q) | 6.39, 6.48 ps | 3.98, 3.95 ps | 3.02 ps | 0 | 529 |
+| fast_cold | 9.470 ps (36 to 37, Q) | 9.40, 9.46 ps | 4.46, 4.42 ps | 3.35 ps | 1 | 574 |
+
+Every other step stays at or below 2.91 ps. The curve stays monotonic, and at slow_cold the sweep's settle check
+misses (0.106 ps at code 60 of the Q slice), which no row reads. The runs were made two at a time on a machine
+shared with other simulations.
+
 ## Results
 
 The figures below come from schematic simulations. Rows marked "first slice" were run on the slice before the

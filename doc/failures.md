@@ -951,3 +951,11 @@ runs at the corner named.
   under the load of eight runs and was cut off, so blocks gave no figures at typ. That guard was written when a
   ramp that fails ran on for an hour in ngspice's transient operating point, which is now detected and stopped
   at once, so it only guards against a hang. It is now 45 minutes, three times that ramp on a machine 45% slower.
+
+## Planted interpolator fault
+
+- The planted unit-tail fault (tail resistor at w=4u l=0.2u) was first drawn on unit 5, which changes mixer on
+  the steps from 5 to 6 and 37 to 38. On a patched copy the pi bench read a largest step of 6.678 ps at typ,
+  5.547 ps at slow_cold and only 4.448 ps at slow_hot (37 to 38, Q slice), 0.45 ps past the 4 ps row, because
+  the clean steps there are 1.9 ps at slow_hot against 2.3 ps one position earlier. The fault now sits on unit 4,
+  which reads 5.203 ps at slow_hot (clock path notes).
