@@ -222,7 +222,10 @@ reference at the four corners), so the phase moves further when it changes mixer
 
 Every other step stays at or below 2.91 ps. The curve stays monotonic, and at slow_cold the sweep's settle check
 misses (0.106 ps at code 60 of the Q slice), which no row reads. The runs were made two at a time on a machine
-shared with other simulations.
+shared with other simulations. Sign-off's own fault run on a copy of this tree (`signoff run -j 2
+signoff/leytra.toml --only faults`) planted the patch, rebuilt the copy and read the same four largest steps, in
+438, 460, 508 and 488 CPU seconds (typ, slow_hot, slow_cold, fast_cold). That run gave no verdict on the fault,
+because its run of every clean row was stopped before it ended.
 
 ## Results
 
