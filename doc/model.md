@@ -302,9 +302,8 @@ The clean figures are those of the sign-off run in the clean-clone CI run of com
 | slow_cold | -43.78 | 111.9 | 0 | -4.22 | -0.94 | 10 |
 | fast_cold | -40.86 | 121.5 | 0 | -3.83 | -0.50 | 11 |
 
-The eye is closed at 1e-12 at every corner, so the row misses by about 100 mVppd. Sign-off's own fault run on
-a copy of this tree (`signoff run -j 2 signoff/leytra.toml --only faults`) planted the patch and read the same four
-heights. That run gave no verdict on the fault, because its run of every clean row was stopped before it ended.
-An earlier
-run of the eye bench at typ with the width given as 23m (about 1000 times the capacitance) read -90.19 mVppd
-(DC gain +4.44 dB, boost 0.88 dB).
+The eye is closed at 1e-12 at every corner, so the row misses by about 100 mVppd. Sign-off's own fault run on a
+copy of this tree (`signoff run -j 2 signoff/leytra.toml --only faults`) planted the patch and read the same four
+heights. That run gave no verdict on the fault, because its run of every clean row was stopped before it ended. An
+earlier run of the eye bench at typ with the width given as 23m (about 1000 times the capacitance) read -90.19
+mVppd (DC gain +4.44 dB, boost 0.88 dB).
