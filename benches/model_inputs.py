@@ -47,6 +47,8 @@ APERTURE_SETTLE = lane.EYE_SETTLE
 APERTURE_BITS = 128
 APERTURE_REACH = 25e-12
 APERTURE_LEAST = 8
+# Each half of the edge window takes about half the transitions, of which a handful are taken at slow_hot.
+WINDOW_LEAST = 4
 
 # sampler offset
 OFFSET_SEEDS = tuple(range(1, 21))
@@ -340,6 +342,27 @@ def latch_answers(time, data, pins, output, reach=APERTURE_REACH):
     return offsets[near], answers[near] == after
 
 
+def latch_memory(time, data, pins, output, reach=APERTURE_REACH):
+    """latch_answers, with whether the latch's own answer one period earlier equals the level after each
+    crossing, so that taking the crossing repeats that answer."""
+    offsets, taken = latch_answers(time, data, pins, output, reach)
+    near = ~np.isnan(crossing_offsets(pins, measure.crossings(time, data, edge="both"), reach))
+    swing = np.ptp(output)
+    previous = np.array([latch_value(time, output, pin - 0.25 * PERIOD, swing) for pin in pins[near]])
+    after = np.interp(pins[near] + offsets + lane.UI / 2, time, data) > 0
+    return offsets, taken, previous == after
+
+
+def edge_window(offsets, taken, repeats, least=WINDOW_LEAST):
+    """Balance points of the transitions that would change the latch's previous answer and of those that would
+    repeat it, as (change, repeat)."""
+    repeats = np.asarray(repeats, dtype=bool)
+    if repeats.shape != np.shape(offsets):
+        raise ValueError("offsets and previous answers must be of one length")
+    return tuple(balance_point(np.asarray(offsets)[part], np.asarray(taken)[part], least)
+                 for part in (~repeats, repeats))
+
+
 LATCHES = {"d0": ("v(xquad.si_p,xquad.si_n)", "rise", "v(d0p,d0n)"),
            "d1": ("v(xquad.si_p,xquad.si_n)", "fall", "v(d1p,d1n)"),
            "e0": ("v(xquad.sq_p,xquad.sq_n)", "rise", "v(e0p,e0n)"),
@@ -348,20 +371,26 @@ LATCHES = {"d0": ("v(xquad.si_p,xquad.si_n)", "rise", "v(d0p,d0n)"),
 
 def read_apertures(time, waves, start, stop):
     """D and E apertures from one run, each latch pair pooled (D0 with D1, E0 with E1), over the pins from start
-    to the last one whose answer can be read before stop."""
-    apertures, counts = {}, {}
+    to the last one whose answer can be read before stop, and the edge window (change and repeat) from the
+    four latches pooled."""
+    apertures, counts, pooled = {}, {}, []
     for pair in ("d", "e"):
-        offsets, taken = [], []
+        found = []
         for latch in (f"{pair}0", f"{pair}1"):
             pin_wave, edge, output = LATCHES[latch]
             checked = pin_crossings(time, waves[pin_wave], after=start)
             pins = checked if edge == "rise" else measure.crossings(time, waves[pin_wave], edge="fall")
             pins = pins[(pins >= start) & (pins + 0.75 * PERIOD <= stop)]
-            found, answers = latch_answers(time, waves["v(inp,inn)"], pins, waves[output])
-            offsets.append(found)
-            taken.append(answers)
-        apertures[f"{pair}0"] = balance_point(np.concatenate(offsets), np.concatenate(taken))
-        counts[f"{pair}0"] = int(sum(part.size for part in offsets))
+            found.append(latch_memory(time, waves["v(inp,inn)"], pins, waves[output]))
+        offsets, taken, repeats = (np.concatenate(part) for part in zip(*found))
+        apertures[f"{pair}0"] = balance_point(offsets, taken)
+        counts[f"{pair}0"] = int(offsets.size)
+        pooled.append((offsets, taken, repeats))
+    offsets, taken, repeats = (np.concatenate(part) for part in zip(*pooled))
+
+    # All four latches are one cell, so the window takes the transitions of both pairs.
+    apertures["change"], apertures["repeat"] = edge_window(offsets, taken, repeats)
+    counts["change"], counts["repeat"] = int(np.count_nonzero(~repeats)), int(np.count_nonzero(repeats))
     return apertures, counts
 
 
@@ -488,11 +517,11 @@ def sampler_offsets(folder, common_mode, seeds=OFFSET_SEEDS):
 
 # corner file
 
-KEYS = ("corner", "source", "ctle", "d0_instant_ps", "e0_instant_ps", "aperture_ps", "offset_mv", "offset_seeds",
-        "supply_jitter_pp_ps")
+KEYS = ("corner", "source", "ctle", "d0_instant_ps", "e0_instant_ps", "aperture_ps", "edge_window_ps", "offset_mv",
+        "offset_seeds", "supply_jitter_pp_ps")
 
 
-def corner_inputs(corner, frequency, response, d0_instant, e0_instant, apertures, offsets, seeds,
+def corner_inputs(corner, frequency, response, d0_instant, e0_instant, apertures, edge_window, offsets, seeds,
                   supply_jitter_pp_ps=None):
     """The corner's model inputs in the shared layout, checked. Times in seconds and volts in, ps and mV out."""
     frequency = measure._samples(frequency, "frequency")
@@ -509,6 +538,9 @@ def corner_inputs(corner, frequency, response, d0_instant, e0_instant, apertures
         if values.size != pi.CODES or np.any(values < 0) or np.any(values >= PERIOD):
             raise ValueError(f"{name} needs {pi.CODES} instants in [0, 125 ps)")
         curves[name] = [round(float(value) * 1e12, 4) for value in values]
+    window = measure._samples(edge_window, "edge window")
+    if window.size != 2 or np.any(np.abs(window) >= lane.UI / 2):
+        raise ValueError(f"the edge window {window} is not a change and a repeat instant within half a UI")
     offsets = measure._samples(offsets, "offsets")
     if len(seeds) != offsets.size:
         raise ValueError(f"{offsets.size} offsets against {len(seeds)} seeds")
@@ -520,6 +552,7 @@ def corner_inputs(corner, frequency, response, d0_instant, e0_instant, apertures
                      "gain_imag": [float(value) for value in response.imag]},
             "d0_instant_ps": curves["d0"], "e0_instant_ps": curves["e0"],
             "aperture_ps": {str(code): round(float(value) * 1e12, 4) for code, value in sorted(apertures.items())},
+            "edge_window_ps": {name: round(float(value) * 1e12, 4) for name, value in zip(("change", "repeat"), window)},
             "offset_mv": [round(float(value) * 1e3, 4) for value in offsets],
             "offset_seeds": [int(seed) for seed in seeds],
             "supply_jitter_pp_ps": supply_jitter_pp_ps}
@@ -582,6 +615,9 @@ def measure_corner(folder, supply_jitter_pp_ps=None, report=print):
     for latch in ("d0", "e0"):
         report(f"{latch}_aperture_ps = {apertures[latch][APERTURE_CODE] * 1e12:.3f}")
         report(f"{latch}_aperture_transitions = {counts[latch]}")
+    for side in ("change", "repeat"):
+        report(f"edge_window_{side}_ps = {(apertures[side][APERTURE_CODE] - apertures['e0'][APERTURE_CODE]) * 1e12:.3f}")
+        report(f"edge_window_{side}_transitions = {counts[side]}")
     report(f"aperture_code = {APERTURE_CODE}")
     report(f"aperture_cpu_s = {cpu_seconds() - used:.0f}")
     d0_instant = effective_instants(pins["d0"], apertures["d0"])
@@ -589,7 +625,9 @@ def measure_corner(folder, supply_jitter_pp_ps=None, report=print):
 
     offsets = offset_part(sim.run_folder("model_inputs_offset"), common_mode, report)
 
-    return corner_inputs(sim.corner_name(), frequency, response, d0_instant, e0_instant, apertures["d0"],
+    # the edge window around the E instants, from E's own aperture
+    window = [apertures[side][APERTURE_CODE] - apertures["e0"][APERTURE_CODE] for side in ("change", "repeat")]
+    return corner_inputs(sim.corner_name(), frequency, response, d0_instant, e0_instant, apertures["d0"], window,
                          offsets, OFFSET_SEEDS, supply_jitter_pp_ps), {"pins": pins, "apertures": apertures}
 
 

@@ -13,15 +13,17 @@ CODES = 64
 PERIOD_PS = 125.0
 UI_PS = 62.5
 SOURCES = ("schematic", "extracted")
-KEYS = {"corner", "source", "ctle", "d0_instant_ps", "e0_instant_ps", "aperture_ps", "offset_mv", "offset_seeds",
-        "supply_jitter_pp_ps"}
+KEYS = {"corner", "source", "ctle", "d0_instant_ps", "e0_instant_ps", "aperture_ps", "edge_window_ps", "offset_mv",
+        "offset_seeds", "supply_jitter_pp_ps"}
 CTLE_KEYS = {"frequency_hz", "gain_real", "gain_imag"}
+WINDOW_KEYS = {"change", "repeat"}
 
 # ranges a measured file must keep
 CTLE_BAND_HZ = (10e6, 40e9)
 POINTS_PER_DECADE = 20
 GAIN_LIMIT = 100.0
 APERTURE_LIMIT_PS = UI_PS
+WINDOW_LIMIT_PS = UI_PS / 2
 OFFSET_LIMIT_MV = 100.0
 
 
@@ -34,6 +36,7 @@ class CornerInputs:
     d0_instant_ps: np.ndarray
     e0_instant_ps: np.ndarray
     aperture_ps: dict = field(default_factory=dict)
+    edge_window_ps: tuple = (0.0, 0.0)
     offset_mv: np.ndarray = field(default_factory=lambda: np.zeros(1))
     offset_seeds: tuple = (1,)
     supply_jitter_pp_ps: float | None = None
@@ -45,7 +48,7 @@ class CornerInputs:
         d0 = np.arange(CODES) * PERIOD_PS / CODES
         return cls(corner=corner, source="ideal", frequency_hz=frequency, ctle_gain=np.ones(frequency.size, complex),
                    d0_instant_ps=d0, e0_instant_ps=np.mod(d0 + UI_PS / 2, PERIOD_PS), aperture_ps={},
-                   offset_mv=np.zeros(1), offset_seeds=(1,), supply_jitter_pp_ps=0.0)
+                   edge_window_ps=(0.0, 0.0), offset_mv=np.zeros(1), offset_seeds=(1,), supply_jitter_pp_ps=0.0)
 
     @property
     def worst_offset_mv(self):
@@ -57,6 +60,7 @@ class CornerInputs:
                          "gain_imag": self.ctle_gain.imag.tolist()},
                 "d0_instant_ps": self.d0_instant_ps.tolist(), "e0_instant_ps": self.e0_instant_ps.tolist(),
                 "aperture_ps": {str(code): value for code, value in self.aperture_ps.items()},
+                "edge_window_ps": dict(zip(("change", "repeat"), self.edge_window_ps)),
                 "offset_mv": self.offset_mv.tolist(), "offset_seeds": list(self.offset_seeds),
                 "supply_jitter_pp_ps": self.supply_jitter_pp_ps}
 
@@ -130,6 +134,18 @@ def _aperture(table):
     return aperture
 
 
+def _edge_window(table):
+    _keys(table, WINDOW_KEYS, "edge_window_ps")
+    window = []
+    for key in ("change", "repeat"):
+        value = table[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+                or abs(value) >= WINDOW_LIMIT_PS:
+            raise ValueError(f"edge_window_ps {key} is {value!r}")
+        window.append(float(value))
+    return tuple(window)
+
+
 def _offsets(values, seeds):
     offset = _numbers(values, "offset_mv")
     if np.any(np.abs(offset) > OFFSET_LIMIT_MV):
@@ -165,7 +181,8 @@ def parse(table):
     return CornerInputs(corner=corner, source=table["source"], frequency_hz=frequency, ctle_gain=gain,
                         d0_instant_ps=_instants(table["d0_instant_ps"], "d0_instant_ps"),
                         e0_instant_ps=_instants(table["e0_instant_ps"], "e0_instant_ps"),
-                        aperture_ps=_aperture(table["aperture_ps"]), offset_mv=offset, offset_seeds=seeds,
+                        aperture_ps=_aperture(table["aperture_ps"]), edge_window_ps=_edge_window(table["edge_window_ps"]),
+                        offset_mv=offset, offset_seeds=seeds,
                         supply_jitter_pp_ps=_supply_jitter(table["supply_jitter_pp_ps"]))
 
 

@@ -42,22 +42,44 @@ def model_lane_eye(inputs, bits, code, first_rise=0.0, data_start=DATA_START, *,
     return LaneEye(eye.height_mv, eye.width_ui, eye.centre_time, 1e12 * offset)
 
 
+def edge_answers(time, volts, instants, window_ps):
+    """Answers of the two edge latches, which sample in turn at instants, one UI apart.
+
+    A latch answers the input's sign where it is the same at the change and the repeat instant (window_ps,
+    after each instant). Where the input crosses between the two, the latch repeats its own previous answer
+    when the change instant comes first, and gives the opposite of it otherwise. Its first answer must come
+    on steady input.
+    """
+    change, repeat = 1e-12 * np.asarray(window_ps, dtype=float)
+    at_change = np.interp(instants + change, time, volts) > 0
+    at_repeat = np.interp(instants + repeat, time, volts) > 0
+    answers = at_change.astype(np.int8)
+    crossed = np.flatnonzero(at_change != at_repeat)
+    if crossed.size and crossed[0] < 2:
+        raise ValueError("an edge latch's first answer falls on a crossing")
+    for index in crossed:
+        previous = answers[index - 2]
+        answers[index] = previous if change <= repeat else 1 - previous
+    return answers
+
+
 def model_vote_balance(inputs, bits, code, first_rise=0.0, data_start=DATA_START, stop=STOP, settle=WORD_SETTLE,
                        sampler_pulse=None):
     """Early and late votes of the model's own edge samples at the code, counted by measure.votes.
 
-    Data samples are taken at the D0 and D1 instants and edge samples at the E0 and E1 instants after them,
-    each the sign of the noiseless waveform (no sampler offset), from settle to stop.
+    Data samples are taken at the D0 and D1 instants and edge samples around the E0 and E1 instants after them
+    (edge_answers with the inputs' edge window), each on the noiseless waveform with no sampler offset. The
+    latches run from the start of the waveform, and the votes count from settle to stop.
     """
     spacing = 1e-12 * ((inputs.e0_instant_ps[code] - inputs.d0_instant_ps[code]) % (1e12 * PERIOD))
     if not 0 < spacing < UI:
         raise ValueError(f"E0 lies {1e12 * spacing:.2f} ps after D0 at code {code}, outside one UI")
     data_times = d0_instants(inputs, code, first_rise, stop - UI)
-    data_times = data_times[data_times >= settle]
     time, volts = sampler_waveform(inputs, bits, data_start, stop, sampler_pulse=sampler_pulse)
     data = (np.interp(data_times, time, volts) > 0).astype(np.int8)
-    edges = (np.interp(data_times + spacing, time, volts) > 0).astype(np.int8)
-    return measure.votes(data, edges)
+    edges = edge_answers(time, volts, data_times + spacing, inputs.edge_window_ps)
+    counted = data_times >= settle
+    return measure.votes(data[counted], edges[counted])
 
 
 def eye_error_pct(model_mv, transistor_mv):

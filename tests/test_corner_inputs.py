@@ -30,6 +30,7 @@ class TestLoad:
         assert inputs.corner == "typ" and inputs.source == "schematic"
         assert inputs.d0_instant_ps.shape == (64,) and inputs.e0_instant_ps.shape == (64,)
         assert inputs.aperture_ps == {0: 4.2, 22: 4.5, 43: 4.1}
+        assert inputs.edge_window_ps == (-2.5, 1.5)
         assert inputs.worst_offset_mv == pytest.approx(3.1)
         assert inputs.supply_jitter_pp_ps == pytest.approx(1.8)
         assert inputs.ctle_gain[0].real == pytest.approx(0.5, rel=1e-3)
@@ -40,6 +41,7 @@ class TestLoad:
         again = model_inputs.load(tmp_path / "again.json")
         assert np.array_equal(again.ctle_gain, inputs.ctle_gain)
         assert np.array_equal(again.e0_instant_ps, inputs.e0_instant_ps)
+        assert again.edge_window_ps == inputs.edge_window_ps
 
     @pytest.mark.parametrize("offsets", [[1.2, -3.1, 0.4, 2.2], [-3.1, 1.2, 2.2, 0.4], [3.1, -1.2, 0.4, -2.2]])
     def test_worst_offset_in_any_order(self, tmp_path, offsets):
@@ -55,6 +57,7 @@ class TestLoad:
         assert np.allclose(ideal.d0_instant_ps[1:] - ideal.d0_instant_ps[:-1], 125 / 64)
         assert np.allclose(np.mod(ideal.e0_instant_ps - ideal.d0_instant_ps, 125), 31.25)
         assert np.all(ideal.ctle_gain == 1) and ideal.worst_offset_mv == 0
+        assert ideal.edge_window_ps == (0.0, 0.0)
 
 
 class TestRefuses:
@@ -85,6 +88,13 @@ class TestRefuses:
         lambda table: table.update(aperture_ps={}),
         lambda table: table.update(aperture_ps={"64": 4.0}),
         lambda table: table.update(aperture_ps={"code0": 4.0}),
+        lambda table: table.pop("edge_window_ps"),
+        lambda table: table["edge_window_ps"].pop("repeat"),
+        lambda table: table["edge_window_ps"].update(hold=0.0),
+        lambda table: table["edge_window_ps"].update(change="-2.5"),
+        lambda table: table["edge_window_ps"].update(repeat=float("nan")),
+        lambda table: table["edge_window_ps"].update(change=-31.25),
+        lambda table: table.update(edge_window_ps=[-2.5, 1.5]),
         lambda table: table.update(offset_mv=[1.0, 150.0, 0.0, 0.0]),
         lambda table: table.update(offset_seeds=[11, 12, 13]),
         lambda table: table.update(offset_seeds=[11, 11, 13, 14]),

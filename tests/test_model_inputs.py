@@ -203,7 +203,24 @@ def latch_output(time, data, pins, aperture):
     return output
 
 
-def lane_table(d_aperture, e_aperture, stop=6e-9):
+def memory_latch_output(time, data, pins, change, repeat):
+    """A latch that takes a crossing when it lies before pin + repeat if that gives its previous answer again,
+    and before pin + change otherwise."""
+    output = np.zeros_like(time)
+    at_change = np.interp(pins + change, time, data) > 0
+    at_repeat = np.interp(pins + repeat, time, data) > 0
+    later = at_repeat if repeat >= change else at_change
+    previous = at_change[0]
+    for index, pin in enumerate(pins):
+        decided = at_repeat[index] if later[index] == previous else at_change[index]
+        end = pins[index + 1] if index + 1 < pins.size else time[-1] + 1
+        output[(time >= pin + PERIOD / 4) & (time < end + PERIOD / 4)] = 0.3 if decided else -0.3
+        previous = decided
+    return output
+
+
+def lane_table(d_aperture, e_aperture, stop=6e-9, window=None):
+    """Data sliding past ideal latches, or with window (change, repeat) past four latches with that memory."""
     time = np.arange(0.0, stop, STEP)
     bits = np.resize([1, 1, 0, 1, 0, 0, 0, 1, 1, 1, 0, 0, 1, 0], 200)
     data, _ = slid_data(time, UI * (1 + 1 / 64), 0.1e-9, bits)
@@ -214,7 +231,10 @@ def lane_table(d_aperture, e_aperture, stop=6e-9):
                                           ("e0", sq, 0, e_aperture), ("e1", sq, UI, e_aperture)):
         first = (30e-12 if latch[0] == "d" else 61.25e-12) + shift
         pins = first + PERIOD * np.arange(int(stop / PERIOD))
-        waves[f"v({latch}p,{latch}n)"] = latch_output(time, data, pins, aperture)
+        if window is None:
+            waves[f"v({latch}p,{latch}n)"] = latch_output(time, data, pins, aperture)
+        else:
+            waves[f"v({latch}p,{latch}n)"] = memory_latch_output(time, data, pins, *window)
     return time, waves
 
 
@@ -289,6 +309,37 @@ def test_read_apertures_pools_each_pair_on_its_own_edges():
         model_inputs.read_apertures(time, waves, 1e-9, time[-1])
 
 
+def test_read_apertures_without_memory_gives_one_window():
+    time, waves = lane_table(-5e-12, -5e-12, stop=12e-9)
+    found, counts = model_inputs.read_apertures(time, waves, 1e-9, time[-1])
+    assert counts["change"] + counts["repeat"] == counts["d0"] + counts["e0"]
+    assert found["change"] == pytest.approx(-5e-12, abs=0.8e-12)
+    assert found["repeat"] == pytest.approx(-5e-12, abs=0.8e-12)
+
+
+@pytest.mark.parametrize("change, repeat", [(-9e-12, -3e-12), (-3e-12, -9e-12)])
+def test_read_apertures_finds_a_known_edge_window(change, repeat):
+    time, waves = lane_table(0.0, 0.0, stop=12e-9, window=(change, repeat))
+    found, counts = model_inputs.read_apertures(time, waves, 1e-9, time[-1])
+    assert found["change"] == pytest.approx(change, abs=0.8e-12)
+    assert found["repeat"] == pytest.approx(repeat, abs=0.8e-12)
+    assert counts["change"] > 20 and counts["repeat"] > 20
+
+
+def test_edge_window_refuses_garbled_or_one_sided_answers():
+    offsets = np.arange(-20e-12, 10e-12, 0.5e-12)
+    repeats = np.arange(offsets.size) % 2 == 0
+    taken = offsets < np.where(repeats, -3e-12, -9e-12)
+    change, repeat = model_inputs.edge_window(offsets, taken, repeats)
+    assert change == pytest.approx(-9e-12, abs=0.6e-12) and repeat == pytest.approx(-3e-12, abs=0.6e-12)
+    with pytest.raises(ValueError):
+        model_inputs.edge_window(offsets, taken, repeats[:-1])
+    with pytest.raises(ValueError):
+        model_inputs.edge_window(np.where(repeats, np.nan, offsets), taken, repeats)
+    with pytest.raises(RuntimeError, match="fewer than"):
+        model_inputs.edge_window(offsets, taken | ~repeats, repeats)
+
+
 def test_slid_pattern_slides_one_ui_over_its_bits():
     bits, ui, stop = model_inputs.slid_pattern(settle=3.5e-9, bits=128)
     assert ui == pytest.approx(UI * (1 + 1 / 128))
@@ -350,7 +401,7 @@ def inputs(**changes):
     arguments = dict(corner="typ", frequency=frequency, response=np.ones(145) * (0.5 + 0.1j),
                      d0_instant=np.arange(64) * PERIOD / 64, e0_instant=np.mod(np.arange(64) * PERIOD / 64 + 31.25e-12,
                                                                                PERIOD),
-                     apertures={0: 1.5e-12, 21: 1.2e-12}, offsets=np.array([1e-3, -2e-3]), seeds=[1, 2])
+                     apertures={0: 1.5e-12, 21: 1.2e-12}, edge_window=[-2e-12, 1e-12], offsets=np.array([1e-3, -2e-3]), seeds=[1, 2])
     arguments.update(changes)
     return model_inputs.corner_inputs(**arguments)
 
@@ -363,6 +414,7 @@ def test_corner_inputs_have_the_shared_keys_and_units():
     assert table["d0_instant_ps"][32] == pytest.approx(62.5)
     assert table["e0_instant_ps"][0] == pytest.approx(31.25)
     assert table["aperture_ps"] == {"0": 1.5, "21": 1.2}
+    assert table["edge_window_ps"] == {"change": -2.0, "repeat": 1.0}
     assert table["offset_mv"] == [1.0, -2.0] and table["offset_seeds"] == [1, 2]
     assert inputs(supply_jitter_pp_ps=1.25)["supply_jitter_pp_ps"] == 1.25
 
@@ -374,6 +426,12 @@ def test_corner_inputs_refuse_bad_parts():
         inputs(e0_instant=np.full(64, PERIOD))
     with pytest.raises(ValueError):
         inputs(frequency=np.logspace(7, np.log10(40e9), 40), response=np.ones(40))
+    with pytest.raises(ValueError):
+        inputs(edge_window=[-2e-12])
+    with pytest.raises(ValueError):
+        inputs(edge_window=[-2e-12, np.nan])
+    with pytest.raises(ValueError):
+        inputs(edge_window=[-40e-12, 1e-12])
     with pytest.raises(ValueError):
         inputs(seeds=[1])
     with pytest.raises(ValueError):

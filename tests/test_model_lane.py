@@ -116,7 +116,43 @@ class TestVoteBalance:
         assert votes.balance == balance
         assert votes.slips == 0 and votes.transitions > 60
 
+    @pytest.mark.parametrize("window_ps, balance", [((8.0, 9.0), -1.0), ((-9.0, -8.0), 1.0)])
+    def test_window_moves_the_edge_samples(self, clean, window_ps, balance):
+        stream, _ = lane.pattern(2)
+        inputs = replace(placed(0.0), edge_window_ps=window_ps)
+        assert model_lane.model_vote_balance(inputs, stream, 10, sampler_pulse=clean).balance == balance
+
     def test_refuses_edge_outside_one_ui(self, clean):
         stream, _ = lane.pattern(2)
         with pytest.raises(ValueError):
             model_lane.model_vote_balance(placed(0.0, spacing_ps=70.0), stream, 10, sampler_pulse=clean)
+
+
+class TestEdgeAnswers:
+    BITS = [0, 0, 0, 1, 1, 0, 1, 0, 0, 0]
+
+    def wave(self, bits):
+        """Bit k from k UI on, with 2 ps linear edges centred on the bit boundaries."""
+        time = np.arange(0.0, len(bits) * lane.UI, 0.1e-12)
+        levels = 2.0 * np.asarray(bits) - 1.0
+        boundaries = lane.UI * np.arange(1, len(bits))
+        corners = np.concatenate([[0.0], np.ravel(np.column_stack([boundaries - 1e-12, boundaries + 1e-12])),
+                                  [time[-1]]])
+        return time, np.interp(time, corners, np.repeat(levels, 2))
+
+    @pytest.mark.parametrize("window_ps, expected", [
+        ((-3.0, 3.0), [0, 0, 0, 1, 0, 1, 0, 0, 0]),
+        ((3.0, -3.0), [0, 0, 1, 1, 0, 0, 1, 0, 0]),
+        ((1.0, 2.0), [0, 0, 1, 1, 0, 1, 0, 0, 0]),
+        ((-2.0, -1.0), [0, 0, 0, 1, 1, 0, 1, 0, 0]),
+    ])
+    def test_known_answers(self, window_ps, expected):
+        time, volts = self.wave(self.BITS)
+        instants = lane.UI * np.arange(1, len(self.BITS))
+        answers = model_lane.edge_answers(time, volts, instants, window_ps)
+        assert answers.tolist() == expected
+
+    def test_refuses_a_first_answer_on_a_crossing(self):
+        time, volts = self.wave([1, 0, 0, 1, 1])
+        with pytest.raises(ValueError, match="first answer"):
+            model_lane.edge_answers(time, volts, lane.UI * np.arange(1, 5), (-3.0, 3.0))

@@ -25,6 +25,7 @@ def valid_case():
                      "gain_imag": gain.imag.tolist()},
             "d0_instant_ps": np.round(d0, 4).tolist(), "e0_instant_ps": np.round(e0, 4).tolist(),
             "aperture_ps": {"0": 4.2, "22": 4.5, "43": 4.1},
+            "edge_window_ps": {"change": -2.5, "repeat": 1.5},
             "offset_mv": [1.2, -3.1, 0.4, 2.2], "offset_seeds": [11, 12, 13, 14],
             "supply_jitter_pp_ps": 1.8}
 
