@@ -960,3 +960,32 @@ runs at the corner named.
   under the load of eight runs and was cut off, so blocks gave no figures at typ. That guard was written when a
   ramp that fails ran on for an hour in ngspice's transient operating point, which is now detected and stopped
   at once, so it only guards against a hang. It is now 45 minutes, three times that ramp on a machine 45% slower.
+
+## Vote balance agreement, attempts
+
+- The lane's edge samples at the mean lock code were first studied offline, on the lane waves and model inputs
+  of the clean-clone run of commit 6da0ba5 (schematic lane with the extracted quad). The model's data instants
+  fall on the lane's own D instants (the I clock's crossings at the quad plus the D aperture) within 0.16 ps,
+  but its crossings come 0.2 ps later (fast_cold) to 1.15 ps earlier (slow_hot) than the lane's, close to the
+  figures of d0_offset_difference. Against its own crossings the lane's edge latches decided as if their
+  instant moved by several picoseconds from one transition to the next. At slow_hot no single instant fits more
+  than 33 of the 64 transitions, while the latch's own answer one period earlier predicts 62 of the 63 that
+  have one.
+  The E aperture's scatter was therefore not the main cause, and a tighter aperture alone could not meet the
+  row.
+- First attempt: the model counts the same transitions as the lane. The lane's first word after 4 ns holds bits
+  sampled from 2.65 ns on (3.14 ns at typ and fast_cold), so the lane counted 63 or 64 transitions from there to
+  about 10.5 ns, and the model 67 from 4.0 to 12.3 ns. With the model's votes taken on the lane's own
+  transitions the difference read 0.064, 0.500, 0.562 and 0.381 (typ, slow_hot, slow_cold, fast_cold) against
+  0.077, 0.640, 0.575 and 0.380, with no simulation (about 2 CPU s a corner). slow_cold stayed over the row, and
+  this is not kept.
+- Second attempt: one aperture for all four latches, which are one cell, taken from the D and E transitions of
+  the aperture run together (about 100 instead of 50), for the D and the E instants alike. On the same data the
+  difference read 0.346, 0.016, 0.440 and 0.560, again with no simulation (about 3 CPU s a corner). fast_cold
+  went over the row, and this is not kept.
+- Third attempt, kept: the model's edge latch repeats its own previous answer where the input crosses between
+  two instants, the change and the repeat instant (Statistical eye and jitter tolerance model, Latch aperture). Both come from the aperture
+  run that the model inputs already make, with the transitions of all four latches split by the latch's answer
+  one period earlier, so no simulation is added and the reading takes well under a CPU second. Each half put no
+  transition on the wrong side of its balance point at any corner. On the data of 6da0ba5 the difference read
+  0.078, 0.016, 0.172 and 0.201 (typ, slow_hot, slow_cold, fast_cold), from about 3 CPU s for the four corners.

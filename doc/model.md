@@ -25,6 +25,7 @@ its ideal steps, E0 a quarter period after D0, and no offset or supply jitter.
 | `frequency_hz`, `ctle_gain` | Hz, V/V | sampler-input over pad voltage, differential, from pad_esd, rx_term and ctle loaded by the quad |
 | `d0_instant_ps`, `e0_instant_ps` | ps | sampling instant of D0 and E0 at each code, after the bench I clock's rising crossing, modulo 125 ps |
 | `aperture_ps` | ps | D latches' aperture at the codes measured (already inside the instants) |
+| `edge_window_ps` | ps | change and repeat instants of the edge latches, after the E0 instant (see Latch aperture) |
 | `offset_mv`, `offset_seeds` | mV | untrimmed D0 offset of each mismatch sample and its seed |
 | `supply_jitter_pp_ps` | ps | supply-induced sampling-clock jitter measured at the corner, or null for the noiseless lane runs |
 
@@ -179,9 +180,10 @@ width (UI), centre time and the D0 instant's offset from that centre at the give
 bench I clock.
 
 `model_lane.model_vote_balance` samples the same waveform at the D0 instants of the code (D1 half a period
-later) and at the E0 instants after them (E1 likewise), from 4 ns on, with no sampler offset, and counts votes
-with `leytra.measure.votes`, as the lane does. A balance of +1 means every edge sample voted early. The two
-balances must agree within 0.5.
+later) and around the E0 instants after them (E1 likewise), with no sampler offset, and counts votes from 4 ns
+on with `leytra.measure.votes`, as the lane does. The edge latches follow the edge window of the inputs (see
+Latch aperture), so each one runs from the start of the waveform and carries its own previous answer. A
+balance of +1 means every edge sample voted early. The two balances must agree within 0.5.
 
 A noiseless vote balance saturates at +1 or -1 once the edge samples are more than about two codes from the
 crossings, so a timing error of 4 to 20 ps between model and lane hardly moves it. The timing is therefore also
@@ -253,6 +255,25 @@ CPU seconds, 726 in the aperture runs), against -2.73, -2.63, -4.18 and -3.60, -
 the sign-off run. The model now locks at code 54 rather than 52. Against the sign-off lane run at code 52 both
 balances stay +1.000, and at code 54 (`LEYTRA_CORNER=typ python3 benches/lane.py --code 54`, 897 CPU seconds)
 the lane votes +1.000 (71 early) and the model +0.915.
+
+A latch also remembers its previous answer. A crossing that would give the previous answer again is taken later
+than one that would change it. We take this to be the master, which tracks the input for only half a period and
+does not quite leave the level it regenerated to one period earlier, but we have not probed the latch's nodes. The
+same run splits the transitions of all four latches (they are one cell) by whether the latch's answer one period
+earlier equals the level after the crossing, and gives each half its own balance point. These are the change and
+repeat instants, stored after the E0 instant as `edge_window_ps`. In the aperture runs of the clean-clone run of
+commit 6da0ba5 (schematic, with the extracted quad), read again this way, they were 9.3 ps apart at slow_hot and
+1.0 to 4.9 ps apart at the other corners, and neither half had a transition on the wrong side of its own balance
+point. The model's edge latch answers the input's sign where it is the same at both instants, and repeats its own
+previous answer where the input crosses between them. A run fails where either half has fewer than 4 transitions
+taken or missed.
+
+This matters only where the edge samples sit on the crossings, as they do at the mean lock code. There a noiseless
+balance moves by about 0.5 a picosecond, and a point sampler at the E aperture put the model's balance 0.077 to
+0.640 from the lane's, over the 0.5 row at slow_hot and slow_cold. The lane's own votes show the memory plainly. Of
+its 64 edge samples on transitions at slow_hot, the 32 whose latch had already given the new level one period
+earlier all voted late, and 30 of the 31 others voted early, whatever the crossing's place within its 5.5 ps
+spread. The figures and CPU seconds of each step are in Design failures (Vote balance agreement, attempts).
 
 
 ## Eye bench
