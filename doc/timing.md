@@ -190,7 +190,8 @@ and the rest is skew between the I and Q paths to the latch pins. The sweep no l
 because it has no data path.
 
 The shared corner file holds the D aperture in `aperture_ps`, under its code. E's aperture is folded into
-`e0_instant_ps` and printed by the bench, but the file has no key for it.
+`e0_instant_ps` and printed by the bench, but the file has no key for it. The edge latches' change and repeat
+instants, which the model's vote balance uses, are held in `edge_window_ps` after the E0 instant.
 
 ## Cost
 
