@@ -552,7 +552,8 @@ def corner_inputs(corner, frequency, response, d0_instant, e0_instant, apertures
                      "gain_imag": [float(value) for value in response.imag]},
             "d0_instant_ps": curves["d0"], "e0_instant_ps": curves["e0"],
             "aperture_ps": {str(code): round(float(value) * 1e12, 4) for code, value in sorted(apertures.items())},
-            "edge_window_ps": {name: round(float(value) * 1e12, 4) for name, value in zip(("change", "repeat"), window)},
+            "edge_window_ps": {name: round(float(value) * 1e12, 4)
+                               for name, value in zip(("change", "repeat"), window)},
             "offset_mv": [round(float(value) * 1e3, 4) for value in offsets],
             "offset_seeds": [int(seed) for seed in seeds],
             "supply_jitter_pp_ps": supply_jitter_pp_ps}
@@ -616,7 +617,8 @@ def measure_corner(folder, supply_jitter_pp_ps=None, report=print):
         report(f"{latch}_aperture_ps = {apertures[latch][APERTURE_CODE] * 1e12:.3f}")
         report(f"{latch}_aperture_transitions = {counts[latch]}")
     for side in ("change", "repeat"):
-        report(f"edge_window_{side}_ps = {(apertures[side][APERTURE_CODE] - apertures['e0'][APERTURE_CODE]) * 1e12:.3f}")
+        after_e0 = apertures[side][APERTURE_CODE] - apertures["e0"][APERTURE_CODE]
+        report(f"edge_window_{side}_ps = {after_e0 * 1e12:.3f}")
         report(f"edge_window_{side}_transitions = {counts[side]}")
     report(f"aperture_code = {APERTURE_CODE}")
     report(f"aperture_cpu_s = {cpu_seconds() - used:.0f}")

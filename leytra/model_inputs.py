@@ -181,8 +181,8 @@ def parse(table):
     return CornerInputs(corner=corner, source=table["source"], frequency_hz=frequency, ctle_gain=gain,
                         d0_instant_ps=_instants(table["d0_instant_ps"], "d0_instant_ps"),
                         e0_instant_ps=_instants(table["e0_instant_ps"], "e0_instant_ps"),
-                        aperture_ps=_aperture(table["aperture_ps"]), edge_window_ps=_edge_window(table["edge_window_ps"]),
-                        offset_mv=offset, offset_seeds=seeds,
+                        aperture_ps=_aperture(table["aperture_ps"]),
+                        edge_window_ps=_edge_window(table["edge_window_ps"]), offset_mv=offset, offset_seeds=seeds,
                         supply_jitter_pp_ps=_supply_jitter(table["supply_jitter_pp_ps"]))
 
 

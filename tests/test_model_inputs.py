@@ -401,7 +401,8 @@ def inputs(**changes):
     arguments = dict(corner="typ", frequency=frequency, response=np.ones(145) * (0.5 + 0.1j),
                      d0_instant=np.arange(64) * PERIOD / 64, e0_instant=np.mod(np.arange(64) * PERIOD / 64 + 31.25e-12,
                                                                                PERIOD),
-                     apertures={0: 1.5e-12, 21: 1.2e-12}, edge_window=[-2e-12, 1e-12], offsets=np.array([1e-3, -2e-3]), seeds=[1, 2])
+                     apertures={0: 1.5e-12, 21: 1.2e-12}, edge_window=[-2e-12, 1e-12],
+                     offsets=np.array([1e-3, -2e-3]), seeds=[1, 2])
     arguments.update(changes)
     return model_inputs.corner_inputs(**arguments)
 

@@ -988,4 +988,12 @@ runs at the corner named.
   run that the model inputs already make, with the transitions of all four latches split by the latch's answer
   one period earlier, so no simulation is added and the reading takes well under a CPU second. Each half put no
   transition on the wrong side of its balance point at any corner. On the data of 6da0ba5 the difference read
-  0.078, 0.016, 0.172 and 0.201 (typ, slow_hot, slow_cold, fast_cold), from about 3 CPU s for the four corners.
+  0.077, 0.016, 0.172 and 0.201 (typ, slow_hot, slow_cold, fast_cold), from about 3 CPU s for the four corners.
+  The lane bench with it (`LEYTRA_CORNER=<corner> python3 benches/lane.py`, schematic lane with the extracted
+  quad, 128 PRBS7 bits) applied the same codes as that run (55, 52, 56 and 57) with 0 errors, and read:
+
+  | Corner | Lane balance | Model balance | Difference | Change, repeat after E0 (ps) | lane_cpu_s |
+  |---|---|---|---|---|---|
+  | typ | -0.206 | -0.284 | 0.077 | -2.040, 1.830 | 1051 |
+  | slow_hot | -0.031 | -0.015 | 0.016 | -6.464, 2.840 | 993 |
+  | slow_cold | -0.500 | -0.672 | 0.172 | 0.000, 4.928 | 1344 |
