@@ -984,9 +984,10 @@ runs at the corner named.
   difference read 0.346, 0.016, 0.440 and 0.560, again with no simulation (about 3 CPU s a corner). fast_cold
   went over the row, and this is not kept.
 - Third attempt, kept: the model's edge latch repeats its own previous answer where the input crosses between
-  two instants, the change and the repeat instant (Statistical eye and jitter tolerance model, Latch aperture). Both come from the aperture
-  run that the model inputs already make, with the transitions of all four latches split by the latch's answer
-  one period earlier, so no simulation is added and the reading takes well under a CPU second. Each half put no
+  two instants, the change and the repeat instant (Statistical eye and jitter tolerance model, Latch aperture).
+  Both come from the aperture run that the model inputs already make, with the transitions of all four latches
+  split by the latch's answer one period earlier, so no simulation is added and the reading takes well under a
+  CPU second. Each half put no
   transition on the wrong side of its balance point at any corner. On the data of 6da0ba5 the difference read
   0.077, 0.016, 0.172 and 0.201 (typ, slow_hot, slow_cold, fast_cold), from about 3 CPU s for the four corners.
   The lane bench with it (`LEYTRA_CORNER=<corner> python3 benches/lane.py`, schematic lane with the extracted
@@ -997,3 +998,9 @@ runs at the corner named.
   | typ | -0.206 | -0.284 | 0.077 | -2.040, 1.830 | 1051 |
   | slow_hot | -0.031 | -0.015 | 0.016 | -6.464, 2.840 | 993 |
   | slow_cold | -0.500 | -0.672 | 0.172 | 0.000, 4.928 | 1344 |
+  | fast_cold | -0.873 | -0.672 | 0.201 | -0.237, 0.796 | 1382 |
+
+  The row is met at all four corners, with the lane's figures unchanged. The model still counts its votes from
+  4.0 ns and the lane from 2.65 or 3.14 ns, and on the lane's own transitions the kept model reads 0.096, 0.000,
+  0.094 and 0.254 from the lane. The model's crossings stay up to 1.15 ps early against the lane's at slow_hot,
+  which this does not touch.
