@@ -76,9 +76,12 @@ lock with seeds 1 to 3, and the holds after fixed phase and after a short return
 The channel loses 14.0 dB at 8 GHz (scikit-rf) and 14.02 dB (ladder AC), from `make channel-check` (model).
 
 A lane run compares 128 bits, which says nothing about a low error rate. At the mean lock code the lane's edge
-samples sit on the crossings, where a noiseless vote balance moves by about 0.5 a picosecond, so the vote balances
-of lane and model differ by more than 0.5 at slow_hot and slow_cold and that row is listed as missed; the D0
-offsets from the eye centre, the comparison that can show a timing error, agree within 1.2 ps at every corner.
+samples sit on the crossings, where a noiseless vote balance moves by about 0.5 a picosecond and the edge latches
+tend to repeat their previous answer. The table's run used a model without that memory, and its vote balances
+differed from the lane's by more than 0.5 at slow_hot and slow_cold. With the memory in the model (Statistical
+eye and jitter tolerance model, Latch aperture), the lane bench at the same codes put them 0.077, 0.016, 0.172
+and 0.201 apart (typ, slow_hot, slow_cold, fast_cold, schematic with the quad extracted, model), with the lane's
+own figures unchanged. The D0 offsets from the eye centre agree within 1.2 ps at every corner.
 
 The clean-clone CI run of commit 6da0ba5 (empty HOME, CI=true, the system Python, `/usr/bin/time`, nothing else of
 weight running) took 47.2 minutes of wall time on 8 cores (2830 s) and 224.7 CPU minutes (13479 CPU s for all of
