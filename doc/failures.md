@@ -968,3 +968,47 @@ runs at the corner named.
   5.547 ps at slow_cold and only 4.448 ps at slow_hot (37 to 38, Q slice), 0.45 ps past the 4 ps row, because
   the clean steps there are 1.9 ps at slow_hot against 2.3 ps one position earlier. The fault now sits on unit 4,
   which reads 5.203 ps at slow_hot (clock path notes).
+
+## Vote balance agreement, attempts
+
+- The lane's edge samples at the mean lock code were first studied offline, on the lane waves and model inputs
+  of the clean-clone run of commit 6da0ba5 (schematic lane with the extracted quad). The model's data instants
+  fall on the lane's own D instants (the I clock's crossings at the quad plus the D aperture) within 0.16 ps,
+  but its crossings come 0.2 ps later (fast_cold) to 1.15 ps earlier (slow_hot) than the lane's, close to the
+  figures of d0_offset_difference. Against its own crossings the lane's edge latches decided as if their
+  instant moved by several picoseconds from one transition to the next. At slow_hot no single instant fits more
+  than 33 of the 64 transitions, while the latch's own answer one period earlier predicts 62 of the 63 that
+  have one.
+  The E aperture's scatter was therefore not the main cause, and a tighter aperture alone could not meet the
+  row.
+- First attempt: the model counts the same transitions as the lane. The lane's first word after 4 ns holds bits
+  sampled from 2.65 ns on (3.14 ns at typ and fast_cold), so the lane counted 63 or 64 transitions from there to
+  about 10.5 ns, and the model 67 from 4.0 to 12.3 ns. With the model's votes taken on the lane's own
+  transitions the difference read 0.064, 0.500, 0.562 and 0.381 (typ, slow_hot, slow_cold, fast_cold) against
+  0.077, 0.640, 0.575 and 0.380, with no simulation (about 2 CPU s a corner). slow_cold stayed over the row, and
+  this is not kept.
+- Second attempt: one aperture for all four latches, which are one cell, taken from the D and E transitions of
+  the aperture run together (about 100 instead of 50), for the D and the E instants alike. On the same data the
+  difference read 0.346, 0.016, 0.440 and 0.560, again with no simulation (about 3 CPU s a corner). fast_cold
+  went over the row, and this is not kept.
+- Third attempt, kept: the model's edge latch repeats its own previous answer where the input crosses between
+  two instants, the change and the repeat instant (Statistical eye and jitter tolerance model, Latch aperture).
+  Both come from the aperture run that the model inputs already make, with the transitions of all four latches
+  split by the latch's answer one period earlier, so no simulation is added and the reading takes well under a
+  CPU second. Each half put no
+  transition on the wrong side of its balance point at any corner. On the data of 6da0ba5 the difference read
+  0.077, 0.016, 0.172 and 0.201 (typ, slow_hot, slow_cold, fast_cold), from about 3 CPU s for the four corners.
+  The lane bench with it (`LEYTRA_CORNER=<corner> python3 benches/lane.py`, schematic lane with the extracted
+  quad, 128 PRBS7 bits) applied the same codes as that run (55, 52, 56 and 57) with 0 errors, and read:
+
+  | Corner | Lane balance | Model balance | Difference | Change, repeat after E0 (ps) | lane_cpu_s |
+  |---|---|---|---|---|---|
+  | typ | -0.206 | -0.284 | 0.077 | -2.040, 1.830 | 1051 |
+  | slow_hot | -0.031 | -0.015 | 0.016 | -6.464, 2.840 | 993 |
+  | slow_cold | -0.500 | -0.672 | 0.172 | 0.000, 4.928 | 1344 |
+  | fast_cold | -0.873 | -0.672 | 0.201 | -0.237, 0.796 | 1382 |
+
+  The row is met at all four corners, with the lane's figures unchanged. The model still counts its votes from
+  4.0 ns and the lane from 2.65 or 3.14 ns, and on the lane's own transitions the kept model reads 0.096, 0.000,
+  0.094 and 0.254 from the lane. The model's crossings stay up to 1.15 ps early against the lane's at slow_hot,
+  which this does not touch.
