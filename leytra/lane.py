@@ -152,18 +152,19 @@ RAMP_SETTINGS = (".options rshunt=1e12", "", ".options rshunt=1e9")
 STALL = "Transient op started"
 
 # The setting each ramp starts with, by kind of deck and corner, found by running every deck at every corner on
-# the cells of commit c49c338 (doc/failures.md, Bench budget, fourth pass), and for blocks_low at typ and
-# slow_hot from the clean-clone CI run of commit 6da0ba5, where 1 Tohm stalled. A ramp's outcome is deterministic,
-# but any change of the circuit can move it, and a listed setting that stalls shows up as a note in the bench's
-# output. Where two settings converge, the cheaper is listed where it was measured. The stress decks run at
+# the cells of commit c49c338 (doc/failures.md, Bench budget, fourth pass), for blocks_low at typ and slow_hot
+# from the clean-clone CI run of commit 6da0ba5, where 1 Tohm stalled, and for stress_balanced and stress_high
+# from that run's decks on its cells (Bench budget, fifth pass). A ramp's outcome is deterministic, but any change
+# of the circuit can move it, and a listed setting that stalls shows up as a note in the bench's output. Where two
+# settings converge to the same figures, the cheaper is listed where it was measured. The stress decks run at
 # fast_cold alone.
 SHUNT_1T, NO_OPTIONS, SHUNT_1G = RAMP_SETTINGS
 RAMP_START = {
     "blocks_balanced": {"typ": SHUNT_1T, "slow_hot": SHUNT_1T, "slow_cold": NO_OPTIONS, "fast_cold": SHUNT_1T},
     "blocks_high": {"typ": SHUNT_1T, "slow_hot": NO_OPTIONS, "slow_cold": SHUNT_1T, "fast_cold": NO_OPTIONS},
     "blocks_low": {"typ": NO_OPTIONS, "slow_hot": NO_OPTIONS, "slow_cold": NO_OPTIONS, "fast_cold": NO_OPTIONS},
-    "stress_balanced": {"fast_cold": SHUNT_1T},
-    "stress_high": {"fast_cold": SHUNT_1T},
+    "stress_balanced": {"fast_cold": NO_OPTIONS},
+    "stress_high": {"fast_cold": NO_OPTIONS},
     "stress_low": {"fast_cold": SHUNT_1T},
     "lane": {"typ": SHUNT_1T, "slow_hot": NO_OPTIONS, "slow_cold": NO_OPTIONS, "fast_cold": SHUNT_1T},
     "sweep": {"typ": SHUNT_1T, "slow_hot": SHUNT_1T, "slow_cold": SHUNT_1T, "fast_cold": SHUNT_1T},
