@@ -951,3 +951,48 @@ runs at the corner named.
   under the load of eight runs and was cut off, so blocks gave no figures at typ. That guard was written when a
   ramp that fails ran on for an hour in ngspice's transient operating point, which is now detected and stopped
   at once, so it only guards against a hang. It is now 45 minutes, three times that ramp on a machine 45% slower.
+
+## Bench budget, fifth pass
+
+Every ramp below was run from the decks that the clean-clone CI run of commit 6da0ba5 wrote, with that run's header
+and cells (the cells are unchanged since) and only the ramp's options changed, one ngspice thread each and at most
+two at once beside other work on the machine. Figures were read with the bench's own functions from the ramp's last
+point and compared with that run's log, and node voltages with the other setting's ramp. CPU seconds and Newton
+iterations are ngspice's own (`rusage`). The same deck with the same setting gave that run's figures again, digit
+for digit, and a deck run twice took the same iterations both times.
+
+- The unused polarity's emitter node of each mixer in both slices (ean, eap, ebn or ebp, whichever pair no select
+  device feeds at the code) carries no DC current, so its level at an operating point is set by the ramp's shunt and
+  the devices' leakage, not by the circuit. At typ with the clocks balanced, xpi_i's ebn sat at 1.975 V with 1 Tohm,
+  2.003 V with no options and 1.805 V with 1 Gohm. The pair devices above such a node are off, and vce_min reads
+  them, so a change of a blocks ramp setting moved a vce_min figure in four of the five cases below, although no row
+  uses vce_min (tail_vce_min and clock_pair_vce_min read the tails and clock pairs).
+- Blocks, clocks balanced, typ: 1 Tohm (listed, 591 CPU s in the CI run) took 477 CPU s (5850 iterations, 293 s of
+  it in matrix factoring), no options 71 and 76 s (4254) and 1 Gohm 52 and 58 s (3832). No options gave every blocks
+  figure of the CI run but vce_min_balanced_v, 0.347 against 0.375 V, and moved no node by more than 1 mV but the
+  unused emitter nodes and the nodes that hang on them (by up to 28 mV). 1 Gohm moved vce_min_balanced_v to 0.521 V,
+  vce_max_pi_core_v from 1.305 to 1.304 V, and power_ctle_mw and power_demux_2g_mw by 0.01 mW. 1 Tohm with
+  `pivrel=1e-6` took 597 CPU s (8713 iterations). None was taken.
+- Blocks, clocks balanced, slow_cold: no options (the listed setting) took 209 CPU s (4432 iterations), 1 Gohm 91 s
+  (4755). 1 Gohm moved power_ctle_mw from 12.37 to 12.36 and power_pi_core_mw from 26.45 to 26.46. Not taken.
+- Blocks, clocks low, slow_cold: no options (listed) took 186 CPU s (4935 iterations), 1 Gohm 59 s (2737). 1 Gohm
+  moved vce_min_low_v from 0.180 to 0.309 V. Not taken.
+- Blocks, clocks high, typ: 1 Tohm (listed) took 122 CPU s (2850 iterations), no options 67 s (2680). No options
+  left the retimer, demux, converter and first flip-flop latches in other states, which gave the same figures but
+  vce_min_high_v, 0.105 against 0.132 V (an unused emitter node again). Not taken.
+- Lane ramp, fast_cold, code 57: 1 Tohm (listed) took 210 CPU s (11049 iterations), 1 Gohm 62 s (3718). The 1 Gohm
+  point leaves the tree's first flip-flops in the other state and the unused emitter nodes up to 28 mV apart. The
+  lane run from it (`benches/lane.py --code 57`, 456 CPU s of transient, schematic with the quad extracted) read
+  every lane figure of the CI run (0 of 128 errors, 152.6 mVppd and 0.930 UI, vote balance -0.873, 14.82 pJ/bit) but
+  lane_dvdd_ma, 6.594 against 6.595 mA (6.59399 against 6.59476 mA over the same window). Not taken.
+- Lane ramp, slow_cold, code 56: no options (listed, 152 CPU s in the CI run) took 167 CPU s (4752 iterations), 1
+  Gohm 117 s (4045) and 129 s in the lane run. That run (518 CPU s of transient) read every lane figure of the CI
+  run but lane_dvdd_ma, 4.505 against 4.504 mA. Not taken.
+- Lane ramp, typ, code 55: 1 Tohm (listed) took 170 CPU s (4387 iterations) and 1 Gohm 133 s (3778) in a paired run,
+  a cut inside one deck's scatter, so the lane run was not made and the setting stays.
+- Stress decks at fast_cold (2.625 V, 100 degC, ff and bcs): with the clocks balanced, 1 Tohm (listed) took 248 CPU
+  s, no options 101 s and 1 Gohm 212 s. With the clocks high, 1 Tohm took 138 s and no options 102 s. With the
+  clocks low, both took 90 s. No options gave every stress figure of the CI run at both DVDD12 levels, cell by cell,
+  and moved only the unused emitter nodes (the stress bench prints no vce_min). The balanced and high decks now
+  start with no options, and the low deck keeps 1 Tohm. `signoff sim signoff/leytra.toml stress --corner fast_cold`
+  then printed every figure of the CI run in 285 CPU s (392 there).
