@@ -996,3 +996,7 @@ for digit, and a deck run twice took the same iterations both times.
   and moved only the unused emitter nodes (the stress bench prints no vce_min). The balanced and high decks now
   start with no options, and the low deck keeps 1 Tohm. `signoff sim signoff/leytra.toml stress --corner fast_cold`
   then printed every figure of the CI run in 285 CPU s (392 there).
+- The lane transient's deck with a `.save` card for the nodes and currents it writes, cut to 3 ns, gave the same
+  waves bit for bit, the same iterations and time points, and 127 MB of memory against 299 MB. In paired runs it
+  took 90.2 against 90.3 CPU s at typ and 134.3 against 138.3 at fast_cold (an unpaired run at typ had read 94
+  against 111). It was not taken, as for the code sweep in the third pass.
