@@ -147,20 +147,23 @@ def ramp(body, folder, name, kind):
 # another and then ran for many minutes in ngspice's transient operating point, and which setting converges
 # changes from deck to deck (a 1 Tohm shunt from every node mended the blocks ramp at fast_cold and broke it at
 # slow_hot). The extraction leaves the body of each 2 um wide rppd as a node that only capacitors touch, which a
-# shunt gives a DC path; 1 Tohm and 1 Gohm draw 2.6 pA and 2.6 nA from a node at AVDD25.
-RAMP_SETTINGS = (".options rshunt=1e12", "", ".options rshunt=1e9")
+# shunt gives a DC path; 1 Tohm and 1 Gohm draw 2.6 pA and 2.6 nA from a node at AVDD25. The last setting is
+# 1 Tohm with a pivot threshold ten times the default. With the default, Sparse 1.3 picked pivots in the balanced
+# blocks ramp at typ that filled the matrix, and factoring took 293 of its 477 CPU s, against 24 of 87 s with
+# the higher threshold, which reached the same operating point within 0.1 uV.
+RAMP_SETTINGS = (".options rshunt=1e12", "", ".options rshunt=1e9", ".options rshunt=1e12 pivrel=1e-2")
 STALL = "Transient op started"
 
 # The setting each ramp starts with, by kind of deck and corner, found by running every deck at every corner on
 # the cells of commit c49c338 (doc/failures.md, Bench budget, fourth pass), for blocks_low at typ and slow_hot
-# from the clean-clone CI run of commit 6da0ba5, where 1 Tohm stalled, and for stress_balanced and stress_high
-# from that run's decks on its cells (Bench budget, fifth pass). A ramp's outcome is deterministic, but any change
-# of the circuit can move it, and a listed setting that stalls shows up as a note in the bench's output. Where two
-# settings converge to the same figures, the cheaper is listed where it was measured. The stress decks run at
-# fast_cold alone.
-SHUNT_1T, NO_OPTIONS, SHUNT_1G = RAMP_SETTINGS
+# from the clean-clone CI run of commit 6da0ba5, where 1 Tohm stalled, and for blocks_balanced at typ,
+# stress_balanced and stress_high from that run's decks on its cells (Bench budget, fifth pass). A ramp's outcome
+# is deterministic, but any change of the circuit can move it, and a listed setting that stalls shows up as a note
+# in the bench's output. Where two settings converge to the same figures, the cheaper is listed where it was
+# measured. The stress decks run at fast_cold alone.
+SHUNT_1T, NO_OPTIONS, SHUNT_1G, SHUNT_1T_PIVOT = RAMP_SETTINGS
 RAMP_START = {
-    "blocks_balanced": {"typ": SHUNT_1T, "slow_hot": SHUNT_1T, "slow_cold": NO_OPTIONS, "fast_cold": SHUNT_1T},
+    "blocks_balanced": {"typ": SHUNT_1T_PIVOT, "slow_hot": SHUNT_1T, "slow_cold": NO_OPTIONS, "fast_cold": SHUNT_1T},
     "blocks_high": {"typ": SHUNT_1T, "slow_hot": NO_OPTIONS, "slow_cold": SHUNT_1T, "fast_cold": NO_OPTIONS},
     "blocks_low": {"typ": NO_OPTIONS, "slow_hot": NO_OPTIONS, "slow_cold": NO_OPTIONS, "fast_cold": NO_OPTIONS},
     "stress_balanced": {"fast_cold": NO_OPTIONS},
