@@ -156,15 +156,15 @@ STALL = "Transient op started"
 
 # The setting each ramp starts with, by kind of deck and corner, found by running every deck at every corner on
 # the cells of commit c49c338 (doc/failures.md, Bench budget, fourth pass), for blocks_low at typ and slow_hot
-# from the clean-clone CI run of commit 6da0ba5, where 1 Tohm stalled, and for blocks_balanced at typ,
-# stress_balanced and stress_high from that run's decks on its cells (Bench budget, fifth pass). A ramp's outcome
-# is deterministic, but any change of the circuit can move it, and a listed setting that stalls shows up as a note
-# in the bench's output. Where two settings converge to the same figures, the cheaper is listed where it was
-# measured. The stress decks run at fast_cold alone.
+# from the clean-clone CI run of commit 6da0ba5, where 1 Tohm stalled, and for blocks_balanced and blocks_high
+# at typ, stress_balanced and stress_high from that run's decks on its cells (Bench budget, fifth pass). A ramp's
+# outcome is deterministic, but any change of the circuit can move it, and a listed setting that stalls shows up
+# as a note in the bench's output. Where two settings converge to the same figures, the cheaper is listed where it
+# was measured. The stress decks run at fast_cold alone.
 SHUNT_1T, NO_OPTIONS, SHUNT_1G, SHUNT_1T_PIVOT = RAMP_SETTINGS
 RAMP_START = {
     "blocks_balanced": {"typ": SHUNT_1T_PIVOT, "slow_hot": SHUNT_1T, "slow_cold": NO_OPTIONS, "fast_cold": SHUNT_1T},
-    "blocks_high": {"typ": SHUNT_1T, "slow_hot": NO_OPTIONS, "slow_cold": SHUNT_1T, "fast_cold": NO_OPTIONS},
+    "blocks_high": {"typ": SHUNT_1T_PIVOT, "slow_hot": NO_OPTIONS, "slow_cold": SHUNT_1T, "fast_cold": NO_OPTIONS},
     "blocks_low": {"typ": NO_OPTIONS, "slow_hot": NO_OPTIONS, "slow_cold": NO_OPTIONS, "fast_cold": NO_OPTIONS},
     "stress_balanced": {"fast_cold": NO_OPTIONS},
     "stress_high": {"fast_cold": NO_OPTIONS},
