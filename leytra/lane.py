@@ -148,9 +148,9 @@ def ramp(body, folder, name, kind):
 # changes from deck to deck (a 1 Tohm shunt from every node mended the blocks ramp at fast_cold and broke it at
 # slow_hot). The extraction leaves the body of each 2 um wide rppd as a node that only capacitors touch, which a
 # shunt gives a DC path; 1 Tohm and 1 Gohm draw 2.6 pA and 2.6 nA from a node at AVDD25. The last setting is
-# 1 Tohm with a pivot threshold ten times the default. With the default, Sparse 1.3 picked pivots in the balanced
-# blocks ramp at typ that filled the matrix, and factoring took 293 of its 477 CPU s, against 24 of 87 s with
-# the higher threshold, which reached the same operating point within 0.1 uV.
+# 1 Tohm with a pivot threshold ten times the default. With the default, factoring took 293 of the 477 CPU s of
+# the balanced blocks ramp at typ, against 24 of 87 s with the higher threshold, which reached the same operating
+# point within 0.1 uV.
 RAMP_SETTINGS = (".options rshunt=1e12", "", ".options rshunt=1e9", ".options rshunt=1e12 pivrel=1e-2")
 STALL = "Transient op started"
 

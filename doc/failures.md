@@ -972,7 +972,13 @@ for digit, and a deck run twice took the same iterations both times.
   figure of the CI run but vce_min_balanced_v, 0.347 against 0.375 V, and moved no node by more than 1 mV but the
   unused emitter nodes and the nodes that hang on them (by up to 28 mV). 1 Gohm moved vce_min_balanced_v to 0.521 V,
   vce_max_pi_core_v from 1.305 to 1.304 V, and power_ctle_mw and power_demux_2g_mw by 0.01 mW. 1 Tohm with
-  `pivrel=1e-6` took 597 CPU s (8713 iterations). None was taken.
+  `pivrel=1e-6` took 597 CPU s (8713 iterations). None of these was taken.
+- Most of the 1 Tohm ramp's time at typ went into factoring, 293 of 477 CPU s or 50 ms an iteration against 3.4 ms
+  with 1 Gohm. We take it to be fill-in from the pivots that Sparse 1.3 picked, because a pivot threshold ten times
+  the default (`pivrel=1e-2`) on the same 1 Tohm shunt took it away. With it the balanced ramp at typ took 87 CPU s
+  (4353 iterations, 24 s factoring) and the high ramp at typ 61 s (2688) against 122 s (2850), and every node of
+  both ramps' last points matched the 1 Tohm ramp's within 0.1 uV, so every figure was the CI run's. Both now start
+  with that setting, which comes last in the order the ramps try.
 - Blocks, clocks balanced, slow_cold: no options (the listed setting) took 209 CPU s (4432 iterations), 1 Gohm 91 s
   (4755). 1 Gohm moved power_ctle_mw from 12.37 to 12.36 and power_pi_core_mw from 26.45 to 26.46. Not taken.
 - Blocks, clocks low, slow_cold: no options (listed) took 186 CPU s (4935 iterations), 1 Gohm 59 s (2737). 1 Gohm
