@@ -982,8 +982,9 @@ for digit, and a deck run twice took the same iterations both times.
   fast_cold (after 188 CPU s), and on the lane's ramp at typ it took 87 CPU s (4177 iterations) against 170 s (4387)
   but left one of the tree's first flip-flops (f13) in the other state, so it is not listed for the lane. It stalled
   as well on the balanced blocks ramp at fast_cold (after 87 CPU s), so it is listed only for the two blocks ramps
-  at typ. On the stress deck with the clocks low it took 49 CPU s against 90 and gave every stress figure, but left
-  the tree's first flip-flops in the other state, so that deck keeps 1 Tohm.
+  at typ. On the stress deck with the clocks low (49 CPU s against 90) and the balanced blocks deck at slow_hot (55
+  against 70, 2403 iterations against 2681) it gave every figure of the CI run but left some of the tree's first
+  flip-flops in the other state, so those decks keep 1 Tohm.
 - Blocks, clocks balanced, slow_cold: no options (the listed setting) took 209 CPU s (4432 iterations), 1 Gohm 91 s
   (4755). 1 Gohm moved power_ctle_mw from 12.37 to 12.36 and power_pi_core_mw from 26.45 to 26.46. Not taken.
 - Blocks, clocks low, slow_cold: no options (listed) took 186 CPU s (4935 iterations), 1 Gohm 59 s (2737). 1 Gohm
