@@ -978,13 +978,15 @@ for digit, and a deck run twice took the same iterations both times.
   the default (`pivrel=1e-2`) on the same 1 Tohm shunt took it away. With it the balanced ramp at typ took 87 CPU s
   (4353 iterations, 24 s factoring) and the high ramp at typ 61 s (2688) against 122 s (2850), and every node of
   both ramps' last points matched the 1 Tohm ramp's within 0.1 uV, so every figure was the CI run's. Both now start
-  with that setting, which comes last in the order the ramps try. The same setting stalled on the lane's ramp at
-  fast_cold (after 188 CPU s), and on the lane's ramp at typ it took 87 CPU s (4177 iterations) against 170 s (4387)
-  but left one of the tree's first flip-flops (f13) in the other state, so it is not listed for the lane. It stalled
-  as well on the balanced blocks ramp at fast_cold (after 87 CPU s), so it is listed only for the two blocks ramps
-  at typ. On the stress deck with the clocks low (49 CPU s against 90) and the balanced blocks deck at slow_hot (55
-  against 70, 2403 iterations against 2681) it gave every figure of the CI run but left some of the tree's first
-  flip-flops in the other state, so those decks keep 1 Tohm.
+  with that setting, which comes last in the order the ramps try. `signoff sim signoff/leytra.toml blocks --corner
+  typ` then printed every figure of the CI run in 808 CPU s (1708 there with the stalled low ramp, 1377 in the later
+  check on commit ce1f11b), the balanced ramp converging in 90 CPU s and the high ramp in 70. The same setting
+  stalled on the lane's ramp at fast_cold (after 188 CPU s), and on the lane's ramp at typ it took 87 CPU s (4177
+  iterations) against 170 s (4387) but left one of the tree's first flip-flops (f13) in the other state, so it is
+  not listed for the lane. It stalled as well on the balanced blocks ramp at fast_cold (after 87 CPU s), so it is
+  listed only for the two blocks ramps at typ. On the stress deck with the clocks low (49 CPU s against 90) and the
+  balanced blocks deck at slow_hot (55 against 70, 2403 iterations against 2681) it gave every figure of the CI run
+  but left some of the tree's first flip-flops in the other state, so those decks keep 1 Tohm.
 - Blocks, clocks balanced, slow_cold: no options (the listed setting) took 209 CPU s (4432 iterations), 1 Gohm 91 s
   (4755). 1 Gohm moved power_ctle_mw from 12.37 to 12.36 and power_pi_core_mw from 26.45 to 26.46. Not taken.
 - Blocks, clocks low, slow_cold: no options (listed) took 186 CPU s (4935 iterations), 1 Gohm 59 s (2737). 1 Gohm
