@@ -1014,3 +1014,9 @@ for digit, and a deck run twice took the same iterations both times.
   waves bit for bit, the same iterations and time points, and 127 MB of memory against 299 MB. In paired runs it
   took 90.2 against 90.3 CPU s at typ and 134.3 against 138.3 at fast_cold (an unpaired run at typ had read 94
   against 111). It was not taken, as for the code sweep in the third pass.
+- With the new settings the clean-clone CI run of 6da0ba5 would have taken about 201 CPU minutes instead of 224.7:
+  11.5 minutes less for the two stalled ramps, which the table already avoided, 10.2 for blocks at typ and 1.8 for
+  stress, each taken from one run of the bench at that corner beside other work. That is an estimate from single
+  runs on a machine whose CPU seconds for one deck vary by up to 1.7 times. The pi bench, the supply jitter run in
+  blocks, the model inputs' aperture run, warm-up codes and sweep ramp, and the lane transient's start were not
+  changed in this pass.
