@@ -963,7 +963,7 @@ for digit, and a deck run twice took the same iterations both times.
 
 - The unused polarity's emitter node of each mixer in both slices (ean, eap, ebn or ebp, whichever pair no select
   device feeds at the code) carries no DC current, so its level at an operating point is set by the ramp's shunt and
-  the devices' leakage, not by the circuit. At typ with the clocks balanced, xpi_i's ebn sat at 1.975 V with 1 Tohm,
+  the off devices' leakage. At typ with the clocks balanced, xpi_i's ebn sat at 1.975 V with 1 Tohm,
   2.003 V with no options and 1.805 V with 1 Gohm. The pair devices above such a node are off, and vce_min reads
   them, so a change of a blocks ramp setting moved a vce_min figure in four of the five cases below, although no row
   uses vce_min (tail_vce_min and clock_pair_vce_min read the tails and clock pairs).
