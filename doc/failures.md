@@ -1012,3 +1012,77 @@ runs at the corner named.
   4.0 ns and the lane from 2.65 or 3.14 ns, and on the lane's own transitions the kept model reads 0.096, 0.000,
   0.094 and 0.254 from the lane. The model's crossings stay up to 1.15 ps early against the lane's at slow_hot,
   which this does not touch.
+
+## Bench budget, fifth pass
+
+Every ramp below was run from the decks that the clean-clone CI run of commit 6da0ba5 wrote, with that run's header
+and cells (the cells are unchanged since) and only the ramp's options changed, one ngspice thread each and at most
+two at once beside other work on the machine. Figures were read with the bench's own functions from the ramp's last
+point and compared with that run's log, and node voltages with the other setting's ramp. CPU seconds and Newton
+iterations are ngspice's own (`rusage`). The same deck with the same setting gave that run's figures again, digit
+for digit, and a deck run twice took the same iterations both times.
+
+- The unused polarity's emitter node of each mixer in both slices (ean, eap, ebn or ebp, whichever pair no select
+  device feeds at the code) carries no DC current, so its level at an operating point is set by the ramp's shunt and
+  the off devices' leakage. At typ with the clocks balanced, xpi_i's ebn sat at 1.975 V with 1 Tohm,
+  2.003 V with no options and 1.805 V with 1 Gohm. The pair devices above such a node are off, and vce_min reads
+  them, so a change of a blocks ramp setting moved a vce_min figure in four of the five cases below, although no row
+  uses vce_min (tail_vce_min and clock_pair_vce_min read the tails and clock pairs).
+- Blocks, clocks balanced, typ: 1 Tohm (listed, 591 CPU s in the CI run) took 477 CPU s (5850 iterations, 293 s of
+  it in matrix factoring), no options 71 and 76 s (4254) and 1 Gohm 52 and 58 s (3832). No options gave every blocks
+  figure of the CI run but vce_min_balanced_v, 0.347 against 0.375 V, and moved no node by more than 1 mV but the
+  unused emitter nodes and the nodes that hang on them (by up to 28 mV). 1 Gohm moved vce_min_balanced_v to 0.521 V,
+  vce_max_pi_core_v from 1.305 to 1.304 V, and power_ctle_mw and power_demux_2g_mw by 0.01 mW. 1 Tohm with
+  `pivrel=1e-6` took 597 CPU s (8713 iterations). None of these was taken.
+- Most of the 1 Tohm ramp's time at typ went into factoring, 293 of 477 CPU s or 50 ms an iteration against 3.4 ms
+  with 1 Gohm. We take it to be fill-in from the pivots that Sparse 1.3 picked, because a pivot threshold ten times
+  the default (`pivrel=1e-2`) on the same 1 Tohm shunt took it away. With it the balanced ramp at typ took 87 CPU s
+  (4353 iterations, 24 s factoring) and the high ramp at typ 61 s (2688) against 122 s (2850), and every node of
+  both ramps' last points matched the 1 Tohm ramp's within 0.1 uV, so every figure was the CI run's. Both now start
+  with that setting, which comes last in the order the ramps try. `signoff sim signoff/leytra.toml blocks --corner
+  typ` then printed every figure of the CI run in 808 CPU s (1708 there with the stalled low ramp, 1377 in the later
+  check on commit ce1f11b), the balanced ramp converging in 90 CPU s and the high ramp in 70. The same setting
+  stalled on the lane's ramp at fast_cold (after 188 CPU s), and on the lane's ramp at typ it took 87 CPU s (4177
+  iterations) against 170 s (4387) but left one of the tree's first flip-flops (f13) in the other state, so it is
+  not listed for the lane. It stalled as well on the balanced blocks ramp at fast_cold (after 87 CPU s), so it is
+  listed only for the two blocks ramps at typ. On the stress deck with the clocks low (49 CPU s against 90) and the
+  balanced blocks deck at slow_hot (55 against 70, 2403 iterations against 2681) it gave every figure of the CI run
+  but left some of the tree's first flip-flops in the other state, so those decks keep 1 Tohm.
+- Blocks, clocks balanced, slow_cold: no options (the listed setting) took 209 CPU s (4432 iterations), 1 Gohm 91 s
+  (4755). 1 Gohm moved power_ctle_mw from 12.37 to 12.36 and power_pi_core_mw from 26.45 to 26.46. Not taken.
+- Blocks, clocks low, slow_cold: no options (listed) took 186 CPU s (4935 iterations), 1 Gohm 59 s (2737). 1 Gohm
+  moved vce_min_low_v from 0.180 to 0.309 V. Not taken.
+- Blocks, clocks high, typ: 1 Tohm (listed) took 122 CPU s (2850 iterations), no options 67 s (2680). No options
+  left the retimer, demux, converter and first flip-flop latches in other states, which gave the same figures but
+  vce_min_high_v, 0.105 against 0.132 V (an unused emitter node again). Not taken.
+- Lane ramp, fast_cold, code 57: 1 Tohm (listed) took 210 CPU s (11049 iterations), 1 Gohm 62 s (3718). The 1 Gohm
+  point leaves the tree's first flip-flops in the other state and the unused emitter nodes up to 28 mV apart. The
+  lane run from it (`benches/lane.py --code 57`, 456 CPU s of transient, schematic with the quad extracted) read
+  every lane figure of the CI run (0 of 128 errors, 152.6 mVppd and 0.930 UI, vote balance -0.873, 14.82 pJ/bit) but
+  lane_dvdd_ma, 6.594 against 6.595 mA (6.59399 against 6.59476 mA over the same window). Not taken.
+- Lane ramp, slow_cold, code 56: no options (listed, 152 CPU s in the CI run) took 167 CPU s (4752 iterations), 1
+  Gohm 117 s (4045) and 129 s in the lane run. That run (518 CPU s of transient) read every lane figure of the CI
+  run but lane_dvdd_ma, 4.505 against 4.504 mA. Not taken.
+- Lane ramp, typ, code 55: 1 Tohm (listed) took 170 CPU s (4387 iterations) and 1 Gohm 133 s (3778) in a paired run,
+  a cut inside one deck's scatter, so the lane run was not made and the setting stays.
+- Stress decks at fast_cold (2.625 V, 100 degC, ff and bcs): with the clocks balanced, 1 Tohm (listed) took 248 CPU
+  s, no options 101 s and 1 Gohm 212 s. With the clocks high, 1 Tohm took 138 s and no options 102 s. With the
+  clocks low, both took 90 s. No options gave every stress figure of the CI run at both DVDD12 levels, cell by cell,
+  and moved only the unused emitter nodes (the stress bench prints no vce_min). The balanced and high decks now
+  start with no options, and the low deck keeps 1 Tohm. `signoff sim signoff/leytra.toml stress --corner fast_cold`
+  then printed every figure of the CI run in 285 CPU s (392 there).
+- The lane transient's deck with a `.save` card for the nodes and currents it writes, cut to 3 ns, gave the same
+  waves bit for bit, the same iterations and time points, and 127 MB of memory against 299 MB. In paired runs it
+  took 90.2 against 90.3 CPU s at typ and 134.3 against 138.3 at fast_cold (an unpaired run at typ had read 94
+  against 111). It was not taken, as for the code sweep in the third pass.
+- The lane's ramps at slow_cold and fast_cold and the balanced blocks ramp at slow_cold were then listed with
+  1 Gohm after all. The only figures that moved are lane_dvdd_ma in its last digit (0.8 and 1 uA of DVDD12
+  current, from the tree's first flip-flops starting in the other state) and two block powers by 0.01 mW, none
+  of which a row reads, against about 300 CPU s saved a run. The low blocks ramp at slow_cold keeps no options,
+  because 1 Gohm moved vce_min_low_v on an unused emitter node.
+- With the new settings the clean-clone CI run of 6da0ba5 would have taken about 201 CPU minutes instead of 224.7:
+  11.5 minutes less for the two stalled ramps, which the table already avoided, 10.2 for blocks at typ and 1.8 for
+  stress, each taken from one run of the bench at that corner beside other work. That is an estimate from single
+  runs on a machine whose CPU seconds for one deck vary by up to 1.7 times. The pi bench, the supply jitter run in
+  blocks, the model inputs' aperture run, warm-up codes and sweep ramp, and the lane transient's start were not
+  changed in this pass.
