@@ -29,13 +29,18 @@ module leytra_loop_filter
   localparam logic signed [15:0] MoveLimit = 16'(MoveClamp);
   localparam logic signed [PhaseBits-1:0] LeadLimit = PhaseBits'(LeadClamp);
 
+  function automatic logic signed [15:0] clamp(logic signed [15:0] value, logic signed [15:0] limit);
+    return value > limit ? limit : value < -limit ? -limit : value;
+  endfunction
+
   logic signed [1:0]                vote;
-  logic signed [15:0]               kp, ki, integrator_sum, integrator_limited, proportional_sum;
-  logic signed [15:0]               move_request, move;
+  logic signed [15:0]               kp, ki, integrator_wide;
+  logic signed [15:0]               integrator_up, integrator_down, integrator_still;
+  logic signed [15:0]               move_up, move_down, move_still, move_hold, move;
   logic signed [IntegratorBits-1:0] integrator_d, integrator_q;
   logic [AverageShift-1:0]          fraction_d, fraction_q;
   logic [AverageShift-1:0]          fraction_low;
-  logic                             carry, fraction_carry;
+  logic                             fraction_carry;
   logic [1:0]                       mode_q;
   logic [PhaseBits-1:0]             phase_d, phase_q, delivered;
   logic signed [PhaseBits-1:0]      lead, lead_limited;
@@ -58,11 +63,17 @@ module leytra_loop_filter
   assign lead_limited = lead > LeadLimit ? LeadLimit : lead < -LeadLimit ? -LeadLimit : lead;
 
   // track and hold arithmetic
+  // Each vote's integrator and move are formed side by side and the vote only selects among them, because
+  // the comparison of early and late would otherwise head a chain of adders too long for the word clock.
   assign kp = 16'(kp_i);
   assign ki = 16'(ki_i);
-  assign integrator_sum = 16'(integrator_q) + (vote == 2'sd1 ? ki : vote == -2'sd1 ? -ki : 16'sd0);
-  assign integrator_limited = integrator_sum > IntegratorLimit  ? IntegratorLimit :
-                              integrator_sum < -IntegratorLimit ? -IntegratorLimit : integrator_sum;
+  assign integrator_wide = 16'(integrator_q);
+  assign integrator_up    = clamp(integrator_wide + ki, IntegratorLimit);
+  assign integrator_down  = clamp(integrator_wide - ki, IntegratorLimit);
+  assign integrator_still = clamp(integrator_wide, IntegratorLimit);
+  assign move_up    = clamp(kp + 16'(IntegratorBits'(integrator_up)), MoveLimit);
+  assign move_down  = clamp(-kp + 16'(IntegratorBits'(integrator_down)), MoveLimit);
+  assign move_still = clamp(16'(IntegratorBits'(integrator_still)), MoveLimit);
 
   // Hold runs on the integrator as it stands when no mean has been latched since reset.
   assign {fraction_carry, fraction_low} = (mode_q == 2'(ModeHold) ? {1'b0, fraction_q} : '0) +
@@ -70,10 +81,10 @@ module leytra_loop_filter
 
   always_comb begin
     integrator_d = integrator_q;
-    proportional_sum = 16'sd0;
+    move = 16'(integrator_q);
+    move_hold = '0;
     phase_d = phase_q;
     fraction_d = '0;
-    carry = 1'b0;
     if (mode_i == 2'(ModeFixed)) begin
       phase_d = {fixed_code_i, FractionBits'(0)};
     end else begin
@@ -82,20 +93,24 @@ module leytra_loop_filter
           integrator_d = mean_i;
         end
         fraction_d = fraction_low;
-        carry = fraction_carry;
+        // a carry of the mean's fraction adds one unit
+        move_hold = 16'(integrator_d) + (fraction_carry ? 16'sd1 : 16'sd0);
+        move = clamp(move_hold, MoveLimit);
+      end else if (vote == 2'sd1) begin
+        integrator_d = IntegratorBits'(integrator_up);
+        move = move_up;
+      end else if (vote == -2'sd1) begin
+        integrator_d = IntegratorBits'(integrator_down);
+        move = move_down;
       end else begin
-        integrator_d = IntegratorBits'(integrator_limited);
-        proportional_sum = vote == 2'sd1 ? kp : vote == -2'sd1 ? -kp : 16'sd0;
+        integrator_d = IntegratorBits'(integrator_still);
+        move = move_still;
       end
       // Step from the code the encoder delivered, so a request it cannot follow builds no backlog. The
       // lead keeps what a quadrant crossing held back, which the encoder catches up at four codes a load.
       phase_d = delivered + PhaseBits'(lead_limited) + PhaseBits'(move);
     end
   end
-
-  // a carry of the mean's fraction adds one unit
-  assign move_request = proportional_sum + 16'(integrator_d) + (carry ? 16'sd1 : 16'sd0);
-  assign move = move_request > MoveLimit ? MoveLimit : move_request < -MoveLimit ? -MoveLimit : move_request;
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
