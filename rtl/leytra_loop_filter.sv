@@ -43,7 +43,7 @@ module leytra_loop_filter
   logic                             fraction_carry;
   logic [1:0]                       mode_q;
   logic [PhaseBits-1:0]             phase_d, phase_q, delivered;
-  logic signed [PhaseBits-1:0]      lead, lead_limited;
+  logic signed [PhaseBits-1:0]      lead;
 
   // vote
   always_comb begin
@@ -60,7 +60,6 @@ module leytra_loop_filter
   // request not yet delivered
   assign delivered    = {delivered_code_i, FractionBits'(0)};
   assign lead         = $signed(phase_q - delivered);
-  assign lead_limited = lead > LeadLimit ? LeadLimit : lead < -LeadLimit ? -LeadLimit : lead;
 
   // track and hold arithmetic
   // Each vote's integrator and move are formed side by side and the vote only selects among them, because
@@ -108,7 +107,15 @@ module leytra_loop_filter
       end
       // Step from the code the encoder delivered, so a request it cannot follow builds no backlog. The
       // lead keeps what a quadrant crossing held back, which the encoder catches up at four codes a load.
-      phase_d = delivered + PhaseBits'(lead_limited) + PhaseBits'(move);
+      // Within the clamp, the delivered code plus the lead is the phase itself, so the delivered code
+      // only enters the clamped sums, which are formed beside the comparison.
+      if (lead > LeadLimit) begin
+        phase_d = delivered + (PhaseBits'(move) + PhaseBits'(LeadLimit));
+      end else if (lead < -LeadLimit) begin
+        phase_d = delivered + (PhaseBits'(move) - PhaseBits'(LeadLimit));
+      end else begin
+        phase_d = phase_q + PhaseBits'(move);
+      end
     end
   end
 
