@@ -20,14 +20,14 @@ module leytra_encoder
 
   logic [1:0]          quadrant_d, quadrant_q, quadrant_next;
   logic [4:0]          step_d, step_q;
-  logic [CodeBits-1:0] code, offset;
+  logic [CodeBits-1:0] code_d, code_q, offset_base_d, offset_base_q, offset;
   logic signed [6:0]   distance;
   logic [4:0]          count_i, count_q;
   logic [15:0]         therm_i_d, therm_q_d;
 
   // distance to the target, -31 to 32
-  assign code     = {quadrant_q, 4'b0000} + CodeBits'(step_q);
-  assign offset   = target_i - code + CodeBits'(31);
+  // The delivered code and its offset from 31 are registered with the step, so the target meets one adder.
+  assign offset   = target_i + offset_base_q;
   assign distance = $signed({1'b0, offset}) - 7'sd31;
 
   // next load
@@ -55,6 +55,9 @@ module leytra_encoder
     end
   end
 
+  assign code_d        = {quadrant_d, 4'b0000} + CodeBits'(step_d);
+  assign offset_base_d = CodeBits'(31) - code_d;
+
   // thermometer words count up in even quadrants and down in odd ones
   assign quadrant_next = quadrant_d + 2'd1;
   assign count_i = quadrant_d[0] ? 5'd16 - step_d : step_d;
@@ -70,22 +73,26 @@ module leytra_encoder
   // launch
   always_ff @(negedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      quadrant_q <= 2'd0;
-      step_q     <= 5'd0;
-      therm_i_o  <= '0;
-      gray_i_o   <= 2'b00;
-      therm_q_o  <= '1;
-      gray_q_o   <= 2'b01;
+      quadrant_q    <= 2'd0;
+      step_q        <= 5'd0;
+      code_q        <= '0;
+      offset_base_q <= CodeBits'(31);
+      therm_i_o     <= '0;
+      gray_i_o      <= 2'b00;
+      therm_q_o     <= '1;
+      gray_q_o      <= 2'b01;
     end else begin
-      quadrant_q <= quadrant_d;
-      step_q     <= step_d;
-      therm_i_o  <= therm_i_d;
-      gray_i_o   <= quadrant_d ^ (quadrant_d >> 1);
-      therm_q_o  <= therm_q_d;
-      gray_q_o   <= quadrant_next ^ (quadrant_next >> 1);
+      quadrant_q    <= quadrant_d;
+      step_q        <= step_d;
+      code_q        <= code_d;
+      offset_base_q <= offset_base_d;
+      therm_i_o     <= therm_i_d;
+      gray_i_o      <= quadrant_d ^ (quadrant_d >> 1);
+      therm_q_o     <= therm_q_d;
+      gray_q_o      <= quadrant_next ^ (quadrant_next >> 1);
     end
   end
 
-  assign code_o = code;
+  assign code_o = code_q;
 
 endmodule : leytra_encoder

@@ -31,6 +31,7 @@ module leytra_logic
   logic [TimeoutBits-1:0]           lock_timeout;
   logic signed [1:0]                vote;
   logic signed [IntegratorBits-1:0] integrator_next, integrator, mean;
+  logic signed [IntegratorBits-1:0] integrator_up, integrator_down, integrator_still;
   logic [AverageShift-1:0]          mean_fraction;
   logic                             mean_valid;
   logic [ErrorCountBits-1:0]        errors;
@@ -83,6 +84,9 @@ module leytra_logic
     .mean_valid_i      (mean_valid),
     .vote_o            (vote),
     .integrator_next_o (integrator_next),
+    .integrator_up_o   (integrator_up),
+    .integrator_down_o (integrator_down),
+    .integrator_still_o (integrator_still),
     .integrator_o      (integrator),
     .code_o            (target)
   );
@@ -107,6 +111,9 @@ module leytra_logic
     .slips_i             (slips),
     .vote_i              (vote),
     .integrator_i        (integrator_next),
+    .integrator_up_i     (integrator_up),
+    .integrator_down_i   (integrator_down),
+    .integrator_still_i  (integrator_still),
     .kp_i                (kp),
     .lock_timeout_i      (lock_timeout),
     .state_o             (state),

@@ -21,6 +21,9 @@ module leytra_loop_filter
   input  logic                               mean_valid_i,
   output logic signed [1:0]                  vote_o,
   output logic signed [IntegratorBits-1:0]   integrator_next_o,
+  output logic signed [IntegratorBits-1:0]   integrator_up_o,
+  output logic signed [IntegratorBits-1:0]   integrator_down_o,
+  output logic signed [IntegratorBits-1:0]   integrator_still_o,
   output logic signed [IntegratorBits-1:0]   integrator_o,
   output logic [CodeBits-1:0]                code_o
 );
@@ -28,6 +31,32 @@ module leytra_loop_filter
   localparam logic signed [15:0] IntegratorLimit = 16'(IntegratorClamp);
   localparam logic signed [15:0] MoveLimit = 16'(MoveClamp);
   localparam logic signed [PhaseBits-1:0] LeadLimit = PhaseBits'(LeadClamp);
+
+  // The clamps compare the integrator with limits moved by the gains, so every comparison runs beside the
+  // adders instead of after them.
+  function automatic logic signed [15:0] integrator_step(logic signed [15:0] integrator,
+                                                         logic signed [15:0] step);
+    if (integrator > IntegratorLimit - step) begin
+      return IntegratorLimit;
+    end else if (integrator < -IntegratorLimit - step) begin
+      return -IntegratorLimit;
+    end
+    return integrator + step;
+  endfunction
+
+  function automatic logic signed [15:0] move_step(logic signed [15:0] integrator, logic signed [15:0] step,
+                                                   logic signed [15:0] gain);
+    logic high, low, over, under;
+    logic signed [15:0] sum;
+    high = integrator > IntegratorLimit - step;
+    low  = integrator < -IntegratorLimit - step;
+    sum  = high ? gain + IntegratorLimit : low ? gain - IntegratorLimit : gain + integrator + step;
+    over  = high ? gain + IntegratorLimit > MoveLimit : low ? gain - IntegratorLimit > MoveLimit :
+                   integrator > MoveLimit - gain - step;
+    under = high ? gain + IntegratorLimit < -MoveLimit : low ? gain - IntegratorLimit < -MoveLimit :
+                   integrator < -MoveLimit - gain - step;
+    return over ? MoveLimit : under ? -MoveLimit : sum;
+  endfunction
 
   function automatic logic signed [15:0] clamp(logic signed [15:0] value, logic signed [15:0] limit);
     return value > limit ? limit : value < -limit ? -limit : value;
@@ -67,12 +96,12 @@ module leytra_loop_filter
   assign kp = 16'(kp_i);
   assign ki = 16'(ki_i);
   assign integrator_wide = 16'(integrator_q);
-  assign integrator_up    = clamp(integrator_wide + ki, IntegratorLimit);
-  assign integrator_down  = clamp(integrator_wide - ki, IntegratorLimit);
-  assign integrator_still = clamp(integrator_wide, IntegratorLimit);
-  assign move_up    = clamp(kp + 16'(IntegratorBits'(integrator_up)), MoveLimit);
-  assign move_down  = clamp(-kp + 16'(IntegratorBits'(integrator_down)), MoveLimit);
-  assign move_still = clamp(16'(IntegratorBits'(integrator_still)), MoveLimit);
+  assign integrator_up    = integrator_step(integrator_wide, ki);
+  assign integrator_down  = integrator_step(integrator_wide, -ki);
+  assign integrator_still = integrator_step(integrator_wide, 16'sd0);
+  assign move_up    = move_step(integrator_wide, ki, kp);
+  assign move_down  = move_step(integrator_wide, -ki, -kp);
+  assign move_still = move_step(integrator_wide, 16'sd0, 16'sd0);
 
   // Hold runs on the integrator as it stands when no mean has been latched since reset.
   assign {fraction_carry, fraction_low} = (mode_q == 2'(ModeHold) ? {1'b0, fraction_q} : '0) +
@@ -135,6 +164,9 @@ module leytra_loop_filter
 
   assign vote_o            = vote;
   assign integrator_next_o = integrator_d;
+  assign integrator_up_o    = IntegratorBits'(integrator_up);
+  assign integrator_down_o  = IntegratorBits'(integrator_down);
+  assign integrator_still_o = IntegratorBits'(integrator_still);
   assign integrator_o      = integrator_q;
   assign code_o            = phase_q[PhaseBits-1 -: CodeBits];
 

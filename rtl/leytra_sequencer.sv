@@ -16,6 +16,9 @@ module leytra_sequencer
   input  logic [7:0]                       slips_i,
   input  logic signed [1:0]                vote_i,
   input  logic signed [IntegratorBits-1:0] integrator_i,
+  input  logic signed [IntegratorBits-1:0] integrator_up_i,
+  input  logic signed [IntegratorBits-1:0] integrator_down_i,
+  input  logic signed [IntegratorBits-1:0] integrator_still_i,
   input  logic [GainBits-1:0]              kp_i,
   input  logic [TimeoutBits-1:0]           lock_timeout_i,
   output seq_state_e                       state_o,
@@ -47,7 +50,13 @@ module leytra_sequencer
   logic signed [SpreadBits-1:0]     proportional_d, proportional_q, proportional_next;
   logic signed [SpreadBits-1:0]     low_d, low_q, low_next, high_d, high_q, high_next;
   logic signed [IntegratorBits-1:0] integrator_start_d, integrator_start_q;
-  logic signed [IntegratorBits:0]   drift;
+  logic signed [IntegratorBits-1:0] integrator_choice [3];
+  logic [SpreadBits-1:0]            step_choice [3];
+  logic signed [SpreadBits-1:0]     proportional_choice [3], low_choice [3], high_choice [3];
+  logic                             clamp_hit_choice [3], held_choice [3], good_choice [3];
+  logic signed [AverageWindowSumBits-1:0] average_choice [3];
+  logic signed [AverageSumBits-1:0] mean_sum_choice [3], earlier_sums;
+  logic [1:0]                       choice;
   logic                             clamp_hit_d, clamp_hit_q, clamp_hit_next;
   logic [15:0]                      slips_sum_d, slips_sum_q, slips_sum_next;
   logic [15:0]                      transitions_sum_d, transitions_sum_q, transitions_sum_next;
@@ -72,35 +81,61 @@ module leytra_sequencer
   assign quiet_timed_out = !active && (quiet_words_q == QuietBits'(NoTransitionTimeoutWords - 1));
 
   // lock window figures
-  assign proportional_next    = proportional_q + (vote_i == 2'sd1 ? SpreadBits'(kp_i) :
-                                                  vote_i == -2'sd1 ? -SpreadBits'(kp_i) : '0);
-  assign low_next             = (proportional_next < low_q) ? proportional_next : low_q;
-  assign high_next            = (proportional_next > high_q) ? proportional_next : high_q;
-  assign clamp_hit_next       = clamp_hit_q || integrator_i == IntegratorLimit ||
-                                integrator_i == -IntegratorLimit;
+  // In track the filter's next integrator is one of three choices, one for each vote. Each choice's figures
+  // are formed side by side and the vote only selects among them, because the vote and the integrator's
+  // clamp would otherwise head the judgement of a window and leave it too long for the word clock.
+  assign integrator_choice[0] = integrator_up_i;
+  assign integrator_choice[1] = integrator_down_i;
+  assign integrator_choice[2] = integrator_still_i;
+  assign step_choice[0] = SpreadBits'(kp_i);
+  assign step_choice[1] = -SpreadBits'(kp_i);
+  assign step_choice[2] = '0;
+  assign choice = vote_i == 2'sd1 ? 2'd0 : vote_i == -2'sd1 ? 2'd1 : 2'd2;
+
   assign slips_sum_next       = slips_sum_q + 16'(slips_i);
   assign transitions_sum_next = transitions_sum_q + 16'(transitions_i);
-  assign drift          = (IntegratorBits+1)'(integrator_i) - (IntegratorBits+1)'(integrator_start_q);
   assign window_end     = (window_count_q == WindowCountBits'(LockWindowWords - 1));
   assign lock_timed_out = (state_q == SeqAcquire) && (acquire_words_q == lock_timeout_i - 1'b1);
+  always_comb begin
+    earlier_sums = '0;
+    for (int index = 0; index < AverageWindows - 1; index++) begin
+      earlier_sums = earlier_sums + AverageSumBits'($signed(window_sums_q[index]));
+    end
+  end
 
-  // a locked window only needs no clamp, few slips and enough transitions
-  assign held = !clamp_hit_next && (slips_sum_next <= 16'(LockSlipsMax)) &&
-                (transitions_sum_next >= 16'(LockMinTransitions));
-  assign good = held && (high_next - low_next <= SpreadBits'(LockCodePeakToPeak)) &&
-                (drift <= DriftLimit) && (drift >= -DriftLimit);
+  for (genvar index = 0; index < 3; index++) begin : g_choice
+    logic signed [IntegratorBits:0] drift;
+
+    assign proportional_choice[index] = proportional_q + step_choice[index];
+    assign low_choice[index]  = (proportional_choice[index] < low_q) ? proportional_choice[index] : low_q;
+    assign high_choice[index] = (proportional_choice[index] > high_q) ? proportional_choice[index] : high_q;
+    assign clamp_hit_choice[index] = clamp_hit_q || integrator_choice[index] == IntegratorLimit ||
+                                     integrator_choice[index] == -IntegratorLimit;
+    assign drift = (IntegratorBits+1)'(integrator_choice[index]) - (IntegratorBits+1)'(integrator_start_q);
+
+    // a locked window only needs no clamp, few slips and enough transitions
+    assign held_choice[index] = !clamp_hit_choice[index] && (slips_sum_next <= 16'(LockSlipsMax)) &&
+                                (transitions_sum_next >= 16'(LockMinTransitions));
+    assign good_choice[index] = held_choice[index] &&
+                                (high_choice[index] - low_choice[index] <= SpreadBits'(LockCodePeakToPeak)) &&
+                                (drift <= DriftLimit) && (drift >= -DriftLimit);
+    assign average_choice[index] = average_sum_q + AverageWindowSumBits'(integrator_choice[index]);
+    assign mean_sum_choice[index] = AverageSumBits'(average_choice[index]) + earlier_sums;
+  end
+
+  assign proportional_next = proportional_choice[choice];
+  assign low_next          = low_choice[choice];
+  assign high_next         = high_choice[choice];
+  assign clamp_hit_next    = clamp_hit_choice[choice];
+  assign held              = held_choice[choice];
+  assign good              = good_choice[choice];
   assign windows_good_next = good ? windows_good_q + 3'd1 : 3'd0;
 
   // integrator mean over the last windows
   // The sum is floored by taking its bits above AverageShift, and the fraction is the bits below, so a
   // negative mean keeps a positive fraction.
-  assign average_total = average_sum_q + AverageWindowSumBits'(integrator_i);
-  always_comb begin
-    mean_sum = AverageSumBits'(average_total);
-    for (int index = 0; index < AverageWindows - 1; index++) begin
-      mean_sum = mean_sum + AverageSumBits'($signed(window_sums_q[index]));
-    end
-  end
+  assign average_total = average_choice[choice];
+  assign mean_sum      = mean_sum_choice[choice];
   assign mean_whole = IntegratorBits'(mean_sum >>> AverageShift);
   assign mean_low   = mean_sum[AverageShift-1:0];
 
