@@ -140,3 +140,8 @@ model-inputs: netlists extract venv
 .PHONY: eye
 eye: netlists extract venv
 	LEYTRA_CORNER=typ $(PYTHON) benches/eye.py
+
+# the logic through the kit's stock OpenROAD flow, with its timing at the slow and fast Liberty corners
+.PHONY: flow
+flow: venv
+	$(PYTHON) flow/run.py

@@ -70,25 +70,25 @@ module leytra_logic
   );
 
   leytra_loop_filter u_filter (
-    .clk_i             (word_clk),
-    .rst_ni            (rst_ni),
-    .early_i           (early),
-    .late_i            (late),
-    .mode_i            (mode),
-    .kp_i              (kp),
-    .ki_i              (ki),
-    .fixed_code_i      (fixed_code),
-    .delivered_code_i  (code),
-    .mean_i            (mean),
-    .mean_fraction_i   (mean_fraction),
-    .mean_valid_i      (mean_valid),
-    .vote_o            (vote),
-    .integrator_next_o (integrator_next),
-    .integrator_up_o   (integrator_up),
-    .integrator_down_o (integrator_down),
+    .clk_i              (word_clk),
+    .rst_ni             (rst_ni),
+    .early_i            (early),
+    .late_i             (late),
+    .mode_i             (mode),
+    .kp_i               (kp),
+    .ki_i               (ki),
+    .fixed_code_i       (fixed_code),
+    .delivered_code_i   (code),
+    .mean_i             (mean),
+    .mean_fraction_i    (mean_fraction),
+    .mean_valid_i       (mean_valid),
+    .vote_o             (vote),
+    .integrator_next_o  (integrator_next),
+    .integrator_up_o    (integrator_up),
+    .integrator_down_o  (integrator_down),
     .integrator_still_o (integrator_still),
-    .integrator_o      (integrator),
-    .code_o            (target)
+    .integrator_o       (integrator),
+    .code_o             (target)
   );
 
   leytra_encoder u_encoder (
