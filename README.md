@@ -140,7 +140,9 @@ Verilog. On first use either command makes a virtual environment in `.venv` with
 Python takes it from there. `.ci/run` installs the system tools where they are missing and then calls
 `make test`.
 
-`make layout` draws the sampler quad (build/layout/sampler_quad.gds) and `make extract` extracts it through sign-off (build/extracted/sampler_quad.spice); benches run outside sign-off simulate that extraction in place of the quad's schematic, and stop if it is missing. Other targets run one block's bench at typ: `frontend`, `quad`, `quad-skew`, `demux`, `eye`, `channel-check`. `make logic`
+`make layout` draws the sampler quad (build/layout/sampler_quad.gds) and `make extract` extracts it through sign-off (build/extracted/sampler_quad.spice); benches run outside sign-off simulate that extraction in place of the quad's schematic, and stop if it is missing. Other targets run one block's bench at typ: `frontend`, `quad`, `quad-skew`, `demux`, `eye`, `channel-check`. `make flow` takes the logic through the kit's stock OpenROAD flow and times it at the slow and fast
+Liberty corners (doc/flow.md); it needs OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`),
+`openroad` and `yosys`. `make logic`
 runs the logic bench (cocotb on Verilator around the phase model, then the Icarus reset test), described in
 doc/logic.md. `make jtol-curve INPUTS=<corner file>` runs the model's jitter tolerance from 0.1 to 50 MHz and
 draws the bathtub at lock from one corner's model inputs, as doc/model.md describes. `make model-inputs
@@ -148,7 +150,7 @@ CORNER=name` measures one corner's model inputs on the transistors (doc/timing.m
 
 Every bench runs at any corner of `leytra/sim.py` with `LEYTRA_CORNER=name .venv/bin/python3 benches/NAME.py`,
 the crossed corners of doc/corners.md included. The sign-off benches are lane, blocks, stress, pi, supply, tree,
-eye and logic. Only `SIGNOFF PASS`, the last line of a sign-off run, means signed off. `SIGNOFF OPEN` means that
+eye, logic and flow. Only `SIGNOFF PASS`, the last line of a sign-off run, means signed off. `SIGNOFF OPEN` means that
 everything that failed is on the pending list.
 
 ## Layout of the repository
@@ -157,6 +159,7 @@ everything that failed is on the pending list.
 |---|---|
 | `cells/` | leaf cells: device lists (`.dev`), and the xschem schematics and symbols generated from them |
 | `rtl/` | the SystemVerilog logic and its package of parameters |
+| `flow/` | the logic's OpenROAD flow script, its configuration and constraints |
 | `spice/` | hand-written levels above the cells (front end, clock path, deserializer, tree, lane), the channel ladder and the bench driver |
 | `benches/` | the benches, as Python scripts that run ngspice decks |
 | `leytra/` | the Python package: channel model, PRBS sources, measurements, bit map, lane bench circuits |

@@ -951,3 +951,25 @@ runs at the corner named.
   under the load of eight runs and was cut off, so blocks gave no figures at typ. That guard was written when a
   ramp that fails ran on for an hour in ngspice's transient operating point, which is now detected and stopped
   at once, so it only guards against a hang. It is now 45 minutes, three times that ramp on a machine 45% slower.
+
+## Logic through the OpenROAD flow
+
+- With the logic as it was, the first floorplan of the flow (slow Liberty, ideal clocks, no wires) put the word
+  clock's worst path at -2.15 ns, from the vote counts through the filter's chain of adders and clamps to its
+  phase register. The vote's comparison headed that chain. The filter now forms each vote's integrator and move
+  side by side and the vote only selects, and the lead clamp selects among sums formed beside its comparison.
+- In the same run the tree builder skipped the word clock (CTS-0105): the port buffer that the flow puts on
+  word_clk_o is a buf_1, which was in the builder's buffer list, so it took the net as already buffered and left
+  725 clock pins on the divider's output, -18 ns after the tree. CTS_BUF_LIST now holds only sg13g2_buf_16, the
+  one buffer it used.
+- Second run, with those two changes: -1.94 ns after the tree (the sequencer's window judgement, headed again by
+  the vote and the integrator's clamp), -3.12 ns after global routing, where repair made no progress in 1400
+  iterations and the run was stopped. The clamps now compare beside their adders, the sequencer judges each
+  vote's window figures side by side from the filter's three integrator choices, the encoder registers the
+  delivered code, and the cells sit closer (55% utilization, density 0.70). Repair works on the worst fifth of
+  the failing endpoints (TNS_END_PERCENT 20).
+- Third run: -0.86 ns after the tree, but hold repair then found 328 endpoints failing by up to 0.99 ns, worst
+  on reg_rdata_o, and put 286 hold buffers in, one chain of about 25 buf_1 on the sequencer's path to its state
+  register, so setup fell to -1.64 ns after global routing and the run was stopped. The status outputs counted
+  from word_clk_o, whose latency the two-corner session took at the slow corner against data timed at the fast
+  one. They now count from the word clock's edge at the divider.

@@ -1,0 +1,84 @@
+# Logic flow
+
+The logic (`rtl/`, top leytra_logic) goes through the kit's stock OpenROAD flow (OpenROAD-flow-scripts,
+platform ihp-sg13g2) by one script, `flow/run.py`, which `make flow` and the flow bench call. The script
+runs the flow from synthesis to the final report in `build/flow/`, then times the routed design once at
+the slow and once at the fast Liberty corner, each in its own OpenROAD session with one Liberty file and
+the parasitics that OpenRCX extracted in the flow. It prints the routing violations left by the detailed
+router, the worst setup and hold slack at both corners and the derate, which it reads back from the
+session through `write_sdc`. A figure that can't be read stops the bench with a nonzero exit.
+
+Synthesis reads the SystemVerilog through Yosys's slang front end (`SYNTH_HDL_FRONTEND = slang`). The flow
+takes `FLOW_HOME` from the environment and falls back to `/opt/orfs/flow`, and it stops with a plain line
+when OpenROAD-flow-scripts, `openroad` or `yosys` is missing. Nothing of OpenROAD-flow-scripts is kept in
+the repository.
+
+## Constraints
+
+`flow/leytra.sdc` has two clocks. clk_half is the tree's 250 MHz clock on clk_half_i, and word_clk is the
+divider's output, a generated clock of 8 ns that rises on the falling edges of clk_half_i
+(`-edges {2 4 6}`). Every delay is derated by 5%, early and late, on cells and nets, so that every repair
+and report in the flow sees it.
+
+The hand-offs take their numbers from the clean-clone CI run of commit 6da0ba5 (schematic, tree and pi
+benches at their four corners):
+
+| Hand-off | typ | slow_hot | slow_cold | fast_cold | In the constraints |
+|---|---|---|---|---|---|
+| Tree output change after ck250 rises, earliest | 2275 ps | 2410 ps | 2397 ps | 2193 ps | input delay -min 2.193 ns on tree_i |
+| Tree output change after ck250 rises, latest | 3586 ps | 3420 ps | 3433 ps | 3688 ps | input delay -max 3.688 ns on tree_i |
+| Slices' write pulse opens after wclk rises | 101.8 ps | 146.1 ps | 138.7 ps | 75.2 ps | output delay -max -0.0752 ns on the controls |
+| Slices' write pulse closes after wclk rises | 396.2 ps | 569.1 ps | 528.2 ps | 285.6 ps | output delay -min -0.5691 ns on the controls |
+
+The tree's outputs are taken on the rising edge of clk_half, and their delays count from ck250, which is
+the clock the logic receives on clk_half_i. The interpolator controls (therm_i_o, gray_i_o, therm_q_o,
+gray_q_o) leave on the falling edge of the word clock, and their output delays count from word_clk_o,
+which the slices take as wclk (`-reference_pin`). A setup check then asks that the controls settle before
+the pulse opens after the next rising edge, and a hold check that they stay until it has closed after the
+rising edge before.
+
+We take the worst of the four corners in both Liberty corners rather than pairing the slow Liberty with the
+slow corners' window and the fast with fast_cold's. A port delay has no corner of its own in OpenSTA, and
+the flow repairs both Liberty corners in one session with one SDC. The worst of four covers either pairing,
+and it costs nothing here because the controls change about 4 ns away from the pulse.
+
+The register port is synchronous to the word clock. Its inputs count from word_clk_o, as a master clocked
+by it would launch them, with up to 2.4 ns (30% of the period) of delay. The status outputs (reg_rdata_o,
+data_o, locked_o, flags_o) count from the word clock's edge at the divider with the same 2.4 ns for the
+receiver. We first counted them from word_clk_o too, and the flow then repaired a 0.9 ns hold miss on the
+read path from reg_addr_i to reg_rdata_o that came from the forwarded clock's latency taken at the slow
+corner inside the two-corner session (doc/failures.md). rst_ni is released 1 ns after a rising edge of
+clk_half_i, as doc/logic.md asks. Inputs are driven by a buf_1 (clk_half_i by a buf_4) and every output
+carries 20 fF.
+
+## Flow settings
+
+| Setting | Value | Why |
+|---|---|---|
+| CORNERS | slow fast | repair sees both Liberty corners (1.08 V 125 degC and 1.32 V -40 degC) |
+| HOLD_SLACK_MARGIN, SETUP_SLACK_MARGIN | 0.05 ns | a little room for the sign-off session's own parasitics |
+| TNS_END_PERCENT | 20 | bounds the run time of timing repair on a design that does not close |
+| CORE_UTILIZATION, PLACE_DENSITY | 55%, 0.70 | short wires on the loop's arithmetic |
+| CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 um | Liberty's fanout limit of 8 holds on clock nets too |
+| CTS_BUF_LIST | sg13g2_buf_16 | the tree builder skips a clock net that carries a buffer of its list, and the port buffer on word_clk_o is a buf_1 |
+| MAKE_TRACKS, FASTROUTE_TCL | `flow/make_tracks.tcl`, `flow/fastroute.tcl` | tracks on the cells' grid (0.48 um by 0.42 um on Metal1 to Metal5) and a layer adjustment of 0.3 |
+| FILL_CELLS | sg13g2_fill_1 sg13g2_fill_2 | the kit's decap cells break rule M1.b |
+| OR_SEED | 17 | the flow's only seed |
+
+The script runs OpenROAD on two threads whatever `nproc` gives, because placement and routing can come out
+differently with another thread count and the figures below would then not be reproduced.
+
+## Logic changes for timing
+
+At the slow corner the loop's arithmetic did not fit the word clock. We reworked three places, keeping every
+result word for word: the filter forms each vote's integrator and move side by side and the vote only
+selects among them, with the clamps compared beside the adders, and the lead clamp selects among sums formed
+beside its comparison; the sequencer judges each vote's window figures side by side in the same way, from
+the filter's three integrator choices; the encoder registers the delivered code and its offset from 31 with
+the step. The logic bench gives the same figures as before (0 failures, lock at 5.624 us, five words of
+latency), and Yosys's equivalence check proved the reworked filter equal to the previous one with the
+registers paired by name. The sequencer and encoder changes were not run through that proof.
+
+## Results
+
+RESULTS_PLACEHOLDER
