@@ -13,8 +13,10 @@ export CORNERS = slow fast
 export HOLD_SLACK_MARGIN  = 0.05
 export SETUP_SLACK_MARGIN = 0.05
 
-# Repair works on the worst fifth of the failing endpoints, which bounds its run time.
+# Repair works on the worst fifth of the failing endpoints for at most 400 passes, which bounds its run
+# time while the slow corner does not close.
 export TNS_END_PERCENT = 20
+export MAX_REPAIR_TIMING_ITER = 400
 
 # The loop's arithmetic is the longest path at the slow corner, so the cells sit close together.
 export CORE_UTILIZATION = 55
