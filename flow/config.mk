@@ -13,10 +13,10 @@ export CORNERS = slow fast
 export HOLD_SLACK_MARGIN  = 0.05
 export SETUP_SLACK_MARGIN = 0.05
 
-# Repair works on the worst fifth of the failing endpoints for at most 400 passes, which bounds its run
-# time while the slow corner does not close.
+# Repair works on the worst fifth of the failing endpoints, and only before global routing, because the
+# repair after it made no progress on the slow corner in 1500 passes.
 export TNS_END_PERCENT = 20
-export MAX_REPAIR_TIMING_ITER = 400
+export SKIP_INCREMENTAL_REPAIR = 1
 
 # The loop's arithmetic is the longest path at the slow corner, so the cells sit close together.
 export CORE_UTILIZATION = 55
