@@ -973,3 +973,10 @@ runs at the corner named.
   register, so setup fell to -1.64 ns after global routing and the run was stopped. The status outputs counted
   from word_clk_o, whose latency the two-corner session took at the slow corner against data timed at the fast
   one. They now count from the word clock's edge at the divider.
+- Fourth run (commit 38feccb, status outputs from the divider's edge): the hold repair put in 11 buffers instead of
+  286, and the slow corner timed alone after the tree read -1.15 ns (the register read path and the sequencer's
+  lock-window judgement), the fast corner 0.42 ns, with hold at 0.10 and 0.05 ns. Repair after global routing
+  then stayed at -1.59 ns for 1500 passes and the run was stopped. The flow now skips that repair
+  (SKIP_INCREMENTAL_REPAIR). Neither miss is repaired yet: the read path gets what is left of the word clock
+  after 2.4 ns on each side and the forwarded clock's latency, and the lock-window judgement still runs from the
+  window registers through the spread and drift comparisons to the state register in one word clock.

@@ -81,4 +81,24 @@ registers paired by name. The sequencer and encoder changes were not run through
 
 ## Results
 
-RESULTS_PLACEHOLDER
+No complete run of the script exists yet. The run of commit cf7d96a with the settings above (the script
+through `signoff sim signoff/leytra.toml flow`, two threads, RTL) synthesized to 15,572 cells (195,081 um2), and the flow
+reported 227,016 um2 of cells at 64% utilization after the clock tree and global routing, with no global
+routing overflow (24.6% of the routing resource). Its stages took 7 s (floorplan), 87 s (placement), 161 s
+(clock tree and repair) and 162 s (global routing) of wall time. Detailed routing on two threads had reached
+80% of its first pass with 3917 open violations after 9 minutes at the last reading, so the
+router's count, the extracted parasitics and the bench's own figures are not in yet.
+
+The placed design after the clock tree of the run of commit 38feccb (the same settings up to the clock tree,
+stopped in the repair after global routing, which cf7d96a no longer runs), timed one Liberty corner at a time with placement
+parasitics (an estimate, not the extraction that the bench reads), gave:
+
+| Corner | Worst setup slack | Worst hold slack | Worst setup endpoints |
+|---|---|---|---|
+| slow (1.08 V, 125 degC) | -1.15 ns | 0.10 ns | reg_rdata_o (read path), the sequencer's state and window count, flags |
+| fast (1.32 V, -40 degC) | 0.42 ns | 0.05 ns | |
+
+So the slow corner does not close yet. Its misses are the register read path from reg_addr_i to reg_rdata_o,
+which gets what is left of the word clock after 2.4 ns on each side and the forwarded clock's latency, and the
+sequencer's judgement of a lock window, which still runs from the window registers through the spread and
+drift comparisons to the state register in one word clock.
