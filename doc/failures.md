@@ -980,3 +980,7 @@ runs at the corner named.
   (SKIP_INCREMENTAL_REPAIR). Neither miss is repaired yet: the read path gets what is left of the word clock
   after 2.4 ns on each side and the forwarded clock's latency, and the lock-window judgement still runs from the
   window registers through the spread and drift comparisons to the state register in one word clock.
+- Fifth run (commit cf7d96a): global routing had no overflow (24.6% of the resource used at 64% utilization),
+  but the detailed router left 7030 violations after its first pass and 4046 after its second, about 10 minutes
+  each on two threads, and the run was stopped after 37.6 minutes. Whether the denser placement of the third run
+  (55% utilization, density 0.70) or the 0.3 layer adjustment slows it has not been tried apart.

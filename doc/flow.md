@@ -85,9 +85,11 @@ No complete run of the script exists yet. The run of commit cf7d96a with the set
 through `signoff sim signoff/leytra.toml flow`, two threads, RTL) synthesized to 15,572 cells (195,081 um2), and the flow
 reported 227,016 um2 of cells at 64% utilization after the clock tree and global routing, with no global
 routing overflow (24.6% of the routing resource). Its stages took 7 s (floorplan), 87 s (placement), 161 s
-(clock tree and repair) and 162 s (global routing) of wall time. Detailed routing on two threads had reached
-80% of its first pass with 3917 open violations after 9 minutes at the last reading, so the
-router's count, the extracted parasitics and the bench's own figures are not in yet.
+(clock tree and repair) and 162 s (global routing) of wall time, 892 CPU s for these stages together.
+Detailed routing on two threads ended its first pass with 7030 open violations after about 11 minutes and its
+second with 4046 after about 10 more, and the run was stopped there, 37.6 minutes after it began. The
+router's count, the extracted parasitics and the bench's own figures are therefore not in yet, and the
+router's slow convergence is itself an open point at 64% utilization.
 
 The placed design after the clock tree of the run of commit 38feccb (the same settings up to the clock tree,
 stopped in the repair after global routing, which cf7d96a no longer runs), timed one Liberty corner at a time with placement
