@@ -157,3 +157,8 @@ datasheet-jtol: venv
 	@status=0; $(PYTHON) tools/jtol_curve.py $(DATASHEET_CORNERS:%=$(SIGNOFF_RUN)/leytra/spec/blocks/%/model/inputs.json) \
 	  --plots doc --run "$(RUN_NAME)" > build/datasheet/jtol.txt 2>&1 || status=1; \
 	cat build/datasheet/jtol.txt; exit $$status
+
+# the logic through the kit's stock OpenROAD flow, with its timing at the slow and fast Liberty corners
+.PHONY: flow
+flow: venv
+	$(PYTHON) flow/run.py

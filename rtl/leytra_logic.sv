@@ -31,6 +31,7 @@ module leytra_logic
   logic [TimeoutBits-1:0]           lock_timeout;
   logic signed [1:0]                vote;
   logic signed [IntegratorBits-1:0] integrator_next, integrator, mean;
+  logic signed [IntegratorBits-1:0] integrator_up, integrator_down, integrator_still;
   logic [AverageShift-1:0]          mean_fraction;
   logic                             mean_valid, hold_wait;
   logic [ErrorCountBits-1:0]        errors;
@@ -74,22 +75,25 @@ module leytra_logic
   );
 
   leytra_loop_filter u_filter (
-    .clk_i             (word_clk),
-    .rst_ni            (rst_ni),
-    .early_i           (early),
-    .late_i            (late),
-    .mode_i            (mode),
-    .kp_i              (kp),
-    .ki_i              (ki),
-    .fixed_code_i      (fixed_code),
-    .delivered_code_i  (code),
-    .mean_i            (mean),
-    .mean_fraction_i   (mean_fraction),
-    .mean_valid_i      (mean_valid),
-    .vote_o            (vote),
-    .integrator_next_o (integrator_next),
-    .integrator_o      (integrator),
-    .code_o            (target)
+    .clk_i              (word_clk),
+    .rst_ni             (rst_ni),
+    .early_i            (early),
+    .late_i             (late),
+    .mode_i             (mode),
+    .kp_i               (kp),
+    .ki_i               (ki),
+    .fixed_code_i       (fixed_code),
+    .delivered_code_i   (code),
+    .mean_i             (mean),
+    .mean_fraction_i    (mean_fraction),
+    .mean_valid_i       (mean_valid),
+    .vote_o             (vote),
+    .integrator_next_o  (integrator_next),
+    .integrator_up_o    (integrator_up),
+    .integrator_down_o  (integrator_down),
+    .integrator_still_o (integrator_still),
+    .integrator_o       (integrator),
+    .code_o             (target)
   );
 
   leytra_encoder u_encoder (
@@ -112,6 +116,9 @@ module leytra_logic
     .slips_i             (slips),
     .vote_i              (vote),
     .integrator_i        (integrator_next),
+    .integrator_up_i     (integrator_up),
+    .integrator_down_i   (integrator_down),
+    .integrator_still_i  (integrator_still),
     .kp_i                (kp),
     .lock_timeout_i      (lock_timeout),
     .state_o             (state),

@@ -1086,3 +1086,36 @@ for digit, and a deck run twice took the same iterations both times.
   runs on a machine whose CPU seconds for one deck vary by up to 1.7 times. The pi bench, the supply jitter run in
   blocks, the model inputs' aperture run, warm-up codes and sweep ramp, and the lane transient's start were not
   changed in this pass.
+
+## Logic through the OpenROAD flow
+
+- With the logic as it was, the first floorplan of the flow (slow Liberty, ideal clocks, no wires) put the word
+  clock's worst path at -2.15 ns, from the vote counts through the filter's chain of adders and clamps to its
+  phase register. The vote's comparison headed that chain. The filter now forms each vote's integrator and move
+  side by side and the vote only selects, and the lead clamp selects among sums formed beside its comparison.
+- In the same run the tree builder skipped the word clock (CTS-0105): the port buffer that the flow puts on
+  word_clk_o is a buf_1, which was in the builder's buffer list, so it took the net as already buffered and left
+  725 clock pins on the divider's output, -18 ns after the tree. CTS_BUF_LIST now holds only sg13g2_buf_16, the
+  one buffer it used.
+- Second run, with those two changes: -1.94 ns after the tree (the sequencer's window judgement, headed again by
+  the vote and the integrator's clamp), -3.12 ns after global routing, where repair made no progress in 1400
+  iterations and the run was stopped. The clamps now compare beside their adders, the sequencer judges each
+  vote's window figures side by side from the filter's three integrator choices, the encoder registers the
+  delivered code, and the cells sit closer (55% utilization, density 0.70). Repair works on the worst fifth of
+  the failing endpoints (TNS_END_PERCENT 20).
+- Third run: -0.86 ns after the tree, but hold repair then found 328 endpoints failing by up to 0.99 ns, worst
+  on reg_rdata_o, and put 286 hold buffers in, one chain of about 25 buf_1 on the sequencer's path to its state
+  register, so setup fell to -1.64 ns after global routing and the run was stopped. The status outputs counted
+  from word_clk_o, whose latency the two-corner session took at the slow corner against data timed at the fast
+  one. They now count from the word clock's edge at the divider.
+- Fourth run (commit 38feccb, status outputs from the divider's edge): the hold repair put in 11 buffers instead of
+  286, and the slow corner timed alone after the tree read -1.15 ns (the register read path and the sequencer's
+  lock-window judgement), the fast corner 0.42 ns, with hold at 0.10 and 0.05 ns. Repair after global routing
+  then stayed at -1.59 ns for 1500 passes and the run was stopped. The flow now skips that repair
+  (SKIP_INCREMENTAL_REPAIR). Neither miss is repaired yet: the read path gets what is left of the word clock
+  after 2.4 ns on each side and the forwarded clock's latency, and the lock-window judgement still runs from the
+  window registers through the spread and drift comparisons to the state register in one word clock.
+- Fifth run (commit cf7d96a): global routing had no overflow (24.6% of the resource used at 64% utilization),
+  but the detailed router left 7030 violations after its first pass and 4046 after its second, about 10 minutes
+  each on two threads, and the run was stopped after 37.6 minutes. Whether the denser placement of the third run
+  (55% utilization, density 0.70) or the 0.3 layer adjustment slows it has not been tried apart.
