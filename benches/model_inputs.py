@@ -151,9 +151,9 @@ def clock_body(plan, common_mode):
         control_sources(plan), held_data(common_mode),
         "xbias iref vbias avdd 0 bias",
         "xdecap_a avdd 0 decap_avdd",
-        "xdecap_d dvdd 0 decap_dvdd",
+        "xdecap_d dvdd dvss decap_dvdd",
         f"xclk cki_p cki_n ckq_p ckq_n {lane.control_ports()} pi_i_p pi_i_n pi_q_p pi_q_n ckd_p ckd_n "
-        "avdd 0 dvdd 0 vbias clock_path_static",
+        "avdd 0 dvdd dvss vbias clock_path_static",
         "xdivider ckd_p ckd_n divider_kp divider_kn avdd 0 vbias clock_follower units=2",
         "xquad inp inn pi_i_p pi_i_n pi_q_p pi_q_n d0p d0n e0p e0n d1p d1n e1p e1n ckrt_p ckrt_n avdd 0 vbias "
         "sampler_quad",
@@ -167,9 +167,9 @@ def body(plan, data):
         lane.bench_files(), lane.supplies(tone=False), lane.clocks(FIRST_RISE), control_sources(plan), data,
         "xbias iref vbias avdd 0 bias",
         "xdecap_a avdd 0 decap_avdd",
-        "xdecap_d dvdd 0 decap_dvdd",
+        "xdecap_d dvdd dvss decap_dvdd",
         f"xclk cki_p cki_n ckq_p ckq_n {lane.control_ports()} pi_i_p pi_i_n pi_q_p pi_q_n ckd_p ckd_n "
-        "avdd 0 dvdd 0 vbias clock_path_static",
+        "avdd 0 dvdd dvss vbias clock_path_static",
         "xdivider ckd_p ckd_n divider_kp divider_kn avdd 0 vbias clock_follower units=2",
         "xfront padp padn inp inn avdd 0 vbias frontend",
         "xquad inp inn pi_i_p pi_i_n pi_q_p pi_q_n d0p d0n e0p e0n d1p d1n e1p e1n ckrt_p ckrt_n avdd 0 vbias "

@@ -239,10 +239,8 @@ UNSET = ("xline", "xdriver", "padp", "padn", "drvp", "drvn", "data", "xlane.xfe.
 
 
 # Nodes that only sources and bond wires touch. KLU can't take an initial condition on a node with no
-# conductance to the rest of the circuit, and their sources set them anyway. The die's DVSS is such a node
-# in a deck whose DVDD12 blocks all stand on node 0, and it sits at 0 V at every operating point, so it is
-# left out too.
-SOURCE_NODES = ("bench_ref", "bench_a", "bench_d", "avdd_far", BENCH_GROUND, "dvss")
+# conductance to the rest of the circuit, and their sources set them anyway.
+SOURCE_NODES = ("bench_ref", "bench_a", "bench_d", "avdd_far", BENCH_GROUND)
 
 
 def start_state(volts, currents, unset=UNSET):

@@ -251,9 +251,9 @@ def test_start_state_leaves_the_line_and_divider_free():
              "xlane.d0p": 2.2, "bench_ref": 2.5, "bench_a": 2.5, "avdd_far": 2.5, "bench_ground": 0.0, "dvss": 0.0}
     currents = {"vbench_a": -0.08, "lbond_a": 0.08, "lbond_d": 0.004, "lbond_avss": 0.083, "lbond_dvss": 0.001}
     text = lane.start_state(volts, currents)
-    assert "v(xlane.vbias)=0.9" in text and "v(xlane.d0p)=2.2" in text
+    assert "v(xlane.vbias)=0.9" in text and "v(xlane.d0p)=2.2" in text and "v(dvss)=0" in text
     for node in ("padp", "xlinep.p3", "xlane.xdes.xdiv.m4p", "xlane.c2p", "bench_ref", "bench_a", "avdd_far",
-                 "bench_ground", "dvss"):
+                 "bench_ground"):
         assert f"v({node})=" not in text
     assert ".param lbond_a_start=0.08" in text
     assert ".param lbond_d_start=0.004" in text

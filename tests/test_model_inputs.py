@@ -113,6 +113,14 @@ def test_sweep_deck_has_no_data_path():
     assert {"clock_path_static", "sampler_quad", "retimer"} <= set(cells)
 
 
+def test_model_decks_return_dvdd12_through_dvss():
+    for text in (model_inputs.clock_body([(0.0, 60)], 2.3), model_inputs.body([(0.0, 60)], "")):
+        lines = {line.split()[-1]: line.split() for line in text.splitlines() if line.startswith("x")}
+        assert lines["decap_dvdd"][1:3] == ["dvdd", "dvss"]
+        assert lines["clock_path_static"][-6:-1] == ["avdd", "0", "dvdd", "dvss", "vbias"]
+        assert "lbond_dvss dvss bench_ground" in text
+
+
 def test_sweep_windows_follow_the_control_changes():
     plan = [(0.0, 60), (1e-9, 61), (2e-9, 62)]
     windows = model_inputs.sweep_windows(plan, 3e-9)
