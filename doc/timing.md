@@ -28,6 +28,11 @@ keeps one state and the retimer's clock follower carries its usual load. The ben
 `leytra.lane.clocks()` through 50 ohm, and every instant is given in ps after the rising crossing of the bench I
 source, modulo 125 ps.
 
+The supplies and their bond wires are the lane's (`leytra.lane.supplies()`), and the clock path's DVDD12 parts and
+the DVDD12 decap return through DVSS as they do in the lane. When they still returned through AVSS, the instants
+of every code came within 0.008 ps of the present ones and the apertures within 0.003 ps, at typ and at slow_hot
+(benches/model_inputs.py, schematic with the quad extracted, against the clean-clone CI run of commit 6da0ba5).
+
 One transient steps the code. It starts from the AVDD25 ramp's operating point at code 60, walks through 60 to
 63 and then through 0 to 63, so that code 0 is reached from 63 like every other code from its neighbour. The
 bench drives the thermometer and Gray inputs at CMOS level through 50 ohm with 50 ps edges, with no control
