@@ -550,7 +550,8 @@ runs at the corner named.
   that bench every DVDD12 block still stands on node 0, so `dvss` touches only the control sources and its bond
   wire, and KLU has no matrix entry for an initial condition there, as on the bench supply nodes. The start state
   now leaves `dvss` out like those nodes; it sits at 0 V at every operating point. The ramp and a 0.5 ns
-  transient then ran at typ in 18 CPU seconds.
+  transient then ran at typ in 18 CPU seconds. The clock path's DVDD12 parts and the DVDD12 decap of that bench
+  now stand on DVSS as in the lane, so `dvss` takes its initial condition again.
 - The supply bench's operating point failed under KLU at fast_cold with the mismatch sample (gmin and source
   stepping both failed, then "Transient op failed, timestep too small"). Both runs now start from one supply
   ramp on the default solver, as the lane does, and run as `uic` transients; fast_cold then ran in 151 CPU
