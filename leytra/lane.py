@@ -232,8 +232,9 @@ def check_ramp_end(values, vdd, tolerance=1e-4):
         raise RuntimeError(f"the ramp ended at {reached:.4f} V, not at the supply's {vdd:.4f} V")
 
 
-# The channel's lossless lines can't start from a charged state, so the line, the driver and the pads start
-# from zero and charge within the first few nanoseconds. The divider takes its own set state.
+# A uic run can't start the channel's lossless lines charged, so the line, the driver and the pads get no
+# initial condition. Such a run starts them from zero and they charge within the first few nanoseconds, while
+# the lane's own run finds them in its operating point. The divider takes its own set state.
 UNSET = ("xline", "xdriver", "padp", "padn", "drvp", "drvn", "data", "xlane.xfe.core", "xlane.xdes.xdiv.m",
          "xlane.xdes.c4", "xlane.c2")
 
@@ -303,7 +304,11 @@ xlane {LANE_PORTS} {control_ports()} iref {first} k2 k2b avdd 0 dvdd dvss lane""
 
 def lane_deck(body, start, stop, folder):
     """The lane's transient from a start state, with its divider set. The 0.5 ps print step sets a smaller first
-    step: with 1 ps the extracted quad's fast_cold start failed within its first picosecond."""
+    step: with 1 ps the extracted quad's fast_cold start failed within its first picosecond.
+
+    The run has no uic, so ngspice holds the start state while it solves the transient's own operating point and
+    then lets go. With uic every npn13G2 thermal node starts at ambient whatever its initial condition, and the
+    HBTs would still be warming up (about 5 ns) through the words that are read."""
     return f"""{body}
 {start}
 {divider_start("xlane")}
@@ -311,7 +316,7 @@ def lane_deck(body, start, stop, folder):
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.5p {stop:.6g} 0 2p uic
+tran 0.5p {stop:.6g} 0 2p
 wrdata {folder}/lane.txt {" ".join(SAVED)}
 .endc
 """

@@ -261,6 +261,14 @@ def test_start_state_leaves_the_line_and_divider_free():
     assert ".param lbond_dvss_start=0.001" in text
 
 
+def test_lane_transient_solves_its_operating_point_from_the_start_state(tmp_path):
+    start = ".ic v(xlane.vbias)=0.9 v(xlane.xfe.xctle.xq1.t)=8.5"
+    text = lane.lane_deck("* body", start, 12.4e-9, tmp_path)
+    command = next(line for line in text.splitlines() if line.startswith("tran "))
+    assert command.split() == ["tran", "0.5p", "1.24e-08", "0", "2p"]
+    assert start in text and lane.divider_start("xlane") in text
+
+
 def test_start_state_needs_every_bond_wire():
     currents = {"lbond_a": 0.08, "lbond_d": 0.004, "lbond_avss": 0.083}
     with pytest.raises(RuntimeError, match="lbond_dvss"):

@@ -961,3 +961,22 @@ runs at the corner named.
   under the load of eight runs and was cut off, so blocks gave no figures at typ. That guard was written when a
   ramp that fails ran on for an hour in ngspice's transient operating point, which is now detected and stopped
   at once, so it only guards against a hang. It is now 45 minutes, three times that ramp on a machine 45% slower.
+
+## Thermal start of the lane
+
+- A `uic` transient starts every npn13G2 thermal node at ambient. ngspice's VBIC code sets the thermal rise to
+  zero when it loads the `uic` start and keeps that charge on the thermal capacitance, whatever `.ic` gives the
+  node (`t` inside the kit's npn13G2 subcircuit). On one npn13G2 (nx=2, 1 mA, 1.34 V of Vce, typ, with ideal
+  bias sources) the operating point gave 8.16 K, and a `uic` transient with `.ic v(xq1.t)=8.16` read 0.003 K
+  after 1 ps, 0.13 K after 100 ps and 2.3 K after 2 ns. The same deck without `uic` held 8.16 K throughout.
+  A 0.4 ns cut of the lane's transient at typ from its ramp (code 55) showed the same: the CTLE's input devices
+  started at 0.001 K against 8.52 and 15.35 K in the ramp and were at 1.84 and 1.63 K after 0.4 ns, and the clock
+  buffers at 0.43 K against 7.01 K (17 CPU s for the transient, 146 for the ramp). Without `uic` every saved
+  thermal node started on its ramp value, but the transient's own operating point took dynamic gmin stepping
+  and the cut took 465 CPU s. The lane's transient now runs without `uic`.
+- Giving the channel, the pads, the driver's output and the front end's input nodes their ramp values too, so
+  that only the devices' internal nodes were free in that operating point, did not avoid gmin stepping and took
+  559 CPU s for the same cut. The `data` node needs no condition there, since KLU refuses one on a node that
+  only a source touches ("out of memory" on the first try).
+- The same cut without `uic` on ngspice's default solver instead of KLU was still in its operating point after
+  570 CPU s and was stopped.

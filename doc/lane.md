@@ -15,15 +15,27 @@ reference, so they rise together and no bench source drives a junction of an unp
 largest one of at most 50 mV that lands on AVDD25, written rounded down to six digits, because ngspice drops the
 sweep's last point when the written steps pass the stop by a hair. A sweep that ends more than 0.1 mV off the
 supply stops the bench, since the transient would then start with a step across the AVDD25 bond wire. DVDD12 and the
-interpolator controls sit at their corner values throughout. The last point of the sweep is the start state of a
-`uic` transient, with three exceptions:
+interpolator controls sit at their corner values throughout. The last point of the sweep gives the transient's
+initial conditions, with three exceptions:
 
 - The divider gets a set state (c4 and c2 high), so the word boundary is the same in every run.
-- The channel, the driver and the pads start from zero, because the lossless lines can't start charged. They
-  charge in the first few nanoseconds, before any word is read.
-- Nodes that only sources and bond wires touch get no initial condition, because KLU refuses one there. These
-  are the bench-side supply nodes, the bench ground and the die's DVSS, which sits at 0 V at the operating point.
-  Every bond wire starts with the current it carries at the sweep's last point.
+- The channel, the driver and the pads get none, because the lossless lines can't start charged in a `uic` run.
+- Nodes that only sources and bond wires touch get none, because KLU refuses one there. These are the bench-side
+  supply nodes and the bench ground.
+
+The transient is not a `uic` run. ngspice holds the initial conditions while it solves the transient's own
+operating point, which fills in the channel, the pads and the devices' internal nodes, and then lets go. A `uic`
+start skips that step, and ngspice then starts every npn13G2 thermal node (`t` inside each instance, for example
+`xlane.xfe.xctle.xq1.t`) at ambient, whatever its initial condition says. The HBTs would then still be warming
+up, with a time constant of about 5 ns, through the words that are read. The operating point is not cheap. At typ
+the transient took 805 CPU seconds with it, against 345 as a `uic` run in the clean-clone CI run of commit
+6da0ba5.
+
+The warm start moved the lane's figures at typ (benches/lane.py, schematic with the quad extracted, code 55 in
+both runs, against that CI run). Errors stayed at 0 of 128 bits. The vote balance went from -0.206 to +0.016,
+the eye from 144.3 mVppd and 0.928 UI to 144.6 mVppd and 0.915 UI, and D0's offset from the eye centre from
+1.43 to 1.35 ps. The AVDD25 current went from 85.20 to 89.30 mA and DVDD12 from 5.540 to 5.798 mA, because in
+the `uic` run the tail HBTs were still cooler than at their operating point over the power window.
 
 Transients run with `.options klu`. The sweep stays on ngspice's default solver, because HBT operating points can
 fail under KLU.
