@@ -19,7 +19,8 @@ interpolator controls sit at their corner values throughout. The last point of t
 initial conditions, with three exceptions:
 
 - The divider gets a set state (c4 and c2 high), so the word boundary is the same in every run.
-- The channel, the driver and the pads get none, because the lossless lines can't start charged in a `uic` run.
+- The channel, the driver, the pads and the front end's input nodes get none, and the transient's operating point
+  finds them.
 - Nodes that only sources and bond wires touch get none, because KLU refuses one there. These are the bench-side
   supply nodes and the bench ground.
 
@@ -34,8 +35,9 @@ the transient took 805 CPU seconds with it, against 345 as a `uic` run in the cl
 The warm start moved the lane's figures at typ (benches/lane.py, schematic with the quad extracted, code 55 in
 both runs, against that CI run). Errors stayed at 0 of 128 bits. The vote balance went from -0.206 to +0.016,
 the eye from 144.3 mVppd and 0.928 UI to 144.6 mVppd and 0.915 UI, and D0's offset from the eye centre from
-1.43 to 1.35 ps. The AVDD25 current went from 85.20 to 89.30 mA and DVDD12 from 5.540 to 5.798 mA, because in
-the `uic` run the tail HBTs were still cooler than at their operating point over the power window.
+1.43 to 1.35 ps. The AVDD25 current went from 85.20 to 89.30 mA and DVDD12 from 5.540 to 5.798 mA. We take the
+HBTs that were still cooler than at their operating point over the power window as the cause, but did not check
+it block by block.
 
 Transients run with `.options klu`. The sweep stays on ngspice's default solver, because HBT operating points can
 fail under KLU.
