@@ -973,7 +973,8 @@ runs at the corner named.
   started at 0.001 K against 8.52 and 15.35 K in the ramp and were at 1.84 and 1.63 K after 0.4 ns, and the clock
   buffers at 0.43 K against 7.01 K (17 CPU s for the transient, 146 for the ramp). Without `uic` every saved
   thermal node started on its ramp value, but the transient's own operating point took dynamic gmin stepping
-  and the cut took 465 CPU s. The lane's transient now runs without `uic`.
+  and the cut took 465 CPU s. The lane's transient now runs without `uic`. At fast_cold (code 57) the same cut
+  found its operating point without gmin stepping, and the operating point and 0.4 ns took 30 CPU s.
 - Giving the channel, the pads, the driver's output and the front end's input nodes their ramp values too, so
   that only the devices' internal nodes were free in that operating point, did not avoid gmin stepping and took
   559 CPU s for the same cut. The `data` node needs no condition there, since KLU refuses one on a node that
