@@ -974,7 +974,9 @@ runs at the corner named.
   buffers at 0.43 K against 7.01 K (17 CPU s for the transient, 146 for the ramp). Without `uic` every saved
   thermal node started on its ramp value, but the transient's own operating point took dynamic gmin stepping
   and the cut took 465 CPU s. The lane's transient now runs without `uic`. At fast_cold (code 57) the same cut
-  found its operating point without gmin stepping, and the operating point and 0.4 ns took 30 CPU s.
+  found its operating point without gmin stepping, and the operating point and 0.4 ns took 30 CPU s. At
+  slow_hot (code 52) it needed gmin stepping again and took 526 CPU s. Every saved thermal node started on its
+  ramp value at both corners. slow_cold was not run.
 - Giving the channel, the pads, the driver's output and the front end's input nodes their ramp values too, so
   that only the devices' internal nodes were free in that operating point, did not avoid gmin stepping and took
   559 CPU s for the same cut. The `data` node needs no condition there, since KLU refuses one on a node that

@@ -30,8 +30,8 @@ start skips that step, and ngspice then starts every npn13G2 thermal node (`t` i
 `xlane.xfe.xctle.xq1.t`) at ambient, whatever its initial condition says. The HBTs would then still be warming
 up, with a time constant of about 5 ns, through the words that are read. The operating point can be costly. At typ
 it needs ngspice's gmin stepping, and the transient took 805 CPU seconds with it, against 345 as a `uic` run in
-the clean-clone CI run of commit 6da0ba5. At fast_cold a 0.4 ns cut of the transient found it directly and took
-30 CPU seconds in all.
+the clean-clone CI run of commit 6da0ba5. A 0.4 ns cut of the transient found it directly at fast_cold and took
+30 CPU seconds in all, and needed gmin stepping again at slow_hot, where it took 526.
 
 The warm start moved the lane's figures at typ (benches/lane.py, schematic with the quad extracted, code 55 in
 both runs, against that CI run). Errors stayed at 0 of 128 bits. The vote balance went from -0.206 to +0.016,
