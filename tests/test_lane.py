@@ -251,14 +251,22 @@ def test_start_state_leaves_the_line_and_divider_free():
              "xlane.d0p": 2.2, "bench_ref": 2.5, "bench_a": 2.5, "avdd_far": 2.5, "bench_ground": 0.0, "dvss": 0.0}
     currents = {"vbench_a": -0.08, "lbond_a": 0.08, "lbond_d": 0.004, "lbond_avss": 0.083, "lbond_dvss": 0.001}
     text = lane.start_state(volts, currents)
-    assert "v(xlane.vbias)=0.9" in text and "v(xlane.d0p)=2.2" in text
+    assert "v(xlane.vbias)=0.9" in text and "v(xlane.d0p)=2.2" in text and "v(dvss)=0" in text
     for node in ("padp", "xlinep.p3", "xlane.xdes.xdiv.m4p", "xlane.c2p", "bench_ref", "bench_a", "avdd_far",
-                 "bench_ground", "dvss"):
+                 "bench_ground"):
         assert f"v({node})=" not in text
     assert ".param lbond_a_start=0.08" in text
     assert ".param lbond_d_start=0.004" in text
     assert ".param lbond_avss_start=0.083" in text
     assert ".param lbond_dvss_start=0.001" in text
+
+
+def test_lane_transient_solves_its_operating_point_from_the_start_state(tmp_path):
+    start = ".ic v(xlane.vbias)=0.9 v(xlane.xfe.xctle.xq1.t)=8.5"
+    text = lane.lane_deck("* body", start, 12.4e-9, tmp_path)
+    command = next(line for line in text.splitlines() if line.startswith("tran "))
+    assert command.split() == ["tran", "0.5p", "1.24e-08", "0", "2p"]
+    assert start in text and lane.divider_start("xlane") in text
 
 
 def test_start_state_needs_every_bond_wire():

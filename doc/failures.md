@@ -550,7 +550,8 @@ runs at the corner named.
   that bench every DVDD12 block still stands on node 0, so `dvss` touches only the control sources and its bond
   wire, and KLU has no matrix entry for an initial condition there, as on the bench supply nodes. The start state
   now leaves `dvss` out like those nodes; it sits at 0 V at every operating point. The ramp and a 0.5 ns
-  transient then ran at typ in 18 CPU seconds.
+  transient then ran at typ in 18 CPU seconds. The clock path's DVDD12 parts and the DVDD12 decap of that bench
+  now stand on DVSS as in the lane, so `dvss` takes its initial condition again.
 - The supply bench's operating point failed under KLU at fast_cold with the mismatch sample (gmin and source
   stepping both failed, then "Transient op failed, timestep too small"). Both runs now start from one supply
   ramp on the default solver, as the lane does, and run as `uic` transients; fast_cold then ran in 151 CPU
@@ -1119,3 +1120,25 @@ for digit, and a deck run twice took the same iterations both times.
   but the detailed router left 7030 violations after its first pass and 4046 after its second, about 10 minutes
   each on two threads, and the run was stopped after 37.6 minutes. Whether the denser placement of the third run
   (55% utilization, density 0.70) or the 0.3 layer adjustment slows it has not been tried apart.
+
+## Thermal start of the lane
+
+- A `uic` transient starts every npn13G2 thermal node at ambient. ngspice's VBIC code sets the thermal rise to
+  zero when it loads the `uic` start and keeps that charge on the thermal capacitance, whatever `.ic` gives the
+  node (`t` inside the kit's npn13G2 subcircuit). On one npn13G2 (nx=2, 1 mA, 1.34 V of Vce, typ, with ideal
+  bias sources) the operating point gave 8.16 K, and a `uic` transient with `.ic v(xq1.t)=8.16` read 0.003 K
+  after 1 ps, 0.13 K after 100 ps and 2.3 K after 2 ns. The same deck without `uic` held 8.16 K throughout.
+  A 0.4 ns cut of the lane's transient at typ from its ramp (code 55) showed the same: the CTLE's input devices
+  started at 0.001 K against 8.52 and 15.35 K in the ramp and were at 1.84 and 1.63 K after 0.4 ns, and the clock
+  buffers at 0.43 K against 7.01 K (17 CPU s for the transient, 146 for the ramp). Without `uic` every saved
+  thermal node started on its ramp value, but the transient's own operating point took dynamic gmin stepping
+  and the cut took 465 CPU s. The lane's transient now runs without `uic`. At fast_cold (code 57) the same cut
+  found its operating point without gmin stepping, and the operating point and 0.4 ns took 30 CPU s. At
+  slow_hot (code 52) it needed gmin stepping again and took 526 CPU s. Every saved thermal node started on its
+  ramp value at both corners. slow_cold was not run.
+- Giving the channel, the pads, the driver's output and the front end's input nodes their ramp values too, so
+  that only the devices' internal nodes were free in that operating point, did not avoid gmin stepping and took
+  559 CPU s for the same cut. The `data` node needs no condition there, since KLU refuses one on a node that
+  only a source touches ("out of memory" on the first try).
+- The same cut without `uic` on ngspice's default solver instead of KLU was still in its operating point after
+  570 CPU s and was stopped.
