@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Interpolator phase and step against code at each corner, from a sign-off run's pi bench logs."""
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -81,12 +80,7 @@ def plot(path, curves, title):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("run", help="a sign-off run's folder (holding leytra/spec)")
-    parser.add_argument("target", help="PNG to write")
-    parser.add_argument("--run", dest="name", default=None, help="name of the run, for the title")
-    parser.add_argument("--corners", default=",".join(run_figures.CORNERS))
-    arguments = parser.parse_args()
+    arguments = run_figures.plot_arguments(__doc__)
 
     curves = {}
     try:

@@ -11,6 +11,16 @@ CORNERS = ("typ", "slow_hot", "slow_cold", "fast_cold")
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 
 
+def plot_arguments(description):
+    """Arguments of a plot drawn from a sign-off run's folder."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("run", help="a sign-off run's folder (holding leytra/spec)")
+    parser.add_argument("target", help="PNG to write")
+    parser.add_argument("--run", dest="name", default=None, help="name of the run, for the title")
+    parser.add_argument("--corners", default=",".join(CORNERS))
+    return parser.parse_args()
+
+
 def log_path(run, bench, corner):
     return Path(run) / "leytra" / "spec" / bench / corner / "command.log"
 
