@@ -123,6 +123,17 @@ time, because each run is one ngspice or Verilator process. The run is over the 
 is listed (budget_benches). Rows that are not met yet, and parts not built yet, are listed in `signoff/pending`,
 and the crossed corners in doc/corners.md.
 
+The datasheet (doc/datasheet.md) gives the eye at each corner, jitter tolerance, bathtub, lock and training,
+mode timing, power by block, energy, supply-tone jitter, interpolator linearity and the quad's area, each with
+its run.
+
+Four planted faults check that the benches can see a designer's slip. Each is a patch that sign-off applies to
+a copy of the project, and each must turn a passing row into a failing one: an inverted edge lane in the
+logic's last 1:2 (logic_failures), a tail resistor of interpolator unit 4 at the degeneration size
+(pi_max_step), the CTLE's degeneration capacitor with its width in nanometres (stat_eye_height, a model row),
+and a crossed clock pair of the quad's inner slave latches in the layout script (LVS, in the quad's
+configuration). Their patches are in tests/faults/.
+
 ![Channel loss](doc/channel_loss.png)
 ![Eyes at the data sampler input, four corners](doc/eye_corners.png)
 ![Sampler quad layout](doc/sampler_quad_layout.png)
@@ -150,7 +161,9 @@ Liberty corners (doc/flow.md); it needs OpenROAD-flow-scripts under `$FLOW_HOME`
 runs the logic bench (cocotb on Verilator around the phase model, then the Icarus reset test), described in
 doc/logic.md. `make jtol-curve INPUTS=<corner file>` runs the model's jitter tolerance from 0.1 to 50 MHz and
 draws the bathtub at lock from one corner's model inputs, as doc/model.md describes. `make model-inputs
-CORNER=name` measures one corner's model inputs on the transistors (doc/timing.md).
+CORNER=name` measures one corner's model inputs on the transistors (doc/timing.md). `make datasheet-plots` and
+`make datasheet-jtol SIGNOFF_RUN=<run folder> RUN_NAME="..."` draw the datasheet's plots (doc/datasheet.md)
+from a sign-off run's folder, and `tools/run_figures.py` prints any bench's figures across the four corners.
 
 Every bench runs at any corner of `leytra/sim.py` with `LEYTRA_CORNER=name .venv/bin/python3 benches/NAME.py`,
 the crossed corners of doc/corners.md included. The sign-off benches are lane, blocks, stress, pi, supply, tree,
