@@ -38,8 +38,7 @@ set_output_delay -clock word_clk -reference_pin [get_ports word_clk_o] -min [exp
 
 # register port and status, synchronous to the word clock with 30% of its period on each side
 # Inputs count from word_clk_o, which the master takes as its clock. Outputs count from the word clock's
-# edge at the divider, so the read path from reg_addr_i to reg_rdata_o never gets a hold check against
-# the forwarded clock's own latency.
+# edge at the divider.
 set port_budget 2.4
 set register_inputs [get_ports {reg_addr_i[*] reg_wdata_i[*] reg_write_i}]
 set_input_delay -clock word_clk -reference_pin [get_ports word_clk_o] -max $port_budget $register_inputs

@@ -157,7 +157,7 @@ class ClosedLoop:
 
     async def step(self, write=None, read=None):
         """One word clock from 2 ns after its rising edge. write is (address, value); read is an address whose
-        value is returned. Tree outputs change on falling edges of clk_half_i and register inputs on rising
+        value, registered at the next word edge, is returned. Tree outputs change on falling edges of clk_half_i and register inputs on rising
         ones, each half a 250 MHz period away from the edge that takes them."""
         from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
@@ -199,13 +199,14 @@ class ClosedLoop:
             self.writes.append((self.word, *write))
         if read is not None:
             dut.reg_addr_i.value = read
-            await Timer(1, unit="ns")
-            value = int(dut.reg_rdata_o.value)
 
-        # next word edge: first half of this word
+        # next word edge: first half of this word, and the read data registered at it
         await FallingEdge(dut.clk_half_i)
         dut.tree_i.value = first
         self.word += 1
+        if read is not None:
+            await Timer(1, unit="ns")
+            value = int(dut.reg_rdata_o.value)
         return value
 
     async def run(self, words, stop_at_lock=False):

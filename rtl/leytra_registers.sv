@@ -1,5 +1,7 @@
 // Register block on the word clock. Flags are set by the sequencer and cleared by writing ones to them.
 // A write to RegErrors clears the error count, and a write of bit 0 to RegCommand restarts the sequencer.
+// Read data is registered on the word clock, so it appears one word edge after the address and shows the
+// register as it stood in the word before that edge.
 module leytra_registers
   import leytra_pkg::*;
 (
@@ -36,6 +38,7 @@ module leytra_registers
   logic [2:0]             flags_d, flags_q, flags_set, flags_clear;
   logic                   write_control, write_fixed, write_gains, write_flags, write_errors, write_command;
   logic                   write_timeout;
+  logic [31:0]            rdata_d, rdata_q;
 
   // decode
   assign write_control = write_i && addr_i == RegAddrBits'(RegControl);
@@ -87,18 +90,28 @@ module leytra_registers
 
   // read
   always_comb begin
-    rdata_o = '0;
+    rdata_d = '0;
     unique case (addr_i)
-      RegAddrBits'(RegControl):     rdata_o = {28'd0, check_enable_q, prbs31_q, mode_q};
-      RegAddrBits'(RegFixedCode):   rdata_o = 32'(fixed_code_q);
-      RegAddrBits'(RegGains):       rdata_o = {5'd0, ki_q, 5'd0, kp_q};
-      RegAddrBits'(RegStatus):      rdata_o = {16'(integrator_i), 6'd0, code_i, 1'b0, state_i};
-      RegAddrBits'(RegFlags):       rdata_o = {29'd0, flags_q};
-      RegAddrBits'(RegErrors):      rdata_o = 32'(errors_i);
-      RegAddrBits'(RegLockTimeout): rdata_o = 32'(lock_timeout_q);
-      default:                      rdata_o = '0;
+      RegAddrBits'(RegControl):     rdata_d = {28'd0, check_enable_q, prbs31_q, mode_q};
+      RegAddrBits'(RegFixedCode):   rdata_d = 32'(fixed_code_q);
+      RegAddrBits'(RegGains):       rdata_d = {5'd0, ki_q, 5'd0, kp_q};
+      RegAddrBits'(RegStatus):      rdata_d = {16'(integrator_i), 6'd0, code_i, 1'b0, state_i};
+      RegAddrBits'(RegFlags):       rdata_d = {29'd0, flags_q};
+      RegAddrBits'(RegErrors):      rdata_d = 32'(errors_i);
+      RegAddrBits'(RegLockTimeout): rdata_d = 32'(lock_timeout_q);
+      default:                      rdata_d = '0;
     endcase
   end
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      rdata_q <= '0;
+    end else begin
+      rdata_q <= rdata_d;
+    end
+  end
+
+  assign rdata_o = rdata_q;
 
   assign mode_o         = mode_q;
   assign prbs31_o       = prbs31_q;

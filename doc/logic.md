@@ -28,7 +28,7 @@ number.
 | rst_ni | 1 | in | asynchronous, active low, holds the word clock low |
 | tree_i | 128 | in | tree outputs, output 8j + p is 2 GHz cycle p of line j |
 | reg_addr_i, reg_wdata_i, reg_write_i | 3, 32, 1 | in | register writes are taken on the rising edge of word_clk_o |
-| reg_rdata_o | 32 | out | register read, combinational from reg_addr_i |
+| reg_rdata_o | 32 | out | register read, registered on the word clock one edge after reg_addr_i |
 | word_clk_o | 1 | out | 125 MHz word clock, for the slices' wclk and the register port |
 | data_o | 128 | out | recovered data word, bit 0 first in time |
 | therm_i_o, gray_i_o | 16, 2 | out | I slice controls |
@@ -59,8 +59,9 @@ The slices must take word_clk_o as their wclk. The controls then change half a w
 register them, so the write pulse sees bits that have been settled for 4 ns. The filter's code, updated on the
 rising edge, also has half a word clock to reach the encoder. The register port is synchronous to word_clk_o.
 A master should change reg_addr_i, reg_wdata_i and reg_write_i away from its rising edge (the harness changes
-them on the rising edge of clk_half_i 2 ns before it), and reg_rdata_o changes with reg_addr_i and on the
-rising edge.
+them on the rising edge of clk_half_i 2 ns before it). reg_rdata_o is a register on the word clock, so it
+changes only on the rising edge and gives the register addressed in the word before that edge, as it stood in
+that word. The harness sets the address 2 ns before an edge and reads 1 ns after it.
 
 In reset the word clock stands low, so the flip-flops on it are reset through rst_ni alone and see no clock
 edge. The first word edge is the first falling edge of clk_half_i after release, so rst_ni must be released
