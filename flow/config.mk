@@ -18,9 +18,19 @@ export SETUP_SLACK_MARGIN = 0.05
 export TNS_END_PERCENT = 20
 export SKIP_INCREMENTAL_REPAIR = 1
 
-# The loop's arithmetic is the longest path at the slow corner, so the cells sit close together.
-export CORE_UTILIZATION = 55
-export PLACE_DENSITY    = 0.70
+# Repair after the tree runs from POST_CTS_TCL, where it can be given a count of iterations.
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(LEYTRA_ROOT)/flow/post_cts.tcl
+export LEYTRA_REPAIR_ITERATIONS = 300
+
+# At 55% and 0.70 the detailed router left thousands of Metal2 shorts after each pass, so the cells are
+# spread further than the loop's arithmetic would like.
+export CORE_UTILIZATION = 35
+export PLACE_DENSITY    = 0.50
+
+# The router stops after a fixed count of passes, so the flow ends in bounded time. What it leaves is
+# counted in the report.
+export DETAILED_ROUTE_END_ITERATION = 10
 
 # Liberty's fanout limit of 8 holds on the clock nets too, so the tree gets small clusters and spaced buffers.
 export CTS_CLUSTER_SIZE = 8

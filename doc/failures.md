@@ -1119,3 +1119,13 @@ for digit, and a deck run twice took the same iterations both times.
   but the detailed router left 7030 violations after its first pass and 4046 after its second, about 10 minutes
   each on two threads, and the run was stopped after 37.6 minutes. Whether the denser placement of the third run
   (55% utilization, density 0.70) or the 0.3 layer adjustment slows it has not been tried apart.
+- Sixth run (45% utilization, density 0.60, the read port still combinational): the repair after the tree
+  stayed at -1.06 ns on reg_rdata_o for over 1100 iterations, against about 640 in the fourth run, and was
+  stopped. That path runs from the encoder's falling-edge registers to the port in half a word clock, less 2.4 ns
+  for the receiver and the word clock tree's latency, which repair can't shorten. reg_rdata_o now comes from a
+  register on the word clock, one edge after the address.
+- Seventh run (registered read port, 35% utilization, density 0.50): before repair the slow corner's worst was
+  -1.17 ns, all in the sequencer (windows_good_q, the lock time-out flag and mean_o), and repair reached -0.68 ns
+  in about 400 iterations and gained nothing in the next 600, so it was stopped. Repair after the tree now runs
+  from POST_CTS_TCL with a count. We first gave it -max_passes 300, which bounds the passes on each endpoint and
+  not the run, and it went past 450 iterations, so the count is now -max_iterations 300.

@@ -58,7 +58,10 @@ carries 20 fF.
 | CORNERS | slow fast | repair sees both Liberty corners (1.08 V 125 degC and 1.32 V -40 degC) |
 | HOLD_SLACK_MARGIN, SETUP_SLACK_MARGIN | 0.05 ns | a little room for the sign-off session's own parasitics |
 | TNS_END_PERCENT | 20 | bounds the run time of timing repair on a design that does not close |
-| CORE_UTILIZATION, PLACE_DENSITY | 55%, 0.70 | short wires on the loop's arithmetic |
+| SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, `flow/post_cts.tcl` | repair after the tree runs from the hook with a count of iterations |
+| LEYTRA_REPAIR_ITERATIONS | 300 | that count (`-max_iterations`), which bounds setup and hold repair alike |
+| CORE_UTILIZATION, PLACE_DENSITY | 35%, 0.50 | at 55% and 0.70 the detailed router left thousands of Metal2 shorts |
+| DETAILED_ROUTE_END_ITERATION | 10 | the router stops after ten passes, and what it leaves is counted |
 | CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 um | Liberty's fanout limit of 8 holds on clock nets too |
 | CTS_BUF_LIST | sg13g2_buf_16 | the tree builder skips a clock net that carries a buffer of its list, and the port buffer on word_clk_o is a buf_1 |
 | MAKE_TRACKS, FASTROUTE_TCL | `flow/make_tracks.tcl`, `flow/fastroute.tcl` | tracks on the cells' grid (0.48 um by 0.42 um on Metal1 to Metal5) and a layer adjustment of 0.3 |
@@ -78,6 +81,12 @@ the filter's three integrator choices; the encoder registers the delivered code 
 the step. The logic bench gives the same figures as before (0 failures, lock at 5.624 us, five words of
 latency), and Yosys's equivalence check proved the reworked filter equal to the previous one with the
 registers paired by name. The sequencer and encoder changes were not run through that proof.
+
+The register read port was combinational from reg_addr_i, and the status word's code field came from the
+encoder's falling-edge registers, so the read path had half a word clock less 2.4 ns at the receiver and the
+word clock tree's latency. reg_rdata_o now comes from a register on the word clock and gives the addressed
+register one edge after the address. The harness reads it 1 ns after that edge, and the logic bench gives the
+same figures as before (0 failures, lock at 5.624 us, five words of latency).
 
 ## Results
 
