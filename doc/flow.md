@@ -90,15 +90,21 @@ same figures as before (0 failures, lock at 5.624 us, five words of latency).
 
 ## Results
 
-No complete run of the script exists yet. The run of commit cf7d96a with the settings above (the script
-through `signoff sim signoff/leytra.toml flow`, two threads, RTL) synthesized to 15,572 cells (195,081 um2), and the flow
-reported 227,016 um2 of cells at 64% utilization after the clock tree and global routing, with no global
-routing overflow (24.6% of the routing resource). Its stages took 7 s (floorplan), 87 s (placement), 161 s
-(clock tree and repair) and 162 s (global routing) of wall time, 892 CPU s for these stages together.
-Detailed routing on two threads ended its first pass with 7030 open violations after about 11 minutes and its
-second with 4046 after about 10 more, and the run was stopped there, 37.6 minutes after it began. The
-router's count, the extracted parasitics and the bench's own figures are therefore not in yet, and the
-router's slow convergence is itself an open point at 64% utilization.
+No complete run of the script exists yet. The run of commit 61b1780 (the settings above, two threads, RTL with
+the registered read port) synthesized to 15,755 cells (197,661 um2). It was made in two parts: `flow/run.py`
+from synthesis up to the detailed router on a copy of the commit, which then still let the router run ten
+passes, and the flow's own make from the detailed router on with one pass. Its stages took 54 s (synthesis),
+14 s (floorplan), 139 s (placement), 246 s (clock tree and repair) and 199 s (global routing) of wall time,
+about 1,250 CPU s together, on a machine whose other cores were busy with other benches. Global routing used
+18.3% of the routing resource with no overflow. The detailed router's one pass took 2.3 minutes of pin access
+and 9.9 minutes of routing and left 6972 violations, nearly all on Metal2 (3140 shorts, 1888 spacing, 1180
+rechecks), about as many as the 7030 at 55% utilization. The fill, extraction and the bench's timing sessions
+had not finished when this was written, so the extracted slacks are not in.
+
+After the repair that follows the tree, the flow's own two-corner session (placement parasitics, an estimate)
+gave -0.69 ns setup, on the sequencer's lock time-out flag, window count and mean (mean_o), and -0.15 ns hold
+after 300 iterations of hold repair, on the demultiplexer's word registers (u_demux.data_o), which take their
+half-words from clk_half_i across the word clock's tree.
 
 The placed design after the clock tree of the run of commit 38feccb (the same settings up to the clock tree,
 stopped in the repair after global routing, which cf7d96a no longer runs), timed one Liberty corner at a time with placement
@@ -109,7 +115,6 @@ parasitics (an estimate, not the extraction that the bench reads), gave:
 | slow (1.08 V, 125 degC) | -1.15 ns | 0.10 ns | reg_rdata_o (read path), the sequencer's state and window count, flags |
 | fast (1.32 V, -40 degC) | 0.42 ns | 0.05 ns | |
 
-So the slow corner does not close yet. Its misses are the register read path from reg_addr_i to reg_rdata_o,
-which gets what is left of the word clock after 2.4 ns on each side and the forwarded clock's latency, and the
-sequencer's judgement of a lock window, which still runs from the window registers through the spread and
-drift comparisons to the state register in one word clock.
+Its misses were the register read path from reg_addr_i to reg_rdata_o, since registered, and the sequencer's
+judgement of a lock window, which still runs from the filter's integrator choices through the spread and drift
+comparisons to the state register in one word clock.
