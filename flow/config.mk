@@ -28,8 +28,8 @@ export LEYTRA_REPAIR_ITERATIONS = 300
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY    = 0.50
 
-# The router stops after its first pass, about ten minutes on two threads, so the flow ends in bounded time.
-# What it leaves is counted in the report.
+# The router stops after its passes 0 and 1 (the end iteration is counted in), about ten minutes each on two
+# threads, so the flow ends in bounded time. What it leaves is counted in the report.
 export DETAILED_ROUTE_END_ITERATION = 1
 
 # Liberty's fanout limit of 8 holds on the clock nets too, so the tree gets small clusters and spaced buffers.

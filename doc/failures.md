@@ -1129,9 +1129,11 @@ for digit, and a deck run twice took the same iterations both times.
   in about 400 iterations and gained nothing in the next 600, so it was stopped. Repair after the tree now runs
   from POST_CTS_TCL with a count. We first gave it -max_passes 300, which bounds the passes on each endpoint and
   not the run, and it went past 450 iterations, so the count is now -max_iterations 300.
-- Eighth run (commit 61b1780, 35% utilization, density 0.50, router bounded at one pass): the detailed router's
+- Eighth run (commit 61b1780, 35% utilization, density 0.50, router end iteration 1): the detailed router's
   first pass left 6972 violations (3140 Metal2 shorts, 1888 Metal2 spacing, 1180 Metal2 rechecks) against 7030
   at 55% and 0.70, in about ten minutes on two threads. Spreading the cells did not change the count, so the
   router's problem is not congestion (global routing used 18.3% of the resource). The cause on Metal2, such as
   pin access on the cells' Metal1 pins or the kit's Via1 enclosure rules that the router skips (DRT-0349), is
   not found yet, and the lower utilization only lengthens the wires.
+  The end iteration of 1 runs passes 0 and 1, not one pass; the second pass was at 5469 violations at 60% when
+  the run was stopped for lack of time.

@@ -61,7 +61,7 @@ carries 20 fF.
 | SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, `flow/post_cts.tcl` | repair after the tree runs from the hook with a count of iterations |
 | LEYTRA_REPAIR_ITERATIONS | 300 | that count (`-max_iterations`), which bounds setup and hold repair alike |
 | CORE_UTILIZATION, PLACE_DENSITY | 35%, 0.50 | at 55% and 0.70 the detailed router left thousands of Metal2 shorts |
-| DETAILED_ROUTE_END_ITERATION | 10 | the router stops after ten passes, and what it leaves is counted |
+| DETAILED_ROUTE_END_ITERATION | 1 | the router stops after its passes 0 and 1, and what it leaves is counted |
 | CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 um | Liberty's fanout limit of 8 holds on clock nets too |
 | CTS_BUF_LIST | sg13g2_buf_16 | the tree builder skips a clock net that carries a buffer of its list, and the port buffer on word_clk_o is a buf_1 |
 | MAKE_TRACKS, FASTROUTE_TCL | `flow/make_tracks.tcl`, `flow/fastroute.tcl` | tracks on the cells' grid (0.48 um by 0.42 um on Metal1 to Metal5) and a layer adjustment of 0.3 |
@@ -93,13 +93,14 @@ same figures as before (0 failures, lock at 5.624 us, five words of latency).
 No complete run of the script exists yet. The run of commit 61b1780 (the settings above, two threads, RTL with
 the registered read port) synthesized to 15,755 cells (197,661 um2). It was made in two parts: `flow/run.py`
 from synthesis up to the detailed router on a copy of the commit, which then still let the router run ten
-passes, and the flow's own make from the detailed router on with one pass. Its stages took 54 s (synthesis),
+passes, and the flow's own make from the detailed router on with the end iteration at 1. Its stages took 54 s (synthesis),
 14 s (floorplan), 139 s (placement), 246 s (clock tree and repair) and 199 s (global routing) of wall time,
 about 1,250 CPU s together, on a machine whose other cores were busy with other benches. Global routing used
-18.3% of the routing resource with no overflow. The detailed router's one pass took 2.3 minutes of pin access
+18.3% of the routing resource with no overflow. The detailed router's first pass took 2.3 minutes of pin access
 and 9.9 minutes of routing and left 6972 violations, nearly all on Metal2 (3140 shorts, 1888 spacing, 1180
-rechecks), about as many as the 7030 at 55% utilization. The fill, extraction and the bench's timing sessions
-had not finished when this was written, so the extracted slacks are not in.
+rechecks), about as many as the 7030 at 55% utilization. The end iteration of 1 turned out to run a second pass
+(5469 violations at 60% of it after 5.7 minutes), and the run was stopped there for lack of time, so the
+router's final count, the extraction and the bench's timing sessions are not in.
 
 After the repair that follows the tree, the flow's own two-corner session (placement parasitics, an estimate)
 gave -0.69 ns setup, on the sequencer's lock time-out flag, window count and mean (mean_o), and -0.15 ns hold
