@@ -98,8 +98,8 @@ def test_reset_count_is_zero_and_catches_an_unreset_register(tmp_path):
         (copy / source.name).write_text(source.read_text())
     encoder = copy / "leytra_encoder.sv"
     text = encoder.read_text()
-    assert "      gray_i_o   <= 2'b00;\n" in text
-    encoder.write_text(text.replace("      gray_i_o   <= 2'b00;\n", "", 1))
+    assert "      gray_i_o      <= 2'b00;\n" in text
+    encoder.write_text(text.replace("      gray_i_o      <= 2'b00;\n", "", 1))
     planted = [copy / source.name for source in sources]
     assert logic.reset_unknown_outputs(tmp_path, planted) == 2
 

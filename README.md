@@ -167,7 +167,8 @@ from a sign-off run's folder, and `tools/run_figures.py` prints any bench's figu
 
 Every bench runs at any corner of `leytra/sim.py` with `LEYTRA_CORNER=name .venv/bin/python3 benches/NAME.py`,
 the crossed corners of doc/corners.md included. The sign-off benches are lane, blocks, stress, pi, supply, tree,
-eye, logic and flow. Only `SIGNOFF PASS`, the last line of a sign-off run, means signed off. `SIGNOFF OPEN` means that
+eye and logic. The flow bench is held out of the sign-off configuration until a run of it completes (bench_flow
+in signoff/pending), so its rows fail there as having no bench. Only `SIGNOFF PASS`, the last line of a sign-off run, means signed off. `SIGNOFF OPEN` means that
 everything that failed is on the pending list.
 
 ## Layout of the repository

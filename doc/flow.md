@@ -90,7 +90,9 @@ same figures as before (0 failures, lock at 5.624 us, five words of latency).
 
 ## Results
 
-No complete run of the script exists yet. The run of commit 61b1780 (the settings above, two threads, RTL with
+No complete run of the script exists yet, so the flow bench is held out of the sign-off configuration
+(signoff/leytra.toml) and its six rows fail there as having no bench, each listed in signoff/pending with the
+figures below. It goes back in once the detailed router converges and a run ends in a known time. The run of commit 61b1780 (the settings above, two threads, RTL with
 the registered read port) synthesized to 15,755 cells (197,661 um2). It was made in two parts: `flow/run.py`
 from synthesis up to the detailed router on a copy of the commit, which then still let the router run ten
 passes, and the flow's own make from the detailed router on with the end iteration at 1. Its stages took 54 s (synthesis),
