@@ -83,6 +83,19 @@ eye and jitter tolerance model, Latch aperture), the lane bench at the same code
 and 0.201 apart (typ, slow_hot, slow_cold, fast_cold, schematic with the quad extracted, model), with the lane's
 own figures unchanged. The D0 offsets from the eye centre agree within 1.2 ps at every corner.
 
+The latest clean-clone CI run, of commit 40f1792 (empty HOME, CI=true, 8 cores), passed: 58.2 minutes of wall
+time and 263.8 CPU minutes, 1042 unit tests, the lane's configuration SIGNOFF OPEN with 33 of 43 spec items
+passed and the failing ones all in signoff/pending (the six flow rows, whose bench is held out, vbc_max and the
+three converter rows), all three of its planted faults caught, and the quad's configuration SIGNOFF PASS. In that
+run PRBS7 read 0 errors of 128 bits at every corner on codes 55, 52, 56 and 57, the eye 144.6 mVppd and
+0.915 UI, 124.3 and 0.915, 143.4 and 0.899, 155.1 and 0.918 (typ, slow_hot, slow_cold, fast_cold, schematic
+with the quad extracted), and the vote balance 0.299, 0.079, 0.453 and 0.211 from the model's. CPU seconds a
+corner: lane 1642, 1533, 1417, 1356; blocks 808, 736, 987, 876; pi 505, 479, 509, 584; supply 167, 149, 221,
+207; tree 137, 130, 137, 146; eye 11 to 17; stress 274 once; logic 83. The table above and the datasheet still
+give the figures of the run of 6da0ba5. `signoff run signoff/sampler_quad.toml --release` on commit 18b9fa7
+ended in `SIGNOFF PASS sampler_quad: 6 passed; not applicable: lef, rebuilt, goals`; the lane's configuration
+was not run with --release, which it cannot pass while rows stand open.
+
 The clean-clone CI run of commit 6da0ba5 (empty HOME, CI=true, the system Python, `/usr/bin/time`, nothing else of
 weight running) took 47.2 minutes of wall time on 8 cores (2830 s) and 224.7 CPU minutes (13479 CPU s for all of
 .ci/run), against the 60 minutes and 200 CPU minutes aimed at. All 969 unit tests passed. The quad's
