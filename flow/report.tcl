@@ -35,7 +35,7 @@ puts "report unannotated"
 report_parasitic_annotation
 puts "report end unannotated"
 
-# The derates are read back from the session through its own SDC writer.
+# The derates are read back from the timing run through its own SDC writer.
 write_sdc -no_timestamp $::env(LEYTRA_SDC_OUT)
 
 puts "report setup"

@@ -69,7 +69,7 @@ def report_corner(flow_home, corner):
     with open(log, "w") as output:
         result = subprocess.run(command, cwd=WORK, env=environment, stdout=output, stderr=subprocess.STDOUT)
     if result.returncode:
-        raise FlowFailure(f"the {corner} timing session stopped with status {result.returncode} ({log.name})")
+        raise FlowFailure(f"the {corner} timing run stopped with status {result.returncode} ({log.name})")
     setup, hold = flow_report.corner_slacks(log.read_text(), corner, liberty.name)
     return setup, hold, flow_report.derate_pct((WORK / f"report_{corner}.sdc").read_text())
 

@@ -55,7 +55,7 @@ def worst_slack(table, what):
 
 
 def corner_slacks(text, corner, liberty):
-    """Worst setup and hold slack in ns from one corner's session of flow/report.tcl."""
+    """Worst setup and hold slack in ns from one corner's timing run of flow/report.tcl."""
     if single(text, r"^report corner = (\S+)$", "the corner") != corner:
         raise ReportError(f"the timing report is not of corner {corner}")
     if single(text, r"^report liberty = (\S+)$", "the Liberty file") != liberty:
@@ -76,7 +76,7 @@ def corner_slacks(text, corner, liberty):
         slack = worst_slack(section(text, check), check)
         overall = float(single(text, rf"^report worst {name} = ({NUMBER})$", f"the worst {check} slack")) * 1e9
         if abs(overall - slack) > 1e-3:
-            raise ReportError(f"the worst {check} endpoint ({slack} ns) is not the session's worst ({overall} ns)")
+            raise ReportError(f"the worst {check} endpoint ({slack} ns) is not the run's worst ({overall} ns)")
         slacks[check] = slack
     return slacks["setup"], slacks["hold"]
 

@@ -44,7 +44,7 @@ def test_a_verdict_that_disagrees_with_its_slack_fails():
         flow_report.corner_slacks(text, "slow", SLOW)
 
 
-def test_the_table_must_agree_with_the_session_worst():
+def test_the_table_must_agree_with_the_run_worst():
     text = slow_report().replace("report worst setup_ns = 1.2e-10", "report worst setup_ns = 2.1e-10")
     with pytest.raises(flow_report.ReportError, match="worst setup"):
         flow_report.corner_slacks(text, "slow", SLOW)

@@ -1093,7 +1093,7 @@ for digit, and a deck run twice took the same iterations both times.
 - With the logic as it was, the first floorplan of the flow (slow Liberty, ideal clocks, no wires) put the word
   clock's worst path at -2.15 ns, from the vote counts through the filter's chain of adders and clamps to its
   phase register. The vote's comparison headed that chain. The filter now forms each vote's integrator and move
-  side by side and the vote only selects, and the lead clamp selects among sums formed beside its comparison.
+  side by side and the vote only selects, and the LeadClamp limit selects among sums formed beside its comparison.
 - In the same run the tree builder skipped the word clock (CTS-0105): the port buffer that the flow puts on
   word_clk_o is a buf_1, which was in the builder's buffer list, so it took the net as already buffered and left
   725 clock pins on the divider's output, -18 ns after the tree. CTS_BUF_LIST now holds only sg13g2_buf_16, the
@@ -1107,7 +1107,7 @@ for digit, and a deck run twice took the same iterations both times.
 - Third run: -0.86 ns after the tree, but hold repair then found 328 endpoints failing by up to 0.99 ns, worst
   on reg_rdata_o, and put 286 hold buffers in, one chain of about 25 buf_1 on the sequencer's path to its state
   register, so setup fell to -1.64 ns after global routing and the run was stopped. The status outputs counted
-  from word_clk_o, whose latency the two-corner session took at the slow corner against data timed at the fast
+  from word_clk_o, whose latency the two-corner OpenROAD run took at the slow corner against data timed at the fast
   one. They now count from the word clock's edge at the divider.
 - Fourth run (commit 38feccb, status outputs from the divider's edge): the hold repair put in 11 buffers instead of
   286, and the slow corner timed alone after the tree read -1.15 ns (the register read path and the sequencer's

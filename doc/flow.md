@@ -3,10 +3,10 @@
 The logic (`rtl/`, top leytra_logic) goes through the kit's stock OpenROAD flow (OpenROAD-flow-scripts,
 platform ihp-sg13g2) by one script, `flow/run.py`, which `make flow` and the flow bench call. The script
 runs the flow from synthesis to the final report in `build/flow/`, then times the routed design once at
-the slow and once at the fast Liberty corner, each in its own OpenROAD session with one Liberty file and
+the slow and once at the fast Liberty corner, each in its own OpenROAD run with one Liberty file and
 the parasitics that OpenRCX extracted in the flow. It prints the routing violations left by the detailed
 router, the worst setup and hold slack at both corners and the derate, which it reads back from the
-session through `write_sdc`. A figure that can't be read stops the bench with a nonzero exit.
+timing run through `write_sdc`. A figure that can't be read stops the bench with a nonzero exit.
 
 Synthesis reads the SystemVerilog through Yosys's slang front end (`SYNTH_HDL_FRONTEND = slang`). The flow
 takes `FLOW_HOME` from the environment and falls back to `/opt/orfs/flow`, and it stops with a plain line
@@ -39,7 +39,7 @@ rising edge before.
 
 We take the worst of the four corners in both Liberty corners rather than pairing the slow Liberty with the
 slow corners' window and the fast with fast_cold's. A port delay has no corner of its own in OpenSTA, and
-the flow repairs both Liberty corners in one session with one SDC. The worst of four covers either pairing,
+the flow repairs both Liberty corners in one OpenROAD run with one SDC. The worst of four covers either pairing,
 and it costs nothing here because the controls change about 4 ns away from the pulse.
 
 The register port is synchronous to the word clock. Its inputs count from word_clk_o, as a master clocked
@@ -47,7 +47,7 @@ by it would launch them, with up to 2.4 ns (30% of the period) of delay. The sta
 data_o, locked_o, flags_o) count from the word clock's edge at the divider with the same 2.4 ns for the
 receiver. We first counted them from word_clk_o too, and the flow then repaired a 0.9 ns hold miss on the
 read path from reg_addr_i to reg_rdata_o that came from the forwarded clock's latency taken at the slow
-corner inside the two-corner session (doc/failures.md). rst_ni is released 1 ns after a rising edge of
+corner inside the two-corner OpenROAD run (doc/failures.md). rst_ni is released 1 ns after a rising edge of
 clk_half_i, as doc/logic.md asks. Inputs are driven by a buf_1 (clk_half_i by a buf_4) and every output
 carries 20 fF.
 
@@ -56,7 +56,7 @@ carries 20 fF.
 | Setting | Value | Why |
 |---|---|---|
 | CORNERS | slow fast | repair sees both Liberty corners (1.08 V 125 degC and 1.32 V -40 degC) |
-| HOLD_SLACK_MARGIN, SETUP_SLACK_MARGIN | 0.05 ns | a little room for the sign-off session's own parasitics |
+| HOLD_SLACK_MARGIN, SETUP_SLACK_MARGIN | 0.05 ns | a little room for the sign-off run's own parasitics |
 | TNS_END_PERCENT | 20 | bounds the run time of timing repair on a design that does not close |
 | SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, `flow/post_cts.tcl` | repair after the tree runs from the hook with a count of iterations |
 | LEYTRA_REPAIR_ITERATIONS | 300 | that count (`-max_iterations`), which bounds setup and hold repair alike |
@@ -75,7 +75,7 @@ differently with another thread count and the figures below would then not be re
 
 At the slow corner the loop's arithmetic did not fit the word clock. We reworked three places, keeping every
 result word for word: the filter forms each vote's integrator and move side by side and the vote only
-selects among them, with the clamps compared beside the adders, and the lead clamp selects among sums formed
+selects among them, with the clamps compared beside the adders, and the LeadClamp limit selects among sums formed
 beside its comparison; the sequencer judges each vote's window figures side by side in the same way, from
 the filter's three integrator choices; the encoder registers the delivered code and its offset from 31 with
 the step. The logic bench gives the same figures as before (0 failures, lock at 5.624 us, five words of
@@ -102,9 +102,9 @@ about 1,250 CPU s together, on a machine whose other cores were busy with other 
 and 9.9 minutes of routing and left 6972 violations, nearly all on Metal2 (3140 shorts, 1888 spacing, 1180
 rechecks), about as many as the 7030 at 55% utilization. The end iteration of 1 turned out to run a second pass
 (5469 violations at 60% of it after 5.7 minutes), and the run was stopped there for lack of time, so the
-router's final count, the extraction and the bench's timing sessions are not in.
+router's final count, the extraction and the bench's timing runs are not in.
 
-After the repair that follows the tree, the flow's own two-corner session (placement parasitics, an estimate)
+After the repair that follows the tree, the flow's own two-corner OpenROAD run (placement parasitics, an estimate)
 gave -0.69 ns setup, on the sequencer's lock time-out flag, window count and mean (mean_o), and -0.15 ns hold
 after 300 iterations of hold repair, on the demultiplexer's word registers (u_demux.data_o), which take their
 half-words from clk_half_i across the word clock's tree.
