@@ -39,7 +39,7 @@ sampler offsets.
 | Statistical eye at 1e-12, no supply jitter | 113.5 mVppd | 98.1 mVppd | 111.9 mVppd | 121.5 mVppd | eye bench (model on the corner's CTLE and offsets) |
 | Interpolator monotonic, largest step | 1, 2.70 ps | 1, 3.04 ps | 1, 3.02 ps | 1, 3.35 ps | pi bench (schematic) |
 | Supply-tone jitter at the latch clock pins | 0.469 ps | 0.067 ps | 0.610 ps | 0.441 ps | supply bench (schematic, quad extracted, one mismatch sample) |
-| Energy, analog blocks, clock buffers and tree | 14.31 pJ/bit | not run | not run | not run | blocks bench, an estimate at typ, where the specification holds energy (schematic, quad extracted) |
+| Energy, analog blocks, clock buffers and tree | 14.31 pJ/bit | not run | not run | not run | blocks bench, an estimate at typ, where the specification holds energy (schematic, quad extracted), termination currents of the data driver and clock sources not counted |
 | Sampler quad power | 37.4 mW | 34.1 mW | 36.7 mW | 39.8 mW | blocks bench (extracted) |
 | Largest npn13G2 Vbc, smallest tail Vce, worst of three states | 0.299 V, 0.606 V | 0.322 V, 0.522 V | 0.453 V, 0.417 V | 0.284 V, 0.709 V | blocks bench (schematic, quad extracted) |
 | Largest npn13G2 Vce, worst of three states | 1.360 V | 1.264 V | 1.241 V | 1.483 V | blocks bench (schematic, quad extracted) |

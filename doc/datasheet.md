@@ -26,7 +26,7 @@ corner is named.
 | Eye at the data sampler input, slow corners | at least 60 mVppd and 0.55 UI | 129.1 mVppd (slow_hot), 0.909 UI (slow_cold) | lane bench (schematic, quad extracted) | met |
 | Interpolator monotonic, largest step | monotonic, at most 4 ps, every corner | monotonic, 3.35 ps (fast_cold) | pi bench (schematic) | met |
 | Sampling-clock jitter from the supply tone | at most 3 ps pp | 0.610 ps (slow_cold) | supply bench (schematic, quad extracted) | met |
-| Energy, analog blocks, clock buffers and tree | at most 16 pJ/bit at typ | 14.31 pJ/bit (typ) | blocks bench (schematic, quad extracted), estimate | met |
+| Energy, analog blocks, clock buffers and tree | at most 16 pJ/bit at typ | 14.31 pJ/bit (typ) | blocks bench (schematic, quad extracted), estimate, termination currents of the data driver and clock sources not counted | met |
 | Lock from reset at +200 and -200 ppm | at most 10 us | 5.624 us (typ, slow_hot, fast_cold) | model on each corner's transistor inputs | met |
 | Sinusoidal jitter tolerance at 1 MHz, +200 ppm | at least 0.4 UIpp at 1e-12 | 0.695 UIpp (slow_cold) | model estimate | met |
 | Sinusoidal jitter tolerance at 20 MHz, +200 ppm | at least 0.1 UIpp at 1e-12 | 0.375 UIpp (slow_cold) | model estimate | met |
@@ -214,7 +214,8 @@ fresh windows.
 
 From the blocks bench in the clean-clone CI run of commit 6da0ba5 (schematic, quad extracted). Each block's
 power is static, at the operating point with the bench clocks balanced, from AVDD25 and DVDD12 together. The
-termination (rx_term) is not counted, because the far-end driver's current flows there.
+currents in the terminations of rx_term and clock_input are not counted, because the far-end driver and the clock
+sources set them.
 
 | Block (mW) | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
