@@ -1161,3 +1161,12 @@ for digit, and a deck run twice took the same iterations both times.
   not found yet, and the lower utilization only lengthens the wires.
   The end iteration of 1 runs passes 0 and 1, not one pass; the second pass was at 5469 violations at 60% when
   the run was stopped for lack of time.
+
+## Time-outs on a slower host
+
+- The clean-clone CI run of commit 53e76cd passed, but every bench used 1.6 to 1.8 times the CPU seconds of the
+  run of 40f1792 on the same decks, with every figure the same, so the host was slower. The lane at typ ran
+  2747 s of wall time and the quad skew bench at slow_hot 469 s. Three times those runs is 137.4 and 23.5 minutes,
+  past the time-outs of 115 and 20 minutes. Cause: the time-outs were set from a faster host's runs. Fix: lane 140
+  minutes and quad skew 25 minutes. Every other bench's time-out is more than three times its slowest run in that
+  CI run (blocks 1707 s against 105 minutes, pi 911 s against 90).
