@@ -135,9 +135,9 @@ module leytra_loop_filter
         move = move_still;
       end
       // Step from the code the encoder delivered, so a request it cannot follow builds no backlog. The
-      // phase's excess over the delivered code keeps what a quadrant crossing held back, which the encoder
-      // catches up at four codes a load. Within the clamp, the delivered code plus that excess is the phase
-      // itself, so the delivered code only enters the clamped sums, which are formed beside the comparison.
+      // phase's difference from the delivered code keeps what a quadrant crossing held back, which the
+      // encoder catches up at four codes a load. Within the clamp, the delivered code plus that difference is
+      // the phase itself, so the delivered code only enters the clamped sums, formed beside the comparison.
       if (lead > LeadLimit) begin
         phase_d = delivered + (PhaseBits'(move) + PhaseBits'(LeadLimit));
       end else if (lead < -LeadLimit) begin

@@ -115,8 +115,8 @@ With k1b driven from c1b, k1b rose 51 to 59 ps before k1 fell at slow_cold_high.
 gates of a latch conduct, the input's and the feedback's, and an old 0 fed back beat a new 1 at the input, so the
 first tree_demux lost ones that arrived 160 ps before the edge. With both phases from c1 the same deck at
 slow_cold_high, saving the clocks, shows k1b rising 13 to 17 ps before k1 falls, and falling 52 to 55 ps before k1
-rises (98 to 102 ps before). The 500 MHz and 250 MHz phases are still driven
-from both outputs of their dividers, and their edges sit about 135 ps apart, which their windows of 1 ns and more absorb.
+rises (98 to 102 ps before). The 500 MHz and 250 MHz phases are still driven from both outputs of their
+dividers, and their edges sit about 135 ps apart, which their windows of 1 ns and more absorb.
 
 Each tree_demux hands the bit sampled on the rising edge of its clock to early and the one sampled on the
 falling edge to late. A third latch moves early into the high phase, where late also changes, so both outputs
