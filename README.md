@@ -21,11 +21,11 @@ phases of an 8 GHz clock from a CML phase interpolator with 64 codes. The lane r
 Transistor figures come from schematics, with one exception: the sampler quad is drawn (doc/sampler_quad.md) and
 every bench simulates its extracted layout (Magic, capacitance only) in place of its schematic. Figures marked
 "extracted" below come from such runs. Every figure in this section is from the sign-off runs (`signoff run
-signoff/leytra.toml` and `signoff/sampler_quad.toml`) of the clean-clone CI run of commit 53e76cd (empty HOME,
-CI=true, 8 cores). The lane bench measures the model's inputs on the transistors, lets the RTL lock on the model
-from reset at 0 ppm and applies the mean of the unwrapped code over the lock windows. Model figures are estimates
-with 0.01 UI rms random jitter, the supply jitter that blocks measures at the corner, and the worst of 20 seeded
-sampler offsets. Earlier runs are in doc/runs.md.
+signoff/leytra.toml` and `signoff/sampler_quad.toml`) of the clean-clone CI run of commit 2316acf (empty HOME,
+CI=true, 8 cores, the shared lock beside the clone). The lane bench measures the model's inputs on the transistors,
+lets the RTL lock on the model from reset at 0 ppm and applies the mean of the unwrapped code over the lock
+windows. Model figures are estimates with 0.01 UI rms random jitter, the supply jitter that blocks measures at the
+corner, and the worst of 20 seeded sampler offsets. Earlier runs are in doc/runs.md.
 
 | Figure | typ | slow_hot | slow_cold | fast_cold | Source |
 |---|---|---|---|---|---|
@@ -78,8 +78,8 @@ balance row is the least steady of the table, and the D0 offsets from the eye ce
 
 ## CI time and budgets
 
-The clean-clone CI run of commit 53e76cd took 99.3 minutes of wall time and 440.5 CPU minutes (26270 s user and
-161 s system) on 8 cores, by `/usr/bin/time`, against the project's CI budget of 80 minutes and 280 CPU minutes
+The clean-clone CI run of commit 2316acf took 97.1 minutes of wall time and 428.7 CPU minutes (426.1 minutes user
+and 2.6 system) on 8 cores, by bash's `time`, against the project's CI budget of 80 minutes and 280 CPU minutes
 with the flow in (the specification aims at 30 minutes). The flow bench is not in it yet. The run is over both, and
 the bench budget stays open in `signoff/pending` (budget_benches). CPU seconds a corner (typ, slow_hot, slow_cold,
 fast_cold) against the budgets of the bench table in Leytra architecture (Benches and sign-off), and each bench's
@@ -87,21 +87,22 @@ time-out:
 
 | Bench | CPU s a corner | Budget, CPU minutes a corner | Time-out, wall minutes |
 |---|---|---|---|
-| lane | 2758, 2554, 2229, 2090 | 18 | 140 |
-| blocks | 1491, 1327, 1709, 1489 | 10 | 105 |
-| stress | 438 once, at fast_cold | 5 once | 60 |
-| pi | 777, 732, 869, 906 | 6 | 90 |
-| supply | 262, 242, 346, 388 | 5 | 40 |
-| tree | 267, 242, 234, 242 | 5 | 30 |
-| eye | 19, 39, 21, 23 | 1 | 10 |
-| logic | 131 once | 1 once, 2 once | 20 |
-| quad skew | 261, 449, 247, 237 | part of the extracted quad's 20 in all | 25 |
-| planted faults | pi 671, 640, 771, 807; eye 15, 31, 19, 22; logic 94 | about 30 in all | as their benches |
+| lane | 2638, 2451, 2037, 1967 | 18 | 140 |
+| blocks | 1514, 1360, 1761, 1557 | 10 | 105 |
+| stress | 484 once, at fast_cold | 5 once | 60 |
+| pi | 705, 668, 776, 816 | 6 | 90 |
+| supply | 232, 232, 317, 327 | 5 | 40 |
+| tree | 242, 239, 254, 261 | 5 | 30 |
+| eye | 19, 36, 26, 27 | 1 | 10 |
+| logic | 187 once | 1 once, 2 once | 20 |
+| quad skew | 229, 402, 232, 213 | part of the extracted quad's 20 in all | 25 |
+| planted faults | pi 706, 668, 778, 813; eye 18, 38, 25, 26; logic 104 | about 30 in all | as their benches |
 | flow | not run (held out until a run completes) | 90 once, 45 once | - |
 
 Each run is one ngspice process, or Verilator for logic, so its CPU seconds are close to its wall time, and every
-time-out is at least three times the bench's slowest run here. Every bench took 1.6 to 1.8 times its CPU seconds
-in the run of 40f1792 on the same decks (doc/runs.md), so the host's speed moves these figures by that much.
+time-out is at least three times the bench's slowest run here. Every bench took 1.4 to 1.9 times its CPU seconds
+in the run of 40f1792 on the same decks with the same figures (doc/runs.md), so the host's speed moves these
+figures by that much.
 
 The datasheet (doc/datasheet.md) gives the eye at each corner, jitter tolerance, bathtub, lock and training,
 mode timing, power by block, energy, supply-tone jitter, interpolator linearity and the quad's area, each with
